@@ -1,0 +1,35 @@
+PYTHON ?= python3
+CORNER ?= typical
+RUNS := build/runs
+
+export PYTHONPATH := $(CURDIR)/python
+
+.PHONY: check test signoff lane channel termination aperture delay-step lane-reset-shift plots clean
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/lane.toml
+	$(PYTHON) tests/check_lane_deck.py build/signoff/lane
+
+lane:
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+channel:
+	$(PYTHON) benches/channel.py --corner $(CORNER) --out $(RUNS)/channel_$(CORNER)
+
+termination:
+	$(PYTHON) benches/termination.py --out $(RUNS)/termination
+
+aperture:
+	$(PYTHON) benches/sampler_aperture.py --corner slow --out $(RUNS)/aperture_slow
+
+lane-reset-shift:
+	$(PYTHON) benches/lane.py --corner typical --out $(RUNS)/lane_reset_0
+	$(PYTHON) benches/lane.py --corner typical --out $(RUNS)/lane_reset_500ps --reset-shift 0.5e-9
+
+clean:
+	rm -rf build

@@ -1,0 +1,436 @@
+#!/usr/bin/env python3
+"""Channel bench: loss, pulse response against an FFT of S21, and the pulse at the RX pad."""
+
+import argparse
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from pulselane import prbs, sources, spice  # noqa: E402
+
+UI = 500e-12
+EDGE = 40e-12
+SOURCE_OHMS = 50
+DRIVER_INPUT_OHMS = 100
+RECEIVER_LOAD = "20f"
+LEFT_SEED = 0x25
+RIGHT_SEED = 0x5A
+BLOCKS = ["tx_driver", "rx_termination", "pulse_receiver"]
+PLOT = ROOT / "doc" / "img" / "channel_loss.png"
+
+FFT_STEP = 50e6
+FFT_TOP = 50e9
+FFT_SAMPLE = 0.25e-12
+TEST_PULSE = [(0.0, 0.0), (1.0e-9, 0.0), (1.02e-9, 1.0), (1.08e-9, 1.0), (1.10e-9, 0.0)]
+
+
+# waveform checks
+
+def as_waveform(times, values):
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise ValueError("times and values must be equal one-dimensional arrays")
+    if times.size < 3:
+        raise ValueError("a waveform needs at least three samples")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise ValueError("waveform holds a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("times are not strictly increasing")
+    return times, values
+
+
+def read_columns(path, count):
+    """Data columns of a wrdata file holding count vectors (x, y pairs), x taken once."""
+    columns = spice.read_wrdata(path)
+    if len(columns) != 2 * count:
+        raise ValueError(f"{path}: {len(columns)} columns, expected {2 * count}")
+    for index in range(2, len(columns), 2):
+        if columns[index] != columns[0]:
+            raise ValueError(f"{path}: column {index} has its own x axis")
+    return [np.asarray(columns[0])] + [np.asarray(columns[index]) for index in range(1, len(columns), 2)]
+
+
+# measurements
+
+def loss_at(frequencies, gains_db, frequency):
+    """Insertion loss in dB (positive) at frequency, interpolated."""
+    frequencies, gains_db = as_waveform(frequencies, gains_db)
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise ValueError(f"{frequency:g} Hz lies outside the sweep")
+    return -float(np.interp(frequency, frequencies, gains_db))
+
+
+def peak(times, values, start=None, stop=None, polarity=1):
+    """(time, value) of the largest value of polarity * values within [start, stop]."""
+    times, values = as_waveform(times, values)
+    if polarity not in (1, -1):
+        raise ValueError("polarity must be 1 or -1")
+    mask = np.ones(times.size, dtype=bool)
+    if start is not None:
+        mask &= times >= start
+    if stop is not None:
+        mask &= times <= stop
+    if not mask.any():
+        raise ValueError("no samples in the window")
+    index = np.flatnonzero(mask)[np.argmax(polarity * values[mask])]
+    return float(times[index]), float(values[index])
+
+
+def value_at(times, values, moment):
+    times, values = as_waveform(times, values)
+    if not times[0] <= moment <= times[-1]:
+        raise ValueError(f"{moment:g} s lies outside the waveform")
+    return float(np.interp(moment, times, values))
+
+
+def half_height_width(times, values, baseline=0.0):
+    """Full width at half height of the positive pulse around the largest value."""
+    times, values = as_waveform(times, values)
+    top = int(np.argmax(values))
+    half = baseline + 0.5 * (values[top] - baseline)
+    if values[top] <= baseline:
+        raise ValueError("no positive pulse")
+
+    below = np.flatnonzero(values[:top] < half)
+    if below.size == 0:
+        raise ValueError("pulse starts above half height")
+    left = below[-1]
+    rising = times[left] + (half - values[left]) * (times[left + 1] - times[left]) / (values[left + 1] - values[left])
+
+    below = np.flatnonzero(values[top:] < half)
+    if below.size == 0:
+        raise ValueError("pulse ends above half height")
+    right = top + below[0]
+    falling = times[right - 1] + (half - values[right - 1]) * (times[right] - times[right - 1]) / (values[right] - values[right - 1])
+    return float(falling - rising)
+
+
+def tail(times, values, delay=UI):
+    """Value one delay after the largest value."""
+    moment, _ = peak(times, values)
+    return value_at(times, values, moment + delay)
+
+
+def wrong_polarity(times, values, split, edge=1, start=None, stop=None):
+    """Largest pulse against the line state: edge-polarity before split, opposite after it.
+
+    A rising victim edge (edge=1) leaves the receiver high after split and low
+    before it, so a positive excursion before split and a negative one after it
+    are both wrong. Returned as a positive size, zero if there is none.
+    """
+    times, values = as_waveform(times, values)
+    if edge not in (1, -1):
+        raise ValueError("edge must be 1 or -1")
+    lower = times[0] if start is None else start
+    upper = times[-1] if stop is None else stop
+    if not lower < split < upper:
+        raise ValueError("split must lie inside the window")
+    before = (times >= lower) & (times < split)
+    after = (times >= split) & (times <= upper)
+    worst = 0.0
+    if before.any():
+        worst = max(worst, float(np.max(edge * values[before])))
+    if after.any():
+        worst = max(worst, float(np.max(-edge * values[after])))
+    return worst
+
+
+def pwl_samples(points, period, step):
+    """A piecewise-linear source sampled on a uniform grid over one period."""
+    points = np.asarray(points, dtype=float)
+    grid = np.arange(int(round(period / step))) * step
+    return grid, np.interp(grid, points[:, 0], points[:, 1])
+
+
+def reconstruct(points, frequencies, transfer, period, step):
+    """Time response to a PWL source from a transfer function sampled at k / period.
+
+    frequencies must start at zero and run at a spacing of exactly 1 / period.
+    Bins above the last frequency are taken as zero.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if frequencies.size != transfer.size or frequencies.size < 2:
+        raise ValueError("frequencies and transfer must match and hold two points or more")
+    if abs(frequencies[0]) > 1e-6 * frequencies[1]:
+        raise ValueError("the sweep must start at zero")
+    if not np.allclose(np.diff(frequencies), 1.0 / period, rtol=1e-6):
+        raise ValueError("the sweep spacing must be 1 / period")
+
+    grid, source = pwl_samples(points, period, step)
+    spectrum = np.fft.rfft(source)
+    count = min(spectrum.size, frequencies.size)
+    response = np.zeros_like(spectrum)
+    response[:count] = spectrum[:count] * transfer[:count]
+    return grid, np.fft.irfft(response, n=grid.size)
+
+
+def reconstruction_error_pct(times, values, reference_times, reference):
+    """Largest difference of values from reference as a share of the reference peak."""
+    times, values = as_waveform(times, values)
+    reference_times, reference = as_waveform(reference_times, reference)
+    inside = (times >= reference_times[0]) & (times <= reference_times[-1])
+    if not inside.any():
+        raise ValueError("the waveforms do not overlap")
+    difference = values[inside] - np.interp(times[inside], reference_times, reference)
+    scale = np.max(np.abs(reference))
+    if scale == 0:
+        raise ValueError("reference is zero")
+    return float(100 * np.max(np.abs(difference)) / scale)
+
+
+def pulse_start(times, values, moment, fraction=0.1):
+    """Last time before moment where values stood below fraction of their value at moment."""
+    times, values = as_waveform(times, values)
+    index = int(np.searchsorted(times, moment))
+    if index >= times.size or times[index] != moment:
+        raise ValueError("moment must be a sample time")
+    level = fraction * values[index]
+    below = np.flatnonzero(values[:index] < level)
+    if below.size == 0:
+        raise ValueError("the pulse starts before the waveform")
+    return float(times[below[-1]])
+
+
+def edge_times(times, values, polarity=None):
+    """Mid-level crossings of a source waveform as (time, +1 or -1)."""
+    times, values = as_waveform(times, values)
+    level = 0.5 * (values.min() + values.max())
+    side = values > level
+    found = []
+    for index in np.flatnonzero(side[1:] != side[:-1]):
+        direction = 1 if side[index + 1] else -1
+        if polarity is not None and direction != polarity:
+            continue
+        fraction = (level - values[index]) / (values[index + 1] - values[index])
+        found.append((float(times[index] + fraction * (times[index + 1] - times[index])), direction))
+    return found
+
+
+# decks
+
+def coupling_size():
+    """w and l of the coupling capacitor in the real driver, so aggressors match it."""
+    text = (ROOT / "blocks" / "tx_driver.sp").read_text()
+    match = re.search(r"cap_cmim\s+w=(\S+)\s+l=(\S+)", text, re.IGNORECASE)
+    if not match:
+        raise ValueError("no cap_cmim w= l= in blocks/tx_driver.sp")
+    return match.group(1), match.group(2)
+
+
+def passive_deck(title, analysis, saves, cpad):
+    return f"""* {title}
+.include {spice.CHANNEL}
+
+vsource source 0 dc 0 ac 1 PWL({' '.join(f'{t:.6g} {v:.6g}' for t, v in TEST_PULSE)})
+rsource source tx_victim 50
+rnear_left tx_left 0 50
+rnear_right tx_right 0 50
+rfar_victim rx_victim 0 50
+rfar_left rx_left 0 50
+rfar_right rx_right 0 50
+xtrace tx_left tx_victim tx_right rx_left rx_victim rx_right 0 0 package_trace cpad={cpad}
+
+.control
+{analysis}
+wrdata {saves}
+.endc
+.end
+"""
+
+
+def lane_deck(title, header, cells, victim_pwl, left_pwl, right_pwl, stop, coupling):
+    width, length = coupling
+    return f"""* {title}
+.include {header}
+.include {cells}
+.include {spice.CHANNEL}
+
+* supplies
+vrx vdd 0 {{vdd}}
+vground_tx vss_tx 0 {{ground_shift}}
+vtx vdd_tx vss_tx {{vdd_tx}}
+
+* victim driver
+vdata data_source vss_tx {victim_pwl}
+rdata data_source data {DRIVER_INPUT_OHMS}
+xdriver data tx_victim vdd_tx vss_tx tx_driver
+
+* aggressor sources
+vleft left_source vss_tx {left_pwl}
+rleft left_source left_drive {SOURCE_OHMS}
+xcoupling_left left_drive tx_left cap_cmim w={width} l={length}
+vright right_source vss_tx {right_pwl}
+rright right_source right_drive {SOURCE_OHMS}
+xcoupling_right right_drive tx_right cap_cmim w={width} l={length}
+
+xtrace tx_left tx_victim tx_right rx_left rx_victim rx_right vss_tx 0 package_trace
+
+* rx die
+xtermination rx_victim bias vdd 0 rx_termination
+xreceiver rx_victim output vdd 0 pulse_receiver
+xsampler_load output 0 cparasitic c={RECEIVER_LOAD}
+xtermination_left rx_left bias_left vdd 0 rx_termination
+xtermination_right rx_right bias_right vdd 0 rx_termination
+
+.control
+tran 1p {stop:.6g} 0 2p
+wrdata waves.txt v(data_source) v(rx_victim) v(bias) v(output) v(tx_victim)
+.endc
+.end
+"""
+
+
+def corner_inputs(folder, corner):
+    given = spice.environment_files()
+    if given:
+        return given
+    return spice.corner_files(folder, corner, BLOCKS)
+
+
+# runs
+
+def run_loss(folder, plot=False):
+    folder = Path(folder) / "loss"
+    analysis = "ac lin 2000 5e6 10e9"
+    spice.run(passive_deck("victim trace alone, 50 ohm system", analysis,
+                           "ac.txt vdb(rx_victim)+6.0206 vdb(rx_left)+6.0206", 0), folder, "loss")
+    frequencies, insertion, far_end = read_columns(folder / "ac.txt", 2)
+    if plot:
+        write_plot(frequencies, insertion, far_end)
+    return loss_at(frequencies, insertion, 1e9)
+
+
+def run_fft(folder):
+    folder = Path(folder) / "fft"
+    period = 1.0 / FFT_STEP
+    points = int(round(FFT_TOP / FFT_STEP)) + 1
+    spice.run(passive_deck("victim pulse response, transient", f"tran 0.5p {period / 2:.6g} 0 1p",
+                           "tran.txt v(rx_victim)", "200f"), folder, "tran")
+    spice.run(passive_deck("victim transfer on the fft grid", f"ac lin {points} 0 {FFT_TOP:.6g}",
+                           "ac.txt vr(rx_victim) vi(rx_victim)", "200f"), folder, "ac")
+    times, response = read_columns(folder / "tran.txt", 1)
+    frequencies, real, imaginary = read_columns(folder / "ac.txt", 2)
+    grid, rebuilt = reconstruct(TEST_PULSE, frequencies, real + 1j * imaginary, period, FFT_SAMPLE)
+    keep = grid <= times[-1]
+    return reconstruction_error_pct(times, response, grid[keep], rebuilt[keep])
+
+
+def run_edge(folder, corner, coupling):
+    folder = Path(folder) / f"edge_{corner}"
+    header, cells = corner_inputs(folder, corner)
+    start = 3e-9
+    victim = sources.pwl_text([0, 1], UI, EDGE, 0, "{vdd_tx}", start - UI)
+    quiet = sources.pwl_text([0], UI, EDGE, 0, "{vdd_tx}", 0)
+    spice.run(lane_deck(f"isolated rising edge, {corner}", header, cells, victim, quiet, quiet,
+                        start + 4e-9, coupling), folder, "edge")
+    times, source, pad, bias, _, _ = read_columns(folder / "waves.txt", 5)
+    difference = pad - bias
+    window = times >= start
+    moment, height = peak(times[window], difference[window])
+    width = half_height_width(times[window], difference[window])
+    after = value_at(times, difference, moment + UI)
+    return height, width, after
+
+
+def run_noise(folder, corner, coupling):
+    folder = Path(folder) / f"noise_{corner}"
+    header, cells = corner_inputs(folder, corner)
+    count = 40
+    edge_bit = count // 2
+    victim = sources.pwl_text([0] * edge_bit + [1] * (count - edge_bit), UI, EDGE, 0, "{vdd_tx}", 0)
+    left = sources.pwl_text(prbs.prbs7(count, LEFT_SEED), UI, EDGE, 0, "{vdd_tx}", 0)
+    right = sources.pwl_text(prbs.prbs7(count, RIGHT_SEED), UI, EDGE, 0, "{vdd_tx}", 0)
+    stop = count * UI + 2e-9
+    spice.run(lane_deck(f"victim edge with prbs neighbours, {corner}", header, cells, victim, left, right,
+                        stop, coupling), folder, "noise")
+    times, source, pad, bias, _, _ = read_columns(folder / "waves.txt", 5)
+    difference = pad - bias
+    moment, height = peak(times, difference, start=edge_bit * UI, stop=edge_bit * UI + UI)
+    split = pulse_start(times, difference, moment)
+    return wrong_polarity(times, difference, split, 1, start=2e-9, stop=times[-1])
+
+
+def run_channel_alone(folder, stop=100e-9):
+    """CPU seconds of a transient of the three-line channel with PRBS on every line."""
+    folder = Path(folder) / "cpu"
+    count = int(stop / UI)
+    lines = []
+    for name, seed in (("left", LEFT_SEED), ("victim", 0x7F), ("right", RIGHT_SEED)):
+        lines.append(f"v{name} {name}_source 0 {sources.pwl_text(prbs.prbs7(count, seed), UI, EDGE, 0, 1.2, 0)}")
+        lines.append(f"r{name} {name}_source {name}_drive {SOURCE_OHMS}")
+        lines.append(f"c{name} {name}_drive tx_{name} 1p")
+        lines.append(f"rfar_{name} rx_{name} 0 50")
+    deck = "\n".join([
+        "* channel alone, prbs on all three lines",
+        f".include {spice.CHANNEL}",
+        *lines,
+        "xtrace tx_left tx_victim tx_right rx_left rx_victim rx_right 0 0 package_trace",
+        ".control",
+        f"tran 1p {stop:.6g} 0 2p",
+        ".endc",
+        ".end",
+        "",
+    ])
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(deck, folder, "cpu")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+# this writes doc/img/channel_loss.png when the bench runs with --plot
+def write_plot(frequencies, insertion, far_end):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    gigahertz = frequencies / 1e9
+    axes.plot(gigahertz, insertion, label="victim insertion loss")
+    axes.plot(gigahertz, far_end, label="far-end crosstalk, one neighbour")
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_xlim(0, gigahertz[-1])
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="lower left")
+    axes.set_title("20 mm package trace, 50 ohm system, no pads")
+    figure.tight_layout()
+    PLOT.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(PLOT)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="typical", choices=sorted(spice.corners()))
+    parser.add_argument("--out", default=str(ROOT / "build" / "runs" / "channel"))
+    parser.add_argument("--plot", action="store_true", help=f"write {PLOT.relative_to(ROOT)}")
+    parser.add_argument("--cpu", action="store_true", help="time a 100 ns transient of the channel alone")
+    args = parser.parse_args(argv)
+    folder = Path(args.out)
+
+    print(f"channel bench, corner {args.corner}, schematic blocks, channel model channel/package_trace.sp")
+    print(f"loss_db_1ghz = {run_loss(folder, args.plot):.3f}")
+    print(f"pulse_fft_error_pct = {run_fft(folder):.3f}")
+
+    coupling = coupling_size()
+    height, width, after = run_edge(folder, args.corner, coupling)
+    print(f"pulse_peak_mv = {1e3 * height:.1f}")
+    print(f"pulse_width_ps = {1e12 * width:.1f}")
+    print(f"tail_mv = {1e3 * after:.1f}")
+    print(f"noise_mv = {1e3 * run_noise(folder, args.corner, coupling):.1f}")
+
+    if args.cpu:
+        print(f"channel_cpu_s_100ns = {run_channel_alone(folder):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

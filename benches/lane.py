@@ -1,0 +1,118 @@
+"""Transistor lane bench: block runs, code choice, then the whole slice with PRBS7."""
+
+import argparse
+import csv
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from pulselane import lane, measure, prbs, spice  # noqa: E402
+
+ROOT = spice.ROOT
+WORDS = 27
+PRERUN_STOP = 16e-9
+RX_RESET_AFTER = 9e-9
+COMPARE_AFTER_WORDS = 5
+SAMPLE_DELAY = lane.WORD_PERIOD / 2
+
+
+def delay_table(header, netlist, folder):
+    """Delay from the delay-line input to the sampling clock at each code, this corner."""
+    deck = (ROOT / "benches" / "delay_line.sp").read_text()
+    title, body = deck.split("\n", 1)
+    text = "\n".join([title, f".include {header}", f".include {netlist}", body])
+    spice.run(text, folder, "delay_line")
+    table = folder / "delay_table.csv"
+    if not table.exists():
+        raise FileNotFoundError(table)
+    delays = {}
+    with open(table) as handle:
+        for row in csv.DictReader(handle):
+            delays[int(row["code"])] = float(row["rise_ps"]) * 1e-12
+    if sorted(delays) != list(range(lane.CODES)):
+        raise ValueError(f"{table}: codes {sorted(delays)} are not 0 to {lane.CODES - 1}")
+    return [delays[code] for code in range(lane.CODES)]
+
+
+def prerun(corner, code, header, netlist, folder):
+    """Short run of the whole slice for the tx word-clock phase and the rx divider's clock edges."""
+    plan = lane.LanePlan(corner, code, 4, lane.WORD_LAUNCH, 1.0, PRERUN_STOP,
+                         prbs.prbs7(4 * lane.WORD_BITS))
+    probes = [("tx_word_clock", "v(tx_word_clock)"), ("divider_clock", "v(xslice.clock_b)")]
+    spice.run(lane.lane_deck(plan, header, netlist, probes, "prerun.dat"), folder, "prerun")
+    time, waves = lane.read_probes(folder / "prerun.dat", probes)
+    tx_edges = [moment for moment, _ in
+                measure.crossings(time, waves["tx_word_clock"], corner.ground_shift + corner.vdd_tx / 2,
+                                  "rise")
+                if moment > lane.TX_RESET_RELEASE]
+    rx_edges = [moment for moment, _ in
+                measure.crossings(time, waves["divider_clock"], corner.vdd / 2, "rise")
+                if moment > PRERUN_STOP / 2]
+    if len(tx_edges) < 2 or len(rx_edges) < 2:
+        raise ValueError("prerun: too few clock edges to time the word launch and the rx reset")
+    return tx_edges[0], rx_edges
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--reset-shift", type=float, default=0.0,
+                        help="move the rx divider's reset release by this many seconds")
+    parser.add_argument("--code", type=int, default=None, help="delay code instead of the chosen one")
+    arguments = parser.parse_args()
+
+    os.environ.setdefault("SIGNOFF_CORNER", arguments.corner)
+    folder = Path(arguments.out or ROOT / "build" / "runs" / f"lane_{arguments.corner}")
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = lane.corner_from_environment(arguments.corner)
+    files = spice.environment_files()
+    if files is None:
+        files = spice.corner_files(folder, corner.name)
+    header, netlist = files
+
+    # block runs and the code
+    delays = delay_table(header, netlist, folder / "delay_line")
+    code, phase_error = lane.choose_code(delays)
+    if arguments.code is not None:
+        code = arguments.code
+    print(f"delay code {code} chosen by the phase rule, phase error {phase_error * 1e12:.1f} ps")
+    print(f"code_delay_ps = {delays[code] * 1e12:.1f}")
+
+    first_word_edge, rx_edges = prerun(corner, code, header, netlist, folder / "prerun")
+    period = rx_edges[-1] - rx_edges[-2]
+    cycles = max(0, int((RX_RESET_AFTER - rx_edges[-1]) // period) + 1)
+    release = rx_edges[-1] + cycles * period + period / 2 + arguments.reset_shift
+    print(f"tx word clock rises at {first_word_edge * 1e9:.3f} ns; rx divider reset released at "
+          f"{release * 1e9:.3f} ns, midway between delayed clock edges")
+
+    # whole transistor deck
+    bits = prbs.prbs7(WORDS * lane.WORD_BITS, lane.DATA_SEEDS["data"])
+    launch = first_word_edge + lane.WORD_LAUNCH
+    stop = launch + WORDS * lane.WORD_PERIOD
+    plan = lane.LanePlan(corner, code, WORDS, launch, release, stop, bits)
+    text = lane.lane_deck(plan, header, netlist)
+    log = spice.run(text, folder, "lane")
+    start = release + COMPARE_AFTER_WORDS * lane.WORD_PERIOD
+    result = lane.analyse(plan, folder / "lane.dat", log, prbs.prbs7(127, lane.DATA_SEEDS["data"]),
+                          start, SAMPLE_DELAY)
+
+    print(f"errors = {result.errors}")
+    print(f"bits = {result.bits}")
+    print(f"alignment_bits = {result.offset}")
+    print("alignment predicted by the link model: not available, the model is not built yet")
+    print(f"eye_ui = {result.eye_ui:.4f}")
+    print(f"tx_power_mw = {result.tx_power * 1e3:.3f}")
+    print(f"rx_power_mw = {result.rx_power * 1e3:.3f}")
+    print(f"energy_pj_per_bit = {result.energy_pj_per_bit:.3f}")
+    print(f"simulated_bits = {result.simulated_bits}")
+    print(f"timepoints_per_bit = {result.timepoints / result.simulated_bits:.1f}")
+    print(f"cpu_seconds_per_bit = {result.cpu_seconds / result.simulated_bits:.3f}")
+    print(f"delay_code = {code}")
+    print("figures from the schematic (transistor deck), corner " + corner.name)
+
+
+if __name__ == "__main__":
+    main()

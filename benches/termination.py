@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Termination run: bias wander and the smallest pulse at the RX pad under 1010 and PRBS7."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import channel  # noqa: E402
+from channel import UI, EDGE, LEFT_SEED, RIGHT_SEED, ROOT  # noqa: E402
+from pulselane import prbs, sources, spice  # noqa: E402
+
+THRESHOLD = 0.060
+LEAD_BITS = 6
+VICTIM_SEED = 0x7F
+PATTERNS = {
+    "1010": [1, 0] * 32,
+    "prbs7": prbs.prbs7(127, VICTIM_SEED),
+}
+
+
+def bias_excursion(times, bias):
+    """Largest deviation of the bias node from its value at time zero (the operating point)."""
+    times, bias = channel.as_waveform(times, bias)
+    return float(np.max(np.abs(bias - bias[0])))
+
+
+def edge_pulses(times, values, edges, delay, ui=UI):
+    """Signed peak of values for each edge, searched within half a UI of edge time plus delay.
+
+    The peak is taken in the edge's own polarity and returned times that polarity,
+    so a pulse of the right sign is positive and a missing one is zero or less.
+    """
+    times, values = channel.as_waveform(times, values)
+    if not edges:
+        raise ValueError("no edges")
+    found = []
+    for moment, polarity in edges:
+        centre = moment + delay
+        if centre - ui / 2 < times[0] or centre + ui / 2 > times[-1]:
+            raise ValueError(f"edge at {moment:g} s has no full window in the waveform")
+        _, height = channel.peak(times, values, centre - ui / 2, centre + ui / 2, polarity)
+        found.append(polarity * height)
+    return found
+
+
+def arrival_delay(times, values, edges, ui=UI):
+    """Delay from the first edge to its pulse peak, which must lie within one UI."""
+    moment, polarity = edges[0]
+    top, _ = channel.peak(times, values, moment, moment + ui, polarity)
+    return top - moment
+
+
+def run_pattern(folder, corner, name, bits, coupling):
+    folder = Path(folder) / f"{corner}_{name}"
+    header, cells = channel.corner_inputs(folder, corner)
+    sent = [0] * LEAD_BITS + list(bits)
+    count = len(sent)
+    victim = sources.pwl_text(sent, UI, EDGE, 0, "{vdd_tx}", 0)
+    left = sources.pwl_text(prbs.prbs7(count, LEFT_SEED), UI, EDGE, 0, "{vdd_tx}", 0)
+    right = sources.pwl_text(prbs.prbs7(count, RIGHT_SEED), UI, EDGE, 0, "{vdd_tx}", 0)
+    stop = count * UI + 1e-9
+    spice.run(channel.lane_deck(f"termination run, {name}, {corner}", header, cells, victim, left, right,
+                                stop, coupling), folder, "termination")
+
+    times, source, pad, bias, _, _ = channel.read_columns(folder / "waves.txt", 5)
+    edges = channel.edge_times(times, source)
+    if len(edges) != sum(1 for a, b in zip(sent, sent[1:]) if a != b):
+        raise ValueError(f"{len(edges)} edges found in the source, pattern has a different count")
+
+    delay = arrival_delay(times, pad - bias, edges)
+    moving = edge_pulses(times, pad - bias, edges, delay)
+    fixed = edge_pulses(times, pad - bias[0], edges, delay)
+    return {
+        "bits": len(bits),
+        "edges": len(edges),
+        "excursion": bias_excursion(times, bias),
+        "pulse": min(moving),
+        "pulse_fixed": min(fixed),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(spice.corners()), help="one corner (default all three)")
+    parser.add_argument("--out", default=str(ROOT / "build" / "runs" / "termination"))
+    args = parser.parse_args(argv)
+    corners = [args.corner] if args.corner else ["typical", "slow", "fast"]
+    coupling = channel.coupling_size()
+
+    for corner in corners:
+        for name, bits in PATTERNS.items():
+            result = run_pattern(args.out, corner, name, bits, coupling)
+            worst = min(result["pulse"], result["pulse_fixed"])
+            print(f"corner {corner}, pattern {name}, {result['bits']} bits, {result['edges']} edges, "
+                  f"schematic blocks, neighbours on prbs7")
+            print(f"bias_excursion_mv = {1e3 * result['excursion']:.1f}")
+            print(f"min_pulse_mv = {1e3 * result['pulse']:.1f}")
+            print(f"min_pulse_fixed_mv = {1e3 * result['pulse_fixed']:.1f}")
+            print(f"min_overdrive_mv = {1e3 * (worst - THRESHOLD):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+.subckt slice word0 word1 word2 word3 word4 word5 word6 word7 clock_1g tx_reset_n tx_word_clock
++ data_pad_tx clock_pad_tx data_pad_rx clock_pad_rx code0 code1 code2 code3 code4 code5 rx_reset_n
++ rx_word0 rx_word1 rx_word2 rx_word3 rx_word4 rx_word5 rx_word6 rx_word7 rx_word_clock
++ vdd_tx vss_tx vdd vss
+
+* tx die
+xtx_divider clock_1g tx_reset_n clock_500m tx_word_clock vdd_tx vss_tx tx_clock_divider
+xserializer word0 word1 word2 word3 word4 word5 word6 word7 clock_500m tx_word_clock even_tx odd_tx
++ vdd_tx vss_tx serializer_8to2
+xdata_mux even_tx odd_tx clock_1g data_line vdd_tx vss_tx mux_2to1
+xclock_mux vdd_tx vss_tx clock_1g clock_line vdd_tx vss_tx mux_2to1
+xdata_driver data_line data_pad_tx vdd_tx vss_tx tx_driver
+xclock_driver clock_line clock_pad_tx vdd_tx vss_tx tx_driver
+
+* rx die, data
+xdata_termination data_pad_rx data_bias vdd vss rx_termination
+xdata_receiver data_pad_rx data_nrz vdd vss pulse_receiver
+
+* rx die, forwarded clock
+xclock_termination clock_pad_rx clock_bias vdd vss rx_termination
+xclock_receiver clock_pad_rx clock_nrz vdd vss pulse_receiver
+xdelay_line clock_nrz clock_delayed code0 code1 code2 code3 code4 code5 vdd vss delay_line
+xclock_buffer clock_delayed clock clock_b vdd vss clock_buffer
+
+* one sampler drawn out, fifteen more as their clock load plus the tree wire
+xsampler data_nrz clock clock_b even odd vdd vss sampler
+xsampler_load clock vss cparasitic c=450f ; 15 x 20 ff clock input and 150 ff of tree wire
+xsampler_load_b clock_b vss cparasitic c=450f ; same on the complement
+
+* word path
+xrx_divider clock_b rx_reset_n phase0 phase1 rx_word_clock vdd vss rx_clock_divider
+xdeserializer even odd phase0 phase1 rx_word_clock rx_word0 rx_word1 rx_word2 rx_word3 rx_word4
++ rx_word5 rx_word6 rx_word7 vdd vss deserializer_2to8
+xword_clock_load rx_word_clock vss cparasitic c=50f ; word clock wire to the logic
+
+.ends slice

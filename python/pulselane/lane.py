@@ -1,0 +1,294 @@
+"""The transistor lane: block runs, code choice, the whole deck and its figures."""
+
+import math
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, prbs, sources, spice
+
+UI = 500e-12
+BITRATE = 1.0 / UI
+WORD_BITS = 8
+WORD_PERIOD = WORD_BITS * UI
+CLOCK_PERIOD = 2 * UI
+
+CODE_BITS = 6
+CODES = 1 << CODE_BITS
+
+# bench sources
+CLOCK_EDGE = 50e-12
+CLOCK_SOURCE_OHMS = 100
+WORD_EDGE = 60e-12
+WORD_SOURCE_OHMS = 1000
+WORD_LAUNCH = 200e-12
+AGGRESSOR_EDGE = 40e-12
+AGGRESSOR_SOURCE_OHMS = 100
+MUX_DELAY_ESTIMATE = 60e-12
+
+# clock_buffer load in the slice: fifteen more samplers and the tree wire,
+# each phase, as written in blocks/slice.sp
+TX_RESET_RELEASE = 3.25e-9
+DATA_SEEDS = {"data": 0x7F, "data_left": 0x35, "data_right": 0x5A,
+              "clock_left": 0x19, "clock_right": 0x66}
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    vdd_tx: float
+    ground_shift: float
+    temp: float
+
+
+def corner_from_environment(default="typical"):
+    name = os.environ.get("SIGNOFF_CORNER", default)
+    table = spice.corners().get(name)
+    if "SIGNOFF_VDD" in os.environ:
+        return Corner(name, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_TX"]),
+                      float(os.environ["SIGNOFF_GROUND_SHIFT"]), float(os.environ["SIGNOFF_TEMP"]))
+    if table is None:
+        raise KeyError(f"unknown corner {name}")
+    return Corner(name, table["vdd"], table["params"]["vdd_tx"], table["params"]["ground_shift"],
+                  table["temp"])
+
+
+def wrap(value, period):
+    """value folded into [-period/2, period/2)."""
+    return (value + period / 2) % period - period / 2
+
+
+def choose_code(delays, centre=0.0, ui=UI):
+    """Delay code that puts the sampling edge in the middle of the data eye.
+
+    Data and clock pulses cross the same mux, driver, channel, termination and
+    receiver, so a data edge and a clock edge leave the two receivers together.
+    With D(c) the delay from the delay-line input to the sampling clock at code c,
+    and the sampler's aperture centred `centre` after its clock edge, the phase
+    error of code c is
+
+        e(c) = wrap(D(c) + centre - ui/2, ui)
+
+    and the chosen code is the one with the smallest |e(c)|. The link model
+    replaces this choice with the code that training finds.
+    """
+    delays = list(delays)
+    if len(delays) != CODES:
+        raise ValueError(f"{len(delays)} delays, expected {CODES}")
+    errors = [abs(wrap(delay + centre - ui / 2, ui)) for delay in delays]
+    best = min(range(CODES), key=lambda code: (errors[code], abs(code - CODES // 2)))
+    return best, wrap(delays[best] + centre - ui / 2, ui)
+
+
+def code_levels(code):
+    return [(code >> bit) & 1 for bit in range(CODE_BITS)]
+
+
+def _root():
+    return spice.ROOT
+
+
+def includes(header, netlist):
+    """Model, cell and slice include lines shared by every deck of the lane."""
+    return "\n".join([
+        f".include {header}",
+        f".include {netlist}",
+        f".include {spice.stdcell_spice()}",
+        f".include {_root() / 'blocks' / 'slice.sp'}",
+        f".include {spice.CHANNEL}",
+    ])
+
+
+def _supplies(corner):
+    return f"""
+.param vdd={corner.vdd} vdd_tx={corner.vdd_tx} ground_shift={corner.ground_shift}
+vground_tx vss_tx 0 {{ground_shift}}
+vsupply_tx vdd_tx vss_tx {{vdd_tx}}
+vsupply_rx vdd 0 {{vdd}}
+vsupply_tx_neighbours vdd_tx_neighbours vss_tx {{vdd_tx}}
+vsupply_rx_neighbours vdd_neighbours 0 {{vdd}}
+"""
+
+
+def _clock_source(stop):
+    period = CLOCK_PERIOD
+    return (f"vclock clock_source vss_tx PULSE(0 {{vdd_tx}} {period / 4:.6g} {CLOCK_EDGE:.6g} "
+            f"{CLOCK_EDGE:.6g} {period / 2 - CLOCK_EDGE:.6g} {period:.6g})\n"
+            f"rclock clock_source clock_1g {CLOCK_SOURCE_OHMS}\n")
+
+
+def clock_edges(stop):
+    """Rising 50 % times of the TX clock source."""
+    first = CLOCK_PERIOD / 4 + CLOCK_EDGE / 2
+    return np.arange(first, stop, CLOCK_PERIOD)
+
+
+def _level_source(name, node, reference, level, ohms, edge_time=None, final=None):
+    if edge_time is None:
+        return f"v{name} {name}_source {reference} {level}\nr{name} {name}_source {node} {ohms}\n"
+    return (f"v{name} {name}_source {reference} PWL(0 {level} {edge_time:.6g} {level} "
+            f"{edge_time + WORD_EDGE:.6g} {final})\nr{name} {name}_source {node} {ohms}\n")
+
+
+def _aggressor(name, pad, ground, supply, bits, delay):
+    pwl = sources.pwl_text(bits, UI, AGGRESSOR_EDGE, 0, "{vdd_tx}", delay)
+    return (f"v{name} {name}_source vss_tx {pwl}\n"
+            f"r{name} {name}_source {name}_input {AGGRESSOR_SOURCE_OHMS}\n"
+            f"x{name}_driver {name}_input {pad} {supply} vss_tx tx_driver\n")
+
+
+def _neighbour_termination(name, pad):
+    return f"x{name}_termination {pad} {name}_bias vdd_neighbours 0 rx_termination\n"
+
+
+@dataclass
+class LanePlan:
+    corner: Corner
+    code: int
+    words: int
+    word_launch: float
+    rx_reset_release: float
+    stop: float
+    sent_bits: list = field(default_factory=list)
+    probes: list = field(default_factory=list)
+
+
+PROBES = [
+    ("data_nrz", "v(xslice.data_nrz)"),
+    ("clock_nrz", "v(xslice.clock_nrz)"),
+    ("sample_clock", "v(xslice.clock)"),
+    ("rx_word_clock", "v(rx_word_clock)"),
+] + [(f"rx_word{bit}", f"v(rx_word{bit})") for bit in range(WORD_BITS)] + [
+    ("tx_current", "i(vsupply_tx)"),
+    ("rx_current", "i(vsupply_rx)"),
+]
+
+
+def lane_deck(plan, header, netlist, probes=None, data="lane.dat"):
+    probes = PROBES if probes is None else probes
+    corner = plan.corner
+    bits = plan.sent_bits
+    lines = [f"* iglpulselane transistor lane, {corner.name}, code {plan.code}",
+             includes(header, netlist), _supplies(corner), _clock_source(plan.stop)]
+
+    # tx word, launched after each rising edge of the tx word clock
+    word_bits = [bits[bit::WORD_BITS] for bit in range(WORD_BITS)]
+    for bit in range(WORD_BITS):
+        pwl = sources.pwl_text(word_bits[bit], WORD_PERIOD, WORD_EDGE, 0, "{vdd_tx}", plan.word_launch)
+        lines.append(f"vword{bit} word{bit}_source vss_tx {pwl}")
+        lines.append(f"rword{bit} word{bit}_source word{bit} {WORD_SOURCE_OHMS}")
+
+    # resets and delay code
+    lines.append(_level_source("tx_reset", "tx_reset_n", "vss_tx", 0, WORD_SOURCE_OHMS,
+                               TX_RESET_RELEASE, "{vdd_tx}"))
+    lines.append(_level_source("rx_reset", "rx_reset_n", "0", 0, WORD_SOURCE_OHMS,
+                               plan.rx_reset_release, "{vdd}"))
+    for bit, level in enumerate(code_levels(plan.code)):
+        lines.append(_level_source(f"code{bit}", f"code{bit}", "0", "{vdd}" if level else 0,
+                                   WORD_SOURCE_OHMS))
+
+    # the slice and its two channels
+    word_ports = " ".join(f"word{bit}" for bit in range(WORD_BITS))
+    rx_ports = " ".join(f"rx_word{bit}" for bit in range(WORD_BITS))
+    code_ports = " ".join(f"code{bit}" for bit in range(CODE_BITS))
+    lines.append(f"xslice {word_ports} clock_1g tx_reset_n tx_word_clock data_pad_tx clock_pad_tx "
+                 f"data_pad_rx clock_pad_rx {code_ports} rx_reset_n {rx_ports} rx_word_clock "
+                 f"vdd_tx vss_tx vdd 0 slice")
+    lines.append("xdata_channel data_left_tx data_pad_tx data_right_tx data_left_rx data_pad_rx "
+                 "data_right_rx vss_tx 0 package_trace")
+    lines.append("xclock_channel clock_left_tx clock_pad_tx clock_right_tx clock_left_rx "
+                 "clock_pad_rx clock_right_rx vss_tx 0 package_trace")
+
+    # neighbours: own prbs through a real driver, terminated as the victim
+    count = len(bits) + 8
+    aggressor_delay = clock_edges(plan.stop)[0] + MUX_DELAY_ESTIMATE
+    for name in ("data_left", "data_right", "clock_left", "clock_right"):
+        line, side = name.rsplit("_", 1)
+        pad_tx = f"{line}_{side}_tx"
+        pad_rx = f"{line}_{side}_rx"
+        neighbour_bits = prbs.prbs7(count, DATA_SEEDS[name])
+        lines.append(_aggressor(name, pad_tx, "vss_tx", "vdd_tx_neighbours", neighbour_bits,
+                                aggressor_delay))
+        lines.append(_neighbour_termination(name, pad_rx))
+
+    vectors = " ".join(expression for _, expression in probes)
+    lines.append(f"""
+.options method=gear reltol=1e-3
+.tran 2p {plan.stop:.6g}
+.control
+run
+rusage all
+wrdata {data} {vectors}
+.endc
+.end
+""")
+    return "\n".join(lines)
+
+
+@dataclass
+class LaneResult:
+    errors: int
+    bits: int
+    offset: int
+    eye_ui: float
+    eye_phase: float
+    tx_power: float
+    rx_power: float
+    energy_pj_per_bit: float
+    timepoints: int
+    cpu_seconds: float
+    simulated_bits: int
+    first_compared: float
+
+
+def read_probes(path, probes=None):
+    probes = PROBES if probes is None else probes
+    columns = spice.read_wrdata(path)
+    if len(columns) != 2 * len(probes):
+        raise ValueError(f"{path}: {len(columns)} columns, expected {2 * len(probes)}")
+    time = np.asarray(columns[0])
+    return time, {name: np.asarray(columns[2 * index + 1]) for index, (name, _) in enumerate(probes)}
+
+
+def received_words(time, probes, vdd, start, sample_delay):
+    """RX words read sample_delay after each rising word-clock edge past start."""
+    edges = [moment for moment, direction in
+             measure.crossings(time, probes["rx_word_clock"], vdd / 2, "rise") if moment > start]
+    moments = [edge + sample_delay for edge in edges if edge + sample_delay < time[-1]]
+    if not moments:
+        raise ValueError("no word-clock edge after the start of the compare window")
+    levels = [measure.sample_levels(time, probes[f"rx_word{bit}"], moments, vdd / 2)
+              for bit in range(WORD_BITS)]
+    words = [sum(int(levels[bit][index]) << bit for bit in range(WORD_BITS))
+             for index in range(len(moments))]
+    return words, moments
+
+
+def analyse(plan, data_path, log_text, pattern, start, sample_delay):
+    time, probes = read_probes(data_path)
+    vdd = plan.corner.vdd
+    words, moments = received_words(time, probes, vdd, start, sample_delay)
+    received = measure.unpack_words(words)
+    errors, compared, offset = measure.compare_bits(received, pattern)
+
+    # latch-output eye over the compared span
+    window_start = moments[0] - WORD_PERIOD * 3
+    window_stop = moments[-1] - WORD_PERIOD
+    crossings = [moment for moment, _ in measure.crossings(time, probes["data_nrz"], vdd / 2)
+                 if window_start <= moment <= window_stop]
+    width, phase = measure.eye_width(crossings, UI)
+
+    # supply power over whole words
+    power_stop = window_start + WORD_PERIOD * math.floor((window_stop - window_start) / WORD_PERIOD)
+    tx_power = measure.average_power(time, probes["tx_current"], plan.corner.vdd_tx, window_start,
+                                     power_stop)
+    rx_power = measure.average_power(time, probes["rx_current"], plan.corner.vdd, window_start,
+                                     power_stop)
+    energy = measure.energy_per_bit(tx_power + rx_power, BITRATE)
+    timepoints, seconds = measure.read_rusage(log_text)
+    return LaneResult(errors, compared, offset, width / UI, phase, tx_power, rx_power, energy * 1e12,
+                      timepoints, seconds, int(round(plan.stop / UI)), moments[0])

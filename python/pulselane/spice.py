@@ -1,0 +1,161 @@
+"""ngspice runs for the project's own benches and make targets.
+
+Sign-off runs supply their own header and cells through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST; runs outside sign-off build the same two files here from the
+locked corner table, so a bench sees one form in both cases.
+"""
+
+import math
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "lane.limits.toml"
+BLOCKS = ROOT / "blocks"
+CHANNEL = ROOT / "channel" / "package_trace.sp"
+
+
+def pdk_root():
+    path = os.environ.get("PDK_ROOT")
+    if not path:
+        raise RuntimeError("PDK_ROOT is not set")
+    return Path(path)
+
+
+def models_dir():
+    return pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
+def stdcell_spice():
+    return pdk_root() / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def header_text(corner_name, mismatch=False, seed=1):
+    corner = corners().get(corner_name)
+    if corner is None:
+        raise KeyError(f"unknown corner {corner_name}")
+    process = corner["process"]
+    res = corner.get("res", "typ")
+    cap = corner.get("cap", "typ")
+    hbt = corner.get("hbt", "typ")
+    suffix = "_mismatch" if mismatch else ""
+    models = models_dir()
+    lines = [
+        f"* {corner_name}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}{suffix}",
+        f".lib {models}/cornerMOShv.lib mos_{process}{suffix}",
+        f".lib {models}/cornerRES.lib res_{res}{suffix}",
+        f".lib {models}/cornerCAP.lib cap_{cap}{suffix}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}{suffix}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".option seed={seed}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    for name, value in corner.get("params", {}).items():
+        lines.append(f".param {name}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def cells_text(names=None):
+    """Subcircuits of the named blocks (default every block but the slice)."""
+    if names is None:
+        names = sorted(p.stem for p in BLOCKS.glob("*.sp") if p.stem != "slice")
+    parts = []
+    for name in names:
+        parts.append((BLOCKS / f"{name}.sp").read_text())
+    return "\n".join(parts)
+
+
+def spiceinit_text():
+    osdi = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ngbehavior=hsa"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        lines.append(f"osdi '{osdi / name}'")
+    return "\n".join(lines) + "\n"
+
+
+def corner_files(folder, corner_name, cells=None, mismatch=False, seed=1):
+    """Header and cells as sign-off would give them; returns their paths."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    netlist = folder / "cells.spice"
+    header.write_text(header_text(corner_name, mismatch, seed))
+    netlist.write_text(cells_text(cells))
+    return header, netlist
+
+
+def environment_files():
+    """Header and cells from sign-off's environment, or None outside sign-off."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        return Path(header), Path(netlist)
+    return None
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(deck_text, folder, name="run", timeout=None):
+    """Run one batch deck in folder; returns the log text, raises on any error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=folder,
+            stdout=out,
+            stderr=subprocess.STDOUT,
+            timeout=timeout,
+            env=dict(os.environ, HOME=str(folder)),
+        )
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode}, see {log}")
+    for pattern in (r"^Error", r"\berror\b.*:", r"doAnalyses:", r"simulation\(s\) aborted",
+                    r"Timestep too small", r"measure .* failed"):
+        match = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+        if match:
+            line = text[match.start():text.find("\n", match.start())]
+            raise SimulationError(f"ngspice reported '{line.strip()}', see {log}")
+    return text
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file as a list of float lists (x, y pairs)."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(path)
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number row") from None
+        if not all(math.isfinite(field) for field in row):
+            raise ValueError(f"{path}:{number}: value that is not finite")
+        rows.append(row)
+    if not rows:
+        raise ValueError(f"{path}: no data")
+    width = len(rows[0])
+    if any(len(row) != width for row in rows):
+        raise ValueError(f"{path}: ragged rows")
+    return [list(column) for column in zip(*rows)]

@@ -1,0 +1,246 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import channel  # noqa: E402
+import termination  # noqa: E402
+
+PS = 1e-12
+TIMES = np.arange(0, 4000) * PS
+
+
+def gaussian(height, centre, sigma, times=TIMES):
+    return height * np.exp(-0.5 * ((times - centre) / sigma) ** 2)
+
+
+def triangle(height, centre, half_base, times=TIMES):
+    return height * np.clip(1 - np.abs(times - centre) / half_base, 0, None)
+
+
+# loss
+
+def test_loss_is_positive_and_read_at_the_frequency():
+    frequencies = np.linspace(0, 10e9, 101)
+    gains = -1.0 * frequencies / 1e9
+    assert channel.loss_at(frequencies, gains, 3e9) == pytest.approx(3.0)
+    assert channel.loss_at(frequencies, gains, 1.05e9) == pytest.approx(1.05)
+
+
+def test_loss_outside_the_sweep_raises():
+    frequencies = np.linspace(1e6, 10e9, 101)
+    with pytest.raises(ValueError):
+        channel.loss_at(frequencies, -frequencies / 1e9, 20e9)
+
+
+# peak, width and tail
+
+def test_peak_of_a_gaussian():
+    moment, height = channel.peak(TIMES, gaussian(0.2, 1000 * PS, 80 * PS))
+    assert height == pytest.approx(0.2)
+    assert moment == pytest.approx(1000 * PS)
+
+
+def test_peak_picks_the_larger_pulse_in_either_order():
+    first = gaussian(0.2, 1000 * PS, 50 * PS) + gaussian(0.1, 2500 * PS, 50 * PS)
+    second = gaussian(0.1, 1000 * PS, 50 * PS) + gaussian(0.2, 2500 * PS, 50 * PS)
+    assert channel.peak(TIMES, first) == pytest.approx((1000 * PS, 0.2))
+    assert channel.peak(TIMES, second) == pytest.approx((2500 * PS, 0.2))
+
+
+def test_peak_in_a_window_and_of_negative_polarity():
+    values = gaussian(0.2, 1000 * PS, 50 * PS) + gaussian(0.05, 2500 * PS, 50 * PS)
+    assert channel.peak(TIMES, values, 2000 * PS, 3000 * PS) == pytest.approx((2500 * PS, 0.05))
+    values = gaussian(0.2, 1000 * PS, 50 * PS) - gaussian(0.05, 2500 * PS, 50 * PS)
+    assert channel.peak(TIMES, values, polarity=-1) == pytest.approx((2500 * PS, -0.05))
+    with pytest.raises(ValueError):
+        channel.peak(TIMES, values, 5000 * PS, 6000 * PS)
+
+
+def test_width_of_a_gaussian():
+    sigma = 85 * PS
+    width = channel.half_height_width(TIMES, gaussian(0.2, 1500 * PS, sigma))
+    assert width == pytest.approx(2 * math.sqrt(2 * math.log(2)) * sigma, rel=1e-3)
+
+
+def test_width_of_a_triangle_on_a_baseline():
+    values = 0.03 + triangle(0.2, 1500 * PS, 200 * PS)
+    assert channel.half_height_width(TIMES, values, baseline=0.03) == pytest.approx(200 * PS, rel=1e-3)
+    assert channel.half_height_width(TIMES, values) == pytest.approx(2 * 200 * PS * (1 - 0.085 / 0.2), rel=1e-3)
+
+
+def test_width_of_a_pulse_that_never_returns_raises():
+    values = np.where(TIMES > 1000 * PS, 0.2, 0.0)
+    with pytest.raises(ValueError):
+        channel.half_height_width(TIMES, values)
+
+
+def test_tail_one_ui_after_the_peak_keeps_its_sign():
+    pulse = gaussian(0.2, 1000 * PS, 60 * PS)
+    step = np.where(TIMES > 1200 * PS, 1.0, 0.0)
+    assert channel.tail(TIMES, pulse + 0.02 * step) == pytest.approx(0.02, abs=1e-6)
+    assert channel.tail(TIMES, pulse - 0.015 * step) == pytest.approx(-0.015, abs=1e-6)
+    late = np.where(TIMES > 1700 * PS, 1.0, 0.0)
+    assert channel.tail(TIMES, pulse + 0.02 * late) == pytest.approx(0.0, abs=1e-6)
+
+
+# wrong-polarity noise
+
+def test_wrong_polarity_picks_the_larger_of_both_sides():
+    victim = gaussian(0.2, 2000 * PS, 60 * PS)
+    early = gaussian(0.010, 800 * PS, 40 * PS)
+    late = gaussian(0.025, 3200 * PS, 40 * PS)
+    assert channel.wrong_polarity(TIMES, victim + early - late, 1800 * PS) == pytest.approx(0.025)
+    early = gaussian(0.025, 800 * PS, 40 * PS)
+    late = gaussian(0.010, 3200 * PS, 40 * PS)
+    assert channel.wrong_polarity(TIMES, victim + early - late, 1800 * PS) == pytest.approx(0.025)
+
+
+def test_wrong_polarity_ignores_right_polarity():
+    victim = gaussian(0.2, 2000 * PS, 60 * PS)
+    early = -gaussian(0.030, 800 * PS, 40 * PS)
+    late = gaussian(0.040, 3200 * PS, 40 * PS)
+    assert channel.wrong_polarity(TIMES, victim + early + late, 1650 * PS) == pytest.approx(0.0, abs=1e-5)
+
+
+def test_wrong_polarity_of_a_falling_edge():
+    victim = -gaussian(0.2, 2000 * PS, 60 * PS)
+    early = -gaussian(0.012, 800 * PS, 40 * PS)
+    late = gaussian(0.007, 3200 * PS, 40 * PS)
+    assert channel.wrong_polarity(TIMES, victim + early + late, 1800 * PS, edge=-1) == pytest.approx(0.012)
+
+
+def test_pulse_start_walks_back_to_the_foot():
+    values = triangle(0.2, 2000 * PS, 200 * PS)
+    start = channel.pulse_start(TIMES, values, 2000 * PS, fraction=0.1)
+    assert start == pytest.approx(1819 * PS, abs=1.5 * PS)
+    with pytest.raises(ValueError):
+        channel.pulse_start(TIMES, values, 2000.5 * PS)
+
+
+# fft reconstruction
+
+def test_reconstruction_against_a_time_domain_convolution():
+    period = 20e-9
+    step = 0.25 * PS
+    sigma = 10 * PS
+    delay = 300 * PS
+    frequencies = np.arange(0, 1001) / period
+    transfer = 0.5 * np.exp(-2 * (np.pi * sigma * frequencies) ** 2 - 2j * np.pi * frequencies * delay)
+    grid, values = channel.reconstruct(channel.TEST_PULSE, frequencies, transfer, period, step)
+
+    _, source = channel.pwl_samples(channel.TEST_PULSE, period, step)
+    offsets = np.arange(-400, 401) * step
+    kernel = np.exp(-0.5 * (offsets / sigma) ** 2)
+    smoothed = np.convolve(source, kernel / kernel.sum(), mode="same")
+    expected = 0.5 * np.interp(grid - delay, grid, smoothed)
+
+    moment, height = channel.peak(grid, values)
+    assert height == pytest.approx(0.5, abs=0.01)
+    assert 1.02e-9 + delay <= moment <= 1.08e-9 + delay
+    assert channel.reconstruction_error_pct(grid, values, grid, expected) < 0.5
+    assert channel.reconstruction_error_pct(grid, values, grid, 2 * expected) > 40
+
+
+def test_reconstruction_needs_a_grid_from_zero_at_one_over_period():
+    period = 20e-9
+    with pytest.raises(ValueError):
+        channel.reconstruct(channel.TEST_PULSE, np.arange(1, 1001) / period, np.ones(1000), period, PS)
+    with pytest.raises(ValueError):
+        channel.reconstruct(channel.TEST_PULSE, np.arange(0, 1001) / (2 * period), np.ones(1001), period, PS)
+
+
+def test_reconstruction_error_is_a_share_of_the_peak():
+    reference = gaussian(0.2, 1500 * PS, 80 * PS)
+    assert channel.reconstruction_error_pct(TIMES, reference + 0.004, TIMES, reference) == pytest.approx(2.0)
+    assert channel.reconstruction_error_pct(TIMES, 2 * reference, TIMES, reference) == pytest.approx(100.0)
+    assert channel.reconstruction_error_pct(TIMES, -reference, TIMES, reference) == pytest.approx(200.0)
+
+
+# edges and termination figures
+
+def test_edge_times_and_polarity():
+    bits = [0, 1, 1, 0, 1, 0]
+    values = np.repeat(bits, 500).astype(float)
+    times = np.arange(values.size) * PS
+    edges = channel.edge_times(times, values)
+    assert [polarity for _, polarity in edges] == [1, -1, 1, -1]
+    assert [round(moment / PS) for moment, _ in edges] == [500, 1500, 2000, 2500]
+    assert channel.edge_times(times, values, polarity=-1)[0][0] == pytest.approx(1499.5 * PS)
+
+
+def test_bias_excursion_takes_either_sign():
+    bias = 0.55 + gaussian(0.005, 1000 * PS, 100 * PS) - gaussian(0.012, 3000 * PS, 100 * PS)
+    assert termination.bias_excursion(TIMES, bias) == pytest.approx(0.012)
+    bias = 0.55 - gaussian(0.005, 1000 * PS, 100 * PS) + gaussian(0.012, 3000 * PS, 100 * PS)
+    assert termination.bias_excursion(TIMES, bias) == pytest.approx(0.012)
+
+
+def test_edge_pulses_signed_in_both_orders():
+    values = gaussian(0.20, 1200 * PS, 60 * PS) - gaussian(0.15, 2700 * PS, 60 * PS)
+    edges = [(1000 * PS, 1), (2500 * PS, -1)]
+    assert termination.edge_pulses(TIMES, values, edges, 200 * PS) == pytest.approx([0.20, 0.15])
+    values = gaussian(0.15, 1200 * PS, 60 * PS) - gaussian(0.20, 2700 * PS, 60 * PS)
+    assert min(termination.edge_pulses(TIMES, values, edges, 200 * PS)) == pytest.approx(0.15)
+
+
+def test_edge_pulse_of_the_wrong_sign_is_not_positive():
+    values = -gaussian(0.05, 1200 * PS, 60 * PS)
+    assert termination.edge_pulses(TIMES, values, [(1000 * PS, 1)], 200 * PS)[0] <= 0
+
+
+def test_edge_without_a_full_window_raises():
+    values = gaussian(0.2, 3900 * PS, 60 * PS)
+    with pytest.raises(ValueError):
+        termination.edge_pulses(TIMES, values, [(3800 * PS, 1)], 100 * PS)
+
+
+def test_arrival_delay():
+    values = gaussian(0.2, 1230 * PS, 60 * PS)
+    assert termination.arrival_delay(TIMES, values, [(1000 * PS, 1)]) == pytest.approx(230 * PS)
+
+
+# waveform files
+
+def test_missing_waveform_file_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        channel.read_columns(tmp_path / "waves.txt", 2)
+
+
+def test_garbled_waveform_file_raises(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("0 0.1 0 0.2\n1e-12 0.1 garbled 0.2\n")
+    with pytest.raises(ValueError):
+        channel.read_columns(path, 2)
+    path.write_text("")
+    with pytest.raises(ValueError):
+        channel.read_columns(path, 2)
+
+
+def test_waveform_file_with_the_wrong_columns_raises(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("0 0.1 0 0.2\n1e-12 0.1 1e-12 0.2\n")
+    with pytest.raises(ValueError):
+        channel.read_columns(path, 3)
+    path.write_text("0 0.1 0 0.2\n1e-12 0.1 2e-12 0.2\n")
+    with pytest.raises(ValueError):
+        channel.read_columns(path, 2)
+
+
+def test_waveform_file_is_read_by_column(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("0 0.1 0 0.2\n1e-12 0.3 1e-12 0.4\n")
+    times, first, second = channel.read_columns(path, 2)
+    assert list(times) == [0, 1e-12]
+    assert list(first) == [0.1, 0.3]
+    assert list(second) == [0.2, 0.4]
+
+
+# channel model
+
+def test_package_trace_loses_3_db_at_1_ghz(tmp_path):
+    assert channel.run_loss(tmp_path) == pytest.approx(3.0, abs=0.1)

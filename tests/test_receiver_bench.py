@@ -1,0 +1,69 @@
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from pulselane import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "receiver.sp"
+STANDIN = ROOT / "tests" / "cases" / "receiver_standin.sp"
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def run_bench(tmp_path, th_set, th_reset, drop=None):
+    cells = STANDIN.read_text().replace(
+        ".param th_set=0.04 th_reset=0.07", f".param th_set={th_set} th_reset={th_reset}")
+    if drop:
+        start = cells.index(f".subckt {drop} ")
+        end = cells.index(f".ends {drop}") + len(f".ends {drop}")
+        cells = cells[:start] + cells[end:]
+    title, rest = DECK.read_text().split("\n", 1)
+    deck = title + "\n" + spice.header_text("typical") + cells + "\n" + rest
+    log = spice.run(deck, tmp_path, "receiver", timeout=120)
+    figures = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, log
+
+
+@pytest.mark.parametrize("th_set, th_reset", [(0.095, 0.042), (0.038, 0.081)])
+def test_thresholds_in_both_orders(tmp_path, th_set, th_reset):
+    figures, log = run_bench(tmp_path, th_set, th_reset)
+    assert figures["set_mv"] == pytest.approx(th_set * 1000, abs=1.0)
+    assert figures["reset_mv"] == pytest.approx(th_reset * 1000, abs=1.0)
+    assert figures["min_pulse_mv"] == pytest.approx(max(th_set, th_reset) * 1000, abs=1.0)
+    assert figures["immunity_mv"] == pytest.approx(min(th_set, th_reset) * 1000, abs=1.0)
+    assert "did not set" not in log
+
+
+def test_never_sets_prints_limit(tmp_path):
+    figures, log = run_bench(tmp_path, 1.0, 0.05)
+    assert figures["set_mv"] == 300
+    assert figures["min_pulse_mv"] == 300
+    assert "receiver did not set" in log
+    # stuck low, so its reset side reads as toggling at 0 mV
+    assert figures["reset_mv"] == 0
+
+
+def test_sets_without_pulse_prints_zero(tmp_path):
+    figures, _ = run_bench(tmp_path, -0.01, 0.05)
+    assert figures["set_mv"] == 0
+    assert figures["immunity_mv"] == 0
+
+
+def test_only_figure_lines_carry_equals(tmp_path):
+    _, log = run_bench(tmp_path, 0.06, 0.06)
+    own = [line for line in log.splitlines() if "=" in line
+           and not line.startswith(("Doing analysis at TEMP", "Warning: m=xx"))]
+    assert sorted(line.split(" = ")[0] for line in own) == [
+        "immunity_mv", "min_pulse_mv", "reset_mv", "set_mv"]
+
+
+def test_missing_cell_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        run_bench(tmp_path, 0.06, 0.06, drop="rx_termination")

@@ -12,7 +12,7 @@ from pulselane import lane, measure, prbs, spice  # noqa: E402
 
 ROOT = spice.ROOT
 WORDS = 27
-PRERUN_STOP = 16e-9
+PRERUN_STOP = 12e-9
 RX_RESET_AFTER = 9e-9
 COMPARE_AFTER_WORDS = 5
 SAMPLE_DELAY = lane.WORD_PERIOD / 2
@@ -38,7 +38,7 @@ def delay_table(header, netlist, folder):
 
 def prerun(corner, code, header, netlist, folder):
     """Short run of the whole slice for the tx word-clock phase and the rx divider's clock edges."""
-    plan = lane.LanePlan(corner, code, 4, lane.WORD_LAUNCH, 1.0, PRERUN_STOP,
+    plan = lane.LanePlan(corner, code, 4, lane.WORD_LAUNCH, 2 * PRERUN_STOP, PRERUN_STOP,
                          prbs.prbs7(4 * lane.WORD_BITS))
     probes = [("tx_word_clock", "v(tx_word_clock)"), ("divider_clock", "v(xslice.clock_b)")]
     spice.run(lane.lane_deck(plan, header, netlist, probes, "prerun.dat"), folder, "prerun")
@@ -74,17 +74,19 @@ def main():
     header, netlist = files
 
     # block runs and the code
-    delays = delay_table(header, netlist, folder / "delay_line")
-    code, phase_error = lane.choose_code(delays)
-    if arguments.code is not None:
+    if arguments.code is None:
+        delays = delay_table(header, netlist, folder / "delay_line")
+        code, phase_error = lane.choose_code(delays)
+        print(f"delay code {code} chosen by the phase rule, phase error {phase_error * 1e12:.1f} ps")
+        print(f"code_delay_ps = {delays[code] * 1e12:.1f}")
+    else:
         code = arguments.code
-    print(f"delay code {code} chosen by the phase rule, phase error {phase_error * 1e12:.1f} ps")
-    print(f"code_delay_ps = {delays[code] * 1e12:.1f}")
+        print(f"delay code {code} given on the command line, not chosen")
 
     first_word_edge, rx_edges = prerun(corner, code, header, netlist, folder / "prerun")
-    period = rx_edges[-1] - rx_edges[-2]
-    cycles = max(0, int((RX_RESET_AFTER - rx_edges[-1]) // period) + 1)
-    release = rx_edges[-1] + cycles * period + period / 2 + arguments.reset_shift
+    period = (rx_edges[-1] - rx_edges[0]) / (len(rx_edges) - 1)
+    cycles = round((RX_RESET_AFTER - rx_edges[0]) / period)
+    release = rx_edges[0] + cycles * period + period / 2 + arguments.reset_shift
     print(f"tx word clock rises at {first_word_edge * 1e9:.3f} ns; rx divider reset released at "
           f"{release * 1e9:.3f} ns, midway between delayed clock edges")
 

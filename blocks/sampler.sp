@@ -1,13 +1,17 @@
 .subckt sampler data clock clock_b even odd vdd vss
 
 * data complement, shared by both flops
-xi1 data_b data vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ; fast enough that its delay shifts both flops alike by a few ps
-xi2 data_b data vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter pull-down
+xi1 data_b data vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=2 ; strong, so the kickback of both tails cannot hold data_b back
+xi2 data_b data vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ; inverter pull-down
+xi3 data_t vdd data vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ; always-on pass gate, matches the inverter delay on the true side
+xi4 data_t vss data vdd sg13_lv_pmos w=3.0u l=0.13u ng=2 ; pass gate pmos half
 
 * even sense amplifier, evaluates while clock is high
 xe1 etail clock vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ; tail switch, sets the integration speed and most of the clock load
-xe2 ep data etail vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; input pair sees full-swing cmos, so gain is not the issue
-xe3 eq data_b etail vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; input pair
+* The true input is wider than the complement input. With equal devices a data edge during the
+* decision pulls the result toward 0 and the rising-data window is about 40 ps at slow.
+xe2 ep data_t etail vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; input pair sees full-swing cmos, so the skew costs no sensitivity
+xe3 eq data_b etail vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ; complement input
 xe4 es_b er_b ep vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ; cross-coupled nmos
 xe5 er_b es_b eq vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ; cross-coupled nmos
 xe6 es_b er_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; cross-coupled pmos
@@ -18,7 +22,7 @@ xe10 ep clock vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; precharge of the pair d
 xe11 eq clock vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; precharge of the pair drains
 * The pair drains are tied by an always-on device so the low output keeps a path to vss
 * after the data input turns its own side off, which would otherwise float near 0.3 V.
-xe20 ep vdd eq vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; always-on bridge, weak enough not to slow the decision
+xe20 ep vdd eq vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ; always-on bridge, wide because full-swing inputs need no gain
 
 * even output stage
 * The sense nodes drive the output directly, one pull-up and one inverted pull-down, so either
@@ -34,8 +38,8 @@ xe19 even even_b vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 ; long keeper
 
 * odd sense amplifier, evaluates while clock_b is high
 xo1 otail clock_b vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ; matches xe1 so both flops have the same aperture
-xo2 op data otail vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; matches xe2
-xo3 oq data_b otail vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; matches xe3
+xo2 op data_t otail vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; matches xe2
+xo3 oq data_b otail vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ; matches xe3
 xo4 os_b or_b op vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ; matches xe4
 xo5 or_b os_b oq vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ; matches xe5
 xo6 os_b or_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; matches xe6
@@ -44,7 +48,7 @@ xo8 os_b clock_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; matches xe8
 xo9 or_b clock_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; matches xe9
 xo10 op clock_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; matches xe10
 xo11 oq clock_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; matches xe11
-xo20 op vdd oq vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; matches xe20
+xo20 op vdd oq vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ; matches xe20
 
 * odd output stage
 xo12 ol os_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; drives only the retiming latch

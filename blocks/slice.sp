@@ -24,8 +24,8 @@ xclock_buffer clock_delayed clock clock_b vdd vss clock_buffer
 
 * one sampler drawn out, fifteen more as their clock load plus the tree wire
 xsampler data_nrz clock clock_b even odd vdd vss sampler
-xsampler_load clock vss cparasitic c=450f ; 15 x 20 ff clock input and 150 ff of tree wire
-xsampler_load_b clock_b vss cparasitic c=450f ; same on the complement
+xsampler_load clock vss cparasitic c=255f ; 15 x 7 ff of sampler clock input and 150 ff of tree wire
+xsampler_load_b clock_b vss cparasitic c=255f ; same on the complement
 
 * word path
 xrx_divider clock_b rx_reset_n phase0 phase1 rx_word_clock vdd vss rx_clock_divider

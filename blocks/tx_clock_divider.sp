@@ -3,8 +3,8 @@
 * clock and reset complements
 xnclk clock_b clock_1g vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; starts both slaves, keep it quick
 xpclk clock_b clock_1g vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; starts both slaves, keep it quick
-xnrst reset reset_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static, minimum
-xprst reset reset_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; static, minimum
+xnrst reset reset_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; four nor inputs, sets the reset_n setup time
+xprst reset reset_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; four nor inputs, sets the reset_n setup time
 
 * divide by two, master open while clock_1g is high
 * the masters are clocked nor gates with the reset as one input, so the reset is synchronous,

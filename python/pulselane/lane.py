@@ -31,7 +31,7 @@ MUX_DELAY_ESTIMATE = 60e-12
 
 # clock_buffer load in the slice: fifteen more samplers and the tree wire,
 # each phase, as written in blocks/slice.sp
-TX_RESET_RELEASE = 3.25e-9
+TX_RESET_RELEASE = 2.75e-9
 DATA_SEEDS = {"data": 0x7F, "data_left": 0x35, "data_right": 0x5A,
               "clock_left": 0x19, "clock_right": 0x66}
 
@@ -218,7 +218,7 @@ def lane_deck(plan, header, netlist, probes=None, data="lane.dat"):
     vectors = " ".join(expression for _, expression in probes)
     lines.append(f"""
 .options method=gear reltol=1e-3
-.tran 2p {plan.stop:.6g}
+.tran 10p {plan.stop:.6g}
 .control
 run
 rusage all

@@ -1,0 +1,67 @@
+Design notes
+============
+
+Each design failure met while building the slice is kept here with its cause and fix. Figures are from the schematic unless a note says otherwise.
+
+Channel
+-------
+
+Impedance and loss at 1 GHz
+   A line with 3.0 dB of loss over 20 mm at 1 GHz has a series resistance about equal to its external reactance. In any causal skin-effect model the internal reactance equals the skin resistance, so the line cannot be 50 ohm at 1 GHz as well, and forcing it there needed a negative external inductance. The model is 50 ohm in its external inductance over its capacitance, which is what a TDR step shows, and its characteristic impedance is 71 ohm at 1 GHz, 64 ohm at 2 GHz and 54 ohm at 10 GHz. The reflections that follow are part of the noise that the channel bench measures.
+
+Noise split at half height
+   The first wrong-polarity noise figure read 87 mV because the window before the victim's edge ended at half height, so the pulse's own rising flank counted as noise. The split now lies where the pulse falls below 10 % of its peak.
+
+Crosstalk at 0 Hz
+   The loss deck stopped with "argument out of range for db", because the far-end crosstalk is exactly zero at DC. The sweep starts at 5 MHz, and the FFT sweep, which uses real and imaginary parts, still starts at 0 Hz.
+
+TX die
+------
+
+Serializer outputs late
+   The serializer's outputs switched 240 to 330 ps after the falling clock_1g at typical, too close to the mux select edge, because the divider took 190 ps from clock to output through three stages after its slave. Clocked-NOR masters now give the complement straight from the slave, and larger slave and output stages bring it to 140 ps.
+
+Data-dependent mux delay
+   The data mux took 81 or 112 ps after the rising clock depending on the data, because in each pass gate only one device was driven by clock_1g itself and the other waited for the inverted clock. A phase splitter matched in delay, with pass gates of equal strength, cut the spread to 10.7 ps.
+
+Forwarded clock duty cycle
+   The forwarded clock's duty-cycle error at the pad was 12.8 ps at typical, 7.8 ps from the mux and 5 ps from the driver. The matched mux and a trim of the driver's predriver brought it to 3.6 ps.
+
+Reset too close to a clock edge
+   A bench reset released 225 ps before a rising clock_1g edge was missed by the quarter flop at slow, so clock_250m started 2 ns late and a word launch landed on a latch's closing edge (one error in 136 bits). The reset must reach mid-rail at least 250 ps before a rising edge at slow, so the lane releases it midway between two edges and launches words from the measured clock_250m edge.
+
+Pulse receiver
+--------------
+
+Keeper stronger than the driver
+   The first latch was a keeper fighting a driver inverter, and its full-rail keeper overpowered the driver, so the receiver never set within 300 mV. It became a Schmitt stage whose hysteresis legs are switched by the state node, so the threshold is a ratio of matched devices.
+
+Gain that followed gm
+   With the gain set by gm times the feedback resistor (3 at slow, 5 at fast), the thresholds spread by a factor of 3 over corners (110 and 36 mV). A diode-connected inverter load now sets the gain by a width ratio.
+
+Bench state lost between runs
+   ngspice vectors made with ``let`` vanish when ``tran`` opens a new plot, and ``step`` is a reserved name, so the bisection lost its bounds. Loop state now passes through ``set`` variables.
+
+Receiver starts in the metastable middle
+   The DC operating point leaves the latch at mid-rail, and at the fast corner it settles high and misses the first rising pulse. The sensitivity bench puts it into a known state with a large opposite pre-pulse, and the lane discards its first words.
+
+Sampler and word path
+---------------------
+
+Sampler aperture too wide
+   The first sampler was a true single-phase flop with a 140 ps window at slow, because its first stage charges through two series PMOS that the clock cuts off early in its ramp. It became a sense-amplifier flop.
+
+Floating sense node
+   The sense amplifier's low side floated near 0.3 V once the data input turned its own side off, which pushed the clock-to-Q out. An always-on NMOS bridge between the pair drains holds it, at 1.0 um, since 0.3 um still left 80 ps of hold push-out.
+
+Slow set-reset latch
+   The NAND set-reset latch after the sense amplifier gave 220 to 320 ps of clock-to-Q at slow. A direct pull-up and an inverted pull-down from the sense nodes, with a long-channel keeper, replaced it.
+
+Kickback on the data complement
+   The inverter that makes the data complement was held back by kickback from both tails and took about 95 ps at slow. It was widened to 3 and 1.5 um, and a pass gate on the true input matches its delay.
+
+Decisions biased toward zero
+   With equal input devices, decisions near the data edge leaned toward 0, giving a 40 ps rise window and a -30 ps fall window at slow. The true input is now 2.5 um and the complement 1.0 um, which centres both and gives an aperture of 16.8 ps.
+
+Time step at source breakpoints
+   ngspice stopped with "Timestep too small" at PULSE and PWL breakpoints when ``tran`` had no maximum step. Every bench now gives one.

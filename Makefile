@@ -4,7 +4,7 @@ RUNS := build/runs
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: check test signoff lane channel termination aperture delay-step lane-reset-shift plots clean
+.PHONY: check test signoff lane channel termination aperture lane-reset-shift plots clean
 
 check: test signoff
 
@@ -30,6 +30,10 @@ aperture:
 lane-reset-shift:
 	$(PYTHON) benches/lane.py --corner typical --out $(RUNS)/lane_reset_0
 	$(PYTHON) benches/lane.py --corner typical --out $(RUNS)/lane_reset_500ps --reset-shift 0.5e-9
+
+plots:
+	$(PYTHON) benches/channel.py --corner typical --out $(RUNS)/channel_plot --plot
+	$(PYTHON) benches/plot_eye.py build/signoff/lane.sim.lane/spec/lane/typical --png doc/img/lane_eye_typical.png
 
 clean:
 	rm -rf build

@@ -42,6 +42,22 @@ Gain that followed gm
 Bench state lost between runs
    ngspice vectors made with ``let`` vanish when ``tran`` opens a new plot, and ``step`` is a reserved name, so the bisection lost its bounds. Loop state now passes through ``set`` variables.
 
+Sensitivity at slow under mismatch
+   The first receiver needed 74 to 77 mV at slow and 99.7 mV in the worst of 30 mismatch samples, against the 80 mV limit, because its input and Schmitt stages were too slow for a 150 ps pulse and its offset referred to the input was large. Six recorded attempts are in the table below. Resistor feedback in place of the hysteresis legs was too weak at slow (77 to 141 mV). Widening the input stage as one finger moved its trip point out of the hysteresis window, so it is scaled by fingers. Wider minimum-length devices barely cut the offset, because the kit's mismatch model spreads every device's length by about 2 nm whatever its width, so the input stage, its replica and the Schmitt stage moved to l = 0.18 um. Small rppd source resistors on the Schmitt drive pair take a larger share at fast than at slow and narrow the spread of thresholds over corners.
+
+   ============  =================  ===============  ==========================  ================
+   Candidate     slow set/reset mV  slow worst, mV   worst immunity slow/fast    current, uA
+   ============  =================  ===============  ==========================  ================
+   first         74.5 / 77.1        99.7             45.0 / 22.2                 125
+   input x2      64.8 / 62.7        77.6             50.2 / 21.9                 260
+   input x4      63.3 / 66.2        86.4             48.1 / 25.1                 478
+   l = 0.18 um   62.3 / 60.0        73.4             49.4 / 23.3                 490
+   six fingers   62.1 / 59.8        70.9             50.8 / 27.3                 740
+   final         58.6 / 53.4        68.2             41.2 / 28.5                 748
+   ============  =================  ===============  ==========================  ================
+
+   Worst values are over 30 untrimmed mismatch samples (seeds 1 to 30) of the ``receiver`` deck, schematic. The current is the receiver's quiescent current at typical.
+
 Receiver starts in the metastable middle
    The DC operating point leaves the latch at mid-rail, and at the fast corner it settles high and misses the first rising pulse. The sensitivity bench puts it into a known state with a large opposite pre-pulse, and the lane discards its first words.
 

@@ -85,8 +85,8 @@ def spiceinit_text():
 
 
 def corner_files(folder, corner_name, cells=None, mismatch=False, seed=1):
-    """Header and cells as sign-off would give them; returns their paths."""
-    folder = Path(folder)
+    """Header and cells as sign-off would give them; returns their absolute paths."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     netlist = folder / "cells.spice"

@@ -1,0 +1,56 @@
+Bench results
+=============
+
+These figures come from the make targets that are too long for CI or that no row judges. Every figure is from the schematic (transistor subcircuits in ``blocks/`` with the kit's corner models), not from an extracted layout. Each table names the target and the run folder under ``build/runs`` that made it. The blocks are those of the commit that holds this page.
+
+Channel
+-------
+
+``make channel CORNER=typical`` (and ``slow``, ``fast``), runs ``channel_typical``, ``channel_slow`` and ``channel_fast``. The loss is that of the trace alone between 50 ohm ports, from ``.ac``. The pulse figures are taken at the RX pad, as pad minus bias, for one isolated rising edge from the real ``tx_driver`` into the channel and the real ``rx_termination`` with the ``pulse_receiver`` on the pad. The noise is the largest wrong-polarity pulse at the RX pad with both neighbours on their own PRBS7.
+
+===============================  ========  ========  ========
+Figure                           typical   slow      fast
+===============================  ========  ========  ========
+Loss at 1 GHz, dB                3.004     3.004     3.004
+Pulse against FFT of S21, %      0.151     0.151     0.151
+Pulse peak, mV                   218.3     212.2     219.3
+Pulse width at half height, ps   239.9     277.2     207.5
+Tail one UI after the peak, mV   14.6      23.6      6.2
+Wrong-polarity noise, mV         13.6      13.7      15.6
+===============================  ========  ========  ========
+
+The pulse is wider than the signal budget's 200, 240 and 180 ps at every corner, so the receiver's delay against overdrive must be taken with this pulse shape. The channel has no corners of its own, so its loss and FFT error repeat. The largest noise, 15.6 mV at fast, sets the ``rx_immunity`` row at 1.5 times that, 23.4 mV.
+
+Termination
+-----------
+
+``make termination``, run ``termination``: the real driver, coupling capacitor, channel, ``rx_termination`` and ``pulse_receiver``, with both neighbours on PRBS7. The bias excursion is the largest deviation of the bias node from its operating point. The smallest pulse is the smallest pad-minus-bias peak of any edge, and the fixed figure measures the pad against the bias node's DC value, so it also holds the baseline wander. The overdrive is the smaller pulse less a nominal 60 mV threshold.
+
+=========================  ===============  ==============  ==================  ================
+Corner, pattern            Bias excursion   Smallest pulse  Smallest, fixed     Overdrive
+=========================  ===============  ==============  ==================  ================
+typical, 1010 (64 bits)    15.0 mV          196.5 mV        186.8 mV            126.8 mV
+typical, PRBS7 (127 bits)  16.0 mV          200.6 mV        190.3 mV            130.3 mV
+slow, 1010                 15.9 mV          183.5 mV        173.0 mV            113.0 mV
+slow, PRBS7                17.6 mV          185.4 mV        174.0 mV            114.0 mV
+fast, 1010                 13.9 mV          201.7 mV        192.8 mV            132.8 mV
+fast, PRBS7                14.4 mV          207.2 mV        197.7 mV            137.7 mV
+=========================  ===============  ==============  ==================  ================
+
+The bias excursion stays within the 20 mV budget at every corner with the 60 pF of decoupling.
+
+Sampler aperture
+----------------
+
+``make aperture``, run ``aperture_slow``: the sampler at the slow corner, loaded by the deserializer's input, with data and clock edges of about 60 ps through 100 ohm. For each flop and data polarity the offset of the data edge against the clock edge is bisected to 0.5 ps for setup (latest arrival still captured with clock-to-Q within 350 ps) and hold (earliest change that does not disturb it). A negative setup means that data arriving after the clock edge is still captured.
+
+=========  ========  ========  =========  ===========
+Flop       Data      Setup     Hold       Aperture
+=========  ========  ========  =========  ===========
+even       rise      -21.1 ps  37.9 ps    16.8 ps
+even       fall      -32.0 ps  24.2 ps    -7.8 ps
+odd        rise      -26.2 ps  31.6 ps    5.5 ps
+odd        fall      -29.3 ps  27.7 ps    -1.6 ps
+=========  ========  ========  =========  ===========
+
+The worst case, 16.8 ps, is within the 40 ps budget. The 350 ps clock-to-Q limit comes from the deserializer, which samples the sampler's outputs 640 to 783 ps after the launching clock edge.

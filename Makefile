@@ -27,13 +27,20 @@ termination:
 aperture:
 	$(PYTHON) benches/sampler_aperture.py --corner slow --out $(RUNS)/aperture_slow
 
-lane-reset-shift:
-	$(PYTHON) benches/lane.py --corner typical --out $(RUNS)/lane_reset_0
-	$(PYTHON) benches/lane.py --corner typical --out $(RUNS)/lane_reset_500ps --reset-shift 0.5e-9
+lane-reset-shift: $(RUNS)/lane_reset_0/lane.dat $(RUNS)/lane_reset_500ps/lane.dat
+	@grep -H -E "^(errors|bits|alignment_bits|delay_code) =" $(RUNS)/lane_reset_0/lane.out $(RUNS)/lane_reset_500ps/lane.out
+
+$(RUNS)/lane_reset_0/lane.dat:
+	mkdir -p $(dir $@)
+	$(PYTHON) benches/lane.py --corner typical --out $(dir $@) > $(dir $@)lane.out
+
+$(RUNS)/lane_reset_500ps/lane.dat:
+	mkdir -p $(dir $@)
+	$(PYTHON) benches/lane.py --corner typical --out $(dir $@) --reset-shift 0.5e-9 > $(dir $@)lane.out
 
 plots:
 	$(PYTHON) benches/channel.py --corner typical --out $(RUNS)/channel_plot --plot
-	$(PYTHON) benches/plot_eye.py build/signoff/lane.sim.lane/spec/lane/typical --png doc/img/lane_eye_typical.png
+	$(PYTHON) benches/plot_eye.py build/signoff/lane.sim.lane/spec/lane/typical --png doc/img/lane_eye_typical.png --title "latch output, typical, schematic, from 20 ns"
 
 clean:
 	rm -rf build

@@ -6,20 +6,20 @@ vbuffer buffer_supply 0 {vdd}
 
 * clock from the pulse receiver
 * a 75 ps ramp gives 60 ps from 10 to 90 percent
-vclock source 0 pulse(0 {vdd} 0.5n 75p 75p 425p 1n)
+vclock source 0 pulse(0 {vdd} 0.2n 75p 75p 425p 1n)
 rsource source input 200
 
 xline input delayed code0 code1 code2 code3 code4 code5 line_supply 0 delay_line
 xbuffer delayed clock clock_b buffer_supply 0 clock_buffer
 
 * clock loads
-* one real sampler and the divider, the other fifteen samplers at 25 fF per phase and the tree wire as capacitors
+* one real sampler and the divider on clock_b, then fifteen more samplers (7 fF each) and the tree wire
 vload load_supply 0 {vdd}
 vdata data_level 0 0
 xsampler data_level clock clock_b even odd load_supply 0 sampler
-xdivider clock load_supply phase0 phase1 word_clock load_supply 0 rx_clock_divider
-xsamplers_clock clock 0 cparasitic c=375f
-xsamplers_clock_b clock_b 0 cparasitic c=375f
+xdivider clock_b load_supply phase0 phase1 word_clock load_supply 0 rx_clock_divider
+xsamplers_clock clock 0 cparasitic c=105f
+xsamplers_clock_b clock_b 0 cparasitic c=105f
 xtree_clock clock 0 cparasitic c=150f
 xtree_clock_b clock_b 0 cparasitic c=150f
 
@@ -35,17 +35,17 @@ vcode3 code3 0 pwl(0 {bit3*vdd} {step_time} {bit3*vdd} {step_time+100p} {next3*v
 vcode4 code4 0 pwl(0 {bit4*vdd} {step_time} {bit4*vdd} {step_time+100p} {next4*vdd})
 vcode5 code5 0 pwl(0 {bit5*vdd} {step_time} {bit5*vdd} {step_time+100p} {next5*vdd})
 
-.tran 10p 5n
+.tran 20p 4n
 
 .control
 let period = 1n
-let first_rise = 0.5375n
+let first_rise = 0.2375n
 let rise_delay = vector(64)*0
 let fall_delay = vector(64)*0
 let line_power = vector(64)*0
 let buffer_power = vector(64)*0
+let spacing = vector(2)*0
 let failed = 0
-let settled = 0
 let shortest = 1
 let longest = 0
 let start_code = 0
@@ -58,6 +58,9 @@ let stop = 0
 echo "code,rise_ps,fall_ps" > delay_table.csv
 
 * sweep
+* the first pulse out of the operating point is short, so every code is timed on the
+* second pulse, whose edges find every load node already cycled once
+let pulse = 2
 let code = 0
 while code < 64
   let b0 = code - 2*floor(code/2)
@@ -81,66 +84,75 @@ while code < 64
   alterparam step_time = 1u
   reset
 
-* the first pulse after the operating point comes out short on a long line, and the off
-* loads take a few more periods to settle, so every code is measured on the same pulse
-* (settled), which comes out of the line after the third input pulse
   if code eq 0
-    let stop = first_rise + 8n
+    let stop = first_rise + (pulse - 1)*period + 4n
   else
-    let stop = first_rise + (settled - 1)*period + 1.6n
+    let stop = first_rise + (pulse - 1)*period + 0.5*period + fall_delay[code-1] + 0.15n
   end
-  tran 10p $&stop
+  tran 20p $&stop
 
   let half = 0.5*v(line_supply)[0]
-  if code eq 0
-    let tin = -1
-    let tout = -1
-    meas tran tin when v(input)=$&half rise=3 > /dev/null
-    meas tran tout when v(clock)=$&half rise=3 > /dev/null
-    if tin < 0 or tout < 0
-      echo measurement missing at code 0
-      let failed = 1
-      break
-    end
-    let settled = 3 + floor((tout - tin + 1.4n)/period)
-  end
-  let pulse = settled
   let tin = -1
   let tin_fall = -1
   let tout = -1
   let tout_fall = -1
   meas tran tin when v(input)=$&half rise=$&pulse > /dev/null
   meas tran tin_fall when v(input)=$&half fall=$&pulse > /dev/null
-  if code eq 0
-    meas tran tout when v(clock)=$&half rise=$&pulse > /dev/null
-    meas tran tout_fall when v(clock)=$&half fall=$&pulse > /dev/null
-  else
-    meas tran tout when v(clock)=$&half rise=1 td=$&tin > /dev/null
-    meas tran tout_fall when v(clock)=$&half fall=1 td=$&tin_fall > /dev/null
-  end
-  if tin < 0 or tin_fall < 0 or tout < 0 or tout_fall < 0
-    echo measurement missing at code $&code
+  if tin < 0 or tin_fall < 0
+    echo input edge missing at code $&code
     let failed = 1
     break
   end
 
+* code 0 counts edges from the operating point; later codes look just ahead of the last delay
+  if code eq 0
+    meas tran tout when v(clock)=$&half rise=$&pulse > /dev/null
+    meas tran tout_fall when v(clock)=$&half fall=$&pulse > /dev/null
+  else
+    let after = tin + rise_delay[code-1] - 0.25n
+    let after_fall = tin_fall + fall_delay[code-1] - 0.25n
+    meas tran tout when v(clock)=$&half rise=1 td=$&after > /dev/null
+    meas tran tout_fall when v(clock)=$&half fall=1 td=$&after_fall > /dev/null
+  end
+  if tout < 0 or tout_fall < 0
+    echo clock edge missing at code $&code
+    let failed = 1
+    break
+  end
   let rise = tout - tin
   let fall = tout_fall - tin_fall
-  if code gt 0
-    let rise = rise + period*floor((rise_delay[code-1] - rise)/period + 0.5)
-    let fall = fall + period*floor((fall_delay[code-1] - fall)/period + 0.5)
-  end
-  if rise > (settled - 2)*period or fall > (settled - 2)*period
-    echo delay at code $&code is too long for the settled pulse
+  if rise < 0 or fall < 0
+    echo clock edge ahead of its input at code $&code
     let failed = 1
     break
   end
   let rise_delay[code] = rise
   let fall_delay[code] = fall
 
-  let window_end = tin + period
-  meas tran line_current avg i(vline) from=$&tin to=$&window_end > /dev/null
-  meas tran buffer_current avg i(vbuffer) from=$&tin to=$&window_end > /dev/null
+  if code eq 0 or code eq 63
+    let after = tout - 0.1n
+    let tout_b = -1
+    meas tran tout_b when v(clock_b)=$&half rise=1 td=$&after > /dev/null
+    if tout_b < 0
+      echo clock_b edge missing at code $&code
+      let failed = 1
+      break
+    end
+    let spacing[floor(code/63)] = tout_b - tout
+  end
+
+* power over the period that ends just after the timed pulse leaves the clock buffer
+  let window_end = tout_fall + 0.1n
+  let window_start = window_end - period
+  let line_current = 0
+  let buffer_current = 0
+  meas tran line_current avg i(vline) from=$&window_start to=$&window_end > /dev/null
+  meas tran buffer_current avg i(vbuffer) from=$&window_start to=$&window_end > /dev/null
+  if line_current eq 0 or buffer_current eq 0
+    echo supply current missing at code $&code
+    let failed = 1
+    break
+  end
   let line_power[code] = -line_current*v(line_supply)[0]
   let buffer_power[code] = -buffer_current*v(buffer_supply)[0]
 
@@ -163,8 +175,11 @@ if failed eq 0
   let code0_ps = rise_delay[0]*1e12
   let skew = abs(fall_delay - rise_delay)
   let duty_ps = vecmax(skew)*1e12
+  let spacing_low = spacing[0]*1e12
+  let spacing_high = spacing[1]*1e12
   echo delay at code 0 is $&code0_ps ps
   echo largest difference of rising and falling delay over all codes is $&duty_ps ps
+  echo clock to clock_b rising edge spacing is $&spacing_low ps at code 0 and $&spacing_high ps at code 63
   let line_low = line_power[0]*1e3
   let line_high = line_power[63]*1e3
   let buffer_low = buffer_power[0]*1e3
@@ -212,14 +227,14 @@ if failed eq 0
 
     let offset = 0
     while offset < 4
-* phases are read from the third output pulse on, and the step comes after that
-      let previous = first_rise + 2*period + rise_delay[start_code] - 0.3n
+* phases are read from the second output pulse on, and the step lands within the next period
+      let previous = first_rise + period + rise_delay[start_code] - 0.3n
       let step_at = previous + 0.3n + 0.25*offset*period
       alterparam step_time = $&step_at
       reset
       let slowest = vecmax(rise_delay[31,32])
-      let stop = step_at + slowest + 2n
-      tran 10p $&stop
+      let stop = step_at + slowest + 1n
+      tran 20p $&stop
 
       let half = 0.5*v(line_supply)[0]
       let crossing = -1

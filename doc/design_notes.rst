@@ -61,6 +61,36 @@ Sensitivity at slow under mismatch
 Receiver starts in the metastable middle
    The DC operating point leaves the latch at mid-rail, and at the fast corner it settles high and misses the first rising pulse. The sensitivity bench puts it into a known state with a large opposite pre-pulse, and the lane discards its first words.
 
+Delay line and clock buffer
+---------------------------
+
+PMOS loads alone collapse the clock
+   The first delay line loaded each stage with a PMOS gate behind an NMOS series switch. The switch passes only up to vdd less a threshold, so the load slowed rising edges three to five times more than falling ones, every other node's high phase shrank, and the clock collapsed at slow code 63. A grounded NMOS gate was added to balance the edges.
+
+Series switches at slow
+   With an NMOS series switch in front of each load gate, the switch passes only up to vdd less a threshold raised by body effect, which at slow is about mid-swing, so the load hung on a weak switch at the trip point and the span at slow ran 3.4 times that at fast. The load gates now sit directly on the stage node, with their source and drain driven by the select line and its complement, so no node floats.
+
+Floating load nodes
+   Load nodes behind open switches drifted, and the code-0 delay moved 11 ps over three pulses at slow. Driving the loads from the select lines fixed it.
+
+Select lines that bounced
+   With one small driver per select line, the channel charge of every clock edge moved the heavily loaded lines, and the delay went non-monotonic at code 7 to 8 at fast (819.7 ps to 811.3 ps). The drivers are now sized per load unit.
+
+Binary loads beside each other
+   The binary loads on two adjacent middle stages gained delay from each other, which shrank every step from 8k+7 to 8k+8 to 5.6 ps at fast. They now sit on the first and last stage (8.6 ps smallest step).
+
+Duty cycle at slow
+   The first delay line and clock buffer moved the falling edge against the rising one by 40 ps at code 0 and 116 ps at code 63 at slow, against 25 ps for the whole clock path, because the PMOS loads dominated at slow and the buffer's driver carried far more load than the stage before it. The balanced loads, a pass gate in the true path matching the complement's inverter, and a buffer sized for fanout 4 bring it to 5.6 ps at slow.
+
+Wide single-finger PMOS
+   A single-finger sg13_lv_pmos of w = 32 um gave 104 uA/um at typical against 206 uA/um for fingers of 14 um or less, so the buffer rose 40 to 50 ps late. Every PMOS finger is now 9 um or less.
+
+Bench time
+   The first delay line had 652 devices and its bench took about 25 minutes a corner. The redesign has 148 devices, times each code on its second pulse, and runs in 3.3 to 5.7 CPU minutes a corner.
+
+False step from an unsettled pulse
+   On a long line the first pulse after the operating point comes out short and switched-off load nodes take several periods to settle, so timing each code on a different pulse gave a false 10 ps step at slow. Every code is now timed on the same settled pulse, and later codes search for their edge from the previous code's delay.
+
 Sampler and word path
 ---------------------
 

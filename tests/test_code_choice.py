@@ -22,19 +22,39 @@ def test_aperture_centre_moves_the_code_the_right_way():
     assert code == 49
 
 
-def test_wrap_finds_the_nearer_of_two_eyes():
-    # 100 ps at code 0 and 12 ps a code: 250 ps at code 12.5, 750 ps at code 54.2
+def test_two_crossings_take_the_one_nearer_the_middle():
+    # 100 ps at code 0 and 12 ps a code: 250 ps lies between codes 12 and 13 (6 ps off
+    # each) and 750 ps 2 ps from code 54; all three are within half a step of the best,
+    # and code 13 is nearest the middle of the range
     delays = [100 * PS + code * 12 * PS for code in range(64)]
     code, error = lane.choose_code(delays)
-    assert code in (12, 13, 54)
-    assert abs(error) <= 6 * PS
+    assert code == 13
+    assert error == pytest.approx(6 * PS, abs=0.01 * PS)
 
 
-def test_ties_go_to_the_middle_of_the_range():
-    delays = [250 * PS] * 64
+def test_near_tie_goes_to_the_middle_of_the_range():
+    # 1254 ps at code 0 and 13 ps a code: code 0 is 4 ps off, code 38 is 6 ps off,
+    # within half a step, so the code with room both ways wins
+    delays = [1254 * PS + code * 13 * PS for code in range(64)]
     code, error = lane.choose_code(delays)
-    assert code == 32
-    assert error == pytest.approx(0.0, abs=1e-15)
+    assert code == 38
+    assert error == pytest.approx(-2 * PS, abs=0.01 * PS)
+
+
+def test_single_crossing_at_the_end_of_the_range_is_taken():
+    # 400 ps at code 0 and 5 ps a code never reaches 750 ps; code 63 is 35 ps short,
+    # every other code further off, so the end code wins over the middle
+    delays = [400 * PS + code * 5 * PS for code in range(64)]
+    code, error = lane.choose_code(delays)
+    assert code == 63
+    assert error == pytest.approx(-35 * PS, abs=0.01 * PS)
+
+
+def test_non_monotonic_table_fails():
+    delays = [300 * PS + code * 10 * PS for code in range(64)]
+    delays[10], delays[11] = delays[11], delays[10]
+    with pytest.raises(ValueError, match="monotonic"):
+        lane.choose_code(delays)
 
 
 def test_wrong_table_length_fails():

@@ -73,14 +73,21 @@ def choose_code(delays, centre=0.0, ui=UI):
 
         e(c) = wrap(D(c) + centre - ui/2, ui)
 
-    and the chosen code is the one with the smallest |e(c)|. The link model
-    replaces this choice with the code that training finds.
+    Every code with |e(c)| within half a step of the smallest |e| is a candidate,
+    and the candidate nearest the middle of the code range is chosen, so that the
+    code keeps room to move both ways. The link model replaces this choice with
+    the code that training finds.
     """
     delays = list(delays)
     if len(delays) != CODES:
         raise ValueError(f"{len(delays)} delays, expected {CODES}")
+    steps = [later - earlier for earlier, later in zip(delays, delays[1:])]
+    if min(steps) <= 0:
+        raise ValueError("delay table is not monotonic")
     errors = [abs(wrap(delay + centre - ui / 2, ui)) for delay in delays]
-    best = min(range(CODES), key=lambda code: (errors[code], abs(code - CODES // 2)))
+    tolerance = min(errors) + max(steps) / 2
+    candidates = [code for code in range(CODES) if errors[code] <= tolerance]
+    best = min(candidates, key=lambda code: (abs(code - (CODES - 1) / 2), errors[code]))
     return best, wrap(delays[best] + centre - ui / 2, ui)
 
 

@@ -25,12 +25,12 @@ Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means s
 |---|---|---|---|
 | tx_clock_divider | TX | /2 and /4 of the 1 GHz clock, C2MOS flops, synchronous reset | 32 |
 | serializer_8to2 | TX | word captured on the falling clock_250m, 8:4 and 4:2 latch-and-mux stages | 124 |
-| mux_2to1 | TX | half-rate final mux with a matched phase splitter; tied 1,0 it forwards the clock | 20 |
+| mux_2to1 | TX | half-rate final mux with a matched phase splitter, tied 1,0 it forwards the clock | 16 |
 | tx_driver | TX | predriver taper, 17 ohm inverter, 33 ohm rppd, 1 pF cap_cmim | 8 |
 | rx_termination | RX | 50 ohm rppd to a replica of the receiver's input stage, MOS decoupling on the bias | 6 |
-| pulse_receiver | RX | self-biased inverter with a diode load, Schmitt latch, output buffer | 14 |
-| delay_line | RX | inverting stages with NMOS-switched MOS loads, 3 thermometer and 3 binary code bits | DELAY_DEVICES |
-| clock_buffer | RX | true and complement sampling clocks for sixteen samplers and the divider | 18 |
+| pulse_receiver | RX | self-biased inverter with a diode load, Schmitt latch with source-degenerated drive, output buffer | 14 |
+| delay_line | RX | sixteen inverting stages with MOS gate loads switched from their select lines, 3 thermometer and 3 binary code bits | 148 |
+| clock_buffer | RX | true and complement sampling clocks for sixteen samplers and the divider | 16 |
 | sampler | RX | two sense-amplifier flops on clock and clock_b, odd retimed to the clock's rising edge | 50 |
 | rx_clock_divider | RX | 2-bit Johnson counter of single-clock flops on clock_b | 38 |
 | deserializer_2to8 | RX | six capture flops on the divider phases, retimed to the rising word clock | 134 |

@@ -40,7 +40,7 @@ $(RUNS)/lane_reset_500ps/lane.dat:
 
 plots:
 	$(PYTHON) benches/channel.py --corner typical --out $(RUNS)/channel_plot --plot
-	$(PYTHON) benches/plot_eye.py build/signoff/lane.sim.lane/spec/lane/typical --png doc/img/lane_eye_typical.png --title "latch output, typical, schematic, from 20 ns"
+	$(PYTHON) benches/plot_eye.py build/signoff/lane/spec/lane/typical --png doc/img/lane_eye_typical.png --title "latch output, typical, schematic, from 20 ns"
 
 clean:
 	rm -rf build

@@ -87,8 +87,10 @@ def main():
     period = (rx_edges[-1] - rx_edges[0]) / (len(rx_edges) - 1)
     cycles = round((RX_RESET_AFTER - rx_edges[0]) / period)
     release = rx_edges[0] + cycles * period + period / 2 + arguments.reset_shift
+    where = ("midway between delayed clock edges" if arguments.reset_shift == 0 else
+             f"{arguments.reset_shift * 1e12:.0f} ps after the midpoint of two delayed clock edges")
     print(f"tx word clock rises at {first_word_edge * 1e9:.3f} ns; rx divider reset released at "
-          f"{release * 1e9:.3f} ns, midway between delayed clock edges")
+          f"{release * 1e9:.3f} ns, {where}")
 
     # whole transistor deck
     bits = prbs.prbs7(WORDS * lane.WORD_BITS, lane.DATA_SEEDS["data"])

@@ -54,3 +54,17 @@ odd        fall      -29.3 ps  27.7 ps    -1.6 ps
 =========  ========  ========  =========  ===========
 
 The worst case, 16.8 ps, is within the 40 ps budget. The 350 ps clock-to-Q limit comes from the deserializer, which samples the sampler's outputs 640 to 783 ps after the launching clock edge.
+
+Reset release
+-------------
+
+``make lane-reset-shift``, runs ``lane_reset_0`` and ``lane_reset_500ps``: the typical transistor lane twice at the same delay code, once with the RX divider's reset released midway between two delayed clock edges and once 500 ps later, on a clock edge. Both runs compare 160 bits of the 223 simulated.
+
+===================  ==========  =============  ==================  ===========
+Run                  Delay code  Bit errors     Alignment, bits     Eye, UI
+===================  ==========  =============  ==================  ===========
+``lane_reset_0``     37          0 of 160       38                  0.935
+``lane_reset_500ps`` 37          0 of 160       40                  0.935
+===================  ==========  =============  ==================  ===========
+
+The later release moves the word framing by two bits, one 1 GHz clock cycle, and the compare's search finds it, so neither run has an error. This is the framing difference that the model's predicted alignment must allow for.

@@ -15,7 +15,31 @@ word[7:0] 250 MHz                                               rx_termination (
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic: the transistor subcircuits in `blocks/` with the kit's corner models. No layout is drawn yet, and the link model is not built, so no figure comes from an extracted layout or from the model. The sign-off figures come from one `signoff run signoff/lane.toml` of the tree as committed, named below as the run `signoff`; the others come from the make targets named beside them, with more detail in `doc/bench_results.rst`.
+
+| Figure | Typical | Slow | Fast | Limit | Run |
+|---|---|---|---|---|---|
+| PRBS7 bit errors at 2 Gb/s, transistor lane | 0 of 160 | 0 of 160 | 0 of 160 | 0, at least 127 bits | signoff, bench `lane` |
+| Latch-output eye, UI | 0.935 | 0.910 | 0.925 | at least 0.55 at slow (stretch 0.65) | signoff, bench `lane` |
+| Energy per bit, one data bit and the whole clock path, pJ | 5.48 | 4.35 | 7.20 | at most 15 at typical (stretch 9) | signoff, bench `lane` |
+| TX die / RX die supply power, mW | 3.84 / 7.13 | 3.50 / 5.21 | 4.18 / 10.22 | | signoff, bench `lane` |
+| Whole-UI alignment found by the compare, bits into the PRBS7 period | 38 | 37 | 39 | | signoff, bench `lane` |
+| Delay code chosen by the phase rule | 37 | 28 | 33 | | signoff, bench `lane` |
+| ngspice time points per simulated bit | 89.2 | 78.3 | 103.7 | | signoff, bench `lane`, 223 bits simulated |
+| ngspice CPU seconds per simulated bit | 1.69 | 1.60 | 2.00 | | signoff, bench `lane`, 223 bits simulated |
+| Smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV | | 68.2 | | at most 80 at slow | signoff, bench `receiver` |
+| Weaker threshold, worst of 30 mismatch samples at slow and at fast, mV | | 28.5 (worst of both) | | at least 23.4 (project row `rx_immunity`) | signoff, bench `receiver` |
+| Delay line smallest / largest step, ps | 9.80 / 16.63 | 13.15 / 22.28 | 8.58 / 14.49 | smallest at least 1, largest at most 30 at slow | signoff, bench `delay_line` |
+| Delay line span, ps | 838.9 | 1085.9 | 655.7 | at least 550 at fast | signoff, bench `delay_line` |
+| Shortest clock phase on a code step from 31 to 32, ps | 444.3 | 419.4 | 446.9 | | signoff, bench `delay_line` |
+| Channel loss at 1 GHz, trace alone, dB | 3.004 | | | 3.0 within 0.1 | `make channel`, run `channel_typical` |
+| RX pad pulse peak / half-height width, mV / ps | 218.3 / 239.9 | 212.2 / 277.2 | 219.3 / 207.5 | | `make channel` |
+| Wrong-polarity noise at the RX pad, mV | 13.6 | 13.7 | 15.6 | | `make channel` |
+| Bias excursion under PRBS7, mV | 16.0 | 17.6 | 14.4 | at most 20 (budget) | `make termination`, run `termination` |
+| Sampler aperture, worst case, ps | | 16.8 | | at most 40 (budget) | `make aperture`, run `aperture_slow` |
+| Trained margin, training time, model against transistor eye | | | | 0.3 UI, 50,000 word clocks, 20 % | not built (link model) |
+
+The lane compares 160 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient.
 
 Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. The present verdict is OPEN: every row that is not met, and every part not yet built, is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -46,11 +70,15 @@ make check    # the project's tests, then signoff run on every configuration in 
 
 `make channel`, `make termination`, `make aperture` and `make lane-reset-shift` run the longer benches named in the results, and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one.
 
-The project needs the `signoff` command, the kit (IHP SG13G2 under `$PDK_ROOT`), ngspice with the kit's OSDI models, GNU make and Python 3 with numpy, scipy, matplotlib and pytest (`requirements.txt`). `.ci/run` installs the Python packages and runs `make check`.
+The project needs the `signoff` command, the kit (IHP SG13G2 under `$PDK_ROOT`), ngspice with the kit's OSDI models, GNU make and Python 3 with numpy, matplotlib and pytest (`requirements.txt`). `.ci/run` installs the Python packages and runs `make check`.
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, each failing case with its fix and covering run.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/logic_plan.rst`: the rules for the logic, which is not built yet.
-- `doc/img/`: channel loss and the typical lane eye, with their generators named in each figure's row.
+- `doc/bench_results.rst`: figures of the make targets (channel, termination, sampler aperture, reset release).
+- `doc/img/channel_loss.png`: loss and far-end crosstalk of the trace, written by `benches/channel.py --plot`.
+- `doc/img/lane_eye_typical.png`: the latch-output eye of the typical lane in the run `signoff`, written by `benches/plot_eye.py`.
+
+`make plots` writes both again, the eye from the last `make check`.

@@ -38,7 +38,7 @@ def delay_table(header, netlist, folder):
 
 def prerun(corner, code, header, netlist, folder):
     """Short run of the whole slice for the tx word-clock phase and the rx divider's clock edges."""
-    plan = lane.LanePlan(corner, code, 4, lane.WORD_LAUNCH, 2 * PRERUN_STOP, PRERUN_STOP,
+    plan = lane.LanePlan(corner, code, lane.WORD_LAUNCH, 2 * PRERUN_STOP, PRERUN_STOP,
                          prbs.prbs7(4 * lane.WORD_BITS))
     probes = [("tx_word_clock", "v(tx_word_clock)"), ("divider_clock", "v(xslice.clock_b)")]
     spice.run(lane.lane_deck(plan, header, netlist, probes, "prerun.dat"), folder, "prerun")
@@ -96,7 +96,7 @@ def main():
     bits = prbs.prbs7(WORDS * lane.WORD_BITS, lane.DATA_SEEDS["data"])
     launch = first_word_edge + lane.WORD_LAUNCH
     stop = launch + WORDS * lane.WORD_PERIOD
-    plan = lane.LanePlan(corner, code, WORDS, launch, release, stop, bits)
+    plan = lane.LanePlan(corner, code, launch, release, stop, bits)
     text = lane.lane_deck(plan, header, netlist)
     log = spice.run(text, folder, "lane")
     start = release + COMPARE_AFTER_WORDS * lane.WORD_PERIOD

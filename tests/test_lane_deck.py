@@ -18,7 +18,7 @@ def _deck(tmp_path, cells_text, edit=None):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(cells_text)
     corner = lane.Corner("typical", 1.2, 1.2, 0.0, 25)
-    plan = lane.LanePlan(corner, 20, 4, 1e-9, 9.5e-9, 20e-9, prbs.prbs7(32))
+    plan = lane.LanePlan(corner, 20, 1e-9, 9.5e-9, 20e-9, prbs.prbs7(32))
     text = lane.lane_deck(plan, header, netlist)
     if edit:
         text = edit(text)

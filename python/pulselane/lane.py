@@ -2,9 +2,7 @@
 
 import math
 import os
-import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
@@ -29,8 +27,6 @@ AGGRESSOR_EDGE = 40e-12
 AGGRESSOR_SOURCE_OHMS = 100
 MUX_DELAY_ESTIMATE = 60e-12
 
-# clock_buffer load in the slice: fifteen more samplers and the tree wire,
-# each phase, as written in blocks/slice.sp
 TX_RESET_RELEASE = 2.75e-9
 DATA_SEEDS = {"data": 0x7F, "data_left": 0x35, "data_right": 0x5A,
               "clock_left": 0x19, "clock_right": 0x66}
@@ -95,17 +91,13 @@ def code_levels(code):
     return [(code >> bit) & 1 for bit in range(CODE_BITS)]
 
 
-def _root():
-    return spice.ROOT
-
-
 def includes(header, netlist):
     """Model, cell and slice include lines shared by every deck of the lane."""
     return "\n".join([
         f".include {header}",
         f".include {netlist}",
         f".include {spice.stdcell_spice()}",
-        f".include {_root() / 'blocks' / 'slice.sp'}",
+        f".include {spice.ROOT / 'blocks' / 'slice.sp'}",
         f".include {spice.CHANNEL}",
     ])
 
@@ -121,17 +113,15 @@ vsupply_rx_neighbours vdd_neighbours 0 {{vdd}}
 """
 
 
-def _clock_source(stop):
+def _clock_source():
     period = CLOCK_PERIOD
     return (f"vclock clock_source vss_tx PULSE(0 {{vdd_tx}} {period / 4:.6g} {CLOCK_EDGE:.6g} "
             f"{CLOCK_EDGE:.6g} {period / 2 - CLOCK_EDGE:.6g} {period:.6g})\n"
             f"rclock clock_source clock_1g {CLOCK_SOURCE_OHMS}\n")
 
 
-def clock_edges(stop):
-    """Rising 50 % times of the TX clock source."""
-    first = CLOCK_PERIOD / 4 + CLOCK_EDGE / 2
-    return np.arange(first, stop, CLOCK_PERIOD)
+# first rising 50 % time of the tx clock source
+FIRST_CLOCK_EDGE = CLOCK_PERIOD / 4 + CLOCK_EDGE / 2
 
 
 def _level_source(name, node, reference, level, ohms, edge_time=None, final=None):
@@ -141,7 +131,7 @@ def _level_source(name, node, reference, level, ohms, edge_time=None, final=None
             f"{edge_time + WORD_EDGE:.6g} {final})\nr{name} {name}_source {node} {ohms}\n")
 
 
-def _aggressor(name, pad, ground, supply, bits, delay):
+def _aggressor(name, pad, supply, bits, delay):
     pwl = sources.pwl_text(bits, UI, AGGRESSOR_EDGE, 0, "{vdd_tx}", delay)
     return (f"v{name} {name}_source vss_tx {pwl}\n"
             f"r{name} {name}_source {name}_input {AGGRESSOR_SOURCE_OHMS}\n"
@@ -156,12 +146,10 @@ def _neighbour_termination(name, pad):
 class LanePlan:
     corner: Corner
     code: int
-    words: int
     word_launch: float
     rx_reset_release: float
     stop: float
     sent_bits: list = field(default_factory=list)
-    probes: list = field(default_factory=list)
 
 
 PROBES = [
@@ -180,7 +168,7 @@ def lane_deck(plan, header, netlist, probes=None, data="lane.dat"):
     corner = plan.corner
     bits = plan.sent_bits
     lines = [f"* iglpulselane transistor lane, {corner.name}, code {plan.code}",
-             includes(header, netlist), _supplies(corner), _clock_source(plan.stop)]
+             includes(header, netlist), _supplies(corner), _clock_source()]
 
     # tx word, launched after each rising edge of the tx word clock
     word_bits = [bits[bit::WORD_BITS] for bit in range(WORD_BITS)]
@@ -212,14 +200,13 @@ def lane_deck(plan, header, netlist, probes=None, data="lane.dat"):
 
     # neighbours: own prbs through a real driver, terminated as the victim
     count = len(bits) + 8
-    aggressor_delay = clock_edges(plan.stop)[0] + MUX_DELAY_ESTIMATE
+    aggressor_delay = FIRST_CLOCK_EDGE + MUX_DELAY_ESTIMATE
     for name in ("data_left", "data_right", "clock_left", "clock_right"):
         line, side = name.rsplit("_", 1)
         pad_tx = f"{line}_{side}_tx"
         pad_rx = f"{line}_{side}_rx"
         neighbour_bits = prbs.prbs7(count, DATA_SEEDS[name])
-        lines.append(_aggressor(name, pad_tx, "vss_tx", "vdd_tx_neighbours", neighbour_bits,
-                                aggressor_delay))
+        lines.append(_aggressor(name, pad_tx, "vdd_tx_neighbours", neighbour_bits, aggressor_delay))
         lines.append(_neighbour_termination(name, pad_rx))
 
     vectors = " ".join(expression for _, expression in probes)
@@ -249,7 +236,6 @@ class LaneResult:
     timepoints: int
     cpu_seconds: float
     simulated_bits: int
-    first_compared: float
 
 
 def read_probes(path, probes=None):
@@ -298,4 +284,4 @@ def analyse(plan, data_path, log_text, pattern, start, sample_delay):
     energy = measure.energy_per_bit(tx_power + rx_power, BITRATE)
     timepoints, seconds = measure.read_rusage(log_text)
     return LaneResult(errors, compared, offset, width / UI, phase, tx_power, rx_power, energy * 1e12,
-                      timepoints, seconds, int(round(plan.stop / UI)), moments[0])
+                      timepoints, seconds, int(round(plan.stop / UI)))

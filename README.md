@@ -39,7 +39,7 @@ All figures are from the schematic: the transistor subcircuits in `blocks/` with
 | Sampler aperture, worst case, ps | | 16.8 | | at most 40 (budget) | `make aperture`, run `aperture_slow` |
 | Trained margin, training time, model against transistor eye | | | | 0.3 UI, 50,000 word clocks, 20 % | not built (link model) |
 
-The lane compares 160 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient.
+CPU seconds per bit depend on the machine's load (another run of the same tree read 1.82, 1.63 and 2.03). The lane compares 160 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient.
 
 Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. The present verdict is OPEN: every row that is not met, and every part not yet built, is listed with its reason in `signoff/pending`, which CI prints.
 

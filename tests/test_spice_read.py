@@ -1,3 +1,6 @@
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -7,8 +10,11 @@ from pulselane import spice
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def test_divider_written_by_ngspice():
-    time, source, time_again, divided = spice.read_wrdata(CASES / "divider_wrdata.txt")
+def test_divider_written_by_ngspice(tmp_path):
+    shutil.copy(CASES / "divider_wrdata.sp", tmp_path)
+    subprocess.run(["ngspice", "-b", "divider_wrdata.sp"], cwd=tmp_path, check=True,
+                   capture_output=True, env=dict(os.environ, HOME=str(tmp_path)))
+    time, source, time_again, divided = spice.read_wrdata(tmp_path / "divider_wrdata.txt")
     assert len(time) == 71
     assert time == time_again
     assert all(later > earlier for earlier, later in zip(time, time[1:]))
@@ -32,6 +38,8 @@ def test_missing_file(tmp_path):
     "\n\n",
     " 0.0 1.0\n 1e-9 nan?\n",
     " 0.0 1.0 0.0 2.0\n 1e-9 1.0\n",
+    " 0.0 1.0\n 1e-9 nan\n",
+    " 0.0 1.0\n 1e-9 inf\n",
     "Error: no such vector v(x)\n",
 ])
 def test_empty_or_garbled_file(tmp_path, text):

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met while building the slice is kept here with its cause and fix. Figures are from the schematic unless a note says otherwise.
+Each design failure met while building the slice is kept here with its cause and fix. Every figure on this page is from the schematic. Each one came from a run of the block's own bench deck (``receiver``, ``delay_line``, the sampler aperture run, the channel bench) or the lane, at the corner that the note names. These runs were made in scratch folders while the block was designed, so they are not kept. The figures of the present design are in the README and in ``doc/bench_results.rst``.
 
 Channel
 -------
@@ -111,3 +111,18 @@ Decisions biased toward zero
 
 Time step at source breakpoints
    ngspice stopped with "Timestep too small" at PULSE and PWL breakpoints when ``tran`` had no maximum step. Every bench now gives one.
+
+Lane
+----
+
+Time step as maximum step
+   The first lane deck ran ``.tran 2p``, which in ngspice also caps the time step at 2 ps. The whole slice then took 16.5 CPU seconds per simulated ns, 8.3 s a bit at typical, with 90 % of it in device evaluation. A 10 ps step, whose delays lie within 0.2 ps of the 2 ps step in the delay-line bench, brought the first transistor lane to about 3.5 s a bit. The 148-device delay line then brought it to about 1.7 s a bit.
+
+Reset source with equal time points
+   The short run that times the RX reset held the reset with a release time of 1 s. At six significant digits the PWL's two points at 1 s and 1 s plus the edge printed alike, and ngspice warned of non-increasing time points. The release in that run now lies at twice its stop time.
+
+Relative run folders
+   ``make channel`` and ``make termination`` wrote their corner header into a folder given relative to the project root, but ngspice runs inside that folder, so the include was not found. The header and cell files are now written and named by absolute path.
+
+Code at the end of the range
+   With the new delay line the phase rule at typical chose code 0 (4.3 ps off) over code 37 (7.1 ps off), which leaves no room to move the clock earlier. Every code within half a step of the best is now a candidate, and the one nearest the middle of the range is chosen.

@@ -1,0 +1,147 @@
+#ifndef PULSELANE_H
+#define PULSELANE_H
+
+#include <stdint.h>
+
+#ifdef __cplusplus
+extern "C" {
+#endif
+
+/* ports */
+enum { PL_PORT_TX = 0, PL_PORT_RX = 1 };
+
+#define PL_BITS 16u
+#define PL_CODES 64u
+
+/* tx_top registers */
+#define PL_TX_ID                 0x000u
+#define PL_TX_PATTERN            0x004u
+#define PL_TX_STATUS             0x008u
+
+#define PL_TX_ID_VALUE           0x504C5458u
+
+#define PL_PATTERN_MASK          0x3u
+#define PL_PATTERN_TRAFFIC       0x0u
+#define PL_PATTERN_PRBS7         0x1u
+#define PL_PATTERN_ALIGNMENT     0x2u
+
+#define PL_TX_STATUS_PENDING     0x1u
+
+/* rx_top registers */
+#define PL_RX_ID                 0x000u
+#define PL_RX_CONTROL            0x004u
+#define PL_RX_STATUS             0x008u
+#define PL_RX_LIVE               0x00Cu
+#define PL_RX_WINDOW             0x010u
+#define PL_RX_SWEEP_TIMEOUT      0x014u
+#define PL_RX_SLIP_TIMEOUT       0x018u
+#define PL_RX_WATCHDOG_LIMIT     0x01Cu
+#define PL_RX_MANUAL_CODE        0x020u
+#define PL_RX_CODE               0x024u
+#define PL_RX_DEAD               0x028u
+#define PL_RX_PASS_MAP_LOW       0x02Cu
+#define PL_RX_PASS_MAP_HIGH      0x030u
+#define PL_RX_TRAINING_CLOCKS    0x034u
+#define PL_RX_SLIP(bit)          (0x040u + 4u * (uint32_t)(bit))
+#define PL_RX_ERRORS(bit)        (0x080u + 4u * (uint32_t)(bit))
+
+#define PL_RX_ID_VALUE           0x504C5258u
+
+/* PL_RX_CONTROL commands */
+#define PL_COMMAND_MASK          0x7u
+#define PL_COMMAND_SWEEP         0x1u
+#define PL_COMMAND_SLIP_SEARCH   0x2u
+#define PL_COMMAND_APPLY_CODE    0x3u
+#define PL_COMMAND_SNAPSHOT      0x4u
+#define PL_COMMAND_CLEAR_ERRORS  0x5u
+#define PL_COMMAND_ABORT         0x6u
+
+/* PL_RX_STATUS */
+#define PL_STATUS_PENDING        (1u << 0)
+#define PL_STATUS_BUSY           (1u << 1)
+#define PL_STATUS_SWEEP_DONE     (1u << 2)
+#define PL_STATUS_DONE           (1u << 3)
+#define PL_STATUS_FAILURE        (1u << 4)
+#define PL_STATUS_TIMEOUT        (1u << 5)
+#define PL_STATUS_WATCHDOG       (1u << 6)
+#define PL_STATUS_ESTIMATED      (1u << 7)
+
+/* fields */
+#define PL_LIVE_MASK             0xFFFFu
+#define PL_WINDOW_MASK           0x3FFu
+#define PL_WINDOW_DEFAULT        256u
+#define PL_WINDOW_MAX            512u
+#define PL_TIMEOUT_MASK          0xFFFFu
+#define PL_SWEEP_TIMEOUT_DEFAULT 40000u
+#define PL_SLIP_TIMEOUT_DEFAULT  512u
+#define PL_WATCHDOG_LIMIT_MASK   0xFFFFFu
+#define PL_WATCHDOG_LIMIT_DEFAULT 4096u
+#define PL_CODE_MASK             0x3Fu
+#define PL_CODE_TARGET_SHIFT     0u
+#define PL_CODE_APPLIED_SHIFT    8u
+#define PL_DEAD_MASK             0xFFFFu
+#define PL_TRAINING_CLOCKS_MASK  0x1FFFFu
+#define PL_SLIP_MASK             0x1Fu
+#define PL_ERRORS_MASK           0xFFFFu
+
+/* training code */
+typedef struct pl_bus {
+    uint32_t (*read)(void *context, int port, uint32_t address);
+    void (*write)(void *context, int port, uint32_t address, uint32_t value);
+    void *context;
+} pl_bus;
+
+typedef enum pl_status {
+    PL_OK = 0,               /* every live bit trained */
+    PL_OK_DEAD_BITS,         /* trained with the bits in dead_mask left out */
+    PL_ERROR_ARGUMENT,       /* null pointer or a field out of range */
+    PL_ERROR_ID,             /* an ID register read back a wrong value */
+    PL_ERROR_NO_LIVE_BIT,    /* nothing left to train */
+    PL_ERROR_SWEEP_FAILURE,  /* no common passing code */
+    PL_ERROR_SWEEP_TIMEOUT,  /* the sweep hit its time-out */
+    PL_ERROR_SLIP_TIMEOUT,   /* a live bit never showed its marker */
+    PL_ERROR_WATCHDOG,       /* no progress on the RX side, e.g. a dead forwarded clock */
+    PL_ERROR_POLL_TIMEOUT,   /* a poll count ran out */
+    PL_ERROR_BUS             /* a command was refused */
+} pl_status;
+
+typedef struct pl_config {
+    uint16_t live_mask;          /* bits to train */
+    uint16_t window;             /* count window, word clocks, 1 to 512 */
+    uint16_t sweep_timeout;      /* word clocks */
+    uint16_t slip_timeout;       /* word clocks */
+    uint32_t watchdog_limit;     /* APB clocks */
+    uint32_t pattern_polls;      /* polls for a TX pattern change */
+    uint32_t command_polls;      /* polls for a command to be taken */
+    uint32_t sweep_polls;        /* polls for the sweep to end */
+    uint32_t slip_polls;         /* polls for the slip search to end */
+    uint32_t retrains;           /* retrains leaving dead bits out */
+    int leave_pattern_prbs7;     /* nonzero keeps the TX on PRBS7 at the end */
+} pl_config;
+
+typedef struct pl_result {
+    uint32_t status;             /* last PL_RX_STATUS */
+    uint32_t code;               /* chosen delay code */
+    uint32_t applied_code;       /* code at the delay line */
+    uint32_t slips[PL_BITS];     /* per-bit slip, UI */
+    uint32_t dead_mask;          /* bits left out or flagged */
+    uint32_t live_mask;          /* bits trained */
+    uint32_t training_clocks;    /* word clocks from the sweep start until the slips were applied */
+    uint32_t pass_map_low;       /* AND of the live bits' pass maps, codes 0 to 31 */
+    uint32_t pass_map_high;      /* codes 32 to 63 */
+    uint32_t estimated;          /* nonzero when the code came from an end run */
+    uint32_t attempts;           /* sweeps run */
+    uint32_t polls;              /* status reads in all */
+} pl_result;
+
+void pl_default_config(pl_config *config);
+pl_status pl_train(const pl_bus *bus, const pl_config *config, pl_result *result);
+pl_status pl_read_errors(const pl_bus *bus, uint32_t command_polls, uint32_t errors[PL_BITS]);
+pl_status pl_set_pattern(const pl_bus *bus, uint32_t pattern, uint32_t polls);
+const char *pl_status_name(pl_status status);
+
+#ifdef __cplusplus
+}
+#endif
+
+#endif

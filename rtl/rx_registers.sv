@@ -1,0 +1,336 @@
+`default_nettype none
+
+module rx_registers (
+  input  wire logic         pclk,
+  input  wire logic         presetn,
+  input  wire logic         psel,
+  input  wire logic         penable,
+  input  wire logic         pwrite,
+  input  wire logic [11:0]  paddr,
+  // the widest writable field is 20 bits
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  wire logic [31:0]  pwdata,
+  /* verilator lint_on UNUSEDSIGNAL */
+  output logic      [31:0]  prdata,
+  output logic              pready,
+  output logic              pslverr,
+
+  input  wire logic         logic_clock,
+  input  wire logic         logic_reset_n,
+
+  // commands, logic clock
+  output logic              command_strobe,
+  output logic      [2:0]   command,
+  output logic              command_tag,
+  output logic      [15:0]  command_live,
+  output logic      [9:0]   command_window,
+  output logic      [15:0]  command_sweep_timeout,
+  output logic      [15:0]  command_slip_timeout,
+  output logic      [5:0]   command_code,
+
+  // status, logic clock
+  input  wire logic         tag,
+  input  wire logic         busy,
+  input  wire logic         sweep_done,
+  input  wire logic         done,
+  input  wire logic         failure,
+  input  wire logic         timeout,
+  input  wire logic         estimated,
+  input  wire logic [5:0]   target,
+  input  wire logic [5:0]   delay_code,
+  input  wire logic [15:0]  dead,
+  input  wire logic         progress,
+
+  // held in the logic clock domain, read only once the status says they are still
+  input  wire logic [63:0]  pass_map,
+  input  wire logic [79:0]  slips,
+  input  wire logic [16:0]  training_clocks,
+  input  wire logic [255:0] error_counts
+);
+
+  localparam logic [5:0]  ADDRESS_ID               = 6'h00;
+  localparam logic [5:0]  ADDRESS_CONTROL          = 6'h01;
+  localparam logic [5:0]  ADDRESS_STATUS           = 6'h02;
+  localparam logic [5:0]  ADDRESS_LIVE             = 6'h03;
+  localparam logic [5:0]  ADDRESS_WINDOW           = 6'h04;
+  localparam logic [5:0]  ADDRESS_SWEEP_TIMEOUT    = 6'h05;
+  localparam logic [5:0]  ADDRESS_SLIP_TIMEOUT     = 6'h06;
+  localparam logic [5:0]  ADDRESS_WATCHDOG_LIMIT   = 6'h07;
+  localparam logic [5:0]  ADDRESS_MANUAL_CODE      = 6'h08;
+  localparam logic [5:0]  ADDRESS_CODE             = 6'h09;
+  localparam logic [5:0]  ADDRESS_DEAD             = 6'h0A;
+  localparam logic [5:0]  ADDRESS_PASS_MAP_LOW     = 6'h0B;
+  localparam logic [5:0]  ADDRESS_PASS_MAP_HIGH    = 6'h0C;
+  localparam logic [5:0]  ADDRESS_TRAINING_CLOCKS  = 6'h0D;
+
+  localparam logic [31:0] ID_VALUE                 = 32'h504C_5258;
+  localparam int          COMMAND_WIDTH            = 68;
+  localparam int          STATUS_WIDTH             = 36;
+
+  // apb side
+  logic [15:0] live;
+  logic [9:0]  window;
+  logic [15:0] sweep_timeout;
+  logic [15:0] slip_timeout;
+  logic [19:0] watchdog_limit;
+  logic [5:0]  manual_code;
+  logic        apb_tag;
+  logic        watchdog;
+  logic [19:0] watchdog_count;
+  logic        last_heartbeat;
+
+  logic        access;
+  logic        write;
+  logic [5:0]  word_address;
+  logic        aligned;
+  logic        command_busy;
+  logic        pending;
+  logic        command_valid;
+  logic        write_command;
+  logic [9:0]  window_written;
+
+  logic [STATUS_WIDTH-1:0] status;
+  logic        status_tag;
+  logic        status_heartbeat;
+  logic        status_busy;
+  logic        status_sweep_done;
+  logic        status_done;
+  logic        status_failure;
+  logic        status_timeout;
+  logic        status_estimated;
+  logic [5:0]  status_target;
+  logic [5:0]  status_delay_code;
+  logic [15:0] status_dead;
+
+  assign {status_tag, status_heartbeat, status_busy, status_sweep_done, status_done,
+          status_failure, status_timeout, status_estimated, status_target,
+          status_delay_code, status_dead} = status;
+
+  assign access        = psel && penable;
+  assign write         = access && pwrite;
+  assign word_address  = paddr[7:2];
+  assign aligned       = paddr[1:0] == 2'b00 && paddr[11:8] == 4'h0;
+  assign pending       = command_busy || status_tag != apb_tag;
+  assign command_valid = pwdata[2:0] != 3'd0 && pwdata[2:0] != 3'd7;
+  assign write_command = write && aligned && word_address == ADDRESS_CONTROL
+                         && command_valid && !pending;
+  assign pready        = 1'b1;
+
+  // count window of 1 to 512 word clocks
+  logic [15:0] written_low;
+
+  assign written_low    = pwdata[15:0];
+  assign window_written = (written_low == 16'd0)   ? 10'd1
+                        : (written_low > 16'd512)  ? 10'd512
+                        : written_low[9:0];
+
+  always_ff @(posedge pclk or negedge presetn) begin
+    if (!presetn) begin
+      live           <= 16'hFFFF;
+      window         <= 10'd256;
+      sweep_timeout  <= 16'd40000;
+      slip_timeout   <= 16'd512;
+      watchdog_limit <= 20'd4096;
+      manual_code    <= '0;
+      apb_tag        <= 1'b0;
+    end else if (write && aligned) begin
+      case (word_address)
+        ADDRESS_LIVE:           live           <= pwdata[15:0];
+        ADDRESS_WINDOW:         window         <= window_written;
+        ADDRESS_SWEEP_TIMEOUT:  sweep_timeout  <= pwdata[15:0];
+        ADDRESS_SLIP_TIMEOUT:   slip_timeout   <= pwdata[15:0];
+        ADDRESS_WATCHDOG_LIMIT: watchdog_limit <= pwdata[19:0];
+        ADDRESS_MANUAL_CODE:    manual_code    <= pwdata[5:0];
+        ADDRESS_CONTROL:        if (write_command) apb_tag <= ~apb_tag;
+        default: ;
+      endcase
+    end
+  end
+
+  // watchdog: a running command whose heartbeat stops for watchdog_limit APB clocks
+  always_ff @(posedge pclk or negedge presetn) begin
+    if (!presetn) begin
+      watchdog       <= 1'b0;
+      watchdog_count <= '0;
+      last_heartbeat <= 1'b0;
+    end else if (write_command) begin
+      watchdog       <= 1'b0;
+      watchdog_count <= '0;
+    end else if (status_heartbeat != last_heartbeat) begin
+      last_heartbeat <= status_heartbeat;
+      watchdog_count <= '0;
+    end else if (!(pending || status_busy)) begin
+      watchdog_count <= '0;
+    end else if (!watchdog) begin
+      watchdog_count <= watchdog_count + 20'd1;
+      if (watchdog_count + 20'd1 >= watchdog_limit) begin
+        watchdog <= 1'b1;
+      end
+    end
+  end
+
+  // read
+  logic [3:0] lane_index;
+  logic [1:0] region;
+  logic [31:0] pass_map_low;
+  logic [31:0] pass_map_high;
+
+  assign lane_index    = paddr[5:2];
+  assign region        = word_address[5:4];
+  assign pass_map_low  = pass_map[31:0];
+  assign pass_map_high = pass_map[63:32];
+
+  logic [4:0] selected_slip;
+
+  always_comb begin
+    selected_slip = '0;
+    for (int lane = 0; lane < 16; lane++) begin
+      if (lane_index == 4'(lane)) begin
+        selected_slip = slips[5*lane +: 5];
+      end
+    end
+  end
+
+  logic [15:0] selected_errors;
+
+  always_comb begin
+    selected_errors = '0;
+    for (int lane = 0; lane < 16; lane++) begin
+      if (lane_index == 4'(lane)) begin
+        selected_errors = error_counts[16*lane +: 16];
+      end
+    end
+  end
+
+  logic [31:0] read_value;
+  logic        read_only;
+  logic        mapped;
+
+  always_comb begin
+    read_value = '0;
+    read_only  = 1'b1;
+    mapped     = aligned;
+    if (region == 2'b01) begin
+      read_value = {27'd0, selected_slip};
+    end else if (region == 2'b10) begin
+      read_value = {16'd0, selected_errors};
+    end else begin
+      case (word_address)
+        ADDRESS_ID:              read_value = ID_VALUE;
+        ADDRESS_CONTROL:         read_only  = 1'b0;
+        ADDRESS_STATUS:          read_value = {24'd0, status_estimated, watchdog, status_timeout,
+                                               status_failure, status_done, status_sweep_done,
+                                               status_busy, pending};
+        ADDRESS_LIVE: begin
+          read_value = {16'd0, live};
+          read_only  = 1'b0;
+        end
+        ADDRESS_WINDOW: begin
+          read_value = {22'd0, window};
+          read_only  = 1'b0;
+        end
+        ADDRESS_SWEEP_TIMEOUT: begin
+          read_value = {16'd0, sweep_timeout};
+          read_only  = 1'b0;
+        end
+        ADDRESS_SLIP_TIMEOUT: begin
+          read_value = {16'd0, slip_timeout};
+          read_only  = 1'b0;
+        end
+        ADDRESS_WATCHDOG_LIMIT: begin
+          read_value = {12'd0, watchdog_limit};
+          read_only  = 1'b0;
+        end
+        ADDRESS_MANUAL_CODE: begin
+          read_value = {26'd0, manual_code};
+          read_only  = 1'b0;
+        end
+        ADDRESS_CODE:            read_value = {18'd0, status_delay_code, 2'd0, status_target};
+        ADDRESS_DEAD:            read_value = {16'd0, status_dead};
+        ADDRESS_PASS_MAP_LOW:    read_value = pass_map_low;
+        ADDRESS_PASS_MAP_HIGH:   read_value = pass_map_high;
+        ADDRESS_TRAINING_CLOCKS: read_value = {15'd0, training_clocks};
+        default:                 mapped     = 1'b0;
+      endcase
+    end
+  end
+
+  always_comb begin
+    prdata  = '0;
+    pslverr = 1'b0;
+    if (access) begin
+      if (!mapped) begin
+        pslverr = 1'b1;
+      end else if (pwrite) begin
+        pslverr = read_only
+                  || (word_address == ADDRESS_CONTROL && !write_command);
+      end else begin
+        prdata = read_value;
+      end
+    end
+  end
+
+  // command crossing
+  logic [COMMAND_WIDTH-1:0] command_bundle;
+
+  bundle_crossing #(
+    .WIDTH      (COMMAND_WIDTH),
+    .ARM_CLOCKS (4)
+  ) command_crossing (
+    .source_clock        (pclk),
+    .source_reset_n      (presetn),
+    .source_data         ({~apb_tag, pwdata[2:0], live, window, sweep_timeout,
+                           slip_timeout, manual_code}),
+    .source_load         (write_command),
+    .source_busy         (command_busy),
+    .destination_clock   (logic_clock),
+    .destination_reset_n (logic_reset_n),
+    .destination_data    (command_bundle),
+    .destination_strobe  (command_strobe)
+  );
+
+  assign {command_tag, command, command_live, command_window, command_sweep_timeout,
+          command_slip_timeout, command_code} = command_bundle;
+
+  // status crossing, sent again whenever the channel is free; progress
+  // between two sends toggles the heartbeat once
+  logic heartbeat;
+  logic progress_pending;
+  logic status_channel_busy;
+  logic heartbeat_next;
+
+  assign heartbeat_next = heartbeat ^ (progress_pending || progress);
+
+  always_ff @(posedge logic_clock or negedge logic_reset_n) begin
+    if (!logic_reset_n) begin
+      heartbeat        <= 1'b0;
+      progress_pending <= 1'b0;
+    end else if (!status_channel_busy) begin
+      heartbeat        <= heartbeat_next;
+      progress_pending <= 1'b0;
+    end else if (progress) begin
+      progress_pending <= 1'b1;
+    end
+  end
+
+  bundle_crossing #(
+    .WIDTH (STATUS_WIDTH)
+  ) status_crossing (
+    .source_clock        (logic_clock),
+    .source_reset_n      (logic_reset_n),
+    .source_data         ({tag, heartbeat_next, busy, sweep_done, done, failure, timeout,
+                           estimated, target, delay_code, dead}),
+    .source_load         (1'b1),
+    .source_busy         (status_channel_busy),
+    .destination_clock   (pclk),
+    .destination_reset_n (presetn),
+    .destination_data    (status),
+    // every bundle that arrives is the status
+    /* verilator lint_off PINCONNECTEMPTY */
+    .destination_strobe  ()
+    /* verilator lint_on PINCONNECTEMPTY */
+  );
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,197 @@
+`default_nettype none
+
+module rx_top (
+  input  wire logic         word_clock,
+  input  wire logic         reset_n,
+  input  wire logic [127:0] deserializer_word,
+  output logic      [5:0]   delay_code,
+  output logic              logic_clock,
+  output logic      [255:0] traffic,
+  input  wire logic         pclk,
+  input  wire logic         presetn,
+  input  wire logic         psel,
+  input  wire logic         penable,
+  input  wire logic         pwrite,
+  input  wire logic [11:0]  paddr,
+  input  wire logic [31:0]  pwdata,
+  output logic      [31:0]  prdata,
+  output logic              pready,
+  output logic              pslverr
+);
+
+  logic word_reset_n;
+  logic logic_reset_n;
+
+  // resets: asynchronous assert, synchronised release
+  synchroniser word_reset_synchroniser (
+    .clock   (word_clock),
+    .reset_n (reset_n),
+    .d       (1'b1),
+    .q       (word_reset_n)
+  );
+
+  always_ff @(posedge word_clock or negedge word_reset_n) begin
+    if (!word_reset_n) begin
+      logic_clock <= 1'b0;
+    end else begin
+      logic_clock <= ~logic_clock;
+    end
+  end
+
+  synchroniser logic_reset_synchroniser (
+    .clock   (logic_clock),
+    .reset_n (reset_n),
+    .d       (1'b1),
+    .q       (logic_reset_n)
+  );
+
+  // per-bit data path
+  logic [255:0] word;
+  logic [79:0]  slips;
+  logic [15:0]  lane_error;
+  logic [15:0]  marker_found;
+  logic [79:0]  marker_position;
+  logic [255:0] error_counts;
+  logic         snapshot;
+  logic         clear_errors;
+
+  for (genvar lane = 0; lane < 16; lane++) begin : lanes
+    logic [31:0] recent;
+
+    gearbox_rx gearbox (
+      .word_clock  (word_clock),
+      .reset_n     (word_reset_n),
+      .logic_clock (logic_clock),
+      .byte_in     (deserializer_word[8*lane +: 8]),
+      .word        (word[16*lane +: 16])
+    );
+
+    bit_slip selector (
+      .clock   (logic_clock),
+      .reset_n (logic_reset_n),
+      .word    (word[16*lane +: 16]),
+      .slip    (slips[5*lane +: 5]),
+      .recent  (recent),
+      .slipped (traffic[16*lane +: 16])
+    );
+
+    marker_detector detector (
+      .clock    (logic_clock),
+      .reset_n  (logic_reset_n),
+      .recent   (recent),
+      .found    (marker_found[lane]),
+      .position (marker_position[5*lane +: 5])
+    );
+
+    prbs_checker prbs_check (
+      .clock   (logic_clock),
+      .reset_n (logic_reset_n),
+      .word    (traffic[16*lane +: 16]),
+      .error   (lane_error[lane])
+    );
+
+    error_counter counter (
+      .clock          (logic_clock),
+      .reset_n        (logic_reset_n),
+      .error          (lane_error[lane]),
+      .clear          (clear_errors),
+      .snapshot       (snapshot),
+      .count_snapshot (error_counts[16*lane +: 16])
+    );
+  end
+
+  // training
+  logic        command_strobe;
+  logic [2:0]  command;
+  logic        command_tag;
+  logic [15:0] command_live;
+  logic [9:0]  command_window;
+  logic [15:0] command_sweep_timeout;
+  logic [15:0] command_slip_timeout;
+  logic [5:0]  command_code;
+  logic [5:0]  target;
+  logic [63:0] pass_map;
+  logic [15:0] dead;
+  logic        tag;
+  logic        busy;
+  logic        sweep_done;
+  logic        done;
+  logic        failure;
+  logic        timeout;
+  logic        estimated;
+  logic        progress;
+  logic [16:0] training_clocks;
+
+  training_sequencer sequencer (
+    .clock                 (logic_clock),
+    .reset_n               (logic_reset_n),
+    .command_strobe        (command_strobe),
+    .command               (command),
+    .command_tag           (command_tag),
+    .command_live          (command_live),
+    .command_window        (command_window),
+    .command_sweep_timeout (command_sweep_timeout),
+    .command_slip_timeout  (command_slip_timeout),
+    .command_code          (command_code),
+    .lane_error            (lane_error),
+    .marker_found          (marker_found),
+    .marker_position       (marker_position),
+    .delay_code            (delay_code),
+    .target                (target),
+    .slips                 (slips),
+    .pass_map              (pass_map),
+    .dead                  (dead),
+    .tag                   (tag),
+    .busy                  (busy),
+    .sweep_done            (sweep_done),
+    .done                  (done),
+    .failure               (failure),
+    .timeout               (timeout),
+    .estimated             (estimated),
+    .progress              (progress),
+    .snapshot              (snapshot),
+    .clear_errors          (clear_errors),
+    .training_clocks       (training_clocks)
+  );
+
+  rx_registers registers (
+    .pclk                  (pclk),
+    .presetn               (presetn),
+    .psel                  (psel),
+    .penable               (penable),
+    .pwrite                (pwrite),
+    .paddr                 (paddr),
+    .pwdata                (pwdata),
+    .prdata                (prdata),
+    .pready                (pready),
+    .pslverr               (pslverr),
+    .logic_clock           (logic_clock),
+    .logic_reset_n         (logic_reset_n),
+    .command_strobe        (command_strobe),
+    .command               (command),
+    .command_tag           (command_tag),
+    .command_live          (command_live),
+    .command_window        (command_window),
+    .command_sweep_timeout (command_sweep_timeout),
+    .command_slip_timeout  (command_slip_timeout),
+    .command_code          (command_code),
+    .tag                   (tag),
+    .busy                  (busy),
+    .sweep_done            (sweep_done),
+    .done                  (done),
+    .failure               (failure),
+    .timeout               (timeout),
+    .estimated             (estimated),
+    .target                (target),
+    .delay_code            (delay_code),
+    .dead                  (dead),
+    .progress              (progress),
+    .pass_map              (pass_map),
+    .slips                 (slips),
+    .training_clocks       (training_clocks),
+    .error_counts          (error_counts)
+  );
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,359 @@
+`default_nettype none
+
+module training_sequencer (
+  input  wire logic        clock,
+  input  wire logic        reset_n,
+
+  input  wire logic        command_strobe,
+  input  wire logic [2:0]  command,
+  input  wire logic        command_tag,
+  input  wire logic [15:0] command_live,
+  input  wire logic [9:0]  command_window,
+  input  wire logic [15:0] command_sweep_timeout,
+  input  wire logic [15:0] command_slip_timeout,
+  input  wire logic [5:0]  command_code,
+
+  input  wire logic [15:0] lane_error,
+  input  wire logic [15:0] marker_found,
+  input  wire logic [79:0] marker_position,
+
+  output logic      [5:0]  delay_code,
+  output logic      [5:0]  target,
+  output logic      [79:0] slips,
+  output logic      [63:0] pass_map,
+  output logic      [15:0] dead,
+  output logic             tag,
+  output logic             busy,
+  output logic             sweep_done,
+  output logic             done,
+  output logic             failure,
+  output logic             timeout,
+  output logic             estimated,
+  output logic             progress,
+  output logic             snapshot,
+  output logic             clear_errors,
+  output logic      [16:0] training_clocks
+);
+
+  localparam logic [2:0] COMMAND_SWEEP        = 3'd1;
+  localparam logic [2:0] COMMAND_SLIP_SEARCH  = 3'd2;
+  localparam logic [2:0] COMMAND_APPLY_CODE   = 3'd3;
+  localparam logic [2:0] COMMAND_SNAPSHOT     = 3'd4;
+  localparam logic [2:0] COMMAND_CLEAR_ERRORS = 3'd5;
+  localparam logic [2:0] COMMAND_ABORT        = 3'd6;
+
+  typedef enum logic [2:0] {
+    IDLE,
+    SWEEP_MOVE,
+    SWEEP_COUNT,
+    SWEEP_CHOOSE,
+    SWEEP_SETTLE,
+    SLIP_SETTLE,
+    SLIP_SEARCH,
+    APPLY
+  } state_type;
+
+  state_type   state;
+  logic [15:0] live;
+  logic [9:0]  window_length;
+  logic [15:0] sweep_timeout;
+  logic [15:0] slip_timeout;
+  logic [15:0] phase_count;
+  logic [5:0]  code_index;
+  logic [9:0]  window_count;
+  logic [15:0] error_seen;
+  logic [15:0] ever_passed;
+  logic [16:0] training_count;
+  logic        training_running;
+  logic [79:0] candidate;
+  logic        candidate_valid;
+  logic [1:0]  candidate_age;
+  logic [15:0] marker_seen;
+  logic        restart;
+
+  // applied code
+  logic settling_last;
+
+  delay_stepper stepper (
+    .clock         (clock),
+    .reset_n       (reset_n),
+    .target        (target),
+    .restart       (restart),
+    .applied       (delay_code),
+    .settling_last (settling_last)
+  );
+
+  // window end and code choice
+  logic [15:0] window_errors;
+  logic [15:0] lane_pass;
+  logic        all_pass;
+  logic        window_last;
+  logic        choice_start;
+  logic        choice_done;
+  logic [5:0]  choice_code;
+  logic        choice_estimated;
+  logic        choice_failure;
+
+  assign window_errors = error_seen | lane_error;
+  assign lane_pass     = live & ~window_errors;
+  assign all_pass      = (lane_pass | ~live) == 16'hFFFF;
+  assign window_last   = state == SWEEP_COUNT && window_count == window_length - 10'd1;
+  assign choice_start  = command_strobe && command == COMMAND_SWEEP;
+
+  code_choice choice (
+    .clock     (clock),
+    .reset_n   (reset_n),
+    .start     (choice_start),
+    .valid     (window_last),
+    .pass      (all_pass),
+    .done      (choice_done),
+    .code      (choice_code),
+    .estimated (choice_estimated),
+    .failure   (choice_failure)
+  );
+
+  // slip snapshot: every live marker within 0 to 31, confirmed one pattern period later
+  logic qualifies;
+  logic confirms;
+
+  always_comb begin
+    qualifies = 1'b1;
+    confirms  = 1'b1;
+    for (int lane = 0; lane < 16; lane++) begin
+      if (live[lane]) begin
+        qualifies = qualifies && marker_found[lane];
+        confirms  = confirms && marker_position[5*lane +: 5] == candidate[5*lane +: 5];
+      end
+    end
+    confirms = confirms && qualifies;
+  end
+
+  logic phase_expired;
+
+  always_comb begin
+    case (state)
+      SWEEP_MOVE, SWEEP_COUNT, SWEEP_CHOOSE, SWEEP_SETTLE: phase_expired = phase_count == sweep_timeout;
+      SLIP_SETTLE, SLIP_SEARCH:                            phase_expired = phase_count == slip_timeout;
+      default:                                             phase_expired = 1'b0;
+    endcase
+  end
+
+  assign busy         = state != IDLE;
+  assign snapshot     = command_strobe && command == COMMAND_SNAPSHOT;
+  assign clear_errors = command_strobe && command == COMMAND_CLEAR_ERRORS;
+  assign progress     = window_last || state == SLIP_SEARCH;
+
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      state            <= IDLE;
+      tag              <= 1'b0;
+      live             <= '0;
+      window_length    <= 10'd256;
+      sweep_timeout    <= 16'd40000;
+      slip_timeout     <= 16'd512;
+      phase_count      <= '0;
+      target           <= '0;
+      restart          <= 1'b0;
+      code_index       <= '0;
+      window_count     <= '0;
+      error_seen       <= '0;
+      ever_passed      <= '0;
+      pass_map         <= '0;
+      dead             <= '0;
+      sweep_done       <= 1'b0;
+      done             <= 1'b0;
+      failure          <= 1'b0;
+      timeout          <= 1'b0;
+      estimated        <= 1'b0;
+      training_count   <= '0;
+      training_running <= 1'b0;
+      training_clocks  <= '0;
+      candidate        <= '0;
+      candidate_valid  <= 1'b0;
+      candidate_age    <= '0;
+      marker_seen      <= '0;
+      slips            <= '0;
+    end else begin
+      restart <= 1'b0;
+
+      if (training_running && training_count != 17'h1FFFF) begin
+        training_count <= training_count + 17'd1;
+      end
+      if (state != IDLE) begin
+        phase_count <= phase_count + 16'd1;
+      end
+
+      case (state)
+        SWEEP_MOVE: begin
+          if (settling_last) begin
+            state        <= SWEEP_COUNT;
+            window_count <= '0;
+            error_seen   <= '0;
+          end
+        end
+
+        SWEEP_COUNT: begin
+          error_seen   <= window_errors;
+          window_count <= window_count + 10'd1;
+          if (window_last) begin
+            pass_map[code_index] <= all_pass;
+            ever_passed          <= ever_passed | lane_pass;
+            if (code_index == 6'd63) begin
+              state <= SWEEP_CHOOSE;
+            end else begin
+              code_index <= code_index + 6'd1;
+              target     <= code_index + 6'd1;
+              state      <= SWEEP_MOVE;
+            end
+          end
+        end
+
+        SWEEP_CHOOSE: begin
+          dead <= live & ~ever_passed;
+          if (!choice_done) begin
+            state <= SWEEP_CHOOSE;
+          end else if (choice_failure) begin
+            failure          <= 1'b1;
+            training_running <= 1'b0;
+            state            <= IDLE;
+          end else begin
+            estimated <= choice_estimated;
+            target    <= choice_code;
+            restart   <= 1'b1;
+            state     <= SWEEP_SETTLE;
+          end
+        end
+
+        SWEEP_SETTLE: begin
+          if (settling_last) begin
+            sweep_done <= 1'b1;
+            state      <= IDLE;
+          end
+        end
+
+        SLIP_SETTLE: begin
+          if (settling_last) begin
+            candidate_valid <= 1'b0;
+            state           <= SLIP_SEARCH;
+          end
+        end
+
+        SLIP_SEARCH: begin
+          marker_seen <= marker_seen | (marker_found & live);
+          if (candidate_valid && candidate_age == 2'd2) begin
+            if (confirms) begin
+              for (int lane = 0; lane < 16; lane++) begin
+                if (live[lane]) begin
+                  slips[5*lane +: 5] <= candidate[5*lane +: 5];
+                end
+              end
+              done             <= 1'b1;
+              training_running <= 1'b0;
+              state            <= IDLE;
+            end else begin
+              candidate       <= marker_position;
+              candidate_valid <= qualifies;
+              candidate_age   <= '0;
+            end
+          end else if (candidate_valid) begin
+            candidate_age <= candidate_age + 2'd1;
+          end else if (qualifies) begin
+            candidate       <= marker_position;
+            candidate_valid <= 1'b1;
+            candidate_age   <= '0;
+          end
+        end
+
+        APPLY: begin
+          if (settling_last) begin
+            state <= IDLE;
+          end
+        end
+
+        default: ;
+      endcase
+
+      if (phase_expired) begin
+        timeout          <= 1'b1;
+        training_running <= 1'b0;
+        state            <= IDLE;
+        if (state == SLIP_SEARCH || state == SLIP_SETTLE) begin
+          dead <= dead | (live & ~(marker_seen | marker_found));
+        end
+      end
+
+      if (command_strobe) begin
+        tag <= command_tag;
+        case (command)
+          COMMAND_SWEEP: begin
+            live             <= command_live;
+            window_length    <= command_window;
+            sweep_timeout    <= command_sweep_timeout;
+            slip_timeout     <= command_slip_timeout;
+            sweep_done       <= 1'b0;
+            done             <= 1'b0;
+            timeout          <= 1'b0;
+            estimated        <= 1'b0;
+            dead             <= '0;
+            ever_passed      <= '0;
+            pass_map         <= '0;
+            phase_count      <= '0;
+            code_index       <= '0;
+            target           <= '0;
+            restart          <= 1'b1;
+            training_count   <= '0;
+            if (command_live == 16'd0) begin
+              failure          <= 1'b1;
+              training_running <= 1'b0;
+              state            <= IDLE;
+            end else begin
+              failure          <= 1'b0;
+              training_running <= 1'b1;
+              state            <= SWEEP_MOVE;
+            end
+          end
+
+          COMMAND_SLIP_SEARCH: begin
+            live         <= command_live;
+            slip_timeout <= command_slip_timeout;
+            done         <= 1'b0;
+            timeout      <= 1'b0;
+            dead         <= dead & ~command_live;
+            marker_seen  <= '0;
+            phase_count  <= '0;
+            restart      <= 1'b1;
+            if (command_live == 16'd0) begin
+              failure          <= 1'b1;
+              training_running <= 1'b0;
+              state            <= IDLE;
+            end else begin
+              failure <= 1'b0;
+              state   <= SLIP_SETTLE;
+            end
+          end
+
+          COMMAND_APPLY_CODE: begin
+            target      <= command_code;
+            restart     <= 1'b1;
+            phase_count <= '0;
+            state       <= APPLY;
+          end
+
+          COMMAND_SNAPSHOT: begin
+            training_clocks <= training_count;
+          end
+
+          COMMAND_ABORT: begin
+            training_running <= 1'b0;
+            state            <= IDLE;
+          end
+
+          default: ;
+        endcase
+      end
+    end
+  end
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,307 @@
+#include "pulselane.h"
+
+#include <stddef.h>
+
+#define PL_RETRAINS_MAX 16u
+
+static uint32_t rx_read(const pl_bus *bus, uint32_t address)
+{
+    return bus->read(bus->context, PL_PORT_RX, address);
+}
+
+static void rx_write(const pl_bus *bus, uint32_t address, uint32_t value)
+{
+    bus->write(bus->context, PL_PORT_RX, address, value);
+}
+
+void pl_default_config(pl_config *config)
+{
+    if (config == NULL) {
+        return;
+    }
+    config->live_mask = PL_LIVE_MASK;
+    config->window = PL_WINDOW_DEFAULT;
+    config->sweep_timeout = PL_SWEEP_TIMEOUT_DEFAULT;
+    config->slip_timeout = PL_SLIP_TIMEOUT_DEFAULT;
+    config->watchdog_limit = PL_WATCHDOG_LIMIT_DEFAULT;
+    config->pattern_polls = 1000u;
+    config->command_polls = 1000u;
+    /* one poll is at least one APB transaction, so these only bound a hung bus */
+    config->sweep_polls = 1000000u;
+    config->slip_polls = 100000u;
+    config->retrains = 2u;
+    config->leave_pattern_prbs7 = 0;
+}
+
+const char *pl_status_name(pl_status status)
+{
+    switch (status) {
+    case PL_OK: return "ok";
+    case PL_OK_DEAD_BITS: return "ok with dead bits left out";
+    case PL_ERROR_ARGUMENT: return "bad argument";
+    case PL_ERROR_ID: return "wrong register block ID";
+    case PL_ERROR_NO_LIVE_BIT: return "no live bit";
+    case PL_ERROR_SWEEP_FAILURE: return "no common passing code";
+    case PL_ERROR_SWEEP_TIMEOUT: return "sweep time-out";
+    case PL_ERROR_SLIP_TIMEOUT: return "slip-search time-out";
+    case PL_ERROR_WATCHDOG: return "RX watchdog";
+    case PL_ERROR_POLL_TIMEOUT: return "poll count ran out";
+    case PL_ERROR_BUS: return "command refused";
+    }
+    return "unknown";
+}
+
+pl_status pl_set_pattern(const pl_bus *bus, uint32_t pattern, uint32_t polls)
+{
+    uint32_t poll;
+
+    if (bus == NULL || pattern > PL_PATTERN_ALIGNMENT) {
+        return PL_ERROR_ARGUMENT;
+    }
+    for (poll = 0; poll < polls; poll++) {
+        if ((bus->read(bus->context, PL_PORT_TX, PL_TX_STATUS) & PL_TX_STATUS_PENDING) == 0u) {
+            break;
+        }
+    }
+    if (poll == polls) {
+        return PL_ERROR_POLL_TIMEOUT;
+    }
+    bus->write(bus->context, PL_PORT_TX, PL_TX_PATTERN, pattern);
+    for (poll = 0; poll < polls; poll++) {
+        if ((bus->read(bus->context, PL_PORT_TX, PL_TX_STATUS) & PL_TX_STATUS_PENDING) == 0u) {
+            break;
+        }
+    }
+    if (poll == polls) {
+        return PL_ERROR_POLL_TIMEOUT;
+    }
+    if ((bus->read(bus->context, PL_PORT_TX, PL_TX_PATTERN) & PL_PATTERN_MASK) != pattern) {
+        return PL_ERROR_BUS;
+    }
+    return PL_OK;
+}
+
+/* waits until no command is pending; a refused write is seen as a still-pending status */
+static pl_status wait_taken(const pl_bus *bus, uint32_t polls, uint32_t *status)
+{
+    uint32_t poll;
+
+    for (poll = 0; poll < polls; poll++) {
+        *status = rx_read(bus, PL_RX_STATUS);
+        if ((*status & PL_STATUS_WATCHDOG) != 0u) {
+            return PL_ERROR_WATCHDOG;
+        }
+        if ((*status & PL_STATUS_PENDING) == 0u) {
+            return PL_OK;
+        }
+    }
+    return PL_ERROR_POLL_TIMEOUT;
+}
+
+static pl_status run_command(const pl_bus *bus, uint32_t command, uint32_t command_polls,
+                             uint32_t phase_polls, uint32_t *status, uint32_t *polls)
+{
+    pl_status outcome;
+    uint32_t poll;
+
+    outcome = wait_taken(bus, command_polls, status);
+    if (outcome != PL_OK) {
+        return outcome;
+    }
+    rx_write(bus, PL_RX_CONTROL, command);
+    for (poll = 0; poll < phase_polls; poll++) {
+        *status = rx_read(bus, PL_RX_STATUS);
+        (*polls)++;
+        if ((*status & PL_STATUS_WATCHDOG) != 0u) {
+            return PL_ERROR_WATCHDOG;
+        }
+        if ((*status & (PL_STATUS_PENDING | PL_STATUS_BUSY)) == 0u) {
+            return PL_OK;
+        }
+    }
+    return PL_ERROR_POLL_TIMEOUT;
+}
+
+static pl_status sweep(const pl_bus *bus, const pl_config *config, pl_result *result)
+{
+    uint32_t status = 0;
+    uint32_t dead;
+    uint32_t attempt;
+    pl_status outcome;
+
+    for (attempt = 0; attempt <= config->retrains; attempt++) {
+        if (result->live_mask == 0u) {
+            return PL_ERROR_NO_LIVE_BIT;
+        }
+        rx_write(bus, PL_RX_LIVE, result->live_mask);
+        result->attempts++;
+        outcome = run_command(bus, PL_COMMAND_SWEEP, config->command_polls, config->sweep_polls,
+                              &status, &result->polls);
+        result->status = status;
+        if (outcome != PL_OK) {
+            return outcome;
+        }
+        if ((status & PL_STATUS_TIMEOUT) != 0u) {
+            return PL_ERROR_SWEEP_TIMEOUT;
+        }
+        if ((status & PL_STATUS_SWEEP_DONE) != 0u) {
+            return PL_OK;
+        }
+        /* a bit that never passed empties the AND map; leave it out and sweep again */
+        dead = rx_read(bus, PL_RX_DEAD) & result->live_mask;
+        if (dead == 0u || dead == result->live_mask) {
+            result->dead_mask |= dead;
+            return PL_ERROR_SWEEP_FAILURE;
+        }
+        result->dead_mask |= dead;
+        result->live_mask &= ~dead;
+    }
+    return PL_ERROR_SWEEP_FAILURE;
+}
+
+static pl_status slip_search(const pl_bus *bus, const pl_config *config, pl_result *result)
+{
+    uint32_t status = 0;
+    uint32_t dead;
+    uint32_t attempt;
+    pl_status outcome;
+
+    for (attempt = 0; attempt <= config->retrains; attempt++) {
+        if (result->live_mask == 0u) {
+            return PL_ERROR_NO_LIVE_BIT;
+        }
+        rx_write(bus, PL_RX_LIVE, result->live_mask);
+        outcome = run_command(bus, PL_COMMAND_SLIP_SEARCH, config->command_polls, config->slip_polls,
+                              &status, &result->polls);
+        result->status = status;
+        if (outcome != PL_OK) {
+            return outcome;
+        }
+        if ((status & PL_STATUS_DONE) != 0u) {
+            return PL_OK;
+        }
+        if ((status & PL_STATUS_TIMEOUT) == 0u) {
+            return PL_ERROR_NO_LIVE_BIT;
+        }
+        /* every live bit without a marker is flagged; search again without them */
+        dead = rx_read(bus, PL_RX_DEAD) & result->live_mask;
+        if (dead == 0u || dead == result->live_mask) {
+            result->dead_mask |= dead;
+            return PL_ERROR_SLIP_TIMEOUT;
+        }
+        result->dead_mask |= dead;
+        result->live_mask &= ~dead;
+    }
+    return PL_ERROR_SLIP_TIMEOUT;
+}
+
+static void read_results(const pl_bus *bus, const pl_config *config, pl_result *result)
+{
+    uint32_t status = 0;
+    uint32_t code;
+    uint32_t bit;
+
+    code = rx_read(bus, PL_RX_CODE);
+    result->code = (code >> PL_CODE_TARGET_SHIFT) & PL_CODE_MASK;
+    result->applied_code = (code >> PL_CODE_APPLIED_SHIFT) & PL_CODE_MASK;
+    result->pass_map_low = rx_read(bus, PL_RX_PASS_MAP_LOW);
+    result->pass_map_high = rx_read(bus, PL_RX_PASS_MAP_HIGH);
+    for (bit = 0; bit < PL_BITS; bit++) {
+        result->slips[bit] = rx_read(bus, PL_RX_SLIP(bit)) & PL_SLIP_MASK;
+    }
+    if (run_command(bus, PL_COMMAND_SNAPSHOT, config->command_polls, config->command_polls,
+                    &status, &result->polls) == PL_OK) {
+        result->training_clocks = rx_read(bus, PL_RX_TRAINING_CLOCKS) & PL_TRAINING_CLOCKS_MASK;
+    }
+}
+
+pl_status pl_train(const pl_bus *bus, const pl_config *config, pl_result *result)
+{
+    pl_status outcome;
+    uint32_t bit;
+
+    if (bus == NULL || bus->read == NULL || bus->write == NULL || config == NULL || result == NULL
+        || config->window == 0u || config->window > PL_WINDOW_MAX
+        || config->watchdog_limit == 0u || config->watchdog_limit > PL_WATCHDOG_LIMIT_MASK
+        || config->retrains > PL_RETRAINS_MAX) {
+        return PL_ERROR_ARGUMENT;
+    }
+
+    result->status = 0;
+    result->code = 0;
+    result->applied_code = 0;
+    for (bit = 0; bit < PL_BITS; bit++) {
+        result->slips[bit] = 0;
+    }
+    result->dead_mask = 0;
+    result->live_mask = config->live_mask & PL_LIVE_MASK;
+    result->training_clocks = 0;
+    result->pass_map_low = 0;
+    result->pass_map_high = 0;
+    result->estimated = 0;
+    result->attempts = 0;
+    result->polls = 0;
+
+    if (bus->read(bus->context, PL_PORT_TX, PL_TX_ID) != PL_TX_ID_VALUE
+        || rx_read(bus, PL_RX_ID) != PL_RX_ID_VALUE) {
+        return PL_ERROR_ID;
+    }
+    if (result->live_mask == 0u) {
+        return PL_ERROR_NO_LIVE_BIT;
+    }
+
+    rx_write(bus, PL_RX_WINDOW, config->window);
+    rx_write(bus, PL_RX_SWEEP_TIMEOUT, config->sweep_timeout);
+    rx_write(bus, PL_RX_SLIP_TIMEOUT, config->slip_timeout);
+    rx_write(bus, PL_RX_WATCHDOG_LIMIT, config->watchdog_limit);
+
+    /* sweep on PRBS7 */
+    outcome = pl_set_pattern(bus, PL_PATTERN_PRBS7, config->pattern_polls);
+    if (outcome != PL_OK) {
+        return outcome;
+    }
+    outcome = sweep(bus, config, result);
+    if (outcome != PL_OK) {
+        return outcome;
+    }
+    result->estimated = (result->status & PL_STATUS_ESTIMATED) != 0u;
+
+    /* slip search on the alignment pattern */
+    outcome = pl_set_pattern(bus, PL_PATTERN_ALIGNMENT, config->pattern_polls);
+    if (outcome != PL_OK) {
+        return outcome;
+    }
+    outcome = slip_search(bus, config, result);
+    if (outcome != PL_OK) {
+        return outcome;
+    }
+
+    read_results(bus, config, result);
+
+    outcome = pl_set_pattern(bus, config->leave_pattern_prbs7 ? PL_PATTERN_PRBS7 : PL_PATTERN_TRAFFIC,
+                             config->pattern_polls);
+    if (outcome != PL_OK) {
+        return outcome;
+    }
+    return result->dead_mask != 0u ? PL_OK_DEAD_BITS : PL_OK;
+}
+
+pl_status pl_read_errors(const pl_bus *bus, uint32_t command_polls, uint32_t errors[PL_BITS])
+{
+    uint32_t status = 0;
+    uint32_t polls = 0;
+    uint32_t bit;
+    pl_status outcome;
+
+    if (bus == NULL || errors == NULL) {
+        return PL_ERROR_ARGUMENT;
+    }
+    outcome = run_command(bus, PL_COMMAND_SNAPSHOT, command_polls, command_polls, &status, &polls);
+    if (outcome != PL_OK) {
+        return outcome;
+    }
+    for (bit = 0; bit < PL_BITS; bit++) {
+        errors[bit] = rx_read(bus, PL_RX_ERRORS(bit)) & PL_ERRORS_MASK;
+    }
+    return PL_OK;
+}

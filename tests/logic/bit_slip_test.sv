@@ -72,6 +72,8 @@ module bit_slip_test;
       failures++;
       $display("case bit_slip_%0d failed: %0d wrong words, %0d words with PRBS errors",
                s, wrong_words, error_words);
+    end else begin
+      $display("case bit_slip_%0d passed", s);
     end
   endtask
 
@@ -108,13 +110,10 @@ module bit_slip_test;
 
   initial begin
     logic [6:0] state;
-    int earlier_failures;
     state = 7'h7F;
     for (int k = 0; k < WORDS; k++) {state, stream[16*k +: 16]} = prbs_step(state);
 
-    earlier_failures = failures;
     for (int s = 0; s < 32; s++) slip_case(s);
-    if (failures == earlier_failures) $display("case bit_slip_all passed: slips 0 to 31 with PRBS7 after the slip");
 
     checker_case("checker_stuck_low", 0, 1);
     checker_case("checker_stuck_high", 1, 1);

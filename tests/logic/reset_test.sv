@@ -131,7 +131,12 @@ module reset_test;
     reset_case(3, 1'b0, 1'b1, "a three-clock APB reset");
     reset_case(1, 1'b1, 1'b1, "a one-clock reset of both again");
     $display("reset_unknowns = %0d", unknowns);
-    $display("apb_failures = %0d", failures);
+    if (unknowns == 0 && failures == 0) begin
+      $display("case reset_outputs passed: both tops, six resets");
+    end else begin
+      $display("case reset_outputs failed: %0d unknown output bits, %0d refused accesses", unknowns,
+               failures);
+    end
     $finish;
   end
 

@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""Logic bench: the Icarus reset test and the unit and link cases of rtl/, then
+the closed-loop cases of the link model, all counted from their case lines."""
+
+import argparse
+import shlex
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from pulselane import logicbench  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# closed-loop cases through the C++ link model, each one command; every
+# `case NAME passed|failed` line it prints is counted, and its dead_lane_flag
+# figure is passed on
+MODEL_CASES = [
+]
+
+
+def run_model_case(command, folder):
+    try:
+        ran = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise logicbench.BenchError(f"{shlex.join(command)} did not run: {error}") from error
+    text = ran.stdout + ran.stderr
+    name = Path(command[0]).name + "_" + "_".join(c for c in command[1:3] if not c.startswith("-"))
+    (Path(folder) / f"{name}.out").write_text(text)
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build" / "logic"))
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    folder = Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    print(f"logic bench, Icarus, rtl/ with the benches of tests/logic, run folder {folder}")
+    broken = []
+    passed = 0
+    failed = []
+    unknowns = None
+    dead_flags = []
+
+    with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
+        futures = {bench.name: pool.submit(logicbench.run_bench, bench, folder)
+                   for bench in logicbench.BENCH_LIST}
+        outputs = {}
+        for name, future in futures.items():
+            try:
+                outputs[name] = future.result()
+            except logicbench.BenchError as error:
+                broken.append(str(error))
+
+    for command in MODEL_CASES:
+        try:
+            outputs[shlex.join(command)] = run_model_case(command, folder)
+        except logicbench.BenchError as error:
+            broken.append(str(error))
+
+    for name, text in outputs.items():
+        try:
+            bench_passed, bench_failed, figures = logicbench.count_cases(text, name)
+            if name == "reset_test":
+                unknowns = logicbench.reset_unknowns(text)
+        except logicbench.BenchError as error:
+            broken.append(str(error))
+            continue
+        passed += bench_passed
+        failed += bench_failed
+        if "dead_lane_flag" in figures:
+            dead_flags.append(figures["dead_lane_flag"])
+        print(f"{name}: {bench_passed} cases passed, {len(bench_failed)} failed")
+
+    for name in failed:
+        print(f"failed case {name}")
+    for message in broken:
+        print(f"broken bench: {message.replace('=', 'is')}")
+
+    print(f"failures = {len(failed) + len(broken)}")
+    print(f"cases = {passed + len(failed)}")
+    if unknowns is not None:
+        print(f"reset_unknowns = {unknowns}")
+    if dead_flags:
+        print(f"dead_lane_flag = {min(dead_flags)}")
+    return 1 if broken or unknowns is None else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

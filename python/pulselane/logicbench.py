@@ -1,0 +1,129 @@
+"""Icarus benches of the logic and the count of their cases."""
+
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+RTL = ROOT / "rtl"
+BENCHES = ROOT / "tests" / "logic"
+RANDOM_SYNCHRONISER = BENCHES / "synchroniser_random.sv"
+
+CASE_LINE = re.compile(r"^case (\S+) (passed|failed)\b")
+FIGURE_LINE = re.compile(r"^(\w+) = (-?\d+)$")
+
+
+class BenchError(RuntimeError):
+    """A bench that could not be built or run, or whose output is not understood."""
+
+
+@dataclass
+class Bench:
+    name: str
+    top: str
+    sources: list
+    plusargs: list = field(default_factory=list)
+    random_synchroniser: bool = False
+
+
+def rtl_sources(rtl, random_synchroniser=False):
+    files = sorted(Path(rtl).glob("*.sv"))
+    if not files:
+        raise BenchError(f"no SystemVerilog sources in {rtl}")
+    if random_synchroniser:
+        files = [f for f in files if f.name != "synchroniser.sv"] + [RANDOM_SYNCHRONISER]
+    return files
+
+
+BENCH_LIST = [
+    Bench("reset_test", "reset_test", ["reset_test.sv"]),
+    Bench("code_choice", "code_choice_test", ["code_choice_test.sv"]),
+    Bench("bit_slip", "bit_slip_test", ["bit_slip_test.sv"]),
+    Bench("sequencer", "sequencer_test", ["sequencer_test.sv"]),
+    Bench("code_crossing", "code_crossing_test", ["code_crossing_test.sv"], ["+seed=7"], True),
+    Bench("watchdog", "watchdog_test", ["watchdog_test.sv"]),
+    Bench("link", "link_test", ["link_test.sv"], ["+seed=3"]),
+]
+
+
+def run_bench(bench, folder, rtl=RTL, timeout=1200):
+    """Builds and runs one bench; returns its output text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / f"{bench.name}.vvp"
+    sources = [BENCHES / s for s in bench.sources] + rtl_sources(rtl, bench.random_synchroniser)
+    build = ["iverilog", "-g2012", "-I", str(rtl), "-I", str(BENCHES), "-s", bench.top,
+             "-o", str(image)] + [str(s) for s in sources]
+    try:
+        built = subprocess.run(build, capture_output=True, text=True, timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"{bench.name}: iverilog did not run: {error}") from error
+    (folder / f"{bench.name}.build.log").write_text(built.stdout + built.stderr)
+    if built.returncode != 0:
+        raise BenchError(f"{bench.name}: iverilog failed: {built.stderr.strip()[:500]}")
+    try:
+        ran = subprocess.run(["vvp", "-n", str(image)] + bench.plusargs, capture_output=True,
+                             text=True, timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"{bench.name}: vvp did not finish: {error}") from error
+    text = ran.stdout + ran.stderr
+    (folder / f"{bench.name}.out").write_text(text)
+    if ran.returncode != 0:
+        raise BenchError(f"{bench.name}: vvp exited with {ran.returncode}")
+    if "$finish called" not in text:
+        raise BenchError(f"{bench.name}: the bench did not reach its end")
+    return text
+
+
+def count_cases(text, source):
+    """Returns (passed, failed, failed names) from `case NAME passed|failed` lines.
+
+    A bench that prints its own failures and cases must agree with its case lines.
+    """
+    passed = 0
+    failed = []
+    figures = {}
+    for line in text.splitlines():
+        match = CASE_LINE.match(line.strip())
+        if match:
+            if match.group(2) == "passed":
+                passed += 1
+            else:
+                failed.append(match.group(1))
+            continue
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            if match.group(1) in figures:
+                raise BenchError(f"{source}: {match.group(1)} printed twice")
+            figures[match.group(1)] = int(match.group(2))
+    if passed + len(failed) == 0:
+        raise BenchError(f"{source}: no case lines")
+    if "cases" in figures and figures["cases"] != passed + len(failed):
+        raise BenchError(f"{source}: cases = {figures['cases']} but {passed + len(failed)} case lines")
+    if "failures" in figures and figures["failures"] != len(failed):
+        raise BenchError(f"{source}: failures = {figures['failures']} but {len(failed)} failed lines")
+    return passed, failed, figures
+
+
+def reset_unknowns(text):
+    values = [int(m.group(1)) for m in re.finditer(r"^reset_unknowns = (\d+)$", text, re.M)]
+    if len(values) != 1:
+        raise BenchError(f"reset test printed reset_unknowns {len(values)} times")
+    return values[0]
+
+
+def copy_with_patch(patch, folder, rtl=RTL):
+    """Copies rtl/ into folder/rtl and applies a test patch there; returns the copy."""
+    import shutil
+
+    folder = Path(folder)
+    copy = folder / "rtl"
+    if copy.exists():
+        shutil.rmtree(copy)
+    shutil.copytree(rtl, copy)
+    applied = subprocess.run(["patch", "-p1", "-s", "-i", str(Path(patch).resolve())], cwd=folder,
+                             capture_output=True, text=True)
+    if applied.returncode != 0:
+        raise BenchError(f"patch {patch} did not apply: {applied.stdout}{applied.stderr}")
+    return copy

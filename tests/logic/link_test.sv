@@ -1,0 +1,263 @@
+`timescale 1ns / 1ps
+
+// tx_top and rx_top joined only by ideal lines: each bit is delayed by a
+// common offset of 0 to 15 UI (the RX divider's start phase against the TX
+// framing) plus its own skew of 0 to 15 UI
+module link_test;
+
+  logic         word_clock = 1'b0;
+  logic         pclk = 1'b0;
+  logic         reset_n = 1'b1;
+  logic         presetn = 1'b1;
+  logic [255:0] tx_traffic = '0;
+  logic [127:0] serializer_word;
+  logic [127:0] deserializer_word = '0;
+  logic         tx_logic_clock;
+  logic         rx_logic_clock;
+  logic [255:0] rx_traffic;
+  logic [5:0]   delay_code;
+  logic         tx_psel = 0, tx_penable = 0, tx_pwrite = 0;
+  logic [11:0]  tx_paddr = 0;
+  logic [31:0]  tx_pwdata = 0;
+  logic [31:0]  tx_prdata;
+  logic         tx_pready, tx_pslverr;
+  logic         rx_psel = 0, rx_penable = 0, rx_pwrite = 0;
+  logic [11:0]  rx_paddr = 0;
+  logic [31:0]  rx_pwdata = 0;
+  logic [31:0]  rx_prdata;
+  logic         rx_pready, rx_pslverr;
+
+  int failures = 0;
+  int cases = 0;
+
+  always #2.0 word_clock = ~word_clock;
+  always #5.0 pclk = ~pclk;
+
+  tx_top tx (
+    .word_clock      (word_clock),
+    .reset_n         (reset_n),
+    .logic_clock     (tx_logic_clock),
+    .traffic         (tx_traffic),
+    .serializer_word (serializer_word),
+    .pclk            (pclk),
+    .presetn         (presetn),
+    .psel            (tx_psel),
+    .penable         (tx_penable),
+    .pwrite          (tx_pwrite),
+    .paddr           (tx_paddr),
+    .pwdata          (tx_pwdata),
+    .prdata          (tx_prdata),
+    .pready          (tx_pready),
+    .pslverr         (tx_pslverr)
+  );
+
+  rx_top rx (
+    .word_clock        (word_clock),
+    .reset_n           (reset_n),
+    .deserializer_word (deserializer_word),
+    .delay_code        (delay_code),
+    .logic_clock       (rx_logic_clock),
+    .traffic           (rx_traffic),
+    .pclk              (pclk),
+    .presetn           (presetn),
+    .psel              (rx_psel),
+    .penable           (rx_penable),
+    .pwrite            (rx_pwrite),
+    .paddr             (rx_paddr),
+    .pwdata            (rx_pwdata),
+    .prdata            (rx_prdata),
+    .pready            (rx_pready),
+    .pslverr           (rx_pslverr)
+  );
+
+  `include "apb_tasks.svh"
+
+  // lines
+  int          offset = 0;
+  int          skew [16];
+  logic [15:0] replaced = '0;
+  logic [15:0] flip_next = '0;
+  logic [127:0] history [16];
+
+  always @(negedge word_clock) begin
+    for (int lane = 0; lane < 16; lane++) begin
+      logic [7:0] sent;
+      sent = serializer_word[8*lane +: 8];
+      if (replaced[lane]) sent = 8'hA5;
+      if (flip_next[lane]) sent[3] = ~sent[3];
+      history[lane] = {sent, history[lane][127:8]};
+    end
+    flip_next = '0;
+  end
+
+  always @(posedge word_clock) begin
+    for (int lane = 0; lane < 16; lane++) begin
+      deserializer_word[8*lane +: 8] <= #0.3 history[lane][120 - offset - skew[lane] +: 8];
+    end
+  end
+
+  // traffic: bit l of the lane number in the top four bits, a count below
+  logic [11:0] count = '0;
+
+  always @(posedge tx_logic_clock) begin
+    count <= count + 12'd1;
+    for (int lane = 0; lane < 16; lane++) begin
+      tx_traffic[16*lane +: 16] <= #0.5 {4'(lane), count + 12'd1};
+    end
+  end
+
+  task automatic report(input string name, input bit ok, input string detail);
+    cases++;
+    if (ok) begin
+      $display("case %s passed: %s", name, detail);
+    end else begin
+      failures++;
+      $display("case %s failed: %s", name, detail);
+    end
+  endtask
+
+  // every live bit carries the same traffic word, in bit order
+  task automatic check_traffic(input logic [15:0] live, output int bad_words);
+    logic [11:0] first;
+    bad_words = 0;
+    repeat (4) @(posedge rx_logic_clock);
+    for (int k = 0; k < 24; k++) begin
+      @(posedge rx_logic_clock);
+      #1;
+      first = 'x;
+      for (int lane = 0; lane < 16; lane++) begin
+        if (live[lane]) begin
+          if (first === 'x) first = rx_traffic[16*lane +: 12];
+          if (rx_traffic[16*lane +: 16] !== {4'(lane), first}) begin
+            bad_words++;
+          end
+        end
+      end
+    end
+  endtask
+
+  task automatic slip_search(input logic [15:0] live, output logic [31:0] status);
+    apb_write(1'b1, 12'h00C, {16'd0, live});
+    tx_pattern(2'd2);
+    repeat (10) @(posedge pclk);
+    rx_command(3'd2, 5000, status);
+  endtask
+
+  initial begin
+    logic [31:0] status;
+    logic [31:0] value;
+    int bad_words;
+    int seed;
+    int phase_failures;
+    if (!$value$plusargs("seed=%d", seed)) seed = 3;
+    for (int lane = 0; lane < 16; lane++) begin
+      skew[lane] = 0;
+      history[lane] = '0;
+    end
+
+    #5;
+    reset_n = 1'b0;
+    presetn = 1'b0;
+    #40;
+    presetn = 1'b1;
+    #7 reset_n = 1'b1;
+    repeat (20) @(posedge pclk);
+
+    // sweep on PRBS7 over ideal lines: every code passes
+    apb_write(1'b1, 12'h010, 32'd2);
+    tx_pattern(2'd1);
+    rx_command(3'd1, 20000, status);
+    apb_read(1'b1, 12'h024, value);
+    report("link_sweep", status[2] && status[7] && !status[4] && value[5:0] == 6'd31
+           && value[13:8] == 6'd31, $sformatf("status %h code %h", status, value));
+
+    // a TX left on PRBS7 never passes the slip search: every bit flagged at the time-out
+    apb_write(1'b1, 12'h018, 32'd200);
+    tx_pattern(2'd1);
+    rx_command(3'd2, 5000, status);
+    apb_read(1'b1, 12'h028, value);
+    report("link_tx_stuck_in_prbs7", status[5] && !status[3] && value[15:0] == 16'hFFFF,
+           $sformatf("status %h dead %h", status, value));
+
+    // skewed bits at all sixteen start phases
+    phase_failures = 0;
+    for (int set = 0; set < 3; set++) begin
+      for (int phase = 0; phase < 16; phase++) begin
+        offset = phase;
+        for (int lane = 0; lane < 16; lane++) begin
+          skew[lane] = (set == 0) ? 0 : (set == 1) ? 15 * (lane % 2) : $random(seed) & 15;
+        end
+        if (set == 2) skew[$random(seed) & 15] = 0;
+        if (set == 2) skew[$random(seed) & 15] = 15;
+        repeat (8) @(posedge word_clock);
+        slip_search(16'hFFFF, status);
+        tx_pattern(2'd0);
+        check_traffic(16'hFFFF, bad_words);
+        if (!status[3] || status[5] || bad_words != 0) begin
+          phase_failures++;
+          $display("skew set %0d phase %0d: status %h, %0d misaligned words", set, phase, status,
+                   bad_words);
+        end
+      end
+    end
+    report("link_slip_window_all_phases", phase_failures == 0,
+           $sformatf("%0d of 48 skew and phase cases failed", phase_failures));
+
+    // one bit without a marker is flagged alone at the time-out, and a search without it passes
+    offset = 5;
+    replaced = 16'h0020;
+    slip_search(16'hFFFF, status);
+    apb_read(1'b1, 12'h028, value);
+    report("link_one_bit_without_marker", status[5] && !status[3] && value[15:0] == 16'h0020,
+           $sformatf("status %h dead %h", status, value));
+    slip_search(16'hFFDF, status);
+    tx_pattern(2'd0);
+    check_traffic(16'hFFDF, bad_words);
+    report("link_search_without_flagged_bit", status[3] && bad_words == 0,
+           $sformatf("status %h, %0d misaligned words", status, bad_words));
+    replaced = '0;
+
+    // single bit errors during the search never give a wrong slip
+    phase_failures = 0;
+    for (int trial = 0; trial < 8; trial++) begin
+      offset = trial * 2;
+      apb_write(1'b1, 12'h00C, 32'hFFFF);
+      tx_pattern(2'd2);
+      repeat (10) @(posedge pclk);
+      fork
+        rx_command(3'd2, 5000, status);
+        begin
+          repeat (6 + trial) @(negedge word_clock);
+          flip_next = 16'h0001 << trial;
+          repeat (5) @(negedge word_clock);
+          flip_next = 16'h0100 << trial;
+        end
+      join
+      tx_pattern(2'd0);
+      check_traffic(16'hFFFF, bad_words);
+      if (!status[3] || bad_words != 0) begin
+        phase_failures++;
+        $display("bit error trial %0d: status %h, %0d misaligned words", trial, status, bad_words);
+      end
+    end
+    report("link_bit_errors_during_search", phase_failures == 0,
+           $sformatf("%0d of 8 trials failed", phase_failures));
+
+    // training clocks: from the sweep start until the slips are applied; at a
+    // window of 16 the sweep from code 31 takes 31 + 64 x 33 + 1 + 32 + 16 clocks
+    apb_write(1'b1, 12'h010, 32'd16);
+    tx_pattern(2'd1);
+    rx_command(3'd1, 200000, status);
+    slip_search(16'hFFFF, status);
+    rx_command(3'd4, 100, status);
+    apb_read(1'b1, 12'h034, value);
+    $display("training_clocks = %0d", value);
+    report("link_training_clocks", status[3] && value > 2192 && value < 2600,
+           $sformatf("%0d word clocks, firmware gaps included", value));
+
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $finish;
+  end
+
+endmodule

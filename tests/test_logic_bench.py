@@ -1,0 +1,68 @@
+import pytest
+
+from pulselane import logicbench
+
+CASES = logicbench.ROOT / "tests" / "cases"
+
+
+def bench(name):
+    return next(b for b in logicbench.BENCH_LIST if b.name == name)
+
+
+def test_case_lines_are_counted():
+    text = "case a passed: fine\ncase b failed: code 3\ncase c passed\nfailures = 1\ncases = 3\n"
+    passed, failed, figures = logicbench.count_cases(text, "text")
+    assert passed == 2
+    assert failed == ["b"]
+    assert figures == {"failures": 1, "cases": 3}
+
+
+def test_output_without_case_lines_fails():
+    with pytest.raises(logicbench.BenchError, match="no case lines"):
+        logicbench.count_cases("failures = 0\ncases = 0\n", "text")
+
+
+def test_bench_figures_must_agree_with_its_lines():
+    with pytest.raises(logicbench.BenchError, match="cases = 4"):
+        logicbench.count_cases("case a passed\ncases = 4\n", "text")
+    with pytest.raises(logicbench.BenchError, match="failures = 0"):
+        logicbench.count_cases("case a failed: x\nfailures = 0\n", "text")
+
+
+def test_repeated_figure_fails():
+    with pytest.raises(logicbench.BenchError, match="twice"):
+        logicbench.count_cases("case a passed\ncases = 1\ncases = 1\n", "text")
+
+
+def test_reset_unknowns_must_be_printed_once():
+    assert logicbench.reset_unknowns("reset_unknowns = 0\n") == 0
+    assert logicbench.reset_unknowns("x\nreset_unknowns = 30\n") == 30
+    with pytest.raises(logicbench.BenchError):
+        logicbench.reset_unknowns("case reset_outputs passed\n")
+
+
+def test_reset_test_passes_on_the_product(tmp_path):
+    text = logicbench.run_bench(bench("reset_test"), tmp_path)
+    assert logicbench.reset_unknowns(text) == 0
+    passed, failed, _ = logicbench.count_cases(text, "reset_test")
+    assert (passed, failed) == (1, [])
+
+
+def test_reset_test_fails_on_a_register_without_reset(tmp_path):
+    rtl = logicbench.copy_with_patch(CASES / "logic_reset_divider.patch", tmp_path)
+    text = logicbench.run_bench(bench("reset_test"), tmp_path / "run", rtl=rtl)
+    assert logicbench.reset_unknowns(text) > 0
+    _, failed, _ = logicbench.count_cases(text, "reset_test")
+    assert failed == ["reset_outputs"]
+
+
+def test_settle_fault_is_caught(tmp_path):
+    rtl = logicbench.copy_with_patch(CASES / "logic_fault_settle_at_step.patch", tmp_path)
+    text = logicbench.run_bench(bench("sequencer"), tmp_path / "run", rtl=rtl)
+    _, failed, _ = logicbench.count_cases(text, "sequencer")
+    assert "sequencer_settle_from_63" in failed
+
+
+def test_missing_source_folder_fails(tmp_path):
+    with pytest.raises(logicbench.BenchError, match="no SystemVerilog"):
+        logicbench.run_bench(bench("code_choice"), tmp_path, rtl=tmp_path / "empty")

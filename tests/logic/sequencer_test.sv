@@ -103,6 +103,19 @@ module sequencer_test;
     last_code = delay_code;
   end
 
+  // every count window starts after at least 16 clocks at the target
+  int stable_clocks = 0;
+  int early_windows = 0;
+  int windows = 0;
+
+  always @(posedge clock) begin
+    if (sequencer.state == sequencer.SWEEP_MOVE && sequencer.settling_last) begin
+      windows++;
+      if (stable_clocks < 15) early_windows++;
+    end
+    stable_clocks = (delay_code == target) ? stable_clocks + 1 : 0;
+  end
+
   initial begin
     step_errors = 0;
     last_code = '0;
@@ -188,6 +201,9 @@ module sequencer_test;
     report("sequencer_sweep_budget", sweep_done && clocks + 1 <= 17614,
            $sformatf("%0d word clocks from the command", clocks + 1));
 
+    report("sequencer_settle_at_target", early_windows == 0 && windows > 400,
+           $sformatf("%0d of %0d count windows began less than 16 clocks after the arrival",
+                     early_windows, windows));
     report("sequencer_code_steps", step_errors == 0,
            $sformatf("%0d applied-code moves larger than one LSB", step_errors));
 

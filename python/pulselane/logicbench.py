@@ -38,6 +38,7 @@ def rtl_sources(rtl, random_synchroniser=False):
 
 BENCH_LIST = [
     Bench("reset_test", "reset_test", ["reset_test.sv"]),
+    Bench("tx_pattern", "tx_pattern_test", ["tx_pattern_test.sv"]),
     Bench("code_choice", "code_choice_test", ["code_choice_test.sv"]),
     Bench("bit_slip", "bit_slip_test", ["bit_slip_test.sv"]),
     Bench("sequencer", "sequencer_test", ["sequencer_test.sv"]),

@@ -1,0 +1,76 @@
+Training code
+=============
+
+The training code is C99 in ``firmware/pulselane.c`` with the header ``firmware/pulselane.h``. It trains both dies through their APB ports and nothing else. The client supplies the bus as two callbacks, one read and one write, each of which performs one complete APB transaction on the port it is given (``PL_PORT_TX`` or ``PL_PORT_RX``). In a system the RX die's port is reached over the client's own sideband. The code keeps no state between calls and allocates no memory.
+
+Sequence
+--------
+
+``pl_train`` runs these steps:
+
+1. Both ID registers are read and checked.
+2. The count window, both time-outs and the watchdog limit are written to the RX die.
+3. The TX pattern is set to PRBS7, and the code waits until the TX reports the change as applied.
+4. The RX sweep is started with the live mask, and the RX status is polled until the command has been taken and the sweep has ended.
+5. The TX pattern is set to the alignment pattern, and the RX slip search is started and polled in the same way.
+6. The chosen code, the pass map and the slips are read, and a snapshot gives the training-clock count.
+7. The TX pattern is set to traffic (or left on PRBS7 if the configuration asks for it).
+
+A sweep that ends in a failure with some bits flagged dead is run again without them. A slip search that times out is run again without the bits it flagged. Both retries are bounded by ``retrains`` in the configuration. Every wait is bounded by a poll count, and the watchdog bit ends every wait at once.
+
+Functions
+---------
+
+=============================================================  ==============================================================
+Function                                                       Action
+=============================================================  ==============================================================
+``void pl_default_config(pl_config *config)``                  fills a configuration with the register defaults
+``pl_status pl_train(bus, config, result)``                    trains both ends and fills ``result``
+``pl_status pl_set_pattern(bus, pattern, polls)``              sets the TX pattern and waits until it is applied
+``pl_status pl_read_errors(bus, command_polls, errors)``       takes a snapshot of the sixteen error counters and reads them
+``const char *pl_status_name(pl_status status)``               names a status
+=============================================================  ==============================================================
+
+Configuration
+-------------
+
+=======================  ==========  ==============================================================
+Field                    Default     Meaning
+=======================  ==========  ==============================================================
+``live_mask``            0xFFFF      bits to train
+``window``               256         count window in word clocks (1 to 512)
+``sweep_timeout``        40000       sweep time-out in word clocks
+``slip_timeout``         512         slip-search time-out in word clocks
+``watchdog_limit``       4096        APB clocks without RX progress before the watchdog is set
+``pattern_polls``        1000        status reads allowed for a TX pattern change
+``command_polls``        1000        status reads allowed for a command to be taken
+``sweep_polls``          1000000     status reads allowed for the sweep
+``slip_polls``           100000      status reads allowed for the slip search
+``retrains``             2           sweeps or slip searches repeated without flagged bits (at most 16)
+``leave_pattern_prbs7``  0           nonzero leaves the TX on PRBS7 for an error count after training
+=======================  ==========  ==============================================================
+
+The sweep takes about 17,600 word clocks at the default window and up to 34,000 at a window of 512, so the poll counts must allow for the slowest APB transaction of the system.
+
+Result and status
+-----------------
+
+``pl_result`` holds the last RX status word, the chosen and applied codes, the sixteen slips, the dead and live masks, the training-clock count, the AND pass map, whether the code is an estimate, the number of sweeps and the number of status reads.
+
+==========================  ===========================================================================
+Status                      Meaning and action
+==========================  ===========================================================================
+``PL_OK``                   every live bit is trained
+``PL_OK_DEAD_BITS``         trained, with the bits of ``dead_mask`` left out; the link runs degraded
+``PL_ERROR_ARGUMENT``       a null pointer or a configuration field out of range
+``PL_ERROR_ID``             an ID register read a wrong value; the bus or the port number is wrong
+``PL_ERROR_NO_LIVE_BIT``    the live mask is empty, or every bit has been left out
+``PL_ERROR_SWEEP_FAILURE``  no common passing code on the live bits that remain
+``PL_ERROR_SWEEP_TIMEOUT``  the sweep reached its time-out
+``PL_ERROR_SLIP_TIMEOUT``   the slip search timed out with every live bit flagged, which means the TX did not send the alignment pattern
+``PL_ERROR_WATCHDOG``       the RX made no progress; the forwarded clock is likely dead, and the RX die must be reset
+``PL_ERROR_POLL_TIMEOUT``   a poll count ran out
+``PL_ERROR_BUS``            the TX pattern read back differs from the one written
+==========================  ===========================================================================
+
+After ``PL_OK_DEAD_BITS`` the client can retrain later with ``live_mask`` set to the returned ``live_mask``, which skips the bits already known to be dead. ``ESTIMATED`` in the status means that no passing run of codes was bounded by failing codes on both sides, so the code is placed from the two end runs. The link works, but with less certain margin.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Logic bench: the Icarus reset test and the unit and link cases of rtl/, then
-the closed-loop cases of the link model, all counted from their case lines."""
+"""Logic bench: the Icarus reset test, the unit and link cases of rtl/ and the
+training-code bench in Verilator, then the closed-loop cases of the link
+model, all counted from their case lines."""
 
 import argparse
 import shlex
@@ -41,7 +42,7 @@ def main(argv=None):
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
 
-    print(f"logic bench, Icarus, rtl/ with the benches of tests/logic, run folder {folder}")
+    print(f"logic bench, rtl/ with the benches of tests/logic in Icarus and Verilator, run folder {folder}")
     broken = []
     passed = 0
     failed = []
@@ -51,6 +52,7 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
         futures = {bench.name: pool.submit(logicbench.run_bench, bench, folder)
                    for bench in logicbench.BENCH_LIST}
+        futures["firmware"] = pool.submit(logicbench.run_firmware_bench, folder)
         outputs = {}
         for name, future in futures.items():
             try:

@@ -77,6 +77,36 @@ def run_bench(bench, folder, rtl=RTL, timeout=1200):
     return text
 
 
+def run_firmware_bench(folder, rtl=RTL, timeout=1200):
+    """Builds the training-code bench with Verilator and runs it; returns its output."""
+    folder = Path(folder)
+    objects = folder / "firmware_obj"
+    firmware = ROOT / "firmware"
+    build = ["verilator", "--cc", "--exe", "--build", "-O1", "-j", "1", "-Wall",
+             "-I" + str(rtl), "-I" + str(BENCHES), "--top-module", "firmware_link",
+             "-CFLAGS", f"-std=c++17 -O1 -I{firmware}", "--Mdir", str(objects),
+             str(BENCHES / "firmware_link.sv")] + [str(s) for s in rtl_sources(rtl)] + [
+             str(BENCHES / "firmware_test.cpp"), str(firmware / "pulselane.c"), "-o", "firmware_test"]
+    try:
+        built = subprocess.run(build, capture_output=True, text=True, timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"firmware: verilator did not run: {error}") from error
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "firmware.build.log").write_text(built.stdout + built.stderr)
+    if built.returncode != 0:
+        raise BenchError(f"firmware: verilator build failed: {built.stderr.strip()[-500:]}")
+    try:
+        ran = subprocess.run([str(objects / "firmware_test")], capture_output=True, text=True,
+                             timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"firmware: the bench did not finish: {error}") from error
+    text = ran.stdout + ran.stderr
+    (folder / "firmware.out").write_text(text)
+    if ran.returncode != 0:
+        raise BenchError(f"firmware: the bench exited with {ran.returncode}")
+    return text
+
+
 def count_cases(text, source):
     """Returns (passed, failed, failed names) from `case NAME passed|failed` lines.
 

@@ -80,8 +80,18 @@ def run_bench(bench, folder, rtl=RTL, timeout=1200):
 def run_firmware_bench(folder, rtl=RTL, timeout=1200):
     """Builds the training-code bench with Verilator and runs it; returns its output."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     objects = folder / "firmware_obj"
     firmware = ROOT / "firmware"
+    # the training code must build as strict C99 on its own; the bench links it as C++
+    strict = ["gcc", "-std=c99", "-pedantic", "-Wall", "-Wextra", "-Werror", "-c",
+              str(firmware / "pulselane.c"), "-o", str(folder / "pulselane_c99.o")]
+    try:
+        checked = subprocess.run(strict, capture_output=True, text=True, timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"firmware: gcc did not run: {error}") from error
+    if checked.returncode != 0:
+        raise BenchError(f"firmware: not clean C99: {checked.stderr.strip()[:500]}")
     build = ["verilator", "--cc", "--exe", "--build", "-O1", "-j", "1", "-Wall",
              "-I" + str(rtl), "-I" + str(BENCHES), "--top-module", "firmware_link",
              "-CFLAGS", f"-std=c++17 -O1 -I{firmware}", "--Mdir", str(objects),
@@ -91,7 +101,6 @@ def run_firmware_bench(folder, rtl=RTL, timeout=1200):
         built = subprocess.run(build, capture_output=True, text=True, timeout=timeout)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise BenchError(f"firmware: verilator did not run: {error}") from error
-    folder.mkdir(parents=True, exist_ok=True)
     (folder / "firmware.build.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0:
         raise BenchError(f"firmware: verilator build failed: {built.stderr.strip()[-500:]}")

@@ -149,6 +149,7 @@ module link_test;
     int bad_words;
     int seed;
     int phase_failures;
+    int clocks;
     if (!$value$plusargs("seed=%d", seed)) seed = 3;
     for (int lane = 0; lane < 16; lane++) begin
       skew[lane] = 0;
@@ -177,6 +178,13 @@ module link_test;
     rx_command(3'd2, 5000, status);
     apb_read(1'b1, 12'h028, value);
     report("link_tx_stuck_in_prbs7", status[5] && !status[3] && value[15:0] == 16'hFFFF,
+           $sformatf("status %h dead %h", status, value));
+
+    // with one live bit, PRBS7 still never shows a marker
+    apb_write(1'b1, 12'h00C, 32'h0001);
+    rx_command(3'd2, 5000, status);
+    apb_read(1'b1, 12'h028, value);
+    report("link_one_live_bit_on_prbs7", status[5] && !status[3] && value[0],
            $sformatf("status %h dead %h", status, value));
 
     // skewed bits at all sixteen start phases
@@ -242,6 +250,33 @@ module link_test;
     end
     report("link_bit_errors_during_search", phase_failures == 0,
            $sformatf("%0d of 8 trials failed", phase_failures));
+
+    // error counters on PRBS7 after training: zero, then only the bit with errors counts
+    tx_pattern(2'd1);
+    repeat (20) @(posedge rx_logic_clock);
+    rx_command(3'd5, 100, status);
+    repeat (50) @(posedge rx_logic_clock);
+    rx_command(3'd4, 100, status);
+    bad_words = 0;
+    for (int lane = 0; lane < 16; lane++) begin
+      apb_read(1'b1, 12'h080 + 12'(4 * lane), value);
+      if (value != 0) bad_words++;
+    end
+    for (int k = 0; k < 5; k++) begin
+      @(negedge word_clock);
+      flip_next = 16'h0010;
+      repeat (40) @(negedge word_clock);
+    end
+    repeat (20) @(posedge rx_logic_clock);
+    rx_command(3'd4, 100, status);
+    // one flipped bit upsets one or two words
+    for (int lane = 0; lane < 16; lane++) begin
+      apb_read(1'b1, 12'h080 + 12'(4 * lane), value);
+      if (lane == 4) clocks = value;
+      if (lane == 4 ? value < 5 || value > 10 : value != 0) bad_words++;
+    end
+    report("link_error_counters", bad_words == 0,
+           $sformatf("%0d counters wrong, bit 4 counted %0d words for 5 bit errors", bad_words, clocks));
 
     // training clocks: from the sweep start until the slips are applied; at a
     // window of 16 the sweep from code 31 takes 31 + 64 x 33 + 1 + 32 + 16 clocks

@@ -38,11 +38,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build" / "logic"))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--rtl", default=str(logicbench.RTL), help="sources of the two tops")
     args = parser.parse_args(argv)
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
+    rtl = Path(args.rtl).resolve()
 
-    print(f"logic bench, rtl/ with the benches of tests/logic in Icarus and Verilator, run folder {folder}")
+    print(f"logic bench, {rtl} with the benches of tests/logic in Icarus and Verilator, run folder {folder}")
     broken = []
     passed = 0
     failed = []
@@ -50,9 +52,9 @@ def main(argv=None):
     dead_flags = []
 
     with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
-        futures = {bench.name: pool.submit(logicbench.run_bench, bench, folder)
+        futures = {bench.name: pool.submit(logicbench.run_bench, bench, folder, rtl)
                    for bench in logicbench.BENCH_LIST}
-        futures["firmware"] = pool.submit(logicbench.run_firmware_bench, folder)
+        futures["firmware"] = pool.submit(logicbench.run_firmware_bench, folder, rtl)
         outputs = {}
         for name, future in futures.items():
             try:

@@ -1,7 +1,7 @@
 Logic plan
 ==========
 
-The logic is not built yet. This page holds the rules that it must follow, where they differ from or add to the block table of the architecture. Each rule comes from a failing case in the design review table.
+This page holds the rules that the logic in ``rtl/`` follows, where they differ from or add to the block table of the architecture. Each rule comes from a failing case in the design review table.
 
 Two tops
 --------

@@ -54,7 +54,7 @@ Timing exceptions for synthesis and layout:
 Size
 ----
 
-Yosys ``synth`` after ``read_slang`` of ``rtl/`` gives 1,997 generic cells for ``tx_top`` (644 flops) and 14,396 for ``rx_top`` (2,691 flops). Most of the RX is the sixteen per-bit paths, each about 680 cells (slip multiplexer, marker detector, checker and error counter).
+Yosys 0.69 ``synth`` after ``read_slang`` of ``rtl/``, run on the sources as they stand beside this page, gives 1,997 generic cells for ``tx_top`` (644 flops) and 14,396 for ``rx_top`` (2,691 flops). These are counts before mapping to the kit's cells. Most of the RX is the sixteen per-bit paths of about 660 cells each (gearbox, slip multiplexer, marker detector, checker and error counter).
 
 Verification
 ------------

@@ -27,8 +27,8 @@ Address      Name                      Access  Bits        Reset        Meaning
 0x008        ``RX_STATUS``             RO      7:0         0            status (table below)
 0x00C        ``RX_LIVE``               RW      15:0        0xFFFF       bits to train; taken with each sweep and slip-search command
 0x010        ``RX_WINDOW``             RW      9:0         256          count window of each code in word clocks; 0 is stored as 1, above 512 as 512
-0x014        ``RX_SWEEP_TIMEOUT``      RW      15:0        40000        sweep time-out in word clocks
-0x018        ``RX_SLIP_TIMEOUT``       RW      15:0        512          slip-search time-out in word clocks
+0x014        ``RX_SWEEP_TIMEOUT``      RW      15:0        40000        sweep time-out in word clocks; 0 times out at once
+0x018        ``RX_SLIP_TIMEOUT``       RW      15:0        512          slip-search time-out in word clocks; 0 times out at once
 0x01C        ``RX_WATCHDOG_LIMIT``     RW      19:0        4096         APB clocks without RX progress before ``WATCHDOG`` is set
 0x020        ``RX_MANUAL_CODE``        RW      5:0         0            code taken by the apply-code command
 0x024        ``RX_CODE``               RO      5:0         0            target code (the chosen code after a sweep)

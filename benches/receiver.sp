@@ -23,6 +23,7 @@ set noaskquit
 setplot const
 let limit_mv = 300
 let finish = 3.2e-9
+let ui = 500e-12
 let set_mv = -1
 let reset_mv = -1
 let failed = 0
@@ -71,23 +72,34 @@ foreach polarity 1 -1
     reset
     tran 2p 3.2n 0 5p
 
-    * pad amplitude and latch state
+    * pad amplitude, peak time and latch state
     * Results go through shell variables because each tran opens a new plot that hides the loop state.
     let pad_diff = $polarity * (v(pad) - v(bias))
     let before = (time ge 1.9e-9) * (time le 1.95e-9)
     let window = (time ge 1.95e-9) * (time le 2.6e-9)
     let baseline = 1000 * mean(before * pad_diff) / mean(before)
-    let peak = 1000 * vecmax(window * pad_diff) - baseline
+    let pad_mv = 1000 * pad_diff - baseline
+    let peak = vecmax(window * pad_mv)
+    let at_peak = window * (pad_mv ge 0.98 * peak)
+    let peak_time = vecmin(at_peak * time + (1 - at_peak) * 1)
+    let side = $polarity * (v(output) / v(vdd)[0] - 0.5)
+    let side_before = mean(before * side) / mean(before)
+    let bound = (time ge 1.95e-9) * (time le peak_time + ui)
+    let side_bound = vecmax(bound * side - (1 - bound))
     let last = length(time) - 1
-    let output_end = v(output)[last] / v(vdd)[0]
+    let side_end = side[last]
     let time_end = time[last]
     set peak_value = "$&peak"
-    set output_value = "$&output_end"
+    set before_value = "$&side_before"
+    set bound_value = "$&side_bound"
+    set end_value = "$&side_end"
     set time_value = "$&time_end"
     destroy all
     setplot const
     let peak_mv = $peak_value
-    let final_v = $output_value
+    let state_before = $before_value
+    let state_bound = $bound_value
+    let state_end = $end_value
     let final_time = $time_value
     if final_time < finish * 0.999
       echo "receiver bench: transient stopped short of its end time"
@@ -100,21 +112,25 @@ foreach polarity 1 -1
       let done = 1
     end
 
-    * set means the output ends on the side the pulse drives it to
+    * The pre-pulse must leave the output within 20 % of the opposite rail, or nothing is measured.
+    if state_before > -0.3
+      echo "receiver bench: output is not in the opposite state before the pulse, polarity $polarity"
+      let failed = 1
+      let done = 1
+    end
+
+    * a set crosses mid-rail within one UI of the pad peak and holds to the end
     let toggled = 0
-    if $polarity > 0
-      if final_v > 0.5
-        let toggled = 1
-      end
-    else
-      if final_v < 0.5
+    if state_bound > 0
+      if state_end > 0
         let toggled = 1
       end
     end
 
     if attempt = 0
-      if toggled = 1
-        let result_mv = 0
+      if state_end > 0
+        echo "receiver bench: output ends in the pulse state with no pulse, polarity $polarity"
+        let failed = 1
         let done = 1
       end
     end

@@ -8,22 +8,30 @@ xin_rf first input vss rppd w=0.5u l=38u b=0 ; self-bias, large so the diode loa
 xin_load_n first first vss vss sg13_lv_nmos w=3.6u l=0.18u ng=6 ; diode load, ratio to the input device sets a gain near 5
 xin_load_p first first vdd vdd sg13_lv_pmos w=7.2u l=0.18u ng=6 ; diode load, same ratio as the nmos side
 
-* schmitt stage
-xdrive_n set_node first drive_sn vss sg13_lv_nmos w=2.5u l=0.18u ; same length as the input inverter so the trip points track
-xdrive_p set_node first drive_sp vdd sg13_lv_pmos w=4.5u l=0.18u ; same length as the input inverter so the trip points track
-* The source resistors take a larger share of the drive at the fast corner than at the slow one.
-* This widens the hysteresis at fast and narrows it at slow, where the 150 ps response is weaker.
-xdegen_n drive_sn vss vss rppd w=0.75u l=1.4u b=0 ; length centres the window at slow and fast
-xdegen_p drive_sp vdd vss rppd w=0.75u l=1.5u b=0 ; length centres the window at slow and fast
-xhyst_n set_node first hyst_n vss sg13_lv_nmos w=2.5u l=0.18u ; leg to drive ratio sets the hysteresis
-xswitch_n hyst_n hold vss vss sg13_lv_nmos w=2.5u l=0.13u ; adds the leg while the state is low
-xhyst_p set_node first hyst_p vdd sg13_lv_pmos w=4.7u l=0.18u ; leg to drive ratio sets the hysteresis
-xswitch_p hyst_p hold vdd vdd sg13_lv_pmos w=4.7u l=0.13u ; adds the leg while the state is high
+* set and reset drive
+* The pair has nearly the input inverter's width ratio and its length, so its trip point sits on
+* the resting level of first at every corner. Each side overpowers the latch once first moves
+* past a threshold.
+* The source resistors take a larger share of the drive at fast than at slow, which narrows the
+* spread of thresholds over corners.
+xset_p q first set_source vdd sg13_lv_pmos w=6.5u l=0.18u ; to keeper nmos ratio sets the positive threshold
+xset_r set_source vdd vss rppd w=0.75u l=1u b=0 ; degeneration, length sets the spread over corners
+xreset_n q first reset_source vss sg13_lv_nmos w=3.5u l=0.18u ; to keeper pmos ratio sets the negative threshold
+xreset_r reset_source vss vss rppd w=0.75u l=1u b=0 ; degeneration, same as the set side
 
-* state and output buffer
-xhold_n hold set_node vss vss sg13_lv_nmos w=2u l=0.13u ; drives the leg switches and the buffer, sized for delay
-xhold_p hold set_node vdd vdd sg13_lv_pmos w=4u l=0.13u ; drives the leg switches and the buffer, sized for delay
-xout_n output hold vss vss sg13_lv_nmos w=3u l=0.13u ; drives sampler, delay line and wire, about 30 fF
-xout_p output hold vdd vdd sg13_lv_pmos w=6u l=0.13u ; drives sampler, delay line and wire, about 30 fF
+* cross-coupled latch
+xkeep_n q q_b vss vss sg13_lv_nmos w=0.35u l=0.13u ; holds q low, weak so xset_p wins past about 60 mV at slow
+xkeep_p q q_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; holds q high, weak so xreset_n wins past the same threshold
+xback_n q_b q vss vss sg13_lv_nmos w=1u l=0.13u ; regenerates q_b, drives the output inverter
+xback_p q_b q vdd vdd sg13_lv_pmos w=2u l=0.13u ; twice the nmos for a mid-rail trip point
+
+* A bistable pair has a third, metastable DC solution at mid-rail, which the operating point
+* reaches from a symmetric start. The nodeset starts the solution from q low, so every run begins
+* with the output low.
+.nodeset v(q)=0 v(q_b)={vdd}
+
+* output buffer
+xout_n output q_b vss vss sg13_lv_nmos w=3u l=0.13u ; drives sampler, delay line and wire, about 30 fF
+xout_p output q_b vdd vdd sg13_lv_pmos w=6u l=0.13u ; drives sampler, delay line and wire, about 30 fF
 
 .ends pulse_receiver

@@ -9,13 +9,17 @@ from pulselane import spice
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "receiver.sp"
 STANDIN = ROOT / "tests" / "cases" / "receiver_standin.sp"
+DEFAULTS = ".param th_set=0.04 th_reset=0.07 delay=300p sense=1"
+FAILED = "receiver bench failed, no figures"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
-
-def run_bench(tmp_path, th_set, th_reset, drop=None):
-    cells = STANDIN.read_text().replace(
-        ".param th_set=0.04 th_reset=0.07", f".param th_set={th_set} th_reset={th_reset}")
+def run_bench(tmp_path, th_set, th_reset, delay="300p", sense=1, drop=None):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, so the receiver bench cannot be checked")
+    cells = STANDIN.read_text()
+    assert DEFAULTS in cells
+    cells = cells.replace(
+        DEFAULTS, f".param th_set={th_set} th_reset={th_reset} delay={delay} sense={sense}")
     if drop:
         start = cells.index(f".subckt {drop} ")
         end = cells.index(f".ends {drop}") + len(f".ends {drop}")
@@ -41,19 +45,33 @@ def test_thresholds_in_both_orders(tmp_path, th_set, th_reset):
     assert "did not set" not in log
 
 
-def test_never_sets_prints_limit(tmp_path):
+def test_set_after_one_ui_does_not_count(tmp_path):
+    # the state moves at 40 mV, but the output crosses 700 ps after the pulse, inside the run
+    figures, log = run_bench(tmp_path, 0.04, 0.04, delay="700p")
+    assert figures == {"set_mv": 300, "reset_mv": 300, "min_pulse_mv": 300, "immunity_mv": 300}
+    assert "receiver did not set, polarity 1" in log
+    assert "receiver did not set, polarity -1" in log
+
+
+def test_inverted_receiver_fails(tmp_path):
+    figures, log = run_bench(tmp_path, 0.06, 0.06, sense=-1)
+    assert figures == {}
+    assert FAILED in log
+    assert "output ends in the pulse state with no pulse" in log
+
+
+def test_sets_without_pulse_fails(tmp_path):
+    figures, log = run_bench(tmp_path, -0.01, 0.05)
+    assert figures == {}
+    assert FAILED in log
+
+
+def test_stuck_low_fails(tmp_path):
+    # never sets, so the negative pulse finds the output already low
     figures, log = run_bench(tmp_path, 1.0, 0.05)
-    assert figures["set_mv"] == 300
-    assert figures["min_pulse_mv"] == 300
-    assert "receiver did not set" in log
-    # stuck low, so its reset side reads as toggling at 0 mV
-    assert figures["reset_mv"] == 0
-
-
-def test_sets_without_pulse_prints_zero(tmp_path):
-    figures, _ = run_bench(tmp_path, -0.01, 0.05)
-    assert figures["set_mv"] == 0
-    assert figures["immunity_mv"] == 0
+    assert figures == {}
+    assert "receiver did not set, polarity 1" in log
+    assert "not in the opposite state before the pulse, polarity -1" in log
 
 
 def test_only_figure_lines_carry_equals(tmp_path):
@@ -67,3 +85,9 @@ def test_only_figure_lines_carry_equals(tmp_path):
 def test_missing_cell_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         run_bench(tmp_path, 0.06, 0.06, drop="rx_termination")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(shutil, "which", lambda name: None)
+    with pytest.raises(pytest.fail.Exception):
+        run_bench(tmp_path, 0.06, 0.06)

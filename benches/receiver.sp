@@ -80,6 +80,7 @@ foreach polarity 1 -1
     let baseline = 1000 * mean(before * pad_diff) / mean(before)
     let pad_mv = 1000 * pad_diff - baseline
     let peak = vecmax(window * pad_mv)
+    * The pulse has a flat top, so the peak time is the first point within 2 % of the peak.
     let at_peak = window * (pad_mv ge 0.98 * peak)
     let peak_time = vecmin(at_peak * time + (1 - at_peak) * 1)
     let side = $polarity * (v(output) / v(vdd)[0] - 0.5)

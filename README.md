@@ -1,6 +1,6 @@
 # iglpulselane
 
-iglpulselane is a capacitively coupled die-to-die data slice in IHP SG13G2 1.2 V CMOS, delivered as hard IP. Sixteen data bits and one forwarded half-rate clock run at 2 Gb/s each across a 20 mm organic package trace between a compute die and its I/O chiplet. Each bit leaves the TX die through a series cap_cmim of about 1 pF, so the line carries edge pulses and no DC current flows between the two supply and ground domains. At the RX die a 50 ohm rppd termination to a decoupled replica of the receiver's trip point absorbs the pulse, and a self-biased inverter followed by a Schmitt latch with hysteresis restores NRZ. The forwarded 1 GHz clock crosses an identical driver, channel, termination and receiver, then a 6-bit switched-load delay line, and clocks half-rate sense-amplifier samplers.
+iglpulselane is a capacitively coupled die-to-die data slice in IHP SG13G2 1.2 V CMOS, delivered as hard IP. Sixteen data bits and one forwarded half-rate clock run at 2 Gb/s each across a 20 mm organic package trace between a compute die and its I/O chiplet. Each bit leaves the TX die through a series cap_cmim of about 1 pF, so the line carries edge pulses and no DC current flows between the two supply and ground domains. At the RX die a 50 ohm rppd termination to a decoupled replica of the receiver's trip point absorbs the pulse, and a self-biased inverter followed by a cross-coupled latch with hysteresis restores NRZ. The forwarded 1 GHz clock crosses an identical driver, channel, termination and receiver, then a 6-bit switched-load delay line, and clocks half-rate sense-amplifier samplers.
 
 The slice is one data bit with the whole clock path. Every block is a hand-written transistor subcircuit in `blocks/`, and `blocks/slice.sp` joins them.
 
@@ -52,7 +52,7 @@ Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means s
 | mux_2to1 | TX | half-rate final mux with a matched phase splitter, tied 1,0 it forwards the clock | 16 |
 | tx_driver | TX | predriver taper, 17 ohm inverter, 33 ohm rppd, 1 pF cap_cmim | 8 |
 | rx_termination | RX | 50 ohm rppd to a replica of the receiver's input stage, MOS decoupling on the bias | 6 |
-| pulse_receiver | RX | self-biased inverter with a diode load, Schmitt latch with source-degenerated drive, output buffer | 14 |
+| pulse_receiver | RX | self-biased inverter with a diode load, cross-coupled latch set and reset by a source-degenerated ratioed pair, output buffer | 15 |
 | delay_line | RX | sixteen inverting stages with MOS gate loads switched from their select lines, 3 thermometer and 3 binary code bits | 148 |
 | clock_buffer | RX | true and complement sampling clocks for sixteen samplers and the divider | 16 |
 | sampler | RX | two sense-amplifier flops on clock and clock_b, odd retimed to the clock's rising edge | 50 |

@@ -136,8 +136,9 @@ def bias_recovery(time, bias, edge, ui, fit_start, fit_stop):
     if np.any(sign * excess <= 0):
         raise ValueError("the bias returns through its rest value inside the fit window")
     slope, intercept = np.polyfit(time[inside] - (edge + ui), np.log(sign * excess), 1)
-    if slope >= 0:
-        raise ValueError("the bias does not decay in the fit window")
+    # a decay of less than 1 % over the window is no decay that this window can time
+    if slope >= 0 or -1.0 / slope > 100 * (fit_stop - fit_start):
+        raise ValueError("the bias does not decay measurably in the fit window")
     return rest, sign * float(np.exp(intercept)), float(-1.0 / slope)
 
 

@@ -1,0 +1,490 @@
+import math
+
+import numpy as np
+import pytest
+
+from pulselane import blockruns, lane, prbs
+
+PS = 1e-12
+NS = 1e-9
+
+
+def write_columns(path, time, *values):
+    rows = []
+    for index, moment in enumerate(time):
+        fields = []
+        for value in values:
+            fields += [f"{moment:.15e}", f"{value[index]:.15e}"]
+        rows.append(" ".join(fields))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def ramp_pulse(time, start, polarity, height=0.4, rise=40 * PS, decay=100 * PS):
+    """Linear rise over rise from start, then an exponential decay."""
+    shape = np.where(time < start, 0.0, np.where(time < start + rise, (time - start) / rise,
+                                                 np.exp(-(time - start - rise) / decay)))
+    return polarity * height * shape
+
+
+# resampling
+
+def test_resample_on_a_ramp():
+    time = np.array([0.0, 0.37, 1.0]) * NS
+    value = 2e9 * time
+    grid = 0.1 * NS + 5 * PS * np.arange(11)
+    assert blockruns.resample(time, value, 0.1 * NS, 5 * PS, 11) == pytest.approx(2e9 * grid, abs=1e-12)
+
+
+def test_resample_outside_the_waveform_raises():
+    time = np.linspace(0, 1 * NS, 11)
+    with pytest.raises(ValueError):
+        blockruns.resample(time, time, 0.95 * NS, 5 * PS, 20)
+    with pytest.raises(ValueError):
+        blockruns.resample(time, time, -1 * PS, 5 * PS, 3)
+
+
+def test_resample_refuses_garbled_input():
+    time = np.linspace(0, 1 * NS, 11)
+    with pytest.raises(ValueError):
+        blockruns.resample(time, time, 0.0, 5 * PS, 1)
+    with pytest.raises(ValueError):
+        blockruns.resample(time, np.full(11, np.nan), 0.0, 5 * PS, 3)
+    with pytest.raises(ValueError):
+        blockruns.resample(time[::-1], time, 0.0, 5 * PS, 3)
+
+
+# pulse edges and duty cycle
+
+def test_leading_edge_of_a_pulse_on_a_baseline():
+    time = np.arange(0, 1000) * PS
+    value = 0.3 + ramp_pulse(time, 100 * PS, 1)
+    assert blockruns.leading_edge(time, value, 50 * PS, 500 * PS, 1) == pytest.approx(120 * PS, abs=0.01 * PS)
+    falling = 0.3 + ramp_pulse(time, 100 * PS, -1)
+    assert blockruns.leading_edge(time, falling, 50 * PS, 500 * PS, -1) == pytest.approx(120 * PS, abs=0.01 * PS)
+
+
+def test_leading_edge_without_a_pulse_raises():
+    time = np.arange(0, 1000) * PS
+    value = 0.3 + ramp_pulse(time, 100 * PS, -1)
+    with pytest.raises(ValueError):
+        blockruns.leading_edge(time, value, 50 * PS, 500 * PS, 1)
+    with pytest.raises(ValueError):
+        blockruns.leading_edge(time, value, 50 * PS, 2 * NS, -1)
+
+
+def test_half_period_shift_has_the_sign_of_the_late_edge():
+    first = [k * NS + 200 * PS for k in range(4)]
+    late = [moment + 500 * PS + 7 * PS for moment in first]
+    early = [moment + 500 * PS - 3 * PS for moment in first]
+    assert blockruns.half_period_shift(first, late, NS) == pytest.approx(7 * PS)
+    assert blockruns.half_period_shift(first, early, NS) == pytest.approx(-3 * PS)
+    assert blockruns.half_period_shift(late, first, NS) == pytest.approx(-7 * PS)
+
+
+def test_half_period_shift_across_the_period_boundary():
+    first = [k * NS + 495 * PS for k in range(3)] + [k * NS + 505 * PS for k in range(3, 6)]
+    second = [moment + 500 * PS + 4 * PS for moment in first]
+    assert blockruns.half_period_shift(first, second, NS) == pytest.approx(4 * PS)
+
+
+def test_half_period_shift_refuses_missing_edges():
+    with pytest.raises(ValueError):
+        blockruns.half_period_shift([], [1 * NS], NS)
+    with pytest.raises(ValueError):
+        blockruns.half_period_shift([0.2 * NS], [math.nan], NS)
+
+
+def duty_waves(data_shift, clock_shift, rise_extra=0.0):
+    """Pad pulses of the duty deck with odd data edges and falling clock edges moved."""
+    time = np.arange(0, int((lane.FIRST_CLOCK_EDGE + 26 * blockruns.UI) / PS)) * PS
+    bits = blockruns.DUTY_PATTERN * blockruns.DUTY_REPEATS
+    data = np.full(time.size, 0.1)
+    line = np.zeros(time.size)
+    clock = np.full(time.size, 0.1)
+    delay = 80 * PS
+    mux = 111 * PS
+    for bit in range(1, len(bits)):
+        start = blockruns.boundary_time(bit)
+        if bits[bit] != bits[bit - 1]:
+            polarity = 1 if bits[bit] else -1
+            shift = data_shift if bit % 2 else 0.0
+            shift += rise_extra if polarity == 1 else 0.0
+            data += ramp_pulse(time, start + delay + shift, polarity, decay=50 * PS)
+        clock_polarity = 1 if bit % 2 == 0 else -1
+        moment = start + delay + (clock_shift if clock_polarity == -1 else 0.0)
+        clock += ramp_pulse(time, moment, clock_polarity, decay=50 * PS)
+    for bit in range(len(bits)):
+        start = blockruns.boundary_time(bit) + mux
+        level = 1.2 * bits[bit]
+        before = 1.2 * bits[bit - 1] if bit else 0.0
+        if level != before:
+            line = np.where(time >= start - 20 * PS, before + (level - before) * np.clip(
+                (time - start + 20 * PS) / (40 * PS), 0, 1), line)
+    return time, data, clock, line
+
+
+def test_duty_errors_from_known_edges(tmp_path):
+    time, data, clock, line = duty_waves(6 * PS, -4 * PS, rise_extra=9 * PS)
+    write_columns(tmp_path / "duty.dat", time, data, clock, line)
+    found = blockruns.analyse_duty(tmp_path / "duty.dat", 1.2)
+    # the extra delay of rising edges moves both classes alike and cancels
+    assert found["tx_duty"] == pytest.approx(6 * PS, abs=0.05 * PS)
+    assert found["tx_duty_rising"] == pytest.approx(6 * PS, abs=0.05 * PS)
+    assert found["clock_duty"] == pytest.approx(-4 * PS, abs=0.05 * PS)
+    assert found["mux_delay"] == pytest.approx(111 * PS, abs=0.05 * PS)
+
+
+def test_duty_errors_change_sign_with_the_edges(tmp_path):
+    time, data, clock, line = duty_waves(-6 * PS, 4 * PS)
+    write_columns(tmp_path / "duty.dat", time, data, clock, line)
+    found = blockruns.analyse_duty(tmp_path / "duty.dat", 1.2)
+    assert found["tx_duty"] == pytest.approx(-6 * PS, abs=0.05 * PS)
+    assert found["clock_duty"] == pytest.approx(4 * PS, abs=0.05 * PS)
+
+
+def test_duty_with_a_missing_column_raises(tmp_path):
+    time, data, clock, _ = duty_waves(0.0, 0.0)
+    write_columns(tmp_path / "duty.dat", time, data, clock)
+    with pytest.raises(ValueError):
+        blockruns.analyse_duty(tmp_path / "duty.dat", 1.2)
+
+
+# bias recovery
+
+def bias_wave(step, tau, rest=0.61, edge=12.5 * NS):
+    time = np.arange(0, 30000) * PS
+    slow = step * np.exp(-(time - edge - blockruns.UI) / tau)
+    fast = -0.2 * step * np.exp(-(time - edge - blockruns.UI) / (0.5 * NS))
+    bias = np.where(time < edge + 300 * PS, rest, rest + slow + fast)
+    return time, bias, edge
+
+
+@pytest.mark.parametrize("step", [15e-3, -12e-3])
+def test_bias_step_and_tau_of_a_known_decay(step):
+    time, bias, edge = bias_wave(step, 120 * NS)
+    rest, found_step, tau = blockruns.bias_recovery(time, bias, edge, blockruns.UI, edge + 5 * NS, edge + 12 * NS)
+    assert rest == pytest.approx(0.61)
+    assert found_step == pytest.approx(step, rel=2e-3)
+    assert tau == pytest.approx(120 * NS, rel=2e-3)
+
+
+def test_bias_that_does_not_decay_raises():
+    time = np.arange(0, 30000) * PS
+    edge = 12.5 * NS
+    flat = np.where(time < edge + 300 * PS, 0.61, 0.625)
+    with pytest.raises(ValueError):
+        blockruns.bias_recovery(time, flat, edge, blockruns.UI, edge + 5 * NS, edge + 12 * NS)
+    crossing = np.where(time < edge + 300 * PS, 0.61, 0.61 + 0.015 * np.cos((time - edge) / (4 * NS)))
+    with pytest.raises(ValueError):
+        blockruns.bias_recovery(time, crossing, edge, blockruns.UI, edge + 5 * NS, edge + 12 * NS)
+    with pytest.raises(ValueError):
+        blockruns.bias_recovery(time, flat, edge, blockruns.UI, edge + 12 * NS, edge + 5 * NS)
+
+
+# edge responses
+
+def test_edge_responses_start_at_the_driver_input_crossing(tmp_path):
+    time = np.arange(0, int(blockruns.EDGE_STOP / PS)) * PS
+    ui = blockruns.UI
+    events = {"victim_rise": blockruns.VICTIM_RISE_BIT * ui + 3 * PS,
+              "victim_fall": blockruns.VICTIM_FALL_BIT * ui - 2 * PS,
+              "left_rise": blockruns.LEFT_RISE_BIT * ui + 1 * PS,
+              "left_fall": blockruns.LEFT_FALL_BIT * ui}
+
+    def step(moment, rising):
+        ramp = np.clip((time - moment + 20 * PS) / (40 * PS), 0, 1)
+        return 1.2 * (ramp if rising else 1 - ramp)
+
+    victim = np.where(time < events["victim_fall"] - 100 * PS, step(events["victim_rise"], True),
+                      step(events["victim_fall"], False))
+    left = np.where(time < events["left_fall"] - 100 * PS, step(events["left_rise"], True),
+                    step(events["left_fall"], False))
+    bias_time, bias, _ = bias_wave(15e-3, 120 * NS, edge=events["victim_rise"])
+    bias = np.interp(time, bias_time, bias)
+    difference = (ramp_pulse(time, events["victim_rise"] + 300 * PS, 1, 0.2)
+                  + ramp_pulse(time, events["victim_fall"] + 300 * PS, -1, 0.2)
+                  + ramp_pulse(time, events["left_rise"] + 300 * PS, 1, 0.005)
+                  + ramp_pulse(time, events["left_fall"] + 300 * PS, -1, 0.005))
+    write_columns(tmp_path / "edge.dat", time, victim, left, bias + difference, bias)
+
+    found = blockruns.analyse_edges(tmp_path / "edge.dat", 1.2)
+    responses = found["responses"]
+    for name, height, sign in (("edge_rise_mv", 200, 1), ("edge_fall_mv", 200, -1),
+                               ("fext_rise_mv", 5, 1), ("fext_fall_mv", 5, -1)):
+        response = responses[name]
+        assert len(response) == blockruns.RESPONSE_SAMPLES
+        assert np.max(sign * response) == pytest.approx(height, rel=1e-3)
+        # the ramp tops 340 ps after the crossing
+        assert int(np.argmax(sign * response)) * blockruns.STEP_PS == 340
+    assert found["bias_step"] == pytest.approx(15e-3, rel=2e-3)
+    assert found["bias_tau"] == pytest.approx(120 * NS, rel=2e-3)
+
+
+def test_edge_file_with_a_missing_probe_raises(tmp_path):
+    time = np.arange(0, 100) * PS
+    write_columns(tmp_path / "edge.dat", time, time, time, time)
+    with pytest.raises(ValueError):
+        blockruns.analyse_edges(tmp_path / "edge.dat", 1.2)
+
+
+# receiver
+
+def test_bracket_narrows_to_the_toggle():
+    assert blockruns.bracket([0.25, 0.5, 0.75], [False, True, True], 0.0, 1.0) == (0.25, 0.5)
+    assert blockruns.bracket([0.25, 0.5, 0.75], [False, False, False], 0.0, 1.0) == (0.75, 1.0)
+    assert blockruns.bracket([0.75, 0.25, 0.5], [True, True, True], 0.0, 1.0) == (0.0, 0.25)
+
+
+def test_bracket_refuses_a_toggle_below_a_quiet_scale():
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.bracket([0.25, 0.5, 0.75], [True, False, True], 0.0, 1.0)
+    with pytest.raises(ValueError):
+        blockruns.bracket([0.25, 0.5], [True], 0.0, 1.0)
+
+
+def test_interior_points_and_overdrives():
+    assert blockruns.interior_points(0.2, 0.6, 3) == pytest.approx([0.3, 0.4, 0.5])
+    points = blockruns.overdrives(10.0, 160.0, 5)
+    assert points == pytest.approx([10.0, 20.0, 40.0, 80.0, 160.0])
+    with pytest.raises(ValueError):
+        blockruns.overdrives(0.0, 100.0, 5)
+    with pytest.raises(ValueError):
+        blockruns.interior_points(0.6, 0.2, 3)
+
+
+def receiver_waves(pad_cross, output_cross, polarity, threshold=0.03):
+    time = np.arange(0, 3000) * PS
+    pad = polarity * threshold * 2 * np.clip((time - pad_cross) / (100 * PS) + 0.5, 0, 1)
+    ramp = np.clip((time - output_cross) / (40 * PS) + 0.5, 0, 1)
+    output = 1.2 * (ramp if polarity == 1 else 1 - ramp)
+    return time, pad, output
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_receiver_delay_from_threshold_to_output(polarity):
+    time, pad, output = receiver_waves(1200 * PS, 1450 * PS, polarity)
+    delay = blockruns.receiver_delay(time, pad, output, 0.03, polarity, 1.2, 1.0 * NS)
+    assert delay == pytest.approx(250 * PS, abs=0.01 * PS)
+    time, pad, output = receiver_waves(1200 * PS, 1150 * PS, polarity)
+    assert blockruns.receiver_delay(time, pad, output, 0.03, polarity, 1.2, 1.0 * NS) == pytest.approx(
+        -50 * PS, abs=0.01 * PS)
+
+
+def test_receiver_delay_without_an_output_edge_raises():
+    time, pad, _ = receiver_waves(1200 * PS, 1450 * PS, 1)
+    with pytest.raises(ValueError):
+        blockruns.receiver_delay(time, pad, np.zeros(time.size), 0.03, 1, 1.2, 1.0 * NS)
+    with pytest.raises(ValueError):
+        blockruns.receiver_delay(time, pad, pad, 0.03, 1, 1.2, 2.5 * NS)
+
+
+def latch_wave(before, after):
+    time = np.array([0.0, blockruns.TEST_START, blockruns.TEST_START + 0.5 * NS, blockruns.RECEIVER_STOP])
+    return time, np.array([before, before, after, after])
+
+
+def test_latch_results_read_the_final_state():
+    time, toggled = latch_wave(0.0, 1.2)
+    _, quiet = latch_wave(0.0, 0.0)
+    _, reset = latch_wave(1.2, 0.0)
+    waves = [(None, toggled), (None, quiet), (None, reset)]
+    assert blockruns.latch_results(time, waves, [1, 1, -1], 1.2) == [True, False, True]
+
+
+def test_latch_results_refuse_an_undecided_or_unprepared_output():
+    time, undecided = latch_wave(0.0, 0.6)
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.latch_results(time, [(None, undecided)], [1], 1.2)
+    _, high = latch_wave(1.2, 1.2)
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.latch_results(time, [(None, high)], [1], 1.2)
+
+
+# sampler aperture
+
+def windows(even_setup, even_hold, odd_setup, odd_hold):
+    return {("even", "setup"): even_setup, ("even", "hold"): even_hold,
+            ("odd", "setup"): odd_setup, ("odd", "hold"): odd_hold}
+
+
+def test_aperture_keeps_the_latest_setup_and_hold():
+    centre, width, setup, hold = blockruns.aperture(windows(-20.0, 38.0, -30.0, 24.0))
+    assert (setup, hold) == (-20.0, 38.0)
+    assert width == pytest.approx(18.0)
+    assert centre == pytest.approx(29.0)
+    centre, width, setup, hold = blockruns.aperture(windows(-30.0, 24.0, -20.0, 38.0))
+    assert (setup, hold, width, centre) == pytest.approx((-20.0, 38.0, 18.0, 29.0))
+
+
+def test_aperture_takes_each_bound_from_its_own_case():
+    centre, width, setup, hold = blockruns.aperture(windows(10.0, 5.0, 2.0, 30.0))
+    assert (setup, hold) == (10.0, 30.0)
+    assert centre == pytest.approx(10.0)
+    centre, width, setup, hold = blockruns.aperture(windows(2.0, 30.0, 10.0, 5.0))
+    assert (setup, hold, width) == pytest.approx((10.0, 30.0, 40.0))
+
+
+def test_aperture_with_a_missing_bound_raises():
+    found = windows(-20.0, 38.0, -30.0, 24.0)
+    del found[("odd", "hold")]
+    with pytest.raises(ValueError):
+        blockruns.aperture(found)
+    with pytest.raises(ValueError):
+        blockruns.aperture({})
+    with pytest.raises(ValueError):
+        blockruns.aperture(windows(-20.0, math.nan, -30.0, 24.0))
+
+
+# delay table
+
+def table_text(rise, fall, skip=None):
+    lines = ["code,rise_ps,fall_ps"]
+    for code in range(blockruns.CODES):
+        if code != skip:
+            lines.append(f"{code},{rise(code)},{fall(code)}")
+    return "\n".join(lines) + "\n"
+
+
+LOG = "clock to clock_b rising edge spacing is 503 ps at code 0 and 498 ps at code 63\n"
+
+
+def test_delay_table_moves_the_fall_to_clock_b():
+    text = table_text(lambda code: 1000 + 12 * code, lambda code: 1001 + 12 * code)
+    rise, fall, lag = blockruns.read_delay_table(text, LOG)
+    assert rise[0] == 1000 and rise[63] == 1000 + 12 * 63
+    # clock_b rises at rise + spacing - 500 after the input's fall
+    assert lag == pytest.approx([2.0, -3.0])
+    assert fall[0] == pytest.approx(1003.0)
+    assert fall[63] == pytest.approx(1001 + 12 * 63 - 3.0)
+    assert fall[21] == pytest.approx(1001 + 12 * 21 + 2.0 - 5.0 * 21 / 63)
+
+
+def test_delay_table_with_a_missing_code_or_garbled_row_raises():
+    with pytest.raises(ValueError):
+        blockruns.read_delay_table(table_text(lambda code: 1000, lambda code: 1000, skip=17), LOG)
+    with pytest.raises(ValueError):
+        blockruns.read_delay_table(table_text(lambda code: 1000, lambda code: "nan"), LOG)
+    with pytest.raises(ValueError):
+        blockruns.read_delay_table(table_text(lambda code: 1000, lambda code: "x"), LOG)
+    with pytest.raises(ValueError):
+        blockruns.read_delay_table(table_text(lambda code: 1000, lambda code: 1000), "no spacing here\n")
+
+
+# lane pattern
+
+def test_lane_pattern_follows_the_lane():
+    victim, left, right, offset = blockruns.lane_pattern(111 * PS)
+    assert victim == prbs.prbs7(blockruns.LANE_WORDS * lane.WORD_BITS, 0x7F)
+    assert left == prbs.prbs7(len(victim) + 8, lane.DATA_SEEDS["data_left"])
+    assert right == prbs.prbs7(len(victim) + 8, lane.DATA_SEEDS["data_right"])
+    assert left != right
+    assert offset == pytest.approx(lane.MUX_DELAY_ESTIMATE - 111 * PS)
+
+
+# parameter file
+
+def full_values():
+    samples = blockruns.RESPONSE_SAMPLES
+    return {
+        "ui_ps": 500,
+        "response_step_ps": blockruns.STEP_PS,
+        "edge_rise_mv": np.linspace(0, 1, samples),
+        "edge_fall_mv": -np.linspace(0, 1, samples),
+        "fext_rise_mv": np.zeros(samples),
+        "fext_fall_mv": np.zeros(samples),
+        "bias_step_mv": 15.4,
+        "bias_tau_ps": 119000.0,
+        "tx_duty_error_ps": -5.6,
+        "clock_duty_error_ps": -3.5,
+        "rx_set_mv": 29.3,
+        "rx_reset_mv": 28.6,
+        "rx_overdrive_mv": [10, 20, 40, 80, 160, 190],
+        "rx_delay_rise_ps": [310, 270, 245, 227, 214, 206],
+        "rx_delay_fall_ps": [314, 273, 240, 217, 201, 190],
+        "delay_rise_ps": [1000 + 12 * code for code in range(64)],
+        "delay_fall_ps": [1003 + 12 * code for code in range(64)],
+        "aperture_centre_ps": 24.0,
+        "aperture_width_ps": 12.0,
+        "lane_aggressor_delay_ps": -51.1,
+        "lane_victim_bits": [1, 0, 1, 1],
+        "lane_left_bits": [0, 0, 1, 1, 0],
+        "lane_right_bits": [1, 1, 0, 0, 1],
+    }
+
+
+def test_parameter_file_holds_every_field_once_with_its_length(tmp_path):
+    path = tmp_path / "parameters.txt"
+    blockruns.write_parameters(path, full_values(), ["block runs at typical"])
+    text = path.read_text()
+    names = [line.split("=")[0].strip() for line in text.splitlines() if line and not line.startswith("#")]
+    assert names == list(blockruns.FIELDS)
+    found = blockruns.read_parameter_text(text)
+    lengths = {name: len(values) for name, values in found.items()}
+    samples = blockruns.RESPONSE_SAMPLES
+    expected = {name: 1 for name in blockruns.FIELDS}
+    expected.update({name: samples for name in blockruns.RESPONSES})
+    expected.update({name: 6 for name in blockruns.RECEIVER_CURVES})
+    expected.update({"delay_rise_ps": 64, "delay_fall_ps": 64, "lane_victim_bits": 4, "lane_left_bits": 5,
+                     "lane_right_bits": 5})
+    assert lengths == expected
+    assert found["delay_fall_ps"][63] == 1003 + 12 * 63
+    assert found["tx_duty_error_ps"] == [-5.6]
+    assert found["edge_rise_mv"][samples - 1] == 1.0
+    # plain decimals, no exponents
+    for line in text.splitlines():
+        if not line.startswith("#"):
+            assert "e" not in line.split("=", 1)[1]
+
+
+@pytest.mark.parametrize("change", [
+    lambda values: values.pop("bias_tau_ps"),
+    lambda values: values.update(extra_mv=1.0),
+    lambda values: values.update(delay_rise_ps=list(range(63))),
+    lambda values: values.update(rx_delay_fall_ps=[1, 2, 3]),
+    lambda values: values.update(fext_fall_mv=np.zeros(blockruns.RESPONSE_SAMPLES - 1)),
+    lambda values: values.update(edge_rise_mv=np.zeros(100), edge_fall_mv=np.zeros(100),
+                                 fext_rise_mv=np.zeros(100), fext_fall_mv=np.zeros(100)),
+    lambda values: values.update(rx_set_mv=math.nan),
+    lambda values: values.update(lane_left_bits=[0, 2, 1]),
+    lambda values: values.update(lane_right_bits=[]),
+    lambda values: values.update(response_step_ps=20),
+])
+def test_parameter_file_refuses_a_wrong_field(change, tmp_path):
+    values = full_values()
+    change(values)
+    with pytest.raises(ValueError):
+        blockruns.write_parameters(tmp_path / "parameters.txt", values)
+    assert not (tmp_path / "parameters.txt").exists()
+
+
+def test_parameter_reader_refuses_garbled_lines():
+    with pytest.raises(ValueError):
+        blockruns.read_parameter_text("ui_ps = 500\nui_ps = 500\n")
+    with pytest.raises(ValueError):
+        blockruns.read_parameter_text("ui_ps 500\n")
+    with pytest.raises(ValueError):
+        blockruns.read_parameter_text("ui_ps = five\n")
+    assert blockruns.read_parameter_text("# comment\nui_ps = 500 # ui\n") == {"ui_ps": [500.0]}
+
+
+def test_half_height_width_of_a_triangle():
+    time = np.arange(0, 1000) * PS
+    triangle = 0.2 * np.clip(1 - np.abs(time - 400 * PS) / (120 * PS), 0, None)
+    assert blockruns.half_height_width(time, triangle) == pytest.approx(120 * PS, abs=0.01 * PS)
+    with pytest.raises(ValueError):
+        blockruns.half_height_width(time, -triangle)
+
+
+def test_pad_source_scales_the_response_after_the_opposite_pulse():
+    samples = blockruns.RESPONSE_SAMPLES
+    grid = np.arange(samples) * blockruns.STEP_PS
+    response = 200 * np.exp(-0.5 * ((grid - 370) / 100) ** 2)
+    text = blockruns.pad_source(response, -response, 0.25)
+    numbers = [float(item) for item in text[len("PWL("):-1].split()]
+    times, values = np.array(numbers[0::2]), np.array(numbers[1::2])
+    assert np.all(np.diff(times) > 0)
+    test = blockruns.TEST_START + 340 * PS
+    assert np.interp(test, times, values) == pytest.approx(0.25 * response[68] / 1e3, rel=1e-6)
+    assert np.interp(blockruns.PREPULSE_START + 375 * PS, times, values) == pytest.approx(-response[75] / 1e3)
+    assert np.interp(blockruns.PREPULSE_START + 775 * PS, times, values) == 0.0
+    assert values[-1] == 0.0

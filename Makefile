@@ -4,7 +4,7 @@ RUNS := build/runs
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: check test signoff lane channel termination aperture lane-reset-shift plots clean
+.PHONY: check test signoff lane channel termination aperture model-parameters lane-reset-shift plots clean
 
 check: test signoff
 
@@ -26,6 +26,9 @@ termination:
 
 aperture:
 	$(PYTHON) benches/sampler_aperture.py --corner slow --out $(RUNS)/aperture_slow
+
+model-parameters:
+	$(PYTHON) benches/model.py --params-only --corner $(CORNER) --out $(RUNS)/model_$(CORNER)
 
 lane-reset-shift: $(RUNS)/lane_reset_0/lane.dat $(RUNS)/lane_reset_500ps/lane.dat
 	@grep -H -E "^(errors|bits|alignment_bits|delay_code) =" $(RUNS)/lane_reset_0/lane.out $(RUNS)/lane_reset_500ps/lane.out

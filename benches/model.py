@@ -143,7 +143,9 @@ def describe(corner, front, delay, pattern):
                  f"{1e12 * duty['tx_duty_rising']:.2f} ps on rising, {1e12 * duty['tx_duty_falling']:.2f} ps "
                  f"on falling edges, {duty['edges']} edges)")
     lines.append(f"clock duty error {1e12 * duty['clock_duty']:.2f} ps (falling edges late against half a period)")
-    lines.append(f"mux delay {1e12 * duty['mux_delay']:.1f} ps from the clock source to the mux output")
+    lines.append(f"mux delay {1e12 * duty['mux_delay']:.1f} ps from the clock source to the mux output, "
+                 f"edges {1e12 * duty['mux_edge']:.1f} ps from 10 to 90 %, driver inputs of the edge run "
+                 f"{0.8e12 * lane.AGGRESSOR_EDGE:.1f} ps through {lane.AGGRESSOR_SOURCE_OHMS} ohm")
     lines.append(f"receiver set threshold {receiver['set_mv']:.1f} mV, reset threshold {receiver['reset_mv']:.1f} mV "
                  f"(resolution {receiver['resolution_mv'][1]:.2f} and {receiver['resolution_mv'][-1]:.2f} mV)")
     for overdrive, rise, fall in zip(receiver["overdrive_mv"], receiver["delay_rise_ps"], receiver["delay_fall_ps"]):

@@ -132,6 +132,7 @@ def test_duty_errors_from_known_edges(tmp_path):
     assert found["tx_duty_rising"] == pytest.approx(6 * PS, abs=0.05 * PS)
     assert found["clock_duty"] == pytest.approx(-4 * PS, abs=0.05 * PS)
     assert found["mux_delay"] == pytest.approx(111 * PS, abs=0.05 * PS)
+    assert found["mux_edge"] == pytest.approx(32 * PS, abs=0.05 * PS)
 
 
 def test_duty_errors_change_sign_with_the_edges(tmp_path):
@@ -204,7 +205,8 @@ def test_edge_responses_start_at_the_driver_input_crossing(tmp_path):
     difference = (ramp_pulse(time, events["victim_rise"] + 300 * PS, 1, 0.2)
                   + ramp_pulse(time, events["victim_fall"] + 300 * PS, -1, 0.2)
                   + ramp_pulse(time, events["left_rise"] + 300 * PS, 1, 0.005)
-                  + ramp_pulse(time, events["left_fall"] + 300 * PS, -1, 0.005))
+                  + ramp_pulse(time, events["left_fall"] + 300 * PS, -1, 0.005)
+                  - 0.2e-3 * (time > events["victim_rise"] + 2 * NS))
     write_columns(tmp_path / "edge.dat", time, victim, left, bias + difference, bias)
 
     found = blockruns.analyse_edges(tmp_path / "edge.dat", 1.2)
@@ -214,6 +216,7 @@ def test_edge_responses_start_at_the_driver_input_crossing(tmp_path):
         response = responses[name]
         assert len(response) == blockruns.RESPONSE_SAMPLES
         assert np.max(sign * response) == pytest.approx(height, rel=1e-3)
+        assert response[0] == 0.0
         # the ramp tops 340 ps after the crossing
         assert int(np.argmax(sign * response)) * blockruns.STEP_PS == 340
     assert found["bias_step"] == pytest.approx(15e-3, rel=2e-3)

@@ -446,7 +446,12 @@ wrdata edge.dat {' '.join(EDGE_PROBES)}
 
 
 def analyse_edges(path, vdd_tx):
-    """Responses in mV on the STEP_PS grid and the bias recovery from the edge deck's waveforms."""
+    """Responses in mV on the STEP_PS grid and the bias recovery from the edge deck's waveforms.
+
+    Pad minus bias carries a slow tail of a fraction of a millivolt after each
+    edge (the receiver's self-bias pulls the pad toward its own trip point while
+    the bias is away from rest), which the next edge's response must not hold.
+    """
     columns = spice.read_wrdata(path)
     if len(columns) != 2 * len(EDGE_PROBES):
         raise ValueError(f"{path}: {len(columns)} columns, expected {2 * len(EDGE_PROBES)}")
@@ -461,8 +466,12 @@ def analyse_edges(path, vdd_tx):
         "fext_rise_mv": first_crossing(time, left_input, half, "rise", (LEFT_RISE_BIT - 0.5) * UI),
         "fext_fall_mv": first_crossing(time, left_input, half, "fall", (LEFT_FALL_BIT - 0.5) * UI),
     }
-    responses = {name: 1e3 * resample(time, difference, moment, STEP_PS * 1e-12, RESPONSE_SAMPLES)
-                 for name, moment in moments.items()}
+    # each response is taken from the level at its own edge, so the slow tail
+    # that the edge before leaves is not counted twice
+    responses = {}
+    for name, moment in moments.items():
+        samples = resample(time, difference, moment, STEP_PS * 1e-12, RESPONSE_SAMPLES)
+        responses[name] = 1e3 * (samples - samples[0])
 
     rise = moments["edge_rise_mv"]
     rest, step, tau = bias_recovery(time, bias, rise, UI, rise + BIAS_FIT_DELAY,
@@ -507,6 +516,8 @@ def duty_deck(corner, header, netlist):
         lines.append(f"v{name} {name}_source vss_tx {pwl}")
         lines.append(f"r{name} {name}_source {name} {lane.WORD_SOURCE_OHMS}")
     lines += [
+        "* the divider loads clock_1g as in the slice",
+        "xtx_divider clock_1g vdd_tx clock_500m clock_250m vdd_tx vss_tx tx_clock_divider",
         "xdata_mux even odd clock_1g data_line vdd_tx vss_tx mux_2to1",
         "xclock_mux vdd_tx vss_tx clock_1g clock_line vdd_tx vss_tx mux_2to1",
         "xdata_driver data_line data_pad vdd_tx vss_tx tx_driver",
@@ -542,6 +553,7 @@ def analyse_duty(path, vdd_tx):
 
     edges = {(parity, polarity): [] for parity in (0, 1) for polarity in (1, -1)}
     mux_delays = []
+    mux_edges = []
     for bit in range(DUTY_SKIP_BITS, len(bits)):
         if bits[bit] == bits[bit - 1]:
             continue
@@ -550,6 +562,9 @@ def analyse_duty(path, vdd_tx):
         edges[(bit % 2, polarity)].append(leading_edge(time, data_pad, start, start + 0.8 * UI, polarity))
         edge = "rise" if polarity == 1 else "fall"
         mux_delays.append(first_crossing(time, data_line, vdd_tx / 2, edge, start - 0.2 * UI) - start)
+        low, high = (0.1, 0.9) if polarity == 1 else (0.9, 0.1)
+        mux_edges.append(first_crossing(time, data_line, high * vdd_tx, edge, start - 0.2 * UI)
+                         - first_crossing(time, data_line, low * vdd_tx, edge, start - 0.2 * UI))
     period = lane.CLOCK_PERIOD
     rise_shift = half_period_shift(edges[(0, 1)], edges[(1, 1)], period)
     fall_shift = half_period_shift(edges[(0, -1)], edges[(1, -1)], period)
@@ -567,6 +582,7 @@ def analyse_duty(path, vdd_tx):
         "clock_duty": half_period_shift(clock_rises, clock_falls, period),
         "edges": sum(len(found) for found in edges.values()),
         "mux_delay": float(np.mean(mux_delays)),
+        "mux_edge": float(np.mean(mux_edges)),
     }
 
 

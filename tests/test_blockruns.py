@@ -294,11 +294,16 @@ def test_latch_results_read_the_final_state():
     assert blockruns.latch_results(time, waves, [1, 1, -1], 1.2) == [True, False, True]
 
 
-def test_latch_results_refuse_an_undecided_or_unprepared_output():
-    time, undecided = latch_wave(0.0, 0.6)
-    with pytest.raises(blockruns.BlockRunError):
-        blockruns.latch_results(time, [(None, undecided)], [1], 1.2)
-    _, high = latch_wave(1.2, 1.2)
+def test_latch_results_count_a_late_output_as_quiet():
+    time, late = latch_wave(0.0, 0.9)
+    _, nearly = latch_wave(0.0, 1.0)
+    _, late_reset = latch_wave(1.2, 0.3)
+    assert blockruns.latch_results(time, [(None, late), (None, nearly), (None, late_reset)], [1, 1, -1],
+                                   1.2) == [False, True, False]
+
+
+def test_latch_results_refuse_an_unprepared_output():
+    time, high = latch_wave(1.2, 1.2)
     with pytest.raises(blockruns.BlockRunError):
         blockruns.latch_results(time, [(None, high)], [1], 1.2)
 

@@ -594,7 +594,7 @@ PREPULSE_UI = 1.5
 PULSE_UI = 2
 PREPULSE_START = 0.1e-9
 TEST_START = 1.0e-9
-RECEIVER_STOP = TEST_START + 1.6e-9
+RECEIVER_STOP = TEST_START + 2.4e-9
 
 
 def _pulse_points(response_mv, scale, start, step, length):
@@ -643,16 +643,19 @@ def read_copies(path, count):
 
 
 def latch_results(time, waves, polarities, vdd):
-    """Whether each copy's output toggled on its test pulse; the prepulse must have set it opposite."""
+    """Whether each copy's output toggled on its test pulse; the prepulse must have set it opposite.
+
+    Toggled means within 20 % of the new rail at the end of the run. Near the
+    threshold the latch can take well over a nanosecond to resolve at the slow
+    corner, and an output still on its way at the end counts as not toggled.
+    """
     results = []
     for index, ((_, output), polarity) in enumerate(zip(waves, polarities)):
         before = float(np.interp(TEST_START, time, output)) / vdd
         after = float(output[-1]) / vdd
         if polarity * (before - 0.5) > -0.3:
             raise BlockRunError(f"copy {index}: the prepulse left the output at {before:.2f} vdd")
-        if 0.2 < after < 0.8:
-            raise BlockRunError(f"copy {index}: the output ends undecided at {after:.2f} vdd")
-        results.append(polarity * (after - 0.5) > 0)
+        results.append(polarity * (after - 0.5) > 0.3)
     return results
 
 

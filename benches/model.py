@@ -123,9 +123,10 @@ def describe(corner, front, delay, pattern):
     for name, label in (("edge_rise_mv", "rising edge"), ("edge_fall_mv", "falling edge"),
                         ("fext_rise_mv", "neighbour rising edge"), ("fext_fall_mv", "neighbour falling edge")):
         response = edges["responses"][name]
-        top = int(np.argmax(np.abs(response)))
-        lines.append(f"{label} response peak {response[top]:.1f} mV at {top * step} ps, "
-                     f"{response[-1]:.2f} mV at {(len(response) - 1) * step} ps")
+        high, low = int(np.argmax(response)), int(np.argmin(response))
+        lines.append(f"{label} response peaks {response[high]:.1f} mV at {high * step} ps and "
+                     f"{response[low]:.1f} mV at {low * step} ps, {response[-1]:.2f} mV at "
+                     f"{(len(response) - 1) * step} ps")
     for name in ("edge_rise_mv", "edge_fall_mv"):
         response = edges["responses"][name]
         sign = 1 if name == "edge_rise_mv" else -1

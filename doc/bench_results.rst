@@ -68,3 +68,46 @@ Run                  Delay code  Bit errors     Alignment, bits     Eye, UI
 ===================  ==========  =============  ==================  ===========
 
 The later release moves the word framing by two bits, one 1 GHz clock cycle, and the compare's search finds it, so neither run has an error. This is the framing difference that the model's predicted alignment must allow for.
+
+Link model parameters
+---------------------
+
+``make model-parameters CORNER=typical`` (and ``slow``, ``fast``), runs ``model_typical``, ``model_slow`` and ``model_fast``: the block runs of the model bench, ``benches/model.py --params-only``, which write ``parameters.txt`` for the link model in the run folder. Every figure is from the schematic blocks at the corner.
+
+The edge responses are pad minus bias at the victim's RX pad, with the real ``tx_driver`` fed by a 40 ps ramp through 100 ohm (the lane's neighbour source), the channel with both neighbours driven by real drivers, and ``rx_termination`` and ``pulse_receiver`` on all three pads. Time zero is the 50 % crossing at the driver input, and each response is 10 UI long on a 5 ps step. The bias step and its time constant come from an exponential fitted to the bias node from 5 ns to 12 ns after an isolated rising edge, and the step is that exponential's value one UI after the edge. The duty errors are taken at the TX pad of ``mux_2to1`` and ``tx_driver`` loaded by 50 ohm and 200 fF, with ``tx_clock_divider`` on the 1 GHz clock, as the half-height time of each pad pulse. The data figure averages rising and falling edges, so the driver's own rise-fall difference, which the edge responses hold, is not counted twice.
+
+The receiver is driven from a source between pad and bias that repeats the measured edge response, scaled, after a full pulse of the other polarity that sets the latch the other way. The thresholds are the smallest scaled pulse peak that leaves the output within 20 % of the new rail 2.4 ns after the pulse starts, to 0.25 mV. The delays run from the pad's crossing of the threshold to the output's 50 % crossing. The delay line figures come from ``benches/delay_line.sp`` as it stands, and the fall column is moved to clock_b's rising edge by the clock to clock_b spacing that the deck prints at codes 0 and 63. The aperture is the even flop alone, both data edges, bisected to 2 ps with the search of ``benches/sampler_aperture.py``, and its centre is the midpoint of the latest setup and hold bounds after the clock edge.
+
+================================================  =========  =========  =========
+Figure                                            typical    slow       fast
+================================================  =========  =========  =========
+Edge response peak, rising / falling, mV          218.8 /    212.8 /    219.6 /
+                                                  -219.7     -214.0     -217.6
+Edge response peak time, rising, ps               375        450        325
+Width at half height, rising, ps                  238.6      275.9      207.0
+Largest wrong-polarity value, rising / falling    -2.8 /     -3.3 /     -4.5 /
+response, mV                                      4.1        5.4        4.5
+Neighbour response lobes, rising edge, mV         5.0 /      4.9 /      5.2 /
+                                                  -4.7       -3.2       -6.0
+Bias step, mV                                     15.36      17.20      13.60
+Bias read one UI after the edge, mV               9.51       6.55       10.64
+Bias recovery time constant, ns                   119.3      127.3      113.6
+Mux delay from the clock source, ps               113.7      153.3      87.1
+TX data duty error (odd against even bits), ps    -5.42      -14.65     -3.71
+Forwarded clock duty error (falling edges), ps    -3.33      -3.20      -5.13
+Set / reset threshold, mV                         29.3 /     31.8 /     29.0 /
+                                                  28.5       30.1       28.7
+Receiver delay at 10 mV overdrive, rise / fall    310.0 /    423.2 /    227.3 /
+ps                                                314.8      427.0      231.9
+Receiver delay, full pulse, rise / fall, ps       206.4 /    275.2 /    158.4 /
+                                                  190.8      257.7      144.3
+Delay line and clock buffer, code 0, rise, ps     1254.3     1779.1     908.5
+Delay line and clock buffer, code 63, rise, ps    2093.2     2865.0     1564.2
+Sampler aperture centre / width, ps               24 / 12    29 / 18    19 / 10
+================================================  =========  =========  =========
+
+The wrong-polarity values are a precursor at the driver's switching (the rising response's at slow, the falling response's at typical and slow) or the undershoot after the pulse. The slow corner's data duty error comes mostly from rising edges (-20.4 ps against -8.9 ps on falling edges): odd bits start early at the pad where the mux selects them on the clock's fall.
+
+The lane's neighbours start on the grid of the victim's bits with the lane's fixed mux delay estimate of 60 ps, so against the victim's bits they lead by the mux delay less that estimate: 53.7, 93.3 and 27.1 ps at typical, slow and fast. The parameter file carries this offset and takes the whole-bit part of the lane's alignment as zero.
+
+At slow the block runs take 68 CPU seconds without the delay line (edge run 9.7 s, five threshold runs 21.9 s, overdrive run 5.5 s, duty run 6.9 s, seven aperture runs 24.1 s), and ``benches/delay_line.sp`` takes 484 CPU seconds, most of it in the 64-code table. The bench runs the delay line in a second ngspice process beside the others.

@@ -68,7 +68,7 @@ make lane     # the typical transistor lane through signoff, with its figures
 make check    # the project's tests, then signoff run on every configuration in signoff/
 ```
 
-`make channel`, `make termination`, `make aperture` and `make lane-reset-shift` run the longer benches named in the results, and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one.
+`make channel`, `make termination`, `make aperture`, `make model-parameters` and `make lane-reset-shift` run the longer benches named in the results, and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one.
 
 The project needs the `signoff` command, the kit (IHP SG13G2 under `$PDK_ROOT`), ngspice with the kit's OSDI models, GNU make and Python 3 with numpy, matplotlib and pytest (`requirements.txt`). `.ci/run` installs the Python packages and runs `make check`.
 

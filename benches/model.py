@@ -211,7 +211,11 @@ def main(argv=None):
         return 1
 
     os.environ.setdefault("SIGNOFF_CORNER", args.corner)
-    corner = lane.corner_from_environment(args.corner)
+    try:
+        corner = lane.corner_from_environment(args.corner)
+    except KeyError as error:
+        print(f"model bench failed: {error.args[0]}", file=sys.stderr)
+        return 1
     folder = Path(args.out or ROOT / "build" / "runs" / f"model_{corner.name}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     files = spice.environment_files() or spice.corner_files(folder, corner.name)
@@ -229,7 +233,8 @@ def main(argv=None):
         ])
     except (spice.SimulationError, blockruns.BlockRunError, sampler_aperture.BenchError, ValueError,
             FileNotFoundError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
+        # sign-off reads any name = value in the log as a figure
+        print(f"model bench failed: {str(error).replace('=', ' is ')}", file=sys.stderr)
         return 1
 
     costs = {**front["costs"], **delay["costs"]}

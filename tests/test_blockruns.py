@@ -496,3 +496,63 @@ def test_pad_source_scales_the_response_after_the_opposite_pulse():
     assert np.interp(blockruns.PREPULSE_START + 375 * PS, times, values) == pytest.approx(-response[75] / 1e3)
     assert np.interp(blockruns.PREPULSE_START + 775 * PS, times, values) == 0.0
     assert values[-1] == 0.0
+
+
+class Corner:
+    name = "standin"
+    vdd = 1.2
+    vdd_tx = 1.2
+
+
+def standin_latch(thresholds_mv, delay=200 * PS):
+    """A receiver run that toggles when the pulse peak reaches its polarity's threshold."""
+    runs = []
+
+    def run(corner, header, netlist, folder, name, copies, costs):
+        runs.append(len(copies))
+        time = np.arange(0, int(blockruns.RECEIVER_STOP / PS) + 1) * PS
+        waves = []
+        for polarity, scale, response, _ in copies:
+            grid = blockruns.TEST_START + np.arange(len(response)) * blockruns.STEP_PS * PS
+            pad = np.interp(time, grid, np.asarray(response) * scale / 1e3, left=0.0, right=0.0)
+            start = 0.0 if polarity == 1 else 1.2
+            output = np.full(time.size, start)
+            peak = np.max(polarity * pad) * 1e3
+            if peak > thresholds_mv[polarity]:
+                level = thresholds_mv[polarity] / 1e3
+                crossing = blockruns.first_crossing(time, polarity * pad, level, "rise", blockruns.TEST_START)
+                ramp = np.clip((time - crossing - delay) / (40 * PS) + 0.5, 0, 1)
+                output = 1.2 * ramp if polarity == 1 else 1.2 * (1 - ramp)
+            waves.append((pad, output))
+        return time, waves
+
+    run.runs = runs
+    return run
+
+
+def pulse_responses():
+    grid = np.arange(blockruns.RESPONSE_SAMPLES) * blockruns.STEP_PS
+    rise = 220 * np.exp(-0.5 * ((grid - 370) / 100) ** 2)
+    return {"edge_rise_mv": rise, "edge_fall_mv": -0.98 * rise}
+
+
+@pytest.mark.parametrize("set_mv, reset_mv", [(31.0, 27.5), (27.5, 31.0)])
+def test_receiver_search_finds_each_threshold(monkeypatch, set_mv, reset_mv):
+    run = standin_latch({1: set_mv, -1: reset_mv})
+    monkeypatch.setattr(blockruns, "_receiver_run", run)
+    found = blockruns.receiver_search(Corner(), "header", "cells", pulse_responses(), "folder", {})
+    assert set_mv <= found["set_mv"] <= set_mv + blockruns.THRESHOLD_RESOLUTION_MV
+    assert reset_mv <= found["reset_mv"] <= reset_mv + blockruns.THRESHOLD_RESOLUTION_MV
+    assert found["overdrive_mv"][0] == pytest.approx(10.0)
+    assert found["overdrive_mv"][-1] == pytest.approx(min(220 - found["set_mv"], 0.98 * 220 - found["reset_mv"]),
+                                                      rel=1e-3)
+    # the reported threshold lies up to the resolution above the true one, so its crossing is a little late
+    assert found["delay_rise_ps"] == pytest.approx([200.0] * blockruns.OVERDRIVE_COUNT, abs=1.0)
+    assert found["delay_fall_ps"] == pytest.approx([200.0] * blockruns.OVERDRIVE_COUNT, abs=1.0)
+    assert len(run.runs) <= blockruns.THRESHOLD_ROUNDS + 1
+
+
+def test_receiver_search_fails_when_the_full_pulse_does_not_toggle(monkeypatch):
+    monkeypatch.setattr(blockruns, "_receiver_run", standin_latch({1: 30.0, -1: 250.0}))
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.receiver_search(Corner(), "header", "cells", pulse_responses(), "folder", {})

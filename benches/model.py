@@ -70,8 +70,8 @@ def aperture_search(corner, header, netlist, folder, costs):
             raise blockruns.BlockRunError("the short aperture deck holds the even flop alone")
         count[0] += 1
         name = f"aperture{count[0]}"
-        blockruns.timed_run(aperture_deck(points, corner.name, corner.vdd, header, netlist, f"{name}.dat"), folder, name,
-                            costs)
+        deck = aperture_deck(points, corner.name, corner.vdd, header, netlist, f"{name}.dat")
+        blockruns.timed_run(deck, folder, name, costs)
         columns = spice.read_wrdata(folder / f"{name}.dat")
         if len(columns) != 2 * len(points):
             raise blockruns.BlockRunError(f"{name}.dat: {len(columns)} columns for {len(points)} points")
@@ -83,9 +83,7 @@ def aperture_search(corner, header, netlist, folder, costs):
             results.append(sampler_aperture.point_passes(point, times, values, values, corner.vdd))
         return results
 
-    windows = sampler_aperture.search_windows(evaluate, APERTURE_RESOLUTION_PS, APERTURE_RANGE_PS,
-                                              APERTURE_CASES)
-    return windows
+    return sampler_aperture.search_windows(evaluate, APERTURE_RESOLUTION_PS, APERTURE_RANGE_PS, APERTURE_CASES)
 
 
 # the two chains of runs, each in its own process

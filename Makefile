@@ -4,7 +4,7 @@ RUNS := build/runs
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: check test signoff lane channel termination aperture lane-reset-shift plots clean
+.PHONY: check test signoff lane channel termination aperture lane-reset-shift plots clean model
 
 check: test signoff
 
@@ -41,6 +41,65 @@ $(RUNS)/lane_reset_500ps/lane.dat:
 plots:
 	$(PYTHON) benches/channel.py --corner typical --out $(RUNS)/channel_plot --plot
 	$(PYTHON) benches/plot_eye.py build/signoff/lane/spec/lane/typical --png doc/img/lane_eye_typical.png --title "latch output, typical, schematic, from 20 ns"
+
+# link model: the two tops Verilated apart, the firmware and the model in C++17
+VERILATOR ?= verilator
+CXX ?= g++
+CC ?= gcc
+RTL_DIR ?= rtl
+FIRMWARE_DIR ?= firmware
+MODEL_DIR := build/model
+MODEL_FLAGS := -O2
+MODEL_SOURCES := $(wildcard model/*.cpp)
+MODEL_HEADERS := $(wildcard model/*.h)
+RTL_SOURCES = $(sort $(wildcard $(RTL_DIR)/*.sv))
+TEST_SYNCHRONISER := tests/cases/random_synchroniser.sv
+RANDOM_RTL_SOURCES = $(filter-out $(RTL_DIR)/synchroniser.sv,$(RTL_SOURCES)) $(TEST_SYNCHRONISER)
+VERILATOR_ROOT_DIR = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+VERILATE = $(VERILATOR) --cc --build -Wall -Wno-fatal -O2 -CFLAGS "$(MODEL_FLAGS)" -MAKEFLAGS "-s"
+
+model: $(MODEL_DIR)/pulselane_model $(MODEL_DIR)/pulselane_model_random_sync
+
+$(MODEL_DIR)/%/Vtx_top__ALL.a: $(RTL_SOURCES) $(TEST_SYNCHRONISER)
+	rm -rf $(MODEL_DIR)/$*/tx && mkdir -p $(MODEL_DIR)/$*
+	$(VERILATE) --prefix Vtx_top --top-module tx_top -Mdir $(MODEL_DIR)/$*/tx \
+	  $(if $(filter random,$*),$(RANDOM_RTL_SOURCES),$(RTL_SOURCES)) > $(MODEL_DIR)/$*-tx.log
+	cp $(MODEL_DIR)/$*/tx/Vtx_top__ALL.a $@
+
+$(MODEL_DIR)/%/Vrx_top__ALL.a: $(RTL_SOURCES) $(TEST_SYNCHRONISER) $(MODEL_DIR)/%/Vtx_top__ALL.a
+	rm -rf $(MODEL_DIR)/$*/rx && mkdir -p $(MODEL_DIR)/$*
+	$(VERILATE) --prefix Vrx_top --top-module rx_top -Mdir $(MODEL_DIR)/$*/rx \
+	  $(if $(filter random,$*),$(RANDOM_RTL_SOURCES),$(RTL_SOURCES)) > $(MODEL_DIR)/$*-rx.log
+	cp $(MODEL_DIR)/$*/rx/Vrx_top__ALL.a $@
+
+$(MODEL_DIR)/%/pulselane.o: $(FIRMWARE_DIR)/pulselane.c $(FIRMWARE_DIR)/pulselane.h
+	mkdir -p $(dir $@)
+	$(CC) -std=c99 $(MODEL_FLAGS) -fexceptions -Wall -Wextra -I$(FIRMWARE_DIR) -c $< -o $@
+
+MODEL_INCLUDES = -Imodel -I$(FIRMWARE_DIR) -isystem $(VERILATOR_ROOT_DIR)/include \
+  -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
+MODEL_OBJECTS := $(patsubst model/%.cpp,$(MODEL_DIR)/objects/%.o,$(filter-out model/link.cpp,$(MODEL_SOURCES)))
+
+$(MODEL_DIR)/objects/%.o: model/%.cpp $(MODEL_HEADERS) $(FIRMWARE_DIR)/pulselane.h
+	mkdir -p $(dir $@)
+	$(CXX) -std=c++17 $(MODEL_FLAGS) -Wall -Wextra $(MODEL_INCLUDES) -c $< -o $@
+
+# link.cpp sees the Verilated classes, so it is built once for each pair of tops
+$(MODEL_DIR)/%/model: model/link.cpp $(MODEL_HEADERS) $(MODEL_OBJECTS) $(MODEL_DIR)/%/Vtx_top__ALL.a \
+                      $(MODEL_DIR)/%/Vrx_top__ALL.a $(MODEL_DIR)/%/pulselane.o
+	$(CXX) -std=c++17 $(MODEL_FLAGS) -Wall -Wextra $(MODEL_INCLUDES) -isystem $(MODEL_DIR)/$*/tx \
+	  -isystem $(MODEL_DIR)/$*/rx -c model/link.cpp -o $(MODEL_DIR)/$*/link.o
+	$(CXX) $(MODEL_FLAGS) $(MODEL_DIR)/$*/link.o $(MODEL_OBJECTS) $(MODEL_DIR)/$*/pulselane.o \
+	  $(MODEL_DIR)/$*/Vtx_top__ALL.a $(MODEL_DIR)/$*/Vrx_top__ALL.a $(MODEL_DIR)/$*/tx/libverilated.a \
+	  -pthread -latomic -o $@
+
+$(MODEL_DIR)/pulselane_model: $(MODEL_DIR)/plain/model
+	cp $< $@
+
+$(MODEL_DIR)/pulselane_model_random_sync: $(MODEL_DIR)/random/model
+	cp $< $@
+
+.PRECIOUS: $(MODEL_DIR)/%/Vtx_top__ALL.a $(MODEL_DIR)/%/Vrx_top__ALL.a $(MODEL_DIR)/%/pulselane.o $(MODEL_DIR)/%/model
 
 clean:
 	rm -rf build

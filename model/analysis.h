@@ -1,0 +1,50 @@
+#pragma once
+
+#include <cstdint>
+#include <map>
+#include <string>
+#include <vector>
+
+struct Eye {
+    double width;
+    double centre;   // phase in [0, ui)
+};
+
+// widest crossing-free span of the crossings folded modulo ui
+Eye eye_width(const std::vector<double> &crossings, double ui);
+
+// offsets (ps) of the data edges before and after one decision instant; the
+// earlier is negative, and a missing side is NaN
+struct Span {
+    double before, after;
+};
+
+// spans of every decision against the sorted latch-output edges of one bit
+std::vector<Span> decision_spans(const std::vector<double> &decisions, const std::vector<double> &edges);
+
+class Bathtub {
+public:
+    Bathtub(const std::vector<Span> &spans, double sigma_ps, double bin_ps = 0.05);
+
+    // estimated error rate with the decision moved by offset ps
+    double error_rate(double offset) const;
+    // width of the eye at target around offset 0, 0 when offset 0 fails
+    double width(double target, double *left = nullptr, double *right = nullptr) const;
+    size_t decisions() const { return count; }
+
+private:
+    std::map<int64_t, uint32_t> before, after;
+    double sigma, bin;
+    size_t count;
+};
+
+struct BitMargin {
+    int bit;
+    double width_ps;
+    double margin_ps;   // width less the aperture
+};
+
+// index into margins of the smallest margin, first on a tie
+size_t worst_margin(const std::vector<BitMargin> &margins);
+
+double gaussian_tail(double x);

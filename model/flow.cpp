@@ -1,0 +1,137 @@
+#include "flow.h"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <stdexcept>
+#include <sys/stat.h>
+#include <sstream>
+#include <cstdio>
+
+#include "lane.h"
+
+void make_directory(const std::string &path)
+{
+    std::string partial;
+    std::stringstream parts(path);
+    std::string piece;
+    if (!path.empty() && path[0] == '/')
+        partial = "/";
+    while (std::getline(parts, piece, '/')) {
+        if (piece.empty())
+            continue;
+        partial += piece + "/";
+        mkdir(partial.c_str(), 0755);
+    }
+    struct stat info;
+    if (stat(path.c_str(), &info) != 0 || !S_ISDIR(info.st_mode))
+        throw std::runtime_error("cannot make the output folder " + path);
+}
+
+double random_sigma(double rms)
+{
+    return std::sqrt(2.0) * rms;
+}
+
+Margins bathtub_margins(const Link &link, uint32_t live_mask, double sigma, double aperture)
+{
+    Margins margins;
+    for (int lane = 0; lane < lanes; ++lane) {
+        if (!(live_mask >> lane & 1))
+            continue;
+        const auto &decisions = link.recorded_decisions[lane];
+        if (decisions.size() < 4 * edge_guard)
+            throw std::runtime_error("bit " + std::to_string(lane) + " has too few recorded decisions");
+        std::vector<double> inner(decisions.begin() + edge_guard, decisions.end() - edge_guard);
+        std::vector<double> edges = link.recorded_edges[lane];
+        std::sort(edges.begin(), edges.end());
+        margins.bathtubs.emplace_back(decision_spans(inner, edges), sigma);
+        double width = margins.bathtubs.back().width(error_target);
+        margins.bits.push_back({lane, width, width - aperture});
+    }
+    margins.worst = worst_margin(margins.bits);
+    return margins;
+}
+
+void write_bathtub(const std::string &path, const Margins &margins, double ui)
+{
+    std::ofstream out(path);
+    out << "offset_ps,error_rate,bit\n";
+    for (double offset = -ui / 2; offset <= ui / 2 + 1e-9; offset += 1.0) {
+        double worst = -1;
+        int bit = -1;
+        for (size_t index = 0; index < margins.bathtubs.size(); ++index) {
+            double rate = margins.bathtubs[index].error_rate(offset);
+            if (rate > worst) {
+                worst = rate;
+                bit = margins.bits[index].bit;
+            }
+        }
+        out << offset << "," << worst << "," << bit << "\n";
+    }
+    if (!out)
+        throw std::runtime_error("cannot write " + path);
+}
+
+TrafficResult run_traffic(Link &link, uint32_t live_mask, double sigma, double aperture)
+{
+    link.set_jitter(false);
+    link.run_word_clocks(64);
+    link.start_traffic_record();
+    link.start_record();
+    link.run_word_clocks(traffic_ui / word_bits + 2 * edge_guard);
+    link.stop_record();
+    TrafficResult result;
+    result.check = link.check_traffic(live_mask, 16);
+    result.margins = bathtub_margins(link, live_mask, sigma, aperture);
+    return result;
+}
+
+
+void sweep_aggressor(const Parameters &parameters, const Assumptions &assumptions, int steps)
+{
+    double ui = parameters.ui_ps;
+    double sigma = random_sigma(assumptions.jitter_rms_ps);
+    double worst_eye = 1e9, worst_eye_phase = 0, worst_margin = 1e9, worst_margin_phase = 0;
+    std::printf("aggressor phase sweep, %d steps over one UI:\n", steps);
+    for (int step = 0; step < steps; ++step) {
+        double shift = step * ui / steps;
+        LaneRun lane = run_lane_pattern(parameters, shift);
+        double lane_phase = std::fmod(parameters.lane_aggressor_delay_ps + shift, ui);
+        if (lane_phase < 0)
+            lane_phase += ui;
+
+        LinkOptions options = link_options(assumptions, ui);
+        options.fext_shift_ps = shift;
+        Link link(parameters, options);
+        Training training = train(link);
+        double margin = -1;
+        std::string note;
+        if (!training.problem.empty()) {
+            note = "training failed (" + training.problem + ")";
+        } else {
+            uint32_t live = 0xFFFF & ~training.dead_mask;
+            TrafficResult traffic = run_traffic(link, live, sigma, parameters.aperture_width_ps);
+            if (!traffic.check.passed)
+                note = "traffic failed (" + traffic.check.problem + ")";
+            const BitMargin &worst = traffic.margins.bits[traffic.margins.worst];
+            margin = worst.margin_ps / ui;
+            note += " code " + std::to_string(training.code) + ", worst bit " + std::to_string(worst.bit);
+        }
+        std::printf("  neighbours %+.1f ps: lane pattern eye %.4f UI (neighbours at %.1f ps of the UI), "
+                    "traffic margin %.4f UI,%s\n",
+                    shift, lane.eye.width / ui, lane_phase, margin, note.c_str());
+        if (lane.eye.width / ui < worst_eye) {
+            worst_eye = lane.eye.width / ui;
+            worst_eye_phase = lane_phase;
+        }
+        if (margin < worst_margin) {
+            worst_margin = margin;
+            worst_margin_phase = shift;
+        }
+    }
+    std::printf("sweep_worst_lane_phase_ps = %.1f\n", worst_eye_phase);
+    std::printf("sweep_worst_lane_eye_ui = %.4f\n", worst_eye);
+    std::printf("sweep_worst_traffic_shift_ps = %.1f\n", worst_margin_phase);
+    std::printf("sweep_worst_margin_ui = %.4f\n", worst_margin);
+}

@@ -1,0 +1,186 @@
+#include "line.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstring>
+#include <stdexcept>
+
+namespace {
+
+double interpolate(const std::vector<double> &x, const std::vector<double> &y, double at)
+{
+    if (x.size() == 1 || at <= x.front())
+        return y.front();
+    if (at >= x.back())
+        return y.back();
+    size_t upper = std::upper_bound(x.begin(), x.end(), at) - x.begin();
+    double fraction = (at - x[upper - 1]) / (x[upper] - x[upper - 1]);
+    return y[upper - 1] + fraction * (y[upper] - y[upper - 1]);
+}
+
+}
+
+LineTables::LineTables(const Parameters &p)
+    : step(p.response_step_ps), ui(p.ui_ps), own_rise(p.edge_rise_mv), own_fall(p.edge_fall_mv),
+      fext_rise(p.fext_rise_mv), fext_fall(p.fext_fall_mv), set(p.rx_set_mv), reset(p.rx_reset_mv),
+      overdrive(p.rx_overdrive_mv), delay_rise(p.rx_delay_rise_ps), delay_fall(p.rx_delay_fall_ps)
+{
+    size_t peak = 0;
+    for (size_t index = 0; index < own_rise.size(); ++index)
+        if (std::fabs(own_rise[index]) > std::fabs(own_rise[peak]))
+            peak = index;
+    bias_delay = peak * step;
+    bias_weight = p.bias_step_mv * std::exp((ui - bias_delay) / p.bias_tau_ps);
+    bias_decay = std::exp(-step / p.bias_tau_ps);
+    own_rise_table = Response(own_rise);
+    own_fall_table = Response(own_fall);
+    fext_rise_table = Response(fext_rise);
+    fext_fall_table = Response(fext_fall);
+}
+
+Response::Response(const std::vector<double> &samples) : value(samples.begin(), samples.end()), slope(samples.size())
+{
+    // the response is zero beyond its last sample
+    for (size_t index = 0; index < samples.size(); ++index)
+        slope[index] = float((index + 1 < samples.size() ? samples[index + 1] : 0.0) - samples[index]);
+}
+
+double LineTables::receiver_delay(double overdrive_mv, int level) const
+{
+    return interpolate(overdrive, level ? delay_rise : delay_fall, overdrive_mv);
+}
+
+double LineTables::isolated_latency(int level) const
+{
+    const auto &response = level ? own_rise : own_fall;
+    double sign = level ? 1 : -1;
+    double threshold = level ? set : reset;
+    for (size_t index = 1; index < response.size(); ++index) {
+        double now = sign * response[index], before = sign * response[index - 1];
+        if (now > threshold && before <= threshold) {
+            double peak = now;
+            for (size_t ahead = index; ahead < response.size() && sign * response[ahead] > threshold; ++ahead)
+                peak = std::max(peak, sign * response[ahead]);
+            double crossing = step * (index - 1 + (threshold - before) / (now - before));
+            return crossing + receiver_delay(peak - threshold, level);
+        }
+    }
+    throw std::runtime_error(std::string("an isolated ") + (level ? "rising" : "falling") +
+                             " edge never reaches the receiver threshold");
+}
+
+Line::Line(const LineTables &tables, int initial_level) : level(initial_level), t(tables)
+{
+    size_t size = 1;
+    size_t needed = tables.own_rise.size() + size_t(40 * tables.ui / tables.step) + 16;
+    while (size < needed)
+        size <<= 1;
+    buffer.assign(size, 0.0);
+    bias_in.assign(size, 0.0);
+    mask = int64_t(size) - 1;
+    look = int64_t(std::ceil(tables.ui / tables.step));
+}
+
+double Line::processed_until() const
+{
+    return scan_index * t.step;
+}
+
+void Line::add(const Response &response, double time)
+{
+    int64_t first = int64_t(std::ceil(time / t.step));
+    if (first < final_index)
+        throw std::logic_error("an edge arrived after its samples were final");
+    int64_t count = int64_t(response.value.size());
+    if (first + count - scan_index > mask)
+        throw std::logic_error("an edge was launched too far ahead of the line's processing");
+
+    // linear interpolation between the samples on either side of each grid point,
+    // in at most two runs so the loop stays contiguous around the ring's end
+    double fraction = first - time / t.step;
+    const float *value = response.value.data(), *slope = response.slope.data();
+    int64_t done = 0;
+    while (done < count) {
+        int64_t start = (first + done) & mask;
+        int64_t run = std::min(count - done, int64_t(buffer.size()) - start);
+        float *__restrict out = buffer.data() + start;
+        const float *__restrict base = value + done;
+        const float *__restrict rise = slope + done;
+        int64_t index = 0;
+        // gcc vector types, because -O2 leaves this loop scalar
+        typedef float Block __attribute__((vector_size(32)));
+        float part = float(fraction);
+        Block scale = {part, part, part, part, part, part, part, part};
+        for (; index + 8 <= run; index += 8) {
+            Block sum, first, slope_block;
+            std::memcpy(&sum, out + index, sizeof sum);
+            std::memcpy(&first, base + index, sizeof first);
+            std::memcpy(&slope_block, rise + index, sizeof slope_block);
+            sum += first + scale * slope_block;
+            std::memcpy(out + index, &sum, sizeof sum);
+        }
+        for (; index < run; ++index)
+            out[index] += base[index] + float(fraction) * rise[index];
+        done += run;
+    }
+}
+
+void Line::launch(double time, int polarity)
+{
+    add(polarity > 0 ? t.own_rise_table : t.own_fall_table, time);
+    double at = time + t.bias_delay;
+    int64_t index = int64_t(std::ceil(at / t.step));
+    bias_in[index & mask] += polarity * t.bias_weight * std::pow(t.bias_decay, index - at / t.step);
+}
+
+void Line::couple(double time, int polarity)
+{
+    add(polarity > 0 ? t.fext_rise_table : t.fext_fall_table, time);
+}
+
+void Line::finalize(int64_t until)
+{
+    for (; final_index < until; ++final_index) {
+        int64_t slot = final_index & mask;
+        bias = bias * t.bias_decay + bias_in[slot];
+        bias_in[slot] = 0;
+        buffer[slot] += float(bias);
+    }
+}
+
+void Line::process(double horizon)
+{
+    finalize(int64_t(std::floor(horizon / t.step)));
+    scan();
+}
+
+void Line::scan()
+{
+    while (scan_index + look < final_index) {
+        double value = buffer[scan_index & mask];
+        double sign = level ? -1 : 1;
+        double threshold = level ? t.reset : t.set;
+        if (sign * value > threshold) {
+            // crossing, then the pulse's peak within one UI for the overdrive
+            double before = sign * previous, now = sign * value;
+            double fraction = before < threshold ? (threshold - before) / (now - before) : 1.0;
+            double crossing = (scan_index - 1 + fraction) * t.step;
+            double peak = now;
+            for (int64_t ahead = 1; ahead <= look; ++ahead) {
+                double sample = sign * buffer[(scan_index + ahead) & mask];
+                if (sample <= threshold)
+                    break;
+                peak = std::max(peak, sample);
+            }
+            level = 1 - level;
+            double moment = crossing + t.receiver_delay(peak - threshold, level);
+            if (!edges.empty() && moment <= edges.back().time)
+                moment = edges.back().time + 1e-3;
+            edges.push_back({moment, level});
+            ++crossings;
+        }
+        previous = value;
+        buffer[scan_index & mask] = 0;
+        ++scan_index;
+    }
+}

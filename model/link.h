@@ -1,0 +1,158 @@
+#pragma once
+
+#include <array>
+#include <cstdint>
+#include <deque>
+#include <functional>
+#include <memory>
+#include <queue>
+#include <string>
+#include <vector>
+
+#include "line.h"
+#include "parameters.h"
+
+class Vtx_top;
+class Vrx_top;
+class VerilatedContext;
+
+constexpr int lanes = 16;
+constexpr int line_count = lanes + 1;
+constexpr int clock_line = 8;
+constexpr int word_bits = 8;
+
+inline int line_of_lane(int lane) { return lane < clock_line ? lane : lane + 1; }
+
+struct LinkOptions {
+    double jitter_rms_ps = 3.0;
+    bool jitter = true;
+    uint64_t data_jitter_seed = 11;
+    uint64_t clock_jitter_seed = 12;
+    std::array<double, lanes> skew_ps{};
+    int divider_phase = 0;          // clock_b edge (0 to 3) that starts the /4
+    double fext_shift_ps = 0;       // every crosstalk term moved later by this
+    double tx_pclk_mhz = 100;
+    double rx_pclk_mhz = 77;
+    bool dead_clock = false;
+    int dead_lane = -1;             // data line with no pulses
+    int stuck_bit = -1;             // deserializer bit held at stuck_level
+    int stuck_level = 0;
+    uint64_t logic_seed = 1;        // Verilator's random seed (test synchroniser)
+};
+
+struct TracePoint {
+    uint64_t word_clock;
+    int code;
+    int errors;
+};
+
+struct TrafficCheck {
+    bool passed = false;
+    std::string problem;
+    int lanes_compared = 0;
+    uint64_t bits_compared = 0;
+};
+
+class Link {
+public:
+    Link(const Parameters &parameters, const LinkOptions &options);
+    ~Link();
+
+    // apb transactions that run the whole link until they complete
+    uint32_t read(int port, uint32_t address);
+    void write(int port, uint32_t address, uint32_t value);
+    // optional filter on every firmware write, returning false to drop it
+    std::function<bool(int port, uint32_t address, uint32_t value)> write_filter;
+
+    void run_for(double ps);
+    void run_word_clocks(uint64_t count);
+    double now() const { return time; }
+
+    void set_jitter(bool on) { options.jitter = on; }
+
+    // bathtub record: decision instants and latch-output edges of every data lane
+    void start_record();
+    void stop_record();
+    std::array<std::vector<double>, lanes> recorded_decisions, recorded_edges;
+
+    // traffic record: words sent into tx_top and words out of rx_top, per logic clock
+    void start_traffic_record();
+    TrafficCheck check_traffic(uint32_t live_mask, uint64_t skip_clocks) const;
+
+    int applied_code() const;
+    uint64_t rx_word_clocks = 0, rx_logic_clocks = 0, tx_logic_clocks = 0;
+    uint64_t model_bits = 0;
+    uint64_t model_errors = 0;
+    std::vector<TracePoint> trace;
+    double lane_latency_ps;
+
+private:
+    struct Apb {
+        double half_period = 0, next_edge = 0;
+        bool level = false;
+        int phase = 0;
+        bool requested = false, write = false, done = false;
+        uint32_t address = 0, wdata = 0, rdata = 0;
+        bool error = false;
+    };
+    struct SamplerEvent {
+        double time;
+        bool odd;
+        bool operator>(const SamplerEvent &other) const { return time > other.time; }
+    };
+
+    void step();
+    double next_event_time() const;
+    void process_lines(double horizon);
+    void tx_word_edge();
+    void launch_word(uint64_t word, const uint32_t *serializer);
+    void apb_edge(int port);
+    void clock_edge();
+    void sampler(const SamplerEvent &event);
+    int decide(int lane, double instant, bool &aperture);
+    void rx_word_edge(bool rising);
+    uint32_t transaction(int port, bool write, uint32_t address, uint32_t value);
+    double jitter(class Random &source);
+
+    Parameters p;
+    LineTables tables;
+    LinkOptions options;
+    std::vector<Line> lines;
+    std::unique_ptr<VerilatedContext> tx_context, rx_context;
+    std::unique_ptr<Vtx_top> tx;
+    std::unique_ptr<Vrx_top> rx;
+    std::unique_ptr<class Random> data_random, clock_random;
+
+    double time = 0;
+    double t0;
+    double launch_frontier;
+    double frontier_offset = 0;
+
+    // tx
+    double tx_next_edge = 0;
+    bool tx_level = false;
+    uint64_t tx_words = 0;
+    bool tx_logic_level = false;
+    std::array<std::vector<uint8_t>, lanes> sent_bits;   // ring by bit index
+    std::array<int, lanes> last_bit{};
+    int clock_level = 0;
+    std::array<uint8_t, lanes> traffic_state{};
+    double tx_reset_release, rx_reset_release, apb_reset_release;
+
+    std::array<Apb, 2> apb;
+
+    // rx
+    std::priority_queue<SamplerEvent, std::vector<SamplerEvent>, std::greater<SamplerEvent>> samplers;
+    std::array<int, lanes> base_level{};
+    std::array<uint32_t, lanes> decisions{};   // last decisions, newest in bit 0... see sampler()
+    int decision_count = 0;
+    int divider = 0;
+    bool rx_word_level = false;
+    bool rx_logic_level = false;
+    std::array<uint32_t, 4> presented{};
+    int word_errors = 0;
+
+    bool recording = false;
+    bool traffic_recording = false;
+    std::vector<std::array<uint32_t, 8>> traffic_sent, traffic_received;
+};

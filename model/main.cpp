@@ -1,0 +1,265 @@
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <sys/stat.h>
+#include <vector>
+
+#include "analysis.h"
+#include "cases.h"
+#include "flow.h"
+#include "lane.h"
+#include "link.h"
+#include "options.h"
+#include "parameters.h"
+#include "training.h"
+
+namespace {
+
+Assumptions read_assumptions(const Arguments &arguments)
+{
+    Assumptions assumptions;
+    auto whole = [&arguments](const char *name, double fallback) {
+        double value = arguments.number(name, fallback);
+        if (value < 0 || value != std::floor(value) || value > 1e15)
+            throw std::runtime_error(std::string("option --") + name + " must be a whole number");
+        return uint64_t(value);
+    };
+    assumptions.seed = whole("seed", 1);
+    assumptions.skew_seed = whole("skew-seed", 1);
+    assumptions.phase_seed = whole("phase-seed", assumptions.seed);
+    assumptions.jitter_rms_ps = arguments.number("jitter-rms", 3.0);
+    if (!(assumptions.jitter_rms_ps > 0 && assumptions.jitter_rms_ps < 50))
+        throw std::runtime_error("option --jitter-rms must lie between 0 and 50 ps");
+    return assumptions;
+}
+
+int command_train(const Arguments &arguments)
+{
+    std::clock_t started = std::clock();
+    Parameters parameters = read_parameters(arguments.required("parameters"));
+    Assumptions assumptions = read_assumptions(arguments);
+    std::string out = arguments.text("out", "build/model/train");
+    make_directory(out);
+    int sweep_steps = int(arguments.number("sweep-aggressor", 0));
+
+    LinkOptions options = link_options(assumptions, parameters.ui_ps);
+    print_assumptions(assumptions, options, parameters.ui_ps);
+    double sigma = random_sigma(assumptions.jitter_rms_ps);
+    std::printf("margin: 1e-12 bathtub of the traffic's deterministic edges against each decision instant,\n"
+                "  random jitter off in the traffic and added as a Gaussian of %.2f ps rms\n"
+                "  (clock and data, %.2f ps each), less the %.2f ps aperture, worst bit\n",
+                sigma, assumptions.jitter_rms_ps, parameters.aperture_width_ps);
+
+    // training
+    Link link(parameters, options);
+    Training training = train(link);
+    std::printf("training status %s\n", status_text(training.status_word).c_str());
+    if (!training.problem.empty())
+        throw std::runtime_error("training failed: " + training.problem + ", status " +
+                                 status_text(training.status_word));
+    std::printf("training clocks by the model's own count %llu (the register may read up to %llu less)\n",
+                (unsigned long long)training.model_clocks, (unsigned long long)training.model_slack);
+    if (!training.counted || training.register_clocks > training.model_clocks ||
+        training.model_clocks > training.register_clocks + training.model_slack)
+        throw std::runtime_error("training-time register reads " + std::to_string(training.register_clocks) +
+                                 " clocks, the model counted " + std::to_string(training.model_clocks));
+
+    // trace of the sweep
+    {
+        std::ofstream trace(out + "/training_trace.csv");
+        trace << "word_clock,code,errors\n";
+        for (const auto &point : link.trace)
+            trace << point.word_clock << "," << point.code << "," << point.errors << "\n";
+    }
+
+    // traffic at the trained code
+    uint32_t live = 0xFFFF & ~training.dead_mask;
+    if (link.applied_code() != training.code)
+        throw std::runtime_error("applied code " + std::to_string(link.applied_code()) +
+                                 " differs from the trained code " + std::to_string(training.code));
+    TrafficResult traffic = run_traffic(link, live, sigma, parameters.aperture_width_ps);
+    if (!traffic.check.passed)
+        throw std::runtime_error("traffic after training: " + traffic.check.problem);
+    std::printf("traffic: %llu bits of PRBS7 out of rx_top compared on %d bits, no error\n",
+                (unsigned long long)traffic.check.bits_compared, traffic.check.lanes_compared);
+    for (const auto &bit : traffic.margins.bits)
+        std::printf("  bit %2d: 1e-12 width %.2f ps, margin %.2f ps\n", bit.bit, bit.width_ps, bit.margin_ps);
+    write_bathtub(out + "/bathtub.csv", traffic.margins, parameters.ui_ps);
+    const BitMargin &worst = traffic.margins.bits[traffic.margins.worst];
+
+    // lane pattern
+    LaneRun lane = run_lane_pattern(parameters, 0);
+    {
+        std::ofstream edges(out + "/lane_edges.csv");
+        edges << "time_ps,level\n";
+        for (const Edge &edge : lane.edges)
+            edges << edge.time << "," << edge.level << "\n";
+    }
+
+    double cpu = double(std::clock() - started) / CLOCKS_PER_SEC;
+    std::printf("worst bit %d\n", worst.bit);
+    std::printf("margin_ui = %.4f\n", worst.margin_ps / parameters.ui_ps);
+    std::printf("training_clocks = %llu\n", (unsigned long long)training.register_clocks);
+    std::printf("eye_ui = %.4f\n", lane.eye.width / parameters.ui_ps);
+    std::printf("delay_code = %d\n", training.code);
+    for (int lane_index = 0; lane_index < lanes; ++lane_index)
+        std::printf("slip_bit%d = %d\n", lane_index, training.slips[lane_index]);
+    std::printf("dead_bits = %u\n", training.dead_mask);
+    std::printf("model_bits = %llu\n", (unsigned long long)link.model_bits);
+    std::printf("cpu_seconds_per_bit = %.3g\n", cpu / double(link.model_bits));
+
+    if (sweep_steps > 0)
+        sweep_aggressor(parameters, assumptions, sweep_steps);
+    return 0;
+}
+
+std::vector<double> read_column_file(const std::string &path, size_t columns, std::vector<std::vector<double>> &rows)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot be read");
+    std::string text;
+    int line = 0;
+    std::vector<double> first;
+    while (std::getline(file, text)) {
+        ++line;
+        if (text.empty() || text[0] == '#' || (line == 1 && !std::isdigit(text[0]) && text[0] != '-' && text[0] != '+'))
+            continue;
+        std::stringstream parts(text);
+        std::string cell;
+        std::vector<double> row;
+        while (std::getline(parts, cell, ',')) {
+            size_t used = 0;
+            double value;
+            try {
+                value = std::stod(cell, &used);
+            } catch (const std::exception &) {
+                used = 0;
+            }
+            if (used == 0 || used != cell.size() || !std::isfinite(value))
+                throw std::runtime_error(path + " line " + std::to_string(line) + ": '" + cell + "' is not a number");
+            row.push_back(value);
+        }
+        if (row.size() != columns)
+            throw std::runtime_error(path + " line " + std::to_string(line) + ": " + std::to_string(row.size()) +
+                                     " values, expected " + std::to_string(columns));
+        rows.push_back(row);
+    }
+    if (rows.empty())
+        throw std::runtime_error(path + ": no data");
+    return first;
+}
+
+// eye of a list of crossing times (one a line)
+int command_eye(const Arguments &arguments)
+{
+    std::vector<std::vector<double>> rows;
+    read_column_file(arguments.required("edges"), 1, rows);
+    std::vector<double> times;
+    for (const auto &row : rows)
+        times.push_back(row[0]);
+    double ui = arguments.number("ui", 500);
+    Eye eye = eye_width(times, ui);
+    std::printf("eye_ps = %.4f\n", eye.width);
+    std::printf("eye_ui = %.6f\n", eye.width / ui);
+    std::printf("eye_centre_ps = %.4f\n", eye.centre);
+    return 0;
+}
+
+// margins of bits given as rows of bit, decision time, and the files' edges
+int command_margin(const Arguments &arguments)
+{
+    std::vector<std::vector<double>> decisions, edges;
+    read_column_file(arguments.required("decisions"), 2, decisions);
+    read_column_file(arguments.required("edges"), 2, edges);
+    double sigma = random_sigma(arguments.number("jitter-rms", 3.0));
+    double aperture = arguments.number("aperture", 0);
+    double ui = arguments.number("ui", 500);
+    std::map<int, std::vector<double>> by_bit_decisions, by_bit_edges;
+    for (const auto &row : decisions)
+        by_bit_decisions[int(row[0])].push_back(row[1]);
+    for (const auto &row : edges)
+        by_bit_edges[int(row[0])].push_back(row[1]);
+    Margins margins;
+    for (auto &[bit, moments] : by_bit_decisions) {
+        auto &bit_edges = by_bit_edges[bit];
+        std::sort(bit_edges.begin(), bit_edges.end());
+        margins.bathtubs.emplace_back(decision_spans(moments, bit_edges), sigma);
+        double left, right;
+        double width = margins.bathtubs.back().width(error_target, &left, &right);
+        margins.bits.push_back({bit, width, width - aperture});
+        std::printf("bit %d: walls at %.4f and %.4f ps\n", bit, left, right);
+    }
+    margins.worst = worst_margin(margins.bits);
+    const BitMargin &worst = margins.bits[margins.worst];
+    std::printf("width_ps = %.4f\n", worst.width_ps);
+    std::printf("margin_ps = %.4f\n", worst.margin_ps);
+    std::printf("margin_ui = %.6f\n", worst.margin_ps / ui);
+    std::printf("worst_bit = %d\n", worst.bit);
+    if (arguments.has("out"))
+        write_bathtub(arguments.text("out", ""), margins, ui);
+    return 0;
+}
+
+int command_check(const Arguments &arguments)
+{
+    Parameters parameters = read_parameters(arguments.required("parameters"));
+    std::printf("parameters read: %zu response samples, %zu overdrive points, %zu lane bits\n",
+                parameters.edge_rise_mv.size(), parameters.rx_overdrive_mv.size(),
+                parameters.lane_victim_bits.size());
+    return 0;
+}
+
+void usage()
+{
+    std::fprintf(stderr,
+                 "usage: pulselane_model train --parameters FILE [--seed N] [--skew-seed N] [--phase-seed N]\n"
+                 "                             [--jitter-rms PS] [--out DIR] [--sweep-aggressor STEPS]\n"
+                 "       pulselane_model case NAME --parameters FILE\n"
+                 "       pulselane_model check --parameters FILE\n"
+                 "       pulselane_model eye --edges FILE [--ui PS]\n"
+                 "       pulselane_model margin --decisions FILE --edges FILE [--aperture PS] [--jitter-rms PS]"
+                 " [--ui PS] [--out FILE]\n");
+}
+
+}
+
+int main(int count, char **values)
+{
+    std::setvbuf(stdout, nullptr, _IOLBF, 0);
+    if (count < 2) {
+        usage();
+        return 2;
+    }
+    std::string command = values[1];
+    try {
+        if (command == "train")
+            return command_train(Arguments(count, values, 2,
+                                           {"parameters", "seed", "skew-seed", "phase-seed", "jitter-rms", "out",
+                                            "sweep-aggressor"}));
+        if (command == "case") {
+            if (count < 3)
+                throw std::runtime_error("case needs a name");
+            return command_case(values[2], Arguments(count, values, 3, {"parameters", "seed", "skew-seed"}));
+        }
+        if (command == "check")
+            return command_check(Arguments(count, values, 2, {"parameters"}));
+        if (command == "eye")
+            return command_eye(Arguments(count, values, 2, {"edges", "ui"}));
+        if (command == "margin")
+            return command_margin(
+                Arguments(count, values, 2, {"decisions", "edges", "aperture", "jitter-rms", "ui", "out"}));
+    } catch (const std::exception &error) {
+        std::fflush(stdout);
+        std::fprintf(stderr, "pulselane_model %s failed: %s\n", command.c_str(), error.what());
+        std::printf("%s failed: %s\n", command.c_str(), error.what());
+        return 1;
+    }
+    usage();
+    return 2;
+}

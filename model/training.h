@@ -1,0 +1,39 @@
+#pragma once
+
+#include <array>
+#include <cstdint>
+#include <string>
+#include <vector>
+
+#include "link.h"
+
+// the model's own assumptions, each from a fixed seed
+struct Assumptions {
+    uint64_t seed = 1;
+    uint64_t skew_seed = 1;
+    uint64_t phase_seed = 1;
+    double jitter_rms_ps = 3.0;
+    int skew_spread_ui = 10;
+    double skew_fraction_ps = 15.0;
+};
+
+LinkOptions link_options(const Assumptions &assumptions, double ui_ps);
+void print_assumptions(const Assumptions &assumptions, const LinkOptions &options, double ui_ps);
+
+struct Training {
+    int status = 0;             // pl_train's return
+    uint32_t status_word = 0;   // raw rx status
+    int code = -1;
+    std::array<int, lanes> slips{};
+    uint32_t dead_mask = 0;
+    uint64_t register_clocks = 0;   // rx_top's training-time register
+    uint64_t model_clocks = 0;      // logic clocks the model counted over the same span
+    uint64_t model_slack = 0;       // clocks the model's count may exceed the register by
+    bool counted = false;
+    std::string problem;            // empty when training finished cleanly
+};
+
+// runs pl_train through the link's two apb ports
+Training train(Link &link);
+
+std::string status_text(uint32_t status_word);

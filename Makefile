@@ -53,23 +53,26 @@ MODEL_FLAGS := -O2
 MODEL_SOURCES := $(wildcard model/*.cpp)
 MODEL_HEADERS := $(wildcard model/*.h)
 RTL_SOURCES = $(sort $(wildcard $(RTL_DIR)/*.sv))
+RTL_HEADERS = $(wildcard $(RTL_DIR)/*.svh)
 TEST_SYNCHRONISER := tests/cases/random_synchroniser.sv
 RANDOM_RTL_SOURCES = $(filter-out $(RTL_DIR)/synchroniser.sv,$(RTL_SOURCES)) $(TEST_SYNCHRONISER)
 VERILATOR_ROOT_DIR = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
-VERILATE = $(VERILATOR) --cc --build -Wall -Wno-fatal -O2 -CFLAGS "$(MODEL_FLAGS)" -MAKEFLAGS "-s"
+VERILATE = $(VERILATOR) --cc --build -Wall -Wno-fatal -O2 -I$(RTL_DIR) -CFLAGS "$(MODEL_FLAGS)" -MAKEFLAGS "-s"
 
 model: $(MODEL_DIR)/pulselane_model $(MODEL_DIR)/pulselane_model_random_sync
 
-$(MODEL_DIR)/%/Vtx_top__ALL.a: $(RTL_SOURCES) $(TEST_SYNCHRONISER)
+$(MODEL_DIR)/%/Vtx_top__ALL.a: $(RTL_SOURCES) $(RTL_HEADERS) $(TEST_SYNCHRONISER)
 	rm -rf $(MODEL_DIR)/$*/tx && mkdir -p $(MODEL_DIR)/$*
 	$(VERILATE) --prefix Vtx_top --top-module tx_top -Mdir $(MODEL_DIR)/$*/tx \
-	  $(if $(filter random,$*),$(RANDOM_RTL_SOURCES),$(RTL_SOURCES)) > $(MODEL_DIR)/$*-tx.log
+	  $(if $(filter random,$*),$(RANDOM_RTL_SOURCES),$(RTL_SOURCES)) > $(MODEL_DIR)/$*-tx.log 2>&1 \
+	  || (tail -40 $(MODEL_DIR)/$*-tx.log; false)
 	cp $(MODEL_DIR)/$*/tx/Vtx_top__ALL.a $@
 
-$(MODEL_DIR)/%/Vrx_top__ALL.a: $(RTL_SOURCES) $(TEST_SYNCHRONISER) $(MODEL_DIR)/%/Vtx_top__ALL.a
+$(MODEL_DIR)/%/Vrx_top__ALL.a: $(RTL_SOURCES) $(RTL_HEADERS) $(TEST_SYNCHRONISER) $(MODEL_DIR)/%/Vtx_top__ALL.a
 	rm -rf $(MODEL_DIR)/$*/rx && mkdir -p $(MODEL_DIR)/$*
 	$(VERILATE) --prefix Vrx_top --top-module rx_top -Mdir $(MODEL_DIR)/$*/rx \
-	  $(if $(filter random,$*),$(RANDOM_RTL_SOURCES),$(RTL_SOURCES)) > $(MODEL_DIR)/$*-rx.log
+	  $(if $(filter random,$*),$(RANDOM_RTL_SOURCES),$(RTL_SOURCES)) > $(MODEL_DIR)/$*-rx.log 2>&1 \
+	  || (tail -40 $(MODEL_DIR)/$*-rx.log; false)
 	cp $(MODEL_DIR)/$*/rx/Vrx_top__ALL.a $@
 
 $(MODEL_DIR)/%/pulselane.o: $(FIRMWARE_DIR)/pulselane.c $(FIRMWARE_DIR)/pulselane.h
@@ -88,7 +91,8 @@ $(MODEL_DIR)/objects/%.o: model/%.cpp $(MODEL_HEADERS) $(FIRMWARE_DIR)/pulselane
 $(MODEL_DIR)/%/model: model/link.cpp $(MODEL_HEADERS) $(MODEL_OBJECTS) $(MODEL_DIR)/%/Vtx_top__ALL.a \
                       $(MODEL_DIR)/%/Vrx_top__ALL.a $(MODEL_DIR)/%/pulselane.o
 	$(CXX) -std=c++17 $(MODEL_FLAGS) -Wall -Wextra $(MODEL_INCLUDES) -isystem $(MODEL_DIR)/$*/tx \
-	  -isystem $(MODEL_DIR)/$*/rx -c model/link.cpp -o $(MODEL_DIR)/$*/link.o
+	  -isystem $(MODEL_DIR)/$*/rx $(if $(filter random,$*),-DRANDOM_SYNCHRONISER) -c model/link.cpp \
+	  -o $(MODEL_DIR)/$*/link.o
 	$(CXX) $(MODEL_FLAGS) $(MODEL_DIR)/$*/link.o $(MODEL_OBJECTS) $(MODEL_DIR)/$*/pulselane.o \
 	  $(MODEL_DIR)/$*/Vtx_top__ALL.a $(MODEL_DIR)/$*/Vrx_top__ALL.a $(MODEL_DIR)/$*/tx/libverilated.a \
 	  -pthread -latomic -o $@

@@ -1,10 +1,238 @@
 #include "cases.h"
 
+#include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <functional>
+#include <map>
 #include <stdexcept>
+
+#include "flow.h"
+#include "link.h"
+#include "parameters.h"
+#include "pulselane.h"
+#include "training.h"
+
+namespace {
+
+constexpr uint64_t training_limit = 50000;
+
+struct CaseFailure : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+void require(bool condition, const std::string &reason)
+{
+    if (!condition)
+        throw CaseFailure(reason);
+}
+
+struct Setup {
+    Parameters parameters;
+    Assumptions assumptions;
+    double sigma;
+};
+
+// a training that must succeed, with every bit outside dead_expected trained and the traffic
+// out of rx_top aligned across bits
+Training trained(Link &link, const Setup &setup, uint32_t dead_expected, const pl_config *config = nullptr)
+{
+    Training training = train(link, config);
+    require(training.problem.empty(), training.problem + ", status " + status_text(training.status_word));
+    require(training.dead_mask == dead_expected,
+            "dead bits " + std::to_string(training.dead_mask) + ", expected " + std::to_string(dead_expected));
+    require(training.counted, "the model saw no sweep command and status read");
+    require(training.register_clocks <= training.model_clocks &&
+                training.model_clocks <= training.register_clocks + training.model_slack,
+            "training-time register reads " + std::to_string(training.register_clocks) + " clocks, the model counted " +
+                std::to_string(training.model_clocks));
+    require(training.register_clocks <= training_limit,
+            "training took " + std::to_string(training.register_clocks) + " word clocks");
+    require(link.applied_code() == training.code, "applied code " + std::to_string(link.applied_code()) +
+                                                      " is not the trained code " + std::to_string(training.code));
+    uint32_t live = 0xFFFF & ~dead_expected;
+    TrafficResult traffic = run_traffic(link, live, setup.sigma, setup.parameters.aperture_width_ps);
+    require(traffic.check.passed, "traffic: " + traffic.check.problem);
+    const BitMargin &worst = traffic.margins.bits[traffic.margins.worst];
+    std::printf("  code %d, %llu training clocks, %llu traffic bits without error, worst margin %.3f UI (bit %d)\n",
+                training.code, (unsigned long long)training.register_clocks,
+                (unsigned long long)traffic.check.bits_compared, worst.margin_ps / setup.parameters.ui_ps, worst.bit);
+    return training;
+}
+
+void case_normal(const Setup &setup)
+{
+    Link link(setup.parameters, link_options(setup.assumptions, setup.parameters.ui_ps));
+    trained(link, setup, 0);
+}
+
+void case_two_dies(const Setup &setup)
+{
+    // firmware switches the tx pattern, and nothing else reaches the tx
+    {
+        Link link(setup.parameters, link_options(setup.assumptions, setup.parameters.ui_ps));
+        std::vector<uint32_t> patterns;
+        link.write_filter = [&patterns](int port, uint32_t address, uint32_t value) {
+            if (port == PL_PORT_TX && address == PL_TX_PATTERN)
+                patterns.push_back(value & PL_PATTERN_MASK);
+            return true;
+        };
+        trained(link, setup, 0);
+        std::vector<uint32_t> expected = {PL_PATTERN_PRBS7, PL_PATTERN_ALIGNMENT, PL_PATTERN_TRAFFIC};
+        require(patterns == expected, "firmware wrote " + std::to_string(patterns.size()) +
+                                          " tx patterns, not PRBS7, alignment and traffic");
+        require((link.read(PL_PORT_TX, PL_TX_PATTERN) & PL_PATTERN_MASK) == PL_PATTERN_TRAFFIC,
+                "tx pattern register does not read traffic");
+    }
+
+    // a tx that never leaves PRBS7 ends the slip search on its time-out
+    Link link(setup.parameters, link_options(setup.assumptions, setup.parameters.ui_ps));
+    link.write_filter = [](int port, uint32_t address, uint32_t value) {
+        return !(port == PL_PORT_TX && address == PL_TX_PATTERN && (value & PL_PATTERN_MASK) != PL_PATTERN_PRBS7);
+    };
+    Training training = train(link);
+    uint32_t status = link.read(PL_PORT_RX, PL_RX_STATUS);
+    std::printf("  tx held on PRBS7: pl_train returned %s, status %s\n",
+                pl_status_name(pl_status(training.status)), status_text(status).c_str());
+    require(training.status == PL_ERROR_SLIP_TIMEOUT,
+            std::string("pl_train returned ") + pl_status_name(pl_status(training.status)) + ", not a slip time-out");
+    require(status & PL_STATUS_TIMEOUT, "status shows no time-out");
+    require(!(status & PL_STATUS_DONE), "status shows done after a slip search that never saw a marker");
+}
+
+void case_slip_window(const Setup &setup)
+{
+    // the sixteen positions of the 16-UI logic frame against the data: four divider start
+    // phases (2 UI apart) with the data moved by 0, 1, 8 and 9 UI
+    pl_config config;
+    pl_default_config(&config);
+    config.window = 64;
+    for (int position = 0; position < 16; ++position) {
+        LinkOptions options = link_options(setup.assumptions, setup.parameters.ui_ps);
+        options.divider_phase = position % 4;
+        int shift = (position / 4) % 2 + 8 * (position / 8);
+        for (double &skew : options.skew_ps)
+            skew += shift * setup.parameters.ui_ps;
+        std::printf("  divider phase %d, data moved %d UI\n", options.divider_phase, shift);
+        Link link(setup.parameters, options);
+        trained(link, setup, 0, &config);
+    }
+}
+
+void case_settle(const Setup &setup)
+{
+    LinkOptions options = link_options(setup.assumptions, setup.parameters.ui_ps);
+    int fresh;
+    {
+        Link link(setup.parameters, options);
+        fresh = trained(link, setup, 0).code;
+    }
+
+    // the same link parked at code 63 before training
+    Link link(setup.parameters, options);
+    link.run_word_clocks(64);
+    link.write(PL_PORT_RX, PL_RX_MANUAL_CODE, 63);
+    link.write(PL_PORT_RX, PL_RX_CONTROL, PL_COMMAND_APPLY_CODE);
+    for (int poll = 0; poll < 1000 && link.applied_code() != 63; ++poll)
+        link.run_word_clocks(4);
+    require(link.applied_code() == 63, "code 63 was never applied");
+    uint32_t code = link.read(PL_PORT_RX, PL_RX_CODE);
+    require((code >> PL_CODE_APPLIED_SHIFT & PL_CODE_MASK) == 63, "code register does not read 63 applied");
+    int retrained = trained(link, setup, 0).code;
+    std::printf("  trained from code 0: %d, retrained from code 63: %d\n", fresh, retrained);
+    require(std::abs(retrained - fresh) <= 1, "retraining from code 63 chose code " + std::to_string(retrained) +
+                                                  ", training from reset chose " + std::to_string(fresh));
+}
+
+void case_dead_clock(const Setup &setup)
+{
+    LinkOptions options = link_options(setup.assumptions, setup.parameters.ui_ps);
+    options.dead_clock = true;
+    Link link(setup.parameters, options);
+    Training training = train(link);
+    uint32_t status = link.read(PL_PORT_RX, PL_RX_STATUS);
+    std::printf("  pl_train returned %s, status %s, %llu rx word clocks\n",
+                pl_status_name(pl_status(training.status)), status_text(status).c_str(),
+                (unsigned long long)link.rx_word_clocks);
+    require(link.rx_word_clocks == 0, "the rx word clock ran without a forwarded clock");
+    require(training.status == PL_ERROR_WATCHDOG, std::string("pl_train returned ") +
+                                                      pl_status_name(pl_status(training.status)) +
+                                                      ", not the watchdog");
+    require(status & PL_STATUS_WATCHDOG, "status shows no watchdog");
+}
+
+void case_synchroniser(const Setup &setup)
+{
+    require(random_synchroniser(), "this binary holds the plain synchroniser; run pulselane_model_random_sync");
+    for (uint64_t seed = 1; seed <= 4; ++seed) {
+        LinkOptions options = link_options(setup.assumptions, setup.parameters.ui_ps);
+        options.logic_seed = seed;
+        std::printf("  synchroniser seed %llu\n", (unsigned long long)seed);
+        Link link(setup.parameters, options);
+        trained(link, setup, 0);
+    }
+}
+
+void case_stuck_bit(const Setup &setup)
+{
+    LinkOptions options = link_options(setup.assumptions, setup.parameters.ui_ps);
+    options.stuck_bit = 5;
+    options.stuck_level = 0;
+    Link link(setup.parameters, options);
+    trained(link, setup, 1u << 5);
+    uint32_t dead = link.read(PL_PORT_RX, PL_RX_DEAD) & PL_DEAD_MASK;
+    require(dead == 1u << 5, "dead register reads " + std::to_string(dead));
+}
+
+bool case_dead_lane(const Setup &setup)
+{
+    LinkOptions options = link_options(setup.assumptions, setup.parameters.ui_ps);
+    options.dead_lane = 11;
+    Link link(setup.parameters, options);
+    trained(link, setup, 1u << 11);
+    uint32_t dead = link.read(PL_PORT_RX, PL_RX_DEAD) & PL_DEAD_MASK;
+    uint32_t status = link.read(PL_PORT_RX, PL_RX_STATUS);
+    std::printf("  dead register 0x%04x, status %s\n", dead, status_text(status).c_str());
+    require(dead == 1u << 11, "dead register reads " + std::to_string(dead) + ", expected bit 11 alone");
+    return true;
+}
+
+}
 
 int command_case(const std::string &name, const Arguments &arguments)
 {
-    (void)arguments;
-    throw std::runtime_error("unknown case " + name);
+    Setup setup;
+    setup.parameters = read_parameters(arguments.required("parameters"));
+    setup.assumptions.seed = uint64_t(arguments.number("seed", 1));
+    setup.assumptions.skew_seed = uint64_t(arguments.number("skew-seed", 1));
+    setup.assumptions.phase_seed = setup.assumptions.seed;
+    setup.sigma = random_sigma(setup.assumptions.jitter_rms_ps);
+
+    std::map<std::string, std::function<void(const Setup &)>> cases = {
+        {"normal", case_normal},           {"two_dies", case_two_dies},       {"slip_window", case_slip_window},
+        {"settle", case_settle},           {"dead_clock", case_dead_clock},   {"synchroniser", case_synchroniser},
+        {"stuck_bit", case_stuck_bit},
+    };
+    bool dead_lane = name == "dead_lane";
+    if (!dead_lane && !cases.count(name)) {
+        std::string known = "dead_lane";
+        for (auto &entry : cases)
+            known += ", " + entry.first;
+        throw std::runtime_error("unknown case " + name + " (known: " + known + ")");
+    }
+    LinkOptions shown = link_options(setup.assumptions, setup.parameters.ui_ps);
+    print_assumptions(setup.assumptions, shown, setup.parameters.ui_ps);
+    try {
+        if (dead_lane) {
+            case_dead_lane(setup);
+            std::printf("dead_lane_flag = 1\n");
+        } else {
+            cases[name](setup);
+        }
+    } catch (const std::exception &failure) {
+        std::printf("case %s failed: %s\n", name.c_str(), failure.what());
+        return 1;
+    }
+    std::printf("case %s passed\n", name.c_str());
+    return 0;
 }

@@ -25,12 +25,9 @@ LineTables::LineTables(const Parameters &p)
       fext_rise(p.fext_rise_mv), fext_fall(p.fext_fall_mv), set(p.rx_set_mv), reset(p.rx_reset_mv),
       overdrive(p.rx_overdrive_mv), delay_rise(p.rx_delay_rise_ps), delay_fall(p.rx_delay_fall_ps)
 {
-    size_t peak = 0;
-    for (size_t index = 0; index < own_rise.size(); ++index)
-        if (std::fabs(own_rise[index]) > std::fabs(own_rise[peak]))
-            peak = index;
-    bias_delay = peak * step;
-    bias_weight = p.bias_step_mv * std::exp((ui - bias_delay) / p.bias_tau_ps);
+    // the step is placed where it is measured, one UI after the edge, when the pulse has passed
+    bias_delay = ui;
+    bias_weight = p.bias_step_mv;
     bias_decay = std::exp(-step / p.bias_tau_ps);
     own_rise_table = Response(own_rise);
     own_fall_table = Response(own_fall);
@@ -163,7 +160,7 @@ void Line::scan()
         if (sign * value > threshold) {
             // crossing, then the pulse's peak within one UI for the overdrive
             double before = sign * previous, now = sign * value;
-            double fraction = before < threshold ? (threshold - before) / (now - before) : 1.0;
+            double fraction = before <= threshold ? (threshold - before) / (now - before) : 1.0;
             double crossing = (scan_index - 1 + fraction) * t.step;
             double peak = now;
             for (int64_t ahead = 1; ahead <= look; ++ahead) {

@@ -27,8 +27,8 @@ public:
     double step, ui;
     std::vector<double> own_rise, own_fall, fext_rise, fext_fall;
     Response own_rise_table, own_fall_table, fext_rise_table, fext_fall_table;
-    double bias_weight;      // step applied at the response peak, so that it reads bias_step one UI on
-    double bias_delay;       // time of the response peak after the driver input edge
+    double bias_weight;
+    double bias_delay;
     double bias_decay;       // per sample
     double set, reset;
     std::vector<double> overdrive, delay_rise, delay_fall;

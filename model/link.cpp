@@ -8,6 +8,21 @@
 #include "Vtx_top.h"
 #include "random.h"
 #include "verilated.h"
+#ifdef RANDOM_SYNCHRONISER
+#include "Vtx_top__Dpi.h"
+#endif
+
+#ifdef RANDOM_SYNCHRONISER
+namespace {
+Random synchroniser_random(1);
+}
+
+// the test synchroniser's draw, one stream for both tops
+unsigned int synchroniser_draw()
+{
+    return unsigned(synchroniser_random.next() >> 32);
+}
+#endif
 
 namespace {
 
@@ -51,6 +66,9 @@ Link::Link(const Parameters &parameters, const LinkOptions &link_options)
         lines.emplace_back(tables, 0);
     lane_latency_ps = 0.5 * (tables.isolated_latency(1) + tables.isolated_latency(0));
 
+#ifdef RANDOM_SYNCHRONISER
+    synchroniser_random = Random(options.logic_seed);
+#endif
     tx_context = std::make_unique<VerilatedContext>();
     rx_context = std::make_unique<VerilatedContext>();
     tx_context->randSeed(int(options.logic_seed & 0x7FFFFFFF));
@@ -532,4 +550,13 @@ TrafficCheck Link::check_traffic(uint32_t live_mask, uint64_t skip_clocks) const
     }
     check.passed = true;
     return check;
+}
+
+bool random_synchroniser()
+{
+#ifdef RANDOM_SYNCHRONISER
+    return true;
+#else
+    return false;
+#endif
 }

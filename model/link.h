@@ -21,6 +21,9 @@ constexpr int line_count = lanes + 1;
 constexpr int clock_line = 8;
 constexpr int word_bits = 8;
 
+// true in the binary built with the test synchroniser
+bool random_synchroniser();
+
 inline int line_of_lane(int lane) { return lane < clock_line ? lane : lane + 1; }
 
 struct LinkOptions {

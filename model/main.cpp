@@ -206,6 +206,24 @@ int command_margin(const Arguments &arguments)
     return 0;
 }
 
+// the lane pattern alone, optionally with the neighbours moved
+int command_lane(const Arguments &arguments)
+{
+    Parameters parameters = read_parameters(arguments.required("parameters"));
+    double shift = arguments.number("aggressor-shift", 0);
+    LaneRun lane = run_lane_pattern(parameters, shift);
+    if (arguments.has("out")) {
+        std::ofstream edges(arguments.text("out", ""));
+        edges << "time_ps,level\n";
+        for (const Edge &edge : lane.edges)
+            edges << edge.time << "," << edge.level << "\n";
+    }
+    std::printf("%zu latch-output edges, %zu in the eye window\n", lane.edges.size(), lane.measured.size());
+    std::printf("eye_ui = %.4f\n", lane.eye.width / parameters.ui_ps);
+    std::printf("eye_centre_ps = %.2f\n", lane.eye.centre);
+    return 0;
+}
+
 int command_check(const Arguments &arguments)
 {
     Parameters parameters = read_parameters(arguments.required("parameters"));
@@ -222,6 +240,7 @@ void usage()
                  "                             [--jitter-rms PS] [--out DIR] [--sweep-aggressor STEPS]\n"
                  "       pulselane_model case NAME --parameters FILE\n"
                  "       pulselane_model check --parameters FILE\n"
+                 "       pulselane_model lane --parameters FILE [--aggressor-shift PS] [--out FILE]\n"
                  "       pulselane_model eye --edges FILE [--ui PS]\n"
                  "       pulselane_model margin --decisions FILE --edges FILE [--aperture PS] [--jitter-rms PS]"
                  " [--ui PS] [--out FILE]\n");
@@ -249,6 +268,8 @@ int main(int count, char **values)
         }
         if (command == "check")
             return command_check(Arguments(count, values, 2, {"parameters"}));
+        if (command == "lane")
+            return command_lane(Arguments(count, values, 2, {"parameters", "aggressor-shift", "out"}));
         if (command == "eye")
             return command_eye(Arguments(count, values, 2, {"edges", "ui"}));
         if (command == "margin")

@@ -1,5 +1,6 @@
 #include "training.h"
 
+#include <algorithm>
 #include <cstdio>
 
 #include "pulselane.h"
@@ -73,12 +74,14 @@ void print_assumptions(const Assumptions &assumptions, const LinkOptions &option
     std::printf("  apb clocks %.0f MHz (tx) and %.0f MHz (rx)\n", options.tx_pclk_mhz, options.rx_pclk_mhz);
 }
 
-Training train(Link &link)
+Training train(Link &link, const pl_config *override_config)
 {
     Context context{&link, {}};
     pl_bus bus{bus_read, bus_write, &context};
     pl_config config;
     pl_default_config(&config);
+    if (override_config)
+        config = *override_config;
     pl_result result{};
 
     Training training;
@@ -90,33 +93,44 @@ Training train(Link &link)
     training.status_word = result.status;
     training.register_clocks = result.training_clocks;
 
-    // the model's own count, from the sweep's start to the read that saw it end
-    uint64_t start = 0, end = 0, gap = 0, previous = 0;
-    bool started = false;
-    for (const Access &access : context.accesses) {
+    // the model's own count of logic clocks, from the last sweep command to the status read that saw it end
+    const Access *start = nullptr, *end = nullptr;
+    uint64_t gap = 0;
+    for (size_t index = 0; index < context.accesses.size(); ++index) {
+        const Access &access = context.accesses[index];
         if (access.port != PL_PORT_RX)
             continue;
-        if (!started && access.write) {
-            started = true;
-            start = previous = access.clocks;
+        if (access.write && access.address == PL_RX_CONTROL &&
+            (access.value & PL_COMMAND_MASK) == PL_COMMAND_SWEEP) {
+            start = &access;
+            end = nullptr;
+            gap = 0;
+        } else if (start && !end && !access.write && access.address == PL_RX_STATUS &&
+                   (access.value & (PL_STATUS_DONE | PL_STATUS_FAILURE | PL_STATUS_TIMEOUT | PL_STATUS_WATCHDOG))) {
+            end = &access;
         }
-        if (started) {
-            gap = std::max(gap, access.clocks - previous);
-            previous = access.clocks;
-            end = access.clocks;
-        }
+        if (start && !end && index > 0)
+            gap = std::max(gap, access.clocks - context.accesses[index - 1].clocks);
     }
-    training.counted = started;
-    training.model_clocks = end - start;
-    training.model_slack = 2 * gap + 32;
-    if (training.status != 0)
-        training.problem = "pl_train returned " + std::to_string(training.status);
+    training.counted = start && end;
+    if (training.counted) {
+        training.model_clocks = end->clocks - start->clocks;
+        training.model_slack = 2 * gap + 32;
+    }
+    if (training.status != PL_OK && training.status != PL_OK_DEAD_BITS)
+        training.problem = std::string("pl_train returned ") + pl_status_name(pl_status(training.status));
     return training;
 }
 
 std::string status_text(uint32_t status_word)
 {
+    static const char *names[] = {"pending", "busy", "sweep done", "done", "failure", "time-out", "watchdog",
+                                  "estimated centre"};
     char text[32];
     std::snprintf(text, sizeof text, "0x%08x", status_word);
-    return text;
+    std::string described = text;
+    for (int bit = 0; bit < 8; ++bit)
+        if (status_word >> bit & 1)
+            described += std::string(" ") + names[bit];
+    return described;
 }

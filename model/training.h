@@ -33,7 +33,9 @@ struct Training {
     std::string problem;            // empty when training finished cleanly
 };
 
-// runs pl_train through the link's two apb ports
-Training train(Link &link);
+struct pl_config;
+
+// runs pl_train through the link's two apb ports, with the default configuration unless one is given
+Training train(Link &link, const pl_config *config = nullptr);
 
 std::string status_text(uint32_t status_word);

@@ -1,0 +1,194 @@
+Link model
+==========
+
+The link model simulates the whole sixteen-bit link bit by bit. Its two logic tops, ``tx_top`` and ``rx_top``, are Verilated apart (prefixes ``Vtx_top`` and ``Vrx_top``) and are joined only by seventeen modelled lines, sixteen data bits and the forwarded clock. Each line is the measured response of the transistor driver, channel and termination, superposed edge by edge, and each receiver is a latch with the measured thresholds and delay against overdrive. The client's training code (``firmware/pulselane.c``) runs inside the model and reaches the logic only through the two APB ports. The sources are in ``model/``, and ``make model`` builds ``build/model/pulselane_model``.
+
+Times are in ps and voltages in mV throughout, as in the parameter file.
+
+Transmitter
+-----------
+
+The TX word clock runs at 250 MHz and clocks ``tx_top``, whose own logic clock is its divide-by-two. ``serializer_word`` changes after the rising word clock and is taken on the falling edge. The word taken on falling edge :math:`w` is launched as bits :math:`k = 8w + b`, bit 0 first, two UI after that edge. The driver input of bit :math:`k` on lane :math:`l` switches at
+
+.. math::
+
+   t_{l,k} = t_0 + k\,T_{UI} + s_l + [k \text{ odd}]\,d_{tx} + n_{l,k},
+
+where :math:`s_l` is the lane's static skew, :math:`d_{tx}` is ``tx_duty_error_ps`` and :math:`n_{l,k}` is random jitter. An edge exists only where bit :math:`k` differs from bit :math:`k-1`. The forwarded clock is the mux tied to 1 and 0, so it rises at every even :math:`k` and falls at every odd :math:`k`, with ``clock_duty_error_ps`` in place of :math:`d_{tx}` on its falling edges and no static skew.
+
+Line
+----
+
+The voltage at RX pad :math:`i`, against the trip point of its receiver, is
+
+.. math::
+
+   v_i(t) = \sum_{e \in E_i} h_{\pm}(t - t_e)
+          + \sum_{j \in N(i)} \sum_{e \in E_j} f_{\pm}(t - t_e - \phi)
+          + b_i(t),
+
+with :math:`E_i` the edges of line :math:`i`, :math:`h_+` and :math:`h_-` the measured edge responses ``edge_rise_mv`` and ``edge_fall_mv``, and :math:`f_+` and :math:`f_-` the far-end crosstalk responses ``fext_rise_mv`` and ``fext_fall_mv`` of a neighbour's edge. The lines lie in the order d0 to d7, clock, d8 to d15, so :math:`N(i)` holds the lines on either side, one for an end line. :math:`\phi` is zero except in the aggressor phase sweep. The responses are sampled every ``response_step_ps`` from the 50 % crossing of the driver input, linearly interpolated between samples and taken as zero beyond their last sample, so they must have decayed by then.
+
+The termination bias :math:`b_i` is a one-pole state. Each edge of the line adds :math:`\pm\beta` (``bias_step_mv``, positive for a rising edge) one UI after the edge, where ``bias_step_mv`` is measured, and the state decays with :math:`\tau_b` (``bias_tau_ps``):
+
+.. math::
+
+   b_i(t) = \sum_{e \in E_i,\; t_e + T_{UI} \le t} \pm\beta\, e^{-(t - t_e - T_{UI})/\tau_b}.
+
+The responses are pad minus bias, so the bias state is added once, as the shift of the pad against the receiver's own trip point.
+
+Receiver
+--------
+
+The receiver is a latch. A low output goes high where :math:`v` exceeds :math:`+V_{set}` (``rx_set_mv``), and a high output goes low where :math:`v` falls below :math:`-V_{reset}` (``rx_reset_mv``). The output edge follows the threshold crossing :math:`t_c` (linear between samples) by the delay against overdrive,
+
+.. math::
+
+   t_{out} = t_c + D_{rise}(\hat v - V_{set}) \quad\text{or}\quad t_c + D_{fall}(|\check v| - V_{reset}),
+
+where the peak :math:`\hat v` (or :math:`\check v`) is the extreme of :math:`v` from the crossing until it returns across the threshold, at most one UI later. :math:`D_{rise}` and :math:`D_{fall}` interpolate ``rx_delay_rise_ps`` and ``rx_delay_fall_ps`` linearly in ``rx_overdrive_mv`` and hold their end values outside it. The grid is the response step, so a crossing by ringing or crosstalk alone sets or resets the latch as it would on transistors.
+
+Clock path and samplers
+-----------------------
+
+The forwarded clock takes the same line and receiver model. Its receiver output (``clock_nrz``) drives the delay line. A rising ``clock_nrz`` edge at :math:`t` becomes the rising edge of the sampler clock at :math:`t + R(c)` and a falling edge becomes the rising edge of ``clock_b`` at :math:`t + F(c)`, with :math:`R` and :math:`F` the tables ``delay_rise_ps`` and ``delay_fall_ps`` at the applied code :math:`c`. The applied code is read from ``rx_top``'s ``delay_code`` output when the ``clock_nrz`` edge arrives, so a new code acts from the next clock edge on.
+
+The even sampler decides on each sampler clock edge and the odd sampler on each ``clock_b`` edge, both at the decision instant :math:`t_d = t_{clock} + a_c` (``aperture_centre_ps``). The decision is the data receiver's output level at :math:`t_d`, except that a data edge within :math:`\pm a_w/2` of :math:`t_d` (``aperture_width_ps``) makes it the wrong value.
+
+Word clocks and deserializer
+----------------------------
+
+The RX word clock is ``clock_b`` divided by four. It rises on every fourth ``clock_b`` edge and falls two edges later, and a seeded start phase chooses which of the four edges comes first. On each rising RX word clock the deserializer presents, for every bit, the eight decisions made since the previous rising edge, oldest as bit 0, and ``rx_top`` takes the word on the following rising edge. A dead forwarded clock gives no ``clock_nrz`` edges, so the RX word clock stops while both APB clocks run.
+
+Both APB ports run on their own clocks, 100 MHz for ``tx_top`` and 77 MHz for ``rx_top``. Each ``pl_bus`` read or write drives one APB transfer (setup, access, wait for ``pready``) on the named port, and the whole link runs until the transfer completes, so the training code's poll loops advance time. Resets are released after five TX word periods (``tx_top``), six (both APB resets) and twelve (``rx_top``).
+
+Model assumptions
+-----------------
+
+The following are the model's own and are not measured. Each is a command-line option with a fixed-seed default, and every run prints them at the start.
+
+================================  ====================================================  ============================
+Assumption                        Value                                                 Option
+================================  ====================================================  ============================
+Random jitter                     3 ps rms Gaussian on every data edge and every        ``--jitter-rms``, ``--seed``
+                                  clock edge at the driver input, clipped at 6 sigma
+Static skew per bit               whole UI from 0 to 10 plus a fraction within          ``--skew-seed``
+                                  +-15 ps, uniform
+RX divider start phase            one of the four ``clock_b`` edges                     ``--phase-seed``
+Lane order                        d0 to d7, clock, d8 to d15
+================================  ====================================================  ============================
+
+The skew spans several UI so that the bit slip is exercised, and its fraction is small because one delay code serves every bit.
+
+Training and traffic
+--------------------
+
+``pulselane_model train --parameters FILE`` runs ``pl_train`` with its default configuration, then sets random jitter off and runs PRBS7 traffic (a different seed per bit, fed into ``tx_top``'s ``traffic`` input) for 24,000 UI per bit at the trained code. The traffic out of ``rx_top`` must match the sent PRBS7 on every live bit with no error and with the same alignment on every bit, which checks the slips. Any failure stops the run with a non-zero exit and a line that names it.
+
+============================  ===============================================================================
+Figure                        Meaning
+============================  ===============================================================================
+``margin_ui``                 trained total timing margin at an estimated 1e-12 error rate, worst live bit
+``training_clocks``           ``rx_top``'s training-time register (logic clocks from the sweep command until
+                              the slips are applied)
+``eye_ui``                    latch-output eye of the lane pattern
+``delay_code``                trained code
+``slip_bit0`` .. ``slip_bit15``   trained slip of each bit, UI
+``dead_bits``                 mask of the bits flagged dead
+``model_bits``                data bits simulated on all sixteen bits, training and traffic
+``cpu_seconds_per_bit``       CPU seconds of the whole run over ``model_bits``
+============================  ===============================================================================
+
+The model also counts logic clocks itself, from the write of the sweep command to the first status read that shows the training ended. The register must not exceed that count and may be less by at most twice the longest gap between the training code's RX accesses plus 32 clocks.
+
+The run writes three files to ``--out``. ``training_trace.csv`` holds, for every RX word clock, the applied code and the count of wrong decisions on all sixteen bits. A decision counts as wrong when it differs from the bit sent in the UI that holds it, with the UI placed by the lane's skew and the latency of an isolated edge. ``bathtub.csv`` holds the estimated error rate of the worst bit for each offset of the decision instant, and ``lane_edges.csv`` the latch-output edges of the lane pattern.
+
+Margin
+------
+
+The margin is taken from the traffic with random jitter off, so the edges hold deterministic jitter alone (ISI, crosstalk, bias, duty-cycle error and the clock path's own). For each decision instant :math:`t_d` of a bit, :math:`e_-` is the last latch-output edge before it and :math:`e_+` the first after it, both relative to :math:`t_d`. With the decision moved by :math:`\tau`, the estimated error rate is
+
+.. math::
+
+   P(\tau) = \frac{1}{N} \sum_{d=1}^{N} \left[ Q\!\left(\frac{\tau - e_{-,d}}{\sigma}\right)
+             + Q\!\left(\frac{e_{+,d} - \tau}{\sigma}\right) \right],
+   \qquad \sigma = \sqrt{3^2 + 3^2} = 4.24\ \text{ps},
+
+which is the deterministic edge histogram convolved with the Gaussian random jitter of clock and data. The width is the span of :math:`\tau` around zero, the trained decision instant, where :math:`P(\tau) \le 10^{-12}`. A decision instant with :math:`P(0) > 10^{-12}` gives a width of zero. The margin of a bit is its width less ``aperture_width_ps``, and ``margin_ui`` is the smallest margin of the live bits in UI, so a code outside the eye reads zero or less. The first and last 16 decisions of the run are left out.
+
+Lane pattern and eye
+--------------------
+
+The lane pattern is the transistor lane's stimulus on one victim line: ``lane_victim_bits`` with ``lane_left_bits`` and ``lane_right_bits`` on its two neighbours, whose first bit edge is ``lane_aggressor_delay_ps`` after the victim's. It uses the same line and receiver model, with random jitter and skew off and the duty-cycle error on odd bits. The time origin is the driver input edge of the victim's first bit. The eye is measured as on the transistor lane: the latch-output crossings from 16 UI to the end of the victim's bits are folded modulo one UI and ``eye_ui`` is the widest span free of crossings.
+
+Aggressor phase sweep
+---------------------
+
+``--sweep-aggressor STEPS`` repeats the figures with the neighbours' edges moved by :math:`\phi = i\,T_{UI}/\text{STEPS}`. On the lane pattern the neighbours' bits are moved. On the sixteen-bit traffic every crosstalk term is moved by :math:`\phi`, which places every victim's neighbours :math:`\phi` later without moving any bit against the clock, so the shared code is not penalised by the sweep. Each step trains again. The sweep prints each step and the worst alignment with its eye and margin.
+
+Closed-loop logic cases
+-----------------------
+
+``pulselane_model case NAME --parameters FILE`` runs one case on the whole link and prints ``case NAME passed`` or ``case NAME failed:`` with the reason. Every training in a case must end with the expected dead bits, the training-time register checked against the model's count and within 50,000 logic clocks, and error-free traffic aligned on every live bit.
+
+================  ==================================================================================
+Case              Run and pass criterion
+================  ==================================================================================
+``normal``        one training from reset
+``two_dies``      the training code writes the TX pattern PRBS7, then alignment, then traffic, and the
+                  TX reads back traffic; a second link drops every TX pattern write other than PRBS7,
+                  and ``pl_train`` must return the slip time-out with the time-out status and no done
+``slip_window``   sixteen trainings, four divider start phases with the data moved by 0, 1, 8 and 9 UI,
+                  so that every position of the 16-UI logic frame against the data is trained
+``settle``        code 63 applied before training; the trained code within one of the code trained
+                  from reset
+``dead_clock``    no forwarded clock; the RX word clock must not run, and ``pl_train`` must return the
+                  watchdog error with the watchdog status bit read back
+``synchroniser``  four trainings with a test synchroniser that resolves each bit one clock early or late
+                  at random, only in ``pulselane_model_random_sync``
+``stuck_bit``     bit 5 held at 0 at the deserializer; bit 5 alone flagged dead, read back, the rest
+                  trained
+``dead_lane``     no pulses on the data line of bit 11; bit 11 alone flagged dead and read back through
+                  ``PL_RX_DEAD``, the rest trained, and ``dead_lane_flag = 1`` printed
+================  ==================================================================================
+
+``pulselane_model_random_sync`` is built from the same sources with ``tests/cases/random_synchroniser.sv`` in place of ``rtl/synchroniser.sv``. Its draws come from the model's seeded generator through a DPI call.
+
+Parameter file
+--------------
+
+The parameter file is plain text. ``#`` starts a comment and every other line is ``name = v1 v2 ...`` with plain decimal numbers. A field that is missing, unknown, repeated, not a number, of the wrong length or out of range stops the model with an error that names the field and its line.
+
+==============================  ===========  =============================================================
+Field                           Values       Check
+==============================  ===========  =============================================================
+``ui_ps``                       1            100 to 2000
+``response_step_ps``            1            1 to 10
+``edge_rise_mv``                n            at least 10 UI of samples
+``edge_fall_mv``                n            as many as ``edge_rise_mv``
+``fext_rise_mv``                n            as many as ``edge_rise_mv``
+``fext_fall_mv``                n            as many as ``edge_rise_mv``
+``bias_step_mv``                1            -200 to 200
+``bias_tau_ps``                 1            1 to 1e8
+``tx_duty_error_ps``            1            -100 to 100
+``clock_duty_error_ps``         1            -100 to 100
+``rx_set_mv``, ``rx_reset_mv``  1 each       1 to 1000
+``rx_overdrive_mv``             K            0 to 2000, increasing
+``rx_delay_rise_ps``            K            0 to 2000
+``rx_delay_fall_ps``            K            0 to 2000
+``delay_rise_ps``               64           0 to 10000, never decreasing with code
+``delay_fall_ps``               64           0 to 10000, never decreasing with code
+``aperture_centre_ps``          1            -1000 to 1000
+``aperture_width_ps``           1            0 to 500
+``lane_aggressor_delay_ps``     1            -1e5 to 1e5
+``lane_victim_bits``            m            0 or 1, at least 32
+``lane_left_bits``              at least m   0 or 1
+``lane_right_bits``             at least m   0 or 1
+==============================  ===========  =============================================================
+
+In the product flow every field comes from one corner's block runs: the responses from the transistor driver through the channel into the real ``rx_termination``, the thresholds and delays from the receiver with the channel's pulse shape, the bias step and its recovery from the termination, the delay tables from the delay line with its clock buffer, and the aperture from the sampler. ``tests/cases/model_clean.par`` is a hand-written clean line for the tests and the logic cases. Its header gives the formulas of its responses, which are close to the typical channel bench (218 mV peak, 240 ps wide) but are not measurements.
+
+Limits of the model
+-------------------
+
+The line is linear, so the receiver's input impedance and the bias are the same for every pattern, and the bias node is one pole. Far-end crosstalk comes from the adjacent lines only. The receiver's delay depends on overdrive alone, not on the slope at the crossing or on how long ago the latch last switched. Random jitter is added at the driver input, so it passes the receiver unchanged. The samplers have no metastability beyond the aperture rule, and the deserializer, divider and delay line add no delay of their own beyond the tables. The margin assumes Gaussian random jitter to 1e-12 from about 24,000 decisions per bit of deterministic jitter, which holds every PRBS7 pattern many times.

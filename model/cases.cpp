@@ -5,6 +5,7 @@
 #include <cstdlib>
 #include <functional>
 #include <map>
+#include <set>
 #include <stdexcept>
 
 #include "flow.h"
@@ -54,8 +55,8 @@ Training trained(Link &link, const Setup &setup, uint32_t dead_expected, const p
     TrafficResult traffic = run_traffic(link, live, setup.sigma, setup.parameters.aperture_width_ps);
     require(traffic.check.passed, "traffic: " + traffic.check.problem);
     const BitMargin &worst = traffic.margins.bits[traffic.margins.worst];
-    std::printf("  code %d, %llu training clocks, %llu traffic bits without error, worst margin %.3f UI (bit %d)\n",
-                training.code, (unsigned long long)training.register_clocks,
+    std::printf("  code %d, slip of bit 0 %d, %llu training clocks, %llu traffic bits without error, worst margin %.3f UI (bit %d)\n",
+                training.code, training.slips[0], (unsigned long long)training.register_clocks,
                 (unsigned long long)traffic.check.bits_compared, worst.margin_ps / setup.parameters.ui_ps, worst.bit);
     return training;
 }
@@ -85,11 +86,11 @@ void case_two_dies(const Setup &setup)
                 "tx pattern register does not read traffic");
     }
 
-    // a tx that never leaves PRBS7 ends the slip search on its time-out
-    Link link(setup.parameters, link_options(setup.assumptions, setup.parameters.ui_ps));
-    link.write_filter = [](int port, uint32_t address, uint32_t value) {
-        return !(port == PL_PORT_TX && address == PL_TX_PATTERN && (value & PL_PATTERN_MASK) != PL_PATTERN_PRBS7);
-    };
+    // a tx whose lines stay on PRBS7, whatever its pattern register says, ends the slip
+    // search on its time-out
+    LinkOptions options = link_options(setup.assumptions, setup.parameters.ui_ps);
+    options.tx_held_prbs7 = true;
+    Link link(setup.parameters, options);
     Training training = train(link);
     uint32_t status = link.read(PL_PORT_RX, PL_RX_STATUS);
     std::printf("  tx held on PRBS7: pl_train returned %s, status %s\n",
@@ -107,6 +108,7 @@ void case_slip_window(const Setup &setup)
     pl_config config;
     pl_default_config(&config);
     config.window = 64;
+    std::set<int> positions;
     for (int position = 0; position < 16; ++position) {
         LinkOptions options = link_options(setup.assumptions, setup.parameters.ui_ps);
         options.divider_phase = position % 4;
@@ -115,8 +117,12 @@ void case_slip_window(const Setup &setup)
             skew += shift * setup.parameters.ui_ps;
         std::printf("  divider phase %d, data moved %d UI\n", options.divider_phase, shift);
         Link link(setup.parameters, options);
-        trained(link, setup, 0, &config);
+        Training training = trained(link, setup, 0, &config);
+        positions.insert(training.slips[0] % 16);
     }
+    // bit 0's slip modulo the frame shows where the frame fell against the data
+    require(positions.size() == 16, "the runs covered " + std::to_string(positions.size()) +
+                                        " of the sixteen frame positions");
 }
 
 void case_settle(const Setup &setup)
@@ -133,8 +139,10 @@ void case_settle(const Setup &setup)
     link.run_word_clocks(64);
     link.write(PL_PORT_RX, PL_RX_MANUAL_CODE, 63);
     link.write(PL_PORT_RX, PL_RX_CONTROL, PL_COMMAND_APPLY_CODE);
-    for (int poll = 0; poll < 1000 && link.applied_code() != 63; ++poll)
-        link.run_word_clocks(4);
+    uint32_t status = PL_STATUS_PENDING;
+    for (int poll = 0; poll < 2000 && (status & (PL_STATUS_PENDING | PL_STATUS_BUSY)); ++poll)
+        status = link.read(PL_PORT_RX, PL_RX_STATUS);
+    require(!(status & (PL_STATUS_PENDING | PL_STATUS_BUSY)), "the apply-code command never ended");
     require(link.applied_code() == 63, "code 63 was never applied");
     uint32_t code = link.read(PL_PORT_RX, PL_RX_CODE);
     require((code >> PL_CODE_APPLIED_SHIFT & PL_CODE_MASK) == 63, "code register does not read 63 applied");
@@ -173,15 +181,22 @@ void case_synchroniser(const Setup &setup)
     }
 }
 
+// the dead register as the training code read it, since a retrain without the bit clears it
+void check_dead_read(const Training &training, uint32_t expected)
+{
+    std::printf("  dead register read during training 0x%04x, status bits seen %s\n", training.dead_read,
+                status_text(training.statuses_seen).c_str());
+    require(training.dead_read == expected, "dead register read " + std::to_string(training.dead_read) +
+                                                " during training, expected " + std::to_string(expected));
+}
+
 void case_stuck_bit(const Setup &setup)
 {
     LinkOptions options = link_options(setup.assumptions, setup.parameters.ui_ps);
     options.stuck_bit = 5;
     options.stuck_level = 0;
     Link link(setup.parameters, options);
-    trained(link, setup, 1u << 5);
-    uint32_t dead = link.read(PL_PORT_RX, PL_RX_DEAD) & PL_DEAD_MASK;
-    require(dead == 1u << 5, "dead register reads " + std::to_string(dead));
+    check_dead_read(trained(link, setup, 1u << 5), 1u << 5);
 }
 
 bool case_dead_lane(const Setup &setup)
@@ -189,11 +204,7 @@ bool case_dead_lane(const Setup &setup)
     LinkOptions options = link_options(setup.assumptions, setup.parameters.ui_ps);
     options.dead_lane = 11;
     Link link(setup.parameters, options);
-    trained(link, setup, 1u << 11);
-    uint32_t dead = link.read(PL_PORT_RX, PL_RX_DEAD) & PL_DEAD_MASK;
-    uint32_t status = link.read(PL_PORT_RX, PL_RX_STATUS);
-    std::printf("  dead register 0x%04x, status %s\n", dead, status_text(status).c_str());
-    require(dead == 1u << 11, "dead register reads " + std::to_string(dead) + ", expected bit 11 alone");
+    check_dead_read(trained(link, setup, 1u << 11), 1u << 11);
     return true;
 }
 

@@ -80,8 +80,10 @@ Link::Link(const Parameters &parameters, const LinkOptions &link_options)
 
     for (auto &bits : sent_bits)
         bits.assign(history, 0);
-    for (int lane = 0; lane < lanes; ++lane)
+    for (int lane = 0; lane < lanes; ++lane) {
         traffic_state[lane] = traffic_seed(lane);
+        held_state[lane] = uint8_t(0x7F - 3 * lane);
+    }
 
     // resets held at first, released once the word clocks run
     double word = word_bits * p.ui_ps;
@@ -244,6 +246,8 @@ void Link::launch_word(uint64_t word, const uint32_t *serializer)
         for (int lane = 0; lane < lanes; ++lane) {
             int position = word_bits * lane + bit;
             int level = (serializer[position / 32] >> (position % 32)) & 1;
+            if (options.tx_held_prbs7)
+                level = prbs7_next(held_state[lane]);
             sent_bits[lane][index % history] = uint8_t(level);
             int previous = last_bit[lane];
             last_bit[lane] = level;

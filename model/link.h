@@ -40,6 +40,7 @@ struct LinkOptions {
     int dead_lane = -1;             // data line with no pulses
     int stuck_bit = -1;             // deserializer bit held at stuck_level
     int stuck_level = 0;
+    bool tx_held_prbs7 = false;     // the lines carry PRBS7 whatever tx_top sends
     uint64_t logic_seed = 1;        // Verilator's random seed (test synchroniser)
 };
 
@@ -140,6 +141,7 @@ private:
     std::array<int, lanes> last_bit{};
     int clock_level = 0;
     std::array<uint8_t, lanes> traffic_state{};
+    std::array<uint8_t, lanes> held_state{};
     double tx_reset_release, rx_reset_release, apb_reset_release;
 
     std::array<Apb, 2> apb;

@@ -93,6 +93,14 @@ Training train(Link &link, const pl_config *override_config)
     training.status_word = result.status;
     training.register_clocks = result.training_clocks;
 
+    for (const Access &access : context.accesses)
+        if (access.port == PL_PORT_RX && !access.write) {
+            if (access.address == PL_RX_DEAD)
+                training.dead_read |= access.value & PL_DEAD_MASK;
+            if (access.address == PL_RX_STATUS)
+                training.statuses_seen |= access.value;
+        }
+
     // the model's own count of logic clocks, from the last sweep command to the status read that saw it end
     const Access *start = nullptr, *end = nullptr;
     uint64_t gap = 0;
@@ -106,6 +114,7 @@ Training train(Link &link, const pl_config *override_config)
             end = nullptr;
             gap = 0;
         } else if (start && !end && !access.write && access.address == PL_RX_STATUS &&
+                   !(access.value & (PL_STATUS_PENDING | PL_STATUS_BUSY)) &&
                    (access.value & (PL_STATUS_DONE | PL_STATUS_FAILURE | PL_STATUS_TIMEOUT | PL_STATUS_WATCHDOG))) {
             end = &access;
         }

@@ -26,6 +26,8 @@ struct Training {
     int code = -1;
     std::array<int, lanes> slips{};
     uint32_t dead_mask = 0;
+    uint32_t dead_read = 0;         // every bit seen set in a read of the dead register
+    uint32_t statuses_seen = 0;     // every status bit seen set in a status read
     uint64_t register_clocks = 0;   // rx_top's training-time register
     uint64_t model_clocks = 0;      // logic clocks the model counted over the same span
     uint64_t model_slack = 0;       // clocks the model's count may exceed the register by

@@ -1,0 +1,77 @@
+import re
+
+import pytest
+
+from model_binary import CLEAN, clean_fields, figures, run, write_fields
+
+FIGURES = ["margin_ui", "training_clocks", "eye_ui", "delay_code", "dead_bits", "model_bits",
+           "cpu_seconds_per_bit"] + [f"slip_bit{bit}" for bit in range(16)]
+
+
+@pytest.fixture(scope="module")
+def trained(tmp_path_factory):
+    out = tmp_path_factory.mktemp("train")
+    result = run("train", "--parameters", CLEAN, "--out", out)
+    return result.stdout, figures(result.stdout), out
+
+
+def test_every_figure_is_printed(trained):
+    _, found, _ = trained
+    assert sorted(found) == sorted(FIGURES)
+
+
+def test_trained_figures_of_the_clean_line(trained):
+    _, found, _ = trained
+    assert found["dead_bits"] == 0
+    assert 0.5 < found["margin_ui"] < 1.0
+    assert 0.8 < found["eye_ui"] < 1.0
+    # the sweep alone is 64 codes of 273 clocks
+    assert 64 * 273 <= found["training_clocks"] <= 50000
+    assert found["model_bits"] >= 16 * 20000
+    assert 0 <= found["delay_code"] <= 63
+
+
+def test_slips_take_out_the_static_skew(trained):
+    # bit l's skew is a whole number of UI, so its slip less that skew is one value for all bits
+    text, found, _ = trained
+    skews = {int(bit): int(ui) for bit, ui in re.findall(r"^\s+bit\s+(\d+):\s+(\d+) UI", text, re.MULTILINE)}
+    assert sorted(skews) == list(range(16))
+    assert len(set(skews.values())) > 4
+    assert len({found[f"slip_bit{bit}"] - skews[bit] for bit in range(16)}) == 1
+
+
+def test_assumptions_are_diagnostics(trained):
+    text, _, _ = trained
+    assert "random jitter 3.00 ps rms" in text
+    assert "rx divider starts on clock_b edge" in text
+    for line in text.splitlines():
+        if "=" in line:
+            assert re.match(r"^\w+ = \S+$", line), line
+
+
+def test_plot_files(trained):
+    _, found, out = trained
+    bathtub = [line.split(",") for line in (out / "bathtub.csv").read_text().splitlines()]
+    assert bathtub[0] == ["offset_ps", "error_rate", "bit"]
+    rates = {float(offset): float(rate) for offset, rate, _ in bathtub[1:]}
+    assert rates[0.0] < 1e-12
+    assert max(rates.values()) > 0.1
+
+    trace = [line.split(",") for line in (out / "training_trace.csv").read_text().splitlines()]
+    assert trace[0] == ["word_clock", "code", "errors"]
+    codes = {int(code) for _, code, _ in trace[1:]}
+    assert codes == set(range(64))
+    assert sum(int(errors) for _, _, errors in trace[1:]) > 0
+
+    edges = [line.split(",") for line in (out / "lane_edges.csv").read_text().splitlines()]
+    assert edges[0] == ["time_ps", "level"]
+    levels = [int(level) for _, level in edges[1:]]
+    assert all(first != second for first, second in zip(levels, levels[1:]))
+
+
+def test_train_refuses_a_garbled_file(tmp_path):
+    fields = [(name, "500 500" if name == "ui_ps" else value) for name, value in clean_fields()]
+    result = run("train", "--parameters", write_fields(tmp_path / "garbled.par", fields), "--out", tmp_path,
+                 check=False)
+    assert result.returncode == 1
+    assert "field ui_ps" in result.stderr

@@ -19,6 +19,15 @@ ROOT = Path(__file__).resolve().parents[1]
 # `case NAME passed|failed` line it prints is counted, and its dead_lane_flag
 # figure is passed on
 MODEL_CASES = [
+    ["build/model/pulselane_model", "case", "normal", "--parameters", "tests/cases/model_clean.par"],
+    ["build/model/pulselane_model", "case", "two_dies", "--parameters", "tests/cases/model_clean.par"],
+    ["build/model/pulselane_model", "case", "slip_window", "--parameters", "tests/cases/model_clean.par"],
+    ["build/model/pulselane_model", "case", "settle", "--parameters", "tests/cases/model_clean.par"],
+    ["build/model/pulselane_model", "case", "dead_clock", "--parameters", "tests/cases/model_clean.par"],
+    ["build/model/pulselane_model_random_sync", "case", "synchroniser", "--parameters",
+     "tests/cases/model_clean.par"],
+    ["build/model/pulselane_model", "case", "stuck_bit", "--parameters", "tests/cases/model_clean.par"],
+    ["build/model/pulselane_model", "case", "dead_lane", "--parameters", "tests/cases/model_clean.par"],
 ]
 
 
@@ -58,7 +67,11 @@ def main(argv=None):
             except logicbench.BenchError as error:
                 broken.append(str(error))
 
-    for command in MODEL_CASES:
+    # the model binaries come from the tree as it stands; a failed build breaks every model case
+    built = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
+    if built.returncode != 0:
+        broken.append(f"make model failed: {built.stderr.strip()[-500:]}")
+    for command in MODEL_CASES if built.returncode == 0 else []:
         try:
             outputs[shlex.join(command)] = run_model_case(command, folder)
         except logicbench.BenchError as error:

@@ -188,6 +188,27 @@ Field                           Values       Check
 
 In the product flow every field comes from one corner's block runs: the responses from the transistor driver through the channel into the real ``rx_termination``, the thresholds and delays from the receiver with the channel's pulse shape, the bias step and its recovery from the termination, the delay tables from the delay line with its clock buffer, and the aperture from the sampler. ``tests/cases/model_clean.par`` is a hand-written clean line for the tests and the logic cases. Its header gives the formulas of its responses, which are close to the typical channel bench (218 mV peak, 240 ps wide) but are not measurements.
 
+Results on the hand-written line
+--------------------------------
+
+These figures come from the model on ``tests/cases/model_clean.par``, a hand-written line and not a block measurement, with the default seeds. They show the model and the logic working together and say nothing about a corner. The run is ``pulselane_model train --parameters tests/cases/model_clean.par --sweep-aggressor 10`` (run folder ``build/runs/model_sweep``).
+
+==============================  ==========
+Figure                          Value
+==============================  ==========
+``margin_ui`` (worst bit 13)    0.780
+``training_clocks``             17,582
+``eye_ui``                      0.944
+``delay_code``                  37
+``dead_bits``                   0
+``model_bits``                  4,952,448
+``cpu_seconds_per_bit``         3.6e-6
+==============================  ==========
+
+The model's own count of the training was 17,604 logic clocks, against the register's 17,582. The CPU time per bit is about 470,000 times shorter than the transistor lane's 1.7 s and depends on the machine's load.
+
+The aggressor sweep moved the neighbours in 50 ps steps over one UI. The worst alignment, for the lane pattern and for the sixteen-bit traffic alike, put the neighbours 350 ps after the victim, with a lane-pattern eye of 0.933 UI and a traffic margin of 0.760 UI, against 0.944 UI and 0.780 UI with the neighbours in step.
+
 Limits of the model
 -------------------
 

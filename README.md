@@ -15,7 +15,7 @@ word[7:0] 250 MHz                                               rx_termination (
 
 ## Results
 
-All figures are from the schematic: the transistor subcircuits in `blocks/` with the kit's corner models. No layout is drawn yet, and the link model is not built, so no figure comes from an extracted layout or from the model. The sign-off figures come from one `signoff run signoff/lane.toml` of the tree as committed, named below as the run `signoff`; the others come from the make targets named beside them, with more detail in `doc/bench_results.rst`.
+All figures are from the schematic: the transistor subcircuits in `blocks/` with the kit's corner models. No layout is drawn yet, and the link model has not yet been run on parameters from the block benches, so no figure comes from an extracted layout or from the model. The sign-off figures come from one `signoff run signoff/lane.toml` of the tree as committed, named below as the run `signoff`; the others come from the make targets named beside them, with more detail in `doc/bench_results.rst`.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -37,7 +37,7 @@ All figures are from the schematic: the transistor subcircuits in `blocks/` with
 | Wrong-polarity noise at the RX pad, mV | 13.6 | 13.7 | 15.6 | | `make channel` |
 | Bias excursion under PRBS7, mV | 16.0 | 17.6 | 14.4 | at most 20 (budget) | `make termination`, run `termination` |
 | Sampler aperture, worst case, ps | | 16.8 | | at most 40 (budget) | `make aperture`, run `aperture_slow` |
-| Trained margin, training time, model against transistor eye | | | | 0.3 UI, 50,000 word clocks, 20 % | not built (link model) |
+| Trained margin, training time, model against transistor eye | | | | 0.3 UI, 50,000 word clocks, 20 % | not run (link model without block-bench parameters) |
 
 CPU seconds per bit depend on the machine's load (another run of the same tree read 1.82, 1.63 and 2.03). The lane compares 160 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient.
 
@@ -66,17 +66,19 @@ The channel, `channel/package_trace.sp`, is the project's own RLGC ladder of thr
 ```
 make lane     # the typical transistor lane through signoff, with its figures
 make check    # the project's tests, then signoff run on every configuration in signoff/
+make model    # the link model, build/model/pulselane_model, and its twin with the test synchroniser
 ```
 
 `make channel`, `make termination`, `make aperture` and `make lane-reset-shift` run the longer benches named in the results, and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one.
 
-The project needs the `signoff` command, the kit (IHP SG13G2 under `$PDK_ROOT`), ngspice with the kit's OSDI models, GNU make and Python 3 with numpy, matplotlib and pytest (`requirements.txt`). `.ci/run` installs the Python packages and runs `make check`.
+The project needs the `signoff` command, the kit (IHP SG13G2 under `$PDK_ROOT`), ngspice with the kit's OSDI models, GNU make, Verilator 5 with a C++17 compiler for the link model, and Python 3 with numpy, matplotlib and pytest (`requirements.txt`). `.ci/run` installs the Python packages and runs `make check`.
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, each failing case with its fix and covering run.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/logic_plan.rst`: the rules for the logic, which is not built yet.
+- `doc/link_model.rst`: the link model's equations, parameters, assumptions, figures and logic cases.
 - `doc/bench_results.rst`: figures of the make targets (channel, termination, sampler aperture, reset release).
 - `doc/img/channel_loss.png`: loss and far-end crosstalk of the trace, written by `benches/channel.py --plot`.
 - `doc/img/lane_eye_typical.png`: the latch-output eye of the typical lane in the run `signoff`, written by `benches/plot_eye.py`.

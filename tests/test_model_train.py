@@ -1,8 +1,10 @@
+import math
 import re
 
 import pytest
 
 from model_binary import CLEAN, clean_fields, figures, run, write_fields
+from test_model_line import triangle_line
 
 FIGURES = ["margin_ui", "training_clocks", "eye_ui", "delay_code", "dead_bits", "model_bits",
            "cpu_seconds_per_bit"] + [f"slip_bit{bit}" for bit in range(16)]
@@ -75,3 +77,27 @@ def test_train_refuses_a_garbled_file(tmp_path):
                  check=False)
     assert result.returncode == 1
     assert "field ui_ps" in result.stderr
+
+
+
+
+def gaussian_inverse(rate):
+    low, high = 0.0, 40.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if 0.5 * math.erfc(middle / math.sqrt(2)) > rate else (low, middle)
+    return (low + high) / 2
+
+
+@pytest.mark.parametrize("duty", [0, 100])
+def test_margin_of_a_line_without_isi(tmp_path, duty):
+    # the triangle line has no ISI, crosstalk or bias: rising latch edges 260 ps and falling
+    # 280 ps after the bit edge, and the odd sampler's clock_b comes 20 ps (receiver) plus 3 ps
+    # (delay table) plus the clock's duty error later than the even sampler's clock, against
+    # one shared code; each wall is set by a quarter of the edges (one polarity) seen by half
+    # the decisions (one sampler), so the 1e-12 rate is 8e-12 at the edge
+    parameters = triangle_line(tmp_path, clock_duty_error_ps=duty)
+    found = figures(run("train", "--parameters", parameters, "--out", tmp_path).stdout)
+    sigma = math.sqrt(2) * 3
+    width = (500 - 20) - (20 + 3 + duty) - 2 * sigma * gaussian_inverse(8e-12)
+    assert found["margin_ui"] == pytest.approx((width - 16.8) / 500, abs=0.002)

@@ -47,7 +47,7 @@ public:
     // far-end crosstalk from a neighbour's edge
     void couple(double time, int polarity);
 
-    // earliest time a new launch may still have, so samples before it can be final
+    // samples before horizon become final, so no later launch may fall before it
     void process(double horizon);
 
     std::deque<Edge> edges;

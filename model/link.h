@@ -79,7 +79,7 @@ public:
     void stop_record();
     std::array<std::vector<double>, lanes> recorded_decisions, recorded_edges;
 
-    // traffic record: words sent into tx_top and words out of rx_top, per logic clock
+    // traffic record: rx_top's traffic output on every logic clock, checked against the PRBS7 sent
     void start_traffic_record();
     TrafficCheck check_traffic(uint32_t live_mask, uint64_t skip_clocks) const;
 
@@ -149,15 +149,13 @@ private:
     // rx
     std::priority_queue<SamplerEvent, std::vector<SamplerEvent>, std::greater<SamplerEvent>> samplers;
     std::array<int, lanes> base_level{};
-    std::array<uint32_t, lanes> decisions{};   // last decisions, newest in bit 0... see sampler()
-    int decision_count = 0;
+    std::array<uint32_t, lanes> decisions{};   // latest decision in bit 0
     int divider = 0;
     bool rx_word_level = false;
     bool rx_logic_level = false;
-    std::array<uint32_t, 4> presented{};
     int word_errors = 0;
 
     bool recording = false;
     bool traffic_recording = false;
-    std::vector<std::array<uint32_t, 8>> traffic_sent, traffic_received;
+    std::vector<std::array<uint32_t, 8>> traffic_received;
 };

@@ -118,14 +118,13 @@ int command_train(const Arguments &arguments)
     return 0;
 }
 
-std::vector<double> read_column_file(const std::string &path, size_t columns, std::vector<std::vector<double>> &rows)
+void read_column_file(const std::string &path, size_t columns, std::vector<std::vector<double>> &rows)
 {
     std::ifstream file(path);
     if (!file)
         throw std::runtime_error(path + ": cannot be read");
     std::string text;
     int line = 0;
-    std::vector<double> first;
     while (std::getline(file, text)) {
         ++line;
         if (text.empty() || text[0] == '#' || (line == 1 && !std::isdigit(text[0]) && text[0] != '-' && text[0] != '+'))
@@ -152,7 +151,6 @@ std::vector<double> read_column_file(const std::string &path, size_t columns, st
     }
     if (rows.empty())
         throw std::runtime_error(path + ": no data");
-    return first;
 }
 
 // eye of a list of crossing times (one a line)

@@ -29,6 +29,7 @@ MODEL_CASES = [
      "tests/cases/model_clean.par"],
     ["build/model/pulselane_model", "case", "stuck_bit", "--parameters", "tests/cases/model_clean.par"],
     ["build/model/pulselane_model", "case", "dead_lane", "--parameters", "tests/cases/model_clean.par"],
+    ["build/model/pulselane_model", "case", "eye_position", "--parameters", "tests/cases/model_clean.par"],
 ]
 
 

@@ -146,11 +146,16 @@ Case              Run and pass criterion
                   watchdog error with the watchdog status bit read back
 ``synchroniser``  four trainings with a test synchroniser that resolves each bit one clock early or late
                   at random, only in ``pulselane_model_random_sync``
-``stuck_bit``     bit 5 held at 0 at the deserializer; bit 5 alone flagged dead, read back, the rest
-                  trained
-``dead_lane``     no pulses on the data line of bit 11; bit 11 alone flagged dead and read back through
-                  ``PL_RX_DEAD``, the rest trained, and ``dead_lane_flag = 1`` printed
+``stuck_bit``     bit 5 held at 0 at the deserializer; bit 5 alone flagged dead in ``PL_RX_DEAD`` as the
+                  training code read it, the rest trained
+``dead_lane``     no pulses on the data line of bit 11; bit 11 alone flagged dead in ``PL_RX_DEAD`` as the
+                  training code read it, the rest trained, and ``dead_lane_flag = 1`` printed
+``eye_position``  ten trainings with every data bit moved against the clock in tenths of a UI, so the
+                  eye falls at every place in the code range; every bit's decision must keep a quarter
+                  of its eye on either side, estimated centres included
 ================  ==================================================================================
+
+The slip-window and eye-position trainings use a count window of 64 word clocks to keep the case short. A bit that never passes empties the AND of the pass maps, so the training code reads ``PL_RX_DEAD`` and trains again without it, and that retrain clears the register. The stuck-bit and dead-lane cases therefore check the value the training code read, which the model records at the bus. The dead line is flagged by the sweep, not by a time-out.
 
 ``pulselane_model_random_sync`` is built from the same sources with ``tests/cases/random_synchroniser.sv`` in place of ``rtl/synchroniser.sv``. Its draws come from the model's seeded generator through a DPI call.
 

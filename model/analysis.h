@@ -42,6 +42,7 @@ struct BitMargin {
     int bit;
     double width_ps;
     double margin_ps;   // width less the aperture
+    double left_ps = 0, right_ps = 0;   // the eye's walls around the decision
 };
 
 // index into margins of the smallest margin, first on a tie

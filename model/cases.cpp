@@ -36,7 +36,8 @@ struct Setup {
 
 // a training that must succeed, with every bit outside dead_expected trained and the traffic
 // out of rx_top aligned across bits
-Training trained(Link &link, const Setup &setup, uint32_t dead_expected, const pl_config *config = nullptr)
+Training trained(Link &link, const Setup &setup, uint32_t dead_expected, const pl_config *config = nullptr,
+                 TrafficResult *traffic_out = nullptr)
 {
     Training training = train(link, config);
     require(training.problem.empty(), training.problem + ", status " + status_text(training.status_word));
@@ -58,6 +59,8 @@ Training trained(Link &link, const Setup &setup, uint32_t dead_expected, const p
     std::printf("  code %d, slip of bit 0 %d, %llu training clocks, %llu traffic bits without error, worst margin %.3f UI (bit %d)\n",
                 training.code, training.slips[0], (unsigned long long)training.register_clocks,
                 (unsigned long long)traffic.check.bits_compared, worst.margin_ps / setup.parameters.ui_ps, worst.bit);
+    if (traffic_out)
+        *traffic_out = traffic;
     return training;
 }
 
@@ -123,6 +126,37 @@ void case_slip_window(const Setup &setup)
     // bit 0's slip modulo the frame shows where the frame fell against the data
     require(positions.size() == 16, "the runs covered " + std::to_string(positions.size()) +
                                         " of the sixteen frame positions");
+}
+
+void case_eye_position(const Setup &setup)
+{
+    // every data bit moved against the clock in tenths of a UI, so the eye falls at every
+    // place in the code range, cut at either end or seen twice; the trained decision must
+    // keep a quarter of its eye on either side
+    pl_config config;
+    pl_default_config(&config);
+    config.window = 64;
+    int estimated = 0;
+    for (int step = 0; step < 10; ++step) {
+        double shift = step * setup.parameters.ui_ps / 10;
+        LinkOptions options = link_options(setup.assumptions, setup.parameters.ui_ps);
+        for (double &skew : options.skew_ps)
+            skew += shift;
+        std::printf("  data moved %.0f ps\n", shift);
+        Link link(setup.parameters, options);
+        TrafficResult traffic;
+        Training training = trained(link, setup, 0, &config, &traffic);
+        estimated += (training.status_word & PL_STATUS_ESTIMATED) != 0;
+        for (const BitMargin &bit : traffic.margins.bits)
+            require(-bit.left_ps >= bit.width_ps / 4 && bit.right_ps >= bit.width_ps / 4,
+                    "bit " + std::to_string(bit.bit) + " decides " + std::to_string(-bit.left_ps) + " ps and " +
+                        std::to_string(bit.right_ps) + " ps from the walls of its eye, data moved " +
+                        std::to_string(shift) + " ps");
+        const BitMargin &worst = traffic.margins.bits[traffic.margins.worst];
+        std::printf("  walls of bit %d at %.1f and %.1f ps, %s\n", worst.bit, worst.left_ps, worst.right_ps,
+                    training.status_word & PL_STATUS_ESTIMATED ? "estimated centre" : "bounded run");
+    }
+    std::printf("  %d of 10 positions trained on an estimated centre\n", estimated);
 }
 
 void case_settle(const Setup &setup)
@@ -222,7 +256,7 @@ int command_case(const std::string &name, const Arguments &arguments)
     std::map<std::string, std::function<void(const Setup &)>> cases = {
         {"normal", case_normal},           {"two_dies", case_two_dies},       {"slip_window", case_slip_window},
         {"settle", case_settle},           {"dead_clock", case_dead_clock},   {"synchroniser", case_synchroniser},
-        {"stuck_bit", case_stuck_bit},
+        {"stuck_bit", case_stuck_bit},     {"eye_position", case_eye_position},
     };
     bool dead_lane = name == "dead_lane";
     if (!dead_lane && !cases.count(name)) {

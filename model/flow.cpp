@@ -46,8 +46,9 @@ Margins bathtub_margins(const Link &link, uint32_t live_mask, double sigma, doub
         std::vector<double> edges = link.recorded_edges[lane];
         std::sort(edges.begin(), edges.end());
         margins.bathtubs.emplace_back(decision_spans(inner, edges), sigma);
-        double width = margins.bathtubs.back().width(error_target);
-        margins.bits.push_back({lane, width, width - aperture});
+        double left, right;
+        double width = margins.bathtubs.back().width(error_target, &left, &right);
+        margins.bits.push_back({lane, width, width - aperture, left, right});
     }
     margins.worst = worst_margin(margins.bits);
     return margins;

@@ -8,7 +8,7 @@ Times are in ps and voltages in mV throughout, as in the parameter file.
 Transmitter
 -----------
 
-The TX word clock runs at 250 MHz and clocks ``tx_top``, whose own logic clock is its divide-by-two. ``serializer_word`` changes after the rising word clock and is taken on the falling edge. The word taken on falling edge :math:`w` is launched as bits :math:`k = 8w + b`, bit 0 first, two UI after that edge. The driver input of bit :math:`k` on lane :math:`l` switches at
+The TX word clock runs at 250 MHz and clocks ``tx_top``, whose own logic clock is its divide-by-two. ``serializer_word`` changes after the rising word clock and is taken on the falling edge. The word taken on falling edge :math:`w` is launched as bits :math:`k = 8w + b`, bit 0 first, starting four UI after that edge. The driver input of bit :math:`k` on lane :math:`l` switches at
 
 .. math::
 

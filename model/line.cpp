@@ -73,7 +73,6 @@ Line::Line(const LineTables &tables, int initial_level) : level(initial_level), 
     while (size < needed)
         size <<= 1;
     buffer.assign(size, 0.0);
-    bias_in.assign(size, 0.0);
     mask = int64_t(size) - 1;
     look = int64_t(std::ceil(tables.ui / tables.step));
 }
@@ -127,7 +126,10 @@ void Line::launch(double time, int polarity)
     add(polarity > 0 ? t.own_rise_table : t.own_fall_table, time);
     double at = time + t.bias_delay;
     int64_t index = int64_t(std::ceil(at / t.step));
-    bias_in[index & mask] += polarity * t.bias_weight * std::pow(t.bias_decay, index - at / t.step);
+    Step step{index, polarity * t.bias_weight * std::pow(t.bias_decay, index - at / t.step)};
+    auto place = std::upper_bound(bias_steps.begin(), bias_steps.end(), step,
+                                  [](const Step &a, const Step &b) { return a.index < b.index; });
+    bias_steps.insert(place, step);
 }
 
 void Line::couple(double time, int polarity)
@@ -138,10 +140,12 @@ void Line::couple(double time, int polarity)
 void Line::finalize(int64_t until)
 {
     for (; final_index < until; ++final_index) {
-        int64_t slot = final_index & mask;
-        bias = bias * t.bias_decay + bias_in[slot];
-        bias_in[slot] = 0;
-        buffer[slot] += float(bias);
+        bias *= t.bias_decay;
+        while (!bias_steps.empty() && bias_steps.front().index == final_index) {
+            bias += bias_steps.front().weight;
+            bias_steps.pop_front();
+        }
+        buffer[final_index & mask] += float(bias);
     }
 }
 

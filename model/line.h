@@ -61,8 +61,12 @@ private:
     void scan();
 
     const LineTables &t;
+    struct Step {
+        int64_t index;
+        double weight;
+    };
     std::vector<float> buffer;
-    std::vector<double> bias_in;
+    std::deque<Step> bias_steps;
     int64_t mask;
     int64_t final_index = 0;   // samples below this hold their whole voltage
     int64_t scan_index = 0;    // next sample to scan

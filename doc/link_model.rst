@@ -207,10 +207,10 @@ Figure                          Value
 ``delay_code``                  37
 ``dead_bits``                   0
 ``model_bits``                  4,952,448
-``cpu_seconds_per_bit``         3.6e-6
+``cpu_seconds_per_bit``         2.2e-6
 ==============================  ==========
 
-The model's own count of the training was 17,604 logic clocks, against the register's 17,582. The CPU time per bit is about 470,000 times shorter than the transistor lane's 1.7 s and depends on the machine's load.
+The model's own count of the training was 17,604 logic clocks, against the register's 17,582. The CPU time per bit is about 800,000 times shorter than the transistor lane's 1.7 s and depends on the machine's load.
 
 The aggressor sweep moved the neighbours in 50 ps steps over one UI. The worst alignment, for the lane pattern and for the sixteen-bit traffic alike, put the neighbours 350 ps after the victim, with a lane-pattern eye of 0.933 UI and a traffic margin of 0.760 UI, against 0.944 UI and 0.780 UI with the neighbours in step.
 

@@ -72,11 +72,17 @@ def main(argv=None):
             except logicbench.BenchError as error:
                 broken.append(str(error))
 
-    # the model binaries come from the tree as it stands; a failed build breaks every model case
-    built = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
+    # the model is built on the same tops; another rtl folder gets its own build in the run
+    # folder, and a failed build breaks every model case
+    model_folder = ROOT / "build" / "model"
+    if rtl != Path(logicbench.RTL).resolve():
+        model_folder = (folder / "model").resolve()
+    built = subprocess.run(["make", "-s", "model", f"RTL_DIR={rtl}", f"MODEL_DIR={model_folder}"], cwd=ROOT,
+                           capture_output=True, text=True)
     if built.returncode != 0:
-        broken.append(f"make model failed: {built.stderr.strip()[-500:]}")
+        broken.append(f"make model failed: {(built.stdout + built.stderr).strip()[-500:]}")
     for command in MODEL_CASES if built.returncode == 0 else []:
+        command = [str(model_folder / Path(command[0]).name)] + command[1:]
         try:
             outputs[shlex.join(command)] = run_model_case(command, folder)
         except logicbench.BenchError as error:

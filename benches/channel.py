@@ -2,7 +2,6 @@
 """Channel bench: loss, pulse response against an FFT of S21, and the pulse at the RX pad."""
 
 import argparse
-import re
 import resource
 import sys
 from pathlib import Path
@@ -12,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from pulselane import prbs, sources, spice  # noqa: E402
+from pulselane import prbs, sources, spice, testbench  # noqa: E402
 
 UI = 500e-12
 EDGE = 40e-12
@@ -216,15 +215,6 @@ def edge_times(times, values, polarity=None):
 
 # decks
 
-def coupling_size():
-    """w and l of the coupling capacitor in the real driver, so aggressors match it."""
-    text = (ROOT / "blocks" / "tx_driver.sp").read_text()
-    match = re.search(r"cap_cmim\s+w=(\S+)\s+l=(\S+)", text, re.IGNORECASE)
-    if not match:
-        raise ValueError("no cap_cmim w= l= in blocks/tx_driver.sp")
-    return match.group(1), match.group(2)
-
-
 def passive_deck(title, analysis, saves, cpad):
     return f"""* {title}
 .include {spice.CHANNEL}
@@ -246,46 +236,35 @@ wrdata {saves}
 """
 
 
-def lane_deck(title, header, cells, victim_pwl, left_pwl, right_pwl, stop, coupling):
-    width, length = coupling
-    return f"""* {title}
-.include {header}
-.include {cells}
-.include {spice.CHANNEL}
+def lane_deck(title, header, cells, victim, left, right, stop):
+    """The victim's driver, channel, termination and receiver between two driven neighbours.
 
-* supplies
-vrx vdd 0 {{vdd}}
-vground_tx vss_tx 0 {{ground_shift}}
-vtx vdd_tx vss_tx {{vdd_tx}}
-
-* victim driver
-vdata data_source vss_tx {victim_pwl}
-rdata data_source data {DRIVER_INPUT_OHMS}
-xdriver data tx_victim vdd_tx vss_tx tx_driver
-
-* aggressor sources
-vleft left_source vss_tx {left_pwl}
-rleft left_source left_drive {SOURCE_OHMS}
-xcoupling_left left_drive tx_left cap_cmim w={width} l={length}
-vright right_source vss_tx {right_pwl}
-rright right_source right_drive {SOURCE_OHMS}
-xcoupling_right right_drive tx_right cap_cmim w={width} l={length}
-
-xtrace tx_left tx_victim tx_right rx_left rx_victim rx_right vss_tx 0 package_trace
-
-* rx die
-xtermination rx_victim bias vdd 0 rx_termination
-xreceiver rx_victim output vdd 0 pulse_receiver
-xsampler_load output 0 cparasitic c={RECEIVER_LOAD}
-xtermination_left rx_left bias_left vdd 0 rx_termination
-xtermination_right rx_right bias_right vdd 0 rx_termination
-
-.control
-tran 1p {stop:.6g} 0 2p
-wrdata waves.txt v(data_source) v(rx_victim) v(bias) v(output) v(tx_victim)
-.endc
-.end
-"""
+    victim, left and right are (bits, delay) of each line's source at the driver input.
+    """
+    return "\n".join([
+        f"* {title}",
+        f".include {header}",
+        f".include {cells}",
+        f".include {spice.CHANNEL}",
+        "",
+        testbench.supplies(neighbours=False),
+        testbench.driven_line("data", "tx_victim", *victim, edge=EDGE, ohms=DRIVER_INPUT_OHMS),
+        testbench.driven_line("left", "tx_left", *left, edge=EDGE, ohms=DRIVER_INPUT_OHMS),
+        testbench.driven_line("right", "tx_right", *right, edge=EDGE, ohms=DRIVER_INPUT_OHMS),
+        "xtrace tx_left tx_victim tx_right rx_left rx_victim rx_right vss_tx 0 package_trace",
+        "",
+        testbench.termination("victim", "rx_victim"),
+        "xreceiver rx_victim output vdd 0 pulse_receiver",
+        f"xsampler_load output 0 cparasitic c={RECEIVER_LOAD}",
+        testbench.termination("left", "rx_left"),
+        testbench.termination("right", "rx_right"),
+        ".control",
+        f"tran 1p {stop:.6g} 0 2p",
+        "wrdata waves.txt v(data_source) v(rx_victim) v(victim_bias) v(output) v(tx_victim)",
+        ".endc",
+        ".end",
+        "",
+    ])
 
 
 def corner_inputs(folder, corner):
@@ -323,14 +302,13 @@ def run_fft(folder):
     return reconstruction_error_pct(times, response, grid[keep], rebuilt[keep])
 
 
-def run_edge(folder, corner, coupling):
+def run_edge(folder, corner):
     folder = Path(folder) / f"edge_{corner}"
     header, cells = corner_inputs(folder, corner)
     start = 3e-9
-    victim = sources.pwl_text([0, 1], UI, EDGE, 0, "{vdd_tx}", start - UI)
-    quiet = sources.pwl_text([0], UI, EDGE, 0, "{vdd_tx}", 0)
-    spice.run(lane_deck(f"isolated rising edge, {corner}", header, cells, victim, quiet, quiet,
-                        start + 4e-9, coupling), folder, "edge")
+    quiet = ([0], 0.0)
+    spice.run(lane_deck(f"isolated rising edge, {corner}", header, cells, ([0, 1], start - UI), quiet,
+                        quiet, start + 4e-9), folder, "edge")
     times, source, pad, bias, _, _ = read_columns(folder / "waves.txt", 5)
     difference = pad - bias
     window = times >= start
@@ -340,17 +318,17 @@ def run_edge(folder, corner, coupling):
     return height, width, after
 
 
-def run_noise(folder, corner, coupling):
+def run_noise(folder, corner):
     folder = Path(folder) / f"noise_{corner}"
     header, cells = corner_inputs(folder, corner)
     count = 40
     edge_bit = count // 2
-    victim = sources.pwl_text([0] * edge_bit + [1] * (count - edge_bit), UI, EDGE, 0, "{vdd_tx}", 0)
-    left = sources.pwl_text(prbs.prbs7(count, LEFT_SEED), UI, EDGE, 0, "{vdd_tx}", 0)
-    right = sources.pwl_text(prbs.prbs7(count, RIGHT_SEED), UI, EDGE, 0, "{vdd_tx}", 0)
+    victim = [0] * edge_bit + [1] * (count - edge_bit)
+    left = prbs.prbs7(count, LEFT_SEED)
+    right = prbs.prbs7(count, RIGHT_SEED)
     stop = count * UI + 2e-9
-    spice.run(lane_deck(f"victim edge with prbs neighbours, {corner}", header, cells, victim, left, right,
-                        stop, coupling), folder, "noise")
+    spice.run(lane_deck(f"victim edge with prbs neighbours, {corner}", header, cells, (victim, 0.0),
+                        (left, 0.0), (right, 0.0), stop), folder, "noise")
     times, source, pad, bias, _, _ = read_columns(folder / "waves.txt", 5)
     difference = pad - bias
     moment, height = peak(times, difference, start=edge_bit * UI, stop=edge_bit * UI + UI)
@@ -420,12 +398,11 @@ def main(argv=None):
     print(f"loss_db_1ghz = {run_loss(folder, args.plot):.3f}")
     print(f"pulse_fft_error_pct = {run_fft(folder):.3f}")
 
-    coupling = coupling_size()
-    height, width, after = run_edge(folder, args.corner, coupling)
+    height, width, after = run_edge(folder, args.corner)
     print(f"pulse_peak_mv = {1e3 * height:.1f}")
     print(f"pulse_width_ps = {1e12 * width:.1f}")
     print(f"tail_mv = {1e3 * after:.1f}")
-    print(f"noise_mv = {1e3 * run_noise(folder, args.corner, coupling):.1f}")
+    print(f"noise_mv = {1e3 * run_noise(folder, args.corner):.1f}")
 
     if args.cpu:
         print(f"channel_cpu_s_100ns = {run_channel_alone(folder):.2f}")

@@ -10,8 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import channel  # noqa: E402
-from channel import UI, EDGE, LEFT_SEED, RIGHT_SEED, ROOT  # noqa: E402
-from pulselane import prbs, sources, spice  # noqa: E402
+from channel import UI, LEFT_SEED, RIGHT_SEED, ROOT  # noqa: E402
+from pulselane import prbs, spice  # noqa: E402
 
 THRESHOLD = 0.060
 LEAD_BITS = 6
@@ -54,17 +54,16 @@ def arrival_delay(times, values, edges, ui=UI):
     return top - moment
 
 
-def run_pattern(folder, corner, name, bits, coupling):
+def run_pattern(folder, corner, name, bits):
     folder = Path(folder) / f"{corner}_{name}"
     header, cells = channel.corner_inputs(folder, corner)
     sent = [0] * LEAD_BITS + list(bits)
     count = len(sent)
-    victim = sources.pwl_text(sent, UI, EDGE, 0, "{vdd_tx}", 0)
-    left = sources.pwl_text(prbs.prbs7(count, LEFT_SEED), UI, EDGE, 0, "{vdd_tx}", 0)
-    right = sources.pwl_text(prbs.prbs7(count, RIGHT_SEED), UI, EDGE, 0, "{vdd_tx}", 0)
+    left = prbs.prbs7(count, LEFT_SEED)
+    right = prbs.prbs7(count, RIGHT_SEED)
     stop = count * UI + 1e-9
-    spice.run(channel.lane_deck(f"termination run, {name}, {corner}", header, cells, victim, left, right,
-                                stop, coupling), folder, "termination")
+    spice.run(channel.lane_deck(f"termination run, {name}, {corner}", header, cells, (sent, 0.0),
+                                (left, 0.0), (right, 0.0), stop), folder, "termination")
 
     times, source, pad, bias, _, _ = channel.read_columns(folder / "waves.txt", 5)
     edges = channel.edge_times(times, source)
@@ -89,11 +88,10 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "runs" / "termination"))
     args = parser.parse_args(argv)
     corners = [args.corner] if args.corner else ["typical", "slow", "fast"]
-    coupling = channel.coupling_size()
 
     for corner in corners:
         for name, bits in PATTERNS.items():
-            result = run_pattern(args.out, corner, name, bits, coupling)
+            result = run_pattern(args.out, corner, name, bits)
             worst = min(result["pulse"], result["pulse_fixed"])
             print(f"corner {corner}, pattern {name}, {result['bits']} bits, {result['edges']} edges, "
                   f"schematic blocks, neighbours on prbs7")

@@ -1,4 +1,6 @@
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -12,29 +14,52 @@ def _cells_without(text, name):
     return re.sub(rf"\.subckt {name} .*?\.ends {name}\n", "", text, flags=re.S)
 
 
-def _deck(tmp_path, cells_text, edit=None):
+def _apply(text, patch):
+    """A deck patch: '- start' drops the lines that begin so, '+ line' adds a line ahead of
+    .options and '< line' adds one after the title; {cases} names the case folder."""
+    lines = text.splitlines()
+    body = [line for line in patch.read_text().splitlines() if not line.startswith("*")]
+    assert body, f"{patch.name} holds no edit"
+    for edit in body:
+        action, line = edit[0], edit[2:].replace("{cases}", str(CASES))
+        if action == "-":
+            kept = [old for old in lines if not old.startswith(line + " ")]
+            assert len(kept) < len(lines), f"{patch.name}: no line begins '{line}'"
+            lines = kept
+        elif action == "+":
+            index = next(number for number, old in enumerate(lines) if old.startswith(".options"))
+            lines.insert(index, line)
+        elif action == "<":
+            lines.insert(1, line)
+        else:
+            raise AssertionError(f"{patch.name}: unknown edit '{edit}'")
+    return "\n".join(lines) + "\n"
+
+
+def _deck(tmp_path, cells_text, edit=None, name="lane.sp", probes=None):
     header = tmp_path / "header.spice"
     header.write_text(spice.header_text("typical"))
     netlist = tmp_path / "cells.spice"
     netlist.write_text(cells_text)
     corner = lane.Corner("typical", 1.2, 1.2, 0.0, 25)
     plan = lane.LanePlan(corner, 20, 1e-9, 9.5e-9, 20e-9, prbs.prbs7(32))
-    text = lane.lane_deck(plan, header, netlist)
+    text = lane.lane_deck(plan, header, netlist, probes)
     if edit:
         text = edit(text)
-    deck = tmp_path / "lane.sp"
+    deck = tmp_path / name
+    deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(text)
     return deck
 
 
 def test_transistor_standins_pass(tmp_path):
     deck = _deck(tmp_path, (CASES / "standin_cells.sp").read_text())
-    assert deckcheck.check_lane_deck(deck) == sorted(deckcheck.BLOCKS)
+    assert deckcheck.check_lane_deck(deck) == sorted(deckcheck.blocks())
 
 
 def test_project_blocks_pass(tmp_path):
-    deck = _deck(tmp_path, spice.cells_text(list(deckcheck.BLOCKS)))
-    assert deckcheck.check_lane_deck(deck) == sorted(deckcheck.BLOCKS)
+    deck = _deck(tmp_path, spice.cells_text(list(deckcheck.blocks())))
+    assert deckcheck.check_lane_deck(deck) == sorted(deckcheck.blocks())
 
 
 @pytest.mark.parametrize("case, block, message", [
@@ -83,9 +108,143 @@ def test_missing_include_fails(tmp_path):
         deckcheck.check_lane_deck(deck)
 
 
+@pytest.mark.parametrize("case, message", [
+    ("channels_removed.patch", "fake_word"),
+    ("ideal_pad_pulse.patch", "vpad_pulse"),
+    ("pad_to_supply.patch", "vpad_pin"),
+    ("rotated_channel.patch", "xdata_channel is wired"),
+    ("library_receiver.patch", "outside the kit"),
+])
+def test_planted_deck_fails(tmp_path, case, message):
+    patch = CASES / case
+    assert patch.read_text().startswith("* deliberate test bug")
+    deck = _deck(tmp_path, (CASES / "standin_cells.sp").read_text(), lambda text: _apply(text, patch))
+    with pytest.raises(deckcheck.DeckError, match=message):
+        deckcheck.check_lane_deck(deck)
+
+
+def test_neighbour_source_on_the_victim_input_fails(tmp_path):
+    deck = _deck(tmp_path, (CASES / "standin_cells.sp").read_text(),
+                 lambda text: text.replace("rdata_left data_left_source data_left_input",
+                                           "rdata_left data_left_source word3"))
+    with pytest.raises(deckcheck.DeckError, match="rdata_left is wired"):
+        deckcheck.check_lane_deck(deck)
+
+
+def test_kit_device_defined_outside_the_kit_fails(tmp_path):
+    text = (CASES / "standin_cells.sp").read_text()
+    text += ".subckt sg13_lv_nmos d g s b w=1u l=1u\nrchannel d s 1k\n.ends sg13_lv_nmos\n"
+    deck = _deck(tmp_path, text)
+    with pytest.raises(deckcheck.DeckError, match="kit name"):
+        deckcheck.check_lane_deck(deck)
+
+
+def test_control_command_that_alters_the_circuit_fails(tmp_path):
+    deck = _deck(tmp_path, (CASES / "standin_cells.sp").read_text(),
+                 lambda text: text.replace("run\n", "alter rword0 1m\nrun\n"))
+    with pytest.raises(deckcheck.DeckError, match="alter"):
+        deckcheck.check_lane_deck(deck)
+
+
+def test_include_from_elsewhere_fails(tmp_path):
+    other = tmp_path / "elsewhere" / "extra.sp"
+    other.parent.mkdir()
+    other.write_text("* nothing\n")
+    deck = _deck(tmp_path, (CASES / "standin_cells.sp").read_text(),
+                 lambda text: text.replace(".options", f".include {other}\n.options"))
+    with pytest.raises(deckcheck.DeckError, match="outside the kit"):
+        deckcheck.check_lane_deck(deck)
+
+
+def test_prerun_deck_passes(tmp_path):
+    probes = [("tx_word_clock", "v(tx_word_clock)"), ("divider_clock", "v(xslice.clock_b)")]
+    deck = _deck(tmp_path, (CASES / "standin_cells.sp").read_text(), name="prerun/prerun.sp",
+                 probes=probes)
+    assert deckcheck.check_lane_deck(deck) == sorted(deckcheck.blocks())
+
+
+def _logged(deck, text="Note: Simulation executed from .control section\n"):
+    deck.with_suffix(".log").write_text(text)
+    return deck
+
+
+def _script(folder):
+    script = Path(__file__).parent / "check_lane_deck.py"
+    return subprocess.run([sys.executable, str(script), str(folder)], capture_output=True, text=True)
+
+
+def test_script_checks_lane_and_prerun(tmp_path):
+    cells = (CASES / "standin_cells.sp").read_text()
+    _logged(_deck(tmp_path, cells))
+    result = _script(tmp_path)
+    assert result.returncode != 0 and "prerun" in result.stdout
+    prerun = _deck(tmp_path, cells, name="prerun/prerun.sp")
+    result = _script(tmp_path)
+    assert result.returncode != 0 and "no log" in result.stdout
+    _logged(prerun)
+    result = _script(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "lane.sp" in result.stdout and "prerun.sp" in result.stdout
+
+
+def test_script_refuses_a_planted_prerun(tmp_path):
+    cells = (CASES / "standin_cells.sp").read_text()
+    _logged(_deck(tmp_path, cells))
+    _logged(_deck(tmp_path, cells, lambda text: _apply(text, CASES / "ideal_pad_pulse.patch"),
+                  name="prerun/prerun.sp"))
+    result = _script(tmp_path)
+    assert result.returncode != 0
+    assert "vpad_pulse" in result.stdout + result.stderr
+
+
+def test_script_refuses_a_log_with_a_redefinition(tmp_path):
+    cells = (CASES / "standin_cells.sp").read_text()
+    _logged(_deck(tmp_path, cells), "Warning: redefinition of .subckt pulse_receiver, ignored\n")
+    _logged(_deck(tmp_path, cells, name="prerun/prerun.sp"))
+    result = _script(tmp_path)
+    assert result.returncode != 0
+    assert "redefinition" in result.stdout + result.stderr
+
+
 def test_no_deck_fails(tmp_path):
-    import subprocess, sys
     script = Path(__file__).parent / "check_lane_deck.py"
     result = subprocess.run([sys.executable, str(script), str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
     assert "did not run" in result.stdout
+
+
+def test_redefined_subcircuit_voids_the_run(tmp_path):
+    deck = """* second definition of a subcircuit
+.subckt load a b
+r1 a b 1k
+.ends load
+.subckt load a b
+r1 a b 2k
+.ends load
+v1 n 0 1
+x1 n 0 load
+.control
+op
+.endc
+.end
+"""
+    with pytest.raises(spice.SimulationError, match="redefinition"):
+        spice.run(deck, tmp_path, "redefined")
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: redefinition of .subckt pulse_receiver, ignored",
+    "Illegal continuation line: ignored.",
+    "Warning: excess parameter name \"wx\" ignored.",
+    "Error: more than 1000 models in deck, rest ignored",
+])
+def test_log_problems_are_found(line):
+    text = f"Circuit: * lane\n{line}\nNote: Simulation executed from .control section\n"
+    assert spice.log_problem(text) == line
+
+
+def test_clean_log_has_no_problem():
+    text = ("Note: Compatibility modes selected: hs a\n"
+            "OSDI(debug) n.x1.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax\n"
+            "Note: Simulation executed from .control section\n")
+    assert spice.log_problem(text) is None

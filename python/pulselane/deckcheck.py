@@ -1,21 +1,89 @@
-"""Reads a lane deck as simulated and proves that the IP's blocks are transistors."""
+"""Reads a lane deck as simulated and proves that the IP's blocks are transistors.
 
+The top level must hold exactly the lane's supplies, bench sources, slice,
+channels and neighbours, each on its own nets. Files come only from the kit,
+the project's blocks and channel, and the run's own header and cells.
+"""
+
+import os
 import re
+import tomllib
 from pathlib import Path
 
-BLOCKS = (
-    "tx_clock_divider", "serializer_8to2", "mux_2to1", "tx_driver",
-    "rx_termination", "pulse_receiver", "delay_line", "clock_buffer",
-    "sampler", "rx_clock_divider", "deserializer_2to8",
-)
+ROOT = Path(__file__).resolve().parents[2]
+CONFIGURATION = ROOT / "signoff" / "lane.toml"
+PROJECT_FOLDERS = (ROOT / "blocks", ROOT / "channel")
+RUN_FILES = ("header.spice", "cells.spice")
+
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "cparasitic"}
 KIT_CELL = re.compile(r"^sg13g2_[a-z0-9_]+$")
 CHANNEL_ELEMENTS = set("rlck")
-BENCH_ELEMENTS = set("vr")
+CHANNEL = "package_trace"
+
+DOT_COMMANDS = {".param", ".option", ".options", ".tran", ".temp", ".end", ".title"}
+CONTROL_COMMANDS = {"run", "rusage", "wrdata", "set", "echo", "print"}
+
+WORD_BITS = 8
+CODE_BITS = 6
+NEIGHBOURS = ("data_left", "data_right", "clock_left", "clock_right")
+
+SLICE_PORTS = (
+    [f"word{bit}" for bit in range(WORD_BITS)]
+    + ["clock_1g", "tx_reset_n", "tx_word_clock", "data_pad_tx", "clock_pad_tx", "data_pad_rx",
+       "clock_pad_rx"]
+    + [f"code{bit}" for bit in range(CODE_BITS)]
+    + ["rx_reset_n"]
+    + [f"rx_word{bit}" for bit in range(WORD_BITS)]
+    + ["rx_word_clock", "vdd_tx", "vss_tx", "vdd", "vss"]
+)
 
 
 class DeckError(ValueError):
     pass
+
+
+def blocks():
+    """The IP's blocks: the cells that sign-off gives the lane bench."""
+    with open(CONFIGURATION, "rb") as handle:
+        configuration = tomllib.load(handle)
+    for bench in configuration.get("bench", []):
+        if bench.get("name") == "lane":
+            return tuple(bench["cell"])
+    raise DeckError(f"{CONFIGURATION} has no lane bench")
+
+
+def expected_top():
+    """Every top-level element of a lane deck: name -> (kind, nodes, subcircuit)."""
+    elements = {
+        "vground_tx": ("v", ("vss_tx", "0"), None),
+        "vsupply_tx": ("v", ("vdd_tx", "vss_tx"), None),
+        "vsupply_rx": ("v", ("vdd", "0"), None),
+        "vsupply_tx_neighbours": ("v", ("vdd_tx_neighbours", "vss_tx"), None),
+        "vsupply_rx_neighbours": ("v", ("vdd_neighbours", "0"), None),
+    }
+
+    # each bench source reaches its own input through its own resistor
+    inputs = [(f"word{bit}", f"word{bit}", "vss_tx") for bit in range(WORD_BITS)]
+    inputs += [("clock", "clock_1g", "vss_tx"), ("tx_reset", "tx_reset_n", "vss_tx"),
+               ("rx_reset", "rx_reset_n", "0")]
+    inputs += [(f"code{bit}", f"code{bit}", "0") for bit in range(CODE_BITS)]
+    inputs += [(name, f"{name}_input", "vss_tx") for name in NEIGHBOURS]
+    for name, node, reference in inputs:
+        elements[f"v{name}"] = ("v", (f"{name}_source", reference), None)
+        elements[f"r{name}"] = ("r", (f"{name}_source", node), None)
+
+    slice_nodes = tuple(SLICE_PORTS[:-1]) + ("0",)
+    elements["xslice"] = ("x", slice_nodes, "slice")
+    for line in ("data", "clock"):
+        nodes = (f"{line}_left_tx", f"{line}_pad_tx", f"{line}_right_tx", f"{line}_left_rx",
+                 f"{line}_pad_rx", f"{line}_right_rx", "vss_tx", "0")
+        elements[f"x{line}_channel"] = ("x", nodes, CHANNEL)
+    for name in NEIGHBOURS:
+        elements[f"x{name}_driver"] = (
+            "x", (f"{name}_input", f"{name}_tx", "vdd_tx_neighbours", "vss_tx"), "tx_driver")
+        elements[f"x{name}_termination"] = (
+            "x", (f"{name}_rx", f"{name}_bias", "vdd_neighbours", "0"), "rx_termination")
+    return elements
 
 
 def _logical_lines(text):
@@ -33,65 +101,135 @@ def _logical_lines(text):
     return lines
 
 
-def _read_with_includes(path, seen=None):
-    path = Path(path)
-    seen = set() if seen is None else seen
-    if path in seen:
-        return []
-    seen.add(path)
-    if not path.exists():
-        raise DeckError(f"included file {path} is missing")
-    lines = []
-    in_control = False
-    for line in _logical_lines(path.read_text(errors="replace")):
-        lower = line.lower()
-        if lower.startswith(".control"):
-            in_control = True
-            continue
-        if lower.startswith(".endc"):
-            in_control = False
-            continue
-        if in_control:
-            continue
-        if lower.startswith(".include") or lower.startswith(".inc "):
-            target = line.split(None, 1)[1].strip().strip("'\"")
-            if "/libs.tech/ngspice/models" in target:
+def _kit_root():
+    path = os.environ.get("PDK_ROOT")
+    if not path:
+        raise DeckError("PDK_ROOT is not set, so the kit's files cannot be told apart")
+    return (Path(path) / "ihp-sg13g2").resolve()
+
+
+def _inside(path, folder):
+    try:
+        path.relative_to(folder)
+        return True
+    except ValueError:
+        return False
+
+
+class _Reader:
+    def __init__(self, deck):
+        self.deck = Path(deck).resolve()
+        self.kit = _kit_root()
+        # the run's header and cells sit beside the deck, or one folder up for the prerun
+        self.run_files = {(folder / name).resolve() for folder in (self.deck.parent, self.deck.parent.parent)
+                          for name in RUN_FILES}
+        self.seen = set()
+
+    def origin(self, path):
+        if _inside(path, self.kit):
+            return "kit"
+        if any(_inside(path, folder.resolve()) for folder in PROJECT_FOLDERS):
+            return "project"
+        if path in self.run_files:
+            return "run"
+        return None
+
+    def read(self, path):
+        path = Path(path).resolve()
+        if path in self.seen:
+            return []
+        self.seen.add(path)
+        if not path.exists():
+            raise DeckError(f"included file {path} is missing")
+        lines = []
+        in_control = False
+        for line in _logical_lines(path.read_text(errors="replace")):
+            lower = line.lower()
+            command = lower.split()[0]
+            if command == ".control":
+                in_control = True
                 continue
-            lines.append((path, f"* include {target}"))
-            lines.extend(_read_with_includes(target, seen))
-            continue
-        if lower.startswith(".lib"):
-            continue
-        lines.append((path, line))
-    return lines
+            if command == ".endc":
+                in_control = False
+                continue
+            if in_control:
+                if command not in CONTROL_COMMANDS:
+                    raise DeckError(f"{path.name}: control command '{command}' is not allowed in a lane deck")
+                continue
+            if command.startswith(".inc") or command.startswith(".lib"):
+                lines.extend(self.include(path, line, command))
+                continue
+            lines.append((path, line))
+        if in_control:
+            raise DeckError(f"{path.name}: .control is not closed")
+        return lines
+
+    def include(self, parent, line, command):
+        fields = line.split()
+        if len(fields) < 2:
+            raise DeckError(f"{parent.name}: '{line}' names no file")
+        target = Path(fields[1].strip("'\""))
+        if not target.is_absolute():
+            target = parent.parent / target
+        target = target.resolve()
+        origin = self.origin(target)
+        if origin is None:
+            raise DeckError(f"{parent.name}: '{line}' reads a file outside the kit, the project's "
+                            f"blocks and channel and the run's header and cells")
+        if command.startswith(".lib"):
+            if origin != "kit":
+                raise DeckError(f"{parent.name}: '{line}' is a library outside the kit")
+            return []
+        if origin == "kit" and _inside(target, self.kit / "libs.tech"):
+            return []
+        return self.read(target)
 
 
 def parse(path):
-    """Top-level elements and subcircuits (name -> element lines) of a deck and its includes."""
-    top, subcircuits = [], {}
+    """Top-level elements and subcircuits of a deck and its includes.
+
+    Returns (top, subcircuits, sources): top and each subcircuit's body as lists
+    of element lines, and the file that defined each subcircuit.
+    """
+    reader = _Reader(path)
+    top, subcircuits, sources = [], {}, {}
     stack = []
-    for source, line in _read_with_includes(path):
-        if line.startswith("* include"):
-            continue
+    for source, line in reader.read(path):
         lower = line.lower()
-        if lower.startswith(".subckt"):
-            name = lower.split()[1]
+        command = lower.split()[0]
+        if command == ".subckt":
+            fields = lower.split()
+            if len(fields) < 2:
+                raise DeckError(f"{source.name}: .subckt without a name")
+            name = fields[1]
             if name in subcircuits:
-                raise DeckError(f"{source}: subcircuit {name} is defined twice")
+                raise DeckError(f"{source.name}: subcircuit {name} is defined twice")
+            if stack:
+                raise DeckError(f"{source.name}: subcircuit {name} is nested in {stack[-1]}")
             stack.append(name)
             subcircuits[name] = []
+            sources[name] = (source, [field for field in fields[2:] if "=" not in field])
             continue
-        if lower.startswith(".ends"):
+        if command == ".ends":
             if not stack:
-                raise DeckError(f"{source}: .ends without .subckt")
+                raise DeckError(f"{source.name}: .ends without .subckt")
             stack.pop()
             continue
-        if lower.startswith("."):
+        if command.startswith("."):
+            if command not in DOT_COMMANDS:
+                raise DeckError(f"{source.name}: '{command}' is not allowed in a lane deck")
             continue
         (subcircuits[stack[-1]] if stack else top).append(line)
     if stack:
         raise DeckError(f"subcircuit {stack[-1]} is not closed")
-    return top, subcircuits
+
+    # a kit name defined outside the kit would hide the kit's own device or cell
+    for name, (source, _) in sources.items():
+        if (name in KIT_DEVICES or KIT_CELL.match(name)) and reader.origin(source) != "kit":
+            raise DeckError(f"{source.name}: {name} is a kit name defined outside the kit")
+        if source == reader.deck:
+            raise DeckError(f"the deck defines subcircuit {name} itself")
+    return top, subcircuits, sources
 
 
 def _instance_target(line):
@@ -113,25 +251,71 @@ def check_transistor_block(name, subcircuits, trail=()):
         target = _instance_target(line)
         if target in KIT_DEVICES:
             continue
-        if KIT_CELL.match(target):
-            if target not in subcircuits:
-                raise DeckError(f"kit cell {target} used in {name} is not included")
-            check_transistor_block(target, subcircuits, trail + (name,))
-            continue
+        if KIT_CELL.match(target) and target not in subcircuits:
+            raise DeckError(f"kit cell {target} used in {name} is not included")
         check_transistor_block(target, subcircuits, trail + (name,))
 
 
-def _bench_node(node):
-    node = node.lower()
-    return node.endswith("_source") or node in ("vdd", "vdd_tx", "vss_tx", "vdd_tx_neighbours",
-                                                   "vdd_neighbours")
+def _number(text):
+    match = re.fullmatch(r"([0-9.]+(?:e[+-]?[0-9]+)?)(meg|[fpnumkgt])?(ohms?)?", text.lower())
+    if not match:
+        return None
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        return None
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+             "g": 1e9, "t": 1e12, None: 1.0}[match.group(2)]
+    return value * scale
+
+
+def check_top(top):
+    """The top level against the exact list of the lane's elements and their nodes."""
+    expected = expected_top()
+    found = {}
+    for line in top:
+        name = line.split()[0].lower()
+        if name in found:
+            raise DeckError(f"top level element {name} appears twice")
+        found[name] = line
+    extra = sorted(set(found) - set(expected))
+    if extra:
+        raise DeckError(f"top level element {extra[0]} is not part of the lane bench ({found[extra[0]]})")
+    missing = sorted(set(expected) - set(found))
+    if missing:
+        raise DeckError(f"top level lacks {', '.join(missing)}")
+
+    for name, (kind, nodes, target) in expected.items():
+        line = found[name]
+        fields = line.lower().split()
+        if kind == "x":
+            if any("=" in field for field in fields):
+                raise DeckError(f"{name} carries parameters ({line})")
+            if fields[-1] != target:
+                raise DeckError(f"{name} instantiates {fields[-1]}, not {target}")
+            if tuple(fields[1:-1]) != nodes:
+                raise DeckError(f"{name} is wired to {' '.join(fields[1:-1])}, not {' '.join(nodes)}")
+            continue
+        if tuple(fields[1:3]) != nodes:
+            raise DeckError(f"{name} is wired to {' '.join(fields[1:3])}, not {' '.join(nodes)}")
+        if kind == "r":
+            if len(fields) != 4 or not (_number(fields[3]) or 0) > 0:
+                raise DeckError(f"{name} is not a plain positive resistor ({line})")
 
 
 def check_lane_deck(path):
-    """Raises DeckError unless the deck's slice is all transistors; returns the blocks found."""
-    top, subcircuits = parse(path)
+    """Raises DeckError unless the deck is the lane bench around an all-transistor slice.
+
+    Returns the blocks found in the slice.
+    """
+    names = blocks()
+    top, subcircuits, sources = parse(path)
     if "slice" not in subcircuits:
         raise DeckError("the deck holds no slice")
+    ports = sources["slice"][1]
+    if ports != SLICE_PORTS:
+        raise DeckError(f"slice ports are {' '.join(ports)}, not {' '.join(SLICE_PORTS)}")
+
     instances = {}
     for line in subcircuits["slice"]:
         if line[0].lower() != "x":
@@ -140,21 +324,23 @@ def check_lane_deck(path):
         if target in KIT_DEVICES:
             continue
         instances.setdefault(target, []).append(line.split()[0])
-    missing = [block for block in BLOCKS if block not in instances]
+    missing = [block for block in names if block not in instances]
     if missing:
         raise DeckError(f"slice lacks the blocks {', '.join(missing)}")
-    unknown = [name for name in instances if name not in BLOCKS]
+    unknown = [name for name in instances if name not in names]
     if unknown:
         raise DeckError(f"slice instantiates {', '.join(unknown)}, which are not blocks of the IP")
-    for block in BLOCKS:
+    for block in names:
         check_transistor_block(block, subcircuits)
 
     # the channel is the package's own passive model
-    if "package_trace" not in subcircuits:
-        raise DeckError("the deck holds no package_trace")
-    pending = ["package_trace"]
+    if CHANNEL not in subcircuits:
+        raise DeckError(f"the deck holds no {CHANNEL}")
+    pending = [CHANNEL]
     while pending:
         name = pending.pop()
+        if name not in subcircuits:
+            raise DeckError(f"subcircuit {name} is not defined in the deck")
         for line in subcircuits[name]:
             kind = line[0].lower()
             if kind == "x":
@@ -162,15 +348,5 @@ def check_lane_deck(path):
             elif kind not in CHANNEL_ELEMENTS:
                 raise DeckError(f"{name}: element '{line.split()[0]}' in the channel model")
 
-    # top level: bench sources with their resistors, the slice, channels and bench loads
-    for line in top:
-        kind = line[0].lower()
-        if kind == "x":
-            target = _instance_target(line)
-            if target not in ("slice", "package_trace", "tx_driver", "rx_termination"):
-                raise DeckError(f"top level instantiates {target}")
-        elif kind not in BENCH_ELEMENTS:
-            raise DeckError(f"top level element '{line.split()[0]}' is not a source or resistor")
-        elif not any(_bench_node(node) for node in line.split()[1:3]):
-            raise DeckError(f"top level element '{line.split()[0]}' joins two nets of the IP ({line})")
+    check_top(top)
     return sorted(instances)

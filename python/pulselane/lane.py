@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import measure, prbs, sources, spice
+from . import measure, prbs, sources, spice, testbench
 
 UI = 500e-12
 BITRATE = 1.0 / UI
@@ -23,13 +23,22 @@ CLOCK_SOURCE_OHMS = 100
 WORD_EDGE = 60e-12
 WORD_SOURCE_OHMS = 1000
 WORD_LAUNCH = 200e-12
-AGGRESSOR_EDGE = 40e-12
-AGGRESSOR_SOURCE_OHMS = 100
-MUX_DELAY_ESTIMATE = 60e-12
-
 TX_RESET_RELEASE = 2.75e-9
-DATA_SEEDS = {"data": 0x7F, "data_left": 0x35, "data_right": 0x5A,
-              "clock_left": 0x19, "clock_right": 0x66}
+
+# Neighbour bit k leaves its driver input this long after victim bit k leaves the victim's.
+# The model reads it as lane_aggressor_delay_ps.
+LANE_AGGRESSOR_DELAY = 0.0
+
+# The neighbours run PRBS of other polynomials, so that no shift of the victim's PRBS7
+# matches a neighbour's stream and the compare cannot lock onto crosstalk or a wrong line.
+VICTIM_SEED = 0x7F
+NEIGHBOUR_STREAMS = {"data_left": (9, 0x1FF), "data_right": (15, 0x7FFF),
+                     "clock_left": (9, 0x0F3), "clock_right": (15, 0x2B6D)}
+
+# from the clock edge that raises the tx word clock to the clock edge that launches that
+# word's bit 0: the serializer captures on the falling word clock two cycles later, and
+# the mux sends bit 0 on the next rising clock
+SERIALIZER_LATENCY = 3 * CLOCK_PERIOD
 
 
 @dataclass
@@ -103,14 +112,8 @@ def includes(header, netlist):
 
 
 def _supplies(corner):
-    return f"""
-.param vdd={corner.vdd} vdd_tx={corner.vdd_tx} ground_shift={corner.ground_shift}
-vground_tx vss_tx 0 {{ground_shift}}
-vsupply_tx vdd_tx vss_tx {{vdd_tx}}
-vsupply_rx vdd 0 {{vdd}}
-vsupply_tx_neighbours vdd_tx_neighbours vss_tx {{vdd_tx}}
-vsupply_rx_neighbours vdd_neighbours 0 {{vdd}}
-"""
+    return (f".param vdd={corner.vdd} vdd_tx={corner.vdd_tx} ground_shift={corner.ground_shift}\n"
+            + testbench.supplies())
 
 
 def _clock_source():
@@ -131,15 +134,25 @@ def _level_source(name, node, reference, level, ohms, edge_time=None, final=None
             f"{edge_time + WORD_EDGE:.6g} {final})\nr{name} {name}_source {node} {ohms}\n")
 
 
-def _aggressor(name, pad, supply, bits, delay):
-    pwl = sources.pwl_text(bits, UI, AGGRESSOR_EDGE, 0, "{vdd_tx}", delay)
-    return (f"v{name} {name}_source vss_tx {pwl}\n"
-            f"r{name} {name}_source {name}_input {AGGRESSOR_SOURCE_OHMS}\n"
-            f"x{name}_driver {name}_input {pad} {supply} vss_tx tx_driver\n")
+def launch_edge(first_word_edge):
+    """Clock source edge that launches the bit 0 of the word captured after first_word_edge."""
+    cycles = math.floor((first_word_edge - FIRST_CLOCK_EDGE) / CLOCK_PERIOD)
+    return FIRST_CLOCK_EDGE + cycles * CLOCK_PERIOD + SERIALIZER_LATENCY
 
 
-def _neighbour_termination(name, pad):
-    return f"x{name}_termination {pad} {name}_bias vdd_neighbours 0 rx_termination\n"
+def neighbour_bits(name, count):
+    order, seed = NEIGHBOUR_STREAMS[name]
+    return prbs.prbs(order, count, seed)
+
+
+def lane_pattern(count):
+    """(victim bits, left neighbour bits, right neighbour bits, aggressor delay in ps) of the lane.
+
+    Bit k of each list is on its line at the same time, the neighbours' edges
+    LANE_AGGRESSOR_DELAY after the victim's at the driver inputs.
+    """
+    return (prbs.prbs7(count, VICTIM_SEED), neighbour_bits("data_left", count),
+            neighbour_bits("data_right", count), LANE_AGGRESSOR_DELAY * 1e12)
 
 
 @dataclass
@@ -150,6 +163,7 @@ class LanePlan:
     rx_reset_release: float
     stop: float
     sent_bits: list = field(default_factory=list)
+    victim_start: float = 0.0
 
 
 PROBES = [
@@ -198,16 +212,13 @@ def lane_deck(plan, header, netlist, probes=None, data="lane.dat"):
     lines.append("xclock_channel clock_left_tx clock_pad_tx clock_right_tx clock_left_rx "
                  "clock_pad_rx clock_right_rx vss_tx 0 package_trace")
 
-    # neighbours: own prbs through a real driver, terminated as the victim
-    count = len(bits) + 8
-    aggressor_delay = FIRST_CLOCK_EDGE + MUX_DELAY_ESTIMATE
-    for name in ("data_left", "data_right", "clock_left", "clock_right"):
-        line, side = name.rsplit("_", 1)
-        pad_tx = f"{line}_{side}_tx"
-        pad_rx = f"{line}_{side}_rx"
-        neighbour_bits = prbs.prbs7(count, DATA_SEEDS[name])
-        lines.append(_aggressor(name, pad_tx, "vdd_tx_neighbours", neighbour_bits, aggressor_delay))
-        lines.append(_neighbour_termination(name, pad_rx))
+    # neighbours through real drivers, terminated as the victim, edges set against the victim's
+    count = len(bits) + WORD_BITS
+    for name in NEIGHBOUR_STREAMS:
+        lines.append(testbench.driven_line(name, f"{name}_tx", neighbour_bits(name, count),
+                                         plan.victim_start + LANE_AGGRESSOR_DELAY,
+                                         supply="vdd_tx_neighbours"))
+        lines.append(testbench.termination(name, f"{name}_rx", supply="vdd_neighbours"))
 
     vectors = " ".join(expression for _, expression in probes)
     lines.append(f"""

@@ -108,13 +108,18 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck_text, folder, name="run", timeout=None):
-    """Run one batch deck in folder; returns the log text, raises on any error."""
+def run(deck_text, folder, name="run", timeout=None, check=None):
+    """Run one batch deck in folder; returns the log text, raises on any error.
+
+    check, if given, is called with the deck's path before ngspice starts.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
+    if check is not None:
+        check(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         result = subprocess.run(
@@ -128,13 +133,31 @@ def run(deck_text, folder, name="run", timeout=None):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode}, see {log}")
-    for pattern in (r"^Error", r"\berror\b.*:", r"doAnalyses:", r"simulation\(s\) aborted",
-                    r"Timestep too small", r"measure .* failed"):
+    problem = log_problem(text)
+    if problem:
+        raise SimulationError(f"ngspice reported '{problem}', see {log}")
+    return text
+
+
+# ngspice goes on after these warnings, but each means that the circuit simulated is not the
+# one written (a second subcircuit definition is dropped, a line or parameter is skipped)
+LOG_PROBLEMS = (
+    r"^Error", r"\berror\b.*:", r"doAnalyses:", r"simulation\(s\) aborted",
+    r"Timestep too small", r"measure .* failed",
+    r"redefinition of", r"Illegal continuation line", r"excess parameter name",
+    r"rest ignored", r"Cannot read instance name", r"unknown subckt", r"could not find",
+)
+
+
+def log_problem(text):
+    """First line of an ngspice log that voids the run, or None."""
+    for pattern in LOG_PROBLEMS:
         match = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
         if match:
-            line = text[match.start():text.find("\n", match.start())]
-            raise SimulationError(f"ngspice reported '{line.strip()}', see {log}")
-    return text
+            start = text.rfind("\n", 0, match.start()) + 1
+            end = text.find("\n", match.start())
+            return text[start:end if end >= 0 else None].strip()
+    return None
 
 
 def read_wrdata(path):

@@ -1,0 +1,154 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from pulselane import lane, prbs
+
+UI = lane.UI
+WORD = lane.WORD_PERIOD
+STEP = 5e-12
+RAMP = 20e-12
+FIRST_EDGE = 14e-9
+WORD_EDGES = 21
+STOP = FIRST_EDGE + WORD_EDGES * WORD
+VDD = 1.2
+VDD_TX = 1.3
+
+# received stream: the pattern from OFFSET at word edge 0, one bit flipped
+OFFSET = 30
+FLIPPED_WORD = 7
+FLIPPED_BIT = 3
+
+# latch output: 1010 with every even edge JITTER late and every odd edge JITTER early
+DATA_PHASE = 137e-12
+JITTER = 30e-12
+CLOCK_PHASE = 300e-12
+
+TX_CURRENT = -3e-3
+RX_CURRENT = -5e-3
+
+LOG = """Circuit: * lane
+Total analysis time (seconds) = 123.4
+Transient timepoints = 15200
+Note: Simulation executed from .control section
+"""
+
+
+def _levels(time, edges, first):
+    """Logic waveform from 0 or 1 that toggles at each edge with a linear ramp of RAMP."""
+    points, values = [time[0]], [first]
+    level = first
+    for edge in edges:
+        points += [edge - RAMP / 2, edge + RAMP / 2]
+        values += [level, 1 - level]
+        level = 1 - level
+    points.append(time[-1])
+    values.append(level)
+    return np.interp(time, points, values)
+
+
+def _words(time):
+    pattern = prbs.prbs7(127)
+    waves = np.zeros((lane.WORD_BITS, time.size))
+    for edge in range(WORD_EDGES):
+        bits = [pattern[(OFFSET + lane.WORD_BITS * edge + bit) % 127] for bit in range(lane.WORD_BITS)]
+        if edge == FLIPPED_WORD:
+            bits[FLIPPED_BIT] ^= 1
+        begin = FIRST_EDGE + edge * WORD + 150e-12
+        span = (time >= begin) & (time < begin + WORD)
+        for bit in range(lane.WORD_BITS):
+            waves[bit, span] = VDD * bits[bit]
+    return waves
+
+
+def _waveforms():
+    time = np.arange(0, STOP + STEP / 2, STEP)
+    clock_edges = sorted([FIRST_EDGE + edge * WORD for edge in range(WORD_EDGES)]
+                         + [FIRST_EDGE + (edge + 0.5) * WORD for edge in range(WORD_EDGES)])
+    count = int((STOP - 1e-9) / UI)
+    data_edges = [DATA_PHASE + index * UI + (JITTER if index % 2 == 0 else -JITTER)
+                  for index in range(1, count)]
+    clock_nrz_edges = [CLOCK_PHASE + index * UI for index in range(1, count)]
+    words = _words(time)
+    ripple = 1e-3 * np.sin(2 * math.pi * time / WORD)
+    waves = {
+        "v(xslice.data_nrz)": VDD * _levels(time, data_edges, 0),
+        "v(xslice.clock_nrz)": VDD * _levels(time, clock_nrz_edges, 0),
+        "v(xslice.clock)": VDD * _levels(time, clock_nrz_edges, 1),
+        "v(rx_word_clock)": VDD * _levels(time, clock_edges, 0),
+        "i(vsupply_tx)": TX_CURRENT + ripple,
+        "i(vsupply_rx)": RX_CURRENT - ripple,
+    }
+    for bit in range(lane.WORD_BITS):
+        waves[f"v(rx_word{bit})"] = words[bit]
+    return time, waves
+
+
+def _plan():
+    corner = lane.Corner("typical", VDD, VDD_TX, 0.0, 25)
+    return lane.LanePlan(corner, 20, 1e-9, 9.5e-9, STOP, prbs.prbs7(64))
+
+
+def _write(folder, drop=None):
+    """lane.dat in the layout of the deck's own wrdata line: a time and a value column per vector."""
+    deck = lane.lane_deck(_plan(), "header.spice", "cells.spice")
+    vectors = re.search(r"^wrdata lane\.dat (.*)$", deck, re.MULTILINE).group(1).split()
+    time, waves = _waveforms()
+    columns = []
+    for vector in vectors:
+        if vector == drop:
+            continue
+        columns += [time, waves[vector]]
+    path = folder / "lane.dat"
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def _analyse(path, log=LOG):
+    start = FIRST_EDGE + 0.5 * WORD
+    return lane.analyse(_plan(), path, log, prbs.prbs7(127), start, WORD / 2)
+
+
+@pytest.fixture(scope="module")
+def result(tmp_path_factory):
+    return _analyse(_write(tmp_path_factory.mktemp("lane")))
+
+
+def test_errors_bits_and_alignment(result):
+    # edges 1 to 20 are read, so word edge 7 is the seventh word compared
+    assert result.errors == 1
+    assert result.bits == 20 * lane.WORD_BITS
+    assert result.offset == OFFSET + lane.WORD_BITS
+
+
+def test_eye_is_read_on_the_data_latch(result):
+    assert result.eye_ui == pytest.approx((UI - 2 * JITTER) / UI, abs=1e-3)
+    assert result.eye_phase == pytest.approx((DATA_PHASE + UI / 2) % UI, abs=1e-12)
+
+
+def test_power_of_each_supply_and_energy(result):
+    assert result.tx_power == pytest.approx(-TX_CURRENT * VDD_TX, rel=1e-3)
+    assert result.rx_power == pytest.approx(-RX_CURRENT * VDD, rel=1e-3)
+    energy = (-TX_CURRENT * VDD_TX - RX_CURRENT * VDD) * UI
+    assert result.energy_pj_per_bit == pytest.approx(energy * 1e12, rel=1e-3)
+
+
+def test_run_figures(result):
+    assert result.timepoints == 15200
+    assert result.cpu_seconds == pytest.approx(123.4)
+    assert result.simulated_bits == round(STOP / UI)
+
+
+def test_missing_rusage_fails(tmp_path):
+    path = _write(tmp_path)
+    log = "\n".join(line for line in LOG.splitlines() if "time" not in line.lower())
+    with pytest.raises(ValueError, match="rusage|timepoints"):
+        _analyse(path, log)
+
+
+def test_missing_column_fails(tmp_path):
+    path = _write(tmp_path, drop="i(vsupply_rx)")
+    with pytest.raises(ValueError, match="columns"):
+        _analyse(path)

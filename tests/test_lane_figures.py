@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from pulselane import lane, prbs
+from pulselane import lane, measure, prbs
 
 UI = lane.UI
 WORD = lane.WORD_PERIOD
@@ -152,3 +152,79 @@ def test_missing_column_fails(tmp_path):
     path = _write(tmp_path, drop="i(vsupply_rx)")
     with pytest.raises(ValueError, match="columns"):
         _analyse(path)
+
+
+# alignment window
+
+PS = 1e-12
+
+
+def test_window_of_the_typical_lane():
+    # typical schematic: victim bit 0 at the driver input at 6384.5 ps, release midway before
+    # the clock_b edge at 10122 ps, five words to the compare; the lane found 38, and 40 with
+    # the release moved onto a clock edge
+    window = lane.alignment_window(6384.5 * PS, 10122 * PS, 5)
+    assert window == (38, 40)
+    assert lane.in_window(38, window) and lane.in_window(40, window)
+    assert not lane.in_window(37, window) and not lane.in_window(41, window)
+
+
+def test_window_follows_launch_release_and_words():
+    base = lane.alignment_window(6384.5 * PS, 10122 * PS, 5)[0]
+    assert lane.alignment_window(6384.5 * PS + UI, 10122 * PS, 5)[0] == base - 1
+    assert lane.alignment_window(6384.5 * PS, 10122 * PS + 2 * UI, 5)[0] == base + 2
+    assert lane.alignment_window(6384.5 * PS, 10122 * PS, 6)[0] == base + lane.WORD_BITS
+    assert lane.alignment_window(6384.5 * PS, 10122 * PS, 3)[0] == base - 2 * lane.WORD_BITS
+
+
+def test_window_wraps_the_prbs7_period():
+    lowest, highest = lane.alignment_window(6384.5 * PS, 10122 * PS + 88 * UI, 5)
+    assert lowest == 126 and highest == 128
+    assert lane.in_window(126, (lowest, highest))
+    assert lane.in_window(0, (lowest, highest)) and lane.in_window(1, (lowest, highest))
+    assert not lane.in_window(2, (lowest, highest)) and not lane.in_window(125, (lowest, highest))
+
+
+# stimulus
+
+def test_neighbours_differ_from_every_shift_of_the_victim():
+    victim = prbs.prbs7(prbs.PERIOD, lane.VICTIM_SEED)
+    compared = 144
+    for name in lane.NEIGHBOUR_STREAMS:
+        stream = lane.neighbour_bits(name, 400)
+        for begin in range(0, len(stream) - compared, 7):
+            errors = measure.errors_by_offset(stream[begin:begin + compared], victim)
+            assert errors.min() >= 40, f"{name} from bit {begin}"
+
+
+def test_compare_refuses_every_neighbour_stream():
+    victim = prbs.prbs7(prbs.PERIOD, lane.VICTIM_SEED)
+    for name in lane.NEIGHBOUR_STREAMS:
+        errors, compared, _ = measure.compare_bits(lane.neighbour_bits(name, 144), victim)
+        assert compared == 144 and errors >= 40, name
+
+
+def test_prbs7_neighbours_would_pass_the_compare():
+    # any seed of the victim's own polynomial is a shift of its stream
+    victim = prbs.prbs7(prbs.PERIOD, lane.VICTIM_SEED)
+    errors, _, offset = measure.compare_bits(prbs.prbs7(144, 0x35), victim)
+    assert errors == 0 and offset != 0
+
+
+def test_lane_pattern_is_what_the_deck_sends(tmp_path):
+    victim, left, right, delay = lane.lane_pattern(64)
+    assert victim == prbs.prbs7(64, 0x7F)
+    assert left == lane.neighbour_bits("data_left", 64) and right == lane.neighbour_bits("data_right", 64)
+    assert left != right and delay == lane.LANE_AGGRESSOR_DELAY * 1e12
+
+    corner = lane.Corner("typical", VDD, VDD_TX, 0.0, 25)
+    plan = lane.LanePlan(corner, 20, 1e-9, 9.5e-9, 40e-9, victim, 6.3845e-9)
+    deck = lane.lane_deck(plan, "header.spice", "cells.spice")
+    for name, bits in (("data_left", left), ("data_right", right)):
+        line = next(line for line in deck.splitlines() if line.startswith(f"v{name} "))
+        points = re.search(r"PWL\((.*)\)", line).group(1).split()
+        times = [float(value) for value in points[::2]]
+        # the first edge of each neighbour falls on a bit boundary of the victim's, at the delay
+        change = next(index for index in range(1, len(bits)) if bits[index] != bits[index - 1])
+        edge = (times[1] + times[2]) / 2
+        assert edge == pytest.approx(plan.victim_start + lane.LANE_AGGRESSOR_DELAY + change * UI, abs=1e-15)

@@ -25,12 +25,12 @@ WORD_SOURCE_OHMS = 1000
 WORD_LAUNCH = 200e-12
 TX_RESET_RELEASE = 2.75e-9
 
-# Neighbour bit k leaves its driver input this long after victim bit k leaves the victim's.
-# The model reads it as lane_aggressor_delay_ps.
+# neighbour bit k leaves its driver input this long after victim bit k leaves the victim's;
+# the link model reads it as lane_aggressor_delay_ps
 LANE_AGGRESSOR_DELAY = 0.0
 
-# The neighbours run PRBS of other polynomials, so that no shift of the victim's PRBS7
-# matches a neighbour's stream and the compare cannot lock onto crosstalk or a wrong line.
+# the neighbours run PRBS of other polynomials, so that no shift of the victim's PRBS7
+# matches a neighbour's stream and the compare cannot lock onto a wrong line
 VICTIM_SEED = 0x7F
 NEIGHBOUR_STREAMS = {"data_left": (9, 0x1FF), "data_right": (15, 0x7FFF),
                      "clock_left": (9, 0x0F3), "clock_right": (15, 0x2B6D)}
@@ -39,6 +39,14 @@ NEIGHBOUR_STREAMS = {"data_left": (9, 0x1FF), "data_right": (15, 0x7FFF),
 # word's bit 0: the serializer captures on the falling word clock two cycles later, and
 # the mux sends bit 0 on the next rising clock
 SERIALIZER_LATENCY = 3 * CLOCK_PERIOD
+
+# data driver input to latch output through driver, channel and receiver, typical schematic
+LINK_DELAY = 505e-12
+
+# from the edge that samples a word's bit 0 to the rising clock_b edge that raises the rx
+# word clock presenting that word: the sampler, its odd retiming latch, the capture flops
+# on the divider phases and the word-clock retiming
+DESERIALIZER_LATENCY = 8 * UI
 
 
 @dataclass
@@ -249,6 +257,49 @@ class LaneResult:
     simulated_bits: int
 
 
+def alignment_window(victim_start, divider_edge, words_after_release):
+    """Lowest and highest whole-UI alignment that the compare may find.
+
+    Victim bit n leaves the data driver input at victim_start + n UI: the mux
+    sends the first word's bit 0 SERIALIZER_LATENCY after the clock edge that
+    raises the tx word clock, and victim_start adds the mux delay that the
+    prerun measures. Bit n is at the data latch output from
+    victim_start + LINK_DELAY + n UI.
+
+    The delay code puts every sampling edge in the middle of a bit, so the edge
+    at time s samples bit round((s - victim_start - LINK_DELAY) / UI - 1/2). The
+    rounding holds while LINK_DELAY is off by less than half a UI less the
+    code's phase error, which covers its spread over the corners.
+
+    The rx divider starts on divider_edge, the first rising clock_b edge after
+    the reset release, or one 1 GHz cycle later, and each rising word clock
+    follows a rising clock_b edge by less than WORD_PERIOD - 1.5 ns. With the
+    release midway between two clock_b edges, the first word compared, the
+    first after release + words_after_release words, is thus presented by the
+    rising clock_b edge at
+
+        divider_edge + words_after_release * WORD_PERIOD + k * CLOCK_PERIOD, k = 0 or 1,
+
+    and its bit 0 was sampled DESERIALIZER_LATENCY earlier. The alignment is
+    therefore n or n + 2, with
+
+        n = round((divider_edge + words_after_release * WORD_PERIOD
+                   - DESERIALIZER_LATENCY - victim_start - LINK_DELAY) / UI - 1/2)
+
+    and both are taken modulo the PRBS7 period. Any other alignment means that
+    the compare has matched something other than the victim's own stream.
+    """
+    sample = divider_edge + words_after_release * WORD_PERIOD - DESERIALIZER_LATENCY
+    first = round((sample - victim_start - LINK_DELAY) / UI - 0.5)
+    lowest = first % prbs.PERIOD
+    return lowest, lowest + round(CLOCK_PERIOD / UI)
+
+
+def in_window(offset, window, period=prbs.PERIOD):
+    lowest, highest = window
+    return (offset - lowest) % period <= highest - lowest
+
+
 def read_probes(path, probes=None):
     probes = PROBES if probes is None else probes
     columns = spice.read_wrdata(path)
@@ -279,9 +330,9 @@ def analyse(plan, data_path, log_text, pattern, start, sample_delay):
     received = measure.unpack_words(words)
     errors, compared, offset = measure.compare_bits(received, pattern)
 
-    # latch-output eye over the compared span
-    window_start = moments[0] - WORD_PERIOD * 3
-    window_stop = moments[-1] - WORD_PERIOD
+    # latch-output eye over the span of the compared bits, from two words before the first read
+    window_start = moments[0] - WORD_PERIOD * 2
+    window_stop = moments[-1] - WORD_PERIOD / 2
     crossings = [moment for moment, _ in measure.crossings(time, probes["data_nrz"], vdd / 2)
                  if window_start <= moment <= window_stop]
     width, phase = measure.eye_width(crossings, UI)

@@ -228,3 +228,12 @@ def test_lane_pattern_is_what_the_deck_sends(tmp_path):
         change = next(index for index in range(1, len(bits)) if bits[index] != bits[index - 1])
         edge = (times[1] + times[2]) / 2
         assert edge == pytest.approx(plan.victim_start + lane.LANE_AGGRESSOR_DELAY + change * UI, abs=1e-15)
+
+
+def test_launch_edge_is_three_cycles_after_the_word_clock_edge():
+    # typical schematic: the tx word clock rose at 3405.5 ps, 124 ps after the clock source
+    # edge at 3275 ps, and bit 0 left the mux on the source edge at 6275 ps
+    assert lane.launch_edge(3405.5 * PS) == pytest.approx(6275 * PS, abs=1e-15)
+    assert lane.launch_edge(3275.1 * PS) == pytest.approx(6275 * PS, abs=1e-15)
+    assert lane.launch_edge(4274.9 * PS) == pytest.approx(6275 * PS, abs=1e-15)
+    assert lane.launch_edge(4275.1 * PS) == pytest.approx(7275 * PS, abs=1e-15)

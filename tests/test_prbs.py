@@ -68,6 +68,25 @@ def test_bad_count_raises():
         prbs.prbs7(4, seed="7f")
 
 
+@pytest.mark.parametrize("order, tap, period", [(9, 5, 511), (15, 14, 32767)])
+def test_longer_polynomials(order, tap, period):
+    bits = prbs.prbs(order, period + 40, seed=0x5A)
+    for index in range(order, len(bits)):
+        assert bits[index] == bits[index - tap] ^ bits[index - order]
+    assert bits[period:] == bits[:40]
+    assert sum(bits[:period]) == (period + 1) // 2
+    assert bits[1:1 + 40] != bits[:40]
+
+
+def test_longer_polynomial_refuses_bad_input():
+    with pytest.raises(ValueError):
+        prbs.prbs(8, 10, seed=1)
+    with pytest.raises(ValueError):
+        prbs.prbs(9, 10, seed=0x200)
+    with pytest.raises(ValueError):
+        prbs.prbs(15, 10, seed=0)
+
+
 # words
 
 def test_words_put_first_bit_in_bit_zero():

@@ -17,8 +17,7 @@ from pulselane import logicbench  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 
 # closed-loop cases through the C++ link model, each one command; every
-# `case NAME passed|failed` line it prints is counted, and its dead_lane_flag
-# figure is passed on
+# `case NAME passed|failed` line it prints is counted
 MODEL_CASES = [
     ["build/model/pulselane_model", "case", "normal", "--parameters", "tests/cases/model_clean.par"],
     ["build/model/pulselane_model", "case", "two_dies", "--parameters", "tests/cases/model_clean.par"],
@@ -31,6 +30,10 @@ MODEL_CASES = [
     ["build/model/pulselane_model", "case", "dead_lane", "--parameters", "tests/cases/model_clean.par"],
     ["build/model/pulselane_model", "case", "eye_position", "--parameters", "tests/cases/model_clean.par"],
 ]
+
+# the cases in which training can't succeed and must end on a time-out with its flag read back:
+# a dead forwarded clock (watchdog) and a tx that never leaves PRBS7 (slip search time-out)
+DEAD_LANE_CASES = ("dead_clock", "two_dies")
 
 
 def run_model_case(command, folder):
@@ -98,8 +101,8 @@ def main(argv=None):
             continue
         passed += bench_passed
         failed += bench_failed
-        if "dead_lane_flag" in figures:
-            dead_flags.append(figures["dead_lane_flag"])
+        if float(figures.get("dead_lane_flag", 0)) == 1 and not bench_failed:
+            dead_flags.extend(case for case in DEAD_LANE_CASES if f" case {case} " in f" {name} ")
         print(f"{name}: {bench_passed} cases passed, {len(bench_failed)} failed")
 
     for name in failed:
@@ -111,8 +114,7 @@ def main(argv=None):
     print(f"cases = {passed + len(failed)}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
-    if dead_flags:
-        print(f"dead_lane_flag = {min(dead_flags)}")
+    print(f"dead_lane_flag = {int(all(case in dead_flags for case in DEAD_LANE_CASES))}")
     return 1 if broken or unknowns is None else 0
 
 

@@ -102,6 +102,10 @@ void case_two_dies(const Setup &setup)
             std::string("pl_train returned ") + pl_status_name(pl_status(training.status)) + ", not a slip time-out");
     require(status & PL_STATUS_TIMEOUT, "status shows no time-out");
     require(!(status & PL_STATUS_DONE), "status shows done after a slip search that never saw a marker");
+    uint32_t dead = link.read(PL_PORT_RX, PL_RX_DEAD) & PL_DEAD_MASK;
+    std::printf("  dead register after the slip time-out 0x%04x\n", dead);
+    require(dead == PL_DEAD_MASK, "the slip time-out left live bits without a marker unflagged");
+    std::printf("dead_lane_flag = 1\n");
 }
 
 void case_slip_window(const Setup &setup)
@@ -201,6 +205,7 @@ void case_dead_clock(const Setup &setup)
                                                       pl_status_name(pl_status(training.status)) +
                                                       ", not the watchdog");
     require(status & PL_STATUS_WATCHDOG, "status shows no watchdog");
+    std::printf("dead_lane_flag = 1\n");
 }
 
 void case_synchroniser(const Setup &setup)
@@ -233,13 +238,12 @@ void case_stuck_bit(const Setup &setup)
     check_dead_read(trained(link, setup, 1u << 5), 1u << 5);
 }
 
-bool case_dead_lane(const Setup &setup)
+void case_dead_lane(const Setup &setup)
 {
     LinkOptions options = link_options(setup.assumptions, setup.parameters.ui_ps);
     options.dead_lane = 11;
     Link link(setup.parameters, options);
     check_dead_read(trained(link, setup, 1u << 11), 1u << 11);
-    return true;
 }
 
 }
@@ -257,23 +261,18 @@ int command_case(const std::string &name, const Arguments &arguments)
         {"normal", case_normal},           {"two_dies", case_two_dies},       {"slip_window", case_slip_window},
         {"settle", case_settle},           {"dead_clock", case_dead_clock},   {"synchroniser", case_synchroniser},
         {"stuck_bit", case_stuck_bit},     {"eye_position", case_eye_position},
+        {"dead_lane", case_dead_lane},
     };
-    bool dead_lane = name == "dead_lane";
-    if (!dead_lane && !cases.count(name)) {
-        std::string known = "dead_lane";
+    if (!cases.count(name)) {
+        std::string known;
         for (auto &entry : cases)
-            known += ", " + entry.first;
+            known += (known.empty() ? "" : ", ") + entry.first;
         throw std::runtime_error("unknown case " + name + " (known: " + known + ")");
     }
     LinkOptions shown = link_options(setup.assumptions, setup.parameters.ui_ps);
     print_assumptions(setup.assumptions, shown, setup.parameters.ui_ps);
     try {
-        if (dead_lane) {
-            case_dead_lane(setup);
-            std::printf("dead_lane_flag = 1\n");
-        } else {
-            cases[name](setup);
-        }
+        cases[name](setup);
     } catch (const std::exception &failure) {
         std::printf("case %s failed: %s\n", name.c_str(), failure.what());
         return 1;

@@ -28,6 +28,11 @@ xtree_clock_b clock_b 0 cparasitic c=150f
 .param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0
 .param next0=0 next1=0 next2=0 next3=0 next4=0 next5=0
 .param step_time=1u
+
+* the code step costs about a third of the run, and a caller that needs only the
+* delay table sets code_step=0
+.param code_step=1
+.csparam code_step={code_step}
 vcode0 code0 0 pwl(0 {bit0*vdd} {step_time} {bit0*vdd} {step_time+100p} {next0*vdd})
 vcode1 code1 0 pwl(0 {bit1*vdd} {step_time} {bit1*vdd} {step_time+100p} {next1*vdd})
 vcode2 code2 0 pwl(0 {bit2*vdd} {step_time} {bit2*vdd} {step_time+100p} {next2*vdd})
@@ -171,6 +176,11 @@ if failed eq 0
   echo min_step_ps = $&min_step_ps
   echo max_step_ps = $&max_step_ps
   echo span_ps = $&span_ps
+  let fall_steps = fall_delay[1,63] - fall_delay[0,62]
+  let fall_min_step_ps = vecmin(fall_steps)*1e12
+  let fall_max_step_ps = vecmax(fall_steps)*1e12
+  echo fall_min_step_ps = $&fall_min_step_ps
+  echo fall_max_step_ps = $&fall_max_step_ps
 
   let code0_ps = rise_delay[0]*1e12
   let skew = abs(fall_delay - rise_delay)
@@ -189,10 +199,15 @@ if failed eq 0
   echo clock buffer power at code 0 is $&buffer_low mW
   echo clock buffer power at code 63 is $&buffer_high mW
 end
+.endc
 
+.control
 * code step
 * 31 to 32 flips every bit, stepped at four points of the clock period in both directions
-if failed eq 0
+if code_step eq 0
+  echo code step left out
+end
+if failed eq 0 and code_step ne 0
   let start_code = 31
   while start_code < 33
     if start_code eq 31

@@ -4,7 +4,7 @@ RUNS := build/runs
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: check test signoff lane channel termination aperture lane-reset-shift plots clean
+.PHONY: check test signoff lane channel termination aperture capture lane-reset-shift plots clean
 
 check: test signoff
 
@@ -26,6 +26,9 @@ termination:
 
 aperture:
 	$(PYTHON) benches/sampler_aperture.py --corner slow --out $(RUNS)/aperture_slow
+
+capture:
+	$(PYTHON) benches/capture.py --corner $(CORNER) --out $(RUNS)/capture_$(CORNER)
 
 lane-reset-shift: $(RUNS)/lane_reset_0/lane.dat $(RUNS)/lane_reset_500ps/lane.dat
 	@grep -H -E "^(errors|bits|alignment_bits|delay_code) =" $(RUNS)/lane_reset_0/lane.out $(RUNS)/lane_reset_500ps/lane.out

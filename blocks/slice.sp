@@ -31,6 +31,14 @@ xsampler_load_b clock_b vss cparasitic c=255f ; same on the complement
 xrx_divider clock_b rx_reset_n phase0 phase1 rx_word_clock vdd vss rx_clock_divider
 xdeserializer even odd phase0 phase1 rx_word_clock rx_word0 rx_word1 rx_word2 rx_word3 rx_word4
 + rx_word5 rx_word6 rx_word7 vdd vss deserializer_2to8
+
+* fifteen more deserializers as their clock load plus the tree wire
+* input capacitance of one deserializer from its devices, typical: 1.8 ff on phase0 (local
+* inverter only), 7 ff on phase1 (inverter and two flops), 24 ff on word_clock (eight flops
+* and 4 ff of local route)
+xphase0_load phase0 vss cparasitic c=177f ; 15 x 1.8 ff and 150 ff of tree wire
+xphase1_load phase1 vss cparasitic c=255f ; 15 x 7 ff and 150 ff of tree wire
+xword_clock_tree rx_word_clock vss cparasitic c=510f ; 15 x 24 ff and 150 ff of tree wire
 xword_clock_load rx_word_clock vss cparasitic c=50f ; word clock wire to the logic
 
 .ends slice

@@ -4,11 +4,17 @@
 + vdd_tx vss_tx vdd vss
 
 * tx die
-xtx_divider clock_1g tx_reset_n clock_500m tx_word_clock vdd_tx vss_tx tx_clock_divider
+xtx_clock_buffer clock_1g clock_tx vdd_tx vss_tx tx_clock_buffer
+xtx_divider clock_tx tx_reset_n clock_500m tx_word_clock vdd_tx vss_tx tx_clock_divider
 xserializer word0 word1 word2 word3 word4 word5 word6 word7 clock_500m tx_word_clock even_tx odd_tx
 + vdd_tx vss_tx serializer_8to2
-xdata_mux even_tx odd_tx clock_1g data_line vdd_tx vss_tx mux_2to1
-xclock_mux vdd_tx vss_tx clock_1g clock_line vdd_tx vss_tx mux_2to1
+xdata_mux even_tx odd_tx clock_tx data_line vdd_tx vss_tx mux_2to1
+xclock_mux vdd_tx vss_tx clock_tx clock_line vdd_tx vss_tx mux_2to1
+
+* fifteen more data muxes as their clock load plus the tree wire
+* clock input of one mux from its devices, typical: 26 ff with its select static, 33 ff with the
+* select toggling on every edge (the clock mux), 30 ff taken for random data
+xmux_clock_load clock_tx vss_tx cparasitic c=600f ; 15 x 30 ff and 150 ff of tree wire
 xdata_driver data_line data_pad_tx vdd_tx vss_tx tx_driver
 xclock_driver clock_line clock_pad_tx vdd_tx vss_tx tx_driver
 

@@ -47,6 +47,7 @@ Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means s
 
 | Block | Die | Function | Devices |
 |---|---|---|---|
+| tx_clock_buffer | TX | two-inverter buffer of the 1 GHz clock for seventeen muxes and the divider | 4 |
 | tx_clock_divider | TX | /2 and /4 of the 1 GHz clock, C2MOS flops, synchronous reset | 32 |
 | serializer_8to2 | TX | word captured on the falling clock_250m, 8:4 and 4:2 latch-and-mux stages | 124 |
 | mux_2to1 | TX | half-rate final mux with a matched phase splitter, tied 1,0 it forwards the clock | 16 |
@@ -56,7 +57,7 @@ Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means s
 | delay_line | RX | sixteen inverting stages with MOS gate loads switched from their select lines, 3 thermometer and 3 binary code bits | 148 |
 | clock_buffer | RX | true and complement sampling clocks for sixteen samplers and the divider | 16 |
 | sampler | RX | two sense-amplifier flops on clock and clock_b, odd retimed to the clock's rising edge | 50 |
-| rx_clock_divider | RX | 2-bit Johnson counter of single-clock flops on clock_b | 38 |
+| rx_clock_divider | RX | 2-bit Johnson counter of single-clock flops on clock_b with latched dynamic nodes, phase and word clock buffers for sixteen deserializers | 64 |
 | deserializer_2to8 | RX | six capture flops on the divider phases, retimed to the rising word clock | 134 |
 
 The channel, `channel/package_trace.sp`, is the project's own RLGC ladder of three coupled 20 mm lines in 20 sections, with skin and dielectric branches, 200 fF of pad and ESD at each end, and neighbours coupled by 0.08 of the self inductance and 0.05 of the line capacitance. Its loss is 3.0 dB at 1 GHz for the trace alone in a 50 ohm system. The line is 50 ohm in its external inductance over its capacitance; the skin effect's internal inductance raises its characteristic impedance to 71 ohm at 1 GHz (see `doc/design_notes.rst`).
@@ -68,7 +69,7 @@ make lane     # the typical transistor lane through signoff, with its figures
 make check    # the project's tests, then signoff run on every configuration in signoff/
 ```
 
-`make channel`, `make termination`, `make aperture` and `make lane-reset-shift` run the longer benches named in the results, and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one.
+`make channel`, `make termination`, `make aperture` and `make lane-reset-shift` run the longer benches named in the results, `make capture` prints the word path's capture timing with the load of sixteen deserializers, and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one.
 
 The project needs the `signoff` command, the kit (IHP SG13G2 under `$PDK_ROOT`), ngspice with the kit's OSDI models, GNU make and Python 3 with numpy, matplotlib and pytest (`requirements.txt`). `.ci/run` installs the Python packages and runs `make check`.
 

@@ -29,8 +29,8 @@ xtree_clock_b clock_b 0 cparasitic c=150f
 .param next0=0 next1=0 next2=0 next3=0 next4=0 next5=0
 .param step_time=1u
 
-* the code step costs about a third of the run, and a caller that needs only the
-* delay table sets code_step=0
+* the code step costs about a quarter of the run at slow, so a caller that needs only
+* the delay table sets code_step=0
 .param code_step=1
 .csparam code_step={code_step}
 vcode0 code0 0 pwl(0 {bit0*vdd} {step_time} {bit0*vdd} {step_time+100p} {next0*vdd})

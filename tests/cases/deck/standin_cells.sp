@@ -3,6 +3,10 @@
 xn y a vss vss sg13_lv_nmos w=1u l=0.13u
 xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u
 .ends inverter_pair
+.subckt tx_clock_buffer input output vdd vss
+xa input middle vdd vss inverter_pair
+xb middle output vdd vss inverter_pair
+.ends tx_clock_buffer
 .subckt tx_clock_divider clock_1g reset_n clock_500m clock_250m vdd vss
 xa clock_1g clock_500m vdd vss inverter_pair
 xb clock_500m clock_250m vdd vss sg13g2_inv_1

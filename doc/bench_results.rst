@@ -68,3 +68,29 @@ Run                  Delay code  Bit errors     Alignment, bits     Eye, UI
 ===================  ==========  =============  ==================  ===========
 
 The later release moves the word framing by two bits, one 1 GHz clock cycle, and the compare's search finds it, so neither run has an error. This is the framing difference that the model's predicted alignment must allow for.
+
+Capture timing
+--------------
+
+``make capture CORNER=slow`` (and ``typical``, ``fast``), runs ``capture_slow``, ``capture_typical`` and ``capture_fast``: the real ``clock_buffer`` fed from a 1 GHz source with 75 ps edges through 200 ohm, the ``sampler`` on a 1100 pattern, the ``rx_clock_divider`` and one ``deserializer_2to8``, with the clock, phase and word clock loads of ``blocks/slice.sp`` (fifteen more samplers and deserializers as their input capacitance, and 150 fF of tree wire on each net). Delays run from the rising clock_b edge that causes the edge. A capture's slack is the time from its clock edge at the flop to the sampler's next launching edge (the next rising clock), and its data slack the time to the first change of even or odd after that edge. Each figure is the worst over 10 ns.
+
+====================================  ========  ========  ========
+Figure, ps                            typical   slow      fast
+====================================  ========  ========  ========
+phase0 fall after clock_b             235.8     331.5     170.0
+phase0 rise after clock_b             413.4     593.1     299.1
+phase1 rise after clock_b             291.2     413.3     210.6
+phase1 fall after clock_b             242.8     341.0     176.3
+Word clock rise after clock_b         270.9     388.1     196.1
+Word clock rise time, 10 to 90 %      88.1      129.7     60.9
+phase1 rising capture, slack          200.0     73.8      284.9
+phase0 falling capture, slack         207.2     86.1      291.1
+phase1 falling capture, slack         195.5     69.2      281.4
+Word clock capture, slack             220.3     99.0      299.4
+phase1 rising capture, data slack     324.4     254.3     372.1
+phase0 falling capture, data slack    348.9     289.2     391.4
+phase1 falling capture, data slack    319.9     251.5     368.7
+Word clock capture, data slack        362.0     301.9     399.6
+====================================  ========  ========  ========
+
+The phase0 and phase1 falling captures are timed at the deserializer's local inverter outputs, which clock those flops. The rising edge of phase0 and the falling edge of the word clock clock nothing, so their buffers are skewed toward the other edge.

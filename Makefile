@@ -13,7 +13,7 @@ export PIP_NO_CACHE_DIR := 1
 
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 
-.PHONY: check test signoff lane channel termination aperture model-parameters lane-reset-shift plots venv clean model
+.PHONY: check test signoff lane channel termination aperture capture model-parameters lane-reset-shift plots venv clean model
 
 check: test signoff
 
@@ -45,8 +45,9 @@ termination: $(STAMP)
 aperture: $(STAMP)
 	$(PYTHON) benches/sampler_aperture.py --corner slow --out $(RUNS)/aperture_slow
 
-model-parameters: $(STAMP)
-	$(PYTHON) benches/model.py --params-only --corner $(CORNER) --out $(RUNS)/model_$(CORNER)
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+
+.PHONY: check test signoff lane channel termination aperture capture model-parameters lane-reset-shift plots venv clean model
 
 lane-reset-shift: $(RUNS)/lane_reset_0/lane.dat $(RUNS)/lane_reset_500ps/lane.dat
 	@grep -H -E "^(errors|bits|alignment_bits|delay_code) =" $(RUNS)/lane_reset_0/lane.out $(RUNS)/lane_reset_500ps/lane.out

@@ -78,7 +78,8 @@ The edge responses are pad minus bias at the victim's RX pad, with the real ``tx
 
 The receiver is driven from a source between pad and bias that repeats the measured edge response, scaled, after a full pulse of the other polarity that sets the latch the other way. The thresholds are the smallest scaled pulse peak that leaves the output within 20 % of the new rail 2.4 ns after the pulse starts, to 0.25 mV. The delays run from the pad's crossing of the threshold to the output's 50 % crossing. The delay line figures come from ``benches/delay_line.sp`` as it stands, and the fall column is moved to clock_b's rising edge by the clock to clock_b spacing that the deck prints at codes 0 and 63. The aperture is the even flop alone, both data edges, bisected to 2 ps with the search of ``benches/sampler_aperture.py``, and its centre is the midpoint of the latest setup and hold bounds after the clock edge.
 
-================================================  =========  =========  =========
+================================================  =========  =========  ==
+
 Figure                                            typical    slow       fast
 ================================================  =========  =========  =========
 Edge response peak, rising / falling, mV          218.8 /    212.8 /    219.6 /
@@ -111,3 +112,29 @@ The wrong-polarity values are a precursor at the driver's switching (the rising 
 The lane's neighbours start on the grid of the victim's bits with the lane's fixed mux delay estimate of 60 ps, so against the victim's bits they lead by the mux delay less that estimate: 53.7, 93.3 and 27.1 ps at typical, slow and fast. The parameter file carries this offset and takes the whole-bit part of the lane's alignment as zero.
 
 At slow the block runs take 68 CPU seconds without the delay line (edge run 9.7 s, five threshold runs 21.9 s, overdrive run 5.5 s, duty run 6.9 s, seven aperture runs 24.1 s), and ``benches/delay_line.sp`` takes 484 CPU seconds, most of it in the 64-code table. The bench runs the delay line in a second ngspice process beside the others.
+=======
+Capture timing
+--------------
+
+``make capture CORNER=slow`` (and ``typical``, ``fast``), runs ``capture_slow``, ``capture_typical`` and ``capture_fast``: the real ``clock_buffer`` fed from a 1 GHz source with 75 ps edges through 200 ohm, the ``sampler`` on a 1100 pattern, the ``rx_clock_divider`` and one ``deserializer_2to8``, with the clock, phase and word clock loads of ``blocks/slice.sp`` (fifteen more samplers and deserializers as their input capacitance, and 150 fF of tree wire on each net). Delays run from the rising clock_b edge that causes the edge. A capture's slack is the time from its clock edge at the flop to the sampler's next launching edge (the next rising clock), and its data slack the time to the first change of even or odd after that edge. Each figure is the worst over 10 ns.
+
+====================================  ========  ========  ========
+Figure, ps                            typical   slow      fast
+====================================  ========  ========  ========
+phase0 fall after clock_b             235.8     331.5     170.0
+phase0 rise after clock_b             413.4     593.1     299.1
+phase1 rise after clock_b             291.2     413.3     210.6
+phase1 fall after clock_b             242.8     341.0     176.3
+Word clock rise after clock_b         270.9     388.1     196.1
+Word clock rise time, 10 to 90 %      88.1      129.7     60.9
+phase1 rising capture, slack          200.0     73.8      284.9
+phase0 falling capture, slack         207.2     86.1      291.1
+phase1 falling capture, slack         195.5     69.2      281.4
+Word clock capture, slack             220.3     99.0      299.4
+phase1 rising capture, data slack     324.4     254.3     372.1
+phase0 falling capture, data slack    348.9     289.2     391.4
+phase1 falling capture, data slack    319.9     251.5     368.7
+Word clock capture, data slack        362.0     301.9     399.6
+====================================  ========  ========  ========
+
+The phase0 and phase1 falling captures are timed at the deserializer's local inverter outputs, which clock those flops. The rising edge of phase0 and the falling edge of the word clock clock nothing, so their buffers are skewed toward the other edge.

@@ -215,6 +215,9 @@ def parse(path):
                 raise DeckError(f"{source.name}: .ends without .subckt")
             stack.pop()
             continue
+        # a block may start its own operating point from a known state; it adds no element
+        if command == ".nodeset" and stack:
+            continue
         if command.startswith("."):
             if command not in DOT_COMMANDS:
                 raise DeckError(f"{source.name}: '{command}' is not allowed in a lane deck")

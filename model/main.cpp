@@ -17,6 +17,7 @@
 #include "options.h"
 #include "parameters.h"
 #include "training.h"
+#include "pulselane.h"
 
 namespace {
 
@@ -59,6 +60,18 @@ int command_train(const Arguments &arguments)
     Link link(parameters, options);
     Training training = train(link);
     std::printf("training status %s\n", status_text(training.status_word).c_str());
+
+    // An empty pass map means that every code saw errors in its count window, so no code
+    // reaches 1e-12 and the trained margin is zero. Training time has no figure then.
+    if (training.status == PL_ERROR_SWEEP_FAILURE) {
+        LaneRun lane = run_lane_pattern(parameters, 0);
+        std::printf("training failed: no common passing code at any of the 64 codes, so the link has no\n"
+                    "  trained eye and its margin is zero; no training time is given\n");
+        std::printf("margin_ui = 0\n");
+        std::printf("eye_ui = %.4f\n", lane.eye.width / parameters.ui_ps);
+        std::printf("dead_bits = %u\n", training.dead_mask);
+        return 0;
+    }
     if (!training.problem.empty())
         throw std::runtime_error("training failed: " + training.problem + ", status " +
                                  status_text(training.status_word));

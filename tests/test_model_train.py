@@ -81,6 +81,18 @@ def test_train_refuses_a_garbled_file(tmp_path):
 
 
 
+def test_closed_eye_reads_zero_margin_and_no_training_time(tmp_path):
+    # falling outputs 420 ps behind rising ones swallow every single zero, so no code passes
+    fields = [(name, "600 560 535 520 510 505" if name == "rx_delay_fall_ps" else value)
+              for name, value in clean_fields()]
+    result = run("train", "--parameters", write_fields(tmp_path / "closed.par", fields), "--out", tmp_path)
+    found = figures(result.stdout)
+    assert found["margin_ui"] == 0
+    assert "training_clocks" not in found
+    assert "delay_code" not in found
+    assert "no common passing code" in result.stdout
+
+
 def gaussian_inverse(rate):
     low, high = 0.0, 40.0
     for _ in range(200):

@@ -15,6 +15,9 @@ Noise split at half height
 Crosstalk at 0 Hz
    The loss deck stopped with "argument out of range for db", because the far-end crosstalk is exactly zero at DC. The sweep starts at 5 MHz, and the FFT sweep, which uses real and imaginary parts, still starts at 0 Hz.
 
+Neighbours without a driver
+   The channel and termination benches drove their neighbours from sources straight into a coupling capacitor, while the lane used real drivers. The three benches now share one builder with real ``tx_driver`` neighbours. The wrong-polarity noise at the RX pad is 12.9, 15.4 and 14.8 mV at typical, slow and fast (``make channel``, schematic), against 13.6, 13.7 and 15.6 mV before.
+
 TX die
 ------
 
@@ -29,6 +32,12 @@ Forwarded clock duty cycle
 
 Reset too close to a clock edge
    A bench reset released 225 ps before a rising clock_1g edge was missed by the quarter flop at slow, so clock_250m started 2 ns late and a word launch landed on a latch's closing edge (one error in 136 bits). The reset must reach mid-rail at least 250 ps before a rising edge at slow, so the lane releases it midway between two edges and launches words from the measured clock_250m edge.
+
+Clock from the bench source
+   clock_1g reached the muxes and the divider straight from the bench source. The TX die's clock drives seventeen muxes, the divider and the tree, about 680 fF, so ``tx_clock_buffer`` was added. A two-stage buffer gave a 190 ps edge at slow and the slow lane failed with 46 errors in 160 bits. Four stages that end at a fanout under two give a 73 ps edge and no error. The forwarded clock's duty error at the clock driver's output inverter is -2.2, -6.1 and -4.6 ps at typical, slow and fast, against -3.5, -7.3 and -5.3 ps without the buffer (a TX-only deck, schematic).
+
+Odd bits early at slow
+   The model's block runs find the data's odd bits 14.6 ps early at the TX pad at slow (20.4 ps on rising edges, 8.9 ps on falling), against 5.4 ps at typical, because the mux's match of its pass-gate clock to its inverted clock does not hold at slow. It is not fixed. The link model carries it as ``tx_duty_error_ps``.
 
 Pulse receiver
 --------------
@@ -61,6 +70,36 @@ Sensitivity at slow under mismatch
 Receiver starts in the metastable middle
    The DC operating point leaves the latch at mid-rail, and at the fast corner it settles high and misses the first rising pulse. The sensitivity bench puts it into a known state with a large opposite pre-pulse, and the lane discards its first words.
 
+Schmitt stage in place of the latch
+   The second stage was a Schmitt stage rather than the cross-coupled latch of the specification. Its drive pair on ``first`` conducted in both states, the state was held by a ratio of conducting devices, and its operating point rested at mid-rail. It became two cross-coupled inverters that a ratioed set and reset pair, gated by ``first``, overpowers past a threshold, as in the latch stage of "A 3Gb/s AC Coupled Chip-to-Chip Communication using a Low Swing Pulse Receiver" (section Latch stage). Unlike the first keeper, the latch inverter that the pair fights is weak (0.35 and 0.8 um), and the hysteresis is the ratio of the pair to it.
+
+Threshold spread of the latch
+   The plain ratioed latch read 70.3 and 59.2 mV at slow and 43.9 and 37.3 mV at fast, a spread between corners that left little room for mismatch. rppd source resistors (w = 0.75 um, l = 1 um) on the pair take a larger share of its drive at fast than at slow. With the pair at 3.5 and 6.5 um and the keeper at 0.35 and 0.8 um the thresholds are 59.8 and 58.9 mV at slow and 41.9 and 45.7 mV at fast. The attempts are below, from ``signoff sim signoff/lane.toml receiver`` (schematic) where the worst of 30 samples is given.
+
+   ==============================  ===============  ===========  ==================  ============
+   Candidate                       slow set/reset   slow worst   worst immunity      current, uA
+                                   mV               of 30, mV    slow/fast, mV       (typical)
+   ==============================  ===============  ===========  ==================  ============
+   ratioed latch, pair 2.5/4.5     70.3 / 59.2      not run      not run             858
+   latch skewed for a DC state     never set / 35.9 not run      not run             767
+   keeper 0.3/2.0, pair 5/2.5      122.0 / 43.5     not run      not run             857
+   pair 2.5/5.5                    57.7 / 61.8      not run      not run             772
+   keeper 0.4/1.0                  58.9 / 58.9      64.4         50.4 / 30.6         759
+   pair 2.5/5.5, keeper 0.4/0.8    48.1 / 53.1      not run      not run             772
+   degeneration alone              103.4 / 88.9     not run      not run             747
+   degeneration, pair 3.5/6.5      80.5 / 71.1      not run      not run             764
+   same, keeper 0.4/0.8            65.9 / 59.2      not run      not run             764
+   final, keeper 0.35/0.8          59.8 / 58.9      66.7         53.4 / 36.6         764
+   ==============================  ===============  ===========  ==================  ============
+
+   The keeper 0.4/1.0 figures of 30 samples come from a script with the kit's mismatch libraries and seeds 1 to 30, not from sign-off. For the final design it agrees with sign-off at slow (66.7 mV) and reads 36.0 against 36.6 mV at fast.
+
+Metastable operating point of the latch
+   A bistable latch has a third DC solution at mid-rail, and the operating point converged to it from the solver's symmetric start (q at 0.62 V, q_b at 0.60 V at typical). Skewing the latch moved the result between high, low and mid-rail with the corner and the mismatch sample. A ``.nodeset`` in the block starts the solution from q low, and the operating point lands with the output low at every corner and in each of 30 samples. The nodeset guides only the simulator, so an extracted receiver must carry it too.
+
+Bench counted a late or inverted set
+   The sensitivity bench counted a set if the output had moved by the end of the run, 1.2 ns after the pulse, so a slow set passed, and a receiver that ended in the pulse's state with no pulse read 0 mV, which passes the 80 mV row. A set now counts only if the output crosses mid-rail within one UI of the pad peak and holds to the end. The bench prints no figure if the output ends in the pulse's state with no pulse, or is not within 20 % of the opposite rail before the pulse. The bound raised the Schmitt receiver's slow figure from 58.6 to 59.8 mV. The bench's tests no longer skip where ngspice is missing.
+
 Delay line and clock buffer
 ---------------------------
 
@@ -91,6 +130,12 @@ Bench time
 False step from an unsettled pulse
    On a long line the first pulse after the operating point comes out short and switched-off load nodes take several periods to settle, so timing each code on a different pulse gave a false 10 ps step at slow. Every code is now timed on the same settled pulse, and later codes search for their edge from the previous code's delay.
 
+Floating divider nodes
+   The ``delay_line`` bench's operating point needed source stepping at typical and fell back to transient operating point in 5 of 72 runs. With clock_b stopped high, the RX divider's precharge node b0 had no DC path and sat at 0.61 V. Keepers steered by a neighbouring node discharged a0 at the start of evaluation at slow and stopped the count. Each dynamic node now has a weak latch of its own, and all 72 operating points at each corner converge at ngspice's dynamic gmin stepping, which a chain of eight kit inverters already needs from the solver's zero start.
+
+Stand-in lines between time points
+   The ideal lines of the bench's test stand-in interpolate between time points, and the bench's 20 ps step read code 5 as 345.4 ps instead of 352 ps. A 40 ps tick in the stand-in makes every delay exact to 0.01 ps.
+
 Sampler and word path
 ---------------------
 
@@ -112,6 +157,9 @@ Decisions biased toward zero
 Time step at source breakpoints
    ngspice stopped with "Timestep too small" at PULSE and PWL breakpoints when ``tran`` had no maximum step. Every bench now gives one.
 
+Divider too slow for sixteen deserializers
+   With fifteen more deserializers' input capacitance and 150 fF of tree wire on phase0, phase1 and the word clock, the divider's edges came 821 to 978 ps after clock_b at slow, and every capture fell after the sampler's next launching edge, with a worst slack of -491 ps (``make capture CORNER=slow``, schematic). Its buffers had been sized for one deserializer. Four-stage tapers at fanout 3 still left -139 ps. Each output is now three stages from its flop, skewed toward the capturing edge, with flop slaves twice as wide, and the worst slack at slow is +69 ps against the launching edge. The three inversions make the outputs the complements of the counts, which frames the word two clock_b edges later and keeps the capture order.
+
 Lane
 ----
 
@@ -126,3 +174,57 @@ Relative run folders
 
 Code at the end of the range
    With the new delay line the phase rule at typical chose code 0 (4.3 ps off) over code 37 (7.1 ps off), which leaves no room to move the clock earlier. Every code within half a step of the best is now a candidate, and the one nearest the middle of the range is chosen.
+
+Deck check passed planted decks
+   The lane deck check accepted both channels removed with the RX words driven by PWL sources through 1 mohm, an ideal pulse on data_pad_rx, a source from data_pad_rx to vdd, the data channel's RX ports rotated, and a ``.lib`` line that defined a behavioural pulse_receiver ahead of the real one. A top-level element passed when one of its nodes was a bench net, a missing channel went unnoticed, ``.lib`` lines were skipped, and ngspice keeps the first definition of a subcircuit and only warns. The check now compares the top level with the exact list of the lane's elements and nodes, takes libraries only from the kit and includes only from the kit, the blocks, the channel and the run's own header and cells, and voids a run on a redefinition warning.
+
+Compare matched the neighbours
+   The neighbours ran PRBS7 with other seeds, which are shifts of the victim's stream, so the compare found data_left's stream with no error at offset 81, data_right's at 80, clock_left's at 115 and clock_right's at 113. The neighbours now run PRBS9 and PRBS15, which differ from every shift of the victim's pattern in at least 48 of 144 bits, and the alignment must fall in a window worked out from the launch, the reset release and the block latencies.
+
+Neighbours not aligned with the victim
+   The neighbours were timed by a fixed 60 ps estimate of the mux delay. The measured delay from the clock source is 112.2, 150.4 and 86.1 ps at typical, slow and fast, so the neighbours led the victim by 27 to 93 ps. The prerun now measures the clock mux's delay at each corner and the neighbours start with the victim at the driver inputs.
+
+Environment only in CI
+   ``make check`` stopped at "No module named pytest" on a fresh machine, because only ``.ci/run`` built the Python environment. The Makefile builds ``build/venv`` from ``requirements.txt``.
+
+Logic
+-----
+
+Reset never applied in the benches
+   A testbench reset that starts low at time zero gives Icarus no falling edge, so the asynchronous resets never fired and the flops stayed unknown. The benches drive the resets high and then low.
+
+Wrong stimulus in the watchdog bench
+   The watchdog bench first fed each byte from a 16-bit PRBS step, which is not PRBS7, so every code failed. It now sends a 127-byte PRBS7 table.
+
+Size of the per-bit paths
+   ``rx_top`` synthesises to 14,396 generic cells in Yosys, most of them in the sixteen per-bit paths of about 660 cells each. The PRBS7 checker's runs of eight, built from shared pairs of equal neighbours, cut its cells per bit from 179 to 124 and were kept. A marker detector built from shared terms (192 to 195 cells) and an indexed read multiplexer in ``rx_registers`` (1,715 to 1,785) were larger and were reverted. One 64-bit AND map of the live bits with an ever-passed flag per bit takes 80 flops in place of 1,024.
+
+Icarus 13 limits
+   Icarus 13 rejects unpacked-array parameters, ``inout`` function arguments, writes to package variables and constant part-selects inside ``always_comb``, takes ``before`` as a keyword and warns on ``unique case``. The RTL avoids each.
+
+Link model
+----------
+
+Latch crossing one step late
+   When the previous sample sat exactly on the threshold, the interpolation took the crossing at the next sample, 5 ps late. The triangle-pulse test caught it (265 ps against 260). The crossing is now interpolated from the last sample at or below the threshold.
+
+Bias step inside the edge's own pulse
+   With the termination bias step applied at the response's peak, an edge's own step raised its peak and shortened its receiver delay by 5 ps. The step is applied one UI after the edge, where ``bias_step_mv`` is measured.
+
+Training-clock count at a retrain
+   After a second sweep command the first status read still showed the old phase, so the model counted 10 clocks against 17,645. The count ends at the first status read with PENDING and BUSY clear.
+
+Model speed
+   At -O2 the superposition loop stayed scalar and took 73 % of the time. GCC vector types and single-precision samples halved the run time, and keeping the bias steps as an event list halved it again at a 1 ps step (1.39e-5 to 8.6e-6 CPU s per bit).
+
+Time step of the block runs
+   At a 20 ps maximum step and reltol 1e-3 the edge response peaked at 223.8 mV against 218.4 mV at 2 ps. Reltol 1e-4 at 20 ps gives 218.8 mV with about a tenth of the time points. In the aperture deck a 20 ps step moved the setup bound by more than 2 ps, and 10 ps keeps the decisions of a 2 ps search.
+
+Receiver resolution near its threshold
+   A pulse 0.07 mV above the reset threshold left the output at a third of vdd 1.6 ns after the pulse started at slow. The threshold runs last 2.4 ns, and an output not within 20 % of the new rail by then counts as not toggled.
+
+Bias read inside its rise
+   One UI after the driver-input edge the bias is still rising (9.5 of 15.4 mV at typical). The parameter file carries the value at one UI of an exponential fitted from 5 to 12 ns after the edge, with a time constant of 119 ns at typical, and each edge response is referenced to the level at its own edge so that the tail is not counted twice.
+
+Delay table cost
+   ``benches/delay_line.sp`` times each of the 64 codes from its own operating point, which costs 360 to 480 CPU s a corner for the table alone, several times all the other block runs together (70 to 90 s). The model's block runs take the table alone (``code_step`` = 0) in a second ngspice process beside the others.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, against the specification alone, and again after the logic plan changed. Each row gives the failing case that the review showed, its severity, the fix taken into the plan and the test or run that covers it. A covering run that comes with a part not yet built is named by its key in ``signoff/pending``.
+The plan was reviewed before design work began, against the specification alone, and again after the logic plan changed. Each row gives the failing case that the review showed, its severity, the fix taken into the plan and the test or run that covers it. A covering run that comes with a part not yet built is named by its key in ``signoff/pending``, and one not yet made is said to be not run.
 
 Plan review
 -----------
@@ -19,12 +19,12 @@ Plan review
      - The RX divider starts on the first delayed edge after its reset release, so a model trained from code 0 and a transistor deck started at the trained code frame words differently, and the model's slip makes half the bits wrong.
      - high
      - The lane's compare searches the whole-UI alignment itself and prints it. The lane deck releases the divider's reset midway between two delayed clock edges. Equal latency of model and transistors is no longer claimed.
-     - ``lane`` prints ``alignment_bits``. ``make lane-reset-shift`` runs the typical lane with the release moved by 0.5 ns. The model's predicted offset waits for ``link_model``.
+     - ``lane`` prints ``alignment_bits``. ``make lane-reset-shift`` runs the typical lane with the release moved by 0.5 ns. The lane holds the alignment to a window worked out from the launch, the reset release and the block latencies, and fails outside it. The model's predicted offset is not printed yet (not run).
    * - R2
      - The termination holds the receiver input at the replica's trip point, so receiver-to-replica mismatch is input offset and splits the two thresholds. A 40 mV offset on a 40 mV hysteresis reads 80 mV on one polarity and 0 mV on the other.
      - high
      - Each polarity is budgeted as a window: the weaker at least 1.5 times the wrong-polarity noise, the stronger at most 80 mV, worst of 30 samples. NMOS W x L of at least 0.5 um2 in receiver and replica, side by side.
-     - ``receiver`` prints ``set_mv``, ``reset_mv``, ``min_pulse_mv`` and ``immunity_mv``. The project row ``rx_immunity`` holds immunity at slow and fast over 30 samples. The model run with the worst clock-receiver sample waits for ``link_model``.
+     - ``receiver`` prints ``set_mv``, ``reset_mv``, ``min_pulse_mv`` and ``immunity_mv``. The project row ``rx_immunity`` holds immunity at slow and fast over 30 samples. The model run with the worst clock-receiver sample has not been run.
    * - R3
      - Every edge pushes vdd_tx x Cc of charge into the bias node, which a 10 pF decap turns into an 89 mV step at slow, half of a 180 mV pulse.
      - high
@@ -34,17 +34,17 @@ Plan review
      - The delay span exceeds one UI, so the pass map repeats or is cut. The midpoint of the first and last passing codes lands on a failing code for most skews.
      - high
      - The code is the centre of the longest bounded passing run, with an estimated centre for a cut eye (see the logic plan).
-     - Forced pass-map cases in the logic bench and the model at fast with the skew swept, under ``logic`` and ``link_model``.
+     - ``logic`` bench: the ``code_choice`` cases on forced maps (split at both ends, two full eyes, a run touching 63 only, three eyes, no common passing code) and the model case ``eye_position`` on the hand-written line, with the data moved against the clock in tenths of a UI. A model run at fast with the skew swept over one UI on measured parameters has not been run.
    * - R5
      - A delay-code write from 31 to 32 flips six bits that can resolve on different RX edges and apply code 0 for a word clock, leaving a runt clock phase. A dead forwarded clock stops every RX time-out.
      - high
      - Multi-bit fields cross with a hold-and-toggle handshake, the applied code steps one LSB per word clock, counters return as snapshots and an APB-clock watchdog flags a training without progress.
-     - ``delay_line`` with the code stepped while the clock runs prints the shortest clock phase. The synchroniser and dead-clock cases wait for ``logic``.
+     - ``delay_line`` with the code stepped while the clock runs prints the shortest clock phase. ``logic`` bench: the ``code_crossing`` cases with a synchroniser that resolves each bit a cycle early or late at random (no code move larger than one LSB), the ``watchdog`` cases and the model cases ``synchroniser`` and ``dead_clock``.
    * - R6
      - A slip that rotates one word passes a repeating alignment word and fails PRBS traffic. The PRBS checker passes a bit stuck at 0.
      - high
      - The slip selects bits from previous and current words, the checker sits after the slip and counts a run of 8 equal bits as an error, and the alignment pattern does not repeat every word.
-     - Slip and stuck-bit cases in the logic bench, under ``logic``.
+     - ``logic`` bench: the ``bit_slip`` cases for every slip 0 to 31 with PRBS after the slip, the checker on stuck-low and stuck-high bits, and the model case ``stuck_bit``.
    * - R7
      - Kit flops as samplers have 96 to 136 ps of setup plus hold at slow, against 40 ps budgeted.
      - high
@@ -69,7 +69,7 @@ Plan review
 Logic plan review
 -----------------
 
-The second review read the plan and the specification and found the first three rows. The logic plan was changed for them, and the changed plan was reviewed again with concrete cases worked through small models of the slip window, the marker and the code choice, which gave the remaining rows. The logic is not built, so every row is covered by a case under the ``logic`` key in ``signoff/pending``.
+The second review read the plan and the specification and found the first three rows. The logic plan was changed for them, and the changed plan was reviewed again with concrete cases worked through small models of the slip window, the marker and the code choice, which gave the remaining rows. Each row is covered by cases of the ``logic`` bench, which runs the Icarus and Verilator benches of ``tests/logic`` and the link model's closed-loop cases.
 
 .. list-table::
    :header-rows: 1
@@ -84,59 +84,194 @@ The second review read the plan and the specification and found the first three 
      - The compute die sends and the chiplet receives, with only data lines and the clock between them. With one logic top the pattern changes on cue in the model, but on two dies nothing tells the TX to leave PRBS7, so the slip search times out.
      - high
      - Two tops, ``tx_top`` and ``rx_top``, each with its own registers and joined only by the modelled lines. Firmware steps both ends and switches the TX pattern between the sweep and the slip search.
-     - ``logic_case_two_dies``
+     - ``logic`` bench: the link cases over ideal lines, the training-code cases and the model case ``two_dies``, in which firmware writes PRBS7, the alignment pattern and traffic to the TX port.
    * - L2
      - With slip 0 to 15 over one previous word, a bit whose frame starts at position 15 and a bit one UI later at position 0 of the next word both look aligned but leave in different word clocks.
      - high
      - A 48-bit window of two previous words and the current one, slip 0 to 31, slips set from one common snapshot. Skewed bits are tested at all sixteen divider start phases.
-     - ``logic_case_slip_window``
+     - ``logic`` bench: ``link_slip_window_all_phases`` (48 skew and start-phase cases) and the model case ``slip_window`` (all sixteen frame positions).
    * - L3
      - The applied code moves one LSB per word clock but settles for 16, so retraining from code 40 counts code 0 at code 24 and picks the centre of a false run.
      - high
      - The settle count starts only when the applied code equals its target, in the sweep and before the slip search. A retraining case starts from code 63.
-     - ``logic_case_settle``
+     - ``logic`` bench: ``sequencer_settle_from_63``, ``sequencer_settle_at_target`` and the model case ``settle``, which retrains from code 63.
    * - L4
      - A whole marker fits at window start 32 as well, so a first snapshot with every marker at 32 flags every bit as misaligned (about 4 % of skew and phase cases).
      - medium
      - A snapshot qualifies only when every live marker starts within 0 to 31.
-     - ``logic_case_slip_window``
+     - ``logic`` bench: ``link_slip_window_all_phases`` and the model case ``slip_window``.
    * - L5
      - A pattern that repeats every 32 UI lets a lagging bit take its previous marker and arrive 32 UI early with no flag.
      - medium
      - Fill, marker, fill: the pattern repeats every 48 UI exactly, with the marker unique among its cyclic shifts.
-     - ``logic_case_slip_window``
+     - ``logic`` bench: ``link_slip_window_all_phases`` and the model case ``slip_window``.
    * - L6
      - A marker that PRBS7 can contain lets a TX that never switches give a silent wrong slip when few bits are live.
      - medium
      - The marker holds a run of eight equal bits, which PRBS7 never has.
-     - ``logic_case_two_dies``
+     - ``logic`` bench: ``link_tx_stuck_in_prbs7``, ``link_one_live_bit_on_prbs7`` and the model case ``two_dies``.
    * - L7
      - One bit error in a fill word can place a false marker.
      - low
      - At least three bits of distance between the marker and every other shift, and the slips are confirmed one period later.
-     - ``logic_case_slip_window``
+     - ``logic`` bench: ``link_bit_errors_during_search``.
    * - L8
      - The plan's second code rule (half a UI from the failing run) can never fire, because two edges of the same kind always enclose a bounded run, so every cut eye fell to the end-run rule, 105 ps from the eye edge in the worst phase at fast.
      - medium
      - The second rule is dropped. A cut eye's code is placed in the longer end run at the mean of its two bounds from the failing run, and a status bit marks the estimate.
-     - ``logic_case_code_choice``
+     - ``logic`` bench: the ``code_choice`` cases on forced maps, the sequencer's estimated-centre case and the model case ``eye_position``.
    * - L9
      - The maps of several bits and the empty cases were undefined: two live bits with no common passing code, or no live bit at all, finished training without a failure.
      - low
      - The code is chosen on the AND of the live bits' maps. An empty map or no live bit is a training failure with its own status bit.
-     - ``logic_case_code_choice``
+     - ``logic`` bench: ``code_choice_no_passing_code`` and the sequencer's no-common-code, no-live-bit and dead-bit cases.
    * - L10
      - One live bit that never shows a marker makes the whole search time out with no bit named.
      - low
      - At the time-out every live bit whose marker was never seen is flagged.
-     - ``logic_case_slip_window``
+     - ``logic`` bench: ``link_one_bit_without_marker``.
    * - L11
      - The watchdog's limit and progress signal were not given, and a healthy sweep completes no phase for 17,598 word clocks.
      - low
      - A heartbeat toggled at each code step and slip snapshot, with a limit register on the APB clock.
-     - ``logic_case_dead_clock``
+     - ``logic`` bench: the ``watchdog`` cases and the model case ``dead_clock``.
    * - L12
      - A dead data bit with a live clock is only flagged at the end of the sweep and never times out, which the dead-lane case asks for.
      - low
      - The bench's dead-lane cases end on a time-out: a dead forwarded clock by the watchdog and a TX stuck in PRBS7 by the slip time-out.
-     - ``logic_case_dead_clock``
+     - ``logic`` bench: ``link_tx_stuck_in_prbs7``, ``firmware_dead_clock`` and the model cases ``dead_clock`` and ``two_dies``, which both must read their flag back for ``dead_lane_flag`` to be 1.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read against the specification and the plan once it passed PRBS7 at every corner. Each row below is a gap that the reading showed, with its repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The receiver's second stage is a Schmitt stage, not the specified cross-coupled latch. Its drive pair conducts in both states and its operating point rests at mid-rail, so the lane discards its first words.
+     - high
+     - Two cross-coupled inverters, set and reset by a ratioed pair gated by the input stage with rppd source degeneration, sized to overpower the latch. A nodeset in the block starts the operating point with the output low.
+     - ``receiver`` with 30 samples at slow (worst 66.7 mV, immunity 53.4 mV), fast (immunity 36.6 mV) and typical. The lane at every corner in ``signoff run``.
+   * - C2
+     - The RX divider drives one deserializer, but sixteen hang on it. With their load at slow every capture lands after the sampler's next launching edge (worst slack -491 ps).
+     - high
+     - Three-stage outputs skewed toward the capturing edge and wider flop slaves. ``blocks/slice.sp`` loads phase0, phase1 and the word clock with fifteen more deserializers and the tree wire.
+     - ``make capture`` at three corners (worst slack at slow +69 ps against the launching edge). The lane at every corner.
+   * - C3
+     - The TX die has no clock buffer. The bench source drove the muxes and the divider, and the energy row left out the TX clock tree.
+     - high
+     - ``tx_clock_buffer``, four stages for seventeen muxes, the divider and the tree wire, counted in the TX supply.
+     - The lane at every corner, whose energy now holds the buffer. Duty error at the clock driver -2.2, -6.1 and -4.6 ps at typical, slow and fast (TX-only deck, schematic).
+   * - C4
+     - The phase rule ignores the sampler's aperture centre and the falling edge that times the odd sampler and the divider, and that edge's steps are never held to a figure.
+     - medium
+     - The falling edge's smallest and largest steps are printed and held by project rows. The code comes from training on the model, which reads the measured aperture centre and both edges of the delay line.
+     - ``delay_line`` rows ``delay_fall_monotonic`` and ``delay_fall_step``. The ``model`` and ``lane`` benches.
+   * - C5
+     - The receiver bench counts a set that arrives up to 1.2 ns after the pulse, and reads 0 mV for a latch that ends in the pulse's state with no pulse, which passes the 80 mV row. Its tests skip without ngspice.
+     - high
+     - A set must cross mid-rail within one UI of the pad peak and hold. An output in the pulse's state with no pulse fails the bench with no figure. A missing ngspice fails the tests.
+     - ``tests/test_receiver_bench.py`` on behavioural stand-ins: a set 300 ps after the pulse counts at its known threshold, one 700 ps after does not, and an inverted, a stuck-low and an always-set receiver each fail the bench.
+   * - C6
+     - The ``delay_line`` bench's operating point converged only by ngspice's transient fallback.
+     - medium
+     - The RX divider's dynamic nodes, which floated with clock_b stopped, each have a weak latch.
+     - ``delay_line`` at three corners: every operating point converges at dynamic gmin stepping, with no source stepping or transient operating point.
+   * - T1
+     - The lane deck check accepts ideal sources on IP nets, a missing channel, rotated channel ports and a behavioural receiver defined ahead of the real one by a ``.lib`` line.
+     - high
+     - The top level is checked against the exact list of elements and ports, each bench source only onto its own slice input, libraries only from the kit, and a redefinition warning voids the run. The prerun deck is checked too.
+     - ``tests/test_lane_deck.py`` with the five planted decks in ``tests/cases/deck``, and ``tests/check_lane_deck.py`` on the decks that sign-off simulated.
+   * - T2
+     - The compare accepts any phase of PRBS7, and the neighbours' streams are shifts of the victim's.
+     - high
+     - The neighbours run PRBS9 and PRBS15, and the alignment must lie within a window worked out from the launch, the reset release and the block latencies.
+     - ``tests/test_prbs.py`` and the lane, which fails outside its window.
+   * - T3
+     - ``lane.analyse`` has no known-answer test: the eye read on the clock, a doubled bit rate or a missing RX supply pass the suite.
+     - high
+     - A synthetic ``lane.dat`` with known jitter, unequal supplies and one flipped bit.
+     - ``tests/test_lane_figures.py``.
+   * - T4
+     - The ``delay_line`` bench's figures and the receiver bench's set-time bound have no known-answer test.
+     - medium
+     - The real decks on stand-ins with known delays and thresholds, and planted bugs (half span, flipped step sign, falling edge timed as rising).
+     - ``tests/test_delay_line_bench.py`` and ``tests/test_receiver_bench.py``.
+   * - T5
+     - ``make check`` and ``make plots`` do no set-up on a fresh machine.
+     - medium
+     - The Makefile builds ``build/venv`` from ``requirements.txt``, and ``.ci/run`` installs only system packages.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - T6
+     - The receiver bench's tests skip where ngspice is missing.
+     - medium
+     - They fail.
+     - ``tests/test_receiver_bench.py``.
+   * - T7
+     - CI time: the lane's delay table ran the code-step transients it never reads, the lane simulated more words than the compare needs, and two benches built their own aggressors.
+     - medium
+     - The delay table runs alone (``code_step`` = 0) inside the block runs, the lane simulates 175 bits for 144 compared, and one builder serves the lane, channel and termination benches.
+     - CI time in the README.
+   * - T8
+     - The aggressors were aligned to the victim by a fixed 60 ps estimate, 27 to 93 ps off the measured mux delay.
+     - low
+     - The lane measures the mux delay and starts the neighbours with the victim at the driver inputs. The model sweeps the aggressor phase.
+     - ``pulselane_model train --sweep-aggressor 10``: on the hand-written line the worst alignment is the neighbours 350 ps late, with a lane eye of 0.933 UI and a traffic margin of 0.760 UI against 0.944 and 0.780 UI in step.
+
+Logic and model implementation
+------------------------------
+
+These rows were found while the logic and the link model were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The divided logic clock sampled a word-clock register launched on the same edge, which simulation and silicon after hold fixing resolve differently.
+     - high
+     - The gearbox loads on the falling edge of the logic clock, half a period from every logic-clock edge.
+     - The ``link`` and ``firmware`` cases of the ``logic`` bench. The flow's hold check is not built.
+   * - M2
+     - A status read just after a command was taken could show the previous phase as done.
+     - high
+     - The tag of the last accepted command travels in the status bundle, and PENDING stays set until it matches the last command written.
+     - Every command poll in the ``logic`` bench.
+   * - M3
+     - A heartbeat that toggles faster than the APB clock can alias to a constant at an exact clock ratio.
+     - medium
+     - Progress events are merged into one toggle a status bundle.
+     - ``watchdog_quiet_on_healthy_sweep``.
+   * - M4
+     - A reset of one die's side alone could run a command a second time.
+     - low
+     - A crossing ignores requests for four clocks after its own reset.
+     - None. Not tested.
+   * - M5
+     - With one AND map of the live bits, a dead bit empties the map and the sweep fails.
+     - low
+     - The training code sweeps again without the flagged bits, about 35,000 word clocks in all, within the 50,000 limit.
+     - ``sequencer_dead_bit``, ``firmware_dead_bit_left_out`` and the model cases ``stuck_bit`` and ``dead_lane``.
+   * - M6
+     - The training code's second sweep clears ``RX_DEAD``, so a dead bit left out reads 0 there after training.
+     - medium
+     - None in the logic yet. ``pl_result.dead_mask`` keeps the bits, and the model cases check the flag as the training code read it.
+     - Model cases ``stuck_bit`` and ``dead_lane``.
+   * - M7
+     - With the eye cut at both ends of the code range, the estimated centre sits 133 ps from one wall of a 412 ps eye.
+     - information
+     - None. The estimate keeps at least a quarter of the eye on each side.
+     - Model case ``eye_position``.

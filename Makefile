@@ -45,9 +45,11 @@ termination: $(STAMP)
 aperture: $(STAMP)
 	$(PYTHON) benches/sampler_aperture.py --corner slow --out $(RUNS)/aperture_slow
 
-PYTHON := $(CURDIR)/$(VENV)/bin/python3
+capture: $(STAMP)
+	$(PYTHON) benches/capture.py --corner $(CORNER) --out $(RUNS)/capture_$(CORNER)
 
-.PHONY: check test signoff lane channel termination aperture capture model-parameters lane-reset-shift plots venv clean model
+model-parameters: $(STAMP)
+	$(PYTHON) benches/model.py --params-only --corner $(CORNER) --out $(RUNS)/model_$(CORNER)
 
 lane-reset-shift: $(RUNS)/lane_reset_0/lane.dat $(RUNS)/lane_reset_500ps/lane.dat
 	@grep -H -E "^(errors|bits|alignment_bits|delay_code) =" $(RUNS)/lane_reset_0/lane.out $(RUNS)/lane_reset_500ps/lane.out

@@ -2,15 +2,18 @@
 
 iglpulselane is a capacitively coupled die-to-die data slice in IHP SG13G2 1.2 V CMOS, delivered as hard IP. Sixteen data bits and one forwarded half-rate clock run at 2 Gb/s each across a 20 mm organic package trace between a compute die and its I/O chiplet. Each bit leaves the TX die through a series cap_cmim of about 1 pF, so the line carries edge pulses and no DC current flows between the two supply and ground domains. At the RX die a 50 ohm rppd termination to a decoupled replica of the receiver's trip point absorbs the pulse, and a self-biased inverter followed by a cross-coupled latch with hysteresis restores NRZ. The forwarded 1 GHz clock crosses an identical driver, channel, termination and receiver, then a 6-bit switched-load delay line, and clocks half-rate sense-amplifier samplers.
 
-The slice is one data bit with the whole clock path. Every block is a hand-written transistor subcircuit in `blocks/`, and `blocks/slice.sp` joins them.
+The slice is one data bit with the whole clock path. Every block is a hand-written transistor subcircuit in `blocks/`, and `blocks/slice.sp` joins them. The logic of both dies is synthesisable SystemVerilog in `rtl/` (`tx_top` and `rx_top`, each with its own APB register port), the client's C training code is in `firmware/`, and `model/` holds the bit-by-bit C++ link model that runs the Verilated logic and the training code over lines whose parameters come from the blocks' own runs at each corner.
 
 ```
 TX die (vdd_tx, vss_tx)                                         RX die (vdd, vss)
-word[7:0] 250 MHz                                               rx_termination (50 ohm to replica bias, 60 pF)
+APB (tx port)                                                                                       APB (rx port, client's sideband)
+ -> tx_top: registers, PRBS7, alignment pattern, traffic, 16:8 gearbox                             rx_top: 8:16 gearbox, bit slip, PRBS7 checker, training, registers, watchdog <-
+      | sixteen words[7:0] 250 MHz                                                                   ^ sixteen words[7:0] 250 MHz      | delay code[5:0]
  -> serializer_8to2 -> mux_2to1 -> tx_driver --Cc-- pad == 20 mm trace == pad -> pulse_receiver -> sampler -> deserializer_2to8 -> word[7:0]
         ^ 500/250 MHz      ^ 1 GHz                        two neighbours         | NRZ               ^ clock, clock_b   ^ phase0/1, word clock
- tx_clock_divider <- 1 GHz                                                       |                    |                  |
+ tx_clock_divider <- tx_clock_buffer <- 1 GHz                                    |                    |                  |
           mux_2to1 (1,0) -> tx_driver --Cc-- pad == clock trace == pad -> pulse_receiver -> delay_line -> clock_buffer -> rx_clock_divider (/4)
+                                                                                              ^ delay code from rx_top
 ```
 
 ## Results

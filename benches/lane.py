@@ -1,7 +1,8 @@
-"""Transistor lane bench: block runs, code choice, then the whole slice with PRBS7."""
+"""Transistor lane bench: the model bench's block runs and training, then the whole slice with
+PRBS7 at the trained code, compared with the link model on the same pattern."""
 
 import argparse
-import csv
+import importlib.util
 import math
 import os
 import sys
@@ -9,7 +10,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from pulselane import deckcheck, lane, measure, prbs, spice  # noqa: E402
+from pulselane import agreement, deckcheck, lane, measure, prbs, spice  # noqa: E402
+
+# loaded by path, so that the model's source folder can never stand in for it
+_spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).resolve().parent / "model.py")
+model_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_bench)
 
 ROOT = spice.ROOT
 PRERUN_STOP = 8e-9
@@ -24,23 +30,25 @@ COMPARE_WORDS = 18
 LEAST_BITS = 140
 SAMPLE_DELAY = lane.WORD_PERIOD / 2
 
+# a model edge more than half a UI from every transistor edge is a different bit's edge
+EDGE_TOLERANCE = lane.UI / 2
 
-def delay_table(header, netlist, folder):
-    """Delay from the delay-line input to the sampling clock at each code, this corner."""
-    deck = (ROOT / "benches" / "delay_line.sp").read_text()
-    title, body = deck.split("\n", 1)
-    text = "\n".join([title, f".include {header}", f".include {netlist}", body])
-    spice.run(text, folder, "delay_line")
-    table = folder / "delay_table.csv"
-    if not table.exists():
-        raise FileNotFoundError(table)
-    delays = {}
-    with open(table) as handle:
-        for row in csv.DictReader(handle):
-            delays[int(row["code"])] = float(row["rise_ps"]) * 1e-12
-    if sorted(delays) != list(range(lane.CODES)):
-        raise ValueError(f"{table}: codes {sorted(delays)} are not 0 to {lane.CODES - 1}")
-    return [delays[code] for code in range(lane.CODES)]
+
+def diagnostic(line):
+    # sign-off reads every name = value of the lane log as a lane figure
+    print(line.replace("=", " is "))
+
+
+def model_lines(text):
+    """The model's output for the lane log: its figures as 'model NAME VALUE', the rest as it came."""
+    lines = []
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        if equals and name.strip() and " " not in name.strip():
+            lines.append(f"model {name.strip()} {value.strip()}")
+        else:
+            lines.append(f"model: {line.replace('=', ' is ')}")
+    return lines
 
 
 def prerun(corner, code, header, netlist, folder):
@@ -77,11 +85,12 @@ def main():
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--reset-shift", type=float, default=0.0,
                         help="move the rx divider's reset release by this many seconds")
-    parser.add_argument("--code", type=int, default=None, help="delay code instead of the chosen one")
+    parser.add_argument("--code", type=int, default=None, choices=range(lane.CODES), metavar="CODE",
+                        help="delay code instead of the trained one, for hand runs")
     arguments = parser.parse_args()
 
     os.environ.setdefault("SIGNOFF_CORNER", arguments.corner)
-    folder = Path(arguments.out or ROOT / "build" / "runs" / f"lane_{arguments.corner}")
+    folder = Path(arguments.out or ROOT / "build" / "runs" / f"lane_{arguments.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corner = lane.corner_from_environment(arguments.corner)
     files = spice.environment_files()
@@ -89,15 +98,30 @@ def main():
         files = spice.corner_files(folder, corner.name)
     header, netlist = files
 
-    # block runs and the code
+    # the model bench's block runs and training at this corner
+    try:
+        model = model_bench.measure_and_train(corner, header, netlist, folder / "blocks", report=diagnostic)
+    except (model_bench.ModelError, *model_bench.BENCH_ERRORS) as error:
+        for line in model_lines(getattr(error, "stdout", "") + getattr(error, "stderr", "")):
+            print(line)
+        diagnostic(f"lane failed: model bench: {error}")
+        return 1
+    for line in model_lines(model.stdout + model.stderr):
+        print(line)
+    trained = model.figures.get("delay_code")
+    if trained is None or trained != int(trained) or not 0 <= trained < lane.CODES:
+        diagnostic(f"lane failed: the model gave no delay code (read {trained})")
+        return 1
+    if "eye_ui" not in model.figures:
+        print("lane failed: the model gave no eye width")
+        return 1
+    trained = int(trained)
     if arguments.code is None:
-        delays = delay_table(header, netlist, folder / "delay_line")
-        code, phase_error = lane.choose_code(delays)
-        print(f"delay code {code} chosen by the phase rule, phase error {phase_error * 1e12:.1f} ps")
-        print(f"code_delay_ps = {delays[code] * 1e12:.1f}")
+        code = trained
+        print(f"delay code {code} trained by the logic and the training code on the link model")
     else:
         code = arguments.code
-        print(f"delay code {code} given on the command line, not chosen")
+        print(f"delay code {code} given on the command line, the model trained code {trained}")
 
     first_word_edge, rx_edges, mux_delay = prerun(corner, code, header, netlist, folder / "prerun")
     period = (rx_edges[-1] - rx_edges[0]) / (len(rx_edges) - 1)
@@ -110,13 +134,17 @@ def main():
           f"{release * 1e9:.3f} ns, {where}")
     print(f"tx mux delay {mux_delay * 1e12:.1f} ps after the clock source edge")
 
-    # whole transistor deck, long enough for COMPARE_WORDS words after the start
+    # whole transistor deck on the lane pattern, long enough for COMPARE_WORDS words after the start
     launch = first_word_edge + lane.WORD_LAUNCH
     start = release + COMPARE_AFTER_WORDS * lane.WORD_PERIOD
     stop = start + COMPARE_WORDS * lane.WORD_PERIOD + SAMPLE_DELAY
-    words = math.ceil((stop - launch) / lane.WORD_PERIOD)
+    needed = math.ceil((stop - launch) / lane.WORD_PERIOD)
+    if needed > lane.LANE_WORDS:
+        print(f"lane failed: the compare needs {needed} words, the lane pattern holds {lane.LANE_WORDS}")
+        return 1
+    print(f"lane pattern {lane.LANE_WORDS} words, the run reaches word {needed}")
     victim_start = lane.launch_edge(first_word_edge) + mux_delay
-    bits = prbs.prbs7(words * lane.WORD_BITS, lane.VICTIM_SEED)
+    bits = model.pattern[0]
     plan = lane.LanePlan(corner, code, launch, release, stop, bits, victim_start)
     text = lane.lane_deck(plan, header, netlist)
     log = spice.run(text, folder, "lane", check=deckcheck.check_lane_deck)
@@ -129,7 +157,6 @@ def main():
     print(f"alignment_bits = {result.offset}")
     print(f"alignment window {window[0]} to {window[1] % prbs.PERIOD} bits, from the launch, the reset release "
           f"and the block latencies")
-    print("alignment predicted by the link model: not available, the model is not built yet")
     print(f"eye_ui = {result.eye_ui:.4f}")
     print(f"tx_power_mw = {result.tx_power * 1e3:.3f}")
     print(f"rx_power_mw = {result.rx_power * 1e3:.3f}")
@@ -147,9 +174,47 @@ def main():
         failures.append(f"alignment {result.offset} lies outside the window {window[0]} to "
                         f"{window[1] % prbs.PERIOD}, "
                         f"so the compare did not lock onto the victim's own stream")
+
+    # model against transistors on the same pattern
+    print(f"eye_error_pct = {agreement.eye_error_pct(model.figures['eye_ui'], result.eye_ui):.2f}")
+    print(f"model eye {model.figures['eye_ui']:.4f} UI from 16 UI to the end of the pattern, "
+          f"transistor eye {result.eye_ui:.4f} UI over the compared span")
+    try:
+        print(edge_timing(model, plan, result))
+    except (ValueError, FileNotFoundError) as error:
+        failures.append(f"edge timing: {error}")
+
     for failure in failures:
-        print(f"lane failed: {failure}")
+        diagnostic(f"lane failed: {failure}")
     return 1 if failures else 0
+
+
+def edge_timing(model, plan, result):
+    """Report lines of the model's latch-output edges against the transistor lane's data_nrz.
+
+    Both are timed from the victim's first edge at the driver input: on
+    transistors its measured 50 % crossing, in the model the time at which the
+    model places that edge.
+    """
+    model_edges = agreement.read_model_edges(model.output / "lane_edges.csv")
+    origin = agreement.model_origin(plan.sent_bits, lane.UI, model.values["tx_duty_error_ps"] * 1e-12)
+    model_edges = [(moment - origin, sign) for moment, sign in model_edges]
+    transistor_edges = [(moment - result.victim_edge, sign) for moment, sign in result.crossings]
+    start, stop = (moment - result.victim_edge for moment in result.window)
+    pairs = agreement.match_edges(model_edges, transistor_edges, start, stop, EDGE_TOLERANCE)
+    mean, signed, largest = agreement.edge_errors(pairs)
+    inside = [moment for moment, _ in model_edges if start <= moment <= stop]
+    width, _ = measure.eye_width(inside, lane.UI)
+    return "\n".join([
+        f"victim's first edge at the driver input {result.victim_edge * 1e9:.4f} ns, "
+        f"{(result.victim_edge - plan.victim_start - agreement.first_edge_bit(plan.sent_bits) * lane.UI) * 1e12:.1f} ps "
+        f"from the prerun's estimate; the common time origin of the edges below",
+        f"edges compared {len(pairs)} from {start * 1e9:.3f} to {stop * 1e9:.3f} ns after that edge",
+        f"edge_error_ps = {mean * 1e12:.2f}",
+        f"edge error mean signed {signed * 1e12:.2f} ps (model later than transistors if positive), "
+        f"largest {largest * 1e12:.2f} ps",
+        f"model eye over the compared span {width / lane.UI:.4f} UI",
+    ])
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ import os
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,7 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import sampler_aperture  # noqa: E402
-from pulselane import blockruns, lane, spice  # noqa: E402
+from pulselane import blockruns, lane, spice, testbench  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "pulselane_model"
 PARAMETERS = "parameters.txt"
@@ -144,7 +145,7 @@ def describe(corner, front, delay, pattern):
     lines.append(f"clock duty error {1e12 * duty['clock_duty']:.2f} ps (falling edges late against half a period)")
     lines.append(f"mux delay {1e12 * duty['mux_delay']:.1f} ps from the clock source to the mux output, "
                  f"edges {1e12 * duty['mux_edge']:.1f} ps from 10 to 90 %, driver inputs of the edge run "
-                 f"{0.8e12 * lane.AGGRESSOR_EDGE:.1f} ps through {lane.AGGRESSOR_SOURCE_OHMS} ohm")
+                 f"{0.8e12 * testbench.AGGRESSOR_EDGE:.1f} ps through {testbench.AGGRESSOR_SOURCE_OHMS} ohm")
     lines.append(f"receiver set threshold {receiver['set_mv']:.1f} mV, reset threshold {receiver['reset_mv']:.1f} mV "
                  f"(resolution {receiver['resolution_mv'][1]:.2f} and {receiver['resolution_mv'][-1]:.2f} mV)")
     for overdrive, rise, fall in zip(receiver["overdrive_mv"], receiver["delay_rise_ps"], receiver["delay_fall_ps"]):
@@ -159,17 +160,16 @@ def describe(corner, front, delay, pattern):
                      f"hold {windows[(case, 'hold')]:.1f} ps")
     centre, width, setup, hold = blockruns.aperture(windows)
     lines.append(f"aperture centre {centre:.1f} ps after the clock edge, width {width:.1f} ps")
-    victim, left, right, offset = pattern
+    victim, left, right, delay_ps = pattern
     lines.append(f"lane pattern {len(victim)} victim bits, {len(left)} and {len(right)} neighbour bits, "
-                 f"neighbours {1e12 * offset:.1f} ps after the victim; the whole-bit part of the lane's "
-                 f"alignment is not known here and is taken as zero")
+                 f"neighbours {delay_ps:.1f} ps after the victim at the driver inputs")
     return lines
 
 
 def parameters(front, delay, pattern):
     edges, receiver, duty = front["edges"], front["receiver"], front["duty"]
     centre, width, _, _ = blockruns.aperture(front["windows"])
-    victim, left, right, offset = pattern
+    victim, left, right, delay_ps = pattern
     values = {
         "ui_ps": blockruns.UI_PS,
         "response_step_ps": blockruns.STEP_PS,
@@ -186,13 +186,98 @@ def parameters(front, delay, pattern):
         "delay_fall_ps": delay["fall"],
         "aperture_centre_ps": centre,
         "aperture_width_ps": width,
-        "lane_aggressor_delay_ps": 1e12 * offset,
+        "lane_aggressor_delay_ps": delay_ps,
         "lane_victim_bits": victim,
         "lane_left_bits": left,
         "lane_right_bits": right,
     }
     values.update(edges["responses"])
     return values
+
+
+# the bench's steps, shared with the lane bench
+
+BENCH_ERRORS = (spice.SimulationError, blockruns.BlockRunError, sampler_aperture.BenchError, ValueError,
+                FileNotFoundError)
+
+
+class ModelError(RuntimeError):
+    def __init__(self, message, stdout="", stderr=""):
+        super().__init__(message)
+        self.stdout = stdout
+        self.stderr = stderr
+
+
+@dataclass
+class BenchRun:
+    parameters: Path
+    values: dict
+    pattern: tuple
+    costs: dict
+    output: Path = None
+    figures: dict = field(default_factory=dict)
+    stdout: str = ""
+    stderr: str = ""
+
+
+def read_figures(text):
+    """The name = value lines of the model's output as numbers; anything else there is a diagnostic."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        name, equals, value = line.partition("=")
+        if not equals:
+            continue
+        name = name.strip()
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise ModelError(f"model output line {number} '{line}' is not name = number") from None
+    return figures
+
+
+def train(path, folder):
+    """pulselane_model train on the parameter file, its figures and its output."""
+    if not MODEL.exists():
+        raise ModelError(f"{MODEL.relative_to(ROOT)} is missing, build it with 'make model'")
+    output = Path(folder) / "model"
+    result = subprocess.run([str(MODEL), "train", "--parameters", str(path), "--out", str(output)],
+                            capture_output=True, text=True)
+    return output, result
+
+
+def measure_and_train(corner, header, netlist, folder, jobs=2, report=print, model=True):
+    """Block runs at the corner, the parameter file and, if model, the model's training run.
+
+    Every line for the log goes through report. The model's own output is
+    returned, not reported, so that each caller decides how its figures print.
+    """
+    folder = Path(folder)
+    front, delay = run_blocks(corner, header, netlist, folder, jobs)
+    pattern = lane.lane_pattern(lane.LANE_BITS)
+    for line in describe(corner, front, delay, pattern):
+        report(line)
+    path = folder / PARAMETERS
+    values = parameters(front, delay, pattern)
+    blockruns.write_parameters(path, values, [
+        f"block runs at {corner.name}, schematic blocks with the kit's corner models",
+        f"lane pattern of {len(pattern[0])} bits, as the transistor lane sends it",
+    ])
+    costs = {**front["costs"], **delay["costs"]}
+    for name, seconds in costs.items():
+        report(f"cpu {name} {seconds:.1f} s")
+    report(f"cpu block runs {sum(costs.values()):.1f} s in all")
+    report(f"parameter file {path}")
+    run = BenchRun(path, values, pattern, costs)
+    if not model:
+        return run
+
+    run.output, result = train(path, folder)
+    run.stdout, run.stderr = result.stdout, result.stderr
+    if result.returncode != 0:
+        last = (result.stderr.strip().splitlines() or ["no message"])[-1]
+        raise ModelError(f"the model exited {result.returncode}: {last}", result.stdout, result.stderr)
+    run.figures = read_figures(result.stdout)
+    return run
 
 
 def main(argv=None):
@@ -216,40 +301,18 @@ def main(argv=None):
         return 1
     folder = Path(args.out or ROOT / "build" / "runs" / f"model_{corner.name}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    files = spice.environment_files() or spice.corner_files(folder, corner.name)
-    header, netlist = files
+    header, netlist = spice.environment_files() or spice.corner_files(folder, corner.name)
 
     try:
-        front, delay = run_blocks(corner, header, netlist, folder, args.jobs)
-        pattern = blockruns.lane_pattern(front["duty"]["mux_delay"])
-        for line in describe(corner, front, delay, pattern):
-            print(line)
-        path = folder / PARAMETERS
-        blockruns.write_parameters(path, parameters(front, delay, pattern), [
-            f"block runs at {corner.name}, schematic blocks with the kit's corner models",
-            "the lane's whole-bit neighbour alignment is taken as zero",
-        ])
-    except (spice.SimulationError, blockruns.BlockRunError, sampler_aperture.BenchError, ValueError,
-            FileNotFoundError) as error:
+        run = measure_and_train(corner, header, netlist, folder, args.jobs, model=not args.params_only)
+    except (ModelError, *BENCH_ERRORS) as error:
+        sys.stdout.write(getattr(error, "stdout", ""))
+        sys.stderr.write(getattr(error, "stderr", ""))
         # sign-off reads any name = value in the log as a figure
         print(f"model bench failed: {str(error).replace('=', ' is ')}", file=sys.stderr)
         return 1
-
-    costs = {**front["costs"], **delay["costs"]}
-    for name, seconds in costs.items():
-        print(f"cpu {name} {seconds:.1f} s")
-    print(f"cpu block runs {sum(costs.values()):.1f} s in all")
-    print(f"parameter file {path}")
-    if args.params_only:
-        return 0
-
-    result = subprocess.run([str(MODEL), "train", "--parameters", str(path), "--out", str(folder / "model")],
-                            capture_output=True, text=True)
-    sys.stdout.write(result.stdout)
-    sys.stderr.write(result.stderr)
-    if result.returncode != 0:
-        print(f"model bench failed: the model exited {result.returncode}", file=sys.stderr)
-        return 1
+    sys.stdout.write(run.stdout)
+    sys.stderr.write(run.stderr)
     return 0
 
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from pulselane import blockruns, lane, prbs
+from pulselane import blockruns, lane
 
 PS = 1e-12
 NS = 1e-9
@@ -376,17 +376,6 @@ def test_delay_table_with_a_missing_code_or_garbled_row_raises():
         blockruns.read_delay_table(table_text(lambda code: 1000, lambda code: "x"), LOG)
     with pytest.raises(ValueError):
         blockruns.read_delay_table(table_text(lambda code: 1000, lambda code: 1000), "no spacing here\n")
-
-
-# lane pattern
-
-def test_lane_pattern_follows_the_lane():
-    victim, left, right, offset = blockruns.lane_pattern(111 * PS)
-    assert victim == prbs.prbs7(blockruns.LANE_WORDS * lane.WORD_BITS, 0x7F)
-    assert left == prbs.prbs7(len(victim) + 8, lane.DATA_SEEDS["data_left"])
-    assert right == prbs.prbs7(len(victim) + 8, lane.DATA_SEEDS["data_right"])
-    assert left != right
-    assert offset == pytest.approx(lane.MUX_DELAY_ESTIMATE - 111 * PS)
 
 
 # parameter file

@@ -248,3 +248,44 @@ def test_clean_log_has_no_problem():
             "OSDI(debug) n.x1.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax\n"
             "Note: Simulation executed from .control section\n")
     assert spice.log_problem(text) is None
+
+
+def test_initial_condition_in_a_block_fails_and_a_nodeset_passes(tmp_path):
+    cells = spice.cells_text(list(deckcheck.blocks()))
+    assert ".nodeset" in cells
+    forced = cells.replace(".nodeset v(q)=0", ".ic v(q)=0", 1)
+    assert forced != cells
+    with pytest.raises(deckcheck.DeckError, match=r"\.ic"):
+        deckcheck.check_lane_deck(_deck(tmp_path, forced))
+
+
+def _pwl_edges(line):
+    values = re.search(r"PWL\((.*)\)", line).group(1).split()
+    times = [float(value) for value in values[0::2]]
+    levels = values[1::2]
+    return [(times[index] + times[index + 1]) / 2 for index in range(1, len(times) - 1)
+            if levels[index] != levels[index + 1]]
+
+
+def test_lane_pattern_is_what_the_deck_sends(tmp_path):
+    victim, left, right, delay_ps = lane.lane_pattern(lane.LANE_BITS)
+    assert victim == prbs.prbs7(lane.LANE_BITS, 0x7F)
+    assert left == prbs.prbs(9, lane.LANE_BITS, 0x1FF)
+    assert right == prbs.prbs(15, lane.LANE_BITS, 0x7FFF)
+    assert delay_ps == 0
+
+    corner = lane.Corner("typical", 1.2, 1.2, 0.0, 25)
+    start = 3.3e-9
+    plan = lane.LanePlan(corner, 20, 1e-9, 9.5e-9, 100e-9, victim, start)
+    lines = lane.lane_deck(plan, tmp_path / "header.spice", tmp_path / "cells.spice").splitlines()
+    for name, bits in (("data_left", left), ("data_right", right)):
+        line = next(text for text in lines if text.startswith(f"v{name} "))
+        expected = [start + delay_ps * 1e-12 + index * lane.UI for index in range(1, len(bits))
+                    if bits[index] != bits[index - 1]]
+        assert _pwl_edges(line)[:len(expected)] == pytest.approx(expected, abs=1e-15)
+    for bit in range(lane.WORD_BITS):
+        line = next(text for text in lines if text.startswith(f"vword{bit} "))
+        column = victim[bit::lane.WORD_BITS]
+        expected = [1e-9 + index * lane.WORD_PERIOD for index in range(1, len(column))
+                    if column[index] != column[index - 1]]
+        assert _pwl_edges(line) == pytest.approx(expected, abs=1e-15)

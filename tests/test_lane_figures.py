@@ -26,6 +26,9 @@ DATA_PHASE = 137e-12
 JITTER = 30e-12
 CLOCK_PHASE = 300e-12
 
+# the victim's first edge at the driver input: bit 6 of the PRBS7, victim_start at zero
+VICTIM_EDGE = 6 * UI + 17e-12
+
 TX_CURRENT = -3e-3
 RX_CURRENT = -5e-3
 
@@ -75,6 +78,7 @@ def _waveforms():
     ripple = 1e-3 * np.sin(2 * math.pi * time / WORD)
     waves = {
         "v(xslice.data_nrz)": VDD * _levels(time, data_edges, 0),
+        "v(xslice.data_line)": VDD_TX * _levels(time, [VICTIM_EDGE, VICTIM_EDGE + UI], 0),
         "v(xslice.clock_nrz)": VDD * _levels(time, clock_nrz_edges, 0),
         "v(xslice.clock)": VDD * _levels(time, clock_nrz_edges, 1),
         "v(rx_word_clock)": VDD * _levels(time, clock_edges, 0),
@@ -126,6 +130,21 @@ def test_errors_bits_and_alignment(result):
 def test_eye_is_read_on_the_data_latch(result):
     assert result.eye_ui == pytest.approx((UI - 2 * JITTER) / UI, abs=1e-3)
     assert result.eye_phase == pytest.approx((DATA_PHASE + UI / 2) % UI, abs=1e-12)
+
+
+def test_data_edges_of_the_eye_span_keep_their_direction(result):
+    start, stop = result.window
+    assert stop - start > 100 * UI
+    edges = [(DATA_PHASE + index * UI + (JITTER if index % 2 == 0 else -JITTER), 1 if index % 2 else -1)
+             for index in range(1, int((STOP - 1e-9) / UI))]
+    expected = [(moment, sign) for moment, sign in edges if start <= moment <= stop]
+    assert [sign for _, sign in result.crossings] == [sign for _, sign in expected]
+    assert [moment for moment, _ in result.crossings] == pytest.approx([moment for moment, _ in expected],
+                                                                       abs=1e-13)
+
+
+def test_victim_edge_is_the_driver_input_crossing(result):
+    assert result.victim_edge == pytest.approx(VICTIM_EDGE, abs=1e-13)
 
 
 def test_power_of_each_supply_and_energy(result):

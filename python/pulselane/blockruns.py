@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lane, measure, prbs, sources, spice
+from . import lane, measure, sources, spice, testbench
 
 UI = lane.UI
 UI_PS = 500
@@ -255,27 +255,6 @@ def read_delay_table(table_text, log_text):
     return rise, corrected, lag
 
 
-# lane pattern
-
-LANE_WORDS = 27
-
-
-def lane_pattern(mux_delay):
-    """The transistor lane's victim and neighbour bits and the neighbours' offset in seconds.
-
-    The lane starts the neighbours' first bit at the first tx clock edge plus
-    MUX_DELAY_ESTIMATE, on the grid of the victim's bits at the mux output, so
-    the offset is the estimate less the measured mux delay plus a whole number
-    of bits that the lane bench learns only from its prerun. That whole number
-    is taken as zero here.
-    """
-    victim = prbs.prbs7(LANE_WORDS * lane.WORD_BITS, lane.DATA_SEEDS["data"])
-    count = len(victim) + 8
-    left = prbs.prbs7(count, lane.DATA_SEEDS["data_left"])
-    right = prbs.prbs7(count, lane.DATA_SEEDS["data_right"])
-    return victim, left, right, lane.MUX_DELAY_ESTIMATE - mux_delay
-
-
 # parameter file
 
 FIELDS = (
@@ -392,10 +371,7 @@ vsupply_rx vdd 0 {vdd}
 
 
 def _driver_input(name, bits):
-    pwl = sources.pwl_text(bits, UI, lane.AGGRESSOR_EDGE, 0, "{vdd_tx}")
-    return (f"v{name} {name}_source vss_tx {pwl}\n"
-            f"r{name} {name}_source {name}_input {lane.AGGRESSOR_SOURCE_OHMS}\n"
-            f"x{name}_driver {name}_input {name}_tx vdd_tx vss_tx tx_driver\n")
+    return testbench.driven_line(name, f"{name}_tx", bits, 0.0)
 
 
 def _rx_pad(name):

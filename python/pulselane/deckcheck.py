@@ -20,7 +20,8 @@ KIT_CELL = re.compile(r"^sg13g2_[a-z0-9_]+$")
 CHANNEL_ELEMENTS = set("rlck")
 CHANNEL = "package_trace"
 
-DOT_COMMANDS = {".param", ".option", ".options", ".tran", ".temp", ".end", ".title"}
+# a nodeset only picks the operating point of a bistable block (the receiver's latch) and adds no element
+DOT_COMMANDS = {".param", ".option", ".options", ".tran", ".temp", ".end", ".title", ".nodeset"}
 CONTROL_COMMANDS = {"run", "rusage", "wrdata", "set", "echo", "print"}
 
 WORD_BITS = 8

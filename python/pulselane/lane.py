@@ -1,4 +1,4 @@
-"""The transistor lane: block runs, code choice, the whole deck and its figures."""
+"""The transistor lane: its pattern, the whole deck and its figures."""
 
 import math
 import os
@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import measure, prbs, sources, spice, testbench
+from . import agreement, measure, prbs, sources, spice, testbench
 
 UI = 500e-12
 BITRATE = 1.0 / UI
@@ -32,6 +32,11 @@ LANE_AGGRESSOR_DELAY = 0.0
 # the neighbours run PRBS of other polynomials, so that no shift of the victim's PRBS7
 # matches a neighbour's stream and the compare cannot lock onto a wrong line
 VICTIM_SEED = 0x7F
+
+# words the lane sends, fixed so that the link model's block runs can write the same pattern
+# before the lane's prerun; the compare needs about 22 at every corner
+LANE_WORDS = 24
+LANE_BITS = LANE_WORDS * WORD_BITS
 NEIGHBOUR_STREAMS = {"data_left": (9, 0x1FF), "data_right": (15, 0x7FFF),
                      "clock_left": (9, 0x0F3), "clock_right": (15, 0x2B6D)}
 
@@ -73,35 +78,6 @@ def corner_from_environment(default="typical"):
 def wrap(value, period):
     """value folded into [-period/2, period/2)."""
     return (value + period / 2) % period - period / 2
-
-
-def choose_code(delays, centre=0.0, ui=UI):
-    """Delay code that puts the sampling edge in the middle of the data eye.
-
-    Data and clock pulses cross the same mux, driver, channel, termination and
-    receiver, so a data edge and a clock edge leave the two receivers together.
-    With D(c) the delay from the delay-line input to the sampling clock at code c,
-    and the sampler's aperture centred `centre` after its clock edge, the phase
-    error of code c is
-
-        e(c) = wrap(D(c) + centre - ui/2, ui)
-
-    Every code with |e(c)| within half a step of the smallest |e| is a candidate,
-    and the candidate nearest the middle of the code range is chosen, so that the
-    code keeps room to move both ways. The link model replaces this choice with
-    the code that training finds.
-    """
-    delays = list(delays)
-    if len(delays) != CODES:
-        raise ValueError(f"{len(delays)} delays, expected {CODES}")
-    steps = [later - earlier for earlier, later in zip(delays, delays[1:])]
-    if min(steps) <= 0:
-        raise ValueError("delay table is not monotonic")
-    errors = [abs(wrap(delay + centre - ui / 2, ui)) for delay in delays]
-    tolerance = min(errors) + max(steps) / 2
-    candidates = [code for code in range(CODES) if errors[code] <= tolerance]
-    best = min(candidates, key=lambda code: (abs(code - (CODES - 1) / 2), errors[code]))
-    return best, wrap(delays[best] + centre - ui / 2, ui)
 
 
 def code_levels(code):
@@ -176,6 +152,7 @@ class LanePlan:
 
 PROBES = [
     ("data_nrz", "v(xslice.data_nrz)"),
+    ("data_line", "v(xslice.data_line)"),
     ("clock_nrz", "v(xslice.clock_nrz)"),
     ("sample_clock", "v(xslice.clock)"),
     ("rx_word_clock", "v(rx_word_clock)"),
@@ -255,6 +232,9 @@ class LaneResult:
     timepoints: int
     cpu_seconds: float
     simulated_bits: int
+    window: tuple = (0.0, 0.0)
+    crossings: list = field(default_factory=list)
+    victim_edge: float = 0.0
 
 
 def alignment_window(victim_start, divider_edge, words_after_release):
@@ -333,9 +313,15 @@ def analyse(plan, data_path, log_text, pattern, start, sample_delay):
     # latch-output eye over the span of the compared bits, from two words before the first read
     window_start = moments[0] - WORD_PERIOD * 2
     window_stop = moments[-1] - WORD_PERIOD / 2
-    crossings = [moment for moment, _ in measure.crossings(time, probes["data_nrz"], vdd / 2)
-                 if window_start <= moment <= window_stop]
-    width, phase = measure.eye_width(crossings, UI)
+    data_edges = [(moment, sign) for moment, sign in measure.crossings(time, probes["data_nrz"], vdd / 2)
+                  if window_start <= moment <= window_stop]
+    width, phase = measure.eye_width([moment for moment, _ in data_edges], UI)
+
+    # the victim's first edge at the driver input, the time origin shared with the link model
+    first = agreement.first_edge_bit(plan.sent_bits)
+    tx_middle = plan.corner.ground_shift + plan.corner.vdd_tx / 2
+    victim_edge = agreement.edge_near(measure.crossings(time, probes["data_line"], tx_middle),
+                                      plan.victim_start + first * UI, 1, UI / 2)
 
     # supply power over whole words
     power_stop = window_start + WORD_PERIOD * math.floor((window_stop - window_start) / WORD_PERIOD)
@@ -346,4 +332,5 @@ def analyse(plan, data_path, log_text, pattern, start, sample_delay):
     energy = measure.energy_per_bit(tx_power + rx_power, BITRATE)
     timepoints, seconds = measure.read_rusage(log_text)
     return LaneResult(errors, compared, offset, width / UI, phase, tx_power, rx_power, energy * 1e12,
-                      timepoints, seconds, int(round(plan.stop / UI)))
+                      timepoints, seconds, int(round(plan.stop / UI)), (window_start, window_stop),
+                      data_edges, victim_edge)

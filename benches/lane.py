@@ -12,9 +12,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from pulselane import agreement, deckcheck, lane, measure, prbs, spice  # noqa: E402
 
-# loaded by path, so that the model's source folder can never stand in for it
+# loaded by path, so that the model's source folder can never stand in for it, and registered
+# so that the block runs' worker processes find its functions by name
 _spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).resolve().parent / "model.py")
 model_bench = importlib.util.module_from_spec(_spec)
+sys.modules["model_bench"] = model_bench
 _spec.loader.exec_module(model_bench)
 
 ROOT = spice.ROOT

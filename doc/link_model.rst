@@ -121,6 +121,22 @@ Lane pattern and eye
 
 The lane pattern is the transistor lane's stimulus on one victim line: ``lane_victim_bits`` with ``lane_left_bits`` and ``lane_right_bits`` on its two neighbours, whose first bit edge is ``lane_aggressor_delay_ps`` after the victim's. It uses the same line and receiver model, with random jitter and skew off and the duty-cycle error on odd bits. The time origin is the driver input edge of the victim's first bit. The eye is measured as on the transistor lane: the latch-output crossings from 16 UI to the end of the victim's bits are folded modulo one UI and ``eye_ui`` is the widest span free of crossings.
 
+Agreement with the transistor lane
+----------------------------------
+
+The lane bench runs the model bench's block runs and training at its corner first, and then the whole transistor deck at the delay code that the logic trained on the model. Both simulate one lane pattern, defined once in the lane's Python package: 24 words (192 bits) of PRBS7 from seed 0x7F on the victim, PRBS9 (seed 0x1FF) on the left neighbour and PRBS15 (seed 0x7FFF) on the right, with the neighbours' edges in step with the victim's at the driver inputs (``lane_aggressor_delay_ps`` = 0). The lane bench prints two figures of agreement.
+
+=================  ==========================================================================================
+Figure             Definition
+=================  ==========================================================================================
+``eye_error_pct``  :math:`|E_{model} - E_{lane}| / E_{lane} \times 100`, with :math:`E` the ``eye_ui`` of each
+``edge_error_ps``  mean absolute difference of the latch-output edge times, model less transistors, edge by edge
+=================  ==========================================================================================
+
+Edge times share one origin, the 50 % crossing of the victim's first edge at the driver input. The victim's first six bits are zero, so this is the rising edge of bit 6. On transistors it is the crossing of the mux output (``data_line``) within half a UI of where the prerun places it. The model counts time from the nominal start of bit 0, so it places that edge at 6 UI, or at that bit's start plus ``tx_duty_error_ps`` if the first edge falls on an odd bit.
+
+The edges are compared over the span of the transistor eye, from two words before the first word read to half a word before the last. Every transistor edge in the span must have a model edge of its own direction within half a UI, and every model edge at least half a UI inside the span must be matched. A missing or extra edge fails the lane with the edge named. The mean signed error (positive where the model is late) and the largest error are printed beside ``edge_error_ps``. The model's ``eye_ui`` is taken from 16 UI to the end of the pattern, and the lane also prints the model's eye over the compared span.
+
 Aggressor phase sweep
 ---------------------
 

@@ -137,6 +137,25 @@ Edge times share one origin, the 50 % crossing of the victim's first edge at the
 
 The edges are compared over the span of the transistor eye, from two words before the first word read to half a word before the last. Every transistor edge in the span must have a model edge of its own direction within half a UI, and every model edge at least half a UI inside the span must be matched. A missing or extra edge fails the lane with the edge named. The mean signed error (positive where the model is late) and the largest error are printed beside ``edge_error_ps``. The model's ``eye_ui`` is taken from 16 UI to the end of the pattern, and the lane also prints the model's eye over the compared span.
 
+The lane bench was run through sign-off's single-bench simulation at slow and typical (schematic blocks, kit corner models, run folders ``build/signoff/lane.sim.lane/spec/lane/CORNER``). The fast corner was not run.
+
+==============================  ==========  ==========
+Figure                          slow        typical
+==============================  ==========  ==========
+``delay_code`` (trained)        25          35
+Model ``margin_ui``             0.727       0.773
+Model ``training_clocks``       17,594      17,581
+Model ``eye_ui``                0.908       0.944
+Transistor ``eye_ui``           0.921       0.954
+``eye_error_pct``               1.47        1.00
+``edge_error_ps``               23.1        14.2
+Mean signed edge error          -23.1 ps    -14.2 ps
+Largest edge error              -35.7 ps    -24.7 ps
+Transistor errors and bits      0 of 144    0 of 144
+==============================  ==========  ==========
+
+Every model edge comes before its transistor edge, so the eye widths agree while the edges do not. Two parts were separated on the lane's own waveforms. At the driver input the mux's falling edges on even bits are 11.6 ps (typical) and 14.5 ps (slow) later than its rising edges, and the odd bits' shift differs from ``tx_duty_error_ps``, which the duty run measures at the pad with its own select sources. The model places every victim edge at its nominal time and knows neither. The rest, 7 to 9 ps at typical and 10 to 15 ps at slow, lies between the driver input and the latch output.
+
 Aggressor phase sweep
 ---------------------
 

@@ -108,6 +108,6 @@ Sampler aperture centre / width, ps               24 / 12    29 / 18    19 / 10
 
 The wrong-polarity values are a precursor at the driver's switching (the rising response's at slow, the falling response's at typical and slow) or the undershoot after the pulse. The slow corner's data duty error comes mostly from rising edges (-20.4 ps against -8.9 ps on falling edges): odd bits start early at the pad where the mux selects them on the clock's fall.
 
-The lane's neighbours start on the grid of the victim's bits with the lane's fixed mux delay estimate of 60 ps, so against the victim's bits they lead by the mux delay less that estimate: 53.7, 93.3 and 27.1 ps at typical, slow and fast. The parameter file carries this offset and takes the whole-bit part of the lane's alignment as zero.
+The parameter file holds the lane pattern exactly as the transistor lane sends it: 192 victim bits and as many bits of each neighbour, with the neighbours' edges in step with the victim's at the driver inputs (``lane_aggressor_delay_ps`` = 0), because the lane places its neighbours from the victim's first bit as its prerun measures it.
 
-At slow the block runs take 68 CPU seconds without the delay line (edge run 9.7 s, five threshold runs 21.9 s, overdrive run 5.5 s, duty run 6.9 s, seven aperture runs 24.1 s), and ``benches/delay_line.sp`` takes 484 CPU seconds, most of it in the 64-code table. The bench runs the delay line in a second ngspice process beside the others.
+In the lane bench's runs through sign-off, the block runs took 577.5 CPU seconds at slow (498.9 s of them in the delay line) and 870.7 s at typical (789.0 s in the delay line). In an earlier run at slow the block runs took 68 CPU seconds without the delay line (edge run 9.7 s, five threshold runs 21.9 s, overdrive run 5.5 s, duty run 6.9 s, seven aperture runs 24.1 s), and ``benches/delay_line.sp`` takes 484 CPU seconds, most of it in the 64-code table. The bench runs the delay line in a second ngspice process beside the others.

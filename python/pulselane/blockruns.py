@@ -744,8 +744,12 @@ def receiver_search(corner, header, netlist, responses, folder, costs):
 
 
 def delay_line_deck(header, netlist):
-    """benches/delay_line.sp with the corner's models and cells, as sign-off would run it."""
+    """The 64-code table of benches/delay_line.sp with the corner's models and cells, without
+    the code-step runs, which the model does not read."""
     title, body = (spice.ROOT / "benches" / "delay_line.sp").read_text().split("\n", 1)
+    if body.count(".param code_step=1\n") != 1:
+        raise BlockRunError("benches/delay_line.sp: no single '.param code_step=1' line to turn off")
+    body = body.replace(".param code_step=1\n", ".param code_step=0\n")
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
 
 

@@ -53,12 +53,12 @@ odd        rise      -26.2 ps  31.6 ps    5.5 ps
 odd        fall      -29.3 ps  27.7 ps    -1.6 ps
 =========  ========  ========  =========  ===========
 
-The worst case, 16.8 ps, is within the 40 ps budget. The 350 ps clock-to-Q limit comes from the deserializer, which samples the sampler's outputs 640 to 783 ps after the launching clock edge.
+The worst case, 16.8 ps, is within the 40 ps budget. The 350 ps clock-to-Q limit came from the deserializer, which sampled the sampler's outputs 640 to 783 ps after the launching clock edge when this run was made. With the RX divider sized for sixteen deserializers the captures come about 900 to 930 ps after it at slow (``make capture``), so the limit is conservative. The run was not repeated after that change.
 
 Reset release
 -------------
 
-``make lane-reset-shift``, runs ``lane_reset_0`` and ``lane_reset_500ps``: the typical transistor lane twice at the same delay code, once with the RX divider's reset released midway between two delayed clock edges and once 500 ps later, on a clock edge. Both runs compare 160 bits of the 223 simulated.
+``make lane-reset-shift``, runs ``lane_reset_0`` and ``lane_reset_500ps``: the typical transistor lane twice at the same delay code, once with the RX divider's reset released midway between two delayed clock edges and once 500 ps later, on a clock edge. Both runs compare 160 bits of the 223 simulated. These runs were made with the first lane, whose code came from a phase rule and which simulated 223 bits. They were not repeated with the trimmed lane at the trained code.
 
 ===================  ==========  =============  ==================  ===========
 Run                  Delay code  Bit errors     Alignment, bits     Eye, UI

@@ -50,7 +50,7 @@ Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means s
 
 | Block | Die | Function | Devices |
 |---|---|---|---|
-| tx_clock_buffer | TX | two-inverter buffer of the 1 GHz clock for seventeen muxes and the divider | 4 |
+| tx_clock_buffer | TX | four-stage buffer of the 1 GHz clock for seventeen muxes, the divider and the tree wire | 8 |
 | tx_clock_divider | TX | /2 and /4 of the 1 GHz clock, C2MOS flops, synchronous reset | 32 |
 | serializer_8to2 | TX | word captured on the falling clock_250m, 8:4 and 4:2 latch-and-mux stages | 124 |
 | mux_2to1 | TX | half-rate final mux with a matched phase splitter, tied 1,0 it forwards the clock | 16 |
@@ -75,16 +75,19 @@ make model    # the link model, build/model/pulselane_model, and its twin with t
 
 `make channel`, `make termination`, `make aperture`, `make model-parameters` and `make lane-reset-shift` run the longer benches named in the results, `make capture` prints the word path's capture timing with the load of sixteen deserializers, and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one.
 
-The project needs the `signoff` command, the kit (IHP SG13G2 under `$PDK_ROOT`), ngspice with the kit's OSDI models, GNU make, Verilator 5 with a C++17 compiler for the link model, and Python 3 with numpy, matplotlib and pytest (`requirements.txt`). `.ci/run` installs the Python packages and runs `make check`.
+The project needs the `signoff` command, the kit (IHP SG13G2 under `$PDK_ROOT`), ngspice with the kit's OSDI models, GNU make, Verilator 5 with a C++17 compiler for the link model, and Python 3 with numpy, matplotlib and pytest (`requirements.txt`). The Makefile builds `build/venv` from `requirements.txt` for every target that runs Python, and `.ci/run` installs only missing system packages, then runs `make check` and prints `signoff/pending`.
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, each failing case with its fix and covering run.
+- `doc/design_review.rst`: the reviews of the plan and of the first lane, each failing case with its fix and covering run.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
-- `doc/logic_plan.rst`: the rules for the logic, which is not built yet.
+- `doc/logic_plan.rst` and `doc/logic.rst`: the rules of the logic and its implementation.
+- `doc/registers.rst`: the register maps of both dies.
+- `doc/training.rst`: the training code's API and sequence.
 - `doc/link_model.rst`: the link model's equations, parameters, assumptions, figures and logic cases.
-- `doc/bench_results.rst`: figures of the make targets (channel, termination, sampler aperture, reset release).
+- `doc/bench_results.rst`: figures of the make targets (channel, termination, sampler aperture, reset release, link model parameters, capture timing).
 - `doc/img/channel_loss.png`: loss and far-end crosstalk of the trace, written by `benches/channel.py --plot`.
 - `doc/img/lane_eye_typical.png`: the latch-output eye of the typical lane in the run `signoff`, written by `benches/plot_eye.py`.
+- `doc/img/training_trace_slow.png` and `doc/img/bathtub_slow.png`: the applied code and error counts against word clocks during training, and the bathtubs of the sixteen bits at the trained code, from the model bench at slow in the run `signoff`, written by `benches/plot_model.py`.
 
-`make plots` writes both again, the eye from the last `make check`.
+`make plots` writes them again, the eye and the model plots from the last `make check`.

@@ -228,3 +228,6 @@ Bias read inside its rise
 
 Delay table cost
    ``benches/delay_line.sp`` times each of the 64 codes from its own operating point, which costs 360 to 480 CPU s a corner for the table alone, several times all the other block runs together (70 to 90 s). The model's block runs take the table alone (``code_step`` = 0) in a second ngspice process beside the others.
+
+Operating point of the whole slice at slow
+   With the cross-coupled latches, the RX divider's latched dynamic nodes and the TX clock buffer together, the lane's prerun at slow failed every fallback of ngspice's operating point (dynamic and true gmin stepping, source stepping and transient operating point). Each block alone converged. A gmin of 1e-10 S with 1,000 iterations, or skipping the first plain Newton solve, both let the operating point finish. The lane decks take the gmin of 1e-10 S, a 10 Gohm shunt across each junction, which is far below any current the lane measures.

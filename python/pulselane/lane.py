@@ -206,8 +206,11 @@ def lane_deck(plan, header, netlist, probes=None, data="lane.dat"):
         lines.append(testbench.termination(name, f"{name}_rx", supply="vdd_neighbours"))
 
     vectors = " ".join(expression for _, expression in probes)
+    # The whole slice's operating point at slow failed every ngspice fallback with the default
+    # gmin of 1e-12 S; 1e-10 S across each junction lets gmin stepping finish and adds no
+    # current of note.
     lines.append(f"""
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 gmin=1e-10 itl1=1000
 .tran 10p {plan.stop:.6g}
 .control
 run

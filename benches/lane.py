@@ -72,10 +72,11 @@ def prerun(corner, code, header, netlist, folder):
     if len(tx_edges) < 2 or len(rx_edges) < 2:
         raise ValueError("prerun: too few clock edges to time the word launch and the rx reset")
 
-    # the clock mux is the data mux tied to 1, 0, so its delay from the clock source is the data's
+    # the clock mux is the data mux tied to 1, 0, so its delay from the clock source is the data's;
+    # with the tx clock buffer ahead of it the delay is 210 to 380 ps, within one UI
     mux_edges = [moment for moment, _ in measure.crossings(time, waves["tx_clock_line"], tx_middle)
                  if moment > lane.TX_RESET_RELEASE]
-    delays = [lane.wrap(moment - lane.FIRST_CLOCK_EDGE, lane.UI) for moment in mux_edges]
+    delays = [(moment - lane.FIRST_CLOCK_EDGE) % lane.UI for moment in mux_edges]
     if len(delays) < 4 or max(delays) - min(delays) > MUX_DELAY_SPREAD or min(delays) <= 0:
         raise ValueError(f"prerun: tx mux delays {delays} are not one steady delay")
     return tx_edges[0], rx_edges, sum(delays) / len(delays)

@@ -20,7 +20,7 @@ sys.modules["model_bench"] = model_bench
 _spec.loader.exec_module(model_bench)
 
 ROOT = spice.ROOT
-PRERUN_STOP = 8e-9
+PRERUN_STOP = 9.5e-9
 PRERUN_SETTLE = 4e-9
 MUX_DELAY_SPREAD = 20e-12
 RX_RESET_AFTER = 5e-9

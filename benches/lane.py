@@ -199,7 +199,8 @@ def edge_timing(model, plan, result):
     model places that edge.
     """
     model_edges = agreement.read_model_edges(model.output / "lane_edges.csv")
-    origin = agreement.model_origin(plan.sent_bits, lane.UI, model.values["tx_duty_error_ps"] * 1e-12)
+    origin = agreement.model_origin(plan.sent_bits, lane.UI,
+                                    [value * 1e-12 for value in model.values["tx_edge_offset_ps"]])
     model_edges = [(moment - origin, sign) for moment, sign in model_edges]
     transistor_edges = [(moment - result.victim_edge, sign) for moment, sign in result.crossings]
     start, stop = (moment - result.victim_edge for moment in result.window)

@@ -139,10 +139,14 @@ def describe(corner, front, delay, pattern):
                  f"{1e3 * edges['bias_raw_step']:.2f} mV read one UI after the rising edge, "
                  f"{1e3 * edges['bias_fall_raw_step']:.2f} mV after the falling edge")
     lines.append(f"bias recovery time constant {1e12 * edges['bias_tau']:.0f} ps")
-    lines.append(f"tx duty error {1e12 * duty['tx_duty']:.2f} ps (odd against even bits; "
+    offsets = ", ".join(f"{1e12 * value:.2f}" for value in duty["tx_edge_offset"])
+    lines.append(f"data edges at the mux output against the bit grid {offsets} ps (even rising, even falling, "
+                 f"odd rising, odd falling; even rising is the reference)")
+    lines.append(f"tx duty error at the pad {1e12 * duty['tx_duty']:.2f} ps (odd against even bits; "
                  f"{1e12 * duty['tx_duty_rising']:.2f} ps on rising, {1e12 * duty['tx_duty_falling']:.2f} ps "
                  f"on falling edges, {duty['edges']} edges)")
-    lines.append(f"clock duty error {1e12 * duty['clock_duty']:.2f} ps (falling edges late against half a period)")
+    lines.append(f"clock duty error {1e12 * duty['clock_duty']:.2f} ps at the mux output, "
+                 f"{1e12 * duty['clock_pad_duty']:.2f} ps at the pad (falling edges late against half a period)")
     lines.append(f"mux delay {1e12 * duty['mux_delay']:.1f} ps from the clock source to the mux output, "
                  f"edges {1e12 * duty['mux_edge']:.1f} ps from 10 to 90 %, driver inputs of the edge run "
                  f"{0.8e12 * testbench.AGGRESSOR_EDGE:.1f} ps through {testbench.AGGRESSOR_SOURCE_OHMS} ohm")
@@ -175,7 +179,7 @@ def parameters(front, delay, pattern):
         "response_step_ps": blockruns.STEP_PS,
         "bias_step_mv": 1e3 * edges["bias_step"],
         "bias_tau_ps": 1e12 * edges["bias_tau"],
-        "tx_duty_error_ps": 1e12 * duty["tx_duty"],
+        "tx_edge_offset_ps": [1e12 * value for value in duty["tx_edge_offset"]],
         "clock_duty_error_ps": 1e12 * duty["clock_duty"],
         "rx_set_mv": receiver["set_mv"],
         "rx_reset_mv": receiver["reset_mv"],

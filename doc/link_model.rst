@@ -12,9 +12,9 @@ The TX word clock runs at 250 MHz and clocks ``tx_top``, whose own logic clock i
 
 .. math::
 
-   t_{l,k} = t_0 + k\,T_{UI} + s_l + [k \text{ odd}]\,d_{tx} + n_{l,k},
+   t_{l,k} = t_0 + k\,T_{UI} + s_l + d_{k} + n_{l,k},
 
-where :math:`s_l` is the lane's static skew, :math:`d_{tx}` is ``tx_duty_error_ps`` and :math:`n_{l,k}` is random jitter. An edge exists only where bit :math:`k` differs from bit :math:`k-1`. The forwarded clock is the mux tied to 1 and 0, so it rises at every even :math:`k` and falls at every odd :math:`k`, with ``clock_duty_error_ps`` in place of :math:`d_{tx}` on its falling edges and no static skew.
+where :math:`s_l` is the lane's static skew, :math:`d_{k}` is the entry of ``tx_edge_offset_ps`` for the edge's class and :math:`n_{l,k}` is random jitter. An edge exists only where bit :math:`k` differs from bit :math:`k-1`. The four classes are even rising, even falling, odd rising and odd falling, in that order. The offsets are the mux output's 50 % crossings against the bit grid in the duty run, referred to the even rising edge, so the first entry is 0. The mux output is the driver input, where the edge responses start. The forwarded clock is the mux tied to 1 and 0, so it rises at every even :math:`k` and falls at every odd :math:`k`, with ``clock_duty_error_ps`` (falling edges at the clock mux output against half a period) on its falling edges and no static skew.
 
 Line
 ----
@@ -133,7 +133,7 @@ Figure             Definition
 ``edge_error_ps``  mean absolute difference of the latch-output edge times, model less transistors, edge by edge
 =================  ==========================================================================================
 
-Edge times share one origin, the 50 % crossing of the victim's first edge at the driver input. The victim's first six bits are zero, so this is the rising edge of bit 6. On transistors it is the crossing of the mux output (``data_line``) within half a UI of where the prerun places it. The model counts time from the nominal start of bit 0, so it places that edge at 6 UI, or at that bit's start plus ``tx_duty_error_ps`` if the first edge falls on an odd bit.
+Edge times share one origin, the 50 % crossing of the victim's first edge at the driver input. The victim's first six bits are zero, so this is the rising edge of bit 6. On transistors it is the crossing of the mux output (``data_line``) within half a UI of where the prerun places it. The model counts time from the nominal start of bit 0, so it places that edge at 6 UI plus the even rising offset (0), or at that bit's start plus the odd rising offset if the first edge falls on an odd bit.
 
 The edges are compared over the span of the transistor eye, from two words before the first word read to half a word before the last. Every transistor edge in the span must have a model edge of its own direction within half a UI, and every model edge at least half a UI inside the span must be matched. A missing or extra edge fails the lane with the edge named. The mean signed error (positive where the model is late) and the largest error are printed beside ``edge_error_ps``. The model's ``eye_ui`` is taken from 16 UI to the end of the pattern, and the lane also prints the model's eye over the compared span.
 
@@ -154,7 +154,21 @@ Largest edge error              -35.7 ps    -24.7 ps
 Transistor errors and bits      0 of 144    0 of 144
 ==============================  ==========  ==========
 
-Every model edge comes before its transistor edge, so the eye widths agree while the edges do not. Two parts were separated on the lane's own waveforms. At the driver input the mux's falling edges on even bits are 11.6 ps (typical) and 14.5 ps (slow) later than its rising edges, and the odd bits' shift differs from ``tx_duty_error_ps``, which the duty run measures at the pad with its own select sources. The model places every victim edge at its nominal time and knows neither. The rest, 7 to 9 ps at typical and 10 to 15 ps at slow, lies between the driver input and the latch output.
+Every model edge comes before its transistor edge, so the eye widths agree while the edges do not. The table was made while the model carried a single odd-bit shift measured at the TX pad. Two parts were separated on the lane's own waveforms. At the driver input the mux's falling edges on even bits are 11.6 ps (typical) and 14.5 ps (slow) later than its rising edges, and the odd bits' shift differs from the one at the pad. The rest, 7 to 9 ps at typical and 10 to 15 ps at slow, lies between the driver input and the latch output.
+
+The model now places each edge class at its offset at the driver input (``tx_edge_offset_ps`` is 0, 14.8, 2.0 and 3.2 ps at slow, ``clock_duty_error_ps`` 3.1 ps). Its latch-output edges were compared with the slow lane waveforms of the earlier run, which predates the TX clock buffer, and not with a new lane run.
+
+=============================  ==========  ====================
+Slow, 72 edges                 Pad shift   Driver-input offsets
+=============================  ==========  ====================
+``edge_error_ps``              23.1        11.9
+Mean signed edge error         -23.1 ps    -11.9 ps
+Largest edge error             -35.7 ps    -19.8 ps
+Mean error, rising edges       -16.2 ps    -9.9 ps
+Mean error, falling edges      -30.0 ps    -13.9 ps
+=============================  ==========  ====================
+
+The remaining error is the part between the driver input and the latch output.
 
 Aggressor phase sweep
 ---------------------
@@ -210,7 +224,7 @@ Field                           Values       Check
 ``fext_fall_mv``                n            as many as ``edge_rise_mv``
 ``bias_step_mv``                1            -200 to 200
 ``bias_tau_ps``                 1            1 to 1e8
-``tx_duty_error_ps``            1            -100 to 100
+``tx_edge_offset_ps``           4            -100 to 100, the first exactly 0
 ``clock_duty_error_ps``         1            -100 to 100
 ``rx_set_mv``, ``rx_reset_mv``  1 each       1 to 1000
 ``rx_overdrive_mv``             K            0 to 2000, increasing

@@ -11,13 +11,14 @@ struct Launch {
     bool victim;
 };
 
-void add_edges(std::vector<Launch> &launches, const std::vector<int> &bits, double delay, double duty,
-               double ui, bool victim)
+void add_edges(std::vector<Launch> &launches, const std::vector<int> &bits, double delay,
+               const std::vector<double> &offsets, double ui, bool victim)
 {
     int previous = 0;
     for (size_t index = 0; index < bits.size(); ++index) {
         if (bits[index] != previous)
-            launches.push_back({delay + index * ui + (index & 1 ? duty : 0), bits[index] ? 1 : -1, victim});
+            launches.push_back({delay + index * ui + tx_edge_offset(offsets, index, bits[index]),
+                                bits[index] ? 1 : -1, victim});
         previous = bits[index];
     }
 }
@@ -33,9 +34,9 @@ LaneRun run_lane_pattern(const Parameters &p, double extra_aggressor_delay_ps)
     double aggressor_delay = p.lane_aggressor_delay_ps + extra_aggressor_delay_ps;
     double lead = std::max(0.0, -aggressor_delay) + 2 * p.ui_ps;
     std::vector<Launch> launches;
-    add_edges(launches, p.lane_victim_bits, lead, p.tx_duty_error_ps, p.ui_ps, true);
-    add_edges(launches, p.lane_left_bits, lead + aggressor_delay, p.tx_duty_error_ps, p.ui_ps, false);
-    add_edges(launches, p.lane_right_bits, lead + aggressor_delay, p.tx_duty_error_ps, p.ui_ps, false);
+    add_edges(launches, p.lane_victim_bits, lead, p.tx_edge_offset_ps, p.ui_ps, true);
+    add_edges(launches, p.lane_left_bits, lead + aggressor_delay, p.tx_edge_offset_ps, p.ui_ps, false);
+    add_edges(launches, p.lane_right_bits, lead + aggressor_delay, p.tx_edge_offset_ps, p.ui_ps, false);
     std::stable_sort(launches.begin(), launches.end(),
                      [](const Launch &a, const Launch &b) { return a.time < b.time; });
 

@@ -8,7 +8,7 @@
 
 // the transistor lane's stimulus on one victim line with its two neighbours
 struct LaneRun {
-    std::vector<Edge> edges;        // latch output, ps from the victim's first bit at the TX pad
+    std::vector<Edge> edges;        // latch output, ps from the start of the victim's bit 0 at the driver input
     std::vector<double> measured;   // the edge times the eye is taken over
     Eye eye;
 };

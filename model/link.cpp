@@ -115,7 +115,10 @@ Link::Link(const Parameters &parameters, const LinkOptions &link_options)
     double earliest = 0;
     for (double skew : options.skew_ps)
         earliest = std::min(earliest, skew);
-    earliest -= std::max(std::fabs(p.tx_duty_error_ps), std::fabs(p.clock_duty_error_ps));
+    double widest = std::fabs(p.clock_duty_error_ps);
+    for (double offset : p.tx_edge_offset_ps)
+        widest = std::max(widest, std::fabs(offset));
+    earliest -= widest;
     earliest -= jitter_clip * options.jitter_rms_ps + 1;
     frontier_offset = earliest;
     launch_frontier = t0 + frontier_offset;
@@ -251,7 +254,7 @@ void Link::launch_word(uint64_t word, const uint32_t *serializer)
             sent_bits[lane][index % history] = uint8_t(level);
             int previous = last_bit[lane];
             last_bit[lane] = level;
-            double moment = nominal + options.skew_ps[lane] + (odd ? p.tx_duty_error_ps : 0) +
+            double moment = nominal + options.skew_ps[lane] + tx_edge_offset(p.tx_edge_offset_ps, index, level) +
                             jitter(*data_random);
             if (level == previous || lane == options.dead_lane)
                 continue;

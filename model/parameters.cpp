@@ -161,7 +161,7 @@ Parameters read_parameters(const std::string &path)
         {"fext_fall_mv", vector(p.fext_fall_mv, -any_mv, any_mv)},
         {"bias_step_mv", scalar(p.bias_step_mv, -200, 200)},
         {"bias_tau_ps", scalar(p.bias_tau_ps, 1, 1e8)},
-        {"tx_duty_error_ps", scalar(p.tx_duty_error_ps, -100, 100)},
+        {"tx_edge_offset_ps", vector(p.tx_edge_offset_ps, -100, 100)},
         {"clock_duty_error_ps", scalar(p.clock_duty_error_ps, -100, 100)},
         {"rx_set_mv", scalar(p.rx_set_mv, 1, 1000)},
         {"rx_reset_mv", scalar(p.rx_reset_mv, 1, 1000)},
@@ -213,6 +213,12 @@ Parameters read_parameters(const std::string &path)
                        std::to_string(count) + " values, but edge_rise_mv has " +
                            std::to_string(p.edge_rise_mv.size()));
     }
+    if (p.tx_edge_offset_ps.size() != 4)
+        throw fail(line_of("tx_edge_offset_ps"), "tx_edge_offset_ps",
+                   std::to_string(p.tx_edge_offset_ps.size()) + " values, expected 4");
+    if (p.tx_edge_offset_ps[0] != 0)
+        throw fail(line_of("tx_edge_offset_ps"), "tx_edge_offset_ps",
+                   "value 1 (" + number_text(p.tx_edge_offset_ps[0]) + ") is not 0, the even rising reference");
     size_t points = p.rx_overdrive_mv.size();
     for (size_t index = 1; index < points; ++index)
         if (p.rx_overdrive_mv[index] <= p.rx_overdrive_mv[index - 1])

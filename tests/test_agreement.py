@@ -28,8 +28,12 @@ def test_eye_error_without_a_transistor_eye_fails():
 
 def test_model_origin_is_the_first_edge():
     assert agreement.first_edge_bit([0, 0, 0, 0, 0, 0, 1, 0]) == 6
-    assert agreement.model_origin([0, 0, 1], UI, 7 * PS) == pytest.approx(2 * UI)
-    assert agreement.model_origin([0, 1], UI, 7 * PS) == pytest.approx(UI + 7 * PS)
+    offsets = [0.0, 11 * PS, 7 * PS, -3 * PS]
+    assert agreement.model_origin([0, 0, 1], UI, offsets) == pytest.approx(2 * UI)
+    assert agreement.model_origin([0, 1], UI, offsets) == pytest.approx(UI + 7 * PS)
+    assert agreement.model_origin([0, 1], UI, [0.0, 7 * PS, 11 * PS, -3 * PS]) == pytest.approx(UI + 11 * PS)
+    with pytest.raises(ValueError):
+        agreement.model_origin([0, 1], UI, [0.0, 7 * PS, 11 * PS])
     with pytest.raises(ValueError):
         agreement.first_edge_bit([0, 0, 0])
     with pytest.raises(ValueError):

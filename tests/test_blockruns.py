@@ -94,13 +94,28 @@ def test_half_period_shift_refuses_missing_edges():
         blockruns.half_period_shift([0.2 * NS], [math.nan], NS)
 
 
-def duty_waves(data_shift, clock_shift, rise_extra=0.0):
-    """Pad pulses of the duty deck with odd data edges and falling clock edges moved."""
+def ramp_step(time, wave, moment, before, level):
+    """wave from moment - 20 ps on: a 40 ps ramp from before to level, 50 % at moment."""
+    return np.where(time >= moment - 20 * PS, before + (level - before) * np.clip(
+        (time - moment + 20 * PS) / (40 * PS), 0, 1), wave)
+
+
+def duty_waves(data_shift, clock_shift, rise_extra=0.0, line_offsets=(0.0, 0.0, 0.0, 0.0), line_clock_shift=None):
+    """Pad pulses and mux outputs of the duty deck.
+
+    At the pad odd data edges and falling clock edges are moved; at the mux
+    output each data edge by the offset of its class (even rising, even
+    falling, odd rising, odd falling) and the clock's falling edges by
+    line_clock_shift, the pad's clock_shift unless given.
+    """
+    if line_clock_shift is None:
+        line_clock_shift = clock_shift
     time = np.arange(0, int((lane.FIRST_CLOCK_EDGE + 26 * blockruns.UI) / PS)) * PS
     bits = blockruns.DUTY_PATTERN * blockruns.DUTY_REPEATS
     data = np.full(time.size, 0.1)
     line = np.zeros(time.size)
     clock = np.full(time.size, 0.1)
+    clock_line = np.zeros(time.size)
     delay = 80 * PS
     mux = 111 * PS
     for bit in range(1, len(bits)):
@@ -118,14 +133,17 @@ def duty_waves(data_shift, clock_shift, rise_extra=0.0):
         level = 1.2 * bits[bit]
         before = 1.2 * bits[bit - 1] if bit else 0.0
         if level != before:
-            line = np.where(time >= start - 20 * PS, before + (level - before) * np.clip(
-                (time - start + 20 * PS) / (40 * PS), 0, 1), line)
-    return time, data, clock, line
+            offset = line_offsets[2 * (bit % 2) + (0 if bits[bit] else 1)]
+            line = ramp_step(time, line, start + offset, before, level)
+        odd = bit % 2
+        clock_line = ramp_step(time, clock_line, start + (line_clock_shift if odd else 0.0),
+                               1.2 * odd, 1.2 * (1 - odd))
+    return time, data, clock, line, clock_line
 
 
 def test_duty_errors_from_known_edges(tmp_path):
-    time, data, clock, line = duty_waves(6 * PS, -4 * PS, rise_extra=9 * PS)
-    write_columns(tmp_path / "duty.dat", time, data, clock, line)
+    waves = duty_waves(6 * PS, -4 * PS, rise_extra=9 * PS)
+    write_columns(tmp_path / "duty.dat", *waves)
     found = blockruns.analyse_duty(tmp_path / "duty.dat", 1.2)
     # the extra delay of rising edges moves both classes alike and cancels
     assert found["tx_duty"] == pytest.approx(6 * PS, abs=0.05 * PS)
@@ -133,19 +151,37 @@ def test_duty_errors_from_known_edges(tmp_path):
     assert found["clock_duty"] == pytest.approx(-4 * PS, abs=0.05 * PS)
     assert found["mux_delay"] == pytest.approx(111 * PS, abs=0.05 * PS)
     assert found["mux_edge"] == pytest.approx(32 * PS, abs=0.05 * PS)
+    assert found["tx_edge_offset"] == pytest.approx([0.0] * 4, abs=0.05 * PS)
 
 
 def test_duty_errors_change_sign_with_the_edges(tmp_path):
-    time, data, clock, line = duty_waves(-6 * PS, 4 * PS)
-    write_columns(tmp_path / "duty.dat", time, data, clock, line)
+    waves = duty_waves(-6 * PS, 4 * PS)
+    write_columns(tmp_path / "duty.dat", *waves)
     found = blockruns.analyse_duty(tmp_path / "duty.dat", 1.2)
     assert found["tx_duty"] == pytest.approx(-6 * PS, abs=0.05 * PS)
     assert found["clock_duty"] == pytest.approx(4 * PS, abs=0.05 * PS)
 
 
+def test_edge_offsets_at_the_mux_output_by_class(tmp_path):
+    # the pad's shifts must not leak into the mux-output figures
+    offsets = (5 * PS, 17 * PS, 7 * PS, -6 * PS)
+    waves = duty_waves(-9 * PS, -4 * PS, line_offsets=offsets, line_clock_shift=6 * PS)
+    write_columns(tmp_path / "duty.dat", *waves)
+    found = blockruns.analyse_duty(tmp_path / "duty.dat", 1.2)
+    assert found["tx_edge_offset"] == pytest.approx([0.0, 12 * PS, 2 * PS, -11 * PS], abs=0.05 * PS)
+    assert found["clock_duty"] == pytest.approx(6 * PS, abs=0.05 * PS)
+    assert found["clock_pad_duty"] == pytest.approx(-4 * PS, abs=0.05 * PS)
+    assert found["tx_duty"] == pytest.approx(-9 * PS, abs=0.05 * PS)
+
+    swapped = (-6 * PS, 7 * PS, 17 * PS, 5 * PS)
+    write_columns(tmp_path / "duty.dat", *duty_waves(0.0, 0.0, line_offsets=swapped))
+    found = blockruns.analyse_duty(tmp_path / "duty.dat", 1.2)
+    assert found["tx_edge_offset"] == pytest.approx([0.0, 13 * PS, 23 * PS, 11 * PS], abs=0.05 * PS)
+
+
 def test_duty_with_a_missing_column_raises(tmp_path):
-    time, data, clock, _ = duty_waves(0.0, 0.0)
-    write_columns(tmp_path / "duty.dat", time, data, clock)
+    time, data, clock, line, _ = duty_waves(0.0, 0.0)
+    write_columns(tmp_path / "duty.dat", time, data, clock, line)
     with pytest.raises(ValueError):
         blockruns.analyse_duty(tmp_path / "duty.dat", 1.2)
 
@@ -391,7 +427,7 @@ def full_values():
         "fext_fall_mv": np.zeros(samples),
         "bias_step_mv": 15.4,
         "bias_tau_ps": 119000.0,
-        "tx_duty_error_ps": -5.6,
+        "tx_edge_offset_ps": [0.0, 14.5, 1.9, 3.1],
         "clock_duty_error_ps": -3.5,
         "rx_set_mv": 29.3,
         "rx_reset_mv": 28.6,
@@ -419,13 +455,14 @@ def test_parameter_file_holds_every_field_once_with_its_length(tmp_path):
     lengths = {name: len(values) for name, values in found.items()}
     samples = blockruns.RESPONSE_SAMPLES
     expected = {name: 1 for name in blockruns.FIELDS}
+    expected["tx_edge_offset_ps"] = 4
     expected.update({name: samples for name in blockruns.RESPONSES})
     expected.update({name: 6 for name in blockruns.RECEIVER_CURVES})
     expected.update({"delay_rise_ps": 64, "delay_fall_ps": 64, "lane_victim_bits": 4, "lane_left_bits": 5,
                      "lane_right_bits": 5})
     assert lengths == expected
     assert found["delay_fall_ps"][63] == 1003 + 12 * 63
-    assert found["tx_duty_error_ps"] == [-5.6]
+    assert found["tx_edge_offset_ps"] == [0.0, 14.5, 1.9, 3.1]
     assert found["edge_rise_mv"][samples - 1] == 1.0
     # plain decimals, no exponents
     for line in text.splitlines():

@@ -37,7 +37,7 @@ def triangle_line(tmp_path, **changes):
         "fext_fall_mv": text([0.0] * samples),
         "bias_step_mv": "0",
         "bias_tau_ps": "100000000",
-        "tx_duty_error_ps": "0",
+        "tx_edge_offset_ps": "0 0 0 0",
         "clock_duty_error_ps": "0",
         "rx_set_mv": "60",
         "rx_reset_mv": "60",
@@ -59,11 +59,11 @@ def lane_edges(tmp_path, parameters, *options):
     return [(float(moment), int(level)) for moment, level in rows], figures(result.stdout)
 
 
-def expected_edges(rise, fall, odd_shift=0.0):
+def expected_edges(rise, fall, offsets=(0.0, 0.0, 0.0, 0.0)):
     edges, previous = [], 0
     for index, bit in enumerate(PATTERN):
         if bit != previous:
-            moment = index * UI + (odd_shift if index % 2 else 0.0) + (rise if bit else fall)
+            moment = index * UI + offsets[2 * (index % 2) + (0 if bit else 1)] + (rise if bit else fall)
             edges.append((moment, bit))
         previous = bit
     return edges
@@ -82,10 +82,13 @@ def test_crossing_plus_delay_against_overdrive(tmp_path):
     assert figure["eye_ui"] == pytest.approx((UI - 20) / UI, abs=1e-6)
 
 
-def test_odd_bits_carry_the_duty_error(tmp_path):
-    found, figure = lane_edges(tmp_path, triangle_line(tmp_path, tx_duty_error_ps=10))
-    assert_edges(found, expected_edges(260.0, 280.0, odd_shift=10.0))
-    assert figure["eye_ui"] == pytest.approx((UI - 30) / UI, abs=1e-6)
+def test_each_edge_class_carries_its_offset(tmp_path):
+    # offsets on the 5 ps response grid, so that the sampled peak stays exact
+    offsets = (0.0, 5.0, 10.0, -5.0)
+    found, _ = lane_edges(tmp_path, triangle_line(tmp_path, tx_edge_offset_ps="0 5 10 -5"))
+    assert_edges(found, expected_edges(260.0, 280.0, offsets))
+    found, _ = lane_edges(tmp_path, triangle_line(tmp_path, tx_edge_offset_ps="0 -5 10 5"))
+    assert_edges(found, expected_edges(260.0, 280.0, (0.0, -5.0, 10.0, 5.0)))
 
 
 def test_unequal_thresholds(tmp_path):

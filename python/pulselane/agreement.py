@@ -29,15 +29,18 @@ def first_edge_bit(bits):
     raise ValueError("the victim bits hold no edge")
 
 
-def model_origin(bits, ui, tx_duty):
+def model_origin(bits, ui, offsets):
     """Time of the victim's first edge at the driver input on the model's own time axis.
 
     The model counts time from the nominal start of victim bit 0 at the driver
-    input and moves every odd bit's edge by the duty-cycle error, so the first
-    edge of bit k lies at k ui, plus tx_duty where k is odd.
+    input and moves each edge of bit k from k ui by the offset of its class
+    (even rising, even falling, odd rising, odd falling). The first edge rises.
     """
+    offsets = [float(value) for value in offsets]
+    if len(offsets) != 4 or not all(math.isfinite(value) for value in offsets):
+        raise ValueError(f"{len(offsets)} edge offsets, expected 4 finite values")
     index = first_edge_bit(bits)
-    return index * ui + (tx_duty if index % 2 else 0.0)
+    return index * ui + offsets[2 * (index % 2)]
 
 
 def read_model_edges(path):

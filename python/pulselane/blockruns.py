@@ -259,7 +259,7 @@ def read_delay_table(table_text, log_text):
 
 FIELDS = (
     "ui_ps", "response_step_ps", "edge_rise_mv", "edge_fall_mv", "fext_rise_mv", "fext_fall_mv",
-    "bias_step_mv", "bias_tau_ps", "tx_duty_error_ps", "clock_duty_error_ps", "rx_set_mv",
+    "bias_step_mv", "bias_tau_ps", "tx_edge_offset_ps", "clock_duty_error_ps", "rx_set_mv",
     "rx_reset_mv", "rx_overdrive_mv", "rx_delay_rise_ps", "rx_delay_fall_ps", "delay_rise_ps",
     "delay_fall_ps", "aperture_centre_ps", "aperture_width_ps", "lane_aggressor_delay_ps",
     "lane_victim_bits", "lane_left_bits", "lane_right_bits",
@@ -272,6 +272,7 @@ BITS = ("lane_victim_bits", "lane_left_bits", "lane_right_bits")
 
 def _expected_lengths(values):
     lengths = {name: 1 for name in FIELDS}
+    lengths["tx_edge_offset_ps"] = len(EDGE_CLASSES)
     step = values.get("response_step_ps")
     if step is None or np.size(step) != 1:
         raise ValueError("response_step_ps must be one number")
@@ -472,7 +473,8 @@ DUTY_PATTERN = [0, 1, 1, 0, 0, 0, 1, 1]
 DUTY_REPEATS = 3
 DUTY_SKIP_BITS = len(DUTY_PATTERN)
 SELECT_CHANGE = 25e-12
-DUTY_PROBES = ("v(data_pad,vss_tx)", "v(clock_pad,vss_tx)", "v(data_line,vss_tx)")
+DUTY_PROBES = ("v(data_pad,vss_tx)", "v(clock_pad,vss_tx)", "v(data_line,vss_tx)", "v(clock_line,vss_tx)")
+EDGE_CLASSES = ((0, 1), (0, -1), (1, 1), (1, -1))
 
 
 def duty_deck(corner, header, netlist):
@@ -481,7 +483,7 @@ def duty_deck(corner, header, netlist):
     odd = bits[1::2]
     period = lane.CLOCK_PERIOD
     stop = lane.FIRST_CLOCK_EDGE + len(bits) * UI + UI
-    lines = [f"* mux and driver edges at the tx pad, data and forwarded clock, {corner}",
+    lines = [f"* mux and driver edges at the mux output and the tx pad, data and forwarded clock, {corner}",
              _includes(header, netlist), TX_SUPPLIES,
              f"vclock clock_source vss_tx PULSE(0 {{vdd_tx}} {period / 4:.6g} {lane.CLOCK_EDGE:.6g} "
              f"{lane.CLOCK_EDGE:.6g} {period / 2 - lane.CLOCK_EDGE:.6g} {period:.6g})",
@@ -524,40 +526,52 @@ def analyse_duty(path, vdd_tx):
     if len(columns) != 2 * len(DUTY_PROBES):
         raise ValueError(f"{path}: {len(columns)} columns, expected {2 * len(DUTY_PROBES)}")
     time = np.asarray(columns[0])
-    data_pad, clock_pad, data_line = (np.asarray(columns[index]) for index in (1, 3, 5))
+    data_pad, clock_pad, data_line, clock_line = (np.asarray(columns[index]) for index in (1, 3, 5, 7))
     bits = DUTY_PATTERN * DUTY_REPEATS
 
-    edges = {(parity, polarity): [] for parity in (0, 1) for polarity in (1, -1)}
-    mux_delays = []
+    # data edges at the pad and at the mux output, by bit parity and direction
+    pad_edges = {key: [] for key in EDGE_CLASSES}
+    line_offsets = {key: [] for key in EDGE_CLASSES}
     mux_edges = []
     for bit in range(DUTY_SKIP_BITS, len(bits)):
         if bits[bit] == bits[bit - 1]:
             continue
         polarity = 1 if bits[bit] else -1
         start = boundary_time(bit)
-        edges[(bit % 2, polarity)].append(leading_edge(time, data_pad, start, start + 0.8 * UI, polarity))
+        pad_edges[(bit % 2, polarity)].append(leading_edge(time, data_pad, start, start + 0.8 * UI, polarity))
         edge = "rise" if polarity == 1 else "fall"
-        mux_delays.append(first_crossing(time, data_line, vdd_tx / 2, edge, start - 0.2 * UI) - start)
+        line_offsets[(bit % 2, polarity)].append(
+            first_crossing(time, data_line, vdd_tx / 2, edge, start - 0.2 * UI) - start)
         low, high = (0.1, 0.9) if polarity == 1 else (0.9, 0.1)
         mux_edges.append(first_crossing(time, data_line, high * vdd_tx, edge, start - 0.2 * UI)
                          - first_crossing(time, data_line, low * vdd_tx, edge, start - 0.2 * UI))
+    for key, found in line_offsets.items():
+        if not found:
+            raise ValueError(f"{path}: no data edges of parity {key[0]} and direction {key[1]}")
     period = lane.CLOCK_PERIOD
-    rise_shift = half_period_shift(edges[(0, 1)], edges[(1, 1)], period)
-    fall_shift = half_period_shift(edges[(0, -1)], edges[(1, -1)], period)
+    rise_shift = half_period_shift(pad_edges[(0, 1)], pad_edges[(1, 1)], period)
+    fall_shift = half_period_shift(pad_edges[(0, -1)], pad_edges[(1, -1)], period)
+    delays = [float(np.mean(line_offsets[key])) for key in EDGE_CLASSES]
 
-    clock_rises, clock_falls = [], []
+    # forwarded clock at the mux output and at the pad
+    clock_rises, clock_falls, pad_rises, pad_falls = [], [], [], []
     for bit in range(DUTY_SKIP_BITS, len(bits)):
         start = boundary_time(bit)
         polarity = 1 if bit % 2 == 0 else -1
-        found = leading_edge(time, clock_pad, start, start + 0.8 * UI, polarity)
-        (clock_rises if polarity == 1 else clock_falls).append(found)
+        edge = "rise" if polarity == 1 else "fall"
+        (clock_rises if polarity == 1 else clock_falls).append(
+            first_crossing(time, clock_line, vdd_tx / 2, edge, start - 0.2 * UI))
+        (pad_rises if polarity == 1 else pad_falls).append(
+            leading_edge(time, clock_pad, start, start + 0.8 * UI, polarity))
     return {
+        "tx_edge_offset": [delay - delays[0] for delay in delays],
         "tx_duty": (rise_shift + fall_shift) / 2,
         "tx_duty_rising": rise_shift,
         "tx_duty_falling": fall_shift,
         "clock_duty": half_period_shift(clock_rises, clock_falls, period),
-        "edges": sum(len(found) for found in edges.values()),
-        "mux_delay": float(np.mean(mux_delays)),
+        "clock_pad_duty": half_period_shift(pad_rises, pad_falls, period),
+        "edges": sum(len(found) for found in pad_edges.values()),
+        "mux_delay": float(np.mean(sum(line_offsets.values(), []))),
         "mux_edge": float(np.mean(mux_edges)),
     }
 

@@ -156,17 +156,18 @@ Transistor errors and bits      0 of 144    0 of 144
 
 Every model edge comes before its transistor edge, so the eye widths agree while the edges do not. The table was made while the model carried a single odd-bit shift measured at the TX pad. Two parts were separated on the lane's own waveforms. At the driver input the mux's falling edges on even bits are 11.6 ps (typical) and 14.5 ps (slow) later than its rising edges, and the odd bits' shift differs from the one at the pad. The rest, 7 to 9 ps at typical and 10 to 15 ps at slow, lies between the driver input and the latch output.
 
-The model now places each edge class at its offset at the driver input (``tx_edge_offset_ps`` is 0, 14.8, 2.0 and 3.2 ps at slow, ``clock_duty_error_ps`` 3.1 ps). Its latch-output edges were compared with the slow lane waveforms of the earlier run, which predates the TX clock buffer, and not with a new lane run.
+The model now places each edge class at its offset at the driver input (``tx_edge_offset_ps`` is 0, 14.8, 2.0 and 3.2 ps at slow and 0, 11.3, 1.4 and 3.1 ps at typical, ``clock_duty_error_ps`` 3.1 and 3.0 ps). Its latch-output edges were compared with the lane waveforms of the earlier runs, which predate the TX clock buffer, and not with new lane runs. At typical the other fields are those of the earlier run.
 
-=============================  ==========  ====================
-Slow, 72 edges                 Pad shift   Driver-input offsets
-=============================  ==========  ====================
-``edge_error_ps``              23.1        11.9
-Mean signed edge error         -23.1 ps    -11.9 ps
-Largest edge error             -35.7 ps    -19.8 ps
-Mean error, rising edges       -16.2 ps    -9.9 ps
-Mean error, falling edges      -30.0 ps    -13.9 ps
-=============================  ==========  ====================
+=============================  ==========  ====================  ==========  ====================
+72 edges                       Slow, pad   Slow, driver input    Typical,    Typical, driver
+                               shift       offsets               pad shift   input offsets
+=============================  ==========  ====================  ==========  ====================
+``edge_error_ps``              23.1        11.9                  14.2        8.1
+Mean signed edge error         -23.1 ps    -11.9 ps              -14.2 ps    -8.1 ps
+Largest edge error             -35.7 ps    -19.8 ps              -24.7 ps    -13.2 ps
+Mean error, rising edges       -16.2 ps    -9.9 ps               -9.3 ps     -6.7 ps
+Mean error, falling edges      -30.0 ps    -13.9 ps              -19.0 ps    -9.5 ps
+=============================  ==========  ====================  ==========  ====================
 
 The remaining error is the part between the driver input and the latch output.
 

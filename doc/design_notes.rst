@@ -231,3 +231,6 @@ Delay table cost
 
 Operating point of the whole slice at slow
    With the cross-coupled latches, the RX divider's latched dynamic nodes and the TX clock buffer together, the lane's prerun at slow failed every fallback of ngspice's operating point (dynamic and true gmin stepping, source stepping and transient operating point). Each block alone converged. A gmin of 1e-10 S with 1,000 iterations, or skipping the first plain Newton solve, both let the operating point finish. The lane decks take the gmin of 1e-10 S, a 10 Gohm shunt across each junction, which is far below any current the lane measures.
+
+Latch-output edges early against the transistor lane
+   The model's latch-output edges came before the transistor lane's by 23.1 ps at slow and 14.2 ps at typical (mean absolute over 72 edges of the lane pattern, every model edge early), against the project row's 15 ps. The model placed every edge on the bit grid at the driver input and moved odd bits alone, by a shift measured at the TX pad. It now takes four offsets of the data edges at the mux output (even rising, even falling, odd rising, odd falling) from the duty run, 0, 14.8, 2.0 and 3.2 ps at slow and 0, 11.3, 1.4 and 3.1 ps at typical, and the forwarded clock's falling-edge shift at the clock mux output (3.1 and 3.0 ps, against -3.2 ps at the pad). Against lane waveforms from before the TX clock buffer, compared offline with the lane's own agreement functions, the error falls to 11.9 ps at slow (largest -19.8 ps) and 8.1 ps at typical (largest -13.2 ps). Loading the receiver's block runs with a sampler's data input in place of 20 fF shortened its delay by about 8 ps and raised the slow error to 19.5 ps, so that change was not kept. The rest of the error, every edge still early, lies between the driver input and the latch output, and its cause is not yet known.

@@ -179,25 +179,24 @@ PS = 1e-12
 
 
 def test_window_of_the_typical_lane():
-    # typical schematic: victim bit 0 at the driver input at 6384.5 ps, release midway before
-    # the clock_b edge at 10122 ps, five words to the compare; the lane found 38, and 40 with
-    # the release moved onto a clock edge
-    window = lane.alignment_window(6384.5 * PS, 10122 * PS, 5)
-    assert window == (38, 40)
-    assert lane.in_window(38, window) and lane.in_window(40, window)
-    assert not lane.in_window(37, window) and not lane.in_window(41, window)
+    # typical schematic: victim bit 0 at the driver input at 7545.6 ps, release midway before
+    # the clock_b edge at 6234 ps, two words to the compare; the lane found 8
+    window = lane.alignment_window(7545.6 * PS, 6234 * PS, 2)
+    assert window == (8, 10)
+    assert lane.in_window(8, window) and lane.in_window(10, window)
+    assert not lane.in_window(7, window) and not lane.in_window(11, window)
 
 
 def test_window_follows_launch_release_and_words():
-    base = lane.alignment_window(6384.5 * PS, 10122 * PS, 5)[0]
-    assert lane.alignment_window(6384.5 * PS + UI, 10122 * PS, 5)[0] == base - 1
-    assert lane.alignment_window(6384.5 * PS, 10122 * PS + 2 * UI, 5)[0] == base + 2
-    assert lane.alignment_window(6384.5 * PS, 10122 * PS, 6)[0] == base + lane.WORD_BITS
-    assert lane.alignment_window(6384.5 * PS, 10122 * PS, 3)[0] == base - 2 * lane.WORD_BITS
+    base = lane.alignment_window(7545.6 * PS, 6234 * PS, 2)[0]
+    assert lane.alignment_window(7545.6 * PS + UI, 6234 * PS, 2)[0] == base - 1
+    assert lane.alignment_window(7545.6 * PS, 6234 * PS + 2 * UI, 2)[0] == base + 2
+    assert lane.alignment_window(7545.6 * PS, 6234 * PS, 3)[0] == base + lane.WORD_BITS
+    assert lane.alignment_window(7545.6 * PS, 6234 * PS, 1)[0] == base - lane.WORD_BITS
 
 
 def test_window_wraps_the_prbs7_period():
-    lowest, highest = lane.alignment_window(6384.5 * PS, 10122 * PS + 88 * UI, 5)
+    lowest, highest = lane.alignment_window(7545.6 * PS, 6234 * PS + 118 * UI, 2)
     assert lowest == 126 and highest == 128
     assert lane.in_window(126, (lowest, highest))
     assert lane.in_window(0, (lowest, highest)) and lane.in_window(1, (lowest, highest))

@@ -53,6 +53,10 @@ LINK_DELAY = 505e-12
 # on the divider phases and the word-clock retiming
 DESERIALIZER_LATENCY = 8 * UI
 
+# the divider's outputs are the complements of its counts, so the word clock rises two clock_b
+# edges after the count's own rising edge
+WORD_CLOCK_PHASE = 2 * CLOCK_PERIOD
+
 
 @dataclass
 class Corner:
@@ -261,18 +265,20 @@ def alignment_window(victim_start, divider_edge, words_after_release):
     first after release + words_after_release words, is thus presented by the
     rising clock_b edge at
 
-        divider_edge + words_after_release * WORD_PERIOD + k * CLOCK_PERIOD, k = 0 or 1,
+        divider_edge + WORD_CLOCK_PHASE + words_after_release * WORD_PERIOD + k * CLOCK_PERIOD,
+
+    with k = 0 or 1,
 
     and its bit 0 was sampled DESERIALIZER_LATENCY earlier. The alignment is
     therefore n or n + 2, with
 
-        n = round((divider_edge + words_after_release * WORD_PERIOD
+        n = round((divider_edge + WORD_CLOCK_PHASE + words_after_release * WORD_PERIOD
                    - DESERIALIZER_LATENCY - victim_start - LINK_DELAY) / UI - 1/2)
 
     and both are taken modulo the PRBS7 period. Any other alignment means that
     the compare has matched something other than the victim's own stream.
     """
-    sample = divider_edge + words_after_release * WORD_PERIOD - DESERIALIZER_LATENCY
+    sample = divider_edge + WORD_CLOCK_PHASE + words_after_release * WORD_PERIOD - DESERIALIZER_LATENCY
     first = round((sample - victim_start - LINK_DELAY) / UI - 0.5)
     lowest = first % prbs.PERIOD
     return lowest, lowest + round(CLOCK_PERIOD / UI)

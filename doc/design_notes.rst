@@ -234,3 +234,9 @@ Operating point of the whole slice at slow
 
 Latch-output edges early against the transistor lane
    The model's latch-output edges came before the transistor lane's by 23.1 ps at slow and 14.2 ps at typical (mean absolute over 72 edges of the lane pattern, every model edge early), against the project row's 15 ps. The model placed every edge on the bit grid at the driver input and moved odd bits alone, by a shift measured at the TX pad. It now takes four offsets of the data edges at the mux output (even rising, even falling, odd rising, odd falling) from the duty run, 0, 14.8, 2.0 and 3.2 ps at slow and 0, 11.3, 1.4 and 3.1 ps at typical, and the forwarded clock's falling-edge shift at the clock mux output (3.1 and 3.0 ps, against -3.2 ps at the pad). Against lane waveforms from before the TX clock buffer, compared offline with the lane's own agreement functions, the error falls to 11.9 ps at slow (largest -19.8 ps) and 8.1 ps at typical (largest -13.2 ps). Loading the receiver's block runs with a sampler's data input in place of 20 fF shortened its delay by about 8 ps and raised the slow error to 19.5 ps, so that change was not kept. The rest of the error, every edge still early, lies between the driver input and the latch output, and its cause is not yet known.
+
+Alignment window after the divider change
+   With the RX divider's outputs made the complements of its counts, the compare found 8 bits at typical and 7 at slow, each four bits above the window that the lane worked out (4 to 6 and 3 to 5), so the lane failed with no bit error. The word clock now rises two clock_b edges after the count's own rising edge, which the window's derivation had not taken in. ``WORD_CLOCK_PHASE`` of two clock periods in the derivation gives 8 to 10 and 7 to 9.
+
+TX mux delay past half a UI
+   The prerun measured the TX mux delay from the clock source folded into plus or minus half a UI. With the TX clock buffer ahead of the mux, the delay is 271 ps at typical and 378 ps at slow, which folded to a negative value, and the prerun refused it. It is now folded into one UI. The prerun also runs 9.5 ns, so that two TX word-clock edges fall inside it behind the buffer's delay.

@@ -18,33 +18,41 @@ APB (tx port)                                                                   
 
 ## Results
 
-All figures are from the schematic: the transistor subcircuits in `blocks/` with the kit's corner models. No layout is drawn yet, and the link model has not yet been run on parameters from the block benches, so no figure comes from an extracted layout or from the model. The sign-off figures come from one `signoff run signoff/lane.toml` of the tree as committed, named below as the run `signoff`; the others come from the make targets named beside them, with more detail in `doc/bench_results.rst`.
+The transistor figures are from the schematic: the subcircuits in `blocks/` with the kit's corner models. The model figures come from the link model, parameterised at each corner by the blocks' own runs on the schematic. No layout is drawn yet, so no figure comes from an extracted layout. The sign-off figures come from one `signoff run signoff/lane.toml` of the tree as committed, run by `.ci/run` on a clean clone and named below as the run `signoff`; the others come from the make targets named beside them, with more detail in `doc/bench_results.rst`.
 
-| Figure | Typical | Slow | Fast | Limit | Run |
+| Figure | Typical | Slow | Fast | Limit | Origin, run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 2 Gb/s, transistor lane | 0 of 160 | 0 of 160 | 0 of 160 | 0, at least 127 bits | signoff, bench `lane` |
-| Latch-output eye, UI | 0.935 | 0.910 | 0.925 | at least 0.55 at slow (stretch 0.65) | signoff, bench `lane` |
-| Energy per bit, one data bit and the whole clock path, pJ | 5.48 | 4.35 | 7.20 | at most 15 at typical (stretch 9) | signoff, bench `lane` |
-| TX die / RX die supply power, mW | 3.84 / 7.13 | 3.50 / 5.21 | 4.18 / 10.22 | | signoff, bench `lane` |
-| Whole-UI alignment found by the compare, bits into the PRBS7 period | 38 | 37 | 39 | | signoff, bench `lane` |
-| Delay code chosen by the phase rule | 37 | 28 | 33 | | signoff, bench `lane` |
-| ngspice time points per simulated bit | 89.2 | 78.3 | 103.7 | | signoff, bench `lane`, 223 bits simulated |
-| ngspice CPU seconds per simulated bit | 1.69 | 1.60 | 2.00 | | signoff, bench `lane`, 223 bits simulated |
-| Smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV | | 68.2 | | at most 80 at slow | signoff, bench `receiver` |
-| Weaker threshold, worst of 30 mismatch samples at slow and at fast, mV | | 28.5 (worst of both) | | at least 23.4 (project row `rx_immunity`) | signoff, bench `receiver` |
-| Delay line smallest / largest step, ps | 9.80 / 16.63 | 13.15 / 22.28 | 8.58 / 14.49 | smallest at least 1, largest at most 30 at slow | signoff, bench `delay_line` |
-| Delay line span, ps | 838.9 | 1085.9 | 655.7 | at least 550 at fast | signoff, bench `delay_line` |
-| Shortest clock phase on a code step from 31 to 32, ps | 444.3 | 419.4 | 446.9 | | signoff, bench `delay_line` |
-| Channel loss at 1 GHz, trace alone, dB | 3.004 | | | 3.0 within 0.1 | `make channel`, run `channel_typical` |
+| PRBS7 bit errors at 2 Gb/s at the trained code, transistor lane | 0 of 144 | 0 of 144 | 0 of 144 | 0, at least 127 bits | schematic, signoff, bench `lane` |
+| Delay code trained by the logic and the training code on the model | 35 | 25 | 31 | | model, signoff, benches `model` and `lane` |
+| Latch-output eye, UI | 0.951 | 0.919 | 0.946 | at least 0.55 at slow (stretch 0.65) | schematic, signoff, bench `lane` |
+| Energy per bit, one data bit and the whole clock path, pJ | 6.82 | 5.58 | 8.63 | at most 15 at typical (stretch 9) | schematic, signoff, bench `lane` |
+| TX die / RX die supply power, mW | 6.02 / 7.62 | TXS / RXS | TXF / RXF | | schematic, signoff, bench `lane` |
+| Whole-UI alignment found by the compare, and its window | 8 (8 to 10) | 7 (7 to 9) | ALF | | schematic, signoff, bench `lane` |
+| Trained total margin at an estimated 1e-12, worst of 16 bits, UI | 0.789 | 0.742 | 0.805 | at least 0.3 | model, signoff, bench `model` |
+| Training time, all sixteen bits, 125 MHz word clocks | 17,581 | 17,594 | 17,587 | at most 50,000 | model, signoff, bench `model` |
+| Model eye against the transistor eye on the same pattern, % | 0.54 | 1.48 | EEF | at most 20 | model and schematic, signoff, bench `lane` |
+| Model latch-output edges against the transistors', mean absolute error, ps | 8.59 | 12.78 | 5.11 | at most 15 (project row `edge_timing`) | model and schematic, signoff, bench `lane` |
+| Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset | 0, 99, 1, 0 | | | 0, at least 3, 1, 0 | logic and model, signoff, bench `logic` |
+| ngspice time points / CPU seconds per simulated bit, transistor lane | TPT / CPT | TPS / CPS | TPF / CPF | | schematic, signoff, bench `lane`, 175 bits simulated |
+| Model CPU seconds per simulated bit | MCT | MCS | MCF | | model, signoff, bench `model` |
+| Smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV | | 66.7 | | at most 80 at slow | schematic, signoff, bench `receiver` |
+| Weaker threshold, worst of 30 mismatch samples at slow and at fast, mV | | IMM (worst of both) | | at least 23.4 (project row `rx_immunity`) | schematic, signoff, bench `receiver` |
+| Delay line smallest / largest rising step, ps | 9.70 / 16.77 | 13.21 / 22.32 | 8.40 / 14.10 | smallest at least 1, largest at most 30 at slow | schematic, signoff, bench `delay_line` |
+| Delay line smallest / largest falling step, ps | 7.02 / 14.80 | 8.96 / 19.08 | 6.33 / 13.22 | smallest at least 1, largest at most 30 at slow (project rows) | schematic, signoff, bench `delay_line` |
+| Delay line span, ps | 839.2 | 1085.9 | 656.1 | at least 550 at fast | schematic, signoff, bench `delay_line` |
+| Shortest clock phase on a code step from 31 to 32, ps | 444.2 | 419.4 | 447.0 | | schematic, signoff, bench `delay_line` |
+| Worst capture slack of the word path with sixteen deserializers, ps | 195.5 | 69.2 | 281.4 | | schematic, `make capture`, runs `capture_CORNER` |
+| Channel loss at 1 GHz, trace alone, dB | 3.004 | | | 3.0 within 0.1 | schematic channel, `make channel`, run `channel_typical` |
 | RX pad pulse peak / half-height width, mV / ps | 218.3 / 239.9 | 212.2 / 277.2 | 219.3 / 207.5 | | `make channel` |
-| Wrong-polarity noise at the RX pad, mV | 13.6 | 13.7 | 15.6 | | `make channel` |
-| Bias excursion under PRBS7, mV | 16.0 | 17.6 | 14.4 | at most 20 (budget) | `make termination`, run `termination` |
+| Wrong-polarity noise at the RX pad, neighbours on real drivers, mV | 12.9 | 15.4 | 14.8 | | `make channel` |
+| Bias excursion under PRBS7, mV | 16.0 | 17.8 | 14.4 | at most 20 (budget) | `make termination`, run `termination` |
 | Sampler aperture, worst case, ps | | 16.8 | | at most 40 (budget) | `make aperture`, run `aperture_slow` |
-| Trained margin, training time, model against transistor eye | | | | 0.3 UI, 50,000 word clocks, 20 % | not run (link model without block-bench parameters) |
 
-CPU seconds per bit depend on the machine's load (another run of the same tree read 1.82, 1.63 and 2.03). The lane compares 160 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient.
+The model's margin is the width of the 1e-12 bathtub of the worst of the sixteen bits at the trained code, from the deterministic jitter of about 24,000 decisions per bit with random jitter off, convolved with a Gaussian of 4.24 ps rms (3 ps rms on the clock and 3 ps rms on the data, as the specification assumes), less the sampler's measured aperture. It is an estimate: no error rate of 1e-12 was simulated. The lane compares 144 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient. CPU seconds depend on the machine's load.
 
-Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. The present verdict is OPEN: every row that is not met, and every part not yet built, is listed with its reason in `signoff/pending`, which CI prints.
+CI time: CITIME for `.ci/run` on a clean clone on this machine (8 cores), with LOADNOTE.
+
+Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. The present verdict is OPEN: every row that is not met, and every part not yet built (the drawn receiver, the logic's OpenROAD flow and their faults), is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Blocks
 

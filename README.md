@@ -26,17 +26,17 @@ The transistor figures are from the schematic: the subcircuits in `blocks/` with
 | Delay code trained by the logic and the training code on the model | 35 | 25 | 31 | | model, signoff, benches `model` and `lane` |
 | Latch-output eye, UI | 0.951 | 0.919 | 0.946 | at least 0.55 at slow (stretch 0.65) | schematic, signoff, bench `lane` |
 | Energy per bit, one data bit and the whole clock path, pJ | 6.82 | 5.58 | 8.63 | at most 15 at typical (stretch 9) | schematic, signoff, bench `lane` |
-| TX die / RX die supply power, mW | 6.02 / 7.62 | TXS / RXS | TXF / RXF | | schematic, signoff, bench `lane` |
+| TX die / RX die supply power, mW | 6.02 / 7.62 | 5.49 / 5.66 | TXF / RXF | | schematic, signoff, bench `lane` |
 | Whole-UI alignment found by the compare, and its window | 8 (8 to 10) | 7 (7 to 9) | ALF | | schematic, signoff, bench `lane` |
 | Trained total margin at an estimated 1e-12, worst of 16 bits, UI | 0.789 | 0.742 | 0.805 | at least 0.3 | model, signoff, bench `model` |
 | Training time, all sixteen bits, 125 MHz word clocks | 17,581 | 17,594 | 17,587 | at most 50,000 | model, signoff, bench `model` |
 | Model eye against the transistor eye on the same pattern, % | 0.54 | 1.48 | EEF | at most 20 | model and schematic, signoff, bench `lane` |
 | Model latch-output edges against the transistors', mean absolute error, ps | 8.59 | 12.78 | 5.11 | at most 15 (project row `edge_timing`) | model and schematic, signoff, bench `lane` |
 | Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset | 0, 99, 1, 0 | | | 0, at least 3, 1, 0 | logic and model, signoff, bench `logic` |
-| ngspice time points / CPU seconds per simulated bit, transistor lane | TPT / CPT | TPS / CPS | TPF / CPF | | schematic, signoff, bench `lane`, 175 bits simulated |
-| Model CPU seconds per simulated bit | MCT | MCS | MCF | | model, signoff, bench `model` |
+| ngspice time points / CPU seconds per simulated bit, transistor lane | 93.4 / 4.66 | 76.8 / 4.00 | TPF / CPF | | schematic, signoff, bench `lane`, 175 bits simulated |
+| Model CPU seconds per simulated bit | 3.3e-6 | 3.5e-6 | 2.9e-6 | | model, signoff, bench `model` |
 | Smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV | | 66.7 | | at most 80 at slow | schematic, signoff, bench `receiver` |
-| Weaker threshold, worst of 30 mismatch samples at slow and at fast, mV | | IMM (worst of both) | | at least 23.4 (project row `rx_immunity`) | schematic, signoff, bench `receiver` |
+| Weaker threshold, worst of 30 mismatch samples at slow and at fast, mV | | 36.6 (worst of both) | | at least 23.4 (project row `rx_immunity`) | schematic, signoff, bench `receiver` |
 | Delay line smallest / largest rising step, ps | 9.70 / 16.77 | 13.21 / 22.32 | 8.40 / 14.10 | smallest at least 1, largest at most 30 at slow | schematic, signoff, bench `delay_line` |
 | Delay line smallest / largest falling step, ps | 7.02 / 14.80 | 8.96 / 19.08 | 6.33 / 13.22 | smallest at least 1, largest at most 30 at slow (project rows) | schematic, signoff, bench `delay_line` |
 | Delay line span, ps | 839.2 | 1085.9 | 656.1 | at least 550 at fast | schematic, signoff, bench `delay_line` |

@@ -33,6 +33,12 @@ xtree_clock_b clock_b 0 cparasitic c=150f
 * the delay table sets code_step=0
 .param code_step=1
 .csparam code_step={code_step}
+
+* a caller may time a run of codes alone, so that runs of codes go side by side; the sweep
+* figures and the code step need the whole table and are printed only for codes 0 to 63
+.param first_code=0 last_code=63
+.csparam first_code={first_code}
+.csparam last_code={last_code}
 vcode0 code0 0 pwl(0 {bit0*vdd} {step_time} {bit0*vdd} {step_time+100p} {next0*vdd})
 vcode1 code1 0 pwl(0 {bit1*vdd} {step_time} {bit1*vdd} {step_time+100p} {next1*vdd})
 vcode2 code2 0 pwl(0 {bit2*vdd} {step_time} {bit2*vdd} {step_time+100p} {next2*vdd})
@@ -65,9 +71,17 @@ echo "code,rise_ps,fall_ps" > delay_table.csv
 * sweep
 * the first pulse out of the operating point is short, so every code is timed on the
 * second pulse, whose edges find every load node already cycled once
+let whole = 0
+if first_code eq 0 and last_code eq 63
+  let whole = 1
+end
+if first_code < 0 or last_code > 63 or first_code > last_code
+  echo codes $&first_code to $&last_code are not a run within 0 to 63
+  let failed = 1
+end
 let pulse = 2
-let code = 0
-while code < 64
+let code = first_code
+while code <= last_code and failed eq 0
   let b0 = code - 2*floor(code/2)
   let b1 = floor(code/2) - 2*floor(code/4)
   let b2 = floor(code/4) - 2*floor(code/8)
@@ -89,7 +103,7 @@ while code < 64
   alterparam step_time = 1u
   reset
 
-  if code eq 0
+  if code eq first_code
     let stop = first_rise + (pulse - 1)*period + 4n
   else
     let stop = first_rise + (pulse - 1)*period + 0.5*period + fall_delay[code-1] + 0.15n
@@ -109,8 +123,9 @@ while code < 64
     break
   end
 
-* code 0 counts edges from the operating point; later codes look just ahead of the last delay
-  if code eq 0
+* the run's first code counts edges from the operating point; later codes look just ahead of
+* the last delay
+  if code eq first_code
     meas tran tout when v(clock)=$&half rise=$&pulse > /dev/null
     meas tran tout_fall when v(clock)=$&half fall=$&pulse > /dev/null
   else
@@ -144,6 +159,8 @@ while code < 64
       break
     end
     let spacing[floor(code/63)] = tout_b - tout
+    let spacing_ps = (tout_b - tout)*1e12
+    echo clock to clock_b rising edge spacing at code $&code is $&spacing_ps ps
   end
 
 * power over the period that ends just after the timed pulse leaves the clock buffer
@@ -168,7 +185,10 @@ while code < 64
 end
 
 * sweep figures
-if failed eq 0
+if failed eq 0 and whole eq 0
+  echo codes $&first_code to $&last_code timed alone: no sweep figures
+end
+if failed eq 0 and whole eq 1
   let steps = rise_delay[1,63] - rise_delay[0,62]
   let min_step_ps = vecmin(steps)*1e12
   let max_step_ps = vecmax(steps)*1e12
@@ -207,7 +227,10 @@ end
 if code_step eq 0
   echo code step left out
 end
-if failed eq 0 and code_step ne 0
+if code_step ne 0 and whole eq 0
+  echo the code step needs the whole table: left out, with no figure
+end
+if failed eq 0 and code_step ne 0 and whole eq 1
   let start_code = 31
   while start_code < 33
     if start_code eq 31

@@ -154,12 +154,17 @@ def main():
     result = lane.analyse(plan, folder / "lane.dat", log, prbs.prbs7(prbs.PERIOD, lane.VICTIM_SEED),
                           start, SAMPLE_DELAY)
     window = lane.alignment_window(victim_start, divider_edge, COMPARE_AFTER_WORDS)
+    failures = []
 
     print(f"errors = {result.errors}")
     print(f"bits = {result.bits}")
     print(f"alignment_bits = {result.offset}")
     print(f"alignment window {window[0]} to {window[1] % prbs.PERIOD} bits, from the launch, the reset release "
           f"and the block latencies")
+    try:
+        print(predicted_alignment(model, victim_start, divider_edge))
+    except (ValueError, FileNotFoundError) as error:
+        failures.append(f"model's predicted alignment: {error}")
     print(f"eye_ui = {result.eye_ui:.4f}")
     print(f"tx_power_mw = {result.tx_power * 1e3:.3f}")
     print(f"rx_power_mw = {result.rx_power * 1e3:.3f}")
@@ -170,7 +175,6 @@ def main():
     print(f"delay_code = {code}")
     print("figures from the schematic (transistor deck), corner " + corner.name)
 
-    failures = []
     if result.bits < LEAST_BITS:
         failures.append(f"only {result.bits} bits compared, at least {LEAST_BITS} needed")
     if not lane.in_window(result.offset, window):
@@ -190,6 +194,22 @@ def main():
     for failure in failures:
         diagnostic(f"lane failed: {failure}")
     return 1 if failures else 0
+
+
+def predicted_alignment(model, victim_start, divider_edge):
+    """Report line of the alignment that the link model predicts for this run.
+
+    The window's sum is taken with the model's own data delay, from a bit
+    leaving the driver input to the latch output, in place of the fixed
+    estimate: the prediction that the design review's word-framing row asks to
+    print beside the alignment that the compare finds.
+    """
+    edges = agreement.read_model_edges(model.output / "lane_edges.csv")
+    delay = agreement.model_link_delay(edges, model.values["lane_victim_bits"], lane.UI)
+    low, high = lane.alignment_window(victim_start, divider_edge, COMPARE_AFTER_WORDS, delay)
+    return (f"model's predicted alignment {low} or {high % prbs.PERIOD} bits, from its data delay "
+            f"{delay * 1e12:.1f} ps from driver input to latch output (the window takes "
+            f"{lane.LINK_DELAY * 1e12:.0f} ps)")
 
 
 def edge_timing(model, plan, result):

@@ -98,19 +98,28 @@ def front_chain(corner, header, netlist, folder):
     return {"edges": edges, "receiver": receiver, "duty": duty, "windows": windows, "costs": costs}
 
 
-def delay_chain(header, netlist, folder):
-    costs = {}
-    rise, fall, lag = blockruns.run_delay_line(header, netlist, folder, costs)
+def delay_part(header, netlist, folder, first, last):
+    table, log, costs = blockruns.run_delay_part(header, netlist, folder, first, last)
+    return {"table": table, "log": log, "costs": costs}
+
+
+def join_delay(parts):
+    rise, fall, lag = blockruns.read_delay_table(*blockruns.join_delay_parts(
+        [(part["table"], part["log"]) for part in parts]))
+    costs = {name: seconds for part in parts for name, seconds in part["costs"].items()}
     return {"rise": rise, "fall": fall, "lag": lag, "costs": costs}
 
 
 def run_blocks(corner, header, netlist, folder, jobs):
+    """The front chain and the delay table's parts, jobs processes at once (1: in this process)."""
+    ranges = blockruns.delay_parts()
     if jobs < 2:
-        return front_chain(corner, header, netlist, folder), delay_chain(header, netlist, folder)
-    with ProcessPoolExecutor(max_workers=2, mp_context=multiprocessing.get_context("fork")) as pool:
+        front = front_chain(corner, header, netlist, folder)
+        return front, join_delay([delay_part(header, netlist, folder, *codes) for codes in ranges])
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("fork")) as pool:
+        delay = [pool.submit(delay_part, header, netlist, folder, *codes) for codes in ranges]
         front = pool.submit(front_chain, corner, header, netlist, folder)
-        delay = pool.submit(delay_chain, header, netlist, folder)
-        return front.result(), delay.result()
+        return front.result(), join_delay([part.result() for part in delay])
 
 
 # report
@@ -249,7 +258,11 @@ def train(path, folder):
     return output, result
 
 
-def measure_and_train(corner, header, netlist, folder, jobs=2, report=print, model=True):
+# the front chain beside the delay table's four parts
+JOBS = 1 + blockruns.DELAY_PARTS
+
+
+def measure_and_train(corner, header, netlist, folder, jobs=JOBS, report=print, model=True):
     """Block runs at the corner, the parameter file and, if model, the model's training run.
 
     Every line for the log goes through report. The model's own output is
@@ -289,7 +302,8 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--params-only", action="store_true", help="stop after writing the parameter file")
-    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice processes at once")
+    parser.add_argument("--jobs", type=int, default=JOBS, choices=range(1, JOBS + 1), metavar="JOBS",
+                        help=f"ngspice processes at once, 1 to {JOBS}")
     args = parser.parse_args(argv)
 
     if not args.params_only and not MODEL.exists():

@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -31,8 +32,8 @@ def main():
     upper.set_ylabel("applied code")
     lower.plot(clocks, errors, linewidth=0.6, color="tab:red")
     lower.set_ylabel("errors counted")
-    lower.set_xlabel("word clocks (125 MHz)")
-    upper.set_title(f"training trace, {arguments.label}")
+    lower.set_xlabel("word clocks (125 MHz); one point per 8-bit deserializer word")
+    upper.set_title(textwrap.fill(f"training trace, {arguments.label}", 80), fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.trace_png, dpi=80)
 
@@ -47,8 +48,8 @@ def main():
     axes.set_ylabel("estimated error rate")
     # bathtub.csv holds the highest rate of the sixteen bits at each offset from each bit's
     # own decision instant, so this opening is narrower than any one bit's
-    axes.set_title(f"upper envelope of the 16 bits' bathtubs, {arguments.label}\n"
-                   f"opening {(right - left) / arguments.ui:.3f} UI at 1e-12", fontsize=10)
+    axes.set_title(textwrap.fill(f"upper envelope of the 16 bits' bathtubs, {arguments.label}", 80) +
+                   f"\nopening {(right - left) / arguments.ui:.3f} UI at 1e-12", fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.bathtub_png, dpi=80)
     print(f"opening at 1e-12 from {left:.1f} to {right:.1f} ps")

@@ -421,7 +421,7 @@ void Link::rx_word_edge(bool rising)
         }
     }
     rx_logic_level = rx->logic_clock;
-    trace.push_back({rx_word_clocks, int(rx->delay_code & 63), word_errors});
+    trace.push_back({rx_word_clocks, rx_logic_clocks, int(rx->delay_code & 63), word_errors});
     word_errors = 0;
 }
 

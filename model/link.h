@@ -44,7 +44,10 @@ struct LinkOptions {
     uint64_t logic_seed = 1;        // Verilator's random seed (test synchroniser)
 };
 
+// one point per 250 MHz gearbox clock (one 8-bit deserializer word), with the count of
+// 125 MHz word clocks that the logic has seen by then
 struct TracePoint {
+    uint64_t gearbox_clock;
     uint64_t word_clock;
     int code;
     int errors;

@@ -85,9 +85,10 @@ int command_train(const Arguments &arguments)
     // trace of the sweep
     {
         std::ofstream trace(out + "/training_trace.csv");
-        trace << "word_clock,code,errors\n";
+        trace << "gearbox_clock,word_clock,code,errors\n";
         for (const auto &point : link.trace)
-            trace << point.word_clock << "," << point.code << "," << point.errors << "\n";
+            trace << point.gearbox_clock << "," << point.word_clock << "," << point.code << ","
+                  << point.errors << "\n";
     }
 
     // traffic at the trained code

@@ -128,3 +128,41 @@ def test_edge_near_wants_exactly_one():
         agreement.edge_near(crossings, 3.0e-9, 1, UI / 2)
     with pytest.raises(ValueError):
         agreement.edge_near(crossings, 1.5e-9, 1, 0.6e-9)
+
+
+# the model's link delay, for its predicted alignment
+
+LINK_BITS = [0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0]
+UI_S = 500e-12
+
+
+def link_edges(delay, jitter=(0.0,)):
+    edges, previous = [], 0
+    for index, bit in enumerate(LINK_BITS):
+        if bit != previous:
+            edges.append((index * UI_S + delay + jitter[len(edges) % len(jitter)], 1 if bit else -1))
+        previous = bit
+    return edges
+
+
+def test_model_link_delay_known_answer():
+    assert agreement.model_link_delay(link_edges(650e-12), LINK_BITS, UI_S) == pytest.approx(650e-12)
+    # a delay of more than one UI keeps its whole UI
+    assert agreement.model_link_delay(link_edges(1130e-12, (-10e-12, 10e-12)), LINK_BITS, UI_S) == \
+        pytest.approx(1130e-12, abs=2e-12)
+
+
+def test_model_link_delay_refuses_edges_that_do_not_follow_the_bits():
+    edges = link_edges(650e-12)
+    with pytest.raises(ValueError):
+        agreement.model_link_delay(edges[:-1], LINK_BITS, UI_S)
+    with pytest.raises(ValueError):
+        agreement.model_link_delay(edges + [(9e-9, -edges[-1][1])], LINK_BITS, UI_S)
+    with pytest.raises(ValueError):
+        agreement.model_link_delay([(moment, -sign) for moment, sign in edges], LINK_BITS, UI_S)
+    with pytest.raises(ValueError):
+        agreement.model_link_delay(link_edges(650e-12, (0.0, 300e-12)), LINK_BITS, UI_S)
+    with pytest.raises(ValueError):
+        agreement.model_link_delay([], [0, 0, 0], UI_S)
+    with pytest.raises(ValueError):
+        agreement.model_link_delay(edges, LINK_BITS[:-1] + [2], UI_S)

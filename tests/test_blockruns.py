@@ -389,7 +389,8 @@ def table_text(rise, fall, skip=None):
     return "\n".join(lines) + "\n"
 
 
-LOG = "clock to clock_b rising edge spacing is 503 ps at code 0 and 498 ps at code 63\n"
+LOG = ("clock to clock_b rising edge spacing at code 0 is 503 ps\n"
+       "clock to clock_b rising edge spacing at code 63 is 498 ps\n")
 
 
 def test_delay_table_moves_the_fall_to_clock_b():
@@ -412,6 +413,48 @@ def test_delay_table_with_a_missing_code_or_garbled_row_raises():
         blockruns.read_delay_table(table_text(lambda code: 1000, lambda code: "x"), LOG)
     with pytest.raises(ValueError):
         blockruns.read_delay_table(table_text(lambda code: 1000, lambda code: 1000), "no spacing here\n")
+
+
+def test_delay_table_spacing_lines_missing_repeated_or_garbled_raise():
+    table = table_text(lambda code: 1000, lambda code: 1000)
+    code0, code63 = LOG.splitlines()
+    for log in (code0, code63, LOG + code0, code0 + "\n" + code63.replace("498", "4x8"),
+                code0.replace("503", "nan") + "\n" + code63):
+        with pytest.raises(ValueError):
+            blockruns.read_delay_table(table, log)
+
+
+def test_delay_table_lag_reads_each_code_in_either_order():
+    table = table_text(lambda code: 1000 + 12 * code, lambda code: 1001 + 12 * code)
+    code0, code63 = LOG.splitlines()
+    _, _, lag = blockruns.read_delay_table(table, code63 + "\n" + code0)
+    assert lag == pytest.approx([2.0, -3.0])
+
+
+def test_delay_parts_cover_every_code_once():
+    assert blockruns.delay_parts(4) == [(0, 15), (16, 31), (32, 47), (48, 63)]
+    assert blockruns.delay_parts(1) == [(0, 63)]
+    for count in (3, 5, 7, 64):
+        parts = blockruns.delay_parts(count)
+        assert len(parts) == count
+        assert [code for first, last in parts for code in range(first, last + 1)] == list(range(64))
+    for count in (0, 65):
+        with pytest.raises(ValueError):
+            blockruns.delay_parts(count)
+
+
+def test_joined_parts_keep_one_header_and_the_parts_in_order():
+    full = table_text(lambda code: 1000 + code, lambda code: 2000 + code).splitlines()
+    header, rows = full[0], full[1:]
+    parts = [("\n".join([header] + rows[:16]) + "\n", "log one"),
+             ("\n".join([header] + rows[16:]) + "\n", "log two")]
+    table, log = blockruns.join_delay_parts(parts)
+    assert table.splitlines() == full
+    assert log == "log one\nlog two"
+    with pytest.raises(ValueError):
+        blockruns.join_delay_parts([parts[0], ("\n".join(rows[16:]) + "\n", "log two")])
+    with pytest.raises(ValueError):
+        blockruns.join_delay_parts([parts[0], ("", "log two")])
 
 
 # parameter file

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from pulselane import spice
+from pulselane import blockruns, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "delay_line.sp"
@@ -49,13 +49,17 @@ def apply_bug(deck, name):
     return deck.replace(old, new)
 
 
-def run_bench(folder, table_only=False, bug=None, output=None):
+def run_bench(folder, table_only=False, bug=None, output=None, codes=None):
     deck = DECK.read_text()
     if bug:
         deck = apply_bug(deck, bug)
     if table_only:
         assert deck.count(".param code_step=1\n") == 1
         deck = deck.replace(".param code_step=1\n", ".param code_step=0\n")
+    if codes:
+        line = ".param first_code=0 last_code=63\n"
+        assert deck.count(line) == 1
+        deck = deck.replace(line, f".param first_code={codes[0]} last_code={codes[1]}\n")
     cells = STANDIN.read_text()
     if output:
         cells = cells.replace(OUTPUT, output)
@@ -126,3 +130,37 @@ def test_missing_edge_fails(tmp_path):
     log = (tmp_path / "delay_line.log").read_text()
     assert "clock edge missing at code 4" in log
     assert figures_of(log) == {}
+
+
+def test_parts_join_to_the_whole_table(tmp_path):
+    parts = []
+    for first, last in ((0, 20), (21, 42), (43, 63)):
+        folder = tmp_path / f"part{first}"
+        figures, log = run_bench(folder, table_only=True, codes=(first, last))
+        # a part prints no sweep figure: its steps would miss the codes at its edges
+        assert figures == {}
+        assert f"codes {first} to {last} timed alone: no sweep figures" in log
+        parts.append(((folder / "delay_table.csv").read_text(), log))
+    table, log = blockruns.join_delay_parts(parts)
+    rows = list(csv.DictReader(table.splitlines()))
+    assert [int(row["code"]) for row in rows] == list(range(64))
+    assert [float(row["rise_ps"]) for row in rows] == pytest.approx(delays(RISE), abs=0.5)
+    assert [float(row["fall_ps"]) for row in rows] == pytest.approx(delays(FALL), abs=0.5)
+    rise, fall, lag = blockruns.read_delay_table(table, log)
+    assert rise == pytest.approx(delays(RISE), abs=0.5)
+
+
+def test_part_with_the_code_step_prints_no_figure(tmp_path):
+    figures, log = run_bench(tmp_path, codes=(10, 63))
+    assert figures == {}
+    assert "the code step needs the whole table" in log
+
+
+def test_codes_out_of_order_time_nothing(tmp_path):
+    # with no transient run, ngspice exits non-zero
+    with pytest.raises(spice.SimulationError):
+        run_bench(tmp_path, table_only=True, codes=(40, 39))
+    log = (tmp_path / "delay_line.log").read_text()
+    assert figures_of(log) == {}
+    assert "codes 40 to 39 are not a run within 0 to 63" in log
+    assert (tmp_path / "delay_table.csv").read_text().strip() == "code,rise_ps,fall_ps"

@@ -195,6 +195,13 @@ def test_window_follows_launch_release_and_words():
     assert lane.alignment_window(7545.6 * PS, 6234 * PS, 1)[0] == base - lane.WORD_BITS
 
 
+def test_window_from_the_model_link_delay():
+    base = lane.alignment_window(7545.6 * PS, 6234 * PS, 2)
+    assert lane.alignment_window(7545.6 * PS, 6234 * PS, 2, lane.LINK_DELAY) == base
+    assert lane.alignment_window(7545.6 * PS, 6234 * PS, 2, lane.LINK_DELAY + UI)[0] == base[0] - 1
+    assert lane.alignment_window(7545.6 * PS, 6234 * PS, 2, lane.LINK_DELAY - 2 * UI)[0] == base[0] + 2
+
+
 def test_window_wraps_the_prbs7_period():
     lowest, highest = lane.alignment_window(7545.6 * PS, 6234 * PS + 118 * UI, 2)
     assert lowest == 126 and highest == 128

@@ -45,7 +45,7 @@ def test_readers(tmp_path):
     (tmp_path / "bathtub.csv").write_text("offset_ps,error_rate,bit\n1,1e-20,3\n-1,2e-20,3\n0,1e-21,3\n")
     offsets, rates = modelplots.read_bathtub(tmp_path / "bathtub.csv")
     assert offsets == [-1, 0, 1] and rates == [2e-20, 1e-21, 1e-20]
-    (tmp_path / "training_trace.csv").write_text("word_clock,code,errors\n1,0,0\n2,1,5\n")
+    (tmp_path / "training_trace.csv").write_text("gearbox_clock,word_clock,code,errors\n3,1,0,0\n4,2,1,5\n")
     assert modelplots.read_trace(tmp_path / "training_trace.csv") == ([1, 2], [0, 1], [0, 5])
 
 

@@ -60,10 +60,14 @@ def test_plot_files(trained):
     assert max(rates.values()) > 0.1
 
     trace = [line.split(",") for line in (out / "training_trace.csv").read_text().splitlines()]
-    assert trace[0] == ["word_clock", "code", "errors"]
-    codes = {int(code) for _, code, _ in trace[1:]}
+    assert trace[0] == ["gearbox_clock", "word_clock", "code", "errors"]
+    codes = {int(code) for _, _, code, _ in trace[1:]}
     assert codes == set(range(64))
-    assert sum(int(errors) for _, _, errors in trace[1:]) > 0
+    assert sum(int(errors) for _, _, _, errors in trace[1:]) > 0
+    # one row for each 250 MHz gearbox clock, and the logic's 125 MHz word clock at half that count
+    gearbox = [int(row[0]) for row in trace[1:]]
+    assert gearbox == list(range(gearbox[0], gearbox[0] + len(gearbox)))
+    assert abs(int(trace[-1][1]) - gearbox[-1] / 2) <= 2
 
     edges = [line.split(",") for line in (out / "lane_edges.csv").read_text().splitlines()]
     assert edges[0] == ["time_ps", "level"]

@@ -43,6 +43,37 @@ def model_origin(bits, ui, offsets):
     return index * ui + offsets[2 * (index % 2)]
 
 
+def model_link_delay(edges, bits, ui):
+    """Mean delay in s from each victim transition to the model's latch-output edge that it makes.
+
+    Transition k leaves the driver input at (its bit index) x ui on the model's
+    time axis, and the model's edges, in order, answer the transitions in
+    order. A count, direction or delay spread of more than half a UI that does
+    not fit raises: then the edges do not follow the victim's bits.
+    """
+    transitions = []
+    previous = 0
+    for index, bit in enumerate(bits):
+        if bit not in (0, 1) or isinstance(bit, float):
+            raise ValueError(f"bit {index} is {bit!r}, not 0 or 1")
+        if bit != previous:
+            transitions.append((index, 1 if bit else -1))
+        previous = bit
+    if not transitions:
+        raise ValueError("the victim bits hold no edge")
+    if len(edges) != len(transitions):
+        raise ValueError(f"{len(edges)} model edges for {len(transitions)} victim transitions")
+    delays = []
+    for (moment, sign), (index, direction) in zip(edges, transitions):
+        if sign != direction:
+            raise ValueError(f"the model's edge at {moment * 1e9:.4f} ns goes the other way to bit {index}'s")
+        delays.append(moment - index * ui)
+    if max(delays) - min(delays) > ui / 2:
+        raise ValueError(f"the model's edge delays spread over {(max(delays) - min(delays)) * 1e12:.1f} ps, "
+                         f"more than half a UI")
+    return sum(delays) / len(delays)
+
+
 def read_model_edges(path):
     """Edges of the model's lane_edges.csv as (time in s, +1 rising or -1 falling), in order."""
     lines = Path(path).read_text().splitlines()

@@ -211,7 +211,7 @@ def aperture(windows):
     return (hold - setup) / 2, setup + hold, setup, hold
 
 
-_SPACING = re.compile(r"clock to clock_b rising edge spacing is (\S+) ps at code 0 and (\S+) ps at code 63")
+_SPACING = re.compile(r"^clock to clock_b rising edge spacing at code (\d+) is (\S+) ps$", re.MULTILINE)
 
 
 def read_delay_table(table_text, log_text):
@@ -222,6 +222,8 @@ def read_delay_table(table_text, log_text):
     lag behind the clock's fall, which the log gives at codes 0 and 63 through
     the rising-edge spacing of clock and clock_b (the input is high for exactly
     half of its 1 ns period). The lag is interpolated over the codes between.
+    The table and the log may each join the runs of several parts of the code
+    range.
     """
     rows = list(csv.DictReader(table_text.splitlines()))
     delays = {}
@@ -240,13 +242,21 @@ def read_delay_table(table_text, log_text):
     if sorted(delays) != list(range(CODES)):
         raise ValueError(f"delay table holds codes {sorted(delays)[:3]}..., not 0 to {CODES - 1}")
 
-    match = _SPACING.search(log_text)
-    if not match:
-        raise ValueError("delay-line log holds no clock to clock_b spacing line")
-    try:
-        spacing = [float(match.group(1)), float(match.group(2))]
-    except ValueError:
-        raise ValueError(f"clock to clock_b spacing '{match.group(0)}' is not numeric") from None
+    spacings = {}
+    for match in _SPACING.finditer(log_text):
+        code = int(match.group(1))
+        if code in spacings:
+            raise ValueError(f"delay-line log gives the clock to clock_b spacing at code {code} twice")
+        try:
+            spacings[code] = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"clock to clock_b spacing '{match.group(0)}' is not numeric") from None
+    if sorted(spacings) != [0, CODES - 1]:
+        raise ValueError(f"delay-line log gives the clock to clock_b spacing at codes {sorted(spacings)}, "
+                         f"not at 0 and {CODES - 1}")
+    spacing = [spacings[0], spacings[CODES - 1]]
+    if not all(math.isfinite(value) for value in spacing):
+        raise ValueError(f"clock to clock_b spacing {spacing} is not finite")
     rise = [delays[code][0] for code in range(CODES)]
     fall = [delays[code][1] for code in range(CODES)]
     half = lane.CLOCK_PERIOD * 1e12 / 2
@@ -757,20 +767,59 @@ def receiver_search(corner, header, netlist, responses, folder, costs):
     }
 
 
-def delay_line_deck(header, netlist):
-    """The 64-code table of benches/delay_line.sp with the corner's models and cells, without
-    the code-step runs, which the model does not read."""
+DELAY_PARTS = 4
+
+
+def delay_parts(count=DELAY_PARTS):
+    """The 64 codes as count runs of adjacent codes, (first, last) each, as even as they go."""
+    if not 1 <= count <= CODES:
+        raise ValueError(f"{count} parts of {CODES} codes")
+    edges = [round(index * CODES / count) for index in range(count + 1)]
+    return [(edges[index], edges[index + 1] - 1) for index in range(count)]
+
+
+def delay_line_deck(header, netlist, first=0, last=CODES - 1):
+    """Codes first to last of benches/delay_line.sp's table with the corner's models and cells,
+    without the code-step runs, which the model does not read."""
     title, body = (spice.ROOT / "benches" / "delay_line.sp").read_text().split("\n", 1)
-    if body.count(".param code_step=1\n") != 1:
-        raise BlockRunError("benches/delay_line.sp: no single '.param code_step=1' line to turn off")
-    body = body.replace(".param code_step=1\n", ".param code_step=0\n")
+    for line, value in ((".param code_step=1\n", ".param code_step=0\n"),
+                        (".param first_code=0 last_code=63\n", f".param first_code={first} last_code={last}\n")):
+        if body.count(line) != 1:
+            raise BlockRunError(f"benches/delay_line.sp: no single '{line.strip()}' line to set")
+        body = body.replace(line, value)
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
 
 
-def run_delay_line(header, netlist, folder, costs):
-    folder = Path(folder) / "delay_line"
-    log = timed_run(delay_line_deck(header, netlist), folder, "delay_line", costs)
+def run_delay_part(header, netlist, folder, first, last):
+    """One run of codes first to last: its table text, its log and its CPU seconds."""
+    name = f"delay_line_{first}_{last}"
+    folder = Path(folder) / name
+    costs = {}
+    log = timed_run(delay_line_deck(header, netlist, first, last), folder, name, costs)
     table = folder / "delay_table.csv"
     if not table.exists():
         raise FileNotFoundError(table)
-    return read_delay_table(table.read_text(), log)
+    return table.read_text(), log, costs
+
+
+def join_delay_parts(parts):
+    """One table text and one log text from the parts' (table, log) pairs; each table keeps its
+    header line, and only the first one's is kept."""
+    tables, logs = [], []
+    for index, (table, log) in enumerate(parts):
+        lines = table.splitlines()
+        if not lines or lines[0].strip() != "code,rise_ps,fall_ps":
+            raise ValueError(f"delay table of part {index + 1} has no header line")
+        tables.extend(lines if index == 0 else lines[1:])
+        logs.append(log)
+    return "\n".join(tables) + "\n", "\n".join(logs)
+
+
+def run_delay_line(header, netlist, folder, costs, parts=None):
+    """The whole table, its parts one after the other in this process."""
+    results = []
+    for first, last in parts or delay_parts():
+        table, log, part_costs = run_delay_part(header, netlist, folder, first, last)
+        costs.update(part_costs)
+        results.append((table, log))
+    return read_delay_table(*join_delay_parts(results))

@@ -244,7 +244,7 @@ class LaneResult:
     victim_edge: float = 0.0
 
 
-def alignment_window(victim_start, divider_edge, words_after_release):
+def alignment_window(victim_start, divider_edge, words_after_release, link_delay=LINK_DELAY):
     """Lowest and highest whole-UI alignment that the compare may find.
 
     Victim bit n leaves the data driver input at victim_start + n UI: the mux
@@ -277,9 +277,11 @@ def alignment_window(victim_start, divider_edge, words_after_release):
 
     and both are taken modulo the PRBS7 period. Any other alignment means that
     the compare has matched something other than the victim's own stream.
+    With link_delay from the link model in place of LINK_DELAY, the same
+    sum is the model's prediction.
     """
     sample = divider_edge + WORD_CLOCK_PHASE + words_after_release * WORD_PERIOD - DESERIALIZER_LATENCY
-    first = round((sample - victim_start - LINK_DELAY) / UI - 0.5)
+    first = round((sample - victim_start - link_delay) / UI - 0.5)
     lowest = first % prbs.PERIOD
     return lowest, lowest + round(CLOCK_PERIOD / UI)
 

@@ -32,7 +32,8 @@ def _rows(path, columns):
 
 
 def read_trace(path):
-    """(word clocks, applied codes, errors) of training_trace.csv."""
+    """(125 MHz word clocks, applied codes, errors) of training_trace.csv, one row for each
+    8-bit deserializer word."""
     rows = _rows(path, ("word_clock", "code", "errors"))
     return [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
 

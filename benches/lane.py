@@ -26,10 +26,11 @@ MUX_DELAY_SPREAD = 20e-12
 RX_RESET_AFTER = 5e-9
 
 # two words after the release the word read is PRBS7 over its whole eye and power window,
-# and 18 words give 144 bits, above the 127 of one PRBS7 period
+# and 16 words give 128 bits, every one of the 127 of a PRBS7 period and one more; the
+# compare must keep every one of them
 COMPARE_AFTER_WORDS = 2
-COMPARE_WORDS = 18
-LEAST_BITS = 140
+COMPARE_WORDS = 16
+LEAST_BITS = COMPARE_WORDS * lane.WORD_BITS
 SAMPLE_DELAY = lane.WORD_PERIOD / 2
 
 # a model edge more than half a UI from every transistor edge is a different bit's edge

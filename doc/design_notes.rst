@@ -227,7 +227,10 @@ Bias read inside its rise
    One UI after the driver-input edge the bias is still rising (9.5 of 15.4 mV at typical). The parameter file carries the value at one UI of an exponential fitted from 5 to 12 ns after the edge, with a time constant of 119 ns at typical, and each edge response is referenced to the level at its own edge so that the tail is not counted twice.
 
 Delay table cost
-   ``benches/delay_line.sp`` times each of the 64 codes from its own operating point, which costs 360 to 480 CPU s a corner for the table alone, several times all the other block runs together (70 to 90 s). The model's block runs take the table alone (``code_step`` = 0) in a second ngspice process beside the others.
+   ``benches/delay_line.sp`` times each of the 64 codes from its own operating point, which costs 360 to 480 CPU s a corner for the table alone, several times all the other block runs together (70 to 90 s). The model's block runs take the table alone (``code_step`` = 0) in a second ngspice process beside the others. The table held the lane's start back by five to seven minutes under CI's load, ahead of a deck of 10 to 14 minutes, so the deck now takes ``first_code`` and ``last_code``, and the block runs time the codes in four parts of sixteen, each in its own ngspice process. A part's first code is timed from the operating point, as code 0 always was, so the joined table equals the whole deck's: at typical every one of the 128 delays matched to the printed 0.1 ps (run: ``model.py --params-only`` beside the sign-off run's model bench). Each part costs about a quarter of the table plus one code.
+
+Dead flags after a second sweep
+   A sweep cleared every dead flag, so the training code's second sweep, which leaves out the bits that the first found dead, cleared their flags, and ``RX_DEAD`` read 0 after a training that had left a bit out; only ``pl_result.dead_mask`` kept it. A sweep now clears and sets only the flags of the bits it sweeps, and the model cases ``stuck_bit`` and ``dead_lane`` read ``RX_DEAD`` after training.
 
 Operating point of the whole slice at slow
    With the cross-coupled latches, the RX divider's latched dynamic nodes and the TX clock buffer together, the lane's prerun at slow failed every fallback of ngspice's operating point (dynamic and true gmin stepping, source stepping and transient operating point). Each block alone converged. A gmin of 1e-10 S with 1,000 iterations, or skipping the first plain Newton solve, both let the operating point finish. The lane decks take the gmin of 1e-10 S, a 10 Gohm shunt across each junction, which is far below any current the lane measures.

@@ -268,8 +268,8 @@ These rows were found while the logic and the link model were built.
    * - M6
      - The training code's second sweep clears ``RX_DEAD``, so a dead bit left out reads 0 there after training.
      - medium
-     - None in the logic yet. ``pl_result.dead_mask`` keeps the bits, and the model cases check the flag as the training code read it.
-     - Model cases ``stuck_bit`` and ``dead_lane``.
+     - A sweep clears and sets only the flags of the bits it sweeps, so a bit left out of the second sweep keeps its flag.
+     - Model cases ``stuck_bit`` and ``dead_lane`` read ``RX_DEAD`` after training and require the dead bit there.
    * - M7
      - With the eye cut at both ends of the code range, the estimated centre sits 133 ps from one wall of a 412 ps eye.
      - information

@@ -57,7 +57,7 @@ Value  Name              Action
 6      ``ABORT``         end the running phase; the applied code stays where it is
 =====  ================  ==========================================================================================
 
-A sweep, slip-search or apply-code command given while another phase runs ends that phase and starts the new one. A sweep clears every dead flag and sets those of live bits that passed at no code. A slip search clears the flags of the bits it searches and, at its time-out, sets those of the bits whose marker it never saw, so flags of bits left out of the search stay as they were.
+A sweep, slip-search or apply-code command given while another phase runs ends that phase and starts the new one. A sweep clears the dead flags of the bits it sweeps and sets those of them that passed at no code, so flags of bits left out of the sweep stay as they were, and ``RX_DEAD`` after a training shows every bit that the training left out. A slip search clears the flags of the bits it searches and, at its time-out, sets those of the bits whose marker it never saw, so flags of bits left out of the search stay as they were.
 
 Status
 ~~~~~~

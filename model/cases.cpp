@@ -220,13 +220,18 @@ void case_synchroniser(const Setup &setup)
     }
 }
 
-// the dead register as the training code read it, since a retrain without the bit clears it
-void check_dead_read(const Training &training, uint32_t expected)
+// the dead register as the training code read it, and as it reads once training is over: a
+// second sweep that leaves the dead bit out keeps its flag
+void check_dead_read(Link &link, const Training &training, uint32_t expected)
 {
     std::printf("  dead register read during training 0x%04x, status bits seen %s\n", training.dead_read,
                 status_text(training.statuses_seen).c_str());
     require(training.dead_read == expected, "dead register read " + std::to_string(training.dead_read) +
                                                 " during training, expected " + std::to_string(expected));
+    uint32_t after = link.read(PL_PORT_RX, PL_RX_DEAD) & PL_DEAD_MASK;
+    std::printf("  dead register after training 0x%04x\n", after);
+    require(after == expected, "dead register reads " + std::to_string(after) + " after training, expected " +
+                                   std::to_string(expected));
 }
 
 void case_stuck_bit(const Setup &setup)
@@ -235,7 +240,7 @@ void case_stuck_bit(const Setup &setup)
     options.stuck_bit = 5;
     options.stuck_level = 0;
     Link link(setup.parameters, options);
-    check_dead_read(trained(link, setup, 1u << 5), 1u << 5);
+    check_dead_read(link, trained(link, setup, 1u << 5), 1u << 5);
 }
 
 void case_dead_lane(const Setup &setup)
@@ -243,7 +248,7 @@ void case_dead_lane(const Setup &setup)
     LinkOptions options = link_options(setup.assumptions, setup.parameters.ui_ps);
     options.dead_lane = 11;
     Link link(setup.parameters, options);
-    check_dead_read(trained(link, setup, 1u << 11), 1u << 11);
+    check_dead_read(link, trained(link, setup, 1u << 11), 1u << 11);
 }
 
 }

@@ -209,7 +209,8 @@ module training_sequencer (
         end
 
         SWEEP_CHOOSE: begin
-          dead <= live & ~ever_passed;
+          // a bit left out of this sweep keeps the flag of the sweep that found it dead
+          dead <= (dead & ~live) | (live & ~ever_passed);
           if (!choice_done) begin
             state <= SWEEP_CHOOSE;
           end else if (choice_failure) begin
@@ -294,7 +295,7 @@ module training_sequencer (
             done             <= 1'b0;
             timeout          <= 1'b0;
             estimated        <= 1'b0;
-            dead             <= '0;
+            dead             <= dead & ~command_live;
             ever_passed      <= '0;
             pass_map         <= '0;
             phase_count      <= '0;

@@ -213,8 +213,9 @@ def test_window_wraps_the_prbs7_period():
 # stimulus
 
 def test_neighbours_differ_from_every_shift_of_the_victim():
+    # the lane bench compares 16 words, 128 bits
     victim = prbs.prbs7(prbs.PERIOD, lane.VICTIM_SEED)
-    compared = 144
+    compared = 128
     for name in lane.NEIGHBOUR_STREAMS:
         stream = lane.neighbour_bits(name, 400)
         for begin in range(0, len(stream) - compared, 7):
@@ -225,14 +226,14 @@ def test_neighbours_differ_from_every_shift_of_the_victim():
 def test_compare_refuses_every_neighbour_stream():
     victim = prbs.prbs7(prbs.PERIOD, lane.VICTIM_SEED)
     for name in lane.NEIGHBOUR_STREAMS:
-        errors, compared, _ = measure.compare_bits(lane.neighbour_bits(name, 144), victim)
-        assert compared == 144 and errors >= 40, name
+        errors, compared, _ = measure.compare_bits(lane.neighbour_bits(name, 128), victim)
+        assert compared == 128 and errors >= 40, name
 
 
 def test_prbs7_neighbours_would_pass_the_compare():
     # any seed of the victim's own polynomial is a shift of its stream
     victim = prbs.prbs7(prbs.PERIOD, lane.VICTIM_SEED)
-    errors, _, offset = measure.compare_bits(prbs.prbs7(144, 0x35), victim)
+    errors, _, offset = measure.compare_bits(prbs.prbs7(128, 0x35), victim)
     assert errors == 0 and offset != 0
 
 

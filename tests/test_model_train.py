@@ -67,7 +67,12 @@ def test_plot_files(trained):
     # one row for each 250 MHz gearbox clock, and the logic's 125 MHz word clock at half that count
     gearbox = [int(row[0]) for row in trace[1:]]
     assert gearbox == list(range(gearbox[0], gearbox[0] + len(gearbox)))
-    assert abs(int(trace[-1][1]) - gearbox[-1] / 2) <= 2
+    words = [int(row[1]) for row in trace[1:]]
+    assert all(later - earlier in (0, 1) for earlier, later in zip(words, words[1:]))
+    # the logic's clock starts after its reset, a few gearbox clocks in
+    start = words.index(1)
+    assert start < 32
+    assert abs((words[-1] - words[start]) - (gearbox[-1] - gearbox[start]) / 2) <= 1
 
     edges = [line.split(",") for line in (out / "lane_edges.csv").read_text().splitlines()]
     assert edges[0] == ["time_ps", "level"]

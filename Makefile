@@ -15,7 +15,11 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python3
 
 .PHONY: check test signoff lane channel termination aperture capture model-parameters lane-reset-shift plots venv clean model
 
-check: test signoff
+# the environment and the model's two builds go side by side, then the tests run beside
+# sign-off, whose lane benches leave cores idle in their last minutes
+check:
+	$(MAKE) --no-print-directory -j4 venv model
+	$(MAKE) --no-print-directory -j2 --output-sync=target test signoff
 
 venv: $(STAMP)
 

@@ -142,7 +142,7 @@ module sequencer_test;
     report("sequencer_no_common_code", failure && !sweep_done && !done && dead == 16'd0,
            $sformatf("failure %b dead %h", failure, dead));
 
-    // a bit that never passes is flagged dead, and a retrain without it succeeds
+    // a bit that never passes is flagged dead, and a retrain without it succeeds and keeps its flag
     set_maps('0);
     lane_map[0] = runs(10, 40);
     give(3'd1, 16'h0009, 6'd0);
@@ -151,7 +151,7 @@ module sequencer_test;
            $sformatf("failure %b dead %h", failure, dead));
     give(3'd1, 16'h0001, 6'd0);
     wait_idle(clocks);
-    report("sequencer_retrain_without_dead_bit", sweep_done && !failure && target == 6'd25 && dead == 16'd0,
+    report("sequencer_retrain_without_dead_bit", sweep_done && !failure && target == 6'd25 && dead == 16'h0008,
            $sformatf("code %0d dead %h", target, dead));
 
     // no live bit: a failure at once, without a sweep
@@ -165,12 +165,12 @@ module sequencer_test;
     wait_idle(clocks);
     report("sequencer_slip_no_live_bit", failure && !done, $sformatf("failure %b", failure));
 
-    // cut eye: estimated centre
+    // cut eye: estimated centre; a sweep of every bit judges bit 3 again and clears its flag
     set_maps(runs(0, 9) | runs(40, 63));
     give(3'd1, 16'hFFFF, 6'd0);
     wait_idle(clocks);
-    report("sequencer_estimated_centre", sweep_done && estimated && target == 6'd54,
-           $sformatf("code %0d estimated %b", target, estimated));
+    report("sequencer_estimated_centre", sweep_done && estimated && target == 6'd54 && dead == 16'd0,
+           $sformatf("code %0d estimated %b dead %h", target, estimated, dead));
 
     // retraining from code 63: code 0 is counted only once the applied code is there
     give(3'd3, 16'h0000, 6'd63);

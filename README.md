@@ -77,7 +77,7 @@ The channel, `channel/package_trace.sp`, is the project's own RLGC ladder of thr
 
 ```
 make lane     # the typical transistor lane through signoff, with its figures
-make check    # the project's tests, then signoff run on every configuration in signoff/
+make check    # the project's tests beside signoff run on every configuration in signoff/
 make model    # the link model, build/model/pulselane_model, and its twin with the test synchroniser
 ```
 

@@ -19,7 +19,7 @@ Plan review
      - The RX divider starts on the first delayed edge after its reset release, so a model trained from code 0 and a transistor deck started at the trained code frame words differently, and the model's slip makes half the bits wrong.
      - high
      - The lane's compare searches the whole-UI alignment itself and prints it. The lane deck releases the divider's reset midway between two delayed clock edges. Equal latency of model and transistors is no longer claimed.
-     - ``lane`` prints ``alignment_bits``. ``make lane-reset-shift`` runs the typical lane with the release moved by 0.5 ns. The lane holds the alignment to a window worked out from the launch, the reset release and the block latencies, and fails outside it. The model's predicted offset is not printed yet (not run).
+     - ``lane`` prints ``alignment_bits``. ``make lane-reset-shift`` runs the typical lane with the release moved by 0.5 ns. The lane holds the alignment to a window worked out from the launch, the reset release and the block latencies, and fails outside it. Beside it, the lane prints the alignment that the model predicts from its own data delay, driver input to latch output, in the same sum.
    * - R2
      - The termination holds the receiver input at the replica's trip point, so receiver-to-replica mismatch is input offset and splits the two thresholds. A 40 mV offset on a 40 mV hysteresis reads 80 mV on one polarity and 0 mV on the other.
      - high
@@ -193,8 +193,8 @@ The first transistor lane was read against the specification and the plan once i
    * - T2
      - The compare accepts any phase of PRBS7, and the neighbours' streams are shifts of the victim's.
      - high
-     - The neighbours run PRBS9 and PRBS15, and the alignment must lie within a window worked out from the launch, the reset release and the block latencies.
-     - ``tests/test_prbs.py`` and the lane, which fails outside its window.
+     - The neighbours run PRBS9 and PRBS15, and the alignment must lie within a window worked out from the launch, the reset release and the block latencies. The lane prints the model's predicted alignment beside it (R1).
+     - ``tests/test_prbs.py``, ``tests/test_agreement.py`` for the model's data delay, and the lane, which fails outside its window.
    * - T3
      - ``lane.analyse`` has no known-answer test: the eye read on the clock, a doubled bit rate or a missing RX supply pass the suite.
      - high
@@ -218,7 +218,7 @@ The first transistor lane was read against the specification and the plan once i
    * - T7
      - CI time: the lane's delay table ran the code-step transients it never reads, the lane simulated more words than the compare needs, and two benches built their own aggressors.
      - medium
-     - The delay table runs alone (``code_step`` = 0) inside the block runs, the lane simulates 175 bits for 144 compared, and one builder serves the lane, channel and termination benches.
+     - The delay table runs alone (``code_step`` = 0) inside the block runs, in four parts of sixteen codes side by side. The lane simulates 158 bits for 128 compared, one more than a PRBS7 period. One builder serves the lane, channel and termination benches. The logic bench builds the model beside its Icarus benches and runs its model cases four at once, and ``make check`` runs the tests beside sign-off.
      - CI time in the README.
    * - T8
      - The aggressors were aligned to the victim by a fixed 60 ps estimate, 27 to 93 ps off the measured mux delay.

@@ -6,6 +6,8 @@
 module link_test;
 
   logic         word_clock = 1'b0;
+  wire          tx_word_clock = word_clock;
+  wire          rx_word_clock = word_clock;
   logic         pclk = 1'b0;
   logic         reset_n = 1'b1;
   logic         presetn = 1'b1;
@@ -33,42 +35,7 @@ module link_test;
   always #2.0 word_clock = ~word_clock;
   always #5.0 pclk = ~pclk;
 
-  tx_top tx (
-    .word_clock      (word_clock),
-    .reset_n         (reset_n),
-    .logic_clock     (tx_logic_clock),
-    .traffic         (tx_traffic),
-    .serializer_word (serializer_word),
-    .pclk            (pclk),
-    .presetn         (presetn),
-    .psel            (tx_psel),
-    .penable         (tx_penable),
-    .pwrite          (tx_pwrite),
-    .paddr           (tx_paddr),
-    .pwdata          (tx_pwdata),
-    .prdata          (tx_prdata),
-    .pready          (tx_pready),
-    .pslverr         (tx_pslverr)
-  );
-
-  rx_top rx (
-    .word_clock        (word_clock),
-    .reset_n           (reset_n),
-    .deserializer_word (deserializer_word),
-    .delay_code        (delay_code),
-    .logic_clock       (rx_logic_clock),
-    .traffic           (rx_traffic),
-    .pclk              (pclk),
-    .presetn           (presetn),
-    .psel              (rx_psel),
-    .penable           (rx_penable),
-    .pwrite            (rx_pwrite),
-    .paddr             (rx_paddr),
-    .pwdata            (rx_pwdata),
-    .prdata            (rx_prdata),
-    .pready            (rx_pready),
-    .pslverr           (rx_pslverr)
-  );
+  `include "two_dies.svh"
 
   `include "apb_tasks.svh"
 

@@ -14,7 +14,7 @@ The TX word clock runs at 250 MHz and clocks ``tx_top``, whose own logic clock i
 
    t_{l,k} = t_0 + k\,T_{UI} + s_l + d_{k} + n_{l,k},
 
-where :math:`s_l` is the lane's static skew, :math:`d_{k}` is the entry of ``tx_edge_offset_ps`` for the edge's class and :math:`n_{l,k}` is random jitter. An edge exists only where bit :math:`k` differs from bit :math:`k-1`. The four classes are even rising, even falling, odd rising and odd falling, in that order. The offsets are the mux output's 50 % crossings against the bit grid in the duty run, referred to the even rising edge, so the first entry is 0. The mux output is the driver input, where the edge responses start. The forwarded clock is the mux tied to 1 and 0, so it rises at every even :math:`k` and falls at every odd :math:`k`, with ``clock_duty_error_ps`` (falling edges at the clock mux output against half a period) on its falling edges and no static skew.
+where :math:`s_l` is the lane's static skew, :math:`d_{k}` is the entry of ``tx_edge_offset_ps`` for the edge's class and :math:`n_{l,k}` is random jitter. An edge exists only where bit :math:`k` differs from bit :math:`k-1`. The four classes are even rising, even falling, odd rising and odd falling, in that order. The offsets are the mux output's 50 % crossings against the bit grid in the duty run, referred to the even rising edge, so the first entry is 0. The mux output is the driver input, where the edge responses start. The forwarded clock is the mux tied to 1 and 0, so it rises at every even :math:`k` and falls at every odd :math:`k`, with ``clock_duty_error_ps`` (falling edges at the clock mux output against half a period) on its falling edges and no static skew unless ``--clock-skew-ps`` gives one.
 
 Line
 ----
@@ -51,7 +51,7 @@ where the peak :math:`\hat v` (or :math:`\check v`) is the extreme of :math:`v` 
 Clock path and samplers
 -----------------------
 
-The forwarded clock takes the same line and receiver model. Its receiver output (``clock_nrz``) drives the delay line. A rising ``clock_nrz`` edge at :math:`t` becomes the rising edge of the sampler clock at :math:`t + R(c)` and a falling edge becomes the rising edge of ``clock_b`` at :math:`t + F(c)`, with :math:`R` and :math:`F` the tables ``delay_rise_ps`` and ``delay_fall_ps`` at the applied code :math:`c`. The applied code is read from ``rx_top``'s ``delay_code`` output when the ``clock_nrz`` edge arrives, so a new code acts from the next clock edge on.
+The forwarded clock takes the same line and receiver model, with its own thresholds if ``--clock-set-mv`` and ``--clock-reset-mv`` are given. Its receiver output (``clock_nrz``) drives the delay line. A rising ``clock_nrz`` edge at :math:`t` becomes the rising edge of the sampler clock at :math:`t + R(c)` and a falling edge becomes the rising edge of ``clock_b`` at :math:`t + F(c)`, with :math:`R` and :math:`F` the tables ``delay_rise_ps`` and ``delay_fall_ps`` at the applied code :math:`c`. The applied code is read from ``rx_top``'s ``delay_code`` output when the ``clock_nrz`` edge arrives, so a new code acts from the next clock edge on.
 
 The even sampler decides on each sampler clock edge and the odd sampler on each ``clock_b`` edge, both at the decision instant :math:`t_d = t_{clock} + a_c` (``aperture_centre_ps``). The decision is the data receiver's output level at :math:`t_d`, except that a data edge within :math:`\pm a_w/2` of :math:`t_d` (``aperture_width_ps``) makes it the wrong value.
 
@@ -175,6 +175,11 @@ Aggressor phase sweep
 ---------------------
 
 ``--sweep-aggressor STEPS`` repeats the figures with the neighbours' edges moved by :math:`\phi = i\,T_{UI}/\text{STEPS}`. On the lane pattern the neighbours' bits are moved. On the sixteen-bit traffic every crosstalk term is moved by :math:`\phi`, which places every victim's neighbours :math:`\phi` later without moving any bit against the clock, so the shared code is not penalised by the sweep. Each step trains again. The sweep prints each step and the worst alignment with its eye and margin.
+
+Clock skew and clock receiver thresholds
+----------------------------------------
+
+``--clock-skew-ps PS`` launches every forwarded-clock edge PS later than its place on the bit grid (earlier if negative), within 1000 ps either way, while the data bits keep their own skew. ``--clock-set-mv`` and ``--clock-reset-mv`` must be given together, each within 1 to 1000 mV as in the parameter file, and set the thresholds of the forwarded clock's receiver alone. The data receivers keep ``rx_set_mv`` and ``rx_reset_mv``. Each option is printed among the assumptions when it is given. The design review runs both on measured parameters with ``make review-clock-receiver`` and ``make review-skew``, whose results are in the bench results.
 
 Closed-loop logic cases
 -----------------------

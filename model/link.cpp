@@ -55,15 +55,23 @@ template <class Model> void apb_inputs(Model &model, bool select, bool enable, b
 }
 
 Link::Link(const Parameters &parameters, const LinkOptions &link_options)
-    : p(parameters), tables(parameters), options(link_options)
+    : p(parameters), tables(parameters), options(link_options), clock_tables(parameters)
 {
     if (std::fabs(p.aperture_centre_ps) + p.aperture_width_ps / 2 > p.ui_ps * 1.5)
         throw std::runtime_error("aperture_centre_ps is too far from the clock edge for the model's look-ahead");
     if (options.fext_shift_ps < 0 || options.fext_shift_ps >= p.ui_ps)
         throw std::runtime_error("the crosstalk shift must lie in [0, ui)");
+    if (!(std::fabs(options.clock_skew_ps) <= 1000))
+        throw std::runtime_error("the clock skew must lie within 1000 ps either way");
 
+    if (options.clock_set_mv > 0 || options.clock_reset_mv > 0) {
+        if (!(options.clock_set_mv > 0 && options.clock_reset_mv > 0))
+            throw std::runtime_error("the clock receiver needs both thresholds or neither");
+        clock_tables.set = options.clock_set_mv;
+        clock_tables.reset = options.clock_reset_mv;
+    }
     for (int index = 0; index < line_count; ++index)
-        lines.emplace_back(tables, 0);
+        lines.emplace_back(index == clock_line ? clock_tables : tables, 0);
     lane_latency_ps = 0.5 * (tables.isolated_latency(1) + tables.isolated_latency(0));
 
 #ifdef RANDOM_SYNCHRONISER
@@ -112,7 +120,7 @@ Link::Link(const Parameters &parameters, const LinkOptions &link_options)
     tx_level = true;   // the first event is a falling edge, with an empty word
     divider = options.divider_phase & 3;
 
-    double earliest = 0;
+    double earliest = std::min(0.0, options.clock_skew_ps);
     for (double skew : options.skew_ps)
         earliest = std::min(earliest, skew);
     double widest = std::fabs(p.clock_duty_error_ps);
@@ -270,7 +278,8 @@ void Link::launch_word(uint64_t word, const uint32_t *serializer)
 
         // forwarded clock: the mux tied 1, 0 rises on even bits
         int level = odd ? 0 : 1;
-        double moment = nominal + (odd ? p.clock_duty_error_ps : 0) + jitter(*clock_random);
+        double moment =
+            nominal + options.clock_skew_ps + (odd ? p.clock_duty_error_ps : 0) + jitter(*clock_random);
         if (level != clock_level && !options.dead_clock) {
             int polarity = level ? 1 : -1;
             lines[clock_line].launch(moment, polarity);

@@ -41,6 +41,9 @@ struct LinkOptions {
     int stuck_bit = -1;             // deserializer bit held at stuck_level
     int stuck_level = 0;
     bool tx_held_prbs7 = false;     // the lines carry PRBS7 whatever tx_top sends
+    double clock_skew_ps = 0;       // forwarded clock launched this much after every data bit
+    double clock_set_mv = 0;        // clock receiver's own thresholds, 0 keeps the parameter file's
+    double clock_reset_mv = 0;
     uint64_t logic_seed = 1;        // Verilator's random seed (test synchroniser)
 };
 
@@ -124,6 +127,7 @@ private:
     Parameters p;
     LineTables tables;
     LinkOptions options;
+    LineTables clock_tables;
     std::vector<Line> lines;
     std::unique_ptr<VerilatedContext> tx_context, rx_context;
     std::unique_ptr<Vtx_top> tx;

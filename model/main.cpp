@@ -36,6 +36,19 @@ Assumptions read_assumptions(const Arguments &arguments)
     assumptions.jitter_rms_ps = arguments.number("jitter-rms", 3.0);
     if (!(assumptions.jitter_rms_ps > 0 && assumptions.jitter_rms_ps < 50))
         throw std::runtime_error("option --jitter-rms must lie between 0 and 50 ps");
+
+    assumptions.clock_skew_ps = arguments.number("clock-skew-ps", 0);
+    if (!(std::fabs(assumptions.clock_skew_ps) <= 1000))
+        throw std::runtime_error("option --clock-skew-ps must lie between -1000 and 1000 ps");
+    if (arguments.has("clock-set-mv") != arguments.has("clock-reset-mv"))
+        throw std::runtime_error("options --clock-set-mv and --clock-reset-mv must be given together");
+    for (const char *name : {"clock-set-mv", "clock-reset-mv"}) {
+        double value = arguments.number(name, 0);
+        if (arguments.has(name) && !(value >= 1 && value <= 1000))
+            throw std::runtime_error(std::string("option --") + name + " must lie between 1 and 1000 mV");
+    }
+    assumptions.clock_set_mv = arguments.number("clock-set-mv", 0);
+    assumptions.clock_reset_mv = arguments.number("clock-reset-mv", 0);
     return assumptions;
 }
 
@@ -250,6 +263,7 @@ void usage()
     std::fprintf(stderr,
                  "usage: pulselane_model train --parameters FILE [--seed N] [--skew-seed N] [--phase-seed N]\n"
                  "                             [--jitter-rms PS] [--out DIR] [--sweep-aggressor STEPS]\n"
+                 "                             [--clock-skew-ps PS] [--clock-set-mv MV --clock-reset-mv MV]\n"
                  "       pulselane_model case NAME --parameters FILE\n"
                  "       pulselane_model check --parameters FILE\n"
                  "       pulselane_model lane --parameters FILE [--aggressor-shift PS] [--out FILE]\n"
@@ -272,7 +286,7 @@ int main(int count, char **values)
         if (command == "train")
             return command_train(Arguments(count, values, 2,
                                            {"parameters", "seed", "skew-seed", "phase-seed", "jitter-rms", "out",
-                                            "sweep-aggressor"}));
+                                            "sweep-aggressor", "clock-skew-ps", "clock-set-mv", "clock-reset-mv"}));
         if (command == "case") {
             if (count < 3)
                 throw std::runtime_error("case needs a name");

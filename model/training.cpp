@@ -52,6 +52,9 @@ LinkOptions link_options(const Assumptions &assumptions, double ui_ps)
     }
     Random phase(assumptions.phase_seed * 7919 + 17);
     options.divider_phase = phase.integer(0, 3);
+    options.clock_skew_ps = assumptions.clock_skew_ps;
+    options.clock_set_mv = assumptions.clock_set_mv;
+    options.clock_reset_mv = assumptions.clock_reset_mv;
     return options;
 }
 
@@ -72,6 +75,11 @@ void print_assumptions(const Assumptions &assumptions, const LinkOptions &option
     std::printf("  rx divider starts on clock_b edge %d of 4 (phase seed %llu)\n", options.divider_phase,
                 (unsigned long long)assumptions.phase_seed);
     std::printf("  apb clocks %.0f MHz (tx) and %.0f MHz (rx)\n", options.tx_pclk_mhz, options.rx_pclk_mhz);
+    if (options.clock_skew_ps != 0)
+        std::printf("  forwarded clock launched %+.1f ps against every data bit\n", options.clock_skew_ps);
+    if (options.clock_set_mv > 0)
+        std::printf("  clock receiver thresholds set %.2f mV and reset %.2f mV, data receivers those of the"
+                    " parameter file\n", options.clock_set_mv, options.clock_reset_mv);
 }
 
 Training train(Link &link, const pl_config *override_config)

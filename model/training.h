@@ -15,6 +15,9 @@ struct Assumptions {
     double jitter_rms_ps = 3.0;
     int skew_spread_ui = 10;
     double skew_fraction_ps = 15.0;
+    double clock_skew_ps = 0;
+    double clock_set_mv = 0;     // 0 for the parameter file's thresholds
+    double clock_reset_mv = 0;
 };
 
 LinkOptions link_options(const Assumptions &assumptions, double ui_ps);

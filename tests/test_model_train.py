@@ -110,15 +110,75 @@ def gaussian_inverse(rate):
     return (low + high) / 2
 
 
+def triangle_margin_ui(spacing):
+    # the triangle line has no ISI, crosstalk or bias: rising latch edges 260 ps and falling
+    # 280 ps after the bit edge, and the odd sampler decides spacing ps away from its place one
+    # UI after the even sampler, against one shared code; each wall is set by a quarter of the
+    # edges (one polarity) seen by half the decisions (one sampler), so the 1e-12 rate is 8e-12
+    # at the edge
+    sigma = math.sqrt(2) * 3
+    width = (500 - 20) - abs(spacing) - 2 * sigma * gaussian_inverse(8e-12)
+    return (width - 16.8) / 500
+
+
 @pytest.mark.parametrize("duty", [0, 100])
 def test_margin_of_a_line_without_isi(tmp_path, duty):
-    # the triangle line has no ISI, crosstalk or bias: rising latch edges 260 ps and falling
-    # 280 ps after the bit edge, and the odd sampler's clock_b comes 20 ps (receiver) plus 3 ps
-    # (delay table) plus the clock's duty error later than the even sampler's clock, against
-    # one shared code; each wall is set by a quarter of the edges (one polarity) seen by half
-    # the decisions (one sampler), so the 1e-12 rate is 8e-12 at the edge
+    # clock_b comes 20 ps (receiver) plus 3 ps (delay table) plus the duty error after its place
     parameters = triangle_line(tmp_path, clock_duty_error_ps=duty)
     found = figures(run("train", "--parameters", parameters, "--out", tmp_path).stdout)
-    sigma = math.sqrt(2) * 3
-    width = (500 - 20) - (20 + 3 + duty) - 2 * sigma * gaussian_inverse(8e-12)
-    assert found["margin_ui"] == pytest.approx((width - 16.8) / 500, abs=0.002)
+    assert found["margin_ui"] == pytest.approx(triangle_margin_ui(20 + 3 + duty), abs=0.002)
+
+
+@pytest.fixture(scope="module")
+def triangle(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("triangle")
+    parameters = triangle_line(folder)
+    return parameters, figures(run("train", "--parameters", parameters, "--out", folder).stdout)
+
+
+@pytest.mark.parametrize("set_mv, reset_mv, spacing", [(100, 20, 240 + 3 - 300), (20, 100, 320 + 3 - 220)])
+def test_clock_thresholds_move_the_clock_edges_alone(tmp_path, triangle, set_mv, reset_mv, spacing):
+    # On the clock line a 100 mV threshold is crossed at 150 ps with 100 mV of overdrive and a
+    # 20 mV one at 110 ps with 180 mV, so clock_nrz rises at 300 or 220 ps and falls at 240 or
+    # 320 ps. The data lines keep their 260 and 280 ps.
+    parameters, _ = triangle
+    result = run("train", "--parameters", parameters, "--out", tmp_path, "--clock-set-mv", set_mv,
+                 "--clock-reset-mv", reset_mv)
+    assert f"clock receiver thresholds set {set_mv:.2f} mV and reset {reset_mv:.2f} mV" in result.stdout
+    assert figures(result.stdout)["margin_ui"] == pytest.approx(triangle_margin_ui(spacing), abs=0.002)
+
+
+@pytest.mark.parametrize("skew", [100, -100])
+def test_clock_skew_moves_the_code(tmp_path, triangle, skew):
+    # A later clock needs a shorter delay, 13 ps a code on average. At -100 ps the clock edges
+    # are launched ahead of every data edge, which the lines' processing must allow for.
+    parameters, base = triangle
+    result = run("train", "--parameters", parameters, "--out", tmp_path, "--clock-skew-ps", skew)
+    found = figures(result.stdout)
+    assert f"forwarded clock launched {skew:+.1f} ps against every data bit" in result.stdout
+    assert found["delay_code"] - base["delay_code"] == pytest.approx(-skew / 13, abs=1.5)
+    assert found["margin_ui"] == pytest.approx(base["margin_ui"], abs=0.004)
+
+
+def test_clock_skew_of_one_ui_keeps_the_code(tmp_path, triangle):
+    # the slips take up the whole UI
+    parameters, base = triangle
+    found = figures(run("train", "--parameters", parameters, "--out", tmp_path, "--clock-skew-ps", 500).stdout)
+    assert abs(found["delay_code"] - base["delay_code"]) <= 2
+    assert found["margin_ui"] == pytest.approx(base["margin_ui"], abs=0.004)
+
+
+@pytest.mark.parametrize("options, named", [
+    (["--clock-skew-ps", "1000.5"], "--clock-skew-ps"),
+    (["--clock-skew-ps", "-2000"], "--clock-skew-ps"),
+    (["--clock-skew-ps", "late"], "--clock-skew-ps"),
+    (["--clock-set-mv", "40"], "--clock-reset-mv"),
+    (["--clock-reset-mv", "40"], "--clock-set-mv"),
+    (["--clock-set-mv", "0.5", "--clock-reset-mv", "40"], "--clock-set-mv"),
+    (["--clock-set-mv", "40", "--clock-reset-mv", "1001"], "--clock-reset-mv"),
+    (["--clock-set-mv", "nan", "--clock-reset-mv", "40"], "--clock-set-mv"),
+])
+def test_clock_options_refuse_bad_values(tmp_path, options, named):
+    result = run("train", "--parameters", CLEAN, "--out", tmp_path, *options, check=False)
+    assert result.returncode == 1
+    assert named in result.stderr

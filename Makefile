@@ -13,7 +13,8 @@ export PIP_NO_CACHE_DIR := 1
 
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 
-.PHONY: check test signoff lane channel termination aperture capture model-parameters lane-reset-shift plots venv clean model
+.PHONY: check test signoff lane channel termination aperture capture model-parameters lane-reset-shift plots venv clean model \
+  review-clock-receiver review-skew
 
 check: test signoff
 
@@ -50,6 +51,20 @@ capture: $(STAMP)
 
 model-parameters: $(STAMP)
 	$(PYTHON) benches/model.py --params-only --corner $(CORNER) --out $(RUNS)/model_$(CORNER)
+
+$(RUNS)/model_%/parameters.txt: | $(STAMP)
+	$(PYTHON) benches/model.py --params-only --corner $* --out $(RUNS)/model_$*
+
+# design review runs on the link model
+RECEIVER_SAMPLES ?= build/signoff/lane/spec/receiver
+
+review-clock-receiver: $(STAMP) model $(RUNS)/model_slow/parameters.txt
+	$(PYTHON) benches/review_runs.py clock-receiver --samples $(RECEIVER_SAMPLES) --corner slow --count 30 \
+	  --parameters $(RUNS)/model_slow/parameters.txt --out $(RUNS)/review_clock_receiver
+
+review-skew: $(STAMP) model $(RUNS)/model_fast/parameters.txt
+	$(PYTHON) benches/review_runs.py skew --steps 10 --parameters $(RUNS)/model_fast/parameters.txt \
+	  --out $(RUNS)/review_skew
 
 lane-reset-shift: $(RUNS)/lane_reset_0/lane.dat $(RUNS)/lane_reset_500ps/lane.dat
 	@grep -H -E "^(errors|bits|alignment_bits|delay_code) =" $(RUNS)/lane_reset_0/lane.out $(RUNS)/lane_reset_500ps/lane.out

@@ -81,7 +81,7 @@ make check    # the project's tests, then signoff run on every configuration in 
 make model    # the link model, build/model/pulselane_model, and its twin with the test synchroniser
 ```
 
-`make channel`, `make termination`, `make aperture`, `make model-parameters` and `make lane-reset-shift` run the longer benches named in the results, `make capture` prints the word path's capture timing with the load of sixteen deserializers, and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one.
+`make channel`, `make termination`, `make aperture`, `make model-parameters` and `make lane-reset-shift` run the longer benches named in the results, `make capture` prints the word path's capture timing with the load of sixteen deserializers, `make review-clock-receiver` and `make review-skew` make the design review's runs on the link model, and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one.
 
 The project needs the `signoff` command, the kit (IHP SG13G2 under `$PDK_ROOT`), ngspice with the kit's OSDI models, GNU make, Verilator 5 with a C++17 compiler for the link model, and Python 3 with numpy, matplotlib and pytest (`requirements.txt`). The Makefile builds `build/venv` from `requirements.txt` for every target that runs Python, and `.ci/run` installs only missing system packages, then runs `make check` and prints `signoff/pending`.
 
@@ -93,7 +93,7 @@ The project needs the `signoff` command, the kit (IHP SG13G2 under `$PDK_ROOT`),
 - `doc/registers.rst`: the register maps of both dies.
 - `doc/training.rst`: the training code's API and sequence.
 - `doc/link_model.rst`: the link model's equations, parameters, assumptions, figures and logic cases.
-- `doc/bench_results.rst`: figures of the make targets (channel, termination, sampler aperture, reset release, link model parameters, capture timing).
+- `doc/bench_results.rst`: figures of the make targets (channel, termination, sampler aperture, reset release, link model parameters, capture timing, design review runs on the link model).
 - `doc/img/channel_loss.png`: loss and far-end crosstalk of the trace, written by `benches/channel.py --plot`.
 - `doc/img/lane_eye_typical.png`: the latch-output eye of the typical lane in the run `signoff`, written by `benches/plot_eye.py`.
 - `doc/img/training_trace_slow.png` and `doc/img/bathtub_slow.png`: the applied code and error counts against word clocks during training, and the bathtubs of the sixteen bits at the trained code, from the model bench at slow in the run `signoff`, written by `benches/plot_model.py`.

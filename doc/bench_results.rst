@@ -1,7 +1,7 @@
 Bench results
 =============
 
-These figures come from the make targets that are too long for CI or that no row judges. Every figure is from the schematic (transistor subcircuits in ``blocks/`` with the kit's corner models), not from an extracted layout. Each table names the target and the run folder under ``build/runs`` that made it. The blocks are those of the commit that holds this page.
+These figures come from the make targets that are too long for CI or that no row judges. Every figure is from the schematic (transistor subcircuits in ``blocks/`` with the kit's corner models), not from an extracted layout, except those of the design review runs at the end, which come from the link model. Each table names the target and the run folder under ``build/runs`` that made it. The blocks are those of the commit that holds this page.
 
 Channel
 -------
@@ -138,3 +138,51 @@ Word clock capture, data slack        362.0     301.9     399.6
 ====================================  ========  ========  ========
 
 The phase0 and phase1 falling captures are timed at the deserializer's local inverter outputs, which clock those flops. The rising edge of phase0 and the falling edge of the word clock clock nothing, so their buffers are skewed toward the other edge.
+
+Design review runs on the link model
+------------------------------------
+
+Both runs below come from the link model (``pulselane_model train``), not from the transistor lane. Each training is followed by 24,000 UI of traffic a bit, and every run simulated between 4.95 and 4.96 million data bits over the sixteen bits. The model assumes 3 ps rms of random jitter on every clock edge and every data edge, with the default seeds, so ``margin_ui`` is an estimate at an error rate of 1e-12 with that jitter. A run fails, and its target exits non-zero, when the training fails, when ``margin_ui`` is below the specification's 0.3 UI or when ``training_clocks`` exceeds the training-time row's 50,000.
+
+Clock receiver mismatch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make review-clock-receiver``, run ``review_clock_receiver``: the model at slow with the parameter file of ``make model-parameters CORNER=slow`` (run ``model_slow``, schematic blocks at slow), trained once as it stands and then with the forwarded clock's receiver given its own thresholds (``--clock-set-mv`` and ``--clock-reset-mv``). The data receivers keep the parameter file's thresholds.
+
+The thresholds come from the 30 slow mismatch samples of the ``receiver`` bench (seeds 1 to 30). Their logs were made in the sign-off run of 2026-12-20 at commit b379a76, by the clean specification run of its fault checks (``signoff run signoff/lane.toml --only =spec --seed 0``, folder ``faults/clean-spec``). They were copied to ``build/runs/receiver_samples_slow`` and read with ``RECEIVER_SAMPLES=build/runs/receiver_samples_slow``. By default the target reads them from ``build/signoff/lane/spec/receiver``.
+
+The sample that moves the clock's duty cycle most is the one with the largest difference between its set and reset thresholds, because that difference delays one edge of ``clock_nrz`` against the other. Its sign decides which half-period shortens, so the widest split of each sign is run: sample 3 (set 53.4 mV, reset 65.2 mV) and sample 22 (set 65.0 mV, reset 54.2 mV). The bench measures with a 150 ps pulse, and its sample means lie 17 to 19 mV above the parameter file, whose thresholds (41.3 and 42.0 mV) are taken with the channel's pulse shape. Each sample is therefore run twice, once with its thresholds as printed and once with the parameter file's thresholds moved by the sample's distance from the means of the 30 samples (60.62 mV set, 59.33 mV reset).
+
+======================  ================  ====  ==========  =======  ===============
+Clock receiver          Set / reset, mV   Code  Margin, UI  Eye, UI  Training clocks
+======================  ================  ====  ==========  =======  ===============
+parameter file          41.26 / 42.03     25    0.742       0.933    17,594
+sample 3 as printed     53.4 / 65.2       24    0.750       0.933    17,594
+sample 3, offsets       34.04 / 47.89     25    0.754       0.933    17,594
+sample 22 as printed    65.0 / 54.2       25    0.731       0.933    17,594
+sample 22, offsets      45.64 / 36.89     25    0.734       0.933    17,594
+======================  ================  ====  ==========  =======  ===============
+
+Every run passes. A set threshold above the reset threshold costs up to 0.011 UI of margin, and the opposite sign gains up to 0.012 UI. No code is marked estimated. The eye is that of the lane pattern on a data line, so it does not change.
+
+Clock skew
+~~~~~~~~~~
+
+``make review-skew``, run ``review_skew``: the model at fast with the parameter file of ``make model-parameters CORNER=fast`` (run ``model_fast``, schematic blocks at fast), trained ten times with every forwarded-clock edge launched later than the data bits by 0 to 450 ps in 50 ps steps (``--clock-skew-ps``). At fast the delay line spans 908 to 1564 ps, 10.4 ps a code, so one UI covers 48 codes and the eye is cut by an end of the code range at some steps.
+
+==========  ====  ===================  ==========  ===============
+Skew, ps    Code  Estimated centre     Margin, UI  Training clocks
+==========  ====  ===================  ==========  ===============
+0           31    no                   0.805       17,587
+50          26    no                   0.799       17,594
+100         21    no                   0.795       17,599
+150         14    yes                  0.803       17,611
+200         10    yes                  0.803       17,611
+250         56    yes                  0.791       17,561
+300         52    yes                  0.794       17,572
+350         49    yes                  0.792       17,572
+400         40    no                   0.798       17,581
+450         36    no                   0.795       17,581
+==========  ====  ===================  ==========  ===============
+
+Every step passes, with at least 0.791 UI of margin. The code falls by about five codes for every 50 ps and wraps to the upper end of the range between 200 and 250 ps. From 150 to 350 ps the longest passing run touches an end of the range and the code is an estimated centre. These steps keep 0.791 to 0.803 UI, against 0.795 to 0.805 UI for the bounded runs. The lane-pattern eye is 0.965 UI at every step.

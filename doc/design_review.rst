@@ -24,7 +24,7 @@ Plan review
      - The termination holds the receiver input at the replica's trip point, so receiver-to-replica mismatch is input offset and splits the two thresholds. A 40 mV offset on a 40 mV hysteresis reads 80 mV on one polarity and 0 mV on the other.
      - high
      - Each polarity is budgeted as a window: the weaker at least 1.5 times the wrong-polarity noise, the stronger at most 80 mV, worst of 30 samples. NMOS W x L of at least 0.5 um2 in receiver and replica, side by side.
-     - ``receiver`` prints ``set_mv``, ``reset_mv``, ``min_pulse_mv`` and ``immunity_mv``. The project row ``rx_immunity`` holds immunity at slow and fast over 30 samples. The model run with the worst clock-receiver sample has not been run.
+     - ``receiver`` prints ``set_mv``, ``reset_mv``, ``min_pulse_mv`` and ``immunity_mv``. The project row ``rx_immunity`` holds immunity at slow and fast over 30 samples. ``make review-clock-receiver`` trains the slow model with the clock receiver at the widest set-reset split of each sign among the 30 slow samples: margin 0.750 UI (sample 3) and 0.731 UI (sample 22) against 0.742 UI with the parameter file's thresholds (model estimate, see the bench results).
    * - R3
      - Every edge pushes vdd_tx x Cc of charge into the bias node, which a 10 pF decap turns into an 89 mV step at slow, half of a 180 mV pulse.
      - high
@@ -34,7 +34,7 @@ Plan review
      - The delay span exceeds one UI, so the pass map repeats or is cut. The midpoint of the first and last passing codes lands on a failing code for most skews.
      - high
      - The code is the centre of the longest bounded passing run, with an estimated centre for a cut eye (see the logic plan).
-     - ``logic`` bench: the ``code_choice`` cases on forced maps (split at both ends, two full eyes, a run touching 63 only, three eyes, no common passing code) and the model case ``eye_position`` on the hand-written line, with the data moved against the clock in tenths of a UI. A model run at fast with the skew swept over one UI on measured parameters has not been run.
+     - ``logic`` bench: the ``code_choice`` cases on forced maps (split at both ends, two full eyes, a run touching 63 only, three eyes, no common passing code) and the model case ``eye_position`` on the hand-written line, with the data moved against the clock in tenths of a UI. ``make review-skew`` trains the fast model with the forwarded clock moved 0 to 450 ps against the data in 50 ps steps. Every step passes with 0.791 to 0.805 UI of margin, five of them on an estimated centre (model estimate, see the bench results).
    * - R5
      - A delay-code write from 31 to 32 flips six bits that can resolve on different RX edges and apply code 0 for a word clock, leaving a runt clock phase. A dead forwarded clock stops every RX time-out.
      - high

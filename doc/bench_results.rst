@@ -60,12 +60,12 @@ Reset release
 
 ``make lane-reset-shift``, runs ``lane_reset_0`` and ``lane_reset_500ps``: the typical transistor lane twice at the same delay code, once with the RX divider's reset released midway between two delayed clock edges and once 500 ps later, on a clock edge. Both runs compare 160 bits of the 223 simulated. These runs were made with the first lane, whose code came from a phase rule and which simulated 223 bits. They were not repeated with the trimmed lane at the trained code.
 
-===================  ==========  =============  ==================  ===========
-Run                  Delay code  Bit errors     Alignment, bits     Eye, UI
-===================  ==========  =============  ==================  ===========
-``lane_reset_0``     37          0 of 160       38                  0.935
-``lane_reset_500ps`` 37          0 of 160       40                  0.935
-===================  ==========  =============  ==================  ===========
+====================  ==========  =============  ==================  ===========
+Run                   Delay code  Bit errors     Alignment, bits     Eye, UI
+====================  ==========  =============  ==================  ===========
+``lane_reset_0``      37          0 of 160       38                  0.935
+``lane_reset_500ps``  37          0 of 160       40                  0.935
+====================  ==========  =============  ==================  ===========
 
 The later release moves the word framing by two bits, one 1 GHz clock cycle, and the compare's search finds it, so neither run has an error. This is the framing difference that the model's predicted alignment must allow for.
 
@@ -78,8 +78,7 @@ The edge responses are pad minus bias at the victim's RX pad, with the real ``tx
 
 The receiver is driven from a source between pad and bias that repeats the measured edge response, scaled, after a full pulse of the other polarity that sets the latch the other way. The thresholds are the smallest scaled pulse peak that leaves the output within 20 % of the new rail 2.4 ns after the pulse starts, to 0.25 mV. The delays run from the pad's crossing of the threshold to the output's 50 % crossing. The delay line figures come from ``benches/delay_line.sp`` as it stands, and the fall column is moved to clock_b's rising edge by the clock to clock_b spacing that the deck prints at codes 0 and 63. The aperture is the even flop alone, both data edges, bisected to 2 ps with the search of ``benches/sampler_aperture.py``, and its centre is the midpoint of the latest setup and hold bounds after the clock edge.
 
-================================================  =========  =========  ==
-
+================================================  =========  =========  =========
 Figure                                            typical    slow       fast
 ================================================  =========  =========  =========
 Edge response peak, rising / falling, mV          218.8 /    212.8 /    219.6 /

@@ -76,21 +76,21 @@ Schmitt stage in place of the latch
 Threshold spread of the latch
    The plain ratioed latch read 70.3 and 59.2 mV at slow and 43.9 and 37.3 mV at fast, a spread between corners that left little room for mismatch. rppd source resistors (w = 0.75 um, l = 1 um) on the pair take a larger share of its drive at fast than at slow. With the pair at 3.5 and 6.5 um and the keeper at 0.35 and 0.8 um the thresholds are 59.8 and 58.9 mV at slow and 41.9 and 45.7 mV at fast. The attempts are below, from ``signoff sim signoff/lane.toml receiver`` (schematic) where the worst of 30 samples is given.
 
-   ==============================  ===============  ===========  ==================  ============
-   Candidate                       slow set/reset   slow worst   worst immunity      current, uA
-                                   mV               of 30, mV    slow/fast, mV       (typical)
-   ==============================  ===============  ===========  ==================  ============
-   ratioed latch, pair 2.5/4.5     70.3 / 59.2      not run      not run             858
-   latch skewed for a DC state     never set / 35.9 not run      not run             767
-   keeper 0.3/2.0, pair 5/2.5      122.0 / 43.5     not run      not run             857
-   pair 2.5/5.5                    57.7 / 61.8      not run      not run             772
-   keeper 0.4/1.0                  58.9 / 58.9      64.4         50.4 / 30.6         759
-   pair 2.5/5.5, keeper 0.4/0.8    48.1 / 53.1      not run      not run             772
-   degeneration alone              103.4 / 88.9     not run      not run             747
-   degeneration, pair 3.5/6.5      80.5 / 71.1      not run      not run             764
-   same, keeper 0.4/0.8            65.9 / 59.2      not run      not run             764
-   final, keeper 0.35/0.8          59.8 / 58.9      66.7         53.4 / 36.6         764
-   ==============================  ===============  ===========  ==================  ============
+   ==============================  ================  ===========  ==================  ============
+   Candidate                       slow set/reset    slow worst   worst immunity      current, uA
+                                   mV                of 30, mV    slow/fast, mV       (typical)
+   ==============================  ================  ===========  ==================  ============
+   ratioed latch, pair 2.5/4.5     70.3 / 59.2       not run      not run             858
+   latch skewed for a DC state     never set / 35.9  not run      not run             767
+   keeper 0.3/2.0, pair 5/2.5      122.0 / 43.5      not run      not run             857
+   pair 2.5/5.5                    57.7 / 61.8       not run      not run             772
+   keeper 0.4/1.0                  58.9 / 58.9       64.4         50.4 / 30.6         759
+   pair 2.5/5.5, keeper 0.4/0.8    48.1 / 53.1       not run      not run             772
+   degeneration alone              103.4 / 88.9      not run      not run             747
+   degeneration, pair 3.5/6.5      80.5 / 71.1       not run      not run             764
+   same, keeper 0.4/0.8            65.9 / 59.2       not run      not run             764
+   final, keeper 0.35/0.8          59.8 / 58.9       66.7         53.4 / 36.6         764
+   ==============================  ================  ===========  ==================  ============
 
    The keeper 0.4/1.0 figures of 30 samples come from a script with the kit's mismatch libraries and seeds 1 to 30, not from sign-off. For the final design it agrees with sign-off at slow (66.7 mV) and reads 36.0 against 36.6 mV at fast.
 

@@ -85,23 +85,23 @@ Training and traffic
 
 ``pulselane_model train --parameters FILE`` runs ``pl_train`` with its default configuration, then sets random jitter off and runs PRBS7 traffic (a different seed per bit, fed into ``tx_top``'s ``traffic`` input) for 24,000 UI per bit at the trained code. The traffic out of ``rx_top`` must match the sent PRBS7 on every live bit with no error and with the same alignment on every bit, which checks the slips. Any failure stops the run with a non-zero exit and a line that names it.
 
-============================  ===============================================================================
-Figure                        Meaning
-============================  ===============================================================================
-``margin_ui``                 trained total timing margin at an estimated 1e-12 error rate, worst live bit
-``training_clocks``           ``rx_top``'s training-time register (logic clocks from the sweep command until
-                              the slips are applied)
-``eye_ui``                    latch-output eye of the lane pattern
-``delay_code``                trained code
-``slip_bit0`` .. ``slip_bit15``   trained slip of each bit, UI
-``dead_bits``                 mask of the bits flagged dead
-``model_bits``                data bits simulated on all sixteen bits, training and traffic
-``cpu_seconds_per_bit``       CPU seconds of the whole run over ``model_bits``
-============================  ===============================================================================
+====================================  ===============================================================================
+Figure                                Meaning
+====================================  ===============================================================================
+``margin_ui``                         trained total timing margin at an estimated 1e-12 error rate, worst live bit
+``training_clocks``                   ``rx_top``'s training-time register (logic clocks from the sweep command until
+                                      the slips are applied)
+``eye_ui``                            latch-output eye of the lane pattern
+``delay_code``                        trained code
+``slip_bit0`` .. ``slip_bit15``       trained slip of each bit, UI
+``dead_bits``                         mask of the bits flagged dead
+``model_bits``                        data bits simulated on all sixteen bits, training and traffic
+``cpu_seconds_per_bit``               CPU seconds of the whole run over ``model_bits``
+====================================  ===============================================================================
 
 The model also counts logic clocks itself, from the write of the sweep command to the first status read that shows the training ended. The register must not exceed that count and may be less by at most twice the longest gap between the training code's RX accesses plus 32 clocks.
 
-The run writes three files to ``--out``. ``training_trace.csv`` holds, for every RX word clock, the applied code and the count of wrong decisions on all sixteen bits. A decision counts as wrong when it differs from the bit sent in the UI that holds it, with the UI placed by the lane's skew and the latency of an isolated edge. ``bathtub.csv`` holds the estimated error rate of the worst bit for each offset of the decision instant, and ``lane_edges.csv`` the latch-output edges of the lane pattern.
+The run writes three files to ``--out``. ``training_trace.csv`` holds, for every 250 MHz gearbox clock (one 8-bit deserializer word), its count, the count of 125 MHz word clocks that the logic has seen, the applied code and the count of wrong decisions on all sixteen bits. A decision counts as wrong when it differs from the bit sent in the UI that holds it, with the UI placed by the lane's skew and the latency of an isolated edge. ``bathtub.csv`` holds the estimated error rate of the worst bit for each offset of the decision instant, and ``lane_edges.csv`` the latch-output edges of the lane pattern.
 
 Margin
 ------

@@ -31,8 +31,9 @@ $(STAMP): requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
+# beside sign-off the tests give way to the lane bench's block runs
 test: $(STAMP) model
-	$(PYTHON) -m pytest -q tests
+	nice -n 5 $(PYTHON) -m pytest -q tests
 
 signoff: $(STAMP) model
 	signoff run signoff/lane.toml

@@ -20,6 +20,9 @@ sys.modules["model_bench"] = model_bench
 _spec.loader.exec_module(model_bench)
 
 ROOT = spice.ROOT
+# the prerun runs beside the block runs at a fixed code, and the delay table moves its rx
+# divider edges to the lane's code
+PRERUN_CODE = 0
 PRERUN_STOP = 9.5e-9
 PRERUN_SETTLE = 4e-9
 MUX_DELAY_SPREAD = 20e-12
@@ -54,16 +57,27 @@ def model_lines(text):
     return lines
 
 
-def prerun(corner, code, header, netlist, folder):
-    """Short run of the whole slice: the tx word-clock phase, the tx mux delay and the rx
-    divider's clock edges."""
+PRERUN_PROBES = [("tx_word_clock", "v(tx_word_clock)"), ("tx_clock_line", "v(xslice.clock_line)"),
+                 ("divider_clock", "v(xslice.clock_b)")]
+
+
+def start_prerun(corner, code, header, netlist, folder):
+    """Short run of the whole slice at a delay code, started and left running: the tx
+    word-clock phase, the tx mux delay and the rx divider's clock edges."""
     plan = lane.LanePlan(corner, code, lane.WORD_LAUNCH, 2 * PRERUN_STOP, PRERUN_STOP,
                          prbs.prbs7(4 * lane.WORD_BITS))
-    probes = [("tx_word_clock", "v(tx_word_clock)"), ("tx_clock_line", "v(xslice.clock_line)"),
-              ("divider_clock", "v(xslice.clock_b)")]
-    text = lane.lane_deck(plan, header, netlist, probes, "prerun.dat")
-    spice.run(text, folder, "prerun", check=deckcheck.check_lane_deck)
-    time, waves = lane.read_probes(folder / "prerun.dat", probes)
+    text = lane.lane_deck(plan, header, netlist, PRERUN_PROBES, "prerun.dat")
+    return spice.start(text, folder, "prerun", check=deckcheck.check_lane_deck)
+
+
+def finish_prerun(running, corner, folder, clock_b_shift=0.0):
+    """First tx word-clock edge, rx divider clock edges and tx mux delay of a started prerun.
+
+    The divider's edges are moved by clock_b_shift, the delay table's difference of clock_b
+    from the prerun's code to the lane's; the tx side does not depend on the code.
+    """
+    spice.finish(running)
+    time, waves = lane.read_probes(Path(folder) / "prerun.dat", PRERUN_PROBES)
     tx_middle = corner.ground_shift + corner.vdd_tx / 2
     tx_edges = [moment for moment, _ in measure.crossings(time, waves["tx_word_clock"], tx_middle, "rise")
                 if moment > lane.TX_RESET_RELEASE]
@@ -72,6 +86,7 @@ def prerun(corner, code, header, netlist, folder):
                 if moment > PRERUN_SETTLE]
     if len(tx_edges) < 2 or len(rx_edges) < 2:
         raise ValueError("prerun: too few clock edges to time the word launch and the rx reset")
+    rx_edges = [moment + clock_b_shift for moment in rx_edges]
 
     # the clock mux is the data mux tied to 1, 0, so its delay from the clock source is the data's;
     # with the tx clock buffer ahead of it the delay is 210 to 380 ps, within one UI
@@ -102,10 +117,13 @@ def main():
         files = spice.corner_files(folder, corner.name)
     header, netlist = files
 
-    # the model bench's block runs and training at this corner
+    # the prerun at code 0 beside the model bench's block runs and training at this corner
+    running = start_prerun(corner, PRERUN_CODE, header, netlist, folder / "prerun")
     try:
         model = model_bench.measure_and_train(corner, header, netlist, folder / "blocks", report=diagnostic)
     except (model_bench.ModelError, *model_bench.BENCH_ERRORS) as error:
+        running.process.kill()
+        running.process.wait()
         for line in model_lines(getattr(error, "stdout", "") + getattr(error, "stderr", "")):
             print(line)
         diagnostic(f"lane failed: model bench: {error}")
@@ -127,7 +145,11 @@ def main():
         code = arguments.code
         print(f"delay code {code} given on the command line, the model trained code {trained}")
 
-    first_word_edge, rx_edges, mux_delay = prerun(corner, code, header, netlist, folder / "prerun")
+    falls = model.values["delay_fall_ps"]
+    clock_b_shift = (falls[code] - falls[PRERUN_CODE]) * 1e-12
+    first_word_edge, rx_edges, mux_delay = finish_prerun(running, corner, folder / "prerun", clock_b_shift)
+    print(f"prerun at code {PRERUN_CODE} beside the block runs; rx divider edges moved by "
+          f"{clock_b_shift * 1e12:.1f} ps, clock_b's delay from code {PRERUN_CODE} to code {code} in the delay table")
     period = (rx_edges[-1] - rx_edges[0]) / (len(rx_edges) - 1)
     cycles = round((RX_RESET_AFTER - rx_edges[0]) / period)
     release = rx_edges[0] + cycles * period + period / 2 + arguments.reset_shift

@@ -4,6 +4,7 @@ training-code bench in Verilator, then the closed-loop cases of the link
 model, all counted from their case lines."""
 
 import argparse
+import os
 import shlex
 import subprocess
 import sys
@@ -17,18 +18,18 @@ from pulselane import logicbench  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 
 # closed-loop cases through the C++ link model on the hand-written clean line, each one run
-# of a model binary; every `case NAME passed|failed` line it prints is counted
+# of a model binary, longest first; every `case NAME passed|failed` line it prints is counted
 MODEL_PARAMETERS = "tests/cases/model_clean.par"
 MODEL_CASES = [
-    ("pulselane_model", "normal"),
-    ("pulselane_model", "two_dies"),
     ("pulselane_model", "slip_window"),
-    ("pulselane_model", "settle"),
-    ("pulselane_model", "dead_clock"),
-    ("pulselane_model_random_sync", "synchroniser"),
-    ("pulselane_model", "stuck_bit"),
-    ("pulselane_model", "dead_lane"),
     ("pulselane_model", "eye_position"),
+    ("pulselane_model_random_sync", "synchroniser"),
+    ("pulselane_model", "dead_lane"),
+    ("pulselane_model", "stuck_bit"),
+    ("pulselane_model", "settle"),
+    ("pulselane_model", "two_dies"),
+    ("pulselane_model", "dead_clock"),
+    ("pulselane_model", "normal"),
 ]
 
 # the cases in which training can't succeed and must end on a time-out with its flag read back:
@@ -49,7 +50,7 @@ def run_model_case(model_folder, binary, case, folder):
 
 def build_model(rtl, model_folder):
     """make model on the given tops; the plain and the random-synchroniser builds go side by side."""
-    built = subprocess.run(["make", "-s", "-j2", "model", f"RTL_DIR={rtl}", f"MODEL_DIR={model_folder}"],
+    built = subprocess.run(["make", "-s", "-j4", "model", f"RTL_DIR={rtl}", f"MODEL_DIR={model_folder}"],
                            cwd=ROOT, capture_output=True, text=True)
     if built.returncode != 0:
         raise logicbench.BenchError(f"make model failed: {(built.stdout + built.stderr).strip()[-500:]}")
@@ -58,9 +59,11 @@ def build_model(rtl, model_folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build" / "logic"))
-    parser.add_argument("--jobs", type=int, default=4, help="benches and model cases at once")
+    parser.add_argument("--jobs", type=int, default=6, help="benches and model cases at once")
     parser.add_argument("--rtl", default=str(logicbench.RTL), help="sources of the two tops")
     args = parser.parse_args(argv)
+    # gives way to the lane bench's block runs, which lie on sign-off's longest path
+    os.nice(5)
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     rtl = Path(args.rtl).resolve()

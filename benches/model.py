@@ -261,6 +261,10 @@ def train(path, folder):
 # the front chain beside the delay table's four parts
 JOBS = 1 + blockruns.DELAY_PARTS
 
+# in sign-off this bench gives way to the lane bench, which makes the same block runs ahead of
+# the longest transistor run; the lane bench calls measure_and_train and keeps its own priority
+NICE = 5
+
 
 def measure_and_train(corner, header, netlist, folder, jobs=JOBS, report=print, model=True):
     """Block runs at the corner, the parameter file and, if model, the model's training run.
@@ -302,9 +306,11 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--params-only", action="store_true", help="stop after writing the parameter file")
+    parser.add_argument("--nice", type=int, default=NICE, help="niceness added to this bench and its ngspice runs")
     parser.add_argument("--jobs", type=int, default=JOBS, choices=range(1, JOBS + 1), metavar="JOBS",
                         help=f"ngspice processes at once, 1 to {JOBS}")
     args = parser.parse_args(argv)
+    os.nice(args.nice)
 
     if not args.params_only and not MODEL.exists():
         print(f"model bench failed: {MODEL.relative_to(ROOT)} is missing, build it with 'make model'",

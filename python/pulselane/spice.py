@@ -10,6 +10,7 @@ import os
 import re
 import subprocess
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -108,8 +109,14 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck_text, folder, name="run", timeout=None, check=None):
-    """Run one batch deck in folder; returns the log text, raises on any error.
+@dataclass
+class Running:
+    process: subprocess.Popen
+    log: Path
+
+
+def start(deck_text, folder, name="run", check=None):
+    """Start one batch deck in folder and return at once; finish() waits for it.
 
     check, if given, is called with the deck's path before ngspice starts.
     """
@@ -122,21 +129,39 @@ def run(deck_text, folder, name="run", timeout=None, check=None):
         check(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        result = subprocess.run(
+        process = subprocess.Popen(
             ["ngspice", "-b", deck.name],
             cwd=folder,
             stdout=out,
             stderr=subprocess.STDOUT,
-            timeout=timeout,
             env=dict(os.environ, HOME=str(folder)),
         )
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode}, see {log}")
+    return Running(process, log)
+
+
+def finish(running, timeout=None):
+    """Wait for a started deck; returns the log text, raises on any error."""
+    try:
+        returncode = running.process.wait(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        running.process.kill()
+        running.process.wait()
+        raise
+    text = running.log.read_text(errors="replace")
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited {returncode}, see {running.log}")
     problem = log_problem(text)
     if problem:
-        raise SimulationError(f"ngspice reported '{problem}', see {log}")
+        raise SimulationError(f"ngspice reported '{problem}', see {running.log}")
     return text
+
+
+def run(deck_text, folder, name="run", timeout=None, check=None):
+    """Run one batch deck in folder; returns the log text, raises on any error.
+
+    check, if given, is called with the deck's path before ngspice starts.
+    """
+    return finish(start(deck_text, folder, name, check), timeout)
 
 
 # ngspice goes on after these warnings, but each means that the circuit simulated is not the

@@ -232,6 +232,9 @@ Delay table cost
 CI time over its target
    ``.ci/run`` on a clean clone took 2,261 s on the CI machine and 1,839 s here, against 30 minutes. The fast lane's deck (158 bits at 5.4 CPU s a bit) started 563 s after sign-off began, because the lane's block runs and prerun shared the cores with the model, logic, receiver and delay-line benches and the tests, and ran for 846 s. The lane's start was moved earlier in three ways. The prerun now runs at code 0 beside the block runs, and its RX divider edges are moved to the trained code by the delay table's clock_b difference: at slow the reset release moved by 1 ps against the prerun at the trained code (5.466 against 5.465 ns), with a shift of 429.6 ps. The model and logic benches and the tests run at niceness 5, so that the lane's block runs take the cores first. The logic bench's model cases run six at once, longest first. In a single-bench run at slow, the deck started 133 s after the bench.
 
+Test time-outs under load
+   The delay-line and receiver bench tests ran their stand-in decks under a 120 s wall-clock time-out. With the tests beside sign-off at a lower priority, the delay-line stand-in passed that time in a ``.ci/run`` and the test failed with no fault in the bench. The stand-in decks are bounded by their own time steps, so the tests now run them without a wall-clock limit.
+
 Dead flags after a second sweep
    A sweep cleared every dead flag, so the training code's second sweep, which leaves out the bits that the first found dead, cleared their flags, and ``RX_DEAD`` read 0 after a training that had left a bit out; only ``pl_result.dead_mask`` kept it. A sweep now clears and sets only the flags of the bits it sweeps, and the model cases ``stuck_bit`` and ``dead_lane`` read ``RX_DEAD`` after training.
 

@@ -65,7 +65,7 @@ def run_bench(folder, table_only=False, bug=None, output=None, codes=None):
         cells = cells.replace(OUTPUT, output)
     title, rest = deck.split("\n", 1)
     text = title + "\n" + spice.header_text("typical") + cells + "\n" + rest
-    log = spice.run(text, folder, "delay_line", timeout=120)
+    log = spice.run(text, folder, "delay_line")
     return figures_of(log), log
 
 

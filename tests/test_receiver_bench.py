@@ -26,7 +26,7 @@ def run_bench(tmp_path, th_set, th_reset, delay="300p", sense=1, drop=None):
         cells = cells[:start] + cells[end:]
     title, rest = DECK.read_text().split("\n", 1)
     deck = title + "\n" + spice.header_text("typical") + cells + "\n" + rest
-    log = spice.run(deck, tmp_path, "receiver", timeout=120)
+    log = spice.run(deck, tmp_path, "receiver")
     figures = {}
     for line in log.splitlines():
         match = re.fullmatch(r"(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)", line.strip())

@@ -813,13 +813,3 @@ def join_delay_parts(parts):
         tables.extend(lines if index == 0 else lines[1:])
         logs.append(log)
     return "\n".join(tables) + "\n", "\n".join(logs)
-
-
-def run_delay_line(header, netlist, folder, costs, parts=None):
-    """The whole table, its parts one after the other in this process."""
-    results = []
-    for first, last in parts or delay_parts():
-        table, log, part_costs = run_delay_part(header, netlist, folder, first, last)
-        costs.update(part_costs)
-        results.append((table, log))
-    return read_delay_table(*join_delay_parts(results))

@@ -33,7 +33,7 @@ $(STAMP): requirements.txt
 
 # beside sign-off the tests give way to the lane bench's block runs
 test: $(STAMP) model
-	nice -n 5 $(PYTHON) -m pytest -q tests
+	nice -n 10 $(PYTHON) -m pytest -q tests
 
 signoff: $(STAMP) model
 	signoff run signoff/lane.toml

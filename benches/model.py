@@ -263,7 +263,7 @@ JOBS = 1 + blockruns.DELAY_PARTS
 
 # in sign-off this bench gives way to the lane bench, which makes the same block runs ahead of
 # the longest transistor run; the lane bench calls measure_and_train and keeps its own priority
-NICE = 19
+NICE = 10
 
 
 def measure_and_train(corner, header, netlist, folder, jobs=JOBS, report=print, model=True):

@@ -218,7 +218,7 @@ The first transistor lane was read against the specification and the plan once i
    * - T7
      - CI time: the lane's delay table ran the code-step transients it never reads, the lane simulated more words than the compare needs, and two benches built their own aggressors.
      - medium
-     - The delay table runs alone (``code_step`` = 0) inside the block runs, in four parts of sixteen codes side by side. The lane simulates 158 bits for 128 compared, one more than a PRBS7 period. One builder serves the lane, channel and termination benches. The lane's prerun runs at code 0 beside the block runs, and the delay table moves its RX divider edges to the trained code. The model and logic benches and the tests run at a lower priority than the lane bench, the logic bench builds the model beside its Icarus benches and runs its model cases six at once, and ``make check`` runs the tests beside sign-off.
+     - The delay table runs alone (``code_step`` = 0) inside the block runs, in four parts of sixteen codes side by side. The lane simulates 158 to 159 bits for 128 compared, one more than a PRBS7 period. One builder serves the lane, channel and termination benches. The lane's prerun runs at code 0 beside the block runs, and the delay table moves its RX divider edges to the trained code. The model and logic benches and the tests run at a lower priority than the lane bench, the logic bench builds the model beside its Icarus benches and runs its model cases six at once, and ``make check`` runs the tests beside sign-off.
      - CI time in the README.
    * - T8
      - The aggressors were aligned to the victim by a fixed 60 ps estimate, 27 to 93 ps off the measured mux delay.

@@ -230,7 +230,7 @@ Delay table cost
    ``benches/delay_line.sp`` times each of the 64 codes from its own operating point, which costs 360 to 480 CPU s a corner for the table alone, several times all the other block runs together (70 to 90 s). The model's block runs take the table alone (``code_step`` = 0) in a second ngspice process beside the others. The table held the lane's start back by five to seven minutes under CI's load, ahead of a deck of 10 to 14 minutes, so the deck now takes ``first_code`` and ``last_code``, and the block runs time the codes in four parts of sixteen, each in its own ngspice process. A part's first code is timed from the operating point, as code 0 always was, so the joined table equals the whole deck's: at typical every one of the 128 delays matched to the printed 0.1 ps (run: ``model.py --params-only`` beside the sign-off run's model bench). Each part costs about a quarter of the table plus one code.
 
 CI time over its target
-   ``.ci/run`` on a clean clone took 2,261 s on the CI machine and 1,839 s here, against 30 minutes. The fast lane's deck (158 bits at 5.4 CPU s a bit) started 563 s after sign-off began, because the lane's block runs and prerun shared the cores with the model, logic, receiver and delay-line benches and the tests, and ran for 846 s. The lane's start was moved earlier in three ways. The prerun now runs at code 0 beside the block runs, and its RX divider edges are moved to the trained code by the delay table's clock_b difference: at slow the reset release moved by 1 ps against the prerun at the trained code (5.466 against 5.465 ns), with a shift of 429.6 ps. The model and logic benches and the tests run at niceness 10, so that the lane's block runs and decks take the cores first. The logic bench's model cases run six at once, longest first. In a single-bench run at slow, the deck started 133 s after the bench.
+   ``.ci/run`` on a clean clone took 2,261 s on the CI machine and 1,839 s here, against 30 minutes. The fast lane's deck (158 bits at 5.4 CPU s a bit) started 563 s after sign-off began, because the lane's block runs and prerun shared the cores with the model, logic, receiver and delay-line benches and the tests, and ran for 846 s. The lane's start was moved earlier in three ways. The prerun now runs at code 0 beside the block runs, and its RX divider edges are moved to the trained code by the delay table's clock_b difference: at slow the reset release moved by 1 ps against the prerun at the trained code (5.466 against 5.465 ns), with a shift of 429.6 ps. The model and logic benches and the tests run at niceness 10, so that the lane's block runs and decks take the cores first. The logic bench's model cases run six at once, longest first. In a single-bench run at slow, the deck started 133 s after the bench. The next ``.ci/run`` on a clean clone took 1,273 s, with the decks starting about 300 s into sign-off and the fast deck at 4.35 CPU s a bit.
 
 Test time-outs under load
    The delay-line and receiver bench tests ran their stand-in decks under a 120 s wall-clock time-out. With the tests beside sign-off at a lower priority, the delay-line stand-in passed that time in a ``.ci/run`` and the test failed with no fault in the bench. The stand-in decks are bounded by their own time steps, so the tests now run them without a wall-clock limit.

@@ -120,10 +120,18 @@ def main():
     # the prerun at code 0 beside the model bench's block runs and training at this corner
     running = start_prerun(corner, PRERUN_CODE, header, netlist, folder / "prerun")
     try:
+        return lane_run(arguments, corner, header, netlist, folder, running)
+    finally:
+        # a lane that fails before it reads the prerun leaves no ngspice behind
+        if running.process.poll() is None:
+            running.process.kill()
+            running.process.wait()
+
+
+def lane_run(arguments, corner, header, netlist, folder, running):
+    try:
         model = model_bench.measure_and_train(corner, header, netlist, folder / "blocks", report=diagnostic)
     except (model_bench.ModelError, *model_bench.BENCH_ERRORS) as error:
-        running.process.kill()
-        running.process.wait()
         for line in model_lines(getattr(error, "stdout", "") + getattr(error, "stderr", "")):
             print(line)
         diagnostic(f"lane failed: model bench: {error}")

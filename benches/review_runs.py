@@ -12,6 +12,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from pulselane import blockruns  # noqa: E402
+
 MODEL = ROOT / "build" / "model" / "pulselane_model"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -83,15 +87,14 @@ def widest_split(samples, sign=0):
 
 def parameter_values(path, names):
     """Single values of the named fields of a parameter file."""
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        name, equals, value = line.split("#")[0].partition("=")
-        if equals and name.strip() in names:
-            values[name.strip()] = float(value)
-    missing = [name for name in names if name not in values]
+    fields = blockruns.read_parameter_text(Path(path).read_text())
+    missing = [name for name in names if name not in fields]
     if missing:
         raise ReviewError(f"{path}: no {', '.join(missing)}")
-    return values
+    several = [name for name in names if len(fields[name]) != 1]
+    if several:
+        raise ReviewError(f"{path}: {', '.join(several)} not a single value")
+    return {name: fields[name][0] for name in names}
 
 
 # model runs

@@ -235,6 +235,12 @@ CI time over its target
 Test time-outs under load
    The delay-line and receiver bench tests ran their stand-in decks under a 120 s wall-clock time-out. With the tests beside sign-off at a lower priority, the delay-line stand-in passed that time in a ``.ci/run`` and the test failed with no fault in the bench. The stand-in decks are bounded by their own time steps, so the tests now run them without a wall-clock limit.
 
+Training trace against the wrong clock
+   The model wrote one trace row for each 250 MHz gearbox clock and the plot labelled the count as 125 MHz word clocks, so the slow trace ran to 35,600 against a training time of 17,594. The trace now carries both counts, and the plot uses the logic's word clock.
+
+Clock launched ahead of the data in the model
+   With the forwarded clock moved earlier than the data (a negative ``--clock-skew-ps``), the model stopped with "an edge arrived after its samples were final", because its start-up lead counted only the data skews. The lead now takes the clock skew too.
+
 Dead flags after a second sweep
    A sweep cleared every dead flag, so the training code's second sweep, which leaves out the bits that the first found dead, cleared their flags, and ``RX_DEAD`` read 0 after a training that had left a bit out; only ``pl_result.dead_mask`` kept it. A sweep now clears and sets only the flags of the bits it sweeps, and the model cases ``stuck_bit`` and ``dead_lane`` read ``RX_DEAD`` after training.
 

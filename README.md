@@ -52,7 +52,7 @@ The transistor figures are from the schematic: the subcircuits in `blocks/` with
 
 The model's margin is the width of the 1e-12 bathtub of the worst of the sixteen bits at the trained code, from the deterministic jitter of about 24,000 decisions per bit with random jitter off, convolved with a Gaussian of 4.24 ps rms (3 ps rms on the clock and 3 ps rms on the data, as the specification assumes), less the sampler's measured aperture. It is an estimate: no error rate of 1e-12 was simulated. The lane compares 128 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient. CPU seconds depend on the machine's load.
 
-CI time: the last `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other load) took 1,273 s, against the 30-minute target. The environment and the model builds took about 50 s, sign-off's spec group 992 s and its faults 229 s, and the tests ran beside sign-off at a lower priority (412 passed, 949 s). The lane's transistor decks, the longest runs, started about 300 s into sign-off, after the block runs, whose delay table runs in four parts side by side, and the prerun beside them.
+CI time: the last `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other load) took 1,261 s, against the 30-minute target. The environment and the model builds took about 50 s, sign-off's spec group 956 s and its faults 256 s, and the tests ran beside sign-off at a lower priority (412 passed, 887 s). The lane's transistor decks, the longest runs, started about 300 s into sign-off, after the block runs, whose delay table runs in four parts side by side, and the prerun beside them.
 
 Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. The present verdict is OPEN: every row that is not met, and every part not yet built (the drawn receiver, the logic's OpenROAD flow and their faults), is listed with its reason in `signoff/pending`, which CI prints.
 

@@ -13,14 +13,14 @@ export PIP_NO_CACHE_DIR := 1
 
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 
-.PHONY: check test signoff lane channel termination aperture capture model-parameters lane-reset-shift plots venv clean model \
+.PHONY: check test signoff signoff-lane signoff-rx layout layout-plot lane channel termination aperture capture model-parameters lane-reset-shift plots venv clean model \
   review-clock-receiver review-skew
 
 # the environment and the model's two builds go side by side, then the tests run beside
 # sign-off, whose lane benches leave cores idle in their last minutes
 check:
-	$(MAKE) --no-print-directory -j4 venv model
-	$(MAKE) --no-print-directory -j2 --output-sync=target test signoff
+	$(MAKE) --no-print-directory -j4 venv model layout
+	$(MAKE) --no-print-directory -j3 --output-sync=target test signoff
 
 venv: $(STAMP)
 
@@ -35,11 +35,31 @@ $(STAMP): requirements.txt
 test: $(STAMP) model
 	nice -n 10 $(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP) model
+signoff: signoff-lane signoff-rx
+
+signoff-lane: $(STAMP) model layout
 	signoff run signoff/lane.toml
 	$(PYTHON) tests/check_lane_deck.py build/signoff/lane
 
-lane: $(STAMP) model
+# the receiver's own configuration gives way to the lane's block runs
+signoff-rx: layout
+	nice -n 5 signoff run signoff/rx.toml
+
+# drawn blocks, written by their klayout.db scripts with the kit's PCells
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+GDS := build/gds/pulse_receiver.gds
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -r $< -rd out=$@ > $@.log 2>&1 || (cat $@.log; false)
+
+layout-plot: $(GDS)
+	$(KLAYOUT) -r layout/plot_layout.py -rd gds=$(GDS) -rd png=doc/img/pulse_receiver_layout.png
+
+lane: $(STAMP) model layout
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
 channel: $(STAMP)

@@ -61,13 +61,19 @@ PRERUN_PROBES = [("tx_word_clock", "v(tx_word_clock)"), ("tx_clock_line", "v(xsl
                  ("divider_clock", "v(xslice.clock_b)")]
 
 
+def check_deck(path):
+    """Under sign-off every drawn block must be simulated as its extracted netlist."""
+    drawn = deckcheck.drawn_blocks() if spice.environment_files() else ()
+    return deckcheck.check_lane_deck(path, drawn)
+
+
 def start_prerun(corner, code, header, netlist, folder):
     """Short run of the whole slice at a delay code, started and left running: the tx
     word-clock phase, the tx mux delay and the rx divider's clock edges."""
     plan = lane.LanePlan(corner, code, lane.WORD_LAUNCH, 2 * PRERUN_STOP, PRERUN_STOP,
                          prbs.prbs7(4 * lane.WORD_BITS))
     text = lane.lane_deck(plan, header, netlist, PRERUN_PROBES, "prerun.dat")
-    return spice.start(text, folder, "prerun", check=deckcheck.check_lane_deck)
+    return spice.start(text, folder, "prerun", check=check_deck)
 
 
 def finish_prerun(running, corner, folder, clock_b_shift=0.0):
@@ -95,7 +101,21 @@ def finish_prerun(running, corner, folder, clock_b_shift=0.0):
     delays = [(moment - lane.FIRST_CLOCK_EDGE) % lane.UI for moment in mux_edges]
     if len(delays) < 4 or max(delays) - min(delays) > MUX_DELAY_SPREAD or min(delays) <= 0:
         raise ValueError(f"prerun: tx mux delays {delays} are not one steady delay")
-    return tx_edges[0], rx_edges, sum(delays) / len(delays)
+    return first_word_edge(tx_edges), rx_edges, sum(delays) / len(delays)
+
+
+def first_word_edge(edges):
+    """First tx word-clock rise after the reset release on the grid of the last rise.
+
+    The divider's first rise after the release can come a clock period early, with a short
+    high phase (1.1 ns at slow), and the serializer's words follow the steady grid after it.
+    """
+    last = edges[-1]
+    periods = math.floor((last - lane.TX_RESET_RELEASE) / lane.WORD_PERIOD)
+    first = last - periods * lane.WORD_PERIOD
+    if not any(abs(edge - first) < lane.UI / 4 for edge in edges):
+        raise ValueError(f"prerun: no tx word-clock rise at {first * 1e9:.3f} ns on the grid of the last")
+    return first
 
 
 def main():
@@ -181,7 +201,7 @@ def lane_run(arguments, corner, header, netlist, folder, running):
     bits = model.pattern[0]
     plan = lane.LanePlan(corner, code, launch, release, stop, bits, victim_start)
     text = lane.lane_deck(plan, header, netlist)
-    log = spice.run(text, folder, "lane", check=deckcheck.check_lane_deck)
+    log = spice.run(text, folder, "lane", check=check_deck)
     result = lane.analyse(plan, folder / "lane.dat", log, prbs.prbs7(prbs.PERIOD, lane.VICTIM_SEED),
                           start, SAMPLE_DELAY)
     window = lane.alignment_window(victim_start, divider_edge, COMPARE_AFTER_WORDS)
@@ -204,7 +224,7 @@ def lane_run(arguments, corner, header, netlist, folder, running):
     print(f"timepoints_per_bit = {result.timepoints / result.simulated_bits:.1f}")
     print(f"cpu_seconds_per_bit = {result.cpu_seconds / result.simulated_bits:.3f}")
     print(f"delay_code = {code}")
-    print("figures from the schematic (transistor deck), corner " + corner.name)
+    print(f"figures from the transistor deck at {corner.name}: {deckcheck.provenance(netlist)}")
 
     if result.bits < LEAST_BITS:
         failures.append(f"only {result.bits} bits compared, at least {LEAST_BITS} needed")

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import sampler_aperture  # noqa: E402
-from pulselane import blockruns, lane, spice, testbench  # noqa: E402
+from pulselane import blockruns, deckcheck, lane, spice, testbench  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "pulselane_model"
 PARAMETERS = "parameters.txt"
@@ -124,10 +124,10 @@ def run_blocks(corner, header, netlist, folder, jobs):
 
 # report
 
-def describe(corner, front, delay, pattern):
+def describe(corner, front, delay, pattern, origin="schematic blocks"):
     edges, receiver, duty, windows = front["edges"], front["receiver"], front["duty"], front["windows"]
     step = blockruns.STEP_PS
-    lines = [f"block runs at {corner.name}, schematic blocks with the kit's corner models"]
+    lines = [f"block runs at {corner.name}, {origin} with the kit's corner models"]
     for name, label in (("edge_rise_mv", "rising edge"), ("edge_fall_mv", "falling edge"),
                         ("fext_rise_mv", "neighbour rising edge"), ("fext_fall_mv", "neighbour falling edge")):
         response = edges["responses"][name]
@@ -275,12 +275,13 @@ def measure_and_train(corner, header, netlist, folder, jobs=JOBS, report=print, 
     folder = Path(folder)
     front, delay = run_blocks(corner, header, netlist, folder, jobs)
     pattern = lane.lane_pattern(lane.LANE_BITS)
-    for line in describe(corner, front, delay, pattern):
+    origin = deckcheck.provenance(netlist)
+    for line in describe(corner, front, delay, pattern, origin):
         report(line)
     path = folder / PARAMETERS
     values = parameters(front, delay, pattern)
     blockruns.write_parameters(path, values, [
-        f"block runs at {corner.name}, schematic blocks with the kit's corner models",
+        f"block runs at {corner.name}, {origin} with the kit's corner models",
         f"lane pattern of {len(pattern[0])} bits, as the transistor lane sends it",
     ])
     costs = {**front["costs"], **delay["costs"]}

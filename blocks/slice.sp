@@ -21,10 +21,12 @@ xclock_driver clock_line clock_pad_tx vdd_tx vss_tx tx_driver
 * rx die, data
 xdata_termination data_pad_rx data_bias vdd vss rx_termination
 xdata_receiver data_pad_rx data_nrz vdd vss pulse_receiver
+xdata_route data_nrz vss cparasitic c=4f ; 20 um of metal3 from the drawn receiver to the sampler
 
 * rx die, forwarded clock
 xclock_termination clock_pad_rx clock_bias vdd vss rx_termination
 xclock_receiver clock_pad_rx clock_nrz vdd vss pulse_receiver
+xclock_route clock_nrz vss cparasitic c=4f ; 20 um of metal3 from the drawn receiver to the delay line
 xdelay_line clock_nrz clock_delayed code0 code1 code2 code3 code4 code5 vdd vss delay_line
 xclock_buffer clock_delayed clock clock_b vdd vss clock_buffer
 

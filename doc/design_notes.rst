@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met while building the slice is kept here with its cause and fix. Every figure on this page is from the schematic. Each one came from a run of the block's own bench deck (``receiver``, ``delay_line``, the sampler aperture run, the channel bench) or the lane, at the corner that the note names. These runs were made in scratch folders while the block was designed, so they are not kept. The figures of the present design are in the README and in ``doc/bench_results.rst``.
+Each design failure met while building the slice is kept here with its cause and fix. Every figure on this page is from the schematic, except under the drawn pulse receiver, where each note says whether it comes from the extracted layout. Each one came from a run of the block's own bench deck (``receiver``, ``delay_line``, the sampler aperture run, the channel bench) or the lane, at the corner that the note names. These runs were made in scratch folders while the block was designed, so they are not kept. The figures of the present design are in the README and in ``doc/bench_results.rst``.
 
 Channel
 -------
@@ -99,6 +99,27 @@ Metastable operating point of the latch
 
 Bench counted a late or inverted set
    The sensitivity bench counted a set if the output had moved by the end of the run, 1.2 ns after the pulse, so a slow set passed, and a receiver that ended in the pulse's state with no pulse read 0 mV, which passes the 80 mV row. A set now counts only if the output crosses mid-rail within one UI of the pad peak and holds to the end. The bench prints no figure if the output ends in the pulse's state with no pulse, or is not within 20 % of the opposite rail before the pulse. The bound raised the Schmitt receiver's slow figure from 58.6 to 59.8 mV. The bench's tests no longer skip where ngspice is missing.
+
+Drawn pulse receiver
+--------------------
+
+Salicide blocks of the feedback resistor
+   The 38 um feedback resistor is drawn as four straight rppd pieces of 9.5 um in series, so that it fits the height of the pmos row, and lvs merges them into the schematic's one device. At a 1.2 um pitch the kit's deck found the pieces' salicide blocks 0.3 um apart (Sal.b, 0.42 um) and their EXTBlock shapes too close (EXTB.b, 0.31 um). The pitch is now 1.4 um.
+
+Contact bars at the guard ring's corners
+   The four sides of the p+ guard ring were drawn as full-length tap strips, so their contacts overlapped at the corners and the deck read them as contact bars (CntB.a, CntB.b2 and five more). The sides now stop short of the corners, and the corner squares carry diffusion and metal1 with no contact.
+
+Operating point with the extracted receiver
+   With the extracted receiver in both paths, the lane's prerun and lane decks at slow failed every fallback of ngspice's operating point at some codes and not at others (code 25 failed and code 0 passed in one run, the reverse after the route capacitors were added). The extraction drops the schematic's nodeset on the latch, and a nodeset on q and q_b in the deck made code 0 fail as well. A transient operating point of 200 ns at 1 ns steps finished, but short of the DC solution (q at 47 mV against 74.8 mV), and at 10 ns steps it failed on the clock source node. A 1 Gohm shunt from every node to ground (``rshunt``) lets dynamic gmin stepping finish at codes 0, 25 and 34 at slow, and at codes 0 and 35 at typical and 0 and 31 at fast. It adds about 1 nA a node, far below the supply currents that the lane measures.
+
+Word clock's first rise after the reset release
+   After the shunt was added, the TX word clock at slow rose 0.92 ns after the reset release, fell 1.09 ns later and then ran on a grid 2 ns away from the one of earlier runs (rises at 3.665 and 6.675 ns, against 4.681 and 8.681 ns). The prerun took the first rise as the word edge, so the lane launched its words against it while the serializer latched them on the grid, and the lane found no data edge where it expected one. The prerun now takes the first rise after the release that lies on the grid of its last rise. The short first high phase of the divider is not mended: the logic resets its gearbox and the training aligns the words whatever the phase.
+
+Model edges earlier on the extracted receiver
+   With the extracted receiver in both the lane and the model's block runs, the 4 fF output routes in the slice, the node shunt and the word launch on the steady grid, the model's latch-output edges at slow came 17.9 ps before the transistor lane's (mean absolute and mean signed, largest 26.2 ps, 64 edges), against 12.8 ps on the schematic receiver and the project row's 15 ps (run: ``signoff sim`` of the lane bench at slow). The PRBS compare still found 0 errors in 128 bits, with an eye of 0.918 UI and an eye error of 1.6 %. The route capacitance slows the lane's receiver output and not the model's, whose receiver runs keep their 20 fF load, which fits the direction of the change; the rest of the error was already there on the schematic. The row stays on the pending list until the missing delay is found.
+
+Floating pieces of the resistor heads
+   Magic writes a few wiring nets of the rppd pieces that reach only capacitors, and sign-off ties each to ground through 1e15 ohm (``Rfloat``). The lane's deck check refused those elements, which no drawn block had carried before. It now accepts, in a drawn block only, wiring capacitors and a tie of at least 1e12 ohm to ground.
 
 Delay line and clock buffer
 ---------------------------

@@ -1,4 +1,7 @@
-"""Checks every lane deck that a sign-off run simulated, and the prerun deck beside each."""
+"""Checks every lane deck that a sign-off run simulated, and the prerun deck beside each.
+
+Each drawn block must be simulated exactly as the extracted netlist that the run wrote.
+"""
 
 import sys
 from pathlib import Path
@@ -14,6 +17,7 @@ def main():
     if not lanes:
         print(f"no lane deck under {folder}: the lane bench did not run")
         return 1
+    drawn = deckcheck.drawn_blocks()
     failed = False
     for lane in lanes:
         prerun = lane.parent / "prerun" / "prerun.sp"
@@ -23,7 +27,7 @@ def main():
             continue
         for deck in (prerun, lane):
             try:
-                blocks = deckcheck.check_lane_deck(deck)
+                blocks = deckcheck.check_lane_deck(deck, drawn, folder / "netlists")
             except deckcheck.DeckError as error:
                 print(f"{deck}: {error}")
                 failed = True
@@ -34,7 +38,8 @@ def main():
                 print(f"{deck}: the run is void, its log reads '{problem}'")
                 failed = True
                 continue
-            print(f"{deck}: transistors in every block ({len(blocks)} blocks), log clean")
+            extracted = f", {', '.join(drawn)} as extracted" if drawn else ""
+            print(f"{deck}: transistors in every block ({len(blocks)} blocks{extracted}), log clean")
     return 1 if failed else 0
 
 

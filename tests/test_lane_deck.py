@@ -14,6 +14,19 @@ def _cells_without(text, name):
     return re.sub(rf"\.subckt {name} .*?\.ends {name}\n", "", text, flags=re.S)
 
 
+def _extracted_cells():
+    """Stand-ins with the receiver as its extraction, the way a sign-off run gives them."""
+    standins = _cells_without((CASES / "standin_cells.sp").read_text(), "pulse_receiver")
+    return standins + (CASES / "extracted_receiver.sp").read_text()
+
+
+def _netlists(folder, text=None):
+    netlists = folder / "netlists"
+    netlists.mkdir(parents=True, exist_ok=True)
+    (netlists / "pulse_receiver.spice").write_text(text or (CASES / "extracted_receiver.sp").read_text())
+    return netlists
+
+
 def _apply(text, patch):
     """A deck patch: '- start' drops the lines that begin so, '+ line' adds a line ahead of
     .options and '< line' adds one after the title; {cases} names the case folder."""
@@ -174,7 +187,8 @@ def _script(folder):
 
 
 def test_script_checks_lane_and_prerun(tmp_path):
-    cells = (CASES / "standin_cells.sp").read_text()
+    cells = _extracted_cells()
+    _netlists(tmp_path)
     _logged(_deck(tmp_path, cells))
     result = _script(tmp_path)
     assert result.returncode != 0 and "prerun" in result.stdout
@@ -188,7 +202,8 @@ def test_script_checks_lane_and_prerun(tmp_path):
 
 
 def test_script_refuses_a_planted_prerun(tmp_path):
-    cells = (CASES / "standin_cells.sp").read_text()
+    cells = _extracted_cells()
+    _netlists(tmp_path)
     _logged(_deck(tmp_path, cells))
     _logged(_deck(tmp_path, cells, lambda text: _apply(text, CASES / "ideal_pad_pulse.patch"),
                   name="prerun/prerun.sp"))
@@ -198,7 +213,8 @@ def test_script_refuses_a_planted_prerun(tmp_path):
 
 
 def test_script_refuses_a_log_with_a_redefinition(tmp_path):
-    cells = (CASES / "standin_cells.sp").read_text()
+    cells = _extracted_cells()
+    _netlists(tmp_path)
     _logged(_deck(tmp_path, cells), "Warning: redefinition of .subckt pulse_receiver, ignored\n")
     _logged(_deck(tmp_path, cells, name="prerun/prerun.sp"))
     result = _script(tmp_path)
@@ -289,3 +305,68 @@ def test_lane_pattern_is_what_the_deck_sends(tmp_path):
         expected = [1e-9 + index * lane.WORD_PERIOD for index in range(1, len(column))
                     if column[index] != column[index - 1]]
         assert _pwl_edges(line) == pytest.approx(expected, abs=1e-15)
+
+
+def test_drawn_receiver_as_its_extraction_passes(tmp_path):
+    deck = _deck(tmp_path, _extracted_cells())
+    blocks = deckcheck.check_lane_deck(deck, ("pulse_receiver",), _netlists(tmp_path))
+    assert blocks == sorted(deckcheck.blocks())
+
+
+def test_schematic_receiver_fails_where_it_is_drawn(tmp_path):
+    deck = _deck(tmp_path, spice.cells_text(list(deckcheck.blocks())))
+    with pytest.raises(deckcheck.DeckError, match="no wiring capacitance"):
+        deckcheck.check_lane_deck(deck, ("pulse_receiver",))
+
+
+def test_wiring_capacitance_in_an_undrawn_block_fails(tmp_path):
+    deck = _deck(tmp_path, _extracted_cells())
+    with pytest.raises(deckcheck.DeckError, match="'Cw0' is not a kit device"):
+        deckcheck.check_lane_deck(deck)
+
+
+def test_receiver_unlike_its_extraction_fails(tmp_path):
+    deck = _deck(tmp_path, _extracted_cells())
+    changed = (CASES / "extracted_receiver.sp").read_text().replace("w=3u l=0.13u", "w=1.5u l=0.13u")
+    with pytest.raises(deckcheck.DeckError, match="differs from its extracted netlist"):
+        deckcheck.check_lane_deck(deck, ("pulse_receiver",), _netlists(tmp_path, changed))
+
+
+def test_missing_extraction_fails(tmp_path):
+    deck = _deck(tmp_path, _extracted_cells())
+    with pytest.raises(deckcheck.DeckError, match="no extracted netlist"):
+        deckcheck.check_lane_deck(deck, ("pulse_receiver",), tmp_path / "netlists")
+
+
+def test_floating_net_tie_passes_only_in_a_drawn_block(tmp_path):
+    tied = (CASES / "extracted_receiver.sp").read_text().replace(
+        ".ends pulse_receiver", "Rfloat0 net_0_1_18 0 1e15\n.ends pulse_receiver")
+    standins = _cells_without((CASES / "standin_cells.sp").read_text(), "pulse_receiver")
+    deck = _deck(tmp_path, standins + tied)
+    deckcheck.check_lane_deck(deck, ("pulse_receiver",), _netlists(tmp_path, tied))
+    low = tied.replace("Rfloat0 net_0_1_18 0 1e15", "Rfloat0 net_0_1_18 0 1e3")
+    deck = _deck(tmp_path, standins + low)
+    with pytest.raises(deckcheck.DeckError, match="'Rfloat0' is not a kit device"):
+        deckcheck.check_lane_deck(deck, ("pulse_receiver",))
+
+
+def test_drawn_block_missing_from_a_path_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(deckcheck.DRAWN_INSTANCES, "pulse_receiver", ("xdata_receiver", "xspare_receiver"))
+    deck = _deck(tmp_path, _extracted_cells())
+    with pytest.raises(deckcheck.DeckError, match="xspare_receiver do not simulate"):
+        deckcheck.check_lane_deck(deck, ("pulse_receiver",))
+
+
+def test_lane_configuration_draws_the_receiver_in_both_paths():
+    assert deckcheck.drawn_blocks() == ("pulse_receiver",)
+    assert deckcheck.DRAWN_INSTANCES["pulse_receiver"] == ("xdata_receiver", "xclock_receiver")
+
+
+def test_provenance_names_the_extracted_blocks(tmp_path):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(_extracted_cells())
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text((CASES / "standin_cells.sp").read_text())
+    assert deckcheck.extracted_blocks(extracted) == ["pulse_receiver"]
+    assert deckcheck.provenance(extracted).startswith("extracted pulse_receiver")
+    assert deckcheck.provenance(schematic) == "schematic blocks"

@@ -64,3 +64,14 @@ def test_failed_or_missing_prerun_fails(tmp_path):
     (tmp_path / "prerun.dat").unlink()
     with pytest.raises(FileNotFoundError):
         lane_bench.finish_prerun(finished(tmp_path), CORNER, tmp_path)
+
+
+def test_word_edge_on_the_grid_past_an_early_first_rise():
+    release = lane.TX_RESET_RELEASE
+    # a rise one clock period early, then the steady grid
+    runt = [release + 0.915e-9, release + 3.925e-9, release + 7.925e-9]
+    assert lane_bench.first_word_edge(runt) == pytest.approx(release + 3.925e-9)
+    steady = [release + 1.931e-9, release + 5.931e-9]
+    assert lane_bench.first_word_edge(steady) == pytest.approx(release + 1.931e-9)
+    with pytest.raises(ValueError, match="grid"):
+        lane_bench.first_word_edge([release + 0.9e-9, release + 6.5e-9])

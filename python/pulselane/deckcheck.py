@@ -28,6 +28,9 @@ WORD_BITS = 8
 CODE_BITS = 6
 NEIGHBOURS = ("data_left", "data_right", "clock_left", "clock_right")
 
+# each drawn block and the slice instances that must simulate its extracted netlist
+DRAWN_INSTANCES = {"pulse_receiver": ("xdata_receiver", "xclock_receiver")}
+
 SLICE_PORTS = (
     [f"word{bit}" for bit in range(WORD_BITS)]
     + ["clock_1g", "tx_reset_n", "tx_word_clock", "data_pad_tx", "clock_pad_tx", "data_pad_rx",
@@ -51,6 +54,13 @@ def blocks():
         if bench.get("name") == "lane":
             return tuple(bench["cell"])
     raise DeckError(f"{CONFIGURATION} has no lane bench")
+
+
+def drawn_blocks():
+    """Blocks that the lane configuration gives a layout, so sign-off simulates their extraction."""
+    with open(CONFIGURATION, "rb") as handle:
+        configuration = tomllib.load(handle)
+    return tuple(cell["name"] for cell in configuration.get("cell", []) if cell.get("layout"))
 
 
 def expected_top():
@@ -186,16 +196,10 @@ class _Reader:
         return self.read(target)
 
 
-def parse(path):
-    """Top-level elements and subcircuits of a deck and its includes.
-
-    Returns (top, subcircuits, sources): top and each subcircuit's body as lists
-    of element lines, and the file that defined each subcircuit.
-    """
-    reader = _Reader(path)
+def _parse_lines(lines):
     top, subcircuits, sources = [], {}, {}
     stack = []
-    for source, line in reader.read(path):
+    for source, line in lines:
         lower = line.lower()
         command = lower.split()[0]
         if command == ".subckt":
@@ -226,6 +230,17 @@ def parse(path):
         (subcircuits[stack[-1]] if stack else top).append(line)
     if stack:
         raise DeckError(f"subcircuit {stack[-1]} is not closed")
+    return top, subcircuits, sources
+
+
+def parse(path):
+    """Top-level elements and subcircuits of a deck and its includes.
+
+    Returns (top, subcircuits, sources): top and each subcircuit's body as lists
+    of element lines, and the file that defined each subcircuit.
+    """
+    reader = _Reader(path)
+    top, subcircuits, sources = _parse_lines(reader.read(path))
 
     # a kit name defined outside the kit would hide the kit's own device or cell
     for name, (source, _) in sources.items():
@@ -243,12 +258,36 @@ def _instance_target(line):
     return fields[-1].lower()
 
 
-def check_transistor_block(name, subcircuits, trail=()):
-    """Every element below name is a kit device, a kit cell or another clean subcircuit."""
+def _wire_capacitor(line):
+    """A two-node capacitor of positive value, as extraction writes wiring."""
+    fields = line.split()
+    return (fields[0][0].lower() == "c" and len(fields) == 4 and "=" not in line
+            and (_number(fields[3]) or 0) > 0)
+
+
+def _floating_tie(line):
+    """Sign-off's tie of a net that only wiring capacitors reach: at least 1e12 ohm to ground."""
+    fields = line.split()
+    return (fields[0].lower().startswith("rfloat") and len(fields) == 4 and fields[2] == "0"
+            and (_number(fields[3]) or 0) >= 1e12)
+
+
+def check_transistor_block(name, subcircuits, drawn=(), trail=()):
+    """Every element below name is a kit device, a kit cell or another clean subcircuit.
+
+    A drawn block is its extracted netlist: kit devices, wiring capacitors (at least one) and
+    sign-off's ties of floating wiring.
+    """
     if name not in subcircuits:
         raise DeckError(f"subcircuit {name} is not defined in the deck")
+    wires = 0
     for line in subcircuits[name]:
         kind = line[0].lower()
+        if kind == "c" and name in drawn and _wire_capacitor(line):
+            wires += 1
+            continue
+        if kind == "r" and name in drawn and _floating_tie(line):
+            continue
         if kind != "x":
             raise DeckError(f"{' / '.join(trail + (name,))}: element '{line.split()[0]}' is not a kit "
                             f"device or subcircuit ({line})")
@@ -257,7 +296,42 @@ def check_transistor_block(name, subcircuits, trail=()):
             continue
         if KIT_CELL.match(target) and target not in subcircuits:
             raise DeckError(f"kit cell {target} used in {name} is not included")
-        check_transistor_block(target, subcircuits, trail + (name,))
+        if name in drawn:
+            raise DeckError(f"drawn block {name} instantiates {target}, which extraction never writes")
+        check_transistor_block(target, subcircuits, drawn, trail + (name,))
+    if name in drawn and wires == 0:
+        raise DeckError(f"drawn block {name} carries no wiring capacitance, so it is not its extracted netlist")
+
+
+def extracted_blocks(netlist):
+    """Subcircuits of a cells file that carry wiring capacitance, as an extraction writes them."""
+    path = Path(netlist)
+    _, subcircuits, _ = _parse_lines([(path, line) for line in _logical_lines(path.read_text(errors="replace"))])
+    return sorted(name for name, lines in subcircuits.items() if any(_wire_capacitor(line) for line in lines))
+
+
+def provenance(netlist):
+    """Words for the figures' source: which blocks are extracted and which schematic."""
+    drawn = extracted_blocks(netlist)
+    if not drawn:
+        return "schematic blocks"
+    return f"extracted {', '.join(drawn)} with wiring capacitance, the other blocks schematic"
+
+
+def _element_lines(subcircuit_lines):
+    return sorted(" ".join(line.lower().split()) for line in subcircuit_lines)
+
+
+def check_extracted(name, subcircuits, netlist):
+    """The simulated subcircuit equals the extracted netlist that sign-off wrote for the block."""
+    path = Path(netlist)
+    if not path.exists():
+        raise DeckError(f"no extracted netlist of {name} at {path}")
+    _, extracted, _ = _parse_lines([(path, line) for line in _logical_lines(path.read_text(errors="replace"))])
+    if name not in extracted:
+        raise DeckError(f"{path} defines no subcircuit {name}")
+    if _element_lines(subcircuits[name]) != _element_lines(extracted[name]):
+        raise DeckError(f"the simulated {name} differs from its extracted netlist {path}")
 
 
 def _number(text):
@@ -307,10 +381,12 @@ def check_top(top):
                 raise DeckError(f"{name} is not a plain positive resistor ({line})")
 
 
-def check_lane_deck(path):
+def check_lane_deck(path, drawn=(), extracted=None):
     """Raises DeckError unless the deck is the lane bench around an all-transistor slice.
 
-    Returns the blocks found in the slice.
+    Each block in drawn must be simulated as an extracted netlist in every slice instance
+    that DRAWN_INSTANCES lists, and, where extracted names a folder, equal the block's
+    netlist there. Returns the blocks found in the slice.
     """
     names = blocks()
     top, subcircuits, sources = parse(path)
@@ -327,7 +403,7 @@ def check_lane_deck(path):
         target = _instance_target(line)
         if target in KIT_DEVICES:
             continue
-        instances.setdefault(target, []).append(line.split()[0])
+        instances.setdefault(target, []).append(line.split()[0].lower())
     missing = [block for block in names if block not in instances]
     if missing:
         raise DeckError(f"slice lacks the blocks {', '.join(missing)}")
@@ -335,7 +411,15 @@ def check_lane_deck(path):
     if unknown:
         raise DeckError(f"slice instantiates {', '.join(unknown)}, which are not blocks of the IP")
     for block in names:
-        check_transistor_block(block, subcircuits)
+        check_transistor_block(block, subcircuits, drawn)
+    for block in drawn:
+        if block not in names:
+            raise DeckError(f"drawn block {block} is not a block of the IP")
+        absent = [name for name in DRAWN_INSTANCES.get(block, ()) if name not in instances[block]]
+        if absent:
+            raise DeckError(f"slice instances {', '.join(absent)} do not simulate the drawn {block}")
+        if extracted is not None:
+            check_extracted(block, subcircuits, Path(extracted) / f"{block}.spice")
 
     # the channel is the package's own passive model
     if CHANNEL not in subcircuits:

@@ -212,9 +212,11 @@ def lane_deck(plan, header, netlist, probes=None, data="lane.dat"):
     vectors = " ".join(expression for _, expression in probes)
     # The whole slice's operating point at slow failed every ngspice fallback with the default
     # gmin of 1e-12 S; 1e-10 S across each junction lets gmin stepping finish and adds no
-    # current of note.
+    # current of note. With the extracted receiver the plain solve and the stepping failed
+    # again at some codes, and a 1 Gohm shunt from every node to ground, about 1 nA a node,
+    # lets dynamic gmin stepping finish at codes 0, 25 and 34.
     lines.append(f"""
-.options method=gear reltol=1e-3 gmin=1e-10 itl1=1000
+.options method=gear reltol=1e-3 gmin=1e-10 rshunt=1e9 itl1=1000
 .tran 10p {plan.stop:.6g}
 .control
 run

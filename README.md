@@ -18,7 +18,7 @@ APB (tx port)                                                                   
 
 ## Results
 
-The transistor figures are from the schematic: the subcircuits in `blocks/` with the kit's corner models. The model figures come from the link model, parameterised at each corner by the blocks' own runs on the schematic. No layout is drawn yet, so no figure comes from an extracted layout. The sign-off figures come from one `signoff run signoff/lane.toml` of the tree as committed, run by `.ci/run` on a clean clone and named below as the run `signoff`; the others come from the make targets named beside them, with more detail in `doc/bench_results.rst`.
+The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datasheet.rst`), and sign-off simulates its extracted netlist, with the wiring capacitance that Magic extracts, in the data path and in the clock path. The other blocks are the schematic subcircuits in `blocks/` with their estimated wire loads. Figures marked "extracted receiver" come from such a deck; the model figures come from the link model, parameterised at each corner by the blocks' own runs on the same netlists. The sign-off figures come from one `signoff run signoff/lane.toml` and one `signoff run signoff/rx.toml` of the tree as committed, run by `.ci/run` on a clean clone and named below as the run `signoff`. Figures marked "schematic" without a receiver come from the make targets named beside them, run before the receiver was drawn, with more detail in `doc/bench_results.rst`.
 
 | Figure | Typical | Slow | Fast | Limit | Origin, run |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The model's margin is the width of the 1e-12 bathtub of the worst of the sixteen
 
 CI time: the last `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other load) took 1,261 s, against the 30-minute target. The environment and the model builds took about 50 s, sign-off's spec group 956 s and its faults 256 s, and the tests ran beside sign-off at a lower priority (412 passed, 887 s). The lane's transistor decks, the longest runs, started about 300 s into sign-off, after the block runs, whose delay table runs in four parts side by side, and the prerun beside them.
 
-Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. The present verdict is OPEN: every row that is not met, and every part not yet built (the drawn receiver, the logic's OpenROAD flow and their faults), is listed with its reason in `signoff/pending`, which CI prints.
+Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. The lane's verdict is OPEN: every row that is not met (the project row `edge_timing` at slow) and every part not yet built (the logic's OpenROAD flow) is listed with its reason in `signoff/pending`, which CI prints. The drawn receiver's own configuration, `signoff/rx.toml`, passes: no DRC error in the kit's KLayout deck, an LVS match of its 15 devices, and its sensitivity row on the extracted netlist.
 
 ## Blocks
 
@@ -66,7 +66,7 @@ Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means s
 | mux_2to1 | TX | half-rate final mux with a matched phase splitter, tied 1,0 it forwards the clock | 16 |
 | tx_driver | TX | predriver taper, 17 ohm inverter, 33 ohm rppd, 1 pF cap_cmim | 8 |
 | rx_termination | RX | 50 ohm rppd to a replica of the receiver's input stage, MOS decoupling on the bias | 6 |
-| pulse_receiver | RX | self-biased inverter with a diode load, cross-coupled latch set and reset by a source-degenerated ratioed pair, output buffer | 15 |
+| pulse_receiver | RX | self-biased inverter with a diode load, cross-coupled latch set and reset by a source-degenerated ratioed pair, output buffer; drawn, 26.4 x 24.8 um | 15 |
 | delay_line | RX | sixteen inverting stages with MOS gate loads switched from their select lines, 3 thermometer and 3 binary code bits | 148 |
 | clock_buffer | RX | true and complement sampling clocks for sixteen samplers and the divider | 16 |
 | sampler | RX | two sense-amplifier flops on clock and clock_b, odd retimed to the clock's rising edge | 50 |
@@ -81,14 +81,16 @@ The channel, `channel/package_trace.sp`, is the project's own RLGC ladder of thr
 make lane     # the typical transistor lane through signoff, with its figures
 make check    # the project's tests beside signoff run on every configuration in signoff/
 make model    # the link model, build/model/pulselane_model, and its twin with the test synchroniser
+make layout   # the drawn pulse receiver, build/gds/pulse_receiver.gds, from layout/pulse_receiver.py
 ```
 
 `make channel`, `make termination`, `make aperture`, `make model-parameters` and `make lane-reset-shift` run the longer benches named in the results, `make capture` prints the word path's capture timing with the load of sixteen deserializers, `make review-clock-receiver` and `make review-skew` make the design review's runs on the link model, and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one.
 
-The project needs the `signoff` command, the kit (IHP SG13G2 under `$PDK_ROOT`), ngspice with the kit's OSDI models, GNU make, Verilator 5 with a C++17 compiler for the link model, and Python 3 with numpy, matplotlib and pytest (`requirements.txt`). The Makefile builds `build/venv` from `requirements.txt` for every target that runs Python, and `.ci/run` installs only missing system packages, then runs `make check` and prints `signoff/pending`.
+The project needs the `signoff` command (with the Magic and Netgen it runs for the drawn receiver), the kit (IHP SG13G2 under `$PDK_ROOT`), ngspice with the kit's OSDI models, KLayout with the kit's PCells, GNU make, Verilator 5 with a C++17 compiler for the link model, and Python 3 with numpy, matplotlib and pytest (`requirements.txt`). The Makefile builds `build/venv` from `requirements.txt` for every target that runs Python, and `.ci/run` installs only missing system packages, then runs `make check` and prints `signoff/pending`.
 
 ## Documents
 
+- `doc/datasheet.rst`: the drawn pulse receiver and its place beside the RX pad, with the estimated wires between blocks.
 - `doc/design_review.rst`: the reviews of the plan and of the first lane, each failing case with its fix and covering run.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/logic_plan.rst` and `doc/logic.rst`: the rules of the logic and its implementation.
@@ -96,6 +98,7 @@ The project needs the `signoff` command, the kit (IHP SG13G2 under `$PDK_ROOT`),
 - `doc/training.rst`: the training code's API and sequence.
 - `doc/link_model.rst`: the link model's equations, parameters, assumptions, figures and logic cases.
 - `doc/bench_results.rst`: figures of the make targets (channel, termination, sampler aperture, reset release, link model parameters, capture timing, design review runs on the link model).
+- `doc/img/pulse_receiver_layout.png`: the drawn pulse receiver, written by `layout/plot_layout.py` (`make layout-plot`).
 - `doc/img/channel_loss.png`: loss and far-end crosstalk of the trace, written by `benches/channel.py --plot`.
 - `doc/img/lane_eye_typical.png`: the latch-output eye of the typical lane in the run `signoff`, written by `benches/plot_eye.py`.
 - `doc/img/training_trace_slow.png` and `doc/img/bathtub_slow.png`: the applied code and error counts against word clocks during training, and the bathtubs of the sixteen bits at the trained code, from the model bench at slow in the run `signoff`, written by `benches/plot_model.py`.

@@ -171,6 +171,8 @@ Mean error, falling edges      -30.0 ps    -13.9 ps              -19.0 ps    -9.
 
 The remaining error is the part between the driver input and the latch output.
 
+With the drawn receiver that part was split on a slow lane run with the pad probed. The edge deck had fed the victim's driver from the bench source through 100 ohm, whose edges (29 and 33 ps from 20 to 80 %) are faster than the mux output's in the lane (46 and 48 ps), so the model's pad edges came about 9 ps early. The edge deck now feeds the victim's driver from a mux_2to1 tied 1, 0, and the edge error at slow is 6.9 ps. From the pad's threshold crossing to the latch output the lane's receiver is still 3.7 ps (rising) and 14.3 ps (falling) slower than the model's delay table, which is measured with the pad driven by an ideal source against the bias and 20 fF on the output.
+
 Aggressor phase sweep
 ---------------------
 

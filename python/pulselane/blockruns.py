@@ -385,6 +385,16 @@ def _driver_input(name, bits):
     return testbench.driven_line(name, f"{name}_tx", bits, 0.0)
 
 
+def _muxed_driver_input(name, bits):
+    """The victim's driver fed by a mux_2to1 tied 1, 0, which forwards the source as the data
+    mux forwards its selected bit, so the driver sees the lane's own input edges."""
+    pwl = sources.pwl_text(bits, UI, testbench.AGGRESSOR_EDGE, 0, "{vdd_tx}", 0.0)
+    return (f"v{name} {name}_source vss_tx {pwl}\n"
+            f"r{name} {name}_source {name}_select {testbench.AGGRESSOR_SOURCE_OHMS}\n"
+            f"x{name}_mux vdd_tx vss_tx {name}_select {name}_input vdd_tx vss_tx mux_2to1\n"
+            f"x{name}_driver {name}_input {name}_tx vdd_tx vss_tx tx_driver\n")
+
+
 def _rx_pad(name):
     return (f"x{name}_termination {name}_rx {name}_bias vdd 0 rx_termination\n"
             f"x{name}_receiver {name}_rx {name}_output vdd 0 pulse_receiver\n"
@@ -396,7 +406,7 @@ LEFT_RISE_BIT = 1
 LEFT_FALL_BIT = 13
 VICTIM_RISE_BIT = 25
 VICTIM_FALL_BIT = 49
-EDGE_STOP = (VICTIM_FALL_BIT + RESPONSE_UI) * UI + 0.25e-9
+EDGE_STOP = (VICTIM_FALL_BIT + RESPONSE_UI) * UI + 0.5e-9
 BIAS_FIT_DELAY = 5e-9
 EDGE_PROBES = ("v(victim_input,vss_tx)", "v(left_input,vss_tx)", "v(victim_rx)", "v(victim_bias)")
 
@@ -419,7 +429,7 @@ def edge_deck(corner, header, netlist):
     right = [0] * count
     parts = [f"* edge responses of driver, channel, termination and receiver, {corner}",
              _includes(header, netlist, channel=True), TX_SUPPLIES,
-             _driver_input("victim", victim), _driver_input("left", left), _driver_input("right", right),
+             _muxed_driver_input("victim", victim), _driver_input("left", left), _driver_input("right", right),
              "xtrace left_tx victim_tx right_tx left_rx victim_rx right_rx vss_tx 0 package_trace\n",
              _rx_pad("victim"), _rx_pad("left"), _rx_pad("right"),
              f""".options method=gear reltol=1e-4

@@ -22,23 +22,25 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 
 | Figure | Typical | Slow | Fast | Limit | Origin, run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 2 Gb/s at the trained code, transistor lane | 0 of 128 | 0 of 128 | 0 of 128 | 0, at least 127 bits | schematic, signoff, bench `lane` |
-| Delay code trained by the logic and the training code on the model | 35 | 25 | 31 | | model, signoff, benches `model` and `lane` |
-| Latch-output eye, UI | 0.951 | 0.919 | 0.946 | at least 0.55 at slow (stretch 0.65) | schematic, signoff, bench `lane` |
-| Energy per bit, one data bit and the whole clock path, pJ | 6.83 | 5.58 | 8.64 | at most 15 at typical (stretch 9) | schematic, signoff, bench `lane` |
-| TX die / RX die supply power, mW | 6.05 / 7.61 | 5.49 / 5.66 | 6.53 / 10.75 | | schematic, signoff, bench `lane` |
-| Whole-UI alignment found by the compare, its window, and the model's prediction | 8 (8 to 10), model 8 or 10 | 7 (7 to 9), model 7 or 9 | 7 (7 to 9), model 7 or 9 | | schematic and model, signoff, bench `lane` |
-| Trained total margin at an estimated 1e-12, worst of 16 bits, UI | 0.789 | 0.742 | 0.805 | at least 0.3 | model, signoff, bench `model` |
+| PRBS7 bit errors at 2 Gb/s at the trained code, transistor lane | 0 of 128 | 0 of 128 | 0 of 128 | 0, at least 127 bits | extracted receiver, signoff, bench `lane` |
+| Delay code trained by the logic and the training code on the model | 35 | 25 | 31 | | model on the extracted receiver's block runs, signoff, benches `model` and `lane` |
+| Latch-output eye, UI | 0.951 | 0.918 | 0.961 | at least 0.55 at slow (stretch 0.65) | extracted receiver, signoff, bench `lane` |
+| Energy per bit, one data bit and the whole clock path, pJ | 6.82 | 5.58 | 8.64 | at most 15 at typical (stretch 9) | extracted receiver, signoff, bench `lane` |
+| TX die / RX die supply power, mW | 6.02 / 7.62 | 5.49 / 5.67 | 6.53 / 10.75 | | extracted receiver, signoff, bench `lane` |
+| Whole-UI alignment found by the compare, its window, and the model's prediction | 4 (4 to 6), model 4 or 6 | 3 (3 to 5), model 3 or 5 | 3 (3 to 5), model 3 or 5 | | extracted receiver and model, signoff, bench `lane` |
+| Trained total margin at an estimated 1e-12, worst of 16 bits, UI | 0.790 | 0.742 | 0.806 | at least 0.3 | model on the extracted receiver's block runs, signoff, bench `model` |
 | Training time, all sixteen bits, 125 MHz word clocks | 17,581 | 17,594 | 17,587 | at most 50,000 | model, signoff, bench `model` |
-| Model eye against the transistor eye on the same pattern, % | 0.53 | 1.48 | 1.99 | at most 20 | model and schematic, signoff, bench `lane` |
-| Model latch-output edges against the transistors', mean absolute error, ps | 8.54 | 12.83 | 5.05 | at most 15 (project row `edge_timing`) | model and schematic, signoff, bench `lane` |
+| Model eye against the transistor eye on the same pattern, % | 0.65 | 1.60 | 0.47 | at most 20 | model and extracted receiver, signoff, bench `lane` |
+| Model latch-output edges against the transistors', mean absolute error, ps | 11.80 | 17.89, unmet | 6.55 | at most 15 (project row `edge_timing`, pending) | model and extracted receiver, signoff, bench `lane` |
 | Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset | 0, 99, 1, 0 | | | 0, at least 3, 1, 0 | logic and model, signoff, bench `logic` |
-| ngspice time points / CPU seconds per simulated bit, transistor lane | 93.1 / 3.81 | 76.4 / 3.17 | 114.8 / 4.35 | | schematic, signoff, bench `lane`, 159, 159 and 158 bits simulated |
-| Model CPU seconds per simulated bit | 2.5e-6 | 2.3e-6 | 3.0e-6 | | model, signoff, bench `model` |
-| Trained margin with the clock receiver at the widest set-reset split of either sign among 30 samples, UI | | 0.750 and 0.731 | | at least 0.3 | model, `make review-clock-receiver`, run `review_clock_receiver` |
-| Trained margin with the forwarded clock moved 0 to 450 ps against the data, UI | | | 0.791 to 0.805 | at least 0.3 | model, `make review-skew`, run `review_skew` |
-| Smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV | | 66.7 | | at most 80 at slow | schematic, signoff, bench `receiver` |
-| Weaker threshold, worst of 30 mismatch samples at slow and at fast, mV | | 36.6 (worst of both) | | at least 23.4 (project row `rx_immunity`) | schematic, signoff, bench `receiver` |
+| ngspice time points / CPU seconds per simulated bit, transistor lane | 93.2 / 3.76 | 76.2 / 3.22 | 114.9 / 4.59 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated |
+| Model CPU seconds per simulated bit | 2.0e-6 | 2.1e-6 | 3.5e-6 | | model, signoff, bench `model` |
+| Trained margin with the clock receiver at the widest set-reset split of either sign among 30 samples, UI | | 0.750 and 0.731 | | at least 0.3 | model on the schematic receiver, `make review-clock-receiver`, run `review_clock_receiver` |
+| Trained margin with the forwarded clock moved 0 to 450 ps against the data, UI | | | 0.791 to 0.805 | at least 0.3 | model on the schematic receiver, `make review-skew`, run `review_skew` |
+| Smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV | | 64.6 (schematic 66.7) | | at most 80 at slow | extracted receiver, signoff, bench `receiver` in both configurations; schematic from the run before the drawing |
+| Weaker threshold, worst of 30 mismatch samples at slow and at fast, mV | | 36.3 (worst of both; schematic 36.6) | | at least 23.4 (project row `rx_immunity`) | extracted receiver, signoff, bench `receiver` |
+| Drawn pulse receiver: DRC errors in the kit's KLayout deck, LVS | 0, 15 devices and 4 ports match | | | 0, match | layout, signoff, `signoff/rx.toml` |
+| Drawn pulse receiver: area, extracted wiring capacitance | 652.7 um2, 31.4 fF | | | | layout, signoff, `signoff/rx.toml` |
 | Delay line smallest / largest rising step, ps | 9.70 / 16.77 | 13.21 / 22.32 | 8.40 / 14.10 | smallest at least 1, largest at most 30 at slow | schematic, signoff, bench `delay_line` |
 | Delay line smallest / largest falling step, ps | 7.02 / 14.80 | 8.96 / 19.08 | 6.33 / 13.22 | smallest at least 1, largest at most 30 at slow (project rows) | schematic, signoff, bench `delay_line` |
 | Delay line span, ps | 839.2 | 1085.9 | 656.1 | at least 550 at fast | schematic, signoff, bench `delay_line` |
@@ -52,9 +54,9 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 
 The model's margin is the width of the 1e-12 bathtub of the worst of the sixteen bits at the trained code, from the deterministic jitter of about 24,000 decisions per bit with random jitter off, convolved with a Gaussian of 4.24 ps rms (3 ps rms on the clock and 3 ps rms on the data, as the specification assumes), less the sampler's measured aperture. It is an estimate: no error rate of 1e-12 was simulated. The lane compares 128 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient. CPU seconds depend on the machine's load.
 
-CI time: the last `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other load) took 1,261 s, against the 30-minute target. The environment and the model builds took about 50 s, sign-off's spec group 956 s and its faults 256 s, and the tests ran beside sign-off at a lower priority (412 passed, 887 s). The lane's transistor decks, the longest runs, started about 300 s into sign-off, after the block runs, whose delay table runs in four parts side by side, and the prerun beside them.
+CI time: the last `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other load) took 1,483 s, against the 30-minute target. The environment, model and layout builds came first, then the tests ran beside both sign-off runs at a lower priority (422 passed, 1,176 s). The receiver's configuration, drawn-block checks and 30 mismatch samples at slow, took about 2 minutes beside the lane's block runs, and the lane's faults, now three, 326 s. The lane's transistor decks, the longest runs, started about 300 s into sign-off, after the block runs, whose delay table runs in four parts side by side, and the prerun beside them.
 
-Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. The lane's verdict is OPEN: every row that is not met (the project row `edge_timing` at slow) and every part not yet built (the logic's OpenROAD flow) is listed with its reason in `signoff/pending`, which CI prints. The drawn receiver's own configuration, `signoff/rx.toml`, passes: no DRC error in the kit's KLayout deck, an LVS match of its 15 devices, and its sensitivity row on the extracted netlist.
+Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. The lane's verdict is OPEN: the part not yet built, the logic's OpenROAD flow, is listed with its rows and reason in `signoff/pending`, which CI prints. The drawn receiver's own configuration, `signoff/rx.toml`, passes: no DRC error in the kit's KLayout deck, an LVS match of its 15 devices, and its sensitivity row on the extracted netlist.
 
 ## Blocks
 

@@ -118,6 +118,9 @@ Word clock's first rise after the reset release
 Model edges earlier on the extracted receiver
    With the extracted receiver in both the lane and the model's block runs, the 4 fF output routes in the slice, the node shunt and the word launch on the steady grid, the model's latch-output edges at slow came 17.9 ps before the transistor lane's (mean absolute and mean signed, largest 26.2 ps, 64 edges), against 12.8 ps on the schematic receiver and the project row's 15 ps (run: the CI run of the drawn receiver). The PRBS compare still found 0 errors in 128 bits. A slow lane run with the pad, bias and TX pad probed split the error in two. The lane's driver input, the mux output, has 20 to 80 % edges of 46 ps rising and 48 ps falling at slow, while the edge deck fed the driver from the bench source through 100 ohm at 29 and 33 ps, so the driver and the pad came later in the lane than in the model by about 9 ps. From the pad's threshold crossing to the latch output, the lane's receiver took 3.7 ps longer than the model's table on rising and 14.3 ps on falling latch edges (30 edges each, overdrive about 160 mV). The edge deck now feeds the victim's driver from a mux_2to1 tied 1, 0, which forwards the source as the data mux forwards its bit, so the responses start from the lane's own driver-input edges; the neighbours keep the bench source, as in the lane. At slow the edge error fell to 6.9 ps (mean signed -6.6 ps, largest -15.0 ps), the eye error to 1.1 % and the margin moved from 0.742 to 0.736 UI, at the same code. The receiver's part, mostly on falling edges, is not explained yet.
 
+Mux held node in the edge deck at fast
+   The first CI run with the mux-fed driver failed at fast: the edge deck found no rising edge at the victim's driver input. The mux tied 1, 0 retimes its odd input in a latch that is open only while its clock input is high, and the edge pattern holds that input low for its first 12.5 ns, so the held node kept whatever the operating point gave it. At fast it came up high, the mux output was high from the start and the first rise never came. An initial condition holds the node at vss_tx. At typical and slow the responses are unchanged to 0.1 mV.
+
 Floating pieces of the resistor heads
    Magic writes a few wiring nets of the rppd pieces that reach only capacitors, and sign-off ties each to ground through 1e15 ohm (``Rfloat``). The lane's deck check refused those elements, which no drawn block had carried before. It now accepts, in a drawn block only, wiring capacitors and a tie of at least 1e12 ohm to ground.
 

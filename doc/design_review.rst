@@ -24,7 +24,7 @@ Plan review
      - The termination holds the receiver input at the replica's trip point, so receiver-to-replica mismatch is input offset and splits the two thresholds. A 40 mV offset on a 40 mV hysteresis reads 80 mV on one polarity and 0 mV on the other.
      - high
      - Each polarity is budgeted as a window: the weaker at least 1.5 times the wrong-polarity noise, the stronger at most 80 mV, worst of 30 samples. NMOS W x L of at least 0.5 um2 in receiver and replica, side by side.
-     - ``receiver`` prints ``set_mv``, ``reset_mv``, ``min_pulse_mv`` and ``immunity_mv``. The project row ``rx_immunity`` holds immunity at slow and fast over 30 samples. ``make review-clock-receiver`` trains the slow model with the clock receiver at the widest set-reset split of each sign among the 30 slow samples: margin 0.750 UI (sample 3) and 0.731 UI (sample 22) against 0.742 UI with the parameter file's thresholds (model estimate, see the bench results).
+     - ``receiver`` prints ``set_mv``, ``reset_mv``, ``min_pulse_mv`` and ``immunity_mv``. The project row ``rx_immunity`` holds immunity at slow and fast over 30 samples. ``make review-clock-receiver`` trains the slow model with the clock receiver at the widest set-reset split of each sign among the 30 slow samples: margin 0.750 UI (sample 3) and 0.731 UI (sample 22) against 0.742 UI with the parameter file's thresholds (model estimate, see the bench results). On the drawn receiver, ``signoff/rx.toml`` holds the sensitivity over 30 samples at slow on the extracted netlist (64.6 mV, run ``signoff``). The receiver's input inverter is drawn as one column of six fingers in one orientation. The replica in ``rx_termination`` is not drawn, and the datasheet's floorplan places it across the pad from the receiver, a few tens of micrometres away.
    * - R3
      - Every edge pushes vdd_tx x Cc of charge into the bias node, which a 10 pF decap turns into an 89 mV step at slow, half of a 180 mV pulse.
      - high

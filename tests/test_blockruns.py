@@ -625,3 +625,11 @@ def test_receiver_search_fails_when_the_full_pulse_does_not_toggle(monkeypatch):
     monkeypatch.setattr(blockruns, "_receiver_run", standin_latch({1: 30.0, -1: 250.0}))
     with pytest.raises(blockruns.BlockRunError):
         blockruns.receiver_search(Corner(), "header", "cells", pulse_responses(), "folder", {})
+
+
+def test_edge_deck_feeds_only_the_victim_driver_from_a_mux(tmp_path):
+    text = blockruns.edge_deck("typical", tmp_path / "header.spice", tmp_path / "cells.spice")
+    assert "xvictim_mux vdd_tx vss_tx victim_select victim_input vdd_tx vss_tx mux_2to1" in text
+    assert "xvictim_driver victim_input victim_tx" in text
+    assert ".ic v(xvictim_mux.odd_held)={ground_shift}" in text
+    assert "xleft_driver left_input left_tx" in text and "xleft_mux" not in text

@@ -387,12 +387,19 @@ def _driver_input(name, bits):
 
 def _muxed_driver_input(name, bits):
     """The victim's driver fed by a mux_2to1 tied 1, 0, which forwards the source as the data
-    mux forwards its selected bit, so the driver sees the lane's own input edges."""
+    mux forwards its selected bit, so the driver sees the lane's own input edges.
+
+    The mux's odd latch is open only while its clock input is high, so before the first rise
+    its held node floats; at fast the operating point left it high, so the output was high
+    from the start and the first rise never came.
+    The initial condition holds it at the odd input's level, vss_tx.
+    """
     pwl = sources.pwl_text(bits, UI, testbench.AGGRESSOR_EDGE, 0, "{vdd_tx}", 0.0)
     return (f"v{name} {name}_source vss_tx {pwl}\n"
             f"r{name} {name}_source {name}_select {testbench.AGGRESSOR_SOURCE_OHMS}\n"
             f"x{name}_mux vdd_tx vss_tx {name}_select {name}_input vdd_tx vss_tx mux_2to1\n"
-            f"x{name}_driver {name}_input {name}_tx vdd_tx vss_tx tx_driver\n")
+            f"x{name}_driver {name}_input {name}_tx vdd_tx vss_tx tx_driver\n"
+            f".ic v(x{name}_mux.odd_held)={{ground_shift}}\n")
 
 
 def _rx_pad(name):

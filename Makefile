@@ -104,8 +104,8 @@ $(RUNS)/lane_reset_500ps/lane.dat: $(STAMP)
 
 plots: $(STAMP)
 	$(PYTHON) benches/channel.py --corner typical --out $(RUNS)/channel_plot --plot
-	$(PYTHON) benches/plot_eye.py build/signoff/lane/spec/lane/typical --png doc/img/lane_eye_typical.png --title "latch output, typical, schematic, from 20 ns"
-	$(PYTHON) benches/plot_model.py build/signoff/lane/spec/model/slow/model --trace-png doc/img/training_trace_slow.png --bathtub-png doc/img/bathtub_slow.png --label "slow corner, model, run signoff, 3 ps rms random jitter on clock and data"
+	$(PYTHON) benches/plot_eye.py build/signoff/lane/spec/lane/typical --png doc/img/lane_eye_typical.png --title "latch output, typical, extracted receiver, from 20 ns"
+	$(PYTHON) benches/plot_model.py build/signoff/lane/spec/model/slow/model --trace-png doc/img/training_trace_slow.png --bathtub-png doc/img/bathtub_slow.png --label "slow corner, model on the extracted receiver, run signoff, 3 ps rms random jitter on clock and data"
 
 # link model: the two tops Verilated apart, the firmware and the model in C++17
 VERILATOR ?= verilator

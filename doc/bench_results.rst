@@ -74,7 +74,7 @@ Link model parameters
 
 ``make model-parameters CORNER=typical`` (and ``slow``, ``fast``), runs ``model_typical``, ``model_slow`` and ``model_fast``: the block runs of the model bench, ``benches/model.py --params-only``, which write ``parameters.txt`` for the link model in the run folder. Every figure is from the schematic blocks at the corner. The table below was made before the receiver's cross-coupled latch and the TX clock buffer were merged, so its thresholds, receiver delays and duty errors are those of the Schmitt receiver and of the pad-side duty run. The model and lane benches print the present values in every sign-off run (in the run ``signoff``, the set and reset thresholds at typical read 40.9 and 41.6 mV, and the receiver delay at 10 mV of overdrive 269.5 ps rising and 260.6 ps falling).
 
-The edge responses are pad minus bias at the victim's RX pad, with the real ``tx_driver`` fed by a 40 ps ramp through 100 ohm (the lane's neighbour source), the channel with both neighbours driven by real drivers, and ``rx_termination`` and ``pulse_receiver`` on all three pads. Time zero is the 50 % crossing at the driver input, and each response is 10 UI long on a 5 ps step. The bias step and its time constant come from an exponential fitted to the bias node from 5 ns to 12 ns after an isolated rising edge, and the step is that exponential's value one UI after the edge. The duty errors are taken at the TX pad of ``mux_2to1`` and ``tx_driver`` loaded by 50 ohm and 200 fF, with ``tx_clock_divider`` on the 1 GHz clock, as the half-height time of each pad pulse. The data figure averages rising and falling edges, so the driver's own rise-fall difference, which the edge responses hold, is not counted twice.
+The edge responses are pad minus bias at the victim's RX pad. The table's runs fed the victim's real ``tx_driver`` by a 40 ps ramp through 100 ohm (the lane's neighbour source); the block runs now feed it from a ``mux_2to1`` tied 1, 0, as the lane's driver is fed, and the neighbours' drivers keep the ramp. The channel has both neighbours driven by real drivers, and ``rx_termination`` and ``pulse_receiver`` sit on all three pads. Time zero is the 50 % crossing at the driver input, and each response is 10 UI long on a 5 ps step. The bias step and its time constant come from an exponential fitted to the bias node from 5 ns to 12 ns after an isolated rising edge, and the step is that exponential's value one UI after the edge. The duty errors are taken at the TX pad of ``mux_2to1`` and ``tx_driver`` loaded by 50 ohm and 200 fF, with ``tx_clock_divider`` on the 1 GHz clock, as the half-height time of each pad pulse. The data figure averages rising and falling edges, so the driver's own rise-fall difference, which the edge responses hold, is not counted twice.
 
 The receiver is driven from a source between pad and bias that repeats the measured edge response, scaled, after a full pulse of the other polarity that sets the latch the other way. The thresholds are the smallest scaled pulse peak that leaves the output within 20 % of the new rail 2.4 ns after the pulse starts, to 0.25 mV. The delays run from the pad's crossing of the threshold to the output's 50 % crossing. The delay line figures come from ``benches/delay_line.sp`` as it stands, and the fall column is moved to clock_b's rising edge by the clock to clock_b spacing that the deck prints at codes 0 and 63. The aperture is the even flop alone, both data edges, bisected to 2 ps with the search of ``benches/sampler_aperture.py``, and its centre is the midpoint of the latest setup and hold bounds after the clock edge.
 

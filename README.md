@@ -28,13 +28,13 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 | Energy per bit, one data bit and the whole clock path, pJ | 6.82 | 5.58 | 8.64 | at most 15 at typical (stretch 9) | extracted receiver, signoff, bench `lane` |
 | TX die / RX die supply power, mW | 6.02 / 7.62 | 5.49 / 5.67 | 6.53 / 10.75 | | extracted receiver, signoff, bench `lane` |
 | Whole-UI alignment found by the compare, its window, and the model's prediction | 4 (4 to 6), model 4 or 6 | 3 (3 to 5), model 3 or 5 | 3 (3 to 5), model 3 or 5 | | extracted receiver and model, signoff, bench `lane` |
-| Trained total margin at an estimated 1e-12, worst of 16 bits, UI | 0.790 | 0.742 | 0.806 | at least 0.3 | model on the extracted receiver's block runs, signoff, bench `model` |
+| Trained total margin at an estimated 1e-12, worst of 16 bits, UI | 0.784 | 0.736 | 0.804 | at least 0.3 | model on the extracted receiver's block runs, signoff, bench `model` |
 | Training time, all sixteen bits, 125 MHz word clocks | 17,581 | 17,594 | 17,587 | at most 50,000 | model, signoff, bench `model` |
-| Model eye against the transistor eye on the same pattern, % | 0.65 | 1.60 | 0.47 | at most 20 | model and extracted receiver, signoff, bench `lane` |
-| Model latch-output edges against the transistors', mean absolute error, ps | 11.80 | 17.89, unmet | 6.55 | at most 15 (project row `edge_timing`, pending) | model and extracted receiver, signoff, bench `lane` |
+| Model eye against the transistor eye on the same pattern, % | 0.36 | 1.11 | 0.37 | at most 20 | model and extracted receiver, signoff, bench `lane` |
+| Model latch-output edges against the transistors', mean absolute error, ps | 5.87 | 6.87 | 4.70 | at most 15 (project row `edge_timing`) | model and extracted receiver, signoff, bench `lane` |
 | Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset | 0, 99, 1, 0 | | | 0, at least 3, 1, 0 | logic and model, signoff, bench `logic` |
-| ngspice time points / CPU seconds per simulated bit, transistor lane | 93.2 / 3.76 | 76.2 / 3.22 | 114.9 / 4.59 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated |
-| Model CPU seconds per simulated bit | 2.0e-6 | 2.1e-6 | 3.5e-6 | | model, signoff, bench `model` |
+| ngspice time points / CPU seconds per simulated bit, transistor lane | 93.2 / 3.66 | 76.2 / 3.00 | 114.9 / 4.65 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated |
+| Model CPU seconds per simulated bit | 3.3e-6 | 2.9e-6 | 3.3e-6 | | model, signoff, bench `model` |
 | Trained margin with the clock receiver at the widest set-reset split of either sign among 30 samples, UI | | 0.750 and 0.731 | | at least 0.3 | model on the schematic receiver, `make review-clock-receiver`, run `review_clock_receiver` |
 | Trained margin with the forwarded clock moved 0 to 450 ps against the data, UI | | | 0.791 to 0.805 | at least 0.3 | model on the schematic receiver, `make review-skew`, run `review_skew` |
 | Smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV | | 64.6 (schematic 66.7) | | at most 80 at slow | extracted receiver, signoff, bench `receiver` in both configurations; schematic from the run before the drawing |
@@ -54,7 +54,7 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 
 The model's margin is the width of the 1e-12 bathtub of the worst of the sixteen bits at the trained code, from the deterministic jitter of about 24,000 decisions per bit with random jitter off, convolved with a Gaussian of 4.24 ps rms (3 ps rms on the clock and 3 ps rms on the data, as the specification assumes), less the sampler's measured aperture. It is an estimate: no error rate of 1e-12 was simulated. The lane compares 128 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient. CPU seconds depend on the machine's load.
 
-CI time: the last `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other load) took 1,483 s, against the 30-minute target. The environment, model and layout builds came first, then the tests ran beside both sign-off runs at a lower priority (422 passed, 1,176 s). The receiver's configuration, drawn-block checks and 30 mismatch samples at slow, took about 2 minutes beside the lane's block runs, and the lane's faults, now three, 326 s. The lane's transistor decks, the longest runs, started about 300 s into sign-off, after the block runs, whose delay table runs in four parts side by side, and the prerun beside them.
+CI time: the last `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other load) took 1,521 s, against the 30-minute target. The environment, model and layout builds came first, then the tests ran beside both sign-off runs at a lower priority (423 passed, 1,169 s). The receiver's configuration (DRC, LVS, extraction and 30 mismatch samples at slow) ran beside the lane's block runs at a lower priority, and the lane's three faults took 388 s at the end. The lane's transistor decks, the longest runs, started about 300 s into sign-off, after the block runs, whose delay table runs in four parts side by side, and the prerun beside them.
 
 Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. The lane's verdict is OPEN: the part not yet built, the logic's OpenROAD flow, is listed with its rows and reason in `signoff/pending`, which CI prints. The drawn receiver's own configuration, `signoff/rx.toml`, passes: no DRC error in the kit's KLayout deck, an LVS match of its 15 devices, and its sensitivity row on the extracted netlist.
 
@@ -102,7 +102,7 @@ The project needs the `signoff` command (with the Magic and Netgen it runs for t
 - `doc/bench_results.rst`: figures of the make targets (channel, termination, sampler aperture, reset release, link model parameters, capture timing, design review runs on the link model).
 - `doc/img/pulse_receiver_layout.png`: the drawn pulse receiver, written by `layout/plot_layout.py` (`make layout-plot`).
 - `doc/img/channel_loss.png`: loss and far-end crosstalk of the trace, written by `benches/channel.py --plot`.
-- `doc/img/lane_eye_typical.png`: the latch-output eye of the typical lane in the run `signoff`, written by `benches/plot_eye.py`.
+- `doc/img/lane_eye_typical.png`: the latch-output eye of the typical lane on the extracted receiver in the run `signoff`, written by `benches/plot_eye.py`.
 - `doc/img/training_trace_slow.png` and `doc/img/bathtub_slow.png`: the applied code and error counts against word clocks during training, and the bathtubs of the sixteen bits at the trained code, from the model bench at slow in the run `signoff`, written by `benches/plot_model.py`.
 
 `make plots` writes them again, the eye and the model plots from the last `make check`.

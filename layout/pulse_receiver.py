@@ -68,10 +68,11 @@ def via1(x, y):
     box("metal2", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
 
 
-def tap(left, bottom, right, top_edge, well):
+def tap(left, bottom, right, top_edge, well, contacted=True):
     """A tap strip: diffusion, contacts and metal1; p+ taps get pSD."""
     box("activ", left, bottom, right, top_edge)
-    contacts_along(left, bottom, right, top_edge)
+    if contacted:
+        contacts_along(left, bottom, right, top_edge)
     box("metal1", left, bottom, right, top_edge)
     if well == "p":
         box("psd", left - 0.03, bottom - 0.03, right + 0.03, top_edge + 0.03)
@@ -126,13 +127,11 @@ class Column:
             via1(x, TRACKS[track])
         return xs
 
-    def sources_to_rails(self, rail_nmos, rail_pmos, skip_nmos=False, skip_pmos=False):
+    def sources_to_rails(self, rail_nmos, rail_pmos):
         for index in range(0, self.fingers + 1, 2):
             x = self.strip(index)
-            if not skip_nmos:
-                box("metal1", x - 0.08, rail_nmos, x + 0.08, -self.nmos_finger)
-            if not skip_pmos:
-                box("metal1", x - 0.08, CHANNEL + self.pmos_finger, x + 0.08, rail_pmos)
+            box("metal1", x - 0.08, rail_nmos, x + 0.08, -self.nmos_finger)
+            box("metal1", x - 0.08, CHANNEL + self.pmos_finger, x + 0.08, rail_pmos)
 
 
 def track(number, left, right):
@@ -196,9 +195,10 @@ track(2, min(output_nets), max(output_nets) + 0.6)
 pmos_top = CHANNEL + max(column.pmos_finger for column in columns.values())
 rail_pmos = pmos_top + 0.6
 nmos_left = columns["input"].x
+# the drive column's sources go to their degeneration resistors instead
 for column in columns.values():
-    column.sources_to_rails(RAIL_NMOS, rail_pmos, skip_nmos=column.name == "drive",
-                            skip_pmos=column.name == "drive")
+    if column.name != "drive":
+        column.sources_to_rails(RAIL_NMOS, rail_pmos)
 tap(nmos_left - 0.4, RAIL_NMOS - TAP, right_edge + 0.4, RAIL_NMOS, "p")
 tap(nmos_left - 0.4, rail_pmos, right_edge + 0.4, rail_pmos + TAP, "n")
 box("nwell", nmos_left - 0.7, CHANNEL - 0.31, right_edge + 0.7, rail_pmos + TAP + 0.4)
@@ -233,9 +233,7 @@ tap(ring_left, ring_bottom + TAP + 0.1, ring_left + TAP, ring_top - 0.1, "p")
 tap(ring_right - TAP, ring_bottom + TAP + 0.1, ring_right, ring_top - 0.1, "p")
 for left in (ring_left, ring_right - TAP):
     for bottom, top_edge in ((ring_bottom, ring_bottom + TAP + 0.1), (ring_top - 0.1, ring_top + TAP)):
-        box("activ", left, bottom, left + TAP, top_edge)
-        box("metal1", left, bottom, left + TAP, top_edge)
-        box("psd", left - 0.03, bottom - 0.03, left + TAP + 0.03, top_edge + 0.03)
+        tap(left, bottom, left + TAP, top_edge, "p", contacted=False)
 box("metal1", nmos_left - 0.4, ring_bottom, nmos_left - 0.4 + 0.3, RAIL_NMOS)
 
 # ports

@@ -46,10 +46,14 @@ class DeckError(ValueError):
     pass
 
 
+def _configuration():
+    with open(CONFIGURATION, "rb") as handle:
+        return tomllib.load(handle)
+
+
 def blocks():
     """The IP's blocks: the cells that sign-off gives the lane bench."""
-    with open(CONFIGURATION, "rb") as handle:
-        configuration = tomllib.load(handle)
+    configuration = _configuration()
     for bench in configuration.get("bench", []):
         if bench.get("name") == "lane":
             return tuple(bench["cell"])
@@ -58,9 +62,7 @@ def blocks():
 
 def drawn_blocks():
     """Blocks that the lane configuration gives a layout, so sign-off simulates their extraction."""
-    with open(CONFIGURATION, "rb") as handle:
-        configuration = tomllib.load(handle)
-    return tuple(cell["name"] for cell in configuration.get("cell", []) if cell.get("layout"))
+    return tuple(cell["name"] for cell in _configuration().get("cell", []) if cell.get("layout"))
 
 
 def expected_top():
@@ -233,6 +235,12 @@ def _parse_lines(lines):
     return top, subcircuits, sources
 
 
+def _file_subcircuits(path):
+    """Subcircuits of one netlist file, without following its includes."""
+    path = Path(path)
+    return _parse_lines([(path, line) for line in _logical_lines(path.read_text(errors="replace"))])[1]
+
+
 def parse(path):
     """Top-level elements and subcircuits of a deck and its includes.
 
@@ -305,8 +313,7 @@ def check_transistor_block(name, subcircuits, drawn=(), trail=()):
 
 def extracted_blocks(netlist):
     """Subcircuits of a cells file that carry wiring capacitance, as an extraction writes them."""
-    path = Path(netlist)
-    _, subcircuits, _ = _parse_lines([(path, line) for line in _logical_lines(path.read_text(errors="replace"))])
+    subcircuits = _file_subcircuits(netlist)
     return sorted(name for name, lines in subcircuits.items() if any(_wire_capacitor(line) for line in lines))
 
 
@@ -327,7 +334,7 @@ def check_extracted(name, subcircuits, netlist):
     path = Path(netlist)
     if not path.exists():
         raise DeckError(f"no extracted netlist of {name} at {path}")
-    _, extracted, _ = _parse_lines([(path, line) for line in _logical_lines(path.read_text(errors="replace"))])
+    extracted = _file_subcircuits(path)
     if name not in extracted:
         raise DeckError(f"{path} defines no subcircuit {name}")
     if _element_lines(subcircuits[name]) != _element_lines(extracted[name]):

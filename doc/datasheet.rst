@@ -25,7 +25,7 @@ The pulse receiver is the only drawn block. ``layout/pulse_receiver.py`` places 
      - p+ vss rail below the nmos, n+ vdd rail above the pmos, p+ guard ring around the block
    * - Pins
      - ``input`` and ``output`` on metal2, ``vdd`` and ``vss`` on metal1
-   * - Wiring capacitance from extraction (``parasitics = "c"``)
+   * - Wiring capacitance from extraction (``parasitics = "c"``), run ``signoff`` of ``signoff/rx.toml``
      - 31.4 fF
 
 .. image:: img/pulse_receiver_layout.png

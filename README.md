@@ -33,8 +33,8 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 | Model eye against the transistor eye on the same pattern, % | 0.36 | 1.11 | 0.37 | at most 20 | model and extracted receiver, signoff, bench `lane` |
 | Model latch-output edges against the transistors', mean absolute error, ps | 5.87 | 6.87 | 4.70 | at most 15 (project row `edge_timing`) | model and extracted receiver, signoff, bench `lane` |
 | Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset | 0, 99, 1, 0 | | | 0, at least 3, 1, 0 | logic and model, signoff, bench `logic` |
-| ngspice time points / CPU seconds per simulated bit, transistor lane | 93.2 / 3.66 | 76.2 / 3.00 | 114.9 / 4.65 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated |
-| Model CPU seconds per simulated bit | 3.3e-6 | 2.9e-6 | 3.3e-6 | | model, signoff, bench `model` |
+| ngspice time points / CPU seconds per simulated bit, transistor lane | 93.2 / 4.43 | 76.2 / 3.65 | 114.9 / 5.56 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated |
+| Model CPU seconds per simulated bit | 3.6e-6 | 3.6e-6 | 3.4e-6 | | model, signoff, bench `model` |
 | Trained margin with the clock receiver at the widest set-reset split of either sign among 30 samples, UI | | 0.750 and 0.731 | | at least 0.3 | model on the schematic receiver, `make review-clock-receiver`, run `review_clock_receiver` |
 | Trained margin with the forwarded clock moved 0 to 450 ps against the data, UI | | | 0.791 to 0.805 | at least 0.3 | model on the schematic receiver, `make review-skew`, run `review_skew` |
 | Smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV | | 64.6 (schematic 66.7) | | at most 80 at slow | extracted receiver, signoff, bench `receiver` in both configurations; schematic from the run before the drawing |
@@ -54,7 +54,7 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 
 The model's margin is the width of the 1e-12 bathtub of the worst of the sixteen bits at the trained code, from the deterministic jitter of about 24,000 decisions per bit with random jitter off, convolved with a Gaussian of 4.24 ps rms (3 ps rms on the clock and 3 ps rms on the data, as the specification assumes), less the sampler's measured aperture. It is an estimate: no error rate of 1e-12 was simulated. The lane compares 128 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient. CPU seconds depend on the machine's load.
 
-CI time: the last `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other load) took 1,521 s, against the 30-minute target. The environment, model and layout builds came first, then the tests ran beside both sign-off runs at a lower priority (423 passed, 1,169 s). The receiver's configuration (DRC, LVS, extraction and 30 mismatch samples at slow) ran beside the lane's block runs at a lower priority, and the lane's three faults took 388 s at the end. The lane's transistor decks, the longest runs, started about 300 s into sign-off, after the block runs, whose delay table runs in four parts side by side, and the prerun beside them.
+CI time: the last `.ci/run` on a clean clone of commit 352f5f4 with an empty HOME on this machine (8 cores, no other load) took 1,702 s, against the 30-minute target; the run before it, of 3c4b2aa, took 1,521 s with the same figures, so the margin to the target depends on the machine's speed on the day. The environment, model and layout builds came first, then the tests ran beside both sign-off runs at a lower priority (423 passed, 1,337 s). The receiver's configuration (DRC, LVS, extraction and 30 mismatch samples at slow) ran beside the lane's block runs at a lower priority, and the lane's three faults took 423 s at the end. The lane's transistor decks, the longest runs, started about 300 s into sign-off, after the block runs, whose delay table runs in four parts side by side, and the prerun beside them.
 
 Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. The lane's verdict is OPEN: the part not yet built, the logic's OpenROAD flow, is listed with its rows and reason in `signoff/pending`, which CI prints. The drawn receiver's own configuration, `signoff/rx.toml`, passes: no DRC error in the kit's KLayout deck, an LVS match of its 15 devices, and its sensitivity row on the extracted netlist.
 

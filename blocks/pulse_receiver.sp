@@ -5,8 +5,8 @@
 xin_n first input vss vss sg13_lv_nmos w=24u l=0.18u ng=6 ; 4.3 um2 for a small offset against the replica
 xin_p first input vdd vdd sg13_lv_pmos w=48u l=0.18u ng=6 ; twice the nmos width for a trip point near mid-rail
 xin_rf first input vss rppd w=0.5u l=38u b=0 ; self-bias, large so the diode loads set the gain
-xin_load_n first first vss vss sg13_lv_nmos w=3.6u l=0.18u ng=6 ; diode load, ratio to the input device sets a gain near 5
-xin_load_p first first vdd vdd sg13_lv_pmos w=7.2u l=0.18u ng=6 ; diode load, same ratio as the nmos side
+xin_load_n first first vss vss sg13_lv_nmos w=2.4u l=0.18u ng=6 ; diode load, a tenth of the input width, gain for a 150 ps pulse at -40 C
+xin_load_p first first vdd vdd sg13_lv_pmos w=4.8u l=0.18u ng=6 ; diode load, same ratio as the nmos side
 
 * set and reset drive
 * The pair has nearly the input inverter's width ratio and its length, so its trip point sits on
@@ -14,13 +14,13 @@ xin_load_p first first vdd vdd sg13_lv_pmos w=7.2u l=0.18u ng=6 ; diode load, sa
 * past a threshold.
 * The source resistors take a larger share of the drive at fast than at slow, which narrows the
 * spread of thresholds over corners.
-xset_p q first set_source vdd sg13_lv_pmos w=6.5u l=0.18u ; to keeper nmos ratio sets the positive threshold
+xset_p q first set_source vdd sg13_lv_pmos w=6u l=0.18u ; to keeper nmos ratio sets the positive threshold
 xset_r set_source vdd vss rppd w=0.75u l=1u b=0 ; degeneration, length sets the spread over corners
 xreset_n q first reset_source vss sg13_lv_nmos w=3.5u l=0.18u ; to keeper pmos ratio sets the negative threshold
 xreset_r reset_source vss vss rppd w=0.75u l=1u b=0 ; degeneration, same as the set side
 
 * cross-coupled latch
-xkeep_n q q_b vss vss sg13_lv_nmos w=0.35u l=0.13u ; holds q low, weak so xset_p wins past about 60 mV at slow
+xkeep_n q q_b vss vss sg13_lv_nmos w=0.35u l=0.13u ; holds q low, weak so xset_p wins past about 50 mV at slow
 xkeep_p q q_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; holds q high, weak so xreset_n wins past the same threshold
 xback_n q_b q vss vss sg13_lv_nmos w=1u l=0.13u ; regenerates q_b, drives the output inverter
 xback_p q_b q vdd vdd sg13_lv_pmos w=2u l=0.13u ; twice the nmos for a mid-rail trip point

@@ -168,8 +168,8 @@ x = rf_left + (RF_SEGMENTS - 1) * RF_PITCH + 0.5 + 2.0
 columns = {}
 for name, nmos_width, pmos_width, length, fingers in (
     ("input", 24, 48, 0.18, 6),     # input inverter
-    ("load", 3.6, 7.2, 0.18, 6),    # diode loads
-    ("drive", 3.5, 6.5, 0.18, 1),   # reset nmos and set pmos
+    ("load", 2.4, 4.8, 0.18, 6),    # diode loads
+    ("drive", 3.5, 6, 0.18, 1),     # reset nmos and set pmos
     ("keep", 0.35, 0.8, 0.13, 1),   # weak latch side
     ("back", 1, 2, 0.13, 1),        # regenerating latch side
     ("output", 3, 6, 0.13, 1),      # output buffer

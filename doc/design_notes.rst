@@ -124,6 +124,25 @@ Mux held node in the edge deck at fast
 Floating pieces of the resistor heads
    Magic writes a few wiring nets of the rppd pieces that reach only capacitors, and sign-off ties each to ground through 1e15 ohm (``Rfloat``). The lane's deck check refused those elements, which no drawn block had carried before. It now accepts, in a drawn block only, wiring capacitors and a tie of at least 1e12 ohm to ground.
 
+Threshold at the cold end of the slow corner
+   At ss, 1.14 V and -40 C the extracted receiver needed 81.9 mV with no mismatch and 91 mV in the worst of 30 samples, against 80 mV. A review run found receiver and replica drawing 0.43 mA there against 1.46 mA at typical. With the pulse stretched from 150 to 850 ps the same schematic receiver set at 38.0 mV at that crossing, 27.8 mV at typical and 30.4 mV at fast, so the 150 ps threshold is set by the speed of the input stage rather than by the latch's balance. The stage's gain-bandwidth falls with its class-A current. Every change tried moved the thresholds of all corners nearly together, so the cold threshold stayed 1.9 to 2.1 times the fast one, and the immunity at fast bounds how far the whole window can move down. The attempts are below (schematic, one nominal run each of the ``receiver`` deck).
+
+   ===================================================  ===========  ===========  ==========
+   Candidate                                            cold, mV     fast, mV     typical,
+                                                        set / reset  set / reset  mV
+   ===================================================  ===========  ===========  ==========
+   previous receiver                                    82.5 / 82.0  41.9 / 45.7  49.6 / 49.7
+   input stage and loads 1.3 times wider                77.7 / 80.6  39.8 / 46.0  46.9 / 49.6
+   set and reset pair 1.23 times wider                  77.3 / 74.1  38.7 / 41.3  45.9 / 44.4
+   half the degeneration                                71.7 / 68.2  35.2 / 36.7  42.4 / 40.7
+   keepers in series with devices gated by first        58.5 / 55.3  30.2 / 32.6  37.1 / 38.1
+   keepers in series with 3 kohm rppd                   78.1 / 71.2  33.7 / 33.2  44.1 / 41.5
+   diode loads 2.4 and 4.8 um                           65.6 / 63.0  32.7 / 35.3  39.0 / 38.4
+   same, set pmos 6 um                                  68.5 / 61.8  34.4 / 34.5  41.3 / 37.6
+   ===================================================  ===========  ===========  ==========
+
+   Keepers that track the drive pair's bias (a device gated by ``first`` in series with each) narrowed the spread only to 1.94, at the cost of two devices, and keepers limited by a resistor widened it. Diode loads at a tenth of the input width raise the stage's gain, which lowers the whole window, and a 6 um set pmos balances the two polarities at fast, where the set side was the weaker. On the extracted layout over 30 samples the receiver needs at most 52.5 mV at slow and 71.7 mV at slow and -40 C, and its weaker threshold is at least 26.6 mV at fast and 28.1 mV at ff, 105 C and 1.14 V, against 23.4 mV (``signoff sim`` of ``signoff/lane.toml`` and ``signoff/rx.toml``, receiver bench). The immunity margin at fast is smaller than before (36.3 mV), which the ``rx_immunity`` row still holds.
+
 Delay line and clock buffer
 ---------------------------
 

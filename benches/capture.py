@@ -2,6 +2,7 @@
 """Capture timing of the word path: divider phases and word clock against the sampler's launch."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -151,28 +152,44 @@ def capture_timing(time, waves, vdd, start):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="slow")
-    parser.add_argument("--out", required=True)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "slow"))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     arguments = parser.parse_args()
+    if not arguments.out:
+        parser.error("--out is needed outside sign-off")
 
+    # under sign-off the corner can be one that the locked table lacks, and its supply is read
+    # from the environment with the header and cells
     folder = Path(arguments.out).resolve()
-    corner = spice.corners()[arguments.corner]
-    header, netlist = spice.corner_files(folder, arguments.corner, CELLS)
+    given = spice.environment_files()
+    if given:
+        header, netlist = given
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        vdd = spice.corners()[arguments.corner]["vdd"]
+        header, netlist = spice.corner_files(folder, arguments.corner, CELLS)
+
     vectors = " ".join(expression for _, expression in PROBES)
     deck = DECK.format(corner=arguments.corner, header=header, netlist=netlist,
                        release=RESET_RELEASE, release_end=RESET_RELEASE + 60e-12, loads=slice_loads(),
                        stop=STOP, vectors=vectors)
-    spice.run(deck, folder, "capture")
-    columns = spice.read_wrdata(folder / "capture.dat")
-    if len(columns) != 2 * len(PROBES):
-        raise ValueError(f"capture.dat: {len(columns)} columns, expected {2 * len(PROBES)}")
-    time = columns[0]
-    waves = {name: columns[2 * index + 1] for index, (name, _) in enumerate(PROBES)}
-    figures = capture_timing(time, waves, corner["vdd"], START)
+    try:
+        spice.run(deck, folder, "capture")
+        columns = spice.read_wrdata(folder / "capture.dat")
+        if len(columns) != 2 * len(PROBES):
+            raise ValueError(f"capture.dat: {len(columns)} columns, expected {2 * len(PROBES)}")
+        time = columns[0]
+        waves = {name: columns[2 * index + 1] for index, (name, _) in enumerate(PROBES)}
+        figures = capture_timing(time, waves, vdd, START)
+    except (OSError, ValueError, spice.SimulationError) as error:
+        # sign-off reads any name = value in the log as a figure
+        print(f"capture bench failed: {str(error).replace('=', ' is ')}", file=sys.stderr)
+        return 1
     for name, value in figures.items():
         print(f"{name}_ps = {value * 1e12:.1f}")
     print(f"figures from the schematic, corner {arguments.corner}, with the loads of blocks/slice.sp")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

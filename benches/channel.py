@@ -2,6 +2,7 @@
 """Channel bench: loss, pulse response against an FFT of S21, and the pulse at the RX pad."""
 
 import argparse
+import os
 import resource
 import sys
 from pathlib import Path
@@ -387,14 +388,18 @@ def write_plot(frequencies, insertion, far_end):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="typical", choices=sorted(spice.corners()))
-    parser.add_argument("--out", default=str(ROOT / "build" / "runs" / "channel"))
+    # under sign-off the header and cells come with the run, and the corner only names it
+    given = spice.environment_files()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"),
+                        choices=None if given else sorted(spice.corners()))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "runs" / "channel")))
     parser.add_argument("--plot", action="store_true", help=f"write {PLOT.relative_to(ROOT)}")
     parser.add_argument("--cpu", action="store_true", help="time a 100 ns transient of the channel alone")
     args = parser.parse_args(argv)
     folder = Path(args.out)
 
-    print(f"channel bench, corner {args.corner}, schematic blocks, channel model channel/package_trace.sp")
+    blocks = "blocks as sign-off gives them" if given else "schematic blocks"
+    print(f"channel bench, corner {args.corner}, {blocks}, channel model channel/package_trace.sp")
     print(f"loss_db_1ghz = {run_loss(folder, args.plot):.3f}")
     print(f"pulse_fft_error_pct = {run_fft(folder):.3f}")
 

@@ -2,6 +2,7 @@
 """Termination run: bias wander and the smallest pulse at the RX pad under 1010 and PRBS7."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -84,17 +85,21 @@ def run_pattern(folder, corner, name, bits):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(spice.corners()), help="one corner (default all three)")
-    parser.add_argument("--out", default=str(ROOT / "build" / "runs" / "termination"))
+    # under sign-off the run is at its own corner, with the header and cells that come with it
+    given = spice.environment_files()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") if given else None,
+                        choices=None if given else sorted(spice.corners()), help="one corner (default all three)")
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "runs" / "termination")))
     args = parser.parse_args(argv)
     corners = [args.corner] if args.corner else ["typical", "slow", "fast"]
+    blocks = "blocks as sign-off gives them" if given else "schematic blocks"
 
     for corner in corners:
         for name, bits in PATTERNS.items():
             result = run_pattern(args.out, corner, name, bits)
             worst = min(result["pulse"], result["pulse_fixed"])
             print(f"corner {corner}, pattern {name}, {result['bits']} bits, {result['edges']} edges, "
-                  f"schematic blocks, neighbours on prbs7")
+                  f"{blocks}, neighbours on prbs7")
             print(f"bias_excursion_mv = {1e3 * result['excursion']:.1f}")
             print(f"min_pulse_mv = {1e3 * result['pulse']:.1f}")
             print(f"min_pulse_fixed_mv = {1e3 * result['pulse_fixed']:.1f}")

@@ -14,7 +14,7 @@ export PIP_NO_CACHE_DIR := 1
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 
 .PHONY: check test signoff signoff-lane signoff-rx layout layout-plot lane channel termination aperture capture model-parameters lane-reset-shift plots venv clean model \
-  review-clock-receiver review-skew
+  review-clock-receiver review-skew crossed
 
 # the environment and the model's two builds go side by side, then the tests run beside
 # sign-off, whose lane benches leave cores idle in their last minutes
@@ -73,6 +73,10 @@ aperture: $(STAMP)
 
 capture: $(STAMP)
 	$(PYTHON) benches/capture.py --corner $(CORNER) --out $(RUNS)/capture_$(CORNER)
+
+# every bench of benches/crossed.toml at each of its corners, two runs at a time, then one table
+crossed: $(STAMP) layout
+	$(PYTHON) benches/crossed.py --out $(RUNS)/crossed
 
 model-parameters: $(STAMP)
 	$(PYTHON) benches/model.py --params-only --corner $(CORNER) --out $(RUNS)/model_$(CORNER)

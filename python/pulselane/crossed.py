@@ -1,0 +1,277 @@
+import json
+import math
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CONFIGURATION = ROOT / "benches" / "crossed.toml"
+ROW_FILES = (ROOT / "signoff" / "lane.limits.toml", ROOT / "signoff" / "lane.toml")
+STATUS = "status.json"
+SIGNOFF_FOLDER = "signoff"
+BENCH_LOGS = ("run.log", "command.log")
+
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
+
+
+class TableError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Limit:
+    bound: str
+    value: float
+    row: str = ""
+
+    def __post_init__(self):
+        if self.bound not in ("min", "max", "above"):
+            raise TableError(f"unknown bound {self.bound!r}")
+        if not math.isfinite(self.value):
+            raise TableError(f"limit {self.value!r} is not finite")
+
+    def holds(self, value):
+        if self.bound == "min":
+            return value >= self.value
+        if self.bound == "max":
+            return value <= self.value
+        return value > self.value
+
+    def worst(self, values):
+        return max(values) if self.bound == "max" else min(values)
+
+    def text(self):
+        words = {"min": "at least", "max": "at most", "above": "above"}[self.bound]
+        text = f"{words} {self.value:g}"
+        return f"{text} ({self.row})" if self.row else text
+
+
+@dataclass(frozen=True)
+class Figure:
+    bench: str
+    name: str
+    printed: tuple = ()
+    row: str = ""
+    limit: Limit | None = None
+    worse: str = ""
+
+    def names(self):
+        return self.printed or (self.name,)
+
+
+# a figure printed under several names, or more than once, is taken at its worst value
+FIGURES = (
+    Figure("receiver", "set_mv"),
+    Figure("receiver", "reset_mv"),
+    Figure("receiver", "min_pulse_mv", row="rx_sensitivity"),
+    Figure("receiver", "immunity_mv", row="rx_immunity"),
+    Figure("delay_line", "min_step_ps", row="delay_monotonic"),
+    Figure("delay_line", "fall_min_step_ps", row="delay_fall_monotonic"),
+    Figure("delay_line", "max_step_ps", row="delay_step"),
+    Figure("delay_line", "fall_max_step_ps", row="delay_fall_step"),
+    Figure("delay_line", "span_ps", row="delay_span"),
+    Figure("delay_line", "shortest_phase_ps"),
+    Figure("capture", "worst slack_ps",
+           ("phase1_slack_ps", "phase0_local_slack_ps", "phase1_local_slack_ps", "word_clock_slack_ps"),
+           limit=Limit("above", 0.0)),
+    Figure("capture", "worst data_slack_ps",
+           ("phase1_data_slack_ps", "phase0_local_data_slack_ps", "phase1_local_data_slack_ps",
+            "word_clock_data_slack_ps"),
+           limit=Limit("above", 0.0)),
+    Figure("channel", "pulse_peak_mv"),
+    Figure("channel", "pulse_width_ps"),
+    Figure("channel", "noise_mv"),
+    Figure("termination", "bias_excursion_mv", worse="high"),
+    Figure("termination", "min_pulse_mv", worse="low"),
+    Figure("termination", "min_pulse_fixed_mv", worse="low"),
+)
+
+
+# inputs
+
+def read_configuration(path=CONFIGURATION):
+    """(corner names, bench names) of a configuration, in their order there."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from None
+    corners = [corner.get("name") for corner in table.get("corner", [])]
+    benches = [bench.get("name") for bench in table.get("bench", [])]
+    for kind, names in (("corner", corners), ("bench", benches)):
+        if not names:
+            raise TableError(f"{path}: no {kind}")
+        if not all(isinstance(name, str) and name for name in names) or len(set(names)) != len(names):
+            raise TableError(f"{path}: every {kind} needs its own name")
+    return corners, benches
+
+
+def read_rows(paths=ROW_FILES):
+    """Limits of the named [[spec]] rows of the sign-off configurations."""
+    rows = {}
+    for path in paths:
+        try:
+            with open(path, "rb") as handle:
+                table = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise TableError(f"{path}: {error}") from None
+        for spec in table.get("spec", []):
+            bounds = [bound for bound in ("min", "max") if bound in spec]
+            if len(bounds) == 1:
+                rows[spec["name"]] = Limit(bounds[0], float(spec[bounds[0]]), spec["name"])
+    return rows
+
+
+def with_limits(figures, rows):
+    resolved = []
+    for figure in figures:
+        if figure.row:
+            if figure.row not in rows:
+                raise TableError(f"{figure.bench}.{figure.name}: no row {figure.row} with one bound")
+            figure = Figure(figure.bench, figure.name, figure.printed, figure.row, rows[figure.row], figure.worse)
+        resolved.append(figure)
+    return resolved
+
+
+def read_figures(text):
+    """Every name = value line of a bench log, as {name: [value text, ...]}."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures.setdefault(match.group(1), []).append(match.group(2))
+    return figures
+
+
+@dataclass
+class Run:
+    figures: dict
+    problem: str = ""
+
+
+def read_run(folder, bench, corner):
+    """A run folder's figures, or the reason that it counts as failed."""
+    folder = Path(folder)
+    try:
+        status = json.loads((folder / STATUS).read_text())
+    except (OSError, ValueError):
+        return Run({}, "no status")
+    code = status.get("exit") if isinstance(status, dict) else None
+    if not isinstance(code, int) or isinstance(code, bool):
+        return Run({}, "no status")
+    if code != 0:
+        return Run({}, f"exit {code}")
+
+    logs = [folder / SIGNOFF_FOLDER / "spec" / bench / corner / name for name in BENCH_LOGS]
+    texts = [path.read_text(errors="replace") for path in logs if path.exists()]
+    if not texts:
+        return Run({}, "no log")
+    return Run(read_figures("\n".join(texts)))
+
+
+# table
+
+@dataclass
+class Cell:
+    text: str
+    passed: bool
+
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def shown(value):
+    return f"{value:.2f}" if abs(value) < 10 else f"{value:.1f}"
+
+
+def cell(figure, run):
+    if run.problem:
+        return Cell("failed", False)
+    texts = []
+    for name in figure.names():
+        if name not in run.figures:
+            return Cell("missing", False)
+        texts += run.figures[name]
+    values = [number(text) for text in texts]
+    if None in values:
+        return Cell("garbled", False)
+
+    if figure.limit is not None:
+        value = figure.limit.worst(values)
+        return Cell(shown(value), figure.limit.holds(value))
+    if figure.worse:
+        value = max(values) if figure.worse == "high" else min(values)
+        return Cell(shown(value), True)
+    if len(values) > 1:
+        return Cell("repeated", False)
+    return Cell(shown(values[0]), True)
+
+
+def bench_figures(bench, figures, runs):
+    """The listed figures of a bench, or every figure that it printed when none is listed."""
+    listed = [figure for figure in figures if figure.bench == bench]
+    if listed:
+        return listed
+    names = []
+    for run in runs:
+        names += [name for name in run.figures if name not in names]
+    if not names:
+        return [Figure(bench, "no figure")]
+    return [Figure(bench, name) for name in names]
+
+
+@dataclass
+class Row:
+    bench: str
+    figure: str
+    cells: list
+    limit: str
+    result: str
+
+    @property
+    def failed(self):
+        return self.result.startswith("FAIL")
+
+
+def table_rows(corners, benches, figures, runs):
+    """runs maps (bench, corner) to a Run; a pair without one counts as a failed run."""
+    rows = []
+    for bench in benches:
+        found = [runs.get((bench, corner), Run({}, "no run")) for corner in corners]
+        for figure in bench_figures(bench, figures, found):
+            cells = [cell(figure, run) for run in found]
+            failed = [corner for corner, entry in zip(corners, cells) if not entry.passed]
+            if failed:
+                result = "FAIL at " + ", ".join(failed)
+            else:
+                result = "pass" if figure.limit else "no limit"
+            limit = figure.limit.text() if figure.limit else "none"
+            rows.append(Row(bench, figure.name, [entry.text for entry in cells], limit, result))
+    return rows
+
+
+def render(corners, rows):
+    """An RST simple table of the rows."""
+    header = ["Bench", "Figure", *corners, "Limit", "Result"]
+    lines = [[row.bench, row.figure, *row.cells, row.limit, row.result] for row in rows]
+    widths = [max(len(line[index]) for line in [header] + lines) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def joined(line):
+        return "  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip()
+
+    return "\n".join([rule, joined(header), rule, *map(joined, lines), rule]) + "\n"
+
+
+def collect(out, configuration=CONFIGURATION, figures=FIGURES, row_files=ROW_FILES):
+    corners, benches = read_configuration(configuration)
+    figures = with_limits(figures, read_rows(row_files))
+    runs = {(bench, corner): read_run(Path(out) / bench / corner, bench, corner)
+            for bench in benches for corner in corners}
+    return corners, table_rows(corners, benches, figures, runs)

@@ -1,7 +1,7 @@
 Bench results
 =============
 
-These figures come from the make targets that are too long for CI or that no row judges. Every figure is from the schematic (transistor subcircuits in ``blocks/`` with the kit's corner models), not from an extracted layout, except those of the design review runs at the end, which come from the link model. Each table names the target and the run folder under ``build/runs`` that made it. The blocks are those of the commit that holds this page.
+These figures come from the make targets that are too long for CI or that no row judges. Every figure is from the schematic (transistor subcircuits in ``blocks/`` with the kit's corner models), not from an extracted layout, except those of the design review runs, which come from the link model, and those of the crossed corners at the end, whose benches hold the extracted pulse receiver. Each table names the target and the run folder under ``build/runs`` that made it. The blocks are those of the commit that holds this page.
 
 Channel
 -------
@@ -185,3 +185,66 @@ Skew, ps    Code  Estimated centre     Margin, UI  Training clocks
 ==========  ====  ===================  ==========  ===============
 
 Every step passes, with at least 0.791 UI of margin. The code falls by about five codes for every 50 ps and wraps to the upper end of the range between 200 and 250 ps. From 150 to 350 ps the longest passing run touches an end of the range and the code is an estimated centre. These steps keep 0.791 to 0.803 UI, against 0.795 to 0.805 UI for the bounded runs. The lane-pattern eye is 0.965 UI at every step.
+
+Crossed corners
+---------------
+
+``make crossed``, run ``crossed`` (``build/runs/crossed``): each block's shortest bench at six corners that the specification's ranges allow and the three locked corners do not cover. The corners and benches are in ``benches/crossed.toml``, which is kept out of ``signoff/`` because CI runs every configuration there. The target runs each bench at each corner with ``signoff sim``, two runs at a time, each in its own folder ``build/runs/crossed/BENCH/CORNER``, and writes the table below to ``build/runs/crossed/table.rst``. The figures come from the schematic blocks with the extracted pulse receiver (``build/gds/pulse_receiver.gds``, capacitance only), which the receiver, channel and termination benches hold.
+
+============  =======  ======  ===========  =============
+Crossing      Process  VDD, V  Temperature  res, cap, hbt
+============  =======  ======  ===========  =============
+slow_cold     ss       1.14    -40 C        wcs
+fast_hot_low  ff       1.14    105 C        bcs
+typical_wcs   tt       1.2     25 C         wcs
+typical_bcs   tt       1.2     25 C         bcs
+slow_bcs      ss       1.14    105 C        bcs
+fast_wcs      ff       1.26    -40 C        wcs
+============  =======  ======  ===========  =============
+
+Both dies run from the same supply, and the TX ground shift follows the process as at the locked corners (0.1 V at ss, -0.1 V at ff, none at tt).
+
+===========  ================================================  ==========================================
+Bench        Blocks                                            Run
+===========  ================================================  ==========================================
+receiver     pulse_receiver, rx_termination                    ``benches/receiver.sp``, nominal, no mismatch samples
+delay_line   delay_line, clock_buffer, sampler,                ``benches/delay_line.sp``, all 64 codes and the code step from 31 to 32
+             rx_clock_divider
+capture      clock_buffer, sampler, rx_clock_divider,          ``benches/capture.py``, loads of ``blocks/slice.sp``
+             deserializer_2to8
+channel      tx_driver, channel, rx_termination,               ``benches/channel.py``
+             pulse_receiver
+termination  tx_driver, channel, rx_termination,               ``benches/termination.py``, 1010 and PRBS7
+             pulse_receiver
+===========  ================================================  ==========================================
+
+A figure is shown as its bench prints it, except where the bench prints it under several names or more than once. The capture slack is the worst of the four captures (phase1 rising, phase0 and phase1 falling at the deserializer's local clocks, word clock), the data slack likewise, and the termination figures are the worse of the two patterns. Each limit is that of the project row named beside it, the capture slacks are held above zero, and a figure whose limit reads none is printed without one. A run that fails, and a figure that a run does not print, count as failures.
+
+===========  ===================  =========  ============  ===========  ===========  ========  ========  =================================  =================
+Bench        Figure               slow_cold  fast_hot_low  typical_wcs  typical_bcs  slow_bcs  fast_wcs  Limit                              Result
+===========  ===================  =========  ============  ===========  ===========  ========  ========  =================================  =================
+delay_line   min_step_ps          14.7       9.96          9.76         8.76         12.9      8.84      at least 1 (delay_monotonic)       pass
+delay_line   fall_min_step_ps     8.78       9.95          6.29         7.39         8.77      6.27      at least 1 (delay_fall_monotonic)  pass
+delay_line   max_step_ps          20.5       15.4          17.0         17.0         22.2      14.1      at most 30 (delay_step)            pass
+delay_line   fall_max_step_ps     17.2       16.7          14.8         14.9         19.4      13.1      at most 30 (delay_fall_step)       pass
+delay_line   span_ps              987.2      829.9         838.8        839.0        1087.1    656.3     at least 550 (delay_span)          pass
+delay_line   shortest_phase_ps    433.2      448.1         444.6        444.0        428.9     446.4     none                               no limit
+capture      worst slack_ps       80.1       226.9         190.5        200.2        83.5      274.3     above 0                            pass
+capture      worst data_slack_ps  255.2      338.3         317.9        321.5        256.8     365.7     above 0                            pass
+channel      pulse_peak_mv        217.3      193.1         234.8        201.4        181.2     255.4     none                               no limit
+channel      pulse_width_ps       269.4      215.8         261.7        217.3        233.7     250.7     none                               no limit
+channel      noise_mv             15.1       13.9          16.8         13.5         13.2      19.2      none                               no limit
+receiver     set_mv               81.9       40.7          49.6         47.0         56.3      43.6      none                               no limit
+receiver     reset_mv             81.3       42.2          50.0         46.5         54.5      48.3      none                               no limit
+receiver     min_pulse_mv         81.9       42.2          50.0         47.0         56.3      48.3      at most 80 (rx_sensitivity)        FAIL at slow_cold
+receiver     immunity_mv          81.3       40.7          49.6         46.5         54.5      43.6      at least 23.4 (rx_immunity)        pass
+termination  bias_excursion_mv    17.4       13.7          17.5         14.7         14.9      17.2      none                               no limit
+termination  min_pulse_mv         181.7      170.3         197.3        180.8        162.1     214.4     none                               no limit
+termination  min_pulse_fixed_mv   173.1      161.5         187.3        173.5        154.7     203.6     none                               no limit
+===========  ===================  =========  ============  ===========  ===========  ========  ========  =================================  =================
+
+One figure fails. At slow_cold the extracted pulse receiver needs 81.9 mV to set and 81.3 mV to reset in the nominal run, above the 80 mV of ``rx_sensitivity``, which the specification states at the slow corner (105 C). Its thresholds are the highest of the six crossings, the next being 56.3 mV at slow_bcs (105 C). The locked row ``rx_sensitivity_cold`` of ``signoff/rx.toml`` holds the same 80 mV at slow process and supply and -40 C over 30 mismatch samples. That row was not run here, and with the nominal run already above its limit it is not expected to pass. No circuit was changed for this run.
+
+Every other limit holds. The wrong-polarity noise reaches 19.2 mV at fast_wcs and 16.8 mV at typical_wcs, above the 15.6 mV on which the ``rx_immunity`` row's 23.4 mV was set, but the nominal immunity at each crossing is more than 1.5 times that crossing's own noise (43.6 mV against 28.8 mV at fast_wcs). No mismatch samples were run.
+
+The whole target took 26 min 14 s and 3,155 CPU s on a machine shared with other work. Of the 30 runs, the six delay line runs took 1,858 CPU s (258 to 366 s each), the termination runs 777 s, the channel runs 262 s, the capture runs 146 s and the receiver runs 111 s. The sampler aperture bench is left out, because one corner takes 342 CPU s (slow, twelve ngspice runs in sequence, 5 min 48 s), and its deck takes its corner from the locked table alone. A bench added to ``benches/crossed.toml`` is run and tabled with no other change, its figures without a limit until ``FIGURES`` in ``python/pulselane/crossed.py`` gives one.

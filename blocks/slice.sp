@@ -15,6 +15,13 @@ xclock_mux vdd_tx vss_tx clock_tx clock_line vdd_tx vss_tx mux_2to1
 * clock input of one mux from its devices, typical: 26 ff with its select static, 33 ff with the
 * select toggling on every edge (the clock mux), 30 ff taken for random data
 xmux_clock_load clock_tx vss_tx cparasitic c=600f ; 15 x 30 ff and 150 ff of tree wire
+
+* fifteen more serializers as their clock load plus the tree wire
+* clock inputs of one serializer from its devices, typical, with random words: 38 ff on clock_500m
+* (ten gates and 10 ff of local route), 48 ff on the word clock (22 gates and 20 ff of local route)
+xtx_half_clock_tree clock_500m vss_tx cparasitic c=720f ; 15 x 38 ff and 150 ff of tree wire
+xtx_word_clock_tree tx_word_clock vss_tx cparasitic c=870f ; 15 x 48 ff and 150 ff of tree wire
+xtx_word_clock_load tx_word_clock vss_tx cparasitic c=50f ; word clock wire to the logic
 xdata_driver data_line data_pad_tx vdd_tx vss_tx tx_driver
 xclock_driver clock_line clock_pad_tx vdd_tx vss_tx tx_driver
 

@@ -23,7 +23,7 @@ ROOT = spice.ROOT
 # the prerun runs beside the block runs at a fixed code, and the delay table moves its rx
 # divider edges to the lane's code
 PRERUN_CODE = 0
-PRERUN_STOP = 9.5e-9
+PRERUN_STOP = 10.5e-9
 PRERUN_SETTLE = 4e-9
 MUX_DELAY_SPREAD = 20e-12
 RX_RESET_AFTER = 5e-9
@@ -85,13 +85,18 @@ def finish_prerun(running, corner, folder, clock_b_shift=0.0):
     spice.finish(running)
     time, waves = lane.read_probes(Path(folder) / "prerun.dat", PRERUN_PROBES)
     tx_middle = corner.ground_shift + corner.vdd_tx / 2
-    tx_edges = [moment for moment, _ in measure.crossings(time, waves["tx_word_clock"], tx_middle, "rise")
+    tx_edges = [(moment, sign) for moment, sign in measure.crossings(time, waves["tx_word_clock"], tx_middle)
                 if moment > lane.TX_RESET_RELEASE]
     rx_edges = [moment for moment, _ in
                 measure.crossings(time, waves["divider_clock"], corner.vdd / 2, "rise")
                 if moment > PRERUN_SETTLE]
-    if len(tx_edges) < 2 or len(rx_edges) < 2:
-        raise ValueError("prerun: too few clock edges to time the word launch and the rx reset")
+    if len(rx_edges) < 2:
+        raise ValueError("prerun: too few rx divider clock edges to time the rx reset")
+    try:
+        word_edge = lane.first_word_edge([moment for moment, sign in tx_edges if sign > 0],
+                                         [moment for moment, sign in tx_edges if sign < 0])
+    except ValueError as error:
+        raise ValueError(f"prerun: {error}") from None
     rx_edges = [moment + clock_b_shift for moment in rx_edges]
 
     # the clock mux is the data mux tied to 1, 0, so its delay from the clock source is the data's;
@@ -101,21 +106,7 @@ def finish_prerun(running, corner, folder, clock_b_shift=0.0):
     delays = [(moment - lane.FIRST_CLOCK_EDGE) % lane.UI for moment in mux_edges]
     if len(delays) < 4 or max(delays) - min(delays) > MUX_DELAY_SPREAD or min(delays) <= 0:
         raise ValueError(f"prerun: tx mux delays {delays} are not one steady delay")
-    return first_word_edge(tx_edges), rx_edges, sum(delays) / len(delays)
-
-
-def first_word_edge(edges):
-    """First tx word-clock rise after the reset release on the grid of the last rise.
-
-    The divider's first rise after the release can come a clock period early, with a short
-    high phase (1.1 ns at slow), and the serializer's words follow the steady grid after it.
-    """
-    last = edges[-1]
-    periods = math.floor((last - lane.TX_RESET_RELEASE) / lane.WORD_PERIOD)
-    first = last - periods * lane.WORD_PERIOD
-    if not any(abs(edge - first) < lane.UI / 4 for edge in edges):
-        raise ValueError(f"prerun: no tx word-clock rise at {first * 1e9:.3f} ns on the grid of the last")
-    return first
+    return word_edge, rx_edges, sum(delays) / len(delays)
 
 
 def main():
@@ -175,7 +166,11 @@ def lane_run(arguments, corner, header, netlist, folder, running):
 
     falls = model.values["delay_fall_ps"]
     clock_b_shift = (falls[code] - falls[PRERUN_CODE]) * 1e-12
-    first_word_edge, rx_edges, mux_delay = finish_prerun(running, corner, folder / "prerun", clock_b_shift)
+    try:
+        first_word_edge, rx_edges, mux_delay = finish_prerun(running, corner, folder / "prerun", clock_b_shift)
+    except ValueError as error:
+        diagnostic(f"lane failed: {error}")
+        return 1
     print(f"prerun at code {PRERUN_CODE} beside the block runs; rx divider edges moved by "
           f"{clock_b_shift * 1e12:.1f} ps, clock_b's delay from code {PRERUN_CODE} to code {code} in the delay table")
     period = (rx_edges[-1] - rx_edges[0]) / (len(rx_edges) - 1)

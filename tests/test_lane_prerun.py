@@ -26,10 +26,10 @@ def square(time, first_rise, period, high):
     return np.where((time >= first_rise) & (phase < period / 2), high, 0.0)
 
 
-def write_prerun(folder):
+def write_prerun(folder, word=None):
     # rising edges at first_rise + k period; the ramps are one step long, so crossings fall half a step in
     time = np.arange(0, lane_bench.PRERUN_STOP, STEP)
-    waves = [square(time, WORD_EDGE, 4e-9, 1.2),
+    waves = [square(time, WORD_EDGE, 4e-9, 1.2) if word is None else word(time),
              square(time, lane.FIRST_CLOCK_EDGE + MUX_DELAY, lane.CLOCK_PERIOD, 1.2),
              square(time, DIVIDER_EDGE, lane.CLOCK_PERIOD, 1.2)]
     columns = [value for wave in waves for value in (time, wave)]
@@ -66,12 +66,35 @@ def test_failed_or_missing_prerun_fails(tmp_path):
         lane_bench.finish_prerun(finished(tmp_path), CORNER, tmp_path)
 
 
-def test_word_edge_on_the_grid_past_an_early_first_rise():
+def short_first_phase(time):
+    # a rise one clock period early that falls after 1.1 ns, then the steady grid
+    runt = (time >= WORD_EDGE - 1e-9) & (time < WORD_EDGE + 0.1e-9)
+    return np.where(runt, 1.2, square(time, WORD_EDGE + 1e-9, 4e-9, 1.2))
+
+
+def test_short_first_word_clock_phase_fails_the_prerun(tmp_path):
+    write_prerun(tmp_path, short_first_phase)
+    with pytest.raises(ValueError, match=r"prerun: .*first high phase lasts 1\.(099|100|101) ns"):
+        lane_bench.finish_prerun(finished(tmp_path), CORNER, tmp_path)
+
+
+def test_word_edge_is_the_first_rise():
     release = lane.TX_RESET_RELEASE
-    # a rise one clock period early, then the steady grid
-    runt = [release + 0.915e-9, release + 3.925e-9, release + 7.925e-9]
-    assert lane_bench.first_word_edge(runt) == pytest.approx(release + 3.925e-9)
-    steady = [release + 1.931e-9, release + 5.931e-9]
-    assert lane_bench.first_word_edge(steady) == pytest.approx(release + 1.931e-9)
-    with pytest.raises(ValueError, match="grid"):
-        lane_bench.first_word_edge([release + 0.9e-9, release + 6.5e-9])
+    rises = [release + 1.931e-9, release + 5.931e-9]
+    falls = [release + 0.2e-9, release + 3.95e-9]
+    assert lane.first_word_edge(rises, falls) == pytest.approx(release + 1.931e-9)
+
+
+@pytest.mark.parametrize("rises, falls, message", [
+    # a rise one clock period early with a short high phase, then the steady grid
+    ([0.915e-9, 3.925e-9, 7.925e-9], [2.005e-9, 5.925e-9], "first high phase lasts 1.090 ns"),
+    # a high phase too long by one clock period
+    ([1.0e-9, 5.0e-9], [4.0e-9], "first high phase lasts 3.000 ns"),
+    ([1.0e-9, 4.0e-9], [3.0e-9], "second rise comes 3.000 ns"),
+    ([1.0e-9, 5.0e-9], [0.5e-9], "no tx word-clock fall"),
+    ([1.0e-9], [3.0e-9], "1 tx word-clock rises"),
+])
+def test_word_edge_refuses_a_bad_first_phase(rises, falls, message):
+    release = lane.TX_RESET_RELEASE
+    with pytest.raises(ValueError, match=message):
+        lane.first_word_edge([release + moment for moment in rises], [release + moment for moment in falls])

@@ -122,6 +122,25 @@ def _level_source(name, node, reference, level, ohms, edge_time=None, final=None
             f"{edge_time + WORD_EDGE:.6g} {final})\nr{name} {name}_source {node} {ohms}\n")
 
 
+def first_word_edge(rises, falls):
+    """First rise of the tx word clock after the reset release, which must open a full high
+    phase and start the word grid."""
+    if len(rises) < 2:
+        raise ValueError(f"{len(rises)} tx word-clock rises after the reset release, at least 2 needed")
+    first = rises[0]
+    later = [moment for moment in falls if moment > first]
+    if not later:
+        raise ValueError("no tx word-clock fall after its first rise")
+    high = later[0] - first
+    if abs(high - WORD_PERIOD / 2) > UI / 2:
+        raise ValueError(f"the tx word clock's first high phase lasts {high * 1e9:.3f} ns, "
+                         f"not half a word period")
+    if abs(rises[1] - first - WORD_PERIOD) > UI / 4:
+        raise ValueError(f"the tx word clock's second rise comes {(rises[1] - first) * 1e9:.3f} ns "
+                         f"after its first, not one word period")
+    return first
+
+
 def launch_edge(first_word_edge):
     """Clock source edge that launches the bit 0 of the word captured after first_word_edge."""
     cycles = math.floor((first_word_edge - FIRST_CLOCK_EDGE) / CLOCK_PERIOD)

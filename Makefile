@@ -13,7 +13,7 @@ export PIP_NO_CACHE_DIR := 1
 
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 
-.PHONY: check test signoff signoff-lane signoff-rx layout layout-plot lane channel termination aperture capture model-parameters lane-reset-shift plots venv clean model \
+.PHONY: check test signoff signoff-lane signoff-rx layout layout-plot lane channel termination aperture capture tx-timing model-parameters lane-reset-shift plots venv clean model \
   review-clock-receiver review-skew
 
 # the environment and the model's two builds go side by side, then the tests run beside
@@ -73,6 +73,12 @@ aperture: $(STAMP)
 
 capture: $(STAMP)
 	$(PYTHON) benches/capture.py --corner $(CORNER) --out $(RUNS)/capture_$(CORNER)
+
+# slow unless a corner is named, since the tx divider's load shows worst there
+TX_TIMING_CORNER = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),slow)
+
+tx-timing: $(STAMP)
+	$(PYTHON) benches/tx_timing.py --corner $(TX_TIMING_CORNER) --out $(RUNS)/tx_timing_$(TX_TIMING_CORNER)
 
 model-parameters: $(STAMP)
 	$(PYTHON) benches/model.py --params-only --corner $(CORNER) --out $(RUNS)/model_$(CORNER)

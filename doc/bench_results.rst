@@ -1,7 +1,7 @@
 Bench results
 =============
 
-These figures come from the make targets that are too long for CI or that no row judges. Every figure is from the schematic (transistor subcircuits in ``blocks/`` with the kit's corner models), not from an extracted layout, except those of the design review runs at the end, which come from the link model. Each table names the target and the run folder under ``build/runs`` that made it. The blocks are those of the commit that holds this page.
+These figures come from the make targets that are too long for CI or that no row judges. Every figure is from the schematic (transistor subcircuits in ``blocks/`` with the kit's corner models), not from an extracted layout, except those of the design review runs, which come from the link model. Each table names the target and the run folder under ``build/runs`` that made it. The blocks are those of the commit that holds this page.
 
 Channel
 -------
@@ -185,3 +185,32 @@ Skew, ps    Code  Estimated centre     Margin, UI  Training clocks
 ==========  ====  ===================  ==========  ===============
 
 Every step passes, with at least 0.791 UI of margin. The code falls by about five codes for every 50 ps and wraps to the upper end of the range between 200 and 250 ps. From 150 to 350 ps the longest passing run touches an end of the range and the code is an estimated centre. These steps keep 0.791 to 0.803 UI, against 0.795 to 0.805 UI for the bounded runs. The lane-pattern eye is 0.965 UI at every step.
+
+TX timing
+---------
+
+``make tx-timing`` (``CORNER=slow`` unless another corner is named), runs ``tx_timing_slow``, ``tx_timing_typical`` and ``tx_timing_fast``, schematic: the real ``tx_clock_buffer`` fed from the lane's 1 GHz source (50 ps edges through 100 ohm), the ``tx_clock_divider`` released from reset at 2.75 ns as in the lane, one ``serializer_8to2``, the data ``mux_2to1`` and the clock ``mux_2to1`` tied 1, 0, each with its ``tx_driver`` into 50 ohm and 200 fF. The clock nets carry the loads of ``blocks/slice.sp``: fifteen more muxes and serializers as their clock input capacitance, 150 fF of tree wire on each net and 50 fF of word clock wire to the logic. A first run finds the word clock's first rise, and the second launches 17 PRBS7 words 200 ps after each rising word clock, through 1 kohm with 60 ps edges.
+
+Each stage is timed where its clock crosses the complement that its devices see (the word clock and the serializer's quarter_b, clock_500m and its half_b, the mux's clock_true and clock_comp), and its data at mid-rail. A capture's setup runs from the last data change to its closing edge, and its hold from that edge to the next change. A select passes its data while its clock is high or low, and must see it settled at the opening edge and steady until the closing edge. A change inside that window counts as negative slack at the nearer edge. Each figure is the worst over the checks of its row and every window from two words after the first rise to the last clock period of the run. The bits at the data mux output are read in the middle of each UI on the lane's launch grid.
+
+==========================================  ================  ================  ================
+Figure, ps                                  typical           slow              fast
+==========================================  ================  ================  ================
+Word capture (8:4 latches), setup / hold    1885.6 / 2112.4   1940.6 / 2056.6   1857.1 / 2141.3
+8:4 slave latches, setup / hold             3770.8 / 218.5    3771.6 / 209.9    3775.2 / 219.9
+8:4 selects, setup / hold                   1815.5 / 59.5     1743.8 / 82.6     1805.4 / 42.4
+4:2 latches on clock_500m, setup / hold     386.4 / 501.3     318.7 / 507.8     421.3 / 506.7
+4:2 selects, setup / hold                   299.9 / 30.9      198.8 / 42.0      359.2 / 24.5
+Mux even select, setup / hold               210.9 / 213.8     88.5 / 304.3      293.2 / 149.9
+Mux odd latch, setup / hold                 768.3 / 156.8     669.3 / 225.0     833.5 / 108.8
+Mux odd select, setup / hold                381.4 / 76.9      332.7 / 109.4     415.5 / 56.0
+Serializer, worst slack                     30.9              42.0              24.5
+Data mux, worst slack                       76.9              88.5              56.0
+clock_500m after the falling clock          166.2             236.0             120.9
+Word clock after the rising clock           177.8             269.3             126.8
+clock_500m / word clock, 10 to 90 %         85.9 / 83.9       123.5 / 122.0     61.7 / 60.5
+Word clock's first high phase               2054.1            2092.3            2036.7
+Bit errors at the mux output, of 118        0                 0                 0
+==========================================  ================  ================  ================
+
+The delays run from the clock at the divider's input. The worst serializer slack is the hold of the 4:2 selects, and the worst mux slack at typical and fast the hold of the odd select. In both a latch opens on the edge that closes the select it feeds, so these holds are set by the serializer and the mux alone. The even select's setup runs through the divider, from the falling clock through clock_500m and the serializer's output to the mux, and it is smallest at slow.

@@ -279,3 +279,15 @@ Alignment window after the divider change
 
 TX mux delay past half a UI
    The prerun measured the TX mux delay from the clock source folded into plus or minus half a UI. With the TX clock buffer ahead of the mux, the delay is 271 ps at typical and 378 ps at slow, which folded to a negative value, and the prerun refused it. It is now folded into one UI. The prerun also runs 9.5 ns, so that two TX word-clock edges fall inside it behind the buffer's delay.
+
+TX clock divider for sixteen serializers
+----------------------------------------
+
+Divider sized for one serializer
+   The divider's outputs drove one serializer, about 40 fF on clock_500m and 50 fF on the word clock, while sixteen hang on them. With fifteen more serializers' clock inputs (38 and 48 fF each at typical, counted from the block's devices with random words), 150 fF of tree wire on each net and 50 fF of word clock wire to the logic, the old divider's edges took 745 ps on clock_500m and 1,133 ps on the word clock (10 to 90 %) at slow, its quarter flop read the slow clock_500m in its next-state logic and miscounted (a first high phase of 3.16 ns), and 50 of 118 bits at the data mux output were wrong (``benches/tx_timing.py`` at slow on the old divider, with the new loads). ``blocks/slice.sp`` now carries the loads, and the divider's outputs are driven by output inverters sized for them, with the next-state logic on a local copy of the half-rate clock. The bench target ``make tx-timing`` times every capture and select of the serializer and the data mux with that load. In the lane at typical (``signoff sim``, extracted receiver) the TX supply power rose from 6.02 to 7.71 mW and the energy from 6.82 to 7.66 pJ a bit, most of it the clock load of the fifteen serializers and the tree, which the slice did not carry before.
+
+Output taper after the slave
+   Three inverters at fanout 4 after the half-rate slave put clock_500m 374 ps after the falling clock at slow, against 198 ps for the old divider with one serializer. The serializer's even output then reached the data mux 67 ps after its select opened, so even bits left the mux late. The masters are now clocked nand gates whose output is buffered ahead of the slave, and the slave drives the output inverter directly, so only two stages follow the clock edge. clock_500m comes 236 ps after the clock at slow and the even select's setup is 88.5 ps. An output stage a fifth wider gained 8 ps and was not kept. The divider's clock input rises from 20 to 93 fF at typical, which the TX clock buffer now carries (750 fF in all).
+
+Short first high phase of the word clock
+   The old divider took the reset release straight into both nor masters. A release late in the clock's high phase half set the half master (0.47 V at the falling clock), so clock_500m's first rise came 425 ps after the clock against 252 ps, the quarter flop's next-state logic still saw it low, and the quarter flop toggled on two clocks in a row. At slow, reset edges starting from 2.768 to 2.790 ns gave a first high phase of 0.98 to 1.10 ns, or a 63 ps runt, where 2 ns was due (TX-only deck, schematic, 2 ps steps). The release now passes two flops of its own, so it reaches the masters just after a falling clock edge. The quarter master sees it first with clock_500m still low, and the half master sees it steady for its whole open phase. One retiming flop still left a window of about 4 ps of release times at slow with a first high phase of 1.75 ns or a second rise off the word grid. With two, releases over a whole clock period in 50 ps steps, and across the instant that the first flop catches in 2 ps and 0.1 ps steps, gave a first high phase of 2.03 to 2.09 ns at slow, and 50 ps and 2 ps steps gave 2.04 ns at fast. The lane's prerun now takes the first rise as the word edge and fails when the first high phase is more than half a UI from half a word period or the second rise is off the grid. The retiming delays the first rise to 4.5 to 4.7 ns, so the prerun runs 10.5 ns, and a release caught one clock later still leaves it two rises.

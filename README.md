@@ -46,6 +46,7 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 | Delay line span, ps | 839.2 | 1085.9 | 656.1 | at least 550 at fast | schematic, signoff, bench `delay_line` |
 | Shortest clock phase on a code step from 31 to 32, ps | 444.2 | 419.4 | 447.0 | | schematic, signoff, bench `delay_line` |
 | Worst capture slack of the word path with sixteen deserializers, ps | 195.5 | 69.2 | 281.4 | | schematic, `make capture`, runs `capture_CORNER` |
+| Worst slack of the serializer / data mux with sixteen serializers, ps | 30.9 / 76.9 | 42.0 / 88.5 | 24.5 / 56.0 | | schematic, `make tx-timing`, runs `tx_timing_CORNER` |
 | Channel loss at 1 GHz, trace alone, dB | 3.004 | | | 3.0 within 0.1 | schematic channel, `make channel`, run `channel_typical` |
 | RX pad pulse peak / half-height width, mV / ps | 218.3 / 239.9 | 212.2 / 277.2 | 219.3 / 207.5 | | `make channel` |
 | Wrong-polarity noise at the RX pad, neighbours on real drivers, mV | 12.9 | 15.4 | 14.8 | | `make channel` |
@@ -63,7 +64,7 @@ Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means s
 | Block | Die | Function | Devices |
 |---|---|---|---|
 | tx_clock_buffer | TX | four-stage buffer of the 1 GHz clock for seventeen muxes, the divider and the tree wire | 8 |
-| tx_clock_divider | TX | /2 and /4 of the 1 GHz clock, C2MOS flops, synchronous reset | 32 |
+| tx_clock_divider | TX | /2 and /4 of the 1 GHz clock for sixteen serializers, C2MOS flops, synchronous reset retimed by two flops | 54 |
 | serializer_8to2 | TX | word captured on the falling clock_250m, 8:4 and 4:2 latch-and-mux stages | 124 |
 | mux_2to1 | TX | half-rate final mux with a matched phase splitter, tied 1,0 it forwards the clock | 16 |
 | tx_driver | TX | predriver taper, 17 ohm inverter, 33 ohm rppd, 1 pF cap_cmim | 8 |
@@ -86,7 +87,7 @@ make model    # the link model, build/model/pulselane_model, and its twin with t
 make layout   # the drawn pulse receiver, build/gds/pulse_receiver.gds, from layout/pulse_receiver.py
 ```
 
-`make channel`, `make termination`, `make aperture`, `make model-parameters` and `make lane-reset-shift` run the longer benches named in the results, `make capture` prints the word path's capture timing with the load of sixteen deserializers, `make review-clock-receiver` and `make review-skew` make the design review's runs on the link model, and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one.
+`make channel`, `make termination`, `make aperture`, `make model-parameters` and `make lane-reset-shift` run the longer benches named in the results, `make capture` prints the word path's capture timing with the load of sixteen deserializers, `make tx-timing` the TX divider's, serializer's and data mux's timing with the load of sixteen serializers (at slow unless `CORNER` is given), `make review-clock-receiver` and `make review-skew` make the design review's runs on the link model, and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one.
 
 The project needs the `signoff` command (with the Magic and Netgen it runs for the drawn receiver), the kit (IHP SG13G2 under `$PDK_ROOT`), ngspice with the kit's OSDI models, KLayout with the kit's PCells, GNU make, Verilator 5 with a C++17 compiler for the link model, and Python 3 with numpy, matplotlib and pytest (`requirements.txt`). The Makefile builds `build/venv` from `requirements.txt` for every target that runs Python, and `.ci/run` installs only missing system packages, then runs `make check` and prints `signoff/pending`.
 
@@ -99,7 +100,7 @@ The project needs the `signoff` command (with the Magic and Netgen it runs for t
 - `doc/registers.rst`: the register maps of both dies.
 - `doc/training.rst`: the training code's API and sequence.
 - `doc/link_model.rst`: the link model's equations, parameters, assumptions, figures and logic cases.
-- `doc/bench_results.rst`: figures of the make targets (channel, termination, sampler aperture, reset release, link model parameters, capture timing, design review runs on the link model).
+- `doc/bench_results.rst`: figures of the make targets (channel, termination, sampler aperture, reset release, link model parameters, capture timing, design review runs on the link model, TX timing).
 - `doc/img/pulse_receiver_layout.png`: the drawn pulse receiver, written by `layout/plot_layout.py` (`make layout-plot`).
 - `doc/img/channel_loss.png`: loss and far-end crosstalk of the trace, written by `benches/channel.py --plot`.
 - `doc/img/lane_eye_typical.png`: the latch-output eye of the typical lane on the extracted receiver in the run `signoff`, written by `benches/plot_eye.py`.

@@ -291,3 +291,6 @@ Output taper after the slave
 
 Short first high phase of the word clock
    The old divider took the reset release straight into both nor masters. A release late in the clock's high phase half set the half master (0.47 V at the falling clock), so clock_500m's first rise came 425 ps after the clock against 252 ps, the quarter flop's next-state logic still saw it low, and the quarter flop toggled on two clocks in a row. At slow, reset edges starting from 2.768 to 2.790 ns gave a first high phase of 0.98 to 1.10 ns, or a 63 ps runt, where 2 ns was due (TX-only deck, schematic, 2 ps steps). The release now passes two flops of its own, so it reaches the masters just after a falling clock edge. The quarter master sees it first with clock_500m still low, and the half master sees it steady for its whole open phase. One retiming flop still left a window of about 4 ps of release times at slow with a first high phase of 1.75 ns or a second rise off the word grid. With two, releases over a whole clock period in 50 ps steps, and across the instant that the first flop catches in 2 ps and 0.1 ps steps, gave a first high phase of 2.03 to 2.09 ns at slow, and 50 ps and 2 ps steps gave 2.04 ns at fast. The lane's prerun now takes the first rise as the word edge and fails when the first high phase is more than half a UI from half a word period or the second rise is off the grid. The retiming delays the first rise to 4.5 to 4.7 ns, so the prerun runs 10.5 ns, and a release caught one clock later still leaves it two rises.
+
+Pad pulses past the duty run's window
+   With the new divider on the duty run's clock source (93 fF against 20 fF), the mux delay at slow grew from 153 to 164 ps, and the model bench printed a data duty error at the pad of -93.9 ps and a clock duty error at the pad of 130.7 ps, against -14.6 and -3.2 ps before, while the offsets at the mux output moved by less than 2 ps. Each pad pulse peaks about 440 ps after its bit start, beyond the 0.8 UI window in which its leading edge was sought, so the half height came from a cut pulse, and on a pulse that follows one of the other sign the crossing fell on the earlier pulse's tail. The window is now one UI. On the same waveforms the pad figures read -14.9 and -7.9 ps with the new divider and -13.3 and -7.4 ps with the old one, so the earlier figures also held part of the cut: with the old divider the data's rising edges read -14.6 ps where -20.4 ps was printed. The pad figures are printed only, and the parameter file takes the offsets at the mux output.

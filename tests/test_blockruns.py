@@ -22,7 +22,7 @@ def write_columns(path, time, *values):
 def ramp_pulse(time, start, polarity, height=0.4, rise=40 * PS, decay=100 * PS):
     """Linear rise over rise from start, then an exponential decay."""
     shape = np.where(time < start, 0.0, np.where(time < start + rise, (time - start) / rise,
-                                                 np.exp(-(time - start - rise) / decay)))
+                                                 np.exp(-np.clip(time - start - rise, 0, None) / decay)))
     return polarity * height * shape
 
 
@@ -100,13 +100,15 @@ def ramp_step(time, wave, moment, before, level):
         (time - moment + 20 * PS) / (40 * PS), 0, 1), wave)
 
 
-def duty_waves(data_shift, clock_shift, rise_extra=0.0, line_offsets=(0.0, 0.0, 0.0, 0.0), line_clock_shift=None):
+def duty_waves(data_shift, clock_shift, rise_extra=0.0, line_offsets=(0.0, 0.0, 0.0, 0.0), line_clock_shift=None,
+               pad_shape=(80 * PS, 40 * PS, 50 * PS)):
     """Pad pulses and mux outputs of the duty deck.
 
     At the pad odd data edges and falling clock edges are moved; at the mux
     output each data edge by the offset of its class (even rising, even
     falling, odd rising, odd falling) and the clock's falling edges by
-    line_clock_shift, the pad's clock_shift unless given.
+    line_clock_shift, the pad's clock_shift unless given. pad_shape is each pad
+    pulse's delay after its bit start, rise and decay.
     """
     if line_clock_shift is None:
         line_clock_shift = clock_shift
@@ -116,7 +118,7 @@ def duty_waves(data_shift, clock_shift, rise_extra=0.0, line_offsets=(0.0, 0.0, 
     line = np.zeros(time.size)
     clock = np.full(time.size, 0.1)
     clock_line = np.zeros(time.size)
-    delay = 80 * PS
+    delay, rise, decay = pad_shape
     mux = 111 * PS
     for bit in range(1, len(bits)):
         start = blockruns.boundary_time(bit)
@@ -124,10 +126,10 @@ def duty_waves(data_shift, clock_shift, rise_extra=0.0, line_offsets=(0.0, 0.0, 
             polarity = 1 if bits[bit] else -1
             shift = data_shift if bit % 2 else 0.0
             shift += rise_extra if polarity == 1 else 0.0
-            data += ramp_pulse(time, start + delay + shift, polarity, decay=50 * PS)
+            data += ramp_pulse(time, start + delay + shift, polarity, rise=rise, decay=decay)
         clock_polarity = 1 if bit % 2 == 0 else -1
         moment = start + delay + (clock_shift if clock_polarity == -1 else 0.0)
-        clock += ramp_pulse(time, moment, clock_polarity, decay=50 * PS)
+        clock += ramp_pulse(time, moment, clock_polarity, rise=rise, decay=decay)
     for bit in range(len(bits)):
         start = blockruns.boundary_time(bit) + mux
         level = 1.2 * bits[bit]
@@ -177,6 +179,15 @@ def test_edge_offsets_at_the_mux_output_by_class(tmp_path):
     write_columns(tmp_path / "duty.dat", *duty_waves(0.0, 0.0, line_offsets=swapped))
     found = blockruns.analyse_duty(tmp_path / "duty.dat", 1.2)
     assert found["tx_edge_offset"] == pytest.approx([0.0, 13 * PS, 23 * PS, 11 * PS], abs=0.05 * PS)
+
+
+def test_pad_pulses_peaking_late_in_their_bit(tmp_path):
+    # each pulse peaks 450 ps after its bit start, past 0.8 UI, as at slow
+    waves = duty_waves(6 * PS, -4 * PS, pad_shape=(330 * PS, 120 * PS, 10 * PS))
+    write_columns(tmp_path / "duty.dat", *waves)
+    found = blockruns.analyse_duty(tmp_path / "duty.dat", 1.2)
+    assert found["tx_duty"] == pytest.approx(6 * PS, abs=0.5 * PS)
+    assert found["clock_pad_duty"] == pytest.approx(-4 * PS, abs=0.5 * PS)
 
 
 def test_duty_with_a_missing_column_raises(tmp_path):

@@ -565,7 +565,7 @@ def analyse_duty(path, vdd_tx):
             continue
         polarity = 1 if bits[bit] else -1
         start = boundary_time(bit)
-        pad_edges[(bit % 2, polarity)].append(leading_edge(time, data_pad, start, start + 0.8 * UI, polarity))
+        pad_edges[(bit % 2, polarity)].append(leading_edge(time, data_pad, start, start + UI, polarity))
         edge = "rise" if polarity == 1 else "fall"
         line_offsets[(bit % 2, polarity)].append(
             first_crossing(time, data_line, vdd_tx / 2, edge, start - 0.2 * UI) - start)
@@ -589,7 +589,7 @@ def analyse_duty(path, vdd_tx):
         (clock_rises if polarity == 1 else clock_falls).append(
             first_crossing(time, clock_line, vdd_tx / 2, edge, start - 0.2 * UI))
         (pad_rises if polarity == 1 else pad_falls).append(
-            leading_edge(time, clock_pad, start, start + 0.8 * UI, polarity))
+            leading_edge(time, clock_pad, start, start + UI, polarity))
     return {
         "tx_edge_offset": [delay - delays[0] for delay in delays],
         "tx_duty": (rise_shift + fall_shift) / 2,

@@ -100,7 +100,7 @@ def finish_prerun(running, corner, folder, clock_b_shift=0.0):
     rx_edges = [moment + clock_b_shift for moment in rx_edges]
 
     # the clock mux is the data mux tied to 1, 0, so its delay from the clock source is the data's;
-    # with the tx clock buffer ahead of it the delay is 210 to 380 ps, within one UI
+    # with the tx clock buffer ahead of it the delay is 200 to 385 ps, within one UI
     mux_edges = [moment for moment, _ in measure.crossings(time, waves["tx_clock_line"], tx_middle)
                  if moment > lane.TX_RESET_RELEASE]
     delays = [(moment - lane.FIRST_CLOCK_EDGE) % lane.UI for moment in mux_edges]

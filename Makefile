@@ -80,9 +80,11 @@ TX_TIMING_CORNER = $(if $(filter command line environment,$(origin CORNER)),$(CO
 tx-timing: $(STAMP)
 	$(PYTHON) benches/tx_timing.py --corner $(TX_TIMING_CORNER) --out $(RUNS)/tx_timing_$(TX_TIMING_CORNER)
 
-# every bench of benches/crossed.toml at each of its corners, two runs at a time, then one table
+# every bench of benches/crossed.toml at each of its corners, CROSSED_JOBS runs at a time, then one table
+CROSSED_JOBS ?= 2
+
 crossed: $(STAMP) layout
-	$(PYTHON) benches/crossed.py --out $(RUNS)/crossed
+	$(PYTHON) benches/crossed.py --out $(RUNS)/crossed --jobs $(CROSSED_JOBS)
 
 model-parameters: $(STAMP)
 	$(PYTHON) benches/model.py --params-only --corner $(CORNER) --out $(RUNS)/model_$(CORNER)

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from pulselane import crossed  # noqa: E402
 
-# the machine is shared, and every bench here runs one ngspice process at a time
+# every bench here runs one ngspice process at a time, and the machine may be shared
 JOBS = 2
 
 
@@ -46,7 +46,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(ROOT / "build" / "runs" / "crossed"))
     parser.add_argument("--configuration", default=str(crossed.CONFIGURATION))
-    parser.add_argument("--jobs", type=int, default=JOBS, choices=range(1, JOBS + 1))
+    parser.add_argument("--jobs", type=int, default=JOBS, choices=range(1, (os.cpu_count() or 1) + 1),
+                        metavar="JOBS")
     parser.add_argument("--table-only", action="store_true", help="table the runs already in --out")
     args = parser.parse_args(argv)
     out = Path(args.out).resolve()

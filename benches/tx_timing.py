@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -265,14 +266,21 @@ def sent_bit_errors(time, waves, vdd, bits, first_word_edge, start, stop):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="slow")
-    parser.add_argument("--out", required=True)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "slow"))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     arguments = parser.parse_args()
+    if not arguments.out:
+        parser.error("--out is needed outside sign-off")
 
+    # under sign-off the corner can be one that the locked table lacks
     folder = Path(arguments.out).resolve()
-    corner = spice.corners()[arguments.corner]
-    vdd_tx = corner["params"]["vdd_tx"]
-    header, netlist = spice.corner_files(folder, arguments.corner, CELLS)
+    given = spice.environment_files()
+    if given:
+        header, netlist = given
+        vdd_tx = float(os.environ["SIGNOFF_VDD_TX"])
+    else:
+        vdd_tx = spice.corners()[arguments.corner]["params"]["vdd_tx"]
+        header, netlist = spice.corner_files(folder, arguments.corner, CELLS)
     loads = slice_loads()
     bits = prbs.prbs7(WORDS * lane.WORD_BITS, lane.VICTIM_SEED)
 

@@ -291,10 +291,10 @@ The slice was read again once the pulse receiver was drawn and extracted in both
      - Fix
      - Test or run
    * - C7
-     - C7_FAILING
+     - The TX divider drives one serializer, but sixteen hang on clock_500m and the word clock. With fifteen more serializers and the tree wire (about 0.9 pF a net) its edges stretch to 0.75 to 1.1 ns at slow, the quarter flop miscounts and 50 of 118 bits leave the mux wrong. A reset release late in the clock's high phase also gives the word clock a 1.1 ns first high phase, which only the lane bench stepped round.
      - high
-     - C7_FIX
-     - C7_RUN
+     - ``blocks/slice.sp`` carries fifteen more serializers' clock inputs (38 fF on clock_500m and 48 fF on the word clock each, counted from the serializer's devices at typical), 150 fF of tree wire on each net and 50 fF of word-clock wire to the logic. The divider's output stages are sized for that load, each master's output is buffered ahead of its slave, and the reset release is retimed through two flops, so the first high phase is a full one. The lane's prerun takes the first rise as the word edge and fails on a short first phase.
+     - ``make tx-timing`` at three corners prints every serializer and mux slack, the divider's edges and first high phase, and the bits at the mux output (worst slack +24.5 ps at fast and +42.0 ps at slow, 0 of 118 bits wrong, schematic). ``tests/test_tx_timing.py`` and ``tests/test_lane_prerun.py``. The lane at every corner in ``signoff run``.
    * - C8
      - At ss, 1.14 V and -40 C the extracted receiver needs 81.9 mV for a 150 ps pulse with no mismatch and 91 mV in the worst of 30 samples, against 80 mV. Its class-A bias current falls about threefold from typical there, and with it the input stage's gain-bandwidth, which sets the 150 ps threshold.
      - high

@@ -85,6 +85,10 @@ FIGURES = (
     Figure("termination", "bias_excursion_mv", worse="high"),
     Figure("termination", "min_pulse_mv", worse="low"),
     Figure("termination", "min_pulse_fixed_mv", worse="low"),
+    Figure("tx_timing", "serializer_worst_slack_ps", limit=Limit("above", 0.0)),
+    Figure("tx_timing", "mux_worst_slack_ps", limit=Limit("above", 0.0)),
+    Figure("tx_timing", "word_clock_first_high_ps"),
+    Figure("tx_timing", "tx_bit_errors", limit=Limit("max", 0.0)),
 )
 
 

@@ -5,8 +5,8 @@
 xin_n first input vss vss sg13_lv_nmos w=24u l=0.18u ng=6 ; 4.3 um2 for a small offset against the replica
 xin_p first input vdd vdd sg13_lv_pmos w=48u l=0.18u ng=6 ; twice the nmos width for a trip point near mid-rail
 xin_rf first input vss rppd w=0.5u l=38u b=0 ; self-bias, large so the diode loads set the gain
-xin_load_n first first vss vss sg13_lv_nmos w=2.4u l=0.18u ng=6 ; diode load, a tenth of the input width, gain for a 150 ps pulse at -40 C
-xin_load_p first first vdd vdd sg13_lv_pmos w=4.8u l=0.18u ng=6 ; diode load, same ratio as the nmos side
+xin_load_n first first vss vss sg13_lv_nmos w=2.46u l=0.18u ng=6 ; diode load, about a tenth of the input width for the gain a 150 ps pulse needs at -40 C
+xin_load_p first first vdd vdd sg13_lv_pmos w=4.92u l=0.18u ng=6 ; diode load, same ratio as the nmos side
 
 * set and reset drive
 * The pair has nearly the input inverter's width ratio and its length, so its trip point sits on

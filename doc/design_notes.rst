@@ -139,9 +139,21 @@ Threshold at the cold end of the slow corner
    keepers in series with 3 kohm rppd                   78.1 / 71.2  33.7 / 33.2  44.1 / 41.5
    diode loads 2.4 and 4.8 um                           65.6 / 63.0  32.7 / 35.3  39.0 / 38.4
    same, set pmos 6 um                                  68.5 / 61.8  34.4 / 34.5  41.3 / 37.6
+   same, diode loads 2.46 and 4.92 um (final)           69.4 / 62.7  35.0 / 35.1  41.9 / 38.1
    ===================================================  ===========  ===========  ==========
 
-   Keepers that track the drive pair's bias (a device gated by ``first`` in series with each) narrowed the spread only to 1.94, at the cost of two devices, and keepers limited by a resistor widened it. Diode loads at a tenth of the input width raise the stage's gain, which lowers the whole window, and a 6 um set pmos balances the two polarities at fast, where the set side was the weaker. On the extracted layout over 30 samples the receiver needs at most 52.5 mV at slow and 71.7 mV at slow and -40 C, and its weaker threshold is at least 26.6 mV at fast and 28.1 mV at ff, 105 C and 1.14 V, against 23.4 mV (``signoff sim`` of ``signoff/lane.toml`` and ``signoff/rx.toml``, receiver bench). The immunity margin at fast is smaller than before (36.3 mV), which the ``rx_immunity`` row still holds.
+   Keepers that track the drive pair's bias (a device gated by ``first`` in series with each) narrowed the spread only to 1.94, at the cost of two devices, and keepers limited by a resistor widened it. Diode loads at about a tenth of the input width raise the stage's gain, which lowers the whole window, and a 6 um set pmos balances the two polarities at fast, where the set side was the weaker. The last step chose the loads between the two edges of the window on the extracted layout over 30 samples (``signoff sim`` of the receiver bench in ``signoff/lane.toml``, ``signoff/rx.toml`` and ``benches/crossed.toml``), with the wrong-polarity noise of 19.2 mV at ff, 1.26 V, -40 C and wcs passives (``make crossed``) in view:
+
+   ==============  ===============  ===============  ================
+   Diode loads,    slow, -40 C,     fast, weaker     fast with wcs
+   um              worst, mV        threshold, mV    passives, mV
+   ==============  ===============  ===============  ================
+   2.4 / 4.8       71.7             26.6             28.6
+   2.46 / 4.92     72.6             28.9             30.9
+   2.52 / 5.04     78.7             not run          32.1
+   ==============  ===============  ===============  ================
+
+   At 2.4 um the fast-wcs crossing kept 1.49 times its own noise, under the 1.5 of the immunity budget, and at 2.52 um the cold crossing kept 1.3 mV of margin. A load width of 2.5 um gave fingers of 0.417 um, which the kit's PCell draws without contacts, and the extracted receiver's pad gain then failed the bench's check. With 2.46 um (0.41 um fingers) the receiver needs at most 52.8 mV at slow and 72.6 mV at slow and -40 C, and its weaker threshold is at least 28.9 mV at fast and 29.0 mV at ff, 105 C and 1.14 V, against 23.4 mV (``signoff run signoff/rx.toml``, and ``signoff sim`` of the receiver bench of ``signoff/lane.toml`` at fast). The immunity margin at fast is smaller than before (36.3 mV), which the ``rx_immunity`` row still holds.
 
 Delay line and clock buffer
 ---------------------------

@@ -298,5 +298,5 @@ The slice was read again once the pulse receiver was drawn and extracted in both
    * - C8
      - At ss, 1.14 V and -40 C the extracted receiver needs 81.9 mV for a 150 ps pulse with no mismatch and 91 mV in the worst of 30 samples, against 80 mV. Its class-A bias current falls about threefold from typical there, and with it the input stage's gain-bandwidth, which sets the 150 ps threshold.
      - high
-     - Diode loads at a tenth of the input width raise the input stage's gain and lower the whole threshold window, and a 6 um set pmos balances the polarities at fast. The replica's loads follow. Redrawn, with DRC clean and LVS matched.
+     - Diode loads at about a tenth of the input width raise the input stage's gain and lower the whole threshold window, and a 6 um set pmos balances the polarities at fast. The replica's loads follow. Redrawn, with DRC clean and LVS matched.
      - The locked row ``rx_sensitivity_cold`` in ``signoff/rx.toml`` (30 samples on the extracted receiver) and the project row ``rx_immunity_hot`` there, which holds the weaker threshold at ff, 1.14 V and 105 C. ``rx_sensitivity`` and ``rx_immunity`` stand as before. ``make crossed`` runs every block's shortest bench at six crossings (see the bench results).

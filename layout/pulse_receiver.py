@@ -168,7 +168,7 @@ x = rf_left + (RF_SEGMENTS - 1) * RF_PITCH + 0.5 + 2.0
 columns = {}
 for name, nmos_width, pmos_width, length, fingers in (
     ("input", 24, 48, 0.18, 6),     # input inverter
-    ("load", 2.4, 4.8, 0.18, 6),    # diode loads
+    ("load", 2.46, 4.92, 0.18, 6),  # diode loads
     ("drive", 3.5, 6, 0.18, 1),     # reset nmos and set pmos
     ("keep", 0.35, 0.8, 0.13, 1),   # weak latch side
     ("back", 1, 2, 0.13, 1),        # regenerating latch side

@@ -1,7 +1,7 @@
 Bench results
 =============
 
-These figures come from the make targets that are too long for CI or that no row judges. Every figure is from the schematic (transistor subcircuits in ``blocks/`` with the kit's corner models), not from an extracted layout, except those of the design review runs, which come from the link model, and those of the crossed corners at the end, whose benches hold the extracted pulse receiver. Each table names the target and the run folder under ``build/runs`` that made it. The blocks are those of the commit that holds this page.
+These figures come from the make targets that are too long for CI or that no row judges. Every figure is from the schematic (transistor subcircuits in ``blocks/`` with the kit's corner models), not from an extracted layout, except those of the design review runs, which come from the link model, and those of the crossed corners at the end, whose benches hold the extracted pulse receiver. Each table names the target and the run folder under ``build/runs`` that made it. The blocks are those of the commit that holds this page, except where a section says that its run came before a change of its blocks.
 
 Channel
 -------
@@ -13,13 +13,13 @@ Figure                           typical   slow      fast
 ===============================  ========  ========  ========
 Loss at 1 GHz, dB                3.004     3.004     3.004
 Pulse against FFT of S21, %      0.151     0.151     0.151
-Pulse peak, mV                   218.3     212.2     219.3
-Pulse width at half height, ps   239.9     277.2     207.5
-Tail one UI after the peak, mV   14.6      23.6      6.2
-Wrong-polarity noise, mV         13.6      13.7      15.6
+Pulse peak, mV                   218.7     212.6     219.5
+Pulse width at half height, ps   239.0     276.3     206.7
+Tail one UI after the peak, mV   14.6      23.5      6.2
+Wrong-polarity noise, mV         12.9      15.4      14.8
 ===============================  ========  ========  ========
 
-The pulse is wider than the signal budget's 200, 240 and 180 ps at every corner, so the receiver's delay against overdrive must be taken with this pulse shape. The channel has no corners of its own, so its loss and FFT error repeat. The largest noise, 15.6 mV at fast, sets the ``rx_immunity`` row at 1.5 times that, 23.4 mV.
+The pulse is wider than the signal budget's 200, 240 and 180 ps at every corner, so the receiver's delay against overdrive must be taken with this pulse shape. The channel has no corners of its own, so its loss and FFT error repeat. The ``rx_immunity`` row's 23.4 mV is 1.5 times the largest noise of an earlier run whose neighbours had no driver (15.6 mV at fast). With real drivers the largest is 15.4 mV at slow, and the crossed corners reach 19.2 mV (see below).
 
 Termination
 -----------
@@ -29,12 +29,12 @@ Termination
 =========================  ===============  ==============  ==================  ================
 Corner, pattern            Bias excursion   Smallest pulse  Smallest, fixed     Overdrive
 =========================  ===============  ==============  ==================  ================
-typical, 1010 (64 bits)    15.0 mV          196.5 mV        186.8 mV            126.8 mV
-typical, PRBS7 (127 bits)  16.0 mV          200.6 mV        190.3 mV            130.3 mV
-slow, 1010                 15.9 mV          183.5 mV        173.0 mV            113.0 mV
-slow, PRBS7                17.6 mV          185.4 mV        174.0 mV            114.0 mV
-fast, 1010                 13.9 mV          201.7 mV        192.8 mV            132.8 mV
-fast, PRBS7                14.4 mV          207.2 mV        197.7 mV            137.7 mV
+typical, 1010 (64 bits)    15.1 mV          189.9 mV        180.3 mV            120.3 mV
+typical, PRBS7 (127 bits)  16.0 mV          199.7 mV        189.8 mV            129.8 mV
+slow, 1010                 16.0 mV          176.1 mV        165.5 mV            105.5 mV
+slow, PRBS7                17.7 mV          185.1 mV        173.3 mV            113.3 mV
+fast, 1010                 14.0 mV          196.3 mV        187.3 mV            127.3 mV
+fast, PRBS7                14.4 mV          206.5 mV        197.4 mV            137.4 mV
 =========================  ===============  ==============  ==================  ================
 
 The bias excursion stays within the 20 mV budget at every corner with the 60 pF of decoupling.
@@ -67,7 +67,7 @@ Run                   Delay code  Bit errors     Alignment, bits     Eye, UI
 ``lane_reset_500ps``  37          0 of 160       40                  0.935
 ====================  ==========  =============  ==================  ===========
 
-The later release moves the word framing by two bits, one 1 GHz clock cycle, and the compare's search finds it, so neither run has an error. This is the framing difference that the model's predicted alignment must allow for.
+The later release moves the word framing by two bits, one 1 GHz clock cycle, and the compare's search finds it, so neither run has an error. This is the framing difference that the model's predicted alignment must allow for. Both runs came before the TX divider was sized for sixteen serializers and before the receiver's diode loads were narrowed, and were not repeated since.
 
 Link model parameters
 ---------------------
@@ -141,7 +141,7 @@ The phase0 and phase1 falling captures are timed at the deserializer's local inv
 Design review runs on the link model
 ------------------------------------
 
-Both runs below come from the link model (``pulselane_model train``), not from the transistor lane. Each training is followed by 24,000 UI of traffic a bit, and every run simulated between 4.95 and 4.96 million data bits over the sixteen bits. The model assumes 3 ps rms of random jitter on every clock edge and every data edge, with the default seeds, so ``margin_ui`` is an estimate at an error rate of 1e-12 with that jitter. A run fails, and its target exits non-zero, when the training fails, when ``margin_ui`` is below the specification's 0.3 UI or when ``training_clocks`` exceeds the training-time row's 50,000.
+Both runs below come from the link model (``pulselane_model train``), not from the transistor lane. Their parameter files came from the blocks before the TX divider was sized for sixteen serializers and before the receiver's diode loads were narrowed, and the runs were not repeated since. Each training is followed by 24,000 UI of traffic a bit, and every run simulated between 4.95 and 4.96 million data bits over the sixteen bits. The model assumes 3 ps rms of random jitter on every clock edge and every data edge, with the default seeds, so ``margin_ui`` is an estimate at an error rate of 1e-12 with that jitter. A run fails, and its target exits non-zero, when the training fails, when ``margin_ui`` is below the specification's 0.3 UI or when ``training_clocks`` exceeds the training-time row's 50,000.
 
 Clock receiver mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -218,7 +218,7 @@ The delays run from the clock at the divider's input. The worst serializer slack
 Crossed corners
 ---------------
 
-``make crossed``, run ``crossed`` (``build/runs/crossed``): each block's shortest bench at six corners that the specification's ranges allow and the three locked corners do not cover. The corners and benches are in ``benches/crossed.toml``, which is kept out of ``signoff/`` because CI runs every configuration there. The target runs each bench at each corner with ``signoff sim``, two runs at a time, each in its own folder ``build/runs/crossed/BENCH/CORNER``, and writes the table below to ``build/runs/crossed/table.rst``. The figures come from the schematic blocks with the extracted pulse receiver (``build/gds/pulse_receiver.gds``, capacitance only), which the receiver, channel and termination benches hold.
+``make crossed``, run ``crossed`` (``build/runs/crossed``): each block's shortest bench at six corners that the specification's ranges allow and the three locked corners do not cover. The corners and benches are in ``benches/crossed.toml``, which is kept out of ``signoff/`` because CI runs every configuration there. The target runs each bench at each corner with ``signoff sim``, two runs at a time unless ``CROSSED_JOBS`` is set, each in its own folder ``build/runs/crossed/BENCH/CORNER``, and writes the table below to ``build/runs/crossed/table.rst``. The figures come from the schematic blocks with the extracted pulse receiver (``build/gds/pulse_receiver.gds``, capacitance only), which the receiver, channel and termination benches hold.
 
 ============  =======  ======  ===========  =============
 Crossing      Process  VDD, V  Temperature  res, cap, hbt
@@ -245,35 +245,41 @@ channel      tx_driver, channel, rx_termination,               ``benches/channel
              pulse_receiver
 termination  tx_driver, channel, rx_termination,               ``benches/termination.py``, 1010 and PRBS7
              pulse_receiver
+tx_timing    tx_clock_buffer, tx_clock_divider,                ``benches/tx_timing.py``, loads of ``blocks/slice.sp``
+             serializer_8to2, mux_2to1, tx_driver
 ===========  ================================================  ==========================================
 
 A figure is shown as its bench prints it, except where the bench prints it under several names or more than once. The capture slack is the worst of the four captures (phase1 rising, phase0 and phase1 falling at the deserializer's local clocks, word clock), the data slack likewise, and the termination figures are the worse of the two patterns. Each limit is that of the project row named beside it, the capture slacks are held above zero, and a figure whose limit reads none is printed without one. A run that fails, and a figure that a run does not print, count as failures.
 
-===========  ===================  =========  ============  ===========  ===========  ========  ========  =================================  =================
-Bench        Figure               slow_cold  fast_hot_low  typical_wcs  typical_bcs  slow_bcs  fast_wcs  Limit                              Result
-===========  ===================  =========  ============  ===========  ===========  ========  ========  =================================  =================
-delay_line   min_step_ps          14.7       9.96          9.76         8.76         12.9      8.84      at least 1 (delay_monotonic)       pass
-delay_line   fall_min_step_ps     8.78       9.95          6.29         7.39         8.77      6.27      at least 1 (delay_fall_monotonic)  pass
-delay_line   max_step_ps          20.5       15.4          17.0         17.0         22.2      14.1      at most 30 (delay_step)            pass
-delay_line   fall_max_step_ps     17.2       16.7          14.8         14.9         19.4      13.1      at most 30 (delay_fall_step)       pass
-delay_line   span_ps              987.2      829.9         838.8        839.0        1087.1    656.3     at least 550 (delay_span)          pass
-delay_line   shortest_phase_ps    433.2      448.1         444.6        444.0        428.9     446.4     none                               no limit
-capture      worst slack_ps       80.1       226.9         190.5        200.2        83.5      274.3     above 0                            pass
-capture      worst data_slack_ps  255.2      338.3         317.9        321.5        256.8     365.7     above 0                            pass
-channel      pulse_peak_mv        217.3      193.1         234.8        201.4        181.2     255.4     none                               no limit
-channel      pulse_width_ps       269.4      215.8         261.7        217.3        233.7     250.7     none                               no limit
-channel      noise_mv             15.1       13.9          16.8         13.5         13.2      19.2      none                               no limit
-receiver     set_mv               81.9       40.7          49.6         47.0         56.3      43.6      none                               no limit
-receiver     reset_mv             81.3       42.2          50.0         46.5         54.5      48.3      none                               no limit
-receiver     min_pulse_mv         81.9       42.2          50.0         47.0         56.3      48.3      at most 80 (rx_sensitivity)        FAIL at slow_cold
-receiver     immunity_mv          81.3       40.7          49.6         46.5         54.5      43.6      at least 23.4 (rx_immunity)        pass
-termination  bias_excursion_mv    17.4       13.7          17.5         14.7         14.9      17.2      none                               no limit
-termination  min_pulse_mv         181.7      170.3         197.3        180.8        162.1     214.4     none                               no limit
-termination  min_pulse_fixed_mv   173.1      161.5         187.3        173.5        154.7     203.6     none                               no limit
-===========  ===================  =========  ============  ===========  ===========  ========  ========  =================================  =================
+===========  =========================  =========  ============  ===========  ===========  ========  ========  =================================  ========
+Bench        Figure                     slow_cold  fast_hot_low  typical_wcs  typical_bcs  slow_bcs  fast_wcs  Limit                              Result
+===========  =========================  =========  ============  ===========  ===========  ========  ========  =================================  ========
+delay_line   min_step_ps                14.7       9.96          9.76         8.76         12.9      8.84      at least 1 (delay_monotonic)       pass
+delay_line   fall_min_step_ps           8.78       9.95          6.29         7.39         8.77      6.27      at least 1 (delay_fall_monotonic)  pass
+delay_line   max_step_ps                20.5       15.4          17.0         17.0         22.2      14.1      at most 30 (delay_step)            pass
+delay_line   fall_max_step_ps           17.2       16.7          14.8         14.9         19.4      13.1      at most 30 (delay_fall_step)       pass
+delay_line   span_ps                    987.2      829.9         838.8        839.0        1087.1    656.3     at least 550 (delay_span)          pass
+delay_line   shortest_phase_ps          433.2      448.1         444.6        444.0        428.9     446.4     none                               no limit
+capture      worst slack_ps             80.1       226.9         190.5        200.2        83.5      274.3     above 0                            pass
+capture      worst data_slack_ps        255.2      338.3         317.9        321.5        256.8     365.7     above 0                            pass
+channel      pulse_peak_mv              217.5      193.1         234.8        201.4        181.2     255.4     none                               no limit
+channel      pulse_width_ps             268.7      215.4         261.4        216.9        233.3     250.3     none                               no limit
+channel      noise_mv                   15.2       13.9          16.8         13.5         13.2      19.2      none                               no limit
+receiver     set_mv                     69.4       35.3          42.1         39.9         48.2      36.4      none                               no limit
+receiver     reset_mv                   62.7       32.7          38.4         35.8         42.7      37.1      none                               no limit
+receiver     min_pulse_mv               69.4       35.3          42.1         39.9         48.2      37.1      at most 80 (rx_sensitivity)        pass
+receiver     immunity_mv                62.7       32.7          38.4         35.8         42.7      36.4      at least 23.4 (rx_immunity)        pass
+termination  bias_excursion_mv          17.3       13.7          17.4         14.6         14.9      17.1      none                               no limit
+termination  min_pulse_mv               181.3      169.8         197.3        180.8        161.8     214.1     none                               no limit
+termination  min_pulse_fixed_mv         172.0      161.1         186.8        172.7        153.8     203.3     none                               no limit
+tx_timing    serializer_worst_slack_ps  40.7       31.3          30.7         31.0         41.9      24.2      above 0                            pass
+tx_timing    mux_worst_slack_ps         108.6      70.1          77.2         76.5         105.9     56.6      above 0                            pass
+tx_timing    word_clock_first_high_ps   2085.8     2043.6        2054.6       2053.6       2089.8    2037.3    none                               no limit
+tx_timing    tx_bit_errors              0.00       0.00          0.00         0.00         0.00      0.00      at most 0                          pass
+===========  =========================  =========  ============  ===========  ===========  ========  ========  =================================  ========
 
-One figure fails. At slow_cold the extracted pulse receiver needs 81.9 mV to set and 81.3 mV to reset in the nominal run, above the 80 mV of ``rx_sensitivity``, which the specification states at the slow corner (105 C). Its thresholds are the highest of the six crossings, the next being 56.3 mV at slow_bcs (105 C). The locked row ``rx_sensitivity_cold`` of ``signoff/rx.toml`` holds the same 80 mV at slow process and supply and -40 C over 30 mismatch samples. That row was not run here, and with the nominal run already above its limit it is not expected to pass. No circuit was changed for this run.
+Every figure holds its limit at all six crossings. The receiver's thresholds are highest at slow_cold (69.4 mV), where the locked row ``rx_sensitivity_cold`` of ``signoff/rx.toml`` holds the worst of 30 mismatch samples to 80 mV (72.6 mV in ``signoff run signoff/rx.toml``). The same run held the weaker threshold at fast_hot_low to the ``rx_immunity_hot`` row's 23.4 mV over 30 samples (29.0 mV). Before the receiver's diode loads were narrowed, the same crossing read 81.9 mV in this table (see the design notes).
 
-Every other limit holds. The wrong-polarity noise reaches 19.2 mV at fast_wcs and 16.8 mV at typical_wcs, above the 15.6 mV on which the ``rx_immunity`` row's 23.4 mV was set, but the nominal immunity at each crossing is more than 1.5 times that crossing's own noise (43.6 mV against 28.8 mV at fast_wcs). No mismatch samples were run.
+The wrong-polarity noise reaches 19.2 mV at fast_wcs and 16.8 mV at typical_wcs, above the 15.6 mV on which the ``rx_immunity`` row's 23.4 mV was set. The nominal immunity at every crossing is more than 1.5 times that crossing's own noise (36.4 mV against 28.8 mV at fast_wcs). Over 30 mismatch samples of the receiver bench (``signoff sim benches/crossed.toml receiver --samples 30``, extracted receiver) the weaker threshold is at least 30.9 mV at fast_wcs, 1.61 times its noise, and 33.1 mV at typical_wcs with the earlier 2.4 um loads, 1.97 times. The other crossings' mismatch was not run.
 
-The whole target took 26 min 14 s and 3,155 CPU s on a machine shared with other work. Of the 30 runs, the six delay line runs took 1,858 CPU s (258 to 366 s each), the termination runs 777 s, the channel runs 262 s, the capture runs 146 s and the receiver runs 111 s. The sampler aperture bench is left out, because one corner takes 342 CPU s (slow, twelve ngspice runs in sequence, 5 min 48 s), and its deck takes its corner from the locked table alone. A bench added to ``benches/crossed.toml`` is run and tabled with no other change, its figures without a limit until ``FIGURES`` in ``python/pulselane/crossed.py`` gives one.
+The whole target took 12 min 39 s wall and 4,784 CPU s with ``CROSSED_JOBS=8`` beside two other benches on 8 cores. The six delay line runs took 383 to 462 CPU s each, the termination runs about 170 to 190 s, the TX timing runs about 80 to 100 s, the channel runs about 55 s, the capture runs about 27 s and the receiver runs about 22 s. The sampler aperture bench is left out, because one corner takes 342 CPU s (slow, twelve ngspice runs in sequence), the sampler's blocks are already in the delay line and capture benches, and its deck takes its corner from the locked table alone. A bench added to ``benches/crossed.toml`` is run and tabled with no other change, its figures without a limit until ``FIGURES`` in ``python/pulselane/crossed.py`` gives one.

@@ -48,9 +48,9 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 | Worst capture slack of the word path with sixteen deserializers, ps | 195.5 | 69.2 | 281.4 | | schematic, `make capture`, runs `capture_CORNER` |
 | Worst slack of the serializer / data mux with sixteen serializers, ps | 30.9 / 76.9 | 42.0 / 88.5 | 24.5 / 56.0 | | schematic, `make tx-timing`, runs `tx_timing_CORNER` |
 | Channel loss at 1 GHz, trace alone, dB | 3.004 | | | 3.0 within 0.1 | schematic channel, `make channel`, run `channel_typical` |
-| RX pad pulse peak / half-height width, mV / ps | 218.3 / 239.9 | 212.2 / 277.2 | 219.3 / 207.5 | | `make channel` |
-| Wrong-polarity noise at the RX pad, neighbours on real drivers, mV | 12.9 | 15.4 | 14.8 | | `make channel` |
-| Bias excursion under PRBS7, mV | 16.0 | 17.8 | 14.4 | at most 20 (budget) | `make termination`, run `termination` |
+| RX pad pulse peak / half-height width, mV / ps | 218.7 / 239.0 | 212.6 / 276.3 | 219.5 / 206.7 | | schematic, `make channel`, runs `channel_CORNER` |
+| Wrong-polarity noise at the RX pad, neighbours on real drivers, mV | 12.9 | 15.4 | 14.8 | | schematic, `make channel`, runs `channel_CORNER` |
+| Bias excursion under PRBS7, mV | 16.0 | 17.7 | 14.4 | at most 20 (budget) | schematic, `make termination`, run `termination` |
 | Sampler aperture, worst case, ps | | 16.8 | | at most 40 (budget) | `make aperture`, run `aperture_slow` |
 
 The model's margin is the width of the 1e-12 bathtub of the worst of the sixteen bits at the trained code, from the deterministic jitter of about 24,000 decisions per bit with random jitter off, convolved with a Gaussian of 4.24 ps rms (3 ps rms on the clock and 3 ps rms on the data, as the specification assumes), less the sampler's measured aperture. It is an estimate: no error rate of 1e-12 was simulated. The lane compares 128 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient. CPU seconds depend on the machine's load.

@@ -83,7 +83,7 @@ The skew spans several UI so that the bit slip is exercised, and its fraction is
 Training and traffic
 --------------------
 
-``pulselane_model train --parameters FILE`` runs ``pl_train`` with its default configuration, then sets random jitter off and runs PRBS7 traffic (a different seed per bit, fed into ``tx_top``'s ``traffic`` input) for 24,000 UI per bit at the trained code. The traffic out of ``rx_top`` must match the sent PRBS7 on every live bit with no error and with the same alignment on every bit, which checks the slips. Any failure stops the run with a non-zero exit and a line that names it.
+``pulselane_model train --parameters FILE`` runs ``pl_train`` with its default configuration, then sets random jitter off and runs PRBS7 traffic (a different seed per bit, fed into ``tx_top``'s ``traffic`` input) for 24,000 UI per bit at the trained code. The traffic out of ``rx_top`` must match the sent PRBS7 on every live bit with no error and with the same alignment on every bit, which checks the slips. A bit error in that traffic means that the trained decision instant lies outside the bit's deterministic eye, so the run prints a line that names the bit, ``margin_ui`` = 0, ``traffic_errors`` (the errors of the first failing bit) and the training figures, and exits 0, as it does when the sweep finds no passing code. Any other failure stops the run with a non-zero exit and a line that names it.
 
 ====================================  ===============================================================================
 Figure                                Meaning

@@ -545,6 +545,7 @@ TrafficCheck Link::check_traffic(uint32_t live_mask, uint64_t skip_clocks) const
             }
         }
         if (fewest) {
+            check.bit_errors = fewest;
             check.problem = "bit " + std::to_string(lane) + " has " + std::to_string(fewest) + " errors in " +
                             std::to_string(received.size()) + " traffic bits";
             return check;

@@ -59,6 +59,7 @@ struct TracePoint {
 struct TrafficCheck {
     bool passed = false;
     std::string problem;
+    uint64_t bit_errors = 0;
     int lanes_compared = 0;
     uint64_t bits_compared = 0;
 };

@@ -110,6 +110,22 @@ int command_train(const Arguments &arguments)
         throw std::runtime_error("applied code " + std::to_string(link.applied_code()) +
                                  " differs from the trained code " + std::to_string(training.code));
     TrafficResult traffic = run_traffic(link, live, sigma, parameters.aperture_width_ps);
+
+    // Bit errors at the trained code with random jitter off mean that the bit's eye is closed
+    // at its decision instant, so the trained link has no margin at 1e-12. Any other failed
+    // check is a fault of the run itself.
+    if (!traffic.check.passed && traffic.check.bit_errors) {
+        LaneRun lane = run_lane_pattern(parameters, 0);
+        std::printf("traffic after training: %s, so the trained link does not reach 1e-12 and its\n"
+                    "  margin is zero\n", traffic.check.problem.c_str());
+        std::printf("margin_ui = 0\n");
+        std::printf("traffic_errors = %llu\n", (unsigned long long)traffic.check.bit_errors);
+        std::printf("training_clocks = %llu\n", (unsigned long long)training.register_clocks);
+        std::printf("eye_ui = %.4f\n", lane.eye.width / parameters.ui_ps);
+        std::printf("delay_code = %d\n", training.code);
+        std::printf("dead_bits = %u\n", training.dead_mask);
+        return 0;
+    }
     if (!traffic.check.passed)
         throw std::runtime_error("traffic after training: " + traffic.check.problem);
     std::printf("traffic: %llu bits of PRBS7 out of rx_top compared on %d bits, no error\n",

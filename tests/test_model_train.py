@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 import pytest
 
@@ -100,6 +101,20 @@ def test_closed_eye_reads_zero_margin_and_no_training_time(tmp_path):
     assert "training_clocks" not in found
     assert "delay_code" not in found
     assert "no common passing code" in result.stdout
+
+
+
+def test_errors_after_training_read_zero_margin(tmp_path):
+    # a weak driver nmos: the sweep finds a passing code, and traffic at it then fails one bit
+    parameters = Path(__file__).parent / "cases" / "weak_fall_slow.par"
+    result = run("train", "--parameters", parameters, "--out", tmp_path)
+    found = figures(result.stdout)
+    assert found["margin_ui"] == 0
+    assert found["traffic_errors"] == 475
+    assert found["training_clocks"] == 17659
+    assert found["delay_code"] == 24
+    assert "does not reach 1e-12" in result.stdout
+    assert "no error" not in result.stdout
 
 
 def gaussian_inverse(rate):

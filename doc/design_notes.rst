@@ -311,6 +311,9 @@ Alignment window after the divider change
 TX mux delay past half a UI
    The prerun measured the TX mux delay from the clock source folded into plus or minus half a UI. With the TX clock buffer ahead of the mux, the delay is 271 ps at typical and 378 ps at slow, which folded to a negative value, and the prerun refused it. It is now folded into one UI. The prerun also runs 9.5 ns, so that two TX word-clock edges fall inside it behind the buffer's delay.
 
+Driver fault that stopped the model bench
+   The first clean-clone CI run with the narrower receiver loads failed on the planted driver fault (the TX driver's nmos at a tenth of its width). At slow its falling pulse peaks at -48.3 mV against a reset threshold of 21.5 mV in the model's block runs, so the sweep found a passing code, but the traffic at that code then had 475 errors on bit 0, and the model stopped with a non-zero exit. The margin row was then not measured, which sign-off does not count as a catch. With the earlier, higher thresholds the same fault had trained an error-free link with too little margin. Bit errors in the traffic after training now read as a zero margin with the training figures and ``traffic_errors``, as a sweep with no passing code already did. Any other failed traffic check still stops the run. The fault's slow parameter file is kept as ``tests/cases/weak_fall_slow.par`` for the model's test.
+
 TX clock divider for sixteen serializers
 ----------------------------------------
 

@@ -26,7 +26,7 @@ The pulse receiver is the only drawn block. ``layout/pulse_receiver.py`` places 
    * - Pins
      - ``input`` and ``output`` on metal2, ``vdd`` and ``vss`` on metal1
    * - Wiring capacitance from extraction (``parasitics = "c"``), run ``signoff`` of ``signoff/rx.toml``
-     - 31.4 fF
+     - 31.0 fF
 
 .. image:: img/pulse_receiver_layout.png
    :alt: drawn pulse receiver

@@ -18,35 +18,38 @@ APB (tx port)                                                                   
 
 ## Results
 
-The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datasheet.rst`), and sign-off simulates its extracted netlist, with the wiring capacitance that Magic extracts, in the data path and in the clock path. The other blocks are the schematic subcircuits in `blocks/` with their estimated wire loads. Figures marked "extracted receiver" come from such a deck; the model figures come from the link model, parameterised at each corner by the blocks' own runs on the same netlists. The sign-off figures come from one `signoff run signoff/lane.toml` and one `signoff run signoff/rx.toml` of the tree as committed, run by `.ci/run` on a clean clone and named below as the run `signoff`. Figures marked "schematic" without a receiver come from the make targets named beside them, run before the receiver was drawn, with more detail in `doc/bench_results.rst`.
+The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datasheet.rst`), and sign-off simulates its extracted netlist, with the wiring capacitance that Magic extracts, in the data path and in the clock path. The other blocks are the schematic subcircuits in `blocks/` with their estimated wire loads. Figures marked "extracted receiver" come from such a deck; the model figures come from the link model, parameterised at each corner by the blocks' own runs on the same netlists. The sign-off figures come from one `signoff run signoff/lane.toml` and one `signoff run signoff/rx.toml` of commit 336ac76, run by `.ci/run` on a clean clone and named below as the run `signoff`; later commits changed documents only. Figures marked "schematic" without a receiver come from the make targets named beside them, with more detail in `doc/bench_results.rst`, which says where a run came before a change of its blocks.
 
 | Figure | Typical | Slow | Fast | Limit | Origin, run |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at 2 Gb/s at the trained code, transistor lane | 0 of 128 | 0 of 128 | 0 of 128 | 0, at least 127 bits | extracted receiver, signoff, bench `lane` |
-| Delay code trained by the logic and the training code on the model | 35 | 25 | 31 | | model on the extracted receiver's block runs, signoff, benches `model` and `lane` |
-| Latch-output eye, UI | 0.951 | 0.918 | 0.961 | at least 0.55 at slow (stretch 0.65) | extracted receiver, signoff, bench `lane` |
-| Energy per bit, one data bit and the whole clock path, pJ | 6.82 | 5.58 | 8.64 | at most 15 at typical (stretch 9) | extracted receiver, signoff, bench `lane` |
-| TX die / RX die supply power, mW | 6.02 / 7.62 | 5.49 / 5.67 | 6.53 / 10.75 | | extracted receiver, signoff, bench `lane` |
-| Whole-UI alignment found by the compare, its window, and the model's prediction | 4 (4 to 6), model 4 or 6 | 3 (3 to 5), model 3 or 5 | 3 (3 to 5), model 3 or 5 | | extracted receiver and model, signoff, bench `lane` |
-| Trained total margin at an estimated 1e-12, worst of 16 bits, UI | 0.784 | 0.736 | 0.804 | at least 0.3 | model on the extracted receiver's block runs, signoff, bench `model` |
+| Delay code trained by the logic and the training code on the model | 35 | 25 | 30 | | model on the extracted receiver's block runs, signoff, benches `model` and `lane` |
+| Latch-output eye, UI | 0.941 | 0.905 | 0.954 | at least 0.55 at slow (stretch 0.65) | extracted receiver, signoff, bench `lane` |
+| Energy per bit, one data bit and the whole clock path, pJ | 7.51 | 6.27 | 9.28 | at most 15 at typical (stretch 9) | extracted receiver, signoff, bench `lane` |
+| TX die / RX die supply power, mW | 7.71 / 7.30 | 7.07 / 5.47 | 8.32 / 10.25 | | extracted receiver, signoff, bench `lane` |
+| Whole-UI alignment found by the compare, its window, and the model's prediction | 8 (8 to 10), model 8 or 10 | 7 (7 to 9), model 7 or 9 | 7 (7 to 9), model 7 or 9 | | extracted receiver and model, signoff, bench `lane` |
+| Trained total margin at an estimated 1e-12, worst of 16 bits, UI | 0.772 | 0.721 | 0.790 | at least 0.3 | model on the extracted receiver's block runs, signoff, bench `model` |
 | Training time, all sixteen bits, 125 MHz word clocks | 17,581 | 17,594 | 17,587 | at most 50,000 | model, signoff, bench `model` |
-| Model eye against the transistor eye on the same pattern, % | 0.36 | 1.11 | 0.37 | at most 20 | model and extracted receiver, signoff, bench `lane` |
-| Model latch-output edges against the transistors', mean absolute error, ps | 5.87 | 6.87 | 4.70 | at most 15 (project row `edge_timing`) | model and extracted receiver, signoff, bench `lane` |
+| Model eye against the transistor eye on the same pattern, % | 0.87 | 2.01 | 0.39 | at most 20 | model and extracted receiver, signoff, bench `lane` |
+| Model latch-output edges against the transistors', mean absolute error, ps | 6.09 | 7.82 | 5.03 | at most 15 (project row `edge_timing`) | model and extracted receiver, signoff, bench `lane` |
 | Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset | 0, 99, 1, 0 | | | 0, at least 3, 1, 0 | logic and model, signoff, bench `logic` |
-| ngspice time points / CPU seconds per simulated bit, transistor lane | 93.2 / 4.43 | 76.2 / 3.65 | 114.9 / 5.56 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated |
-| Model CPU seconds per simulated bit | 3.6e-6 | 3.6e-6 | 3.4e-6 | | model, signoff, bench `model` |
-| Trained margin with the clock receiver at the widest set-reset split of either sign among 30 samples, UI | | 0.750 and 0.731 | | at least 0.3 | model on the schematic receiver, `make review-clock-receiver`, run `review_clock_receiver` |
-| Trained margin with the forwarded clock moved 0 to 450 ps against the data, UI | | | 0.791 to 0.805 | at least 0.3 | model on the schematic receiver, `make review-skew`, run `review_skew` |
-| Smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV | | 64.6 (schematic 66.7) | | at most 80 at slow | extracted receiver, signoff, bench `receiver` in both configurations; schematic from the run before the drawing |
-| Weaker threshold, worst of 30 mismatch samples at slow and at fast, mV | | 36.3 (worst of both; schematic 36.6) | | at least 23.4 (project row `rx_immunity`) | extracted receiver, signoff, bench `receiver` |
+| ngspice time points / CPU seconds per simulated bit, transistor lane | 94.5 / 3.71 | 75.4 / 3.04 | 119.3 / 4.62 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated |
+| Model CPU seconds per simulated bit | 2.1e-6 | 2.2e-6 | 2.1e-6 | | model, signoff, bench `model` |
+| Trained margin with the clock receiver at the widest set-reset split of either sign among 30 samples, UI | | 0.750 and 0.731 | | at least 0.3 | model on the schematic receiver before its loads were narrowed and the TX divider resized, `make review-clock-receiver`, run `review_clock_receiver` |
+| Trained margin with the forwarded clock moved 0 to 450 ps against the data, UI | | | 0.791 to 0.805 | at least 0.3 | model on the schematic receiver before its loads were narrowed and the TX divider resized, `make review-skew`, run `review_skew` |
+| Smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV | | 52.8 | | at most 80 at slow | extracted receiver, signoff, bench `receiver` in both configurations |
+| The same at slow process and supply and -40 C, mV | | 72.6 | | at most 80 (row `rx_sensitivity_cold`) | extracted receiver, signoff, `signoff/rx.toml` |
+| Weaker threshold, worst of 30 mismatch samples at slow and at fast, mV | | 28.9 (worst of both, at fast) | | at least 23.4 (project row `rx_immunity`) | extracted receiver, signoff, bench `receiver` |
+| The same at fast process, 1.14 V and 105 C, mV | | | 29.0 | at least 23.4 (project row `rx_immunity_hot`) | extracted receiver, signoff, `signoff/rx.toml` |
 | Drawn pulse receiver: DRC errors in the kit's KLayout deck, LVS | 0, 15 devices and 4 ports match | | | 0, match | layout, signoff, `signoff/rx.toml` |
-| Drawn pulse receiver: area, extracted wiring capacitance | 652.7 um2, 31.4 fF | | | | layout, signoff, `signoff/rx.toml` |
+| Drawn pulse receiver: area, extracted wiring capacitance | 652.7 um2, 31.0 fF | | | | layout, signoff, `signoff/rx.toml` |
 | Delay line smallest / largest rising step, ps | 9.70 / 16.77 | 13.21 / 22.32 | 8.40 / 14.10 | smallest at least 1, largest at most 30 at slow | schematic, signoff, bench `delay_line` |
 | Delay line smallest / largest falling step, ps | 7.02 / 14.80 | 8.96 / 19.08 | 6.33 / 13.22 | smallest at least 1, largest at most 30 at slow (project rows) | schematic, signoff, bench `delay_line` |
 | Delay line span, ps | 839.2 | 1085.9 | 656.1 | at least 550 at fast | schematic, signoff, bench `delay_line` |
 | Shortest clock phase on a code step from 31 to 32, ps | 444.2 | 419.4 | 447.0 | | schematic, signoff, bench `delay_line` |
 | Worst capture slack of the word path with sixteen deserializers, ps | 195.5 | 69.2 | 281.4 | | schematic, `make capture`, runs `capture_CORNER` |
 | Worst slack of the serializer / data mux with sixteen serializers, ps | 30.9 / 76.9 | 42.0 / 88.5 | 24.5 / 56.0 | | schematic, `make tx-timing`, runs `tx_timing_CORNER` |
+| Crossed corners (ss -40 C 1.14 V, ff 105 C 1.14 V, tt and ss and ff with the other passives): figures out of their limits | none of 12 held figures at any of the six | | | project rows, capture and TX slack above 0, no TX bit error | schematic blocks with the extracted receiver, `make crossed`, run `crossed`, table in `doc/bench_results.rst` |
 | Channel loss at 1 GHz, trace alone, dB | 3.004 | | | 3.0 within 0.1 | schematic channel, `make channel`, run `channel_typical` |
 | RX pad pulse peak / half-height width, mV / ps | 218.7 / 239.0 | 212.6 / 276.3 | 219.5 / 206.7 | | schematic, `make channel`, runs `channel_CORNER` |
 | Wrong-polarity noise at the RX pad, neighbours on real drivers, mV | 12.9 | 15.4 | 14.8 | | schematic, `make channel`, runs `channel_CORNER` |
@@ -55,9 +58,9 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 
 The model's margin is the width of the 1e-12 bathtub of the worst of the sixteen bits at the trained code, from the deterministic jitter of about 24,000 decisions per bit with random jitter off, convolved with a Gaussian of 4.24 ps rms (3 ps rms on the clock and 3 ps rms on the data, as the specification assumes), less the sampler's measured aperture. It is an estimate: no error rate of 1e-12 was simulated. The lane compares 128 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient. CPU seconds depend on the machine's load.
 
-CI time: the last `.ci/run` on a clean clone of commit 352f5f4 with an empty HOME on this machine (8 cores, no other load) took 1,702 s, against the 30-minute target; the run before it, of 3c4b2aa, took 1,521 s with the same figures, so the margin to the target depends on the machine's speed on the day. The environment, model and layout builds came first, then the tests ran beside both sign-off runs at a lower priority (423 passed, 1,337 s). The receiver's configuration (DRC, LVS, extraction and 30 mismatch samples at slow) ran beside the lane's block runs at a lower priority, and the lane's three faults took 423 s at the end. The lane's transistor decks, the longest runs, started about 300 s into sign-off, after the block runs, whose delay table runs in four parts side by side, and the prerun beside them.
+CI time: the last `.ci/run` on a clean clone of commit 336ac76 with an empty HOME on this machine (8 cores, no other load) took 1,402 s, against the 30-minute target. The environment, model and layout builds came first, then the tests ran beside both sign-off runs at a lower priority (481 passed, 1,195 s). The receiver's configuration (DRC, LVS, extraction and three rows of 30 mismatch samples, at slow, at slow and -40 C, and at fast, 1.14 V and 105 C) ran beside the lane's block runs at a lower priority, its rows in 831 s, and the lane's three faults took 326 s at the end. The lane's rows took 1,034 s, the transistor decks the longest of them.
 
-Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. The lane's verdict is OPEN: the part not yet built, the logic's OpenROAD flow, is listed with its rows and reason in `signoff/pending`, which CI prints. The drawn receiver's own configuration, `signoff/rx.toml`, passes: no DRC error in the kit's KLayout deck, an LVS match of its 15 devices, and its sensitivity row on the extracted netlist.
+Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. The lane's verdict is OPEN: the part not yet built, the logic's OpenROAD flow, is listed with its rows and reason in `signoff/pending`, which CI prints. The drawn receiver's own configuration, `signoff/rx.toml`, passes: no DRC error in the kit's KLayout deck, an LVS match of its 15 devices, and its three rows on the extracted netlist (the sensitivity at slow and at slow and -40 C, and the immunity at fast, 1.14 V and 105 C).
 
 ## Blocks
 

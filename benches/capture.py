@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from pulselane import measure, spice  # noqa: E402
+from pulselane import lane, measure, spice  # noqa: E402
 
 CELLS = ["clock_buffer", "sampler", "rx_clock_divider", "deserializer_2to8"]
 RESET_RELEASE = 3.3e-9
@@ -161,13 +161,9 @@ def main():
     # under sign-off the corner can be one that the locked table lacks, and its supply is read
     # from the environment with the header and cells
     folder = Path(arguments.out).resolve()
-    given = spice.environment_files()
-    if given:
-        header, netlist = given
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        vdd = spice.corners()[arguments.corner]["vdd"]
-        header, netlist = spice.corner_files(folder, arguments.corner, CELLS)
+    os.environ.setdefault("SIGNOFF_CORNER", arguments.corner)
+    vdd = lane.corner_from_environment().vdd
+    header, netlist = spice.environment_files() or spice.corner_files(folder, arguments.corner, CELLS)
 
     vectors = " ".join(expression for _, expression in PROBES)
     deck = DECK.format(corner=arguments.corner, header=header, netlist=netlist,

@@ -274,13 +274,9 @@ def main():
 
     # under sign-off the corner can be one that the locked table lacks
     folder = Path(arguments.out).resolve()
-    given = spice.environment_files()
-    if given:
-        header, netlist = given
-        vdd_tx = float(os.environ["SIGNOFF_VDD_TX"])
-    else:
-        vdd_tx = spice.corners()[arguments.corner]["params"]["vdd_tx"]
-        header, netlist = spice.corner_files(folder, arguments.corner, CELLS)
+    os.environ.setdefault("SIGNOFF_CORNER", arguments.corner)
+    vdd_tx = lane.corner_from_environment().vdd_tx
+    header, netlist = spice.environment_files() or spice.corner_files(folder, arguments.corner, CELLS)
     loads = slice_loads()
     bits = prbs.prbs7(WORDS * lane.WORD_BITS, lane.VICTIM_SEED)
 

@@ -18,7 +18,7 @@ APB (tx port)                                                                   
 
 ## Results
 
-The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datasheet.rst`), and sign-off simulates its extracted netlist, with the wiring capacitance that Magic extracts, in the data path and in the clock path. The other blocks are the schematic subcircuits in `blocks/` with their estimated wire loads. Figures marked "extracted receiver" come from such a deck; the model figures come from the link model, parameterised at each corner by the blocks' own runs on the same netlists. The sign-off figures come from one `signoff run signoff/lane.toml` and one `signoff run signoff/rx.toml` of commit 336ac76, run by `.ci/run` on a clean clone and named below as the run `signoff`; later commits changed documents only. Figures marked "schematic" without a receiver come from the make targets named beside them, with more detail in `doc/bench_results.rst`, which says where a run came before a change of its blocks.
+The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datasheet.rst`), and sign-off simulates its extracted netlist, with the wiring capacitance that Magic extracts, in the data path and in the clock path. The other blocks are the schematic subcircuits in `blocks/` with their estimated wire loads. Figures marked "extracted receiver" come from such a deck; the model figures come from the link model, parameterised at each corner by the blocks' own runs on the same netlists. The sign-off figures come from one `signoff run signoff/lane.toml` and one `signoff run signoff/rx.toml` of commit 171da47, run by `.ci/run` on a clean clone and named below as the run `signoff`; later commits changed documents only. Figures marked "schematic" without a receiver come from the make targets named beside them, with more detail in `doc/bench_results.rst`, which says where a run came before a change of its blocks.
 
 | Figure | Typical | Slow | Fast | Limit | Origin, run |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 | Model eye against the transistor eye on the same pattern, % | 0.87 | 2.01 | 0.39 | at most 20 | model and extracted receiver, signoff, bench `lane` |
 | Model latch-output edges against the transistors', mean absolute error, ps | 6.09 | 7.82 | 5.03 | at most 15 (project row `edge_timing`) | model and extracted receiver, signoff, bench `lane` |
 | Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset | 0, 99, 1, 0 | | | 0, at least 3, 1, 0 | logic and model, signoff, bench `logic` |
-| ngspice time points / CPU seconds per simulated bit, transistor lane | 94.5 / 3.71 | 75.4 / 3.04 | 119.3 / 4.62 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated |
+| ngspice time points / CPU seconds per simulated bit, transistor lane | 94.5 / 4.29 | 75.4 / 3.51 | 119.3 / 5.29 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated |
 | Model CPU seconds per simulated bit | 2.1e-6 | 2.2e-6 | 2.1e-6 | | model, signoff, bench `model` |
 | Trained margin with the clock receiver at the widest set-reset split of either sign among 30 samples, UI | | 0.750 and 0.731 | | at least 0.3 | model on the schematic receiver before its loads were narrowed and the TX divider resized, `make review-clock-receiver`, run `review_clock_receiver` |
 | Trained margin with the forwarded clock moved 0 to 450 ps against the data, UI | | | 0.791 to 0.805 | at least 0.3 | model on the schematic receiver before its loads were narrowed and the TX divider resized, `make review-skew`, run `review_skew` |
@@ -58,7 +58,7 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 
 The model's margin is the width of the 1e-12 bathtub of the worst of the sixteen bits at the trained code, from the deterministic jitter of about 24,000 decisions per bit with random jitter off, convolved with a Gaussian of 4.24 ps rms (3 ps rms on the clock and 3 ps rms on the data, as the specification assumes), less the sampler's measured aperture. It is an estimate: no error rate of 1e-12 was simulated. The lane compares 128 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient. CPU seconds depend on the machine's load.
 
-CI time: the last `.ci/run` on a clean clone of commit 336ac76 with an empty HOME on this machine (8 cores, no other load) took 1,402 s, against the 30-minute target. The environment, model and layout builds came first, then the tests ran beside both sign-off runs at a lower priority (481 passed, 1,195 s). The receiver's configuration (DRC, LVS, extraction and three rows of 30 mismatch samples, at slow, at slow and -40 C, and at fast, 1.14 V and 105 C) ran beside the lane's block runs at a lower priority, its rows in 831 s, and the lane's three faults took 326 s at the end. The lane's rows took 1,034 s, the transistor decks the longest of them.
+CI time: the last `.ci/run` on a clean clone of commit 171da47 with an empty HOME on this machine (8 cores, no other load) took 1,630 s, against the 30-minute target; the run before it, of 336ac76, took 1,402 s with the same figures, so the margin to the target depends on the machine's speed on the day. The environment, model and layout builds came first, then the tests ran beside both sign-off runs at a lower priority (481 passed, 1,449 s). The receiver's configuration (DRC, LVS, extraction and three rows of 30 mismatch samples, at slow, at slow and -40 C, and at fast, 1.14 V and 105 C) ran beside the lane's block runs at a lower priority, its rows in 960 s, and the lane's three faults took 382 s at the end. The lane's rows took 1,198 s, the transistor decks the longest of them.
 
 Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. The lane's verdict is OPEN: the part not yet built, the logic's OpenROAD flow, is listed with its rows and reason in `signoff/pending`, which CI prints. The drawn receiver's own configuration, `signoff/rx.toml`, passes: no DRC error in the kit's KLayout deck, an LVS match of its 15 devices, and its three rows on the extracted netlist (the sensitivity at slow and at slow and -40 C, and the immunity at fast, 1.14 V and 105 C).
 

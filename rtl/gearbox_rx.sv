@@ -1,12 +1,12 @@
 `default_nettype none
 
-// 8:16 for one bit; the first byte is kept on the edge where logic_clock
-// rises and the pair is loaded on the next edge, where it falls, so the
-// logic clock samples a word launched half a logic period earlier
+// 8:16 for one bit; phase is high in the word clocks where logic_clock is,
+// so the first byte is kept where logic_clock rises and the pair loaded
+// where it falls, half a logic period before the logic samples it
 module gearbox_rx (
   input  wire logic        word_clock,
   input  wire logic        reset_n,
-  input  wire logic        logic_clock,
+  input  wire logic        phase,
   input  wire logic [7:0]  byte_in,
   output logic      [15:0] word
 );
@@ -17,7 +17,7 @@ module gearbox_rx (
     if (!reset_n) begin
       first <= '0;
       word  <= '0;
-    end else if (logic_clock) begin
+    end else if (phase) begin
       word <= {byte_in, first};
     end else begin
       first <= byte_in;

@@ -1,12 +1,12 @@
 `default_nettype none
 
-// 16:8 for one bit; the byte register loads only on the word_clock edges
-// where logic_clock falls, so it never samples the logic word on the edge
-// that launches it
+// 16:8 for one bit; phase is high in the word clocks where logic_clock is,
+// so the pair loads where logic_clock falls and never on the edge that
+// launches the logic word
 module gearbox_tx (
   input  wire logic        word_clock,
   input  wire logic        reset_n,
-  input  wire logic        logic_clock,
+  input  wire logic        phase,
   input  wire logic [15:0] word,
   output logic      [7:0]  byte_out
 );
@@ -17,7 +17,7 @@ module gearbox_tx (
     if (!reset_n) begin
       high     <= '0;
       byte_out <= '0;
-    end else if (logic_clock) begin
+    end else if (phase) begin
       byte_out <= word[7:0];
       high     <= word[15:8];
     end else begin

@@ -30,11 +30,17 @@ module rx_top (
     .q       (word_reset_n)
   );
 
+  // the gearboxes read their own copy of the divider's state, so the logic
+  // clock drives clock pins only
+  logic phase;
+
   always_ff @(posedge word_clock or negedge word_reset_n) begin
     if (!word_reset_n) begin
       logic_clock <= 1'b0;
+      phase       <= 1'b0;
     end else begin
       logic_clock <= ~logic_clock;
+      phase       <= ~phase;
     end
   end
 
@@ -61,7 +67,7 @@ module rx_top (
     gearbox_rx gearbox (
       .word_clock  (word_clock),
       .reset_n     (word_reset_n),
-      .logic_clock (logic_clock),
+      .phase       (phase),
       .byte_in     (deserializer_word[8*lane +: 8]),
       .word        (word[16*lane +: 16])
     );

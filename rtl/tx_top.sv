@@ -31,11 +31,17 @@ module tx_top (
     .q       (word_reset_n)
   );
 
+  // the gearboxes read their own copy of the divider's state, so the logic
+  // clock drives clock pins only
+  logic phase;
+
   always_ff @(posedge word_clock or negedge word_reset_n) begin
     if (!word_reset_n) begin
       logic_clock <= 1'b0;
+      phase       <= 1'b0;
     end else begin
       logic_clock <= ~logic_clock;
+      phase       <= ~phase;
     end
   end
 
@@ -74,7 +80,7 @@ module tx_top (
     gearbox_tx gearbox (
       .word_clock  (word_clock),
       .reset_n     (word_reset_n),
-      .logic_clock (logic_clock),
+      .phase       (phase),
       .word        (word[16*lane +: 16]),
       .byte_out    (serializer_word[8*lane +: 8])
     );

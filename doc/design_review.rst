@@ -300,3 +300,63 @@ The slice was read again once the pulse receiver was drawn and extracted in both
      - high
      - Diode loads at about a tenth of the input width raise the input stage's gain and lower the whole threshold window, and a 6 um set pmos balances the polarities at fast. The replica's loads follow. Redrawn, with DRC clean and LVS matched.
      - The locked row ``rx_sensitivity_cold`` in ``signoff/rx.toml`` (30 samples on the extracted receiver) and the project row ``rx_immunity_hot`` there, which holds the weaker threshold at ff, 1.14 V and 105 C. ``rx_sensitivity`` and ``rx_immunity`` stand as before. ``make crossed`` runs every block's shortest bench at six crossings (see the bench results).
+
+Review of the logic's repairs
+-----------------------------
+
+The plan for the slip window of 64 UI, the cross-bit check, the resets of one side, the training time and the smaller RX top was read against the specification alone before it was built, by working spreads of 0 to 47 UI at all sixteen divider start phases, single bit errors, the check's arithmetic and one-sided resets at each moment of a command's life through it. Every row below changed the plan. Cases that showed no fault: spreads 0 to 31 UI always align every bit to the same word, 32 UI never qualifies, larger spreads either never qualify or qualify on the alias 64 UI away, which the check catches; 59,616 runs with one bit error each all ended aligned; no lasting deadlock in either crossing after a one-sided reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - ``RESET`` cleared at the next take. A TX core reset during traffic is hidden within a few crossings by the pattern's resend, and one between the slip search and the check leaves every bit 8 UI off (the check compares bits only with each other). An RX core reset between the slip search and the check zeroes every slip, and ``CHECK`` clears ``RESET`` and passes.
+     - high
+     - ``RESET`` is sticky on both dies: on the RX cleared only by a sweep without ``CONTINUE``, on the TX only by a pattern write with ``CLEAR_RESET``. The training code reads both after the check and trains again if either is set.
+     - Logic cases ``rx_core_reset_between_steps`` and ``tx_core_reset_during_traffic``.
+   * - G2
+     - A reset of the TX APB side alone during traffic puts PRBS7 on the line, through the resend and through a take of the pattern crossing's reset hold, with no ``RESET`` on either die.
+     - high
+     - After its reset the APB side takes the written pattern from the first return, the resend runs only when a return carries ``RESET``, and the crossing's hold resets to code 3, which the core ignores.
+     - Logic case ``tx_apb_reset_during_traffic``.
+   * - G3
+     - The cross-bit check's reference, loaded once and advanced 24 steps a clock for 64 clocks, slips one step a round (16 x 8 = 128, one more than the period of 127), so every clean training fails on the lowest bit, and a bit early by 1 to 3 UI is missed. Started at bit 0's slot, a dead bit 0 flags every live bit.
+     - medium
+     - The reference is loaded in every round when the visit reaches the lowest live bit, advanced through bit 15 only, and compared with the live bits above it.
+     - Logic cases ``check_clean_dead_bit_0``, ``check_skew_one_ui`` and ``check_skew_one_word``.
+   * - G4
+     - With no copy of the command fields in the core, an RX APB reset during a sweep changes the live mask under it: a bit left out comes back, and a wrong code is chosen with ``DONE`` and no flag. A time-out register lowered under a running count can stop it from firing.
+     - medium
+     - The core copies the fields when it takes a valid command, and the APB registers are the crossing's only other copy, refused to writes while ``PENDING``.
+     - Logic case ``rx_apb_reset_during_sweep``.
+   * - G5
+     - ``PENDING`` counted its two status bundles from the command write. With an APB clock faster than 125 MHz it cleared on a bundle sent before the take, showing ``BUSY`` clear while the sweep ran (28 to 241 of 918 modelled runs at 3 to 7.5 ns).
+     - medium
+     - The two bundles are counted from the clock in which the command crossing turns idle.
+     - Logic case ``pending_fast_apb_clock``.
+   * - G6
+     - The training code selected traffic straight after ``CHECK`` without waiting for its end. With all-zero traffic a bit four words late differed only in the first round and went unreported.
+     - medium
+     - The check starts once the TX reports PRBS7 in use, traffic waits for the check's end, and an all-zero checker state counts as a difference.
+     - Training-code case with a bit 40 UI late (``PL_ERROR_SKEW``).
+   * - G7
+     - With command fields refused while ``BUSY``, ``ABORT`` could never reach a running phase.
+     - low
+     - Writes are refused only while ``PENDING``, so a command or ``ABORT`` reaches a running phase as before.
+     - Logic case ``abort_during_sweep``.
+   * - G8
+     - An RX core reset zeroes the training count, and a retry with ``CONTINUE`` never restarts it. A training with one retraining sweep exceeds 50,000 clocks at windows above 363.
+     - low
+     - After ``RESET`` the training code starts again without ``CONTINUE``. The budget of a retraining is stated in the training code's documentation, and ``RX_WINDOW`` keeps its cap of 512.
+     - Logic case ``training_time_with_dead_bit``.
+   * - G9
+     - A bit whose passing codes do not overlap the others' empties the AND map while its own flag reads passed, so the sweep names no bit.
+     - low
+     - None in the logic: a shared clock cannot serve such a bit, and a first and last passing code for each bit would cost 192 flops. The training code reports ``PL_ERROR_SWEEP_FAILURE``, and the client trains subsets of the live mask to find the bit.
+     - The training code's documentation.

@@ -13,13 +13,18 @@ export PIP_NO_CACHE_DIR := 1
 
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 
+# wall and CPU time of each stage of make check, whole process trees, in build/stages
+STAGES := build/stages
+STAGE = $(BASE_PYTHON) -m pulselane.stagetime --out $(STAGES) --name
+
 .PHONY: check test signoff signoff-lane signoff-rx layout layout-plot lane channel termination aperture capture tx-timing model-parameters lane-reset-shift plots venv clean model \
   review-clock-receiver review-skew crossed
 
 # the environment and the model's two builds go side by side, then the tests run beside
 # sign-off, whose lane benches leave cores idle in their last minutes
 check:
-	$(MAKE) --no-print-directory -j4 venv model layout
+	rm -rf $(STAGES)
+	$(STAGE) build -- $(MAKE) --no-print-directory -j4 venv model layout
 	$(MAKE) --no-print-directory -j3 --output-sync=target test signoff
 
 venv: $(STAMP)
@@ -33,17 +38,17 @@ $(STAMP): requirements.txt
 
 # beside sign-off the tests give way to the lane bench's block runs
 test: $(STAMP) model
-	nice -n 10 $(PYTHON) -m pytest -q tests
+	$(STAGE) test -- nice -n 10 $(PYTHON) -m pytest -q tests
 
 signoff: signoff-lane signoff-rx
 
 signoff-lane: $(STAMP) model layout
-	signoff run signoff/lane.toml
+	$(STAGE) signoff-lane -- signoff run signoff/lane.toml
 	$(PYTHON) tests/check_lane_deck.py build/signoff/lane
 
 # the receiver's own configuration gives way to the lane's block runs
 signoff-rx: layout
-	nice -n 5 signoff run signoff/rx.toml
+	$(STAGE) signoff-rx -- nice -n 5 signoff run signoff/rx.toml
 
 # drawn blocks, written by their klayout.db scripts with the kit's PCells
 PDK_ROOT ?= /opt/pdk

@@ -25,7 +25,8 @@ void pl_default_config(pl_config *config)
     config->slip_timeout = PL_SLIP_TIMEOUT_DEFAULT;
     config->watchdog_limit = PL_WATCHDOG_LIMIT_DEFAULT;
     config->pattern_polls = 1000u;
-    config->command_polls = 1000u;
+    /* a read takes at least two APB clocks, so the watchdog ends a wait on a dead clock first */
+    config->command_polls = 10000u;
     /* one poll is at least one APB transaction, so these only bound a hung bus */
     config->sweep_polls = 1000000u;
     config->slip_polls = 100000u;
@@ -46,34 +47,39 @@ const char *pl_status_name(pl_status status)
     case PL_ERROR_SLIP_TIMEOUT: return "slip-search time-out";
     case PL_ERROR_WATCHDOG: return "RX watchdog";
     case PL_ERROR_POLL_TIMEOUT: return "poll count ran out";
-    case PL_ERROR_BUS: return "command refused";
+    case PL_ERROR_BUS: return "pattern in use differs from the pattern written";
+    case PL_ERROR_SKEW: return "bits skewed against each other after the slip search";
+    case PL_ERROR_SPREAD: return "bit spread beyond the slip window";
+    case PL_ERROR_RESET: return "a die was reset during every training";
     }
     return "unknown";
 }
 
-pl_status pl_set_pattern(const pl_bus *bus, uint32_t pattern, uint32_t polls)
+static pl_status wait_pattern(const pl_bus *bus, uint32_t polls)
 {
     uint32_t poll;
 
-    if (bus == NULL || pattern > PL_PATTERN_ALIGNMENT) {
-        return PL_ERROR_ARGUMENT;
-    }
     for (poll = 0; poll < polls; poll++) {
         if ((bus->read(bus->context, PL_PORT_TX, PL_TX_STATUS) & PL_TX_STATUS_PENDING) == 0u) {
-            break;
+            return PL_OK;
         }
     }
-    if (poll == polls) {
-        return PL_ERROR_POLL_TIMEOUT;
+    return PL_ERROR_POLL_TIMEOUT;
+}
+
+/* TX_PATTERN reads the pattern in use, which matches the written one once PENDING is clear */
+static pl_status set_pattern(const pl_bus *bus, uint32_t pattern, int clear_reset, uint32_t polls)
+{
+    pl_status outcome;
+
+    outcome = wait_pattern(bus, polls);
+    if (outcome != PL_OK) {
+        return outcome;
     }
-    bus->write(bus->context, PL_PORT_TX, PL_TX_PATTERN, pattern);
-    for (poll = 0; poll < polls; poll++) {
-        if ((bus->read(bus->context, PL_PORT_TX, PL_TX_STATUS) & PL_TX_STATUS_PENDING) == 0u) {
-            break;
-        }
-    }
-    if (poll == polls) {
-        return PL_ERROR_POLL_TIMEOUT;
+    bus->write(bus->context, PL_PORT_TX, PL_TX_PATTERN, pattern | (clear_reset ? PL_PATTERN_CLEAR_RESET : 0u));
+    outcome = wait_pattern(bus, polls);
+    if (outcome != PL_OK) {
+        return outcome;
     }
     if ((bus->read(bus->context, PL_PORT_TX, PL_TX_PATTERN) & PL_PATTERN_MASK) != pattern) {
         return PL_ERROR_BUS;
@@ -81,7 +87,15 @@ pl_status pl_set_pattern(const pl_bus *bus, uint32_t pattern, uint32_t polls)
     return PL_OK;
 }
 
-/* waits until no command is pending; a refused write is seen as a still-pending status */
+pl_status pl_set_pattern(const pl_bus *bus, uint32_t pattern, uint32_t polls)
+{
+    if (bus == NULL || pattern > PL_PATTERN_ALIGNMENT) {
+        return PL_ERROR_ARGUMENT;
+    }
+    return set_pattern(bus, pattern, 0, polls);
+}
+
+/* waits until no command is pending; the command fields can be written then */
 static pl_status wait_taken(const pl_bus *bus, uint32_t polls, uint32_t *status)
 {
     uint32_t poll;
@@ -122,11 +136,25 @@ static pl_status run_command(const pl_bus *bus, uint32_t command, uint32_t comma
     return PL_ERROR_POLL_TIMEOUT;
 }
 
+/* the training-clock count runs until the check ends, so a training given up stops it */
+static pl_status give_up(const pl_bus *bus, const pl_config *config, pl_result *result, pl_status outcome)
+{
+    uint32_t status = 0;
+
+    if (outcome != PL_ERROR_WATCHDOG && outcome != PL_ERROR_POLL_TIMEOUT) {
+        (void)run_command(bus, PL_COMMAND_ABORT, config->command_polls, config->command_polls, &status,
+                          &result->polls);
+    }
+    return outcome;
+}
+
+/* PL_OK with RESET in the status means that the training must start again */
 static pl_status sweep(const pl_bus *bus, const pl_config *config, pl_result *result)
 {
     uint32_t status = 0;
     uint32_t dead;
     uint32_t attempt;
+    uint32_t command = PL_COMMAND_SWEEP;
     pl_status outcome;
 
     for (attempt = 0; attempt <= config->retrains; attempt++) {
@@ -135,10 +163,10 @@ static pl_status sweep(const pl_bus *bus, const pl_config *config, pl_result *re
         }
         rx_write(bus, PL_RX_LIVE, result->live_mask);
         result->attempts++;
-        outcome = run_command(bus, PL_COMMAND_SWEEP, config->command_polls, config->sweep_polls,
-                              &status, &result->polls);
+        outcome = run_command(bus, command, config->command_polls, config->sweep_polls, &status,
+                              &result->polls);
         result->status = status;
-        if (outcome != PL_OK) {
+        if (outcome != PL_OK || (status & PL_STATUS_RESET) != 0u) {
             return outcome;
         }
         if ((status & PL_STATUS_TIMEOUT) != 0u) {
@@ -155,6 +183,7 @@ static pl_status sweep(const pl_bus *bus, const pl_config *config, pl_result *re
         }
         result->dead_mask |= dead;
         result->live_mask &= ~dead;
+        command = PL_COMMAND_SWEEP | PL_COMMAND_CONTINUE;
     }
     return PL_ERROR_SWEEP_FAILURE;
 }
@@ -174,11 +203,14 @@ static pl_status slip_search(const pl_bus *bus, const pl_config *config, pl_resu
         outcome = run_command(bus, PL_COMMAND_SLIP_SEARCH, config->command_polls, config->slip_polls,
                               &status, &result->polls);
         result->status = status;
-        if (outcome != PL_OK) {
+        if (outcome != PL_OK || (status & PL_STATUS_RESET) != 0u) {
             return outcome;
         }
         if ((status & PL_STATUS_DONE) != 0u) {
             return PL_OK;
+        }
+        if ((status & PL_STATUS_SPREAD) != 0u) {
+            return PL_ERROR_SPREAD;
         }
         if ((status & PL_STATUS_TIMEOUT) == 0u) {
             return PL_ERROR_NO_LIVE_BIT;
@@ -193,6 +225,29 @@ static pl_status slip_search(const pl_bus *bus, const pl_config *config, pl_resu
         result->live_mask &= ~dead;
     }
     return PL_ERROR_SLIP_TIMEOUT;
+}
+
+/* the check needs PRBS7 in use at the TX; traffic waits for its end */
+static pl_status check(const pl_bus *bus, const pl_config *config, pl_result *result)
+{
+    uint32_t status = 0;
+    pl_status outcome;
+
+    outcome = set_pattern(bus, PL_PATTERN_PRBS7, 0, config->pattern_polls);
+    if (outcome != PL_OK) {
+        return outcome;
+    }
+    outcome = run_command(bus, PL_COMMAND_CHECK, config->command_polls, config->command_polls, &status,
+                          &result->polls);
+    result->status = status;
+    if (outcome != PL_OK || (status & PL_STATUS_RESET) != 0u) {
+        return outcome;
+    }
+    if ((status & PL_STATUS_SKEW) != 0u) {
+        result->skew_mask = rx_read(bus, PL_RX_SKEW) & PL_SKEW_MASK;
+        return PL_ERROR_SKEW;
+    }
+    return PL_OK;
 }
 
 static void read_results(const pl_bus *bus, const pl_config *config, pl_result *result)
@@ -215,17 +270,9 @@ static void read_results(const pl_bus *bus, const pl_config *config, pl_result *
     }
 }
 
-pl_status pl_train(const pl_bus *bus, const pl_config *config, pl_result *result)
+static void clear_result(const pl_config *config, pl_result *result)
 {
-    pl_status outcome;
     uint32_t bit;
-
-    if (bus == NULL || bus->read == NULL || bus->write == NULL || config == NULL || result == NULL
-        || config->window == 0u || config->window > PL_WINDOW_MAX
-        || config->watchdog_limit == 0u || config->watchdog_limit > PL_WATCHDOG_LIMIT_MASK
-        || config->retrains > PL_RETRAINS_MAX) {
-        return PL_ERROR_ARGUMENT;
-    }
 
     result->status = 0;
     result->code = 0;
@@ -236,10 +283,86 @@ pl_status pl_train(const pl_bus *bus, const pl_config *config, pl_result *result
     result->dead_mask = 0;
     result->live_mask = config->live_mask & PL_LIVE_MASK;
     result->training_clocks = 0;
+    result->skew_mask = 0;
     result->pass_map_low = 0;
     result->pass_map_high = 0;
     result->estimated = 0;
+}
+
+/* one training from the sweep; PL_OK with a RESET bit set on either die means start again */
+static pl_status train_once(const pl_bus *bus, const pl_config *config, pl_result *result, int *was_reset)
+{
+    uint32_t status = 0;
+    pl_status outcome;
+
+    *was_reset = 0;
+    outcome = wait_taken(bus, config->command_polls, &status);
+    if (outcome != PL_OK) {
+        return outcome;
+    }
+    rx_write(bus, PL_RX_WINDOW, config->window);
+    rx_write(bus, PL_RX_SWEEP_TIMEOUT, config->sweep_timeout);
+    rx_write(bus, PL_RX_SLIP_TIMEOUT, config->slip_timeout);
+
+    /* sweep on PRBS7; the first pattern write clears the TX reset flag */
+    outcome = set_pattern(bus, PL_PATTERN_PRBS7, 1, config->pattern_polls);
+    if (outcome != PL_OK) {
+        return outcome;
+    }
+    outcome = sweep(bus, config, result);
+    if (outcome != PL_OK) {
+        return give_up(bus, config, result, outcome);
+    }
+    if ((result->status & PL_STATUS_RESET) != 0u) {
+        *was_reset = 1;
+        return PL_OK;
+    }
+    result->estimated = (result->status & PL_STATUS_ESTIMATED) != 0u;
+
+    /* slip search on the alignment pattern */
+    outcome = set_pattern(bus, PL_PATTERN_ALIGNMENT, 0, config->pattern_polls);
+    if (outcome != PL_OK) {
+        return give_up(bus, config, result, outcome);
+    }
+    outcome = slip_search(bus, config, result);
+    if (outcome != PL_OK) {
+        return give_up(bus, config, result, outcome);
+    }
+    if ((result->status & PL_STATUS_RESET) != 0u) {
+        *was_reset = 1;
+        return PL_OK;
+    }
+
+    /* cross-bit check on PRBS7, then both reset flags */
+    outcome = check(bus, config, result);
+    if (outcome != PL_OK) {
+        return give_up(bus, config, result, outcome);
+    }
+    if ((result->status & PL_STATUS_RESET) != 0u
+        || (bus->read(bus->context, PL_PORT_TX, PL_TX_STATUS) & PL_TX_STATUS_RESET) != 0u) {
+        *was_reset = 1;
+        return PL_OK;
+    }
+    read_results(bus, config, result);
+    return PL_OK;
+}
+
+pl_status pl_train(const pl_bus *bus, const pl_config *config, pl_result *result)
+{
+    pl_status outcome;
+    uint32_t training;
+    int was_reset = 0;
+
+    if (bus == NULL || bus->read == NULL || bus->write == NULL || config == NULL || result == NULL
+        || config->window == 0u || config->window > PL_WINDOW_MAX
+        || config->watchdog_limit == 0u || config->watchdog_limit > PL_WATCHDOG_LIMIT_MASK
+        || config->retrains > PL_RETRAINS_MAX) {
+        return PL_ERROR_ARGUMENT;
+    }
+
+    clear_result(config, result);
     result->attempts = 0;
+    result->trainings = 0;
     result->polls = 0;
 
     if (bus->read(bus->context, PL_PORT_TX, PL_TX_ID) != PL_TX_ID_VALUE
@@ -250,36 +373,26 @@ pl_status pl_train(const pl_bus *bus, const pl_config *config, pl_result *result
         return PL_ERROR_NO_LIVE_BIT;
     }
 
-    rx_write(bus, PL_RX_WINDOW, config->window);
-    rx_write(bus, PL_RX_SWEEP_TIMEOUT, config->sweep_timeout);
-    rx_write(bus, PL_RX_SLIP_TIMEOUT, config->slip_timeout);
+    /* the watchdog limit is no command field, so it is taken even while a command is pending */
     rx_write(bus, PL_RX_WATCHDOG_LIMIT, config->watchdog_limit);
 
-    /* sweep on PRBS7 */
-    outcome = pl_set_pattern(bus, PL_PATTERN_PRBS7, config->pattern_polls);
-    if (outcome != PL_OK) {
-        return outcome;
+    for (training = 0; training <= config->retrains; training++) {
+        clear_result(config, result);
+        result->trainings++;
+        outcome = train_once(bus, config, result, &was_reset);
+        if (outcome != PL_OK) {
+            return outcome;
+        }
+        if (!was_reset) {
+            break;
+        }
     }
-    outcome = sweep(bus, config, result);
-    if (outcome != PL_OK) {
-        return outcome;
-    }
-    result->estimated = (result->status & PL_STATUS_ESTIMATED) != 0u;
-
-    /* slip search on the alignment pattern */
-    outcome = pl_set_pattern(bus, PL_PATTERN_ALIGNMENT, config->pattern_polls);
-    if (outcome != PL_OK) {
-        return outcome;
-    }
-    outcome = slip_search(bus, config, result);
-    if (outcome != PL_OK) {
-        return outcome;
+    if (was_reset) {
+        return give_up(bus, config, result, PL_ERROR_RESET);
     }
 
-    read_results(bus, config, result);
-
-    outcome = pl_set_pattern(bus, config->leave_pattern_prbs7 ? PL_PATTERN_PRBS7 : PL_PATTERN_TRAFFIC,
-                             config->pattern_polls);
+    outcome = set_pattern(bus, config->leave_pattern_prbs7 ? PL_PATTERN_PRBS7 : PL_PATTERN_TRAFFIC, 0,
+                          config->pattern_polls);
     if (outcome != PL_OK) {
         return outcome;
     }

@@ -24,8 +24,10 @@ enum { PL_PORT_TX = 0, PL_PORT_RX = 1 };
 #define PL_PATTERN_TRAFFIC       0x0u
 #define PL_PATTERN_PRBS7         0x1u
 #define PL_PATTERN_ALIGNMENT     0x2u
+#define PL_PATTERN_CLEAR_RESET   0x4u
 
 #define PL_TX_STATUS_PENDING     0x1u
+#define PL_TX_STATUS_RESET       0x2u
 
 /* rx_top registers */
 #define PL_RX_ID                 0x000u
@@ -42,6 +44,7 @@ enum { PL_PORT_TX = 0, PL_PORT_RX = 1 };
 #define PL_RX_PASS_MAP_LOW       0x02Cu
 #define PL_RX_PASS_MAP_HIGH      0x030u
 #define PL_RX_TRAINING_CLOCKS    0x034u
+#define PL_RX_SKEW               0x038u
 #define PL_RX_SLIP(bit)          (0x040u + 4u * (uint32_t)(bit))
 #define PL_RX_ERRORS(bit)        (0x080u + 4u * (uint32_t)(bit))
 
@@ -55,6 +58,8 @@ enum { PL_PORT_TX = 0, PL_PORT_RX = 1 };
 #define PL_COMMAND_SNAPSHOT      0x4u
 #define PL_COMMAND_CLEAR_ERRORS  0x5u
 #define PL_COMMAND_ABORT         0x6u
+#define PL_COMMAND_CHECK         0x7u
+#define PL_COMMAND_CONTINUE      0x8u
 
 /* PL_RX_STATUS */
 #define PL_STATUS_PENDING        (1u << 0)
@@ -65,6 +70,9 @@ enum { PL_PORT_TX = 0, PL_PORT_RX = 1 };
 #define PL_STATUS_TIMEOUT        (1u << 5)
 #define PL_STATUS_WATCHDOG       (1u << 6)
 #define PL_STATUS_ESTIMATED      (1u << 7)
+#define PL_STATUS_SPREAD         (1u << 8)
+#define PL_STATUS_SKEW           (1u << 9)
+#define PL_STATUS_RESET          (1u << 10)
 
 /* fields */
 #define PL_LIVE_MASK             0xFFFFu
@@ -81,7 +89,8 @@ enum { PL_PORT_TX = 0, PL_PORT_RX = 1 };
 #define PL_CODE_APPLIED_SHIFT    8u
 #define PL_DEAD_MASK             0xFFFFu
 #define PL_TRAINING_CLOCKS_MASK  0x1FFFFu
-#define PL_SLIP_MASK             0x1Fu
+#define PL_SLIP_MASK             0x3Fu
+#define PL_SKEW_MASK             0xFFFFu
 #define PL_ERRORS_MASK           0xFFFFu
 
 /* training code */
@@ -102,20 +111,23 @@ typedef enum pl_status {
     PL_ERROR_SLIP_TIMEOUT,   /* a live bit never showed its marker */
     PL_ERROR_WATCHDOG,       /* no progress on the RX side, e.g. a dead forwarded clock */
     PL_ERROR_POLL_TIMEOUT,   /* a poll count ran out */
-    PL_ERROR_BUS             /* a command was refused */
+    PL_ERROR_BUS,            /* the pattern in use is not the one written */
+    PL_ERROR_SKEW,           /* the cross-bit check found bits off the common word */
+    PL_ERROR_SPREAD,         /* the bits arrive more than 31 UI apart */
+    PL_ERROR_RESET           /* a die was reset during every training */
 } pl_status;
 
 typedef struct pl_config {
     uint16_t live_mask;          /* bits to train */
-    uint16_t window;             /* count window, word clocks, 1 to 512 */
-    uint16_t sweep_timeout;      /* word clocks */
-    uint16_t slip_timeout;       /* word clocks */
+    uint16_t window;             /* count window, logic clocks, 1 to 512 */
+    uint16_t sweep_timeout;      /* logic clocks */
+    uint16_t slip_timeout;       /* logic clocks */
     uint32_t watchdog_limit;     /* APB clocks */
     uint32_t pattern_polls;      /* polls for a TX pattern change */
-    uint32_t command_polls;      /* polls for a command to be taken */
+    uint32_t command_polls;      /* polls for a command to be taken, at least the watchdog limit */
     uint32_t sweep_polls;        /* polls for the sweep to end */
     uint32_t slip_polls;         /* polls for the slip search to end */
-    uint32_t retrains;           /* retrains leaving dead bits out */
+    uint32_t retrains;           /* retrains leaving dead bits out, and trainings after a reset */
     int leave_pattern_prbs7;     /* nonzero keeps the TX on PRBS7 at the end */
 } pl_config;
 
@@ -123,14 +135,16 @@ typedef struct pl_result {
     uint32_t status;             /* last PL_RX_STATUS */
     uint32_t code;               /* chosen delay code */
     uint32_t applied_code;       /* code at the delay line */
-    uint32_t slips[PL_BITS];     /* per-bit slip, UI */
+    uint32_t slips[PL_BITS];     /* per-bit slip, UI, 0 to 47 */
     uint32_t dead_mask;          /* bits left out or flagged */
     uint32_t live_mask;          /* bits trained */
-    uint32_t training_clocks;    /* word clocks from the sweep start until the slips were applied */
+    uint32_t training_clocks;    /* logic clocks from the first sweep to the end of the check */
+    uint32_t skew_mask;          /* bits that the cross-bit check found skewed */
     uint32_t pass_map_low;       /* AND of the live bits' pass maps, codes 0 to 31 */
     uint32_t pass_map_high;      /* codes 32 to 63 */
     uint32_t estimated;          /* nonzero when the code came from an end run */
     uint32_t attempts;           /* sweeps run */
+    uint32_t trainings;          /* trainings started, more than one after a reset */
     uint32_t polls;              /* status reads in all */
 } pl_result;
 

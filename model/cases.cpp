@@ -82,9 +82,10 @@ void case_two_dies(const Setup &setup)
             return true;
         };
         trained(link, setup, 0);
-        std::vector<uint32_t> expected = {PL_PATTERN_PRBS7, PL_PATTERN_ALIGNMENT, PL_PATTERN_TRAFFIC};
+        std::vector<uint32_t> expected = {PL_PATTERN_PRBS7, PL_PATTERN_ALIGNMENT, PL_PATTERN_PRBS7,
+                                          PL_PATTERN_TRAFFIC};
         require(patterns == expected, "firmware wrote " + std::to_string(patterns.size()) +
-                                          " tx patterns, not PRBS7, alignment and traffic");
+                                          " tx patterns, not PRBS7, alignment, PRBS7 and traffic");
         require((link.read(PL_PORT_TX, PL_TX_PATTERN) & PL_PATTERN_MASK) == PL_PATTERN_TRAFFIC,
                 "tx pattern register does not read traffic");
     }
@@ -240,7 +241,16 @@ void case_stuck_bit(const Setup &setup)
     options.stuck_bit = 5;
     options.stuck_level = 0;
     Link link(setup.parameters, options);
-    check_dead_read(link, trained(link, setup, 1u << 5), 1u << 5);
+    Training training = trained(link, setup, 1u << 5);
+    check_dead_read(link, training, 1u << 5);
+
+    // the dead bit costs a second sweep, and the training time holds both
+    const uint64_t sweep_clocks = 64 * (1 + 16 + PL_WINDOW_DEFAULT);
+    std::printf("  %llu training clocks against two sweeps of %llu\n", (unsigned long long)training.register_clocks,
+                (unsigned long long)sweep_clocks);
+    require(training.register_clocks > 2 * sweep_clocks,
+            "training time " + std::to_string(training.register_clocks) + " does not cover two sweeps of " +
+                std::to_string(sweep_clocks));
 }
 
 void case_dead_lane(const Setup &setup)

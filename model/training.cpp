@@ -109,21 +109,26 @@ Training train(Link &link, const pl_config *override_config)
                 training.statuses_seen |= access.value;
         }
 
-    // the model's own count of logic clocks, from the last sweep command to the status read that saw it end
+    // the model's own count of logic clocks, from the last sweep command without CONTINUE to the
+    // first status read after the check command that shows the check ended
     const Access *start = nullptr, *end = nullptr;
+    bool checking = false;
     uint64_t gap = 0;
     for (size_t index = 0; index < context.accesses.size(); ++index) {
         const Access &access = context.accesses[index];
         if (access.port != PL_PORT_RX)
             continue;
-        if (access.write && access.address == PL_RX_CONTROL &&
-            (access.value & PL_COMMAND_MASK) == PL_COMMAND_SWEEP) {
+        uint32_t command = access.value & PL_COMMAND_MASK;
+        if (access.write && access.address == PL_RX_CONTROL && command == PL_COMMAND_SWEEP &&
+            !(access.value & PL_COMMAND_CONTINUE)) {
             start = &access;
             end = nullptr;
+            checking = false;
             gap = 0;
-        } else if (start && !end && !access.write && access.address == PL_RX_STATUS &&
-                   !(access.value & (PL_STATUS_PENDING | PL_STATUS_BUSY)) &&
-                   (access.value & (PL_STATUS_DONE | PL_STATUS_FAILURE | PL_STATUS_TIMEOUT | PL_STATUS_WATCHDOG))) {
+        } else if (start && !end && access.write && access.address == PL_RX_CONTROL) {
+            checking = command == PL_COMMAND_CHECK;
+        } else if (start && !end && checking && !access.write && access.address == PL_RX_STATUS &&
+                   !(access.value & (PL_STATUS_PENDING | PL_STATUS_BUSY))) {
             end = &access;
         }
         if (start && !end && index > 0)
@@ -142,11 +147,11 @@ Training train(Link &link, const pl_config *override_config)
 std::string status_text(uint32_t status_word)
 {
     static const char *names[] = {"pending", "busy", "sweep done", "done", "failure", "time-out", "watchdog",
-                                  "estimated centre"};
+                                  "estimated centre", "spread", "skew", "reset"};
     char text[32];
     std::snprintf(text, sizeof text, "0x%08x", status_word);
     std::string described = text;
-    for (int bit = 0; bit < 8; ++bit)
+    for (int bit = 0; bit < 11; ++bit)
         if (status_word >> bit & 1)
             described += std::string(" ") + names[bit];
     return described;

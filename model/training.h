@@ -13,7 +13,7 @@ struct Assumptions {
     uint64_t skew_seed = 1;
     uint64_t phase_seed = 1;
     double jitter_rms_ps = 3.0;
-    int skew_spread_ui = 10;
+    int skew_spread_ui = 31;
     double skew_fraction_ps = 15.0;
     double clock_skew_ps = 0;
     double clock_set_mv = 0;     // 0 for the parameter file's thresholds

@@ -7,7 +7,11 @@ module bundle_crossing #(
   parameter logic [WIDTH-1:0] RESET_VALUE = '0,
   // destination clocks to ignore a request after its reset, longer than the
   // synchroniser, so that a bundle loaded before a one-sided reset is not taken twice
-  parameter int              ARM_CLOCKS  = 0
+  parameter int              ARM_CLOCKS  = 0,
+  // with an external hold the source keeps source_data still from the load
+  // until the crossing is idle again, and the destination takes
+  // destination_data in the clock of the strobe; neither side keeps a copy
+  parameter bit              EXTERNAL_HOLD = 1'b0
 ) (
   input  wire logic             source_clock,
   input  wire logic             source_reset_n,
@@ -21,19 +25,16 @@ module bundle_crossing #(
   output logic                  destination_strobe
 );
 
-  logic [WIDTH-1:0] hold;
-  logic             request;
-  logic             request_synchronised;
-  logic             seen;
-  logic             seen_synchronised;
+  logic request;
+  logic request_synchronised;
+  logic seen;
+  logic seen_synchronised;
 
   // source side
   always_ff @(posedge source_clock or negedge source_reset_n) begin
     if (!source_reset_n) begin
-      hold    <= RESET_VALUE;
       request <= 1'b0;
     end else if (source_load && !source_busy) begin
-      hold    <= source_data;
       request <= ~request;
     end
   end
@@ -59,24 +60,46 @@ module bundle_crossing #(
 
   logic [ARM_WIDTH-1:0] arm_count;
   logic                 armed;
+  logic                 arrived;
 
-  assign armed = arm_count == ARM_WIDTH'(ARM_CLOCKS);
+  assign armed   = arm_count == ARM_WIDTH'(ARM_CLOCKS);
+  assign arrived = armed && request_synchronised != seen;
 
   always_ff @(posedge destination_clock or negedge destination_reset_n) begin
     if (!destination_reset_n) begin
-      arm_count          <= '0;
-      seen               <= 1'b0;
-      destination_data   <= RESET_VALUE;
-      destination_strobe <= 1'b0;
-    end else begin
-      destination_strobe <= 1'b0;
-      if (!armed) begin
-        arm_count <= arm_count + 1'b1;
-        seen      <= request_synchronised;
-      end else if (request_synchronised != seen) begin
-        seen               <= request_synchronised;
-        destination_data   <= hold;
-        destination_strobe <= 1'b1;
+      arm_count <= '0;
+      seen      <= 1'b0;
+    end else if (!armed) begin
+      arm_count <= arm_count + 1'b1;
+      seen      <= request_synchronised;
+    end else if (arrived) begin
+      seen <= request_synchronised;
+    end
+  end
+
+  if (EXTERNAL_HOLD) begin : external
+    assign destination_data   = source_data;
+    assign destination_strobe = arrived;
+  end else begin : held
+    logic [WIDTH-1:0] hold;
+
+    always_ff @(posedge source_clock or negedge source_reset_n) begin
+      if (!source_reset_n) begin
+        hold <= RESET_VALUE;
+      end else if (source_load && !source_busy) begin
+        hold <= source_data;
+      end
+    end
+
+    always_ff @(posedge destination_clock or negedge destination_reset_n) begin
+      if (!destination_reset_n) begin
+        destination_data   <= RESET_VALUE;
+        destination_strobe <= 1'b0;
+      end else begin
+        destination_strobe <= arrived;
+        if (arrived) begin
+          destination_data <= hold;
+        end
       end
     end
   end

@@ -2,21 +2,22 @@
 
 `include "alignment.svh"
 
-// marker start in the 48-bit window, positions 0 to 31 only: starts 16 to 31
-// are matched on the newer two words (recent, window bits 16 to 47), and
-// starts 0 to 15 are the previous clock's matches, moved down one word since
+// marker start in the 64-bit window, positions 0 to 47 only: starts 32 to 47
+// are matched on the newest two words (recent), and a match is carried down
+// one word a clock, to 16 to 31 and then 0 to 15. The pattern repeats every
+// 64 UI, so one carried match is enough.
 module marker_detector (
   input  wire logic        clock,
   input  wire logic        reset_n,
   input  wire logic [31:0] recent,
   output logic             found,
-  output logic      [4:0]  position
+  output logic      [5:0]  position
 );
 
-  logic        found_now;
-  logic [3:0]  position_now;
-  logic        found_before;
-  logic [3:0]  position_before;
+  logic       found_now;
+  logic [3:0] position_now;
+  logic [1:0] age;
+  logic [3:0] position_kept;
 
   always_comb begin
     found_now    = 1'b0;
@@ -29,18 +30,29 @@ module marker_detector (
     end
   end
 
+  // age 1: the kept match starts at 16 to 31 now, age 2: at 0 to 15
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      found_before    <= 1'b0;
-      position_before <= '0;
+      age           <= '0;
+      position_kept <= '0;
+    end else if (found_now) begin
+      age           <= 2'd1;
+      position_kept <= position_now;
     end else begin
-      found_before    <= found_now;
-      position_before <= position_now;
+      age <= (age == 2'd1) ? 2'd2 : 2'd0;
     end
   end
 
-  assign found    = found_before || found_now;
-  assign position = found_before ? {1'b0, position_before} : {1'b1, position_now};
+  always_comb begin
+    found    = 1'b1;
+    position = {2'b00, position_kept};
+    if (age == 2'd1) begin
+      position = {2'b01, position_kept};
+    end else if (age != 2'd2) begin
+      found    = found_now;
+      position = {2'b10, position_now};
+    end
+  end
 
 endmodule
 

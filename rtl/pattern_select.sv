@@ -38,11 +38,11 @@ module pattern_select (
     if (!reset_n) begin
       period <= 2'd0;
     end else begin
-      period <= (period == 2'd2) ? 2'd0 : period + 2'd1;
+      period <= period + 2'd1;
     end
   end
 
-  assign alignment = (period == 2'd1) ? `ALIGNMENT_MARKER : `ALIGNMENT_FILL;
+  assign alignment = (period == 2'd0) ? `ALIGNMENT_MARKER : `ALIGNMENT_FILL;
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin

@@ -6,10 +6,10 @@ module prbs_checker (
   input  wire logic        clock,
   input  wire logic        reset_n,
   input  wire logic [15:0] word,
-  output logic             error
+  output logic             error,
+  output logic      [6:0]  history
 );
 
-  logic [6:0]  history;
   logic [22:0] stream;
   logic [15:0] mismatch;
   logic [21:0] same;

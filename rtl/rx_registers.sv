@@ -21,7 +21,7 @@ module rx_registers (
   // commands, logic clock
   output logic              command_strobe,
   output logic      [2:0]   command,
-  output logic              command_tag,
+  output logic              command_continue,
   output logic      [15:0]  command_live,
   output logic      [9:0]   command_window,
   output logic      [15:0]  command_sweep_timeout,
@@ -29,13 +29,15 @@ module rx_registers (
   output logic      [5:0]   command_code,
 
   // status, logic clock
-  input  wire logic         tag,
   input  wire logic         busy,
   input  wire logic         sweep_done,
   input  wire logic         done,
   input  wire logic         failure,
   input  wire logic         timeout,
   input  wire logic         estimated,
+  input  wire logic         spread,
+  input  wire logic         skew,
+  input  wire logic         was_reset,
   input  wire logic [5:0]   target,
   input  wire logic [5:0]   delay_code,
   input  wire logic [15:0]  dead,
@@ -43,7 +45,8 @@ module rx_registers (
 
   // held in the logic clock domain, read only once the status says they are still
   input  wire logic [63:0]  pass_map,
-  input  wire logic [79:0]  slips,
+  input  wire logic [95:0]  slips,
+  input  wire logic [15:0]  skewed,
   input  wire logic [16:0]  training_clocks,
   input  wire logic [255:0] error_counts
 );
@@ -62,10 +65,11 @@ module rx_registers (
   localparam logic [5:0]  ADDRESS_PASS_MAP_LOW     = 6'h0B;
   localparam logic [5:0]  ADDRESS_PASS_MAP_HIGH    = 6'h0C;
   localparam logic [5:0]  ADDRESS_TRAINING_CLOCKS  = 6'h0D;
+  localparam logic [5:0]  ADDRESS_SKEW             = 6'h0E;
 
   localparam logic [31:0] ID_VALUE                 = 32'h504C_5258;
   localparam int          COMMAND_WIDTH            = 68;
-  localparam int          STATUS_WIDTH             = 36;
+  localparam int          STATUS_WIDTH             = 38;
 
   // apb side
   logic [15:0] live;
@@ -74,7 +78,8 @@ module rx_registers (
   logic [15:0] slip_timeout;
   logic [19:0] watchdog_limit;
   logic [5:0]  manual_code;
-  logic        apb_tag;
+  logic [2:0]  command_register;
+  logic        continue_register;
   logic        watchdog;
   logic [19:0] watchdog_count;
   logic        last_heartbeat;
@@ -87,10 +92,13 @@ module rx_registers (
   logic        pending;
   logic        command_valid;
   logic        write_command;
+  logic        write_field;
+  logic        field_address;
   logic [9:0]  window_written;
+  logic [1:0]  bundles_since_idle;
+  logic        status_strobe;
 
   logic [STATUS_WIDTH-1:0] status;
-  logic        status_tag;
   logic        status_heartbeat;
   logic        status_busy;
   logic        status_sweep_done;
@@ -98,22 +106,30 @@ module rx_registers (
   logic        status_failure;
   logic        status_timeout;
   logic        status_estimated;
+  logic        status_spread;
+  logic        status_skew;
+  logic        status_reset;
   logic [5:0]  status_target;
   logic [5:0]  status_delay_code;
   logic [15:0] status_dead;
 
-  assign {status_tag, status_heartbeat, status_busy, status_sweep_done, status_done,
-          status_failure, status_timeout, status_estimated, status_target,
-          status_delay_code, status_dead} = status;
+  assign {status_heartbeat, status_busy, status_sweep_done, status_done, status_failure,
+          status_timeout, status_estimated, status_spread, status_skew, status_reset,
+          status_target, status_delay_code, status_dead} = status;
 
   assign access        = psel && penable;
   assign write         = access && pwrite;
   assign word_address  = paddr[7:2];
   assign aligned       = paddr[1:0] == 2'b00 && paddr[11:8] == 4'h0;
-  assign pending       = command_busy || status_tag != apb_tag;
-  assign command_valid = pwdata[2:0] != 3'd0 && pwdata[2:0] != 3'd7;
+  assign pending       = command_busy || bundles_since_idle != 2'd2;
+  assign command_valid = pwdata[2:0] != 3'd0;
   assign write_command = write && aligned && word_address == ADDRESS_CONTROL
                          && command_valid && !pending;
+  assign field_address = word_address == ADDRESS_LIVE || word_address == ADDRESS_WINDOW
+                         || word_address == ADDRESS_SWEEP_TIMEOUT
+                         || word_address == ADDRESS_SLIP_TIMEOUT
+                         || word_address == ADDRESS_MANUAL_CODE;
+  assign write_field   = write && aligned && field_address && !pending;
   assign pready        = 1'b1;
 
   // count window of 1 to 512 word clocks
@@ -124,26 +140,49 @@ module rx_registers (
                         : (written_low > 16'd512)  ? 10'd512
                         : written_low[9:0];
 
+  // the command fields are the command crossing's hold, so they are written
+  // only while no command is pending
   always_ff @(posedge pclk or negedge presetn) begin
     if (!presetn) begin
-      live           <= 16'hFFFF;
-      window         <= 10'd256;
-      sweep_timeout  <= 16'd40000;
-      slip_timeout   <= 16'd512;
-      watchdog_limit <= 20'd4096;
-      manual_code    <= '0;
-      apb_tag        <= 1'b0;
-    end else if (write && aligned) begin
+      live              <= 16'hFFFF;
+      window            <= 10'd256;
+      sweep_timeout     <= 16'd40000;
+      slip_timeout      <= 16'd512;
+      manual_code       <= '0;
+      command_register  <= '0;
+      continue_register <= 1'b0;
+    end else if (write_field) begin
       case (word_address)
-        ADDRESS_LIVE:           live           <= pwdata[15:0];
-        ADDRESS_WINDOW:         window         <= window_written;
-        ADDRESS_SWEEP_TIMEOUT:  sweep_timeout  <= pwdata[15:0];
-        ADDRESS_SLIP_TIMEOUT:   slip_timeout   <= pwdata[15:0];
-        ADDRESS_WATCHDOG_LIMIT: watchdog_limit <= pwdata[19:0];
-        ADDRESS_MANUAL_CODE:    manual_code    <= pwdata[5:0];
-        ADDRESS_CONTROL:        if (write_command) apb_tag <= ~apb_tag;
-        default: ;
+        ADDRESS_LIVE:          live          <= pwdata[15:0];
+        ADDRESS_WINDOW:        window        <= window_written;
+        ADDRESS_SWEEP_TIMEOUT: sweep_timeout <= pwdata[15:0];
+        ADDRESS_SLIP_TIMEOUT:  slip_timeout  <= pwdata[15:0];
+        default:               manual_code   <= pwdata[5:0];
       endcase
+    end else if (write_command) begin
+      command_register  <= pwdata[2:0];
+      continue_register <= pwdata[3];
+    end
+  end
+
+  always_ff @(posedge pclk or negedge presetn) begin
+    if (!presetn) begin
+      watchdog_limit <= 20'd4096;
+    end else if (write && aligned && word_address == ADDRESS_WATCHDOG_LIMIT) begin
+      watchdog_limit <= pwdata[19:0];
+    end
+  end
+
+  // a command stays pending until its crossing is idle and two status
+  // bundles have arrived since; the core sends a bundle only once the one
+  // before was taken, so the second was sent after the command's take
+  always_ff @(posedge pclk or negedge presetn) begin
+    if (!presetn) begin
+      bundles_since_idle <= '0;
+    end else if (write_command || command_busy) begin
+      bundles_since_idle <= '0;
+    end else if (status_strobe && bundles_since_idle != 2'd2) begin
+      bundles_since_idle <= bundles_since_idle + 2'd1;
     end
   end
 
@@ -180,13 +219,13 @@ module rx_registers (
   assign pass_map_low  = pass_map[31:0];
   assign pass_map_high = pass_map[63:32];
 
-  logic [4:0] selected_slip;
+  logic [5:0] selected_slip;
 
   always_comb begin
     selected_slip = '0;
     for (int lane = 0; lane < 16; lane++) begin
       if (lane_index == 4'(lane)) begin
-        selected_slip = slips[5*lane +: 5];
+        selected_slip = slips[6*lane +: 6];
       end
     end
   end
@@ -211,14 +250,15 @@ module rx_registers (
     read_only  = 1'b1;
     mapped     = aligned;
     if (region == 2'b01) begin
-      read_value = {27'd0, selected_slip};
+      read_value = {26'd0, selected_slip};
     end else if (region == 2'b10) begin
       read_value = {16'd0, selected_errors};
     end else begin
       case (word_address)
         ADDRESS_ID:              read_value = ID_VALUE;
         ADDRESS_CONTROL:         read_only  = 1'b0;
-        ADDRESS_STATUS:          read_value = {24'd0, status_estimated, watchdog, status_timeout,
+        ADDRESS_STATUS:          read_value = {21'd0, status_reset, status_skew, status_spread,
+                                               status_estimated, watchdog, status_timeout,
                                                status_failure, status_done, status_sweep_done,
                                                status_busy, pending};
         ADDRESS_LIVE: begin
@@ -250,6 +290,7 @@ module rx_registers (
         ADDRESS_PASS_MAP_LOW:    read_value = pass_map_low;
         ADDRESS_PASS_MAP_HIGH:   read_value = pass_map_high;
         ADDRESS_TRAINING_CLOCKS: read_value = {15'd0, training_clocks};
+        ADDRESS_SKEW:            read_value = {16'd0, skewed};
         default:                 mapped     = 1'b0;
       endcase
     end
@@ -263,7 +304,8 @@ module rx_registers (
         pslverr = 1'b1;
       end else if (pwrite) begin
         pslverr = read_only
-                  || (word_address == ADDRESS_CONTROL && !write_command);
+                  || (word_address == ADDRESS_CONTROL && !write_command)
+                  || (field_address && !write_field);
       end else begin
         prdata = read_value;
       end
@@ -271,26 +313,23 @@ module rx_registers (
   end
 
   // command crossing
-  logic [COMMAND_WIDTH-1:0] command_bundle;
-
   bundle_crossing #(
-    .WIDTH      (COMMAND_WIDTH),
-    .ARM_CLOCKS (4)
+    .WIDTH         (COMMAND_WIDTH),
+    .ARM_CLOCKS    (4),
+    .EXTERNAL_HOLD (1'b1)
   ) command_crossing (
     .source_clock        (pclk),
     .source_reset_n      (presetn),
-    .source_data         ({~apb_tag, pwdata[2:0], live, window, sweep_timeout,
+    .source_data         ({continue_register, command_register, live, window, sweep_timeout,
                            slip_timeout, manual_code}),
     .source_load         (write_command),
     .source_busy         (command_busy),
     .destination_clock   (logic_clock),
     .destination_reset_n (logic_reset_n),
-    .destination_data    (command_bundle),
+    .destination_data    ({command_continue, command, command_live, command_window,
+                           command_sweep_timeout, command_slip_timeout, command_code}),
     .destination_strobe  (command_strobe)
   );
-
-  assign {command_tag, command, command_live, command_window, command_sweep_timeout,
-          command_slip_timeout, command_code} = command_bundle;
 
   // status crossing, sent again whenever the channel is free; progress
   // between two sends toggles the heartbeat once
@@ -318,17 +357,14 @@ module rx_registers (
   ) status_crossing (
     .source_clock        (logic_clock),
     .source_reset_n      (logic_reset_n),
-    .source_data         ({tag, heartbeat_next, busy, sweep_done, done, failure, timeout,
-                           estimated, target, delay_code, dead}),
+    .source_data         ({heartbeat_next, busy, sweep_done, done, failure, timeout, estimated,
+                           spread, skew, was_reset, target, delay_code, dead}),
     .source_load         (1'b1),
     .source_busy         (status_channel_busy),
     .destination_clock   (pclk),
     .destination_reset_n (presetn),
     .destination_data    (status),
-    // every bundle that arrives is the status
-    /* verilator lint_off PINCONNECTEMPTY */
-    .destination_strobe  ()
-    /* verilator lint_on PINCONNECTEMPTY */
+    .destination_strobe  (status_strobe)
   );
 
 endmodule

@@ -53,10 +53,11 @@ module rx_top (
 
   // per-bit data path
   logic [255:0] word;
-  logic [79:0]  slips;
+  logic [95:0]  slips;
   logic [15:0]  lane_error;
+  logic [111:0] checker_states;
   logic [15:0]  marker_found;
-  logic [79:0]  marker_position;
+  logic [95:0]  marker_position;
   logic [255:0] error_counts;
   logic         snapshot;
   logic         clear_errors;
@@ -76,7 +77,7 @@ module rx_top (
       .clock   (logic_clock),
       .reset_n (logic_reset_n),
       .word    (word[16*lane +: 16]),
-      .slip    (slips[5*lane +: 5]),
+      .slip    (slips[6*lane +: 6]),
       .recent  (recent),
       .slipped (traffic[16*lane +: 16])
     );
@@ -86,14 +87,15 @@ module rx_top (
       .reset_n  (logic_reset_n),
       .recent   (recent),
       .found    (marker_found[lane]),
-      .position (marker_position[5*lane +: 5])
+      .position (marker_position[6*lane +: 6])
     );
 
     prbs_checker prbs_check (
       .clock   (logic_clock),
       .reset_n (logic_reset_n),
       .word    (traffic[16*lane +: 16]),
-      .error   (lane_error[lane])
+      .error   (lane_error[lane]),
+      .history (checker_states[7*lane +: 7])
     );
 
     error_counter counter (
@@ -109,7 +111,7 @@ module rx_top (
   // training
   logic        command_strobe;
   logic [2:0]  command;
-  logic        command_tag;
+  logic        command_continue;
   logic [15:0] command_live;
   logic [9:0]  command_window;
   logic [15:0] command_sweep_timeout;
@@ -118,13 +120,16 @@ module rx_top (
   logic [5:0]  target;
   logic [63:0] pass_map;
   logic [15:0] dead;
-  logic        tag;
+  logic [15:0] skewed;
   logic        busy;
   logic        sweep_done;
   logic        done;
   logic        failure;
   logic        timeout;
   logic        estimated;
+  logic        spread;
+  logic        skew;
+  logic        was_reset;
   logic        progress;
   logic [16:0] training_clocks;
 
@@ -133,7 +138,7 @@ module rx_top (
     .reset_n               (logic_reset_n),
     .command_strobe        (command_strobe),
     .command               (command),
-    .command_tag           (command_tag),
+    .command_continue      (command_continue),
     .command_live          (command_live),
     .command_window        (command_window),
     .command_sweep_timeout (command_sweep_timeout),
@@ -142,18 +147,22 @@ module rx_top (
     .lane_error            (lane_error),
     .marker_found          (marker_found),
     .marker_position       (marker_position),
+    .checker_states        (checker_states),
     .delay_code            (delay_code),
     .target                (target),
     .slips                 (slips),
     .pass_map              (pass_map),
     .dead                  (dead),
-    .tag                   (tag),
+    .skewed                (skewed),
     .busy                  (busy),
     .sweep_done            (sweep_done),
     .done                  (done),
     .failure               (failure),
     .timeout               (timeout),
     .estimated             (estimated),
+    .spread                (spread),
+    .skew                  (skew),
+    .was_reset             (was_reset),
     .progress              (progress),
     .snapshot              (snapshot),
     .clear_errors          (clear_errors),
@@ -175,25 +184,28 @@ module rx_top (
     .logic_reset_n         (logic_reset_n),
     .command_strobe        (command_strobe),
     .command               (command),
-    .command_tag           (command_tag),
+    .command_continue      (command_continue),
     .command_live          (command_live),
     .command_window        (command_window),
     .command_sweep_timeout (command_sweep_timeout),
     .command_slip_timeout  (command_slip_timeout),
     .command_code          (command_code),
-    .tag                   (tag),
     .busy                  (busy),
     .sweep_done            (sweep_done),
     .done                  (done),
     .failure               (failure),
     .timeout               (timeout),
     .estimated             (estimated),
+    .spread                (spread),
+    .skew                  (skew),
+    .was_reset             (was_reset),
     .target                (target),
     .delay_code            (delay_code),
     .dead                  (dead),
     .progress              (progress),
     .pass_map              (pass_map),
     .slips                 (slips),
+    .skewed                (skewed),
     .training_clocks       (training_clocks),
     .error_counts          (error_counts)
   );

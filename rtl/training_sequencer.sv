@@ -6,7 +6,7 @@ module training_sequencer (
 
   input  wire logic        command_strobe,
   input  wire logic [2:0]  command,
-  input  wire logic        command_tag,
+  input  wire logic        command_continue,
   input  wire logic [15:0] command_live,
   input  wire logic [9:0]  command_window,
   input  wire logic [15:0] command_sweep_timeout,
@@ -15,20 +15,24 @@ module training_sequencer (
 
   input  wire logic [15:0] lane_error,
   input  wire logic [15:0] marker_found,
-  input  wire logic [79:0] marker_position,
+  input  wire logic [95:0] marker_position,
+  input  wire logic [111:0] checker_states,
 
   output logic      [5:0]  delay_code,
   output logic      [5:0]  target,
-  output logic      [79:0] slips,
+  output logic      [95:0] slips,
   output logic      [63:0] pass_map,
   output logic      [15:0] dead,
-  output logic             tag,
+  output logic      [15:0] skewed,
   output logic             busy,
   output logic             sweep_done,
   output logic             done,
   output logic             failure,
   output logic             timeout,
   output logic             estimated,
+  output logic             spread,
+  output logic             skew,
+  output logic             was_reset,
   output logic             progress,
   output logic             snapshot,
   output logic             clear_errors,
@@ -41,8 +45,9 @@ module training_sequencer (
   localparam logic [2:0] COMMAND_SNAPSHOT     = 3'd4;
   localparam logic [2:0] COMMAND_CLEAR_ERRORS = 3'd5;
   localparam logic [2:0] COMMAND_ABORT        = 3'd6;
+  localparam logic [2:0] COMMAND_CHECK        = 3'd7;
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     IDLE,
     SWEEP_MOVE,
     SWEEP_COUNT,
@@ -50,7 +55,8 @@ module training_sequencer (
     SWEEP_SETTLE,
     SLIP_SETTLE,
     SLIP_SEARCH,
-    APPLY
+    APPLY,
+    CHECK
   } state_type;
 
   state_type   state;
@@ -65,7 +71,6 @@ module training_sequencer (
   logic [15:0] ever_passed;
   logic [16:0] training_count;
   logic        training_running;
-  logic [79:0] candidate;
   logic        candidate_valid;
   logic [1:0]  candidate_age;
   logic [15:0] marker_seen;
@@ -112,21 +117,59 @@ module training_sequencer (
     .failure   (choice_failure)
   );
 
-  // slip snapshot: every live marker within 0 to 31, confirmed one pattern period later
-  logic qualifies;
-  logic confirms;
+  // slip snapshot: every live marker within 0 to 47 and at most 31 UI from
+  // the others; the slips are written as the candidate and kept when the
+  // snapshot one pattern period (four words) later gives the same starts
+  logic [5:0] earliest [1:31];
+  logic [5:0] latest [1:31];
+  logic       all_found;
+  logic       qualifies;
+  logic       confirms;
+
+  for (genvar lane = 0; lane < 16; lane++) begin : leaves
+    assign earliest[16 + lane] = live[lane] ? marker_position[6*lane +: 6] : 6'd63;
+    assign latest[16 + lane]   = live[lane] ? marker_position[6*lane +: 6] : 6'd0;
+  end
+
+  for (genvar node = 15; node >= 1; node--) begin : spread_tree
+    assign earliest[node] = (earliest[2*node] < earliest[2*node + 1]) ? earliest[2*node] : earliest[2*node + 1];
+    assign latest[node]   = (latest[2*node] > latest[2*node + 1]) ? latest[2*node] : latest[2*node + 1];
+  end
 
   always_comb begin
-    qualifies = 1'b1;
+    all_found = (marker_found & live) == live;
     confirms  = 1'b1;
     for (int lane = 0; lane < 16; lane++) begin
-      if (live[lane]) begin
-        qualifies = qualifies && marker_found[lane];
-        confirms  = confirms && marker_position[5*lane +: 5] == candidate[5*lane +: 5];
+      if (live[lane] && marker_position[6*lane +: 6] != slips[6*lane +: 6]) begin
+        confirms = 1'b0;
       end
     end
-    confirms = confirms && qualifies;
   end
+
+  assign qualifies = all_found && latest[1] - earliest[1] <= 6'd31;
+
+  // cross-bit check
+  logic        check_start;
+  logic        check_stop;
+  logic        check_finished;
+  logic [15:0] check_live;
+
+  assign check_start = command_strobe && command == COMMAND_CHECK && command_live != 16'd0;
+  assign check_stop  = command_strobe && (command == COMMAND_SWEEP || command == COMMAND_SLIP_SEARCH
+                                          || command == COMMAND_APPLY_CODE || command == COMMAND_ABORT
+                                          || command == COMMAND_CHECK);
+  assign check_live  = check_start ? command_live : live;
+
+  cross_bit_checker cross_check (
+    .clock    (clock),
+    .reset_n  (reset_n),
+    .start    (check_start),
+    .stop     (check_stop),
+    .live     (check_live),
+    .states   (checker_states),
+    .finished (check_finished),
+    .skewed   (skewed)
+  );
 
   logic phase_expired;
 
@@ -141,12 +184,11 @@ module training_sequencer (
   assign busy         = state != IDLE;
   assign snapshot     = command_strobe && command == COMMAND_SNAPSHOT;
   assign clear_errors = command_strobe && command == COMMAND_CLEAR_ERRORS;
-  assign progress     = window_last || state == SLIP_SEARCH;
+  assign progress     = window_last || state == SLIP_SEARCH || state == CHECK;
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       state            <= IDLE;
-      tag              <= 1'b0;
       live             <= '0;
       window_length    <= 10'd256;
       sweep_timeout    <= 16'd40000;
@@ -165,10 +207,12 @@ module training_sequencer (
       failure          <= 1'b0;
       timeout          <= 1'b0;
       estimated        <= 1'b0;
+      spread           <= 1'b0;
+      skew             <= 1'b0;
+      was_reset        <= 1'b1;
       training_count   <= '0;
       training_running <= 1'b0;
       training_clocks  <= '0;
-      candidate        <= '0;
       candidate_valid  <= 1'b0;
       candidate_age    <= '0;
       marker_seen      <= '0;
@@ -214,9 +258,8 @@ module training_sequencer (
           if (!choice_done) begin
             state <= SWEEP_CHOOSE;
           end else if (choice_failure) begin
-            failure          <= 1'b1;
-            training_running <= 1'b0;
-            state            <= IDLE;
+            failure <= 1'b1;
+            state   <= IDLE;
           end else begin
             estimated <= choice_estimated;
             target    <= choice_code;
@@ -241,27 +284,21 @@ module training_sequencer (
 
         SLIP_SEARCH: begin
           marker_seen <= marker_seen | (marker_found & live);
-          if (candidate_valid && candidate_age == 2'd2) begin
-            if (confirms) begin
+          if (candidate_valid && candidate_age == 2'd3 && confirms && qualifies) begin
+            done  <= 1'b1;
+            state <= IDLE;
+          end else if (candidate_valid && candidate_age != 2'd3) begin
+            candidate_age <= candidate_age + 2'd1;
+          end else begin
+            candidate_valid <= qualifies;
+            candidate_age   <= '0;
+            if (qualifies) begin
               for (int lane = 0; lane < 16; lane++) begin
                 if (live[lane]) begin
-                  slips[5*lane +: 5] <= candidate[5*lane +: 5];
+                  slips[6*lane +: 6] <= marker_position[6*lane +: 6];
                 end
               end
-              done             <= 1'b1;
-              training_running <= 1'b0;
-              state            <= IDLE;
-            end else begin
-              candidate       <= marker_position;
-              candidate_valid <= qualifies;
-              candidate_age   <= '0;
             end
-          end else if (candidate_valid) begin
-            candidate_age <= candidate_age + 2'd1;
-          end else if (qualifies) begin
-            candidate       <= marker_position;
-            candidate_valid <= 1'b1;
-            candidate_age   <= '0;
           end
         end
 
@@ -271,20 +308,31 @@ module training_sequencer (
           end
         end
 
+        CHECK: begin
+          if (check_finished) begin
+            skew             <= skewed != 16'd0;
+            training_running <= 1'b0;
+            state            <= IDLE;
+          end
+        end
+
         default: ;
       endcase
 
+      // a slip search whose every live marker was seen failed on the spread, and flags no bit
       if (phase_expired) begin
-        timeout          <= 1'b1;
-        training_running <= 1'b0;
-        state            <= IDLE;
+        timeout <= 1'b1;
+        state   <= IDLE;
         if (state == SLIP_SEARCH || state == SLIP_SETTLE) begin
-          dead <= dead | (live & ~(marker_seen | marker_found));
+          if ((live & ~(marker_seen | marker_found)) == 16'd0) begin
+            spread <= 1'b1;
+          end else begin
+            dead <= dead | (live & ~(marker_seen | marker_found));
+          end
         end
       end
 
       if (command_strobe) begin
-        tag <= command_tag;
         case (command)
           COMMAND_SWEEP: begin
             live             <= command_live;
@@ -295,6 +343,8 @@ module training_sequencer (
             done             <= 1'b0;
             timeout          <= 1'b0;
             estimated        <= 1'b0;
+            spread           <= 1'b0;
+            skew             <= 1'b0;
             dead             <= dead & ~command_live;
             ever_passed      <= '0;
             pass_map         <= '0;
@@ -302,31 +352,36 @@ module training_sequencer (
             code_index       <= '0;
             target           <= '0;
             restart          <= 1'b1;
-            training_count   <= '0;
+            training_running <= 1'b1;
+            if (!command_continue) begin
+              training_count <= '0;
+              was_reset      <= 1'b0;
+            end
             if (command_live == 16'd0) begin
-              failure          <= 1'b1;
-              training_running <= 1'b0;
-              state            <= IDLE;
+              failure <= 1'b1;
+              state   <= IDLE;
             end else begin
-              failure          <= 1'b0;
-              training_running <= 1'b1;
-              state            <= SWEEP_MOVE;
+              failure <= 1'b0;
+              state   <= SWEEP_MOVE;
             end
           end
 
           COMMAND_SLIP_SEARCH: begin
-            live         <= command_live;
-            slip_timeout <= command_slip_timeout;
-            done         <= 1'b0;
-            timeout      <= 1'b0;
-            dead         <= dead & ~command_live;
-            marker_seen  <= '0;
-            phase_count  <= '0;
-            restart      <= 1'b1;
+            live          <= command_live;
+            window_length <= command_window;
+            sweep_timeout <= command_sweep_timeout;
+            slip_timeout  <= command_slip_timeout;
+            done          <= 1'b0;
+            timeout       <= 1'b0;
+            spread        <= 1'b0;
+            skew          <= 1'b0;
+            dead          <= dead & ~command_live;
+            marker_seen   <= '0;
+            phase_count   <= '0;
+            restart       <= 1'b1;
             if (command_live == 16'd0) begin
-              failure          <= 1'b1;
-              training_running <= 1'b0;
-              state            <= IDLE;
+              failure <= 1'b1;
+              state   <= IDLE;
             end else begin
               failure <= 1'b0;
               state   <= SLIP_SETTLE;
@@ -347,6 +402,20 @@ module training_sequencer (
           COMMAND_ABORT: begin
             training_running <= 1'b0;
             state            <= IDLE;
+          end
+
+          COMMAND_CHECK: begin
+            live          <= command_live;
+            window_length <= command_window;
+            sweep_timeout <= command_sweep_timeout;
+            slip_timeout  <= command_slip_timeout;
+            skew          <= 1'b0;
+            if (command_live == 16'd0) begin
+              failure <= 1'b1;
+              state   <= IDLE;
+            end else begin
+              state <= CHECK;
+            end
           end
 
           default: ;

@@ -5,7 +5,7 @@ module bit_slip_test;
   logic        clock = 1'b0;
   logic        reset_n = 1'b0;
   logic [15:0] word = '0;
-  logic [4:0]  slip = '0;
+  logic [5:0]  slip = '0;
   logic [31:0] recent;
   logic [15:0] slipped;
   logic        error;
@@ -53,15 +53,15 @@ module bit_slip_test;
     wrong_words = 0;
     error_words = 0;
     reset_n = 1'b0;
-    slip = 5'(s);
+    slip = 6'(s);
     #10 reset_n = 1'b1;
     for (int k = 0; k < WORDS; k++) begin
       @(negedge clock);
       word = stream[16*k +: 16];
       @(posedge clock);
       #1;
-      if (k >= 2) begin
-        expected = stream[16*(k - 2) + s +: 16];
+      if (k >= 3) begin
+        expected = stream[16*(k - 3) + s +: 16];
         if (slipped !== expected) wrong_words++;
       end
       // the checker's flag is a clock behind, and needs one word of history
@@ -113,7 +113,7 @@ module bit_slip_test;
     state = 7'h7F;
     for (int k = 0; k < WORDS; k++) {state, stream[16*k +: 16]} = prbs_step(state);
 
-    for (int s = 0; s < 32; s++) slip_case(s);
+    for (int s = 0; s < 48; s++) slip_case(s);
 
     checker_case("checker_stuck_low", 0, 1);
     checker_case("checker_stuck_high", 1, 1);

@@ -54,7 +54,9 @@ module code_crossing_test;
         if (i % 2 == 1) begin
           apb_write(1'b1, 12'h020, {26'd0, ~value});
           apb_write(1'b1, 12'h004, 32'd3);
-          repeat (5) @(posedge pclk);
+          // the code field is refused while the command is pending
+          status = 32'd1;
+          while (status[0]) apb_read(1'b1, 12'h008, status);
           apb_write(1'b1, 12'h020, {26'd0, value});
           rx_command(3'd3, 2000, status);
         end

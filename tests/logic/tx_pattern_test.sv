@@ -113,7 +113,7 @@ module tx_pattern_test;
     for (int lane = 0; lane < 16; lane++) if (!prbs_matches(lane)) bad++;
     report("tx_prbs7_seeds", bad == 0, $sformatf("%0d bits differ from PRBS7 from their seeds", bad));
 
-    // alignment: fill, marker, fill, bit 0 first, every bit in step
+    // alignment: a marker and three fill words, bit 0 first, every bit in step
     tx_pattern(2'd2);
     capture();
     bad = 0;
@@ -127,8 +127,8 @@ module tx_pattern_test;
         if (start < 0 || stream[lane] != stream[0]) begin
           bad++;
         end else begin
-          for (int s = start - 16; s + 48 <= 8*BYTES; s += 48) begin
-            if (s >= 0 && stream[lane][s +: 48] != {16'h3324, 16'hFF35, 16'h3324}) bad++;
+          for (int s = start - 64; s + 64 <= 8*BYTES; s += 64) begin
+            if (s >= 0 && stream[lane][s +: 64] != {16'h3324, 16'h3324, 16'h3324, 16'hFF35}) bad++;
           end
         end
       end

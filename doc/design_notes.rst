@@ -257,6 +257,18 @@ Size of the per-bit paths
 Icarus 13 limits
    Icarus 13 rejects unpacked-array parameters, ``inout`` function arguments, writes to package variables and constant part-selects inside ``always_comb``, takes ``before`` as a keyword and warns on ``unique case``. The RTL avoids each.
 
+Idle status without RESET after a core reset
+   A poll just after a three-clock reset of the RX logic read status 0, idle with no ``RESET``, for a few APB clocks (case ``rx_core_reset_during_sweep``). The core reset had cleared the status crossing's request, so the APB side took the crossing's hold, which reset to all zeros, as a bundle. The holds of the RX status and TX pattern returns now reset to the logic's own reset state, idle with ``RESET`` and PRBS7 with ``RESET``.
+
+Written pattern from a stale return
+   Taking the TX's written pattern from the first return after an APB reset can take a return sent before the take that the reset interrupted, and ``PENDING`` would then stay set for good, with every pattern write refused. The written pattern is taken from each return until two have arrived since the pattern crossing turned idle.
+
+Slip multiplexer of 48 positions
+   Written as a part-select of the 64-bit window, the slip multiplexer took 318 cells a bit (``bit_slip`` alone through ``synth``, ``dfflibmap`` and ``abc`` on the typical Liberty file), against 141 for the 32 positions before. Six shift stages of 32 down to 1, each only as wide as the stages after it still need, take 163.
+
+Spread rule on full starts
+   The first spread rule kept the earliest and latest of the sixteen 6-bit starts in two comparison trees. Since two starts can be 32 UI apart only when one lies in 0 to 15 and the other in 32 to 47, trees of 4-bit places within the word serve, 133 cells fewer in the sequencer.
+
 Link model
 ----------
 

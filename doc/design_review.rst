@@ -300,6 +300,26 @@ The slice was read again once the pulse receiver was drawn and extracted in both
      - high
      - Diode loads at about a tenth of the input width raise the input stage's gain and lower the whole threshold window, and a 6 um set pmos balances the polarities at fast. The replica's loads follow. Redrawn, with DRC clean and LVS matched.
      - The locked row ``rx_sensitivity_cold`` in ``signoff/rx.toml`` (30 samples on the extracted receiver) and the project row ``rx_immunity_hot`` there, which holds the weaker threshold at ff, 1.14 V and 105 C. ``rx_sensitivity`` and ``rx_immunity`` stand as before. ``make crossed`` runs every block's shortest bench at six crossings (see the bench results).
+   * - L13
+     - With bit 1 lagging bit 0 by 20 UI, 4 of 16 divider start phases ended training with ``DONE``, slips 28 and 0 and bit 1 three words late, and 15 of 16 at 31 UI. The alignment pattern repeated every 48 UI in a 48-bit window, so a spread above 16 UI had an alias, and the per-bit PRBS7 checker cannot see a word skew between bits.
+     - high
+     - A 64-bit window with slips 0 to 47 and a pattern of a marker and three fill words (64 UI). A snapshot qualifies only when its starts lie within 31 UI of each other, and a spread that never fits ends on ``SPREAD``. A cross-bit check (``CHECK``) compares every bit's checker state with the lowest live bit's on PRBS7 and reports ``SKEW`` and ``RX_SKEW``. The training code runs it before traffic and returns ``PL_ERROR_SKEW`` or ``PL_ERROR_SPREAD``.
+     - ``logic`` bench: ``spread_0_all_phases`` to ``spread_31_all_phases`` (either group leading, 32 runs each), ``spread_32_sets_spread``, ``check_skew_one_ui``, ``check_skew_one_word``, ``check_clean_dead_bit_0``, ``firmware_bit_40_ui_late`` and ``firmware_spread_32_ui``. The model's trained case draws each bit's skew from 0 to 31 UI (skew seed 1) and trains.
+   * - L14
+     - A sweep started after an odd number of commands, then the RX core reset pulsed for 3 word clocks with the APB reset high, gave status 0x41 (``PENDING`` and ``WATCHDOG``) after 2,000 polls, and every later command was refused. ``PENDING`` compared a command tag that the core reset had cleared.
+     - high
+     - ``PENDING`` carries no tag: it is set by a command write and clears once the command crossing is idle and two status bundles have arrived since, and after an APB reset once two bundles have arrived. The command fields are the crossing's hold and are refused to writes while ``PENDING``, and the core keeps its own copy. ``RESET`` (status bit 10) is set by the core reset and cleared only by a sweep without ``CONTINUE``.
+     - ``logic`` bench: ``rx_core_reset_during_sweep``, ``rx_core_reset_during_slip_search``, ``rx_core_reset_during_traffic``, ``rx_apb_reset_during_sweep``, ``rx_apb_reset_during_slip_search``, ``rx_apb_reset_during_traffic``, ``rx_core_reset_between_steps``, ``pending_fast_apb_clock``, ``abort_during_sweep`` and ``firmware_rx_core_reset_during_sweep``.
+   * - L15
+     - With traffic selected, a pulse of the TX core reset left the logic sending PRBS7 while ``TX_PATTERN`` read traffic and ``PENDING`` was clear.
+     - high
+     - The pattern in use returns to the APB side, and ``TX_PATTERN`` reads it. ``PENDING`` holds until two returns after the crossing is idle and while the pattern in use differs from the one written. After a core reset, which sets ``RESET`` in ``TX_STATUS``, the APB side sends the written pattern again by itself. ``RESET`` clears only with a pattern write carrying ``CLEAR_RESET``, and the training code trains again when it finds it set.
+     - ``logic`` bench: ``tx_core_reset_during_traffic``, ``tx_apb_reset_during_traffic``, ``firmware_tx_core_reset_during_check`` and ``firmware_pattern_read_back``.
+   * - F2
+     - ``rx_top`` was 12,516 cells and 2,692 flops after ``synth -flatten``, ``dfflibmap`` and ``abc`` on the kit's typical Liberty file (``tx_top`` 1,945 and 645), measured on f5144b3 with Yosys 0.69 and ``read_slang``, against the RX top going through the kit's stock flow in CI beside the lane decks.
+     - medium
+     - The slips serve as the slip search's candidate, the command fields as the command crossing's hold with no destination copy, one marker match with its age as the detector's memory, and one cross-bit checker serves all sixteen bits. The 48-way slip multiplexer is written as narrowing shift stages.
+     - The counts before and after, by the same method, in the logic's description (section Size): F2_RESULT.
 
 Review of the logic's repairs
 -----------------------------

@@ -72,13 +72,13 @@ Assumption                        Value                                         
 ================================  ====================================================  ============================
 Random jitter                     3 ps rms Gaussian on every data edge and every        ``--jitter-rms``, ``--seed``
                                   clock edge at the driver input, clipped at 6 sigma
-Static skew per bit               whole UI from 0 to 10 plus a fraction within          ``--skew-seed``
+Static skew per bit               whole UI from 0 to 31 plus a fraction within          ``--skew-seed``
                                   +-15 ps, uniform
 RX divider start phase            one of the four ``clock_b`` edges                     ``--phase-seed``
 Lane order                        d0 to d7, clock, d8 to d15
 ================================  ====================================================  ============================
 
-The skew spans several UI so that the bit slip is exercised, and its fraction is small because one delay code serves every bit.
+The skew spans the whole 31 UI that the slip window absorbs, so that the bit slip is exercised, and its fraction is small because one delay code serves every bit.
 
 Training and traffic
 --------------------
@@ -89,8 +89,8 @@ Training and traffic
 Figure                                Meaning
 ====================================  ===============================================================================
 ``margin_ui``                         trained total timing margin at an estimated 1e-12 error rate, worst live bit
-``training_clocks``                   ``rx_top``'s training-time register (logic clocks from the sweep command until
-                                      the slips are applied)
+``training_clocks``                   ``rx_top``'s training-time register (logic clocks from the sweep without
+                                      ``CONTINUE`` until the cross-bit check ended)
 ``eye_ui``                            latch-output eye of the lane pattern
 ``delay_code``                        trained code
 ``slip_bit0`` .. ``slip_bit15``       trained slip of each bit, UI
@@ -99,7 +99,7 @@ Figure                                Meaning
 ``cpu_seconds_per_bit``               CPU seconds of the whole run over ``model_bits``
 ====================================  ===============================================================================
 
-The model also counts logic clocks itself, from the write of the sweep command to the first status read that shows the training ended. The register must not exceed that count and may be less by at most twice the longest gap between the training code's RX accesses plus 32 clocks.
+The model also counts logic clocks itself, from the write of the last sweep command without ``CONTINUE`` to the first status read after the check command that shows the check ended. The register must not exceed that count and may be less by at most twice the longest gap between the training code's RX accesses plus 32 clocks.
 
 The run writes three files to ``--out``. ``training_trace.csv`` holds, for every 250 MHz gearbox clock (one 8-bit deserializer word), its count, the count of 125 MHz word clocks that the logic has seen, the applied code and the count of wrong decisions on all sixteen bits. A decision counts as wrong when it differs from the bit sent in the UI that holds it, with the UI placed by the lane's skew and the latency of an isolated edge. ``bathtub.csv`` holds the estimated error rate of the worst bit for each offset of the decision instant, and ``lane_edges.csv`` the latch-output edges of the lane pattern.
 
@@ -192,8 +192,8 @@ Closed-loop logic cases
 Case              Run and pass criterion
 ================  ==================================================================================
 ``normal``        one training from reset
-``two_dies``      the training code writes the TX pattern PRBS7, then alignment, then traffic, and the
-                  TX reads back traffic; a second link drops every TX pattern write other than PRBS7,
+``two_dies``      the training code writes the TX pattern PRBS7, then alignment, PRBS7 for the check and
+                  traffic, and the TX reads back traffic; a second link drops every TX pattern write other than PRBS7,
                   and ``pl_train`` must return the slip time-out with the time-out status and no done
 ``slip_window``   sixteen trainings, four divider start phases with the data moved by 0, 1, 8 and 9 UI,
                   so that every position of the 16-UI logic frame against the data is trained
@@ -204,7 +204,7 @@ Case              Run and pass criterion
 ``synchroniser``  four trainings with a test synchroniser that resolves each bit one clock early or late
                   at random, only in ``pulselane_model_random_sync``
 ``stuck_bit``     bit 5 held at 0 at the deserializer; bit 5 alone flagged dead in ``PL_RX_DEAD`` as the
-                  training code read it, the rest trained
+                  training code read it, the rest trained, and a training time longer than two sweeps
 ``dead_lane``     no pulses on the data line of bit 11; bit 11 alone flagged dead in ``PL_RX_DEAD`` as the
                   training code read it, the rest trained, and ``dead_lane_flag = 1`` printed
 ``eye_position``  ten trainings with every data bit moved against the clock in tenths of a UI, so the

@@ -8,15 +8,19 @@ Sequence
 
 ``pl_train`` runs these steps:
 
-1. Both ID registers are read and checked.
-2. The count window, both time-outs and the watchdog limit are written to the RX die.
-3. The TX pattern is set to PRBS7, and the code waits until the TX reports the change as applied.
-4. The RX sweep is started with the live mask, and the RX status is polled until the command has been taken and the sweep has ended.
+1. Both ID registers are read and checked, and the watchdog limit is written to the RX die.
+2. Once no RX command is pending, the count window and both time-outs are written to the RX die.
+3. The TX pattern is set to PRBS7 with ``CLEAR_RESET``, and the code waits until the TX reports it in use.
+4. The RX sweep is started with the live mask, without ``CONTINUE``, and the RX status is polled until the command has been taken and the sweep has ended.
 5. The TX pattern is set to the alignment pattern, and the RX slip search is started and polled in the same way.
-6. The chosen code, the pass map and the slips are read, and a snapshot gives the training-clock count.
-7. The TX pattern is set to traffic (or left on PRBS7 if the configuration asks for it).
+6. The TX pattern is set to PRBS7 again, and once it is in use the cross-bit check is started and polled to its end.
+7. ``SKEW`` and the ``RESET`` bits of both dies are read.
+8. The chosen code, the pass map and the slips are read, and a snapshot gives the training time.
+9. The TX pattern is set to traffic (or left on PRBS7 if the configuration asks for it).
 
-A sweep that ends in a failure with some bits flagged dead is run again without them. A slip search that times out is run again without the bits it flagged. Both retries are bounded by ``retrains`` in the configuration. Every wait is bounded by a poll count, and the watchdog bit ends every wait at once.
+A sweep that ends in a failure with some bits flagged dead is run again without them, with ``CONTINUE``, so the training time covers both sweeps. A slip search that times out is run again without the bits it flagged. Both retries are bounded by ``retrains`` in the configuration. A ``RESET`` seen on either die after a sweep, a slip search or the check means that a die was reset during the training, and the training starts again from step 2, with a new sweep without ``CONTINUE``, at most ``retrains`` times. When the training code gives up after the sweep has started, it sends ``ABORT``, which stops the training time. Every wait is bounded by a poll count, and the watchdog bit ends every wait at once.
+
+A training in one pass takes about 17,700 logic clocks at the default window of 256 and 34,000 at the largest window of 512. A training with one retraining sweep after a dead bit takes 128 x (17 + W) logic clocks for window W and at most about 1,300 more (36,217 at 256, against 35,266 in the link model's stuck-bit case), which stays within the specification's 50,000 for windows up to 363. A larger window with a dead bit exceeds it.
 
 Functions
 ---------
@@ -26,7 +30,7 @@ Function                                                       Action
 =============================================================  ==============================================================
 ``void pl_default_config(pl_config *config)``                  fills a configuration with the register defaults
 ``pl_status pl_train(bus, config, result)``                    trains both ends and fills ``result``
-``pl_status pl_set_pattern(bus, pattern, polls)``              sets the TX pattern and waits until it is applied
+``pl_status pl_set_pattern(bus, pattern, polls)``              sets the TX pattern, waits until it is in use and reads it back
 ``pl_status pl_read_errors(bus, command_polls, errors)``       takes a snapshot of the sixteen error counters and reads them
 ``const char *pl_status_name(pl_status status)``               names a status
 =============================================================  ==============================================================
@@ -38,24 +42,24 @@ Configuration
 Field                    Default     Meaning
 =======================  ==========  ==============================================================
 ``live_mask``            0xFFFF      bits to train
-``window``               256         count window in word clocks (1 to 512)
-``sweep_timeout``        40000       sweep time-out in word clocks
-``slip_timeout``         512         slip-search time-out in word clocks
+``window``               256         count window in logic clocks (1 to 512)
+``sweep_timeout``        40000       sweep time-out in logic clocks
+``slip_timeout``         512         slip-search time-out in logic clocks
 ``watchdog_limit``       4096        APB clocks without RX progress before the watchdog is set
 ``pattern_polls``        1000        status reads allowed for a TX pattern change
-``command_polls``        1000        status reads allowed for a command to be taken
+``command_polls``        10000       status reads allowed for a command to be taken or the check to end
 ``sweep_polls``          1000000     status reads allowed for the sweep
 ``slip_polls``           100000      status reads allowed for the slip search
-``retrains``             2           sweeps or slip searches repeated without flagged bits (at most 16)
+``retrains``             2           sweeps or slip searches repeated without flagged bits, and trainings repeated after a reset (at most 16)
 ``leave_pattern_prbs7``  0           nonzero leaves the TX on PRBS7 for an error count after training
 =======================  ==========  ==============================================================
 
-The sweep takes about 17,600 word clocks at the default window and up to 34,000 at a window of 512, so the poll counts must allow for the slowest APB transaction of the system.
+The logic clock is the 125 MHz clock of the RX logic. The sweep takes about 17,600 logic clocks at the default window and up to 34,000 at a window of 512, so the poll counts must allow for the slowest APB transaction of the system. ``command_polls`` must allow at least ``watchdog_limit`` APB clocks, so that on a dead forwarded clock the watchdog ends a wait before the poll count does.
 
 Result and status
 -----------------
 
-``pl_result`` holds the last RX status word, the chosen and applied codes, the sixteen slips, the dead and live masks, the training-clock count, the AND pass map, whether the code is an estimate, the number of sweeps and the number of status reads.
+``pl_result`` holds the last RX status word, the chosen and applied codes, the sixteen slips, the dead and live masks, the training time in logic clocks, the bits that the check found skewed, the AND pass map, whether the code is an estimate, the number of sweeps, the number of trainings started and the number of status reads.
 
 ==========================  ===========================================================================
 Status                      Meaning and action
@@ -65,12 +69,15 @@ Status                      Meaning and action
 ``PL_ERROR_ARGUMENT``       a null pointer or a configuration field out of range
 ``PL_ERROR_ID``             an ID register read a wrong value; the bus or the port number is wrong
 ``PL_ERROR_NO_LIVE_BIT``    the live mask is empty, or every bit has been left out
-``PL_ERROR_SWEEP_FAILURE``  no common passing code on the live bits that remain
+``PL_ERROR_SWEEP_FAILURE``  no common passing code on the live bits that remain; a bit whose passing codes do not overlap the others' is not named, and the client finds it by training subsets of the live mask
 ``PL_ERROR_SWEEP_TIMEOUT``  the sweep reached its time-out
 ``PL_ERROR_SLIP_TIMEOUT``   the slip search timed out with every live bit flagged, which means the TX did not send the alignment pattern
 ``PL_ERROR_WATCHDOG``       the RX made no progress; the forwarded clock is likely dead, and the RX die must be reset
 ``PL_ERROR_POLL_TIMEOUT``   a poll count ran out
-``PL_ERROR_BUS``            the TX pattern read back differs from the one written
+``PL_ERROR_BUS``            the TX pattern in use differs from the one written once nothing is pending
+``PL_ERROR_SKEW``           the cross-bit check found the bits of ``skew_mask`` off the common word, for example a bit more than 32 UI from the others, which the slip search aligns one pattern period off
+``PL_ERROR_SPREAD``         every live marker was seen, but never within 31 UI of each other; the static skew exceeds what the slip window absorbs
+``PL_ERROR_RESET``          a die was reset during every one of the trainings allowed
 ==========================  ===========================================================================
 
 After ``PL_OK_DEAD_BITS`` the client can retrain later with ``live_mask`` set to the returned ``live_mask``, which skips the bits already known to be dead. ``ESTIMATED`` in the status means that no passing run of codes was bounded by failing codes on both sides, so the code is placed from the two end runs. The link works, but with less certain margin.

@@ -19,6 +19,22 @@ module bit_slip (
   assign window = {word, previous, before_previous, oldest};
   assign recent = window[63:32];
 
+  // shifts of 32, 16, 8, 4, 2 and 1, each stage as wide as the shifts after
+  // it still need; a slip of 32 or more never has bit 4 set
+  logic [46:0] by_32;
+  logic [30:0] by_16;
+  logic [22:0] by_8;
+  logic [18:0] by_4;
+  logic [16:0] by_2;
+  logic [15:0] by_1;
+
+  assign by_32 = slip[5] ? {window[46:32], window[63:32]} : window[46:0];
+  assign by_16 = slip[4] ? by_32[46:16] : by_32[30:0];
+  assign by_8  = slip[3] ? by_16[30:8]  : by_16[22:0];
+  assign by_4  = slip[2] ? by_8[22:4]   : by_8[18:0];
+  assign by_2  = slip[1] ? by_4[18:2]   : by_4[16:0];
+  assign by_1  = slip[0] ? by_2[16:1]   : by_2[15:0];
+
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       previous        <= '0;
@@ -29,7 +45,7 @@ module bit_slip (
       previous        <= word;
       before_previous <= previous;
       oldest          <= before_previous;
-      slipped         <= window[slip +: 16];
+      slipped         <= by_1;
     end
   end
 

@@ -352,8 +352,13 @@ module rx_registers (
     end
   end
 
+  // the hold resets to the core's own reset state, which a one-sided reset
+  // can deliver: idle, with RESET
+  localparam logic [STATUS_WIDTH-1:0] STATUS_RESET = STATUS_WIDTH'(1) << 28;
+
   bundle_crossing #(
-    .WIDTH (STATUS_WIDTH)
+    .WIDTH       (STATUS_WIDTH),
+    .RESET_VALUE (STATUS_RESET)
   ) status_crossing (
     .source_clock        (logic_clock),
     .source_reset_n      (logic_reset_n),

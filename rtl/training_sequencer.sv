@@ -119,16 +119,22 @@ module training_sequencer (
 
   // slip snapshot: every live marker within 0 to 47 and at most 31 UI from
   // the others; the slips are written as the candidate and kept when the
-  // snapshot one pattern period (four words) later gives the same starts
-  logic [5:0] earliest [1:31];
-  logic [5:0] latest [1:31];
+  // snapshot one pattern period (four words) later gives the same starts.
+  // Two starts are 32 or more apart only if one lies in 0 to 15 and the
+  // other in 32 to 47 at the same place in its word or later, so only the
+  // earliest place of the first group and the latest of the second are kept.
+  logic [4:0] earliest [1:31];
+  logic [4:0] latest [1:31];
   logic       all_found;
   logic       qualifies;
   logic       confirms;
 
   for (genvar lane = 0; lane < 16; lane++) begin : leaves
-    assign earliest[16 + lane] = live[lane] ? marker_position[6*lane +: 6] : 6'd63;
-    assign latest[16 + lane]   = live[lane] ? marker_position[6*lane +: 6] : 6'd0;
+    logic [5:0] start;
+
+    assign start               = marker_position[6*lane +: 6];
+    assign earliest[16 + lane] = (live[lane] && start[5:4] == 2'b00) ? {1'b0, start[3:0]} : 5'd16;
+    assign latest[16 + lane]   = (live[lane] && start[5:4] == 2'b10) ? {1'b1, start[3:0]} : 5'd0;
   end
 
   for (genvar node = 15; node >= 1; node--) begin : spread_tree
@@ -146,7 +152,7 @@ module training_sequencer (
     end
   end
 
-  assign qualifies = all_found && latest[1] - earliest[1] <= 6'd31;
+  assign qualifies = all_found && !(!earliest[1][4] && latest[1][4] && latest[1][3:0] >= earliest[1][3:0]);
 
   // cross-bit check
   logic        check_start;

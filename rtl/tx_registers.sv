@@ -139,10 +139,12 @@ module tx_registers (
     end
   end
 
-  // the pattern in use returns, sent again whenever the last one was taken
+  // the pattern in use returns, sent again whenever the last one was taken;
+  // the hold resets to the core's own reset state, which a one-sided reset
+  // can deliver
   bundle_crossing #(
     .WIDTH       (3),
-    .RESET_VALUE ({1'b0, PATTERN_PRBS7})
+    .RESET_VALUE ({1'b1, PATTERN_PRBS7})
   ) return_crossing (
     .source_clock        (logic_clock),
     .source_reset_n      (logic_reset_n),

@@ -45,6 +45,9 @@ BENCH_LIST = [
     Bench("code_crossing", "code_crossing_test", ["code_crossing_test.sv"], ["+seed=7"], True),
     Bench("watchdog", "watchdog_test", ["watchdog_test.sv"]),
     Bench("link", "link_test", ["link_test.sv"], ["+seed=3"]),
+    Bench("spread", "spread_test", ["spread_test.sv"]),
+    Bench("one_side", "one_side_test", ["one_side_test.sv"]),
+    Bench("check", "check_test", ["check_test.sv"]),
 ]
 
 

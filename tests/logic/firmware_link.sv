@@ -5,9 +5,11 @@
 module firmware_link (
   input  wire logic         tx_word_clock,
   input  wire logic         rx_word_clock,
-  input  wire logic         reset_n,
+  input  wire logic         tx_reset_n,
+  input  wire logic         rx_reset_n,
   input  wire logic         pclk,
-  input  wire logic         presetn,
+  input  wire logic         tx_presetn,
+  input  wire logic         rx_presetn,
   input  wire logic [255:0] tx_traffic,
   output logic      [127:0] serializer_word,
   input  wire logic [127:0] deserializer_word,

@@ -1,5 +1,6 @@
 // pl_train on both tops over ideal lines: each bit delayed by a common offset
-// and its own skew, one bit forced stuck or the RX word clock stopped
+// and its own skew, one bit forced stuck, the RX word clock stopped or one
+// die's core reset during training
 #include <cstdint>
 #include <cstdio>
 #include <cstdlib>
@@ -25,6 +26,13 @@ struct Bench {
     uint16_t stuck_low = 0;
     std::deque<int> bits[16];
     uint64_t transactions = 0;
+    // a core reset of one die some transactions after a given RX command
+    int reset_port = -1;
+    uint32_t reset_after_command = 0;
+    uint64_t reset_delay = 40;
+    uint64_t reset_at = 0;
+    int resets = 0;
+    bool drop_pattern_writes = false;
 
     void set_word(VlWide<4> &word, int lane, uint8_t value) {
         int bit = 8 * lane;
@@ -78,8 +86,20 @@ struct Bench {
         } while (!(top.pclk && !before));
     }
 
+    void pulse_core_reset(int port) {
+        (port == PL_PORT_RX ? top.rx_reset_n : top.tx_reset_n) = 0;
+        for (int i = 0; i < 12; ++i) step();
+        (port == PL_PORT_RX ? top.rx_reset_n : top.tx_reset_n) = 1;
+        ++resets;
+    }
+
     uint32_t access(int port, bool write, uint32_t address, uint32_t value) {
         ++transactions;
+        if (reset_port >= 0 && resets == 0 && write && port == PL_PORT_RX && address == PL_RX_CONTROL
+            && (value & PL_COMMAND_MASK) == reset_after_command && reset_at == 0)
+            reset_at = transactions + reset_delay;
+        if (reset_at != 0 && transactions == reset_at && resets == 0) pulse_core_reset(reset_port);
+        if (drop_pattern_writes && write && port == PL_PORT_TX && address == PL_TX_PATTERN) return 0;
         bool rx = port == PL_PORT_RX;
         (rx ? top.rx_psel : top.tx_psel) = 1;
         (rx ? top.rx_penable : top.tx_penable) = 0;
@@ -99,14 +119,14 @@ struct Bench {
     }
 
     void reset() {
-        top.reset_n = 1;
-        top.presetn = 1;
+        top.tx_reset_n = top.rx_reset_n = 1;
+        top.tx_presetn = top.rx_presetn = 1;
         for (int i = 0; i < 20; ++i) step();
-        top.reset_n = 0;
-        top.presetn = 0;
+        top.tx_reset_n = top.rx_reset_n = 0;
+        top.tx_presetn = top.rx_presetn = 0;
         for (int i = 0; i < 40; ++i) step();
-        top.presetn = 1;
-        top.reset_n = 1;
+        top.tx_presetn = top.rx_presetn = 1;
+        top.tx_reset_n = top.rx_reset_n = 1;
         for (int i = 0; i < 200; ++i) step();
     }
 };
@@ -153,6 +173,27 @@ void drive_traffic(Bench &bench, uint32_t count) {
     }
 }
 
+// traffic from a count that the TX logic clock advances; words whose bits differ from bit 0's count
+int traffic_misaligned(Bench &bench) {
+    uint32_t count = 0;
+    bool last_clock = bench.top.tx_logic_clock;
+    int bad = 0;
+    for (int k = 0; k < 400 + 8 * 20; ++k) {
+        bench.step();
+        if (bench.top.tx_logic_clock && !last_clock) drive_traffic(bench, ++count);
+        last_clock = bench.top.tx_logic_clock;
+        if (k >= 400 && (k - 400) % 8 == 7) {
+            int first = -1;
+            for (int lane = 0; lane < 16; ++lane) {
+                uint32_t value = (bench.top.rx_traffic[lane / 2] >> (16 * (lane % 2))) & 0xFFFF;
+                if (first < 0) first = value & 0x0FFF;
+                if (value != ((uint32_t(lane) << 12) | uint32_t(first))) ++bad;
+            }
+        }
+    }
+    return bad;
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -165,6 +206,7 @@ int main(int argc, char **argv) {
     config.window = 16;
 
     // healthy link with skew at several start phases
+    uint32_t healthy_clocks = 0;
     for (int trial = 0; trial < 4; ++trial) {
         Bench bench;
         pl_bus bus = {bus_read, bus_write, &bench};
@@ -199,6 +241,7 @@ int main(int argc, char **argv) {
         char detail[200];
         std::snprintf(detail, sizeof detail, "%s, code %u, %u training clocks, %d misaligned words",
                       pl_status_name(status), result.code, result.training_clocks, bad);
+        healthy_clocks = result.training_clocks;
         report("firmware_healthy_" + std::to_string(trial),
                status == PL_OK && result.dead_mask == 0 && result.code == 31 && result.estimated
                    && result.training_clocks > 2000 && bad == 0,
@@ -240,6 +283,84 @@ int main(int argc, char **argv) {
                status == PL_OK_DEAD_BITS && result.dead_mask == 0x20 && result.live_mask == 0xFFDF
                    && result.attempts == 2,
                detail);
+
+        // the count runs from the first sweep to the end of the check, so it holds both sweeps
+        uint32_t sweep = 64u * (1u + 16u + config.window);
+        std::snprintf(detail, sizeof detail, "%u training clocks, one sweep %u, a training in one pass %u",
+                      result.training_clocks, sweep, healthy_clocks);
+        report("training_time_with_dead_bit",
+               result.training_clocks >= 2 * sweep && result.training_clocks >= healthy_clocks + sweep
+                   && result.training_clocks < 2 * healthy_clocks,
+               detail);
+    }
+
+    // one bit 40 UI late: the slip search takes the alias 64 UI away, and the check finds it
+    {
+        Bench bench;
+        pl_bus bus = {bus_read, bus_write, &bench};
+        bench.offset = 4;
+        for (int lane = 0; lane < 16; ++lane) bench.skew[lane] = 3;
+        bench.skew[9] = 43;
+        bench.reset();
+        pl_result result;
+        pl_status status = pl_train(&bus, &config, &result);
+        char detail[200];
+        std::snprintf(detail, sizeof detail, "%s, skewed bits %04x, status %08x", pl_status_name(status),
+                      result.skew_mask, result.status);
+        report("firmware_bit_40_ui_late", status == PL_ERROR_SKEW && result.skew_mask == (1u << 9), detail);
+    }
+
+    // bits 32 UI apart never qualify, and the slip search ends on SPREAD
+    {
+        Bench bench;
+        pl_bus bus = {bus_read, bus_write, &bench};
+        bench.offset = 11;
+        for (int lane = 0; lane < 16; ++lane) bench.skew[lane] = (lane % 2) * 32;
+        bench.reset();
+        pl_config short_search = config;
+        short_search.slip_timeout = 300;
+        pl_result result;
+        pl_status status = pl_train(&bus, &short_search, &result);
+        char detail[200];
+        std::snprintf(detail, sizeof detail, "%s, status %08x, dead %04x", pl_status_name(status), result.status,
+                      result.dead_mask);
+        report("firmware_spread_32_ui", status == PL_ERROR_SPREAD && result.dead_mask == 0, detail);
+    }
+
+    // a core reset of either die during training: RESET is seen and the training starts again
+    for (int port : {PL_PORT_RX, PL_PORT_TX}) {
+        Bench bench;
+        pl_bus bus = {bus_read, bus_write, &bench};
+        bench.offset = 2;
+        for (int lane = 0; lane < 16; ++lane) bench.skew[lane] = (3 * lane) % 16;
+        bench.reset_port = port;
+        bench.reset_after_command = port == PL_PORT_RX ? PL_COMMAND_SWEEP : PL_COMMAND_CHECK;
+        bench.reset_delay = port == PL_PORT_RX ? 40 : 2;
+        bench.reset();
+        pl_result result;
+        pl_status status = pl_train(&bus, &config, &result);
+        int bad = traffic_misaligned(bench);
+        char detail[200];
+        std::snprintf(detail, sizeof detail, "%s, %d resets, %u trainings, %d misaligned words",
+                      pl_status_name(status), bench.resets, result.trainings, bad);
+        report(port == PL_PORT_RX ? "firmware_rx_core_reset_during_sweep" : "firmware_tx_core_reset_during_check",
+               status == PL_OK && bench.resets == 1 && result.trainings == 2 && bad == 0, detail);
+    }
+
+    // pl_set_pattern compares the pattern in use once nothing is pending
+    {
+        Bench bench;
+        pl_bus bus = {bus_read, bus_write, &bench};
+        bench.reset();
+        pl_status applied = pl_set_pattern(&bus, PL_PATTERN_ALIGNMENT, 1000);
+        uint32_t read = bus_read(&bench, PL_PORT_TX, PL_TX_PATTERN) & PL_PATTERN_MASK;
+        bench.drop_pattern_writes = true;
+        pl_status dropped = pl_set_pattern(&bus, PL_PATTERN_TRAFFIC, 1000);
+        char detail[200];
+        std::snprintf(detail, sizeof detail, "%s, pattern read %u, then with the write lost: %s",
+                      pl_status_name(applied), read, pl_status_name(dropped));
+        report("firmware_pattern_read_back",
+               applied == PL_OK && read == PL_PATTERN_ALIGNMENT && dropped == PL_ERROR_BUS, detail);
     }
 
     // the RX word clock stops during the sweep: the watchdog ends the training

@@ -35,43 +35,16 @@ module link_test;
   always #2.0 word_clock = ~word_clock;
   always #5.0 pclk = ~pclk;
 
+  wire tx_reset_n = reset_n;
+  wire rx_reset_n = reset_n;
+  wire tx_presetn = presetn;
+  wire rx_presetn = presetn;
+
   `include "two_dies.svh"
 
   `include "apb_tasks.svh"
 
-  // lines
-  int          offset = 0;
-  int          skew [16];
-  logic [15:0] replaced = '0;
-  logic [15:0] flip_next = '0;
-  logic [127:0] history [16];
-
-  always @(negedge word_clock) begin
-    for (int lane = 0; lane < 16; lane++) begin
-      logic [7:0] sent;
-      sent = serializer_word[8*lane +: 8];
-      if (replaced[lane]) sent = 8'hA5;
-      if (flip_next[lane]) sent[3] = ~sent[3];
-      history[lane] = {sent, history[lane][127:8]};
-    end
-    flip_next = '0;
-  end
-
-  always @(posedge word_clock) begin
-    for (int lane = 0; lane < 16; lane++) begin
-      deserializer_word[8*lane +: 8] <= #0.3 history[lane][120 - offset - skew[lane] +: 8];
-    end
-  end
-
-  // traffic: bit l of the lane number in the top four bits, a count below
-  logic [11:0] count = '0;
-
-  always @(posedge tx_logic_clock) begin
-    count <= count + 12'd1;
-    for (int lane = 0; lane < 16; lane++) begin
-      tx_traffic[16*lane +: 16] <= #0.5 {4'(lane), count + 12'd1};
-    end
-  end
+  `include "ideal_lines.svh"
 
   task automatic report(input string name, input bit ok, input string detail);
     cases++;
@@ -80,26 +53,6 @@ module link_test;
     end else begin
       failures++;
       $display("case %s failed: %s", name, detail);
-    end
-  endtask
-
-  // every live bit carries the same traffic word, in bit order
-  task automatic check_traffic(input logic [15:0] live, output int bad_words);
-    logic [11:0] first;
-    bad_words = 0;
-    repeat (4) @(posedge rx_logic_clock);
-    for (int k = 0; k < 24; k++) begin
-      @(posedge rx_logic_clock);
-      #1;
-      first = 'x;
-      for (int lane = 0; lane < 16; lane++) begin
-        if (live[lane]) begin
-          if (first === 'x) first = rx_traffic[16*lane +: 12];
-          if (rx_traffic[16*lane +: 16] !== {4'(lane), first}) begin
-            bad_words++;
-          end
-        end
-      end
     end
   endtask
 
@@ -118,11 +71,6 @@ module link_test;
     int phase_failures;
     int clocks;
     if (!$value$plusargs("seed=%d", seed)) seed = 3;
-    for (int lane = 0; lane < 16; lane++) begin
-      skew[lane] = 0;
-      history[lane] = '0;
-    end
-
     #5;
     reset_n = 1'b0;
     presetn = 1'b0;

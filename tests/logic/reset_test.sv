@@ -45,6 +45,11 @@ module reset_test;
     deserializer_word <= #0.3 {deserializer_word[126:0], deserializer_word[127] ^ deserializer_word[100]};
   end
 
+  wire tx_reset_n = reset_n;
+  wire rx_reset_n = reset_n;
+  wire tx_presetn = presetn;
+  wire rx_presetn = presetn;
+
   `include "two_dies.svh"
 
   `include "apb_tasks.svh"

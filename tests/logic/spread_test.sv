@@ -1,0 +1,133 @@
+`timescale 1ns / 1ps
+
+// slip search over ideal lines with the bits spread 0 to 32 UI, either group
+// leading, at all sixteen start phases; the TX stays on the alignment pattern
+module spread_test;
+
+  logic         word_clock = 1'b0;
+  wire          tx_word_clock = word_clock;
+  wire          rx_word_clock = word_clock;
+  logic         pclk = 1'b0;
+  logic         reset_n = 1'b1;
+  logic         presetn = 1'b1;
+  logic [255:0] tx_traffic = '0;
+  logic [127:0] serializer_word;
+  logic [127:0] deserializer_word = '0;
+  logic         tx_logic_clock;
+  logic         rx_logic_clock;
+  logic [255:0] rx_traffic;
+  logic [5:0]   delay_code;
+  logic         tx_psel = 0, tx_penable = 0, tx_pwrite = 0;
+  logic [11:0]  tx_paddr = 0;
+  logic [31:0]  tx_pwdata = 0;
+  logic [31:0]  tx_prdata;
+  logic         tx_pready, tx_pslverr;
+  logic         rx_psel = 0, rx_penable = 0, rx_pwrite = 0;
+  logic [11:0]  rx_paddr = 0;
+  logic [31:0]  rx_pwdata = 0;
+  logic [31:0]  rx_prdata;
+  logic         rx_pready, rx_pslverr;
+
+  int failures = 0;
+  int cases = 0;
+
+  always #2.0 word_clock = ~word_clock;
+  always #5.0 pclk = ~pclk;
+
+  wire tx_reset_n = reset_n;
+  wire rx_reset_n = reset_n;
+  wire tx_presetn = presetn;
+  wire rx_presetn = presetn;
+
+  `include "two_dies.svh"
+
+  `include "apb_tasks.svh"
+
+  `include "ideal_lines.svh"
+
+  task automatic report(input string name, input bit ok, input string detail);
+    cases++;
+    if (ok) begin
+      $display("case %s passed: %s", name, detail);
+    end else begin
+      failures++;
+      $display("case %s failed: %s", name, detail);
+    end
+  endtask
+
+  // even bits at the common offset and odd bits the spread later, or the
+  // reverse; bits 2 and 3 lie in between
+  task automatic place(input int phase, input int spread, input bit odd_leading, input int seed);
+    offset = phase;
+    for (int lane = 0; lane < 16; lane++) begin
+      skew[lane] = ((lane % 2 == 1) ^ odd_leading) ? spread : 0;
+    end
+    skew[2] = (spread * seed / 7) % (spread + 1);
+    skew[3] = spread - skew[2];
+    repeat (8) @(posedge word_clock);
+  endtask
+
+  initial begin
+    logic [31:0] status;
+    logic [31:0] dead;
+    bit aligned;
+    string slips;
+    int wrong;
+    int runs;
+    #5;
+    reset_n = 1'b0;
+    presetn = 1'b0;
+    #40;
+    presetn = 1'b1;
+    #7 reset_n = 1'b1;
+    repeat (20) @(posedge pclk);
+
+    apb_write(1'b1, 12'h018, 32'd300);
+    tx_pattern(2'd2);
+
+    // spreads of 0 to 31 UI: every bit aligned to the same word
+    for (int spread = 0; spread < 32; spread++) begin
+      wrong = 0;
+      runs = 0;
+      for (int odd_leading = 0; odd_leading < 2; odd_leading++) begin
+        for (int phase = 0; phase < 16; phase++) begin
+          place(phase, spread, odd_leading, phase + spread);
+          rx_command(3'd2, 5000, status);
+          slips_aligned(16'hFFFF, aligned, slips);
+          runs++;
+          if (!status[3] || status[5] || status[8] || !aligned) begin
+            wrong++;
+            $display("spread %0d, %s leading, phase %0d: status %h, slips%s", spread,
+                     odd_leading ? "odd" : "even", phase, status, slips);
+          end
+        end
+      end
+      report($sformatf("spread_%0d_all_phases", spread), wrong == 0,
+             $sformatf("%0d of %0d runs not aligned to one word", wrong, runs));
+    end
+
+    // 32 UI never qualifies: the time-out sets SPREAD and flags no bit
+    wrong = 0;
+    runs = 0;
+    for (int odd_leading = 0; odd_leading < 2; odd_leading++) begin
+      for (int phase = 0; phase < 16; phase++) begin
+        place(phase, 32, odd_leading, phase);
+        rx_command(3'd2, 5000, status);
+        apb_read(1'b1, 12'h028, dead);
+        runs++;
+        if (status[3] || !status[5] || !status[8] || dead[15:0] != 16'd0) begin
+          wrong++;
+          $display("spread 32, %s leading, phase %0d: status %h, dead %h", odd_leading ? "odd" : "even",
+                   phase, status, dead);
+        end
+      end
+    end
+    report("spread_32_sets_spread", wrong == 0,
+           $sformatf("%0d of %0d runs without SPREAD or with DONE or a dead flag", wrong, runs));
+
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $finish;
+  end
+
+endmodule

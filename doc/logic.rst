@@ -72,10 +72,14 @@ The counts below come from Yosys 0.69 with ``read_slang`` of ``rtl/``, then ``sy
 Sources                                    ``tx_top``  flops       ``rx_top``  flops
 =========================================  ==========  ==========  ==========  ==========
 f5144b3, 48-bit window                     1,945       645         12,516      2,692
-this version, 64-bit window and the check  TX_CELLS    TX_FLOPS    RX_CELLS    RX_FLOPS
+64-bit window, spread rule and check       2,022       665         16,569      2,824
 =========================================  ==========  ==========  ==========  ==========
 
-The RX area is RX_AREA_BEFORE um2 of cells before and RX_AREA_AFTER um2 after. The measures that save cells and flops are the slips serving as the slip search's candidate (80 flops), the command fields serving as the command crossing's hold with no copy at its destination (136 flops), one marker match carried with its age instead of one a word, the spread rule on 4-bit places, and one cross-bit checker for all sixteen bits. The window of 64 bits adds a word of 16 flops to each bit, and the 48-way slip multiplexer is written as six shift stages, each only as wide as the stages after it need, which halves its size against a part-select. The per-bit paths otherwise hold no copy that serves nothing: the slipped word is the traffic output register, and the error counters' snapshots are what ``RX_ERRORS(b)`` promises.
+The cell area of ``rx_top`` is 259,416 um2 before and 276,842 um2 after, 6.7 % more, and that of ``tx_top`` 45,065 and 46,569 um2. The cell count rises more than the area because ``abc`` maps the new logic to small gates where it mapped the old slip multiplexers to ``mux2`` and ``mux4`` cells.
+
+The measures that save flops are the slips serving as the slip search's candidate (80 flops), the command fields serving as the command crossing's hold with no copy at its destination (136 flops), one marker match carried with its age, and one cross-bit checker for all sixteen bits. The 48-way slip multiplexer is written as six shift stages, each only as wide as the stages after it need, which halves it against a part-select. The per-bit paths hold no other copy that serves nothing: the slipped word is the registered traffic output, and the error counters' snapshots are what ``RX_ERRORS(b)`` promises.
+
+What the repairs add is mostly the window and the spread rule. Synthesised alone, ``bit_slip`` and ``marker_detector`` grow from 141 and 130 cells to 163 and 165 a bit, 18 of them flops (the fourth word of the window and the match's age). Removed from the flattened ``rx_top`` by the same method, the spread rule's two comparison trees account for 1,136 cells and the cross-bit checker for 628. The trees could be replaced by a scan of the candidate slips one bit a clock, as the check does, at the cost of a longer slip search.
 
 Verification
 ------------

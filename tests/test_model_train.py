@@ -105,14 +105,17 @@ def test_closed_eye_reads_zero_margin_and_no_training_time(tmp_path):
 
 
 def test_errors_after_training_read_zero_margin(tmp_path):
-    # a weak driver nmos: the sweep finds a passing code, and traffic at it then fails one bit
+    # a weak driver nmos: the sweep finds a passing code, and traffic at it then fails one bit;
+    # which bits survive the sweep depends on the skew, and skew seed 2 leaves bit 13 alone, after
+    # a second sweep that the training time holds
     parameters = Path(__file__).parent / "cases" / "weak_fall_slow.par"
-    result = run("train", "--parameters", parameters, "--out", tmp_path)
+    result = run("train", "--parameters", parameters, "--out", tmp_path, "--skew-seed", 2)
     found = figures(result.stdout)
     assert found["margin_ui"] == 0
-    assert found["traffic_errors"] == 475
-    assert found["training_clocks"] == 17659
-    assert found["delay_code"] == 24
+    assert found["traffic_errors"] == 94
+    assert found["training_clocks"] == 35256
+    assert found["delay_code"] == 56
+    assert found["dead_bits"] == 0xDFFF
     assert "does not reach 1e-12" in result.stdout
     assert "no error" not in result.stdout
 

@@ -117,12 +117,10 @@ module training_sequencer (
     .failure   (choice_failure)
   );
 
-  // slip snapshot: every live marker within 0 to 47 and at most 31 UI from
-  // the others; the slips are written as the candidate and kept when the
-  // snapshot one pattern period (four words) later gives the same starts.
-  // Two starts are 32 or more apart only if one lies in 0 to 15 and the
-  // other in 32 to 47 at the same place in its word or later, so only the
-  // earliest place of the first group and the latest of the second are kept.
+  // slip snapshot: every live marker found and no two starts 32 UI apart or
+  // more, which can only be one in 0 to 15 and one in 32 to 47 at the same
+  // place in its word or later. The slips serve as the candidate and are
+  // kept when the snapshot four words later gives the same starts.
   logic [4:0] earliest [1:31];
   logic [4:0] latest [1:31];
   logic       all_found;

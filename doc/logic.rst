@@ -60,7 +60,7 @@ The error counters and the training time are copied into snapshot registers on t
 Timing exceptions for synthesis and layout:
 
 * the data input of the first flop of every ``synchroniser`` instance is asynchronous;
-* the hold registers of ``bundle_crossing``, and the command fields and command register that serve as the RX command crossing's hold, are read by the destination clock at least one destination clock after they are loaded, and can be given a maximum delay of one destination period;
+* the hold registers of ``bundle_crossing``, and the registers that serve as a crossing's hold (the RX command fields and command register, the TX pattern request), are read by the destination clock at least one destination clock after they are loaded, and can be given a maximum delay of one destination period;
 * the paths from the snapshot registers, the slips, ``RX_SKEW`` and the pass map (logic clock) to ``prdata`` (APB clock) are static when read.
 
 Size

@@ -267,7 +267,7 @@ Slip multiplexer of 48 positions
    Written as a part-select of the 64-bit window, the slip multiplexer took 318 cells a bit (``bit_slip`` alone through ``synth``, ``dfflibmap`` and ``abc`` on the typical Liberty file), against 141 for the 32 positions before. Six shift stages of 32 down to 1, each only as wide as the stages after it still need, take 163.
 
 Spread rule on full starts
-   The first spread rule kept the earliest and latest of the sixteen 6-bit starts in two comparison trees. Since two starts can be 32 UI apart only when one lies in 0 to 15 and the other in 32 to 47, trees of 4-bit places within the word serve, 133 cells fewer in the sequencer.
+   The first spread rule kept the earliest and latest starts in two comparison trees, which took 1,136 cells of the flattened ``rx_top`` even on 4-bit places within the word. Since two starts can be 32 UI apart only when one lies in 0 to 15 and the other in 32 to 47 at the same place in its word or later, one tree of 4-bit places finds the earliest of the first group, and each start of the second group is compared with it, 646 cells fewer.
 
 Link model
 ----------

@@ -318,8 +318,8 @@ The slice was read again once the pulse receiver was drawn and extracted in both
    * - F2
      - ``rx_top`` was 12,516 cells and 2,692 flops after ``synth -flatten``, ``dfflibmap`` and ``abc`` on the kit's typical Liberty file (``tx_top`` 1,945 and 645), measured on f5144b3 with Yosys 0.69 and ``read_slang``, against the RX top going through the kit's stock flow in CI beside the lane decks.
      - medium
-     - The slips serve as the slip search's candidate, the command fields as the command crossing's hold with no destination copy, one marker match with its age as the detector's memory, and one cross-bit checker serves all sixteen bits. The 48-way slip multiplexer is written as narrowing shift stages.
-     - The counts before and after, by the same method, in the logic's description (section Size): ``rx_top`` 16,569 cells and 2,824 flops, ``tx_top`` 2,022 and 665. The repairs' window, spread rule and check outweigh the measures: the RX cell area rises 6.7 %, and the RX top's size stays open.
+     - The slips serve as the slip search's candidate, the command fields as the command crossing's hold with no destination copy, one marker match with its age as the detector's memory, and one cross-bit checker serves all sixteen bits. The 48-way slip multiplexer is written as narrowing shift stages, and the spread rule keeps one comparison tree.
+     - The counts before and after, by the same method, in the logic's description (section Size): ``rx_top`` 15,923 cells and 2,824 flops, ``tx_top`` 2,022 and 665. The repairs' window, spread rule and check outweigh the measures: the RX cell area rises 3.9 %, and the RX top's size stays open.
 
 Review of the logic's repairs
 -----------------------------

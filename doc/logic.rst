@@ -42,7 +42,7 @@ The sequencer keeps one 64-bit map, the AND of the live bits' pass results at ea
 Slip search and check
 ---------------------
 
-Each marker detector matches the marker at window starts 32 to 47 and carries the match down one word a clock, so it reports starts 0 to 47 with one 4-bit start and a 2-bit age a bit. A snapshot qualifies when every live marker is found and no two starts are 32 UI or more apart. Two starts can only be that far apart when one lies in 0 to 15 and the other in 32 to 47 at the same place in its word or later, so the sequencer compares the earliest place among the first group with the latest among the second. The slips are written from a qualifying snapshot and kept when the snapshot four clocks later gives the same starts.
+Each marker detector matches the marker at window starts 32 to 47 and carries the match down one word a clock, so it reports starts 0 to 47 with one 4-bit start and a 2-bit age a bit. A snapshot qualifies when every live marker is found and no two starts are 32 UI or more apart. Two starts can only be that far apart when one lies in 0 to 15 and the other in 32 to 47 at the same place in its word or later, so the sequencer finds the earliest place among the first group and compares every start of the second group with it. The slips are written from a qualifying snapshot and kept when the snapshot four clocks later gives the same starts.
 
 The cross-bit check visits one bit a clock. The reference is loaded from the lowest live bit's checker state and advanced 24 PRBS7 steps at each later visit of the round, a fixed 7 x 7 XOR network. After a settle of four clocks it runs four rounds of sixteen clocks, and a live bit that never matched is left in ``RX_SKEW``.
 
@@ -72,14 +72,14 @@ The counts below come from Yosys 0.69 with ``read_slang`` of ``rtl/``, then ``sy
 Sources                                    ``tx_top``  flops       ``rx_top``  flops
 =========================================  ==========  ==========  ==========  ==========
 f5144b3, 48-bit window                     1,945       645         12,516      2,692
-64-bit window, spread rule and check       2,022       665         16,569      2,824
+64-bit window, spread rule and check       2,022       665         15,923      2,824
 =========================================  ==========  ==========  ==========  ==========
 
-The cell area of ``rx_top`` is 259,416 um2 before and 276,842 um2 after, 6.7 % more, and that of ``tx_top`` 45,065 and 46,569 um2. The cell count rises more than the area because ``abc`` maps the new logic to small gates where it mapped the old slip multiplexers to ``mux2`` and ``mux4`` cells.
+The cell area of ``rx_top`` is 259,416 um2 before and 269,527 um2 after, 3.9 % more, and that of ``tx_top`` 45,065 and 46,569 um2. The cell count rises more than the area because ``abc`` maps the new logic to small gates where it mapped the old slip multiplexers to ``mux2`` and ``mux4`` cells.
 
 The measures that save flops are the slips serving as the slip search's candidate (80 flops), the command fields serving as the command crossing's hold with no copy at its destination (136 flops), one marker match carried with its age, and one cross-bit checker for all sixteen bits. The 48-way slip multiplexer is written as six shift stages, each only as wide as the stages after it need, which halves it against a part-select. The per-bit paths hold no other copy that serves nothing: the slipped word is the registered traffic output, and the error counters' snapshots are what ``RX_ERRORS(b)`` promises.
 
-What the repairs add is mostly the window and the spread rule. Synthesised alone, ``bit_slip`` and ``marker_detector`` grow from 141 and 130 cells to 163 and 165 a bit, 18 of them flops (the fourth word of the window and the match's age). Removed from the flattened ``rx_top`` by the same method, the spread rule's two comparison trees account for 1,136 cells and the cross-bit checker for 628. The trees could be replaced by a scan of the candidate slips one bit a clock, as the check does, at the cost of a longer slip search.
+What the repairs add is mostly the window and the spread rule. Synthesised alone, ``bit_slip`` and ``marker_detector`` grow from 141 and 130 cells to 163 and 165 a bit, 18 of them flops (the fourth word of the window and the match's age). Removed from the flattened ``rx_top`` by the same method, the spread rule accounts for about 500 cells and the cross-bit checker for 628. The rule could be applied instead by a scan of the candidate slips one bit a clock, as the check does, at the cost of a longer slip search.
 
 Verification
 ------------

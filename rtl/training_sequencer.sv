@@ -121,23 +121,22 @@ module training_sequencer (
   // more, which can only be one in 0 to 15 and one in 32 to 47 at the same
   // place in its word or later. The slips serve as the candidate and are
   // kept when the snapshot four words later gives the same starts.
-  logic [4:0] earliest [1:31];
-  logic [4:0] latest [1:31];
-  logic       all_found;
-  logic       qualifies;
-  logic       confirms;
+  logic [4:0]  earliest [1:31];
+  logic [15:0] too_late;
+  logic        all_found;
+  logic        qualifies;
+  logic        confirms;
 
   for (genvar lane = 0; lane < 16; lane++) begin : leaves
     logic [5:0] start;
 
     assign start               = marker_position[6*lane +: 6];
     assign earliest[16 + lane] = (live[lane] && start[5:4] == 2'b00) ? {1'b0, start[3:0]} : 5'd16;
-    assign latest[16 + lane]   = (live[lane] && start[5:4] == 2'b10) ? {1'b1, start[3:0]} : 5'd0;
+    assign too_late[lane]      = live[lane] && start[5:4] == 2'b10 && {1'b0, start[3:0]} >= earliest[1];
   end
 
   for (genvar node = 15; node >= 1; node--) begin : spread_tree
     assign earliest[node] = (earliest[2*node] < earliest[2*node + 1]) ? earliest[2*node] : earliest[2*node + 1];
-    assign latest[node]   = (latest[2*node] > latest[2*node + 1]) ? latest[2*node] : latest[2*node + 1];
   end
 
   always_comb begin
@@ -150,7 +149,7 @@ module training_sequencer (
     end
   end
 
-  assign qualifies = all_found && !(!earliest[1][4] && latest[1][4] && latest[1][3:0] >= earliest[1][3:0]);
+  assign qualifies = all_found && too_late == 16'd0;
 
   // cross-bit check
   logic        check_start;

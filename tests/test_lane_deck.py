@@ -307,6 +307,21 @@ def test_lane_pattern_is_what_the_deck_sends(tmp_path):
         assert _pwl_edges(line) == pytest.approx(expected, abs=1e-15)
 
 
+def test_deck_settings_keep_the_step_cap(tmp_path):
+    corner = lane.Corner("typical", 1.2, 1.2, 0.0, 25)
+    plan = lane.LanePlan(corner, 20, 1e-9, 9.5e-9, 20e-9, prbs.prbs7(32))
+    for probes in (None, [("tx_word_clock", "v(tx_word_clock)")]):
+        lines = lane.lane_deck(plan, tmp_path / "header.spice", tmp_path / "cells.spice", probes).splitlines()
+        options = [line.split()[1:] for line in lines if line.startswith(".options")]
+        assert len(options) == 1
+        settings = dict(item.split("=") for item in options[0])
+        assert settings == {"method": "gear", "reltol": "1e-3", "abstol": "1e-10", "vntol": "1e-4",
+                            "gmin": "1e-10", "rshunt": "1e9", "itl1": "1000"}
+
+        # no TMAX, so the 10 ps print step is also the largest time step
+        assert [line.split() for line in lines if line.startswith(".tran")] == [[".tran", "10p", "2e-08"]]
+
+
 def test_drawn_receiver_as_its_extraction_passes(tmp_path):
     deck = _deck(tmp_path, _extracted_cells())
     blocks = deckcheck.check_lane_deck(deck, ("pulse_receiver",), _netlists(tmp_path))

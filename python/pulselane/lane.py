@@ -173,6 +173,10 @@ class LanePlan:
     victim_start: float = 0.0
 
 
+# simulator settings of every lane deck, prerun included
+OPTIONS = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 gmin=1e-10 rshunt=1e9 itl1=1000"
+
+
 PROBES = [
     ("data_nrz", "v(xslice.data_nrz)"),
     ("data_line", "v(xslice.data_line)"),
@@ -234,8 +238,11 @@ def lane_deck(plan, header, netlist, probes=None, data="lane.dat"):
     # current of note. With the extracted receiver the plain solve and the stepping failed
     # again at some codes, and a 1 Gohm shunt from every node to ground, about 1 nA a node,
     # lets dynamic gmin stepping finish at codes 0, 25 and 34.
+    # The Newton tolerances abstol and vntol are loosened to save iterations. The 10 ps step
+    # that .tran sets also caps the time step, and it must stay, because a 20 ps cap moved the
+    # latch-output edges by up to 2.5 ps at typical.
     lines.append(f"""
-.options method=gear reltol=1e-3 gmin=1e-10 rshunt=1e9 itl1=1000
+.options {OPTIONS}
 .tran 10p {plan.stop:.6g}
 .control
 run

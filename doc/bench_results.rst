@@ -283,3 +283,38 @@ Every figure holds its limit at all six crossings. The receiver's thresholds are
 The wrong-polarity noise reaches 19.2 mV at fast_wcs and 16.8 mV at typical_wcs, above the 15.6 mV on which the ``rx_immunity`` row's 23.4 mV was set. The nominal immunity at every crossing is more than 1.5 times that crossing's own noise (36.4 mV against 28.8 mV at fast_wcs). Over 30 mismatch samples of the receiver bench (``signoff sim benches/crossed.toml receiver --samples 30``, extracted receiver) the weaker threshold is at least 30.9 mV at fast_wcs, 1.61 times its noise, and 33.1 mV at typical_wcs with the earlier 2.4 um loads, 1.97 times. The other crossings' mismatch was not run.
 
 The whole target took 12 min 39 s wall and 4,784 CPU s with ``CROSSED_JOBS=8`` beside two other benches on 8 cores. The six delay line runs took 383 to 462 CPU s each, the termination runs about 170 to 190 s, the TX timing runs about 80 to 100 s, the channel runs about 55 s, the capture runs about 27 s and the receiver runs about 22 s. The sampler aperture bench is left out, because one corner takes 342 CPU s (slow, twelve ngspice runs in sequence), the sampler's blocks are already in the delay line and capture benches, and its deck takes its corner from the locked table alone. A bench added to ``benches/crossed.toml`` is run and tabled with no other change, its figures without a limit until ``FIGURES`` in ``python/pulselane/crossed.py`` gives one.
+
+Transistor lane simulator settings
+----------------------------------
+
+The lane deck written by ``lane.lane_deck`` in ``python/pulselane/lane.py`` is the longest chain of the lane's sign-off rows. The settings below change ngspice alone, to lower its CPU time per simulated bit, and leave the circuit, the pattern, the simulated and compared bits and the corners as they were. A setting holds when, at the same corner and delay code, the deck converges, the bit errors and bits compared equal the baseline's, and the eye, the eye error against the model, the model's mean absolute edge error, the alignment and the energy per bit stay within 1 % of the baseline or within the bench's printed resolution where that is coarser. Every run holds the extracted pulse receiver with its wiring capacitance.
+
+The typical and slow baselines are ``signoff sim signoff/lane.toml lane --corner CORNER --out build/cost/CORNER_base`` of commit f5144b3 on two cores. At fast the same command ran first with the chosen setting (``fast_nrtol_signoff``), and the fast baseline reuses its block runs, which the deck's options do not reach. Every other run reuses its corner's block runs. It reads the parameter file, runs the model's training, the prerun and the lane deck again, and keeps its files in ``build/cost/RUN``. The trials and the fast baseline are the code of f5144b3 with the deck's ``.options`` and ``.tran`` lines replaced as listed below, and the runs of the chosen setting at slow and fast are the deck writer of commit 65796b5 as it stands. Each deck runs ngspice 45 on one thread, the prerun included.
+
+==========================  ====================================================================
+Setting                     Deck lines
+==========================  ====================================================================
+baseline                    ``.options method=gear reltol=1e-3 gmin=1e-10 rshunt=1e9 itl1=1000``
+                            and ``.tran 10p STOP``, so the largest step is 10 ps
+20 ps maximum step          baseline options, ``.tran 10p STOP 0 20p``
+Newton tolerances (chosen)  baseline options with ``abstol=1e-10 vntol=1e-4``, ``.tran 10p STOP``
+Looser Newton tolerances    baseline options with ``abstol=1e-9 vntol=1e-3``, ``.tran 10p STOP``
+==========================  ====================================================================
+
+=========================  =======  ======================  ============  ==========  ===========  ==========  =========  =======  ============  ==============  ================  =======  ========
+Setting                    Corner   Run                     Points a bit  Iterations  CPU s a bit  Bit errors  Alignment  Eye, UI  Eye error, %  Edge error, ps  Energy, pJ a bit  Commit   Result
+=========================  =======  ======================  ============  ==========  ===========  ==========  =========  =======  ============  ==============  ================  =======  ========
+baseline                   typical  ``typical_base``        94.5          52,903      3.517        0 of 128    8          0.9408   0.87          6.09            7.508             f5144b3  baseline
+20 ps maximum step         typical  ``typical_tmax20``      98.5          55,305      3.382        0 of 128    8          0.9402   0.93          6.45            7.510             f5144b3  fails
+Newton tolerances          typical  ``typical_nrtol``       94.6          49,909      3.177        0 of 128    8          0.9408   0.87          6.09            7.508             f5144b3  holds
+Looser Newton tolerances   typical  ``typical_nrtol2``      94.7          47,707      3.371        0 of 128    8          0.9409   0.86          6.10            7.508             f5144b3  holds
+baseline                   slow     ``slow_base``           75.4          40,886      2.336        0 of 128    7          0.9051   2.01          7.82            6.270             f5144b3  baseline
+Newton tolerances          slow     ``slow_nrtol``          75.3          38,806      2.334        0 of 128    7          0.9051   2.01          7.81            6.270             65796b5  holds
+baseline                   fast     ``fast_base``           119.3         66,406      4.070        0 of 128    7          0.9537   0.39          5.03            9.284             f5144b3  baseline
+Newton tolerances          fast     ``fast_nrtol_signoff``  119.3         62,680      3.674        0 of 128    7          0.9537   0.39          5.03            9.284             65796b5  holds
+Newton tolerances, repeat  fast     ``fast_nrtol_repeat``   119.3         62,680      3.879        0 of 128    7          0.9537   0.39          5.03            9.284             65796b5  holds
+=========================  =======  ======================  ============  ==========  ===========  ==========  =========  =======  ============  ==============  ================  =======  ========
+
+The iterations are the deck's Newton iterations over the whole run, and each one evaluates every device, which takes about 80 % of the deck's time. The count repeats from run to run. CPU seconds depend on the machine's load, which other work shared during these runs: the typical baseline read 3.52 s a bit against 4.29 s in the CI run of the same deck, with the same 15,031 time points. The fast run of the chosen setting, repeated on the same deck, took the same 62,680 iterations and 18,854 time points and read 3.674 and 3.879 s a bit.
+
+The 20 ps maximum step broke the eye error and the edge error (see the design notes, Lane). The looser Newton tolerances held at typical with the eye error one printed step off, and were not run at slow or fast. The chosen setting kept every figure at all three corners, the edge error within 0.01 ps, and took 5.7, 5.1 and 5.6 % fewer iterations at typical, slow and fast with the same time points within 0.1 %. The CPU time a bit fell by 10 % at typical, 0.1 % at slow and 5 to 10 % at fast, which lies within the spread that the load gives.

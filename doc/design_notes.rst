@@ -221,6 +221,9 @@ Lane
 Time step as maximum step
    The first lane deck ran ``.tran 2p``, which in ngspice also caps the time step at 2 ps. The whole slice then took 16.5 CPU seconds per simulated ns, 8.3 s a bit at typical, with 90 % of it in device evaluation. A 10 ps step, whose delays lie within 0.2 ps of the 2 ps step in the delay-line bench, brought the first transistor lane to about 3.5 s a bit. The 148-device delay line then brought it to about 1.7 s a bit.
 
+Maximum step of 20 ps
+   With ``.tran 10p STOP 0 20p`` in place of the 10 ps cap, the typical lane's latch-output edges moved by 1.0 ps on average and by up to 2.5 ps, against 0.6 ps for the victim's first edge at the driver input, so the edge error against the model grew from 6.09 to 6.45 ps and the eye error from 0.87 to 0.93 %. The longer steps change the integration error of the pad pulse that trips the receiver, as a 20 ps step raised the edge response's peak in the block runs (see Time step of the block runs, under Link model). Many of them were also rejected at the next edge. Accepted time points fell by 4.5 % while rejected ones rose from 1,805 to 3,022, so the deck took 4 % more time points and 4.5 % more Newton iterations. The lane keeps the 10 ps cap (run ``typical_tmax20`` in Bench results, Transistor lane simulator settings).
+
 Reset source with equal time points
    The short run that times the RX reset held the reset with a release time of 1 s. At six significant digits the PWL's two points at 1 s and 1 s plus the edge printed alike, and ngspice warned of non-increasing time points. The release in that run now lies at twice its stop time.
 

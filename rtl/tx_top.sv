@@ -33,17 +33,23 @@ module tx_top (
 
   // the gearboxes read their own copy of the divider's state, so the logic
   // clock drives clock pins only
+  logic divided;
   logic phase;
 
   always_ff @(posedge word_clock or negedge word_reset_n) begin
     if (!word_reset_n) begin
-      logic_clock <= 1'b0;
-      phase       <= 1'b0;
+      divided <= 1'b0;
+      phase   <= 1'b0;
     end else begin
-      logic_clock <= ~logic_clock;
-      phase       <= ~phase;
+      divided <= ~divided;
+      phase   <= ~phase;
     end
   end
+
+  clock_root logic_clock_root (
+    .clock_in  (divided),
+    .clock_out (logic_clock)
+  );
 
   synchroniser logic_reset_synchroniser (
     .clock   (logic_clock),

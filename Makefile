@@ -14,7 +14,7 @@ export PIP_NO_CACHE_DIR := 1
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 
 .PHONY: check test signoff signoff-lane signoff-rx layout layout-plot lane channel termination aperture capture tx-timing model-parameters lane-reset-shift plots venv clean model \
-  review-clock-receiver review-skew crossed
+  review-clock-receiver review-skew crossed flow
 
 # the environment and the model's two builds go side by side, then the tests run beside
 # sign-off, whose lane benches leave cores idle in their last minutes
@@ -44,6 +44,10 @@ signoff-lane: $(STAMP) model layout
 # the receiver's own configuration gives way to the lane's block runs
 signoff-rx: layout
 	nice -n 5 signoff run signoff/rx.toml
+
+# tx_top and rx_top through the stock OpenROAD flow, side by side in build/flow
+flow:
+	flow/run.sh build/flow
 
 # drawn blocks, written by their klayout.db scripts with the kit's PCells
 PDK_ROOT ?= /opt/pdk

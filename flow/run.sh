@@ -1,0 +1,34 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$(realpath -m "${1:-$root/build/flow}")
+: "${FLOW_HOME:?FLOW_HOME must name the stock OpenROAD flow}"
+
+# three cores in all, two of them for the receiver, which has eight times the cells
+tx_cores=${TX_CORES:-1}
+rx_cores=${RX_CORES:-2}
+
+# yosys-abc hangs under a long TMPDIR
+export TMPDIR=/tmp
+
+# each top from a clean folder, up to the final report; the GDS is not streamed
+run_top() {
+  local top=$1 cores=$2
+  local folder=$work/$top
+  rm -rf "$folder"
+  mkdir -p "$folder"
+  make -C "$folder" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/$top/config.mk" \
+    WORK_HOME="$folder" NUM_CORES="$cores" \
+    "$folder/logs/ihp-sg13g2/$top/lane/6_report.log" > "$folder/flow.log" 2>&1
+}
+
+run_top tx_top "$tx_cores" &
+tx_job=$!
+run_top rx_top "$rx_cores" &
+rx_job=$!
+
+status=0
+wait "$tx_job" || { echo "tx_top: the flow failed, see $work/tx_top/flow.log"; status=1; }
+wait "$rx_job" || { echo "rx_top: the flow failed, see $work/rx_top/flow.log"; status=1; }
+exit "$status"

@@ -1,0 +1,76 @@
+# clocks
+set word_period 4.0
+set logic_period [expr {2 * $word_period}]
+set apb_period 10.0
+set derate 0.05
+
+create_clock -name word_clock -period $word_period [get_ports word_clock]
+
+# the divider register is followed by the kit buffer of clock_root, and the clock is defined
+# on that buffer, because the tree builder stops on a clock defined at a register output
+create_generated_clock -name logic_clock -source [get_ports word_clock] -divide_by 2 \
+  [get_pins logic_clock_root.buffer/X]
+
+# 100 MHz is the fast end of a peripheral bus, so timing closed here holds at any slower pclk
+create_clock -name pclk -period $apb_period [get_ports pclk]
+
+# the flow reads this file again once the tree is built, and the clocks are then propagated
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
+set_timing_derate -early [expr {1.0 - $derate}]
+set_timing_derate -late [expr {1.0 + $derate}]
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# deserializer words
+# the deserializer retimes its word on the rising word clock and changes it 130 to 190 ps
+# after that edge at fast and 243 to 377 ps at slow, with 20 fF on each bit
+set_input_delay -clock word_clock -max 0.6 [get_ports deserializer_word*]
+set_input_delay -clock word_clock -min 0.1 [get_ports deserializer_word*]
+
+# traffic to the client, whose logic runs on the logic_clock port, so its delays count
+# from that port's clock arrival
+set_output_delay -clock logic_clock -reference_pin [get_ports logic_clock] -max 3.0 [get_ports traffic*]
+set_output_delay -clock logic_clock -reference_pin [get_ports logic_clock] -min 0.0 [get_ports traffic*]
+
+# the delay line holds each code for the settle count of 16 clocks before errors are counted,
+# so its code needs only to settle within half a logic clock
+set_output_delay -clock logic_clock -max [expr {$logic_period / 2}] [get_ports delay_code*]
+set_output_delay -clock logic_clock -min 0.0 [get_ports delay_code*]
+
+# apb: 3 ns of the bus fabric each way, 4 ns left for the read multiplexer
+set apb_inputs [get_ports {psel penable pwrite paddr* pwdata* presetn}]
+set apb_outputs [get_ports {prdata* pready pslverr}]
+set_input_delay -clock pclk -max 3.0 $apb_inputs
+set_input_delay -clock pclk -min 0.5 $apb_inputs
+set_output_delay -clock pclk -max 3.0 $apb_outputs
+set_output_delay -clock pclk -min 0.0 $apb_outputs
+
+# exceptions
+
+# reset_n clears only the synchronisers, which release it in each clock domain
+set_false_path -from [get_ports reset_n]
+
+# the first stage of every synchroniser samples an asynchronous input
+set synchroniser_inputs [get_pins *synchroniser.meta*/D]
+set_max_delay $logic_period -ignore_clock_latency -to $synchroniser_inputs
+set_false_path -hold -to $synchroniser_inputs
+
+# a crossing's hold registers are read at least one destination clock after they load
+set_max_delay $logic_period -ignore_clock_latency -from [get_cells *command_crossing.hold*] \
+  -to [get_cells *command_crossing.destination_data*]
+set_max_delay $apb_period -ignore_clock_latency -from [get_cells *status_crossing.hold*] \
+  -to [get_cells *status_crossing.destination_data*]
+set_false_path -hold -from [get_cells *_crossing.hold*] -to [get_cells *_crossing.destination_data*]
+
+# the gearboxes load their word only on the word clock edge where logic_clock falls, so the
+# logic's hold check is against the next such load, one word clock after the edge that the
+# timer would otherwise take
+set_multicycle_path -hold 1 -start -from [get_cells *gearbox.word*] -to [get_clocks logic_clock]
+
+# snapshots, slips and the pass map hold still whenever the status lets them be read
+set static_reads [get_cells {*counter.count_snapshot* *sequencer.slips* *sequencer.pass_map* *sequencer.training_clocks*}]
+set_false_path -from $static_reads -to [get_ports prdata*]

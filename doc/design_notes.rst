@@ -257,6 +257,27 @@ Size of the per-bit paths
 Icarus 13 limits
    Icarus 13 rejects unpacked-array parameters, ``inout`` function arguments, writes to package variables and constant part-selects inside ``always_comb``, takes ``before`` as a keyword and warns on ``unique case``. The RTL avoids each.
 
+Layout flow
+-----------
+
+Generated clock on the output port
+   The traffic ports' budgets were first given against a generated clock on the ``logic_clock`` output port, so that they would count from the clock that the client sees. The tree builder stopped with CTS-0114 (the port's clock overlaps a previous clock), since the port is a sink of the logic clock's own tree. The budgets now name ``logic_clock`` with ``-reference_pin`` on that port, which counts from the port's arrival once the tree is built.
+
+Ideal clocks after the tree
+   The repair after the tree reads the SDC again, and its ``create_clock`` commands made every clock ideal once more. The logic clock then reached its flops 1.19 ns late at fast with no tree delay at the ports, the traffic inputs of ``tx_top`` missed hold by 0.87 ns, and the repair stopped at its buffer limit (RSZ-0060) after 726 hold buffers. The SDC now sets propagated clocks when ``::clock_tree_built`` is set, and the same paths pass hold before repair at fast (+0.08 ns) and miss it by 0.09 ns at slow, where the timer takes the fast corner's latency up to the divider for the launch.
+
+False hold from the RX gearboxes
+   After the tree, ``rx_top`` missed hold by up to 1.81 ns on every path from a gearbox word into the logic clock (``lanes[N].selector.previous``, for example), and the repair began to buffer each word bit. The timer checked hold against a gearbox load on the rising edge of ``logic_clock``, but the gearbox loads only where ``logic_clock`` falls. A hold multicycle of one word clock, from the launch side, moves the check to the next real load, 4 ns away.
+
+Half-period path into the training sequencer
+   ``rx_top`` misses setup at the kit's slow Liberty (1.08 V, 125 C) on the paths from the gearbox words into ``sequencer.slips`` and ``sequencer.candidate``, by 5.1 ns after placement and 4.5 ns after the tree before repair. The gearbox word is loaded where ``logic_clock`` falls, so the slip window, the marker detector and the sequencer's compare of all sixteen markers must settle in half a logic period (4 ns), and the path takes about 8.9 ns. The repair after the tree leaves -2.05 ns in its 100 iterations, and an uncapped repair had reached -1.7 ns after 240. The path is in the RTL, whose timing is not the flow's to change, so the slow setup row stays pending.
+
+Repair time after the tree
+   With ``TNS_END_PERCENT`` at 100 the repair of ``rx_top`` after the tree worked through all 218 failing endpoints at about 10 iterations in 30 s, so it would have taken longer than the whole flow's budget. The repair now covers 5 % of the failing endpoints, setup in at most 100 iterations and hold to its end, and the repair after global routing is skipped.
+
+Detailed routing time
+   On one core the detailed router took 4 min 38 s for its first iteration on ``tx_top`` (2,753 cells after synthesis and about 470 ports) and left 1,266 violations, most of them shorts and spacing on Metal2, with 167 mm of wire. It needed five iterations (1,266, 592, 352, 2 and 0 violations) and 898 CPU s in all, and the whole flow of ``tx_top`` took 1,066 s. ``rx_top`` has about six times the cells, so on two cores the flow of both tops does not fit the 20 minutes that CI leaves for it.
+
 Link model
 ----------
 

@@ -300,3 +300,8 @@ The slice was read again once the pulse receiver was drawn and extracted in both
      - high
      - Diode loads at about a tenth of the input width raise the input stage's gain and lower the whole threshold window, and a 6 um set pmos balances the polarities at fast. The replica's loads follow. Redrawn, with DRC clean and LVS matched.
      - The locked row ``rx_sensitivity_cold`` in ``signoff/rx.toml`` (30 samples on the extracted receiver) and the project row ``rx_immunity_hot`` there, which holds the weaker threshold at ff, 1.14 V and 105 C. ``rx_sensitivity`` and ``rx_immunity`` stand as before. ``make crossed`` runs every block's shortest bench at six crossings (see the bench results).
+   * - F1
+     - In the stock flow the 125 MHz logic clock leaves a divider register and also feeds the gearboxes as data, so it is buffered as data and the tree builder skips it (CTS-0105). About 2,500 sinks get no tree, the flow reads setup -16.4 ns and hold -21.7 ns, and global routing stops in the timing repair with ODB-0445.
+     - high
+     - The gearboxes take their half-word from a ``phase`` register of their own, so the logic clock drives clock pins and its port only. The divider register is followed by ``clock_root``, a kit buffer at synthesis, and the generated clock is defined on that buffer's output, where the tree builder accepts it. The SDC is read again after the tree with propagated clocks, and the repair follows.
+     - The flow bench ``flow`` (``benches/flow.py``, both tops through ``flow/run.sh``) prints the worst setup and hold slack of both tops at slow and at fast and the violations left after detailed routing; the rows ``setup_slow``, ``hold_slow``, ``setup_fast``, ``hold_fast`` and ``route_violations`` hold them. ``tests/test_flow_bench.py`` tests its report readers.

@@ -56,6 +56,106 @@ Size
 
 Yosys 0.69 ``synth`` after ``read_slang`` of ``rtl/``, run on the sources as they stand beside this page, gives 1,997 generic cells for ``tx_top`` (644 flops) and 14,396 for ``rx_top`` (2,691 flops). These are counts before mapping to the kit's cells. Most of the RX is the sixteen per-bit paths of about 660 cells each (gearbox, slip multiplexer, marker detector, checker and error counter).
 
+Layout flow
+-----------
+
+Both tops are taken through the stock OpenROAD flow of ``$FLOW_HOME`` on ihp-sg13g2 by ``flow/run.sh`` (``make flow``), side by side, each from a clean folder ``build/flow/TOP`` that is the flow's ``WORK_HOME``, with the flow variant ``lane``. The script reads the RTL from ``rtl/`` at run time and stops after the final report (``6_report``), ahead of the GDS stream and the flow's ``make lvs``. Each top has a ``config.mk`` of its name, its SDC and the shared settings of ``flow/flow.mk``.
+
+The logic clock is divided in a register and leaves it through ``clock_root``, a plain assignment in ``rtl/clock_root.sv`` that Icarus and Verilator simulate. At synthesis the flow reads ``flow/clock_root.v`` in its place, a kit ``sg13g2_buf_4``. The logic clock's generated clock is defined on that buffer's output, because the tree builder stops on a generated clock defined at a register output. A ``PRE_FLOORPLAN_TCL`` marks the buffer ``dont_touch`` so that no repair removes it. The logic clock then drives clock pins and its own output port only, and the tree builder builds one tree each for ``word_clock``, ``logic_clock`` and ``pclk``.
+
+================================  ==============================  ==================================================================
+Setting                           Value                           Reason
+================================  ==============================  ==================================================================
+``SYNTH_HDL_FRONTEND``            ``slang``                       Yosys' own reader does not take the SystemVerilog of ``rtl/``
+``CORNERS``                       ``slow fast``                   the kit's 1.08 V, 125 C and 1.32 V, -40 C Liberty, both repaired and reported
+``CORE_UTILIZATION``              45 %                            set by utilisation, so that the floorplan follows the RTL's size
+``PLACE_DENSITY``                 0.62
+``GPL_TIMING_DRIVEN``,            0                               placement effort kept low for CPU time; repair follows the tree
+``GPL_ROUTABILITY_DRIVEN``  
+``CTS_CLUSTER_SIZE``              8                               Liberty's fanout limit of 8 holds on the tree's leaves too
+``CTS_BUF_DISTANCE``              100 um                          the same limit at the root
+``MAKE_TRACKS``                   0.48 um in x, 0.42 um in y      the platform's tracks miss the cells' grid on Metal1 to Metal5
+``FASTROUTE_TCL``                 layer adjustment 0.3
+``SKIP_CTS_REPAIR_TIMING``        1                               ``POST_CTS_TCL`` repairs instead, once the SDC is read again
+``HOLD_SLACK_MARGIN``             0.1 ns                          covers the change from placement estimates to extracted wires
+``TNS_END_PERCENT``               5 %                             the worst path is always repaired
+``SKIP_LAST_GASP``                1                               repair by count, with no open-ended last pass
+``SKIP_INCREMENTAL_REPAIR``       1                               see below
+``FILL_CELLS``                    ``sg13g2_fill_1`` to ``_8``     decap cells break the kit's rule M1.b
+``SKIP_REPORT_METRICS``           1                               the stock reports are replaced by one report per corner and check
+``OR_SEED``                       1                               the detailed router's only seed
+``DETAILED_ROUTE_END_ITERATION``  20                              a count, not a time
+================================  ==============================  ==================================================================
+
+The ``POST_CTS_TCL`` (``flow/post_cts.tcl``) sets ``::clock_tree_built``, reads the top's SDC again from ``LANE_SDC_FILE``, repairs setup in at most ``LANE_SETUP_REPAIR_ITERATIONS`` (100) iterations, repairs hold, and legalises. The SDC sets propagated clocks when ``::clock_tree_built`` is set, since the clocks it creates are otherwise ideal again. The repair after global routing is skipped: a far-missed path makes it as long as the routing, and the final report shows whatever is left. The ``POST_FINAL_REPORT_TCL`` (``flow/corner_report.tcl``) writes the worst path of each path group at each corner, for setup and for hold, on the parasitics that the final step extracts, as ``reports/.../6_final_CHECK_CORNER.rpt``. The flow's threads are set by ``TX_CORES`` (default 1) and ``RX_CORES`` (default 2).
+
+Clocks
+~~~~~~
+
+==================  ========  =========================================================================
+Clock               Period    Source
+==================  ========  =========================================================================
+``word_clock``      4 ns      the ``word_clock`` port, 250 MHz from the TX or RX divider
+``logic_clock``     8 ns      generated, divided by 2 from ``word_clock``, at ``logic_clock_root.buffer/X``
+``pclk``            10 ns     the ``pclk`` port
+==================  ========  =========================================================================
+
+The APB clock is timed at 100 MHz, the fast end of a peripheral bus, so the APB side closes at any slower clock that the client gives it. Every SDC applies an early derate of 0.95 and a late derate of 1.05 (``set derate 0.05``) to cells and nets, and the flow keeps it in the SDC that it writes at each step.
+
+Port budgets
+~~~~~~~~~~~~
+
+==========================  ======================================  ==========  ==========  ==========================================================
+Ports                       Clock and edge                          Max, ns     Min, ns     Basis
+==========================  ======================================  ==========  ==========  ==========================================================
+``serializer_word`` (TX)    ``word_clock``, falling                 0.5         0.0         the serializer's word latches close 68 to 129 ps ahead of the falling word clock at the logic's port (``make tx-timing``, fast and slow); the rest is wire to sixteen serializers
+``deserializer_word`` (RX)  ``word_clock``, rising                  0.6         0.1         the deserializer's word changes 130 to 190 ps after the rising word clock at fast and 243 to 377 ps at slow
+``traffic`` (both)          ``logic_clock`` at the ``logic_clock``  3.0         0.2 (TX),   the client's logic runs on the ``logic_clock`` port, so its delays count from that port (``-reference_pin``)
+                            port                                                0.0 (RX)
+``delay_code`` (RX)         ``logic_clock``, rising                 4.0         0.0         each code is held for the settle count of 16 clocks before errors are counted
+APB inputs and outputs      ``pclk``, rising                        3.0         0.5 in,     3 ns of bus fabric each way leaves 4 ns for the read multiplexer
+                                                                                0.0 out
+==========================  ======================================  ==========  ==========  ==========================================================
+
+The deserializer figures come from the schematic ``deserializer_2to8`` alone, clocked by ideal 60 ps edges with 20 fF on each output bit, at the fast, slow and typical corners (130 to 190, 243 to 377 and 178 to 257 ps). That run is not a make target. Inputs are driven by ``sg13g2_buf_4`` and outputs carry 10 fF.
+
+Exceptions
+~~~~~~~~~~
+
+* ``reset_n`` is a false path. It clears only the synchronisers, which release it in each clock domain.
+* The data input of the first flop of every ``synchroniser`` has a maximum delay of one logic period (8 ns) with ``-ignore_clock_latency``, and no hold check.
+* The paths from a ``bundle_crossing``'s hold registers to its destination registers have a maximum delay of one destination period (8 ns into ``logic_clock``, 10 ns into ``pclk``) with ``-ignore_clock_latency``, and no hold check.
+* On the RX, the paths from the snapshot registers, the slips, the pass map and the training-clock count to ``prdata`` are false paths.
+* On the RX, the gearboxes load their word only on the word clock edge where ``logic_clock`` falls, so the hold check from the gearbox words into ``logic_clock`` is moved by one word clock (``set_multicycle_path -hold 1 -start``). Without it the timer checks hold against a load on the rising edge of ``logic_clock``, which never happens, and the repair inserts a delay buffer on every word bit.
+
+Results
+~~~~~~~
+
+``tx_top`` has reached the final report and meets every row. ``rx_top`` has not: its run stopped in global routing when this page was written, so the flow bench has printed no figure, and its rows stay pending. The figures below are the last run in ``build/flow``, every figure from the flow's own logs and reports as ``python/pulselane/flowreports.py`` reads them. Its ``rx_top`` ran with the settings of commit 714a7b4. Its ``tx_top`` was resumed from the floorplan with the SDC of that commit, but was repaired after the tree with every failing endpoint and no iteration cap, and repaired again after global routing. Both tops ran side by side, ``tx_top`` on one core and ``rx_top`` on two, on a machine shared with other work.
+
+======================================================  ==================  ==================
+Figure                                                  ``tx_top``          ``rx_top``
+======================================================  ==================  ==================
+Worst setup slack at slow, ns                           +0.395              -2.045 after the tree
+Worst hold slack at slow, ns                            +0.039              +0.102 after the tree
+Worst setup slack at fast, ns                           +1.033              not reached
+Worst hold slack at fast, ns                            +0.121              not reached
+Violations left after detailed routing                  0                   not reached
+Derate, early and late, %                               5                   5 (SDC)
+Cells after synthesis                                   2,753               16,205
+Flops after synthesis                                   645                 2,692
+Synthesis, wall / CPU s                                 6.1 / 6.1           53.4 / 54.2
+Floorplan, wall / CPU s                                 5.6 / 5.6           11.1 / 15.2
+Placement, wall / CPU s                                 13.9 / 13.8         65.6 / 81.7
+Clock tree and its repair, wall / CPU s                 7.2 / 7.2           129.9 / 299.1
+Global routing, wall / CPU s                            120.0 / 119.7       not reached
+Detailed routing and fill cells, wall / CPU s           899.7 / 899.2       not reached
+Final report, wall / CPU s                              13.2 / 13.3         not reached
+Whole flow, wall / CPU s                                1,065.8 / 1,064.9
+======================================================  ==================  ==================
+
+The ``tx_top`` slacks are the worst of every path group in the final reports, on the parasitics extracted after routing, with the 5 % derate. The ``rx_top`` figures after the tree are the repair's own, on placement parasitics at the kit's slow Liberty. The detailed router took five iterations on ``tx_top`` (1,266, 592, 352, 2 and 0 violations), 898 CPU s on one core, and 98 s of its 120 s of global routing went to pin access. The flow bench reads each figure of its rows from the final reports (``6_final_setup_slow.rpt`` and the like), the last violation count of ``5_2_route.log``, ``synth_stat.txt``, the derate of ``6_1_fill.sdc`` and the time line of every step log, and fails on any that is missing or cannot be read.
+
 Verification
 ------------
 

@@ -6,3 +6,6 @@ foreach corner $::env(CORNERS) {
       > $::env(REPORTS_DIR)/6_final_${check}_${corner}.rpt
   }
 }
+
+# end here, ahead of the stock report's pictures, which take a GUI session per top
+exit

@@ -12,6 +12,15 @@ rx_cores=${RX_CORES:-2}
 # yosys-abc hangs under a long TMPDIR
 export TMPDIR=/tmp
 
+# openroad's pin access and design-rule checks spend about half their time in glibc's malloc
+# and free; jemalloc (Debian's libjemalloc2) halves that
+jemalloc=/usr/lib/x86_64-linux-gnu/libjemalloc.so.2
+if [ -e "$jemalloc" ]; then
+  export LD_PRELOAD=$jemalloc${LD_PRELOAD:+:$LD_PRELOAD}
+else
+  echo "flow: $jemalloc missing, so the routing will take about twice as long" >&2
+fi
+
 # each top from a clean folder, up to the final report; the GDS is not streamed
 run_top() {
   local top=$1 cores=$2

@@ -26,6 +26,11 @@ export PRE_FLOORPLAN_TCL = $(LANE_FLOW)/pre_floorplan.tcl
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 0
 
+# one free site beside every cell: abutting cells are checked for pin access as a group,
+# and those groups took three quarters of its time
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # the kit's fanout limit of 8 holds on the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100

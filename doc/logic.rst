@@ -63,31 +63,35 @@ Both tops are taken through the stock OpenROAD flow of ``$FLOW_HOME`` on ihp-sg1
 
 The logic clock is divided in a register and leaves it through ``clock_root``, a plain assignment in ``rtl/clock_root.sv`` that Icarus and Verilator simulate. At synthesis the flow reads ``flow/clock_root.v`` in its place, a kit ``sg13g2_buf_4``. The logic clock's generated clock is defined on that buffer's output, because the tree builder stops on a generated clock defined at a register output. A ``PRE_FLOORPLAN_TCL`` marks the buffer ``dont_touch`` so that no repair removes it. The logic clock then drives clock pins and its own output port only, and the tree builder builds one tree each for ``word_clock``, ``logic_clock`` and ``pclk``.
 
-================================  ==============================  ==================================================================
-Setting                           Value                           Reason
-================================  ==============================  ==================================================================
-``SYNTH_HDL_FRONTEND``            ``slang``                       Yosys' own reader does not take the SystemVerilog of ``rtl/``
-``CORNERS``                       ``slow fast``                   the kit's 1.08 V, 125 C and 1.32 V, -40 C Liberty, both repaired and reported
-``CORE_UTILIZATION``              45 %                            set by utilisation, so that the floorplan follows the RTL's size
-``PLACE_DENSITY``                 0.62
-``GPL_TIMING_DRIVEN``,            0                               placement effort kept low for CPU time; repair follows the tree
-``GPL_ROUTABILITY_DRIVEN``  
-``CTS_CLUSTER_SIZE``              8                               Liberty's fanout limit of 8 holds on the tree's leaves too
-``CTS_BUF_DISTANCE``              100 um                          the same limit at the root
-``MAKE_TRACKS``                   0.48 um in x, 0.42 um in y      the platform's tracks miss the cells' grid on Metal1 to Metal5
-``FASTROUTE_TCL``                 layer adjustment 0.3
-``SKIP_CTS_REPAIR_TIMING``        1                               ``POST_CTS_TCL`` repairs instead, once the SDC is read again
-``HOLD_SLACK_MARGIN``             0.1 ns                          covers the change from placement estimates to extracted wires
-``TNS_END_PERCENT``               5 %                             the worst path is always repaired
-``SKIP_LAST_GASP``                1                               repair by count, with no open-ended last pass
-``SKIP_INCREMENTAL_REPAIR``       1                               see below
-``FILL_CELLS``                    ``sg13g2_fill_1`` to ``_8``     decap cells break the kit's rule M1.b
-``SKIP_REPORT_METRICS``           1                               the stock reports are replaced by one report per corner and check
-``OR_SEED``                       1                               the detailed router's only seed
-``DETAILED_ROUTE_END_ITERATION``  20                              a count, not a time
-================================  ==============================  ==================================================================
+========================================  ==============================  ==================================================================
+Setting                                   Value                           Reason
+========================================  ==============================  ==================================================================
+``SYNTH_HDL_FRONTEND``                    ``slang``                       Yosys' own reader does not take the SystemVerilog of ``rtl/``
+``CORNERS``                               ``slow fast``                   the kit's 1.08 V, 125 C and 1.32 V, -40 C Liberty, both repaired and reported
+``CORE_UTILIZATION``                      45 %                            set by utilisation, so that the floorplan follows the RTL's size
+``PLACE_DENSITY``                         0.62
+``GPL_TIMING_DRIVEN``,                    0                               placement effort kept low for CPU time; repair follows the tree
+``GPL_ROUTABILITY_DRIVEN``
+``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT``,   1 site                          pin access checks each cell alone, not a group of abutting cells
+``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``
+``CTS_CLUSTER_SIZE``                      8                               Liberty's fanout limit of 8 holds on the tree's leaves too
+``CTS_BUF_DISTANCE``                      100 um                          the same limit at the root
+``MAKE_TRACKS``                           0.48 um in x, 0.42 um in y      the platform's tracks miss the cells' grid on Metal1 to Metal5
+``FASTROUTE_TCL``                         layer adjustment 0.3
+``SKIP_CTS_REPAIR_TIMING``                1                               ``POST_CTS_TCL`` repairs instead, once the SDC is read again
+``HOLD_SLACK_MARGIN``                     0.1 ns                          covers the change from placement estimates to extracted wires
+``TNS_END_PERCENT``                       5 %                             the worst path is always repaired
+``SKIP_LAST_GASP``                        1                               repair by count, with no open-ended last pass
+``SKIP_INCREMENTAL_REPAIR``               1                               see below
+``FILL_CELLS``                            ``sg13g2_fill_1`` to ``_8``     decap cells break the kit's rule M1.b
+``SKIP_REPORT_METRICS``                   1                               the stock reports are replaced by one report per corner and check
+``OR_SEED``                               1                               the detailed router's only seed
+``DETAILED_ROUTE_END_ITERATION``          20                              a count, not a time
+``DETAILED_ROUTE_ARGS``                   the stock arguments and         the detailed router takes the access points that global routing
+                                          ``-no_pin_access``              stored, in place of computing them again
+========================================  ==============================  ==================================================================
 
-The ``POST_CTS_TCL`` (``flow/post_cts.tcl``) sets ``::clock_tree_built``, reads the top's SDC again from ``LANE_SDC_FILE``, repairs setup in at most ``LANE_SETUP_REPAIR_ITERATIONS`` (100) iterations, repairs hold, and legalises. The SDC sets propagated clocks when ``::clock_tree_built`` is set, since the clocks it creates are otherwise ideal again. The repair after global routing is skipped: a far-missed path makes it as long as the routing, and the final report shows whatever is left. The ``POST_FINAL_REPORT_TCL`` (``flow/corner_report.tcl``) writes the worst path of each path group at each corner, for setup and for hold, on the parasitics that the final step extracts, as ``reports/.../6_final_CHECK_CORNER.rpt``. The flow's threads are set by ``TX_CORES`` (default 1) and ``RX_CORES`` (default 2).
+The ``POST_CTS_TCL`` (``flow/post_cts.tcl``) sets ``::clock_tree_built``, reads the top's SDC again from ``LANE_SDC_FILE``, repairs setup in at most ``LANE_SETUP_REPAIR_ITERATIONS`` (100) iterations, repairs hold, and legalises. The SDC sets propagated clocks when ``::clock_tree_built`` is set, since the clocks it creates are otherwise ideal again. The repair after global routing is skipped: a far-missed path makes it as long as the routing, and the final report shows whatever is left. The ``POST_FINAL_REPORT_TCL`` (``flow/corner_report.tcl``) writes the worst path of each path group at each corner, for setup and for hold, on the parasitics that the final step extracts, as ``reports/.../6_final_CHECK_CORNER.rpt``. It ends the step there, so the stock report's pictures are not drawn. The flow's threads are set by ``TX_CORES`` (default 1) and ``RX_CORES`` (default 2). ``flow/run.sh`` preloads jemalloc (Debian's ``libjemalloc2``, which ``.ci/run`` installs where it is missing) into every tool of the flow, because openroad's pin access and design-rule checks spend about half of their time in the C library's ``malloc`` and ``free``. The script warns when the library is missing and runs without it.
 
 Clocks
 ~~~~~~
@@ -155,6 +159,35 @@ Whole flow, wall / CPU s                                1,065.8 / 1,064.9
 ======================================================  ==================  ==================
 
 The ``tx_top`` slacks are the worst of every path group in the final reports, on the parasitics extracted after routing, with the 5 % derate. The ``rx_top`` figures after the tree are the repair's own, on placement parasitics at the kit's slow Liberty. The detailed router took five iterations on ``tx_top`` (1,266, 592, 352, 2 and 0 violations), 898 CPU s on one core, and 98 s of its 120 s of global routing went to pin access. The flow bench reads each figure of its rows from the final reports (``6_final_setup_slow.rpt`` and the like), the last violation count of ``5_2_route.log``, ``synth_stat.txt``, the derate of ``6_1_fill.sdc`` and the time line of every step log, and fails on any that is missing or cannot be read.
+
+Run time
+~~~~~~~~
+
+CI gives the flow what the transistor benches leave of 8 cores and 30 minutes, so the flow is judged by its CPU time as much as by its wall time. The settings below were measured on ``tx_top``, one run at a time on two threads, in the run folders ``build/speed/NAME``. A screen ran the settings of commit 3f19952 with one setting changed on the make command line, from the stage that the setting acts on, and stopped after the detailed router's first iteration (``-droute_end_iter 0``). Every time is wall / CPU in seconds, read from the time line of each step log and from the router's own ``cpu time`` lines.
+
+==================  ==========================================  ===========  ===========  ===========  ==============================  ===========
+Run                 Setting                                     Pin access,  Pin access,  Routing      Violations after each           Whole flow
+                                                                global       detailed     iterations   iteration
+                                                                routing      routing
+==================  ==========================================  ===========  ===========  ===========  ==============================  ===========
+``s0_base``         commit 3f19952                              52 / 103     46 / 92      456 / 841    1,228, 460, 440, 12, 0          631 / 1,134
+``s1_nopa_i0``      ``-no_pin_access`` (screen)                 52 / 103     none         162 / 313    1,228                           screen
+``s2_density50``    ``PLACE_DENSITY`` 0.50 (screen)             56 / 111     none         159 / 300    1,283                           screen
+``s3_pad1``         one site of padding, global and detailed    14 / 28      none         142 / 273    1,215                           screen
+                    placement (screen)
+``s4_layeradj``     layer adjustment 0.6 on Metal2, 0.5 on      49 / 99      none         138 / 263    1,228                           screen
+                    Metal3, 0.2 on Metal4 and Metal5 (screen)
+``s9_final``        commit 6350641                              5 / 10       none         443 / 847    1,215, 287, 294, 44, 1, 1, 1,   504 / 929
+                                                                                                       1, 0
+==================  ==========================================  ===========  ===========  ===========  ==============================  ===========
+
+Every screen ran the detailed router with ``-no_pin_access``. ``s9_final`` is commit 6350641, whose settings are those of the table above: ``-no_pin_access``, jemalloc, one site of padding and no pictures in the final report. Its violations are those after iterations 0 to 6, 10 and 11. A profile of pin access alone on one thread (``4_cts.odb`` of ``s0_base``) put about 40 % of its time in the C library's ``malloc`` and ``free``, called from the design-rule checks of the access patterns. With jemalloc preloaded the same pin access took 65 s, against 123 s under the profiler and about 103 CPU s in the flow, and the router's first iteration on the padded placement took 217 CPU s against 273 s, with the same access points and the same violations.
+
+The router's results do not change with ``-no_pin_access``, with jemalloc or with the thread count: ``s1_nopa_i0`` left the 1,228 violations of ``s0_base`` after its first iteration, in the same places, and ``s3_pad1`` and ``s9_final`` the same 1,215. Pin access fell by a factor of ten when every cell was padded, because the access patterns of abutting cells are checked together as a group (2,008 groups in ``s0_base``, one cell each in ``s3_pad1``). Neither a lower density nor the layer adjustment moved the first iteration's violations, which are Metal2 shorts and spacing near cell pins. The adjustment changed no guide of note, since global routing has no overflow on any layer. The router's CPU time scales with threads: each iteration of ``s0_base`` took 1.9 to 1.95 times its wall time on two threads.
+
+The CPU time of a run varies by about a fifth with the other work on this machine. ``s1_nopa_i0`` took 313 CPU s for the same first iteration that took 259 s in ``s0_base``, with a profile of pin access running beside it. Compare violations first, and times only between runs of one session. Stopping the final report ahead of its pictures saved 2 to 3 s a top. Routability-driven placement, routing up to TopMetal1, the via-in-pin layers and a lower utilisation have not been measured.
+
+In ``s9_final`` one Metal3 spacing fault stayed from iteration 4 to iteration 10 and was cleared in iteration 11, and iterations 6 and 11 cost 194 CPU s for it alone (see the design notes, Layout flow). The slacks of ``s9_final`` are +0.327 ns (setup, slow), +0.073 ns (hold, slow), +1.010 ns (setup, fast) and +0.110 ns (hold, fast), with the 5 % derate and no routing violation.
 
 Verification
 ------------

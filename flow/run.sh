@@ -12,13 +12,14 @@ rx_cores=${RX_CORES:-2}
 # yosys-abc hangs under a long TMPDIR
 export TMPDIR=/tmp
 
-# openroad's pin access and design-rule checks spend about half their time in glibc's malloc
-# and free; jemalloc (Debian's libjemalloc2) halves that
+# openroad's pin access and design-rule checks spend about 40 % of their time in glibc's
+# malloc and free, so jemalloc (Debian's libjemalloc2) is preloaded: pin access then takes half
+# the time and a routing iteration four fifths
 jemalloc=/usr/lib/x86_64-linux-gnu/libjemalloc.so.2
 if [ -e "$jemalloc" ]; then
   export LD_PRELOAD=$jemalloc${LD_PRELOAD:+:$LD_PRELOAD}
 else
-  echo "flow: $jemalloc missing, so the routing will take about twice as long" >&2
+  echo "flow: $jemalloc missing, so openroad runs on the C library's allocator, about a quarter slower" >&2
 fi
 
 # each top from a clean folder, up to the final report; the GDS is not streamed

@@ -55,8 +55,3 @@ export SKIP_REPORT_METRICS = 1
 export POST_FINAL_REPORT_TCL = $(LANE_FLOW)/corner_report.tcl
 export OR_SEED = 1
 export DETAILED_ROUTE_END_ITERATION = 20
-
-# the router takes the access points that global routing left in the database, because pin
-# access costs as much as one routing iteration; these arguments replace the stock ones
-export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) \
-                             -no_pin_access -drc_report_iter_step 5 -verbose 1

@@ -276,10 +276,13 @@ Repair time after the tree
    With ``TNS_END_PERCENT`` at 100 the repair of ``rx_top`` after the tree worked through all 218 failing endpoints at about 10 iterations in 30 s, so it would have taken longer than the whole flow's budget. The repair now covers 5 % of the failing endpoints, setup in at most 100 iterations and hold to its end, and the repair after global routing is skipped.
 
 Detailed routing time
-   On one core the detailed router took 4 min 38 s for its first iteration on ``tx_top`` (2,753 cells after synthesis and about 470 ports) and left 1,266 violations, most of them shorts and spacing on Metal2, with 167 mm of wire. It needed five iterations (1,266, 592, 352, 2 and 0 violations) and 898 CPU s in all, and the whole flow of ``tx_top`` took 1,066 s. ``rx_top`` has about six times the cells, so on two cores the flow of both tops does not fit the 20 minutes that CI leaves for it. Pin access, which ran once in global routing and again in the router, spent about 40 % of its time in the C library's ``malloc`` and ``free``, and three quarters of it on the groups of abutting cells whose access patterns it checks together. jemalloc, one site of padding beside every cell and one pin access in place of two cut it from 195 to 10 CPU s, and jemalloc cut the first iteration by a fifth. The routing iterations still take about 850 CPU s of the 929 s that the flow of ``tx_top`` now takes (Logic, Layout flow, Run time).
+   On one core the detailed router took 4 min 38 s for its first iteration on ``tx_top`` (2,753 cells after synthesis and about 470 ports) and left 1,266 violations, most of them shorts and spacing on Metal2, with 167 mm of wire. It needed five iterations (1,266, 592, 352, 2 and 0 violations) and 898 CPU s in all, and the whole flow of ``tx_top`` took 1,066 s. ``rx_top`` has about six times the cells, so on two cores the flow of both tops does not fit the 20 minutes that CI leaves for it. Pin access, which ran once in global routing and again in the router, spent about 40 % of its time in the C library's ``malloc`` and ``free``, and three quarters of it on the groups of abutting cells whose access patterns it checks together. jemalloc and one site of padding beside every cell cut it from 195 to about 20 CPU s for both passes, and jemalloc cut the first iteration by a fifth. The routing iterations still take about 850 CPU s of the 929 s that the flow of ``tx_top`` now takes (Logic, Layout flow, Run time).
 
 Supply via stack beside an edge pin
    With one site of padding, the I/O placer of ``tx_top`` put the ``pclk`` pin on Metal3 at the die's left edge 0.1 um below a VDD rail, where the TopMetal1 stripe along the core's edge drops a via stack to every rail. The router left one Metal3 spacing fault between the pin's wire and the stack's Metal3 pad from iteration 4 to iteration 10 and cleared it in iteration 11, a stubborn-tiles pass, so iterations 6 and 11 cost 194 CPU s for that fault alone. The pins' places follow the placement, so any placement change can move a pin onto a rail in the same way, and the iteration limit of 20 leaves room for it.
+
+Second routing pass without access points
+   With ``-no_pin_access`` in ``DETAILED_ROUTE_ARGS`` the router took the access points that global routing had stored, and ``tx_top`` routed as before. On ``rx_top`` the first pass ended with no violation after 17 min on three threads, the antenna check found three violations and inserted three diodes, and the second pass, which takes the same arguments, stopped with signal 6 in ``GuideProcessor::coverPins``, because the new diodes had no access points. The flow dropped ``-no_pin_access``, since the padding had already cut pin access to a few CPU seconds.
 
 Link model
 ----------

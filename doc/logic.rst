@@ -87,11 +87,9 @@ Setting                                   Value                           Reason
 ``SKIP_REPORT_METRICS``                   1                               the stock reports are replaced by one report per corner and check
 ``OR_SEED``                               1                               the detailed router's only seed
 ``DETAILED_ROUTE_END_ITERATION``          20                              a count, not a time
-``DETAILED_ROUTE_ARGS``                   the stock arguments and         the detailed router takes the access points that global routing
-                                          ``-no_pin_access``              stored, in place of computing them again
 ========================================  ==============================  ==================================================================
 
-The ``POST_CTS_TCL`` (``flow/post_cts.tcl``) sets ``::clock_tree_built``, reads the top's SDC again from ``LANE_SDC_FILE``, repairs setup in at most ``LANE_SETUP_REPAIR_ITERATIONS`` (100) iterations, repairs hold, and legalises. The SDC sets propagated clocks when ``::clock_tree_built`` is set, since the clocks it creates are otherwise ideal again. The repair after global routing is skipped: a far-missed path makes it as long as the routing, and the final report shows whatever is left. The ``POST_FINAL_REPORT_TCL`` (``flow/corner_report.tcl``) writes the worst path of each path group at each corner, for setup and for hold, on the parasitics that the final step extracts, as ``reports/.../6_final_CHECK_CORNER.rpt``. It ends the step there, so the stock report's pictures are not drawn. The flow's threads are set by ``TX_CORES`` (default 1) and ``RX_CORES`` (default 2). ``flow/run.sh`` preloads jemalloc (Debian's ``libjemalloc2``, which ``.ci/run`` installs where it is missing) into every tool of the flow, because openroad's pin access and design-rule checks spend about half of their time in the C library's ``malloc`` and ``free``. The script warns when the library is missing and runs without it.
+The ``POST_CTS_TCL`` (``flow/post_cts.tcl``) sets ``::clock_tree_built``, reads the top's SDC again from ``LANE_SDC_FILE``, repairs setup in at most ``LANE_SETUP_REPAIR_ITERATIONS`` (100) iterations, repairs hold, and legalises. The SDC sets propagated clocks when ``::clock_tree_built`` is set, since the clocks it creates are otherwise ideal again. The repair after global routing is skipped: a far-missed path makes it as long as the routing, and the final report shows whatever is left. The ``POST_FINAL_REPORT_TCL`` (``flow/corner_report.tcl``) writes the worst path of each path group at each corner, for setup and for hold, on the parasitics that the final step extracts, as ``reports/.../6_final_CHECK_CORNER.rpt``. It ends the step there, so the stock report's pictures are not drawn. The flow's threads are set by ``TX_CORES`` (default 1) and ``RX_CORES`` (default 2). ``flow/run.sh`` preloads jemalloc (Debian's ``libjemalloc2``, which ``.ci/run`` installs where it is missing) into every tool of the flow, because openroad's pin access and design-rule checks spend about 40 % of their time in the C library's ``malloc`` and ``free``. The script warns when the library is missing and runs without it.
 
 Clocks
 ~~~~~~
@@ -135,30 +133,30 @@ Exceptions
 Results
 ~~~~~~~
 
-``tx_top`` has reached the final report and meets every row. ``rx_top`` has not: its run stopped in global routing when this page was written, so the flow bench has printed no figure, and its rows stay pending. The figures below are the last run in ``build/flow``, every figure from the flow's own logs and reports as ``python/pulselane/flowreports.py`` reads them. Its ``rx_top`` ran with the settings of commit 714a7b4. Its ``tx_top`` was resumed from the floorplan with the SDC of that commit, but was repaired after the tree with every failing endpoint and no iteration cap, and repaired again after global routing. Both tops ran side by side, ``tx_top`` on one core and ``rx_top`` on two, on a machine shared with other work.
+``tx_top`` meets every row. ``rx_top`` misses setup at slow in the RTL that is being rewritten (see the design notes, Layout flow), and its other rows are those below. The figures are the last runs in ``build/speed``, every figure from the flow's own logs and reports as ``python/pulselane/flowreports.py`` reads them: ``tx_top`` in ``s9_final`` on two threads with the settings of commit 6350641, and ``rx_top`` in ``rx_final`` up to global routing and ``rx_final2`` from detailed routing on, on three threads with those of commit 7e767ad. The two commits differ in ``-no_pin_access`` alone (see Run time). Each top ran alone, on a machine shared with other work.
 
 ======================================================  ==================  ==================
 Figure                                                  ``tx_top``          ``rx_top``
 ======================================================  ==================  ==================
-Worst setup slack at slow, ns                           +0.395              -2.045 after the tree
-Worst hold slack at slow, ns                            +0.039              +0.102 after the tree
-Worst setup slack at fast, ns                           +1.033              not reached
-Worst hold slack at fast, ns                            +0.121              not reached
-Violations left after detailed routing                  0                   not reached
-Derate, early and late, %                               5                   5 (SDC)
+Worst setup slack at slow, ns                           +0.327              -4.761
+Worst hold slack at slow, ns                            +0.073              +0.242
+Worst setup slack at fast, ns                           +1.010              +0.945
+Worst hold slack at fast, ns                            +0.110              +0.097
+Violations left after detailed routing                  0                   0
+Derate, early and late, %                               5                   5
 Cells after synthesis                                   2,753               16,205
 Flops after synthesis                                   645                 2,692
-Synthesis, wall / CPU s                                 6.1 / 6.1           53.4 / 54.2
-Floorplan, wall / CPU s                                 5.6 / 5.6           11.1 / 15.2
-Placement, wall / CPU s                                 13.9 / 13.8         65.6 / 81.7
-Clock tree and its repair, wall / CPU s                 7.2 / 7.2           129.9 / 299.1
-Global routing, wall / CPU s                            120.0 / 119.7       not reached
-Detailed routing and fill cells, wall / CPU s           899.7 / 899.2       not reached
-Final report, wall / CPU s                              13.2 / 13.3         not reached
-Whole flow, wall / CPU s                                1,065.8 / 1,064.9
+Synthesis, wall / CPU s                                 4.1 / 4.2           55.8 / 56.9
+Floorplan, wall / CPU s                                 4.2 / 4.8           11.9 / 15.7
+Placement, wall / CPU s                                 9.6 / 12.0          47.5 / 71.6
+Clock tree and its repair, wall / CPU s                 7.2 / 9.4           127.7 / 340.5
+Global routing, wall / CPU s                            13.2 / 23.3         38.2 / 93.6
+Detailed routing and fill cells, wall / CPU s           455.8 / 863.9       1,286.7 / 3,695.5
+Final report, wall / CPU s                              10.1 / 11.5         36.0 / 44.6
+Whole flow, wall / CPU s                                504.2 / 929.0       1,603.7 / 4,318.3
 ======================================================  ==================  ==================
 
-The ``tx_top`` slacks are the worst of every path group in the final reports, on the parasitics extracted after routing, with the 5 % derate. The ``rx_top`` figures after the tree are the repair's own, on placement parasitics at the kit's slow Liberty. The detailed router took five iterations on ``tx_top`` (1,266, 592, 352, 2 and 0 violations), 898 CPU s on one core, and 98 s of its 120 s of global routing went to pin access. The flow bench reads each figure of its rows from the final reports (``6_final_setup_slow.rpt`` and the like), the last violation count of ``5_2_route.log``, ``synth_stat.txt``, the derate of ``6_1_fill.sdc`` and the time line of every step log, and fails on any that is missing or cannot be read.
+The slacks are the worst of every path group in the final reports, on the parasitics extracted after routing, with the 5 % derate. The flow bench reads each figure of its rows from the final reports (``6_final_setup_slow.rpt`` and the like), the last violation count of ``5_2_route.log``, ``synth_stat.txt``, the derate of ``6_1_fill.sdc`` and the time line of every step log, and fails on any that is missing or cannot be read.
 
 Run time
 ~~~~~~~~
@@ -179,15 +177,22 @@ Run                 Setting                                     Pin access,  Pin
                     Metal3, 0.2 on Metal4 and Metal5 (screen)
 ``s9_final``        commit 6350641                              5 / 10       none         443 / 847    1,215, 287, 294, 44, 1, 1, 1,   504 / 929
                                                                                                        1, 0
+``rx_final``        commit 6350641, ``rx_top`` on three         9 / 26       none         1,042 /      6,479, 2,241, 1,607, 47, 0      crashed
+                    threads                                                               3,041
+``rx_final2``       commit 7e767ad, ``rx_top`` on three         9 / 26       7 / 21 and   1,226 /      6,479, 2,241, 1,607, 47, 0,     1,604 /
+                    threads, from ``rx_final``'s global                      9 / 26       3,557        then 50, 3, 0 after antenna     4,318
+                    routing                                                                            repair
 ==================  ==========================================  ===========  ===========  ===========  ==============================  ===========
 
-Every screen ran the detailed router with ``-no_pin_access``. ``s9_final`` is commit 6350641, whose settings are those of the table above: ``-no_pin_access``, jemalloc, one site of padding and no pictures in the final report. Its violations are those after iterations 0 to 6, 10 and 11. A profile of pin access alone on one thread (``4_cts.odb`` of ``s0_base``) put about 40 % of its time in the C library's ``malloc`` and ``free``, called from the design-rule checks of the access patterns. With jemalloc preloaded the same pin access took 65 s, against 123 s under the profiler and about 103 CPU s in the flow, and the router's first iteration on the padded placement took 217 CPU s against 273 s, with the same access points and the same violations.
+Every screen ran the detailed router with ``-no_pin_access``. ``s9_final`` ran commit 6350641 (``-no_pin_access``, jemalloc, one site of padding and no pictures in the final report), and its violations are those after iterations 0 to 6, 10 and 11. The flow keeps all of these settings but ``-no_pin_access``, which crashed the router's second pass on ``rx_top`` (see the design notes, Layout flow). Its detailed routing therefore computes the access points again, at about 5 / 10 s on ``tx_top``.
 
-The router's results do not change with ``-no_pin_access``, with jemalloc or with the thread count: ``s1_nopa_i0`` left the 1,228 violations of ``s0_base`` after its first iteration, in the same places, and ``s3_pad1`` and ``s9_final`` the same 1,215. Pin access fell by a factor of ten when every cell was padded, because the access patterns of abutting cells are checked together as a group (2,008 groups in ``s0_base``, one cell each in ``s3_pad1``). Neither a lower density nor the layer adjustment moved the first iteration's violations, which are Metal2 shorts and spacing near cell pins. The adjustment changed no guide of note, since global routing has no overflow on any layer. The router's CPU time scales with threads: each iteration of ``s0_base`` took 1.9 to 1.95 times its wall time on two threads.
+A profile of pin access alone on one thread (``4_cts.odb`` of ``s0_base``) put about 40 % of its time in the C library's ``malloc`` and ``free``, called from the design-rule checks of the access patterns. With jemalloc preloaded the same pin access took 65 s, against 123 s under the profiler and about 103 CPU s in the flow. The router's first iteration on the padded placement took 217 CPU s with jemalloc against 273 s without, with the same access points and the same violations. Pin access fell by a factor of ten when every cell was padded, because the access patterns of abutting cells are checked together as a group (2,008 groups in ``s0_base``, one cell each in ``s3_pad1``).
 
-The CPU time of a run varies by about a fifth with the other work on this machine. ``s1_nopa_i0`` took 313 CPU s for the same first iteration that took 259 s in ``s0_base``, with a profile of pin access running beside it. Compare violations first, and times only between runs of one session. Stopping the final report ahead of its pictures saved 2 to 3 s a top. Routability-driven placement, routing up to TopMetal1, the via-in-pin layers and a lower utilisation have not been measured.
+The router's results did not change with ``-no_pin_access`` or with jemalloc: ``s1_nopa_i0`` left the 1,228 violations of ``s0_base`` after its first iteration, with the same counts by layer and type, and ``s3_pad1`` and ``s9_final`` left the same 1,215. Neither a lower density nor the layer adjustment moved the first iteration's violations, which are Metal2 shorts and spacing near cell pins. The adjustment changed almost no guide, since global routing has no overflow on any layer. The padding left one Metal3 spacing fault in ``s9_final`` from iteration 4 to iteration 10, and iterations 6 and 11 cost 194 CPU s for it alone (see the design notes, Layout flow). Stopping the final report ahead of its pictures saved 2 to 3 s a top. Routability-driven placement, routing up to TopMetal1, the via-in-pin layers and a lower utilisation have not been measured.
 
-In ``s9_final`` one Metal3 spacing fault stayed from iteration 4 to iteration 10 and was cleared in iteration 11, and iterations 6 and 11 cost 194 CPU s for it alone (see the design notes, Layout flow). The slacks of ``s9_final`` are +0.327 ns (setup, slow), +0.073 ns (hold, slow), +1.010 ns (setup, fast) and +0.110 ns (hold, fast), with the 5 % derate and no routing violation.
+The router's CPU time does not grow with threads. Each iteration of ``s0_base`` took 1.9 to 1.95 times its wall time in CPU on two threads, and the first iteration of ``rx_final`` 2.9 times on three. The CPU time of a run varies by about a fifth with the other work on this machine: ``s1_nopa_i0`` took 313 CPU s for the same first iteration that took 259 s in ``s0_base``, with a profile of pin access running beside it. Violations compare exactly between runs, and times only roughly.
+
+In CI, ``benches/flow.py`` runs ``flow/run.sh`` with its defaults, ``tx_top`` on one thread beside ``rx_top`` on two (``TX_CORES``, ``RX_CORES``). From the runs above, ``tx_top`` needs about 940 CPU s and as much wall time. ``rx_top`` needs about 4,300 CPU s, nine tenths of it in routing, and about 2,300 s of wall time on two threads, so the bench's limit of 25 minutes stops it, and both tops together need about 87 CPU minutes beside the 180 of the transistor benches. The routing iterations of ``rx_top`` (6,479 violations after the first) are what remains to cut.
 
 Verification
 ------------

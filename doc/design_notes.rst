@@ -272,6 +272,33 @@ Slip multiplexer of 48 positions
 Spread rule on full starts
    The first spread rule kept the earliest and latest starts in two comparison trees, which took 1,136 cells of the flattened ``rx_top`` even on 4-bit places within the word. Since two starts can be 32 UI apart only when one lies in 0 to 15 and the other in 32 to 47 at the same place in its word or later, one tree of 4-bit places finds the earliest of the first group, and each start of the second group is compared with it, 646 cells fewer.
 
+Layout flow
+-----------
+
+Generated clock on the output port
+   The traffic ports' budgets were first given against a generated clock on the ``logic_clock`` output port, so that they would count from the clock that the client sees. The tree builder stopped with CTS-0114 (the port's clock overlaps a previous clock), since the port is a sink of the logic clock's own tree. The budgets now name ``logic_clock`` with ``-reference_pin`` on that port, which counts from the port's arrival once the tree is built.
+
+Ideal clocks after the tree
+   The repair after the tree reads the SDC again, and its ``create_clock`` commands made every clock ideal once more. The logic clock then reached its flops 1.19 ns late at fast with no tree delay at the ports, the traffic inputs of ``tx_top`` missed hold by 0.87 ns, and the repair stopped at its buffer limit (RSZ-0060) after 726 hold buffers. The SDC now sets propagated clocks when ``::clock_tree_built`` is set, and the same paths pass hold before repair at fast (+0.08 ns) and miss it by 0.09 ns at slow, where the timer takes the fast corner's latency up to the divider for the launch.
+
+False hold from the RX gearboxes
+   After the tree, ``rx_top`` missed hold by up to 1.81 ns on every path from a gearbox word into the logic clock (``lanes[N].selector.previous``, for example), and the repair began to buffer each word bit. The timer checked hold against a gearbox load on the rising edge of ``logic_clock``, but the gearbox loads only where ``logic_clock`` falls. A hold multicycle of one word clock, from the launch side, moves the check to the next real load, 4 ns away.
+
+Half-period path into the training sequencer
+   ``rx_top`` misses setup at the kit's slow Liberty (1.08 V, 125 C) on the paths from the gearbox words into ``sequencer.slips`` and ``sequencer.candidate``, by 5.1 ns after placement and 4.5 ns after the tree before repair. The gearbox word is loaded where ``logic_clock`` falls, so the slip window, the marker detector and the sequencer's compare of all sixteen markers must settle in half a logic period (4 ns), and the path takes about 8.9 ns. The repair after the tree leaves -2.05 ns in its 100 iterations, and an uncapped repair had reached -1.7 ns after 240. The path is in the RTL, whose timing is not the flow's to change, so the slow setup row stays pending.
+
+Repair time after the tree
+   With ``TNS_END_PERCENT`` at 100 the repair of ``rx_top`` after the tree worked through all 218 failing endpoints at about 10 iterations in 30 s, so it would have taken longer than the whole flow's budget. The repair now covers 5 % of the failing endpoints, setup in at most 100 iterations and hold to its end, and the repair after global routing is skipped.
+
+Detailed routing time
+   On one core the detailed router took 4 min 38 s for its first iteration on ``tx_top`` (2,753 cells after synthesis and about 470 ports) and left 1,266 violations, most of them shorts and spacing on Metal2, with 167 mm of wire. It needed five iterations (1,266, 592, 352, 2 and 0 violations) and 898 CPU s in all, and the whole flow of ``tx_top`` took 1,066 s. ``rx_top`` has about six times the cells, so on two cores the flow of both tops does not fit the 20 minutes that CI leaves for it. Pin access, which ran once in global routing and again in the router, spent about 40 % of its time in the C library's ``malloc`` and ``free``, and three quarters of it on the groups of abutting cells whose access patterns it checks together. jemalloc and one site of padding beside every cell cut it from 195 to about 20 CPU s for both passes, and jemalloc cut the first iteration by a fifth. The routing iterations still take about 850 CPU s of the 929 s that the flow of ``tx_top`` now takes (Logic, Layout flow, Run time).
+
+Supply via stack beside an edge pin
+   With one site of padding, the I/O placer of ``tx_top`` put the ``pclk`` pin on Metal3 at the die's left edge 0.1 um below a VDD rail, where the TopMetal1 stripe along the core's edge drops a via stack to every rail. The router left one Metal3 spacing fault between the pin's wire and the stack's Metal3 pad from iteration 4 to iteration 10 and cleared it in iteration 11, a stubborn-tiles pass, so iterations 6 and 11 cost 194 CPU s for that fault alone. The pins' places follow the placement, so any placement change can move a pin onto a rail in the same way, and the iteration limit of 20 leaves room for it.
+
+Second routing pass without access points
+   With ``-no_pin_access`` in ``DETAILED_ROUTE_ARGS`` the router took the access points that global routing had stored, and ``tx_top`` routed as before. On ``rx_top`` the first pass ended with no violation after 17 min on three threads, the antenna check found three violations and inserted three diodes, and the second pass, which takes the same arguments, stopped with signal 6 in ``GuideProcessor::coverPins``, because the new diodes had no access points. The flow dropped ``-no_pin_access``, since the padding had already cut pin access to a few CPU seconds.
+
 Link model
 ----------
 

@@ -81,6 +81,144 @@ The measures that save flops are the slips serving as the slip search's candidat
 
 What the repairs add is mostly the window and the spread rule. Synthesised alone, ``bit_slip`` and ``marker_detector`` grow from 141 and 130 cells to 163 and 165 a bit, 18 of them flops (the fourth word of the window and the match's age). Removed from the flattened ``rx_top`` by the same method, the spread rule accounts for about 500 cells and the cross-bit checker for 628. The rule could be applied instead by a scan of the candidate slips one bit a clock, as the check does, at the cost of a longer slip search.
 
+Layout flow
+-----------
+
+Both tops are taken through the stock OpenROAD flow of ``$FLOW_HOME`` on ihp-sg13g2 by ``flow/run.sh`` (``make flow``), side by side, each from a clean folder ``build/flow/TOP`` that is the flow's ``WORK_HOME``, with the flow variant ``lane``. The script reads the RTL from ``rtl/`` at run time and stops after the final report (``6_report``), ahead of the GDS stream and the flow's ``make lvs``. Each top has a ``config.mk`` of its name, its SDC and the shared settings of ``flow/flow.mk``.
+
+The logic clock is divided in a register and leaves it through ``clock_root``, a plain assignment in ``rtl/clock_root.sv`` that Icarus and Verilator simulate. At synthesis the flow reads ``flow/clock_root.v`` in its place, a kit ``sg13g2_buf_4``. The logic clock's generated clock is defined on that buffer's output, because the tree builder stops on a generated clock defined at a register output. A ``PRE_FLOORPLAN_TCL`` marks the buffer ``dont_touch`` so that no repair removes it. The logic clock then drives clock pins and its own output port only, and the tree builder builds one tree each for ``word_clock``, ``logic_clock`` and ``pclk``.
+
+========================================  ==============================  ==================================================================
+Setting                                   Value                           Reason
+========================================  ==============================  ==================================================================
+``SYNTH_HDL_FRONTEND``                    ``slang``                       Yosys' own reader does not take the SystemVerilog of ``rtl/``
+``CORNERS``                               ``slow fast``                   the kit's 1.08 V, 125 C and 1.32 V, -40 C Liberty, both repaired and reported
+``CORE_UTILIZATION``                      45 %                            set by utilisation, so that the floorplan follows the RTL's size
+``PLACE_DENSITY``                         0.62
+``GPL_TIMING_DRIVEN``,                    0                               placement effort kept low for CPU time; repair follows the tree
+``GPL_ROUTABILITY_DRIVEN``
+``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT``,   1 site                          pin access checks each cell alone, not a group of abutting cells
+``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``
+``CTS_CLUSTER_SIZE``                      8                               Liberty's fanout limit of 8 holds on the tree's leaves too
+``CTS_BUF_DISTANCE``                      100 um                          the same limit at the root
+``MAKE_TRACKS``                           0.48 um in x, 0.42 um in y      the platform's tracks miss the cells' grid on Metal1 to Metal5
+``FASTROUTE_TCL``                         layer adjustment 0.3
+``SKIP_CTS_REPAIR_TIMING``                1                               ``POST_CTS_TCL`` repairs instead, once the SDC is read again
+``HOLD_SLACK_MARGIN``                     0.1 ns                          covers the change from placement estimates to extracted wires
+``TNS_END_PERCENT``                       5 %                             the worst path is always repaired
+``SKIP_LAST_GASP``                        1                               repair by count, with no open-ended last pass
+``SKIP_INCREMENTAL_REPAIR``               1                               see below
+``FILL_CELLS``                            ``sg13g2_fill_1`` to ``_8``     decap cells break the kit's rule M1.b
+``SKIP_REPORT_METRICS``                   1                               the stock reports are replaced by one report per corner and check
+``OR_SEED``                               1                               the detailed router's only seed
+``DETAILED_ROUTE_END_ITERATION``          20                              a count, not a time
+========================================  ==============================  ==================================================================
+
+The ``POST_CTS_TCL`` (``flow/post_cts.tcl``) sets ``::clock_tree_built``, reads the top's SDC again from ``LANE_SDC_FILE``, repairs setup in at most ``LANE_SETUP_REPAIR_ITERATIONS`` (100) iterations, repairs hold, and legalises. The SDC sets propagated clocks when ``::clock_tree_built`` is set, since the clocks it creates are otherwise ideal again. The repair after global routing is skipped: a far-missed path makes it as long as the routing, and the final report shows whatever is left. The ``POST_FINAL_REPORT_TCL`` (``flow/corner_report.tcl``) writes the worst path of each path group at each corner, for setup and for hold, on the parasitics that the final step extracts, as ``reports/.../6_final_CHECK_CORNER.rpt``. It ends the step there, so the stock report's pictures are not drawn. The flow's threads are set by ``TX_CORES`` (default 1) and ``RX_CORES`` (default 2). ``flow/run.sh`` preloads jemalloc (Debian's ``libjemalloc2``, which ``.ci/run`` installs where it is missing) into every tool of the flow, because openroad's pin access and design-rule checks spend about 40 % of their time in the C library's ``malloc`` and ``free``. The script warns when the library is missing and runs without it.
+
+Clocks
+~~~~~~
+
+==================  ========  =========================================================================
+Clock               Period    Source
+==================  ========  =========================================================================
+``word_clock``      4 ns      the ``word_clock`` port, 250 MHz from the TX or RX divider
+``logic_clock``     8 ns      generated, divided by 2 from ``word_clock``, at ``logic_clock_root.buffer/X``
+``pclk``            10 ns     the ``pclk`` port
+==================  ========  =========================================================================
+
+The APB clock is timed at 100 MHz, the fast end of a peripheral bus, so the APB side closes at any slower clock that the client gives it. Every SDC applies an early derate of 0.95 and a late derate of 1.05 (``set derate 0.05``) to cells and nets, and the flow keeps it in the SDC that it writes at each step.
+
+Port budgets
+~~~~~~~~~~~~
+
+==========================  ======================================  ==========  ==========  ==========================================================
+Ports                       Clock and edge                          Max, ns     Min, ns     Basis
+==========================  ======================================  ==========  ==========  ==========================================================
+``serializer_word`` (TX)    ``word_clock``, falling                 0.5         0.0         the serializer's word latches close 68 to 129 ps ahead of the falling word clock at the logic's port (``make tx-timing``, fast and slow); the rest is wire to sixteen serializers
+``deserializer_word`` (RX)  ``word_clock``, rising                  0.6         0.1         the deserializer's word changes 130 to 190 ps after the rising word clock at fast and 243 to 377 ps at slow
+``traffic`` (both)          ``logic_clock`` at the ``logic_clock``  3.0         0.2 (TX),   the client's logic runs on the ``logic_clock`` port, so its delays count from that port (``-reference_pin``)
+                            port                                                0.0 (RX)
+``delay_code`` (RX)         ``logic_clock``, rising                 4.0         0.0         each code is held for the settle count of 16 clocks before errors are counted
+APB inputs and outputs      ``pclk``, rising                        3.0         0.5 in,     3 ns of bus fabric each way leaves 4 ns for the read multiplexer
+                                                                                0.0 out
+==========================  ======================================  ==========  ==========  ==========================================================
+
+The deserializer figures come from the schematic ``deserializer_2to8`` alone, clocked by ideal 60 ps edges with 20 fF on each output bit, at the fast, slow and typical corners (130 to 190, 243 to 377 and 178 to 257 ps). That run is not a make target. Inputs are driven by ``sg13g2_buf_4`` and outputs carry 10 fF.
+
+Exceptions
+~~~~~~~~~~
+
+* ``reset_n`` is a false path. It clears only the synchronisers, which release it in each clock domain.
+* The data input of the first flop of every ``synchroniser`` has a maximum delay of one logic period (8 ns) with ``-ignore_clock_latency``, and no hold check.
+* The paths from a ``bundle_crossing``'s hold registers to its destination registers have a maximum delay of one destination period (8 ns into ``logic_clock``, 10 ns into ``pclk``) with ``-ignore_clock_latency``, and no hold check.
+* On the RX, the paths from the snapshot registers, the slips, the pass map and the training-clock count to ``prdata`` are false paths.
+* On the RX, the gearboxes load their word only on the word clock edge where ``logic_clock`` falls, so the hold check from the gearbox words into ``logic_clock`` is moved by one word clock (``set_multicycle_path -hold 1 -start``). Without it the timer checks hold against a load on the rising edge of ``logic_clock``, which never happens, and the repair inserts a delay buffer on every word bit.
+
+Results
+~~~~~~~
+
+``tx_top`` meets every row. ``rx_top`` misses setup at slow in the RTL that is being rewritten (see the design notes, Layout flow), and its other rows are those below. The figures are the last runs in ``build/speed``, every figure from the flow's own logs and reports as ``python/pulselane/flowreports.py`` reads them: ``tx_top`` in ``s9_final`` on two threads with the settings of commit 6350641, and ``rx_top`` in ``rx_final`` up to global routing and ``rx_final2`` from detailed routing on, on three threads with those of commit 7e767ad. The two commits differ in ``-no_pin_access`` alone (see Run time). Each top ran alone, on a machine shared with other work.
+
+======================================================  ==================  ==================
+Figure                                                  ``tx_top``          ``rx_top``
+======================================================  ==================  ==================
+Worst setup slack at slow, ns                           +0.327              -4.761
+Worst hold slack at slow, ns                            +0.073              +0.242
+Worst setup slack at fast, ns                           +1.010              +0.945
+Worst hold slack at fast, ns                            +0.110              +0.097
+Violations left after detailed routing                  0                   0
+Derate, early and late, %                               5                   5
+Cells after synthesis                                   2,753               16,205
+Flops after synthesis                                   645                 2,692
+Synthesis, wall / CPU s                                 4.1 / 4.2           55.8 / 56.9
+Floorplan, wall / CPU s                                 4.2 / 4.8           11.9 / 15.7
+Placement, wall / CPU s                                 9.6 / 12.0          47.5 / 71.6
+Clock tree and its repair, wall / CPU s                 7.2 / 9.4           127.7 / 340.5
+Global routing, wall / CPU s                            13.2 / 23.3         38.2 / 93.6
+Detailed routing and fill cells, wall / CPU s           455.8 / 863.9       1,286.7 / 3,695.5
+Final report, wall / CPU s                              10.1 / 11.5         36.0 / 44.6
+Whole flow, wall / CPU s                                504.2 / 929.0       1,603.7 / 4,318.3
+======================================================  ==================  ==================
+
+The slacks are the worst of every path group in the final reports, on the parasitics extracted after routing, with the 5 % derate. The flow bench reads each figure of its rows from the final reports (``6_final_setup_slow.rpt`` and the like), the last violation count of ``5_2_route.log``, ``synth_stat.txt``, the derate of ``6_1_fill.sdc`` and the time line of every step log, and fails on any that is missing or cannot be read.
+
+Run time
+~~~~~~~~
+
+CI gives the flow what the transistor benches leave of 8 cores and 30 minutes, so the flow is judged by its CPU time as much as by its wall time. The settings below were measured on ``tx_top``, one run at a time on two threads, in the run folders ``build/speed/NAME``. A screen ran the settings of commit 3f19952 with one setting changed on the make command line, from the stage that the setting acts on, and stopped after the detailed router's first iteration (``-droute_end_iter 0``). Every time is wall / CPU in seconds, read from the time line of each step log and from the router's own ``cpu time`` lines.
+
+==================  ==========================================  ===========  ===========  ===========  ==============================  ===========
+Run                 Setting                                     Pin access,  Pin access,  Routing      Violations after each           Whole flow
+                                                                global       detailed     iterations   iteration
+                                                                routing      routing
+==================  ==========================================  ===========  ===========  ===========  ==============================  ===========
+``s0_base``         commit 3f19952                              52 / 103     46 / 92      456 / 841    1,228, 460, 440, 12, 0          631 / 1,134
+``s1_nopa_i0``      ``-no_pin_access`` (screen)                 52 / 103     none         162 / 313    1,228                           screen
+``s2_density50``    ``PLACE_DENSITY`` 0.50 (screen)             56 / 111     none         159 / 300    1,283                           screen
+``s3_pad1``         one site of padding, global and detailed    14 / 28      none         142 / 273    1,215                           screen
+                    placement (screen)
+``s4_layeradj``     layer adjustment 0.6 on Metal2, 0.5 on      49 / 99      none         138 / 263    1,228                           screen
+                    Metal3, 0.2 on Metal4 and Metal5 (screen)
+``s9_final``        commit 6350641                              5 / 10       none         443 / 847    1,215, 287, 294, 44, 1, 1, 1,   504 / 929
+                                                                                                       1, 0
+``rx_final``        commit 6350641, ``rx_top`` on three         9 / 26       none         1,042 /      6,479, 2,241, 1,607, 47, 0      crashed
+                    threads                                                               3,041
+``rx_final2``       commit 7e767ad, ``rx_top`` on three         9 / 26       7 / 21 and   1,226 /      6,479, 2,241, 1,607, 47, 0,     1,604 /
+                    threads, from ``rx_final``'s global                      9 / 26       3,557        then 50, 3, 0 after antenna     4,318
+                    routing                                                                            repair
+==================  ==========================================  ===========  ===========  ===========  ==============================  ===========
+
+Every screen ran the detailed router with ``-no_pin_access``. ``s9_final`` ran commit 6350641 (``-no_pin_access``, jemalloc, one site of padding and no pictures in the final report), and its violations are those after iterations 0 to 6, 10 and 11. The flow keeps all of these settings but ``-no_pin_access``, which crashed the router's second pass on ``rx_top`` (see the design notes, Layout flow). Its detailed routing therefore computes the access points again, at about 5 / 10 s on ``tx_top``.
+
+A profile of pin access alone on one thread (``4_cts.odb`` of ``s0_base``) put about 40 % of its time in the C library's ``malloc`` and ``free``, called from the design-rule checks of the access patterns. With jemalloc preloaded the same pin access took 65 s, against 123 s under the profiler and about 103 CPU s in the flow. The router's first iteration on the padded placement took 217 CPU s with jemalloc against 273 s without, with the same access points and the same violations. Pin access fell by a factor of ten when every cell was padded, because the access patterns of abutting cells are checked together as a group (2,008 groups in ``s0_base``, one cell each in ``s3_pad1``).
+
+The router's results did not change with ``-no_pin_access`` or with jemalloc: ``s1_nopa_i0`` left the 1,228 violations of ``s0_base`` after its first iteration, with the same counts by layer and type, and ``s3_pad1`` and ``s9_final`` left the same 1,215. Neither a lower density nor the layer adjustment moved the first iteration's violations, which are Metal2 shorts and spacing near cell pins. The adjustment changed almost no guide, since global routing has no overflow on any layer. The padding left one Metal3 spacing fault in ``s9_final`` from iteration 4 to iteration 10, and iterations 6 and 11 cost 194 CPU s for it alone (see the design notes, Layout flow). Stopping the final report ahead of its pictures saved 2 to 3 s a top. Routability-driven placement, routing up to TopMetal1, the via-in-pin layers and a lower utilisation have not been measured.
+
+The router's CPU time does not grow with threads. Each iteration of ``s0_base`` took 1.9 to 1.95 times its wall time in CPU on two threads, and the first iteration of ``rx_final`` 2.9 times on three. The CPU time of a run varies by about a fifth with the other work on this machine: ``s1_nopa_i0`` took 313 CPU s for the same first iteration that took 259 s in ``s0_base``, with a profile of pin access running beside it. Violations compare exactly between runs, and times only roughly.
+
+In CI, ``benches/flow.py`` runs ``flow/run.sh`` with its defaults, ``tx_top`` on one thread beside ``rx_top`` on two (``TX_CORES``, ``RX_CORES``). From the runs above, ``tx_top`` needs about 940 CPU s and as much wall time. ``rx_top`` needs about 4,300 CPU s, nine tenths of it in routing, and about 2,300 s of wall time on two threads, so the bench's limit of 25 minutes stops it, and both tops together need about 87 CPU minutes beside the 180 of the transistor benches. The routing iterations of ``rx_top`` (6,479 violations after the first) are what remains to cut.
+
 Verification
 ------------
 

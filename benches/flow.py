@@ -13,8 +13,9 @@ from pulselane import flowreports  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 TOPS = ("tx_top", "rx_top")
 
-# both tops together, well inside sign-off's own limit for the bench
-TIME_LIMIT_S = 25 * 60
+# both tops together, inside sign-off's own limit for the bench; rx_top takes about 27 minutes
+# on three free cores, and in CI its cores are shared with the transistor decks
+TIME_LIMIT_S = 55 * 60
 
 
 def run_flow(folder):

@@ -72,7 +72,9 @@ module training_sequencer (
   logic [16:0] training_count;
   logic        training_running;
   logic        candidate_valid;
-  logic [1:0]  candidate_age;
+  logic [2:0]  candidate_age;
+  logic        qualified;
+  logic        matched;
   logic [15:0] marker_seen;
   logic        restart;
 
@@ -151,6 +153,14 @@ module training_sequencer (
 
   assign qualifies = all_found && too_late == 16'd0;
 
+  // the slips take every clock's starts until a set of them is found to qualify a clock
+  // later, and the comparison four clocks on is registered too, so the spread rule and
+  // the comparison end at one flop each and not at the 96 slip flops. The pattern repeats
+  // every four clocks, so the starts then equal the slips.
+  logic write_slips;
+
+  assign write_slips = state == SLIP_SEARCH && !candidate_valid && !qualified;
+
   // cross-bit check
   logic        check_start;
   logic        check_stop;
@@ -218,10 +228,14 @@ module training_sequencer (
       training_clocks  <= '0;
       candidate_valid  <= 1'b0;
       candidate_age    <= '0;
+      qualified        <= 1'b0;
+      matched          <= 1'b0;
       marker_seen      <= '0;
       slips            <= '0;
     end else begin
       restart <= 1'b0;
+      qualified <= write_slips && qualifies;
+      matched   <= confirms;
 
       if (training_running && training_count != 17'h1FFFF) begin
         training_count <= training_count + 17'd1;
@@ -287,21 +301,26 @@ module training_sequencer (
 
         SLIP_SEARCH: begin
           marker_seen <= marker_seen | (marker_found & live);
-          if (candidate_valid && candidate_age == 2'd3 && confirms && qualifies) begin
-            done  <= 1'b1;
-            state <= IDLE;
-          end else if (candidate_valid && candidate_age != 2'd3) begin
-            candidate_age <= candidate_age + 2'd1;
-          end else begin
-            candidate_valid <= qualifies;
-            candidate_age   <= '0;
-            if (qualifies) begin
-              for (int lane = 0; lane < 16; lane++) begin
-                if (live[lane]) begin
-                  slips[6*lane +: 6] <= marker_position[6*lane +: 6];
-                end
+          if (write_slips) begin
+            for (int lane = 0; lane < 16; lane++) begin
+              if (live[lane]) begin
+                slips[6*lane +: 6] <= marker_position[6*lane +: 6];
               end
             end
+          end
+          if (candidate_valid) begin
+            if (candidate_age == 3'd5) begin
+              candidate_valid <= 1'b0;
+              if (matched) begin
+                done  <= 1'b1;
+                state <= IDLE;
+              end
+            end else begin
+              candidate_age <= candidate_age + 3'd1;
+            end
+          end else if (qualified) begin
+            candidate_valid <= 1'b1;
+            candidate_age   <= 3'd2;
           end
         end
 

@@ -59,18 +59,30 @@ set synchroniser_inputs [get_pins *synchroniser.meta*/D]
 set_max_delay $logic_period -ignore_clock_latency -to $synchroniser_inputs
 set_false_path -hold -to $synchroniser_inputs
 
-# a crossing's hold registers are read at least one destination clock after they load
-set_max_delay $logic_period -ignore_clock_latency -from [get_cells *command_crossing.hold*] \
-  -to [get_cells *command_crossing.destination_data*]
-set_max_delay $apb_period -ignore_clock_latency -from [get_cells *status_crossing.hold*] \
+# the status crossing's hold registers are read at least one APB clock after they load
+set_max_delay $apb_period -ignore_clock_latency -from [get_cells *status_crossing.held.hold*] \
   -to [get_cells *status_crossing.destination_data*]
-set_false_path -hold -from [get_cells *_crossing.hold*] -to [get_cells *_crossing.destination_data*]
+set_false_path -hold -from [get_cells *status_crossing.held.hold*] -to [get_cells *status_crossing.destination_data*]
+
+# the command fields and the command register are the command crossing's hold, refused to
+# writes until the command has been taken, and the core reads them at least one logic clock
+# after the load
+set command_fields [get_cells {registers.live* registers.window* registers.sweep_timeout*
+  registers.slip_timeout* registers.manual_code* registers.command_register* registers.continue_register*}]
+set_max_delay $logic_period -ignore_clock_latency -from $command_fields -to [get_clocks logic_clock]
+set_false_path -hold -from $command_fields -to [get_clocks logic_clock]
+
+# APB sets the address and direction a clock ahead of penable, and the read multiplexer
+# depends on them alone, so they have two APB clocks to prdata and pslverr
+set_multicycle_path 2 -setup -from [get_ports {paddr* psel pwrite}] -to [get_ports {prdata* pslverr}]
+set_multicycle_path 1 -hold -from [get_ports {paddr* psel pwrite}] -to [get_ports {prdata* pslverr}]
 
 # the gearboxes load their word only on the word clock edge where logic_clock falls, so the
 # logic's hold check is against the next such load, one word clock after the edge that the
 # timer would otherwise take
 set_multicycle_path -hold 1 -start -from [get_cells *gearbox.word*] -to [get_clocks logic_clock]
 
-# snapshots, slips and the pass map hold still whenever the status lets them be read
-set static_reads [get_cells {*counter.count_snapshot* *sequencer.slips* *sequencer.pass_map* *sequencer.training_clocks*}]
+# snapshots, slips, the skew flags and the pass map hold still whenever the status lets them be read
+set static_reads [get_cells {*counter.count_snapshot* *sequencer.slips* *sequencer.pass_map*
+  *sequencer.training_clocks* *cross_check.skewed*}]
 set_false_path -from $static_reads -to [get_ports prdata*]

@@ -55,7 +55,18 @@ set synchroniser_inputs [get_pins *synchroniser.meta*/D]
 set_max_delay $logic_period -ignore_clock_latency -to $synchroniser_inputs
 set_false_path -hold -to $synchroniser_inputs
 
-# the pattern crossing's hold registers are read at least one logic clock after they load
-set_max_delay $logic_period -ignore_clock_latency -from [get_cells *_crossing.hold*] \
-  -to [get_cells *_crossing.destination_data*]
-set_false_path -hold -from [get_cells *_crossing.hold*] -to [get_cells *_crossing.destination_data*]
+# the return crossing's hold registers are read at least one APB clock after they load
+set_max_delay $apb_period -ignore_clock_latency -from [get_cells *return_crossing.held.hold*] \
+  -to [get_cells *return_crossing.destination_data*]
+set_false_path -hold -from [get_cells *return_crossing.held.hold*] -to [get_cells *return_crossing.destination_data*]
+
+# the pattern request register is the pattern crossing's hold, still from the load until the
+# request has been taken, and the core reads it at least one logic clock after the load
+set pattern_request [get_cells registers.request*]
+set_max_delay $logic_period -ignore_clock_latency -from $pattern_request -to [get_clocks logic_clock]
+set_false_path -hold -from $pattern_request -to [get_clocks logic_clock]
+
+# APB sets the address and direction a clock ahead of penable, and the read multiplexer
+# depends on them alone, so they have two APB clocks to prdata and pslverr
+set_multicycle_path 2 -setup -from [get_ports {paddr* psel pwrite}] -to [get_ports {prdata* pslverr}]
+set_multicycle_path 1 -hold -from [get_ports {paddr* psel pwrite}] -to [get_ports {prdata* pslverr}]

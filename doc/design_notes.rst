@@ -285,7 +285,7 @@ False hold from the RX gearboxes
    After the tree, ``rx_top`` missed hold by up to 1.81 ns on every path from a gearbox word into the logic clock (``lanes[N].selector.previous``, for example), and the repair began to buffer each word bit. The timer checked hold against a gearbox load on the rising edge of ``logic_clock``, but the gearbox loads only where ``logic_clock`` falls. A hold multicycle of one word clock, from the launch side, moves the check to the next real load, 4 ns away.
 
 Half-period path into the training sequencer
-   ``rx_top`` misses setup at the kit's slow Liberty (1.08 V, 125 C) on the paths from the gearbox words into ``sequencer.slips`` and ``sequencer.candidate``, by 5.1 ns after placement and 4.5 ns after the tree before repair. The gearbox word is loaded where ``logic_clock`` falls, so the slip window, the marker detector and the sequencer's compare of all sixteen markers must settle in half a logic period (4 ns), and the path takes about 8.9 ns. The repair after the tree leaves -2.05 ns in its 100 iterations, and an uncapped repair had reached -1.7 ns after 240. The path is in the RTL, whose timing is not the flow's to change, so the slow setup row stays pending.
+   ``rx_top`` missed setup at the kit's slow Liberty (1.08 V, 125 C) on the paths from the gearbox words into ``sequencer.slips`` and ``sequencer.candidate``, by 5.1 ns after placement and 4.5 ns after the tree before repair. The gearbox word is loaded where ``logic_clock`` falls, so the slip window, the marker detector and the sequencer's compare of all sixteen markers had to settle in half a logic period (4 ns), and the path took about 8.9 ns. The marker detector now registers its result, so the half period ends at the detector's flops, and the slips found on the window of the clock before are the same slips, since the slip is a fixed delay. With the 64 UI window and the spread rule the path from those flops through the spread rule and the enable of the 96 slip flops still missed by 0.45 ns after the tree's repair, so the spread rule and the comparison with the slips are registered too, and the slips take every clock's starts until a set of them is found, a clock later, to qualify. Before placement, with the 5 % derate, the worst logic-clock path is then the detector's half period, +1.5 ns.
 
 Repair time after the tree
    With ``TNS_END_PERCENT`` at 100 the repair of ``rx_top`` after the tree worked through all 218 failing endpoints at about 10 iterations in 30 s, so it would have taken longer than the whole flow's budget. The repair now covers 5 % of the failing endpoints, setup in at most 100 iterations and hold to its end, and the repair after global routing is skipped.

@@ -151,8 +151,10 @@ Exceptions
 
 * ``reset_n`` is a false path. It clears only the synchronisers, which release it in each clock domain.
 * The data input of the first flop of every ``synchroniser`` has a maximum delay of one logic period (8 ns) with ``-ignore_clock_latency``, and no hold check.
-* The paths from a ``bundle_crossing``'s hold registers to its destination registers have a maximum delay of one destination period (8 ns into ``logic_clock``, 10 ns into ``pclk``) with ``-ignore_clock_latency``, and no hold check.
-* On the RX, the paths from the snapshot registers, the slips, the pass map and the training-clock count to ``prdata`` are false paths.
+* The paths from a ``bundle_crossing``'s own hold registers to its destination registers (the RX status and the TX pattern return, ``*.held.hold``) have a maximum delay of one destination period (10 ns into ``pclk``) with ``-ignore_clock_latency``, and no hold check.
+* The registers that serve as a crossing's hold (the RX command fields with the command and ``CONTINUE`` registers, and the TX pattern request) have a maximum delay of one logic period into ``logic_clock`` with ``-ignore_clock_latency``, and no hold check. They are refused to writes from the load until the core has taken them.
+* The paths from ``paddr``, ``psel`` and ``pwrite`` to ``prdata`` and ``pslverr`` have two APB clocks for setup (and the hold check of the first edge). APB sets them a clock ahead of ``penable``, and the read multiplexer depends on them alone.
+* On the RX, the paths from the snapshot registers, the slips, the pass map, the training-clock count and the skew flags to ``prdata`` are false paths.
 * On the RX, the gearboxes load their word only on the word clock edge where ``logic_clock`` falls, so the hold check from the gearbox words into ``logic_clock`` is moved by one word clock (``set_multicycle_path -hold 1 -start``). Without it the timer checks hold against a load on the rising edge of ``logic_clock``, which never happens, and the repair inserts a delay buffer on every word bit.
 
 Results

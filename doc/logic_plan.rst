@@ -35,7 +35,7 @@ The slip selects 16 bits from a 64-bit window of the three previous words and th
 
 The alignment pattern is a marker word followed by three fill words, so it repeats every 64 UI and no sooner. The marker (0xFF35, bit 0 first) holds a run of eight equal bits, which PRBS7 never contains (its longest runs are seven ones and six zeros), so a TX still sending PRBS7 can never be mistaken for the pattern. Every other cyclic shift of the 64-bit pattern (fill 0x3324) differs from the marker in at least six bits, so one bit error cannot place a marker.
 
-Each bit's marker detector compares the 16 starts that lie in the newest two words (window starts 32 to 47) and carries a match down one word at each clock, so it reports the one start of 0 to 47 that the window holds, if any. A window snapshot qualifies when the marker of every live bit starts within 0 to 47 and the latest start is at most 31 UI after the earliest. Because the pattern period is 64 UI, two markers of the same transmitted word are 31 UI apart at most, and markers of different words at least 33 UI, so a qualifying snapshot always pairs the markers of one word, and at least one snapshot in every pattern period qualifies. Each bit's slip is its marker's start in that snapshot, and the slips are written at once. They are kept when the snapshot one pattern period later (four words) gives the same starts for every live bit, and otherwise the search takes the next qualifying snapshot. A spread of 32 UI never qualifies. A larger spread can qualify on the alias 64 UI away, which the cross-bit check below catches.
+Each bit's marker detector compares the 16 starts that lie in the newest two words (window starts 32 to 47) and carries a match down one word at each clock, so it reports the one start of 0 to 47 that the window holds, if any. Its result is registered and describes the window of the clock before, because the newest word leaves only half a logic clock, and a slip found on an earlier window is the same slip. A window snapshot qualifies when the marker of every live bit starts within 0 to 47 and the latest start is at most 31 UI after the earliest. Because the pattern period is 64 UI, two markers of the same transmitted word are 31 UI apart at most, and markers of different words at least 33 UI, so a qualifying snapshot always pairs the markers of one word, and at least one snapshot in every pattern period qualifies. Each bit's slip is its marker's start in that snapshot. The slips take every clock's starts, and the spread rule's result, registered, stops them a clock later at a snapshot that qualified. They are kept when the snapshot one pattern period later (four words) gives the same starts for every live bit, and otherwise the search takes the next qualifying snapshot. A spread of 32 UI never qualifies. A larger spread can qualify on the alias 64 UI away, which the cross-bit check below catches.
 
 When the slip search times out, every live bit whose marker was never seen is flagged dead on its own, so firmware can leave it out and search again. When every live bit's marker was seen but no snapshot qualified, no bit is flagged and the status bit ``SPREAD`` is set instead, and ``DONE`` is never set.
 

@@ -287,6 +287,9 @@ False hold from the RX gearboxes
 Half-period path into the training sequencer
    ``rx_top`` missed setup at the kit's slow Liberty (1.08 V, 125 C) on the paths from the gearbox words into ``sequencer.slips`` and ``sequencer.candidate``, by 5.1 ns after placement and 4.5 ns after the tree before repair. The gearbox word is loaded where ``logic_clock`` falls, so the slip window, the marker detector and the sequencer's compare of all sixteen markers had to settle in half a logic period (4 ns), and the path took about 8.9 ns. The marker detector now registers its result, so the half period ends at the detector's flops, and the slips found on the window of the clock before are the same slips, since the slip is a fixed delay. With the 64 UI window and the spread rule the path from those flops through the spread rule and the enable of the 96 slip flops still missed by 0.45 ns after the tree's repair, so the spread rule and the comparison with the slips are registered too, and the slips take every clock's starts until a set of them is found, a clock later, to qualify. Before placement, with the 5 % derate, the worst logic-clock path is then the detector's half period, +1.5 ns.
 
+Live mask into the spread rule
+   With the decision registered, the routed ``rx_top`` still missed setup at slow by 0.23 ns into ``sequencer.qualified`` (run ``build/flow_try2``). The path started at the sequencer's live mask, which gates every leaf of the spread rule's comparison tree and was buffered to a fanout of sixteen lanes, so it arrived about 0.8 ns after the detectors' starts. The mask is loaded by a command and read by the search only after the settle at the present code, so its paths into the search's registers are given two logic clocks in the SDC, with the reason beside the exception.
+
 Repair time after the tree
    With ``TNS_END_PERCENT`` at 100 the repair of ``rx_top`` after the tree worked through all 218 failing endpoints at about 10 iterations in 30 s, so it would have taken longer than the whole flow's budget. The repair now covers 5 % of the failing endpoints, setup in at most 100 iterations and hold to its end, and the repair after global routing is skipped.
 

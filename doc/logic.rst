@@ -155,6 +155,7 @@ Exceptions
 * The registers that serve as a crossing's hold (the RX command fields with the command and ``CONTINUE`` registers, and the TX pattern request) have a maximum delay of one logic period into ``logic_clock`` with ``-ignore_clock_latency``, and no hold check. They are refused to writes from the load until the core has taken them.
 * The paths from ``paddr``, ``psel`` and ``pwrite`` to ``prdata`` and ``pslverr`` have two APB clocks for setup (and the hold check of the first edge). APB sets them a clock ahead of ``penable``, and the read multiplexer depends on them alone.
 * On the RX, the paths from the snapshot registers, the slips, the pass map, the training-clock count and the skew flags to ``prdata`` are false paths.
+* On the RX, the paths from the sequencer's live mask to the slip search's registers (``qualified``, ``matched`` and the slips) have two logic clocks for setup. The mask is loaded by a command, and the search reads it only after the settle at the present code, at least 16 logic clocks later. In the clock after a load the search's registers take nothing, since the state has left the search.
 * On the RX, the gearboxes load their word only on the word clock edge where ``logic_clock`` falls, so the hold check from the gearbox words into ``logic_clock`` is moved by one word clock (``set_multicycle_path -hold 1 -start``). Without it the timer checks hold against a load on the rising edge of ``logic_clock``, which never happens, and the repair inserts a delay buffer on every word bit.
 
 Results

@@ -86,3 +86,10 @@ set_multicycle_path -hold 1 -start -from [get_cells *gearbox.word*] -to [get_clo
 set static_reads [get_cells {*counter.count_snapshot* *sequencer.slips* *sequencer.pass_map*
   *sequencer.training_clocks* *cross_check.skewed*}]
 set_false_path -from $static_reads -to [get_ports prdata*]
+
+# the live mask is loaded by a command, and the slip search only reads it after the settle
+# at the present code (at least 16 logic clocks), so its paths into the search's registers
+# have two logic clocks; in the clock after a load the search's registers take nothing
+set search_registers [get_cells {sequencer.qualified* sequencer.matched* sequencer.slips*}]
+set_multicycle_path 2 -setup -from [get_cells sequencer.live*] -to $search_registers
+set_multicycle_path 1 -hold -from [get_cells sequencer.live*] -to $search_registers

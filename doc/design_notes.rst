@@ -288,7 +288,10 @@ Half-period path into the training sequencer
    ``rx_top`` missed setup at the kit's slow Liberty (1.08 V, 125 C) on the paths from the gearbox words into ``sequencer.slips`` and ``sequencer.candidate``, by 5.1 ns after placement and 4.5 ns after the tree before repair. The gearbox word is loaded where ``logic_clock`` falls, so the slip window, the marker detector and the sequencer's compare of all sixteen markers had to settle in half a logic period (4 ns), and the path took about 8.9 ns. The marker detector now registers its result, so the half period ends at the detector's flops, and the slips found on the window of the clock before are the same slips, since the slip is a fixed delay. With the 64 UI window and the spread rule the path from those flops through the spread rule and the enable of the 96 slip flops still missed by 0.45 ns after the tree's repair, so the spread rule and the comparison with the slips are registered too, and the slips take every clock's starts until a set of them is found, a clock later, to qualify. Before placement, with the 5 % derate, the worst logic-clock path is then the detector's half period, +1.5 ns.
 
 Live mask into the spread rule
-   With the decision registered, the routed ``rx_top`` still missed setup at slow by 0.23 ns into ``sequencer.qualified`` (run ``build/flow_try2``). The path started at the sequencer's live mask, which gates every leaf of the spread rule's comparison tree and was buffered to a fanout of sixteen lanes, so it arrived about 0.8 ns after the detectors' starts. The mask is loaded by a command and read by the search only after the settle at the present code, so its paths into the search's registers are given two logic clocks in the SDC, with the reason beside the exception.
+   With the decision registered, the routed ``rx_top`` still missed setup at slow by 0.23 ns into ``sequencer.qualified`` (run ``build/flow_try2``). The path started at the sequencer's live mask, which gates every leaf of the spread rule's comparison tree and was buffered to a fanout of sixteen lanes. The mask is loaded by a command and read by the search only after the settle at the present code, so its paths into the search's registers are given two logic clocks in the SDC, with the reason beside the exception. The next run (``build/flow_try3``) missed by 0.255 ns on the same endpoint from a detector's start (``lanes[5].detector.position[5]``): the spread rule itself, the leaves' gating, the 15-node tree of earliest starts, sixteen comparisons against it and the AND with every bit's found flag, takes about 7.5 ns at the slow Liberty with the 5 % derate, so the mask was not the only long input.
+
+Setup at slow, attempts and what is left
+   Three changes were made and routed against the miss into the slip search (setup at slow, worst of ``rx_top``): the marker detector's registered result (from -2.05 ns after the tree, and -4.76 ns after routing in the run before), the search's registered decision (-0.23 ns routed, ``build/flow_try2``), and two logic clocks from the live mask (-0.255 ns routed, ``build/flow_try3``). The row stays open at -0.255 ns. The spread rule can be written without a comparison tree: one 16-bit set of the low starts and one of the high starts, ORed over the lanes from one-hot decodes, a prefix OR of the low set, and an AND with the high set. That is the same rule in about eleven gate levels instead of the tree's twenty-odd, at roughly 200 more cells. It has not been built.
 
 Repair time after the tree
    With ``TNS_END_PERCENT`` at 100 the repair of ``rx_top`` after the tree worked through all 218 failing endpoints at about 10 iterations in 30 s, so it would have taken longer than the whole flow's budget. The repair now covers 5 % of the failing endpoints, setup in at most 100 iterations and hold to its end, and the repair after global routing is skipped.

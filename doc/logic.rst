@@ -161,30 +161,29 @@ Exceptions
 Results
 ~~~~~~~
 
-``tx_top`` meets every row. ``rx_top`` misses setup at slow in the RTL that is being rewritten (see the design notes, Layout flow), and its other rows are those below. The figures are the last runs in ``build/speed``, every figure from the flow's own logs and reports as ``python/pulselane/flowreports.py`` reads them: ``tx_top`` in ``s9_final`` on two threads with the settings of commit 6350641, and ``rx_top`` in ``rx_final`` up to global routing and ``rx_final2`` from detailed routing on, on three threads with those of commit 7e767ad. The two commits differ in ``-no_pin_access`` alone (see Run time). Each top ran alone, on a machine shared with other work.
+The figures below come from one run of ``flow/run.sh`` on commit 4a19d67's sources and SDCs (run folder ``build/flow_try3``, ``tx_top`` on one thread beside ``rx_top`` on four, the defaults that CI uses, on a machine with other light work), every figure read from the flow's own logs and reports by ``python/pulselane/flowreports.py`` (``python3 benches/flow.py --read-only``). CI's own run of the same sources is in the README.
 
 ======================================================  ==================  ==================
 Figure                                                  ``tx_top``          ``rx_top``
 ======================================================  ==================  ==================
-Worst setup slack at slow, ns                           +0.327              -4.761
-Worst hold slack at slow, ns                            +0.073              +0.242
-Worst setup slack at fast, ns                           +1.010              +0.945
-Worst hold slack at fast, ns                            +0.110              +0.097
+Worst setup slack at slow, ns                           +0.264              -0.255
+Worst hold slack at slow, ns                            +0.094              +0.252
+Worst setup slack at fast, ns                           +0.981              +2.434
+Worst hold slack at fast, ns                            +0.118              +0.101
 Violations left after detailed routing                  0                   0
 Derate, early and late, %                               5                   5
-Cells after synthesis                                   2,753               16,205
-Flops after synthesis                                   645                 2,692
-Synthesis, wall / CPU s                                 4.1 / 4.2           55.8 / 56.9
-Floorplan, wall / CPU s                                 4.2 / 4.8           11.9 / 15.7
-Placement, wall / CPU s                                 9.6 / 12.0          47.5 / 71.6
-Clock tree and its repair, wall / CPU s                 7.2 / 9.4           127.7 / 340.5
-Global routing, wall / CPU s                            13.2 / 23.3         38.2 / 93.6
-Detailed routing and fill cells, wall / CPU s           455.8 / 863.9       1,286.7 / 3,695.5
-Final report, wall / CPU s                              10.1 / 11.5         36.0 / 44.6
-Whole flow, wall / CPU s                                504.2 / 929.0       1,603.7 / 4,318.3
+Cells after synthesis                                   2,812               17,661
+Flops after synthesis                                   665                 2,939
+Synthesis, wall / CPU s                                 4.7 / 4.7           44.4 / 45.9
+Floorplan, wall / CPU s                                 3.8 / 3.8           9.8 / 13.4
+Placement, wall / CPU s                                 9.0 / 9.0           42.0 / 73.6
+Clock tree and its repair, wall / CPU s                 6.8 / 6.8           20.4 / 34.3
+Routing, global and detailed, with fill, wall / CPU s   577.0 / 576.8       1,339.4 / 4,895.5
+Final report, wall / CPU s                              8.2 / 8.2           53.6 / 68.1
+Whole flow, wall / CPU s                                609.4 / 609.2       1,509.7 / 5,130.7
 ======================================================  ==================  ==================
 
-The slacks are the worst of every path group in the final reports, on the parasitics extracted after routing, with the 5 % derate. The flow bench reads each figure of its rows from the final reports (``6_final_setup_slow.rpt`` and the like), the last violation count of ``5_2_route.log``, ``synth_stat.txt``, the derate of ``6_1_fill.sdc`` and the time line of every step log, and fails on any that is missing or cannot be read.
+The slacks are the worst of every path group in the final reports, on the parasitics extracted after routing, with the 5 % derate. ``rx_top``'s setup at slow misses on the slip search's spread rule into ``sequencer.qualified`` (see the design notes, Layout flow), and every other group of both tops meets its check at both corners. The cell and flop counts are the flow's own synthesis, which counts buffers and the clock root and differs from the counts of the section Size. The previous run (``build/flow_try2``, without the two logic clocks from the live mask) gave -0.232 ns at slow on the same endpoint and the same routing and time.
 
 Run time
 ~~~~~~~~
@@ -220,7 +219,7 @@ The router's results did not change with ``-no_pin_access`` or with jemalloc: ``
 
 The router's CPU time does not grow with threads. Each iteration of ``s0_base`` took 1.9 to 1.95 times its wall time in CPU on two threads, and the first iteration of ``rx_final`` 2.9 times on three. The CPU time of a run varies by about a fifth with the other work on this machine: ``s1_nopa_i0`` took 313 CPU s for the same first iteration that took 259 s in ``s0_base``, with a profile of pin access running beside it. Violations compare exactly between runs, and times only roughly.
 
-In CI, ``benches/flow.py`` runs ``flow/run.sh`` with its defaults, ``tx_top`` on one thread beside ``rx_top`` on two (``TX_CORES``, ``RX_CORES``). From the runs above, ``tx_top`` needs about 940 CPU s and as much wall time. ``rx_top`` needs about 4,300 CPU s, nine tenths of it in routing, and about 2,300 s of wall time on two threads, so the bench's limit of 25 minutes stops it, and both tops together need about 87 CPU minutes beside the 180 of the transistor benches. The routing iterations of ``rx_top`` (6,479 violations after the first) are what remains to cut.
+In CI, ``benches/flow.py`` runs ``flow/run.sh`` with its defaults, ``tx_top`` on one thread beside ``rx_top`` on four (``TX_CORES``, ``RX_CORES``), and stops it after 55 minutes. From the runs above the two tops need about 96 CPU minutes together, nine tenths of it in routing, and ``rx_top`` about 25 minutes of wall time on four free threads. The routing iterations of ``rx_top`` (7,849 violations after the first in ``build/flow_try3``) are what remains to cut. CI's stage times are in the README.
 
 Verification
 ------------

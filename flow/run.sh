@@ -13,6 +13,10 @@ rx_cores=${RX_CORES:-4}
 # yosys-abc hangs under a long TMPDIR
 export TMPDIR=/tmp
 
+# the stock flow is a make of its own: a caller's make flags (its jobserver and output sync,
+# from make check) made it stop at once with no rule for the floorplan's SDC
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
+
 # openroad's pin access and design-rule checks spend about 40 % of their time in glibc's
 # malloc and free, so jemalloc (Debian's libjemalloc2) is preloaded: pin access then takes half
 # the time and a routing iteration four fifths

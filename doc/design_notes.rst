@@ -293,6 +293,9 @@ Live mask into the spread rule
 Setup at slow, attempts and what is left
    Three changes were made and routed against the miss into the slip search (setup at slow, worst of ``rx_top``): the marker detector's registered result (from -2.05 ns after the tree, and -4.76 ns after routing in the run before), the search's registered decision (-0.23 ns routed, ``build/flow_try2``), and two logic clocks from the live mask (-0.255 ns routed, ``build/flow_try3``). The row stays open at -0.255 ns. The spread rule can be written without a comparison tree: one 16-bit set of the low starts and one of the high starts, ORed over the lanes from one-hot decodes, a prefix OR of the low set, and an AND with the high set. That is the same rule in about eleven gate levels instead of the tree's twenty-odd, at roughly 200 more cells. It has not been built.
 
+Stock flow under make check
+   The first clean-clone CI run with the flow bench failed at once in both tops: the stock flow's make found no rule for ``2_1_floorplan.sdc``. The bench ran under ``make check``, whose ``-j3`` jobserver and ``--output-sync`` reached the stock flow's make through ``MAKEFLAGS``, while every run by hand had none. ``flow/run.sh`` now clears ``MAKEFLAGS``, ``MFLAGS``, ``MAKELEVEL`` and ``MAKEOVERRIDES`` before it calls the stock flow, and ``make -j3 --output-sync=target flow`` then goes through floorplan, placement and the tree as the runs by hand do.
+
 Repair time after the tree
    With ``TNS_END_PERCENT`` at 100 the repair of ``rx_top`` after the tree worked through all 218 failing endpoints at about 10 iterations in 30 s, so it would have taken longer than the whole flow's budget. The repair now covers 5 % of the failing endpoints, setup in at most 100 iterations and hold to its end, and the repair after global routing is skipped.
 

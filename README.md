@@ -18,7 +18,7 @@ APB (tx port)                                                                   
 
 ## Results
 
-The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datasheet.rst`), and sign-off simulates its extracted netlist, with the wiring capacitance that Magic extracts, in the data path and in the clock path. The other blocks are the schematic subcircuits in `blocks/` with their estimated wire loads. Figures marked "extracted receiver" come from such a deck; the model figures come from the link model, parameterised at each corner by the blocks' own runs on the same netlists. The sign-off figures come from one `signoff run signoff/lane.toml` and one `signoff run signoff/rx.toml` of commit 171da47, run by `.ci/run` on a clean clone and named below as the run `signoff`; later commits changed documents only. Figures marked "schematic" without a receiver come from the make targets named beside them, with more detail in `doc/bench_results.rst`, which says where a run came before a change of its blocks.
+The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datasheet.rst`), and sign-off simulates its extracted netlist, with the wiring capacitance that Magic extracts, in the data path and in the clock path. The other blocks are the schematic subcircuits in `blocks/` with their estimated wire loads. Figures marked "extracted receiver" come from such a deck; the model figures come from the link model, parameterised at each corner by the blocks' own runs on the same netlists. The sign-off figures come from one `signoff run signoff/lane.toml` and one `signoff run signoff/rx.toml` of commit 171da47, run by `.ci/run` on a clean clone and named below as the run `signoff`; later commits changed the logic, its flow and documents. The logic's repairs (a 64 UI slip window, the cross-bit check, the resets of one side) changed the training's clock count by a few hundred clocks, and the rows of the model's training time, code and margin are those of 171da47's logic until a complete CI run of the present sources is recorded; the rows that name another run come from it. Figures marked "schematic" without a receiver come from the make targets named beside them, with more detail in `doc/bench_results.rst`, which says where a run came before a change of its blocks.
 
 | Figure | Typical | Slow | Fast | Limit | Origin, run |
 |---|---|---|---|---|---|
@@ -32,7 +32,10 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 | Training time, all sixteen bits, 125 MHz word clocks | 17,581 | 17,594 | 17,587 | at most 50,000 | model, signoff, bench `model` |
 | Model eye against the transistor eye on the same pattern, % | 0.87 | 2.01 | 0.39 | at most 20 | model and extracted receiver, signoff, bench `lane` |
 | Model latch-output edges against the transistors', mean absolute error, ps | 6.09 | 7.82 | 5.03 | at most 15 (project row `edge_timing`) | model and extracted receiver, signoff, bench `lane` |
-| Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset | 0, 99, 1, 0 | | | 0, at least 3, 1, 0 | logic and model, signoff, bench `logic` |
+| Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset | 0, 170, 1, 0 | | | 0, at least 3, 1, 0 | logic and model, `python3 benches/logic.py` by hand on the RTL of 3c8b5ee, which b285d4e keeps, and signoff, bench `logic`, met in the CI run of 23dd5ad on the same RTL |
+| Logic through the kit's stock OpenROAD flow, worst setup / hold slack at the slow Liberty corner with a 5 % derate, ns | tx_top +0.264 / +0.094, rx_top -0.255 / +0.252 | | | at least 0 (rx_top's setup open, see below) | flow, `flow/run.sh` on the sources of 4a19d67, run `flow_try3` |
+| The same at the fast Liberty corner, ns | tx_top +0.981 / +0.118, rx_top +2.434 / +0.101 | | | at least 0 | flow, run `flow_try3` |
+| Violations after detailed routing; cells and flops after the flow's synthesis | tx_top 0; 2,812 and 665. rx_top 0; 17,661 and 2,939 | | | 0 | flow, run `flow_try3` |
 | ngspice time points / CPU seconds per simulated bit, transistor lane | 94.5 / 4.29 | 75.4 / 3.51 | 119.3 / 5.29 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated |
 | Model CPU seconds per simulated bit | 2.1e-6 | 2.2e-6 | 2.1e-6 | | model, signoff, bench `model` |
 | Trained margin with the clock receiver at the widest set-reset split of either sign among 30 samples, UI | | 0.750 and 0.731 | | at least 0.3 | model on the schematic receiver before its loads were narrowed and the TX divider resized, `make review-clock-receiver`, run `review_clock_receiver` |
@@ -58,9 +61,19 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 
 The model's margin is the width of the 1e-12 bathtub of the worst of the sixteen bits at the trained code, from the deterministic jitter of about 24,000 decisions per bit with random jitter off, convolved with a Gaussian of 4.24 ps rms (3 ps rms on the clock and 3 ps rms on the data, as the specification assumes), less the sampler's measured aperture. It is an estimate: no error rate of 1e-12 was simulated. The lane compares 128 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient. CPU seconds depend on the machine's load.
 
-CI time: the last `.ci/run` on a clean clone of commit 171da47 with an empty HOME on this machine (8 cores, no other load) took 1,630 s, against the 30-minute target; the run before it, of 336ac76, took 1,402 s with the same figures, so the margin to the target depends on the machine's speed on the day. The environment, model and layout builds came first, then the tests ran beside both sign-off runs at a lower priority (481 passed, 1,449 s). The receiver's configuration (DRC, LVS, extraction and three rows of 30 mismatch samples, at slow, at slow and -40 C, and at fast, 1.14 V and 105 C) ran beside the lane's block runs at a lower priority, its rows in 960 s, and the lane's three faults took 382 s at the end. The lane's rows took 1,198 s, the transistor decks the longest of them.
+CI time: `make check` times each of its stages with the CPU time of its whole process tree (`python/pulselane/stagetime.py`, records in `build/stages`), and `.ci/run` prints the table. The last complete `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other load) was of commit 23dd5ad, and its flow bench failed at once on the make flags of `make check` (`doc/design_notes.rst`, Layout flow, mended in b285d4e), so its times hold everything but the flow:
 
-Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. The lane's verdict is OPEN: the part not yet built, the logic's OpenROAD flow, is listed with its rows and reason in `signoff/pending`, which CI prints. The drawn receiver's own configuration, `signoff/rx.toml`, passes: no DRC error in the kit's KLayout deck, an LVS match of its 15 devices, and its three rows on the extracted netlist (the sensitivity at slow and at slow and -40 C, and the immunity at fast, 1.14 V and 105 C).
+| Stage | Wall s | CPU s | What runs |
+|---|---|---|---|
+| build | 66.5 | 226.7 | the environment, the model's two builds and the drawn receiver's GDS, side by side |
+| test | 1,395.0 | 261.7 | 509 tests, at a lower priority beside both sign-off runs |
+| signoff-lane | 2,109.8 | 11,311.7 | the lane's rows (1,593 s: block runs, three lane decks, model and logic benches) and its three faults (515 s) |
+| signoff-rx | 1,117.8 | 1,985.5 | the receiver's DRC, LVS, extraction and three rows of 30 samples, at a lower priority |
+| whole run | 2,177 | | against the 30-minute target |
+
+The flow adds about 96 CPU minutes (`tx_top` 609 and `rx_top` 5,131 CPU s in the run `flow_try3`, nine tenths of it in routing), so CI with the flow exceeds the 30-minute target. The levers tried are recorded with their figures: the flow's settings on `tx_top` (pin access, padding, allocator, threads; `doc/logic.rst`, Layout flow) and the lane deck's simulator options (5 % fewer Newton iterations with every lane figure unchanged; `doc/bench_results.rst`). The tests take 262 CPU s and are not a lever.
+
+Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. The lane's configuration lists one open row in `signoff/pending`, which CI prints: `rx_top`'s worst setup slack at the slow Liberty corner, -0.255 ns on the slip search's spread rule in the flow run `flow_try3` (`doc/logic.rst`, Layout flow), after three recorded attempts (`doc/design_notes.rst`, Layout flow). Every other flow row is met by both tops in that run: hold at slow and both checks at fast, no violation after detailed routing, and the 5 % derate. The drawn receiver's own configuration, `signoff/rx.toml`, passes: no DRC error in the kit's KLayout deck, an LVS match of its 15 devices, and its three rows on the extracted netlist (the sensitivity at slow and at slow and -40 C, and the immunity at fast, 1.14 V and 105 C).
 
 ## Blocks
 

@@ -235,7 +235,7 @@ module training_sequencer (
     end else begin
       restart <= 1'b0;
       qualified <= write_slips && qualifies;
-      matched   <= confirms;
+      matched   <= confirms && all_found;
 
       if (training_running && training_count != 17'h1FFFF) begin
         training_count <= training_count + 17'd1;

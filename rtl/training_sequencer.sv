@@ -123,22 +123,33 @@ module training_sequencer (
   // more, which can only be one in 0 to 15 and one in 32 to 47 at the same
   // place in its word or later. The slips serve as the candidate and are
   // kept when the snapshot four words later gives the same starts.
-  logic [4:0]  earliest [1:31];
-  logic [15:0] too_late;
+  // The rule is built from sets, not from a minimum: early_at and late_at
+  // mark the in-word places of the live starts in 0 to 15 and in 32 to 47,
+  // early_by[i] says some early start lies at place i or before, and a late
+  // start at a place with early_by set is too late. About eleven gate levels
+  // against twenty for a tree of comparisons, which missed setup at slow.
+  logic [15:0] early_at;
+  logic [15:0] late_at;
+  logic [15:0] early_by;
   logic        all_found;
   logic        qualifies;
   logic        confirms;
 
-  for (genvar lane = 0; lane < 16; lane++) begin : leaves
-    logic [5:0] start;
-
-    assign start               = marker_position[6*lane +: 6];
-    assign earliest[16 + lane] = (live[lane] && start[5:4] == 2'b00) ? {1'b0, start[3:0]} : 5'd16;
-    assign too_late[lane]      = live[lane] && start[5:4] == 2'b10 && {1'b0, start[3:0]} >= earliest[1];
+  always_comb begin
+    early_at = 16'd0;
+    late_at  = 16'd0;
+    for (int lane = 0; lane < 16; lane++) begin
+      if (live[lane] && marker_position[6*lane + 4 +: 2] == 2'b00) begin
+        early_at[marker_position[6*lane +: 4]] = 1'b1;
+      end
+      if (live[lane] && marker_position[6*lane + 4 +: 2] == 2'b10) begin
+        late_at[marker_position[6*lane +: 4]] = 1'b1;
+      end
+    end
   end
 
-  for (genvar node = 15; node >= 1; node--) begin : spread_tree
-    assign earliest[node] = (earliest[2*node] < earliest[2*node + 1]) ? earliest[2*node] : earliest[2*node + 1];
+  for (genvar place = 0; place < 16; place++) begin : early_prefix
+    assign early_by[place] = |early_at[place:0];  // a wide OR each, not a chain
   end
 
   always_comb begin
@@ -151,7 +162,7 @@ module training_sequencer (
     end
   end
 
-  assign qualifies = all_found && too_late == 16'd0;
+  assign qualifies = all_found && (late_at & early_by) == 16'd0;
 
   // the slips take every clock's starts until a set of them is found to qualify a clock
   // later, and the comparison four clocks on is registered too, so the spread rule and

@@ -5,56 +5,7 @@
 // framing) plus its own skew of 0 to 15 UI
 module link_test;
 
-  logic         word_clock = 1'b0;
-  wire          tx_word_clock = word_clock;
-  wire          rx_word_clock = word_clock;
-  logic         pclk = 1'b0;
-  logic         reset_n = 1'b1;
-  logic         presetn = 1'b1;
-  logic [255:0] tx_traffic = '0;
-  logic [127:0] serializer_word;
-  logic [127:0] deserializer_word = '0;
-  logic         tx_logic_clock;
-  logic         rx_logic_clock;
-  logic [255:0] rx_traffic;
-  logic [5:0]   delay_code;
-  logic         tx_psel = 0, tx_penable = 0, tx_pwrite = 0;
-  logic [11:0]  tx_paddr = 0;
-  logic [31:0]  tx_pwdata = 0;
-  logic [31:0]  tx_prdata;
-  logic         tx_pready, tx_pslverr;
-  logic         rx_psel = 0, rx_penable = 0, rx_pwrite = 0;
-  logic [11:0]  rx_paddr = 0;
-  logic [31:0]  rx_pwdata = 0;
-  logic [31:0]  rx_prdata;
-  logic         rx_pready, rx_pslverr;
-
-  int failures = 0;
-  int cases = 0;
-
-  always #2.0 word_clock = ~word_clock;
-  always #5.0 pclk = ~pclk;
-
-  wire tx_reset_n = reset_n;
-  wire rx_reset_n = reset_n;
-  wire tx_presetn = presetn;
-  wire rx_presetn = presetn;
-
-  `include "two_dies.svh"
-
-  `include "apb_tasks.svh"
-
-  `include "ideal_lines.svh"
-
-  task automatic report(input string name, input bit ok, input string detail);
-    cases++;
-    if (ok) begin
-      $display("case %s passed: %s", name, detail);
-    end else begin
-      failures++;
-      $display("case %s failed: %s", name, detail);
-    end
-  endtask
+  `include "link_harness.svh"
 
   task automatic slip_search(input logic [15:0] live, output logic [31:0] status);
     apb_write(1'b1, 12'h00C, {16'd0, live});
@@ -71,13 +22,7 @@ module link_test;
     int phase_failures;
     int clocks;
     if (!$value$plusargs("seed=%d", seed)) seed = 3;
-    #5;
-    reset_n = 1'b0;
-    presetn = 1'b0;
-    #40;
-    presetn = 1'b1;
-    #7 reset_n = 1'b1;
-    repeat (20) @(posedge pclk);
+    reset_all();
 
     // sweep on PRBS7 over ideal lines: every code passes
     apb_write(1'b1, 12'h010, 32'd2);

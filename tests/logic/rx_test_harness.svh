@@ -22,6 +22,7 @@
 
   int failures = 0;
   int cases = 0;
+  logic [31:0] status_after_reset;
 
   always begin
     #(word_half_period);
@@ -58,6 +59,16 @@
     #25 presetn = 1'b1;
     #7 reset_n = 1'b1;
     repeat (20) @(posedge pclk);
+    // the command fields are refused until two status bundles have arrived after the
+    // reset, so the training code, and this harness, wait for PENDING to clear first
+    status_after_reset = 32'd1;
+    for (int poll = 0; poll < 1000 && status_after_reset[0]; poll++) begin
+      apb_read(1'b1, 12'h008, status_after_reset);
+    end
+    if (status_after_reset[0]) begin
+      failures++;
+      $display("PENDING still set 1000 polls after the reset");
+    end
   endtask
 
   task automatic report(input string name, input bit ok, input string detail);

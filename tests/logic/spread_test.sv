@@ -4,56 +4,7 @@
 // leading, at all sixteen start phases; the TX stays on the alignment pattern
 module spread_test;
 
-  logic         word_clock = 1'b0;
-  wire          tx_word_clock = word_clock;
-  wire          rx_word_clock = word_clock;
-  logic         pclk = 1'b0;
-  logic         reset_n = 1'b1;
-  logic         presetn = 1'b1;
-  logic [255:0] tx_traffic = '0;
-  logic [127:0] serializer_word;
-  logic [127:0] deserializer_word = '0;
-  logic         tx_logic_clock;
-  logic         rx_logic_clock;
-  logic [255:0] rx_traffic;
-  logic [5:0]   delay_code;
-  logic         tx_psel = 0, tx_penable = 0, tx_pwrite = 0;
-  logic [11:0]  tx_paddr = 0;
-  logic [31:0]  tx_pwdata = 0;
-  logic [31:0]  tx_prdata;
-  logic         tx_pready, tx_pslverr;
-  logic         rx_psel = 0, rx_penable = 0, rx_pwrite = 0;
-  logic [11:0]  rx_paddr = 0;
-  logic [31:0]  rx_pwdata = 0;
-  logic [31:0]  rx_prdata;
-  logic         rx_pready, rx_pslverr;
-
-  int failures = 0;
-  int cases = 0;
-
-  always #2.0 word_clock = ~word_clock;
-  always #5.0 pclk = ~pclk;
-
-  wire tx_reset_n = reset_n;
-  wire rx_reset_n = reset_n;
-  wire tx_presetn = presetn;
-  wire rx_presetn = presetn;
-
-  `include "two_dies.svh"
-
-  `include "apb_tasks.svh"
-
-  `include "ideal_lines.svh"
-
-  task automatic report(input string name, input bit ok, input string detail);
-    cases++;
-    if (ok) begin
-      $display("case %s passed: %s", name, detail);
-    end else begin
-      failures++;
-      $display("case %s failed: %s", name, detail);
-    end
-  endtask
+  `include "link_harness.svh"
 
   // even bits at the common offset and odd bits the spread later, or the
   // reverse; bits 2 and 3 lie in between
@@ -74,13 +25,7 @@ module spread_test;
     string slips;
     int wrong;
     int runs;
-    #5;
-    reset_n = 1'b0;
-    presetn = 1'b0;
-    #40;
-    presetn = 1'b1;
-    #7 reset_n = 1'b1;
-    repeat (20) @(posedge pclk);
+    reset_all();
 
     apb_write(1'b1, 12'h018, 32'd300);
     tx_pattern(2'd2);

@@ -1,8 +1,10 @@
 `default_nettype none
 
 // test model of rtl/synchroniser.sv: a bit that changes resolves a cycle
-// early or a cycle late at random, as a metastable first flop can; the seed
-// is +seed mixed with the instance path
+// early or a cycle late at random, as a metastable first flop can; a late bit
+// draws again at the next clock, so it can be late by several clocks, more
+// than a real flop, which only widens the delays the handshakes must take.
+// The seed is +seed mixed with the instance path
 module synchroniser #(
   parameter int WIDTH = 1
 ) (

@@ -273,7 +273,7 @@ Spread rule on full starts
    The first spread rule kept the earliest and latest starts in two comparison trees, which took 1,136 cells of the flattened ``rx_top`` even on 4-bit places within the word. Since two starts can be 32 UI apart only when one lies in 0 to 15 and the other in 32 to 47 at the same place in its word or later, one tree of 4-bit places finds the earliest of the first group, and each start of the second group is compared with it, 646 cells fewer.
 
 Field write before the status after a reset
-   With the spread rule rebuilt from sets, ``code_crossing`` failed one case with nothing wrong in the logic: its first ``RX_MANUAL_CODE`` write, 20 APB clocks after both resets, was refused because ``PENDING`` was still set, one status bundle of two having arrived. The bench replaces the synchronisers by a model that resolves a changing bit a clock early or late at random and draws again while it is late; Icarus scheduled the changed sequencer's processes in another order, the draws moved, and the RX logic's reset synchroniser was late for six clocks in a row, so the bundles came 30 ns later than before. The register map already says that the command fields are refused until two bundles have arrived after a reset, and the training code waits for ``PENDING`` to clear before it writes them; the RX harness's reset now does the same, and fails the bench if ``PENDING`` is still set 1,000 polls later.
+   With the spread rule rebuilt from sets, ``code_crossing`` failed one case with nothing wrong in the logic: its first ``RX_MANUAL_CODE`` write, 20 APB clocks after both resets, was refused because ``PENDING`` was still set, one status bundle of two having arrived. The bench replaces the synchronisers by a model that resolves a changing bit a clock early or late at random and draws again while it is late; with the changed sequencer the draws came out otherwise (how Icarus moved them was not traced): the word-clock reset synchroniser released 8 ns earlier and the logic-clock one stayed late for six clocks in a row, so the bundles came 30 ns later than before. The register map already says that the command fields are refused until two bundles have arrived after a reset, and the training code waits for ``PENDING`` to clear before it writes them; the RX harness's reset now does the same, and fails the bench if ``PENDING`` is still set 1,000 polls later.
 
 Layout flow
 -----------

@@ -293,8 +293,8 @@ Half-period path into the training sequencer
 Live mask into the spread rule
    With the decision registered, the routed ``rx_top`` still missed setup at slow by 0.23 ns into ``sequencer.qualified`` (run ``build/flow_try2``). The path started at the sequencer's live mask, which gates every leaf of the spread rule's comparison tree and was buffered to a fanout of sixteen lanes. The mask is loaded by a command and read by the search only after the settle at the present code, so its paths into the search's registers are given two logic clocks in the SDC, with the reason beside the exception. The next run (``build/flow_try3``) missed by 0.255 ns on the same endpoint from a detector's start (``lanes[5].detector.position[5]``): the spread rule itself, the leaves' gating, the 15-node tree of earliest starts, sixteen comparisons against it and the AND with every bit's found flag, takes about 7.5 ns at the slow Liberty with the 5 % derate, so the mask was not the only long input.
 
-Setup at slow, attempts and what is left
-   Three changes were made and routed against the miss into the slip search (setup at slow, worst of ``rx_top``): the marker detector's registered result (from -2.05 ns after the tree, and -4.76 ns after routing in the run before), the search's registered decision (-0.23 ns routed, ``build/flow_try2``), and two logic clocks from the live mask (-0.255 ns routed, ``build/flow_try3``). The row stays open at -0.255 ns. The spread rule can be written without a comparison tree: one 16-bit set of the low starts and one of the high starts, ORed over the lanes from one-hot decodes, a prefix OR of the low set, and an AND with the high set. That is the same rule in about eleven gate levels instead of the tree's twenty-odd, at roughly 200 more cells. It has not been built.
+Spread rule as a comparison tree
+   Three changes were made and routed against the miss into the slip search (setup at slow, worst of ``rx_top``): the marker detector's registered result (from -2.05 ns after the tree, and -4.76 ns after routing in the run before), the search's registered decision (-0.23 ns routed, ``build/flow_try2``), and two logic clocks from the live mask (-0.255 ns routed, ``build/flow_try3``). What remained was the rule itself: a 15-node tree of the earliest start in 0 to 15, sixteen comparisons of the starts in 32 to 47 against it, and the AND with every found flag, twenty-odd gate levels. The rule now marks the in-word places of the early starts and of the late starts in two 16-bit sets, ORed over the bits from one-hot decodes, takes a prefix OR of the early set (a wide OR for each place), and ANDs it with the late set: a late start at or after an early start's place is too late, the same rule in about eleven levels, for 371 more cells. Routed (``build/flow_try4``, sources of 1344c21), ``rx_top``'s setup at slow is +0.114 ns, on the gearbox stage, and the logic-clock group, which holds the spread rule, +0.474 ns. The logic bench gave 0 failures in 170 cases on the new rule.
 
 Stock flow under make check
    The first clean-clone CI run with the flow bench failed at once in both tops: the stock flow's make found no rule for ``2_1_floorplan.sdc``. The bench ran under ``make check``, whose ``-j3`` jobserver and ``--output-sync`` reached the stock flow's make through ``MAKEFLAGS``, while every run by hand had none. ``flow/run.sh`` now clears ``MAKEFLAGS``, ``MFLAGS``, ``MAKELEVEL`` and ``MAKEOVERRIDES`` before it calls the stock flow, and ``make -j3 --output-sync=target flow`` then goes through floorplan, placement and the tree as the runs by hand do.

@@ -304,7 +304,7 @@ The slice was read again once the pulse receiver was drawn and extracted in both
      - In the stock flow the 125 MHz logic clock leaves a divider register and also feeds the gearboxes as data, so it is buffered as data and the tree builder skips it (CTS-0105). About 2,500 sinks get no tree, the flow reads setup -16.4 ns and hold -21.7 ns, and global routing stops in the timing repair with ODB-0445.
      - high
      - The gearboxes take their half-word from a ``phase`` register of their own, so the logic clock drives clock pins and its port only. The divider register is followed by ``clock_root``, a kit buffer at synthesis, and the generated clock is defined on that buffer's output, where the tree builder accepts it. The SDC is read again after the tree with propagated clocks, and the repair follows.
-     - The flow bench ``flow`` (``benches/flow.py``, both tops through ``flow/run.sh``) prints the worst setup and hold slack of both tops at slow and at fast and the violations left after detailed routing; the rows ``setup_slow``, ``hold_slow``, ``setup_fast``, ``hold_fast`` and ``route_violations`` hold them. ``tests/test_flow_bench.py`` tests its report readers. Both tops get a tree on all three clocks and route with no violation; every slack but ``rx_top``'s setup at slow (-0.255 ns on the slip search's spread rule, a logic path of its own, see the design notes) is met at both corners.
+     - The flow bench ``flow`` (``benches/flow.py``, both tops through ``flow/run.sh``) prints the worst setup and hold slack of both tops at slow and at fast and the violations left after detailed routing; the rows ``setup_slow``, ``hold_slow``, ``setup_fast``, ``hold_fast`` and ``route_violations`` hold them. ``tests/test_flow_bench.py`` tests its report readers. Both tops get a tree on all three clocks, route with no violation and meet setup and hold at both corners; the worst is ``rx_top``'s setup at slow, +0.114 ns on the gearbox stage (run ``build/flow_try4``, logic description, Layout flow).
    * - L13
      - With bit 1 lagging bit 0 by 20 UI, 4 of 16 divider start phases ended training with ``DONE``, slips 28 and 0 and bit 1 three words late, and 15 of 16 at 31 UI. The alignment pattern repeated every 48 UI in a 48-bit window, so a spread above 16 UI had an alias, and the per-bit PRBS7 checker cannot see a word skew between bits.
      - high
@@ -323,8 +323,8 @@ The slice was read again once the pulse receiver was drawn and extracted in both
    * - F2
      - ``rx_top`` was 12,516 cells and 2,692 flops after ``synth -flatten``, ``dfflibmap`` and ``abc`` on the kit's typical Liberty file (``tx_top`` 1,945 and 645), measured on f5144b3 with Yosys 0.69 and ``read_slang``, against the RX top going through the kit's stock flow in CI beside the lane decks.
      - medium
-     - The slips serve as the slip search's candidate, the command fields as the command crossing's hold with no destination copy, one marker match with its age as the detector's memory, and one cross-bit checker serves all sixteen bits. The 48-way slip multiplexer is written as narrowing shift stages, and the spread rule keeps one comparison tree.
-     - The counts before and after, by the same method, in the logic's description (section Size): ``rx_top`` 15,923 cells and 2,824 flops, ``tx_top`` 2,022 and 665. The repairs' window, spread rule and check outweigh the measures: the RX cell area rises 3.9 %, and the RX top's size stays open. Through the flow in CI ``rx_top`` takes about 85 CPU minutes, nine tenths in routing, and ``tx_top`` about 10 (logic description, Layout flow; CI's stage times in the README).
+     - The slips serve as the slip search's candidate, the command fields as the command crossing's hold with no destination copy, one marker match with its age as the detector's memory, and one cross-bit checker serves all sixteen bits. The 48-way slip multiplexer is written as narrowing shift stages, and the spread rule keeps two 16-bit sets of places and no comparison tree.
+     - The counts before and after, by the same method, in the logic's description (section Size): ``rx_top`` 15,923 cells and 2,824 flops, ``tx_top`` 2,022 and 665, after the repairs; with the registers and the spread rule that the flow's timing needed, ``rx_top`` 16,602 and 2,939 and ``tx_top`` 2,018 and 665 (1344c21). The repairs' window, spread rule and check outweigh the measures: the RX cell area rises 7.5 %, and the RX top's size stays open. Through the flow ``rx_top`` takes 85 to 110 CPU minutes, nine tenths in routing, and ``tx_top`` about 10 (logic description, Layout flow; CI's stage times in the README).
 
 Review of the logic's repairs
 -----------------------------

@@ -73,9 +73,11 @@ Sources                                    ``tx_top``  flops       ``rx_top``  f
 =========================================  ==========  ==========  ==========  ==========
 f5144b3, 48-bit window                     1,945       645         12,516      2,692
 64-bit window, spread rule and check       2,022       665         15,923      2,824
+9f905c5, registered detector and search    2,018       665         16,231      2,939
+1344c21, spread rule from sets             2,018       665         16,602      2,939
 =========================================  ==========  ==========  ==========  ==========
 
-The cell area of ``rx_top`` is 259,416 um2 before and 269,527 um2 after, 3.9 % more, and that of ``tx_top`` 45,065 and 46,569 um2. The cell count rises more than the area because ``abc`` maps the new logic to small gates where it mapped the old slip multiplexers to ``mux2`` and ``mux4`` cells.
+The cell area of ``rx_top`` is 259,416 um2 before and 269,527 um2 after, 3.9 % more, and that of ``tx_top`` 45,065 and 46,569 um2. The cell count rises more than the area because ``abc`` maps the new logic to small gates where it mapped the old slip multiplexers to ``mux2`` and ``mux4`` cells. For the flow, the marker detector's result and the slip search's decision are registered (115 flops and 308 cells in all), and the spread rule is built from sets of places instead of a comparison tree, 371 cells and 3,196 um2 more than the tree; ``rx_top`` is then 278,905 um2 and ``tx_top`` 46,549 um2 (see the design notes, Layout flow).
 
 The measures that save flops are the slips serving as the slip search's candidate (80 flops), the command fields serving as the command crossing's hold with no copy at its destination (136 flops), one marker match carried with its age, and one cross-bit checker for all sixteen bits. The 48-way slip multiplexer is written as six shift stages, each only as wide as the stages after it need, which halves it against a part-select. The per-bit paths hold no other copy that serves nothing: the slipped word is the registered traffic output, and the error counters' snapshots are what ``RX_ERRORS(b)`` promises.
 
@@ -161,29 +163,29 @@ Exceptions
 Results
 ~~~~~~~
 
-The figures below come from one run of ``flow/run.sh`` on commit 4a19d67's sources and SDCs (run folder ``build/flow_try3``, ``tx_top`` on one thread beside ``rx_top`` on four, the defaults that CI uses, on a machine with other light work), every figure read from the flow's own logs and reports by ``python/pulselane/flowreports.py`` (``python3 benches/flow.py --read-only``). CI's own run of the same sources is in the README.
+The figures below come from one run of ``flow/run.sh`` on the sources and SDCs of commit 1344c21 (run folder ``build/flow_try4``, ``tx_top`` on one thread beside ``rx_top`` on four, the defaults that CI uses, with the logic bench running beside it), every figure read from the flow's own logs and reports by ``python/pulselane/flowreports.py`` (``python3 benches/flow.py --read-only``). CI's own run is in the README.
 
 ======================================================  ==================  ==================
 Figure                                                  ``tx_top``          ``rx_top``
 ======================================================  ==================  ==================
-Worst setup slack at slow, ns                           +0.264              -0.255
-Worst hold slack at slow, ns                            +0.094              +0.252
-Worst setup slack at fast, ns                           +0.981              +2.434
-Worst hold slack at fast, ns                            +0.118              +0.101
+Worst setup slack at slow, ns                           +0.264              +0.114
+Worst hold slack at slow, ns                            +0.094              +0.238
+Worst setup slack at fast, ns                           +0.981              +2.443
+Worst hold slack at fast, ns                            +0.118              +0.096
 Violations left after detailed routing                  0                   0
 Derate, early and late, %                               5                   5
-Cells after synthesis                                   2,812               17,661
+Cells after synthesis                                   2,812               17,870
 Flops after synthesis                                   665                 2,939
-Synthesis, wall / CPU s                                 4.7 / 4.7           44.4 / 45.9
-Floorplan, wall / CPU s                                 3.8 / 3.8           9.8 / 13.4
-Placement, wall / CPU s                                 9.0 / 9.0           42.0 / 73.6
-Clock tree and its repair, wall / CPU s                 6.8 / 6.8           20.4 / 34.3
-Routing, global and detailed, with fill, wall / CPU s   577.0 / 576.8       1,339.4 / 4,895.5
-Final report, wall / CPU s                              8.2 / 8.2           53.6 / 68.1
-Whole flow, wall / CPU s                                609.4 / 609.2       1,509.7 / 5,130.7
+Synthesis, wall / CPU s                                 6.4 / 6.2           62.4 / 63.2
+Floorplan, wall / CPU s                                 5.3 / 5.3           13.4 / 17.1
+Placement, wall / CPU s                                 14.2 / 14.1         66.4 / 106.3
+Clock tree and its repair, wall / CPU s                 10.9 / 10.8         33.2 / 51.9
+Routing, global and detailed, with fill, wall / CPU s   883.3 / 882.3       1,706.2 / 6,283.9
+Final report, wall / CPU s                              7.0 / 7.0           35.6 / 45.6
+Whole flow, wall / CPU s                                927.1 / 925.7       1,917.2 / 6,568.1
 ======================================================  ==================  ==================
 
-The slacks are the worst of every path group in the final reports, on the parasitics extracted after routing, with the 5 % derate. ``rx_top``'s setup at slow misses on the slip search's spread rule into ``sequencer.qualified`` (see the design notes, Layout flow), and every other group of both tops meets its check at both corners. The cell and flop counts are the flow's own synthesis, which counts buffers and the clock root and differs from the counts of the section Size. The previous run (``build/flow_try2``, without the two logic clocks from the live mask) gave -0.232 ns at slow on the same endpoint and the same routing and time.
+The slacks are the worst of every path group in the final reports, on the parasitics extracted after routing, with the 5 % derate. Every group of both tops meets its check at both corners. ``rx_top``'s worst setup at slow is the 250 MHz gearbox stage (``phase`` into ``lanes[2].gearbox.first[0]``, +0.114 ns), and its logic-clock group is at +0.474 ns (``sequencer.choice`` into ``sequencer.target``); the slip search's spread rule, which missed by 0.255 ns in the run before (``build/flow_try3``, sources of 4a19d67, with the rule as a comparison tree), is no longer the worst path of its group. The cell and flop counts are the flow's own synthesis, which counts buffers and the clock root and differs from the counts of the section Size. The run times are longer than in ``build/flow_try3`` (609 and 5,131 CPU s), partly from the logic bench beside it; the times of one run are rough, as the section Run time says.
 
 Run time
 ~~~~~~~~
@@ -219,7 +221,7 @@ The router's results did not change with ``-no_pin_access`` or with jemalloc: ``
 
 The router's CPU time does not grow with threads. Each iteration of ``s0_base`` took 1.9 to 1.95 times its wall time in CPU on two threads, and the first iteration of ``rx_final`` 2.9 times on three. The CPU time of a run varies by about a fifth with the other work on this machine: ``s1_nopa_i0`` took 313 CPU s for the same first iteration that took 259 s in ``s0_base``, with a profile of pin access running beside it. Violations compare exactly between runs, and times only roughly.
 
-In CI, ``benches/flow.py`` runs ``flow/run.sh`` with its defaults, ``tx_top`` on one thread beside ``rx_top`` on four (``TX_CORES``, ``RX_CORES``), and stops it after 55 minutes. From the runs above the two tops need about 96 CPU minutes together, nine tenths of it in routing, and ``rx_top`` about 25 minutes of wall time on four free threads. The routing iterations of ``rx_top`` (7,849 violations after the first in ``build/flow_try3``) are what remains to cut. CI's stage times are in the README.
+In CI, ``benches/flow.py`` runs ``flow/run.sh`` with its defaults, ``tx_top`` on one thread beside ``rx_top`` on four (``TX_CORES``, ``RX_CORES``), and stops it after 55 minutes. From the runs above the two tops need about 96 CPU minutes together on a machine with light other work (``build/flow_try3``) and 125 beside the logic bench (``build/flow_try4``), nine tenths of it in routing, and ``rx_top`` 25 to 32 minutes of wall time on four threads. The routing iterations of ``rx_top`` (7,849 violations after the first in ``build/flow_try3``, 7,479 in ``build/flow_try4``) are what remains to cut. CI's stage times are in the README.
 
 Verification
 ------------

@@ -32,10 +32,10 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 | Training time, all sixteen bits, 125 MHz word clocks | 17,581 | 17,594 | 17,587 | at most 50,000 | model, signoff, bench `model` |
 | Model eye against the transistor eye on the same pattern, % | 0.87 | 2.01 | 0.39 | at most 20 | model and extracted receiver, signoff, bench `lane` |
 | Model latch-output edges against the transistors', mean absolute error, ps | 6.09 | 7.82 | 5.03 | at most 15 (project row `edge_timing`) | model and extracted receiver, signoff, bench `lane` |
-| Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset | 0, 170, 1, 0 | | | 0, at least 3, 1, 0 | logic and model, `python3 benches/logic.py` by hand on the RTL of 3c8b5ee, which b285d4e keeps, and signoff, bench `logic`, met in the CI run of 23dd5ad on the same RTL |
-| Logic through the kit's stock OpenROAD flow, worst setup / hold slack at the slow Liberty corner with a 5 % derate, ns | tx_top +0.264 / +0.094, rx_top -0.255 / +0.252 | | | at least 0 (rx_top's setup open, see below) | flow, `flow/run.sh` on the sources of 4a19d67, run `flow_try3` |
-| The same at the fast Liberty corner, ns | tx_top +0.981 / +0.118, rx_top +2.434 / +0.101 | | | at least 0 | flow, run `flow_try3` |
-| Violations after detailed routing; cells and flops after the flow's synthesis | tx_top 0; 2,812 and 665. rx_top 0; 17,661 and 2,939 | | | 0 | flow, run `flow_try3` |
+| Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset | 0, 170, 1, 0 | | | 0, at least 3, 1, 0 | logic and model, `python3 benches/logic.py` by hand on the RTL and benches of 1344c21 |
+| Logic through the kit's stock OpenROAD flow, worst setup / hold slack at the slow Liberty corner with a 5 % derate, ns | tx_top +0.264 / +0.094, rx_top +0.114 / +0.238 | | | at least 0 | flow, `flow/run.sh` on the sources of 1344c21, run `flow_try4` |
+| The same at the fast Liberty corner, ns | tx_top +0.981 / +0.118, rx_top +2.443 / +0.096 | | | at least 0 | flow, run `flow_try4` |
+| Violations after detailed routing; cells and flops after the flow's synthesis | tx_top 0; 2,812 and 665. rx_top 0; 17,870 and 2,939 | | | 0 | flow, run `flow_try4` |
 | ngspice time points / CPU seconds per simulated bit, transistor lane | 94.5 / 4.29 | 75.4 / 3.51 | 119.3 / 5.29 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated |
 | Model CPU seconds per simulated bit | 2.1e-6 | 2.2e-6 | 2.1e-6 | | model, signoff, bench `model` |
 | Trained margin with the clock receiver at the widest set-reset split of either sign among 30 samples, UI | | 0.750 and 0.731 | | at least 0.3 | model on the schematic receiver before its loads were narrowed and the TX divider resized, `make review-clock-receiver`, run `review_clock_receiver` |
@@ -71,9 +71,9 @@ CI time: `make check` times each of its stages with the CPU time of its whole pr
 | signoff-rx | 1,117.8 | 1,985.5 | the receiver's DRC, LVS, extraction and three rows of 30 samples, at a lower priority |
 | whole run | 2,177 | | against the 30-minute target |
 
-The flow adds about 96 CPU minutes (`tx_top` 609 and `rx_top` 5,131 CPU s in the run `flow_try3`, nine tenths of it in routing), so CI with the flow exceeds the 30-minute target. The levers tried are recorded with their figures: the flow's settings on `tx_top` (pin access, padding, allocator, threads; `doc/logic.rst`, Layout flow) and the lane deck's simulator options (5 % fewer Newton iterations with every lane figure unchanged; `doc/bench_results.rst`). The tests take 262 CPU s and are not a lever.
+The flow adds 96 to 125 CPU minutes (`tx_top` 609 and `rx_top` 5,131 CPU s in the run `flow_try3` on a machine with light other work, 926 and 6,568 CPU s in `flow_try4` beside the logic bench, nine tenths of it in routing), so CI with the flow exceeds the 30-minute target. The levers tried are recorded with their figures: the flow's settings on `tx_top` (pin access, padding, allocator, threads; `doc/logic.rst`, Layout flow) and the lane deck's simulator options (5 % fewer Newton iterations with every lane figure unchanged; `doc/bench_results.rst`). The tests take 262 CPU s and are not a lever.
 
-Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. The lane's configuration lists one open row in `signoff/pending`, which CI prints: `rx_top`'s worst setup slack at the slow Liberty corner, -0.255 ns on the slip search's spread rule in the flow run `flow_try3` (`doc/logic.rst`, Layout flow), after three recorded attempts (`doc/design_notes.rst`, Layout flow). Every other flow row is met by both tops in that run: hold at slow and both checks at fast, no violation after detailed routing, and the 5 % derate. The drawn receiver's own configuration, `signoff/rx.toml`, passes: no DRC error in the kit's KLayout deck, an LVS match of its 15 devices, and its three rows on the extracted netlist (the sensitivity at slow and at slow and -40 C, and the immunity at fast, 1.14 V and 105 C).
+Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. `signoff/pending`, which CI prints, holds no row of either configuration: every flow row is met by both tops in the run `flow_try4` (`doc/logic.rst`, Layout flow), setup and hold at slow and at fast, no violation after detailed routing, and the 5 % derate. It holds two parts of the specification that are not yet built, under keys of the project's own: the datasheet, which `doc/datasheet.rst` begins with the drawn receiver's physical data, and the spare bit with lane repair. The drawn receiver's own configuration, `signoff/rx.toml`, passes: no DRC error in the kit's KLayout deck, an LVS match of its 15 devices, and its three rows on the extracted netlist (the sensitivity at slow and at slow and -40 C, and the immunity at fast, 1.14 V and 105 C).
 
 ## Blocks
 

@@ -1,4 +1,15 @@
 CORNER ?= typical
+
+# every target but clean reads the kit, so a missing kit stops make before anything starts
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),check)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: set it to the folder that holds the ihp-sg13g2 kit, for example export PDK_ROOT=/opt/pdk)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models),)
+$(error PDK_ROOT is $(PDK_ROOT), which holds no ihp-sg13g2 kit (no ihp-sg13g2/libs.tech/ngspice/models under it))
+endif
+endif
+export PDK_ROOT
 RUNS := build/runs
 VENV := build/venv
 STAMP := $(VENV)/installed
@@ -55,7 +66,6 @@ flow:
 	flow/run.sh build/flow
 
 # drawn blocks, written by their klayout.db scripts with the kit's PCells
-PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/gds/pulse_receiver.gds
 
@@ -68,8 +78,17 @@ build/gds/%.gds: layout/%.py
 layout-plot: $(GDS)
 	$(KLAYOUT) -r layout/plot_layout.py -rd gds=$(GDS) -rd png=doc/img/pulse_receiver_layout.png
 
+# the bench's log is followed while it runs, since the deck alone takes ten minutes or more
+LANE_OUT = build/signoff/lane_$(CORNER)
+LANE_LOG = $(LANE_OUT)/spec/lane/$(CORNER)/command.log
+
 lane: $(STAMP) model layout
-	signoff sim signoff/lane.toml lane --corner $(CORNER)
+	@echo "lane at $(CORNER): the bench's log is $(LANE_LOG), the figures against their limits $(LANE_OUT)/spec/table.md"
+	@rm -f $(LANE_LOG)
+	@signoff sim signoff/lane.toml lane --corner $(CORNER) --out $(LANE_OUT) & run=$$!; \
+	  while kill -0 $$run 2>/dev/null && [ ! -e $(LANE_LOG) ]; do sleep 2; done; \
+	  if [ -e $(LANE_LOG) ]; then tail -n +1 -F --pid=$$run $(LANE_LOG) 2>/dev/null; fi; \
+	  wait $$run
 
 channel: $(STAMP)
 	$(PYTHON) benches/channel.py --corner $(CORNER) --out $(RUNS)/channel_$(CORNER)

@@ -128,6 +128,10 @@ def main():
         files = spice.corner_files(folder, corner.name)
     header, netlist = files
 
+    # a line at each step reaches sign-off's log as it is printed
+    sys.stdout.reconfigure(line_buffering=True)
+    print(f"lane at {corner.name}: prerun, block runs and training on the link model, then the whole deck")
+
     # the prerun at code 0 beside the model bench's block runs and training at this corner
     running = start_prerun(corner, PRERUN_CODE, header, netlist, folder / "prerun")
     try:
@@ -196,7 +200,11 @@ def lane_run(arguments, corner, header, netlist, folder, running):
     bits = model.pattern[0]
     plan = lane.LanePlan(corner, code, launch, release, stop, bits, victim_start)
     text = lane.lane_deck(plan, header, netlist)
-    log = spice.run(text, folder, "lane", check=check_deck)
+    print(f"lane deck started: {needed} words to {stop * 1e9:.1f} ns; at 3.5 to 5.5 CPU s a bit in earlier runs "
+          f"it takes {3.5 * 8 * needed / 60:.0f} to {5.5 * 8 * needed / 60:.0f} CPU minutes")
+    running = spice.start(text, folder, "lane", check=check_deck)
+    log = spice.finish_reporting(running, lambda minutes, used: print(
+        f"lane deck running for {minutes:.0f} min, {used:.0f} CPU s"))
     result = lane.analyse(plan, folder / "lane.dat", log, prbs.prbs7(prbs.PERIOD, lane.VICTIM_SEED),
                           start, SAMPLE_DELAY)
     window = lane.alignment_window(victim_start, divider_edge, COMPARE_AFTER_WORDS)

@@ -156,6 +156,42 @@ def finish(running, timeout=None):
     return text
 
 
+def cpu_seconds_from_stat(text, ticks_per_second):
+    """User and system CPU seconds of one process from its /proc/PID/stat line."""
+    # the command name is in parentheses and may hold spaces, so the fields count from its end
+    end = text.rfind(")")
+    fields = text[end + 1:].split() if end >= 0 else []
+    if len(fields) < 13:
+        raise ValueError(f"not a /proc stat line: {text[:80]!r}")
+    user, system = fields[11], fields[12]
+    if not (user.isdigit() and system.isdigit()):
+        raise ValueError(f"not a /proc stat line: {text[:80]!r}")
+    return (int(user) + int(system)) / ticks_per_second
+
+
+def cpu_seconds(pid):
+    """CPU seconds that a running process has used so far."""
+    text = Path(f"/proc/{pid}/stat").read_text()
+    return cpu_seconds_from_stat(text, os.sysconf("SC_CLK_TCK"))
+
+
+def finish_reporting(running, report, every=60.0):
+    """finish() that calls report(minutes, cpu_seconds) at every interval while the deck runs."""
+    minutes = 0
+    while True:
+        try:
+            running.process.wait(timeout=every)
+            break
+        except subprocess.TimeoutExpired:
+            minutes += every / 60
+            try:
+                used = cpu_seconds(running.process.pid)
+            except (OSError, ValueError):
+                continue
+            report(minutes, used)
+    return finish(running)
+
+
 def run(deck_text, folder, name="run", timeout=None, check=None):
     """Run one batch deck in folder; returns the log text, raises on any error.
 

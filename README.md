@@ -94,16 +94,29 @@ Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means s
 
 The channel, `channel/package_trace.sp`, is the project's own RLGC ladder of three coupled 20 mm lines in 20 sections, with skin and dielectric branches, 200 fF of pad and ESD at each end, and neighbours coupled by 0.08 of the self inductance and 0.05 of the line capacitance. Its loss is 3.0 dB at 1 GHz for the trace alone in a 50 ohm system. The line is 50 ohm in its external inductance over its capacitance; the skin effect's internal inductance raises its characteristic impedance to 71 ohm at 1 GHz (see `doc/design_notes.rst`).
 
+## Set-up
+
+The kit is found through `PDK_ROOT`, the folder that holds `ihp-sg13g2` (on this machine `/opt/pdk`), and the stock flow through `FLOW_HOME`:
+
+```
+export PDK_ROOT=/opt/pdk
+export FLOW_HOME=/opt/orfs/flow
+make test     # builds build/venv and the link model, then runs the tests in tests/
+```
+
+Without `PDK_ROOT`, or with no `ihp-sg13g2` kit under it, every target but `make clean` stops at once with a message naming `PDK_ROOT`, and so does `pytest`. The first `make` builds `build/venv` from `requirements.txt` and the link model with Verilator, about four CPU minutes.
+
 ## Use
 
 ```
-make lane     # the typical transistor lane through signoff, with its figures
+make lane     # the typical transistor lane through signoff, with its figures; 12 to 20 minutes
+make test     # the tests in tests/, about five minutes
 make check    # the project's tests beside signoff run on every configuration in signoff/
 make model    # the link model, build/model/pulselane_model, and its twin with the test synchroniser
 make layout   # the drawn pulse receiver, build/gds/pulse_receiver.gds, from layout/pulse_receiver.py
 ```
 
-`make channel`, `make termination`, `make aperture`, `make model-parameters` and `make lane-reset-shift` run the longer benches named in the results, `make capture` prints the word path's capture timing with the load of sixteen deserializers, `make tx-timing` the TX divider's, serializer's and data mux's timing with the load of sixteen serializers (at slow unless `CORNER` is given), `make crossed` runs each block's shortest bench at six crossings of the specification's ranges that the locked corners leave out, `make review-clock-receiver` and `make review-skew` make the design review's runs on the link model, `make flow` takes `tx_top` and `rx_top` through the stock OpenROAD flow of `$FLOW_HOME` on ihp-sg13g2 into `build/flow` (see `doc/logic.rst`), and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one.
+`make channel`, `make termination`, `make aperture`, `make model-parameters` and `make lane-reset-shift` run the longer benches named in the results, `make capture` prints the word path's capture timing with the load of sixteen deserializers, `make tx-timing` the TX divider's, serializer's and data mux's timing with the load of sixteen serializers (at slow unless `CORNER` is given), `make crossed` runs each block's shortest bench at six crossings of the specification's ranges that the locked corners leave out, `make review-clock-receiver` and `make review-skew` make the design review's runs on the link model, `make flow` takes `tx_top` and `rx_top` through the stock OpenROAD flow of `$FLOW_HOME` on ihp-sg13g2 into `build/flow` (see `doc/logic.rst`), and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one. `make lane` prints where its log and figures go (`build/signoff/lane_CORNER`) and follows the bench's log, which gives a line for each step and one a minute while the deck runs.
 
 The project needs the `signoff` command (with the Magic and Netgen it runs for the drawn receiver), the kit (IHP SG13G2 under `$PDK_ROOT`), ngspice with the kit's OSDI models, KLayout with the kit's PCells, GNU make, Verilator 5 with a C++17 compiler for the link model, and Python 3 with numpy, matplotlib and pytest (`requirements.txt`). The Makefile builds `build/venv` from `requirements.txt` for every target that runs Python, and `.ci/run` installs only missing system packages, then runs `make check` and prints `signoff/pending`.
 

@@ -1,12 +1,12 @@
 Bench results
 =============
 
-These figures come from the make targets that are too long for CI or that no row judges. Every figure is from the schematic (transistor subcircuits in ``blocks/`` with the kit's corner models), not from an extracted layout, except those of the design review runs, which come from the link model, and those of the crossed corners at the end, whose benches hold the extracted pulse receiver. Each table names the target and the run folder under ``build/runs`` that made it. The blocks are those of the commit that holds this page, except where a section says that its run came before a change of its blocks.
+These figures come from the make targets that are too long for CI or that no row judges. Every figure is from the schematic (transistor subcircuits in ``blocks/`` with the kit's corner models), not from an extracted layout, except those of the design review runs, which come from the link model, and those of the crossed corners at the end, whose benches hold the extracted pulse receiver. Each table names the target and the run folder under ``build/runs`` that made it, and the commit that recorded its figures ("recorded in"); a table names the commit whose sources its run used only where that is recorded. The blocks are those of the commit that holds this page, except where a section says that its run came before a change of its blocks.
 
 Channel
 -------
 
-``make channel CORNER=typical`` (and ``slow``, ``fast``), runs ``channel_typical``, ``channel_slow`` and ``channel_fast``. The loss is that of the trace alone between 50 ohm ports, from ``.ac``. The pulse figures are taken at the RX pad, as pad minus bias, for one isolated rising edge from the real ``tx_driver`` into the channel and the real ``rx_termination`` with the ``pulse_receiver`` on the pad. The noise is the largest wrong-polarity pulse at the RX pad with both neighbours on their own PRBS7.
+``make channel CORNER=typical`` (and ``slow``, ``fast``), runs ``channel_typical``, ``channel_slow`` and ``channel_fast``, recorded in c633dd7. The loss is that of the trace alone between 50 ohm ports, from ``.ac``. The pulse figures are taken at the RX pad, as pad minus bias, for one isolated rising edge from the real ``tx_driver`` into the channel and the real ``rx_termination`` with the ``pulse_receiver`` on the pad. The noise is the largest wrong-polarity pulse at the RX pad with both neighbours on their own PRBS7.
 
 ===============================  ========  ========  ========
 Figure                           typical   slow      fast
@@ -19,12 +19,12 @@ Tail one UI after the peak, mV   14.6      23.5      6.2
 Wrong-polarity noise, mV         12.9      15.4      14.8
 ===============================  ========  ========  ========
 
-The pulse is wider than the signal budget's 200, 240 and 180 ps at every corner, so the receiver's delay against overdrive must be taken with this pulse shape. The channel has no corners of its own, so its loss and FFT error repeat. The ``rx_immunity`` row's 23.4 mV is 1.5 times the largest noise of an earlier run whose neighbours had no driver (15.6 mV at fast). With real drivers the largest is 15.4 mV at slow, and the crossed corners reach 19.2 mV (see below).
+The pulse is wider than the signal budget's 200, 240 and 180 ps at every corner, so the receiver's delay against overdrive must be taken with this pulse shape. The channel has no corners of its own, so its loss and FFT error repeat. The ``rx_immunity`` row's 23.4 mV is 1.5 times the largest noise of an earlier run whose neighbours had no driver (15.6 mV at fast, recorded in 5b4eb18). With real drivers the largest is 15.4 mV at slow, and the crossed corners reach 19.2 mV (see below).
 
 Termination
 -----------
 
-``make termination``, run ``termination``: the real driver, coupling capacitor, channel, ``rx_termination`` and ``pulse_receiver``, with both neighbours on PRBS7. The bias excursion is the largest deviation of the bias node from its operating point. The smallest pulse is the smallest pad-minus-bias peak of any edge, and the fixed figure measures the pad against the bias node's DC value, so it also holds the baseline wander. The overdrive is the smaller pulse less a nominal 60 mV threshold.
+``make termination``, run ``termination``, recorded in c633dd7: the real driver, coupling capacitor, channel, ``rx_termination`` and ``pulse_receiver``, with both neighbours on PRBS7. The bias excursion is the largest deviation of the bias node from its operating point. The smallest pulse is the smallest pad-minus-bias peak of any edge, and the fixed figure measures the pad against the bias node's DC value, so it also holds the baseline wander. The overdrive is the smaller pulse less a nominal 60 mV threshold.
 
 =========================  ===============  ==============  ==================  ================
 Corner, pattern            Bias excursion   Smallest pulse  Smallest, fixed     Overdrive
@@ -42,7 +42,7 @@ The bias excursion stays within the 20 mV budget at every corner with the 60 pF 
 Sampler aperture
 ----------------
 
-``make aperture``, run ``aperture_slow``: the sampler at the slow corner, loaded by the deserializer's input, with data and clock edges of about 60 ps through 100 ohm. For each flop and data polarity the offset of the data edge against the clock edge is bisected to 0.5 ps for setup (latest arrival still captured with clock-to-Q within 350 ps) and hold (earliest change that does not disturb it). A negative setup means that data arriving after the clock edge is still captured.
+``make aperture``, run ``aperture_slow``, recorded in 5b4eb18: the sampler at the slow corner, loaded by the deserializer's input, with data and clock edges of about 60 ps through 100 ohm. For each flop and data polarity the offset of the data edge against the clock edge is bisected to 0.5 ps for setup (latest arrival still captured with clock-to-Q within 350 ps) and hold (earliest change that does not disturb it). A negative setup means that data arriving after the clock edge is still captured.
 
 =========  ========  ========  =========  ===========
 Flop       Data      Setup     Hold       Aperture
@@ -58,7 +58,7 @@ The worst case, 16.8 ps, is within the 40 ps budget. The 350 ps clock-to-Q limit
 Reset release
 -------------
 
-``make lane-reset-shift``, runs ``lane_reset_0`` and ``lane_reset_500ps``: the typical transistor lane twice at the same delay code, once with the RX divider's reset released midway between two delayed clock edges and once 500 ps later, on a clock edge. Both runs compare 160 bits of the 223 simulated. These runs were made with the first lane, whose code came from a phase rule and which simulated 223 bits. They were not repeated with the trimmed lane at the trained code.
+``make lane-reset-shift``, runs ``lane_reset_0`` and ``lane_reset_500ps``, recorded in 0e83243: the typical transistor lane twice at the same delay code, once with the RX divider's reset released midway between two delayed clock edges and once 500 ps later, on a clock edge. Both runs compare 160 bits of the 223 simulated. These runs were made with the first lane, whose code came from a phase rule and which simulated 223 bits. They were not repeated with the trimmed lane at the trained code.
 
 ====================  ==========  =============  ==================  ===========
 Run                   Delay code  Bit errors     Alignment, bits     Eye, UI
@@ -72,7 +72,7 @@ The later release moves the word framing by two bits, one 1 GHz clock cycle, and
 Link model parameters
 ---------------------
 
-``make model-parameters CORNER=typical`` (and ``slow``, ``fast``), runs ``model_typical``, ``model_slow`` and ``model_fast``: the block runs of the model bench, ``benches/model.py --params-only``, which write ``parameters.txt`` for the link model in the run folder. Every figure is from the schematic blocks at the corner. The table below was made before the receiver's cross-coupled latch and the TX clock buffer were merged, so its thresholds, receiver delays and duty errors are those of the Schmitt receiver and of the pad-side duty run. The model and lane benches print the present values in every sign-off run (in the run ``signoff``, the set and reset thresholds at typical read 40.9 and 41.6 mV, and the receiver delay at 10 mV of overdrive 269.5 ps rising and 260.6 ps falling).
+``make model-parameters CORNER=typical`` (and ``slow``, ``fast``), runs ``model_typical``, ``model_slow`` and ``model_fast``: the block runs of the model bench, ``benches/model.py --params-only``, which write ``parameters.txt`` for the link model in the run folder; the table below was recorded in 87da25d. Every figure is from the schematic blocks at the corner. The table below was made before the receiver's cross-coupled latch and the TX clock buffer were merged, so its thresholds, receiver delays and duty errors are those of the Schmitt receiver and of the pad-side duty run. The model and lane benches print the present values in every sign-off run (in a sign-off run recorded in aef044c, on the schematic receiver before its diode loads were narrowed, the set and reset thresholds at typical read 40.9 and 41.6 mV, and the receiver delay at 10 mV of overdrive 269.5 ps rising and 260.6 ps falling).
 
 The edge responses are pad minus bias at the victim's RX pad. The table's runs fed the victim's real ``tx_driver`` by a 40 ps ramp through 100 ohm (the lane's neighbour source); the block runs now feed it from a ``mux_2to1`` tied 1, 0, as the lane's driver is fed, and the neighbours' drivers keep the ramp. The channel has both neighbours driven by real drivers, and ``rx_termination`` and ``pulse_receiver`` sit on all three pads. Time zero is the 50 % crossing at the driver input, and each response is 10 UI long on a 5 ps step. The bias step and its time constant come from an exponential fitted to the bias node from 5 ns to 12 ns after an isolated rising edge, and the step is that exponential's value one UI after the edge. The duty errors are taken at the TX pad of ``mux_2to1`` and ``tx_driver`` loaded by 50 ohm and 200 fF, with ``tx_clock_divider`` on the 1 GHz clock, as the half-height time of each pad pulse. The data figure averages rising and falling edges, so the driver's own rise-fall difference, which the edge responses hold, is not counted twice.
 
@@ -110,12 +110,12 @@ The wrong-polarity values are a precursor at the driver's switching (the rising 
 
 The parameter file holds the lane pattern exactly as the transistor lane sends it: 192 victim bits and as many bits of each neighbour, with the neighbours' edges in step with the victim's at the driver inputs (``lane_aggressor_delay_ps`` = 0), because the lane places its neighbours from the victim's first bit as its prerun measures it.
 
-In the lane bench's runs through sign-off, the block runs took 577.5 CPU seconds at slow (498.9 s of them in the delay line) and 870.7 s at typical (789.0 s in the delay line). In an earlier run at slow the block runs took 68 CPU seconds without the delay line (edge run 9.7 s, five threshold runs 21.9 s, overdrive run 5.5 s, duty run 6.9 s, seven aperture runs 24.1 s), and ``benches/delay_line.sp`` takes 484 CPU seconds, most of it in the 64-code table. The bench runs the delay line in a second ngspice process beside the others.
+In the lane bench's runs through sign-off recorded in 7d646db, the block runs took 577.5 CPU seconds at slow (498.9 s of them in the delay line) and 870.7 s at typical (789.0 s in the delay line). In the run at slow recorded in 87da25d the block runs took 68 CPU seconds without the delay line (edge run 9.7 s, five threshold runs 21.9 s, overdrive run 5.5 s, duty run 6.9 s, seven aperture runs 24.1 s), and ``benches/delay_line.sp`` takes 484 CPU seconds, most of it in the 64-code table. The bench runs the delay line in a second ngspice process beside the others.
 
 Capture timing
 --------------
 
-``make capture CORNER=slow`` (and ``typical``, ``fast``), runs ``capture_slow``, ``capture_typical`` and ``capture_fast``: the real ``clock_buffer`` fed from a 1 GHz source with 75 ps edges through 200 ohm, the ``sampler`` on a 1100 pattern, the ``rx_clock_divider`` and one ``deserializer_2to8``, with the clock, phase and word clock loads of ``blocks/slice.sp`` (fifteen more samplers and deserializers as their input capacitance, and 150 fF of tree wire on each net). Delays run from the rising clock_b edge that causes the edge. A capture's slack is the time from its clock edge at the flop to the sampler's next launching edge (the next rising clock), and its data slack the time to the first change of even or odd after that edge. Each figure is the worst over 10 ns.
+``make capture CORNER=slow`` (and ``typical``, ``fast``), runs ``capture_slow``, ``capture_typical`` and ``capture_fast``, recorded in 3d899c2: the real ``clock_buffer`` fed from a 1 GHz source with 75 ps edges through 200 ohm, the ``sampler`` on a 1100 pattern, the ``rx_clock_divider`` and one ``deserializer_2to8``, with the clock, phase and word clock loads of ``blocks/slice.sp`` (fifteen more samplers and deserializers as their input capacitance, and 150 fF of tree wire on each net). Delays run from the rising clock_b edge that causes the edge. A capture's slack is the time from its clock edge at the flop to the sampler's next launching edge (the next rising clock), and its data slack the time to the first change of even or odd after that edge. Each figure is the worst over 10 ns.
 
 ====================================  ========  ========  ========
 Figure, ps                            typical   slow      fast
@@ -146,7 +146,7 @@ Both runs below come from the link model (``pulselane_model train``), not from t
 Clock receiver mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``make review-clock-receiver``, run ``review_clock_receiver``: the model at slow with the parameter file of ``make model-parameters CORNER=slow`` (run ``model_slow``, schematic blocks at slow), trained once as it stands and then with the forwarded clock's receiver given its own thresholds (``--clock-set-mv`` and ``--clock-reset-mv``). The data receivers keep the parameter file's thresholds.
+``make review-clock-receiver``, run ``review_clock_receiver``, recorded in fc6f73c: the model at slow with the parameter file of ``make model-parameters CORNER=slow`` (run ``model_slow``, schematic blocks at slow), trained once as it stands and then with the forwarded clock's receiver given its own thresholds (``--clock-set-mv`` and ``--clock-reset-mv``). The data receivers keep the parameter file's thresholds.
 
 The thresholds come from the 30 slow mismatch samples of the ``receiver`` bench (seeds 1 to 30). Their logs were made in the sign-off run of 2026-12-20 at commit b379a76, by the clean specification run of its fault checks (``signoff run signoff/lane.toml --only =spec --seed 0``, folder ``faults/clean-spec``). They were copied to ``build/runs/receiver_samples_slow`` and read with ``RECEIVER_SAMPLES=build/runs/receiver_samples_slow``. By default the target reads them from ``build/signoff/lane/spec/receiver``.
 
@@ -167,7 +167,7 @@ Every run passes. A set threshold above the reset threshold costs up to 0.011 UI
 Clock skew
 ~~~~~~~~~~
 
-``make review-skew``, run ``review_skew``: the model at fast with the parameter file of ``make model-parameters CORNER=fast`` (run ``model_fast``, schematic blocks at fast), trained ten times with every forwarded-clock edge launched later than the data bits by 0 to 450 ps in 50 ps steps (``--clock-skew-ps``). At fast the delay line spans 908 to 1564 ps, 10.4 ps a code, so one UI covers 48 codes and the eye is cut by an end of the code range at some steps.
+``make review-skew``, run ``review_skew``, recorded in fc6f73c: the model at fast with the parameter file of ``make model-parameters CORNER=fast`` (run ``model_fast``, schematic blocks at fast), trained ten times with every forwarded-clock edge launched later than the data bits by 0 to 450 ps in 50 ps steps (``--clock-skew-ps``). At fast the delay line spans 908 to 1564 ps, 10.4 ps a code, so one UI covers 48 codes and the eye is cut by an end of the code range at some steps.
 
 ==========  ====  ===================  ==========  ===============
 Skew, ps    Code  Estimated centre     Margin, UI  Training clocks
@@ -189,7 +189,7 @@ Every step passes, with at least 0.791 UI of margin. The code falls by about fiv
 TX timing
 ---------
 
-``make tx-timing`` (``CORNER=slow`` unless another corner is named), runs ``tx_timing_slow``, ``tx_timing_typical`` and ``tx_timing_fast``, schematic: the real ``tx_clock_buffer`` fed from the lane's 1 GHz source (50 ps edges through 100 ohm), the ``tx_clock_divider`` released from reset at 2.75 ns as in the lane, one ``serializer_8to2``, the data ``mux_2to1`` and the clock ``mux_2to1`` tied 1, 0, each with its ``tx_driver`` into 50 ohm and 200 fF. The clock nets carry the loads of ``blocks/slice.sp``: fifteen more muxes and serializers as their clock input capacitance, 150 fF of tree wire on each net and 50 fF of word clock wire to the logic. A first run finds the word clock's first rise, and the second launches 17 PRBS7 words 200 ps after each rising word clock, through 1 kohm with 60 ps edges.
+``make tx-timing`` (``CORNER=slow`` unless another corner is named), runs ``tx_timing_slow``, ``tx_timing_typical`` and ``tx_timing_fast``, recorded in 6e3a129, schematic: the real ``tx_clock_buffer`` fed from the lane's 1 GHz source (50 ps edges through 100 ohm), the ``tx_clock_divider`` released from reset at 2.75 ns as in the lane, one ``serializer_8to2``, the data ``mux_2to1`` and the clock ``mux_2to1`` tied 1, 0, each with its ``tx_driver`` into 50 ohm and 200 fF. The clock nets carry the loads of ``blocks/slice.sp``: fifteen more muxes and serializers as their clock input capacitance, 150 fF of tree wire on each net and 50 fF of word clock wire to the logic. A first run finds the word clock's first rise, and the second launches 17 PRBS7 words 200 ps after each rising word clock, through 1 kohm with 60 ps edges.
 
 Each stage is timed where its clock crosses the complement that its devices see (the word clock and the serializer's quarter_b, clock_500m and its half_b, the mux's clock_true and clock_comp), and its data at mid-rail. A capture's setup runs from the last data change to its closing edge, and its hold from that edge to the next change. A select passes its data while its clock is high or low, and must see it settled at the opening edge and steady until the closing edge. A change inside that window counts as negative slack at the nearer edge. Each figure is the worst over the checks of its row and every window from two words after the first rise to the last clock period of the run. The bits at the data mux output are read in the middle of each UI on the lane's launch grid.
 
@@ -218,7 +218,7 @@ The delays run from the clock at the divider's input. The worst serializer slack
 Crossed corners
 ---------------
 
-``make crossed``, run ``crossed`` (``build/runs/crossed``): each block's shortest bench at six corners that the specification's ranges allow and the three locked corners do not cover. The corners and benches are in ``benches/crossed.toml``, which is kept out of ``signoff/`` because CI runs every configuration there. The target runs each bench at each corner with ``signoff sim``, two runs at a time unless ``CROSSED_JOBS`` is set, each in its own folder ``build/runs/crossed/BENCH/CORNER``, and writes the table below to ``build/runs/crossed/table.rst``. The figures come from the schematic blocks with the extracted pulse receiver (``build/gds/pulse_receiver.gds``, capacitance only), which the receiver, channel and termination benches hold.
+``make crossed``, run ``crossed`` (``build/runs/crossed``), recorded in c633dd7: each block's shortest bench at six corners that the specification's ranges allow and the three locked corners do not cover. The corners and benches are in ``benches/crossed.toml``, which is kept out of ``signoff/`` because CI runs every configuration there. The target runs each bench at each corner with ``signoff sim``, two runs at a time unless ``CROSSED_JOBS`` is set, each in its own folder ``build/runs/crossed/BENCH/CORNER``, and writes the table below to ``build/runs/crossed/table.rst``. The figures come from the schematic blocks with the extracted pulse receiver (``build/gds/pulse_receiver.gds``, capacitance only), which the receiver, channel and termination benches hold.
 
 ============  =======  ======  ===========  =============
 Crossing      Process  VDD, V  Temperature  res, cap, hbt
@@ -278,7 +278,7 @@ tx_timing    word_clock_first_high_ps   2085.8     2043.6        2054.6       20
 tx_timing    tx_bit_errors              0.00       0.00          0.00         0.00         0.00      0.00      at most 0                          pass
 ===========  =========================  =========  ============  ===========  ===========  ========  ========  =================================  ========
 
-Every figure holds its limit at all six crossings. The receiver's thresholds are highest at slow_cold (69.4 mV), where the locked row ``rx_sensitivity_cold`` of ``signoff/rx.toml`` holds the worst of 30 mismatch samples to 80 mV (72.6 mV in ``signoff run signoff/rx.toml``). The same run held the weaker threshold at fast_hot_low to the ``rx_immunity_hot`` row's 23.4 mV over 30 samples (29.0 mV). Before the receiver's diode loads were narrowed, the same crossing read 81.9 mV in this table (see the design notes).
+Every figure holds its limit at all six crossings. The receiver's thresholds are highest at slow_cold (69.4 mV), where the locked row ``rx_sensitivity_cold`` of ``signoff/rx.toml`` holds the worst of 30 mismatch samples to 80 mV (72.6 mV in ``signoff run signoff/rx.toml``, as in the sign-off run of commit 171da47). The same run held the weaker threshold at fast_hot_low to the ``rx_immunity_hot`` row's 23.4 mV over 30 samples (29.0 mV). Before the receiver's diode loads were narrowed, the same crossing read 81.9 mV in this table (see the design notes).
 
 The wrong-polarity noise reaches 19.2 mV at fast_wcs and 16.8 mV at typical_wcs, above the 15.6 mV on which the ``rx_immunity`` row's 23.4 mV was set. The nominal immunity at every crossing is more than 1.5 times that crossing's own noise (36.4 mV against 28.8 mV at fast_wcs). Over 30 mismatch samples of the receiver bench (``signoff sim benches/crossed.toml receiver --samples 30``, extracted receiver) the weaker threshold is at least 30.9 mV at fast_wcs, 1.61 times its noise, and 33.1 mV at typical_wcs with the earlier 2.4 um loads, 1.97 times. The other crossings' mismatch was not run.
 
@@ -315,6 +315,6 @@ Newton tolerances          fast     ``fast_nrtol_signoff``  119.3         62,680
 Newton tolerances, repeat  fast     ``fast_nrtol_repeat``   119.3         62,680      3.879        0 of 128    7          0.9537   0.39          5.03            9.284             65796b5  holds
 =========================  =======  ======================  ============  ==========  ===========  ==========  =========  =======  ============  ==============  ================  =======  ========
 
-The iterations are the deck's Newton iterations over the whole run, and each one evaluates every device, which takes about 80 % of the deck's time. The count repeats from run to run. CPU seconds depend on the machine's load, which other work shared during these runs: the typical baseline read 3.52 s a bit against 4.29 s in the CI run of the same deck, with the same 15,031 time points. The fast run of the chosen setting, repeated on the same deck, took the same 62,680 iterations and 18,854 time points and read 3.674 and 3.879 s a bit.
+The iterations are the deck's Newton iterations over the whole run, and each one evaluates every device, which takes about 80 % of the deck's time. The count repeats from run to run. CPU seconds depend on the machine's load, which other work shared during these runs: the typical baseline read 3.52 s a bit against 4.29 s in the CI run of the same deck at commit 171da47, with the same 15,031 time points. The fast run of the chosen setting, repeated on the same deck, took the same 62,680 iterations and 18,854 time points and read 3.674 and 3.879 s a bit.
 
 The 20 ps maximum step broke the eye error and the edge error (see the design notes, Lane). The looser Newton tolerances held at typical with the eye error one printed step off, and were not run at slow or fast. The chosen setting kept every figure at all three corners, the edge error within 0.01 ps, and took 5.7, 5.1 and 5.6 % fewer iterations at typical, slow and fast with the same time points within 0.1 %. The CPU time a bit fell by 10 % at typical, 0.1 % at slow and 5 to 10 % at fast, which lies within the spread that the load gives.

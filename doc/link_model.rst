@@ -137,7 +137,7 @@ Edge times share one origin, the 50 % crossing of the victim's first edge at the
 
 The edges are compared over the span of the transistor eye, from two words before the first word read to half a word before the last. Every transistor edge in the span must have a model edge of its own direction within half a UI, and every model edge at least half a UI inside the span must be matched. A missing or extra edge fails the lane with the edge named. The mean signed error (positive where the model is late) and the largest error are printed beside ``edge_error_ps``. The model's ``eye_ui`` is taken from 16 UI to the end of the pattern, and the lane also prints the model's eye over the compared span.
 
-The lane bench was run through sign-off's single-bench simulation at slow and typical (schematic blocks, kit corner models, run folders ``build/signoff/lane.sim.lane/spec/lane/CORNER``). The fast corner was not run.
+The lane bench was run through sign-off's single-bench simulation at slow and typical (schematic blocks, kit corner models, run folders ``build/signoff/lane.sim.lane/spec/lane/CORNER``), and the table below was recorded in 1760d5f. The fast corner was not run. These runs came before the TX clock buffer and the drawn receiver; the figures of the present blocks at all three corners are those of the sign-off run of commit 171da47 in the README's Results.
 
 ==============================  ==========  ==========
 Figure                          slow        typical
@@ -156,7 +156,7 @@ Transistor errors and bits      0 of 144    0 of 144
 
 Every model edge comes before its transistor edge, so the eye widths agree while the edges do not. The table was made while the model carried a single odd-bit shift measured at the TX pad. Two parts were separated on the lane's own waveforms. At the driver input the mux's falling edges on even bits are 11.6 ps (typical) and 14.5 ps (slow) later than its rising edges, and the odd bits' shift differs from the one at the pad. The rest, 7 to 9 ps at typical and 10 to 15 ps at slow, lies between the driver input and the latch output.
 
-The model now places each edge class at its offset at the driver input (``tx_edge_offset_ps`` is 0, 14.8, 2.0 and 3.2 ps at slow and 0, 11.3, 1.4 and 3.1 ps at typical, ``clock_duty_error_ps`` 3.1 and 3.0 ps). Its latch-output edges were compared with the lane waveforms of the earlier runs, which predate the TX clock buffer, and not with new lane runs. At typical the other fields are those of the earlier run.
+The model now places each edge class at its offset at the driver input (``tx_edge_offset_ps`` is 0, 14.8, 2.0 and 3.2 ps at slow and 0, 11.3, 1.4 and 3.1 ps at typical, ``clock_duty_error_ps`` 3.1 and 3.0 ps). Its latch-output edges were compared with the lane waveforms of the earlier runs, which predate the TX clock buffer, and not with new lane runs. At typical the other fields are those of the earlier run. The slow columns of the table below were recorded in e3e8c7b and the typical columns in 40a7842.
 
 =============================  ==========  ====================  ==========  ====================
 72 edges                       Slow, pad   Slow, driver input    Typical,    Typical, driver
@@ -171,7 +171,7 @@ Mean error, falling edges      -30.0 ps    -13.9 ps              -19.0 ps    -9.
 
 The remaining error is the part between the driver input and the latch output.
 
-With the drawn receiver that part was split on a slow lane run with the pad probed. The edge deck had fed the victim's driver from the bench source through 100 ohm, whose edges (29 and 33 ps from 20 to 80 %) are faster than the mux output's in the lane (46 and 48 ps), so the model's pad edges came about 9 ps early. The edge deck now feeds the victim's driver from a mux_2to1 tied 1, 0, and the edge error at slow is 6.9 ps. From the pad's threshold crossing to the latch output the lane's receiver is still 3.7 ps (rising) and 14.3 ps (falling) slower than the model's delay table, which is measured with the pad driven by an ideal source against the bias and 20 fF on the output.
+With the drawn receiver that part was split on a slow lane run with the pad probed. The edge deck had fed the victim's driver from the bench source through 100 ohm, whose edges (29 and 33 ps from 20 to 80 %) are faster than the mux output's in the lane (46 and 48 ps), so the model's pad edges came about 9 ps early. The edge deck now feeds the victim's driver from a mux_2to1 tied 1, 0, and the edge error at slow was 6.9 ps in the slow lane run recorded in d7b62e4, before the receiver's diode loads were narrowed (7.82 ps in the sign-off run of commit 171da47). From the pad's threshold crossing to the latch output the lane's receiver is still 3.7 ps (rising) and 14.3 ps (falling) slower than the model's delay table, which is measured with the pad driven by an ideal source against the bias and 20 fF on the output.
 
 Aggressor phase sweep
 ---------------------
@@ -248,12 +248,12 @@ Field                           Values       Check
 ``lane_right_bits``             at least m   0 or 1
 ==============================  ===========  =============================================================
 
-In the product flow every field comes from one corner's block runs: the responses from the transistor driver through the channel into the real ``rx_termination``, the thresholds and delays from the receiver with the channel's pulse shape, the bias step and its recovery from the termination, the delay tables from the delay line with its clock buffer, and the aperture from the sampler. ``tests/cases/model_clean.par`` is a hand-written clean line for the tests and the logic cases. Its header gives the formulas of its responses, which are close to the typical channel bench (218 mV peak, 240 ps wide) but are not measurements.
+In the product flow every field comes from one corner's block runs: the responses from the transistor driver through the channel into the real ``rx_termination``, the thresholds and delays from the receiver with the channel's pulse shape, the bias step and its recovery from the termination, the delay tables from the delay line with its clock buffer, and the aperture from the sampler. ``tests/cases/model_clean.par`` is a hand-written clean line for the tests and the logic cases. Its header gives the formulas of its responses, which are close to the typical channel run (run ``channel_typical`` of the bench results, recorded in c633dd7: 218.7 mV peak, 239.0 ps wide) but are not measurements.
 
 Results on the hand-written line
 --------------------------------
 
-These figures come from the model on ``tests/cases/model_clean.par``, a hand-written line and not a block measurement, with the default seeds. They show the model and the logic working together and say nothing about a corner. The run is ``pulselane_model train --parameters tests/cases/model_clean.par --sweep-aggressor 10`` (run folder ``build/runs/model_sweep``).
+These figures come from the model on ``tests/cases/model_clean.par``, a hand-written line and not a block measurement, with the default seeds. They show the model and the logic working together and say nothing about a corner. The run is ``pulselane_model train --parameters tests/cases/model_clean.par --sweep-aggressor 10`` (run folder ``build/runs/model_sweep``), recorded in 9658aae, with the CPU time of a later build recorded in 40bb29b. It came before the logic's 64 UI slip window and cross-bit check and before the skew assumption's whole-UI part was widened from 0 to 10 UI to 0 to 31 UI, and was not recorded again, so its training clocks are not those of the present logic.
 
 ==============================  ==========
 Figure                          Value
@@ -267,7 +267,7 @@ Figure                          Value
 ``cpu_seconds_per_bit``         2.2e-6
 ==============================  ==========
 
-The model's own count of the training was 17,604 logic clocks, against the register's 17,582. The CPU time per bit is about 800,000 times shorter than the transistor lane's 1.7 s and depends on the machine's load.
+The model's own count of the training was 17,604 logic clocks, against the register's 17,582. The CPU time per bit is about two million times shorter than the transistor lane's 4.29 s at typical in the sign-off run of commit 171da47, and depends on the machine's load.
 
 The aggressor sweep moved the neighbours in 50 ps steps over one UI. The worst alignment, for the lane pattern and for the sixteen-bit traffic alike, put the neighbours 350 ps after the victim, with a lane-pattern eye of 0.933 UI and a traffic margin of 0.760 UI, against 0.944 UI and 0.780 UI with the neighbours in step.
 

@@ -18,7 +18,7 @@ APB (tx port)                                                                   
 
 ## Results
 
-The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datasheet.rst`), and sign-off simulates its extracted netlist, with the wiring capacitance that Magic extracts, in the data path and in the clock path. The other blocks are the schematic subcircuits in `blocks/` with their estimated wire loads. Figures marked "extracted receiver" come from such a deck; the model figures come from the link model, parameterised at each corner by the blocks' own runs on the same netlists. The sign-off figures come from one `signoff run signoff/lane.toml` and one `signoff run signoff/rx.toml` of commit 171da47, run by `.ci/run` on a clean clone and named below as the run `signoff`; later commits changed the logic, its flow and documents. The logic's repairs (a 64 UI slip window, the cross-bit check, the resets of one side) changed the training's clock count by a few hundred clocks, and the rows of the model's training time, code and margin are those of 171da47's logic until a complete CI run of the present sources is recorded; the rows that name another run come from it. Figures marked "schematic" without a receiver come from the make targets named beside them, with more detail in `doc/bench_results.rst`, which says where a run came before a change of its blocks.
+The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datasheet.rst`), and sign-off simulates its extracted netlist, with the wiring capacitance that Magic extracts, in the data path and in the clock path. The other blocks are the schematic subcircuits in `blocks/` with their estimated wire loads. Figures marked "extracted receiver" come from such a deck; the model figures come from the link model, parameterised at each corner by the blocks' own runs on the same netlists. The sign-off figures come from one `signoff run signoff/lane.toml` and one `signoff run signoff/rx.toml` of commit 171da47, run by `.ci/run` on a clean clone and named below as the run `signoff`; later commits changed the logic, its flow and documents. The logic's repairs (a 64 UI slip window, the cross-bit check, the resets of one side) changed the training's clock count by a few hundred clocks, and the rows of the model's training time, code and margin are those of 171da47's logic until a complete CI run of the present sources is recorded; the rows that name another run come from it. Figures marked "schematic" without a receiver come from the make targets named beside them, with more detail in `doc/bench_results.rst`, which says where a run came before a change of its blocks. The run folders of the make targets are not kept, so each such row names the commit that recorded its figures ("recorded in"), and a row names the commit whose sources its run used ("on the sources of") only where that is recorded.
 
 | Figure | Typical | Slow | Fast | Limit | Origin, run |
 |---|---|---|---|---|---|
@@ -34,12 +34,12 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 | Model latch-output edges against the transistors', mean absolute error, ps | 6.09 | 7.82 | 5.03 | at most 15 (project row `edge_timing`) | model and extracted receiver, signoff, bench `lane` |
 | Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset | 0, 170, 1, 0 | | | 0, at least 3, 1, 0 | logic and model, `python3 benches/logic.py` by hand on the RTL and benches of 1344c21 |
 | Logic through the kit's stock OpenROAD flow, worst setup / hold slack at the slow Liberty corner with a 5 % derate, ns | tx_top +0.264 / +0.094, rx_top +0.114 / +0.238 | | | at least 0 | flow, `flow/run.sh` on the sources of 1344c21, run `flow_try4` |
-| The same at the fast Liberty corner, ns | tx_top +0.981 / +0.118, rx_top +2.443 / +0.096 | | | at least 0 | flow, run `flow_try4` |
-| Violations after detailed routing; cells and flops after the flow's synthesis | tx_top 0; 2,812 and 665. rx_top 0; 17,870 and 2,939 | | | 0 | flow, run `flow_try4` |
+| The same at the fast Liberty corner, ns | tx_top +0.981 / +0.118, rx_top +2.443 / +0.096 | | | at least 0 | flow, `flow/run.sh` on the sources of 1344c21, run `flow_try4` |
+| Violations after detailed routing; cells and flops after the flow's synthesis | tx_top 0; 2,812 and 665. rx_top 0; 17,870 and 2,939 | | | 0 | flow, `flow/run.sh` on the sources of 1344c21, run `flow_try4` |
 | ngspice time points / CPU seconds per simulated bit, transistor lane | 94.5 / 4.29 | 75.4 / 3.51 | 119.3 / 5.29 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated |
 | Model CPU seconds per simulated bit | 2.1e-6 | 2.2e-6 | 2.1e-6 | | model, signoff, bench `model` |
-| Trained margin with the clock receiver at the widest set-reset split of either sign among 30 samples, UI | | 0.750 and 0.731 | | at least 0.3 | model on the schematic receiver before its loads were narrowed and the TX divider resized, `make review-clock-receiver`, run `review_clock_receiver` |
-| Trained margin with the forwarded clock moved 0 to 450 ps against the data, UI | | | 0.791 to 0.805 | at least 0.3 | model on the schematic receiver before its loads were narrowed and the TX divider resized, `make review-skew`, run `review_skew` |
+| Trained margin with the clock receiver at the widest set-reset split of either sign among 30 samples, UI | | 0.750 and 0.731 | | at least 0.3 | model on the schematic receiver before its loads were narrowed and the TX divider resized, `make review-clock-receiver`, run `review_clock_receiver`, recorded in fc6f73c |
+| Trained margin with the forwarded clock moved 0 to 450 ps against the data, UI | | | 0.791 to 0.805 | at least 0.3 | model on the schematic receiver before its loads were narrowed and the TX divider resized, `make review-skew`, run `review_skew`, recorded in fc6f73c |
 | Smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV | | 52.8 | | at most 80 at slow | extracted receiver, signoff, bench `receiver` in both configurations |
 | The same at slow process and supply and -40 C, mV | | 72.6 | | at most 80 (row `rx_sensitivity_cold`) | extracted receiver, signoff, `signoff/rx.toml` |
 | Weaker threshold, worst of 30 mismatch samples at slow and at fast, mV | | 28.9 (worst of both, at fast) | | at least 23.4 (project row `rx_immunity`) | extracted receiver, signoff, bench `receiver` |
@@ -50,14 +50,14 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 | Delay line smallest / largest falling step, ps | 7.02 / 14.80 | 8.96 / 19.08 | 6.33 / 13.22 | smallest at least 1, largest at most 30 at slow (project rows) | schematic, signoff, bench `delay_line` |
 | Delay line span, ps | 839.2 | 1085.9 | 656.1 | at least 550 at fast | schematic, signoff, bench `delay_line` |
 | Shortest clock phase on a code step from 31 to 32, ps | 444.2 | 419.4 | 447.0 | | schematic, signoff, bench `delay_line` |
-| Worst capture slack of the word path with sixteen deserializers, ps | 195.5 | 69.2 | 281.4 | | schematic, `make capture`, runs `capture_CORNER` |
-| Worst slack of the serializer / data mux with sixteen serializers, ps | 30.9 / 76.9 | 42.0 / 88.5 | 24.5 / 56.0 | | schematic, `make tx-timing`, runs `tx_timing_CORNER` |
-| Crossed corners (ss -40 C 1.14 V, ff 105 C 1.14 V, tt and ss and ff with the other passives): figures out of their limits | none of 12 held figures at any of the six | | | project rows, capture and TX slack above 0, no TX bit error | schematic blocks with the extracted receiver, `make crossed`, run `crossed`, table in `doc/bench_results.rst` |
-| Channel loss at 1 GHz, trace alone, dB | 3.004 | | | 3.0 within 0.1 | schematic channel, `make channel`, run `channel_typical` |
-| RX pad pulse peak / half-height width, mV / ps | 218.7 / 239.0 | 212.6 / 276.3 | 219.5 / 206.7 | | schematic, `make channel`, runs `channel_CORNER` |
-| Wrong-polarity noise at the RX pad, neighbours on real drivers, mV | 12.9 | 15.4 | 14.8 | | schematic, `make channel`, runs `channel_CORNER` |
-| Bias excursion under PRBS7, mV | 16.0 | 17.7 | 14.4 | at most 20 (budget) | schematic, `make termination`, run `termination` |
-| Sampler aperture, worst case, ps | | 16.8 | | at most 40 (budget) | `make aperture`, run `aperture_slow` |
+| Worst capture slack of the word path with sixteen deserializers, ps | 195.5 | 69.2 | 281.4 | | schematic, `make capture`, runs `capture_CORNER`, recorded in 3d899c2 |
+| Worst slack of the serializer / data mux with sixteen serializers, ps | 30.9 / 76.9 | 42.0 / 88.5 | 24.5 / 56.0 | | schematic, `make tx-timing`, runs `tx_timing_CORNER`, recorded in 6e3a129 |
+| Crossed corners (ss -40 C 1.14 V, ff 105 C 1.14 V, tt and ss and ff with the other passives): figures out of their limits | none of 12 held figures at any of the six | | | project rows, capture and TX slack above 0, no TX bit error | schematic blocks with the extracted receiver, `make crossed`, run `crossed`, recorded in c633dd7, table in `doc/bench_results.rst` |
+| Channel loss at 1 GHz, trace alone, dB | 3.004 | | | 3.0 within 0.1 | schematic channel, `make channel`, run `channel_typical`, recorded in c633dd7 |
+| RX pad pulse peak / half-height width, mV / ps | 218.7 / 239.0 | 212.6 / 276.3 | 219.5 / 206.7 | | schematic, `make channel`, runs `channel_CORNER`, recorded in c633dd7 |
+| Wrong-polarity noise at the RX pad, neighbours on real drivers, mV | 12.9 | 15.4 | 14.8 | | schematic, `make channel`, runs `channel_CORNER`, recorded in c633dd7 |
+| Bias excursion under PRBS7, mV | 16.0 | 17.7 | 14.4 | at most 20 (budget) | schematic, `make termination`, run `termination`, recorded in c633dd7 |
+| Sampler aperture, worst case, ps | | 16.8 | | at most 40 (budget) | schematic, `make aperture`, run `aperture_slow`, recorded in 5b4eb18 |
 
 The model's margin is the width of the 1e-12 bathtub of the worst of the sixteen bits at the trained code, from the deterministic jitter of about 24,000 decisions per bit with random jitter off, convolved with a Gaussian of 4.24 ps rms (3 ps rms on the clock and 3 ps rms on the data, as the specification assumes), less the sampler's measured aperture. It is an estimate: no error rate of 1e-12 was simulated. The lane compares 128 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient. CPU seconds depend on the machine's load.
 
@@ -71,7 +71,7 @@ CI time: `make check` times each of its stages with the CPU time of its whole pr
 | signoff-rx | 1,117.8 | 1,985.5 | the receiver's DRC, LVS, extraction and three rows of 30 samples, at a lower priority |
 | whole run | 2,177 | | against the 30-minute target |
 
-The flow adds 96 to 125 CPU minutes (`tx_top` 609 and `rx_top` 5,131 CPU s in the run `flow_try3` on a machine with light other work, 926 and 6,568 CPU s in `flow_try4` beside the logic bench, nine tenths of it in routing), so CI with the flow exceeds the 30-minute target. The levers tried are recorded with their figures: the flow's settings on `tx_top` (pin access, padding, allocator, threads; `doc/logic.rst`, Layout flow) and the lane deck's simulator options (5 % fewer Newton iterations with every lane figure unchanged; `doc/bench_results.rst`). The tests take 262 CPU s and are not a lever.
+The flow adds 96 to 125 CPU minutes (`tx_top` 609 and `rx_top` 5,131 CPU s in the run `flow_try3` on the sources of 4a19d67 on a machine with light other work, 926 and 6,568 CPU s in `flow_try4` on the sources of 1344c21 beside the logic bench, nine tenths of it in routing), so CI with the flow exceeds the 30-minute target. The levers tried are recorded with their figures: the flow's settings on `tx_top` (pin access, padding, allocator, threads; `doc/logic.rst`, Layout flow) and the lane deck's simulator options (5 % fewer Newton iterations with every lane figure unchanged; `doc/bench_results.rst`). The tests take 262 CPU s and are not a lever.
 
 Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. `signoff/pending`, which CI prints, holds no row of either configuration: every flow row is met by both tops in the run `flow_try4` (`doc/logic.rst`, Layout flow), setup and hold at slow and at fast, no violation after detailed routing, and the 5 % derate. It holds two parts of the specification that are not yet built, under keys of the project's own: the datasheet, which `doc/datasheet.rst` begins with the drawn receiver's physical data, and the spare bit with lane repair. The drawn receiver's own configuration, `signoff/rx.toml`, passes: no DRC error in the kit's KLayout deck, an LVS match of its 15 devices, and its three rows on the extracted netlist (the sensitivity at slow and at slow and -40 C, and the immunity at fast, 1.14 V and 105 C).
 

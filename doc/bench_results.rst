@@ -72,7 +72,7 @@ The later release moves the word framing by two bits, one 1 GHz clock cycle, and
 Link model parameters
 ---------------------
 
-``make model-parameters CORNER=typical`` (and ``slow``, ``fast``), runs ``model_typical``, ``model_slow`` and ``model_fast``: the block runs of the model bench, ``benches/model.py --params-only``, which write ``parameters.txt`` for the link model in the run folder; the table below was recorded in 87da25d. Every figure is from the schematic blocks at the corner. The table below was made before the receiver's cross-coupled latch and the TX clock buffer were merged, so its thresholds, receiver delays and duty errors are those of the Schmitt receiver and of the pad-side duty run. The model and lane benches print the present values in every sign-off run (in a sign-off run recorded in aef044c, on the schematic receiver before its diode loads were narrowed, the set and reset thresholds at typical read 40.9 and 41.6 mV, and the receiver delay at 10 mV of overdrive 269.5 ps rising and 260.6 ps falling).
+``make model-parameters CORNER=typical`` (and ``slow``, ``fast``), runs ``model_typical``, ``model_slow`` and ``model_fast``: the block runs of the model bench, ``benches/model.py --params-only``, which write ``parameters.txt`` for the link model in the run folder. Every figure is from the schematic blocks at the corner. The table below, recorded in 87da25d, was made before the receiver's cross-coupled latch and the TX clock buffer were merged, so its thresholds, receiver delays and duty errors are those of the Schmitt receiver and of the pad-side duty run. The model and lane benches print the present values in every sign-off run (in a sign-off run recorded in aef044c, on the schematic receiver before its diode loads were narrowed, the set and reset thresholds at typical read 40.9 and 41.6 mV, and the receiver delay at 10 mV of overdrive 269.5 ps rising and 260.6 ps falling).
 
 The edge responses are pad minus bias at the victim's RX pad. The table's runs fed the victim's real ``tx_driver`` by a 40 ps ramp through 100 ohm (the lane's neighbour source); the block runs now feed it from a ``mux_2to1`` tied 1, 0, as the lane's driver is fed, and the neighbours' drivers keep the ramp. The channel has both neighbours driven by real drivers, and ``rx_termination`` and ``pulse_receiver`` sit on all three pads. Time zero is the 50 % crossing at the driver input, and each response is 10 UI long on a 5 ps step. The bias step and its time constant come from an exponential fitted to the bias node from 5 ns to 12 ns after an isolated rising edge, and the step is that exponential's value one UI after the edge. The duty errors are taken at the TX pad of ``mux_2to1`` and ``tx_driver`` loaded by 50 ohm and 200 fF, with ``tx_clock_divider`` on the 1 GHz clock, as the half-height time of each pad pulse. The data figure averages rising and falling edges, so the driver's own rise-fall difference, which the edge responses hold, is not counted twice.
 

@@ -61,10 +61,13 @@ PRERUN_PROBES = [("tx_word_clock", "v(tx_word_clock)"), ("tx_clock_line", "v(xsl
                  ("divider_clock", "v(xslice.clock_b)")]
 
 
-def check_deck(path):
-    """Under sign-off every drawn block must be simulated as its extracted netlist."""
-    drawn = deckcheck.drawn_blocks() if spice.environment_files() else ()
-    return deckcheck.check_lane_deck(path, drawn)
+def deck_check(corner):
+    """The check of a lane deck at corner; under sign-off every drawn block must be simulated
+    as its extracted netlist."""
+    def check(path):
+        drawn = deckcheck.drawn_blocks() if spice.environment_files() else ()
+        return deckcheck.check_lane_deck(path, drawn, corner=corner)
+    return check
 
 
 def start_prerun(corner, code, header, netlist, folder):
@@ -73,7 +76,7 @@ def start_prerun(corner, code, header, netlist, folder):
     plan = lane.LanePlan(corner, code, lane.WORD_LAUNCH, 2 * PRERUN_STOP, PRERUN_STOP,
                          prbs.prbs7(4 * lane.WORD_BITS))
     text = lane.lane_deck(plan, header, netlist, PRERUN_PROBES, "prerun.dat")
-    return spice.start(text, folder, "prerun", check=check_deck)
+    return spice.start(text, folder, "prerun", check=deck_check(corner))
 
 
 def finish_prerun(running, corner, folder, clock_b_shift=0.0):
@@ -196,7 +199,7 @@ def lane_run(arguments, corner, header, netlist, folder, running):
     bits = model.pattern[0]
     plan = lane.LanePlan(corner, code, launch, release, stop, bits, victim_start)
     text = lane.lane_deck(plan, header, netlist)
-    log = spice.run(text, folder, "lane", check=check_deck)
+    log = spice.run(text, folder, "lane", check=deck_check(corner))
     result = lane.analyse(plan, folder / "lane.dat", log, prbs.prbs7(prbs.PERIOD, lane.VICTIM_SEED),
                           start, SAMPLE_DELAY)
     window = lane.alignment_window(victim_start, divider_edge, COMPARE_AFTER_WORDS)

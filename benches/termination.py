@@ -65,21 +65,33 @@ def run_pattern(folder, corner, name, bits):
     stop = count * UI + 1e-9
     spice.run(channel.lane_deck(f"termination run, {name}, {corner}", header, cells, (sent, 0.0),
                                 (left, 0.0), (right, 0.0), stop), folder, "termination")
+    return {"bits": len(bits), **read_pattern(folder / "waves.txt", sent)}
 
-    times, source, pad, bias, _, _ = channel.read_columns(folder / "waves.txt", 5)
+
+def read_pattern(path, sent):
+    """Figures of one pattern's run from its wrdata file of source, pad, bias, receiver output
+    and TX pad."""
+    times, source, pad, bias, _, _ = channel.read_columns(path, 5)
+    return pattern_figures(times, source, pad, bias, sent)
+
+
+def pattern_figures(times, source, pad, bias, sent):
+    """Edges, bias excursion and the smallest pulse at the pad against the moving bias and
+    against the bias's operating point, and the overdrive of the smaller of the two over
+    THRESHOLD, in volts."""
     edges = channel.edge_times(times, source)
     if len(edges) != sum(1 for a, b in zip(sent, sent[1:]) if a != b):
         raise ValueError(f"{len(edges)} edges found in the source, pattern has a different count")
 
     delay = arrival_delay(times, pad - bias, edges)
-    moving = edge_pulses(times, pad - bias, edges, delay)
-    fixed = edge_pulses(times, pad - bias[0], edges, delay)
+    pulse = min(edge_pulses(times, pad - bias, edges, delay))
+    pulse_fixed = min(edge_pulses(times, pad - bias[0], edges, delay))
     return {
-        "bits": len(bits),
         "edges": len(edges),
         "excursion": bias_excursion(times, bias),
-        "pulse": min(moving),
-        "pulse_fixed": min(fixed),
+        "pulse": pulse,
+        "pulse_fixed": pulse_fixed,
+        "overdrive": min(pulse, pulse_fixed) - THRESHOLD,
     }
 
 
@@ -97,13 +109,12 @@ def main(argv=None):
     for corner in corners:
         for name, bits in PATTERNS.items():
             result = run_pattern(args.out, corner, name, bits)
-            worst = min(result["pulse"], result["pulse_fixed"])
             print(f"corner {corner}, pattern {name}, {result['bits']} bits, {result['edges']} edges, "
                   f"{blocks}, neighbours on prbs7")
             print(f"bias_excursion_mv = {1e3 * result['excursion']:.1f}")
             print(f"min_pulse_mv = {1e3 * result['pulse']:.1f}")
             print(f"min_pulse_fixed_mv = {1e3 * result['pulse_fixed']:.1f}")
-            print(f"min_overdrive_mv = {1e3 * (worst - THRESHOLD):.1f}")
+            print(f"min_overdrive_mv = {1e3 * result['overdrive']:.1f}")
     return 0
 
 

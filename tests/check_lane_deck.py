@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from pulselane import deckcheck, spice  # noqa: E402
+from pulselane import deckcheck, lane, spice  # noqa: E402
 
 
 def main():
@@ -19,15 +19,22 @@ def main():
         return 1
     drawn = deckcheck.drawn_blocks()
     failed = False
-    for lane in lanes:
-        prerun = lane.parent / "prerun" / "prerun.sp"
+    for deck_path in lanes:
+        prerun = deck_path.parent / "prerun" / "prerun.sp"
         if not prerun.exists():
-            print(f"{lane}: no prerun deck at {prerun}")
+            print(f"{deck_path}: no prerun deck at {prerun}")
             failed = True
             continue
-        for deck in (prerun, lane):
+        # sign-off runs the lane bench of each corner in a folder named after the corner
+        try:
+            corner = lane.corner_from_table(deck_path.parent.name)
+        except KeyError as error:
+            print(f"{deck_path}: {error.args[0]}, so its settings cannot be checked")
+            failed = True
+            continue
+        for deck in (prerun, deck_path):
             try:
-                blocks = deckcheck.check_lane_deck(deck, drawn, folder / "netlists")
+                blocks = deckcheck.check_lane_deck(deck, drawn, folder / "netlists", corner=corner)
             except deckcheck.DeckError as error:
                 print(f"{deck}: {error}")
                 failed = True
@@ -39,7 +46,8 @@ def main():
                 failed = True
                 continue
             extracted = f", {', '.join(drawn)} as extracted" if drawn else ""
-            print(f"{deck}: transistors in every block ({len(blocks)} blocks{extracted}), log clean")
+            print(f"{deck}: transistors in every block ({len(blocks)} blocks{extracted}), the settings of "
+                  f"the corner {corner.name}, log clean")
     return 1 if failed else 0
 
 

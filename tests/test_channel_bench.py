@@ -204,6 +204,102 @@ def test_arrival_delay():
     assert termination.arrival_delay(TIMES, values, [(1000 * PS, 1)]) == pytest.approx(230 * PS)
 
 
+# one pattern's figures: six edges after the lead bits, at 3.0, 3.5, 4.0, 5.0, 6.0 and 6.5 ns,
+# rising and falling in turn, each with its pulse at the pad 200 ps later
+
+SENT = [0] * termination.LEAD_BITS + [1, 0, 1, 1, 0, 0, 1, 0]
+ARRIVAL = 200 * PS
+BIAS = 0.55
+PATTERN_TIMES = np.arange(0, (len(SENT) + 2) * 500) * PS
+
+
+def pattern_waves(heights, shift=0.0, sent=SENT):
+    """Source of sent, the pad's pulse of each edge with its height in the edge's sign on a bias
+    that moves by shift from 1 to 1.5 ns and stays."""
+    times = PATTERN_TIMES
+    ui = termination.UI
+    points, levels = [0.0], [1.2 * sent[0]]
+    edges = []
+    for index in range(1, len(sent)):
+        if sent[index] != sent[index - 1]:
+            points += [index * ui - 20 * PS, index * ui + 20 * PS]
+            levels += [1.2 * sent[index - 1], 1.2 * sent[index]]
+            edges.append((index * ui, 1 if sent[index] else -1))
+    source = np.interp(times, points + [times[-1]], levels + [1.2 * sent[-1]])
+    bias = BIAS + shift * np.clip((times - 1e-9) / 0.5e-9, 0, 1)
+    pad = bias.copy()
+    assert len(heights) == len(edges)
+    for (moment, polarity), height in zip(edges, heights):
+        pad += polarity * gaussian(height, moment + ARRIVAL, 60 * PS, times)
+    return times, source, pad, bias
+
+
+@pytest.mark.parametrize("small", [0, 5])
+def test_pattern_pulse_is_the_smallest_in_either_order(small):
+    heights = [0.20] * 6
+    heights[small] = 0.12
+    figures = termination.pattern_figures(*pattern_waves(heights), SENT)
+    assert figures["edges"] == 6
+    assert figures["pulse"] == pytest.approx(0.12, abs=1e-4)
+    assert figures["pulse_fixed"] == pytest.approx(0.12, abs=1e-4)
+    assert figures["overdrive"] == pytest.approx(0.12 - termination.THRESHOLD, abs=1e-4)
+    assert figures["excursion"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_pattern_pulse_against_the_fixed_bias():
+    # the bias rises 50 mV before the first edge: against the operating point each rising edge's
+    # pulse looks 50 mV larger and each falling edge's 50 mV smaller
+    figures = termination.pattern_figures(*pattern_waves([0.20, 0.18, 0.20, 0.20, 0.20, 0.20], 0.05), SENT)
+    assert figures["excursion"] == pytest.approx(0.05, abs=1e-9)
+    assert figures["pulse"] == pytest.approx(0.18, abs=1e-4)
+    assert figures["pulse_fixed"] == pytest.approx(0.13, abs=1e-4)
+
+
+@pytest.mark.parametrize("heights, shift, overdrive", [
+    # the moving bias's pulse is the smaller: 0.10 against 0.15
+    ([0.20, 0.20, 0.10, 0.20, 0.20, 0.20], 0.05, 0.10),
+    # the fixed bias's pulse is the smaller: 0.15 against 0.20
+    ([0.20] * 6, 0.05, 0.15),
+])
+def test_overdrive_takes_the_smaller_pulse_in_either_order(heights, shift, overdrive):
+    figures = termination.pattern_figures(*pattern_waves(heights, shift), SENT)
+    assert min(figures["pulse"], figures["pulse_fixed"]) == pytest.approx(overdrive, abs=1e-4)
+    assert figures["overdrive"] == pytest.approx(overdrive - termination.THRESHOLD, abs=1e-4)
+
+
+def test_pattern_with_another_edge_count_fails():
+    waves = pattern_waves([0.20] * 6)
+    with pytest.raises(ValueError, match="6 edges found"):
+        termination.pattern_figures(*waves, SENT[:-1] + [1])
+
+
+def _write_pattern(path, waves):
+    times, source, pad, bias = waves
+    columns = [times, source, times, pad, times, bias, times, pad, times, source]
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
+
+
+def test_pattern_read_from_its_file(tmp_path):
+    waves = pattern_waves([0.20, 0.20, 0.20, 0.14, 0.20, 0.20])
+    _write_pattern(tmp_path / "waves.txt", waves)
+    figures = termination.read_pattern(tmp_path / "waves.txt", SENT)
+    assert figures["pulse"] == pytest.approx(0.14, abs=1e-4)
+
+
+def test_missing_or_garbled_pattern_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        termination.read_pattern(tmp_path / "waves.txt", SENT)
+    _write_pattern(tmp_path / "waves.txt", pattern_waves([0.20] * 6))
+    lines = (tmp_path / "waves.txt").read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    (tmp_path / "waves.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="not a number"):
+        termination.read_pattern(tmp_path / "waves.txt", SENT)
+    (tmp_path / "waves.txt").write_text("\n".join(line.rsplit(" ", 2)[0] for line in lines[:50]) + "\n")
+    with pytest.raises(ValueError, match="columns"):
+        termination.read_pattern(tmp_path / "waves.txt", SENT)
+
+
 # waveform files
 
 def test_missing_waveform_file_raises(tmp_path):

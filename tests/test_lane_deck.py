@@ -1,4 +1,5 @@
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -27,11 +28,11 @@ def _netlists(folder, text=None):
     return netlists
 
 
-def _apply(text, patch):
+def _apply(text, patch, edits=None):
     """A deck patch: '- start' drops the lines that begin so, '+ line' adds a line ahead of
     .options and '< line' adds one after the title; {cases} names the case folder."""
     lines = text.splitlines()
-    body = [line for line in patch.read_text().splitlines() if not line.startswith("*")]
+    body = [line for line in patch.read_text().splitlines() if not line.startswith("*")] if edits is None else edits
     assert body, f"{patch.name} holds no edit"
     for edit in body:
         action, line = edit[0], edit[2:].replace("{cases}", str(CASES))
@@ -49,12 +50,19 @@ def _apply(text, patch):
     return "\n".join(lines) + "\n"
 
 
-def _deck(tmp_path, cells_text, edit=None, name="lane.sp", probes=None):
+TYPICAL = lane.corner_from_table("typical")
+
+
+def _check(deck, drawn=(), extracted=None, corner=TYPICAL):
+    return deckcheck.check_lane_deck(deck, drawn, extracted, corner=corner)
+
+
+def _deck(tmp_path, cells_text, edit=None, name="lane.sp", probes=None, corner=TYPICAL):
+    tmp_path.mkdir(parents=True, exist_ok=True)
     header = tmp_path / "header.spice"
-    header.write_text(spice.header_text("typical"))
+    header.write_text(spice.header_text(corner.name))
     netlist = tmp_path / "cells.spice"
     netlist.write_text(cells_text)
-    corner = lane.Corner("typical", 1.2, 1.2, 0.0, 25)
     plan = lane.LanePlan(corner, 20, 1e-9, 9.5e-9, 20e-9, prbs.prbs7(32))
     text = lane.lane_deck(plan, header, netlist, probes)
     if edit:
@@ -65,14 +73,75 @@ def _deck(tmp_path, cells_text, edit=None, name="lane.sp", probes=None):
     return deck
 
 
+def _sections(patch):
+    """Edits of a planted case by file: None for the deck, else the '@ file [subcircuit]' line's fields."""
+    sections, target = {}, None
+    for line in patch.read_text().splitlines():
+        if line.startswith("*"):
+            continue
+        if line.startswith("@ "):
+            target = tuple(line[2:].split())
+            sections[target] = []
+            continue
+        sections.setdefault(target, []).append(line)
+    return sections
+
+
+def _edit_file(path, subcircuit, edits, name):
+    """'- start' drops the lines that begin so, '+ line' adds a line ahead of the subcircuit's .ends
+    (at the end without a subcircuit)."""
+    lines = path.read_text().splitlines()
+    for edit in edits:
+        action, line = edit[0], edit[2:]
+        if action == "-":
+            kept = [old for old in lines if not old.startswith(line + " ")]
+            assert len(kept) < len(lines), f"{name}: no line of {path.name} begins '{line}'"
+            lines = kept
+        elif action == "+":
+            index = lines.index(f".ends {subcircuit}") if subcircuit else len(lines)
+            lines.insert(index, line)
+        else:
+            raise AssertionError(f"{name}: unknown edit '{edit}'")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def _planted(tmp_path, monkeypatch, case, corner=TYPICAL):
+    """A lane deck of the project's own blocks and channel at corner, with a planted case's edits
+    made to copies of the deck, its header, blocks and channel; the check takes the copied
+    folders for the project's."""
+    patch = CASES / case if case else None
+    assert patch is None or patch.read_text().startswith("* deliberate test bug")
+    project = tmp_path / "project"
+    for folder in ("blocks", "channel"):
+        shutil.copytree(spice.ROOT / folder, project / folder)
+    monkeypatch.setattr(deckcheck, "PROJECT_FOLDERS", (project / "blocks", project / "channel"))
+    run = tmp_path / "run"
+    sections = _sections(patch) if patch else {}
+    for target, edits in sections.items():
+        if target is not None and target[0].split("/")[0] in ("blocks", "channel"):
+            _edit_file(project / target[0], target[1] if len(target) > 1 else None, edits, case)
+    cells = "\n".join((project / "blocks" / f"{name}.sp").read_text() for name in deckcheck.blocks())
+
+    def edit(text):
+        text = text.replace(str(spice.ROOT / "blocks" / "slice.sp"), str(project / "blocks" / "slice.sp"))
+        text = text.replace(str(spice.CHANNEL), str(project / "channel" / "package_trace.sp"))
+        return _apply(text, patch, sections[None]) if None in sections else text
+
+    deck = _deck(run, cells, edit, corner=corner)
+    for target, edits in sections.items():
+        if target is not None and target[0].startswith("run/"):
+            _edit_file(run / target[0].split("/", 1)[1], None, edits, case)
+    return deck
+
+
 def test_transistor_standins_pass(tmp_path):
     deck = _deck(tmp_path, (CASES / "standin_cells.sp").read_text())
-    assert deckcheck.check_lane_deck(deck) == sorted(deckcheck.blocks())
+    assert _check(deck) == sorted(deckcheck.blocks())
 
 
 def test_project_blocks_pass(tmp_path):
     deck = _deck(tmp_path, spice.cells_text(list(deckcheck.blocks())))
-    assert deckcheck.check_lane_deck(deck) == sorted(deckcheck.blocks())
+    assert _check(deck) == sorted(deckcheck.blocks())
 
 
 @pytest.mark.parametrize("case, block, message", [
@@ -83,42 +152,42 @@ def test_behavioural_element_in_a_block_fails(tmp_path, case, block, message):
     cells = _cells_without((CASES / "standin_cells.sp").read_text(), block)
     deck = _deck(tmp_path, cells + (CASES / case).read_text())
     with pytest.raises(deckcheck.DeckError, match=message):
-        deckcheck.check_lane_deck(deck)
+        _check(deck)
 
 
 def test_missing_block_fails(tmp_path):
     cells = _cells_without((CASES / "standin_cells.sp").read_text(), "sampler")
     deck = _deck(tmp_path, cells)
     with pytest.raises(deckcheck.DeckError, match="sampler"):
-        deckcheck.check_lane_deck(deck)
+        _check(deck)
 
 
 def test_block_defined_twice_fails(tmp_path):
     text = (CASES / "standin_cells.sp").read_text()
     deck = _deck(tmp_path, text + (CASES / "behavioural_receiver.patch.sp").read_text())
     with pytest.raises(deckcheck.DeckError, match="twice"):
-        deckcheck.check_lane_deck(deck)
+        _check(deck)
 
 
 def test_element_between_blocks_at_top_fails(tmp_path):
     deck = _deck(tmp_path, (CASES / "standin_cells.sp").read_text(),
                  lambda text: text.replace(".options", "eshortcut data_pad_rx 0 data_pad_tx 0 1\n.options"))
     with pytest.raises(deckcheck.DeckError, match="eshortcut"):
-        deckcheck.check_lane_deck(deck)
+        _check(deck)
 
 
 def test_resistor_joining_ip_nets_fails(tmp_path):
     deck = _deck(tmp_path, (CASES / "standin_cells.sp").read_text(),
                  lambda text: text.replace(".options", "rbypass data_pad_tx data_pad_rx 1\n.options"))
     with pytest.raises(deckcheck.DeckError, match="rbypass"):
-        deckcheck.check_lane_deck(deck)
+        _check(deck)
 
 
 def test_missing_include_fails(tmp_path):
     deck = _deck(tmp_path, (CASES / "standin_cells.sp").read_text())
     (tmp_path / "cells.spice").unlink()
     with pytest.raises(deckcheck.DeckError, match="missing"):
-        deckcheck.check_lane_deck(deck)
+        _check(deck)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -133,7 +202,7 @@ def test_planted_deck_fails(tmp_path, case, message):
     assert patch.read_text().startswith("* deliberate test bug")
     deck = _deck(tmp_path, (CASES / "standin_cells.sp").read_text(), lambda text: _apply(text, patch))
     with pytest.raises(deckcheck.DeckError, match=message):
-        deckcheck.check_lane_deck(deck)
+        _check(deck)
 
 
 def test_neighbour_source_on_the_victim_input_fails(tmp_path):
@@ -141,7 +210,7 @@ def test_neighbour_source_on_the_victim_input_fails(tmp_path):
                  lambda text: text.replace("rdata_left data_left_source data_left_input",
                                            "rdata_left data_left_source word3"))
     with pytest.raises(deckcheck.DeckError, match="rdata_left is wired"):
-        deckcheck.check_lane_deck(deck)
+        _check(deck)
 
 
 def test_kit_device_defined_outside_the_kit_fails(tmp_path):
@@ -149,14 +218,14 @@ def test_kit_device_defined_outside_the_kit_fails(tmp_path):
     text += ".subckt sg13_lv_nmos d g s b w=1u l=1u\nrchannel d s 1k\n.ends sg13_lv_nmos\n"
     deck = _deck(tmp_path, text)
     with pytest.raises(deckcheck.DeckError, match="kit name"):
-        deckcheck.check_lane_deck(deck)
+        _check(deck)
 
 
 def test_control_command_that_alters_the_circuit_fails(tmp_path):
     deck = _deck(tmp_path, (CASES / "standin_cells.sp").read_text(),
                  lambda text: text.replace("run\n", "alter rword0 1m\nrun\n"))
     with pytest.raises(deckcheck.DeckError, match="alter"):
-        deckcheck.check_lane_deck(deck)
+        _check(deck)
 
 
 def test_include_from_elsewhere_fails(tmp_path):
@@ -166,14 +235,14 @@ def test_include_from_elsewhere_fails(tmp_path):
     deck = _deck(tmp_path, (CASES / "standin_cells.sp").read_text(),
                  lambda text: text.replace(".options", f".include {other}\n.options"))
     with pytest.raises(deckcheck.DeckError, match="outside the kit"):
-        deckcheck.check_lane_deck(deck)
+        _check(deck)
 
 
 def test_prerun_deck_passes(tmp_path):
     probes = [("tx_word_clock", "v(tx_word_clock)"), ("divider_clock", "v(xslice.clock_b)")]
     deck = _deck(tmp_path, (CASES / "standin_cells.sp").read_text(), name="prerun/prerun.sp",
                  probes=probes)
-    assert deckcheck.check_lane_deck(deck) == sorted(deckcheck.blocks())
+    assert _check(deck) == sorted(deckcheck.blocks())
 
 
 def _logged(deck, text="Note: Simulation executed from .control section\n"):
@@ -189,10 +258,10 @@ def _script(folder):
 def test_script_checks_lane_and_prerun(tmp_path):
     cells = _extracted_cells()
     _netlists(tmp_path)
-    _logged(_deck(tmp_path, cells))
+    _logged(_deck(tmp_path / "typical", cells))
     result = _script(tmp_path)
     assert result.returncode != 0 and "prerun" in result.stdout
-    prerun = _deck(tmp_path, cells, name="prerun/prerun.sp")
+    prerun = _deck(tmp_path / "typical", cells, name="prerun/prerun.sp")
     result = _script(tmp_path)
     assert result.returncode != 0 and "no log" in result.stdout
     _logged(prerun)
@@ -204,8 +273,8 @@ def test_script_checks_lane_and_prerun(tmp_path):
 def test_script_refuses_a_planted_prerun(tmp_path):
     cells = _extracted_cells()
     _netlists(tmp_path)
-    _logged(_deck(tmp_path, cells))
-    _logged(_deck(tmp_path, cells, lambda text: _apply(text, CASES / "ideal_pad_pulse.patch"),
+    _logged(_deck(tmp_path / "typical", cells))
+    _logged(_deck(tmp_path / "typical", cells, lambda text: _apply(text, CASES / "ideal_pad_pulse.patch"),
                   name="prerun/prerun.sp"))
     result = _script(tmp_path)
     assert result.returncode != 0
@@ -215,11 +284,37 @@ def test_script_refuses_a_planted_prerun(tmp_path):
 def test_script_refuses_a_log_with_a_redefinition(tmp_path):
     cells = _extracted_cells()
     _netlists(tmp_path)
-    _logged(_deck(tmp_path, cells), "Warning: redefinition of .subckt pulse_receiver, ignored\n")
-    _logged(_deck(tmp_path, cells, name="prerun/prerun.sp"))
+    _logged(_deck(tmp_path / "typical", cells), "Warning: redefinition of .subckt pulse_receiver, ignored\n")
+    _logged(_deck(tmp_path / "typical", cells, name="prerun/prerun.sp"))
     result = _script(tmp_path)
     assert result.returncode != 0
     assert "redefinition" in result.stdout + result.stderr
+
+
+def test_script_refuses_a_deck_of_no_known_corner(tmp_path):
+    cells = _extracted_cells()
+    _netlists(tmp_path)
+    _logged(_deck(tmp_path / "warm", cells))
+    _logged(_deck(tmp_path / "warm", cells, name="prerun/prerun.sp"))
+    result = _script(tmp_path)
+    assert result.returncode != 0
+    assert "unknown corner warm" in result.stdout
+
+
+def test_script_checks_the_settings_of_the_corner_in_the_folder_name(tmp_path):
+    cells = _extracted_cells()
+    _netlists(tmp_path)
+    _logged(_deck(tmp_path / "slow", cells))
+    _logged(_deck(tmp_path / "slow", cells, name="prerun/prerun.sp"))
+    result = _script(tmp_path)
+    assert result.returncode != 0
+    assert "differs from the corner slow's temperature 105 C" in result.stdout
+    slow = lane.corner_from_table("slow")
+    _logged(_deck(tmp_path / "slow", cells, corner=slow))
+    _logged(_deck(tmp_path / "slow", cells, name="prerun/prerun.sp", corner=slow))
+    result = _script(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "the settings of the corner slow" in result.stdout
 
 
 def test_no_deck_fails(tmp_path):
@@ -272,7 +367,7 @@ def test_initial_condition_in_a_block_fails_and_a_nodeset_passes(tmp_path):
     forced = cells.replace(".nodeset v(q)=0", ".ic v(q)=0", 1)
     assert forced != cells
     with pytest.raises(deckcheck.DeckError, match=r"\.ic"):
-        deckcheck.check_lane_deck(_deck(tmp_path, forced))
+        _check(_deck(tmp_path, forced))
 
 
 def _pwl_edges(line):
@@ -324,33 +419,42 @@ def test_deck_settings_keep_the_step_cap(tmp_path):
 
 def test_drawn_receiver_as_its_extraction_passes(tmp_path):
     deck = _deck(tmp_path, _extracted_cells())
-    blocks = deckcheck.check_lane_deck(deck, ("pulse_receiver",), _netlists(tmp_path))
+    blocks = _check(deck, ("pulse_receiver",), _netlists(tmp_path))
     assert blocks == sorted(deckcheck.blocks())
 
 
 def test_schematic_receiver_fails_where_it_is_drawn(tmp_path):
     deck = _deck(tmp_path, spice.cells_text(list(deckcheck.blocks())))
     with pytest.raises(deckcheck.DeckError, match="no wiring capacitance"):
-        deckcheck.check_lane_deck(deck, ("pulse_receiver",))
+        _check(deck, ("pulse_receiver",))
 
 
 def test_wiring_capacitance_in_an_undrawn_block_fails(tmp_path):
     deck = _deck(tmp_path, _extracted_cells())
     with pytest.raises(deckcheck.DeckError, match="'Cw0' is not a kit device"):
-        deckcheck.check_lane_deck(deck)
+        _check(deck)
 
 
 def test_receiver_unlike_its_extraction_fails(tmp_path):
     deck = _deck(tmp_path, _extracted_cells())
     changed = (CASES / "extracted_receiver.sp").read_text().replace("w=3u l=0.13u", "w=1.5u l=0.13u")
     with pytest.raises(deckcheck.DeckError, match="differs from its extracted netlist"):
-        deckcheck.check_lane_deck(deck, ("pulse_receiver",), _netlists(tmp_path, changed))
+        _check(deck, ("pulse_receiver",), _netlists(tmp_path, changed))
+
+
+def test_negative_wiring_capacitor_in_a_drawn_block_fails(tmp_path):
+    negative = (CASES / "extracted_receiver.sp").read_text().replace("Cw1 first vss 4.83875e-15",
+                                                                      "Cw1 first vss -4.83875e-15")
+    standins = _cells_without((CASES / "standin_cells.sp").read_text(), "pulse_receiver")
+    deck = _deck(tmp_path, standins + negative)
+    with pytest.raises(deckcheck.DeckError, match="pulse_receiver: Cw1 is a negative capacitor"):
+        _check(deck, ("pulse_receiver",), _netlists(tmp_path, negative))
 
 
 def test_missing_extraction_fails(tmp_path):
     deck = _deck(tmp_path, _extracted_cells())
     with pytest.raises(deckcheck.DeckError, match="no extracted netlist"):
-        deckcheck.check_lane_deck(deck, ("pulse_receiver",), tmp_path / "netlists")
+        _check(deck, ("pulse_receiver",), tmp_path / "netlists")
 
 
 def test_floating_net_tie_passes_only_in_a_drawn_block(tmp_path):
@@ -358,18 +462,18 @@ def test_floating_net_tie_passes_only_in_a_drawn_block(tmp_path):
         ".ends pulse_receiver", "Rfloat0 net_0_1_18 0 1e15\n.ends pulse_receiver")
     standins = _cells_without((CASES / "standin_cells.sp").read_text(), "pulse_receiver")
     deck = _deck(tmp_path, standins + tied)
-    deckcheck.check_lane_deck(deck, ("pulse_receiver",), _netlists(tmp_path, tied))
+    _check(deck, ("pulse_receiver",), _netlists(tmp_path, tied))
     low = tied.replace("Rfloat0 net_0_1_18 0 1e15", "Rfloat0 net_0_1_18 0 1e3")
     deck = _deck(tmp_path, standins + low)
     with pytest.raises(deckcheck.DeckError, match="'Rfloat0' is not a kit device"):
-        deckcheck.check_lane_deck(deck, ("pulse_receiver",))
+        _check(deck, ("pulse_receiver",))
 
 
 def test_drawn_block_missing_from_a_path_fails(tmp_path, monkeypatch):
     monkeypatch.setitem(deckcheck.DRAWN_INSTANCES, "pulse_receiver", ("xdata_receiver", "xspare_receiver"))
     deck = _deck(tmp_path, _extracted_cells())
     with pytest.raises(deckcheck.DeckError, match="xspare_receiver do not simulate"):
-        deckcheck.check_lane_deck(deck, ("pulse_receiver",))
+        _check(deck, ("pulse_receiver",))
 
 
 def test_lane_configuration_draws_the_receiver_in_both_paths():
@@ -385,3 +489,80 @@ def test_provenance_names_the_extracted_blocks(tmp_path):
     assert deckcheck.extracted_blocks(extracted) == ["pulse_receiver"]
     assert deckcheck.provenance(extracted).startswith("extracted pulse_receiver")
     assert deckcheck.provenance(schematic) == "schematic blocks"
+
+
+# the slice, the channel, kit capacitors and the corner's settings
+
+@pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
+def test_real_lane_decks_of_every_corner_pass(tmp_path, corner):
+    corner = lane.corner_from_table(corner)
+    cells = spice.cells_text(list(deckcheck.blocks()))
+    for name, probes in (("lane.sp", None), ("prerun/prerun.sp", lane_bench_probes())):
+        deck = _deck(tmp_path, cells, name=name, probes=probes, corner=corner)
+        assert _check(deck, corner=corner) == sorted(deckcheck.blocks())
+    drawn = _deck(tmp_path / "drawn", _extracted_cells(), corner=corner)
+    assert _check(drawn, ("pulse_receiver",), _netlists(tmp_path / "drawn"), corner) == sorted(deckcheck.blocks())
+
+
+def lane_bench_probes():
+    return [("tx_word_clock", "v(tx_word_clock)"), ("tx_clock_line", "v(xslice.clock_line)"),
+            ("divider_clock", "v(xslice.clock_b)")]
+
+
+@pytest.mark.parametrize("deck_corner, checked_corner, message", [
+    ("typical", "slow", "temperature 105 C"),
+    ("slow", "fast", "temperature -40 C"),
+    ("fast", "typical", "temperature 25 C"),
+])
+def test_deck_of_another_corner_fails(tmp_path, deck_corner, checked_corner, message):
+    deck = _deck(tmp_path, spice.cells_text(list(deckcheck.blocks())), corner=lane.corner_from_table(deck_corner))
+    with pytest.raises(deckcheck.DeckError, match=message):
+        _check(deck, corner=lane.corner_from_table(checked_corner))
+
+
+def test_copied_project_passes_unplanted(tmp_path, monkeypatch):
+    assert _check(_planted(tmp_path, monkeypatch, None)) == sorted(deckcheck.blocks())
+
+
+_PLANTED_CASES = [
+    # the slice: blocks and positive cparasitic loads to ground only
+    ("slice_rppd_between_pads.patch", r"slice: xbypass is a kit rppd"),
+    ("slice_cmim_mux_to_receiver.patch", r"slice: xshortcut is a kit cap_cmim"),
+    ("slice_negative_load.patch", r"slice: xmux_clock_load: cparasitic c=-600f makes a negative capacitor"),
+    ("slice_load_between_nets.patch", r"slice: xcoupling: cparasitic from data_pad_tx to data_pad_rx is not a load"),
+    ("slice_block_multiplier.patch", r"slice: block instance xdata_driver carries parameters"),
+    ("slice_block_short_of_ports.patch", r"slice: xdata_receiver gives 3 nodes to the 4 ports of pulse_receiver"),
+    # kit capacitors in the blocks
+    ("block_negative_cparasitic.patch", r"delay_line: xwo: cparasitic c=-5f makes a negative capacitor"),
+    ("block_cparasitic_initial_condition.patch", r"delay_line: xwo: cparasitic carries ic=1.2"),
+    # the channel's values
+    ("channel_behavioural_resistor.patch",
+     r"trace_loss: rdc: value \{V\(in\) > 0.05 \? 0.15 : 1e6\} is not a number or a parameter"),
+    ("channel_negative_capacitor.patch", r"trace_section: cmutual_left: a negative capacitor"),
+    ("channel_negative_parameter.patch", r"trace_loss: cshunt: a negative capacitor"),
+    ("channel_element_parameter.patch", r"trace_loss: rdc: .* is not two nodes and one value"),
+    # the corner's settings
+    ("param_later_supply.patch", r"vdd=1.3 differs from the corner typical's 1.2"),
+    ("param_unknown.patch", r"sets vdd_rx, which is not one of the corner's parameters"),
+    ("param_in_block.patch", r"'.param vdd=1.3' sits inside subcircuit pulse_receiver"),
+    ("temp_changed.patch", r"'.temp 27' differs from the corner typical's temperature 25 C"),
+    ("temp_missing.patch", r"lacks .temp of the corner typical"),
+    ("options_changed.patch", r"option reltol=1e-2 differs from the lane's reltol=1e-3"),
+    ("options_unknown.patch", r"option tnom=50 is not one of the lane's options"),
+    ("supply_value.patch", r"vsupply_rx is set to 1.3, not the corner typical's vdd = 1.2"),
+    ("supply_not_dc.patch", r"vsupply_tx is not a plain DC source"),
+]
+
+
+@pytest.mark.parametrize("case, message", _PLANTED_CASES)
+def test_planted_fault_in_the_project_or_settings_fails(tmp_path, monkeypatch, case, message):
+    deck = _planted(tmp_path, monkeypatch, case)
+    with pytest.raises(deckcheck.DeckError, match=message):
+        _check(deck)
+
+
+def test_every_planted_deck_case_is_tested():
+    tested = {case for case, _ in _PLANTED_CASES}
+    tested |= {"channels_removed.patch", "ideal_pad_pulse.patch", "pad_to_supply.patch",
+               "rotated_channel.patch", "library_receiver.patch"}
+    assert {path.name for path in CASES.glob("*.patch")} == tested

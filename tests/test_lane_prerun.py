@@ -1,3 +1,4 @@
+import argparse
 import importlib.util
 import subprocess
 import sys
@@ -98,3 +99,106 @@ def test_word_edge_refuses_a_bad_first_phase(rises, falls, message):
     release = lane.TX_RESET_RELEASE
     with pytest.raises(ValueError, match=message):
         lane.first_word_edge([release + moment for moment in rises], [release + moment for moment in falls])
+
+
+# the lane run's compare and its alignment window, with the model bench, the prerun, the deck's
+# run and its reading stood in for; the deck itself is written and checked
+
+TYPICAL = lane.corner_from_table("typical")
+# typical schematic: the tx word clock rises at 3405.5 ps and the clock source's edge after
+# 3275 ps launches the word's bit 0 three cycles later, at 6275 ps, and the mux adds 271 ps,
+# so victim_start is 6546 ps. The rx divider's clock_b rises at 4.3 ns and each 1 ns after,
+# so the reset is released at 5.8 ns and the divider starts on the edge at 6.3 ns. The
+# first word compared is sampled from 6.3 + 2 + 2 x 4 - 4 = 12.3 ns, so its bit 0 is
+# round((12300 - 6546 - 505) / 500 - 1/2) = 10 and the window is 10 to 12.
+LANE_WORD_EDGE = 3405.5e-12
+LANE_MUX_DELAY = 271e-12
+LANE_RX_EDGES = [4.3e-9 + index * 1e-9 for index in range(6)]
+LANE_WINDOW = (10, 12)
+
+
+class StandInModel:
+    def __init__(self, figures):
+        self.figures = figures
+        self.values = {"delay_fall_ps": [10.0 * code for code in range(lane.CODES)]}
+        self.pattern = [lane.lane_pattern(lane.LANE_BITS)[0]]
+        self.stdout = "delay_code=20\n"
+        self.stderr = ""
+
+
+def lane_run(tmp_path, monkeypatch, offset=LANE_WINDOW[0], bits=128, figures=None, prerun=None,
+             analyse=True):
+    """lane_run on stand-ins: a compare that finds offset over bits; returns (code, output)."""
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    header, netlist = spice.corner_files(tmp_path, "typical")
+    model = StandInModel({"delay_code": 20, "eye_ui": 0.9} if figures is None else figures)
+    monkeypatch.setattr(lane_bench.model_bench, "measure_and_train", lambda *args, **kwargs: model)
+
+    def finish(running, corner, folder, shift):
+        if prerun:
+            raise ValueError(prerun)
+        return LANE_WORD_EDGE, list(LANE_RX_EDGES), LANE_MUX_DELAY
+    monkeypatch.setattr(lane_bench, "finish_prerun", finish)
+
+    def run(text, folder, name, timeout=None, check=None):
+        deck = Path(folder) / f"{name}.sp"
+        deck.write_text(text)
+        check(deck)
+        return LOG
+    monkeypatch.setattr(lane_bench.spice, "run", run)
+    if analyse:
+        result = lane.LaneResult(0, bits, offset, 0.9, 0.0, 7e-3, 7e-3, 7.0, 15000, 600.0, 159)
+        monkeypatch.setattr(lane_bench.lane, "analyse", lambda *args: result)
+    monkeypatch.setattr(lane_bench, "predicted_alignment", lambda *args: "model's predicted alignment")
+    monkeypatch.setattr(lane_bench, "edge_timing", lambda *args: "edge_error_ps = 5.00")
+
+    arguments = argparse.Namespace(code=None, reset_shift=0.0)
+    code = lane_bench.lane_run(arguments, TYPICAL, header, netlist, tmp_path, None)
+    return code
+
+
+LOG = "Total analysis time (seconds) = 600\nTransient timepoints = 15000\n"
+
+
+@pytest.mark.parametrize("offset", [LANE_WINDOW[0], LANE_WINDOW[1]])
+def test_lane_run_passes_an_alignment_at_either_end_of_its_window(tmp_path, monkeypatch, capsys, offset):
+    assert lane_run(tmp_path, monkeypatch, offset) == 0
+    output = capsys.readouterr().out
+    assert f"alignment_bits = {offset}" in output
+    assert f"alignment window {LANE_WINDOW[0]} to {LANE_WINDOW[1]} bits" in output
+    assert "lane failed" not in output
+
+
+@pytest.mark.parametrize("offset", [LANE_WINDOW[0] - 1, LANE_WINDOW[1] + 1, 60, 126])
+def test_lane_run_fails_an_alignment_below_or_above_its_window(tmp_path, monkeypatch, capsys, offset):
+    assert lane_run(tmp_path, monkeypatch, offset) == 1
+    output = capsys.readouterr().out
+    assert (f"lane failed: alignment {offset} lies outside the window {LANE_WINDOW[0]} to "
+            f"{LANE_WINDOW[1]}") in output
+
+
+def test_lane_run_fails_too_few_bits(tmp_path, monkeypatch, capsys):
+    assert lane_run(tmp_path, monkeypatch, bits=127) == 1
+    assert "lane failed: only 127 bits compared, at least 128 needed" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("figures, message", [
+    ({"eye_ui": 0.9}, "the model gave no delay code"),
+    ({"delay_code": 20.5, "eye_ui": 0.9}, "the model gave no delay code"),
+    ({"delay_code": 64, "eye_ui": 0.9}, "the model gave no delay code"),
+    ({"delay_code": 20}, "the model gave no eye width"),
+])
+def test_lane_run_fails_without_the_model_figures(tmp_path, monkeypatch, capsys, figures, message):
+    assert lane_run(tmp_path, monkeypatch, figures=figures) == 1
+    assert message in capsys.readouterr().out
+
+
+def test_lane_run_fails_a_bad_prerun(tmp_path, monkeypatch, capsys):
+    assert lane_run(tmp_path, monkeypatch, prerun="prerun: too few rx divider clock edges") == 1
+    assert "lane failed: prerun: too few rx divider clock edges" in capsys.readouterr().out
+
+
+def test_lane_run_fails_without_the_lane_data(tmp_path, monkeypatch):
+    with pytest.raises(FileNotFoundError):
+        lane_run(tmp_path, monkeypatch, analyse=False)

@@ -2,13 +2,19 @@
 
 The top level must hold exactly the lane's supplies, bench sources, slice,
 channels and neighbours, each on its own nets. Files come only from the kit,
-the project's blocks and channel, and the run's own header and cells.
+the project's blocks and channel, and the run's own header and cells. The
+slice holds only its blocks and positive cparasitic loads to ground, the
+channel only passive elements whose values are numbers or expressions of its
+parameters, no capacitor anywhere is negative, and every .param, .temp,
+.option and supply value is the corner's.
 """
 
 import os
 import re
 import tomllib
 from pathlib import Path
+
+from . import lane, testbench
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIGURATION = ROOT / "signoff" / "lane.toml"
@@ -17,8 +23,21 @@ RUN_FILES = ("header.spice", "cells.spice")
 
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "cparasitic"}
 KIT_CELL = re.compile(r"^sg13g2_[a-z0-9_]+$")
-CHANNEL_ELEMENTS = set("rlck")
 CHANNEL = "package_trace"
+
+# the slice joins its blocks and loads clock trees and wires with a cparasitic from the net to a ground
+SLICE_LOAD = "cparasitic"
+SLICE_GROUNDS = ("vss_tx", "vss")
+
+# the parameters that each kit capacitor may carry, every one a positive number
+CAPACITOR_PARAMETERS = {"cparasitic": ("c",), "cap_cmim": ("w", "l", "m")}
+REQUIRED_CAPACITOR_PARAMETERS = {"cparasitic": ("c",), "cap_cmim": ()}
+
+# the corner's settings: .param lines and the supply sources' values (testbench.supplies),
+# .temp, and the simulator options of the lane deck (lane.OPTIONS) and of the header, whose
+# seed draws nothing in a lane deck, which runs no mismatch
+SETTINGS = (".param", ".temp", ".option", ".options")
+HEADER_OPTIONS = {"seed": "1"}
 
 # a nodeset only picks the operating point of a bistable block (the receiver's latch) and adds no element
 DOT_COMMANDS = {".param", ".option", ".options", ".tran", ".temp", ".end", ".title", ".nodeset"}
@@ -198,14 +217,57 @@ class _Reader:
         return self.read(target)
 
 
+def _fields(line):
+    """Fields of a netlist line: a braced or quoted expression stays one field, and
+    'name = value' becomes 'name=value'."""
+    fields, current, depth, quoted = [], "", 0, False
+    for char in line:
+        if char == "'":
+            quoted = not quoted
+        elif not quoted and char == "{":
+            depth += 1
+        elif not quoted and char == "}":
+            depth -= 1
+            if depth < 0:
+                raise DeckError(f"unbalanced braces in '{line}'")
+        if char.isspace() and depth == 0 and not quoted:
+            if current:
+                fields.append(current)
+            current = ""
+            continue
+        current += char
+    if depth or quoted:
+        raise DeckError(f"unbalanced braces or quotes in '{line}'")
+    if current:
+        fields.append(current)
+    joined = []
+    for field in fields:
+        if joined and (field.startswith("=") or joined[-1].endswith("=")):
+            joined[-1] += field
+        else:
+            joined.append(field)
+    return joined
+
+
+def _assignments(fields, where):
+    """name -> value of fields that are all 'name=value'."""
+    found = {}
+    for field in fields:
+        name, equals, value = field.partition("=")
+        if not equals or not name or not value:
+            raise DeckError(f"{where}: '{field}' is not a name=value assignment")
+        found[name.lower()] = value
+    return found
+
+
 def _parse_lines(lines):
-    top, subcircuits, sources = [], {}, {}
+    top, subcircuits, sources, settings = [], {}, {}, []
     stack = []
     for source, line in lines:
         lower = line.lower()
         command = lower.split()[0]
         if command == ".subckt":
-            fields = lower.split()
+            fields = _fields(lower)
             if len(fields) < 2:
                 raise DeckError(f"{source.name}: .subckt without a name")
             name = fields[1]
@@ -215,7 +277,9 @@ def _parse_lines(lines):
                 raise DeckError(f"{source.name}: subcircuit {name} is nested in {stack[-1]}")
             stack.append(name)
             subcircuits[name] = []
-            sources[name] = (source, [field for field in fields[2:] if "=" not in field])
+            rest = [field for field in fields[2:] if field != "params:"]
+            parameters = _assignments([field for field in rest if "=" in field], f"{source.name}: .subckt {name}")
+            sources[name] = (source, [field for field in rest if "=" not in field], parameters)
             continue
         if command == ".ends":
             if not stack:
@@ -228,11 +292,13 @@ def _parse_lines(lines):
         if command.startswith("."):
             if command not in DOT_COMMANDS:
                 raise DeckError(f"{source.name}: '{command}' is not allowed in a lane deck")
+            if command in SETTINGS:
+                settings.append((source, stack[-1] if stack else None, line))
             continue
         (subcircuits[stack[-1]] if stack else top).append(line)
     if stack:
         raise DeckError(f"subcircuit {stack[-1]} is not closed")
-    return top, subcircuits, sources
+    return top, subcircuits, sources, settings
 
 
 def _file_subcircuits(path):
@@ -244,23 +310,25 @@ def _file_subcircuits(path):
 def parse(path):
     """Top-level elements and subcircuits of a deck and its includes.
 
-    Returns (top, subcircuits, sources): top and each subcircuit's body as lists
-    of element lines, and the file that defined each subcircuit.
+    Returns (top, subcircuits, sources, settings): top and each subcircuit's body
+    as lists of element lines, the file, ports and parameters of each subcircuit,
+    and each .param, .temp and .option line with its file and subcircuit (None at
+    the top level).
     """
     reader = _Reader(path)
-    top, subcircuits, sources = _parse_lines(reader.read(path))
+    top, subcircuits, sources, settings = _parse_lines(reader.read(path))
 
     # a kit name defined outside the kit would hide the kit's own device or cell
-    for name, (source, _) in sources.items():
+    for name, (source, _, _) in sources.items():
         if (name in KIT_DEVICES or KIT_CELL.match(name)) and reader.origin(source) != "kit":
             raise DeckError(f"{source.name}: {name} is a kit name defined outside the kit")
         if source == reader.deck:
             raise DeckError(f"the deck defines subcircuit {name} itself")
-    return top, subcircuits, sources
+    return top, subcircuits, sources, settings
 
 
 def _instance_target(line):
-    fields = [field for field in line.split() if "=" not in field]
+    fields = [field for field in _fields(line) if "=" not in field]
     if len(fields) < 2:
         raise DeckError(f"instance without a subcircuit name: {line}")
     return fields[-1].lower()
@@ -280,6 +348,25 @@ def _floating_tie(line):
             and (_number(fields[3]) or 0) >= 1e12)
 
 
+def _check_capacitor(target, fields, where):
+    """A kit capacitor carries only the parameters that size it, each a positive number."""
+    parameters = _assignments([field for field in fields if "=" in field], where)
+    allowed = CAPACITOR_PARAMETERS[target]
+    for name, value in parameters.items():
+        if name not in allowed:
+            raise DeckError(f"{where}: {target} carries {name}={value}, and a {target} may carry only "
+                            f"{', '.join(allowed)}")
+        number = _signed_number(value)
+        if number is None:
+            raise DeckError(f"{where}: {target} {name}={value} is not a number")
+        if number <= 0:
+            raise DeckError(f"{where}: {target} {name}={value} makes a {'negative' if number < 0 else 'zero'} "
+                            f"capacitor")
+    missing = [name for name in REQUIRED_CAPACITOR_PARAMETERS[target] if name not in parameters]
+    if missing:
+        raise DeckError(f"{where}: {target} without {', '.join(missing)}")
+
+
 def check_transistor_block(name, subcircuits, drawn=(), trail=()):
     """Every element below name is a kit device, a kit cell or another clean subcircuit.
 
@@ -294,12 +381,16 @@ def check_transistor_block(name, subcircuits, drawn=(), trail=()):
         if kind == "c" and name in drawn and _wire_capacitor(line):
             wires += 1
             continue
+        if kind == "c" and name in drawn and len(line.split()) == 4 and (_signed_number(line.split()[3]) or 0) < 0:
+            raise DeckError(f"{' / '.join(trail + (name,))}: {line.split()[0]} is a negative capacitor ({line})")
         if kind == "r" and name in drawn and _floating_tie(line):
             continue
         if kind != "x":
             raise DeckError(f"{' / '.join(trail + (name,))}: element '{line.split()[0]}' is not a kit "
                             f"device or subcircuit ({line})")
         target = _instance_target(line)
+        if target in CAPACITOR_PARAMETERS:
+            _check_capacitor(target, _fields(line), f"{' / '.join(trail + (name,))}: {line.split()[0]}")
         if target in KIT_DEVICES:
             continue
         if KIT_CELL.match(target) and target not in subcircuits:
@@ -354,6 +445,89 @@ def _number(text):
     return value * scale
 
 
+def _signed_number(text):
+    sign = -1.0 if text.startswith("-") else 1.0
+    value = _number(text[1:] if text[:1] in "+-" else text)
+    return None if value is None else sign * value
+
+
+_TOKEN = re.compile(r"\s*(?:(?P<number>(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?(?:meg|[fpnumkgt])?)(?![a-z0-9_])"
+                    r"|(?P<name>[a-z_][a-z0-9_]*)|(?P<operator>[-+*/()]))")
+
+
+def _evaluate(text, scope):
+    """Value of a number, a parameter or an expression of numbers and parameters in + - * / and
+    parentheses, braced or quoted; raises ValueError naming whatever else it holds."""
+    text = text.strip().lower()
+    if text[:1] + text[-1:] in ("{}", "''"):
+        text = text[1:-1]
+    tokens, position, stray = [], 0, None
+    while text[position:].strip():
+        match = _TOKEN.match(text, position)
+        if not match:
+            stray = text[position:].strip()[:1]
+            break
+        tokens.append((match.lastgroup, match.group(match.lastgroup)))
+        position = match.end()
+    for (kind, value), following in zip(tokens, tokens[1:]):
+        if kind == "name" and following == ("operator", "("):
+            raise ValueError(f"'{value}(' is a function or a probe, not a parameter")
+    if stray:
+        raise ValueError(f"'{stray}' is not a number, a parameter or an operator + - * /")
+    if not tokens:
+        raise ValueError("no value")
+    index = 0
+
+    def peek():
+        return tokens[index] if index < len(tokens) else (None, None)
+
+    def take():
+        nonlocal index
+        index += 1
+        return tokens[index - 1]
+
+    def primary():
+        kind, value = take() if index < len(tokens) else (None, None)
+        if kind == "number":
+            return _number(value)
+        if kind == "name":
+            if value not in scope:
+                raise ValueError(f"'{value}' is not a parameter")
+            return scope[value]
+        if (kind, value) == ("operator", "("):
+            result = sum_()
+            if peek() != ("operator", ")"):
+                raise ValueError("unclosed parenthesis")
+            take()
+            return result
+        if (kind, value) in (("operator", "-"), ("operator", "+")):
+            return -primary() if value == "-" else primary()
+        raise ValueError("an operator without its operand")
+
+    def product():
+        result = primary()
+        while peek() in (("operator", "*"), ("operator", "/")):
+            operator = take()[1]
+            right = primary()
+            if operator == "/" and right == 0:
+                raise ValueError("division by zero")
+            result = result * right if operator == "*" else result / right
+        return result
+
+    def sum_():
+        result = product()
+        while peek() in (("operator", "+"), ("operator", "-")):
+            operator = take()[1]
+            right = product()
+            result = result + right if operator == "+" else result - right
+        return result
+
+    result = sum_()
+    if index != len(tokens):
+        raise ValueError(f"'{tokens[index][1]}' follows a complete value")
+    return result
+
+
 def check_top(top):
     """The top level against the exact list of the lane's elements and their nodes."""
     expected = expected_top()
@@ -388,28 +562,211 @@ def check_top(top):
                 raise DeckError(f"{name} is not a plain positive resistor ({line})")
 
 
-def check_lane_deck(path, drawn=(), extracted=None):
-    """Raises DeckError unless the deck is the lane bench around an all-transistor slice.
+def _value(text, scope, where):
+    number = _signed_number(text)
+    if number is not None:
+        return number
+    try:
+        return _evaluate(text, scope)
+    except ValueError as error:
+        raise DeckError(f"{where}: value {text} is not a number or a parameter ({error})") from None
+
+
+def _instance_scope(fields, sources, caller, globals_, where):
+    """Parameters inside the instance on fields: its subcircuit's defaults, then the instance's own."""
+    positional = [field for field in fields if "=" not in field]
+    target = positional[-1].lower()
+    if target not in sources:
+        raise DeckError(f"subcircuit {target} is not defined in the deck")
+    _, ports, defaults = sources[target]
+    if len(positional) - 2 != len(ports):
+        raise DeckError(f"{where}: {len(positional) - 2} nodes for the {len(ports)} ports of {target}")
+    scope = dict(globals_)
+    for name, value in defaults.items():
+        scope[name] = _value(value, globals_, f"{target}: default of {name}")
+    for name, value in _assignments([field for field in fields if "=" in field], where).items():
+        if name not in defaults:
+            raise DeckError(f"{where}: {target} declares no parameter {name}")
+        scope[name] = _value(value, caller, where)
+    return target, scope
+
+
+def _check_channel(subcircuits, sources, globals_):
+    """The channel holds resistors, inductors, their couplings and capacitors, each of a value
+    that is a number or an expression of numbers and parameters, and positive."""
+    def walk(name, scope, trail):
+        if name in trail:
+            raise DeckError(f"{' / '.join(trail)} instantiates {name} within itself")
+        if name not in subcircuits:
+            raise DeckError(f"subcircuit {name} is not defined in the deck")
+        for line in subcircuits[name]:
+            fields = _fields(line)
+            kind = fields[0][0].lower()
+            where = f"{' / '.join(trail + (name,))}: {fields[0]}"
+            if kind == "x":
+                walk(*_instance_scope(fields, sources, scope, globals_, where), trail + (name,))
+            elif kind in "rlc":
+                if len(fields) != 4:
+                    raise DeckError(f"{where}: '{line}' is not two nodes and one value")
+                text = fields[3]
+                key, equals, rest = text.partition("=")
+                if equals and re.fullmatch(r"[a-z_][a-z0-9_]*", key.lower()):
+                    if key.lower() != kind:
+                        raise DeckError(f"{where}: '{text}' is not the element's value")
+                    text = rest
+                value = _value(text, scope, where)
+                if value <= 0:
+                    sort = {"r": "resistor", "l": "inductor", "c": "capacitor"}[kind]
+                    raise DeckError(f"{where}: a {'negative' if value < 0 else 'zero'} {sort} "
+                                    f"({text} = {value:g})")
+            elif kind == "k":
+                if len(fields) != 4:
+                    raise DeckError(f"{where}: '{line}' is not two inductors and one coupling")
+                _value(fields[3], scope, where)
+            else:
+                raise DeckError(f"{name}: element '{fields[0]}' in the channel model")
+
+    if CHANNEL not in subcircuits or CHANNEL not in sources:
+        raise DeckError(f"the deck holds no {CHANNEL}")
+    ports = sources[CHANNEL][1]
+    walk(*_instance_scope(["x"] + ports + [CHANNEL], sources, globals_, globals_, CHANNEL), ())
+
+
+def _supply_parameters():
+    """Supply source -> the parameter that testbench.supplies gives it."""
+    found = {}
+    for line in testbench.supplies().splitlines():
+        fields = line.split()
+        match = re.fullmatch(r"\{([a-z_]+)\}", fields[3]) if len(fields) == 4 else None
+        if not match:
+            raise DeckError(f"supply line '{line}' of the lane's generator is not a source of one parameter")
+        found[fields[0]] = match.group(1)
+    return found
+
+
+def corner_settings(corner):
+    """(parameters, temperature, options) that a lane deck at corner must set: the lane deck's
+    .param line and the header's, the header's .temp, lane.OPTIONS and the header's seed."""
+    parameters = {"vdd": corner.vdd, "vdd_tx": corner.vdd_tx, "ground_shift": corner.ground_shift}
+    options = dict(HEADER_OPTIONS)
+    options.update(item.split("=", 1) for item in lane.OPTIONS.split())
+    return parameters, corner.temp, options
+
+
+def _same(text, expected):
+    number, wanted = _signed_number(text), _signed_number(str(expected))
+    if number is not None and wanted is not None:
+        return number == wanted
+    return text.lower() == str(expected).lower()
+
+
+def check_settings(settings, top, corner):
+    """Every .param, .temp and .option of the deck and the supply sources' values are the corner's,
+    and each of the corner's settings is made."""
+    parameters, temperature, options = corner_settings(corner)
+    made = set()
+    for source, subcircuit, line in settings:
+        fields = _fields(line.lower())
+        command = fields[0]
+        where = f"{source.name}: '{line}'"
+        if subcircuit is not None:
+            raise DeckError(f"{where} sits inside subcircuit {subcircuit}; the corner's settings belong "
+                            f"to the top level")
+        if command == ".temp":
+            if len(fields) != 2 or _signed_number(fields[1]) != float(temperature):
+                raise DeckError(f"{where} differs from the corner {corner.name}'s temperature {temperature:g} C")
+            made.add(".temp")
+            continue
+        if len(fields) < 2:
+            raise DeckError(f"{where} sets nothing")
+        for field in fields[1:]:
+            name, equals, value = field.partition("=")
+            if command == ".param":
+                if not equals or name not in parameters:
+                    raise DeckError(f"{where} sets {name}, which is not one of the corner's parameters "
+                                    f"{', '.join(parameters)}")
+                number = _signed_number(value)
+                if number is None:
+                    raise DeckError(f"{where}: {name}={value} is not a number")
+                if number != parameters[name]:
+                    raise DeckError(f"{where}: {name}={value} differs from the corner {corner.name}'s "
+                                    f"{parameters[name]:g}")
+                made.add(("param", name))
+            else:
+                if not equals or name not in options:
+                    raise DeckError(f"{where}: option {field} is not one of the lane's options "
+                                    f"{' '.join(f'{key}={item}' for key, item in options.items())}")
+                if not _same(value, options[name]):
+                    raise DeckError(f"{where}: option {name}={value} differs from the lane's {name}={options[name]}")
+                made.add(("option", name))
+    missing = [f".param {name}" for name in parameters if ("param", name) not in made]
+    missing += [] if ".temp" in made else [".temp"]
+    missing += [f"option {name}" for name in options if name not in HEADER_OPTIONS and ("option", name) not in made]
+    if missing:
+        raise DeckError(f"the deck lacks {', '.join(missing)} of the corner {corner.name}, so ngspice "
+                        f"would take its own default")
+
+    found = {line.split()[0].lower(): line for line in top}
+    for name, parameter in _supply_parameters().items():
+        if name not in found:
+            raise DeckError(f"top level lacks {name}")
+        fields = _fields(found[name])
+        if len(fields) != 4:
+            raise DeckError(f"{name} is not a plain DC source ({found[name]})")
+        if fields[3].lower() != f"{{{parameter}}}" and _signed_number(fields[3]) != parameters[parameter]:
+            raise DeckError(f"{name} is set to {fields[3]}, not the corner {corner.name}'s "
+                            f"{parameter} = {parameters[parameter]:g} ({found[name]})")
+
+
+def _check_slice_load(fields, line):
+    """A cparasitic of the slice loads one net to vss_tx or vss with a positive capacitance."""
+    nodes = [field for field in fields if "=" not in field][1:-1]
+    where = f"slice: {fields[0]}"
+    if len(nodes) != 2:
+        raise DeckError(f"{where}: {len(nodes)} nodes on a {SLICE_LOAD} ({line})")
+    if sum(node.lower() in SLICE_GROUNDS for node in nodes) != 1:
+        raise DeckError(f"{where}: {SLICE_LOAD} from {nodes[0]} to {nodes[1]} is not a load of one net to "
+                        f"{' or '.join(SLICE_GROUNDS)} ({line})")
+    _check_capacitor(SLICE_LOAD, fields, where)
+
+
+def check_lane_deck(path, drawn=(), extracted=None, *, corner):
+    """Raises DeckError unless the deck is the lane bench around an all-transistor slice at corner
+    (a lane.Corner).
 
     Each block in drawn must be simulated as an extracted netlist in every slice instance
     that DRAWN_INSTANCES lists, and, where extracted names a folder, equal the block's
     netlist there. Returns the blocks found in the slice.
     """
     names = blocks()
-    top, subcircuits, sources = parse(path)
+    top, subcircuits, sources, settings = parse(path)
     if "slice" not in subcircuits:
         raise DeckError("the deck holds no slice")
     ports = sources["slice"][1]
     if ports != SLICE_PORTS:
         raise DeckError(f"slice ports are {' '.join(ports)}, not {' '.join(SLICE_PORTS)}")
 
+    # the slice holds its blocks, each on as many nets as it has ports and with no parameter, and
+    # cparasitic loads
     instances = {}
     for line in subcircuits["slice"]:
+        fields = _fields(line)
         if line[0].lower() != "x":
             raise DeckError(f"slice: element '{line.split()[0]}' between blocks ({line})")
         target = _instance_target(line)
-        if target in KIT_DEVICES:
+        if target == SLICE_LOAD:
+            _check_slice_load(fields, line)
             continue
+        if target in KIT_DEVICES:
+            raise DeckError(f"slice: {fields[0]} is a kit {target} between nets of the slice ({line}); the "
+                            f"slice holds only its blocks and {SLICE_LOAD} loads")
+        if target in names and target in sources:
+            if any("=" in field for field in fields):
+                raise DeckError(f"slice: block instance {fields[0]} carries parameters ({line})")
+            count = len(fields) - 2
+            if count != len(sources[target][1]):
+                raise DeckError(f"slice: {fields[0]} gives {count} nodes to the {len(sources[target][1])} "
+                                f"ports of {target}")
         instances.setdefault(target, []).append(line.split()[0].lower())
     missing = [block for block in names if block not in instances]
     if missing:
@@ -428,20 +785,9 @@ def check_lane_deck(path, drawn=(), extracted=None):
         if extracted is not None:
             check_extracted(block, subcircuits, Path(extracted) / f"{block}.spice")
 
-    # the channel is the package's own passive model
-    if CHANNEL not in subcircuits:
-        raise DeckError(f"the deck holds no {CHANNEL}")
-    pending = [CHANNEL]
-    while pending:
-        name = pending.pop()
-        if name not in subcircuits:
-            raise DeckError(f"subcircuit {name} is not defined in the deck")
-        for line in subcircuits[name]:
-            kind = line[0].lower()
-            if kind == "x":
-                pending.append(_instance_target(line))
-            elif kind not in CHANNEL_ELEMENTS:
-                raise DeckError(f"{name}: element '{line.split()[0]}' in the channel model")
-
     check_top(top)
+    check_settings(settings, top, corner)
+
+    # the channel is the package's own passive model, in the corner's parameters
+    _check_channel(subcircuits, sources, corner_settings(corner)[0])
     return sorted(instances)

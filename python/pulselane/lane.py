@@ -67,16 +67,21 @@ class Corner:
     temp: float
 
 
-def corner_from_environment(default="typical"):
-    name = os.environ.get("SIGNOFF_CORNER", default)
+def corner_from_table(name):
+    """The locked corner table's supplies, ground shift and temperature of the corner name."""
     table = spice.corners().get(name)
-    if "SIGNOFF_VDD" in os.environ:
-        return Corner(name, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_TX"]),
-                      float(os.environ["SIGNOFF_GROUND_SHIFT"]), float(os.environ["SIGNOFF_TEMP"]))
     if table is None:
         raise KeyError(f"unknown corner {name}")
     return Corner(name, table["vdd"], table["params"]["vdd_tx"], table["params"]["ground_shift"],
                   table["temp"])
+
+
+def corner_from_environment(default="typical"):
+    name = os.environ.get("SIGNOFF_CORNER", default)
+    if "SIGNOFF_VDD" in os.environ:
+        return Corner(name, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_TX"]),
+                      float(os.environ["SIGNOFF_GROUND_SHIFT"]), float(os.environ["SIGNOFF_TEMP"]))
+    return corner_from_table(name)
 
 
 def wrap(value, period):

@@ -61,10 +61,13 @@ PRERUN_PROBES = [("tx_word_clock", "v(tx_word_clock)"), ("tx_clock_line", "v(xsl
                  ("divider_clock", "v(xslice.clock_b)")]
 
 
-def check_deck(path):
-    """Under sign-off every drawn block must be simulated as its extracted netlist."""
-    drawn = deckcheck.drawn_blocks() if spice.environment_files() else ()
-    return deckcheck.check_lane_deck(path, drawn)
+def deck_check(corner):
+    """The check of a lane deck at corner; under sign-off every drawn block must be simulated
+    as its extracted netlist."""
+    def check(path):
+        drawn = deckcheck.drawn_blocks() if spice.environment_files() else ()
+        return deckcheck.check_lane_deck(path, drawn, corner=corner)
+    return check
 
 
 def start_prerun(corner, code, header, netlist, folder):
@@ -73,7 +76,7 @@ def start_prerun(corner, code, header, netlist, folder):
     plan = lane.LanePlan(corner, code, lane.WORD_LAUNCH, 2 * PRERUN_STOP, PRERUN_STOP,
                          prbs.prbs7(4 * lane.WORD_BITS))
     text = lane.lane_deck(plan, header, netlist, PRERUN_PROBES, "prerun.dat")
-    return spice.start(text, folder, "prerun", check=check_deck)
+    return spice.start(text, folder, "prerun", check=deck_check(corner))
 
 
 def finish_prerun(running, corner, folder, clock_b_shift=0.0):
@@ -202,7 +205,7 @@ def lane_run(arguments, corner, header, netlist, folder, running):
     text = lane.lane_deck(plan, header, netlist)
     print(f"lane deck started: {needed} words to {stop * 1e9:.1f} ns; at 3.5 to 5.5 CPU s a bit in earlier runs "
           f"it takes {3.5 * 8 * needed / 60:.0f} to {5.5 * 8 * needed / 60:.0f} CPU minutes")
-    running = spice.start(text, folder, "lane", check=check_deck)
+    running = spice.start(text, folder, "lane", check=deck_check(corner))
     log = spice.finish_reporting(running, lambda minutes, used: print(
         f"lane deck running for {minutes:.0f} min, {used:.0f} CPU s"))
     result = lane.analyse(plan, folder / "lane.dat", log, prbs.prbs7(prbs.PERIOD, lane.VICTIM_SEED),

@@ -228,14 +228,11 @@ def lane_run(arguments, corner, header, netlist, folder, running):
                         f"{window[1] % prbs.PERIOD}, "
                         f"so the compare did not lock onto the victim's own stream")
 
-    # model against transistors on the same pattern
-    print(f"eye_error_pct = {agreement.eye_error_pct(model.figures['eye_ui'], result.eye_ui):.2f}")
-    print(f"model eye {model.figures['eye_ui']:.4f} UI from 16 UI to the end of the pattern, "
-          f"transistor eye {result.eye_ui:.4f} UI over the compared span")
+    # model against transistors on the same pattern, both over the same edges
     try:
-        print(edge_timing(model, plan, result))
+        print(model_against_transistors(model, plan, result))
     except (ValueError, FileNotFoundError) as error:
-        failures.append(f"edge timing: {error}")
+        failures.append(f"model against transistors: {error}")
 
     for failure in failures:
         diagnostic(f"lane failed: {failure}")
@@ -258,12 +255,17 @@ def predicted_alignment(model, victim_start, divider_edge):
             f"{lane.LINK_DELAY * 1e12:.0f} ps)")
 
 
-def edge_timing(model, plan, result):
-    """Report lines of the model's latch-output edges against the transistor lane's data_nrz.
+def model_against_transistors(model, plan, result):
+    """Report lines of the model's latch-output edges and eye against the transistor lane's data_nrz.
 
     Both are timed from the victim's first edge at the driver input: on
     transistors its measured 50 % crossing, in the model the time at which the
-    model places that edge.
+    model places that edge. The span is the transistor eye's, from two words
+    before the first word read to half a word before the last. Every transistor
+    edge in it is matched one to one with the model's edge of the same bit
+    transition, and both eyes of eye_error_pct are taken over those pairs: the
+    same victim bit, both edge directions, the same transitions of the pattern.
+    The transistor eye over the pairs must be the lane's eye_ui.
     """
     model_edges = agreement.read_model_edges(model.output / "lane_edges.csv")
     origin = agreement.model_origin(plan.sent_bits, lane.UI,
@@ -273,17 +275,21 @@ def edge_timing(model, plan, result):
     start, stop = (moment - result.victim_edge for moment in result.window)
     pairs = agreement.match_edges(model_edges, transistor_edges, start, stop, EDGE_TOLERANCE)
     mean, signed, largest = agreement.edge_errors(pairs)
-    inside = [moment for moment, _ in model_edges if start <= moment <= stop]
-    width, _ = measure.eye_width(inside, lane.UI)
+    model_eye, transistor_eye = agreement.span_eyes(pairs, lane.UI)
+    if abs(transistor_eye - result.eye_ui) > 1e-6:
+        raise ValueError(f"the transistor eye over the {len(pairs)} matched edges is {transistor_eye:.6f} UI, "
+                         f"not the lane's eye_ui {result.eye_ui:.6f} UI, so the two spans differ")
     return "\n".join([
         f"victim's first edge at the driver input {result.victim_edge * 1e9:.4f} ns, "
         f"{(result.victim_edge - plan.victim_start - agreement.first_edge_bit(plan.sent_bits) * lane.UI) * 1e12:.1f} ps "
         f"from the prerun's estimate; the common time origin of the edges below",
         f"edges compared {len(pairs)} from {start * 1e9:.3f} to {stop * 1e9:.3f} ns after that edge",
+        f"eye_error_pct = {agreement.eye_error_pct(model_eye, transistor_eye):.2f}",
+        f"model eye {model_eye:.4f} UI and transistor eye {transistor_eye:.4f} UI over the same {len(pairs)} "
+        f"edges; the model's eye from 16 UI to the end of the pattern is {model.figures['eye_ui']:.4f} UI",
         f"edge_error_ps = {mean * 1e12:.2f}",
         f"edge error mean signed {signed * 1e12:.2f} ps (model later than transistors if positive), "
         f"largest {largest * 1e12:.2f} ps",
-        f"model eye over the compared span {width / lane.UI:.4f} UI",
     ])
 
 

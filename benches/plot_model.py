@@ -38,17 +38,20 @@ def main():
     figure.savefig(arguments.trace_png, dpi=80)
 
     offsets, rates = modelplots.read_bathtub(run / "bathtub.csv")
+    bits = modelplots.read_bit_bathtubs(run / "bathtub.csv")
     left, right = modelplots.opening(offsets, rates)
     figure, axes = plt.subplots(figsize=(6.4, 3.2))
-    axes.semilogy(offsets, [max(rate, 1e-40) for rate in rates], linewidth=0.8)
+    for bit_rates in bits.values():
+        axes.semilogy(offsets, [max(rate, 1e-40) for rate in bit_rates], linewidth=0.4, color="grey", alpha=0.6)
+    axes.semilogy(offsets, [max(rate, 1e-40) for rate in rates], linewidth=1.0, color="tab:blue")
     axes.axhline(1e-12, color="grey", linewidth=0.6, linestyle="--")
     axes.axvspan(left, right, color="tab:green", alpha=0.15)
     axes.set_ylim(1e-40, 1)
     axes.set_xlabel("decision offset from the trained instant, ps")
     axes.set_ylabel("estimated error rate")
-    # bathtub.csv holds the highest rate of the sixteen bits at each offset from each bit's
-    # own decision instant, so this opening is narrower than any one bit's
-    axes.set_title(textwrap.fill(f"upper envelope of the 16 bits' bathtubs, {arguments.label}", 80) +
+    # every bit is decided at the trained instant of the shared clock; the envelope is the highest
+    # of the bits' rates (grey) at each offset, so its opening is the bits' common opening
+    axes.set_title(textwrap.fill(f"envelope of the {len(bits)} bits' bathtubs, {arguments.label}", 80) +
                    f"\nopening {(right - left) / arguments.ui:.3f} UI at 1e-12", fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.bathtub_png, dpi=80)

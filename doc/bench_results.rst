@@ -141,7 +141,7 @@ The phase0 and phase1 falling captures are timed at the deserializer's local inv
 Design review runs on the link model
 ------------------------------------
 
-Both runs below come from the link model (``pulselane_model train``), not from the transistor lane. Their parameter files came from the blocks before the TX divider was sized for sixteen serializers and before the receiver's diode loads were narrowed, and the runs were not repeated since. Each training is followed by 24,000 UI of traffic a bit, and every run simulated between 4.95 and 4.96 million data bits over the sixteen bits. The model assumes 3 ps rms of random jitter on every clock edge and every data edge, with the default seeds, so ``margin_ui`` is an estimate at an error rate of 1e-12 with that jitter. A run fails, and its target exits non-zero, when the training fails, when ``margin_ui`` is below the specification's 0.3 UI or when ``training_clocks`` exceeds the training-time row's 50,000.
+Both runs below come from the link model (``pulselane_model train``), not from the transistor lane. Their parameter files came from the blocks before the TX divider was sized for sixteen serializers and before the receiver's diode loads were narrowed, and the runs were not repeated since. Each training is followed by 24,000 UI of traffic a bit, and every run simulated between 4.95 and 4.96 million data bits over the sixteen bits. The model assumes 3 ps rms of random jitter on every clock edge and every data edge, with the default seeds, so ``margin_ui`` is an estimate at an error rate of 1e-12 with that jitter. In these runs ``margin_ui`` was the narrowest bit's own margin. The model now takes it as the opening of the envelope of the sixteen bits' bathtubs at the trained instant less the aperture (Link model, Margin), which is never larger, and these runs were not repeated with it. A run fails, and its target exits non-zero, when the training fails, when ``margin_ui`` is below the specification's 0.3 UI or when ``training_clocks`` exceeds the training-time row's 50,000.
 
 Clock receiver mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -368,6 +368,9 @@ TX mux delay past half a UI
 Driver fault that stopped the model bench
    The first clean-clone CI run with the narrower receiver loads failed on the planted driver fault (the TX driver's nmos at a tenth of its width). At slow its falling pulse peaks at -48.3 mV against a reset threshold of 21.5 mV in the model's block runs, so the sweep found a passing code, but the traffic at that code then had 475 errors on bit 0, and the model stopped with a non-zero exit. The margin row was then not measured, which sign-off does not count as a catch. With the earlier, higher thresholds the same fault had trained an error-free link with too little margin. Bit errors in the traffic after training now read as a zero margin with the training figures and ``traffic_errors``, as a sweep with no passing code already did. Any other failed traffic check still stops the run. The fault's slow parameter file is kept as ``tests/cases/weak_fall_slow.par`` for the model's test.
 
+Envelope against the skews on the triangle line
+   With ``margin_ui`` taken as the envelope of the bits' bathtubs at the trained instant, the triangle-pulse test (no ISI, crosstalk or bias) expected the envelope to be narrower than each bit by the spread of the skews' fractions of a UI, 28.49 ps with the default seed, and found 27.15 ps (``margin_ui`` 0.7117 against 0.7091 expected). Every bit's own width was the hand-worked 399.81 ps. The receiver delay takes the pulse's peak from the 5 ps response grid, and on the triangle's sharp peak the grid misses it by up to 5 mV, which the line's delay table (0.5 ps/mV) turns into up to 2.5 ps on each wall, set by the phase of each bit's skew against the grid. The test now checks each bit against the hand-worked width, ``margin_ui`` against the intersection of the walls that the run prints, and the narrowing against the skew spread within one response step. The check to 1 ps stays in as a listed miss (``test_envelope_narrows_by_the_skew_spread_to_a_picosecond``, expected to fail). How far the grid moves the walls on the block runs' smoother pulses was not measured.
+
 TX clock divider for sixteen serializers
 ----------------------------------------
 

@@ -224,7 +224,7 @@ The first transistor lane was read against the specification and the plan once i
      - The aggressors were aligned to the victim by a fixed 60 ps estimate, 27 to 93 ps off the measured mux delay.
      - low
      - The lane measures the mux delay and starts the neighbours with the victim at the driver inputs. The model sweeps the aggressor phase.
-     - ``pulselane_model train --sweep-aggressor 10``: on the hand-written line the worst alignment is the neighbours 350 ps late, with a lane eye of 0.933 UI and a traffic margin of 0.760 UI against 0.944 and 0.780 UI in step.
+     - ``pulselane_model train --sweep-aggressor 10``, run ``model_sweep``: on the hand-written line the worst alignment is the neighbours 350 ps late, with a lane eye of 0.941 UI and a traffic margin of 0.705 UI against 0.950 and 0.722 UI in step (margin of the sixteen bits' envelope, Link model, Margin).
 
 Logic and model implementation
 ------------------------------

@@ -88,7 +88,10 @@ Training and traffic
 ====================================  ===============================================================================
 Figure                                Meaning
 ====================================  ===============================================================================
-``margin_ui``                         trained total timing margin at an estimated 1e-12 error rate, worst live bit
+``margin_ui``                         trained total timing margin at an estimated 1e-12 error rate: the opening of
+                                      the envelope of the live bits' bathtubs at the trained instant, less the
+                                      sampler aperture, never below zero (see Margin)
+``opening_ui``                        that opening before the aperture is taken off
 ``training_clocks``                   ``rx_top``'s training-time register (logic clocks from the sweep without
                                       ``CONTINUE`` until the cross-bit check ended)
 ``eye_ui``                            latch-output eye of the lane pattern
@@ -101,25 +104,61 @@ Figure                                Meaning
 
 The model also counts logic clocks itself, from the write of the last sweep command without ``CONTINUE`` to the first status read after the check command that shows the check ended. The register must not exceed that count and may be less by at most twice the longest gap between the training code's RX accesses plus 32 clocks.
 
-The run writes three files to ``--out``. ``training_trace.csv`` holds, for every 250 MHz gearbox clock (one 8-bit deserializer word), its count, the count of 125 MHz word clocks that the logic has seen, the applied code and the count of wrong decisions on all sixteen bits. A decision counts as wrong when it differs from the bit sent in the UI that holds it, with the UI placed by the lane's skew and the latency of an isolated edge. ``bathtub.csv`` holds the estimated error rate of the worst bit for each offset of the decision instant, and ``lane_edges.csv`` the latch-output edges of the lane pattern.
+The run writes three files to ``--out``. ``training_trace.csv`` holds, for every 250 MHz gearbox clock (one 8-bit deserializer word), its count, the count of 125 MHz word clocks that the logic has seen, the applied code and the count of wrong decisions on all sixteen bits. A decision counts as wrong when it differs from the bit sent in the UI that holds it, with the UI placed by the lane's skew and the latency of an isolated edge. ``bathtub.csv`` holds, for every 1 ps of offset of the decision instant over one UI, the envelope's estimated error rate (``envelope_error_rate``, the highest of the live bits'), the bit that sets it (``envelope_bit``) and each live bit's own rate (``error_rate_bitN``), and ``lane_edges.csv`` the latch-output edges of the lane pattern.
 
 Margin
 ------
 
-The margin is taken from the traffic with random jitter off, so the edges hold deterministic jitter alone (ISI, crosstalk, bias, duty-cycle error and the clock path's own). For each decision instant :math:`t_d` of a bit, :math:`e_-` is the last latch-output edge before it and :math:`e_+` the first after it, both relative to :math:`t_d`. With the decision moved by :math:`\tau`, the estimated error rate is
+The margin is taken from the traffic with random jitter off, so the edges hold deterministic jitter alone (ISI, crosstalk, bias, duty-cycle error and the clock path's own). The sixteen bits share one sampling clock: each sampler edge decides every bit at the same instant, the trained instant, while each bit's edges lie against it by the bit's own skew (the fraction of a UI that the slips leave) and its own deterministic jitter. For each decision instant :math:`t_d` and each bit :math:`b`, :math:`e_-` is the bit's last latch-output edge before :math:`t_d` and :math:`e_+` its first after it, both relative to :math:`t_d`. With the decision moved by :math:`\tau`, the bit's estimated error rate is
 
 .. math::
 
-   P(\tau) = \frac{1}{N} \sum_{d=1}^{N} \left[ Q\!\left(\frac{\tau - e_{-,d}}{\sigma}\right)
+   P_b(\tau) = \frac{1}{N} \sum_{d=1}^{N} \left[ Q\!\left(\frac{\tau - e_{-,d}}{\sigma}\right)
              + Q\!\left(\frac{e_{+,d} - \tau}{\sigma}\right) \right],
    \qquad \sigma = \sqrt{3^2 + 3^2} = 4.24\ \text{ps},
 
-which is the deterministic edge histogram convolved with the Gaussian random jitter of clock and data. The width is the span of :math:`\tau` around zero, the trained decision instant, where :math:`P(\tau) \le 10^{-12}`. A decision instant with :math:`P(0) > 10^{-12}` gives a width of zero. The margin of a bit is its width less ``aperture_width_ps``, and ``margin_ui`` is the smallest margin of the live bits in UI, so a code outside the eye reads zero or less. The first and last 16 decisions of the run are left out.
+which is the deterministic edge histogram convolved with the Gaussian random jitter of clock and data. The bit's walls :math:`L_b < 0 < R_b` bound the span of :math:`\tau` around zero where :math:`P_b(\tau) \le 10^{-12}`, and its width is :math:`R_b - L_b`. A bit with :math:`P_b(0) > 10^{-12}` has a width of zero. The bit's own margin is its width less ``aperture_width_ps``, zero or less when the instant lies outside its eye. The run prints every live bit's width, walls and margin, and the bit whose own margin is smallest as the narrowest bit.
+
+``margin_ui`` is the margin of the envelope of the bits' bathtubs, :math:`\max_b P_b(\tau)`, at the trained instant. Its opening is the intersection of the live bits' open regions at 1e-12, taken around :math:`\tau = 0`:
+
+.. math::
+
+   L = \max_b L_b, \qquad R = \min_b R_b, \qquad \text{opening} = R - L,
+   \qquad \text{margin} = \max(0,\ \text{opening} - a_w).
+
+Each wall of the opening is one bit's, and the run names both bits. When the trained instant lies outside the common opening, that is when any live bit has :math:`P_b(0) > 10^{-12}`, the opening and the margin are zero: a common opening elsewhere in the UI does not count, since the shared clock decides every bit at the trained instant and not there. An opening narrower than the aperture also gives zero, so ``margin_ui`` is never negative. The opening is never wider than the narrowest bit's width; for bits with alike eyes it is narrower by the spread of their skews. ``opening_ui`` is printed beside ``margin_ui``. The first and last 16 decisions of the run are left out. Each wall is found by steps of 1 ps out from :math:`\tau = 0` to the first step above 1e-12, then bisected.
+
+``pulselane_model margin --decisions FILE --edges FILE [--aperture PS] [--jitter-rms PS] [--ui PS] [--out FILE]`` takes the same definition on edges given in files. The decisions file holds the shared clock's decision instants, one a line (``time_ps``), and the edges file the latch-output edges as ``bit,time_ps``; every bit in the edges file is decided at every instant. It prints each bit's width, walls and margin, then ``opening_ps``, the walls and their bits (``opening_left_ps``, ``opening_right_ps``, ``opening_left_bit``, ``opening_right_bit``, or ``closed_bit`` when the instant lies outside the common opening), ``margin_ps``, ``margin_ui`` and the narrowest bit's ``narrowest_bit``, ``narrowest_width_ps`` and ``narrowest_margin_ps``, and ``--out`` writes the bathtub file above. A missing file, an empty one, a line that is not numbers of the expected count, or a bit that is not a whole number from 0 to 15 stops it with exit 1 and no margin.
+
+At slow on the schematic blocks' runs (``benches/model.py --corner slow --jobs 1``, run ``model_slow_envelope``, with the margin as defined here and the logic of a441cc7; not the extracted receiver) the code trained to 25 and the bits' walls and widths were:
+
+===  =================  =============  ==============  =========  ==============
+Bit  Skew fraction, ps  Left wall, ps  Right wall, ps  Width, ps  Own margin, UI
+===  =================  =============  ==============  =========  ==============
+0    +7.37              -176.33        +215.46         391.79     0.7476
+1    -1.67              -184.99        +194.85         379.84     0.7237
+2    +7.89              -176.28        +215.86         392.13     0.7483
+3    +0.69              -184.07        +208.61         392.68     0.7494
+4    +8.82              -174.64        +205.28         379.92     0.7238
+5    +3.16              -180.88        +211.33         392.22     0.7484
+6    +0.90              -181.21        +197.22         378.43     0.7209
+7    -9.99              -192.67        +186.87         379.54     0.7231
+8    +9.46              -173.91        +217.07         390.98     0.7460
+9    +11.53             -169.99        +208.21         378.20     0.7204
+10   -12.56             -195.54        +184.13         379.67     0.7233
+11   -11.31             -195.87        +196.93         392.80     0.7496
+12   -13.56             -198.01        +194.18         392.20     0.7484
+13   +6.41              -177.02        +215.29         392.31     0.7486
+14   +14.93             -168.69        +224.21         392.90     0.7498
+15   +2.60              -180.82        +199.09         379.91     0.7238
+===  =================  =============  ==============  =========  ==============
+
+The envelope's walls are the left wall of bit 14, the latest bit, at -168.69 ps and the right wall of bit 10, an early bit with one of the narrower eyes, at +184.13 ps, so the opening is 352.83 ps (``opening_ui`` 0.7057) and ``margin_ui`` is 0.6697 with the 18.0 ps aperture, against 0.7204 UI for the narrowest bit (bit 9) on its own. The block runs took 338 CPU s.
 
 Lane pattern and eye
 --------------------
 
-The lane pattern is the transistor lane's stimulus on one victim line: ``lane_victim_bits`` with ``lane_left_bits`` and ``lane_right_bits`` on its two neighbours, whose first bit edge is ``lane_aggressor_delay_ps`` after the victim's. It uses the same line and receiver model, with random jitter and skew off and the duty-cycle error on odd bits. The time origin is the driver input edge of the victim's first bit. The eye is measured as on the transistor lane: the latch-output crossings from 16 UI to the end of the victim's bits are folded modulo one UI and ``eye_ui`` is the widest span free of crossings.
+The lane pattern is the transistor lane's stimulus on one victim line: ``lane_victim_bits`` with ``lane_left_bits`` and ``lane_right_bits`` on its two neighbours, whose first bit edge is ``lane_aggressor_delay_ps`` after the victim's. It uses the same line and receiver model, with random jitter and skew off and the duty-cycle error on odd bits. The time origin is the driver input edge of the victim's first bit. The eye is measured by the transistor lane's method: the latch-output crossings from 16 UI to the end of the victim's bits are folded modulo one UI and ``eye_ui`` is the widest span free of crossings. The lane bench compares the model with the transistors over a shorter span of the same pattern (Agreement with the transistor lane).
 
 Agreement with the transistor lane
 ----------------------------------
@@ -129,13 +168,15 @@ The lane bench runs the model bench's block runs and training at its corner firs
 =================  ==========================================================================================
 Figure             Definition
 =================  ==========================================================================================
-``eye_error_pct``  :math:`|E_{model} - E_{lane}| / E_{lane} \times 100`, with :math:`E` the ``eye_ui`` of each
+``eye_error_pct``  :math:`|E_{model} - E_{lane}| / E_{lane} \times 100`, with :math:`E` each eye over the compared edges
 ``edge_error_ps``  mean absolute difference of the latch-output edge times, model less transistors, edge by edge
 =================  ==========================================================================================
 
 Edge times share one origin, the 50 % crossing of the victim's first edge at the driver input. The victim's first six bits are zero, so this is the rising edge of bit 6. On transistors it is the crossing of the mux output (``data_line``) within half a UI of where the prerun places it. The model counts time from the nominal start of bit 0, so it places that edge at 6 UI plus the even rising offset (0), or at that bit's start plus the odd rising offset if the first edge falls on an odd bit.
 
-The edges are compared over the span of the transistor eye, from two words before the first word read to half a word before the last. Every transistor edge in the span must have a model edge of its own direction within half a UI, and every model edge at least half a UI inside the span must be matched. A missing or extra edge fails the lane with the edge named. The mean signed error (positive where the model is late) and the largest error are printed beside ``edge_error_ps``. The model's ``eye_ui`` is taken from 16 UI to the end of the pattern, and the lane also prints the model's eye over the compared span.
+The edges are compared over the span of the transistor eye, from two words before the first word read to half a word before the last. Every transistor edge in the span must have a model edge of its own direction within half a UI, and every model edge at least half a UI inside the span must be matched. A missing or extra edge fails the lane with the edge named. The mean signed error (positive where the model is late) and the largest error are printed beside ``edge_error_ps``.
+
+Both eyes of ``eye_error_pct`` are taken over the same span of the pattern and the same edges: the victim bit's latch-output edges, rising and falling, of the bit transitions whose transistor edge lies in the span above, the transistor eye over those transistor edges and the model eye over the model edges matched to them one to one. The transistor eye over the matched edges must equal the lane's ``eye_ui``, or the lane fails, and a failed match leaves no ``eye_error_pct``, which fails the row. The model's own ``eye_ui``, from 16 UI to the end of the pattern, holds the start-up and the end of the pattern that the compared span leaves out, and is printed beside them without entering a figure of agreement.
 
 The lane bench was run through sign-off's single-bench simulation at slow and typical (schematic blocks, kit corner models, run folders ``build/signoff/lane.sim.lane/spec/lane/CORNER``). The fast corner was not run.
 
@@ -154,7 +195,7 @@ Largest edge error              -35.7 ps    -24.7 ps
 Transistor errors and bits      0 of 144    0 of 144
 ==============================  ==========  ==========
 
-Every model edge comes before its transistor edge, so the eye widths agree while the edges do not. The table was made while the model carried a single odd-bit shift measured at the TX pad. Two parts were separated on the lane's own waveforms. At the driver input the mux's falling edges on even bits are 11.6 ps (typical) and 14.5 ps (slow) later than its rising edges, and the odd bits' shift differs from the one at the pad. The rest, 7 to 9 ps at typical and 10 to 15 ps at slow, lies between the driver input and the latch output.
+These runs took ``margin_ui`` as the narrowest bit's own margin and the model eye from 16 UI to the end of the pattern against the transistor eye over the compared span, before both were defined as above, and were not repeated. Every model edge comes before its transistor edge, so the eye widths agree while the edges do not. The table was made while the model carried a single odd-bit shift measured at the TX pad. Two parts were separated on the lane's own waveforms. At the driver input the mux's falling edges on even bits are 11.6 ps (typical) and 14.5 ps (slow) later than its rising edges, and the odd bits' shift differs from the one at the pad. The rest, 7 to 9 ps at typical and 10 to 15 ps at slow, lies between the driver input and the latch output.
 
 The model now places each edge class at its offset at the driver input (``tx_edge_offset_ps`` is 0, 14.8, 2.0 and 3.2 ps at slow and 0, 11.3, 1.4 and 3.1 ps at typical, ``clock_duty_error_ps`` 3.1 and 3.0 ps). Its latch-output edges were compared with the lane waveforms of the earlier runs, which predate the TX clock buffer, and not with new lane runs. At typical the other fields are those of the earlier run.
 
@@ -253,23 +294,25 @@ In the product flow every field comes from one corner's block runs: the response
 Results on the hand-written line
 --------------------------------
 
-These figures come from the model on ``tests/cases/model_clean.par``, a hand-written line and not a block measurement, with the default seeds. They show the model and the logic working together and say nothing about a corner. The run is ``pulselane_model train --parameters tests/cases/model_clean.par --sweep-aggressor 10`` (run folder ``build/runs/model_sweep``).
+These figures come from the model on ``tests/cases/model_clean.par``, a hand-written line and not a block measurement, with the default seeds. They show the model and the logic working together and say nothing about a corner. The run is ``pulselane_model train --parameters tests/cases/model_clean.par --sweep-aggressor 10`` (run ``model_sweep``, folder ``build/runs/model_sweep``, on the logic of a441cc7).
 
-==============================  ==========
-Figure                          Value
-==============================  ==========
-``margin_ui`` (worst bit 13)    0.780
-``training_clocks``             17,582
-``eye_ui``                      0.944
-``delay_code``                  37
-``dead_bits``                   0
-``model_bits``                  4,952,448
-``cpu_seconds_per_bit``         2.2e-6
-==============================  ==========
+=======================================  ==========
+Figure                                   Value
+=======================================  ==========
+``margin_ui``                            0.722
+``opening_ui``                           0.756
+Narrowest bit on its own (bit 9), UI     0.771
+``training_clocks``                      17,716
+``eye_ui``                               0.950
+``delay_code``                           37
+``dead_bits``                            0
+``model_bits``                           4,992,768
+``cpu_seconds_per_bit``                  2.7e-6
+=======================================  ==========
 
-The model's own count of the training was 17,604 logic clocks, against the register's 17,582. The CPU time per bit is about 800,000 times shorter than the transistor lane's 1.7 s and depends on the machine's load.
+The opening's walls are bit 9's left wall at -184.06 ps and bit 12's right wall at +193.69 ps, the aperture of the file is 16.8 ps, and the bits' own widths are 402.4 to 413.6 ps. The model's own count of the training was 17,736 logic clocks, against the register's 17,716. The CPU time per bit is about 600,000 times shorter than the transistor lane's 1.7 s and depends on the machine's load.
 
-The aggressor sweep moved the neighbours in 50 ps steps over one UI. The worst alignment, for the lane pattern and for the sixteen-bit traffic alike, put the neighbours 350 ps after the victim, with a lane-pattern eye of 0.933 UI and a traffic margin of 0.760 UI, against 0.944 UI and 0.780 UI with the neighbours in step.
+The aggressor sweep moved the neighbours in 50 ps steps over one UI. The worst alignment, for the lane pattern and for the sixteen-bit traffic alike, put the neighbours 350 ps after the victim, with a lane-pattern eye of 0.941 UI and a traffic margin of 0.705 UI, against 0.950 UI and 0.722 UI with the neighbours in step.
 
 Limits of the model
 -------------------

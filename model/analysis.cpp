@@ -126,3 +126,34 @@ size_t worst_margin(const std::vector<BitMargin> &margins)
             worst = index;
     return worst;
 }
+
+Envelope envelope(const std::vector<BitMargin> &bits, double aperture_ps)
+{
+    if (bits.empty())
+        throw std::invalid_argument("no bits for the envelope of their bathtubs");
+    if (!(aperture_ps >= 0))
+        throw std::invalid_argument("the aperture must not be negative");
+    Envelope common;
+    for (const BitMargin &bit : bits) {
+        if (!std::isfinite(bit.left_ps) || !std::isfinite(bit.right_ps) || !std::isfinite(bit.width_ps))
+            throw std::invalid_argument("bit " + std::to_string(bit.bit) + " has a wall that is not finite");
+        if (!(bit.width_ps > 0)) {
+            common.closed_bit = bit.bit;
+            return common;
+        }
+        if (!(bit.left_ps < 0 && bit.right_ps > 0))
+            throw std::invalid_argument("bit " + std::to_string(bit.bit) + "'s walls do not hold its decision instant");
+        if (common.left_bit < 0 || bit.left_ps > common.left_ps) {
+            common.left_ps = bit.left_ps;
+            common.left_bit = bit.bit;
+        }
+        if (common.right_bit < 0 || bit.right_ps < common.right_ps) {
+            common.right_ps = bit.right_ps;
+            common.right_bit = bit.bit;
+        }
+    }
+    common.open = true;
+    common.width_ps = common.right_ps - common.left_ps;
+    common.margin_ps = std::max(0.0, common.width_ps - aperture_ps);
+    return common;
+}

@@ -48,4 +48,21 @@ struct BitMargin {
 // index into margins of the smallest margin, first on a tie
 size_t worst_margin(const std::vector<BitMargin> &margins);
 
+// The bits share one sampling clock, so every bit is decided at the same trained instant
+// and each bit's walls are offsets from it. The common opening is the intersection of the
+// bits' open regions at the target rate around that instant: from the latest left wall to
+// the earliest right wall. A bit that is closed at the instant (width 0) leaves no common
+// opening, and the opening and margin are then zero. The margin is the opening less the
+// aperture, and never below zero.
+struct Envelope {
+    bool open = false;
+    double left_ps = 0, right_ps = 0;   // walls of the common opening around the instant
+    int left_bit = -1, right_bit = -1;  // the bits whose walls they are; on a tie the first
+    int closed_bit = -1;                // first bit closed at the instant, when not open
+    double width_ps = 0;
+    double margin_ps = 0;
+};
+
+Envelope envelope(const std::vector<BitMargin> &bits, double aperture_ps);
+
 double gaussian_tail(double x);

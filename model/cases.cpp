@@ -56,9 +56,11 @@ Training trained(Link &link, const Setup &setup, uint32_t dead_expected, const p
     TrafficResult traffic = run_traffic(link, live, setup.sigma, setup.parameters.aperture_width_ps);
     require(traffic.check.passed, "traffic: " + traffic.check.problem);
     const BitMargin &worst = traffic.margins.bits[traffic.margins.worst];
-    std::printf("  code %d, slip of bit 0 %d, %llu training clocks, %llu traffic bits without error, worst margin %.3f UI (bit %d)\n",
+    std::printf("  code %d, slip of bit 0 %d, %llu training clocks, %llu traffic bits without error, margin %.3f UI "
+                "(envelope of the bits), narrowest bit %d on its own %.3f UI\n",
                 training.code, training.slips[0], (unsigned long long)training.register_clocks,
-                (unsigned long long)traffic.check.bits_compared, worst.margin_ps / setup.parameters.ui_ps, worst.bit);
+                (unsigned long long)traffic.check.bits_compared, traffic.margins.common.margin_ps / setup.parameters.ui_ps,
+                worst.bit, worst.margin_ps / setup.parameters.ui_ps);
     if (traffic_out)
         *traffic_out = traffic;
     return training;

@@ -33,9 +33,31 @@ double random_sigma(double rms)
     return std::sqrt(2.0) * rms;
 }
 
+Margins margins_at_shared_instants(const std::vector<double> &decisions,
+                                   const std::vector<std::pair<int, std::vector<double>>> &bit_edges,
+                                   double sigma, double aperture)
+{
+    if (bit_edges.empty())
+        throw std::runtime_error("no bits for a margin");
+    Margins margins;
+    for (const auto &[bit, unsorted] : bit_edges) {
+        std::vector<double> edges = unsorted;
+        std::sort(edges.begin(), edges.end());
+        margins.bathtubs.emplace_back(decision_spans(decisions, edges), sigma);
+        double left, right;
+        double width = margins.bathtubs.back().width(error_target, &left, &right);
+        margins.bits.push_back({bit, width, width - aperture, left, right});
+    }
+    margins.worst = worst_margin(margins.bits);
+    margins.common = envelope(margins.bits, aperture);
+    return margins;
+}
+
 Margins bathtub_margins(const Link &link, uint32_t live_mask, double sigma, double aperture)
 {
-    Margins margins;
+    // every bit is decided on the same sampler edges; a record that says otherwise is a fault
+    std::vector<double> shared;
+    std::vector<std::pair<int, std::vector<double>>> bit_edges;
     for (int lane = 0; lane < lanes; ++lane) {
         if (!(live_mask >> lane & 1))
             continue;
@@ -43,35 +65,62 @@ Margins bathtub_margins(const Link &link, uint32_t live_mask, double sigma, doub
         if (decisions.size() < 4 * edge_guard)
             throw std::runtime_error("bit " + std::to_string(lane) + " has too few recorded decisions");
         std::vector<double> inner(decisions.begin() + edge_guard, decisions.end() - edge_guard);
-        std::vector<double> edges = link.recorded_edges[lane];
-        std::sort(edges.begin(), edges.end());
-        margins.bathtubs.emplace_back(decision_spans(inner, edges), sigma);
-        double left, right;
-        double width = margins.bathtubs.back().width(error_target, &left, &right);
-        margins.bits.push_back({lane, width, width - aperture, left, right});
+        if (bit_edges.empty())
+            shared = inner;
+        else if (inner != shared)
+            throw std::runtime_error("bit " + std::to_string(lane) + " was decided at other instants than bit " +
+                                     std::to_string(bit_edges.front().first) + ", not on the shared clock");
+        bit_edges.emplace_back(lane, link.recorded_edges[lane]);
     }
-    margins.worst = worst_margin(margins.bits);
-    return margins;
+    return margins_at_shared_instants(shared, bit_edges, sigma, aperture);
 }
 
 void write_bathtub(const std::string &path, const Margins &margins, double ui)
 {
     std::ofstream out(path);
-    out << "offset_ps,error_rate,bit\n";
+    out << "offset_ps,envelope_error_rate,envelope_bit";
+    for (const BitMargin &bit : margins.bits)
+        out << ",error_rate_bit" << bit.bit;
+    out << "\n";
+    std::vector<double> rates(margins.bathtubs.size());
     for (double offset = -ui / 2; offset <= ui / 2 + 1e-9; offset += 1.0) {
         double worst = -1;
         int bit = -1;
         for (size_t index = 0; index < margins.bathtubs.size(); ++index) {
-            double rate = margins.bathtubs[index].error_rate(offset);
-            if (rate > worst) {
-                worst = rate;
+            rates[index] = margins.bathtubs[index].error_rate(offset);
+            if (rates[index] > worst) {
+                worst = rates[index];
                 bit = margins.bits[index].bit;
             }
         }
-        out << offset << "," << worst << "," << bit << "\n";
+        out << offset << "," << worst << "," << bit;
+        for (double rate : rates)
+            out << "," << rate;
+        out << "\n";
     }
     if (!out)
         throw std::runtime_error("cannot write " + path);
+}
+
+void print_margins(const Margins &margins, double ui)
+{
+    for (const auto &bit : margins.bits)
+        std::printf("  bit %2d: 1e-12 width %.2f ps, walls at %+.2f and %+.2f ps, margin %.2f ps\n", bit.bit,
+                    bit.width_ps, bit.left_ps, bit.right_ps, bit.margin_ps);
+    const BitMargin &narrowest = margins.bits[margins.worst];
+    std::printf("narrowest bit %d on its own: width %.2f ps, margin %.4f UI\n", narrowest.bit, narrowest.width_ps,
+                narrowest.margin_ps / ui);
+    const Envelope &common = margins.common;
+    if (common.open)
+        std::printf("envelope of the %zu bits' 1e-12 bathtubs at the trained instant: walls at %+.2f ps (bit %d) "
+                    "and %+.2f ps (bit %d), opening %.2f ps, margin %.2f ps\n",
+                    margins.bits.size(), common.left_ps, common.left_bit, common.right_ps, common.right_bit,
+                    common.width_ps, common.margin_ps);
+    else
+        std::printf("envelope of the %zu bits' 1e-12 bathtubs: bit %d is above 1e-12 at the trained instant, so the "
+                    "instant lies outside the common opening and the margin is zero\n",
+                    margins.bits.size(), common.closed_bit);
+    std::printf("opening_ui = %.4f\n", common.width_ps / ui);
 }
 
 TrafficResult run_traffic(Link &link, uint32_t live_mask, double sigma, double aperture)
@@ -115,9 +164,9 @@ void sweep_aggressor(const Parameters &parameters, const Assumptions &assumption
             TrafficResult traffic = run_traffic(link, live, sigma, parameters.aperture_width_ps);
             if (!traffic.check.passed)
                 note = "traffic failed (" + traffic.check.problem + ")";
-            const BitMargin &worst = traffic.margins.bits[traffic.margins.worst];
-            margin = worst.margin_ps / ui;
-            note += " code " + std::to_string(training.code) + ", worst bit " + std::to_string(worst.bit);
+            margin = traffic.margins.common.margin_ps / ui;
+            note += " code " + std::to_string(training.code) + ", narrowest bit " +
+                    std::to_string(traffic.margins.bits[traffic.margins.worst].bit);
         }
         std::printf("  neighbours %+.1f ps: lane pattern eye %.4f UI (neighbours at %.1f ps of the UI), "
                     "traffic margin %.4f UI,%s\n",

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "analysis.h"
@@ -15,14 +16,25 @@ constexpr int edge_guard = 16;
 void make_directory(const std::string &path);
 double random_sigma(double rms);
 
+// each bit's bathtub around the shared decision instant, the bit with the narrowest margin,
+// and the envelope of them all, whose margin is the link's
 struct Margins {
     std::vector<BitMargin> bits;
     std::vector<Bathtub> bathtubs;
     size_t worst = 0;
+    Envelope common;
 };
 
+// margins of bits decided at the same instants, which the shared clock gives them
+Margins margins_at_shared_instants(const std::vector<double> &decisions,
+                                   const std::vector<std::pair<int, std::vector<double>>> &bit_edges,
+                                   double sigma, double aperture);
 Margins bathtub_margins(const Link &link, uint32_t live_mask, double sigma, double aperture);
+// the envelope's rate (the highest of the bits) with the bit that sets it, and each bit's
+// own rate, for every 1 ps of decision offset over one UI
 void write_bathtub(const std::string &path, const Margins &margins, double ui);
+// the margin's report lines, each bit's and the envelope's
+void print_margins(const Margins &margins, double ui);
 
 struct TrafficResult {
     Margins margins;

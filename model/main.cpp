@@ -1,8 +1,10 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <ctime>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -64,9 +66,10 @@ int command_train(const Arguments &arguments)
     LinkOptions options = link_options(assumptions, parameters.ui_ps);
     print_assumptions(assumptions, options, parameters.ui_ps);
     double sigma = random_sigma(assumptions.jitter_rms_ps);
-    std::printf("margin: 1e-12 bathtub of the traffic's deterministic edges against each decision instant,\n"
-                "  random jitter off in the traffic and added as a Gaussian of %.2f ps rms\n"
-                "  (clock and data, %.2f ps each), less the %.2f ps aperture, worst bit\n",
+    std::printf("margin: 1e-12 bathtub of each bit's deterministic edges in the traffic against the decision\n"
+                "  instants that the shared clock gives every bit, random jitter off in the traffic and added\n"
+                "  as a Gaussian of %.2f ps rms (clock and data, %.2f ps each); the opening of the envelope\n"
+                "  of the bits' bathtubs at the trained instant, less the %.2f ps aperture\n",
                 sigma, assumptions.jitter_rms_ps, parameters.aperture_width_ps);
 
     // training
@@ -130,10 +133,8 @@ int command_train(const Arguments &arguments)
         throw std::runtime_error("traffic after training: " + traffic.check.problem);
     std::printf("traffic: %llu bits of PRBS7 out of rx_top compared on %d bits, no error\n",
                 (unsigned long long)traffic.check.bits_compared, traffic.check.lanes_compared);
-    for (const auto &bit : traffic.margins.bits)
-        std::printf("  bit %2d: 1e-12 width %.2f ps, margin %.2f ps\n", bit.bit, bit.width_ps, bit.margin_ps);
+    print_margins(traffic.margins, parameters.ui_ps);
     write_bathtub(out + "/bathtub.csv", traffic.margins, parameters.ui_ps);
-    const BitMargin &worst = traffic.margins.bits[traffic.margins.worst];
 
     // lane pattern
     LaneRun lane = run_lane_pattern(parameters, 0);
@@ -145,8 +146,7 @@ int command_train(const Arguments &arguments)
     }
 
     double cpu = double(std::clock() - started) / CLOCKS_PER_SEC;
-    std::printf("worst bit %d\n", worst.bit);
-    std::printf("margin_ui = %.4f\n", worst.margin_ps / parameters.ui_ps);
+    std::printf("margin_ui = %.4f\n", traffic.margins.common.margin_ps / parameters.ui_ps);
     std::printf("training_clocks = %llu\n", (unsigned long long)training.register_clocks);
     std::printf("eye_ui = %.4f\n", lane.eye.width / parameters.ui_ps);
     std::printf("delay_code = %d\n", training.code);
@@ -212,36 +212,47 @@ int command_eye(const Arguments &arguments)
     return 0;
 }
 
-// margins of bits given as rows of bit, decision time, and the files' edges
+// margin of bits that share one sampling clock: the clock's decision instants (one a line)
+// and the bits' latch-output edges as rows of bit and time
 int command_margin(const Arguments &arguments)
 {
-    std::vector<std::vector<double>> decisions, edges;
-    read_column_file(arguments.required("decisions"), 2, decisions);
-    read_column_file(arguments.required("edges"), 2, edges);
+    std::vector<std::vector<double>> decision_rows, edge_rows;
+    read_column_file(arguments.required("decisions"), 1, decision_rows);
+    read_column_file(arguments.required("edges"), 2, edge_rows);
     double sigma = random_sigma(arguments.number("jitter-rms", 3.0));
     double aperture = arguments.number("aperture", 0);
     double ui = arguments.number("ui", 500);
-    std::map<int, std::vector<double>> by_bit_decisions, by_bit_edges;
-    for (const auto &row : decisions)
-        by_bit_decisions[int(row[0])].push_back(row[1]);
-    for (const auto &row : edges)
-        by_bit_edges[int(row[0])].push_back(row[1]);
-    Margins margins;
-    for (auto &[bit, moments] : by_bit_decisions) {
-        auto &bit_edges = by_bit_edges[bit];
-        std::sort(bit_edges.begin(), bit_edges.end());
-        margins.bathtubs.emplace_back(decision_spans(moments, bit_edges), sigma);
-        double left, right;
-        double width = margins.bathtubs.back().width(error_target, &left, &right);
-        margins.bits.push_back({bit, width, width - aperture});
-        std::printf("bit %d: walls at %.4f and %.4f ps\n", bit, left, right);
+    if (!(aperture >= 0 && aperture < ui))
+        throw std::runtime_error("option --aperture must lie from 0 to less than one UI");
+    std::vector<double> decisions;
+    for (const auto &row : decision_rows)
+        decisions.push_back(row[0]);
+    std::sort(decisions.begin(), decisions.end());
+    std::map<int, std::vector<double>> by_bit;
+    for (const auto &row : edge_rows) {
+        if (row[0] != std::floor(row[0]) || row[0] < 0 || row[0] >= lanes)
+            throw std::runtime_error("edge bit " + std::to_string(row[0]) + " is not a bit from 0 to " +
+                                     std::to_string(lanes - 1));
+        by_bit[int(row[0])].push_back(row[1]);
     }
-    margins.worst = worst_margin(margins.bits);
-    const BitMargin &worst = margins.bits[margins.worst];
-    std::printf("width_ps = %.4f\n", worst.width_ps);
-    std::printf("margin_ps = %.4f\n", worst.margin_ps);
-    std::printf("margin_ui = %.6f\n", worst.margin_ps / ui);
-    std::printf("worst_bit = %d\n", worst.bit);
+    std::vector<std::pair<int, std::vector<double>>> bit_edges(by_bit.begin(), by_bit.end());
+    Margins margins = margins_at_shared_instants(decisions, bit_edges, sigma, aperture);
+    print_margins(margins, ui);
+    const BitMargin &narrowest = margins.bits[margins.worst];
+    std::printf("opening_ps = %.4f\n", margins.common.width_ps);
+    if (margins.common.open) {
+        std::printf("opening_left_ps = %.4f\n", margins.common.left_ps);
+        std::printf("opening_right_ps = %.4f\n", margins.common.right_ps);
+        std::printf("opening_left_bit = %d\n", margins.common.left_bit);
+        std::printf("opening_right_bit = %d\n", margins.common.right_bit);
+    } else {
+        std::printf("closed_bit = %d\n", margins.common.closed_bit);
+    }
+    std::printf("margin_ps = %.4f\n", margins.common.margin_ps);
+    std::printf("margin_ui = %.6f\n", margins.common.margin_ps / ui);
+    std::printf("narrowest_bit = %d\n", narrowest.bit);
+    std::printf("narrowest_width_ps = %.4f\n", narrowest.width_ps);
+    std::printf("narrowest_margin_ps = %.4f\n", narrowest.margin_ps);
     if (arguments.has("out"))
         write_bathtub(arguments.text("out", ""), margins, ui);
     return 0;

@@ -166,3 +166,21 @@ def test_model_link_delay_refuses_edges_that_do_not_follow_the_bits():
         agreement.model_link_delay([], [0, 0, 0], UI_S)
     with pytest.raises(ValueError):
         agreement.model_link_delay(edges, LINK_BITS[:-1] + [2], UI_S)
+
+
+# both eyes over the same matched edges
+
+def test_span_eyes_of_known_pairs():
+    # model edges 15 ps either side of the bit grid, transistor edges 20 ps, 12 ps later
+    pairs = [(index * UI + (15 if index % 2 else -15) * PS, index * UI + 12 * PS + (20 if index % 2 else -20) * PS)
+             for index in range(10)]
+    model, transistor = agreement.span_eyes(pairs, UI)
+    assert model == pytest.approx(0.94)
+    assert transistor == pytest.approx(0.92)
+    swapped = agreement.span_eyes([(second, first) for first, second in pairs], UI)
+    assert swapped == (pytest.approx(0.92), pytest.approx(0.94))
+
+
+def test_span_eyes_need_two_pairs():
+    with pytest.raises(ValueError):
+        agreement.span_eyes([(1e-9, 1.01e-9)], UI)

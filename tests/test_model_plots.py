@@ -41,22 +41,45 @@ def test_open_to_the_end_fails():
         modelplots.opening(offsets, rates)
 
 
+BATHTUB = ("offset_ps,envelope_error_rate,envelope_bit,error_rate_bit3,error_rate_bit7\n"
+           "1,1e-20,3,1e-20,1e-30\n-1,2e-20,7,1e-25,2e-20\n0,1e-21,3,1e-21,1e-22\n")
+
+
 def test_readers(tmp_path):
-    (tmp_path / "bathtub.csv").write_text("offset_ps,error_rate,bit\n1,1e-20,3\n-1,2e-20,3\n0,1e-21,3\n")
+    (tmp_path / "bathtub.csv").write_text(BATHTUB)
     offsets, rates = modelplots.read_bathtub(tmp_path / "bathtub.csv")
     assert offsets == [-1, 0, 1] and rates == [2e-20, 1e-21, 1e-20]
+    assert modelplots.read_bit_bathtubs(tmp_path / "bathtub.csv") == {3: [1e-25, 1e-21, 1e-20],
+                                                                        7: [2e-20, 1e-22, 1e-30]}
     (tmp_path / "training_trace.csv").write_text("gearbox_clock,word_clock,code,errors\n3,1,0,0\n4,2,1,5\n")
     assert modelplots.read_trace(tmp_path / "training_trace.csv") == ([1, 2], [0, 1], [0, 5])
 
 
-@pytest.mark.parametrize("text", ["", "offset_ps,rate\n1,2\n", "offset_ps,error_rate\n1,x\n",
-                                  "offset_ps,error_rate\n1,nan\n"])
+@pytest.mark.parametrize("text", ["", "offset_ps,rate\n1,2\n", "offset_ps,envelope_error_rate\n1,x\n",
+                                  "offset_ps,envelope_error_rate\n1,nan\n",
+                                  "offset_ps,error_rate,bit\n1,1e-20,3\n"])
 def test_garbled_bathtub_fails(tmp_path, text):
     (tmp_path / "bathtub.csv").write_text(text)
     with pytest.raises(modelplots.PlotError):
         modelplots.read_bathtub(tmp_path / "bathtub.csv")
 
 
+@pytest.mark.parametrize("text", [
+    "offset_ps,envelope_error_rate,envelope_bit\n0,1e-21,3\n",
+    "offset_ps,envelope_error_rate,envelope_bit,error_rate_bitx\n0,1e-21,3,1e-21\n",
+    "offset_ps,envelope_error_rate,envelope_bit,error_rate_bit3\n0,1e-21,3,x\n",
+    # an envelope below its highest bit, in either order of the bits
+    "offset_ps,envelope_error_rate,envelope_bit,error_rate_bit3,error_rate_bit7\n0,1e-21,3,1e-21,1e-20\n",
+    "offset_ps,envelope_error_rate,envelope_bit,error_rate_bit3,error_rate_bit7\n0,1e-21,7,1e-20,1e-21\n",
+])
+def test_garbled_bit_bathtubs_fail(tmp_path, text):
+    (tmp_path / "bathtub.csv").write_text(text)
+    with pytest.raises(modelplots.PlotError):
+        modelplots.read_bit_bathtubs(tmp_path / "bathtub.csv")
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(modelplots.PlotError):
         modelplots.read_trace(tmp_path / "training_trace.csv")
+    with pytest.raises(modelplots.PlotError):
+        modelplots.read_bit_bathtubs(tmp_path / "bathtub.csv")

@@ -7,7 +7,7 @@ import pytest
 from model_binary import CLEAN, clean_fields, figures, run, write_fields
 from test_model_line import triangle_line
 
-FIGURES = ["margin_ui", "training_clocks", "eye_ui", "delay_code", "dead_bits", "model_bits",
+FIGURES = ["margin_ui", "opening_ui", "training_clocks", "eye_ui", "delay_code", "dead_bits", "model_bits",
            "cpu_seconds_per_bit"] + [f"slip_bit{bit}" for bit in range(16)]
 
 
@@ -55,10 +55,15 @@ def test_assumptions_are_diagnostics(trained):
 def test_plot_files(trained):
     _, found, out = trained
     bathtub = [line.split(",") for line in (out / "bathtub.csv").read_text().splitlines()]
-    assert bathtub[0] == ["offset_ps", "error_rate", "bit"]
-    rates = {float(offset): float(rate) for offset, rate, _ in bathtub[1:]}
+    assert bathtub[0] == ["offset_ps", "envelope_error_rate", "envelope_bit"] + \
+        [f"error_rate_bit{bit}" for bit in range(16)]
+    rates = {float(row[0]): float(row[1]) for row in bathtub[1:]}
     assert rates[0.0] < 1e-12
     assert max(rates.values()) > 0.1
+    for row in bathtub[1:]:
+        bits = [float(value) for value in row[3:]]
+        assert float(row[1]) == max(bits)
+        assert bits[int(row[2])] == max(bits)
 
     trace = [line.split(",") for line in (out / "training_trace.csv").read_text().splitlines()]
     assert trace[0] == ["gearbox_clock", "word_clock", "code", "errors"]
@@ -128,6 +133,34 @@ def gaussian_inverse(rate):
     return (low + high) / 2
 
 
+def skew_spread_ps(text):
+    """Latest less earliest fraction of a UI in the static skews that the run prints."""
+    fractions = [float(value) for value in re.findall(r"^\s+bit\s+\d+:\s+\d+ UI\s+([-+]\d+\.\d+) ps$", text,
+                                                      re.MULTILINE)]
+    assert len(fractions) == 16
+    return max(fractions) - min(fractions)
+
+
+def bit_walls(text):
+    """{bit: (left, right)} of the 1e-12 walls that the run prints for each bit, ps."""
+    walls = {int(bit): (float(left), float(right)) for bit, left, right in re.findall(
+        r"^  bit\s+(\d+): 1e-12 width [\d.]+ ps, walls at ([-+][\d.]+) and ([-+][\d.]+) ps, margin", text,
+        re.MULTILINE)}
+    assert sorted(walls) == list(range(16))
+    return walls
+
+
+def envelope_margin_ui(text, aperture=16.8):
+    """The bits' common opening at the shared instant from their printed walls, less the aperture."""
+    walls = bit_walls(text).values()
+    return (min(right for _, right in walls) - max(left for left, _ in walls) - aperture) / 500
+
+
+def narrowest_margin_ui(text):
+    found = re.search(r"^narrowest bit \d+ on its own: width [\d.]+ ps, margin ([-\d.]+) UI$", text, re.MULTILINE)
+    return float(found.group(1))
+
+
 def triangle_margin_ui(spacing):
     # the triangle line has no ISI, crosstalk or bias: rising latch edges 260 ps and falling
     # 280 ps after the bit edge, and the odd sampler decides spacing ps away from its place one
@@ -135,16 +168,49 @@ def triangle_margin_ui(spacing):
     # edges (one polarity) seen by half the decisions (one sampler), so the 1e-12 rate is 8e-12
     # at the edge
     sigma = math.sqrt(2) * 3
+    # edges; this is each bit's own margin
     width = (500 - 20) - abs(spacing) - 2 * sigma * gaussian_inverse(8e-12)
     return (width - 16.8) / 500
+
+
+def check_triangle_margin(text, spacing):
+    """Each bit alone has the triangle line's margin, and margin_ui is the envelope of the bits.
+
+    The skews' fractions of a UI move each bit's bathtub against the shared instant, so the
+    envelope is narrower than any bit by their spread, within the 2.5 ps by which the pulse's
+    peak on the 5 ps response grid moves the receiver delay on either wall.
+    """
+    found = figures(text)
+    assert narrowest_margin_ui(text) == pytest.approx(triangle_margin_ui(spacing), abs=0.002)
+    assert found["margin_ui"] == pytest.approx(envelope_margin_ui(text), abs=1e-4)
+    narrowing = (narrowest_margin_ui(text) - found["margin_ui"]) * 500
+    assert narrowing == pytest.approx(skew_spread_ps(text), abs=5.0)
+    assert skew_spread_ps(text) > 10
 
 
 @pytest.mark.parametrize("duty", [0, 100])
 def test_margin_of_a_line_without_isi(tmp_path, duty):
     # clock_b comes 20 ps (receiver) plus 3 ps (delay table) plus the duty error after its place
     parameters = triangle_line(tmp_path, clock_duty_error_ps=duty)
-    found = figures(run("train", "--parameters", parameters, "--out", tmp_path).stdout)
-    assert found["margin_ui"] == pytest.approx(triangle_margin_ui(20 + 3 + duty), abs=0.002)
+    result = run("train", "--parameters", parameters, "--out", tmp_path)
+    check_triangle_margin(result.stdout, 20 + 3 + duty)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the receiver delay takes the pulse's peak from the 5 ps "
+                   "response grid, so each bit's walls move with its skew's phase against the grid, by 1.3 ps "
+                   "of narrowing here")
+def test_envelope_narrows_by_the_skew_spread_to_a_picosecond(tmp_path):
+    parameters = triangle_line(tmp_path)
+    result = run("train", "--parameters", parameters, "--out", tmp_path)
+    narrowing = (narrowest_margin_ui(result.stdout) - figures(result.stdout)["margin_ui"]) * 500
+    assert narrowing == pytest.approx(skew_spread_ps(result.stdout), abs=1.0)
+
+
+def test_skew_seed_moves_the_envelope_alone(tmp_path):
+    # another seed draws other fractions; the envelope follows their spread, each bit stays
+    parameters = triangle_line(tmp_path)
+    result = run("train", "--parameters", parameters, "--out", tmp_path, "--skew-seed", 5)
+    check_triangle_margin(result.stdout, 20 + 3)
 
 
 @pytest.fixture(scope="module")
@@ -163,7 +229,7 @@ def test_clock_thresholds_move_the_clock_edges_alone(tmp_path, triangle, set_mv,
     result = run("train", "--parameters", parameters, "--out", tmp_path, "--clock-set-mv", set_mv,
                  "--clock-reset-mv", reset_mv)
     assert f"clock receiver thresholds set {set_mv:.2f} mV and reset {reset_mv:.2f} mV" in result.stdout
-    assert figures(result.stdout)["margin_ui"] == pytest.approx(triangle_margin_ui(spacing), abs=0.002)
+    check_triangle_margin(result.stdout, spacing)
 
 
 @pytest.mark.parametrize("skew", [100, -100])

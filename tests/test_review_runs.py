@@ -19,7 +19,8 @@ ngspice-45 done
 TRAIN_OUTPUT = """model assumptions (not measured):
   forwarded clock launched +150.0 ps against every data bit
 training status {status}
-worst bit 3
+narrowest bit 3 on its own: width 392.50 ps, margin 0.7514 UI
+opening_ui = 0.8361
 margin_ui = {margin}
 training_clocks = {clocks}
 eye_ui = 0.9650

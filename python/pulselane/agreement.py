@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import measure
+
 
 def eye_error_pct(model_eye_ui, transistor_eye_ui):
     """|model - transistor| as a percentage of the transistor eye."""
@@ -17,6 +19,16 @@ def eye_error_pct(model_eye_ui, transistor_eye_ui):
     if model < 0:
         raise ValueError(f"model eye {model} is negative")
     return abs(model - transistor) / transistor * 100
+
+
+def span_eyes(pairs, ui):
+    """(model eye, transistor eye) in UI over the same edges: each from its own member of the
+    matched (model, transistor) pairs, so both come from the same bit transitions of the same
+    part of the pattern."""
+    if len(pairs) < 2:
+        raise ValueError(f"{len(pairs)} matched edges are too few for an eye")
+    model, transistor = zip(*pairs)
+    return measure.eye_width(model, ui)[0] / ui, measure.eye_width(transistor, ui)[0] / ui
 
 
 def first_edge_bit(bits):

@@ -39,9 +39,38 @@ def read_trace(path):
 
 
 def read_bathtub(path):
-    """(decision offsets in ps, estimated error rates) of bathtub.csv, in offset order."""
-    rows = sorted(_rows(path, ("offset_ps", "error_rate")))
+    """(decision offsets in ps, envelope error rates) of bathtub.csv, in offset order.
+
+    The envelope is the highest of the bits' estimated rates at each offset from
+    the trained instant that the shared clock gives every bit.
+    """
+    rows = sorted(_rows(path, ("offset_ps", "envelope_error_rate")))
     return [row[0] for row in rows], [row[1] for row in rows]
+
+
+def read_bit_bathtubs(path):
+    """{bit: estimated error rates} of bathtub.csv, in the offset order of read_bathtub; an envelope
+    that is not the highest of them is an error."""
+    path = Path(path)
+    if not path.exists():
+        raise PlotError(f"{path} is missing")
+    with open(path) as handle:
+        names = next(csv.reader(handle), None)
+    columns = [name for name in names or [] if name.startswith("error_rate_bit")]
+    if not columns:
+        raise PlotError(f"{path}: no column of a bit's error rate")
+    bits = []
+    for name in columns:
+        suffix = name[len("error_rate_bit"):]
+        if not suffix.isdigit():
+            raise PlotError(f"{path}: column {name} names no bit")
+        bits.append(int(suffix))
+    rows = sorted(_rows(path, ("offset_ps", "envelope_error_rate", *columns)))
+    for row in rows:
+        if row[1] != max(row[2:]):
+            raise PlotError(f"{path}: the envelope at {row[0]:g} ps is {row[1]:g}, not the highest bit's "
+                            f"{max(row[2:]):g}")
+    return {bit: [row[2 + index] for row in rows] for index, bit in enumerate(bits)}
 
 
 def opening(offsets, rates, target=1e-12):

@@ -28,9 +28,10 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 | Energy per bit, one data bit and the whole clock path, pJ | 7.51 | 6.27 | 9.28 | at most 15 at typical (stretch 9) | extracted receiver, signoff, bench `lane` |
 | TX die / RX die supply power, mW | 7.71 / 7.30 | 7.07 / 5.47 | 8.32 / 10.25 | | extracted receiver, signoff, bench `lane` |
 | Whole-UI alignment found by the compare, its window, and the model's prediction | 8 (8 to 10), model 8 or 10 | 7 (7 to 9), model 7 or 9 | 7 (7 to 9), model 7 or 9 | | extracted receiver and model, signoff, bench `lane` |
-| Trained total margin at an estimated 1e-12, worst of 16 bits, UI | 0.772 | 0.721 | 0.790 | at least 0.3 | model on the extracted receiver's block runs, signoff, bench `model` |
+| Trained total margin at an estimated 1e-12, narrowest of the 16 bits on its own, UI | 0.772 | 0.721 | 0.790 | at least 0.3 | model on the extracted receiver's block runs, signoff, bench `model`, before the margin was taken as the bits' envelope |
+| Trained total margin at an estimated 1e-12, envelope of the 16 bits' bathtubs at the trained instant less the 18.0 ps aperture; its opening; the narrowest bit on its own, UI | | 0.670; 0.706; 0.720 (bit 9) | | at least 0.3 | model on the schematic blocks' runs at slow (not the extracted receiver), `benches/model.py --corner slow --jobs 1`, run `model_slow_envelope` |
 | Training time, all sixteen bits, 125 MHz word clocks | 17,581 | 17,594 | 17,587 | at most 50,000 | model, signoff, bench `model` |
-| Model eye against the transistor eye on the same pattern, % | 0.87 | 2.01 | 0.39 | at most 20 | model and extracted receiver, signoff, bench `lane` |
+| Model eye against the transistor eye on the same pattern, % | 0.87 | 2.01 | 0.39 | at most 20 | model and extracted receiver, signoff, bench `lane`, with the model eye from 16 UI to the end of the pattern; the bench now takes both eyes over the same compared edges, not yet run |
 | Model latch-output edges against the transistors', mean absolute error, ps | 6.09 | 7.82 | 5.03 | at most 15 (project row `edge_timing`) | model and extracted receiver, signoff, bench `lane` |
 | Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset | 0, 170, 1, 0 | | | 0, at least 3, 1, 0 | logic and model, `python3 benches/logic.py` by hand on the RTL and benches of 1344c21 |
 | Logic through the kit's stock OpenROAD flow, worst setup / hold slack at the slow Liberty corner with a 5 % derate, ns | tx_top +0.264 / +0.094, rx_top +0.114 / +0.238 | | | at least 0 | flow, `flow/run.sh` on the sources of 1344c21, run `flow_try4` |
@@ -59,7 +60,7 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 | Bias excursion under PRBS7, mV | 16.0 | 17.7 | 14.4 | at most 20 (budget) | schematic, `make termination`, run `termination` |
 | Sampler aperture, worst case, ps | | 16.8 | | at most 40 (budget) | `make aperture`, run `aperture_slow` |
 
-The model's margin is the width of the 1e-12 bathtub of the worst of the sixteen bits at the trained code, from the deterministic jitter of about 24,000 decisions per bit with random jitter off, convolved with a Gaussian of 4.24 ps rms (3 ps rms on the clock and 3 ps rms on the data, as the specification assumes), less the sampler's measured aperture. It is an estimate: no error rate of 1e-12 was simulated. The lane compares 128 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient. CPU seconds depend on the machine's load.
+The model's margin is the opening, at the trained instant, of the envelope of the sixteen bits' 1e-12 bathtubs, less the sampler's measured aperture. One sampling clock decides every bit at that instant, so the opening is the intersection of the bits' open regions there, and it is zero when the instant lies outside it. Each bathtub comes from the deterministic jitter of about 24,000 decisions per bit with random jitter off, convolved with a Gaussian of 4.24 ps rms (3 ps rms on the clock and 3 ps rms on the data, as the specification assumes). The rows of the run `signoff` took the narrowest bit's own margin instead, which is never smaller. It is an estimate: no error rate of 1e-12 was simulated. The lane compares 128 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient. CPU seconds depend on the machine's load.
 
 CI time: `make check` times each of its stages with the CPU time of its whole process tree (`python/pulselane/stagetime.py`, records in `build/stages`), and `.ci/run` prints the table. The last complete `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other load) was of commit 23dd5ad, and its flow bench failed at once on the make flags of `make check` (`doc/design_notes.rst`, Layout flow, mended in b285d4e), so its times hold everything but the flow:
 

@@ -62,17 +62,17 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 
 The model's margin is the opening, at the trained instant, of the envelope of the sixteen bits' 1e-12 bathtubs, less the sampler's measured aperture. One sampling clock decides every bit at that instant, so the opening is the intersection of the bits' open regions there, and it is zero when the instant lies outside it. Each bathtub comes from the deterministic jitter of about 24,000 decisions per bit with random jitter off, convolved with a Gaussian of 4.24 ps rms (3 ps rms on the clock and 3 ps rms on the data, as the specification assumes). The rows of the run `signoff` took the narrowest bit's own margin instead, which is never smaller. It is an estimate: no error rate of 1e-12 was simulated. The lane compares 128 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient. CPU seconds depend on the machine's load.
 
-CI time: `make check` times each of its stages with the CPU time of its whole process tree (`python/pulselane/stagetime.py`, records in `build/stages`), and `.ci/run` prints the table. The last complete `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other load) was of commit 23dd5ad, and its flow bench failed at once on the make flags of `make check` (`doc/design_notes.rst`, Layout flow, mended in b285d4e), so its times hold everything but the flow:
+CI time: `make check` times each of its stages with the CPU time of its whole process tree (`python/pulselane/stagetime.py`, records in `build/stages`), and `.ci/run` prints the table. The last complete `.ci/run` on a clean clone with an empty HOME on this machine (8 cores) was of commit a441cc7, with both tops through the flow; it passed (SIGNOFF PASS for `signoff/lane.toml` and `signoff/rx.toml`, 509 tests). Helpers' simulations and tests ran beside it at niceness 19 for most of its hour, so its wall times are an upper bound.
 
 | Stage | Wall s | CPU s | What runs |
 |---|---|---|---|
-| build | 66.5 | 226.7 | the environment, the model's two builds and the drawn receiver's GDS, side by side |
-| test | 1,395.0 | 261.7 | 509 tests, at a lower priority beside both sign-off runs |
-| signoff-lane | 2,109.8 | 11,311.7 | the lane's rows (1,593 s: block runs, three lane decks, model and logic benches) and its three faults (515 s) |
-| signoff-rx | 1,117.8 | 1,985.5 | the receiver's DRC, LVS, extraction and three rows of 30 samples, at a lower priority |
-| whole run | 2,177 | | against the 30-minute target |
+| build | 58.0 | 202.4 | the environment, the model's two builds and the drawn receiver's GDS, side by side |
+| test | 1,851.3 | 243.0 | 509 tests, at a lower priority beside both sign-off runs |
+| signoff-lane | 3,627.0 | 18,654.5 | the lane's rows (2,941 s: block runs, three lane decks, model, logic and flow benches; the flow 1,981 s wall for `rx_top` on four threads, 6,899 CPU s for both tops) and its three faults (684 s) |
+| signoff-rx | 1,401.5 | 1,932.8 | the receiver's DRC, LVS, extraction and three rows of 30 samples, at a lower priority |
+| whole run | 3,685 | | against the 30-minute target, which it misses by about half an hour |
 
-The flow adds 96 to 125 CPU minutes (`tx_top` 609 and `rx_top` 5,131 CPU s in the run `flow_try3` on the sources of 4a19d67 on a machine with light other work, 926 and 6,568 CPU s in `flow_try4` on the sources of 1344c21 beside the logic bench, nine tenths of it in routing), so CI with the flow exceeds the 30-minute target. The levers tried are recorded with their figures: the flow's settings on `tx_top` (pin access, padding, allocator, threads; `doc/logic.rst`, Layout flow) and the lane deck's simulator options (5 % fewer Newton iterations with every lane figure unchanged; `doc/bench_results.rst`). The tests take 262 CPU s and are not a lever.
+The flow adds 96 to 125 CPU minutes (`tx_top` 609 and `rx_top` 5,131 CPU s in the run `flow_try3` on the sources of 4a19d67 on a machine with light other work, 926 and 6,568 CPU s in `flow_try4` on the sources of 1344c21 beside the logic bench, nine tenths of it in routing), so CI with the flow exceeds the 30-minute target, as the table shows: sign-off starts the flow bench about a quarter of an hour in, after the lane's block runs have taken the cores, and the lane's rows end with it. The levers tried are recorded with their figures: the flow's settings on `tx_top` (pin access, padding, allocator, threads; `doc/logic.rst`, Layout flow) and the lane deck's simulator options (5 % fewer Newton iterations with every lane figure unchanged; `doc/bench_results.rst`). The tests take 262 CPU s and are not a lever.
 
 Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. `signoff/pending`, which CI prints, holds no row of either configuration: every flow row is met by both tops in the run `flow_try4` (`doc/logic.rst`, Layout flow), setup and hold at slow and at fast, no violation after detailed routing, and the 5 % derate. It holds two parts of the specification that are not yet built, under keys of the project's own: the datasheet, which `doc/datasheet.rst` begins with the drawn receiver's physical data, and the spare bit with lane repair. The drawn receiver's own configuration, `signoff/rx.toml`, passes: no DRC error in the kit's KLayout deck, an LVS match of its 15 devices, and its three rows on the extracted netlist (the sensitivity at slow and at slow and -40 C, and the immunity at fast, 1.14 V and 105 C).
 

@@ -18,7 +18,7 @@ STAGES := build/stages
 STAGE = $(BASE_PYTHON) -m pulselane.stagetime --out $(STAGES) --name
 
 .PHONY: check test signoff signoff-lane signoff-rx layout layout-plot lane channel termination aperture capture tx-timing model-parameters lane-reset-shift plots venv clean model \
-  review-clock-receiver review-skew crossed flow
+  review-clock-receiver review-skew crossed flow drift
 
 # the environment and the model's two builds go side by side, then the tests run beside
 # sign-off, whose lane benches leave cores idle in their last minutes
@@ -111,6 +111,15 @@ review-clock-receiver: $(STAMP) model $(RUNS)/model_slow/parameters.txt
 review-skew: $(STAMP) model $(RUNS)/model_fast/parameters.txt
 	$(PYTHON) benches/review_runs.py skew --steps 10 --parameters $(RUNS)/model_fast/parameters.txt \
 	  --out $(RUNS)/review_skew
+
+# the model bench's block runs at -40 C and 105 C at slow and at fast, then the model trained at each
+# end and run at the other end's clock-path drift; DRIFT_OPTIONS=--reuse-blocks tables the block runs
+# already in the run folders again
+DRIFT_CORNERS ?= slow,fast
+DRIFT_OPTIONS ?=
+
+drift: $(STAMP) model layout
+	$(PYTHON) benches/drift.py --corners $(DRIFT_CORNERS) --out $(RUNS) $(DRIFT_OPTIONS)
 
 lane-reset-shift: $(RUNS)/lane_reset_0/lane.dat $(RUNS)/lane_reset_500ps/lane.dat
 	@grep -H -E "^(errors|bits|alignment_bits|delay_code) =" $(RUNS)/lane_reset_0/lane.out $(RUNS)/lane_reset_500ps/lane.out

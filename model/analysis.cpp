@@ -126,3 +126,21 @@ size_t worst_margin(const std::vector<BitMargin> &margins)
             worst = index;
     return worst;
 }
+
+double margin_left(const BitMargin &bit, double aperture)
+{
+    if (!(bit.left_ps <= 0 && bit.right_ps >= 0))
+        throw std::invalid_argument("bit " + std::to_string(bit.bit) + " has its walls on one side of the decision");
+    return 2 * std::min(-bit.left_ps, bit.right_ps) - aperture;
+}
+
+size_t worst_margin_left(const std::vector<BitMargin> &margins, double aperture)
+{
+    if (margins.empty())
+        throw std::invalid_argument("no bits to pick the worst margin left from");
+    size_t worst = 0;
+    for (size_t index = 1; index < margins.size(); ++index)
+        if (margin_left(margins[index], aperture) < margin_left(margins[worst], aperture))
+            worst = index;
+    return worst;
+}

@@ -48,4 +48,10 @@ struct BitMargin {
 // index into margins of the smallest margin, first on a tie
 size_t worst_margin(const std::vector<BitMargin> &margins);
 
+// margin left at the decision: twice the distance to the nearer wall, less the aperture, so a
+// decision midway between its walls keeps its whole margin and one moved by d loses 2 d
+double margin_left(const BitMargin &bit, double aperture);
+// index into margins of the smallest margin left, first on a tie
+size_t worst_margin_left(const std::vector<BitMargin> &margins, double aperture);
+
 double gaussian_tail(double x);

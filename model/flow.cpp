@@ -74,6 +74,18 @@ void write_bathtub(const std::string &path, const Margins &margins, double ui)
         throw std::runtime_error("cannot write " + path);
 }
 
+void write_walls(const std::string &path, const Margins &margins, double aperture)
+{
+    std::ofstream out(path);
+    out.precision(9);
+    out << "bit,left_ps,right_ps,width_ps,margin_ps,margin_left_ps\n";
+    for (const BitMargin &bit : margins.bits)
+        out << bit.bit << "," << bit.left_ps << "," << bit.right_ps << "," << bit.width_ps << "," << bit.margin_ps
+            << "," << margin_left(bit, aperture) << "\n";
+    if (!out)
+        throw std::runtime_error("cannot write " + path);
+}
+
 TrafficResult run_traffic(Link &link, uint32_t live_mask, double sigma, double aperture)
 {
     link.set_jitter(false);

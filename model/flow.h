@@ -23,6 +23,8 @@ struct Margins {
 
 Margins bathtub_margins(const Link &link, uint32_t live_mask, double sigma, double aperture);
 void write_bathtub(const std::string &path, const Margins &margins, double ui);
+// each bit's walls around its decision, width, margin and margin left, in ps
+void write_walls(const std::string &path, const Margins &margins, double aperture);
 
 struct TrafficResult {
     Margins margins;

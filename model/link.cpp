@@ -336,10 +336,17 @@ void Link::clock_edge()
     Edge edge = lines[clock_line].edges.front();
     lines[clock_line].edges.pop_front();
     int code = rx->delay_code & 63;
-    if (edge.level)
-        samplers.push({edge.time + p.delay_rise_ps[code], false});
-    else
-        samplers.push({edge.time + p.delay_fall_ps[code], true});
+    double moment = edge.time + clock_drift_ps + (edge.level ? p.delay_rise_ps[code] : p.delay_fall_ps[code]);
+    if (moment < time)
+        throw std::runtime_error("a sampler clock edge moved by the drift falls before its clock edge");
+    samplers.push({moment, !edge.level});
+}
+
+void Link::set_clock_drift(double ps)
+{
+    if (!(std::fabs(ps) <= p.ui_ps / 2))
+        throw std::runtime_error("the clock path drift must lie within half a UI either way");
+    clock_drift_ps = ps;
 }
 
 int Link::decide(int lane, double instant, bool &aperture)

@@ -80,6 +80,8 @@ public:
     double now() const { return time; }
 
     void set_jitter(bool on) { options.jitter = on; }
+    // every sampler clock and clock_b edge from the next clock edge on moves this much later
+    void set_clock_drift(double ps);
 
     // bathtub record: decision instants and latch-output edges of every data lane
     void start_record();
@@ -139,6 +141,7 @@ private:
     double t0;
     double launch_frontier;
     double frontier_offset = 0;
+    double clock_drift_ps = 0;
 
     // tx
     double tx_next_edge = 0;

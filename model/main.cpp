@@ -60,6 +60,13 @@ int command_train(const Arguments &arguments)
     std::string out = arguments.text("out", "build/model/train");
     make_directory(out);
     int sweep_steps = int(arguments.number("sweep-aggressor", 0));
+    // the clock path's drift acts on the traffic alone, after training has chosen its code
+    bool drifted = arguments.has("clock-drift-ps");
+    double drift_ps = arguments.number("clock-drift-ps", 0);
+    if (drifted && !(std::fabs(drift_ps) <= parameters.ui_ps / 2))
+        throw std::runtime_error("option --clock-drift-ps must lie within half a UI either way");
+    if (drifted && sweep_steps > 0)
+        throw std::runtime_error("options --clock-drift-ps and --sweep-aggressor cannot be given together");
 
     LinkOptions options = link_options(assumptions, parameters.ui_ps);
     print_assumptions(assumptions, options, parameters.ui_ps);
@@ -109,7 +116,16 @@ int command_train(const Arguments &arguments)
     if (link.applied_code() != training.code)
         throw std::runtime_error("applied code " + std::to_string(link.applied_code()) +
                                  " differs from the trained code " + std::to_string(training.code));
+    if (drifted) {
+        link.set_clock_drift(drift_ps);
+        std::printf("clock path drift after training: every sampler clock and clock_b edge %+.2f ps, "
+                    "code %d kept\n", drift_ps, training.code);
+    }
     TrafficResult traffic = run_traffic(link, live, sigma, parameters.aperture_width_ps);
+    if (link.applied_code() != training.code)
+        throw std::runtime_error("applied code " + std::to_string(link.applied_code()) +
+                                 " moved from the trained code " + std::to_string(training.code) +
+                                 " during the traffic");
 
     // Bit errors at the trained code with random jitter off mean that the bit's eye is closed
     // at its decision instant, so the trained link has no margin at 1e-12. Any other failed
@@ -119,6 +135,8 @@ int command_train(const Arguments &arguments)
         std::printf("traffic after training: %s, so the trained link does not reach 1e-12 and its\n"
                     "  margin is zero\n", traffic.check.problem.c_str());
         std::printf("margin_ui = 0\n");
+        if (drifted)
+            std::printf("margin_left_ui = 0\n");
         std::printf("traffic_errors = %llu\n", (unsigned long long)traffic.check.bit_errors);
         std::printf("training_clocks = %llu\n", (unsigned long long)training.register_clocks);
         std::printf("eye_ui = %.4f\n", lane.eye.width / parameters.ui_ps);
@@ -134,6 +152,8 @@ int command_train(const Arguments &arguments)
         std::printf("  bit %2d: 1e-12 width %.2f ps, margin %.2f ps\n", bit.bit, bit.width_ps, bit.margin_ps);
     write_bathtub(out + "/bathtub.csv", traffic.margins, parameters.ui_ps);
     const BitMargin &worst = traffic.margins.bits[traffic.margins.worst];
+    if (drifted)
+        write_walls(out + "/walls.csv", traffic.margins, parameters.aperture_width_ps);
 
     // lane pattern
     LaneRun lane = run_lane_pattern(parameters, 0);
@@ -147,6 +167,15 @@ int command_train(const Arguments &arguments)
     double cpu = double(std::clock() - started) / CLOCKS_PER_SEC;
     std::printf("worst bit %d\n", worst.bit);
     std::printf("margin_ui = %.4f\n", worst.margin_ps / parameters.ui_ps);
+    if (drifted) {
+        const BitMargin &least =
+            traffic.margins.bits[worst_margin_left(traffic.margins.bits, parameters.aperture_width_ps)];
+        std::printf("bit %d keeps the least margin, walls at %.2f and %.2f ps from its decision\n", least.bit,
+                    least.left_ps, least.right_ps);
+        std::printf("clock_drift_ps = %.2f\n", drift_ps);
+        std::printf("margin_left_ui = %.4f\n",
+                    margin_left(least, parameters.aperture_width_ps) / parameters.ui_ps);
+    }
     std::printf("training_clocks = %llu\n", (unsigned long long)training.register_clocks);
     std::printf("eye_ui = %.4f\n", lane.eye.width / parameters.ui_ps);
     std::printf("delay_code = %d\n", training.code);
@@ -233,7 +262,7 @@ int command_margin(const Arguments &arguments)
         margins.bathtubs.emplace_back(decision_spans(moments, bit_edges), sigma);
         double left, right;
         double width = margins.bathtubs.back().width(error_target, &left, &right);
-        margins.bits.push_back({bit, width, width - aperture});
+        margins.bits.push_back({bit, width, width - aperture, left, right});
         std::printf("bit %d: walls at %.4f and %.4f ps\n", bit, left, right);
     }
     margins.worst = worst_margin(margins.bits);
@@ -242,6 +271,10 @@ int command_margin(const Arguments &arguments)
     std::printf("margin_ps = %.4f\n", worst.margin_ps);
     std::printf("margin_ui = %.6f\n", worst.margin_ps / ui);
     std::printf("worst_bit = %d\n", worst.bit);
+    const BitMargin &least = margins.bits[worst_margin_left(margins.bits, aperture)];
+    std::printf("margin_left_ps = %.4f\n", margin_left(least, aperture));
+    std::printf("margin_left_ui = %.6f\n", margin_left(least, aperture) / ui);
+    std::printf("margin_left_bit = %d\n", least.bit);
     if (arguments.has("out"))
         write_bathtub(arguments.text("out", ""), margins, ui);
     return 0;
@@ -280,6 +313,7 @@ void usage()
                  "usage: pulselane_model train --parameters FILE [--seed N] [--skew-seed N] [--phase-seed N]\n"
                  "                             [--jitter-rms PS] [--out DIR] [--sweep-aggressor STEPS]\n"
                  "                             [--clock-skew-ps PS] [--clock-set-mv MV --clock-reset-mv MV]\n"
+                 "                             [--clock-drift-ps PS]\n"
                  "       pulselane_model case NAME --parameters FILE\n"
                  "       pulselane_model check --parameters FILE\n"
                  "       pulselane_model lane --parameters FILE [--aggressor-shift PS] [--out FILE]\n"
@@ -302,7 +336,8 @@ int main(int count, char **values)
         if (command == "train")
             return command_train(Arguments(count, values, 2,
                                            {"parameters", "seed", "skew-seed", "phase-seed", "jitter-rms", "out",
-                                            "sweep-aggressor", "clock-skew-ps", "clock-set-mv", "clock-reset-mv"}));
+                                            "sweep-aggressor", "clock-skew-ps", "clock-set-mv", "clock-reset-mv",
+                                            "clock-drift-ps"}));
         if (command == "case") {
             if (count < 3)
                 throw std::runtime_error("case needs a name");

@@ -103,7 +103,7 @@ make model    # the link model, build/model/pulselane_model, and its twin with t
 make layout   # the drawn pulse receiver, build/gds/pulse_receiver.gds, from layout/pulse_receiver.py
 ```
 
-`make channel`, `make termination`, `make aperture`, `make model-parameters` and `make lane-reset-shift` run the longer benches named in the results, `make capture` prints the word path's capture timing with the load of sixteen deserializers, `make tx-timing` the TX divider's, serializer's and data mux's timing with the load of sixteen serializers (at slow unless `CORNER` is given), `make crossed` runs each block's shortest bench at six crossings of the specification's ranges that the locked corners leave out, `make review-clock-receiver` and `make review-skew` make the design review's runs on the link model, `make flow` takes `tx_top` and `rx_top` through the stock OpenROAD flow of `$FLOW_HOME` on ihp-sg13g2 into `build/flow` (see `doc/logic.rst`), and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one.
+`make channel`, `make termination`, `make aperture`, `make model-parameters` and `make lane-reset-shift` run the longer benches named in the results, `make capture` prints the word path's capture timing with the load of sixteen deserializers, `make tx-timing` the TX divider's, serializer's and data mux's timing with the load of sixteen serializers (at slow unless `CORNER` is given), `make crossed` runs each block's shortest bench at six crossings of the specification's ranges that the locked corners leave out, `make review-clock-receiver` and `make review-skew` make the design review's runs on the link model, `make drift` runs the model bench's block runs at slow and at fast at -40 C and at 105 C and the model trained at one end with the other end's clock-path drift (runs `drift_slow` and `drift_fast`), `make flow` takes `tx_top` and `rx_top` through the stock OpenROAD flow of `$FLOW_HOME` on ihp-sg13g2 into `build/flow` (see `doc/logic.rst`), and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one.
 
 The project needs the `signoff` command (with the Magic and Netgen it runs for the drawn receiver), the kit (IHP SG13G2 under `$PDK_ROOT`), ngspice with the kit's OSDI models, KLayout with the kit's PCells, GNU make, Verilator 5 with a C++17 compiler for the link model, and Python 3 with numpy, matplotlib and pytest (`requirements.txt`). The Makefile builds `build/venv` from `requirements.txt` for every target that runs Python, and `.ci/run` installs only missing system packages, then runs `make check` and prints `signoff/pending`.
 
@@ -116,7 +116,7 @@ The project needs the `signoff` command (with the Magic and Netgen it runs for t
 - `doc/registers.rst`: the register maps of both dies.
 - `doc/training.rst`: the training code's API and sequence.
 - `doc/link_model.rst`: the link model's equations, parameters, assumptions, figures and logic cases.
-- `doc/bench_results.rst`: figures of the make targets (channel, termination, sampler aperture, reset release, link model parameters, capture timing, design review runs on the link model, TX timing, crossed corners).
+- `doc/bench_results.rst`: figures of the make targets (channel, termination, sampler aperture, reset release, link model parameters, capture timing, design review runs on the link model, TX timing, crossed corners, clock path drift with temperature).
 - `doc/img/pulse_receiver_layout.png`: the drawn pulse receiver, written by `layout/plot_layout.py` (`make layout-plot`).
 - `doc/img/channel_loss.png`: loss and far-end crosstalk of the trace, written by `benches/channel.py --plot`.
 - `doc/img/lane_eye_typical.png`: the latch-output eye of the typical lane on the extracted receiver in the run `signoff`, written by `benches/plot_eye.py`.

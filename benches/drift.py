@@ -210,6 +210,7 @@ def case_lines(case):
     if case.margin_left_ui is not None:
         figures.append(("margin_left_ui", case.margin_left_ui, "{:.4f}"))
     if case.allowed_ps is not None:
+        figures.append(("allowed_drift_ps", case.allowed_ps, "{:.2f}"))
         if case.retrain_c is None:
             lines.append(f"  the whole {abs(case.run_c - case.trained_c):g} C keeps {MARGIN_MIN_UI} UI of margin left")
         else:

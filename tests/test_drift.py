@@ -344,3 +344,47 @@ def test_model_drift_option_out_of_range_fails(tmp_path, options, named):
     result = model_binary.run("train", "--parameters", model_binary.CLEAN, "--out", tmp_path, *options, check=False)
     assert result.returncode != 0
     assert named in result.stderr
+
+
+FAKE_TRAIN = """#!/usr/bin/env python3
+import sys
+from pathlib import Path
+arguments = dict(zip(sys.argv[2::2], sys.argv[3::2]))
+shift = float(arguments["--clock-drift-ps"])
+out = Path(arguments["--out"])
+out.mkdir(parents=True, exist_ok=True)
+walls = [(3, -184.0 - shift, 218.0 - shift), (9, -200.0 - shift, 190.0 - shift)]
+out.joinpath("walls.csv").write_text("bit,left_ps,right_ps\\n" + "".join(f"{b},{l},{r}\\n" for b, l, r in walls))
+least = min(2 * min(-l, r) - 17 for _, l, r in walls)
+print("delay_code = 25")
+print("margin_ui = 0.7800")
+print(f"margin_left_ui = {least / 500:.4f}")
+print(f"clock_drift_ps = {shift:.2f}")
+"""
+
+
+@pytest.mark.parametrize("cold_offset, margin_left, below", [
+    # 124 ps faster when cold: decisions 124 ps earlier, bit 3 keeps 2 * (184 - 124) - 17 = 103 ps
+    (-124.0, 103.0 / 500, True),
+    # 50 ps slower when cold: bit 9 keeps 2 * (190 - 50) - 17 = 263 ps
+    (50.0, 263.0 / 500, False),
+])
+def test_case_trained_hot_and_run_cold(tmp_path, monkeypatch, cold_offset, margin_left, below):
+    script = tmp_path / "model.py"
+    script.write_text(FAKE_TRAIN)
+    script.chmod(0o755)
+    monkeypatch.setattr(drift_bench, "MODEL", script)
+    cold = end(rise_ps=lambda code: 1000 + 17 * code + cold_offset, fall_ps=lambda code: 1010 + 17 * code + cold_offset)
+    ends = {drift_bench.HOT_C: HOT, drift_bench.COLD_C: cold}
+    parameters = {drift_bench.HOT_C: tmp_path / "hot.par", drift_bench.COLD_C: tmp_path / "cold.par"}
+    case = drift_bench.run_case(drift_bench.Case("slow", drift_bench.HOT_C, drift_bench.COLD_C, "hot_to_cold"),
+                                ends, parameters, tmp_path / "case")
+    assert case.code == CODE
+    assert case.measured.ps == pytest.approx(cold_offset)
+    assert case.margin_left_ui == pytest.approx(margin_left, abs=1e-4)
+    assert case.predicted_ui == pytest.approx(margin_left, abs=1e-4)
+    assert ("below 0.3 UI" in case.problem) == below
+    lines = drift_bench.case_lines(case)
+    assert f"hot_to_cold_drift_ps = {cold_offset:.2f}" in lines
+    assert f"hot_to_cold_margin_left_ui = {margin_left:.4f}" in lines
+    assert lines[-1] == "hot_to_cold result: " + (case.problem if below else "holds")

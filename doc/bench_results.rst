@@ -1,7 +1,7 @@
 Bench results
 =============
 
-These figures come from the make targets that are too long for CI or that no row judges. Every figure is from the schematic (transistor subcircuits in ``blocks/`` with the kit's corner models), not from an extracted layout, except those of the design review runs, which come from the link model, and those of the crossed corners at the end, whose benches hold the extracted pulse receiver. Each table names the target and the run folder under ``build/runs`` that made it. The blocks are those of the commit that holds this page, except where a section says that its run came before a change of its blocks.
+These figures come from the make targets that are too long for CI or that no row judges. Every figure is from the schematic (transistor subcircuits in ``blocks/`` with the kit's corner models), not from an extracted layout, except those of the design review runs, which come from the link model, those of the clock path drift, which come from the link model on block runs that hold the extracted pulse receiver, and those of the crossed corners, whose benches hold the extracted pulse receiver. Each table names the target and the run folder under ``build/runs`` that made it. The blocks are those of the commit that holds this page, except where a section says that its run came before a change of its blocks.
 
 Channel
 -------
@@ -185,6 +185,45 @@ Skew, ps    Code  Estimated centre     Margin, UI  Training clocks
 ==========  ====  ===================  ==========  ===============
 
 Every step passes, with at least 0.791 UI of margin. The code falls by about five codes for every 50 ps and wraps to the upper end of the range between 200 and 250 ps. From 150 to 350 ps the longest passing run touches an end of the range and the code is an estimated centre. These steps keep 0.791 to 0.803 UI, against 0.795 to 0.805 UI for the bounded runs. The lane-pattern eye is 0.965 UI at every step.
+
+Clock path drift with temperature
+---------------------------------
+
+``make drift``, runs ``drift_slow`` and ``drift_fast`` of commit 485b40f, whose block runs came from the same target at 67dfae4, which differs from it only in what the bench prints. The forwarded clock passes the receiver, the delay line and the clock buffer before it clocks the samplers, and the data passes the receiver alone, so a temperature change after training moves the decision instants against the data eye at the trained code.
+
+Block runs. At each corner the model bench's block runs (``benches/model.py --params-only``: edge responses, receiver thresholds and delays, TX duty, sampler aperture and the 64-code delay table) run through ``signoff sim benches/drift.toml blocks --corner CORNER --at temp=T`` at -40 C and at 105 C. They hold the extracted pulse receiver with its wiring capacitance and the schematic of every other block, at the locked corner's process, supplies, ground shift and passives; ``tests/test_drift.py`` holds the configuration's corners equal to the locked table. Every deck of both ends has a 1 Gohm shunt on every node (``rshunt=1e9``), which the model bench's decks do not have: without it the duty deck has no operating point at ss and -40 C (gmin and source stepping fail and every TX node reads nan, folder ``drift_control/slow_m40C_noshunt``), so the model bench cannot make a parameter file there. The same block runs at slow and 105 C without the shunt (``-D spice_options=``, folder ``drift_control/slow_105C_noshunt``) give sampling offsets within 0.1 ps of those with it at codes 25 and 33 and the same trained code 25. The shunt moves the duty deck's TX edge offsets (0, 15.9, 0.7 and 4.0 ps without it, 0, 12.1, 0.1 and -0.3 ps with it), so the trained margin at slow and 105 C reads 0.711 UI with the shunt against 0.719 UI without it, and the margin left at the trained decision 0.637 against 0.638 UI.
+
+Measurement (``python/pulselane/drift.py``). From each end's parameter file, the clock path's delay to the even sampler's decision is the receiver's delay at the full pulse (rising output), the delay line and clock buffer at the code (``delay_rise_ps``) and the aperture centre; to the odd sampler's it is the receiver's falling delay, ``delay_fall_ps`` at the code (clock_b's rise) and the aperture centre. The data path's delay is the receiver's delay at the full pulse for each data edge. The drift is the change, from the trained end to the other end, of the clock path less the data path, for each sampler against each data edge, and the largest of the four either way is applied; a positive drift moves the decisions later against the data. The receiver's delay enters both paths, so only the difference of its rising and falling delays stays in the drift.
+
+Model runs. The model trains on the trained end's parameter file twice with the default seeds, once with ``--clock-drift-ps 0`` and once with the drift (see the link model, Clock skew and clock receiver thresholds), which moves every sampler clock edge after training and keeps the trained code. ``margin_ui`` is the bathtub width less the aperture at the trained end. The margin left is, for each live bit, twice the distance from its decision to the nearer 1e-12 wall, less the aperture, worst bit (``margin_left_ui``); the bench also predicts it from the walls of the run without the drift, and the two must agree within 2 ps. The drift allowed is how far every decision may move in the drift's direction before a bit keeps less than 0.3 UI, and the temperature change after which the training must be repeated is that allowance over the drift per degree, the drift taken as even over the 145 C.
+
+====================  ===========  ====  ===================  ===================  ==================  =========  =========  ===========
+Case                  Worst pair   Code  Delay line, buffer   Clock path change    Data path change    Drift, ps  Drift, UI  Drift, ps/C
+====================  ===========  ====  ===================  ===================  ==================  =========  =========  ===========
+slow, 105 C to -40 C  even, fall   25    -124.21 ps           -122.08 ps           +0.60 ps            -122.68    -0.245     0.846
+slow, -40 C to 105 C  even, fall   33    +140.46 ps           +138.33 ps           -0.60 ps            +138.93    +0.278     0.958
+fast, 105 C to -40 C  odd, rise    22    -98.56 ps            -102.71 ps           -4.48 ps            -98.23     -0.196     0.677
+fast, -40 C to 105 C  odd, rise    31    +105.94 ps           +110.09 ps           +4.48 ps            +105.61    +0.211     0.728
+====================  ===========  ====  ===================  ===================  ==================  =========  =========  ===========
+
+The case names the corner, the temperature of training and the temperature of the traffic. The worst pair names the sampler and the data edge, and the delay line and buffer column is that sampler's table at the code. The clock path change adds the receiver's change for that sampler's clock edge (-1.87 ps rising and +0.60 ps falling from 105 to -40 C at slow, -4.48 and -6.15 ps at fast) and the aperture centre's (29 ps at 105 C and 33 ps at -40 C at slow, 17 and 19 ps at fast).
+
+====================  ==================  ============================  ===========================  ==================  =====================  =======
+Case                  Trained margin, UI  Margin left, trained, UI      Margin left with drift, UI   Drift allowed, ps   Change keeping 0.3 UI  Result
+====================  ==================  ============================  ===========================  ==================  =====================  =======
+slow, 105 C to -40 C  0.711               0.637                         0.146                        84.2                99.6 C (105 to 5 C)    fails
+slow, -40 C to 105 C  0.688               0.621                         0.083                        84.6                88.3 C (-40 to 48 C)   fails
+fast, 105 C to -40 C  0.788               0.729                         0.336                        107.2               the whole 145 C        holds
+fast, -40 C to 105 C  0.785               0.727                         0.309                        107.9               the whole 145 C        holds
+====================  ==================  ============================  ===========================  ==================  =====================  =======
+
+The trained margin is ``margin_ui`` at the trained end, the margin left at the trained decision is that run's ``margin_left_ui`` without the drift, and the drift allowed is the drift in the case's direction that leaves 0.3 UI.
+
+At slow the full range leaves less than 0.3 UI in both directions: 0.146 UI after training at 105 C and running at -40 C, and 0.083 UI after training at -40 C and running at 105 C. To keep 0.3 UI the training must be repeated within a temperature change of 88 C (99.6 C from 105 C down, 88.3 C from -40 C up). At fast the full range keeps 0.336 and 0.309 UI. No run had a bit error in its traffic, so every decision stayed inside its eye. The margin left at the trained decision is below ``margin_ui`` because one code serves sixteen bits whose skews differ by up to 15 ps either way and the code moves in steps of 8 to 22 ps, so no bit's decision sits exactly midway between its walls.
+
+Not run: the typical corner; temperatures between -40 C and 105 C, so the drift's linearity in temperature is assumed; the other end's own eye, since the traffic keeps the trained end's line, receiver, TX offsets and aperture (the aperture is 30 ps wide at slow and -40 C against 18 ps at 105 C, 10 ps against 6 ps at fast, which would cost a link trained hot and run cold another 12 ps, 0.024 UI, at slow); a transistor lane at the other end's temperature at the trained code; supply changes after training.
+
+``make drift`` took 935 s of wall time and 1,650 CPU s on 8 cores shared with a CI run and other benches: 804 CPU s (390 s wall) of block runs at slow, 748 CPU s (334 s) at fast, three ngspice processes at a time under ``nice -n 19``, and 98 CPU s of model runs, two at a time. The target exits non-zero when a case keeps less than 0.3 UI or fails, after it has written every case to ``build/runs/drift_CORNER/drift.txt``.
 
 TX timing
 ---------

@@ -36,6 +36,9 @@ void write_bathtub(const std::string &path, const Margins &margins, double ui);
 // the margin's report lines, each bit's and the envelope's
 void print_margins(const Margins &margins, double ui);
 
+// each bit's walls around its decision, width, margin and margin left, in ps
+void write_walls(const std::string &path, const Margins &margins, double aperture);
+
 struct TrafficResult {
     Margins margins;
     TrafficCheck check;

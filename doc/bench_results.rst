@@ -217,7 +217,7 @@ fast, 105 C to -40 C  0.788               0.729                         0.336   
 fast, -40 C to 105 C  0.785               0.727                         0.309                        107.9               the whole 145 C        holds
 ====================  ==================  ============================  ===========================  ==================  =====================  =======
 
-The trained margin is ``margin_ui`` at the trained end, the margin left at the trained decision is that run's ``margin_left_ui`` without the drift, and the drift allowed is the drift in the case's direction that leaves 0.3 UI.
+The trained margin is ``margin_ui`` at the trained end as the model gave it before the margin became the opening of the bits' envelope, the narrowest bit's own margin (the margin left does not depend on that change, since the least of the bits' nearer walls is the envelope's nearer wall), the margin left at the trained decision is that run's ``margin_left_ui`` without the drift, and the drift allowed is the drift in the case's direction that leaves 0.3 UI.
 
 At slow the full range leaves less than 0.3 UI in both directions: 0.146 UI after training at 105 C and running at -40 C, and 0.083 UI after training at -40 C and running at 105 C. To keep 0.3 UI the training must be repeated within a temperature change of 88 C (99.6 C from 105 C down, 88.3 C from -40 C up). At fast the full range keeps 0.336 and 0.309 UI. No run had a bit error in its traffic, so every decision stayed inside its eye. The margin left at the trained decision is below ``margin_ui`` because one code serves sixteen bits whose skews differ by up to 15 ps either way and the code moves in steps of 8 to 22 ps, so no bit's decision sits exactly midway between its walls.
 

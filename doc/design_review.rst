@@ -300,6 +300,16 @@ The slice was read again once the pulse receiver was drawn and extracted in both
      - high
      - Diode loads at about a tenth of the input width raise the input stage's gain and lower the whole threshold window, and a 6 um set pmos balances the polarities at fast. The replica's loads follow. Redrawn, with DRC clean and LVS matched.
      - The locked row ``rx_sensitivity_cold`` in ``signoff/rx.toml`` (30 samples on the extracted receiver) and the project row ``rx_immunity_hot`` there, which holds the weaker threshold at ff, 1.14 V and 105 C. ``rx_sensitivity`` and ``rx_immunity`` stand as before. ``make crossed`` runs every block's shortest bench at six crossings (see the bench results).
+   * - C9
+     - The clock path's delay line and buffer (0.9 to 1.8 ns at code 0) have no twin in the data path. At slow and code 25 the delay moves 124 ps between 105 and -40 C, and a lane deck at ss and -40 C put the sampling edges 169 ps ahead of the eye centre against 43 ps at 105 C.
+     - high
+     - The drift is measured and the retraining rule stated. ``make drift`` runs the model bench's block runs at slow and at fast, each at -40 and 105 C, takes the change of the clock path's delay less the data path's at the trained code from both ends' parameter files, and runs the model at the trained code with the sampling clock moved by that drift after training (``--clock-drift-ps``). At slow the full range leaves 0.146 UI (trained at 105 C, run at -40 C) and 0.083 UI (trained at -40 C, run at 105 C), below 0.3 UI, and training must be repeated within a change of 88 C; at fast 0.336 and 0.309 UI remain. A re-centring mode is not built, and the slow result stays open in the pending list.
+     - ``make drift``, runs ``drift_slow`` and ``drift_fast`` (bench results, Clock path drift with temperature). ``tests/test_drift.py``: a known pair of path delays, the sign of a slower clock path and of a slower data path, a common receiver change that cancels, the worst change and the least margin left in both orders, and missing or garbled block runs, walls and model output; ``test_model_drift_moves_the_decisions_after_training`` on the model.
+   * - M8
+     - The margin row took the worst single bit's bathtub width, each bit around its own instant, while the sixteen bits share one sampling clock and are skewed against each other. At slow the envelope of the sixteen bathtubs opens 0.721 UI, about 0.687 UI less the aperture, against the reported 0.736 UI.
+     - medium
+     - ``margin_ui`` is the opening of the envelope of the live bits' 1e-12 bathtubs at the trained instant, from the latest left wall to the earliest right wall, less the aperture. It is zero when a bit is above 1e-12 at the instant, and never negative. Each bit's width and walls are printed beside it with ``opening_ui``. Both eyes of ``eye_error_pct`` are taken over the same matched edges of the compared span, and the lane fails if the transistor eye over them differs from its ``eye_ui``.
+     - ``tests/test_model_analysis.py``: ``test_opposite_skews_narrow_the_envelope`` (skews of +30 and -50 ps in both orders, an opening of 260.31 ps worked by hand against 340.31 ps for either bit), ``test_instant_outside_the_common_opening_gives_zero`` and ``test_common_opening_away_from_the_instant_is_no_best_case``. ``tests/test_lane_agreement.py``: ``test_both_eyes_come_from_the_same_edges`` and ``test_transistor_eye_of_another_span_fails``. The margin row in ``signoff run``.
    * - F1
      - In the stock flow the 125 MHz logic clock leaves a divider register and also feeds the gearboxes as data, so it is buffered as data and the tree builder skips it (CTS-0105). About 2,500 sinks get no tree, the flow reads setup -16.4 ns and hold -21.7 ns, and global routing stops in the timing repair with ODB-0445.
      - high
@@ -325,6 +335,26 @@ The slice was read again once the pulse receiver was drawn and extracted in both
      - medium
      - The slips serve as the slip search's candidate, the command fields as the command crossing's hold with no destination copy, one marker match with its age as the detector's memory, and one cross-bit checker serves all sixteen bits. The 48-way slip multiplexer is written as narrowing shift stages, and the spread rule keeps two 16-bit sets of places and no comparison tree.
      - The counts before and after, by the same method, in the logic's description (section Size): ``rx_top`` 15,923 cells and 2,824 flops, ``tx_top`` 2,022 and 665, after the repairs; with the registers and the spread rule that the flow's timing needed, ``rx_top`` 16,602 and 2,939 and ``tx_top`` 2,018 and 665 (1344c21). The repairs' window, spread rule and check outweigh the measures: the RX cell area rises 7.5 %, and the RX top's size stays open. Through the flow ``rx_top`` takes 85 to 110 CPU minutes, nine tenths in routing, and ``tx_top`` about 10 (logic description, Layout flow; CI's stage times in the README).
+   * - T9, T10, T12
+     - The deck check accepted any kit device placed in the slice on any nodes (an rppd from the TX pad to the RX pad, a cap_cmim from the mux output to the receiver output), a negative cparasitic, a behavioural value in the channel (``r={V(in) > 0.05 ? 0.15 : 1e6}``), and top-level ``.param``, ``.temp``, ``.options`` and supply values other than the corner's, where a later ``.param`` silently wins in ngspice.
+     - high
+     - The slice may hold only the listed blocks' instances, with their own port counts and no parameters, and positive cparasitic loads from one net to a ground. A channel element holds two nodes and one value, a number or arithmetic on numbers and parameters in scope, and is positive. No capacitor in any block, channel or extraction is negative. Every ``.param``, ``.temp`` and ``.option`` line and every supply source must equal the corner's values, and a second ``.param`` with another value is refused. The check takes the corner from the bench or from the sign-off folder.
+     - ``tests/test_lane_deck.py``: 21 planted decks in ``tests/cases/deck/``, one for each class of refusal (``slice_rppd_between_pads``, ``slice_cmim_mux_to_receiver``, ``slice_negative_load``, ``channel_behavioural_resistor``, ``channel_negative_capacitor``, ``param_later_supply``, ``temp_changed``, ``options_changed``, ``supply_value`` and others), ``test_real_lane_decks_of_every_corner_pass`` and ``test_deck_of_another_corner_fails``. ``tests/check_lane_deck.py`` on every sign-off lane deck in CI.
+   * - T11
+     - Three one-line breaks passed every test: capture's worst slack taken as the best (the test waveform is periodic), the termination bench's pulse minimum taken as the maximum, and the lane's alignment window widened to the whole PRBS period.
+     - medium
+     - Tests with unequal values in both orders for each path, and ``lane_run`` itself tested on stand-ins for the model, the prerun and ngspice.
+     - ``tests/test_capture_timing.py``: ``test_worst_slack_is_the_late_word_in_either_order``. ``tests/test_channel_bench.py``: ``test_pattern_pulse_is_the_smallest_in_either_order``. ``tests/test_lane_prerun.py``: ``test_lane_run_fails_an_alignment_below_or_above_its_window`` and ``test_lane_run_passes_an_alignment_at_either_end_of_its_window``. Each break was applied by hand to a scratch copy and failed its test.
+   * - T13
+     - Document figures differed from their named runs: the wrong-polarity noise, the link model manual's 1.7 CPU s a bit, the immunity figure of the fast corner in the slow column, and runs named without their commit.
+     - low
+     - Every README figure names its run and the commit of that run, or of the commit that recorded it where the run's own sources are not recorded. The link model manual's cost and results name their runs. The immunity of the fast corner stands in the fast column.
+     - Read against the bench results' tables and the git history of each table; listed in the README's Results.
+   * - T14
+     - With PDK_ROOT unset, 32 deck tests failed with a message from deep inside a test and the Makefile went on. The README had no set-up section and did not name ``make test``, and ``make lane`` printed nothing for 12 minutes.
+     - low
+     - Every make target but ``clean`` stops at once when ``PDK_ROOT`` is unset or holds no ihp-sg13g2 kit, with a message naming ``PDK_ROOT``, and so does ``pytest``. The README has a set-up section. ``make lane`` names its log and figures and follows the bench's log, which prints each step and the deck's CPU time each minute.
+     - ``tests/test_setup.py`` (make and pytest without ``PDK_ROOT`` and with no kit under it, ``make clean`` without it), ``tests/test_spice_read.py`` (the CPU time read from ``/proc`` on known lines, garbled lines and a run that reports while it lasts).
 
 Review of the logic's repairs
 -----------------------------

@@ -303,8 +303,8 @@ def test_model_run_that_exits_non_zero_is_recorded(tmp_path, monkeypatch):
     ("bit,time\n0,-250\n0,120\n1,-100\n1,300\n", 1, 100.0),
 ])
 def test_model_margin_left_of_known_walls(tmp_path, edges, bit, nearest):
-    # one decision a bit at 0; each 1e-12 wall lies 7.034 sigma of 4.24 ps inside its edge
-    (tmp_path / "decisions.csv").write_text("bit,time\n0,0\n1,0\n")
+    # one shared decision at 0; each 1e-12 wall lies 7.034 sigma of 4.24 ps inside its edge
+    (tmp_path / "decisions.csv").write_text("time_ps\n0\n")
     (tmp_path / "edges.csv").write_text(edges)
     result = model_binary.run("margin", "--decisions", tmp_path / "decisions.csv", "--edges",
                               tmp_path / "edges.csv", "--aperture", "10")

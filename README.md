@@ -43,7 +43,7 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 | Trained margin with the forwarded clock moved 0 to 450 ps against the data, UI | | | 0.791 to 0.805 | at least 0.3 | model on the schematic receiver before its loads were narrowed and the TX divider resized, `make review-skew`, run `review_skew`, recorded in fc6f73c |
 | Smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV | | 52.8 | | at most 80 at slow | extracted receiver, signoff, bench `receiver` in both configurations |
 | The same at slow process and supply and -40 C, mV | | 72.6 | | at most 80 (row `rx_sensitivity_cold`) | extracted receiver, signoff, `signoff/rx.toml` |
-| Weaker threshold, worst of 30 mismatch samples at slow and at fast, mV | | 28.9 (worst of both, at fast) | | at least 23.4 (project row `rx_immunity`) | extracted receiver, signoff, bench `receiver` |
+| Weaker threshold, worst of 30 mismatch samples at slow and at fast, mV | | | 28.9 (worst of both, at fast) | at least 23.4 (project row `rx_immunity`) | extracted receiver, signoff, bench `receiver` |
 | The same at fast process, 1.14 V and 105 C, mV | | | 29.0 | at least 23.4 (project row `rx_immunity_hot`) | extracted receiver, signoff, `signoff/rx.toml` |
 | Drawn pulse receiver: DRC errors in the kit's KLayout deck, LVS | 0, 15 devices and 4 ports match | | | 0, match | layout, signoff, `signoff/rx.toml` |
 | Drawn pulse receiver: area, extracted wiring capacitance | 652.7 um2, 31.0 fF | | | | layout, signoff, `signoff/rx.toml` |

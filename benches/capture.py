@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Capture timing of the word path: divider phases and word clock against the sampler's launch."""
-
 import argparse
 import os
 import sys

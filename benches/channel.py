@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Channel bench: loss, pulse response against an FFT of S21, and the pulse at the RX pad."""
-
 import argparse
 import os
 import resource

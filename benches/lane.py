@@ -1,6 +1,3 @@
-"""Transistor lane bench: the model bench's block runs and training, then the whole slice with
-PRBS7 at the trained code, compared with the link model on the same pattern."""
-
 import argparse
 import importlib.util
 import math

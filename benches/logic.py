@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""Logic bench: the Icarus reset test, the unit and link cases of rtl/ and the
-training-code bench in Verilator, then the closed-loop cases of the link
-model, all counted from their case lines."""
-
 import argparse
 import os
 import shlex

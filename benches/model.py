@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Link model bench: block runs at the corner, the parameter file, then the model's training run."""
-
 import argparse
 import multiprocessing
 import os

@@ -1,5 +1,3 @@
-"""Writes the latch-output eye of a lane run as a small PNG (generator of doc/img/lane_eye_*.png)."""
-
 import argparse
 import sys
 from pathlib import Path

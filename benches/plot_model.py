@@ -1,6 +1,3 @@
-"""Writes the training trace and the bathtub of a link-model run as small PNGs
-(generator of doc/img/training_trace_slow.png and doc/img/bathtub_slow.png)."""
-
 import argparse
 import sys
 import textwrap

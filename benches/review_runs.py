@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Design review runs of the link model: the widest clock-receiver threshold split and the clock skew sweep."""
-
 import argparse
 import csv
 import math

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Termination run: bias wander and the smallest pulse at the RX pad under 1010 and PRBS7."""
-
 import argparse
 import os
 import sys

@@ -1,8 +1,3 @@
-"""Checks every lane deck that a sign-off run simulated, and the prerun deck beside each.
-
-Each drawn block must be simulated exactly as the extracted netlist that the run wrote.
-"""
-
 import sys
 from pathlib import Path
 
@@ -11,6 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from pulselane import deckcheck, lane, spice  # noqa: E402
 
 
+# every drawn block must be simulated exactly as the extracted netlist that the run wrote
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/lane")
     lanes = sorted(folder.rglob("lane.sp"))

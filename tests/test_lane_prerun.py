@@ -152,7 +152,8 @@ def lane_run(tmp_path, monkeypatch, offset=LANE_WINDOW[0], bits=128, figures=Non
         result = lane.LaneResult(0, bits, offset, 0.9, 0.0, 7e-3, 7e-3, 7.0, 15000, 600.0, 159)
         monkeypatch.setattr(lane_bench.lane, "analyse", lambda *args: result)
     monkeypatch.setattr(lane_bench, "predicted_alignment", lambda *args: "model's predicted alignment")
-    monkeypatch.setattr(lane_bench, "edge_timing", lambda *args: "edge_error_ps = 5.00")
+    monkeypatch.setattr(lane_bench, "model_against_transistors",
+                        lambda *args: "eye_error_pct = 1.00\nedge_error_ps = 5.00")
 
     arguments = argparse.Namespace(code=None, reset_shift=0.0)
     code = lane_bench.lane_run(arguments, TYPICAL, header, netlist, tmp_path, None)

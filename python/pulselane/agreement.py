@@ -1,5 +1,3 @@
-"""Link model against the transistor lane on the lane pattern: eye width and latch-output edges."""
-
 import math
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Block runs at one corner and the link model's parameter file."""
-
 import csv
 import math
 import re

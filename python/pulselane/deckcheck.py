@@ -1,14 +1,3 @@
-"""Reads a lane deck as simulated and proves that the IP's blocks are transistors.
-
-The top level must hold exactly the lane's supplies, bench sources, slice,
-channels and neighbours, each on its own nets. Files come only from the kit,
-the project's blocks and channel, and the run's own header and cells. The
-slice holds only its blocks and positive cparasitic loads to ground, the
-channel only passive elements whose values are numbers or expressions of its
-parameters, no capacitor anywhere is negative, and every .param, .temp,
-.option and supply value is the corner's.
-"""
-
 import os
 import re
 import tomllib

@@ -1,5 +1,3 @@
-"""The transistor lane: its pattern, the whole deck and its figures."""
-
 import math
 import os
 from dataclasses import dataclass, field

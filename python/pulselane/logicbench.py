@@ -1,5 +1,3 @@
-"""Icarus benches of the logic and the count of their cases."""
-
 import re
 import subprocess
 from dataclasses import dataclass, field

@@ -1,5 +1,3 @@
-"""Measurements on ngspice waveforms and received bit streams."""
-
 import math
 import re
 

@@ -1,5 +1,3 @@
-"""Readers of the link model's trace and bathtub files, for the plots of doc/img."""
-
 import csv
 import math
 from pathlib import Path

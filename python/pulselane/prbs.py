@@ -1,5 +1,3 @@
-"""PRBS bit streams and their packing into deserializer words."""
-
 PERIOD = 127
 
 # x^n + x^m + 1 as (n, m)

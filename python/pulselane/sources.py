@@ -1,5 +1,3 @@
-"""Bench sources written as ngspice PWL text."""
-
 import math
 import re
 

@@ -1,10 +1,3 @@
-"""ngspice runs for the project's own benches and make targets.
-
-Sign-off runs supply their own header and cells through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST; runs outside sign-off build the same two files here from the
-locked corner table, so a bench sees one form in both cases.
-"""
-
 import math
 import os
 import re
@@ -96,6 +89,8 @@ def corner_files(folder, corner_name, cells=None, mismatch=False, seed=1):
     return header, netlist
 
 
+# sign-off hands its header and cells over in $SIGNOFF_HEADER and $SIGNOFF_NETLIST; outside
+# sign-off corner_files() writes the same two files from the locked corner table
 def environment_files():
     """Header and cells from sign-off's environment, or None outside sign-off."""
     header = os.environ.get("SIGNOFF_HEADER")

@@ -1,5 +1,3 @@
-"""Deck pieces shared by the lane, channel and termination benches."""
-
 from . import sources
 
 UI = 500e-12

@@ -1,10 +1,1014 @@
 Datasheet
 =========
 
-This page holds the physical data of the drawn blocks and their place in the slice. The electrical figures, each marked schematic, model or extracted with the run that made it, are in the README's results table.
+iglpulselane is a capacitively coupled die-to-die link in IHP SG13G2 1.2 V CMOS, delivered as hard IP: sixteen data bits and one forwarded half-rate clock at 2 Gb/s each over a 20 mm package trace, each through a series cap_cmim, restored on the RX die by a self-biased pulse receiver with a hysteresis latch. Each die has its own logic top with an APB register port, and the client's C training code trains both through those ports.
+
+The analog part is simulated as the slice: one data bit with the whole clock path, in which the other fifteen bits appear as the loads that they put on the clock nets. The pulse receiver is the only drawn block. Every other block is a transistor schematic with estimated wire loads.
+
+Origin of the figures
+---------------------
+
+Every figure on this page names its origin and the run that made it. The origins are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Origin
+     - Meaning
+   * - extracted
+     - a transistor deck that holds the drawn pulse receiver's extracted netlist with its wiring capacitance (Magic, capacitance only) wherever the deck has a receiver, in the lane both in the data path and in the clock path, and the schematic of every other block
+   * - schematic
+     - a transistor deck of schematic blocks alone, with the kit's corner models
+   * - model
+     - the bit-by-bit link model (see the link model), with the Verilated logic and the training code, its line and receiver parameters taken from block runs at the corner; the row says whether those block runs held the extracted receiver
+   * - layout
+     - the drawn receiver's layout checks (DRC, LVS, area, extraction)
+   * - flow
+     - the logic tops through the kit's stock OpenROAD flow, timed at the kit's slow and fast Liberty corners
+   * - logic
+     - the logic benches in Icarus and Verilator
+
+The runs are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 60
+
+   * - Run
+     - Commit
+     - What ran
+   * - the sign-off run of d7e3ac5
+     - d7e3ac5
+     - ``signoff run signoff/lane.toml`` and ``signoff run signoff/rx.toml`` on a clean clone by the project's CI script: the benches ``receiver``, ``delay_line``, ``lane``, ``model``, ``logic`` and ``flow`` at the corners of each row, and the drawn receiver's DRC, LVS, extraction and receiver rows
+   * - ``channel_CORNER``, ``termination``, ``crossed``
+     - recorded in c633dd7
+     - ``make channel``, ``make termination``, ``make crossed`` (bench results, Channel, Termination, Crossed corners)
+   * - ``capture_CORNER``
+     - recorded in 3d899c2
+     - ``make capture`` (bench results, Capture timing)
+   * - ``tx_timing_CORNER``
+     - recorded in 6e3a129
+     - ``make tx-timing`` (bench results, TX timing)
+   * - ``aperture_slow``
+     - recorded in 5b4eb18
+     - ``make aperture`` (bench results, Sampler aperture), before the RX divider was sized for sixteen deserializers
+   * - ``drift_slow``, ``drift_fast``
+     - 485b40f, block runs at 67dfae4
+     - ``make drift`` (bench results, Clock path drift with temperature)
+   * - ``review_clock_receiver``, ``review_skew``
+     - recorded in fc6f73c
+     - ``make review-clock-receiver``, ``make review-skew`` (bench results, Design review runs on the link model), on parameter files of the blocks before the TX divider was sized for sixteen serializers and the receiver's diode loads were narrowed
+   * - ``lane_reset_0``, ``lane_reset_500ps``
+     - recorded in 0e83243
+     - ``make lane-reset-shift`` (bench results, Reset release), on the first lane's blocks
+
+A figure of a run that came before a change of its blocks says so in its row. CPU times depend on the machine's load and are not characteristics.
+
+Features
+--------
+
+* Sixteen data bits at 2 Gb/s each, 32 Gb/s in all, and one forwarded 1 GHz clock, one direction, from the TX die to the RX die.
+* AC-coupled lines: each driver reaches its pad through a 1 pF cap_cmim, so no DC current flows between the dies, and the corners run the TX ground 0.1 V above or below the RX ground.
+* 50 ohm rppd termination on the RX die to a replica of the receiver's trip point, with 60 pF of MOS decoupling on the bias.
+* Self-biased inverter pulse receiver with a cross-coupled hysteresis latch that restores NRZ from the edge pulses; drawn, 26.4 x 24.8 um.
+* Forwarded clock through an identical driver, line and receiver, then a 6-bit switched-load delay line (64 codes) and a clock buffer; half-rate sense-amplifier samplers on both clock edges.
+* 8:2 serializer and 2:1 mux on the TX die from a 1 GHz clock; 2:8 deserializer on the RX die; 250 MHz word clocks on both dies.
+* Logic on each die (``tx_top``, ``rx_top``): 16:8 and 8:16 gearboxes, PRBS7 generators and checkers with per-bit seeds, an alignment pattern, a per-bit bit slip of 0 to 47 UI that aligns bits arriving up to 31 UI apart, a delay-code sweep on the AND of the live bits' pass maps, a cross-bit check, per-bit error counters, dead-bit flags and an APB-clock watchdog.
+* Client's training code in C99 (``firmware/pulselane.c``, ``firmware/pulselane.h``) that trains both dies through their APB ports in about 17,700 logic clocks (about 142 us) at the default window.
+
+Block diagram
+-------------
+
+The slice (one data bit and the whole clock path) and the two logic tops. In the IP the TX clock buffer, TX divider and clock mux serve all sixteen serializers and data muxes, and the clock receiver, delay line, clock buffer and RX divider serve all sixteen samplers and deserializers.
+
+::
+
+   TX die (vdd_tx, vss_tx)                                         RX die (vdd, vss)
+   APB (tx port)                                                                                       APB (rx port, client's sideband)
+    -> tx_top: registers, PRBS7, alignment pattern, traffic, 16:8 gearbox                             rx_top: 8:16 gearbox, bit slip, PRBS7 checker, training, registers, watchdog <-
+         | sixteen words[7:0] 250 MHz                                                                   ^ sixteen words[7:0] 250 MHz      | delay code[5:0]
+    -> serializer_8to2 -> mux_2to1 -> tx_driver --Cc-- pad == 20 mm trace == pad -> pulse_receiver -> sampler -> deserializer_2to8 -> word[7:0]
+           ^ 500/250 MHz      ^ 1 GHz                        two neighbours         | NRZ               ^ clock, clock_b   ^ phase0/1, word clock
+    tx_clock_divider <- tx_clock_buffer <- 1 GHz                                    |                    |                  |
+             mux_2to1 (1,0) -> tx_driver --Cc-- pad == clock trace == pad -> pulse_receiver -> delay_line -> clock_buffer -> rx_clock_divider (/4)
+                                                                                                 ^ delay code from rx_top
+
+Pins and ports
+--------------
+
+Slice pins
+~~~~~~~~~~
+
+The pins of the slice (``blocks/slice.sp``). The IP has one set of the per-bit pins for each of the sixteen bits and one set of the shared pins. In the lane deck the words are driven from sources through 1 kohm with 60 ps edges, the resets and code bits through 1 kohm, and the clock from a 1 GHz source with 50 ps edges through 100 ohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 7 9 10 54
+
+   * - Pin
+     - Die
+     - Direction
+     - In the IP
+     - Function and timing
+   * - ``clock_1g``
+     - TX
+     - in
+     - shared
+     - 1 GHz clock from the client, full swing on vdd_tx; buffered by ``tx_clock_buffer`` for seventeen muxes, the divider and the tree
+   * - ``tx_reset_n``
+     - TX
+     - in
+     - shared
+     - reset of ``tx_clock_divider``, active low, retimed by two flops on the 1 GHz clock
+   * - ``tx_word_clock``
+     - TX
+     - out
+     - shared
+     - 250 MHz word clock from ``tx_clock_divider``, to ``tx_top``'s ``word_clock``
+   * - ``word0`` to ``word7``
+     - TX
+     - in
+     - per bit
+     - the bit's 8-bit word from ``tx_top``'s ``serializer_word``, changed after the rising word clock and taken by the serializer on the falling word clock; ``word0`` is sent first
+   * - ``data_pad_tx``, ``clock_pad_tx``
+     - TX
+     - out, analog
+     - per bit, and one clock
+     - the pads after ``tx_driver``'s 33 ohm rppd and 1 pF cap_cmim, to the package trace
+   * - ``data_pad_rx``, ``clock_pad_rx``
+     - RX
+     - in, analog
+     - per bit, and one clock
+     - the pads from the package trace, each with ``rx_termination`` and ``pulse_receiver``
+   * - ``code0`` to ``code5``
+     - RX
+     - in
+     - shared
+     - delay code of ``delay_line`` from ``rx_top``'s ``delay_code``; ``code0`` is the LSB, ``code0`` to ``code2`` switch binary loads and ``code3`` to ``code5`` are decoded to seven thermometer lines
+   * - ``rx_reset_n``
+     - RX
+     - in
+     - shared
+     - synchronous reset of ``rx_clock_divider``, active low, on clock_b
+   * - ``rx_word0`` to ``rx_word7``
+     - RX
+     - out
+     - per bit
+     - the bit's 8-bit word from ``deserializer_2to8``, retimed to the rising word clock, to ``rx_top``'s ``deserializer_word``; ``rx_word0`` is the oldest bit
+   * - ``rx_word_clock``
+     - RX
+     - out
+     - shared
+     - 250 MHz word clock, clock_b divided by four, to ``rx_top``'s ``word_clock``
+   * - ``vdd_tx``, ``vss_tx``
+     - TX
+     - supply
+     - shared
+     - TX die supply and ground
+   * - ``vdd``, ``vss``
+     - RX
+     - supply
+     - shared
+     - RX die supply and ground
+
+Ports of ``tx_top``
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 8 22 44
+
+   * - Port
+     - Direction
+     - Width
+     - Clock domain
+     - Function
+   * - ``word_clock``
+     - in
+     - 1
+     - 250 MHz
+     - from the slice's ``tx_word_clock``
+   * - ``reset_n``
+     - in
+     - 1
+     - asynchronous assert, synchronised release in each domain
+     - reset of the logic; restores PRBS7 and sets ``RESET`` in ``TX_STATUS``
+   * - ``logic_clock``
+     - out
+     - 1
+     - 125 MHz, ``word_clock`` divided by two
+     - the clock of the client's traffic logic
+   * - ``traffic``
+     - in
+     - 256
+     - ``logic_clock``, timed from the ``logic_clock`` port (3.0 ns max, 0.2 ns min)
+     - sixteen 16-bit words, bit b in ``traffic[16b+15:16b]``, word bit 0 sent first; sent when ``TX_PATTERN`` selects traffic
+   * - ``serializer_word``
+     - out
+     - 128
+     - ``word_clock``, to the falling edge (0.5 ns max, 0.0 ns min)
+     - sixteen 8-bit words to the serializers, bit b in ``serializer_word[8b+7:8b]``
+   * - ``pclk``, ``presetn``
+     - in
+     - 1, 1
+     - APB
+     - APB clock, timed at 100 MHz; reset of the APB side alone
+   * - ``psel``, ``penable``, ``pwrite``
+     - in
+     - 1, 1, 1
+     - ``pclk``
+     - APB control
+   * - ``paddr``, ``pwdata``
+     - in
+     - 12, 32
+     - ``pclk``
+     - APB address and write data
+   * - ``prdata``, ``pready``, ``pslverr``
+     - out
+     - 32, 1, 1
+     - ``pclk``
+     - APB read data; ``pready`` is tied high; ``pslverr`` on a refused access
+
+Ports of ``rx_top``
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 8 22 44
+
+   * - Port
+     - Direction
+     - Width
+     - Clock domain
+     - Function
+   * - ``word_clock``
+     - in
+     - 1
+     - 250 MHz
+     - from the slice's ``rx_word_clock``; stops when the forwarded clock stops
+   * - ``reset_n``
+     - in
+     - 1
+     - asynchronous assert, synchronised release in each domain
+     - reset of the logic; zeroes the code, slips and training time and sets ``RESET`` in ``RX_STATUS``
+   * - ``deserializer_word``
+     - in
+     - 128
+     - ``word_clock``, rising (0.6 ns max, 0.1 ns min)
+     - sixteen 8-bit words from the deserializers, bit b in ``deserializer_word[8b+7:8b]``
+   * - ``delay_code``
+     - out
+     - 6
+     - ``logic_clock``, rising (4.0 ns max)
+     - applied delay code to the slice's ``code0`` to ``code5``; moves one code a logic clock and is held 16 logic clocks at each code before errors are counted
+   * - ``logic_clock``
+     - out
+     - 1
+     - 125 MHz, ``word_clock`` divided by two
+     - the clock of the client's traffic logic
+   * - ``traffic``
+     - out
+     - 256
+     - ``logic_clock``, timed from the ``logic_clock`` port (3.0 ns max, 0.0 ns min)
+     - sixteen 16-bit words after the bit slip, bit b in ``traffic[16b+15:16b]``
+   * - ``pclk``, ``presetn``
+     - in
+     - 1, 1
+     - APB
+     - APB clock, timed at 100 MHz; reset of the APB side alone
+   * - ``psel``, ``penable``, ``pwrite``
+     - in
+     - 1, 1, 1
+     - ``pclk``
+     - APB control
+   * - ``paddr``, ``pwdata``
+     - in
+     - 12, 32
+     - ``pclk``
+     - APB address and write data
+   * - ``prdata``, ``pready``, ``pslverr``
+     - out
+     - 32, 1, 1
+     - ``pclk``
+     - APB read data; ``pready`` is tied high; ``pslverr`` on a refused access
+
+The APB inputs and outputs of both tops are budgeted 3.0 ns of bus fabric each way at 100 MHz (0.5 ns minimum on inputs, 0.0 ns on outputs). Every port's budget is in the logic manual, Layout flow, Port budgets.
+
+Supplies and grounds
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 22 54
+
+   * - Net
+     - Die
+     - Value at typical, slow, fast
+     - Serves
+   * - ``vdd_tx``
+     - TX
+     - 1.2, 1.14, 1.26 V
+     - ``tx_clock_buffer``, ``tx_clock_divider``, serializers, muxes and drivers
+   * - ``vss_tx``
+     - TX
+     - TX ground
+     - the same; in the channel model, the return of the TX pads' 200 fF
+   * - ``vdd``
+     - RX
+     - 1.2, 1.14, 1.26 V
+     - terminations, receivers, delay line, clock buffer, samplers, RX divider and deserializers
+   * - ``vss``
+     - RX
+     - RX ground
+     - the same; in the channel model, the return of the trace's line capacitance and of the RX pads' 200 fF
+
+The two dies are two ground domains. Every line crosses between them through its driver's series capacitor, so no DC current flows from one die to the other, and the corners run the TX ground shifted against the RX ground by the DC ``ground_shift``: 0 V at typical, +0.1 V at slow and -0.1 V at fast. In every deck both dies' supplies are ideal DC sources, and the neighbour lines of the lane have supplies of their own, so the powers below hold the slice alone. The logic tops' supply nets are not named in the documents; the flow times them at the kit's 1.08 V, 125 C and 1.32 V, -40 C Liberty corners.
+
+Operating conditions
+--------------------
+
+Corners
+~~~~~~~
+
+The three locked corners of sign-off, at which every row of the sign-off run is judged (``signoff/lane.limits.toml``, ``signoff/rx.limits.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - ``vdd``, V
+     - ``vdd_tx``, V
+     - Temperature
+     - res, cap, hbt
+     - TX ground against RX ground
+   * - typical
+     - tt
+     - 1.2
+     - 1.2
+     - 25 C
+     - typical
+     - 0 V
+   * - slow
+     - ss
+     - 1.14
+     - 1.14
+     - 105 C
+     - wcs
+     - +0.1 V
+   * - fast
+     - ff
+     - 1.26
+     - 1.26
+     - -40 C
+     - bcs
+     - -0.1 V
+
+Crossings run
+~~~~~~~~~~~~~
+
+The specification's ranges allow crossings of process, supply and temperature that the locked corners leave out. These were run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 8 10 10 46
+
+   * - Crossing
+     - Process
+     - VDD, V
+     - Temperature
+     - res, cap, hbt
+     - Run and what it simulated
+   * - slow_cold
+     - ss
+     - 1.14
+     - -40 C
+     - wcs
+     - ``crossed``: receiver, delay line, capture, channel, termination and TX timing benches (extracted)
+   * - fast_hot_low
+     - ff
+     - 1.14
+     - 105 C
+     - bcs
+     - ``crossed``, as above
+   * - typical_wcs
+     - tt
+     - 1.2
+     - 25 C
+     - wcs
+     - ``crossed``, as above
+   * - typical_bcs
+     - tt
+     - 1.2
+     - 25 C
+     - bcs
+     - ``crossed``, as above
+   * - slow_bcs
+     - ss
+     - 1.14
+     - 105 C
+     - bcs
+     - ``crossed``, as above
+   * - fast_wcs
+     - ff
+     - 1.26
+     - -40 C
+     - wcs
+     - ``crossed``, as above
+   * - slow at -40 C
+     - ss
+     - 1.14
+     - -40 C
+     - wcs
+     - the sign-off run of d7e3ac5, row ``rx_sensitivity_cold``: the receiver over 30 mismatch samples (extracted); ``drift_slow``: the model's block runs (extracted)
+   * - fast at 1.14 V and 105 C
+     - ff
+     - 1.14
+     - 105 C
+     - bcs
+     - the sign-off run of d7e3ac5, row ``rx_immunity_hot``: the receiver over 30 mismatch samples (extracted)
+   * - fast at 105 C
+     - ff
+     - 1.26
+     - 105 C
+     - bcs
+     - ``drift_fast``: the model's block runs (extracted)
+
+In ``crossed`` both dies run from the same supply and the TX ground shift follows the process as at the locked corners. No transistor lane and no link model training ran at a crossing, except the model runs of ``make drift``.
+
+Electrical and timing characteristics
+-------------------------------------
+
+Unless a row says otherwise, a figure of the sign-off run of d7e3ac5 is given at each corner at which the run made it, and a limit is the specification's row, or the project's row where it says so.
+
+Link
+~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 14 26
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+     - Origin, run, bench
+   * - Data rate a bit, Gb/s (UI 500 ps); sixteen data bits and a 1 GHz forwarded clock
+     - 2
+     - 2
+     - 2
+     - 2
+     - every lane and model run
+   * - PRBS7 bit errors at the trained code, transistor lane, of the bits compared
+     - [[L:typical:errors]] of [[L:typical:bits]]
+     - [[L:slow:errors]] of [[L:slow:bits]]
+     - [[L:fast:errors]] of [[L:fast:bits]]
+     - 0, at least 127 bits
+     - extracted, the sign-off run of d7e3ac5, ``lane``
+   * - Delay code trained by the logic and the training code on the link model, and applied in the transistor lane
+     - [[L:typical:delay_code]]
+     - [[L:slow:delay_code]]
+     - [[L:fast:delay_code]]
+     -
+     - model on extracted block runs, the sign-off run of d7e3ac5, ``lane``
+   * - Latch-output eye, UI
+     - [[L:typical:eye_ui]]
+     - [[L:slow:eye_ui]]
+     - [[L:fast:eye_ui]]
+     - at least 0.55 at slow (stretch 0.65)
+     - extracted, the sign-off run of d7e3ac5, ``lane``
+   * - Whole-UI alignment found by the compare, its window, and the model's prediction, bits
+     - [[H:align:typical]]
+     - [[H:align:slow]]
+     - [[H:align:fast]]
+     - inside the window
+     - extracted and model, the sign-off run of d7e3ac5, ``lane``
+
+The lane simulates one data bit and the whole clock path on transistors, with both neighbours of each line on their own PRBS and real drivers, at the delay code that the logic trained on the link model, and compares [[L:typical:bits]] bits of PRBS7 at each corner. It shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient.
+
+Energy and power
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 14 26
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+     - Origin, run, bench
+   * - Energy a bit of the slice (one data bit and the whole clock path, both dies) at 2 Gb/s, pJ
+     - [[L:typical:energy_pj_per_bit]]
+     - [[L:slow:energy_pj_per_bit]]
+     - [[L:fast:energy_pj_per_bit]]
+     - at most 15 at typical (stretch 9)
+     - extracted, the sign-off run of d7e3ac5, ``lane``
+   * - TX die / RX die supply power of the slice, mW
+     - [[L:typical:tx_power_mw]] / [[L:typical:rx_power_mw]]
+     - [[L:slow:tx_power_mw]] / [[L:slow:rx_power_mw]]
+     - [[L:fast:tx_power_mw]] / [[L:fast:rx_power_mw]]
+     -
+     - extracted, the sign-off run of d7e3ac5, ``lane``
+   * - Energy a bit of the sixteen-bit IP with its shared clock path
+     - not run
+     - not run
+     - not run
+     -
+     - no run gives per-block supply currents
+
+The powers are the averages of each die's supply over whole word periods of the compared span. The slice carries the clock loads of the other fifteen bits (their muxes, serializers, samplers and deserializers as capacitance, and the clock tree wire), so its powers hold the whole clock path of the IP, but not the other fifteen bits' drivers, receivers, terminations, serializers, samplers and deserializers. The lane measures only each die's supply as a whole, so the energy of the sixteen-bit IP cannot be split from it, and no run simulated all sixteen bits. The logic tops' power was not run.
+
+Receiver
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 14 26
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+     - Origin, run, bench
+   * - Sensitivity: smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV
+     -
+     - [[H:sens_slow]]
+     -
+     - at most 80 at slow
+     - extracted, the sign-off run of d7e3ac5, ``receiver`` in ``signoff/lane.toml`` and in ``signoff/rx.toml``
+   * - The same at slow process and supply and -40 C, mV
+     -
+     - [[H:sens_cold]]
+     -
+     - at most 80 (row ``rx_sensitivity_cold``)
+     - extracted, the sign-off run of d7e3ac5, ``signoff/rx.toml``
+   * - Immunity: weaker threshold of the two polarities, worst of 30 mismatch samples, mV
+     -
+     - [[H:imm_slow]]
+     - [[H:imm_fast]]
+     - at least 23.4 (project row ``rx_immunity``)
+     - extracted, the sign-off run of d7e3ac5, ``receiver``
+   * - The same at fast process, 1.14 V and 105 C, mV
+     -
+     -
+     - [[H:imm_hot]]
+     - at least 23.4 (row ``rx_immunity_hot``)
+     - extracted, the sign-off run of d7e3ac5, ``signoff/rx.toml``
+   * - Set / reset threshold with the channel's pulse shape, no mismatch, mV
+     - [[H:thr:typical]]
+     - [[H:thr:slow]]
+     - [[H:thr:fast]]
+     -
+     - extracted, the sign-off run of d7e3ac5, the block runs of ``lane``
+   * - Receiver delay, pad threshold crossing to latch output, at 10 mV overdrive, rising / falling, ps
+     - [[H:rxd10:typical]]
+     - [[H:rxd10:slow]]
+     - [[H:rxd10:fast]]
+     -
+     - extracted, as above
+   * - The same at the largest overdrive of the table, ps
+     - [[H:rxdmax:typical]]
+     - [[H:rxdmax:slow]]
+     - [[H:rxdmax:fast]]
+     -
+     - extracted, as above
+   * - Wrong-polarity noise at the RX pad, neighbours on real drivers, mV
+     - 12.9
+     - 15.4
+     - 14.8
+     -
+     - schematic, ``channel_CORNER``, recorded in c633dd7
+
+The sensitivity and immunity rows drive the receiver with a 150 ps pulse between pad and bias through the termination, bisect the smallest pulse that sets the latch for each polarity over 30 untrimmed mismatch samples (seeds 1 to 30), and take the worst. The immunity is the weaker of the two thresholds, held at 1.5 times the largest wrong-polarity noise (15.6 mV). The threshold and delay rows are the link model's parameters, taken with the channel's measured pulse shape at each corner.
+
+Delay line and clock path
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 14 26
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+     - Origin, run, bench
+   * - Codes
+     - 64
+     - 64
+     - 64
+     -
+     - 6-bit ``delay_code``
+   * - Span, delay at code 63 less delay at code 0, ps
+     - [[C:lane:delay_span:typical]]
+     - [[C:lane:delay_span:slow]]
+     - [[C:lane:delay_span:fast]]
+     - at least 550 at fast
+     - schematic, the sign-off run of d7e3ac5, ``delay_line``
+   * - Smallest / largest rising step between adjacent codes, ps
+     - [[H:rstep:typical]]
+     - [[H:rstep:slow]]
+     - [[H:rstep:fast]]
+     - smallest at least 1 (monotonic), largest at most 30 at slow
+     - schematic, the sign-off run of d7e3ac5, ``delay_line``
+   * - Smallest / largest falling step between adjacent codes, ps
+     - [[H:fstep:typical]]
+     - [[H:fstep:slow]]
+     - [[H:fstep:fast]]
+     - smallest at least 1, largest at most 30 at slow (project rows)
+     - schematic, the sign-off run of d7e3ac5, ``delay_line``
+   * - Shortest clock phase on a code step from 31 to 32 with the clock running, ps
+     - [[H:phase:typical]]
+     - [[H:phase:slow]]
+     - [[H:phase:fast]]
+     -
+     - schematic, the sign-off run of d7e3ac5, ``delay_line``
+   * - Delay line and clock buffer, clock_nrz to the sampling clock, rising, at code 0 / code 63, ps
+     - [[H:dl:typical]]
+     - [[H:dl:slow]]
+     - [[H:dl:fast]]
+     -
+     - schematic, the sign-off run of d7e3ac5, the block runs of ``lane``
+   * - Forwarded clock duty error at the clock mux output, falling edges late against half a period, ps
+     - [[H:cduty:typical]]
+     - [[H:cduty:slow]]
+     - [[H:cduty:fast]]
+     -
+     - schematic, as above
+   * - Sampler aperture centre after the clock edge / width, ps
+     - [[H:ap:typical]]
+     - [[H:ap:slow]]
+     - [[H:ap:fast]]
+     -
+     - schematic, as above
+   * - Sampler aperture, worst flop and data edge, ps
+     -
+     - 16.8
+     -
+     - at most 40 (budget)
+     - schematic, ``aperture_slow``, recorded in 5b4eb18, before the RX divider was sized for sixteen deserializers
+
+One UI is 500 ps, so the span covers more than one UI at every corner and the code choice takes the centre of the longest bounded passing run (see the logic plan, Code choice). The applied code moves one code a logic clock toward its target.
+
+Word path and TX timing
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 14 26
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+     - Origin, run, bench
+   * - Worst capture slack / data slack of the word path with sixteen deserializers, ps
+     - 195.5 / 319.9
+     - 69.2 / 251.5
+     - 281.4 / 368.7
+     - above 0
+     - schematic, ``capture_CORNER``, recorded in 3d899c2
+   * - Worst slack of the serializer / data mux with sixteen serializers, ps
+     - 30.9 / 76.9
+     - 42.0 / 88.5
+     - 24.5 / 56.0
+     - above 0
+     - schematic, ``tx_timing_CORNER``, recorded in 6e3a129
+   * - Bit errors at the data mux output, of 118
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, ``tx_timing_CORNER``, recorded in 6e3a129
+   * - Data mux delay from the clock source, ps
+     - [[H:mux:typical]]
+     - [[H:mux:slow]]
+     - [[H:mux:fast]]
+     -
+     - schematic, the sign-off run of d7e3ac5, the block runs of ``lane``
+   * - TX data duty error at the pad, odd against even bits, ps
+     - [[H:tduty:typical]]
+     - [[H:tduty:slow]]
+     - [[H:tduty:fast]]
+     -
+     - schematic, as above
+
+Channel and termination
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 14 26
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+     - Origin, run, bench
+   * - Loss of the trace alone at 1 GHz between 50 ohm ports, dB
+     - 3.004
+     - 3.004
+     - 3.004
+     - 3.0 within 0.1
+     - schematic channel, ``channel_CORNER``, recorded in c633dd7
+   * - RX pad pulse (pad minus bias) of one edge, peak / half-height width, mV / ps
+     - 218.7 / 239.0
+     - 212.6 / 276.3
+     - 219.5 / 206.7
+     -
+     - schematic, ``channel_CORNER``, recorded in c633dd7
+   * - The same in the model's block runs, rising edge, peak / width, mV / ps
+     - [[H:pulse:typical]]
+     - [[H:pulse:slow]]
+     - [[H:pulse:fast]]
+     -
+     - extracted, the sign-off run of d7e3ac5, the block runs of ``lane``
+   * - Bias excursion of the termination under PRBS7, mV
+     - 16.0
+     - 17.7
+     - 14.4
+     - at most 20 (budget)
+     - schematic, ``termination``, recorded in c633dd7
+   * - Smallest pad-minus-bias pulse under PRBS7, mV
+     - 199.7
+     - 185.1
+     - 206.5
+     -
+     - schematic, ``termination``, recorded in c633dd7
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+``make crossed`` (run ``crossed``, recorded in c633dd7) ran each block's shortest bench at the six crossings of the operating conditions, with no mismatch. The receiver, channel and termination benches hold the extracted receiver, and the delay line, capture and TX timing benches are schematic. Every figure held its limit at all six. The worst of each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 22 12 26
+
+   * - Figure
+     - Worst of the six
+     - Limit
+     - Origin
+   * - Sensitivity, smallest pulse that sets the latch, mV
+     - 69.4 (slow_cold)
+     - at most 80
+     - extracted, nominal
+   * - Immunity, weaker threshold, mV
+     - 32.7 (fast_hot_low)
+     - at least 23.4
+     - extracted, nominal
+   * - Wrong-polarity noise at the RX pad, mV
+     - 19.2 (fast_wcs)
+     -
+     - extracted
+   * - Bias excursion under PRBS7 or 1010, mV
+     - 17.4 (typical_wcs)
+     -
+     - extracted
+   * - Delay line smallest rising / falling step, ps
+     - 8.76 (typical_bcs) / 6.27 (fast_wcs)
+     - at least 1
+     - schematic
+   * - Delay line largest rising / falling step, ps
+     - 22.2 / 19.4 (slow_bcs)
+     - at most 30
+     - schematic
+   * - Delay line span, ps
+     - 656.3 (fast_wcs)
+     - at least 550
+     - schematic
+   * - Worst capture / data slack of the word path, ps
+     - 80.1 / 255.2 (slow_cold)
+     - above 0
+     - schematic
+   * - Worst serializer / data mux slack, ps
+     - 24.2 / 56.6 (fast_wcs)
+     - above 0
+     - schematic
+   * - Bit errors at the data mux output
+     - 0 at every crossing
+     - 0
+     - schematic
+
+Over 30 mismatch samples of the receiver bench the immunity is at least 30.9 mV at fast_wcs (1.61 times its noise) and 33.1 mV at typical_wcs, the latter with the receiver's diode loads at 2.4 um against the present 2.46 um. The other crossings' mismatch was not run.
+
+Trained margin and training time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 14 26
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+     - Origin, run, bench
+   * - Trained total margin at an estimated 1e-12, UI: the opening of the envelope of the sixteen bits' bathtubs at the trained instant, less the sampler aperture
+     - [[M:typical:margin_ui]]
+     - [[M:slow:margin_ui]]
+     - [[M:fast:margin_ui]]
+     - at least 0.3
+     - model on extracted block runs, the sign-off run of d7e3ac5, ``model``
+   * - That opening before the aperture is taken off, UI
+     - [[M:typical:opening_ui]]
+     - [[M:slow:opening_ui]]
+     - [[M:fast:opening_ui]]
+     -
+     - as above
+   * - Narrowest bit on its own, margin, UI
+     - [[H:narrow:typical]]
+     - [[H:narrow:slow]]
+     - [[H:narrow:fast]]
+     -
+     - as above
+   * - Delay code trained
+     - [[M:typical:delay_code]]
+     - [[M:slow:delay_code]]
+     - [[M:fast:delay_code]]
+     -
+     - as above
+   * - Training time, all sixteen bits, logic clocks (125 MHz)
+     - [[M:typical:training_clocks]]
+     - [[M:slow:training_clocks]]
+     - [[M:fast:training_clocks]]
+     - at most 50,000
+     - as above
+   * - The same in microseconds
+     - [[H:tus:typical]]
+     - [[H:tus:slow]]
+     - [[H:tus:fast]]
+     - at most 400
+     - as above
+   * - Margin with the clock receiver at the widest set-reset split of either sign among 30 samples, UI
+     -
+     - 0.750 and 0.731
+     -
+     - at least 0.3
+     - model on schematic block runs, ``review_clock_receiver``, recorded in fc6f73c, on earlier blocks (see the runs above), narrowest bit's own margin
+   * - Margin with the forwarded clock moved 0 to 450 ps against the data, UI
+     -
+     -
+     - 0.791 to 0.805
+     - at least 0.3
+     - model on schematic block runs, ``review_skew``, recorded in fc6f73c, on earlier blocks, narrowest bit's own margin
+
+The margin is an estimate: no error rate of 1e-12 was simulated. It assumes 3 ps rms of Gaussian random jitter on every clock edge and 3 ps rms on every data edge at the driver inputs, 4.24 ps rms together, convolved with the deterministic jitter (ISI, crosstalk, bias, duty-cycle error and the clock path's own) of about 24,000 decisions a bit of PRBS7 traffic with random jitter off, and takes off the sampler's measured aperture. The model's bits carry a static skew of whole UI from 0 to 31 and a fraction within 15 ps either way (seed 1). One sampling clock decides every bit, so the opening is the intersection of the bits' open regions at the trained instant, and it is never wider than the narrowest bit's own width (link model, Margin). The training time is ``rx_top``'s training-time register, from the sweep to the end of the cross-bit check, at the default window of 256.
+
+Agreement of the model with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 14 26
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+     - Origin, run, bench
+   * - Model eye against the transistor eye over the same compared edges, % of the latter
+     - [[L:typical:eye_error_pct]]
+     - [[L:slow:eye_error_pct]]
+     - [[L:fast:eye_error_pct]]
+     - at most 20
+     - model and extracted, the sign-off run of d7e3ac5, ``lane``
+   * - Model latch-output edges against the transistors', mean absolute error, ps
+     - [[L:typical:edge_error_ps]]
+     - [[L:slow:edge_error_ps]]
+     - [[L:fast:edge_error_ps]]
+     - at most 15 (project row ``edge_timing``)
+     - model and extracted, the sign-off run of d7e3ac5, ``lane``
+   * - Mean signed / largest edge error, ps (positive where the model is late)
+     - [[H:edge:typical]]
+     - [[H:edge:slow]]
+     - [[H:edge:fast]]
+     -
+     - as above
+
+Latency
+~~~~~~~
+
+No run measures the latency from ``tx_top``'s ``traffic`` input to ``rx_top``'s ``traffic`` output, or from either to the pads. The parts that the documents and runs give are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Value
+     - Origin
+   * - From the 1 GHz clock edge that raises the TX word clock to the clock edge that launches that word's bit 0 (serializer on the falling word clock two cycles later, mux on the next rising clock)
+     - 3 clock periods, 3 ns
+     - the lane bench's timing of its word launch, by design, not measured
+   * - Data mux output (driver input) to the data latch output, through driver, channel and receiver
+     - [[H:ddelay]]
+     - model on extracted block runs, the sign-off run of d7e3ac5, ``lane``
+   * - From the clock edge that samples a word's bit 0 to the rising clock_b edge that raises the RX word clock presenting that word
+     - 8 UI, 4 ns
+     - the lane bench's timing of its compare, by design, not measured
+   * - Bit slip in ``rx_top``
+     - 0 to 47 UI, set by training for each bit
+     - logic, ``RX_SLIP(b)``
+   * - Register stages of ``tx_top`` and ``rx_top`` between ``traffic`` and the slice's words
+     - not counted in any document or run
+     -
+
+The forwarded clock takes the same driver, line and receiver as the data and then the delay line at the trained code, so the sampling instant, and with it the RX word framing, follows the data by the trained code. The RX divider's start phase is unknown after its reset, which moves the word framing by whole clock cycles; the slip search absorbs it.
+
+Clock path drift with temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The forwarded clock passes the receiver, the delay line and the clock buffer before it clocks the samplers, and the data passes the receiver alone, so a temperature change after training moves the decision instants against the data eye at the trained code. ``make drift`` (runs ``drift_slow`` and ``drift_fast`` of commit 485b40f, block runs from the same target at 67dfae4; model on block runs with the extracted receiver and the schematic of every other block, at -40 C and 105 C at the slow and fast corners' process, supplies, ground shift and passives, with a 1 Gohm shunt on every node) measured the drift of the clock path less the data path and the margin left at the trained code. Bench results, Clock path drift with temperature, holds the method.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 14 14 14 24
+
+   * - Case: corner, trained at, run at
+     - Drift, ps (UI)
+     - Trained margin, UI
+     - Margin left, trained, UI
+     - Margin left with the drift, UI
+     - Temperature change that keeps 0.3 UI
+   * - slow, 105 C, -40 C
+     - -122.68 (-0.245)
+     - 0.711
+     - 0.637
+     - 0.146
+     - 99.6 C (105 to 5 C)
+   * - slow, -40 C, 105 C
+     - +138.93 (+0.278)
+     - 0.688
+     - 0.621
+     - 0.083
+     - 88.3 C (-40 to 48 C)
+   * - fast, 105 C, -40 C
+     - -98.23 (-0.196)
+     - 0.788
+     - 0.729
+     - 0.336
+     - the whole 145 C
+   * - fast, -40 C, 105 C
+     - +105.61 (+0.211)
+     - 0.785
+     - 0.727
+     - 0.309
+     - the whole 145 C
+
+The trained margin in this table is the narrowest bit's own margin, as the model gave it before the margin became the opening of the bits' envelope; the margin left does not depend on that change. The drift is taken as even over the 145 C, since no temperature between the two ends was run.
+
+Retraining rule: at the slow corner's process and supplies the link keeps 0.3 UI of margin only within a temperature change of 88 C from its training, so the training must be repeated before the temperature has moved 88 C from the temperature of the last training (99.6 C downward from a training at 105 C, 88.3 C upward from a training at -40 C). At the fast corner's process and supplies the whole -40 to 105 C range keeps at least 0.309 UI. No run of these cases had a bit error in its traffic. The re-centring mode that would hold the whole range at slow is not built, and this row is open in sign-off's pending list.
+
+Logic
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 14 26
+
+   * - Figure
+     - Value
+     - Limit
+     - Origin, run, bench
+   * - Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset
+     - [[H:logic]]
+     - 0, at least 3, 1, 0
+     - logic, the sign-off run of d7e3ac5, ``logic``
+   * - Worst setup / hold slack at the slow Liberty corner (1.08 V, 125 C) with a 5 % derate, ns
+     - [[H:flow_slow]]
+     - at least 0
+     - flow, the sign-off run of d7e3ac5, ``flow``
+   * - The same at the fast Liberty corner (1.32 V, -40 C), ns
+     - [[H:flow_fast]]
+     - at least 0
+     - flow, as above
+   * - Violations after detailed routing
+     - [[H:flow_viol]]
+     - 0
+     - flow, as above
+   * - Cells and flops after the flow's synthesis
+     - [[H:flow_cells]]
+     -
+     - flow, as above
+
+The flow takes each top through floorplan, placement, clock tree and routing to its final report, ahead of the GDS stream and the flow's LVS, with ``word_clock`` at 250 MHz, ``logic_clock`` at 125 MHz and ``pclk`` at 100 MHz (logic manual, Layout flow).
+
+Physical data
+-------------
 
 Pulse receiver layout
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 The pulse receiver is the only drawn block. ``layout/pulse_receiver.py`` places the kit's PCells (sg13_lv_nmos, sg13_lv_pmos and rppd) with KLayout and draws the wiring, contacts, taps, guard ring and pins itself, and ``make layout`` writes ``build/gds/pulse_receiver.gds``. Each nmos and pmos pair that shares a gate and a drain is drawn as one column: the nmos below a 2.4 um channel, the pmos above it, their gates on common poly fingers and their drains on common metal1 through the channel. Three metal2 tracks in the channel join the columns. The input inverter's six fingers lie side by side in one orientation, and the latch's keeper and regenerating columns lie next to each other in the same orientation.
 
@@ -25,8 +1029,10 @@ The pulse receiver is the only drawn block. ``layout/pulse_receiver.py`` places 
      - p+ vss rail below the nmos, n+ vdd rail above the pmos, p+ guard ring around the block
    * - Pins
      - ``input`` and ``output`` on metal2, ``vdd`` and ``vss`` on metal1
-   * - Wiring capacitance from extraction (``parasitics = "c"``), run ``signoff`` of ``signoff/rx.toml``
-     - 31.0 fF
+   * - Wiring capacitance from extraction (``parasitics = "c"``), the sign-off run of d7e3ac5, ``signoff/rx.toml``
+     - [[H:wirecap]]
+   * - DRC errors in the kit's KLayout deck; LVS against ``blocks/pulse_receiver.sp``, the sign-off run of d7e3ac5, ``signoff/rx.toml``
+     - [[H:drclvs]]
 
 .. image:: img/pulse_receiver_layout.png
    :alt: drawn pulse receiver
@@ -34,7 +1040,7 @@ The pulse receiver is the only drawn block. ``layout/pulse_receiver.py`` places 
 ``make layout-plot`` renders the figure from the GDS.
 
 Floorplan at the RX pad
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 Each receiver sits beside its pad, with its termination and the termination's bias decoupling on the other side of the pad, so that the pad node is short and the receiver's input inverter and the termination's replica lie within a few tens of micrometres. The wires between the blocks are not drawn. Their lengths below are estimates at 0.2 fF/um of metal3 with its neighbours, and the two receiver output routes are in ``blocks/slice.sp`` as wire loads.
 
@@ -61,3 +1067,442 @@ Each receiver sits beside its pad, with its termination and the termination's bi
      - 20 um, metal3
      - 4 fF
      - yes, ``xclock_route``
+
+Register map
+------------
+
+Each die has its own APB port with 32-bit registers at word-aligned byte addresses. Every access completes in one access phase (``pready`` is tied high). An access to an unmapped or unaligned address, a write to a read-only register, a refused command, a refused write of a command field and a refused pattern return ``pslverr``, and a refused write changes nothing. The C names are those of ``firmware/pulselane.h`` with the prefix ``PL_``. The registers manual holds the crossings behind each register.
+
+TX die
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 15 8 7 12 49
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+     - Meaning
+   * - 0x000
+     - ``TX_ID``
+     - RO
+     - 31:0
+     - 0x504C5458
+     - identifies the TX register block
+   * - 0x004
+     - ``TX_PATTERN``
+     - RW
+     - 1:0
+     - 1
+     - read: the pattern in use; write: the pattern to send, 0 traffic, 1 PRBS7, 2 alignment; 3 is refused, and so is any write while ``PENDING`` is set
+   * -
+     -
+     - WO
+     - 2
+     - 0
+     - ``CLEAR_RESET``: clears ``RESET`` when the pattern is taken
+   * - 0x008
+     - ``TX_STATUS``
+     - RO
+     - 0
+     - 1
+     - ``PENDING``: the pattern written is not yet known to be in use
+   * -
+     -
+     -
+     - 1
+     - 1
+     - ``RESET``: the TX logic has been reset since the last write with ``CLEAR_RESET``
+
+A reset of the TX logic restores PRBS7 and sets ``RESET``; the APB side then sends the pattern written last again by itself. The reset also restarts the logic clock divider, so the link must be trained again. PRBS7 is x^7 + x^6 + 1 with one seed per bit (bit 0 has 0x7F, each next bit eight steps further on). The alignment pattern is a marker word (0xFF35) and three fill words (0x3324), 64 UI in all, bit 0 of each word first, on every bit in step.
+
+RX die
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 21 7 7 10 46
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+     - Meaning
+   * - 0x000
+     - ``RX_ID``
+     - RO
+     - 31:0
+     - 0x504C5258
+     - identifies the RX register block
+   * - 0x004
+     - ``RX_CONTROL``
+     - WO
+     - 2:0
+     - 0
+     - command (table below); reads 0
+   * -
+     -
+     -
+     - 3
+     - 0
+     - ``CONTINUE``, taken with a sweep
+   * - 0x008
+     - ``RX_STATUS``
+     - RO
+     - 10:0
+     - 0x401
+     - status (table below)
+   * - 0x00C
+     - ``RX_LIVE``
+     - RW
+     - 15:0
+     - 0xFFFF
+     - bits to train; taken with each phase command
+   * - 0x010
+     - ``RX_WINDOW``
+     - RW
+     - 9:0
+     - 256
+     - count window of each code in logic clocks; 0 is stored as 1, above 512 as 512
+   * - 0x014
+     - ``RX_SWEEP_TIMEOUT``
+     - RW
+     - 15:0
+     - 40000
+     - sweep time-out in logic clocks
+   * - 0x018
+     - ``RX_SLIP_TIMEOUT``
+     - RW
+     - 15:0
+     - 512
+     - slip-search time-out in logic clocks
+   * - 0x01C
+     - ``RX_WATCHDOG_LIMIT``
+     - RW
+     - 19:0
+     - 4096
+     - APB clocks without RX progress before ``WATCHDOG`` is set; written at any time
+   * - 0x020
+     - ``RX_MANUAL_CODE``
+     - RW
+     - 5:0
+     - 0
+     - code taken by the apply-code command
+   * - 0x024
+     - ``RX_CODE``
+     - RO
+     - 5:0
+     - 0
+     - target code (the chosen code after a sweep)
+   * -
+     -
+     -
+     - 13:8
+     - 0
+     - applied code at the delay line
+   * - 0x028
+     - ``RX_DEAD``
+     - RO
+     - 15:0
+     - 0
+     - bits flagged dead (never passed in the sweep, or no marker before the slip time-out)
+   * - 0x02C
+     - ``RX_PASS_MAP_LOW``
+     - RO
+     - 31:0
+     - 0
+     - AND of the live bits' pass maps, codes 0 to 31 (bit n is code n)
+   * - 0x030
+     - ``RX_PASS_MAP_HIGH``
+     - RO
+     - 31:0
+     - 0
+     - the same, codes 32 to 63
+   * - 0x034
+     - ``RX_TRAINING_CLOCKS``
+     - RO
+     - 16:0
+     - 0
+     - training time in logic clocks, saturating; snapshot
+   * - 0x038
+     - ``RX_SKEW``
+     - RO
+     - 15:0
+     - 0
+     - live bits that the cross-bit check found off the common word
+   * - 0x040 + 4b
+     - ``RX_SLIP(b)``
+     - RO
+     - 5:0
+     - 0
+     - slip of bit b in UI, 0 to 47
+   * - 0x080 + 4b
+     - ``RX_ERRORS(b)``
+     - RO
+     - 15:0
+     - 0
+     - logic clocks with a PRBS7 error on bit b, saturating; snapshot
+
+The logic clock is the 125 MHz clock of the RX logic, in which each bit carries one 16-bit word. ``RX_LIVE``, ``RX_WINDOW``, both time-outs and ``RX_MANUAL_CODE`` are carried by a command and are refused to writes while ``PENDING`` is set.
+
+.. list-table:: Commands (``RX_CONTROL`` bits 2:0), refused while ``PENDING`` is set or when 0
+   :header-rows: 1
+   :widths: 8 18 74
+
+   * - Value
+     - Name
+     - Action
+   * - 1
+     - ``SWEEP``
+     - sweep codes 0 to 63, build the pass map, choose and apply the code; clears every result. Without ``CONTINUE`` it also restarts the training time and clears ``RESET``
+   * - 2
+     - ``SLIP_SEARCH``
+     - settle at the present code, then find each live bit's slip on the alignment pattern
+   * - 3
+     - ``APPLY_CODE``
+     - move the applied code to ``RX_MANUAL_CODE`` and settle there
+   * - 4
+     - ``SNAPSHOT``
+     - copy the error counters and the training time into their registers
+   * - 5
+     - ``CLEAR_ERRORS``
+     - zero the error counters
+   * - 6
+     - ``ABORT``
+     - end the running phase and stop the training time; the applied code stays
+   * - 7
+     - ``CHECK``
+     - the cross-bit check on PRBS7, with ``SKEW`` and ``RX_SKEW`` as its result
+
+.. list-table:: Status (``RX_STATUS``)
+   :header-rows: 1
+   :widths: 6 16 78
+
+   * - Bit
+     - Name
+     - Meaning
+   * - 0
+     - ``PENDING``
+     - a command has not yet been taken by the logic, or the status does not yet reflect it
+   * - 1
+     - ``BUSY``
+     - a sweep, slip search, apply-code or check phase is running
+   * - 2
+     - ``SWEEP_DONE``
+     - the sweep chose a code, and the applied code has reached it and settled
+   * - 3
+     - ``DONE``
+     - the slip search applied the slips
+   * - 4
+     - ``FAILURE``
+     - no passing code on the AND map, or no live bit given
+   * - 5
+     - ``TIMEOUT``
+     - the running phase reached its time-out
+   * - 6
+     - ``WATCHDOG``
+     - a command has made no progress for ``RX_WATCHDOG_LIMIT`` APB clocks; the RX die must then be reset (``reset_n`` and ``presetn``)
+   * - 7
+     - ``ESTIMATED``
+     - the chosen code comes from an end run, since no passing run had a failing code on both sides
+   * - 8
+     - ``SPREAD``
+     - the slip search saw every live marker but never within 31 UI of each other
+   * - 9
+     - ``SKEW``
+     - the last check found a live bit off the common word (``RX_SKEW``)
+   * - 10
+     - ``RESET``
+     - the RX logic has been reset since the last sweep without ``CONTINUE``
+
+A phase has ended when ``PENDING`` and ``BUSY`` are both clear. The status, ``RX_CODE`` and ``RX_DEAD`` arrive together and always agree with each other.
+
+Training sequence and C API
+---------------------------
+
+The training code is C99 and reaches the logic only through the two APB ports. The client supplies the bus as two callbacks, one read and one write, each performing one complete APB transaction on the port it is given (``PL_PORT_TX`` = 0 or ``PL_PORT_RX`` = 1). The code keeps no state between calls and allocates no memory.
+
+Sequence
+~~~~~~~~
+
+``pl_train`` runs these steps:
+
+1. Both ID registers are read and checked, and the watchdog limit is written to the RX die.
+2. Once no RX command is pending, the count window and both time-outs are written to the RX die.
+3. The TX pattern is set to PRBS7 with ``CLEAR_RESET``, and the code waits until the TX reports it in use.
+4. The RX sweep is started with the live mask, without ``CONTINUE``, and the RX status is polled until the command has been taken and the sweep has ended.
+5. The TX pattern is set to the alignment pattern, and the RX slip search is started and polled in the same way.
+6. The TX pattern is set to PRBS7 again, and once it is in use the cross-bit check is started and polled to its end.
+7. ``SKEW`` and the ``RESET`` bits of both dies are read.
+8. The chosen code, the pass map and the slips are read, and a snapshot gives the training time.
+9. The TX pattern is set to traffic (or left on PRBS7 if the configuration asks for it).
+
+A sweep that ends in a failure with bits flagged dead is run again without them, with ``CONTINUE``, and a slip search that times out is run again without the bits it flagged, both at most ``retrains`` times. A ``RESET`` seen on either die after a phase starts the training again from step 2. When the code gives up after the sweep has started, it sends ``ABORT``. Every wait is bounded by a poll count, and ``WATCHDOG`` ends every wait at once.
+
+A training in one pass takes about 17,700 logic clocks at the default window of 256 and 34,100 at the largest window of 512 (training code manual). One retraining sweep after a dead bit takes 128 x (17 + W) logic clocks for window W and at most about 1,300 more (36,217 at 256), within the specification's 50,000 for windows up to 363. A larger window with a dead bit exceeds it, and so does a second retraining sweep, which the default ``retrains`` of 2 allows (more than 52,400 logic clocks at 256).
+
+Functions
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Function
+     - Action
+   * - ``void pl_default_config(pl_config *config)``
+     - fills a configuration with the register defaults
+   * - ``pl_status pl_train(const pl_bus *bus, const pl_config *config, pl_result *result)``
+     - trains both ends and fills ``result``
+   * - ``pl_status pl_set_pattern(const pl_bus *bus, uint32_t pattern, uint32_t polls)``
+     - sets the TX pattern, waits until it is in use and reads it back
+   * - ``pl_status pl_read_errors(const pl_bus *bus, uint32_t command_polls, uint32_t errors[16])``
+     - takes a snapshot of the sixteen error counters and reads them
+   * - ``const char *pl_status_name(pl_status status)``
+     - names a status
+
+``pl_bus`` holds ``uint32_t (*read)(void *context, int port, uint32_t address)``, ``void (*write)(void *context, int port, uint32_t address, uint32_t value)`` and ``void *context``.
+
+.. list-table:: ``pl_config``
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - Field
+     - Default
+     - Meaning
+   * - ``live_mask``
+     - 0xFFFF
+     - bits to train
+   * - ``window``
+     - 256
+     - count window in logic clocks (1 to 512)
+   * - ``sweep_timeout``
+     - 40000
+     - sweep time-out in logic clocks
+   * - ``slip_timeout``
+     - 512
+     - slip-search time-out in logic clocks
+   * - ``watchdog_limit``
+     - 4096
+     - APB clocks without RX progress before the watchdog is set
+   * - ``pattern_polls``
+     - 1000
+     - status reads allowed for a TX pattern change
+   * - ``command_polls``
+     - 10000
+     - status reads allowed for a command to be taken or the check to end; must allow at least ``watchdog_limit`` APB clocks
+   * - ``sweep_polls``
+     - 1000000
+     - status reads allowed for the sweep
+   * - ``slip_polls``
+     - 100000
+     - status reads allowed for the slip search
+   * - ``retrains``
+     - 2
+     - sweeps or slip searches repeated without flagged bits, and trainings repeated after a reset (at most 16)
+   * - ``leave_pattern_prbs7``
+     - 0
+     - nonzero leaves the TX on PRBS7 for an error count after training
+
+``pl_result`` holds the last RX status word, the chosen and applied codes, the sixteen slips, the dead and live masks, the training time in logic clocks, the bits that the check found skewed, the AND pass map, whether the code is an estimate, the number of sweeps, the number of trainings started and the number of status reads.
+
+.. list-table:: ``pl_status``
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Status
+     - Meaning and action
+   * - ``PL_OK``
+     - every live bit is trained
+   * - ``PL_OK_DEAD_BITS``
+     - trained, with the bits of ``dead_mask`` left out; the link runs degraded, and a later training may start from the returned ``live_mask``
+   * - ``PL_ERROR_ARGUMENT``
+     - a null pointer or a configuration field out of range
+   * - ``PL_ERROR_ID``
+     - an ID register read a wrong value; the bus or the port number is wrong
+   * - ``PL_ERROR_NO_LIVE_BIT``
+     - the live mask is empty, or every bit has been left out
+   * - ``PL_ERROR_SWEEP_FAILURE``
+     - no common passing code on the live bits that remain; a bit whose passing codes do not overlap the others' is not named, and is found by training subsets of the live mask
+   * - ``PL_ERROR_SWEEP_TIMEOUT``
+     - the sweep reached its time-out
+   * - ``PL_ERROR_SLIP_TIMEOUT``
+     - the slip search timed out with every live bit flagged: the TX did not send the alignment pattern
+   * - ``PL_ERROR_WATCHDOG``
+     - the RX made no progress; the forwarded clock is likely dead, and the RX die must be reset
+   * - ``PL_ERROR_POLL_TIMEOUT``
+     - a poll count ran out
+   * - ``PL_ERROR_BUS``
+     - the TX pattern in use differs from the one written once nothing is pending
+   * - ``PL_ERROR_SKEW``
+     - the cross-bit check found the bits of ``skew_mask`` off the common word, for example a bit more than 32 UI from the others
+   * - ``PL_ERROR_SPREAD``
+     - every live marker was seen, but never within 31 UI of each other; the static skew exceeds what the slip window absorbs
+   * - ``PL_ERROR_RESET``
+     - a die was reset during every one of the trainings allowed
+
+System requirements
+-------------------
+
+The IP leaves these to the client's system.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Requirement
+     - What the IP needs and what was run
+   * - Sideband to the RX die
+     - The RX die's APB port must be reached from the processor that runs the training code, over the client's own sideband; the IP provides none, and the data lines run from the TX die to the RX die only. The training code's poll counts must allow for the slowest APB transaction of that path, and ``command_polls`` for at least ``watchdog_limit`` APB clocks. Both APB ports are timed at 100 MHz; the link model ran them at 100 MHz (TX) and 77 MHz (RX).
+   * - 1 GHz clock source
+     - One 1 GHz clock on ``clock_1g`` of the TX die, full swing on ``vdd_tx``. Every transistor run drove it from an ideal source with 50 ps edges through 100 ohm and an exact 50 % duty cycle. The trained margin assumes 3 ps rms of Gaussian random jitter on every clock edge and every data edge at the driver inputs; no run had a source with more jitter, a duty-cycle error or a spur, and the source's phase noise is not specified beyond that assumption.
+   * - Decoupling
+     - Every run fed ``vdd_tx`` and ``vdd`` from ideal DC sources, with no package or bond inductance and no other load on the supplies. The decoupling that the client must place on ``vdd_tx``/``vss_tx`` and ``vdd``/``vss`` was not sized, and no run measured supply noise or its effect on the margin. The average supply powers of the slice are below (Energy and power). The termination's own bias decoupling (60 pF of MOS capacitance a line, inside ``rx_termination``) is part of the IP.
+   * - Retraining after a temperature change
+     - The clock path (delay line and clock buffer) has no twin in the data path, so its delay drifts against the data with temperature after training. At the slow corner's process and supplies the link must be trained again after a temperature change of 88 C or less (from 105 C down to 5 C, from -40 C up to 48 C) to keep 0.3 UI of margin (Clock path drift with temperature below). At fast the whole -40 to 105 C range keeps it. The typical corner was not run.
+   * - Retraining after a reset
+     - A reset of either die's logic (``reset_n``) restarts its logic clock divider and sets ``RESET`` in that die's status; the link must then be trained again. ``pl_train`` does so by itself when the reset falls within a training.
+   * - Channel
+     - A 20 mm package trace like the one simulated: 3.0 dB of loss at 1 GHz, 50 ohm in its external inductance over its capacitance, neighbours coupled by 0.08 of the self inductance and 0.05 of the line capacitance, 200 fF of pad and ESD at each end, the lines in the order d0 to d7, clock, d8 to d15. No other channel was run.
+   * - Skew between the bits
+     - The slip search aligns bits whose arrival spreads over at most 31 UI; a larger spread returns ``PL_ERROR_SPREAD`` or ``PL_ERROR_SKEW``. One delay code serves all sixteen bits, so the fractional skew between the bits narrows the common eye; the model assumed up to 15 ps either way.
+   * - Traffic logic
+     - The client's traffic logic runs on each top's ``logic_clock`` output (125 MHz) and meets the port budgets above.
+
+Not run and out of reach
+------------------------
+
+Sign-off's pending list (``signoff/pending``) holds these open rows, each a part of the specification that is not met or not built:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Row
+     - Open item
+   * - ``datasheet``
+     - the datasheet that states every figure of the slice with its origin, run, commit and corner, with the register map, the training sequence and the client's system requirements (this page)
+   * - ``spare_bit``
+     - the spare bit with lane repair, later work of the specification, is not built
+   * - ``clock_drift``
+     - at slow a training at one end of -40 to 105 C leaves 0.146 UI and 0.083 UI of margin at the other end, below 0.3 UI; training must be repeated within 88 C, and the re-centring mode that would hold the whole range is not built
+
+Not run, or out of reach of the runs:
+
+* The sixteen-bit IP on transistors. The slice is one data bit with the whole clock path; the other fifteen bits are capacitive loads on the clock nets, so their supply currents, their crosstalk into the clock path's supplies and the energy of the whole IP were not simulated. No run gives per-block supply currents.
+* An error rate. The transistor lane compares [[L:typical:bits]] bits a corner; the 1e-12 margin is the link model's estimate from Gaussian random jitter.
+* Supply noise, package and bond inductance, and the client's decoupling: every deck has ideal supplies.
+* A 1 GHz clock source with more than the model's 3 ps rms of jitter, with a duty-cycle error, or from a real oscillator or PLL.
+* Any channel but the simulated 20 mm trace, and any lane order but d0 to d7, clock, d8 to d15.
+* Layout of every block but the pulse receiver: the termination and its replica, the delay line, samplers, dividers, serializers, deserializers, muxes and drivers are schematics with estimated wire loads; the pads and their ESD are the channel model's 200 fF at each end and are not designed. The wires between the drawn receiver and its neighbours are estimates (Floorplan at the RX pad).
+* Mismatch of every block but the receiver; the receiver's mismatch at the crossings other than fast_wcs and typical_wcs, and at typical.
+* The transistor lane and the link model's training at the crossed corners; the sampler aperture bench's search of both flops and both data edges at any corner but slow (the model's block runs measure the even flop at every corner).
+* The latency from ``traffic`` to ``traffic``.
+* The typical corner of the clock-path drift, temperatures between -40 C and 105 C, the other end's own eye and aperture, a transistor lane at the other end's temperature, and supply changes after training.
+* The logic's layout beyond the flow's final report: no GDS stream, no LVS and no power of the logic tops; the logic's supply nets are not named.
+* Runs made on earlier blocks and not repeated: the sampler aperture (before the RX divider was sized for sixteen deserializers), the design review runs on the link model (before the TX divider was sized and the receiver's diode loads were narrowed) and the reset release runs (on the first lane).
+* The order of the slice's divider resets (``tx_reset_n``, ``rx_reset_n``) against the logic tops' ``reset_n`` at power-up is not set by any document or run. The lane releases the RX divider's reset midway between two delayed clock edges; a release on a clock edge moved the word framing by two bits with no error in the reset release runs, on the first lane's blocks.

@@ -21,7 +21,7 @@ Every figure on this page names its origin and the run that made it. The origins
    * - schematic
      - a transistor deck of schematic blocks alone, with the kit's corner models
    * - model
-     - the bit-by-bit link model (see the link model), with the Verilated logic and the training code, its line and receiver parameters taken from block runs at the corner; the row says whether those block runs held the extracted receiver
+     - the bit-by-bit link model (Link model), with the Verilated logic and the training code, its line and receiver parameters taken from block runs at the corner; the row says whether those block runs held the extracted receiver
    * - layout
      - the drawn receiver's layout checks (DRC, LVS, area, extraction)
    * - flow
@@ -40,28 +40,28 @@ The runs are:
      - What ran
    * - the sign-off run of d7e3ac5
      - d7e3ac5
-     - ``signoff run signoff/lane.toml`` and ``signoff run signoff/rx.toml`` on a clean clone by the project's CI script: the benches ``receiver``, ``delay_line``, ``lane``, ``model``, ``logic`` and ``flow`` at the corners of each row, and the drawn receiver's DRC, LVS, extraction and receiver rows
+     - ``signoff run signoff/lane.toml`` and ``signoff run signoff/rx.toml`` on a clean clone by the project's CI script: the benches ``receiver``, ``delay_line``, ``lane``, ``model``, ``logic`` and ``flow`` at the corners of each row, and the drawn receiver's DRC, LVS, extraction and receiver rows; both configurations passed every row and fault
    * - ``channel_CORNER``, ``termination``, ``crossed``
      - recorded in c633dd7
-     - ``make channel``, ``make termination``, ``make crossed`` (bench results, Channel, Termination, Crossed corners)
+     - ``make channel``, ``make termination``, ``make crossed`` (Bench results, sections Channel, Termination and Crossed corners)
    * - ``capture_CORNER``
      - recorded in 3d899c2
-     - ``make capture`` (bench results, Capture timing)
+     - ``make capture`` (Bench results, section Capture timing)
    * - ``tx_timing_CORNER``
      - recorded in 6e3a129
-     - ``make tx-timing`` (bench results, TX timing)
+     - ``make tx-timing`` (Bench results, section TX timing)
    * - ``aperture_slow``
      - recorded in 5b4eb18
-     - ``make aperture`` (bench results, Sampler aperture), before the RX divider was sized for sixteen deserializers
+     - ``make aperture`` (Bench results, section Sampler aperture), before the RX divider was sized for sixteen deserializers
    * - ``drift_slow``, ``drift_fast``
      - 485b40f, block runs at 67dfae4
-     - ``make drift`` (bench results, Clock path drift with temperature)
+     - ``make drift`` (Bench results, section Clock path drift with temperature)
    * - ``review_clock_receiver``, ``review_skew``
      - recorded in fc6f73c
-     - ``make review-clock-receiver``, ``make review-skew`` (bench results, Design review runs on the link model), on parameter files of the blocks before the TX divider was sized for sixteen serializers and the receiver's diode loads were narrowed
+     - ``make review-clock-receiver``, ``make review-skew`` (Bench results, section Design review runs on the link model), on parameter files of the blocks before the TX divider was sized for sixteen serializers and the receiver's diode loads were narrowed
    * - ``lane_reset_0``, ``lane_reset_500ps``
      - recorded in 0e83243
-     - ``make lane-reset-shift`` (bench results, Reset release), on the first lane's blocks
+     - ``make lane-reset-shift`` (Bench results, section Reset release), on the first lane's blocks
 
 A figure of a run that came before a change of its blocks says so in its row. CPU times depend on the machine's load and are not characteristics.
 
@@ -69,7 +69,7 @@ Features
 --------
 
 * Sixteen data bits at 2 Gb/s each, 32 Gb/s in all, and one forwarded 1 GHz clock, one direction, from the TX die to the RX die.
-* AC-coupled lines: each driver reaches its pad through a 1 pF cap_cmim, so no DC current flows between the dies, and the corners run the TX ground 0.1 V above or below the RX ground.
+* AC-coupled lines: each driver reaches its pad through a 1 pF cap_cmim, so no DC current flows between the dies, and the slow and fast corners run the TX ground 0.1 V above or below the RX ground.
 * 50 ohm rppd termination on the RX die to a replica of the receiver's trip point, with 60 pF of MOS decoupling on the bias.
 * Self-biased inverter pulse receiver with a cross-coupled hysteresis latch that restores NRZ from the edge pulses; drawn, 26.4 x 24.8 um.
 * Forwarded clock through an identical driver, line and receiver, then a 6-bit switched-load delay line (64 codes) and a clock buffer; half-rate sense-amplifier samplers on both clock edges.
@@ -293,7 +293,7 @@ Ports of ``rx_top``
      - ``pclk``
      - APB read data; ``pready`` is tied high; ``pslverr`` on a refused access
 
-The APB inputs and outputs of both tops are budgeted 3.0 ns of bus fabric each way at 100 MHz (0.5 ns minimum on inputs, 0.0 ns on outputs). Every port's budget is in the logic manual, Layout flow, Port budgets.
+The APB inputs and outputs of both tops are budgeted 3.0 ns of bus fabric each way at 100 MHz (0.5 ns minimum on inputs, 0.0 ns on outputs). Every port's budget is in Logic, section Port budgets.
 
 Supplies and grounds
 --------------------
@@ -385,19 +385,19 @@ The specification's ranges allow crossings of process, supply and temperature th
      - 1.14
      - -40 C
      - wcs
-     - ``crossed``: receiver, delay line, capture, channel, termination and TX timing benches (extracted)
+     - ``crossed``: the receiver, channel and termination benches (extracted) and the delay line, capture and TX timing benches (schematic); the sign-off run of d7e3ac5, row ``rx_sensitivity_cold``: the receiver over 30 mismatch samples (extracted); ``drift_slow``: the model's block runs at its cold end (extracted)
    * - fast_hot_low
      - ff
      - 1.14
      - 105 C
      - bcs
-     - ``crossed``, as above
+     - ``crossed``, as above; the sign-off run of d7e3ac5, row ``rx_immunity_hot``: the receiver over 30 mismatch samples (extracted)
    * - typical_wcs
      - tt
      - 1.2
      - 25 C
      - wcs
-     - ``crossed``, as above
+     - ``crossed``, as above; the receiver over 30 mismatch samples with the diode loads at 2.4 um, against the present 2.46 um (extracted)
    * - typical_bcs
      - tt
      - 1.2
@@ -415,25 +415,13 @@ The specification's ranges allow crossings of process, supply and temperature th
      - 1.26
      - -40 C
      - wcs
-     - ``crossed``, as above
-   * - slow at -40 C
-     - ss
-     - 1.14
-     - -40 C
-     - wcs
-     - the sign-off run of d7e3ac5, row ``rx_sensitivity_cold``: the receiver over 30 mismatch samples (extracted); ``drift_slow``: the model's block runs (extracted)
-   * - fast at 1.14 V and 105 C
-     - ff
-     - 1.14
-     - 105 C
-     - bcs
-     - the sign-off run of d7e3ac5, row ``rx_immunity_hot``: the receiver over 30 mismatch samples (extracted)
+     - ``crossed``, as above; the receiver over 30 mismatch samples (extracted)
    * - fast at 105 C
      - ff
      - 1.26
      - 105 C
      - bcs
-     - ``drift_fast``: the model's block runs (extracted)
+     - ``drift_fast``: the model's block runs at its hot end (extracted)
 
 In ``crossed`` both dies run from the same supply and the TX ground shift follows the process as at the locked corners. No transistor lane and no link model training ran at a crossing, except the model runs of ``make drift``.
 
@@ -462,31 +450,31 @@ Link
      - 2
      - every lane and model run
    * - PRBS7 bit errors at the trained code, transistor lane, of the bits compared
-     - [[L:typical:errors]] of [[L:typical:bits]]
-     - [[L:slow:errors]] of [[L:slow:bits]]
-     - [[L:fast:errors]] of [[L:fast:bits]]
+     - 0 of 128
+     - 0 of 128
+     - 0 of 128
      - 0, at least 127 bits
      - extracted, the sign-off run of d7e3ac5, ``lane``
    * - Delay code trained by the logic and the training code on the link model, and applied in the transistor lane
-     - [[L:typical:delay_code]]
-     - [[L:slow:delay_code]]
-     - [[L:fast:delay_code]]
+     - 35
+     - 25
+     - 31
      -
      - model on extracted block runs, the sign-off run of d7e3ac5, ``lane``
    * - Latch-output eye, UI
-     - [[L:typical:eye_ui]]
-     - [[L:slow:eye_ui]]
-     - [[L:fast:eye_ui]]
+     - 0.9408
+     - 0.9051
+     - 0.9533
      - at least 0.55 at slow (stretch 0.65)
      - extracted, the sign-off run of d7e3ac5, ``lane``
    * - Whole-UI alignment found by the compare, its window, and the model's prediction, bits
-     - [[H:align:typical]]
-     - [[H:align:slow]]
-     - [[H:align:fast]]
+     - 8 (8 to 10), model 8 or 10
+     - 7 (7 to 9), model 7 or 9
+     - 7 (7 to 9), model 7 or 9
      - inside the window
      - extracted and model, the sign-off run of d7e3ac5, ``lane``
 
-The lane simulates one data bit and the whole clock path on transistors, with both neighbours of each line on their own PRBS and real drivers, at the delay code that the logic trained on the link model, and compares [[L:typical:bits]] bits of PRBS7 at each corner. It shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient.
+The lane simulates one data bit and the whole clock path on transistors, with both neighbours of each line on their own PRBS and real drivers, at the delay code that the logic trained on the link model, and compares 128 bits of PRBS7 at each corner. It shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient.
 
 Energy and power
 ~~~~~~~~~~~~~~~~
@@ -502,15 +490,15 @@ Energy and power
      - Limit
      - Origin, run, bench
    * - Energy a bit of the slice (one data bit and the whole clock path, both dies) at 2 Gb/s, pJ
-     - [[L:typical:energy_pj_per_bit]]
-     - [[L:slow:energy_pj_per_bit]]
-     - [[L:fast:energy_pj_per_bit]]
+     - 7.508
+     - 6.270
+     - 9.292
      - at most 15 at typical (stretch 9)
      - extracted, the sign-off run of d7e3ac5, ``lane``
    * - TX die / RX die supply power of the slice, mW
-     - [[L:typical:tx_power_mw]] / [[L:typical:rx_power_mw]]
-     - [[L:slow:tx_power_mw]] / [[L:slow:rx_power_mw]]
-     - [[L:fast:tx_power_mw]] / [[L:fast:rx_power_mw]]
+     - 7.713 / 7.304
+     - 7.066 / 5.474
+     - 8.320 / 10.263
      -
      - extracted, the sign-off run of d7e3ac5, ``lane``
    * - Energy a bit of the sixteen-bit IP with its shared clock path
@@ -537,46 +525,46 @@ Receiver
      - Origin, run, bench
    * - Sensitivity: smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV
      -
-     - [[H:sens_slow]]
+     - 52.8 (sample 23 in both configurations)
      -
      - at most 80 at slow
      - extracted, the sign-off run of d7e3ac5, ``receiver`` in ``signoff/lane.toml`` and in ``signoff/rx.toml``
    * - The same at slow process and supply and -40 C, mV
      -
-     - [[H:sens_cold]]
+     - 72.6
      -
      - at most 80 (row ``rx_sensitivity_cold``)
      - extracted, the sign-off run of d7e3ac5, ``signoff/rx.toml``
    * - Immunity: weaker threshold of the two polarities, worst of 30 mismatch samples, mV
      -
-     - [[H:imm_slow]]
-     - [[H:imm_fast]]
+     - 40.9
+     - 28.9
      - at least 23.4 (project row ``rx_immunity``)
      - extracted, the sign-off run of d7e3ac5, ``receiver``
    * - The same at fast process, 1.14 V and 105 C, mV
      -
      -
-     - [[H:imm_hot]]
+     - 29.0
      - at least 23.4 (row ``rx_immunity_hot``)
      - extracted, the sign-off run of d7e3ac5, ``signoff/rx.toml``
    * - Set / reset threshold with the channel's pulse shape, no mismatch, mV
-     - [[H:thr:typical]]
-     - [[H:thr:slow]]
-     - [[H:thr:fast]]
+     - 33.6 / 31.4
+     - 34.6 / 32.2
+     - 32.0 / 32.6
      -
-     - extracted, the sign-off run of d7e3ac5, the block runs of ``lane``
+     - extracted, the sign-off run of d7e3ac5, the block runs of ``lane`` and ``model``
    * - Receiver delay, pad threshold crossing to latch output, at 10 mV overdrive, rising / falling, ps
-     - [[H:rxd10:typical]]
-     - [[H:rxd10:slow]]
-     - [[H:rxd10:fast]]
+     - 259.1 / 243.6
+     - 354.9 / 332.8
+     - 189.5 / 178.9
      -
-     - extracted, as above
+     - extracted, the sign-off run of d7e3ac5, the block runs of ``lane`` and ``model``
    * - The same at the largest overdrive of the table, ps
-     - [[H:rxdmax:typical]]
-     - [[H:rxdmax:slow]]
-     - [[H:rxdmax:fast]]
+     - 168.0 / 153.9 at 185.8 mV
+     - 228.1 / 210.1 at 178.8 mV
+     - 127.5 / 114.9 at 185.5 mV
      -
-     - extracted, as above
+     - extracted, the sign-off run of d7e3ac5, the block runs of ``lane`` and ``model``
    * - Wrong-polarity noise at the RX pad, neighbours on real drivers, mV
      - 12.9
      - 15.4
@@ -606,47 +594,47 @@ Delay line and clock path
      -
      - 6-bit ``delay_code``
    * - Span, delay at code 63 less delay at code 0, ps
-     - [[C:lane:delay_span:typical]]
-     - [[C:lane:delay_span:slow]]
-     - [[C:lane:delay_span:fast]]
+     - 839.214
+     - 1085.92
+     - 656.08
      - at least 550 at fast
      - schematic, the sign-off run of d7e3ac5, ``delay_line``
    * - Smallest / largest rising step between adjacent codes, ps
-     - [[H:rstep:typical]]
-     - [[H:rstep:slow]]
-     - [[H:rstep:fast]]
+     - 9.698 / 16.771
+     - 13.213 / 22.316
+     - 8.397 / 14.098
      - smallest at least 1 (monotonic), largest at most 30 at slow
      - schematic, the sign-off run of d7e3ac5, ``delay_line``
    * - Smallest / largest falling step between adjacent codes, ps
-     - [[H:fstep:typical]]
-     - [[H:fstep:slow]]
-     - [[H:fstep:fast]]
+     - 7.023 / 14.797
+     - 8.962 / 19.084
+     - 6.327 / 13.215
      - smallest at least 1, largest at most 30 at slow (project rows)
      - schematic, the sign-off run of d7e3ac5, ``delay_line``
    * - Shortest clock phase on a code step from 31 to 32 with the clock running, ps
-     - [[H:phase:typical]]
-     - [[H:phase:slow]]
-     - [[H:phase:fast]]
+     - 444.249
+     - 419.403
+     - 446.979
      -
      - schematic, the sign-off run of d7e3ac5, ``delay_line``
    * - Delay line and clock buffer, clock_nrz to the sampling clock, rising, at code 0 / code 63, ps
-     - [[H:dl:typical]]
-     - [[H:dl:slow]]
-     - [[H:dl:fast]]
+     - 1254.0 / 2093.2
+     - 1779.1 / 2865.0
+     - 908.2 / 1564.3
      -
-     - schematic, the sign-off run of d7e3ac5, the block runs of ``lane``
-   * - Forwarded clock duty error at the clock mux output, falling edges late against half a period, ps
-     - [[H:cduty:typical]]
-     - [[H:cduty:slow]]
-     - [[H:cduty:fast]]
+     - schematic, the sign-off run of d7e3ac5, the block runs of ``lane`` and ``model``
+   * - Forwarded clock duty error, falling edges late against half a period, at the clock mux output / at the TX pad, ps
+     - 3.10 / -3.33
+     - 2.79 / -7.88
+     - 0.82 / -5.20
      -
-     - schematic, as above
+     - schematic, the sign-off run of d7e3ac5, the block runs of ``lane`` and ``model``
    * - Sampler aperture centre after the clock edge / width, ps
-     - [[H:ap:typical]]
-     - [[H:ap:slow]]
-     - [[H:ap:fast]]
+     - 24.0 / 12.0
+     - 29.0 / 18.0
+     - 19.0 / 10.0
      -
-     - schematic, as above
+     - schematic, the sign-off run of d7e3ac5, the block runs of ``lane`` and ``model``
    * - Sampler aperture, worst flop and data edge, ps
      -
      - 16.8
@@ -654,7 +642,7 @@ Delay line and clock path
      - at most 40 (budget)
      - schematic, ``aperture_slow``, recorded in 5b4eb18, before the RX divider was sized for sixteen deserializers
 
-One UI is 500 ps, so the span covers more than one UI at every corner and the code choice takes the centre of the longest bounded passing run (see the logic plan, Code choice). The applied code moves one code a logic clock toward its target.
+One UI is 500 ps, so the span covers more than one UI at every corner and the code choice takes the centre of the longest bounded passing run (Logic plan, section Code choice). The applied code moves one code a logic clock toward its target.
 
 Word path and TX timing
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -687,18 +675,18 @@ Word path and TX timing
      - 0
      - 0
      - schematic, ``tx_timing_CORNER``, recorded in 6e3a129
-   * - Data mux delay from the clock source, ps
-     - [[H:mux:typical]]
-     - [[H:mux:slow]]
-     - [[H:mux:fast]]
+   * - Clock source (``clock_1g``) to the data mux output through the TX clock buffer, ps
+     - 273.9
+     - 382.2
+     - 201.8
      -
-     - schematic, the sign-off run of d7e3ac5, the block runs of ``lane``
+     - schematic (TX die), the sign-off run of d7e3ac5, the prerun of ``lane``
    * - TX data duty error at the pad, odd against even bits, ps
-     - [[H:tduty:typical]]
-     - [[H:tduty:slow]]
-     - [[H:tduty:fast]]
+     - -6.44
+     - -14.85
+     - -4.94
      -
-     - schematic, as above
+     - schematic, the sign-off run of d7e3ac5, the block runs of ``lane`` and ``model``
 
 Channel and termination
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -726,11 +714,11 @@ Channel and termination
      -
      - schematic, ``channel_CORNER``, recorded in c633dd7
    * - The same in the model's block runs, rising edge, peak / width, mV / ps
-     - [[H:pulse:typical]]
-     - [[H:pulse:slow]]
-     - [[H:pulse:fast]]
+     - 219.5 / 237.4
+     - 213.4 / 274.9
+     - 220.2 / 205.8
      -
-     - extracted, the sign-off run of d7e3ac5, the block runs of ``lane``
+     - extracted, the sign-off run of d7e3ac5, the block runs of ``lane`` and ``model``
    * - Bias excursion of the termination under PRBS7, mV
      - 16.0
      - 17.7
@@ -798,7 +786,7 @@ Crossed corners
      - 0
      - schematic
 
-Over 30 mismatch samples of the receiver bench the immunity is at least 30.9 mV at fast_wcs (1.61 times its noise) and 33.1 mV at typical_wcs, the latter with the receiver's diode loads at 2.4 um against the present 2.46 um. The other crossings' mismatch was not run.
+Over 30 mismatch samples of the receiver, the sensitivity at slow_cold is 72.6 mV and the immunity at fast_hot_low 29.0 mV (the sign-off run of d7e3ac5, rows ``rx_sensitivity_cold`` and ``rx_immunity_hot``), and the immunity is at least 30.9 mV at fast_wcs (1.61 times its noise) and 33.1 mV at typical_wcs, the latter with the receiver's diode loads at 2.4 um against the present 2.46 um (Bench results, section Crossed corners). The mismatch at typical_bcs and slow_bcs was not run.
 
 Trained margin and training time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -814,39 +802,39 @@ Trained margin and training time
      - Limit
      - Origin, run, bench
    * - Trained total margin at an estimated 1e-12, UI: the opening of the envelope of the sixteen bits' bathtubs at the trained instant, less the sampler aperture
-     - [[M:typical:margin_ui]]
-     - [[M:slow:margin_ui]]
-     - [[M:fast:margin_ui]]
+     - 0.7155
+     - 0.6685
+     - 0.7359
      - at least 0.3
      - model on extracted block runs, the sign-off run of d7e3ac5, ``model``
    * - That opening before the aperture is taken off, UI
-     - [[M:typical:opening_ui]]
-     - [[M:slow:opening_ui]]
-     - [[M:fast:opening_ui]]
+     - 0.7395
+     - 0.7045
+     - 0.7559
      -
      - as above
    * - Narrowest bit on its own, margin, UI
-     - [[H:narrow:typical]]
-     - [[H:narrow:slow]]
-     - [[H:narrow:fast]]
+     - 0.7717 (bit 14)
+     - 0.7194 (bit 9)
+     - 0.7903 (bit 9)
      -
      - as above
    * - Delay code trained
-     - [[M:typical:delay_code]]
-     - [[M:slow:delay_code]]
-     - [[M:fast:delay_code]]
+     - 35
+     - 25
+     - 31
      -
      - as above
    * - Training time, all sixteen bits, logic clocks (125 MHz)
-     - [[M:typical:training_clocks]]
-     - [[M:slow:training_clocks]]
-     - [[M:fast:training_clocks]]
+     - 17,706
+     - 17,715
+     - 17,716
      - at most 50,000
      - as above
    * - The same in microseconds
-     - [[H:tus:typical]]
-     - [[H:tus:slow]]
-     - [[H:tus:fast]]
+     - 141.6
+     - 141.7
+     - 141.7
      - at most 400
      - as above
    * - Margin with the clock receiver at the widest set-reset split of either sign among 30 samples, UI
@@ -862,7 +850,7 @@ Trained margin and training time
      - at least 0.3
      - model on schematic block runs, ``review_skew``, recorded in fc6f73c, on earlier blocks, narrowest bit's own margin
 
-The margin is an estimate: no error rate of 1e-12 was simulated. It assumes 3 ps rms of Gaussian random jitter on every clock edge and 3 ps rms on every data edge at the driver inputs, 4.24 ps rms together, convolved with the deterministic jitter (ISI, crosstalk, bias, duty-cycle error and the clock path's own) of about 24,000 decisions a bit of PRBS7 traffic with random jitter off, and takes off the sampler's measured aperture. The model's bits carry a static skew of whole UI from 0 to 31 and a fraction within 15 ps either way (seed 1). One sampling clock decides every bit, so the opening is the intersection of the bits' open regions at the trained instant, and it is never wider than the narrowest bit's own width (link model, Margin). The training time is ``rx_top``'s training-time register, from the sweep to the end of the cross-bit check, at the default window of 256.
+The margin is an estimate: no error rate of 1e-12 was simulated. It assumes 3 ps rms of Gaussian random jitter on every clock edge and 3 ps rms on every data edge at the driver inputs, 4.24 ps rms together, convolved with the deterministic jitter (ISI, crosstalk, bias, duty-cycle error and the clock path's own) of about 24,000 decisions a bit of PRBS7 traffic with random jitter off, and takes off the sampler's measured aperture. The model's bits carry a static skew of whole UI from 0 to 31 and a fraction within 15 ps either way (seed 1). One sampling clock decides every bit, so the opening is the intersection of the bits' open regions at the trained instant, and it is never wider than the narrowest bit's own width (Link model, section Margin). The training time is ``rx_top``'s training-time register, from the sweep to the end of the cross-bit check, at the default window of 256.
 
 Agreement of the model with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -878,21 +866,21 @@ Agreement of the model with the transistors
      - Limit
      - Origin, run, bench
    * - Model eye against the transistor eye over the same compared edges, % of the latter
-     - [[L:typical:eye_error_pct]]
-     - [[L:slow:eye_error_pct]]
-     - [[L:fast:eye_error_pct]]
+     - 1.10
+     - 2.05
+     - 0.45
      - at most 20
      - model and extracted, the sign-off run of d7e3ac5, ``lane``
    * - Model latch-output edges against the transistors', mean absolute error, ps
-     - [[L:typical:edge_error_ps]]
-     - [[L:slow:edge_error_ps]]
-     - [[L:fast:edge_error_ps]]
+     - 6.09
+     - 7.81
+     - 5.04
      - at most 15 (project row ``edge_timing``)
      - model and extracted, the sign-off run of d7e3ac5, ``lane``
    * - Mean signed / largest edge error, ps (positive where the model is late)
-     - [[H:edge:typical]]
-     - [[H:edge:slow]]
-     - [[H:edge:fast]]
+     - -6.03 / -11.53
+     - -7.49 / -15.55
+     - -5.02 / -9.97
      -
      - as above
 
@@ -912,7 +900,7 @@ No run measures the latency from ``tx_top``'s ``traffic`` input to ``rx_top``'s 
      - 3 clock periods, 3 ns
      - the lane bench's timing of its word launch, by design, not measured
    * - Data mux output (driver input) to the data latch output, through driver, channel and receiver
-     - [[H:ddelay]]
+     - 468.4 ps at typical, 596.4 ps at slow, 380.2 ps at fast
      - model on extracted block runs, the sign-off run of d7e3ac5, ``lane``
    * - From the clock edge that samples a word's bit 0 to the rising clock_b edge that raises the RX word clock presenting that word
      - 8 UI, 4 ns
@@ -924,12 +912,12 @@ No run measures the latency from ``tx_top``'s ``traffic`` input to ``rx_top``'s 
      - not counted in any document or run
      -
 
-The forwarded clock takes the same driver, line and receiver as the data and then the delay line at the trained code, so the sampling instant, and with it the RX word framing, follows the data by the trained code. The RX divider's start phase is unknown after its reset, which moves the word framing by whole clock cycles; the slip search absorbs it.
+The RX word clock is the forwarded clock after the delay line, divided by four, so the RX word framing follows the forwarded clock. The RX divider's start phase is unknown after its reset, which moves the framing by whole clock cycles (two bits), and the slip search absorbs it; the slip that the training sets is therefore part of the latency and differs from training to training.
 
 Clock path drift with temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The forwarded clock passes the receiver, the delay line and the clock buffer before it clocks the samplers, and the data passes the receiver alone, so a temperature change after training moves the decision instants against the data eye at the trained code. ``make drift`` (runs ``drift_slow`` and ``drift_fast`` of commit 485b40f, block runs from the same target at 67dfae4; model on block runs with the extracted receiver and the schematic of every other block, at -40 C and 105 C at the slow and fast corners' process, supplies, ground shift and passives, with a 1 Gohm shunt on every node) measured the drift of the clock path less the data path and the margin left at the trained code. Bench results, Clock path drift with temperature, holds the method.
+The forwarded clock passes the receiver, the delay line and the clock buffer before it clocks the samplers, and the data passes the receiver alone, so a temperature change after training moves the decision instants against the data eye at the trained code. ``make drift`` (runs ``drift_slow`` and ``drift_fast`` of commit 485b40f, block runs from the same target at 67dfae4; model on block runs with the extracted receiver and the schematic of every other block, at -40 C and 105 C at the slow and fast corners' process, supplies, ground shift and passives, with a 1 Gohm shunt on every node) measured the drift of the clock path less the data path and the margin left at the trained code. The method is in Bench results, section Clock path drift with temperature.
 
 .. list-table::
    :header-rows: 1
@@ -982,27 +970,27 @@ Logic
      - Limit
      - Origin, run, bench
    * - Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset
-     - [[H:logic]]
+     - 0, 170, 1, 0
      - 0, at least 3, 1, 0
      - logic, the sign-off run of d7e3ac5, ``logic``
    * - Worst setup / hold slack at the slow Liberty corner (1.08 V, 125 C) with a 5 % derate, ns
-     - [[H:flow_slow]]
+     - tx_top 0.2637 / 0.0940; rx_top 0.1144 / 0.2381
      - at least 0
      - flow, the sign-off run of d7e3ac5, ``flow``
    * - The same at the fast Liberty corner (1.32 V, -40 C), ns
-     - [[H:flow_fast]]
+     - tx_top 0.9807 / 0.1179; rx_top 2.4431 / 0.0960
      - at least 0
      - flow, as above
    * - Violations after detailed routing
-     - [[H:flow_viol]]
+     - tx_top 0; rx_top 0
      - 0
      - flow, as above
    * - Cells and flops after the flow's synthesis
-     - [[H:flow_cells]]
+     - tx_top 2,812 and 665; rx_top 17,870 and 2,939
      -
      - flow, as above
 
-The flow takes each top through floorplan, placement, clock tree and routing to its final report, ahead of the GDS stream and the flow's LVS, with ``word_clock`` at 250 MHz, ``logic_clock`` at 125 MHz and ``pclk`` at 100 MHz (logic manual, Layout flow).
+The flow takes each top through floorplan, placement, clock tree and routing to its final report, ahead of the GDS stream and the flow's LVS, with ``word_clock`` at 250 MHz, ``logic_clock`` at 125 MHz and ``pclk`` at 100 MHz (Logic, section Layout flow).
 
 Physical data
 -------------
@@ -1018,7 +1006,7 @@ The pulse receiver is the only drawn block. ``layout/pulse_receiver.py`` places 
    * - Item
      - Value
    * - Size, guard ring included
-     - 26.4 x 24.8 um (652.7 um2)
+     - 26.4 x 24.8 um; area 652.66 um2 in the sign-off run of d7e3ac5 (layout)
    * - Columns, left to right
      - feedback resistor, input inverter, diode loads, set and reset drive, keeper, regenerating side, output buffer
    * - Feedback resistor
@@ -1030,9 +1018,9 @@ The pulse receiver is the only drawn block. ``layout/pulse_receiver.py`` places 
    * - Pins
      - ``input`` and ``output`` on metal2, ``vdd`` and ``vss`` on metal1
    * - Wiring capacitance from extraction (``parasitics = "c"``), the sign-off run of d7e3ac5, ``signoff/rx.toml``
-     - [[H:wirecap]]
+     - 30.98 fF
    * - DRC errors in the kit's KLayout deck; LVS against ``blocks/pulse_receiver.sp``, the sign-off run of d7e3ac5, ``signoff/rx.toml``
-     - [[H:drclvs]]
+     - 0 (no violation); 15 devices and 4 ports match
 
 .. image:: img/pulse_receiver_layout.png
    :alt: drawn pulse receiver
@@ -1071,7 +1059,7 @@ Each receiver sits beside its pad, with its termination and the termination's bi
 Register map
 ------------
 
-Each die has its own APB port with 32-bit registers at word-aligned byte addresses. Every access completes in one access phase (``pready`` is tied high). An access to an unmapped or unaligned address, a write to a read-only register, a refused command, a refused write of a command field and a refused pattern return ``pslverr``, and a refused write changes nothing. The C names are those of ``firmware/pulselane.h`` with the prefix ``PL_``. The registers manual holds the crossings behind each register.
+Each die has its own APB port with 32-bit registers at word-aligned byte addresses. Every access completes in one access phase (``pready`` is tied high). An access to an unmapped or unaligned address, a write to a read-only register, a refused command, a refused write of a command field and a refused pattern return ``pslverr``, and a refused write changes nothing. The C names are those of ``firmware/pulselane.h`` with the prefix ``PL_``. Registers holds the crossings behind each register.
 
 TX die
 ~~~~~~
@@ -1343,7 +1331,7 @@ Sequence
 
 A sweep that ends in a failure with bits flagged dead is run again without them, with ``CONTINUE``, and a slip search that times out is run again without the bits it flagged, both at most ``retrains`` times. A ``RESET`` seen on either die after a phase starts the training again from step 2. When the code gives up after the sweep has started, it sends ``ABORT``. Every wait is bounded by a poll count, and ``WATCHDOG`` ends every wait at once.
 
-A training in one pass takes about 17,700 logic clocks at the default window of 256 and 34,100 at the largest window of 512 (training code manual). One retraining sweep after a dead bit takes 128 x (17 + W) logic clocks for window W and at most about 1,300 more (36,217 at 256), within the specification's 50,000 for windows up to 363. A larger window with a dead bit exceeds it, and so does a second retraining sweep, which the default ``retrains`` of 2 allows (more than 52,400 logic clocks at 256).
+A training in one pass takes about 17,700 logic clocks at the default window of 256 and 34,100 at the largest window of 512 (Training code, section Sequence). One retraining sweep after a dead bit takes 128 x (17 + W) logic clocks for window W and at most about 1,300 more (36,217 at 256), within the specification's 50,000 for windows up to 363. A larger window with a dead bit exceeds it, and so does a second retraining sweep, which the default ``retrains`` of 2 allows (more than 52,400 logic clocks at 256).
 
 Functions
 ~~~~~~~~~
@@ -1360,7 +1348,7 @@ Functions
      - trains both ends and fills ``result``
    * - ``pl_status pl_set_pattern(const pl_bus *bus, uint32_t pattern, uint32_t polls)``
      - sets the TX pattern, waits until it is in use and reads it back
-   * - ``pl_status pl_read_errors(const pl_bus *bus, uint32_t command_polls, uint32_t errors[16])``
+   * - ``pl_status pl_read_errors(const pl_bus *bus, uint32_t command_polls, uint32_t errors[PL_BITS])``
      - takes a snapshot of the sixteen error counters and reads them
    * - ``const char *pl_status_name(pl_status status)``
      - names a status
@@ -1463,7 +1451,7 @@ The IP leaves these to the client's system.
    * - Decoupling
      - Every run fed ``vdd_tx`` and ``vdd`` from ideal DC sources, with no package or bond inductance and no other load on the supplies. The decoupling that the client must place on ``vdd_tx``/``vss_tx`` and ``vdd``/``vss`` was not sized, and no run measured supply noise or its effect on the margin. The average supply powers of the slice are below (Energy and power). The termination's own bias decoupling (60 pF of MOS capacitance a line, inside ``rx_termination``) is part of the IP.
    * - Retraining after a temperature change
-     - The clock path (delay line and clock buffer) has no twin in the data path, so its delay drifts against the data with temperature after training. At the slow corner's process and supplies the link must be trained again after a temperature change of 88 C or less (from 105 C down to 5 C, from -40 C up to 48 C) to keep 0.3 UI of margin (Clock path drift with temperature below). At fast the whole -40 to 105 C range keeps it. The typical corner was not run.
+     - The clock path (delay line and clock buffer) has no twin in the data path, so its delay drifts against the data with temperature after training. At the slow corner's process and supplies the link must be trained again before the temperature has moved 88 C from that of its last training (a training at 105 C holds down to 5 C, one at -40 C up to 48 C) to keep 0.3 UI of margin (Clock path drift with temperature above). The client's system must watch the die temperature and call ``pl_train`` again; the IP has no temperature sensor and no retraining of its own. A training takes the link off traffic for its whole length, about 142 us at the default window, since the TX sends PRBS7 and the alignment pattern meanwhile. At fast the whole -40 to 105 C range keeps it. The typical corner was not run.
    * - Retraining after a reset
      - A reset of either die's logic (``reset_n``) restarts its logic clock divider and sets ``RESET`` in that die's status; the link must then be trained again. ``pl_train`` does so by itself when the reset falls within a training.
    * - Channel
@@ -1493,16 +1481,17 @@ Sign-off's pending list (``signoff/pending``) holds these open rows, each a part
 
 Not run, or out of reach of the runs:
 
-* The sixteen-bit IP on transistors. The slice is one data bit with the whole clock path; the other fifteen bits are capacitive loads on the clock nets, so their supply currents, their crosstalk into the clock path's supplies and the energy of the whole IP were not simulated. No run gives per-block supply currents.
-* An error rate. The transistor lane compares [[L:typical:bits]] bits a corner; the 1e-12 margin is the link model's estimate from Gaussian random jitter.
+* The sixteen-bit IP on transistors. The slice is one data bit with the whole clock path; the other fifteen bits are capacitive loads on the clock nets, so their supply currents, the supply noise that they add and the energy of the whole IP were not simulated. No run gives per-block supply currents.
+* An error rate. The transistor lane compares 128 bits a corner; the 1e-12 margin is the link model's estimate from Gaussian random jitter.
 * Supply noise, package and bond inductance, and the client's decoupling: every deck has ideal supplies.
 * A 1 GHz clock source with more than the model's 3 ps rms of jitter, with a duty-cycle error, or from a real oscillator or PLL.
 * Any channel but the simulated 20 mm trace, and any lane order but d0 to d7, clock, d8 to d15.
 * Layout of every block but the pulse receiver: the termination and its replica, the delay line, samplers, dividers, serializers, deserializers, muxes and drivers are schematics with estimated wire loads; the pads and their ESD are the channel model's 200 fF at each end and are not designed. The wires between the drawn receiver and its neighbours are estimates (Floorplan at the RX pad).
-* Mismatch of every block but the receiver; the receiver's mismatch at the crossings other than fast_wcs and typical_wcs, and at typical.
+* Mismatch of every block but the receiver; the receiver's mismatch at the typical corner and at the crossings typical_bcs and slow_bcs.
 * The transistor lane and the link model's training at the crossed corners; the sampler aperture bench's search of both flops and both data edges at any corner but slow (the model's block runs measure the even flop at every corner).
 * The latency from ``traffic`` to ``traffic``.
 * The typical corner of the clock-path drift, temperatures between -40 C and 105 C, the other end's own eye and aperture, a transistor lane at the other end's temperature, and supply changes after training.
+* On the drawn receiver: the kit's antenna rules and density rules (sign-off runs neither on this block) and the wire resistance of its extraction, which holds capacitance only.
 * The logic's layout beyond the flow's final report: no GDS stream, no LVS and no power of the logic tops; the logic's supply nets are not named.
 * Runs made on earlier blocks and not repeated: the sampler aperture (before the RX divider was sized for sixteen deserializers), the design review runs on the link model (before the TX divider was sized and the receiver's diode loads were narrowed) and the reset release runs (on the first lane).
 * The order of the slice's divider resets (``tx_reset_n``, ``rx_reset_n``) against the logic tops' ``reset_n`` at power-up is not set by any document or run. The lane releases the RX divider's reset midway between two delayed clock edges; a release on a clock edge moved the word framing by two bits with no error in the reset release runs, on the first lane's blocks.

@@ -73,7 +73,7 @@ CI time: `make check` times each of its stages with the CPU time of its whole pr
 
 The flow adds 96 to 125 CPU minutes (`tx_top` 609 and `rx_top` 5,131 CPU s in the run `flow_try3` on the sources of 4a19d67 on a machine with light other work, 926 and 6,568 CPU s in `flow_try4` on the sources of 1344c21 beside the logic bench, nine tenths of it in routing), so CI with the flow exceeds the 30-minute target, as the table shows: sign-off starts the flow bench about a quarter of an hour in, after the lane's block runs have taken the cores, and the lane's rows end with it. The levers tried are recorded with their figures: the flow's settings on `tx_top` (pin access, padding, allocator, threads; `doc/logic.rst`, Layout flow) and the lane deck's simulator options (5 % fewer Newton iterations with every lane figure unchanged; `doc/bench_results.rst`). The tests take about 320 CPU s and are not a lever.
 
-Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. `signoff/pending`, which CI prints, holds no row of either configuration: every flow row is met by both tops in the run `flow_try4` (`doc/logic.rst`, Layout flow), setup and hold at slow and at fast, no violation after detailed routing, and the 5 % derate. It holds, under keys of the project's own, two parts of the specification that are not yet built, the datasheet (which `doc/datasheet.rst` begins with the drawn receiver's physical data) and the spare bit with lane repair, and one result of a make target that misses: the clock-path drift at slow, where a training at one end of -40 to 105 C leaves 0.146 and 0.083 UI of margin at the other end (`make drift`, `doc/bench_results.rst`), so that training must be repeated within 88 C until a re-centring mode is built. One test is kept as a listed miss, an expected failure that does not fail CI: `test_envelope_narrows_by_the_skew_spread_to_a_picosecond`, whose envelope narrows by 27.15 ps against the 28.49 ps skew spread, because the model reads the pulse peak on its 5 ps response grid (`doc/design_notes.rst`, Link model). The drawn receiver's own configuration, `signoff/rx.toml`, passes: no DRC error in the kit's KLayout deck, an LVS match of its 15 devices, and its three rows on the extracted netlist (the sensitivity at slow and at slow and -40 C, and the immunity at fast, 1.14 V and 105 C).
+Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. `signoff/pending`, which CI prints, holds no row of either configuration: every flow row is met by both tops in the run `flow_try4` (`doc/logic.rst`, Layout flow), setup and hold at slow and at fast, no violation after detailed routing, and the 5 % derate. It holds, under keys of the project's own, two parts of the specification that are not complete, the datasheet (`doc/datasheet.rst` gives every figure of the runs but has no run for the sixteen-bit IP's energy per bit or the latency) and the spare bit with lane repair, one item of the sign-off command (its tables label the lane rows as schematic although their decks hold the extracted receiver, which `tests/check_lane_deck.py` shows in CI), and one result of a make target that misses: the clock-path drift at slow, where a training at one end of -40 to 105 C leaves 0.146 and 0.083 UI of margin at the other end (`make drift`, `doc/bench_results.rst`), so that training must be repeated within 88 C until a re-centring mode is built. One test is kept as a listed miss, an expected failure that does not fail CI: `test_envelope_narrows_by_the_skew_spread_to_a_picosecond`, whose envelope narrows by 27.15 ps against the 28.49 ps skew spread, because the model reads the pulse peak on its 5 ps response grid (`doc/design_notes.rst`, Link model). The drawn receiver's own configuration, `signoff/rx.toml`, passes: no DRC error in the kit's KLayout deck, an LVS match of its 15 devices, and its three rows on the extracted netlist (the sensitivity at slow and at slow and -40 C, and the immunity at fast, 1.14 V and 105 C).
 
 ## Blocks
 
@@ -122,7 +122,7 @@ The project needs the `signoff` command (with the Magic and Netgen it runs for t
 
 ## Documents
 
-- `doc/datasheet.rst`: the drawn pulse receiver and its place beside the RX pad, with the estimated wires between blocks.
+- `doc/datasheet.rst`: the client's datasheet: features, pins and ports of both dies, supplies and operating conditions, every characteristic with its origin, run, commit and corner, the register maps, the training sequence and C API, the system requirements, what was not run, and the drawn pulse receiver with its place beside the RX pad.
 - `doc/design_review.rst`: the reviews of the plan and of the first lane, each failing case with its fix and covering run.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/logic_plan.rst` and `doc/logic.rst`: the rules of the logic and its implementation.

@@ -61,15 +61,15 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 
 The model's margin is the opening, at the trained instant, of the envelope of the sixteen bits' 1e-12 bathtubs, less the sampler's measured aperture. One sampling clock decides every bit at that instant, so the opening is the intersection of the bits' open regions there, and it is zero when the instant lies outside it. Each bathtub comes from the deterministic jitter of about 24,000 decisions per bit with random jitter off, convolved with a Gaussian of 4.24 ps rms (3 ps rms on the clock and 3 ps rms on the data, as the specification assumes). The narrowest bit's own margin, printed beside it, is never smaller. It is an estimate: no error rate of 1e-12 was simulated. The lane compares 128 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient. CPU seconds depend on the machine's load.
 
-CI time: `make check` times each of its stages with the CPU time of its whole process tree (`python/pulselane/stagetime.py`, records in `build/stages`), and `.ci/run` prints the table. The last complete `.ci/run` on a clean clone with an empty HOME on this machine (8 cores) was of commit d7e3ac5, with both tops through the flow; it passed (SIGNOFF PASS for `signoff/lane.toml` and `signoff/rx.toml`, 679 tests passed and one expected failure). A helper's document work ran beside it.
+CI time: `make check` times each of its stages with the CPU time of its whole process tree (`python/pulselane/stagetime.py`, records in `build/stages`), and `.ci/run` prints the table. The last complete `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other work) was of commit 922cb93, whose sources differ from d7e3ac5's only in documents and `signoff/pending`; it passed (SIGNOFF PASS for `signoff/lane.toml` and `signoff/rx.toml`, 679 tests passed and one expected failure). The run of d7e3ac5, with a helper's document work beside it, took 3,760 s.
 
 | Stage | Wall s | CPU s | What runs |
 |---|---|---|---|
-| build | 58.5 | 195.6 | the environment, the model's two builds and the drawn receiver's GDS, side by side |
-| test | 1,722.2 | 317.7 | 680 tests, at a lower priority beside both sign-off runs |
-| signoff-lane | 3,695.8 | 19,759.4 | the lane's rows (3,098 s: block runs, three lane decks, model, logic and flow benches; the flow 2,262 s wall for `rx_top` on four threads, 8,230 CPU s for both tops) and its three faults (596 s) |
-| signoff-rx | 1,095.9 | 1,868.2 | the receiver's DRC, LVS, extraction and three rows of 30 samples, at a lower priority |
-| whole run | 3,760 | | against the 30-minute target, which it misses by about half an hour |
+| build | 47.4 | 161.4 | the environment, the model's two builds and the drawn receiver's GDS, side by side |
+| test | 1,494.7 | 292.7 | 680 tests, at a lower priority beside both sign-off runs |
+| signoff-lane | 3,300.8 | 17,523.5 | the lane's rows (block runs, three lane decks, model, logic and flow benches; the flow of `rx_top` on four threads ends them) and its three faults |
+| signoff-rx | 926.7 | 1,581.4 | the receiver's DRC, LVS, extraction and three rows of 30 samples, at a lower priority |
+| whole run | 3,350 | | against the 30-minute target, which it misses by about 26 minutes |
 
 The flow adds 96 to 125 CPU minutes (`tx_top` 609 and `rx_top` 5,131 CPU s in the run `flow_try3` on the sources of 4a19d67 on a machine with light other work, 926 and 6,568 CPU s in `flow_try4` on the sources of 1344c21 beside the logic bench, nine tenths of it in routing), so CI with the flow exceeds the 30-minute target, as the table shows: sign-off starts the flow bench about a quarter of an hour in, after the lane's block runs have taken the cores, and the lane's rows end with it. The levers tried are recorded with their figures: the flow's settings on `tx_top` (pin access, padding, allocator, threads; `doc/logic.rst`, Layout flow) and the lane deck's simulator options (5 % fewer Newton iterations with every lane figure unchanged; `doc/bench_results.rst`). The tests take about 320 CPU s and are not a lever.
 

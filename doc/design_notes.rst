@@ -314,6 +314,9 @@ Second routing pass without access points
 Link model
 ----------
 
+Duty deck without an operating point at ss and -40 C
+   The clock-path drift runs the model bench's block runs at -40 C as well as at the locked corners. At ss and -40 C the TX duty deck found no operating point: gmin and source stepping failed and every TX node read nan, so no parameter file could be made. The drift target's configuration puts a 1 Gohm shunt on every node at both temperatures of both corners; at slow and 105 C the sampling offsets moved by less than 0.1 ps and the trained code stayed 25, while the TX edge offsets moved by up to 4.3 ps and the trained margin by 0.008 UI (bench results, Clock path drift with temperature). The model bench's own decks at the locked corners keep no shunt.
+
 Latch crossing one step late
    When the previous sample sat exactly on the threshold, the interpolation took the crossing at the next sample, 5 ps late. The triangle-pulse test caught it (265 ps against 260). The crossing is now interpolated from the last sample at or below the threshold.
 

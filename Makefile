@@ -121,7 +121,7 @@ $(RUNS)/model_%/parameters.txt: | $(STAMP)
 	$(PYTHON) benches/model.py --params-only --corner $* --out $(RUNS)/model_$*
 
 # design review runs on the link model
-RECEIVER_SAMPLES ?= build/signoff/lane/spec/receiver
+RECEIVER_SAMPLES ?= build/signoff/rx/spec/receiver
 
 review-clock-receiver: $(STAMP) model $(RUNS)/model_slow/parameters.txt
 	$(PYTHON) benches/review_runs.py clock-receiver --samples $(RECEIVER_SAMPLES) --corner slow --count 30 \

@@ -19,6 +19,9 @@ DRIVER_INPUT_OHMS = 100
 RECEIVER_LOAD = "20f"
 LEFT_SEED = 0x25
 RIGHT_SEED = 0x5A
+EDGE_TIME = 3e-9
+EDGE_STOP = EDGE_TIME + 4e-9
+PATTERN_STEP = 1e-12
 BLOCKS = ["tx_driver", "rx_termination", "pulse_receiver"]
 PLOT = ROOT / "doc" / "img" / "channel_loss.png"
 
@@ -212,6 +215,122 @@ def edge_times(times, values, polarity=None):
     return found
 
 
+def crosstalk(times, values, quiet_times, quiet, start=None, stop=None):
+    """values less the quiet run's, interpolated onto times, within [start, stop]."""
+    times, values = as_waveform(times, values)
+    quiet_times, quiet = as_waveform(quiet_times, quiet)
+    lower = times[0] if start is None else start
+    upper = times[-1] if stop is None else stop
+    if not max(times[0], quiet_times[0]) <= lower < upper <= min(times[-1], quiet_times[-1]):
+        raise ValueError("the window must lie inside both runs")
+    inside = (times >= lower) & (times <= upper)
+    return times[inside], values[inside] - np.interp(times[inside], quiet_times, quiet)
+
+
+def crosstalk_noise(times, values, quiet_times, quiet, start=None, stop=None, edge=1):
+    """Wrong-polarity noise of a run less the same victim pattern with quiet neighbours.
+
+    The victim's own pulse cancels in the difference, and its peak in the quiet
+    run splits the window into the parts where the receiver is low and high.
+    """
+    common, difference = crosstalk(times, values, quiet_times, quiet, start, stop)
+    split, _ = peak(quiet_times, quiet, common[0], common[-1], edge)
+    return wrong_polarity(common, difference, split, edge)
+
+
+# peak distortion
+
+def samples_per_ui(step, ui=UI):
+    if not step > 0:
+        raise ValueError("the step must be positive")
+    count = round(ui / step)
+    if count < 1 or abs(ui / step - count) > 1e-6 * count:
+        raise ValueError(f"a step of {step:g} s does not divide the unit interval")
+    return count
+
+
+def edge_response(times, values, moment, step, stop):
+    """values on a uniform grid from one UI before moment to stop, less their mean over that UI."""
+    times, values = as_waveform(times, values)
+    begin = moment - UI
+    if not (times[0] <= begin and stop <= times[-1] and moment < stop):
+        raise ValueError("the waveform does not span the edge response")
+    grid = begin + np.arange(int(np.floor((stop - begin) / step + 1e-6)) + 1) * step
+    response = np.interp(grid, times, values)
+    return grid, response - np.mean(response[grid < moment])
+
+
+def as_response(values, least):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < least:
+        raise ValueError(f"a response needs at least {least} samples")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("response holds a value that is not finite")
+    return values
+
+
+def bit_response(edge, step, ui=UI):
+    """e(t) - e(t - ui) of an edge response that is zero before its grid begins."""
+    shift = samples_per_ui(step, ui)
+    edge = as_response(edge, shift + 1)
+    pulse = edge.copy()
+    pulse[shift:] -= edge[:-shift]
+    return pulse
+
+
+def pattern_sum(pulse, step, ui=UI):
+    """Sum over k of max(0, p(t - k ui)) at each sample of one UI.
+
+    With an AC-coupled line the bits that set this sum at t give the worst
+    excursion of either sign at t.
+    """
+    shift = samples_per_ui(step, ui)
+    pulse = as_response(pulse, shift)
+    padded = np.zeros(-(-pulse.size // shift) * shift)
+    padded[:pulse.size] = np.clip(pulse, 0, None)
+    return padded.reshape(-1, shift).sum(axis=0)
+
+
+def worst_phase(sums):
+    """Largest total of several pattern sums taken at the same phase of the UI."""
+    sums = [as_response(values, 1) for values in sums]
+    if not sums:
+        raise ValueError("no pattern sum")
+    if any(values.size != sums[0].size for values in sums):
+        raise ValueError("the pattern sums lie on different grids")
+    return float(np.max(np.sum(sums, axis=0)))
+
+
+def undershoot(edge):
+    """Largest dip below the settled level after the peak, as a positive size."""
+    edge = as_response(edge, 1)
+    return max(0.0, -float(np.min(edge[int(np.argmax(edge)):])))
+
+
+def settle(edge, step, share=0.01, ui=UI):
+    """Refuse an edge response that still moves by more than share of its largest size in its last UI.
+
+    The pattern sum takes the response as zero after its grid ends.
+    """
+    shift = samples_per_ui(step, ui)
+    edge = as_response(edge, shift)
+    size = float(np.max(np.abs(edge)))
+    if size == 0:
+        raise ValueError("the edge response is zero")
+    rest = float(np.max(np.abs(edge[-shift:])))
+    if rest > share * size:
+        raise ValueError(f"the edge response has not settled: {rest:.3g} V in its last UI against {size:.3g} V")
+
+
+def pattern_noise(victim, aggressors, step, ui=UI):
+    """(crosstalk, noise) of the worst bit patterns from edge responses on one uniform grid."""
+    responses = [as_response(edge, 1) for edge in [victim, *aggressors]]
+    if any(edge.size != responses[0].size for edge in responses):
+        raise ValueError("the edge responses lie on different grids")
+    worst = worst_phase([pattern_sum(bit_response(edge, step, ui), step, ui) for edge in responses[1:]])
+    return worst, worst + undershoot(responses[0])
+
+
 # decks
 
 def passive_deck(title, analysis, saves, cpad):
@@ -301,38 +420,56 @@ def run_fft(folder):
     return reconstruction_error_pct(times, response, grid[keep], rebuilt[keep])
 
 
-def run_edge(folder, corner):
-    folder = Path(folder) / f"edge_{corner}"
+def run_edge(folder, corner, line="victim"):
+    """Victim pad less bias with one rising edge on line and the other two lines quiet."""
+    name = "edge" if line == "victim" else f"edge_{line}"
+    folder = Path(folder) / f"{name}_{corner}"
     header, cells = corner_inputs(folder, corner)
-    start = 3e-9
-    quiet = ([0], 0.0)
-    spice.run(lane_deck(f"isolated rising edge, {corner}", header, cells, ([0, 1], start - UI), quiet,
-                        quiet, start + 4e-9), folder, "edge")
-    times, source, pad, bias, _, _ = read_columns(folder / "waves.txt", 5)
-    difference = pad - bias
-    window = times >= start
+    lines = {other: ([0], 0.0) for other in ("victim", "left", "right")}
+    if line not in lines:
+        raise ValueError(f"no line {line!r}")
+    lines[line] = ([0, 1], EDGE_TIME - UI)
+    spice.run(lane_deck(f"isolated rising edge on the {line} line, {corner}", header, cells, lines["victim"],
+                        lines["left"], lines["right"], EDGE_STOP), folder, "edge")
+    times, _, pad, bias, _, _ = read_columns(folder / "waves.txt", 5)
+    return times, pad - bias
+
+
+def edge_figures(times, difference):
+    """(peak, width at half height, value one UI after the peak) of the victim's own edge."""
+    window = times >= EDGE_TIME
     moment, height = peak(times[window], difference[window])
     width = half_height_width(times[window], difference[window])
-    after = value_at(times, difference, moment + UI)
-    return height, width, after
+    return height, width, value_at(times, difference, moment + UI)
 
 
 def run_noise(folder, corner):
-    folder = Path(folder) / f"noise_{corner}"
-    header, cells = corner_inputs(folder, corner)
+    """Wrong-polarity crosstalk at the victim's edge with PRBS7 on both neighbours."""
     count = 40
     edge_bit = count // 2
-    victim = [0] * edge_bit + [1] * (count - edge_bit)
-    left = prbs.prbs7(count, LEFT_SEED)
-    right = prbs.prbs7(count, RIGHT_SEED)
+    victim = ([0] * edge_bit + [1] * (count - edge_bit), 0.0)
+    quiet = ([0], 0.0)
     stop = count * UI + 2e-9
-    spice.run(lane_deck(f"victim edge with prbs neighbours, {corner}", header, cells, (victim, 0.0),
-                        (left, 0.0), (right, 0.0), stop), folder, "noise")
-    times, source, pad, bias, _, _ = read_columns(folder / "waves.txt", 5)
-    difference = pad - bias
-    moment, height = peak(times, difference, start=edge_bit * UI, stop=edge_bit * UI + UI)
-    split = pulse_start(times, difference, moment)
-    return wrong_polarity(times, difference, split, 1, start=2e-9, stop=times[-1])
+    runs = (("noise", "prbs", (prbs.prbs7(count, LEFT_SEED), 0.0), (prbs.prbs7(count, RIGHT_SEED), 0.0)),
+            ("noise_quiet", "quiet", quiet, quiet))
+    waves = []
+    for name, kind, left, right in runs:
+        run_folder = Path(folder) / f"{name}_{corner}"
+        header, cells = corner_inputs(run_folder, corner)
+        spice.run(lane_deck(f"victim edge with {kind} neighbours, {corner}", header, cells, victim, left, right,
+                            stop), run_folder, "noise")
+        times, _, pad, bias, _, _ = read_columns(run_folder / "waves.txt", 5)
+        waves += [times, pad - bias]
+    return crosstalk_noise(*waves, start=2e-9)
+
+
+def run_pattern_noise(folder, corner, victim):
+    """(crosstalk, noise) in the worst bit patterns, from the victim's and each neighbour's edge."""
+    waves = [victim, run_edge(folder, corner, "left"), run_edge(folder, corner, "right")]
+    responses = [edge_response(*wave, EDGE_TIME, PATTERN_STEP, EDGE_STOP)[1] for wave in waves]
+    for response in responses:
+        settle(response, PATTERN_STEP)
+    return pattern_noise(responses[0], responses[1:], PATTERN_STEP)
 
 
 def run_channel_alone(folder, stop=100e-9):
@@ -401,11 +538,15 @@ def main(argv=None):
     print(f"loss_db_1ghz = {run_loss(folder, args.plot):.3f}")
     print(f"pulse_fft_error_pct = {run_fft(folder):.3f}")
 
-    height, width, after = run_edge(folder, args.corner)
+    victim = run_edge(folder, args.corner)
+    height, width, after = edge_figures(*victim)
     print(f"pulse_peak_mv = {1e3 * height:.1f}")
     print(f"pulse_width_ps = {1e12 * width:.1f}")
     print(f"tail_mv = {1e3 * after:.1f}")
     print(f"noise_mv = {1e3 * run_noise(folder, args.corner):.1f}")
+    crosstalk_worst, noise_worst = run_pattern_noise(folder, args.corner, victim)
+    print(f"crosstalk_worst_mv = {1e3 * crosstalk_worst:.1f}")
+    print(f"noise_worst_mv = {1e3 * noise_worst:.1f}")
 
     if args.cpu:
         print(f"channel_cpu_s_100ns = {run_channel_alone(folder):.2f}")

@@ -6,20 +6,22 @@ These figures come from the make targets that are too long for CI or that no row
 Channel
 -------
 
-``make channel CORNER=typical`` (and ``slow``, ``fast``), runs ``channel_typical``, ``channel_slow`` and ``channel_fast``, recorded in c633dd7. The loss is that of the trace alone between 50 ohm ports, from ``.ac``. The pulse figures are taken at the RX pad, as pad minus bias, for one isolated rising edge from the real ``tx_driver`` into the channel and the real ``rx_termination`` with the ``pulse_receiver`` on the pad. The noise is the largest wrong-polarity pulse at the RX pad with both neighbours on their own PRBS7.
+``make channel CORNER=typical`` (and ``slow``, ``fast``), runs ``channel_typical``, ``channel_slow`` and ``channel_fast`` on the receiver with the gate resistor. The loss is that of the trace alone between 50 ohm ports, from ``.ac``. The pulse figures are taken at the RX pad, as pad minus bias, for one isolated rising edge from the real ``tx_driver`` into the channel and the real ``rx_termination`` with the ``pulse_receiver`` on the pad. The crosstalk is the run with both neighbours on their own PRBS7 less the same victim pattern with quiet neighbours, and its wrong-polarity part is split at the victim's peak. The worst-pattern figures come from single-edge runs of each neighbour by peak distortion: each neighbour's bit response at the victim's pad, its positive parts summed over every shift of a UI, both neighbours at the same phase, and for the noise the victim's own undershoot after its peak added.
 
-===============================  ========  ========  ========
-Figure                           typical   slow      fast
-===============================  ========  ========  ========
-Loss at 1 GHz, dB                3.004     3.004     3.004
-Pulse against FFT of S21, %      0.151     0.151     0.151
-Pulse peak, mV                   218.7     212.6     219.5
-Pulse width at half height, ps   239.0     276.3     206.7
-Tail one UI after the peak, mV   14.6      23.5      6.2
-Wrong-polarity noise, mV         12.9      15.4      14.8
-===============================  ========  ========  ========
+====================================  ========  ========  ========
+Figure                                typical   slow      fast
+====================================  ========  ========  ========
+Loss at 1 GHz, dB                     3.004     3.004     3.004
+Pulse against FFT of S21, %           0.151     0.151     0.151
+Pulse peak, mV                        219.0     212.9     219.9
+Pulse width at half height, ps        238.6     275.9     206.3
+Tail one UI after the peak, mV        14.6      23.6      6.3
+Wrong-polarity crosstalk, PRBS7, mV   12.5      11.7      13.1
+Worst-pattern crosstalk, mV           12.9      12.1      13.5
+Worst-pattern noise, mV               15.8      14.0      18.0
+====================================  ========  ========  ========
 
-The pulse is wider than the signal budget's 200, 240 and 180 ps at every corner, so the receiver's delay against overdrive must be taken with this pulse shape. The channel has no corners of its own, so its loss and FFT error repeat. The ``rx_immunity`` row's 23.4 mV is 1.5 times the largest noise of an earlier run whose neighbours had no driver (15.6 mV at fast, recorded in 5b4eb18). With real drivers the largest is 15.4 mV at slow, and the crossed corners reach 19.2 mV (see below).
+The pulse is wider than the signal budget's 200, 240 and 180 ps at every corner, so the receiver's delay against overdrive must be taken with this pulse shape. The channel has no corners of its own, so its loss and FFT error repeat. The ``rx_immunity`` row's 23.4 mV is 1.5 times the largest noise of an earlier run whose neighbours had no driver (15.6 mV at fast, recorded in 5b4eb18). The ``rx_immunity_wide`` row's 25.1 mV is 1.5 times 16.7 mV, the worst-pattern noise at ff, 1.26 V, -40 C with worst-case passives that the specification's limits give, and the crossed corners below hold each crossing's own worst-pattern noise against its wide-pulse immunity.
 
 Termination
 -----------
@@ -148,7 +150,7 @@ Clock receiver mismatch
 
 ``make review-clock-receiver``, run ``review_clock_receiver``, recorded in fc6f73c: the model at slow with the parameter file of ``make model-parameters CORNER=slow`` (run ``model_slow``, schematic blocks at slow), trained once as it stands and then with the forwarded clock's receiver given its own thresholds (``--clock-set-mv`` and ``--clock-reset-mv``). The data receivers keep the parameter file's thresholds.
 
-The thresholds come from the 30 slow mismatch samples of the ``receiver`` bench (seeds 1 to 30). Their logs were made in the sign-off run of 2026-12-20 at commit b379a76, by the clean specification run of its fault checks (``signoff run signoff/lane.toml --only =spec --seed 0``, folder ``faults/clean-spec``). They were copied to ``build/runs/receiver_samples_slow`` and read with ``RECEIVER_SAMPLES=build/runs/receiver_samples_slow``. By default the target reads them from ``build/signoff/lane/spec/receiver``.
+The thresholds come from the 30 slow mismatch samples of the ``receiver`` bench (seeds 1 to 30). Their logs were made in the sign-off run of 2026-12-20 at commit b379a76, by the clean specification run of its fault checks (``signoff run signoff/lane.toml --only =spec --seed 0``, folder ``faults/clean-spec``). They were copied to ``build/runs/receiver_samples_slow`` and read with ``RECEIVER_SAMPLES=build/runs/receiver_samples_slow``. By default the target reads them from ``build/signoff/rx/spec/receiver``, where ``signoff/rx.toml`` now runs the slow samples.
 
 The sample that moves the clock's duty cycle most is the one with the largest difference between its set and reset thresholds, because that difference delays one edge of ``clock_nrz`` against the other. Its sign decides which half-period shortens, so the widest split of each sign is run: sample 3 (set 53.4 mV, reset 65.2 mV) and sample 22 (set 65.0 mV, reset 54.2 mV). The bench measures with a 150 ps pulse, and its sample means lie 17 to 19 mV above the parameter file, whose thresholds (41.3 and 42.0 mV) are taken with the channel's pulse shape. Each sample is therefore run twice, once with its thresholds as printed and once with the parameter file's thresholds moved by the sample's distance from the means of the 30 samples (60.62 mV set, 59.33 mV reset).
 

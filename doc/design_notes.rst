@@ -12,6 +12,9 @@ Impedance and loss at 1 GHz
 Noise split at half height
    The first wrong-polarity noise figure read 87 mV because the window before the victim's edge ended at half height, so the pulse's own rising flank counted as noise. The split now lies where the pulse falls below 10 % of its peak.
 
+Noise read at the victim's own edge
+   The wrong-polarity noise took the largest value before the point where the victim's pulse passes 10 % of its peak, and that maximum was the victim's own rising flank one time step earlier: 18.7 mV at ff, 1.26 V, -40 C with worst-case passives and 15.4 mV at slow, about 7 % of the peak, while the largest crosstalk in the same runs was 13.9 and 12.2 mV. A larger crosstalk would have read the same. ``noise_mv`` is now the run with PRBS7 neighbours less the same victim pattern with quiet neighbours, so the victim's pulse cancels, split at the victim's peak. ``noise_worst_mv`` is the worst bit pattern by peak distortion: each neighbour's single-edge response at the victim's pad gives its bit response, the positive parts of the bit response summed over every UI shift give the worst excursion of either sign on an AC-coupled line, both neighbours are added at the same phase of the UI, and the victim's own undershoot after its peak is added. At fast they read 13.1 and 18.0 mV and at slow 11.7 and 14.0 mV (``make channel`` at each corner, schematic blocks), against 14.8 and 15.4 mV from the old window (recorded in c633dd7).
+
 Crosstalk at 0 Hz
    The loss deck stopped with "argument out of range for db", because the far-end crosstalk is exactly zero at DC. The sweep starts at 5 MHz, and the FFT sweep, which uses real and imaginary parts, still starts at 0 Hz.
 
@@ -154,6 +157,31 @@ Threshold at the cold end of the slow corner
    ==============  ===============  ===============  ================
 
    At 2.4 um the fast-wcs crossing kept 1.49 times its own noise, under the 1.5 of the immunity budget, and at 2.52 um the cold crossing kept 1.3 mV of margin. A load width of 2.5 um gave fingers of 0.417 um, which the kit's PCell draws without contacts, and the extracted receiver's pad gain then failed the bench's check. With 2.46 um (0.41 um fingers) the receiver needs at most 52.8 mV at slow and 72.6 mV at slow and -40 C, and its weaker threshold is at least 28.9 mV at fast and 29.0 mV at ff, 105 C and 1.14 V, against 23.4 mV (``signoff run signoff/rx.toml``, and ``signoff sim`` of the receiver bench of ``signoff/lane.toml`` at fast). The immunity margin at fast is smaller than before (36.3 mV), which the ``rx_immunity`` row still holds.
+
+Threshold against the pulse's width
+   The worst crosstalk at the RX pad arrives as a pulse about 300 ps wide at half height, and the receiver's thresholds fall as the pulse widens, because the input stage and the ratioed latch both integrate. At ff, 1.26 V, -40 C with worst-case passives the schematic receiver's set and reset thresholds were 37.6 and 38.2 mV for 150 ps, 26.8 and 28.3 mV for 300 ps and 23.5 and 25.5 mV for 1 ns, and at ss, 1.14 V and -40 C 69.4 and 62.7, 43.4 and 39.3, and 35.9 and 32.5 mV. A 21 mV pad step moved ``first`` to 63 % of its final swing 44 ps after the pad's half height at that fast crossing and 97 ps after it at the cold one. The extracted receiver's weaker threshold for 300 ps was 21.8 mV in the worst of 30 samples at the fast crossing (26.2 mV nominal), against the 25.1 mV that 1.5 times the worst-pattern noise asks, while the cold 150 ps threshold held 80 mV with 7.4 mV to spare. Any change that scales both thresholds alike trades one row against the other, so the ratio of the weaker 300 ps threshold at the fast crossing to the stronger 150 ps threshold at the cold one had to rise above about 0.40 from 0.386.
+
+   ===============================================================  ==============  ==============  =====
+   Attempt                                                          cold 150 ps,    fast wcs 300    ratio
+                                                                    set / reset     ps, set / reset
+   ===============================================================  ==============  ==============  =====
+   present receiver                                                 69.4 / 62.7     26.8 / 28.3     0.386
+   1. keeper nmos 0.4 um                                            76.1 / 63.0     30.3 / 28.3     0.372
+   1. set pmos 10 um, set resistor 2 um long                        72.9 / 71.7     28.5 / 30.6     0.391
+   1. same, keeper nmos 0.4 um                                      80.8 / 71.7     32.9 / 30.6     0.379
+   2. thick-oxide keepers, 1.5 and 3 um at l = 0.45 um              62.7 / 31.4     24.2 / 10.2     0.163
+   2. set nmos on q_b behind an inverting stage of gain one         70.5 / 61.8     25.9 / 25.1     0.356
+   2. keepers as two stacked devices, 0.78 and 2.1 um               78.0 / 70.9     30.2 / 33.5     0.387
+   3. 12 um gate resistor on the diode loads, keepers 0.48/1.15 um  73.6 / 69.7     32.5 / 35.2     0.442
+   3. same, keeper nmos 0.46 um (final)                             71.2 / 69.7     30.7 / 35.2     0.431
+   ===============================================================  ==============  ==============  =====
+
+   Each figure is one nominal schematic run of the ``receiver`` or ``receiver_wide`` deck, and the ratio is the weaker threshold at the fast crossing over the stronger at the cold one. The first attempt resized the latch alone over 18 combinations of keeper width (0.35 and 0.4 um), set pmos width (6, 8 and 10 um) and set resistor length (1.5, 2 and 3 um), and the ratio stayed between 0.20 and 0.39, because whatever lifted the weaker polarity at the fast crossing lifted the stronger one at the cold crossing as much or more. The second changed the latch's form. Thick-oxide keepers, whose strength should rise steeply with supply and process, were far too weak at fast. A set nmos behind an inverting stage, so that both sides are an nmos against a pmos keeper, and stacked keepers, which quarter the keepers' mismatch area, both gave a lower ratio, because the short single keepers' strength rises about twofold from the cold to the fast crossing and that rise is what lifts the hysteresis at fast. The third made the input stage faster where it is slowest. A rppd between ``first`` and the gates of the diode loads turns them into active inductors: their impedance rises from 1/gm toward the resistor above a few GHz, so a 150 ps pulse gets more gain than a long one and the thresholds depend less on width. 12 um of rppd (about 7 kohm) raised the ratio to 0.44. 16 um raised it to 0.45, but at ss and -40 C ``first`` then rang into the pad through the input devices' gate-drain capacitance, and 20 um failed the bench's pad calibration there outright. Stronger keepers then lifted the window until the cold row and the wide row had about equal room.
+
+   The receiver now carries the 12 um gate resistor and keepers of 0.46 and 1.15 um, drawn below the feedback resistor as two 6 um pieces. On the extracted layout the worst of 30 samples is 27.2 mV for the 300 ps pulse at the fast crossing, against 25.1 mV, and 77.1 mV for the 150 ps pulse at ss, 1.14 V and -40 C, against 80 mV (``signoff run signoff/rx.toml``). The mismatch spread is set mostly by the keepers, whose ratio to the set and reset pair moves each threshold by about 6 % per sigma. The transistor lane at typical, slow and fast still crosses 128 bits with no error, with eyes of 0.945, 0.913 and 0.959 UI (``signoff sim`` of the lane bench at each corner).
+
+Pad amplitude of a small pulse
+   With the gate resistor in place the receiver bench failed at ss and -40 C on four of 30 samples: a 37.5 mV target reached the pad at 36.5 mV, 2.6 % low. The bench scales the source by a pad gain measured with a 0.6 V pulse, but while ``first`` swings the input devices' gate-drain capacitance draws current from the pad, and a small pulse, which leaves the stage out of saturation for its whole width, loses more of its height than the large one (pad gain 0.512 at 72 mV of source against 0.525 at 0.6 V). The bench now scales the source by the shortfall and runs again, up to three times, before it holds the pad to 2 % of the target. The threshold it prints is still the pad's measured peak.
 
 Delay line and clock buffer
 ---------------------------

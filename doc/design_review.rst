@@ -355,6 +355,16 @@ The slice was read again once the pulse receiver was drawn and extracted in both
      - low
      - Every make target but ``clean`` stops at once when ``PDK_ROOT`` is unset or holds no ihp-sg13g2 kit, with a message naming ``PDK_ROOT``, and so does ``pytest``. The README has a set-up section. ``make lane`` names its log and figures and follows the bench's log, which prints each step and the deck's CPU time each minute.
      - ``tests/test_setup.py`` (make and pytest without ``PDK_ROOT`` and with no kit under it, ``make clean`` without it), ``tests/test_spice_read.py`` (the CPU time read from ``/proc`` on known lines, garbled lines and a run that reports while it lasts).
+   * - C10
+     - The worst-case wrong-polarity noise at the RX pad, by peak distortion of the victim's and both neighbours' single-edge responses on real drivers, is 16.7 mV at ff, 1.26 V, -40 C with worst-case passives and 14.3 mV at slow, in a pulse about 300 ps wide at half height. The immunity rows were judged with a 150 ps pulse, where the weaker threshold at that crossing is 30.9 mV in the worst of 30 samples. With 300 ps it was 21.8 mV (26.2 mV nominal), 1.31 times the noise against the budget's 1.5.
+     - high
+     - ``signoff/rx.toml`` gains the corner ``fast_wcs`` and the locked row ``rx_immunity_wide``, which holds the weaker threshold for a 300 ps pad pulse (``benches/receiver_wide.sp``, the receiver deck with a wider pulse) to 25.1 mV over 30 samples. The receiver's diode loads see ``first`` through a 12 um rppd, which makes them inductive, so a short pulse gets more gain than a long one, and its keepers are 0.46 and 1.15 um. Redrawn, with DRC clean and LVS matched. The sensitivity row is judged once, on the extracted receiver, in ``signoff/rx.toml``, with the fault ``replica_pmos_width`` and the project row ``rx_immunity``. The crossed-corner table holds each crossing's nominal wide-pulse immunity to 1.5 times that crossing's own worst-pattern noise.
+     - ``signoff run signoff/rx.toml``: 27.2 mV at ``fast_wcs`` for 300 ps and 77.1 mV at ss, 1.14 V and -40 C for 150 ps, worst of 30 samples on the extracted receiver. ``make crossed`` (its ratio row). ``tests/test_receiver_bench.py``: ``test_pulse_width_of_each_deck`` (an integrating stand-in reads 40 mV on the 150 ps deck and 20 mV on the 300 ps deck). The attempts are in the design notes (Threshold against the pulse's width).
+   * - T17
+     - The channel bench's ``noise_mv`` took the largest wrong-polarity value before the victim's pulse passed 10 % of its peak, so its maximum was the victim's own rising flank one sample earlier (18.7 mV at ff, 1.26 V, -40 C with worst-case passives and 15.4 mV at slow, moving with the time step). The largest crosstalk in the same runs was 13.9 and 12.2 mV, and the figure would read the same if the crosstalk grew past it.
+     - medium
+     - ``noise_mv`` is the PRBS7 run less the same victim pattern with quiet neighbours, split at the victim's peak. ``noise_worst_mv`` is the peak-distortion sum of both neighbours' bit responses, from single-edge runs of each, at the worst phase of the UI, plus the victim's own undershoot, and ``crosstalk_worst_mv`` is the neighbours' part alone.
+     - ``tests/test_channel_bench.py``: a 13.9 mV crosstalk pulse after a 250 mV victim is read as 13.9 mV, where the old window reads the victim's flank; crosstalk before the peak and of the right polarity; the peak-distortion sum on hand-worked bit responses, a response of twice the size and unequal neighbours in both orders; garbled and mismatched grids. ``make channel`` at fast and slow: ``noise_mv`` 13.1 and 11.7 mV, ``noise_worst_mv`` 18.0 and 14.0 mV (schematic blocks, bench results).
 
 Review of the logic's repairs
 -----------------------------

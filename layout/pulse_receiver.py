@@ -23,6 +23,8 @@ RAIL_NMOS = -6.5                           # top of the vss rail's metal1
 TAP = 0.36                                 # tap diffusion height
 RF_SEGMENTS = 4                            # 38 um of feedback resistor as four 9.5 um pieces
 RF_PITCH = 1.4                             # keeps the salicide blocks 0.5 um apart
+LOAD_R_PIECE = 6.0                         # 12 um of load gate resistor as two pieces
+LOAD_R_BOTTOM = -6.8                       # below the feedback resistor, left of the input nmos
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -163,6 +165,27 @@ input_x, first_x = rf_heads[1][0], rf_heads[4][0]
 via1(input_x, TRACKS[1])
 via1(first_x, TRACKS[2])
 
+# load gate resistor, two pieces under feedback pieces 3 and 4, joined at their bottom heads
+load_r_heads = {}
+for segment in (3, 4):
+    x = rf_left + (segment - 1) * RF_PITCH
+    place("rppd", {"w": "0.5u", "l": f"{LOAD_R_PIECE}u", "b": 0}, x, LOAD_R_BOTTOM)
+    load_r_heads[segment] = (x + 0.25, LOAD_R_BOTTOM - 0.28, LOAD_R_BOTTOM + LOAD_R_PIECE + 0.28)
+load_bottom = load_r_heads[3][1]
+box("metal1", load_r_heads[3][0] - 0.23, load_bottom - 0.15, load_r_heads[4][0] + 0.23, load_bottom + 0.15)
+
+# the piece under the first head reaches it straight up on metal1
+box("metal1", first_x - 0.08, load_r_heads[4][2], first_x + 0.08, TRACKS[2])
+
+# the other head crosses to the right of the feedback column on metal2, then climbs to track 3
+load_gate_x = first_x + 1.65
+load_top = load_r_heads[3][2]
+via1(load_r_heads[3][0], load_top)
+box("metal2", load_r_heads[3][0] - 0.145, load_top - 0.1, load_gate_x + 0.145, load_top + 0.1)
+via1(load_gate_x, load_top)
+box("metal1", load_gate_x - 0.08, load_top, load_gate_x + 0.08, TRACKS[3])
+via1(load_gate_x, TRACKS[3])
+
 # columns, left to right
 x = rf_left + (RF_SEGMENTS - 1) * RF_PITCH + 0.5 + 2.0
 columns = {}
@@ -170,7 +193,7 @@ for name, nmos_width, pmos_width, length, fingers in (
     ("input", 24, 48, 0.18, 6),     # input inverter
     ("load", 2.46, 4.92, 0.18, 6),  # diode loads
     ("drive", 3.5, 6, 0.18, 1),     # reset nmos and set pmos
-    ("keep", 0.35, 0.8, 0.13, 1),   # weak latch side
+    ("keep", 0.46, 1.15, 0.13, 1),  # weak latch side
     ("back", 1, 2, 0.13, 1),        # regenerating latch side
     ("output", 3, 6, 0.13, 1),      # output buffer
 ):
@@ -178,15 +201,17 @@ for name, nmos_width, pmos_width, length, fingers in (
     x += columns[name].width + COLUMN_GAP
 right_edge = x - COLUMN_GAP
 
-# channel tracks: 1 holds input then q_b, 2 first then output, 3 q
+# channel tracks: 1 holds input then q_b, 2 first then output, 3 load_gate then q
 input_gates = columns["input"].gate(1)
-first_nets = columns["input"].drains(2) + columns["load"].drains(2) + columns["load"].gate(2)
+first_nets = columns["input"].drains(2) + columns["load"].drains(2)
 first_nets += columns["drive"].gate(2)
+load_gate_nets = columns["load"].gate(3)
 q_nets = columns["drive"].drains(3) + columns["keep"].drains(3) + columns["back"].gate(3)
 q_b_nets = columns["keep"].gate(1) + columns["back"].drains(1) + columns["output"].gate(1)
 output_nets = columns["output"].drains(2)
 track(1, input_x, max(input_gates))
 track(2, first_x, max(first_nets))
+track(3, load_gate_x, max(load_gate_nets))
 track(3, min(q_nets), max(q_nets))
 track(1, min(q_b_nets), max(q_b_nets))
 track(2, min(output_nets), max(output_nets) + 0.6)

@@ -122,6 +122,169 @@ def test_pulse_start_walks_back_to_the_foot():
         channel.pulse_start(TIMES, values, 2000.5 * PS)
 
 
+# crosstalk against the run with quiet neighbours
+
+VICTIM = gaussian(0.25, 2000 * PS, 70 * PS)
+QUIET_TIMES = np.arange(0, 4000, 0.7) * PS
+QUIET = gaussian(0.25, 2000 * PS, 70 * PS, QUIET_TIMES)
+
+
+@pytest.mark.parametrize("centre", [2400 * PS, 2100 * PS])
+def test_crosstalk_noise_is_the_crosstalk_and_not_the_victim_edge(centre):
+    noisy = VICTIM - gaussian(0.0139, centre, 50 * PS)
+    noise = channel.crosstalk_noise(TIMES, noisy, QUIET_TIMES, QUIET, start=200 * PS)
+    assert noise == pytest.approx(0.0139, abs=1e-4)
+
+    # wrong polarity before the foot of the pulse reads the victim's own edge just under 10 % of 250 mV
+    moment, _ = channel.peak(TIMES, noisy)
+    foot = channel.pulse_start(TIMES, noisy, moment)
+    edge_read = channel.wrong_polarity(TIMES, noisy, foot, 1, start=200 * PS)
+    assert edge_read != pytest.approx(0.0139, abs=1e-4)
+    assert 0.020 < edge_read < 0.025
+
+
+@pytest.mark.parametrize("early, late", [(0.011, 0.006), (0.006, 0.011)])
+def test_crosstalk_noise_on_either_side_of_the_victim_peak(early, late):
+    noisy = VICTIM + gaussian(early, 1400 * PS, 50 * PS) - gaussian(late, 2600 * PS, 50 * PS)
+    assert channel.crosstalk_noise(TIMES, noisy, QUIET_TIMES, QUIET, start=200 * PS) == pytest.approx(0.011, abs=1e-4)
+
+
+def test_crosstalk_of_the_right_polarity_is_not_noise():
+    noisy = VICTIM - gaussian(0.020, 1400 * PS, 50 * PS) + gaussian(0.030, 2600 * PS, 50 * PS)
+    assert channel.crosstalk_noise(TIMES, noisy, QUIET_TIMES, QUIET, start=200 * PS) == pytest.approx(0.0, abs=1e-4)
+
+
+def test_crosstalk_of_a_falling_victim_edge():
+    noisy = -VICTIM - gaussian(0.009, 1400 * PS, 50 * PS) + gaussian(0.004, 2600 * PS, 50 * PS)
+    noise = channel.crosstalk_noise(TIMES, noisy, QUIET_TIMES, -QUIET, start=200 * PS, edge=-1)
+    assert noise == pytest.approx(0.009, abs=1e-4)
+
+
+def test_crosstalk_window_outside_either_run_raises():
+    noisy = VICTIM - gaussian(0.0139, 2400 * PS, 50 * PS)
+    short = QUIET_TIMES < 3000 * PS
+    with pytest.raises(ValueError, match="inside both runs"):
+        channel.crosstalk_noise(TIMES, noisy, QUIET_TIMES[short], QUIET[short], start=200 * PS)
+    with pytest.raises(ValueError, match="inside both runs"):
+        channel.crosstalk_noise(TIMES, noisy, QUIET_TIMES, QUIET, start=200 * PS, stop=5000 * PS)
+
+
+def test_garbled_crosstalk_input_raises():
+    noisy = VICTIM - gaussian(0.0139, 2400 * PS, 50 * PS)
+    garbled = noisy.copy()
+    garbled[2400] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        channel.crosstalk_noise(TIMES, garbled, QUIET_TIMES, QUIET, start=200 * PS)
+    with pytest.raises(ValueError):
+        channel.crosstalk_noise(TIMES, noisy, QUIET_TIMES, QUIET[:-1], start=200 * PS)
+    with pytest.raises(ValueError):
+        channel.crosstalk_noise(TIMES[::-1], noisy, QUIET_TIMES, QUIET, start=200 * PS)
+
+
+# peak distortion, hand-worked on a 100 ps grid, five samples to the UI
+
+STEP = 100 * PS
+EDGE = np.array([0, 0, 0, 0, 0, 6, 3, 1, -1, -2, -1, 0, 0, 0, 0, 0, 0, 0, 0, 0], dtype=float)
+PULSE = np.array([0, 0, 0, 0, 0, 6, 3, 1, -1, -2, -7, -3, -1, 1, 2, 1, 0, 0, 0, 0], dtype=float)
+SUM = [7, 3, 1, 1, 2]
+
+
+def test_bit_response_of_an_edge():
+    assert channel.bit_response(EDGE, STEP) == pytest.approx(PULSE)
+    assert channel.bit_response(EDGE, STEP).sum() == pytest.approx(0.0)
+
+
+def test_pattern_sum_of_a_bit_response():
+    assert channel.pattern_sum(PULSE, STEP) == pytest.approx(SUM)
+    assert channel.pattern_sum(-PULSE, STEP) == pytest.approx(SUM)
+    assert channel.pattern_sum(PULSE[:17], STEP) == pytest.approx(SUM)
+
+
+def test_pattern_sum_adds_every_ui():
+    single = np.zeros(20)
+    single[[5, 10]] = [4, -4]
+    double = np.zeros(20)
+    double[[5, 10, 15]] = [4, 4, -8]
+    assert channel.pattern_sum(single, STEP)[0] == pytest.approx(4)
+    assert channel.pattern_sum(double, STEP)[0] == pytest.approx(8)
+    assert channel.worst_phase([channel.pattern_sum(double, STEP)]) == pytest.approx(
+        2 * channel.worst_phase([channel.pattern_sum(single, STEP)]))
+
+
+@pytest.mark.parametrize("left, right", [(1.0, 0.5), (0.5, 1.0)])
+def test_worst_phase_of_two_unequal_aggressors(left, right):
+    sums = [left * np.array(SUM, dtype=float), right * np.roll(SUM, 2)]
+    assert channel.worst_phase(sums) == pytest.approx(7.5)
+    shifted = np.roll(EDGE, 2)
+    _, noise = channel.pattern_noise(np.zeros(20), [left * EDGE, right * shifted], STEP)
+    assert noise == pytest.approx(7.5)
+
+
+def test_pattern_noise_adds_the_victim_undershoot():
+    victim = np.array([0, 0, 0, 0, 0, 10, 4, 0, -1.5, -0.5] + [0] * 10)
+    crosstalk, noise = channel.pattern_noise(victim, [EDGE, 2 * EDGE], STEP)
+    assert crosstalk == pytest.approx(21.0)
+    assert noise == pytest.approx(22.5)
+
+
+def test_undershoot_after_the_peak_only():
+    assert channel.undershoot([0, 0, 10, 4, -1.5, -0.5, 0]) == pytest.approx(1.5)
+    assert channel.undershoot([0, -3, 10, 4, -1.5, -0.5, 0]) == pytest.approx(1.5)
+    assert channel.undershoot([0, -3, 10, 4, 1, 0.5, 0]) == pytest.approx(0.0)
+
+
+def test_peak_distortion_grids_that_do_not_fit_raise():
+    with pytest.raises(ValueError, match="different grids"):
+        channel.worst_phase([np.ones(5), np.ones(4)])
+    with pytest.raises(ValueError, match="different grids"):
+        channel.pattern_noise(EDGE, [EDGE, EDGE[:-1]], STEP)
+    with pytest.raises(ValueError, match="does not divide"):
+        channel.bit_response(EDGE, 120 * PS)
+    with pytest.raises(ValueError, match="at least 6 samples"):
+        channel.bit_response(EDGE[:5], STEP)
+    with pytest.raises(ValueError, match="at least 5 samples"):
+        channel.pattern_sum(PULSE[:4], STEP)
+    with pytest.raises(ValueError):
+        channel.worst_phase([])
+
+
+def test_garbled_peak_distortion_input_raises():
+    garbled = EDGE.copy()
+    garbled[7] = np.inf
+    with pytest.raises(ValueError, match="not finite"):
+        channel.bit_response(garbled, STEP)
+    with pytest.raises(ValueError, match="not finite"):
+        channel.pattern_noise(garbled, [EDGE, EDGE], STEP)
+    with pytest.raises(ValueError):
+        channel.pattern_sum(PULSE.reshape(4, 5), STEP)
+
+
+def test_edge_response_on_a_uniform_grid_from_its_baseline():
+    times = np.sort(np.concatenate([TIMES, TIMES[:-1] + 0.3 * PS]))
+    values = 0.55 + gaussian(0.2, 1300 * PS, 60 * PS, times)
+    grid, response = channel.edge_response(times, values, 1000 * PS, 1 * PS, 3000 * PS)
+    assert grid[0] == pytest.approx(500 * PS)
+    assert grid[-1] == pytest.approx(3000 * PS)
+    assert np.diff(grid) == pytest.approx(np.full(grid.size - 1, PS))
+    assert response[:400] == pytest.approx(np.zeros(400), abs=1e-6)
+    assert response.max() == pytest.approx(0.2, abs=1e-5)
+    with pytest.raises(ValueError, match="does not span"):
+        channel.edge_response(times, values, 300 * PS, 1 * PS, 3000 * PS)
+    with pytest.raises(ValueError, match="does not span"):
+        channel.edge_response(times, values, 1000 * PS, 1 * PS, 5000 * PS)
+
+
+def test_edge_response_still_moving_is_refused():
+    times = np.arange(0, 3000) * PS
+    settled = gaussian(0.2, 1000 * PS, 60 * PS, times)
+    channel.settle(settled, PS)
+    slow = settled - 0.01 * np.exp(-np.clip(times - 1000 * PS, 0, None) / (2000 * PS)) * (times > 1000 * PS)
+    with pytest.raises(ValueError, match="not settled"):
+        channel.settle(slow, PS)
+    with pytest.raises(ValueError, match="zero"):
+        channel.settle(np.zeros(3000), PS)
+
+
 # fft reconstruction
 
 def test_reconstruction_against_a_time_domain_convolution():

@@ -217,6 +217,8 @@ def test_project_rows_give_the_limits():
     assert figures["receiver", "immunity_mv"].limit == Limit("min", 23.4, "rx_immunity")
     assert figures["delay_line", "span_ps"].limit == Limit("min", 550.0, "delay_span")
     assert figures["delay_line", "fall_max_step_ps"].limit == Limit("max", 30.0, "delay_fall_step")
+    for name in ("set_mv", "reset_mv", "min_pulse_mv", "immunity_mv"):
+        assert figures["receiver_wide", name].limit is None
 
 
 def test_configuration_benches_are_listed():
@@ -224,3 +226,110 @@ def test_configuration_benches_are_listed():
     assert len(corners) == 6
     listed = {figure.bench for figure in crossed.FIGURES}
     assert listed <= set(benches)
+
+
+# wide-pulse immunity over the worst-pattern noise at each crossing
+
+RATIO_CONFIGURATION = """kind = "models"
+[[corner]]
+name = "cold"
+[[corner]]
+name = "hot"
+[[bench]]
+name = "channel"
+command = "python3 benches/channel.py"
+[[bench]]
+name = "receiver_wide"
+deck = "benches/receiver_wide.sp"
+"""
+
+RATIO = "immunity / noise (nominal)"
+
+
+def channel_log(noise_worst):
+    return f"noise_mv = 13.4\ncrosstalk_worst_mv = 13.8\nnoise_worst_mv = {noise_worst}\n"
+
+
+def ratio_project(tmp_path, cold, hot):
+    """cold and hot are (immunity, noise) of each crossing."""
+    (tmp_path / "crossed.toml").write_text(RATIO_CONFIGURATION)
+    (tmp_path / "rows.toml").write_text(ROWS)
+    for corner, (immunity, noise) in (("cold", cold), ("hot", hot)):
+        write_run(tmp_path / "runs", "receiver_wide", corner, receiver_log(60.0, 60.0, immunity))
+        write_run(tmp_path / "runs", "channel", corner, channel_log(noise), name="command.log")
+    return tmp_path
+
+
+def ratio_row(project):
+    return by_figure(collect(project)[1])["receiver_wide", RATIO]
+
+
+def test_ratio_row_of_known_values(tmp_path):
+    row = ratio_row(ratio_project(tmp_path, (30.0, 16.0), (24.0, 16.0)))
+    assert row.cells == ["1.88", "1.50"]
+    assert row.limit == "at least 1.5"
+    assert row.result == "pass"
+
+
+@pytest.mark.parametrize("cold, hot, cells, result", [
+    ((23.9, 16.0), (24.0, 16.0), ["1.49", "1.50"], "FAIL at cold"),
+    ((24.0, 16.0), (23.9, 16.0), ["1.50", "1.49"], "FAIL at hot"),
+    ((40.0, 16.0), (40.0, 27.0), ["2.50", "1.48"], "FAIL at hot"),
+    ((40.0, 27.0), (40.0, 16.0), ["1.48", "2.50"], "FAIL at cold"),
+])
+def test_ratio_fails_at_the_worse_crossing_in_either_order(tmp_path, cold, hot, cells, result):
+    row = ratio_row(ratio_project(tmp_path, cold, hot))
+    assert row.cells == cells
+    assert row.result == result
+
+
+def test_ratio_row_follows_the_wide_receiver_figures(tmp_path):
+    rows = collect(ratio_project(tmp_path, (30.0, 16.0), (30.0, 16.0)))[1]
+    wide = [row.figure for row in rows if row.bench == "receiver_wide"]
+    assert wide == ["set_mv", "min_pulse_mv", "immunity_mv", RATIO]
+    assert by_figure(rows)["receiver_wide", "immunity_mv"].result == "no limit"
+
+
+@pytest.mark.parametrize("noise, shown", [("0.0", "divisor 0.00"), ("-3.1", "divisor -3.10"),
+                                          ("abc", "garbled"), ("nan", "garbled")])
+def test_ratio_with_a_bad_noise_fails(tmp_path, noise, shown):
+    row = ratio_row(ratio_project(tmp_path, (30.0, 16.0), (30.0, noise)))
+    assert row.cells == ["1.88", shown]
+    assert row.result == "FAIL at hot"
+
+
+def test_ratio_without_the_channel_figure_fails(tmp_path):
+    project = ratio_project(tmp_path, (30.0, 16.0), (30.0, 16.0))
+    log = project / "runs" / "channel" / "cold" / crossed.SIGNOFF_FOLDER / "spec" / "channel" / "cold" / "command.log"
+    log.write_text("noise_mv = 13.4\ncrosstalk_worst_mv = 13.8\n")
+    row = ratio_row(project)
+    assert row.cells == ["missing", "1.88"]
+    assert row.result == "FAIL at cold"
+
+
+@pytest.mark.parametrize("bench", ["receiver_wide", "channel"])
+def test_ratio_without_either_run_fails(tmp_path, bench):
+    project = ratio_project(tmp_path, (30.0, 16.0), (30.0, 16.0))
+    shutil.rmtree(project / "runs" / bench / "hot")
+    row = ratio_row(project)
+    assert row.cells == ["1.88", "failed"]
+    assert row.result == "FAIL at hot"
+
+
+def test_ratio_takes_each_side_at_its_worst():
+    ratio = crossed.RATIOS[0]
+    top = Run(crossed.read_figures("immunity_mv = 30.0\nimmunity_mv = 27.2\n"))
+    bottom = Run(crossed.read_figures("noise_worst_mv = 16.0\nnoise_worst_mv = 17.0\n"))
+    assert crossed.ratio_cell(ratio, top, bottom) == crossed.Cell("1.60", True)
+    top = Run(crossed.read_figures("immunity_mv = 25.0\nimmunity_mv = 30.0\n"))
+    assert crossed.ratio_cell(ratio, top, bottom) == crossed.Cell("1.47", False)
+
+
+def test_project_ratio_reads_configured_benches():
+    _, benches = crossed.read_configuration()
+    for ratio in crossed.RATIOS:
+        assert {ratio.bench, ratio.numerator[0], ratio.denominator[0]} <= set(benches)
+    assert crossed.RATIOS[0].numerator == ("receiver_wide", "immunity_mv")
+    assert crossed.RATIOS[0].denominator == ("channel", "noise_worst_mv")
+    assert crossed.RATIOS[0].limit == Limit("min", 1.5)
+    assert "nominal" in crossed.RATIOS[0].name

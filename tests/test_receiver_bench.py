@@ -8,23 +8,34 @@ from pulselane import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "receiver.sp"
+WIDE = ROOT / "benches" / "receiver_wide.sp"
 STANDIN = ROOT / "tests" / "cases" / "receiver_standin.sp"
-DEFAULTS = ".param th_set=0.04 th_reset=0.07 delay=300p sense=1"
+DEFAULTS = ".param th_set=0.04 th_reset=0.07 delay=300p sense=1 integrate=0"
+PAD_LOAD = ".param padload=0"
 FAILED = "receiver bench failed, no figures"
+INCLUDE = re.compile(r"(?m)^\.include (\S+)$")
 
 
-def run_bench(tmp_path, th_set, th_reset, delay="300p", sense=1, drop=None):
+def expanded(path):
+    """The deck with its includes from benches/ written in, as sign-off reads it."""
+    return INCLUDE.sub(lambda match: (path.parent / match.group(1)).read_text(), path.read_text())
+
+
+def run_bench(tmp_path, th_set, th_reset, delay="300p", sense=1, drop=None, deck=DECK, integrate=0,
+              pad_load=0):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed, so the receiver bench cannot be checked")
     cells = STANDIN.read_text()
-    assert DEFAULTS in cells
+    assert DEFAULTS in cells and PAD_LOAD in cells
     cells = cells.replace(
-        DEFAULTS, f".param th_set={th_set} th_reset={th_reset} delay={delay} sense={sense}")
+        DEFAULTS, f".param th_set={th_set} th_reset={th_reset} delay={delay} sense={sense} integrate={integrate}")
+    cells = cells.replace(PAD_LOAD, f".param padload={pad_load}")
     if drop:
         start = cells.index(f".subckt {drop} ")
         end = cells.index(f".ends {drop}") + len(f".ends {drop}")
         cells = cells[:start] + cells[end:]
-    title, rest = DECK.read_text().split("\n", 1)
+    title, rest = expanded(deck).split("\n", 1)
+    assert ".include" not in rest
     deck = title + "\n" + spice.header_text("typical") + cells + "\n" + rest
     log = spice.run(deck, tmp_path, "receiver")
     figures = {}
@@ -43,6 +54,30 @@ def test_thresholds_in_both_orders(tmp_path, th_set, th_reset):
     assert figures["min_pulse_mv"] == pytest.approx(max(th_set, th_reset) * 1000, abs=1.0)
     assert figures["immunity_mv"] == pytest.approx(min(th_set, th_reset) * 1000, abs=1.0)
     assert "did not set" not in log
+
+
+# an integrator needs the same pulse area, 6 mV ns, so the wide deck must read half the threshold
+@pytest.mark.parametrize("deck, threshold_mv", [(DECK, 40.0), (WIDE, 20.0)])
+def test_pulse_width_of_each_deck(tmp_path, deck, threshold_mv):
+    figures, log = run_bench(tmp_path, 0.04, 0.04, delay="50p", deck=deck, integrate=1)
+    assert figures["set_mv"] == pytest.approx(threshold_mv, abs=1.0)
+    assert figures["reset_mv"] == pytest.approx(threshold_mv, abs=1.0)
+
+
+def test_pad_gain_below_the_large_pulse_is_aimed_at(tmp_path):
+    # the load takes 4 % off a 40 mV pulse and almost nothing off the 0.6 V calibration pulse
+    figures, log = run_bench(tmp_path, 0.042, 0.071, pad_load=0.002)
+    assert "off its target" not in log
+    assert figures["set_mv"] == pytest.approx(42.0, abs=1.0)
+    assert figures["reset_mv"] == pytest.approx(71.0, abs=1.0)
+
+
+def test_pad_gain_that_cannot_be_aimed_at_fails(tmp_path):
+    # a 50 mS load that falls away steeply with the swing: the corrections overshoot (160.7 mV for a
+    # 150 mV target after the third) and the run must fail
+    figures, log = run_bench(tmp_path, 0.042, 0.071, pad_load=0.05)
+    assert figures == {}
+    assert FAILED in log
 
 
 def test_set_after_one_ui_does_not_count(tmp_path):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIGURATION = ROOT / "benches" / "crossed.toml"
-ROW_FILES = (ROOT / "signoff" / "lane.limits.toml", ROOT / "signoff" / "lane.toml")
+ROW_FILES = tuple(ROOT / "signoff" / name for name in ("lane.limits.toml", "lane.toml", "rx.limits.toml", "rx.toml"))
 STATUS = "status.json"
 SIGNOFF_FOLDER = "signoff"
 BENCH_LOGS = ("run.log", "command.log")
@@ -66,6 +66,10 @@ FIGURES = (
     Figure("receiver", "reset_mv"),
     Figure("receiver", "min_pulse_mv", row="rx_sensitivity"),
     Figure("receiver", "immunity_mv", row="rx_immunity"),
+    Figure("receiver_wide", "set_mv"),
+    Figure("receiver_wide", "reset_mv"),
+    Figure("receiver_wide", "min_pulse_mv"),
+    Figure("receiver_wide", "immunity_mv"),
     Figure("delay_line", "min_step_ps", row="delay_monotonic"),
     Figure("delay_line", "fall_min_step_ps", row="delay_fall_monotonic"),
     Figure("delay_line", "max_step_ps", row="delay_step"),
@@ -82,6 +86,8 @@ FIGURES = (
     Figure("channel", "pulse_peak_mv"),
     Figure("channel", "pulse_width_ps"),
     Figure("channel", "noise_mv"),
+    Figure("channel", "crosstalk_worst_mv"),
+    Figure("channel", "noise_worst_mv"),
     Figure("termination", "bias_excursion_mv", worse="high"),
     Figure("termination", "min_pulse_mv", worse="low"),
     Figure("termination", "min_pulse_fixed_mv", worse="low"),
@@ -89,6 +95,24 @@ FIGURES = (
     Figure("tx_timing", "mux_worst_slack_ps", limit=Limit("above", 0.0)),
     Figure("tx_timing", "word_clock_first_high_ps"),
     Figure("tx_timing", "tx_bit_errors", limit=Limit("max", 0.0)),
+)
+
+
+@dataclass(frozen=True)
+class Ratio:
+    """A figure of one bench over a figure of another, at the same crossing."""
+    bench: str
+    name: str
+    numerator: tuple
+    denominator: tuple
+    limit: Limit
+
+
+# the wide pulse is as wide as the worst crosstalk pulse at the pad, so its immunity is held against
+# the worst-pattern noise
+RATIOS = (
+    Ratio("receiver_wide", "immunity / noise (nominal)", ("receiver_wide", "immunity_mv"),
+          ("channel", "noise_worst_mv"), Limit("min", 1.5)),
 )
 
 
@@ -194,17 +218,25 @@ def shown(value):
     return f"{value:.2f}" if abs(value) < 10 else f"{value:.1f}"
 
 
-def cell(figure, run):
+def figure_values(figure, run):
+    """(values, "") of a figure in a run, or (None, the text of its failed cell)."""
     if run.problem:
-        return Cell("failed", False)
+        return None, "failed"
     texts = []
     for name in figure.names():
         if name not in run.figures:
-            return Cell("missing", False)
+            return None, "missing"
         texts += run.figures[name]
     values = [number(text) for text in texts]
     if None in values:
-        return Cell("garbled", False)
+        return None, "garbled"
+    return values, ""
+
+
+def cell(figure, run):
+    values, problem = figure_values(figure, run)
+    if problem:
+        return Cell(problem, False)
 
     if figure.limit is not None:
         value = figure.limit.worst(values)
@@ -215,6 +247,23 @@ def cell(figure, run):
     if len(values) > 1:
         return Cell("repeated", False)
     return Cell(shown(values[0]), True)
+
+
+def ratio_cell(ratio, top, bottom):
+    """The ratio's cell from the numerator's run and the denominator's run at one crossing."""
+    numerator, problem = figure_values(Figure(*ratio.numerator), top)
+    if problem:
+        return Cell(problem, False)
+    denominator, problem = figure_values(Figure(*ratio.denominator), bottom)
+    if problem:
+        return Cell(problem, False)
+
+    # each side at its worst, the smaller numerator and the larger denominator
+    numerator, denominator = min(numerator), max(denominator)
+    if denominator <= 0:
+        return Cell(f"divisor {shown(denominator)}", False)
+    value = numerator / denominator
+    return Cell(f"{value:.2f}", ratio.limit.holds(value))
 
 
 def bench_figures(bench, figures, runs):
@@ -243,20 +292,33 @@ class Row:
         return self.result.startswith("FAIL")
 
 
-def table_rows(corners, benches, figures, runs):
+def result_text(corners, cells, limit):
+    failed = [corner for corner, entry in zip(corners, cells) if not entry.passed]
+    if failed:
+        return "FAIL at " + ", ".join(failed)
+    return "pass" if limit else "no limit"
+
+
+def table_rows(corners, benches, figures, runs, ratios=()):
     """runs maps (bench, corner) to a Run; a pair without one counts as a failed run."""
+    def run(bench, corner):
+        return runs.get((bench, corner), Run({}, "no run"))
+
     rows = []
     for bench in benches:
-        found = [runs.get((bench, corner), Run({}, "no run")) for corner in corners]
+        found = [run(bench, corner) for corner in corners]
         for figure in bench_figures(bench, figures, found):
-            cells = [cell(figure, run) for run in found]
-            failed = [corner for corner, entry in zip(corners, cells) if not entry.passed]
-            if failed:
-                result = "FAIL at " + ", ".join(failed)
-            else:
-                result = "pass" if figure.limit else "no limit"
+            cells = [cell(figure, entry) for entry in found]
             limit = figure.limit.text() if figure.limit else "none"
-            rows.append(Row(bench, figure.name, [entry.text for entry in cells], limit, result))
+            rows.append(Row(bench, figure.name, [entry.text for entry in cells], limit,
+                            result_text(corners, cells, figure.limit)))
+        for ratio in ratios:
+            if ratio.bench != bench:
+                continue
+            cells = [ratio_cell(ratio, run(ratio.numerator[0], corner), run(ratio.denominator[0], corner))
+                     for corner in corners]
+            rows.append(Row(bench, ratio.name, [entry.text for entry in cells], ratio.limit.text(),
+                            result_text(corners, cells, ratio.limit)))
     return rows
 
 
@@ -273,9 +335,9 @@ def render(corners, rows):
     return "\n".join([rule, joined(header), rule, *map(joined, lines), rule]) + "\n"
 
 
-def collect(out, configuration=CONFIGURATION, figures=FIGURES, row_files=ROW_FILES):
+def collect(out, configuration=CONFIGURATION, figures=FIGURES, row_files=ROW_FILES, ratios=RATIOS):
     corners, benches = read_configuration(configuration)
     figures = with_limits(figures, read_rows(row_files))
     runs = {(bench, corner): read_run(Path(out) / bench / corner, bench, corner)
             for bench in benches for corner in corners}
-    return corners, table_rows(corners, benches, figures, runs)
+    return corners, table_rows(corners, benches, figures, runs, ratios)

@@ -6,7 +6,7 @@ These figures come from the make targets that are too long for CI or that no row
 Channel
 -------
 
-``make channel CORNER=typical`` (and ``slow``, ``fast``), runs ``channel_typical``, ``channel_slow`` and ``channel_fast`` on the receiver with the gate resistor. The loss is that of the trace alone between 50 ohm ports, from ``.ac``. The pulse figures are taken at the RX pad, as pad minus bias, for one isolated rising edge from the real ``tx_driver`` into the channel and the real ``rx_termination`` with the ``pulse_receiver`` on the pad. The crosstalk is the run with both neighbours on their own PRBS7 less the same victim pattern with quiet neighbours, and its wrong-polarity part is split at the victim's peak. The worst-pattern figures come from single-edge runs of each neighbour by peak distortion: each neighbour's bit response at the victim's pad, its positive parts summed over every shift of a UI, both neighbours at the same phase, and for the noise the victim's own undershoot after its peak added.
+``make channel CORNER=typical`` (and ``slow``, ``fast``), runs ``channel_typical``, ``channel_slow`` and ``channel_fast`` on the sources of b12bdd3. The loss is that of the trace alone between 50 ohm ports, from ``.ac``. The pulse figures are taken at the RX pad, as pad minus bias, for one isolated rising edge from the real ``tx_driver`` into the channel and the real ``rx_termination`` with the ``pulse_receiver`` on the pad. The crosstalk is the run with both neighbours on their own PRBS7 less the same victim pattern with quiet neighbours, and its wrong-polarity part is split at the victim's peak. The worst-pattern figures come from single-edge runs of each neighbour by peak distortion: each neighbour's bit response at the victim's pad, its positive parts summed over every shift of a UI, both neighbours at the same phase, and for the noise the victim's own undershoot after its peak added.
 
 ====================================  ========  ========  ========
 Figure                                typical   slow      fast
@@ -259,7 +259,7 @@ The delays run from the clock at the divider's input. The worst serializer slack
 Crossed corners
 ---------------
 
-``make crossed``, run ``crossed`` (``build/runs/crossed``), recorded in c633dd7: each block's shortest bench at six corners that the specification's ranges allow and the three locked corners do not cover. The corners and benches are in ``benches/crossed.toml``, which is kept out of ``signoff/`` because CI runs every configuration there. The target runs each bench at each corner with ``signoff sim``, two runs at a time unless ``CROSSED_JOBS`` is set, each in its own folder ``build/runs/crossed/BENCH/CORNER``, and writes the table below to ``build/runs/crossed/table.rst``. The figures come from the schematic blocks with the extracted pulse receiver (``build/gds/pulse_receiver.gds``, capacitance only), which the receiver, channel and termination benches hold.
+``make crossed``, run ``crossed`` (``build/runs/crossed``) on the sources of b12bdd3: each block's shortest bench at six corners that the specification's ranges allow and the three locked corners do not cover. The corners and benches are in ``benches/crossed.toml``, which is kept out of ``signoff/`` because CI runs every configuration there. The target runs each bench at each corner with ``signoff sim``, two runs at a time unless ``CROSSED_JOBS`` is set, each in its own folder ``build/runs/crossed/BENCH/CORNER``, and writes the table below to ``build/runs/crossed/table.rst``. The figures come from the schematic blocks with the extracted pulse receiver (``build/gds/pulse_receiver.gds``, capacitance only), which the receiver, channel and termination benches hold.
 
 ============  =======  ======  ===========  =============
 Crossing      Process  VDD, V  Temperature  res, cap, hbt
@@ -274,56 +274,64 @@ fast_wcs      ff       1.26    -40 C        wcs
 
 Both dies run from the same supply, and the TX ground shift follows the process as at the locked corners (0.1 V at ss, -0.1 V at ff, none at tt).
 
-===========  ================================================  ==========================================
-Bench        Blocks                                            Run
-===========  ================================================  ==========================================
-receiver     pulse_receiver, rx_termination                    ``benches/receiver.sp``, nominal, no mismatch samples
-delay_line   delay_line, clock_buffer, sampler,                ``benches/delay_line.sp``, all 64 codes and the code step from 31 to 32
-             rx_clock_divider
-capture      clock_buffer, sampler, rx_clock_divider,          ``benches/capture.py``, loads of ``blocks/slice.sp``
-             deserializer_2to8
-channel      tx_driver, channel, rx_termination,               ``benches/channel.py``
-             pulse_receiver
-termination  tx_driver, channel, rx_termination,               ``benches/termination.py``, 1010 and PRBS7
-             pulse_receiver
-tx_timing    tx_clock_buffer, tx_clock_divider,                ``benches/tx_timing.py``, loads of ``blocks/slice.sp``
-             serializer_8to2, mux_2to1, tx_driver
-===========  ================================================  ==========================================
+=============  ================================================  ==========================================
+Bench          Blocks                                            Run
+=============  ================================================  ==========================================
+receiver       pulse_receiver, rx_termination                    ``benches/receiver.sp``, nominal, no mismatch samples
+receiver_wide  pulse_receiver, rx_termination                    ``benches/receiver_wide.sp``, a 300 ps pad pulse, nominal
+delay_line     delay_line, clock_buffer, sampler,                ``benches/delay_line.sp``, all 64 codes and the code step from 31 to 32
+               rx_clock_divider
+capture        clock_buffer, sampler, rx_clock_divider,          ``benches/capture.py``, loads of ``blocks/slice.sp``
+               deserializer_2to8
+channel        tx_driver, channel, rx_termination,               ``benches/channel.py``
+               pulse_receiver
+termination    tx_driver, channel, rx_termination,               ``benches/termination.py``, 1010 and PRBS7
+               pulse_receiver
+tx_timing      tx_clock_buffer, tx_clock_divider,                ``benches/tx_timing.py``, loads of ``blocks/slice.sp``
+               serializer_8to2, mux_2to1, tx_driver
+=============  ================================================  ==========================================
 
 A figure is shown as its bench prints it, except where the bench prints it under several names or more than once. The capture slack is the worst of the four captures (phase1 rising, phase0 and phase1 falling at the deserializer's local clocks, word clock), the data slack likewise, and the termination figures are the worse of the two patterns. Each limit is that of the project row named beside it, the capture slacks are held above zero, and a figure whose limit reads none is printed without one. A run that fails, and a figure that a run does not print, count as failures.
 
-===========  =========================  =========  ============  ===========  ===========  ========  ========  =================================  ========
-Bench        Figure                     slow_cold  fast_hot_low  typical_wcs  typical_bcs  slow_bcs  fast_wcs  Limit                              Result
-===========  =========================  =========  ============  ===========  ===========  ========  ========  =================================  ========
-delay_line   min_step_ps                14.7       9.96          9.76         8.76         12.9      8.84      at least 1 (delay_monotonic)       pass
-delay_line   fall_min_step_ps           8.78       9.95          6.29         7.39         8.77      6.27      at least 1 (delay_fall_monotonic)  pass
-delay_line   max_step_ps                20.5       15.4          17.0         17.0         22.2      14.1      at most 30 (delay_step)            pass
-delay_line   fall_max_step_ps           17.2       16.7          14.8         14.9         19.4      13.1      at most 30 (delay_fall_step)       pass
-delay_line   span_ps                    987.2      829.9         838.8        839.0        1087.1    656.3     at least 550 (delay_span)          pass
-delay_line   shortest_phase_ps          433.2      448.1         444.6        444.0        428.9     446.4     none                               no limit
-capture      worst slack_ps             80.1       226.9         190.5        200.2        83.5      274.3     above 0                            pass
-capture      worst data_slack_ps        255.2      338.3         317.9        321.5        256.8     365.7     above 0                            pass
-channel      pulse_peak_mv              217.5      193.1         234.8        201.4        181.2     255.4     none                               no limit
-channel      pulse_width_ps             268.7      215.4         261.4        216.9        233.3     250.3     none                               no limit
-channel      noise_mv                   15.2       13.9          16.8         13.5         13.2      19.2      none                               no limit
-receiver     set_mv                     69.4       35.3          42.1         39.9         48.2      36.4      none                               no limit
-receiver     reset_mv                   62.7       32.7          38.4         35.8         42.7      37.1      none                               no limit
-receiver     min_pulse_mv               69.4       35.3          42.1         39.9         48.2      37.1      at most 80 (rx_sensitivity)        pass
-receiver     immunity_mv                62.7       32.7          38.4         35.8         42.7      36.4      at least 23.4 (rx_immunity)        pass
-termination  bias_excursion_mv          17.3       13.7          17.4         14.6         14.9      17.1      none                               no limit
-termination  min_pulse_mv               181.3      169.8         197.3        180.8        161.8     214.1     none                               no limit
-termination  min_pulse_fixed_mv         172.0      161.1         186.8        172.7        153.8     203.3     none                               no limit
-tx_timing    serializer_worst_slack_ps  40.7       31.3          30.7         31.0         41.9      24.2      above 0                            pass
-tx_timing    mux_worst_slack_ps         108.6      70.1          77.2         76.5         105.9     56.6      above 0                            pass
-tx_timing    word_clock_first_high_ps   2085.8     2043.6        2054.6       2053.6       2089.8    2037.3    none                               no limit
-tx_timing    tx_bit_errors              0.00       0.00          0.00         0.00         0.00      0.00      at most 0                          pass
-===========  =========================  =========  ============  ===========  ===========  ========  ========  =================================  ========
+=============  ==========================  =========  ============  ===========  ===========  ========  ========  =================================  ========
+Bench          Figure                      slow_cold  fast_hot_low  typical_wcs  typical_bcs  slow_bcs  fast_wcs  Limit                              Result
+=============  ==========================  =========  ============  ===========  ===========  ========  ========  =================================  ========
+delay_line     min_step_ps                 14.7       9.96          9.76         8.76         12.9      8.84      at least 1 (delay_monotonic)       pass
+delay_line     fall_min_step_ps            8.78       9.95          6.29         7.39         8.77      6.27      at least 1 (delay_fall_monotonic)  pass
+delay_line     max_step_ps                 20.5       15.4          17.0         17.0         22.2      14.1      at most 30 (delay_step)            pass
+delay_line     fall_max_step_ps            17.2       16.7          14.8         14.9         19.4      13.1      at most 30 (delay_fall_step)       pass
+delay_line     span_ps                     987.2      829.9         838.8        839.0        1087.1    656.3     at least 550 (delay_span)          pass
+delay_line     shortest_phase_ps           433.2      448.1         444.6        444.0        428.9     446.4     none                               no limit
+capture        worst slack_ps              80.1       226.9         190.5        200.2        83.5      274.3     above 0                            pass
+capture        worst data_slack_ps         255.2      338.3         317.9        321.5        256.8     365.7     above 0                            pass
+channel        pulse_peak_mv               217.8      193.3         235.0        201.8        181.3     255.6     none                               no limit
+channel        pulse_width_ps              268.5      215.2         261.1        216.5        233.2     250.0     none                               no limit
+channel        noise_mv                    12.3       11.8          12.9         12.3         11.2      13.6      none                               no limit
+channel        crosstalk_worst_mv          12.6       12.1          13.3         12.7         11.5      14.3      none                               no limit
+channel        noise_worst_mv              14.5       16.1          15.3         16.9         15.3      16.4      none                               no limit
+receiver       set_mv                      70.1       38.0          45.8         44.1         53.6      38.7      none                               no limit
+receiver       reset_mv                    68.1       38.8          43.4         41.6         50.1      41.4      none                               no limit
+receiver       min_pulse_mv                70.1       38.8          45.8         44.1         53.6      41.4      at most 80 (rx_sensitivity)        pass
+receiver       immunity_mv                 68.1       38.0          43.4         41.6         50.1      38.7      at least 23.4 (rx_immunity)        pass
+receiver_wide  set_mv                      47.0       27.2          31.8         30.9         34.4      29.8      none                               no limit
+receiver_wide  reset_mv                    46.4       29.5          31.9         30.7         33.5      34.0      none                               no limit
+receiver_wide  min_pulse_mv                47.0       29.5          31.9         30.9         34.4      34.0      none                               no limit
+receiver_wide  immunity_mv                 46.4       27.2          31.8         30.7         33.5      29.8      none                               no limit
+receiver_wide  immunity / noise (nominal)  3.20       1.69          2.08         1.82         2.19      1.82      at least 1.5                       pass
+termination    bias_excursion_mv           17.3       13.7          17.4         14.6         14.9      17.1      none                               no limit
+termination    min_pulse_mv                180.9      170.2         197.9        181.5        162.1     214.9     none                               no limit
+termination    min_pulse_fixed_mv          170.6      161.5         187.3        172.9        153.0     204.0     none                               no limit
+tx_timing      serializer_worst_slack_ps   40.7       31.3          30.7         31.0         41.9      24.2      above 0                            pass
+tx_timing      mux_worst_slack_ps          108.6      70.1          77.2         76.5         105.9     56.6      above 0                            pass
+tx_timing      word_clock_first_high_ps    2085.8     2043.6        2054.6       2053.6       2089.8    2037.3    none                               no limit
+tx_timing      tx_bit_errors               0.00       0.00          0.00         0.00         0.00      0.00      at most 0                          pass
+=============  ==========================  =========  ============  ===========  ===========  ========  ========  =================================  ========
 
-Every figure holds its limit at all six crossings. The receiver's thresholds are highest at slow_cold (69.4 mV), where the locked row ``rx_sensitivity_cold`` of ``signoff/rx.toml`` holds the worst of 30 mismatch samples to 80 mV (72.6 mV in ``signoff run signoff/rx.toml``, as in the sign-off run of commit 171da47). The same run held the weaker threshold at fast_hot_low to the ``rx_immunity_hot`` row's 23.4 mV over 30 samples (29.0 mV). Before the receiver's diode loads were narrowed, the same crossing read 81.9 mV in this table (see the design notes).
+Every figure holds its limit at all six crossings. The receiver's thresholds are highest at slow_cold (70.1 mV), where the locked row ``rx_sensitivity_cold`` of ``signoff/rx.toml`` holds the worst of 30 mismatch samples to 80 mV (77.1 mV in ``signoff run signoff/rx.toml`` on the same sources). The same run held the weaker threshold at fast_hot_low to the ``rx_immunity_hot`` row's 23.4 mV over 30 samples (34.7 mV), and at fast_wcs the weaker threshold for a 300 ps pulse to the ``rx_immunity_wide`` row's 25.1 mV (27.2 mV).
 
-The wrong-polarity noise reaches 19.2 mV at fast_wcs and 16.8 mV at typical_wcs, above the 15.6 mV on which the ``rx_immunity`` row's 23.4 mV was set. The nominal immunity at every crossing is more than 1.5 times that crossing's own noise (36.4 mV against 28.8 mV at fast_wcs). Over 30 mismatch samples of the receiver bench (``signoff sim benches/crossed.toml receiver --samples 30``, extracted receiver) the weaker threshold is at least 30.9 mV at fast_wcs, 1.61 times its noise, and 33.1 mV at typical_wcs with the earlier 2.4 um loads, 1.97 times. The other crossings' mismatch was not run.
+The noise figures are those of the channel bench (see Channel). The worst-pattern noise is largest at typical_bcs (16.9 mV) and fast_wcs (16.4 mV), where the specification's limits put it at 16.7 mV. The ratio row divides each crossing's nominal wide-pulse immunity, from the ``receiver_wide`` bench, by that crossing's own worst-pattern noise, and holds it to the 1.5 of the immunity budget. These are nominal runs with no mismatch samples. The smallest ratio is 1.69, at fast_hot_low (27.2 mV against 16.1 mV).
 
-The whole target took 12 min 39 s wall and 4,784 CPU s with ``CROSSED_JOBS=8`` beside two other benches on 8 cores. The six delay line runs took 383 to 462 CPU s each, the termination runs about 170 to 190 s, the TX timing runs about 80 to 100 s, the channel runs about 55 s, the capture runs about 27 s and the receiver runs about 22 s. The sampler aperture bench is left out, because one corner takes 342 CPU s (slow, twelve ngspice runs in sequence), the sampler's blocks are already in the delay line and capture benches, and its deck takes its corner from the locked table alone. A bench added to ``benches/crossed.toml`` is run and tabled with no other change, its figures without a limit until ``FIGURES`` in ``python/pulselane/crossed.py`` gives one.
+The whole target took 15 min 45 s wall and 5,422 CPU s with ``CROSSED_JOBS=6`` on 8 cores. The channel runs now take about 130 CPU s each, for their quiet-neighbour and single-edge decks, and the wide receiver runs about 26 s. The sampler aperture bench is left out, because one corner takes 342 CPU s (slow, twelve ngspice runs in sequence), the sampler's blocks are already in the delay line and capture benches, and its deck takes its corner from the locked table alone. A bench added to ``benches/crossed.toml`` is run and tabled with no other change, its figures without a limit until ``FIGURES`` in ``python/pulselane/crossed.py`` gives one.
 
 Transistor lane simulator settings
 ----------------------------------

@@ -71,7 +71,7 @@ Features
 * Sixteen data bits at 2 Gb/s each, 32 Gb/s in all, and one forwarded 1 GHz clock, one direction, from the TX die to the RX die.
 * AC-coupled lines: each driver reaches its pad through a 1 pF cap_cmim, so no DC current flows between the dies, and the slow and fast corners run the TX ground 0.1 V above or below the RX ground.
 * 50 ohm rppd termination on the RX die to a replica of the receiver's trip point, with 60 pF of MOS decoupling on the bias.
-* Self-biased inverter pulse receiver with a cross-coupled hysteresis latch that restores NRZ from the edge pulses; drawn, 26.4 x 24.8 um.
+* Self-biased inverter pulse receiver with a cross-coupled hysteresis latch that restores NRZ from the edge pulses. The input stage's diode loads see their gates through a resistor, so its gain peaks for short pulses and the thresholds depend less on the pulse's width; drawn, 26.4 x 24.8 um.
 * Forwarded clock through an identical driver, line and receiver, then a 6-bit switched-load delay line (64 codes) and a clock buffer; half-rate sense-amplifier samplers on both clock edges.
 * 8:2 serializer and 2:1 mux on the TX die from a 1 GHz clock; 2:8 deserializer on the RX die; 250 MHz word clocks on both dies.
 * Logic on each die (``tx_top``, ``rx_top``): 16:8 and 8:16 gearboxes, PRBS7 generators and checkers with per-bit seeds, an alignment pattern, a per-bit bit slip of 0 to 47 UI that aligns bits arriving up to 31 UI apart, a delay-code sweep on the AND of the live bits' pass maps, a cross-bit check, per-bit error counters, dead-bit flags and an APB-clock watchdog.
@@ -1011,6 +1011,8 @@ The pulse receiver is the only drawn block. ``layout/pulse_receiver.py`` places 
      - feedback resistor, input inverter, diode loads, set and reset drive, keeper, regenerating side, output buffer
    * - Feedback resistor
      - four rppd pieces of 0.5 x 9.5 um in series, 38 um in all
+   * - Load gate resistor
+     - two rppd pieces of 0.5 x 6 um in series, 12 um in all, below feedback pieces 3 and 4, joined to the diode loads' gates on channel track 3
    * - Degeneration resistors
      - reset rppd below the reset nmos, set rppd above the vdd rail outside the n-well
    * - Taps

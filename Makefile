@@ -57,9 +57,10 @@ signoff-lane: $(STAMP) model layout
 	$(STAGE) signoff-lane -- signoff run signoff/lane.toml
 	$(PYTHON) tests/check_lane_deck.py build/signoff/lane
 
-# the receiver's own configuration gives way to the lane's block runs
+# the receiver's own configuration gives way to the lane's block runs, and takes no more cores
+# than the model and logic benches beside it, which share its niceness
 signoff-rx: layout
-	$(STAGE) signoff-rx -- nice -n 5 signoff run signoff/rx.toml
+	$(STAGE) signoff-rx -- nice -n 10 signoff run -j 3 signoff/rx.toml
 
 # tx_top and rx_top through the stock OpenROAD flow, side by side in build/flow
 flow:

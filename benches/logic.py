@@ -36,7 +36,7 @@ DEAD_LANE_CASES = ("dead_clock", "two_dies")
 def run_model_case(model_folder, binary, case, folder):
     command = [str(Path(model_folder) / binary), "case", case, "--parameters", MODEL_PARAMETERS]
     try:
-        ran = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
+        ran = logicbench.run_limited(command, 1800, cwd=ROOT)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise logicbench.BenchError(f"{shlex.join(command)} did not run: {error}") from error
     text = ran.stdout + ran.stderr

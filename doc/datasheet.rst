@@ -38,12 +38,15 @@ The runs are:
    * - Run
      - Commit
      - What ran
-   * - the sign-off run of d7e3ac5
-     - d7e3ac5
-     - ``signoff run signoff/lane.toml`` and ``signoff run signoff/rx.toml`` on a clean clone by the project's CI script: the benches ``receiver``, ``delay_line``, ``lane``, ``model``, ``logic`` and ``flow`` at the corners of each row, and the drawn receiver's DRC, LVS, extraction and receiver rows; both configurations passed every row and fault
-   * - ``channel_CORNER``, ``termination``, ``crossed``
+   * - the sign-off run of 3d9060a
+     - 3d9060a
+     - ``signoff run signoff/lane.toml`` and ``signoff run signoff/rx.toml`` on a clean clone by the project's CI script: the benches ``delay_line``, ``lane``, ``model``, ``logic`` and ``flow`` of ``signoff/lane.toml`` and ``receiver`` and ``receiver_wide`` of ``signoff/rx.toml`` at the corners of each row, the drawn receiver's DRC, LVS and extraction, and both configurations' planted faults. ``signoff/rx.toml`` passed every row and both faults. ``signoff/lane.toml`` was not signed off: the ``model`` bench at typical had not finished after its 30 minutes and the logic bench's ``spread`` test had not finished after its 1200 s, so the margin, training time and four logic rows gave no value and the configuration's two faults could not be judged. Its other 19 rows were met.
+   * - ``channel_CORNER``, ``crossed``
+     - on the sources of b12bdd3
+     - ``make channel``, ``make crossed`` (Bench results, sections Channel and Crossed corners)
+   * - ``termination``
      - recorded in c633dd7
-     - ``make channel``, ``make termination``, ``make crossed`` (Bench results, sections Channel, Termination and Crossed corners)
+     - ``make termination`` (Bench results, section Termination), with the pulse receiver on the pad before it took its present load gate resistor and keepers
    * - ``capture_CORNER``
      - recorded in 3d899c2
      - ``make capture`` (Bench results, section Capture timing)
@@ -55,10 +58,10 @@ The runs are:
      - ``make aperture`` (Bench results, section Sampler aperture), before the RX divider was sized for sixteen deserializers
    * - ``drift_slow``, ``drift_fast``
      - 485b40f, block runs at 67dfae4
-     - ``make drift`` (Bench results, section Clock path drift with temperature)
+     - ``make drift`` (Bench results, section Clock path drift with temperature), with the extracted pulse receiver before it took its present load gate resistor and keepers
    * - ``review_clock_receiver``, ``review_skew``
      - recorded in fc6f73c
-     - ``make review-clock-receiver``, ``make review-skew`` (Bench results, section Design review runs on the link model), on parameter files of the blocks before the TX divider was sized for sixteen serializers and the receiver's diode loads were narrowed
+     - ``make review-clock-receiver``, ``make review-skew`` (Bench results, section Design review runs on the link model), on parameter files of the blocks before the TX divider was sized for sixteen serializers and the receiver took its present diode loads, load gate resistor and keepers
    * - ``lane_reset_0``, ``lane_reset_500ps``
      - recorded in 0e83243
      - ``make lane-reset-shift`` (Bench results, section Reset release), on the first lane's blocks
@@ -331,7 +334,7 @@ Operating conditions
 Corners
 ~~~~~~~
 
-The three locked corners of sign-off, at which every row of the sign-off run is judged (``signoff/lane.limits.toml``, ``signoff/rx.limits.toml``):
+The three locked corners of sign-off (``signoff/lane.limits.toml``, ``signoff/rx.limits.toml``), at which the rows of the sign-off run are judged:
 
 .. list-table::
    :header-rows: 1
@@ -365,10 +368,12 @@ The three locked corners of sign-off, at which every row of the sign-off run is 
      - bcs
      - -0.1 V
 
+``signoff/rx.limits.toml`` also locks fast_wcs (ff, 1.26 V, -40 C, wcs passives) for the row ``rx_immunity_wide`` alone. The rows ``rx_sensitivity_cold`` and ``rx_immunity_hot`` move the slow corner to -40 C and the fast corner to 1.14 V and 105 C (slow_cold and fast_hot_low below).
+
 Crossings run
 ~~~~~~~~~~~~~
 
-The specification's ranges allow crossings of process, supply and temperature that the locked corners leave out. These were run:
+The specification's ranges allow crossings of process, supply and temperature that the three corners above leave out. These were run:
 
 .. list-table::
    :header-rows: 1
@@ -385,19 +390,19 @@ The specification's ranges allow crossings of process, supply and temperature th
      - 1.14
      - -40 C
      - wcs
-     - ``crossed``: the receiver, channel and termination benches (extracted) and the delay line, capture and TX timing benches (schematic); the sign-off run of d7e3ac5, row ``rx_sensitivity_cold``: the receiver over 30 mismatch samples (extracted); ``drift_slow``: the model's block runs at its cold end (extracted)
+     - ``crossed``: the receiver, wide-pulse receiver, channel and termination benches (extracted) and the delay line, capture and TX timing benches (schematic); the sign-off run of 3d9060a, row ``rx_sensitivity_cold``: the receiver over 30 mismatch samples (extracted); ``drift_slow``: the model's block runs at its cold end (extracted)
    * - fast_hot_low
      - ff
      - 1.14
      - 105 C
      - bcs
-     - ``crossed``, as above; the sign-off run of d7e3ac5, row ``rx_immunity_hot``: the receiver over 30 mismatch samples (extracted)
+     - ``crossed``, as above; the sign-off run of 3d9060a, row ``rx_immunity_hot``: the receiver over 30 mismatch samples (extracted)
    * - typical_wcs
      - tt
      - 1.2
      - 25 C
      - wcs
-     - ``crossed``, as above; the receiver over 30 mismatch samples with the diode loads at 2.4 um, against the present 2.46 um (extracted)
+     - ``crossed``, as above
    * - typical_bcs
      - tt
      - 1.2
@@ -415,7 +420,7 @@ The specification's ranges allow crossings of process, supply and temperature th
      - 1.26
      - -40 C
      - wcs
-     - ``crossed``, as above; the receiver over 30 mismatch samples (extracted)
+     - ``crossed``, as above; the sign-off run of 3d9060a, row ``rx_immunity_wide``: the receiver with a 300 ps pulse over 30 mismatch samples (extracted)
    * - fast at 105 C
      - ff
      - 1.26
@@ -428,7 +433,7 @@ In ``crossed`` both dies run from the same supply and the TX ground shift follow
 Electrical and timing characteristics
 -------------------------------------
 
-Unless a row says otherwise, a figure of the sign-off run of d7e3ac5 is given at each corner at which the run made it, and a limit is the specification's row, or the project's row where it says so.
+Unless a row says otherwise, a figure of the sign-off run of 3d9060a is given at each corner at which the run made it, and a limit is the specification's row, or the project's row where it says so.
 
 Link
 ~~~~
@@ -454,25 +459,25 @@ Link
      - 0 of 128
      - 0 of 128
      - 0, at least 127 bits
-     - extracted, the sign-off run of d7e3ac5, ``lane``
+     - extracted, the sign-off run of 3d9060a, ``lane``
    * - Delay code trained by the logic and the training code on the link model, and applied in the transistor lane
      - 35
      - 25
      - 31
      -
-     - model on extracted block runs, the sign-off run of d7e3ac5, ``lane``
+     - model on extracted block runs, the sign-off run of 3d9060a, ``lane``
    * - Latch-output eye, UI
-     - 0.9408
-     - 0.9051
-     - 0.9533
+     - 0.9450
+     - 0.9126
+     - 0.9589
      - at least 0.55 at slow (stretch 0.65)
-     - extracted, the sign-off run of d7e3ac5, ``lane``
+     - extracted, the sign-off run of 3d9060a, ``lane``
    * - Whole-UI alignment found by the compare, its window, and the model's prediction, bits
      - 8 (8 to 10), model 8 or 10
      - 7 (7 to 9), model 7 or 9
      - 7 (7 to 9), model 7 or 9
      - inside the window
-     - extracted and model, the sign-off run of d7e3ac5, ``lane``
+     - extracted and model, the sign-off run of 3d9060a, ``lane``
 
 The lane simulates one data bit and the whole clock path on transistors, with both neighbours of each line on their own PRBS and real drivers, at the delay code that the logic trained on the link model, and compares 128 bits of PRBS7 at each corner. It shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient.
 
@@ -490,17 +495,17 @@ Energy and power
      - Limit
      - Origin, run, bench
    * - Energy a bit of the slice (one data bit and the whole clock path, both dies) at 2 Gb/s, pJ
-     - 7.508
-     - 6.270
-     - 9.292
+     - 7.443
+     - 6.227
+     - 9.204
      - at most 15 at typical (stretch 9)
-     - extracted, the sign-off run of d7e3ac5, ``lane``
+     - extracted, the sign-off run of 3d9060a, ``lane``
    * - TX die / RX die supply power of the slice, mW
-     - 7.713 / 7.304
-     - 7.066 / 5.474
-     - 8.320 / 10.263
+     - 7.713 / 7.173
+     - 7.067 / 5.387
+     - 8.321 / 10.087
      -
-     - extracted, the sign-off run of d7e3ac5, ``lane``
+     - extracted, the sign-off run of 3d9060a, ``lane``
    * - Energy a bit of the sixteen-bit IP with its shared clock path
      - not run
      - not run
@@ -525,54 +530,60 @@ Receiver
      - Origin, run, bench
    * - Sensitivity: smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV
      -
-     - 52.8 (sample 23 in both configurations)
+     - 60.4 (sample 11)
      -
      - at most 80 at slow
-     - extracted, the sign-off run of d7e3ac5, ``receiver`` in ``signoff/lane.toml`` and in ``signoff/rx.toml``
+     - extracted, the sign-off run of 3d9060a, ``receiver`` in ``signoff/rx.toml``
    * - The same at slow process and supply and -40 C, mV
      -
-     - 72.6
+     - 77.1 (sample 11)
      -
      - at most 80 (row ``rx_sensitivity_cold``)
-     - extracted, the sign-off run of d7e3ac5, ``signoff/rx.toml``
+     - extracted, the sign-off run of 3d9060a, ``receiver`` in ``signoff/rx.toml``
    * - Immunity: weaker threshold of the two polarities, worst of 30 mismatch samples, mV
      -
-     - 40.9
-     - 28.9
+     - 48.2 (sample 24)
+     - 33.6 (sample 13)
      - at least 23.4 (project row ``rx_immunity``)
-     - extracted, the sign-off run of d7e3ac5, ``receiver``
+     - extracted, the sign-off run of 3d9060a, ``receiver`` in ``signoff/rx.toml``
    * - The same at fast process, 1.14 V and 105 C, mV
      -
      -
-     - 29.0
-     - at least 23.4 (row ``rx_immunity_hot``)
-     - extracted, the sign-off run of d7e3ac5, ``signoff/rx.toml``
+     - 34.7 (sample 22)
+     - at least 23.4 (project row ``rx_immunity_hot``)
+     - extracted, the sign-off run of 3d9060a, ``receiver`` in ``signoff/rx.toml``
+   * - Wide-pulse immunity: weaker threshold for a 300 ps pulse at fast process, 1.26 V, -40 C and worst-case passives (fast_wcs), worst of 30 mismatch samples, mV
+     -
+     -
+     - 27.2 (sample 13)
+     - at least 25.1 (row ``rx_immunity_wide``)
+     - extracted, the sign-off run of 3d9060a, ``receiver_wide`` in ``signoff/rx.toml``
    * - Set / reset threshold with the channel's pulse shape, no mismatch, mV
-     - 33.6 / 31.4
-     - 34.6 / 32.2
-     - 32.0 / 32.6
+     - 38.4 / 37.6
+     - 39.8 / 39.4
+     - 35.3 / 38.0
      -
-     - extracted, the sign-off run of d7e3ac5, the block runs of ``lane`` and ``model``
+     - extracted, the sign-off run of 3d9060a, the block runs of ``lane`` and ``model``
    * - Receiver delay, pad threshold crossing to latch output, at 10 mV overdrive, rising / falling, ps
-     - 259.1 / 243.6
-     - 354.9 / 332.8
-     - 189.5 / 178.9
+     - 244.8 / 226.7
+     - 335.9 / 311.5
+     - 181.0 / 166.5
      -
-     - extracted, the sign-off run of d7e3ac5, the block runs of ``lane`` and ``model``
+     - extracted, the sign-off run of 3d9060a, the block runs of ``lane`` and ``model``
    * - The same at the largest overdrive of the table, ps
-     - 168.0 / 153.9 at 185.8 mV
-     - 228.1 / 210.1 at 178.8 mV
-     - 127.5 / 114.9 at 185.5 mV
+     - 175.4 / 158.7 at 181.3 mV
+     - 235.5 / 215.6 at 173.8 mV
+     - 133.5 / 119.9 at 180.5 mV
      -
-     - extracted, the sign-off run of d7e3ac5, the block runs of ``lane`` and ``model``
-   * - Wrong-polarity noise at the RX pad, neighbours on real drivers, mV
-     - 12.9
-     - 15.4
-     - 14.8
+     - extracted, the sign-off run of 3d9060a, the block runs of ``lane`` and ``model``
+   * - Wrong-polarity crosstalk at the RX pad under PRBS7 / worst-pattern noise, neighbours on real drivers, mV
+     - 12.5 / 15.8
+     - 11.7 / 14.0
+     - 13.1 / 18.0
      -
-     - schematic, ``channel_CORNER``, recorded in c633dd7
+     - schematic, ``channel_CORNER`` on the sources of b12bdd3
 
-The sensitivity and immunity rows drive the receiver with a 150 ps pulse between pad and bias through the termination, bisect the smallest pulse that sets the latch for each polarity over 30 untrimmed mismatch samples (seeds 1 to 30), and take the worst. The immunity is the weaker of the two thresholds, held at 1.5 times the largest wrong-polarity noise (15.6 mV). The threshold and delay rows are the link model's parameters, taken with the channel's measured pulse shape at each corner.
+The sensitivity and immunity rows drive the receiver with a 150 ps pulse between pad and bias through the termination, and the wide-pulse row with a 300 ps pulse at half height. Each bisects the smallest pulse that sets the latch for each polarity over 30 untrimmed mismatch samples (seeds 1 to 30) and takes the worst sample. The immunity is the weaker of the two thresholds. The ``rx_immunity`` and ``rx_immunity_hot`` rows hold it at 23.4 mV, 1.5 times the 15.6 mV of wrong-polarity noise that an earlier channel run gave with undriven neighbours, and the ``rx_immunity_wide`` row at 25.1 mV, 1.5 times 16.7 mV, the worst-pattern noise that the specification gives at fast_wcs. The crosstalk is the channel run with both neighbours on PRBS7 less the same run with quiet neighbours. The worst-pattern noise is found by peak distortion from single-edge runs of each neighbour, with the victim's own undershoot after its peak added (Bench results, section Channel). The threshold and delay rows are the link model's parameters, taken with the channel's measured pulse shape at each corner.
 
 Delay line and clock path
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -598,43 +609,43 @@ Delay line and clock path
      - 1085.92
      - 656.08
      - at least 550 at fast
-     - schematic, the sign-off run of d7e3ac5, ``delay_line``
+     - schematic, the sign-off run of 3d9060a, ``delay_line``
    * - Smallest / largest rising step between adjacent codes, ps
      - 9.698 / 16.771
      - 13.213 / 22.316
      - 8.397 / 14.098
      - smallest at least 1 (monotonic), largest at most 30 at slow
-     - schematic, the sign-off run of d7e3ac5, ``delay_line``
+     - schematic, the sign-off run of 3d9060a, ``delay_line``
    * - Smallest / largest falling step between adjacent codes, ps
      - 7.023 / 14.797
      - 8.962 / 19.084
      - 6.327 / 13.215
      - smallest at least 1, largest at most 30 at slow (project rows)
-     - schematic, the sign-off run of d7e3ac5, ``delay_line``
+     - schematic, the sign-off run of 3d9060a, ``delay_line``
    * - Shortest clock phase on a code step from 31 to 32 with the clock running, ps
      - 444.249
      - 419.403
      - 446.979
      -
-     - schematic, the sign-off run of d7e3ac5, ``delay_line``
+     - schematic, the sign-off run of 3d9060a, ``delay_line``
    * - Delay line and clock buffer, clock_nrz to the sampling clock, rising, at code 0 / code 63, ps
      - 1254.0 / 2093.2
      - 1779.1 / 2865.0
      - 908.2 / 1564.3
      -
-     - schematic, the sign-off run of d7e3ac5, the block runs of ``lane`` and ``model``
+     - schematic, the sign-off run of 3d9060a, the block runs of ``lane`` and ``model``
    * - Forwarded clock duty error, falling edges late against half a period, at the clock mux output / at the TX pad, ps
      - 3.10 / -3.33
      - 2.79 / -7.88
      - 0.82 / -5.20
      -
-     - schematic, the sign-off run of d7e3ac5, the block runs of ``lane`` and ``model``
+     - schematic, the sign-off run of 3d9060a, the block runs of ``lane`` and ``model``
    * - Sampler aperture centre after the clock edge / width, ps
      - 24.0 / 12.0
      - 29.0 / 18.0
      - 19.0 / 10.0
      -
-     - schematic, the sign-off run of d7e3ac5, the block runs of ``lane`` and ``model``
+     - schematic, the sign-off run of 3d9060a, the block runs of ``lane`` and ``model``
    * - Sampler aperture, worst flop and data edge, ps
      -
      - 16.8
@@ -678,15 +689,15 @@ Word path and TX timing
    * - Clock source (``clock_1g``) to the data mux output through the TX clock buffer, ps
      - 273.9
      - 382.2
-     - 201.8
+     - 201.7
      -
-     - schematic (TX die), the sign-off run of d7e3ac5, the prerun of ``lane``
+     - schematic (TX die), the sign-off run of 3d9060a, the prerun of ``lane``
    * - TX data duty error at the pad, odd against even bits, ps
      - -6.44
      - -14.85
      - -4.94
      -
-     - schematic, the sign-off run of d7e3ac5, the block runs of ``lane`` and ``model``
+     - schematic, the sign-off run of 3d9060a, the block runs of ``lane`` and ``model``
 
 Channel and termination
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -706,36 +717,36 @@ Channel and termination
      - 3.004
      - 3.004
      - 3.0 within 0.1
-     - schematic channel, ``channel_CORNER``, recorded in c633dd7
+     - schematic channel, ``channel_CORNER`` on the sources of b12bdd3
    * - RX pad pulse (pad minus bias) of one edge, peak / half-height width, mV / ps
-     - 218.7 / 239.0
-     - 212.6 / 276.3
-     - 219.5 / 206.7
+     - 219.0 / 238.6
+     - 212.9 / 275.9
+     - 219.9 / 206.3
      -
-     - schematic, ``channel_CORNER``, recorded in c633dd7
+     - schematic, ``channel_CORNER`` on the sources of b12bdd3
    * - The same in the model's block runs, rising edge, peak / width, mV / ps
-     - 219.5 / 237.4
-     - 213.4 / 274.9
-     - 220.2 / 205.8
+     - 219.7 / 237.2
+     - 213.6 / 274.6
+     - 220.4 / 205.5
      -
-     - extracted, the sign-off run of d7e3ac5, the block runs of ``lane`` and ``model``
+     - extracted, the sign-off run of 3d9060a, the block runs of ``lane`` and ``model``
    * - Bias excursion of the termination under PRBS7, mV
      - 16.0
      - 17.7
      - 14.4
      - at most 20 (budget)
-     - schematic, ``termination``, recorded in c633dd7
+     - schematic, ``termination``, recorded in c633dd7, on earlier blocks (see the runs above)
    * - Smallest pad-minus-bias pulse under PRBS7, mV
      - 199.7
      - 185.1
      - 206.5
      -
-     - schematic, ``termination``, recorded in c633dd7
+     - schematic, ``termination``, recorded in c633dd7, on earlier blocks
 
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-``make crossed`` (run ``crossed``, recorded in c633dd7) ran each block's shortest bench at the six crossings of the operating conditions, with no mismatch. The receiver, channel and termination benches hold the extracted receiver, and the delay line, capture and TX timing benches are schematic. Every figure held its limit at all six. The worst of each:
+``make crossed`` (run ``crossed`` on the sources of b12bdd3) ran each block's shortest bench at the six crossings of the operating conditions, with no mismatch. The receiver, wide-pulse receiver, channel and termination benches hold the extracted receiver, and the delay line, capture and TX timing benches are schematic. Every figure held its limit at all six. The worst of each:
 
 .. list-table::
    :header-rows: 1
@@ -745,16 +756,24 @@ Crossed corners
      - Worst of the six
      - Limit
      - Origin
-   * - Sensitivity, smallest pulse that sets the latch, mV
-     - 69.4 (slow_cold)
+   * - Sensitivity, smallest 150 ps pulse that sets the latch, mV
+     - 70.1 (slow_cold)
      - at most 80
      - extracted, nominal
-   * - Immunity, weaker threshold, mV
-     - 32.7 (fast_hot_low)
+   * - Immunity, weaker threshold for a 150 ps pulse, mV
+     - 38.0 (fast_hot_low)
      - at least 23.4
      - extracted, nominal
-   * - Wrong-polarity noise at the RX pad, mV
-     - 19.2 (fast_wcs)
+   * - Wide-pulse immunity, weaker threshold for a 300 ps pulse, mV
+     - 27.2 (fast_hot_low)
+     -
+     - extracted, nominal
+   * - Wide-pulse immunity over the crossing's own worst-pattern noise
+     - 1.69 (fast_hot_low)
+     - at least 1.5
+     - extracted, nominal
+   * - Wrong-polarity crosstalk at the RX pad under PRBS7 / worst-pattern noise, mV
+     - 13.6 (fast_wcs) / 16.9 (typical_bcs)
      -
      - extracted
    * - Bias excursion under PRBS7 or 1010, mV
@@ -786,7 +805,7 @@ Crossed corners
      - 0
      - schematic
 
-Over 30 mismatch samples of the receiver, the sensitivity at slow_cold is 72.6 mV and the immunity at fast_hot_low 29.0 mV (the sign-off run of d7e3ac5, rows ``rx_sensitivity_cold`` and ``rx_immunity_hot``), and the immunity is at least 30.9 mV at fast_wcs (1.61 times its noise) and 33.1 mV at typical_wcs, the latter with the receiver's diode loads at 2.4 um against the present 2.46 um (Bench results, section Crossed corners). The mismatch at typical_bcs and slow_bcs was not run.
+The ratio divides each crossing's nominal wide-pulse immunity by that crossing's own worst-pattern noise from the channel bench (27.2 mV against 16.1 mV at fast_hot_low). Over 30 mismatch samples of the receiver (the sign-off run of 3d9060a) the sensitivity at slow_cold is 77.1 mV (row ``rx_sensitivity_cold``), the immunity at fast_hot_low 34.7 mV (row ``rx_immunity_hot``) and the wide-pulse immunity at fast_wcs 27.2 mV (row ``rx_immunity_wide``). No other crossing's mismatch was run.
 
 Trained margin and training time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -802,21 +821,21 @@ Trained margin and training time
      - Limit
      - Origin, run, bench
    * - Trained total margin at an estimated 1e-12, UI: the opening of the envelope of the sixteen bits' bathtubs at the trained instant, less the sampler aperture
-     - 0.7155
-     - 0.6685
-     - 0.7359
+     - 0.7085
+     - 0.6660
+     - 0.7339
      - at least 0.3
-     - model on extracted block runs, the sign-off run of d7e3ac5, ``model``
+     - model on extracted block runs, the sign-off run of 3d9060a, ``model``; at typical, where that bench did not finish, the same model run inside ``lane``
    * - That opening before the aperture is taken off, UI
-     - 0.7395
-     - 0.7045
-     - 0.7559
+     - 0.7325
+     - 0.7020
+     - 0.7539
      -
      - as above
    * - Narrowest bit on its own, margin, UI
-     - 0.7717 (bit 14)
-     - 0.7194 (bit 9)
-     - 0.7903 (bit 9)
+     - 0.7651 (bit 11)
+     - 0.7170 (bit 9)
+     - 0.7882 (bit 6)
      -
      - as above
    * - Delay code trained
@@ -866,21 +885,21 @@ Agreement of the model with the transistors
      - Limit
      - Origin, run, bench
    * - Model eye against the transistor eye over the same compared edges, % of the latter
-     - 1.10
-     - 2.05
-     - 0.45
+     - 0.28
+     - 1.11
+     - 0.24
      - at most 20
-     - model and extracted, the sign-off run of d7e3ac5, ``lane``
+     - model and extracted, the sign-off run of 3d9060a, ``lane``
    * - Model latch-output edges against the transistors', mean absolute error, ps
-     - 6.09
-     - 7.81
-     - 5.04
+     - 2.85
+     - 3.97
+     - 2.28
      - at most 15 (project row ``edge_timing``)
-     - model and extracted, the sign-off run of d7e3ac5, ``lane``
+     - model and extracted, the sign-off run of 3d9060a, ``lane``
    * - Mean signed / largest edge error, ps (positive where the model is late)
-     - -6.03 / -11.53
-     - -7.49 / -15.55
-     - -5.02 / -9.97
+     - -2.73 / -5.35
+     - -3.59 / -8.23
+     - -2.26 / -5.54
      -
      - as above
 
@@ -900,8 +919,8 @@ No run measures the latency from ``tx_top``'s ``traffic`` input to ``rx_top``'s 
      - 3 clock periods, 3 ns
      - the lane bench's timing of its word launch, by design, not measured
    * - Data mux output (driver input) to the data latch output, through driver, channel and receiver
-     - 468.4 ps at typical, 596.4 ps at slow, 380.2 ps at fast
-     - model on extracted block runs, the sign-off run of d7e3ac5, ``lane``
+     - 475.8 ps at typical, 604.8 ps at slow, 386.6 ps at fast
+     - model on extracted block runs, the sign-off run of 3d9060a, ``lane``
    * - From the clock edge that samples a word's bit 0 to the rising clock_b edge that raises the RX word clock presenting that word
      - 8 UI, 4 ns
      - the lane bench's timing of its compare, by design, not measured
@@ -917,7 +936,7 @@ The RX word clock is the forwarded clock after the delay line, divided by four, 
 Clock path drift with temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The forwarded clock passes the receiver, the delay line and the clock buffer before it clocks the samplers, and the data passes the receiver alone, so a temperature change after training moves the decision instants against the data eye at the trained code. ``make drift`` (runs ``drift_slow`` and ``drift_fast`` of commit 485b40f, block runs from the same target at 67dfae4; model on block runs with the extracted receiver and the schematic of every other block, at -40 C and 105 C at the slow and fast corners' process, supplies, ground shift and passives, with a 1 Gohm shunt on every node) measured the drift of the clock path less the data path and the margin left at the trained code. The method is in Bench results, section Clock path drift with temperature.
+The forwarded clock passes the receiver, the delay line and the clock buffer before it clocks the samplers, and the data passes the receiver alone, so a temperature change after training moves the decision instants against the data eye at the trained code. ``make drift`` (runs ``drift_slow`` and ``drift_fast`` of commit 485b40f, block runs from the same target at 67dfae4, on earlier blocks (see the runs above); model on block runs with the extracted receiver and the schematic of every other block, at -40 C and 105 C at the slow and fast corners' process, supplies, ground shift and passives, with a 1 Gohm shunt on every node) measured the drift of the clock path less the data path and the margin left at the trained code. The method is in Bench results, section Clock path drift with temperature.
 
 .. list-table::
    :header-rows: 1
@@ -970,13 +989,13 @@ Logic
      - Limit
      - Origin, run, bench
    * - Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset
-     - 0, 170, 1, 0
+     - 1, 137, 1, 0
      - 0, at least 3, 1, 0
-     - logic, the sign-off run of d7e3ac5, ``logic``
+     - logic, the sign-off run of 3d9060a, ``logic``, no value to sign-off
    * - Worst setup / hold slack at the slow Liberty corner (1.08 V, 125 C) with a 5 % derate, ns
      - tx_top 0.2637 / 0.0940; rx_top 0.1144 / 0.2381
      - at least 0
-     - flow, the sign-off run of d7e3ac5, ``flow``
+     - flow, the sign-off run of 3d9060a, ``flow``
    * - The same at the fast Liberty corner (1.32 V, -40 C), ns
      - tx_top 0.9807 / 0.1179; rx_top 2.4431 / 0.0960
      - at least 0
@@ -989,6 +1008,8 @@ Logic
      - tx_top 2,812 and 665; rx_top 17,870 and 2,939
      -
      - flow, as above
+
+In the sign-off run of 3d9060a the logic bench's ``spread`` test had not finished after 1200 s. The bench counts it as its one failure and leaves its cases out of the count, and the 137 cases of the other tests passed. Because the bench exited with an error, sign-off took none of its figures.
 
 The flow takes each top through floorplan, placement, clock tree and routing to its final report, ahead of the GDS stream and the flow's LVS, with ``word_clock`` at 250 MHz, ``logic_clock`` at 125 MHz and ``pclk`` at 100 MHz (Logic, section Layout flow).
 
@@ -1006,9 +1027,9 @@ The pulse receiver is the only drawn block. ``layout/pulse_receiver.py`` places 
    * - Item
      - Value
    * - Size, guard ring included
-     - 26.4 x 24.8 um; area 652.66 um2 in the sign-off run of d7e3ac5 (layout)
+     - 26.4 x 24.8 um; area 652.66 um2 in the sign-off run of 3d9060a (layout)
    * - Columns, left to right
-     - feedback resistor, input inverter, diode loads, set and reset drive, keeper, regenerating side, output buffer
+     - feedback resistor with the load gate resistor below it, input inverter, diode loads, set and reset drive, keeper, regenerating side, output buffer
    * - Feedback resistor
      - four rppd pieces of 0.5 x 9.5 um in series, 38 um in all
    * - Load gate resistor
@@ -1019,10 +1040,10 @@ The pulse receiver is the only drawn block. ``layout/pulse_receiver.py`` places 
      - p+ vss rail below the nmos, n+ vdd rail above the pmos, p+ guard ring around the block
    * - Pins
      - ``input`` and ``output`` on metal2, ``vdd`` and ``vss`` on metal1
-   * - Wiring capacitance from extraction (``parasitics = "c"``), the sign-off run of d7e3ac5, ``signoff/rx.toml``
-     - 30.98 fF
-   * - DRC errors in the kit's KLayout deck; LVS against ``blocks/pulse_receiver.sp``, the sign-off run of d7e3ac5, ``signoff/rx.toml``
-     - 0 (no violation); 15 devices and 4 ports match
+   * - Wiring capacitance from extraction (``parasitics = "c"``), the sign-off run of 3d9060a, ``signoff/rx.toml``
+     - 36.34 fF
+   * - DRC errors in the kit's KLayout deck; LVS against ``blocks/pulse_receiver.sp``, the sign-off run of 3d9060a, ``signoff/rx.toml``
+     - 0 (no violation); 20 devices and 4 ports match, as netgen counts them
 
 .. image:: img/pulse_receiver_layout.png
    :alt: drawn pulse receiver
@@ -1489,11 +1510,12 @@ Not run, or out of reach of the runs:
 * A 1 GHz clock source with more than the model's 3 ps rms of jitter, with a duty-cycle error, or from a real oscillator or PLL.
 * Any channel but the simulated 20 mm trace, and any lane order but d0 to d7, clock, d8 to d15.
 * Layout of every block but the pulse receiver: the termination and its replica, the delay line, samplers, dividers, serializers, deserializers, muxes and drivers are schematics with estimated wire loads; the pads and their ESD are the channel model's 200 fF at each end and are not designed. The wires between the drawn receiver and its neighbours are estimates (Floorplan at the RX pad).
-* Mismatch of every block but the receiver; the receiver's mismatch at the typical corner and at the crossings typical_bcs and slow_bcs.
+* Mismatch of every block but the receiver; the receiver's mismatch at the typical corner and at the crossings typical_wcs, typical_bcs and slow_bcs, with a 150 ps pulse at fast_wcs, and with a 300 ps pulse anywhere but fast_wcs.
 * The transistor lane and the link model's training at the crossed corners; the sampler aperture bench's search of both flops and both data edges at any corner but slow (the model's block runs measure the even flop at every corner).
 * The latency from ``traffic`` to ``traffic``.
+* The logic bench's ``spread`` test in the sign-off run of 3d9060a, which had not finished after 1200 s.
 * The typical corner of the clock-path drift, temperatures between -40 C and 105 C, the other end's own eye and aperture, a transistor lane at the other end's temperature, and supply changes after training.
 * On the drawn receiver: the kit's antenna rules and density rules (sign-off runs neither on this block) and the wire resistance of its extraction, which holds capacitance only.
 * The logic's layout beyond the flow's final report: no GDS stream, no LVS and no power of the logic tops; the logic's supply nets are not named.
-* Runs made on earlier blocks and not repeated: the sampler aperture (before the RX divider was sized for sixteen deserializers), the design review runs on the link model (before the TX divider was sized and the receiver's diode loads were narrowed) and the reset release runs (on the first lane).
+* Runs made on earlier blocks and not repeated: the sampler aperture (before the RX divider was sized for sixteen deserializers), the design review runs on the link model (before the TX divider was sized and the receiver took its present diode loads, load gate resistor and keepers), the termination run and the clock path drift runs (before the receiver took its present load gate resistor and keepers) and the reset release runs (on the first lane).
 * The order of the slice's divider resets (``tx_reset_n``, ``rx_reset_n``) against the logic tops' ``reset_n`` at power-up is not set by any document or run. The lane releases the RX divider's reset midway between two delayed clock edges; a release on a clock edge moved the word framing by two bits with no error in the reset release runs, on the first lane's blocks.

@@ -375,6 +375,9 @@ CI time over its target
 Test time-outs under load
    The delay-line and receiver bench tests ran their stand-in decks under a 120 s wall-clock time-out. With the tests beside sign-off at a lower priority, the delay-line stand-in passed that time in a ``.ci/run`` and the test failed with no fault in the bench. The stand-in decks are bounded by their own time steps, so the tests now run them without a wall-clock limit.
 
+Model and logic benches starved by the receiver's configuration
+   With every receiver row in ``signoff/rx.toml`` (six rows of 30 samples and the replica fault, 4,120 CPU s at niceness 5 on all cores), the clean-clone ``.ci/run`` of 3d9060a failed the lane's configuration. The model bench at typical ran its block runs for 28 minutes beside the lane decks, the flow and the receiver samples, and sign-off stopped it at its 30 minutes while the model trained. The logic bench's spread bench, which needs 480 CPU s alone in Icarus, had not finished after its 1,200 s wall-clock time-out, because at niceness 10 it got less than 0.4 of a core. The margin, training-time and logic rows then had no value, and both lane faults could catch nothing. The receiver's configuration now runs at niceness 10 on at most three cores, the logic bench's tools each have a limit of CPU seconds (``prlimit``, 1,200 s, with five times that on the wall clock only against a hang), and the model and logic benches may take 45 and 50 minutes.
+
 Training trace against the wrong clock
    The model wrote one trace row for each 250 MHz gearbox clock and the plot labelled the count as 125 MHz word clocks, so the slow trace ran to 35,600 against a training time of 17,594. The trace now carries both counts, and the plot uses the logic's word clock.
 

@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from pulselane import logicbench
@@ -66,3 +68,20 @@ def test_settle_fault_is_caught(tmp_path):
 def test_missing_source_folder_fails(tmp_path):
     with pytest.raises(logicbench.BenchError, match="no SystemVerilog"):
         logicbench.run_bench(bench("code_choice"), tmp_path, rtl=tmp_path / "empty")
+
+
+def test_tool_over_its_cpu_limit_fails():
+    spin = ["python3", "-c", "while True: pass"]
+    with pytest.raises(subprocess.TimeoutExpired, match="limit of 1 CPU seconds"):
+        logicbench.run_limited(spin, 1)
+
+
+def test_tool_within_its_cpu_limit_runs():
+    ran = logicbench.run_limited(["python3", "-c", "print(sum(range(1000)))"], 5)
+    assert ran.returncode == 0
+    assert ran.stdout.strip() == "499500"
+
+
+def test_missing_tool_under_a_limit_fails():
+    ran = logicbench.run_limited(["no_such_tool_here"], 5)
+    assert ran.returncode != 0

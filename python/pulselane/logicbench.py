@@ -1,4 +1,5 @@
 import re
+import signal
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -49,7 +50,28 @@ BENCH_LIST = [
 ]
 
 
-def run_bench(bench, folder, rtl=RTL, timeout=1200):
+# each tool gets a budget of CPU seconds, which does not shrink when the machine is busy; the wall
+# clock only catches a tool that hangs without using the processor
+CPU_SECONDS = 1200
+WALL_PER_CPU = 5
+
+
+class CpuLimit(subprocess.TimeoutExpired):
+    def __str__(self):
+        return f"Command '{self.cmd}' stopped at its limit of {self.timeout} CPU seconds"
+
+
+def run_limited(command, cpu_seconds=CPU_SECONDS, **options):
+    """subprocess.run under a CPU time limit for the command and for each process it starts."""
+    # prlimit sets the limit in the child itself, since a preexec_fn is unsafe beside the bench's threads
+    limited = ["prlimit", f"--cpu={cpu_seconds}:{cpu_seconds + 5}", "--"] + [str(part) for part in command]
+    ran = subprocess.run(limited, capture_output=True, text=True, timeout=WALL_PER_CPU * cpu_seconds, **options)
+    if ran.returncode in (-signal.SIGXCPU, -signal.SIGKILL, 128 + signal.SIGXCPU, 128 + signal.SIGKILL):
+        raise CpuLimit(command, cpu_seconds)
+    return ran
+
+
+def run_bench(bench, folder, rtl=RTL, timeout=CPU_SECONDS):
     """Builds and runs one bench; returns its output text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -58,15 +80,14 @@ def run_bench(bench, folder, rtl=RTL, timeout=1200):
     build = ["iverilog", "-g2012", "-I", str(rtl), "-I", str(BENCHES), "-s", bench.top,
              "-o", str(image)] + [str(s) for s in sources]
     try:
-        built = subprocess.run(build, capture_output=True, text=True, timeout=timeout)
+        built = run_limited(build, timeout)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise BenchError(f"{bench.name}: iverilog did not run: {error}") from error
     (folder / f"{bench.name}.build.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0:
         raise BenchError(f"{bench.name}: iverilog failed: {built.stderr.strip()[:500]}")
     try:
-        ran = subprocess.run(["vvp", "-n", str(image)] + bench.plusargs, capture_output=True,
-                             text=True, timeout=timeout)
+        ran = run_limited(["vvp", "-n", str(image)] + bench.plusargs, timeout)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise BenchError(f"{bench.name}: vvp did not finish: {error}") from error
     text = ran.stdout + ran.stderr
@@ -78,7 +99,7 @@ def run_bench(bench, folder, rtl=RTL, timeout=1200):
     return text
 
 
-def run_firmware_bench(folder, rtl=RTL, timeout=1200):
+def run_firmware_bench(folder, rtl=RTL, timeout=CPU_SECONDS):
     """Builds the training-code bench with Verilator and runs it; returns its output."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -88,7 +109,7 @@ def run_firmware_bench(folder, rtl=RTL, timeout=1200):
     strict = ["gcc", "-std=c99", "-pedantic", "-Wall", "-Wextra", "-Werror", "-c",
               str(firmware / "pulselane.c"), "-o", str(folder / "pulselane_c99.o")]
     try:
-        checked = subprocess.run(strict, capture_output=True, text=True, timeout=timeout)
+        checked = run_limited(strict, timeout)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise BenchError(f"firmware: gcc did not run: {error}") from error
     if checked.returncode != 0:
@@ -99,15 +120,14 @@ def run_firmware_bench(folder, rtl=RTL, timeout=1200):
              str(BENCHES / "firmware_link.sv")] + [str(s) for s in rtl_sources(rtl)] + [
              str(BENCHES / "firmware_test.cpp"), str(firmware / "pulselane.c"), "-o", "firmware_test"]
     try:
-        built = subprocess.run(build, capture_output=True, text=True, timeout=timeout)
+        built = run_limited(build, timeout)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise BenchError(f"firmware: verilator did not run: {error}") from error
     (folder / "firmware.build.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0:
         raise BenchError(f"firmware: verilator build failed: {built.stderr.strip()[-500:]}")
     try:
-        ran = subprocess.run([str(objects / "firmware_test")], capture_output=True, text=True,
-                             timeout=timeout)
+        ran = run_limited([str(objects / "firmware_test")], timeout)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise BenchError(f"firmware: the bench did not finish: {error}") from error
     text = ran.stdout + ran.stderr

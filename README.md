@@ -24,38 +24,39 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 |---|---|---|---|---|---|
 | PRBS7 bit errors at 2 Gb/s at the trained code, transistor lane | 0 of 128 | 0 of 128 | 0 of 128 | 0, at least 127 bits | extracted receiver, signoff, bench `lane` |
 | Delay code trained by the logic and the training code on the model | 35 | 25 | 31 | | model on the extracted receiver's block runs, signoff, benches `model` and `lane` |
-| Latch-output eye, UI | 0.941 | 0.905 | 0.953 | at least 0.55 at slow (stretch 0.65) | extracted receiver, signoff, bench `lane` |
-| Energy per bit, one data bit and the whole clock path, pJ | 7.51 | 6.27 | 9.29 | at most 15 at typical (stretch 9) | extracted receiver, signoff, bench `lane` |
-| TX die / RX die supply power, mW | 7.71 / 7.30 | 7.07 / 5.47 | 8.32 / 10.26 | | extracted receiver, signoff, bench `lane` |
+| Latch-output eye, UI | 0.945 | 0.913 | 0.959 | at least 0.55 at slow (stretch 0.65) | extracted receiver, signoff, bench `lane` |
+| Energy per bit, one data bit and the whole clock path, pJ | 7.44 | 6.23 | 9.20 | at most 15 at typical (stretch 9) | extracted receiver, signoff, bench `lane` |
+| TX die / RX die supply power, mW | 7.71 / 7.17 | 7.07 / 5.39 | 8.32 / 10.09 | | extracted receiver, signoff, bench `lane` |
 | Whole-UI alignment found by the compare, its window, and the model's prediction | 8 (8 to 10), model 8 or 10 | 7 (7 to 9), model 7 or 9 | 7 (7 to 9), model 7 or 9 | | extracted receiver and model, signoff, bench `lane` |
 | Trained total margin at an estimated 1e-12: the opening of the 16 bits' envelope at the trained instant less the aperture; the opening; the narrowest bit on its own, UI | 0.716; 0.740; 0.772 | 0.669; 0.705; 0.719 | 0.736; 0.756; 0.790 | at least 0.3 on the first figure | model on the extracted receiver's block runs, signoff, bench `model` |
 | Training time, all sixteen bits, 125 MHz word clocks | 17,706 | 17,715 | 17,716 | at most 50,000 | model, signoff, bench `model` |
-| Model eye against the transistor eye over the same compared edges, % | 1.10 | 2.05 | 0.45 | at most 20 | model and extracted receiver, signoff, bench `lane` |
-| Model latch-output edges against the transistors', mean absolute error, ps | 6.09 | 7.81 | 5.04 | at most 15 (project row `edge_timing`) | model and extracted receiver, signoff, bench `lane` |
+| Model eye against the transistor eye over the same compared edges, % | 0.28 | 1.11 | 0.24 | at most 20 | model and extracted receiver, signoff, bench `lane` |
+| Model latch-output edges against the transistors', mean absolute error, ps | 2.85 | 3.97 | 2.28 | at most 15 (project row `edge_timing`) | model and extracted receiver, signoff, bench `lane` |
 | Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset | 0, 170, 1, 0 | | | 0, at least 3, 1, 0 | logic and model, signoff, bench `logic` |
 | Logic through the kit's stock OpenROAD flow, worst setup / hold slack at the slow Liberty corner with a 5 % derate, ns | tx_top +0.264 / +0.094, rx_top +0.114 / +0.238 | | | at least 0 | flow, signoff, bench `flow`, the same figures as `flow/run.sh` on the sources of 1344c21 in run `flow_try4` |
 | The same at the fast Liberty corner, ns | tx_top +0.981 / +0.118, rx_top +2.443 / +0.096 | | | at least 0 | flow, signoff, bench `flow`, the same figures as `flow/run.sh` on the sources of 1344c21 in run `flow_try4` |
 | Violations after detailed routing; cells and flops after the flow's synthesis | tx_top 0; 2,812 and 665. rx_top 0; 17,870 and 2,939 | | | 0 | flow, signoff, bench `flow`, the same figures as `flow/run.sh` on the sources of 1344c21 in run `flow_try4` |
-| ngspice time points / CPU seconds per simulated bit, transistor lane | 94.6 / 4.86 | 75.3 / 3.79 | 118.6 / 5.84 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated |
+| ngspice time points / CPU seconds per simulated bit, transistor lane | 94.6 / 5.81 | 75.3 / 4.58 | 118.6 / 7.35 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated |
 | Model CPU seconds per simulated bit | 2.5e-6 | 2.8e-6 | 2.7e-6 | | model, signoff, bench `model` |
 | Trained margin with the clock receiver at the widest set-reset split of either sign among 30 samples, UI | | 0.750 and 0.731 | | at least 0.3 | model on the schematic receiver before its loads were narrowed and the TX divider resized, `make review-clock-receiver`, run `review_clock_receiver`, recorded in fc6f73c |
 | Trained margin with the forwarded clock moved 0 to 450 ps against the data, UI | | | 0.791 to 0.805 | at least 0.3 | model on the schematic receiver before its loads were narrowed and the TX divider resized, `make review-skew`, run `review_skew`, recorded in fc6f73c |
-| Smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV | | 52.8 | | at most 80 at slow | extracted receiver, signoff, bench `receiver` in both configurations |
-| The same at slow process and supply and -40 C, mV | | 72.6 | | at most 80 (row `rx_sensitivity_cold`) | extracted receiver, signoff, `signoff/rx.toml` |
-| Weaker threshold, worst of 30 mismatch samples at slow and at fast, mV | | | 28.9 (worst of both, at fast) | at least 23.4 (project row `rx_immunity`) | extracted receiver, signoff, bench `receiver` |
-| The same at fast process, 1.14 V and 105 C, mV | | | 29.0 | at least 23.4 (project row `rx_immunity_hot`) | extracted receiver, signoff, `signoff/rx.toml` |
-| Drawn pulse receiver: DRC errors in the kit's KLayout deck, LVS | 0, 15 devices and 4 ports match | | | 0, match | layout, signoff, `signoff/rx.toml` |
-| Drawn pulse receiver: area, extracted wiring capacitance | 652.7 um2, 31.0 fF | | | | layout, signoff, `signoff/rx.toml` |
+| Smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV | | 60.4 | | at most 80 at slow | extracted receiver, signoff, `signoff/rx.toml` |
+| The same at slow process and supply and -40 C, mV | | 77.1 | | at most 80 (row `rx_sensitivity_cold`) | extracted receiver, signoff, `signoff/rx.toml` |
+| Weaker threshold, worst of 30 mismatch samples at slow and at fast, mV | | | 33.6 (worst of both, at fast) | at least 23.4 (project row `rx_immunity`) | extracted receiver, signoff, `signoff/rx.toml` |
+| The same at fast process, 1.14 V and 105 C, mV | | | 34.7 | at least 23.4 (project row `rx_immunity_hot`) | extracted receiver, signoff, `signoff/rx.toml` |
+| Weaker threshold for a 300 ps pad pulse at fast process, 1.26 V, -40 C and worst-case passives, worst of 30 mismatch samples, mV | | | 27.2 | at least 25.1 (row `rx_immunity_wide`) | extracted receiver, signoff, `signoff/rx.toml`, bench `receiver_wide` |
+| Drawn pulse receiver: DRC errors in the kit's KLayout deck, LVS | 0, 20 devices and 4 ports match (as netgen counts them) | | | 0, match | layout, signoff, `signoff/rx.toml` |
+| Drawn pulse receiver: area, extracted wiring capacitance | 652.7 um2, 36.3 fF | | | | layout, signoff, `signoff/rx.toml` |
 | Delay line smallest / largest rising step, ps | 9.70 / 16.77 | 13.21 / 22.32 | 8.40 / 14.10 | smallest at least 1, largest at most 30 at slow | schematic, signoff, bench `delay_line` |
 | Delay line smallest / largest falling step, ps | 7.02 / 14.80 | 8.96 / 19.08 | 6.33 / 13.22 | smallest at least 1, largest at most 30 at slow (project rows) | schematic, signoff, bench `delay_line` |
 | Delay line span, ps | 839.2 | 1085.9 | 656.1 | at least 550 at fast | schematic, signoff, bench `delay_line` |
 | Shortest clock phase on a code step from 31 to 32, ps | 444.2 | 419.4 | 447.0 | | schematic, signoff, bench `delay_line` |
 | Worst capture slack of the word path with sixteen deserializers, ps | 195.5 | 69.2 | 281.4 | | schematic, `make capture`, runs `capture_CORNER`, recorded in 3d899c2 |
 | Worst slack of the serializer / data mux with sixteen serializers, ps | 30.9 / 76.9 | 42.0 / 88.5 | 24.5 / 56.0 | | schematic, `make tx-timing`, runs `tx_timing_CORNER`, recorded in 6e3a129 |
-| Crossed corners (ss -40 C 1.14 V, ff 105 C 1.14 V, tt and ss and ff with the other passives): figures out of their limits | none of 12 held figures at any of the six | | | project rows, capture and TX slack above 0, no TX bit error | schematic blocks with the extracted receiver, `make crossed`, run `crossed`, recorded in c633dd7, table in `doc/bench_results.rst` |
-| Channel loss at 1 GHz, trace alone, dB | 3.004 | | | 3.0 within 0.1 | schematic channel, `make channel`, run `channel_typical`, recorded in c633dd7 |
-| RX pad pulse peak / half-height width, mV / ps | 218.7 / 239.0 | 212.6 / 276.3 | 219.5 / 206.7 | | schematic, `make channel`, runs `channel_CORNER`, recorded in c633dd7 |
-| Wrong-polarity noise at the RX pad, neighbours on real drivers, mV | 12.9 | 15.4 | 14.8 | | schematic, `make channel`, runs `channel_CORNER`, recorded in c633dd7 |
+| Crossed corners (ss -40 C 1.14 V, ff 105 C 1.14 V, tt and ss and ff with the other passives): figures out of their limits | none of 12 held figures and no wide-pulse immunity below 1.5 times its crossing's worst-pattern noise (least 1.69, at ff 105 C 1.14 V) | | | project rows, capture and TX slack above 0, no TX bit error, immunity over noise at least 1.5 | schematic blocks with the extracted receiver, `make crossed`, run `crossed` on the sources of b12bdd3, table in `doc/bench_results.rst` |
+| Channel loss at 1 GHz, trace alone, dB | 3.004 | | | 3.0 within 0.1 | schematic channel, `make channel`, run `channel_typical` on the sources of b12bdd3 |
+| RX pad pulse peak / half-height width, mV / ps | 219.0 / 238.6 | 212.9 / 275.9 | 219.9 / 206.3 | | schematic, `make channel`, runs `channel_CORNER` on the sources of b12bdd3 |
+| Wrong-polarity crosstalk at the RX pad under PRBS7 / worst-pattern noise by peak distortion, mV | 12.5 / 15.8 | 11.7 / 14.0 | 13.1 / 18.0 | | schematic, `make channel`, runs `channel_CORNER` on the sources of b12bdd3 |
 | Bias excursion under PRBS7, mV | 16.0 | 17.7 | 14.4 | at most 20 (budget) | schematic, `make termination`, run `termination`, recorded in c633dd7 |
 | Sampler aperture, worst case, ps | | 16.8 | | at most 40 (budget) | schematic, `make aperture`, run `aperture_slow`, recorded in 5b4eb18 |
 
@@ -73,7 +74,7 @@ CI time: `make check` times each of its stages with the CPU time of its whole pr
 
 The flow adds 96 to 125 CPU minutes (`tx_top` 609 and `rx_top` 5,131 CPU s in the run `flow_try3` on the sources of 4a19d67 on a machine with light other work, 926 and 6,568 CPU s in `flow_try4` on the sources of 1344c21 beside the logic bench, nine tenths of it in routing), so CI with the flow exceeds the 30-minute target, as the table shows: sign-off starts the flow bench about a quarter of an hour in, after the lane's block runs have taken the cores, and the lane's rows end with it. The levers tried are recorded with their figures: the flow's settings on `tx_top` (pin access, padding, allocator, threads; `doc/logic.rst`, Layout flow) and the lane deck's simulator options (5 % fewer Newton iterations with every lane figure unchanged; `doc/bench_results.rst`). The tests take about 320 CPU s and are not a lever.
 
-Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. `signoff/pending`, which CI prints, holds no row of either configuration: every flow row is met by both tops in the run `flow_try4` (`doc/logic.rst`, Layout flow), setup and hold at slow and at fast, no violation after detailed routing, and the 5 % derate. It holds, under keys of the project's own, two parts of the specification that are not complete, the datasheet (`doc/datasheet.rst` gives every figure of the runs but has no run for the sixteen-bit IP's energy per bit or the latency) and the spare bit with lane repair, one item of the sign-off command (its tables label the lane rows as schematic although their decks hold the extracted receiver, which `tests/check_lane_deck.py` shows in CI), and one result of a make target that misses: the clock-path drift at slow, where a training at one end of -40 to 105 C leaves 0.146 and 0.083 UI of margin at the other end (`make drift`, `doc/bench_results.rst`), so that training must be repeated within 88 C until a re-centring mode is built. One test is kept as a listed miss, an expected failure that does not fail CI: `test_envelope_narrows_by_the_skew_spread_to_a_picosecond`, whose envelope narrows by 27.15 ps against the 28.49 ps skew spread, because the model reads the pulse peak on its 5 ps response grid (`doc/design_notes.rst`, Link model). The drawn receiver's own configuration, `signoff/rx.toml`, passes: no DRC error in the kit's KLayout deck, an LVS match of its 15 devices, and its three rows on the extracted netlist (the sensitivity at slow and at slow and -40 C, and the immunity at fast, 1.14 V and 105 C).
+Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. `signoff/pending`, which CI prints, holds no row of either configuration: every flow row is met by both tops in the run `flow_try4` (`doc/logic.rst`, Layout flow), setup and hold at slow and at fast, no violation after detailed routing, and the 5 % derate. It holds, under keys of the project's own, two parts of the specification that are not complete, the datasheet (`doc/datasheet.rst` gives every figure of the runs but has no run for the sixteen-bit IP's energy per bit or the latency) and the spare bit with lane repair, one item of the sign-off command (its tables label the lane rows as schematic although their decks hold the extracted receiver, which `tests/check_lane_deck.py` shows in CI), and one result of a make target that misses: the clock-path drift at slow, where a training at one end of -40 to 105 C leaves 0.146 and 0.083 UI of margin at the other end (`make drift`, `doc/bench_results.rst`), so that training must be repeated within 88 C until a re-centring mode is built. One test is kept as a listed miss, an expected failure that does not fail CI: `test_envelope_narrows_by_the_skew_spread_to_a_picosecond`, whose envelope narrows by 27.15 ps against the 28.49 ps skew spread, because the model reads the pulse peak on its 5 ps response grid (`doc/design_notes.rst`, Link model). The drawn receiver's own configuration, `signoff/rx.toml`, judges every receiver row once, on the extracted netlist with 30 mismatch samples: the sensitivity at slow and at slow and -40 C, the immunity at slow and at fast and at fast, 1.14 V and 105 C, and the immunity to a 300 ps pulse at fast process, 1.26 V, -40 C and worst-case passives, where the worst crosstalk is largest and as wide as that pulse. It holds the planted replica fault and the layout fault, and it passes with no DRC error in the kit's KLayout deck and an LVS match.
 
 ## Blocks
 

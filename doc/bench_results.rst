@@ -26,7 +26,7 @@ The pulse is wider than the signal budget's 200, 240 and 180 ps at every corner,
 Termination
 -----------
 
-``make termination``, run ``termination``, recorded in c633dd7: the real driver, coupling capacitor, channel, ``rx_termination`` and ``pulse_receiver``, with both neighbours on PRBS7. The bias excursion is the largest deviation of the bias node from its operating point. The smallest pulse is the smallest pad-minus-bias peak of any edge, and the fixed figure measures the pad against the bias node's DC value, so it also holds the baseline wander. The overdrive is the smaller pulse less a nominal 60 mV threshold.
+``make termination``, run ``termination``, recorded in c633dd7, before the receiver took its load gate resistor and its present keepers: the real driver, coupling capacitor, channel, ``rx_termination`` and ``pulse_receiver``, with both neighbours on PRBS7. The bias excursion is the largest deviation of the bias node from its operating point. The smallest pulse is the smallest pad-minus-bias peak of any edge, and the fixed figure measures the pad against the bias node's DC value, so it also holds the baseline wander. The overdrive is the smaller pulse less a nominal 60 mV threshold.
 
 =========================  ===============  ==============  ==================  ================
 Corner, pattern            Bias excursion   Smallest pulse  Smallest, fixed     Overdrive
@@ -191,7 +191,7 @@ Every step passes, with at least 0.791 UI of margin. The code falls by about fiv
 Clock path drift with temperature
 ---------------------------------
 
-``make drift``, runs ``drift_slow`` and ``drift_fast`` of commit 485b40f, whose block runs came from the same target at 67dfae4, which differs from it only in what the bench prints. The forwarded clock passes the receiver, the delay line and the clock buffer before it clocks the samplers, and the data passes the receiver alone, so a temperature change after training moves the decision instants against the data eye at the trained code.
+``make drift``, runs ``drift_slow`` and ``drift_fast`` of commit 485b40f, whose block runs came from the same target at 67dfae4, which differs from it only in what the bench prints. Both came before the receiver took its load gate resistor and its present keepers. The forwarded clock passes the receiver, the delay line and the clock buffer before it clocks the samplers, and the data passes the receiver alone, so a temperature change after training moves the decision instants against the data eye at the trained code.
 
 Block runs. At each corner the model bench's block runs (``benches/model.py --params-only``: edge responses, receiver thresholds and delays, TX duty, sampler aperture and the 64-code delay table) run through ``signoff sim benches/drift.toml blocks --corner CORNER --at temp=T`` at -40 C and at 105 C. They hold the extracted pulse receiver with its wiring capacitance and the schematic of every other block, at the locked corner's process, supplies, ground shift and passives; ``tests/test_drift.py`` holds the configuration's corners equal to the locked table. Every deck of both ends has a 1 Gohm shunt on every node (``rshunt=1e9``), which the model bench's decks do not have: without it the duty deck has no operating point at ss and -40 C (gmin and source stepping fail and every TX node reads nan, folder ``drift_control/slow_m40C_noshunt``), so the model bench cannot make a parameter file there. The same block runs at slow and 105 C without the shunt (``-D spice_options=``, folder ``drift_control/slow_105C_noshunt``) give sampling offsets within 0.1 ps of those with it at codes 25 and 33 and the same trained code 25. The shunt moves the duty deck's TX edge offsets (0, 15.9, 0.7 and 4.0 ps without it, 0, 12.1, 0.1 and -0.3 ps with it), so the trained margin at slow and 105 C reads 0.711 UI with the shunt against 0.719 UI without it, and the margin left at the trained decision 0.637 against 0.638 UI.
 

@@ -38,9 +38,9 @@ The runs are:
    * - Run
      - Commit
      - What ran
-   * - the sign-off run of 3d9060a
-     - 3d9060a
-     - ``signoff run signoff/lane.toml`` and ``signoff run signoff/rx.toml`` on a clean clone by the project's CI script: the benches ``delay_line``, ``lane``, ``model``, ``logic`` and ``flow`` of ``signoff/lane.toml`` and ``receiver`` and ``receiver_wide`` of ``signoff/rx.toml`` at the corners of each row, the drawn receiver's DRC, LVS and extraction, and both configurations' planted faults. ``signoff/rx.toml`` passed every row and both faults. ``signoff/lane.toml`` was not signed off: the ``model`` bench at typical had not finished after its 30 minutes and the logic bench's ``spread`` test had not finished after its 1200 s, so the margin, training time and four logic rows gave no value and the configuration's two faults could not be judged. Its other 19 rows were met.
+   * - the sign-off run of 646f433
+     - 646f433
+     - ``signoff run signoff/lane.toml`` and ``signoff run signoff/rx.toml`` on a clean clone by the project's CI script: the benches ``delay_line``, ``lane``, ``model``, ``logic`` and ``flow`` of ``signoff/lane.toml`` and ``receiver`` and ``receiver_wide`` of ``signoff/rx.toml`` at the corners of each row, the drawn receiver's DRC, LVS and extraction, and both configurations' planted faults. Both configurations passed every row and every fault.
    * - ``channel_CORNER``, ``crossed``
      - on the sources of b12bdd3
      - ``make channel``, ``make crossed`` (Bench results, sections Channel and Crossed corners)
@@ -390,13 +390,13 @@ The specification's ranges allow crossings of process, supply and temperature th
      - 1.14
      - -40 C
      - wcs
-     - ``crossed``: the receiver, wide-pulse receiver, channel and termination benches (extracted) and the delay line, capture and TX timing benches (schematic); the sign-off run of 3d9060a, row ``rx_sensitivity_cold``: the receiver over 30 mismatch samples (extracted); ``drift_slow``: the model's block runs at its cold end (extracted)
+     - ``crossed``: the receiver, wide-pulse receiver, channel and termination benches (extracted) and the delay line, capture and TX timing benches (schematic); the sign-off run of 646f433, row ``rx_sensitivity_cold``: the receiver over 30 mismatch samples (extracted); ``drift_slow``: the model's block runs at its cold end (extracted)
    * - fast_hot_low
      - ff
      - 1.14
      - 105 C
      - bcs
-     - ``crossed``, as above; the sign-off run of 3d9060a, row ``rx_immunity_hot``: the receiver over 30 mismatch samples (extracted)
+     - ``crossed``, as above; the sign-off run of 646f433, row ``rx_immunity_hot``: the receiver over 30 mismatch samples (extracted)
    * - typical_wcs
      - tt
      - 1.2
@@ -420,7 +420,7 @@ The specification's ranges allow crossings of process, supply and temperature th
      - 1.26
      - -40 C
      - wcs
-     - ``crossed``, as above; the sign-off run of 3d9060a, row ``rx_immunity_wide``: the receiver with a 300 ps pulse over 30 mismatch samples (extracted)
+     - ``crossed``, as above; the sign-off run of 646f433, row ``rx_immunity_wide``: the receiver with a 300 ps pulse over 30 mismatch samples (extracted)
    * - fast at 105 C
      - ff
      - 1.26
@@ -433,7 +433,7 @@ In ``crossed`` both dies run from the same supply and the TX ground shift follow
 Electrical and timing characteristics
 -------------------------------------
 
-Unless a row says otherwise, a figure of the sign-off run of 3d9060a is given at each corner at which the run made it, and a limit is the specification's row, or the project's row where it says so.
+Unless a row says otherwise, a figure of the sign-off run of 646f433 is given at each corner at which the run made it, and a limit is the specification's row, or the project's row where it says so.
 
 Link
 ~~~~
@@ -459,25 +459,25 @@ Link
      - 0 of 128
      - 0 of 128
      - 0, at least 127 bits
-     - extracted, the sign-off run of 3d9060a, ``lane``
+     - extracted, the sign-off run of 646f433, ``lane``
    * - Delay code trained by the logic and the training code on the link model, and applied in the transistor lane
      - 35
      - 25
      - 31
      -
-     - model on extracted block runs, the sign-off run of 3d9060a, ``lane``
+     - model on extracted block runs, the sign-off run of 646f433, ``lane``
    * - Latch-output eye, UI
      - 0.9450
      - 0.9126
      - 0.9589
      - at least 0.55 at slow (stretch 0.65)
-     - extracted, the sign-off run of 3d9060a, ``lane``
+     - extracted, the sign-off run of 646f433, ``lane``
    * - Whole-UI alignment found by the compare, its window, and the model's prediction, bits
      - 8 (8 to 10), model 8 or 10
      - 7 (7 to 9), model 7 or 9
      - 7 (7 to 9), model 7 or 9
      - inside the window
-     - extracted and model, the sign-off run of 3d9060a, ``lane``
+     - extracted and model, the sign-off run of 646f433, ``lane``
 
 The lane simulates one data bit and the whole clock path on transistors, with both neighbours of each line on their own PRBS and real drivers, at the delay code that the logic trained on the link model, and compares 128 bits of PRBS7 at each corner. It shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient.
 
@@ -499,13 +499,13 @@ Energy and power
      - 6.227
      - 9.204
      - at most 15 at typical (stretch 9)
-     - extracted, the sign-off run of 3d9060a, ``lane``
+     - extracted, the sign-off run of 646f433, ``lane``
    * - TX die / RX die supply power of the slice, mW
      - 7.713 / 7.173
      - 7.067 / 5.387
      - 8.321 / 10.087
      -
-     - extracted, the sign-off run of 3d9060a, ``lane``
+     - extracted, the sign-off run of 646f433, ``lane``
    * - Energy a bit of the sixteen-bit IP with its shared clock path
      - not run
      - not run
@@ -533,49 +533,49 @@ Receiver
      - 60.4 (sample 11)
      -
      - at most 80 at slow
-     - extracted, the sign-off run of 3d9060a, ``receiver`` in ``signoff/rx.toml``
+     - extracted, the sign-off run of 646f433, ``receiver`` in ``signoff/rx.toml``
    * - The same at slow process and supply and -40 C, mV
      -
      - 77.1 (sample 11)
      -
      - at most 80 (row ``rx_sensitivity_cold``)
-     - extracted, the sign-off run of 3d9060a, ``receiver`` in ``signoff/rx.toml``
+     - extracted, the sign-off run of 646f433, ``receiver`` in ``signoff/rx.toml``
    * - Immunity: weaker threshold of the two polarities, worst of 30 mismatch samples, mV
      -
      - 48.2 (sample 24)
      - 33.6 (sample 13)
      - at least 23.4 (project row ``rx_immunity``)
-     - extracted, the sign-off run of 3d9060a, ``receiver`` in ``signoff/rx.toml``
+     - extracted, the sign-off run of 646f433, ``receiver`` in ``signoff/rx.toml``
    * - The same at fast process, 1.14 V and 105 C, mV
      -
      -
      - 34.7 (sample 22)
      - at least 23.4 (project row ``rx_immunity_hot``)
-     - extracted, the sign-off run of 3d9060a, ``receiver`` in ``signoff/rx.toml``
+     - extracted, the sign-off run of 646f433, ``receiver`` in ``signoff/rx.toml``
    * - Wide-pulse immunity: weaker threshold for a 300 ps pulse at fast process, 1.26 V, -40 C and worst-case passives (fast_wcs), worst of 30 mismatch samples, mV
      -
      -
      - 27.2 (sample 13)
      - at least 25.1 (row ``rx_immunity_wide``)
-     - extracted, the sign-off run of 3d9060a, ``receiver_wide`` in ``signoff/rx.toml``
+     - extracted, the sign-off run of 646f433, ``receiver_wide`` in ``signoff/rx.toml``
    * - Set / reset threshold with the channel's pulse shape, no mismatch, mV
      - 38.4 / 37.6
      - 39.8 / 39.4
      - 35.3 / 38.0
      -
-     - extracted, the sign-off run of 3d9060a, the block runs of ``lane`` and ``model``
+     - extracted, the sign-off run of 646f433, the block runs of ``lane`` and ``model``
    * - Receiver delay, pad threshold crossing to latch output, at 10 mV overdrive, rising / falling, ps
      - 244.8 / 226.7
      - 335.9 / 311.5
      - 181.0 / 166.5
      -
-     - extracted, the sign-off run of 3d9060a, the block runs of ``lane`` and ``model``
+     - extracted, the sign-off run of 646f433, the block runs of ``lane`` and ``model``
    * - The same at the largest overdrive of the table, ps
      - 175.4 / 158.7 at 181.3 mV
      - 235.5 / 215.6 at 173.8 mV
      - 133.5 / 119.9 at 180.5 mV
      -
-     - extracted, the sign-off run of 3d9060a, the block runs of ``lane`` and ``model``
+     - extracted, the sign-off run of 646f433, the block runs of ``lane`` and ``model``
    * - Wrong-polarity crosstalk at the RX pad under PRBS7 / worst-pattern noise, neighbours on real drivers, mV
      - 12.5 / 15.8
      - 11.7 / 14.0
@@ -609,43 +609,43 @@ Delay line and clock path
      - 1085.92
      - 656.08
      - at least 550 at fast
-     - schematic, the sign-off run of 3d9060a, ``delay_line``
+     - schematic, the sign-off run of 646f433, ``delay_line``
    * - Smallest / largest rising step between adjacent codes, ps
      - 9.698 / 16.771
      - 13.213 / 22.316
      - 8.397 / 14.098
      - smallest at least 1 (monotonic), largest at most 30 at slow
-     - schematic, the sign-off run of 3d9060a, ``delay_line``
+     - schematic, the sign-off run of 646f433, ``delay_line``
    * - Smallest / largest falling step between adjacent codes, ps
      - 7.023 / 14.797
      - 8.962 / 19.084
      - 6.327 / 13.215
      - smallest at least 1, largest at most 30 at slow (project rows)
-     - schematic, the sign-off run of 3d9060a, ``delay_line``
+     - schematic, the sign-off run of 646f433, ``delay_line``
    * - Shortest clock phase on a code step from 31 to 32 with the clock running, ps
      - 444.249
      - 419.403
      - 446.979
      -
-     - schematic, the sign-off run of 3d9060a, ``delay_line``
+     - schematic, the sign-off run of 646f433, ``delay_line``
    * - Delay line and clock buffer, clock_nrz to the sampling clock, rising, at code 0 / code 63, ps
      - 1254.0 / 2093.2
      - 1779.1 / 2865.0
      - 908.2 / 1564.3
      -
-     - schematic, the sign-off run of 3d9060a, the block runs of ``lane`` and ``model``
+     - schematic, the sign-off run of 646f433, the block runs of ``lane`` and ``model``
    * - Forwarded clock duty error, falling edges late against half a period, at the clock mux output / at the TX pad, ps
      - 3.10 / -3.33
      - 2.79 / -7.88
      - 0.82 / -5.20
      -
-     - schematic, the sign-off run of 3d9060a, the block runs of ``lane`` and ``model``
+     - schematic, the sign-off run of 646f433, the block runs of ``lane`` and ``model``
    * - Sampler aperture centre after the clock edge / width, ps
      - 24.0 / 12.0
      - 29.0 / 18.0
      - 19.0 / 10.0
      -
-     - schematic, the sign-off run of 3d9060a, the block runs of ``lane`` and ``model``
+     - schematic, the sign-off run of 646f433, the block runs of ``lane`` and ``model``
    * - Sampler aperture, worst flop and data edge, ps
      -
      - 16.8
@@ -691,13 +691,13 @@ Word path and TX timing
      - 382.2
      - 201.7
      -
-     - schematic (TX die), the sign-off run of 3d9060a, the prerun of ``lane``
+     - schematic (TX die), the sign-off run of 646f433, the prerun of ``lane``
    * - TX data duty error at the pad, odd against even bits, ps
      - -6.44
      - -14.85
      - -4.94
      -
-     - schematic, the sign-off run of 3d9060a, the block runs of ``lane`` and ``model``
+     - schematic, the sign-off run of 646f433, the block runs of ``lane`` and ``model``
 
 Channel and termination
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -729,7 +729,7 @@ Channel and termination
      - 213.6 / 274.6
      - 220.4 / 205.5
      -
-     - extracted, the sign-off run of 3d9060a, the block runs of ``lane`` and ``model``
+     - extracted, the sign-off run of 646f433, the block runs of ``lane`` and ``model``
    * - Bias excursion of the termination under PRBS7, mV
      - 16.0
      - 17.7
@@ -805,7 +805,7 @@ Crossed corners
      - 0
      - schematic
 
-The ratio divides each crossing's nominal wide-pulse immunity by that crossing's own worst-pattern noise from the channel bench (27.2 mV against 16.1 mV at fast_hot_low). Over 30 mismatch samples of the receiver (the sign-off run of 3d9060a) the sensitivity at slow_cold is 77.1 mV (row ``rx_sensitivity_cold``), the immunity at fast_hot_low 34.7 mV (row ``rx_immunity_hot``) and the wide-pulse immunity at fast_wcs 27.2 mV (row ``rx_immunity_wide``). No other crossing's mismatch was run.
+The ratio divides each crossing's nominal wide-pulse immunity by that crossing's own worst-pattern noise from the channel bench (27.2 mV against 16.1 mV at fast_hot_low). Over 30 mismatch samples of the receiver (the sign-off run of 646f433) the sensitivity at slow_cold is 77.1 mV (row ``rx_sensitivity_cold``), the immunity at fast_hot_low 34.7 mV (row ``rx_immunity_hot``) and the wide-pulse immunity at fast_wcs 27.2 mV (row ``rx_immunity_wide``). No other crossing's mismatch was run.
 
 Trained margin and training time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -825,7 +825,7 @@ Trained margin and training time
      - 0.6660
      - 0.7339
      - at least 0.3
-     - model on extracted block runs, the sign-off run of 3d9060a, ``model``; at typical, where that bench did not finish, the same model run inside ``lane``
+     - model on extracted block runs, the sign-off run of 646f433, ``model``
    * - That opening before the aperture is taken off, UI
      - 0.7325
      - 0.7020
@@ -889,13 +889,13 @@ Agreement of the model with the transistors
      - 1.11
      - 0.24
      - at most 20
-     - model and extracted, the sign-off run of 3d9060a, ``lane``
+     - model and extracted, the sign-off run of 646f433, ``lane``
    * - Model latch-output edges against the transistors', mean absolute error, ps
      - 2.85
      - 3.97
      - 2.28
      - at most 15 (project row ``edge_timing``)
-     - model and extracted, the sign-off run of 3d9060a, ``lane``
+     - model and extracted, the sign-off run of 646f433, ``lane``
    * - Mean signed / largest edge error, ps (positive where the model is late)
      - -2.73 / -5.35
      - -3.59 / -8.23
@@ -920,7 +920,7 @@ No run measures the latency from ``tx_top``'s ``traffic`` input to ``rx_top``'s 
      - the lane bench's timing of its word launch, by design, not measured
    * - Data mux output (driver input) to the data latch output, through driver, channel and receiver
      - 475.8 ps at typical, 604.8 ps at slow, 386.6 ps at fast
-     - model on extracted block runs, the sign-off run of 3d9060a, ``lane``
+     - model on extracted block runs, the sign-off run of 646f433, ``lane``
    * - From the clock edge that samples a word's bit 0 to the rising clock_b edge that raises the RX word clock presenting that word
      - 8 UI, 4 ns
      - the lane bench's timing of its compare, by design, not measured
@@ -989,13 +989,13 @@ Logic
      - Limit
      - Origin, run, bench
    * - Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset
-     - 1, 137, 1, 0
+     - 0, 170, 1, 0
      - 0, at least 3, 1, 0
-     - logic, the sign-off run of 3d9060a, ``logic``, no value to sign-off
+     - logic, the sign-off run of 646f433, ``logic``
    * - Worst setup / hold slack at the slow Liberty corner (1.08 V, 125 C) with a 5 % derate, ns
      - tx_top 0.2637 / 0.0940; rx_top 0.1144 / 0.2381
      - at least 0
-     - flow, the sign-off run of 3d9060a, ``flow``
+     - flow, the sign-off run of 646f433, ``flow``
    * - The same at the fast Liberty corner (1.32 V, -40 C), ns
      - tx_top 0.9807 / 0.1179; rx_top 2.4431 / 0.0960
      - at least 0
@@ -1008,8 +1008,6 @@ Logic
      - tx_top 2,812 and 665; rx_top 17,870 and 2,939
      -
      - flow, as above
-
-In the sign-off run of 3d9060a the logic bench's ``spread`` test had not finished after 1200 s. The bench counts it as its one failure and leaves its cases out of the count, and the 137 cases of the other tests passed. Because the bench exited with an error, sign-off took none of its figures.
 
 The flow takes each top through floorplan, placement, clock tree and routing to its final report, ahead of the GDS stream and the flow's LVS, with ``word_clock`` at 250 MHz, ``logic_clock`` at 125 MHz and ``pclk`` at 100 MHz (Logic, section Layout flow).
 
@@ -1027,7 +1025,7 @@ The pulse receiver is the only drawn block. ``layout/pulse_receiver.py`` places 
    * - Item
      - Value
    * - Size, guard ring included
-     - 26.4 x 24.8 um; area 652.66 um2 in the sign-off run of 3d9060a (layout)
+     - 26.4 x 24.8 um; area 652.66 um2 in the sign-off run of 646f433 (layout)
    * - Columns, left to right
      - feedback resistor with the load gate resistor below it, input inverter, diode loads, set and reset drive, keeper, regenerating side, output buffer
    * - Feedback resistor
@@ -1040,9 +1038,9 @@ The pulse receiver is the only drawn block. ``layout/pulse_receiver.py`` places 
      - p+ vss rail below the nmos, n+ vdd rail above the pmos, p+ guard ring around the block
    * - Pins
      - ``input`` and ``output`` on metal2, ``vdd`` and ``vss`` on metal1
-   * - Wiring capacitance from extraction (``parasitics = "c"``), the sign-off run of 3d9060a, ``signoff/rx.toml``
+   * - Wiring capacitance from extraction (``parasitics = "c"``), the sign-off run of 646f433, ``signoff/rx.toml``
      - 36.34 fF
-   * - DRC errors in the kit's KLayout deck; LVS against ``blocks/pulse_receiver.sp``, the sign-off run of 3d9060a, ``signoff/rx.toml``
+   * - DRC errors in the kit's KLayout deck; LVS against ``blocks/pulse_receiver.sp``, the sign-off run of 646f433, ``signoff/rx.toml``
      - 0 (no violation); 20 devices and 4 ports match, as netgen counts them
 
 .. image:: img/pulse_receiver_layout.png
@@ -1513,7 +1511,6 @@ Not run, or out of reach of the runs:
 * Mismatch of every block but the receiver; the receiver's mismatch at the typical corner and at the crossings typical_wcs, typical_bcs and slow_bcs, with a 150 ps pulse at fast_wcs, and with a 300 ps pulse anywhere but fast_wcs.
 * The transistor lane and the link model's training at the crossed corners; the sampler aperture bench's search of both flops and both data edges at any corner but slow (the model's block runs measure the even flop at every corner).
 * The latency from ``traffic`` to ``traffic``.
-* The logic bench's ``spread`` test in the sign-off run of 3d9060a, which had not finished after 1200 s.
 * The typical corner of the clock-path drift, temperatures between -40 C and 105 C, the other end's own eye and aperture, a transistor lane at the other end's temperature, and supply changes after training.
 * On the drawn receiver: the kit's antenna rules and density rules (sign-off runs neither on this block) and the wire resistance of its extraction, which holds capacitance only.
 * The logic's layout beyond the flow's final report: no GDS stream, no LVS and no power of the logic tops; the logic's supply nets are not named.

@@ -18,7 +18,7 @@ APB (tx port)                                                                   
 
 ## Results
 
-The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datasheet.rst`), and sign-off simulates its extracted netlist, with the wiring capacitance that Magic extracts, in the data path and in the clock path. The other blocks are the schematic subcircuits in `blocks/` with their estimated wire loads. Figures marked "extracted receiver" come from such a deck; the model figures come from the link model, parameterised at each corner by the blocks' own runs on the same netlists. The sign-off figures come from one `signoff run signoff/lane.toml` and one `signoff run signoff/rx.toml` of commit d7e3ac5, run by `.ci/run` on a clean clone with an empty HOME and named below as the run `signoff`; the rows that name another run come from it. Figures marked "schematic" without a receiver come from the make targets named beside them, with more detail in `doc/bench_results.rst`, which says where a run came before a change of its blocks. The run folders of the make targets are not kept, so each such row names the commit that recorded its figures ("recorded in"), and a row names the commit whose sources its run used ("on the sources of") only where that is recorded.
+The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datasheet.rst`), and sign-off simulates its extracted netlist, with the wiring capacitance that Magic extracts, in the data path and in the clock path. The other blocks are the schematic subcircuits in `blocks/` with their estimated wire loads. Figures marked "extracted receiver" come from such a deck; the model figures come from the link model, parameterised at each corner by the blocks' own runs on the same netlists. The sign-off figures come from one `signoff run signoff/lane.toml` and one `signoff run signoff/rx.toml` of commit 646f433, run by `.ci/run` on a clean clone with an empty HOME and named below as the run `signoff`; the rows that name another run come from it. Figures marked "schematic" without a receiver come from the make targets named beside them, with more detail in `doc/bench_results.rst`, which says where a run came before a change of its blocks. The run folders of the make targets are not kept, so each such row names the commit that recorded its figures ("recorded in"), and a row names the commit whose sources its run used ("on the sources of") only where that is recorded.
 
 | Figure | Typical | Slow | Fast | Limit | Origin, run |
 |---|---|---|---|---|---|
@@ -28,7 +28,7 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 | Energy per bit, one data bit and the whole clock path, pJ | 7.44 | 6.23 | 9.20 | at most 15 at typical (stretch 9) | extracted receiver, signoff, bench `lane` |
 | TX die / RX die supply power, mW | 7.71 / 7.17 | 7.07 / 5.39 | 8.32 / 10.09 | | extracted receiver, signoff, bench `lane` |
 | Whole-UI alignment found by the compare, its window, and the model's prediction | 8 (8 to 10), model 8 or 10 | 7 (7 to 9), model 7 or 9 | 7 (7 to 9), model 7 or 9 | | extracted receiver and model, signoff, bench `lane` |
-| Trained total margin at an estimated 1e-12: the opening of the 16 bits' envelope at the trained instant less the aperture; the opening; the narrowest bit on its own, UI | 0.716; 0.740; 0.772 | 0.669; 0.705; 0.719 | 0.736; 0.756; 0.790 | at least 0.3 on the first figure | model on the extracted receiver's block runs, signoff, bench `model` |
+| Trained total margin at an estimated 1e-12: the opening of the 16 bits' envelope at the trained instant less the aperture; the opening; the narrowest bit on its own, UI | 0.709; 0.733; 0.765 | 0.666; 0.702; 0.717 | 0.734; 0.754; 0.788 | at least 0.3 on the first figure | model on the extracted receiver's block runs, signoff, bench `model` |
 | Training time, all sixteen bits, 125 MHz word clocks | 17,706 | 17,715 | 17,716 | at most 50,000 | model, signoff, bench `model` |
 | Model eye against the transistor eye over the same compared edges, % | 0.28 | 1.11 | 0.24 | at most 20 | model and extracted receiver, signoff, bench `lane` |
 | Model latch-output edges against the transistors', mean absolute error, ps | 2.85 | 3.97 | 2.28 | at most 15 (project row `edge_timing`) | model and extracted receiver, signoff, bench `lane` |
@@ -36,8 +36,8 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 | Logic through the kit's stock OpenROAD flow, worst setup / hold slack at the slow Liberty corner with a 5 % derate, ns | tx_top +0.264 / +0.094, rx_top +0.114 / +0.238 | | | at least 0 | flow, signoff, bench `flow`, the same figures as `flow/run.sh` on the sources of 1344c21 in run `flow_try4` |
 | The same at the fast Liberty corner, ns | tx_top +0.981 / +0.118, rx_top +2.443 / +0.096 | | | at least 0 | flow, signoff, bench `flow`, the same figures as `flow/run.sh` on the sources of 1344c21 in run `flow_try4` |
 | Violations after detailed routing; cells and flops after the flow's synthesis | tx_top 0; 2,812 and 665. rx_top 0; 17,870 and 2,939 | | | 0 | flow, signoff, bench `flow`, the same figures as `flow/run.sh` on the sources of 1344c21 in run `flow_try4` |
-| ngspice time points / CPU seconds per simulated bit, transistor lane | 94.6 / 5.81 | 75.3 / 4.58 | 118.6 / 7.35 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated |
-| Model CPU seconds per simulated bit | 2.5e-6 | 2.8e-6 | 2.7e-6 | | model, signoff, bench `model` |
+| ngspice time points / CPU seconds per simulated bit, transistor lane | 94.6 / 3.82 | 75.3 / 2.99 | 118.6 / 4.93 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated |
+| Model CPU seconds per simulated bit | 3.1e-6 | 3.1e-6 | 2.2e-6 | | model, signoff, bench `model` |
 | Trained margin with the clock receiver at the widest set-reset split of either sign among 30 samples, UI | | 0.750 and 0.731 | | at least 0.3 | model on the schematic receiver before its loads were narrowed and the TX divider resized, `make review-clock-receiver`, run `review_clock_receiver`, recorded in fc6f73c |
 | Trained margin with the forwarded clock moved 0 to 450 ps against the data, UI | | | 0.791 to 0.805 | at least 0.3 | model on the schematic receiver before its loads were narrowed and the TX divider resized, `make review-skew`, run `review_skew`, recorded in fc6f73c |
 | Smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV | | 60.4 | | at most 80 at slow | extracted receiver, signoff, `signoff/rx.toml` |
@@ -62,17 +62,17 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 
 The model's margin is the opening, at the trained instant, of the envelope of the sixteen bits' 1e-12 bathtubs, less the sampler's measured aperture. One sampling clock decides every bit at that instant, so the opening is the intersection of the bits' open regions there, and it is zero when the instant lies outside it. Each bathtub comes from the deterministic jitter of about 24,000 decisions per bit with random jitter off, convolved with a Gaussian of 4.24 ps rms (3 ps rms on the clock and 3 ps rms on the data, as the specification assumes). The narrowest bit's own margin, printed beside it, is never smaller. It is an estimate: no error rate of 1e-12 was simulated. The lane compares 128 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient. CPU seconds depend on the machine's load.
 
-CI time: `make check` times each of its stages with the CPU time of its whole process tree (`python/pulselane/stagetime.py`, records in `build/stages`), and `.ci/run` prints the table. The last complete `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other work) was of commit 922cb93, whose sources differ from d7e3ac5's only in documents and `signoff/pending`; it passed (SIGNOFF PASS for `signoff/lane.toml` and `signoff/rx.toml`, 679 tests passed and one expected failure). The run of d7e3ac5, with a helper's document work beside it, took 3,760 s.
+CI time: `make check` times each of its stages with the CPU time of its whole process tree (`python/pulselane/stagetime.py`, records in `build/stages`), and `.ci/run` prints the table. The last complete `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other work) was of commit 646f433. It passed, with SIGNOFF PASS for `signoff/lane.toml` and `signoff/rx.toml` and 720 tests passed and one expected failure.
 
 | Stage | Wall s | CPU s | What runs |
 |---|---|---|---|
-| build | 47.4 | 161.4 | the environment, the model's two builds and the drawn receiver's GDS, side by side |
-| test | 1,494.7 | 292.7 | 680 tests, at a lower priority beside both sign-off runs |
-| signoff-lane | 3,300.8 | 17,523.5 | the lane's rows (block runs, three lane decks, model, logic and flow benches; the flow of `rx_top` on four threads ends them) and its three faults |
-| signoff-rx | 926.7 | 1,581.4 | the receiver's DRC, LVS, extraction and three rows of 30 samples, at a lower priority |
-| whole run | 3,350 | | against the 30-minute target, which it misses by about 26 minutes |
+| build | 52.5 | 178.4 | the environment, the model's two builds and the drawn receiver's GDS, side by side |
+| test | 1,337.8 | 305.5 | 721 tests, at a lower priority beside both sign-off runs |
+| signoff-lane | 3,032.8 | 16,279.2 | the lane's rows (block runs, three lane decks, model, logic and flow benches; the flow of `rx_top` on four threads ends them) and its two faults |
+| signoff-rx | 2,483.6 | 3,324.6 | the receiver's DRC, LVS, extraction, six rows of 30 samples and two faults, at niceness 10 on three cores |
+| whole run | 3,090 | | against the 30-minute target, which it misses by about 22 minutes |
 
-The flow adds 96 to 125 CPU minutes (`tx_top` 609 and `rx_top` 5,131 CPU s in the run `flow_try3` on the sources of 4a19d67 on a machine with light other work, 926 and 6,568 CPU s in `flow_try4` on the sources of 1344c21 beside the logic bench, nine tenths of it in routing), so CI with the flow exceeds the 30-minute target, as the table shows: sign-off starts the flow bench about a quarter of an hour in, after the lane's block runs have taken the cores, and the lane's rows end with it. The levers tried are recorded with their figures: the flow's settings on `tx_top` (pin access, padding, allocator, threads; `doc/logic.rst`, Layout flow) and the lane deck's simulator options (5 % fewer Newton iterations with every lane figure unchanged; `doc/bench_results.rst`). The tests take about 320 CPU s and are not a lever.
+The flow adds 96 to 125 CPU minutes (`tx_top` 609 and `rx_top` 5,131 CPU s in the run `flow_try3` on the sources of 4a19d67 on a machine with light other work, 926 and 6,568 CPU s in `flow_try4` on the sources of 1344c21 beside the logic bench, and 805 and 6,166 CPU s in the run `signoff`, nine tenths of it in routing), so CI with the flow exceeds the 30-minute target, as the table shows: sign-off starts the flow bench about a quarter of an hour in, after the lane's block runs have taken the cores, and the lane's rows end with it. The levers tried are recorded with their figures: the flow's settings on `tx_top` (pin access, padding, allocator, threads; `doc/logic.rst`, Layout flow) and the lane deck's simulator options (5 % fewer Newton iterations with every lane figure unchanged; `doc/bench_results.rst`). The tests take about 320 CPU s and are not a lever.
 
 Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. `signoff/pending`, which CI prints, holds no row of either configuration: every flow row is met by both tops in the run `flow_try4` (`doc/logic.rst`, Layout flow), setup and hold at slow and at fast, no violation after detailed routing, and the 5 % derate. It holds, under keys of the project's own, two parts of the specification that are not complete, the datasheet (`doc/datasheet.rst` gives every figure of the runs but has no run for the sixteen-bit IP's energy per bit or the latency) and the spare bit with lane repair, one item of the sign-off command (its tables label the lane rows as schematic although their decks hold the extracted receiver, which `tests/check_lane_deck.py` shows in CI), and one result of a make target that misses: the clock-path drift at slow, where a training at one end of -40 to 105 C leaves 0.146 and 0.083 UI of margin at the other end (`make drift`, `doc/bench_results.rst`), so that training must be repeated within 88 C until a re-centring mode is built. One test is kept as a listed miss, an expected failure that does not fail CI: `test_envelope_narrows_by_the_skew_spread_to_a_picosecond`, whose envelope narrows by 27.15 ps against the 28.49 ps skew spread, because the model reads the pulse peak on its 5 ps response grid (`doc/design_notes.rst`, Link model). The drawn receiver's own configuration, `signoff/rx.toml`, judges every receiver row once, on the extracted netlist with 30 mismatch samples: the sensitivity at slow and at slow and -40 C, the immunity at slow and at fast and at fast, 1.14 V and 105 C, and the immunity to a 300 ps pulse at fast process, 1.26 V, -40 C and worst-case passives, where the worst crosstalk is largest and as wide as that pulse. It holds the planted replica fault and the layout fault, and it passes with no DRC error in the kit's KLayout deck and an LVS match.
 

@@ -28,8 +28,8 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python3
 STAGES := build/stages
 STAGE = $(BASE_PYTHON) -m pulselane.stagetime --out $(STAGES) --name
 
-.PHONY: check test signoff signoff-lane signoff-rx layout layout-plot lane channel termination aperture capture tx-timing model-parameters lane-reset-shift plots venv clean model \
-  review-clock-receiver review-skew crossed flow drift
+.PHONY: check test signoff signoff-lane signoff-rx layout layout-plot lane channel termination aperture capture tx-timing word-timing model-parameters lane-reset-shift plots venv clean model \
+  review-clock-receiver review-skew crossed flow drift logic-size
 
 # the environment and the model's two builds go side by side, then the tests run beside
 # sign-off, whose lane benches leave cores idle in their last minutes
@@ -53,14 +53,16 @@ test: $(STAMP) model
 
 signoff: signoff-lane signoff-rx
 
+# every run of the lane's configuration at once (fourteen), so that the flow, which sign-off
+# queues last and whose routing is the longest chain, starts with the transistor decks
 signoff-lane: $(STAMP) model layout
-	$(STAGE) signoff-lane -- signoff run signoff/lane.toml
+	$(STAGE) signoff-lane -- signoff run -j 14 signoff/lane.toml
 	$(PYTHON) tests/check_lane_deck.py build/signoff/lane
 
-# the receiver's own configuration gives way to the lane's block runs, and takes no more cores
-# than the model and logic benches beside it, which share its niceness
+# the receiver's own configuration gives way to the lane's decks and the flow, and takes every
+# core they leave at the end of the run
 signoff-rx: layout
-	$(STAGE) signoff-rx -- nice -n 10 signoff run -j 3 signoff/rx.toml
+	$(STAGE) signoff-rx -- nice -n 10 signoff run -j 8 signoff/rx.toml
 
 # tx_top and rx_top through the stock OpenROAD flow, side by side in build/flow
 flow:
@@ -108,6 +110,12 @@ TX_TIMING_CORNER = $(if $(filter command line environment,$(origin CORNER)),$(CO
 
 tx-timing: $(STAMP)
 	$(PYTHON) benches/tx_timing.py --corner $(TX_TIMING_CORNER) --out $(RUNS)/tx_timing_$(TX_TIMING_CORNER)
+
+# the word ports' timing on the slice's own clocks for the SDCs, every corner unless one is named
+WORD_TIMING_CORNERS = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),typical slow fast)
+
+word-timing: $(STAMP)
+	$(PYTHON) benches/word_timing.py --corners $(WORD_TIMING_CORNERS) --out $(RUNS)/word_timing --jobs 3
 
 # every bench of benches/crossed.toml at each of its corners, CROSSED_JOBS runs at a time, then one table
 CROSSED_JOBS ?= 2
@@ -222,3 +230,10 @@ $(MODEL_DIR)/pulselane_model_random_sync: $(MODEL_DIR)/random/model
 
 clean:
 	rm -rf build
+
+# cells and flops of both tops by module, synthesised with their hierarchy kept, for the
+# sources in rtl/ and for those of LOGIC_SIZE_BEFORE
+LOGIC_SIZE_BEFORE ?= 577a898
+
+logic-size: $(STAMP)
+	nice -n 10 $(PYTHON) -m pulselane.logicsize --out build/logic_size --before $(LOGIC_SIZE_BEFORE)

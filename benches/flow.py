@@ -13,8 +13,8 @@ from pulselane import flowreports  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 TOPS = ("tx_top", "rx_top")
 
-# both tops together, inside sign-off's own limit for the bench; rx_top takes about 27 minutes
-# on three free cores, and in CI its cores are shared with the transistor decks
+# both tops together, inside sign-off's own limit for the bench; rx_top took 32 minutes on eight
+# threads of a machine busy with other work, and in CI its cores are shared with the transistor decks
 TIME_LIMIT_S = 55 * 60
 
 

@@ -57,7 +57,15 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "logic"))
     parser.add_argument("--jobs", type=int, default=6, help="benches and model cases at once")
     parser.add_argument("--rtl", default=str(logicbench.RTL), help="sources of the two tops")
+    parser.add_argument("--only", default="",
+                        help="comma-separated benches or model cases to run alone; the run then "
+                             "prints no figures and exits non-zero on any failed case")
     args = parser.parse_args(argv)
+    names = {bench.name for bench in logicbench.BENCH_LIST} | {"firmware"} | {case for _, case in MODEL_CASES}
+    only = {name for name in args.only.split(",") if name}
+    if only - names:
+        print(f"logic bench: no bench or model case {', '.join(sorted(only - names))}", file=sys.stderr)
+        return 1
     # gives way to the lane bench's block runs, which lie on sign-off's longest path
     os.nice(10)
     folder = Path(args.out)
@@ -73,14 +81,20 @@ def main(argv=None):
     print(f"logic bench, {rtl} with the benches of tests/logic in Icarus and Verilator, run folder {folder}")
     broken = []
     outputs = {}
+    def chosen(name):
+        return not only or name in only
+
+    model_cases = [(binary, case) for binary, case in MODEL_CASES if chosen(case)]
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        model = pool.submit(build_model, rtl, model_folder)
+        model = pool.submit(build_model, rtl, model_folder) if model_cases else None
         futures = {bench.name: pool.submit(logicbench.run_bench, bench, folder, rtl)
-                   for bench in logicbench.BENCH_LIST}
-        futures["firmware"] = pool.submit(logicbench.run_firmware_bench, folder, rtl)
+                   for bench in logicbench.BENCH_LIST if chosen(bench.name)}
+        if chosen("firmware"):
+            futures["firmware"] = pool.submit(logicbench.run_firmware_bench, folder, rtl)
         try:
-            model.result()
-            for binary, case in MODEL_CASES:
+            if model is not None:
+                model.result()
+            for binary, case in model_cases:
                 futures[case] = pool.submit(run_model_case, model_folder, binary, case, folder)
         except logicbench.BenchError as error:
             broken.append(str(error))
@@ -112,6 +126,12 @@ def main(argv=None):
         print(f"failed case {name}")
     for message in broken:
         print(f"broken bench: {message.replace('=', 'is')}")
+
+    # a part of the bench run alone gives no figures, since sign-off would read them as the whole's
+    if only:
+        print(f"logic bench, {', '.join(sorted(only))} alone: {passed} cases passed, "
+              f"{len(failed)} failed, {len(broken)} broken")
+        return 1 if failed or broken else 0
 
     print(f"failures = {len(failed) + len(broken)}")
     print(f"cases = {passed + len(failed)}")

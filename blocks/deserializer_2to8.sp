@@ -73,8 +73,8 @@ xr03 r0_a odd1_b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the f
 xr04 r0_b word_clock vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; same sizes as the first flop
 xr05 r0_b r0_a r0_bn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; same sizes as the first flop
 xr06 r0_bn word_clock vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; same sizes as the first flop
-xr07 data0 r0_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
-xr08 data0 word_clock r0_cn vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
+xr07 q0 r0_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
+xr08 q0 word_clock r0_cn vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
 xr09 r0_cn r0_b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
 xr11 r1_ap even1_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
 xr12 r1_a word_clock r1_ap vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
@@ -82,8 +82,8 @@ xr13 r1_a even1_b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the 
 xr14 r1_b word_clock vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; same sizes as the first flop
 xr15 r1_b r1_a r1_bn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; same sizes as the first flop
 xr16 r1_bn word_clock vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; same sizes as the first flop
-xr17 data1 r1_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
-xr18 data1 word_clock r1_cn vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
+xr17 q1 r1_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
+xr18 q1 word_clock r1_cn vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
 xr19 r1_cn r1_b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
 xr21 r2_ap odd2_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
 xr22 r2_a word_clock r2_ap vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
@@ -91,8 +91,8 @@ xr23 r2_a odd2_b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the f
 xr24 r2_b word_clock vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; same sizes as the first flop
 xr25 r2_b r2_a r2_bn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; same sizes as the first flop
 xr26 r2_bn word_clock vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; same sizes as the first flop
-xr27 data2 r2_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
-xr28 data2 word_clock r2_cn vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
+xr27 q2 r2_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
+xr28 q2 word_clock r2_cn vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
 xr29 r2_cn r2_b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
 xr31 r3_ap even2_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
 xr32 r3_a word_clock r3_ap vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
@@ -100,8 +100,8 @@ xr33 r3_a even2_b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the 
 xr34 r3_b word_clock vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; same sizes as the first flop
 xr35 r3_b r3_a r3_bn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; same sizes as the first flop
 xr36 r3_bn word_clock vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; same sizes as the first flop
-xr37 data3 r3_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
-xr38 data3 word_clock r3_cn vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
+xr37 q3 r3_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
+xr38 q3 word_clock r3_cn vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
 xr39 r3_cn r3_b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
 xr41 r4_ap odd3_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
 xr42 r4_a word_clock r4_ap vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
@@ -109,8 +109,8 @@ xr43 r4_a odd3_b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the f
 xr44 r4_b word_clock vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; same sizes as the first flop
 xr45 r4_b r4_a r4_bn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; same sizes as the first flop
 xr46 r4_bn word_clock vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; same sizes as the first flop
-xr47 data4 r4_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
-xr48 data4 word_clock r4_cn vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
+xr47 q4 r4_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
+xr48 q4 word_clock r4_cn vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
 xr49 r4_cn r4_b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
 xr51 r5_ap even3_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
 xr52 r5_a word_clock r5_ap vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
@@ -118,8 +118,8 @@ xr53 r5_a even3_b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the 
 xr54 r5_b word_clock vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; same sizes as the first flop
 xr55 r5_b r5_a r5_bn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; same sizes as the first flop
 xr56 r5_bn word_clock vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; same sizes as the first flop
-xr57 data5 r5_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
-xr58 data5 word_clock r5_cn vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
+xr57 q5 r5_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
+xr58 q5 word_clock r5_cn vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
 xr59 r5_cn r5_b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
 
 * last pair sampled directly on word_clock rising
@@ -141,10 +141,46 @@ xr76 r7_bn word_clock vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; same sizes as t
 xr77 even0_b r7_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same sizes as the first flop
 xr78 even0_b word_clock r7_cn vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
 xr79 r7_cn r7_b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; same sizes as the first flop
-xr6o data6 odd0_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; restores the polarity of the direct pair
-xr6n data6 odd0_b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; inverter pull-down
-xr7o data7 even0_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; restores the polarity of the direct pair
-xr7n data7 even0_b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; inverter pull-down
+xr6o q6 odd0_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; restores the polarity of the direct pair
+xr6n q6 odd0_b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; inverter pull-down
+xr7o q7 even0_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; restores the polarity of the direct pair
+xr7n q7 even0_b vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; inverter pull-down
+
+* output drivers
+* each word bit drives up to 870 um of route to the logic, about 150 ff and 1.8 kohm, which the
+* flops' own output stages, a 0.25 um pull-down through the clocked foot, left between the rails
+xo0a q0_b q0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; fanout of four into the driver
+xo0b q0_b q0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; half the pmos
+xo0c data0 q0_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; about 0.2 ns into the route at slow
+xo0d data0 q0_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; half the pmos
+xo1a q1_b q1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; same sizes as bit 0
+xo1b q1_b q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same sizes as bit 0
+xo1c data1 q1_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; same sizes as bit 0
+xo1d data1 q1_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; same sizes as bit 0
+xo2a q2_b q2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; same sizes as bit 0
+xo2b q2_b q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same sizes as bit 0
+xo2c data2 q2_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; same sizes as bit 0
+xo2d data2 q2_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; same sizes as bit 0
+xo3a q3_b q3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; same sizes as bit 0
+xo3b q3_b q3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same sizes as bit 0
+xo3c data3 q3_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; same sizes as bit 0
+xo3d data3 q3_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; same sizes as bit 0
+xo4a q4_b q4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; same sizes as bit 0
+xo4b q4_b q4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same sizes as bit 0
+xo4c data4 q4_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; same sizes as bit 0
+xo4d data4 q4_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; same sizes as bit 0
+xo5a q5_b q5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; same sizes as bit 0
+xo5b q5_b q5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same sizes as bit 0
+xo5c data5 q5_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; same sizes as bit 0
+xo5d data5 q5_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; same sizes as bit 0
+xo6a q6_b q6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; same sizes as bit 0
+xo6b q6_b q6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same sizes as bit 0
+xo6c data6 q6_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; same sizes as bit 0
+xo6d data6 q6_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; same sizes as bit 0
+xo7a q7_b q7 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; same sizes as bit 0
+xo7b q7_b q7 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same sizes as bit 0
+xo7c data7 q7_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; same sizes as bit 0
+xo7d data7 q7_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; same sizes as bit 0
 
 * wire loads
 xwire0 even vss cparasitic c=4f ; input route to four flops

@@ -56,4 +56,14 @@ xphase1_load phase1 vss cparasitic c=255f ; 15 x 7 ff and 150 ff of tree wire
 xword_clock_tree rx_word_clock vss cparasitic c=510f ; 15 x 24 ff and 150 ff of tree wire
 xword_clock_load rx_word_clock vss cparasitic c=50f ; word clock wire to the logic
 
+* each word bit's route to the logic, 870 um of metal 2 and 3, and the logic's input
+xword0_route rx_word0 vss cparasitic c=159f ; 153 ff of route and 6 ff of flop and buffer input
+xword1_route rx_word1 vss cparasitic c=159f ; 153 ff of route and 6 ff of flop and buffer input
+xword2_route rx_word2 vss cparasitic c=159f ; 153 ff of route and 6 ff of flop and buffer input
+xword3_route rx_word3 vss cparasitic c=159f ; 153 ff of route and 6 ff of flop and buffer input
+xword4_route rx_word4 vss cparasitic c=159f ; 153 ff of route and 6 ff of flop and buffer input
+xword5_route rx_word5 vss cparasitic c=159f ; 153 ff of route and 6 ff of flop and buffer input
+xword6_route rx_word6 vss cparasitic c=159f ; 153 ff of route and 6 ff of flop and buffer input
+xword7_route rx_word7 vss cparasitic c=159f ; 153 ff of route and 6 ff of flop and buffer input
+
 .ends slice

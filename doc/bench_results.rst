@@ -256,6 +256,50 @@ Bit errors at the mux output, of 118        0                 0                 
 
 The delays run from the clock at the divider's input. The worst serializer slack is the hold of the 4:2 selects, and the worst mux slack at typical and fast the hold of the odd select. In both a latch opens on the edge that closes the select it feeds, so these holds are set by the serializer and the mux alone. The even select's setup runs through the divider, from the falling clock through clock_500m and the serializer's output to the mux, and it is smallest at slow.
 
+Word port timing
+----------------
+
+``make word-timing`` (every corner unless ``CORNER`` is named), run ``word_timing`` (``build/runs/word_timing``), working tree on top of 577a898 with the deserializer's output drivers, schematic: the serializer and the deserializer have no layout. It times the logic's word ports against the word clocks that the slice's own dividers make, and writes the table below to ``build/runs/word_timing/word_timing.txt``. In ``blocks/slice.sp`` each word clock is one node that carries the divider's output, the sixteen blocks' clock inputs, the tree wire and the 50 fF of wire to the logic, so the clock at a logic port and at a block are taken as the same edge. Every word is the complement of the one before, so every bit changes at every word edge in both directions.
+
+The TX runs are the deck of ``make tx-timing``: the real ``tx_clock_buffer`` and ``tx_clock_divider``, one ``serializer_8to2``, the data and clock ``mux_2to1`` with their drivers, and the clock loads of ``blocks/slice.sp``. The words leave a 60 ps source through 1 kohm at an offset from the falling word clock, and a bisection to 2 ps finds the latest arrival and the earliest departure at which every bit leaves the data mux right and the 8:4 slave latches, the 4:2 latches and selects and the mux keep positive slack (the 8:4 selects open as the word latches close, and the 4:2 latches take the pair half a period later, so they are left out). The setup is the time from the last change at a serializer pin to the word clock's falling mid-rail crossing at the serializer, and the hold the time from that crossing to the first change. Each is the largest over the eight bits, both data edges and four word edges of the passing run nearest the boundary, and a negative hold lets the word leave before the edge. Setup runs reach the pins through the route below, and hold runs reach them directly, as the nearest serializer. The pin capacitance is the charge of one data edge into ``data0`` with both clocks high, so that the word latch is transparent, divided by the supply.
+
+The RX runs are the deck of ``make capture``: the real ``clock_buffer``, ``sampler``, ``rx_clock_divider`` and one ``deserializer_2to8`` with the loads of ``blocks/slice.sp``, the sampler fed the alternating words. Each word bit drives the route of the row's length and then the logic's input, 5.7 fF (the D pin of ``sg13g2_dfrbp_1``, 1.65 fF, and the A pin of ``sg13g2_buf_4``, 3.99 fF, in the flow's fast Liberty). The clock-to-output runs from the word clock's rising mid-rail crossing to the bit's mid-rail crossings at the logic's input over four word edges from 14 ns, the first crossing for the shortest and the last for the longest. A bit that does not change within a word, or that lies more than 10 % of the supply from the rail it moves to at the next word clock edge, fails.
+
+The route to the farthest block is estimated as 870 um, the length of the 150 fF of tree wire that ``blocks/slice.sp`` gives each clock net to reach the sixteen blocks, half of it on Metal2 and half on Metal3 at the values of the flow platform's ``setRC.tcl`` (2.535 and 1.543 ohm/um, 0.169 and 0.183 fF/um): 1,774 ohm and 153.1 fF. The Elmore delay of that wire into the serializer pin, its resistance times half its own capacitance plus the pin's, bounds its 50 % delay whatever drives it.
+
+====================================================  ===============  ===============  ===============
+Figure                                                typical          slow             fast
+====================================================  ===============  ===============  ===============
+Serializer setup at the pins, through the route, ps   184.6            244.9            139.3
+Serializer hold at the pins, no route, ps             -10.1            -3.4             -10.1
+Serializer word pin capacitance, fF                   2.46             2.33             2.60
+Route's Elmore delay into the pin, ps                 140.2            139.9            140.4
+RX clock-to-output, no route, ps                      171.9 to 208.0   248.0 to 295.9   122.6 to 148.8
+RX clock-to-output through 100 um, ps                 193.9 to 229.6   278.3 to 325.6   139.1 to 165.3
+RX clock-to-output through 200 um, ps                 213.2 to 248.7   304.3 to 351.3   154.2 to 180.1
+RX clock-to-output through 435 um, ps                 260.7 to 296.0   366.2 to 413.0   193.5 to 219.2
+RX clock-to-output through 870 um, ps                 372.6 to 407.8   501.1 to 547.8   295.2 to 320.9
+RX slowest 10 to 90 % at the logic, no route, ps      43.5             58.9             31.5
+RX slowest 10 to 90 % through 870 um, ps              460.1            554.8            390.4
+====================================================  ===============  ===============  ===============
+
+Each word bit leaves the deserializer through a two-inverter driver (Design notes, Deserializer outputs into the route to the logic). Without it, the flops' own output stages (a 0.5 um pmos and two 0.25 um nmos in series, pulling down only while the word clock is high) left the bits between 0.31 and 0.92 V through 870 um at every corner, and 200 um was the longest route that every corner drove.
+
+The SDCs take each port's figures from the table, the worst corner for a max and the best for a min, rounded outward to 1 ps and 1 fF. The TX max is the setup at slow with the route's Elmore delay, the TX min the negated hold at slow, and the load the route and the largest pin. The RX min and the fastest input transition are those with no route, at fast, and the RX max and the slowest input transition those through 870 um, at slow.
+
+==========================  ======================================  ===================  =================================
+Ports                       Constraint                              Value                Figure
+==========================  ======================================  ===================  =================================
+``serializer_word`` (TX)    ``set_load``                            0.156 pF             153.1 fF of route and 2.60 fF
+``serializer_word`` (TX)    output delay, falling ``word_clock``    0.385 / 0.003 ns     244.9 + 139.9 ps / 3.4 ps
+``deserializer_word`` (RX)  input delay, rising ``word_clock``      0.548 / 0.122 ns     547.8 ps (870 um) / 122.6 ps
+``deserializer_word`` (RX)  input transition                        0.555 / 0.031 ns     554.8 ps (870 um) / 31.5 ps
+==========================  ======================================  ===================  =================================
+
+Not run: a layout of the serializer, the deserializer or the route, mismatch, the crossed corners, the setup with no route and the hold through the route. The flow's rows with these SDCs are those of the sign-off run (README).
+
+The target ran 66 TX runs, 3 capacitance runs and 15 RX runs, three ngspice processes at a time, in 27 minutes of wall time (1,618 s for the TX runs) on 8 cores shared with other benches.
+
 Crossed corners
 ---------------
 

@@ -68,6 +68,40 @@ The runs are:
 
 A figure of a run that came before a change of its blocks says so in its row. CPU times depend on the machine's load and are not characteristics.
 
+Sign-off gives a bench the drawn receiver's extracted netlist wherever the bench holds the receiver, and the schematic of every other block. The decks hold:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Deck
+     - Pulse receiver
+     - Other blocks
+   * - ``lane``: the prerun and the whole slice
+     - extracted, in the data and the clock path
+     - schematic: the TX clock buffer and divider, serializer, both muxes, drivers, terminations, delay line, RX clock buffer, sampler, RX divider and deserializer
+   * - ``lane`` and ``model``: block runs of the edges, thresholds and overdrive
+     - extracted
+     - schematic: mux, driver, termination
+   * - ``lane`` and ``model``: block runs of the duty, aperture and delay table
+     - none
+     - schematic
+   * - ``driver_pulse``
+     - extracted, as the pad's load
+     - schematic: mux, driver, termination
+   * - ``delay_line``
+     - none
+     - schematic: delay line, RX clock buffer, sampler, RX divider
+   * - ``receiver``, ``receiver_wide`` (``signoff/rx.toml``)
+     - extracted, 30 mismatch samples
+     - schematic: termination
+   * - ``make crossed`` and ``make drift``, which run the configurations' benches through ``signoff sim``
+     - extracted
+     - schematic
+   * - the other ``make`` targets (channel, termination, capture, TX timing, word timing, aperture)
+     - schematic where they hold it
+     - schematic
+
 Features
 --------
 
@@ -210,7 +244,7 @@ Ports of ``tx_top``
    * - ``serializer_word``
      - out
      - 128
-     - ``word_clock``, to the falling edge (0.5 ns max, 0.0 ns min)
+     - ``word_clock``, to the falling edge (0.385 ns max, 0.003 ns min, 0.156 pF of route and pin; ``make word-timing``)
      - sixteen 8-bit words to the serializers, bit b in ``serializer_word[8b+7:8b]``
    * - ``pclk``, ``presetn``
      - in
@@ -258,7 +292,7 @@ Ports of ``rx_top``
    * - ``deserializer_word``
      - in
      - 128
-     - ``word_clock``, rising (0.6 ns max, 0.1 ns min)
+     - ``word_clock``, rising (0.548 ns max, 0.122 ns min, through 870 um of route at slow and none at fast; ``make word-timing``)
      - sixteen 8-bit words from the deserializers, bit b in ``deserializer_word[8b+7:8b]``
    * - ``delay_code``
      - out
@@ -674,6 +708,18 @@ Word path and TX timing
      - 281.4 / 368.7
      - above 0
      - schematic, ``capture_CORNER``, recorded in 3d899c2
+   * - Word port timing: serializer setup / hold at its pins, ps
+     - 184.6 / -10.1
+     - 244.9 / -3.4
+     - 139.3 / -10.1
+     -
+     - schematic, ``make word-timing``, run ``word_timing`` (Bench results, Word port timing)
+   * - Word port timing: deserializer word clock-to-output through 870 um of route to the logic, ps
+     - 372.6 to 407.8
+     - 501.1 to 547.8
+     - 295.2 to 320.9
+     - within the word period
+     - schematic, ``make word-timing``, run ``word_timing``
    * - Worst slack of the serializer / data mux with sixteen serializers, ps
      - 30.9 / 76.9
      - 42.0 / 88.5
@@ -1254,7 +1300,7 @@ RX die
      - RO
      - 15:0
      - 0
-     - logic clocks with a PRBS7 error on bit b, saturating; snapshot
+     - logic clocks with a PRBS7 error on bit b, saturating; held from a ``SNAPSHOT`` until ``CLEAR_ERRORS``
 
 The logic clock is the 125 MHz clock of the RX logic, in which each bit carries one 16-bit word. ``RX_LIVE``, ``RX_WINDOW``, both time-outs and ``RX_MANUAL_CODE`` are carried by a command and are refused to writes while ``PENDING`` is set.
 
@@ -1276,10 +1322,10 @@ The logic clock is the 125 MHz clock of the RX logic, in which each bit carries 
      - move the applied code to ``RX_MANUAL_CODE`` and settle there
    * - 4
      - ``SNAPSHOT``
-     - copy the error counters and the training time into their registers
+     - copy the training time into its register and stop the error counters, which hold their counts
    * - 5
      - ``CLEAR_ERRORS``
-     - zero the error counters
+     - zero the error counters and start them counting again
    * - 6
      - ``ABORT``
      - end the running phase and stop the training time; the applied code stays
@@ -1320,7 +1366,7 @@ The logic clock is the 125 MHz clock of the RX logic, in which each bit carries 
      - the chosen code comes from an end run, since no passing run had a failing code on both sides
    * - 8
      - ``SPREAD``
-     - the slip search saw every live marker but never within 31 UI of each other
+     - the slip search saw every live marker but never within 31 UI of each other, modulo 64 UI
    * - 9
      - ``SKEW``
      - the last check found a live bit off the common word (``RX_SKEW``)
@@ -1329,6 +1375,8 @@ The logic clock is the 125 MHz clock of the RX logic, in which each bit carries 
      - the RX logic has been reset since the last sweep without ``CONTINUE``
 
 A phase has ended when ``PENDING`` and ``BUSY`` are both clear. The status, ``RX_CODE`` and ``RX_DEAD`` arrive together and always agree with each other.
+
+The error counters run from a reset of the RX logic or a ``CLEAR_ERRORS`` until a ``SNAPSHOT``, and then hold their counts until the next ``CLEAR_ERRORS``. ``RX_ERRORS(b)`` is read without a crossing, so it is read only while the counters are stopped, once the snapshot's ``PENDING`` has cleared. The slip search takes the markers' starts modulo the 64 UI of the alignment pattern. A spread of exactly 32 UI, or one of 33 UI or more with bits between its ends, ends in ``SPREAD``. Two groups of bits 33 to 63 UI apart end in ``DONE`` with one group four words off, which the cross-bit check then reports in ``SKEW`` and ``RX_SKEW`` (Register manual).
 
 Training sequence and C API
 ---------------------------
@@ -1340,17 +1388,16 @@ Sequence
 
 ``pl_train`` runs these steps:
 
-1. Both ID registers are read and checked, and the watchdog limit is written to the RX die.
-2. Once no RX command is pending, the count window and both time-outs are written to the RX die.
-3. The TX pattern is set to PRBS7 with ``CLEAR_RESET``, and the code waits until the TX reports it in use.
-4. The RX sweep is started with the live mask, without ``CONTINUE``, and the RX status is polled until the command has been taken and the sweep has ended.
-5. The TX pattern is set to the alignment pattern, and the RX slip search is started and polled in the same way.
-6. The TX pattern is set to PRBS7 again, and once it is in use the cross-bit check is started and polled to its end.
-7. ``SKEW`` and the ``RESET`` bits of both dies are read.
-8. The chosen code, the pass map and the slips are read, and a snapshot gives the training time.
-9. The TX pattern is set to traffic (or left on PRBS7 if the configuration asks for it).
+1. Both ID registers are read and checked.
+2. The TX pattern is set to PRBS7 with ``CLEAR_RESET``, and the code waits until the TX reports it in use.
+3. The RX sweep is started with the live mask, without ``CONTINUE``, and the RX status is polled until the command has been taken and the sweep has ended.
+4. The TX pattern is set to the alignment pattern, and the RX slip search is started and polled in the same way.
+5. The TX pattern is set to PRBS7 again, and once it is in use the cross-bit check is started and polled to its end.
+6. ``SKEW`` and the ``RESET`` bits of both dies are read.
+7. The chosen code, the pass map and the slips are read, a snapshot gives the training time, and the error counters are cleared.
+8. The TX pattern is set to traffic (or left on PRBS7 if the configuration asks for it).
 
-A sweep that ends in a failure with bits flagged dead is run again without them, with ``CONTINUE``, and a slip search that times out is run again without the bits it flagged, both at most ``retrains`` times. A ``RESET`` seen on either die after a phase starts the training again from step 2. When the code gives up after the sweep has started, it sends ``ABORT``. Every wait is bounded by a poll count, and ``WATCHDOG`` ends every wait at once.
+Every sweep, slip search and check is issued alike: the watchdog limit is written, the code waits until no RX command is pending, and the live mask, the count window and both time-outs are written ahead of the command. A reset of the RX APB side alone restores these registers to their defaults, so writing them with each command keeps the client's configuration. A sweep that ends in a failure with bits flagged dead is run again without them, with ``CONTINUE``, and a slip search that times out is run again without the bits it flagged, both at most ``retrains`` times. A ``RESET`` seen on either die after a phase, or on the RX die after the snapshot or the clear of step 7, starts the training again from step 2. When the code gives up after the sweep has started, it sends ``ABORT``. Every wait is bounded by a poll count, and ``WATCHDOG`` ends every wait at once.
 
 A training in one pass takes about 17,700 logic clocks at the default window of 256 and 34,100 at the largest window of 512 (Training code, section Sequence). One retraining sweep after a dead bit takes 128 x (17 + W) logic clocks for window W and at most about 1,300 more (36,217 at 256), within the specification's 50,000 for windows up to 363. A larger window with a dead bit exceeds it, and so does a second retraining sweep, which the default ``retrains`` of 2 allows (more than 52,400 logic clocks at 256).
 
@@ -1370,7 +1417,7 @@ Functions
    * - ``pl_status pl_set_pattern(const pl_bus *bus, uint32_t pattern, uint32_t polls)``
      - sets the TX pattern, waits until it is in use and reads it back
    * - ``pl_status pl_read_errors(const pl_bus *bus, uint32_t command_polls, uint32_t errors[PL_BITS])``
-     - takes a snapshot of the sixteen error counters and reads them
+     - reads the sixteen error counts since the last read-out or training; ``PL_ERROR_RX_RESET`` when the RX logic was reset, so the snapshot was dropped or the counts zeroed
    * - ``const char *pl_status_name(pl_status status)``
      - names a status
 
@@ -1453,6 +1500,8 @@ Functions
      - every live marker was seen, but never within 31 UI of each other; the static skew exceeds what the slip window absorbs
    * - ``PL_ERROR_RESET``
      - a die was reset during every one of the trainings allowed
+   * - ``PL_ERROR_RX_RESET``
+     - from ``pl_read_errors`` only: the RX logic has been reset since the last training; the link must be trained again
 
 System requirements
 -------------------
@@ -1478,7 +1527,7 @@ The IP leaves these to the client's system.
    * - Channel
      - A 20 mm package trace like the one simulated: 3.0 dB of loss at 1 GHz, 50 ohm in its external inductance over its capacitance, neighbours coupled by 0.08 of the self inductance and 0.05 of the line capacitance, 200 fF of pad and ESD at each end, the lines in the order d0 to d7, clock, d8 to d15. No other channel was run.
    * - Skew between the bits
-     - The slip search aligns bits whose arrival spreads over at most 31 UI; a larger spread returns ``PL_ERROR_SPREAD`` or ``PL_ERROR_SKEW``. One delay code serves all sixteen bits, so the fractional skew between the bits narrows the common eye; the model assumed up to 15 ps either way.
+     - The slip search aligns bits whose arrival spreads over at most 31 UI; a larger spread returns ``PL_ERROR_SPREAD`` (32 UI, or bits spread between the ends) or ``PL_ERROR_SKEW`` (two groups 33 to 63 UI apart). One delay code serves all sixteen bits, so the fractional skew between the bits narrows the common eye; the model assumed up to 15 ps either way.
    * - Traffic logic
      - The client's traffic logic runs on each top's ``logic_clock`` output (125 MHz) and meets the port budgets above.
 

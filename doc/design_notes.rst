@@ -419,3 +419,9 @@ Short first high phase of the word clock
 
 Pad pulses past the duty run's window
    With the new divider on the duty run's clock source (93 fF against 20 fF), the mux delay at slow grew from 153 to 164 ps, and the model bench printed a data duty error at the pad of -93.9 ps and a clock duty error at the pad of 130.7 ps, against -14.6 and -3.2 ps before, while the offsets at the mux output moved by less than 2 ps. Each pad pulse peaks about 440 ps after its bit start, beyond the 0.8 UI window in which its leading edge was sought, so the half height came from a cut pulse, and on a pulse that follows one of the other sign the crossing fell on the earlier pulse's tail. The window is now one UI. On the same waveforms the pad figures read -14.9 and -7.9 ps with the new divider and -13.3 and -7.4 ps with the old one, so the earlier figures also held part of the cut: with the old divider the data's rising edges read -14.6 ps where -20.4 ps was printed. The pad figures are printed only, and the parameter file takes the offsets at the mux output.
+
+Word interfaces
+---------------
+
+Deserializer outputs into the route to the logic
+   The deserializer's word outputs were its retiming flops' own output stages, a 0.5 um pmos and a pull-down through two 0.25 um nmos in series, one of them clocked. The flops' outputs were loaded with 20 fF in the run behind the first RX input delays. With the route to the logic (870 um of Metal2 and Metal3, 153 fF and 1.8 kohm, the length of the clock tree's wire) and the logic's 5.7 fF of input, ``make word-timing`` found the bits stalled between 0.31 and 0.92 V at every corner, and through 435 um still at slow; 200 um was the longest route that every corner drove. Each word bit now leaves through a two-inverter driver (1 and 0.5 um, then 4 and 2 um), and the lane's slice loads each word output with the route and the logic's input, 159 fF.

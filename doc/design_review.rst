@@ -425,3 +425,58 @@ The plan for the slip window of 64 UI, the cross-bit check, the resets of one si
      - low
      - None in the logic: a shared clock cannot serve such a bit, and a first and last passing code for each bit would cost 192 flops. The training code reports ``PL_ERROR_SWEEP_FAILURE``, and the client trains subsets of the live mask to find the bit.
      - The training code's documentation.
+
+Review of the circuit repairs, the flow and the checks
+------------------------------------------------------
+
+The circuit repairs, the flow, the drift and the checks were read again on the slice with the receiver's new diode loads, together with the plan for the spare bit and the CI budget. The rows below are those that changed the slice or its checks; the plan's own rows for the spare bit and re-centring belong to that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The RX SDC's input delays on ``deserializer_word`` (0.6 and 0.1 ns) came from a run with ideal 60 ps clock edges and 20 fF of load, and rx_top's hold at fast (+0.096 ns) rested on the 0.1 ns. The TX SDC loaded every ``serializer_word`` output with 10 fF, while the route to the serializers carries about 150 fF. Measured on the slice's own clocks with the route, the deserializer's flop outputs could not drive it at all (bits stalled between 0.31 and 0.92 V through 870 um at every corner).
+     - high
+     - ``make word-timing`` measures both word interfaces at three corners on the slice's own clock blocks, with 870 um of route (153 fF, 1.8 kohm) and the logic's input. The deserializer drives each word bit through a two-inverter driver, and the lane's slice loads each word output with 159 fF. Both SDCs take their word ports' delays and loads from the table.
+     - ``make word-timing`` (Bench results, Word port timing), ``tests/test_word_timing.py``, and the flow's rows in ``signoff run signoff/lane.toml`` with the new SDCs.
+   * - F3
+     - CI took 64.7 minutes on the sources of 5a32aa7 and 51.5 on those of 646f433. The flow of ``rx_top`` started about ten minutes in, after sign-off's other runs, and its routing on four threads ran on alone; the faults started only after it and reran a whole bench each (the model bench at three corners and the whole logic bench, 8 minutes).
+     - medium
+     - One marker detector on a 17-slot round and error counters that freeze on ``SNAPSHOT`` (``rx_top`` from 14,539 to 12,763 cells in ``make logic-size``). Every run of the lane's configuration starts at once, so that the flow is not queued last, and ``rx_top`` routes on eight threads. The driver fault is caught by the pulse symmetry row, a block run of about 10 CPU s a corner, and the settle fault by the sequencer's own bench, in about a second. The receiver's configuration takes every core that the lane leaves at the end.
+     - The README's CI stage table of the clean-clone run, with each lever's measured figure.
+   * - T15
+     - The pending row ``netlist_label`` called a tool fault what is the configuration's own labelling: sign-off labels a bench by its cells, and the lane bench holds eleven schematic blocks beside the extracted receiver.
+     - low
+     - The row is gone. The datasheet's origins name the decks that hold the extracted receiver and those that hold schematic blocks alone.
+     - ``signoff/pending`` and the datasheet, section Origin of the figures.
+   * - L16
+     - Spreads of 33 and 48 UI between two groups of bits end the slip search in ``DONE`` with one group four words off, and the check then reports a skew error. Only a spread of 32 UI ends in ``SPREAD``, so the logic review's row and the register manual overstated it.
+     - low
+     - The register manual states which spreads end in ``SPREAD`` and which in ``DONE`` with a skew error, and the datasheet with it.
+     - Logic cases ``spread_33_skew_error`` and ``spread_48_skew_error`` (two groups at all sixteen phases, both leads, each ending in ``DONE`` and ``SKEW``).
+   * - L17
+     - A reset of the RX APB side alone restores the window, the time-outs and the live mask to their defaults, and the training code wrote them once a training, so later commands ran silently with the defaults.
+     - medium
+     - The training code writes the watchdog limit, the live mask, the window and both time-outs with every sweep, slip search and check.
+     - Firmware cases ``firmware_rx_apb_reset_between_sweeps`` and ``firmware_rx_apb_reset_before_check``, each failing on the training code before the fix.
+   * - L18
+     - The error read-out did not test ``RESET``, so a snapshot dropped within four clocks of a reset of the RX logic returned zero counts as success.
+     - medium
+     - ``pl_read_errors`` tests ``RESET`` after the snapshot and after the clear and returns ``PL_ERROR_RX_RESET``. Every read-out returns the counts since the previous one or since training, as the counters hold from a snapshot until the clear.
+     - Firmware cases ``firmware_rx_core_reset_at_snapshot``, ``firmware_rx_core_reset_during_error_read`` and ``firmware_error_read_out``; logic case ``link_error_counts_held``.
+   * - T16
+     - The deck check accepted a ``.nodeset`` at the top level of a lane deck, which can choose the latches' start state.
+     - low
+     - A ``.nodeset`` is accepted only inside the pulse receiver's own subcircuit; at the top level or in the slice it is refused.
+     - ``tests/test_lane_deck.py`` with the planted decks ``nodeset_top.patch`` and ``nodeset_in_slice.patch``.
+   * - P3
+     - One marker detector visiting a bit a clock on a 16-clock round sees each bit at the same phase of the four-clock alignment pattern, so a quarter of the bits are never found.
+     - high
+     - The round has 17 slots (sixteen bits and one idle slot), each start is carried to the bit's own clock and confirmed a round later.
+     - Logic bench ``marker``: every bit found at both divider start phases and at skews of 0 to 63 UI, 128 slip searches a phase. With a 16-slot round, tried once by hand on a copy, all 256 searches time out with bits 1, 5, 9 and 13 dead.

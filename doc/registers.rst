@@ -46,7 +46,7 @@ Address      Name                      Access  Bits        Reset        Meaning
 0x034        ``RX_TRAINING_CLOCKS``    RO      16:0        0            training time in logic clocks, saturating; snapshot
 0x038        ``RX_SKEW``               RO      15:0        0            live bits that the cross-bit check found off the common word
 0x040 + 4b   ``RX_SLIP(b)``            RO      5:0         0            slip of bit b in UI, 0 to 47
-0x080 + 4b   ``RX_ERRORS(b)``          RO      15:0        0            logic clocks with a PRBS7 error on bit b, saturating; snapshot
+0x080 + 4b   ``RX_ERRORS(b)``          RO      15:0        0            logic clocks with a PRBS7 error on bit b, saturating; held from a ``SNAPSHOT`` until ``CLEAR_ERRORS``
 ===========  ========================  ======  ==========  ===========  ========================================================================
 
 The logic clock is the 125 MHz clock of the RX logic, in which each bit carries one 16-bit word. Every count, window and time-out of the RX die is in logic clocks, except the watchdog limit.
@@ -64,13 +64,13 @@ Value  Name              Action
 1      ``SWEEP``         sweep codes 0 to 63, build the pass map, choose and apply the code; clears every result. Without ``CONTINUE`` it also restarts the training time and clears ``RESET``
 2      ``SLIP_SEARCH``   settle at the present code, then find each live bit's slip on the alignment pattern
 3      ``APPLY_CODE``    move the applied code to ``RX_MANUAL_CODE`` and settle there
-4      ``SNAPSHOT``      copy the error counters and the training time into their registers
-5      ``CLEAR_ERRORS``  zero the error counters
+4      ``SNAPSHOT``      copy the training time into its register and stop the error counters, which hold their counts
+5      ``CLEAR_ERRORS``  zero the error counters and start them counting again
 6      ``ABORT``         end the running phase and stop the training time; the applied code stays where it is
 7      ``CHECK``         the cross-bit check on PRBS7, with ``SKEW`` and ``RX_SKEW`` as its result
 =====  ================  ==========================================================================================
 
-A sweep, slip-search, apply-code or check command given while another phase runs ends that phase and starts the new one. A sweep clears the dead flags of the bits it sweeps and sets those of them that passed at no code, so flags of bits left out of the sweep stay as they were, and ``RX_DEAD`` after a training shows every bit that the training left out. A slip search clears the flags of the bits it searches and, at its time-out, sets those of the bits whose marker it never saw, so flags of bits left out of the search stay as they were. When every live bit's marker was seen but the bits never fitted one window of 31 UI, the time-out sets ``SPREAD`` instead and flags no bit.
+A sweep, slip-search, apply-code or check command given while another phase runs ends that phase and starts the new one. A sweep clears the dead flags of the bits it sweeps and sets those of them that passed at no code, so flags of bits left out of the sweep stay as they were, and ``RX_DEAD`` after a training shows every bit that the training left out. A slip search clears the flags of the bits it searches and, at its time-out, sets those of the bits whose marker it never saw, so flags of bits left out of the search stay as they were. The search takes the live bits' marker starts modulo the 64 UI of the pattern, and they qualify when they fit within 31 UI. When every live bit's marker was seen but the starts never qualified, the time-out sets ``SPREAD`` instead and flags no bit. This is the outcome of a spread of exactly 32 UI, and of a spread of 33 UI or more with bits between the two ends. Two groups of bits 33 to 63 UI apart do qualify, with the lagging group taken a pattern period (four words) off the leading one. The search then ends with ``DONE``, and only the cross-bit check finds those bits (``SKEW`` and ``RX_SKEW``).
 
 The training time counts logic clocks from a sweep without ``CONTINUE`` through every later sweep, slip search and check, and the time between them, until a check ends or an ``ABORT``. A reset of the RX logic zeroes it.
 
@@ -88,13 +88,13 @@ Bit  Name            Meaning
 5    ``TIMEOUT``     the running phase reached its time-out
 6    ``WATCHDOG``    a command has made no progress for ``RX_WATCHDOG_LIMIT`` APB clocks; cleared by the next command
 7    ``ESTIMATED``   the chosen code comes from an end run, since no passing run had a failing code on both sides
-8    ``SPREAD``      the slip search saw every live marker but never within 31 UI of each other
+8    ``SPREAD``      the slip search saw every live marker but never within 31 UI of each other, modulo 64 UI
 9    ``SKEW``        the last check found a live bit off the common word (``RX_SKEW``)
 10   ``RESET``       the RX logic has been reset since the last sweep without ``CONTINUE``
 ===  ==============  ==============================================================================================
 
 The status, ``RX_CODE`` and ``RX_DEAD`` are sent from the logic clock as one bundle whenever the previous one has been taken, so they always agree with each other. ``PENDING`` is set by a command write and stays set until the command's handshake is idle again and two status bundles have arrived since, so the second bundle was sent after the logic took the command. After a reset of the APB side, ``PENDING`` is set until two bundles have arrived. A phase has ended when ``PENDING`` and ``BUSY`` are both clear. A command that reaches the logic within four clocks of a reset of the RX logic is dropped, and it then ends with ``PENDING`` and ``BUSY`` clear and ``RESET`` set.
 
-The snapshot registers hold the values of the latest ``SNAPSHOT`` command once its ``PENDING`` has cleared. ``RX_SLIP(b)``, ``RX_SKEW`` and the pass map are held in the logic clock domain and change only during a slip search, a check or a sweep, so they are read once that phase has ended.
+The error counters run from a reset of the RX logic or a ``CLEAR_ERRORS`` command until a ``SNAPSHOT`` command, which stops them. From then on ``RX_ERRORS(b)`` holds the counts at the snapshot, a later ``SNAPSHOT`` changes nothing, and errors are not counted until ``CLEAR_ERRORS`` zeroes the counts and starts them again. To count errors over an interval, the client gives ``CLEAR_ERRORS``, waits, gives ``SNAPSHOT`` and reads the sixteen counts. ``RX_ERRORS(b)`` is read from the logic clock domain without a crossing, so it must be read only while the counters are stopped, once the ``SNAPSHOT`` command's ``PENDING`` has cleared, and a value read while they run is not defined. ``RX_TRAINING_CLOCKS`` holds the training time of the latest ``SNAPSHOT`` command once its ``PENDING`` has cleared. ``RX_SLIP(b)``, ``RX_SKEW`` and the pass map are held in the logic clock domain and change only during a slip search, a check or a sweep, so they are read once that phase has ended.
 
 The watchdog counts APB clocks while a command is pending or a phase is busy. It restarts at every heartbeat from the RX logic (each code step of the sweep and each clock of the slip search and the check). A forwarded clock that stops stops every RX counter and time-out, so only the watchdog reports it. After ``WATCHDOG`` the RX die must be reset (``reset_n`` and ``presetn``), because a command still pending cannot be withdrawn.

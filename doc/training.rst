@@ -8,19 +8,29 @@ Sequence
 
 ``pl_train`` runs these steps:
 
-1. Both ID registers are read and checked, and the watchdog limit is written to the RX die.
-2. Once no RX command is pending, the count window and both time-outs are written to the RX die.
-3. The TX pattern is set to PRBS7 with ``CLEAR_RESET``, and the code waits until the TX reports it in use.
-4. The RX sweep is started with the live mask, without ``CONTINUE``, and the RX status is polled until the command has been taken and the sweep has ended.
-5. The TX pattern is set to the alignment pattern, and the RX slip search is started and polled in the same way.
-6. The TX pattern is set to PRBS7 again, and once it is in use the cross-bit check is started and polled to its end.
-7. ``SKEW`` and the ``RESET`` bits of both dies are read.
-8. The chosen code, the pass map and the slips are read, and a snapshot gives the training time.
-9. The TX pattern is set to traffic (or left on PRBS7 if the configuration asks for it).
+1. Both ID registers are read and checked.
+2. The TX pattern is set to PRBS7 with ``CLEAR_RESET``, and the code waits until the TX reports it in use.
+3. The RX sweep is started with the live mask, without ``CONTINUE``, and the RX status is polled until the command has been taken and the sweep has ended.
+4. The TX pattern is set to the alignment pattern, and the RX slip search is started and polled in the same way.
+5. The TX pattern is set to PRBS7 again, and once it is in use the cross-bit check is started and polled to its end.
+6. ``SKEW`` and the ``RESET`` bits of both dies are read.
+7. The chosen code, the pass map and the slips are read, a snapshot gives the training time, and the error counters are cleared.
+8. The TX pattern is set to traffic (or left on PRBS7 if the configuration asks for it).
 
-A sweep that ends in a failure with some bits flagged dead is run again without them, with ``CONTINUE``, so the training time covers both sweeps. A slip search that times out is run again without the bits it flagged. Both retries are bounded by ``retrains`` in the configuration. A ``RESET`` seen on either die after a sweep, a slip search or the check means that a die was reset during the training, and the training starts again from step 2, with a new sweep without ``CONTINUE``, at most ``retrains`` times. When the training code gives up after the sweep has started, it sends ``ABORT``, which stops the training time. Every wait is bounded by a poll count, and the watchdog bit ends every wait at once.
+Every sweep, slip search and check is issued in the same way. The watchdog limit is written, the code waits until no RX command is pending, and then the live mask, the count window and both time-outs are written ahead of the command itself. A reset of the RX APB side alone (``presetn``) restores all of these registers to their defaults, and a command carries whatever they hold when it is written, so writing them with each command keeps the client's configuration across such a reset. ``RX_MANUAL_CODE`` is read only by ``APPLY_CODE``, which the training code does not issue, and it is left as the client wrote it. A client that issues ``APPLY_CODE`` itself must write ``RX_MANUAL_CODE`` ahead of every such command for the same reason. A reset of the APB side that falls within the few transactions between the field writes and the command write is not detected, and that command is then refused or runs on the defaults.
 
-A training in one pass takes about 17,700 logic clocks at the default window of 256 and 34,100 at the largest window of 512. A training with one retraining sweep after a dead bit takes 128 x (17 + W) logic clocks for window W and at most about 1,300 more (36,217 at 256, against 35,266 in the link model's stuck-bit case), which stays within the specification's 50,000 for windows up to 363. A larger window with a dead bit exceeds it, and so does a second retraining sweep, which the default ``retrains`` of 2 allows (more than 52,400 logic clocks at 256).
+A sweep that ends in a failure with some bits flagged dead is run again without them, with ``CONTINUE``, so the training time covers both sweeps. A slip search that times out is run again without the bits it flagged. Both retries are bounded by ``retrains`` in the configuration. A ``RESET`` seen on either die after a sweep, a slip search or the check, or on the RX die after the snapshot or the clear of step 7, means that a die was reset during the training, and the training starts again from step 2, with a new sweep without ``CONTINUE``, at most ``retrains`` times. When the training code gives up after the sweep has started, it sends ``ABORT``, which stops the training time. Every wait is bounded by a poll count, and the watchdog bit ends every wait at once.
+
+A training in one pass takes 17,763 logic clocks at the default window of 256 in the firmware bench (case ``firmware_default_window``). The sweep grows by 64 clocks for each step of the window, which gives about 34,100 at the largest window of 512. A training with one retraining sweep after a dead bit takes 128 x (17 + W) logic clocks for window W and at most about 1,300 more (36,217 at 256, against 35,387 in the link model's case ``stuck_bit``), which stays within the specification's 50,000 for windows up to 363. A larger window with a dead bit exceeds it, and so does a second retraining sweep, which the default ``retrains`` of 2 allows (more than 52,400 logic clocks at 256). The measured figures come from one run of the logic bench (``benches/logic.py``) on the working tree on top of commit 577a898, the firmware bench on the RTL and the stuck bit on the link model.
+
+Error read-out
+--------------
+
+``pl_read_errors`` sends ``SNAPSHOT``, reads the sixteen counts of ``RX_ERRORS(b)`` and sends ``CLEAR_ERRORS``. Because ``pl_train`` clears the counters after its own snapshot, every read-out returns the logic clocks with an error on each bit since the previous read-out or since the end of training. Errors that fall between the snapshot and the clear, during the sixteen reads and the polls of the clear, are not counted. The counts mean bit errors only while the TX sends PRBS7, so the client trains with ``leave_pattern_prbs7`` set or sets the pattern with ``pl_set_pattern``.
+
+A reset of the RX logic zeroes the counters, and a ``SNAPSHOT`` that reaches the logic within four logic clocks of such a reset is dropped, yet still ends with ``PENDING`` and ``BUSY`` clear. Both cases show as ``RESET`` in the RX status, which stays set until the next sweep without ``CONTINUE``. The read-out therefore tests ``RESET`` after the snapshot and again after the clear, and returns ``PL_ERROR_RX_RESET`` when it is set. The link must then be trained again, since a reset of the RX logic also loses the slips. A command of the read-out that is not taken or does not end returns ``PL_ERROR_POLL_TIMEOUT`` or ``PL_ERROR_WATCHDOG``, as in training, so the status alone tells a reset from a time-out. The counts in ``errors`` are valid only when the status is ``PL_OK``.
+
+``pl_read_errors`` takes no configuration and writes no register field. Neither of its commands reads a field, but its waits run with the watchdog limit that the RX register holds, which is the default of 4,096 APB clocks after a reset of the APB side.
 
 Functions
 ---------
@@ -31,7 +41,7 @@ Function                                                       Action
 ``void pl_default_config(pl_config *config)``                  fills a configuration with the register defaults
 ``pl_status pl_train(bus, config, result)``                    trains both ends and fills ``result``
 ``pl_status pl_set_pattern(bus, pattern, polls)``              sets the TX pattern, waits until it is in use and reads it back
-``pl_status pl_read_errors(bus, command_polls, errors)``       takes a snapshot of the sixteen error counters and reads them
+``pl_status pl_read_errors(bus, command_polls, errors)``       reads the sixteen error counts since the last read-out or training
 ``const char *pl_status_name(pl_status status)``               names a status
 =============================================================  ==============================================================
 
@@ -78,6 +88,7 @@ Status                      Meaning and action
 ``PL_ERROR_SKEW``           the cross-bit check found the bits of ``skew_mask`` off the common word, for example a bit more than 32 UI from the others, which the slip search aligns one pattern period off
 ``PL_ERROR_SPREAD``         every live marker was seen, but never within 31 UI of each other; the static skew exceeds what the slip window absorbs
 ``PL_ERROR_RESET``          a die was reset during every one of the trainings allowed
+``PL_ERROR_RX_RESET``       from ``pl_read_errors`` only: the RX logic has been reset since the last training, so the snapshot was dropped or the counts were zeroed; the link must be trained again
 ==========================  ===========================================================================
 
 After ``PL_OK_DEAD_BITS`` the client can retrain later with ``live_mask`` set to the returned ``live_mask``, which skips the bits already known to be dead. ``ESTIMATED`` in the status means that no passing run of codes was bounded by failing codes on both sides, so the code is placed from the two end runs. The link works, but with less certain margin.

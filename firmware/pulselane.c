@@ -51,6 +51,7 @@ const char *pl_status_name(pl_status status)
     case PL_ERROR_SKEW: return "bits skewed against each other after the slip search";
     case PL_ERROR_SPREAD: return "bit spread beyond the slip window";
     case PL_ERROR_RESET: return "a die was reset during every training";
+    case PL_ERROR_RX_RESET: return "RX logic reset since the last training";
     }
     return "unknown";
 }
@@ -112,15 +113,27 @@ static pl_status wait_taken(const pl_bus *bus, uint32_t polls, uint32_t *status)
     return PL_ERROR_POLL_TIMEOUT;
 }
 
-static pl_status run_command(const pl_bus *bus, uint32_t command, uint32_t command_polls,
-                             uint32_t phase_polls, uint32_t *status, uint32_t *polls)
+/* a reset of the RX APB side alone restores every field's default, so the fields and the watchdog
+   limit are written again with each phase command, and with fields NULL only the command is written */
+static pl_status run_command(const pl_bus *bus, const pl_config *fields, uint32_t live_mask,
+                             uint32_t command, uint32_t command_polls, uint32_t phase_polls,
+                             uint32_t *status, uint32_t *polls)
 {
     pl_status outcome;
     uint32_t poll;
 
+    if (fields != NULL) {
+        rx_write(bus, PL_RX_WATCHDOG_LIMIT, fields->watchdog_limit);
+    }
     outcome = wait_taken(bus, command_polls, status);
     if (outcome != PL_OK) {
         return outcome;
+    }
+    if (fields != NULL) {
+        rx_write(bus, PL_RX_LIVE, live_mask);
+        rx_write(bus, PL_RX_WINDOW, fields->window);
+        rx_write(bus, PL_RX_SWEEP_TIMEOUT, fields->sweep_timeout);
+        rx_write(bus, PL_RX_SLIP_TIMEOUT, fields->slip_timeout);
     }
     rx_write(bus, PL_RX_CONTROL, command);
     for (poll = 0; poll < phase_polls; poll++) {
@@ -142,8 +155,8 @@ static pl_status give_up(const pl_bus *bus, const pl_config *config, pl_result *
     uint32_t status = 0;
 
     if (outcome != PL_ERROR_WATCHDOG && outcome != PL_ERROR_POLL_TIMEOUT) {
-        (void)run_command(bus, PL_COMMAND_ABORT, config->command_polls, config->command_polls, &status,
-                          &result->polls);
+        (void)run_command(bus, NULL, 0u, PL_COMMAND_ABORT, config->command_polls, config->command_polls,
+                          &status, &result->polls);
     }
     return outcome;
 }
@@ -161,10 +174,9 @@ static pl_status sweep(const pl_bus *bus, const pl_config *config, pl_result *re
         if (result->live_mask == 0u) {
             return PL_ERROR_NO_LIVE_BIT;
         }
-        rx_write(bus, PL_RX_LIVE, result->live_mask);
         result->attempts++;
-        outcome = run_command(bus, command, config->command_polls, config->sweep_polls, &status,
-                              &result->polls);
+        outcome = run_command(bus, config, result->live_mask, command, config->command_polls,
+                              config->sweep_polls, &status, &result->polls);
         result->status = status;
         if (outcome != PL_OK || (status & PL_STATUS_RESET) != 0u) {
             return outcome;
@@ -199,9 +211,8 @@ static pl_status slip_search(const pl_bus *bus, const pl_config *config, pl_resu
         if (result->live_mask == 0u) {
             return PL_ERROR_NO_LIVE_BIT;
         }
-        rx_write(bus, PL_RX_LIVE, result->live_mask);
-        outcome = run_command(bus, PL_COMMAND_SLIP_SEARCH, config->command_polls, config->slip_polls,
-                              &status, &result->polls);
+        outcome = run_command(bus, config, result->live_mask, PL_COMMAND_SLIP_SEARCH, config->command_polls,
+                              config->slip_polls, &status, &result->polls);
         result->status = status;
         if (outcome != PL_OK || (status & PL_STATUS_RESET) != 0u) {
             return outcome;
@@ -237,8 +248,8 @@ static pl_status check(const pl_bus *bus, const pl_config *config, pl_result *re
     if (outcome != PL_OK) {
         return outcome;
     }
-    outcome = run_command(bus, PL_COMMAND_CHECK, config->command_polls, config->command_polls, &status,
-                          &result->polls);
+    outcome = run_command(bus, config, result->live_mask, PL_COMMAND_CHECK, config->command_polls,
+                          config->command_polls, &status, &result->polls);
     result->status = status;
     if (outcome != PL_OK || (status & PL_STATUS_RESET) != 0u) {
         return outcome;
@@ -250,7 +261,9 @@ static pl_status check(const pl_bus *bus, const pl_config *config, pl_result *re
     return PL_OK;
 }
 
-static void read_results(const pl_bus *bus, const pl_config *config, pl_result *result)
+/* the counters are cleared after the snapshot, so the next read-out counts from the end of training.
+   Returns nonzero when either command shows a reset of the RX logic. */
+static int read_results(const pl_bus *bus, const pl_config *config, pl_result *result)
 {
     uint32_t status = 0;
     uint32_t code;
@@ -264,10 +277,21 @@ static void read_results(const pl_bus *bus, const pl_config *config, pl_result *
     for (bit = 0; bit < PL_BITS; bit++) {
         result->slips[bit] = rx_read(bus, PL_RX_SLIP(bit)) & PL_SLIP_MASK;
     }
-    if (run_command(bus, PL_COMMAND_SNAPSHOT, config->command_polls, config->command_polls,
+    if (run_command(bus, NULL, 0u, PL_COMMAND_SNAPSHOT, config->command_polls, config->command_polls,
                     &status, &result->polls) == PL_OK) {
+        if ((status & PL_STATUS_RESET) != 0u) {
+            result->status = status;
+            return 1;
+        }
         result->training_clocks = rx_read(bus, PL_RX_TRAINING_CLOCKS) & PL_TRAINING_CLOCKS_MASK;
     }
+    if (run_command(bus, NULL, 0u, PL_COMMAND_CLEAR_ERRORS, config->command_polls, config->command_polls,
+                    &status, &result->polls) == PL_OK
+        && (status & PL_STATUS_RESET) != 0u) {
+        result->status = status;
+        return 1;
+    }
+    return 0;
 }
 
 static void clear_result(const pl_config *config, pl_result *result)
@@ -292,17 +316,9 @@ static void clear_result(const pl_config *config, pl_result *result)
 /* one training from the sweep; PL_OK with a RESET bit set on either die means start again */
 static pl_status train_once(const pl_bus *bus, const pl_config *config, pl_result *result, int *was_reset)
 {
-    uint32_t status = 0;
     pl_status outcome;
 
     *was_reset = 0;
-    outcome = wait_taken(bus, config->command_polls, &status);
-    if (outcome != PL_OK) {
-        return outcome;
-    }
-    rx_write(bus, PL_RX_WINDOW, config->window);
-    rx_write(bus, PL_RX_SWEEP_TIMEOUT, config->sweep_timeout);
-    rx_write(bus, PL_RX_SLIP_TIMEOUT, config->slip_timeout);
 
     /* sweep on PRBS7; the first pattern write clears the TX reset flag */
     outcome = set_pattern(bus, PL_PATTERN_PRBS7, 1, config->pattern_polls);
@@ -343,7 +359,7 @@ static pl_status train_once(const pl_bus *bus, const pl_config *config, pl_resul
         *was_reset = 1;
         return PL_OK;
     }
-    read_results(bus, config, result);
+    *was_reset = read_results(bus, config, result);
     return PL_OK;
 }
 
@@ -372,9 +388,6 @@ pl_status pl_train(const pl_bus *bus, const pl_config *config, pl_result *result
     if (result->live_mask == 0u) {
         return PL_ERROR_NO_LIVE_BIT;
     }
-
-    /* the watchdog limit is no command field, so it is taken even while a command is pending */
-    rx_write(bus, PL_RX_WATCHDOG_LIMIT, config->watchdog_limit);
 
     for (training = 0; training <= config->retrains; training++) {
         clear_result(config, result);
@@ -409,12 +422,26 @@ pl_status pl_read_errors(const pl_bus *bus, uint32_t command_polls, uint32_t err
     if (bus == NULL || errors == NULL) {
         return PL_ERROR_ARGUMENT;
     }
-    outcome = run_command(bus, PL_COMMAND_SNAPSHOT, command_polls, command_polls, &status, &polls);
+    outcome = run_command(bus, NULL, 0u, PL_COMMAND_SNAPSHOT, command_polls, command_polls, &status, &polls);
     if (outcome != PL_OK) {
         return outcome;
     }
+
+    /* a snapshot that reaches the RX logic within four clocks of its reset is dropped and still ends
+       cleanly, and a reset after it zeroes the counts, so RESET is tested before the reads and again
+       with the clear that restarts the count */
+    if ((status & PL_STATUS_RESET) != 0u) {
+        return PL_ERROR_RX_RESET;
+    }
     for (bit = 0; bit < PL_BITS; bit++) {
         errors[bit] = rx_read(bus, PL_RX_ERRORS(bit)) & PL_ERRORS_MASK;
+    }
+    outcome = run_command(bus, NULL, 0u, PL_COMMAND_CLEAR_ERRORS, command_polls, command_polls, &status, &polls);
+    if (outcome != PL_OK) {
+        return outcome;
+    }
+    if ((status & PL_STATUS_RESET) != 0u) {
+        return PL_ERROR_RX_RESET;
     }
     return PL_OK;
 }

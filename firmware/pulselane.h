@@ -114,7 +114,8 @@ typedef enum pl_status {
     PL_ERROR_BUS,            /* the pattern in use is not the one written */
     PL_ERROR_SKEW,           /* the cross-bit check found bits off the common word */
     PL_ERROR_SPREAD,         /* the bits arrive more than 31 UI apart */
-    PL_ERROR_RESET           /* a die was reset during every training */
+    PL_ERROR_RESET,          /* a die was reset during every training */
+    PL_ERROR_RX_RESET        /* the RX logic was reset since the last training; the error counts are lost */
 } pl_status;
 
 typedef struct pl_config {

@@ -5,10 +5,10 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(realpath -m "${1:-$root/build/flow}")
 : "${FLOW_HOME:?FLOW_HOME must name the stock OpenROAD flow}"
 
-# five cores in all, four of them for the receiver, which has eight times the cells; the
+# every core for the receiver, which has six times the cells and ends the run; the
 # router's CPU time stays the same as threads are added, so they shorten the run alone
 tx_cores=${TX_CORES:-1}
-rx_cores=${RX_CORES:-4}
+rx_cores=${RX_CORES:-8}
 
 # yosys-abc hangs under a long TMPDIR
 export TMPDIR=/tmp

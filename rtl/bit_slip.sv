@@ -7,7 +7,7 @@ module bit_slip (
   input  wire logic        reset_n,
   input  wire logic [15:0] word,
   input  wire logic [5:0]  slip,
-  output logic      [31:0] recent,
+  output logic      [47:0] held,
   output logic      [15:0] slipped
 );
 
@@ -17,7 +17,7 @@ module bit_slip (
   logic [63:0] window;
 
   assign window = {word, previous, before_previous, oldest};
-  assign recent = window[63:32];
+  assign held   = window[47:0];
 
   // shifts of 32, 16, 8, 4, 2 and 1, each stage as wide as the shifts after
   // it still need; a slip of 32 or more never has bit 4 set

@@ -59,18 +59,15 @@ module rx_top (
 
   // per-bit data path
   logic [255:0] word;
+  logic [767:0] held;
   logic [95:0]  slips;
   logic [15:0]  lane_error;
   logic [111:0] checker_states;
-  logic [15:0]  marker_found;
-  logic [95:0]  marker_position;
   logic [255:0] error_counts;
-  logic         snapshot;
+  logic         hold_errors;
   logic         clear_errors;
 
   for (genvar lane = 0; lane < 16; lane++) begin : lanes
-    logic [31:0] recent;
-
     gearbox_rx gearbox (
       .word_clock  (word_clock),
       .reset_n     (word_reset_n),
@@ -84,16 +81,8 @@ module rx_top (
       .reset_n (logic_reset_n),
       .word    (word[16*lane +: 16]),
       .slip    (slips[6*lane +: 6]),
-      .recent  (recent),
+      .held    (held[48*lane +: 48]),
       .slipped (traffic[16*lane +: 16])
-    );
-
-    marker_detector detector (
-      .clock    (logic_clock),
-      .reset_n  (logic_reset_n),
-      .recent   (recent),
-      .found    (marker_found[lane]),
-      .position (marker_position[6*lane +: 6])
     );
 
     prbs_checker prbs_check (
@@ -109,10 +98,24 @@ module rx_top (
       .reset_n        (logic_reset_n),
       .error          (lane_error[lane]),
       .clear          (clear_errors),
-      .snapshot       (snapshot),
+      .hold           (hold_errors),
       .count_snapshot (error_counts[16*lane +: 16])
     );
   end
+
+  // marker search
+  logic        marker_search;
+  logic [15:0] marker_found;
+  logic [95:0] marker_position;
+
+  marker_detector detector (
+    .clock    (logic_clock),
+    .reset_n  (logic_reset_n),
+    .search   (marker_search),
+    .held     (held),
+    .found    (marker_found),
+    .position (marker_position)
+  );
 
   // training
   logic        command_strobe;
@@ -170,7 +173,8 @@ module rx_top (
     .skew                  (skew),
     .was_reset             (was_reset),
     .progress              (progress),
-    .snapshot              (snapshot),
+    .marker_search         (marker_search),
+    .hold_errors           (hold_errors),
     .clear_errors          (clear_errors),
     .training_clocks       (training_clocks)
   );

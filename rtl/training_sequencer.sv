@@ -34,7 +34,8 @@ module training_sequencer (
   output logic             skew,
   output logic             was_reset,
   output logic             progress,
-  output logic             snapshot,
+  output logic             marker_search,
+  output logic             hold_errors,
   output logic             clear_errors,
   output logic      [16:0] training_clocks
 );
@@ -77,6 +78,7 @@ module training_sequencer (
   logic        matched;
   logic [15:0] marker_seen;
   logic        restart;
+  logic        errors_held;
 
   // applied code
   logic settling_last;
@@ -205,10 +207,15 @@ module training_sequencer (
     endcase
   end
 
-  assign busy         = state != IDLE;
-  assign snapshot     = command_strobe && command == COMMAND_SNAPSHOT;
-  assign clear_errors = command_strobe && command == COMMAND_CLEAR_ERRORS;
-  assign progress     = window_last || state == SLIP_SEARCH || state == CHECK;
+  // the error counts stop on the snapshot's own clock and stay until a clear
+  logic snapshot;
+
+  assign busy          = state != IDLE;
+  assign snapshot      = command_strobe && command == COMMAND_SNAPSHOT;
+  assign clear_errors  = command_strobe && command == COMMAND_CLEAR_ERRORS;
+  assign hold_errors   = errors_held || snapshot;
+  assign marker_search = state == SLIP_SEARCH;
+  assign progress      = window_last || state == SLIP_SEARCH || state == CHECK;
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
@@ -243,6 +250,7 @@ module training_sequencer (
       matched          <= 1'b0;
       marker_seen      <= '0;
       slips            <= '0;
+      errors_held      <= 1'b0;
     end else begin
       restart <= 1'b0;
       qualified <= write_slips && qualifies;
@@ -430,6 +438,11 @@ module training_sequencer (
 
           COMMAND_SNAPSHOT: begin
             training_clocks <= training_count;
+            errors_held     <= 1'b1;
+          end
+
+          COMMAND_CLEAR_ERRORS: begin
+            errors_held <= 1'b0;
           end
 
           COMMAND_ABORT: begin

@@ -551,6 +551,9 @@ _PLANTED_CASES = [
     ("options_unknown.patch", r"option tnom=50 is not one of the lane's options"),
     ("supply_value.patch", r"vsupply_rx is set to 1.3, not the corner typical's vdd = 1.2"),
     ("supply_not_dc.patch", r"vsupply_tx is not a plain DC source"),
+    # a latch's start state chosen outside its block
+    ("nodeset_top.patch", r"a \.nodeset in the top level can choose a latch's start state"),
+    ("nodeset_in_slice.patch", r"a \.nodeset in subcircuit slice can choose a latch's start state"),
 ]
 
 

@@ -2,7 +2,7 @@ import subprocess
 
 import pytest
 
-from pulselane import logicbench
+from pulselane import logicbench, logicsize
 
 CASES = logicbench.ROOT / "tests" / "cases"
 
@@ -85,3 +85,67 @@ def test_tool_within_its_cpu_limit_runs():
 def test_missing_tool_under_a_limit_fails():
     ran = logicbench.run_limited(["no_such_tool_here"], 5)
     assert ran.returncode != 0
+
+
+LIBERTY_TEXT = """
+library (tiny) {
+  cell (sg13g2_inv_1) {
+    pin (Y) { function : "!A"; }
+  }
+  cell ("sg13g2_dfrbpq_1") {
+    ff (IQ, IQN) { next_state : "D"; clocked_on : "CLK"; }
+  }
+  cell (sg13g2_dlhq_1) {
+    latch (IQ, IQN) { data_in : "D"; enable : "GATE"; }
+  }
+}
+"""
+
+
+def stat(top_cells, slip_cells, design_cells):
+    return {
+        "modules": {
+            "\\top": {"num_cells_by_type": {"sg13g2_inv_1": top_cells, "bit_slip$top.lanes[0].selector": 1,
+                                            "bit_slip$top.lanes[1].selector": 1}},
+            "\\bit_slip$top.lanes[0].selector": {"num_cells_by_type": slip_cells},
+            "\\bit_slip$top.lanes[1].selector": {"num_cells_by_type": slip_cells},
+        },
+        "design": {"num_cells": design_cells},
+    }
+
+
+def test_storage_cells_are_those_with_a_state_group():
+    assert logicsize.storage_cells(LIBERTY_TEXT) == {"sg13g2_dfrbpq_1", "sg13g2_dlhq_1"}
+    with pytest.raises(logicsize.SizeError, match="no cell groups"):
+        logicsize.storage_cells("library (empty) { }")
+    with pytest.raises(logicsize.SizeError, match="no flip-flop"):
+        logicsize.storage_cells("cell (sg13g2_inv_1) { }")
+
+
+def test_cells_and_flops_are_summed_over_instances():
+    storage = {"sg13g2_dfrbpq_1"}
+    slip = {"sg13g2_dfrbpq_1": 3, "sg13g2_inv_1": 4}
+    table, totals = logicsize.module_rows(stat(2, slip, 16), storage)
+    assert table == [("bit_slip", 2, 14, 6), ("top", 1, 2, 0)]
+    assert totals == (16, 6)
+    # the larger module is listed first whichever way round the sizes are
+    table, _ = logicsize.module_rows(stat(20, slip, 34), storage)
+    assert [row[0] for row in table] == ["top", "bit_slip"]
+
+
+def test_statistics_that_do_not_add_up_fail():
+    slip = {"sg13g2_dfrbpq_1": 3}
+    with pytest.raises(logicsize.SizeError, match="add up to 8"):
+        logicsize.module_rows(stat(2, slip, 9), {"sg13g2_dfrbpq_1"})
+    with pytest.raises(logicsize.SizeError, match="unmapped"):
+        logicsize.module_rows(stat(2, {"$_DFF_P_": 1}, 4), {"sg13g2_dfrbpq_1"})
+    with pytest.raises(logicsize.SizeError, match="without"):
+        logicsize.module_rows({"modules": {}}, {"sg13g2_dfrbpq_1"})
+
+
+def test_size_of_a_source_that_does_not_elaborate_fails(tmp_path):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    (rtl / "rx_top.sv").write_text("module rx_top (input wire a); assign b = ; endmodule\n")
+    with pytest.raises(logicsize.SizeError, match="yosys failed"):
+        logicsize.synthesise("rx_top", rtl, logicsize.default_liberty(), tmp_path / "run")

@@ -118,7 +118,7 @@ def test_errors_after_training_read_zero_margin(tmp_path):
     found = figures(result.stdout)
     assert found["margin_ui"] == 0
     assert found["traffic_errors"] == 95
-    assert found["training_clocks"] == 35261
+    assert found["training_clocks"] == 35354
     assert found["delay_code"] == 56
     assert found["dead_bits"] == 0xDFFF
     assert "does not reach 1e-12" in result.stdout

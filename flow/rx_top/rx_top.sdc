@@ -26,10 +26,15 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # deserializer words
-# the deserializer retimes its word on the rising word clock and changes it 130 to 190 ps
-# after that edge at fast and 243 to 377 ps at slow, with 20 fF on each bit
-set_input_delay -clock word_clock -max 0.6 [get_ports deserializer_word*]
-set_input_delay -clock word_clock -min 0.1 [get_ports deserializer_word*]
+# the word clock reaches this port and the deserializers on one node of the slice, and make
+# word-timing (build/runs/word_timing) gives the word's earliest change after its rising edge
+# and fastest edge with the logic's 5.7 fF and no route (fast), and its latest change and
+# slowest edge through 870 um of Metal2 and Metal3 at the platform's setRC (1.77 kohm and
+# 153 fF), the route estimated to the farthest deserializer (slow)
+set_input_delay -clock word_clock -max 0.548 [get_ports deserializer_word*]
+set_input_delay -clock word_clock -min 0.122 [get_ports deserializer_word*]
+set_input_transition -max 0.555 [get_ports deserializer_word*]
+set_input_transition -min 0.031 [get_ports deserializer_word*]
 
 # traffic to the client, whose logic runs on the logic_clock port, so its delays count
 # from that port's clock arrival

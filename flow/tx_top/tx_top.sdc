@@ -26,11 +26,15 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # serializer words
-# the serializer's word latches close on the falling word clock, 68 ps (fast) to 129 ps (slow)
-# ahead of the falling edge at this port (make tx-timing); the rest of 0.5 ns is the wire to the
-# sixteen serializers
-set_output_delay -clock word_clock -clock_fall -max 0.5 [get_ports serializer_word*]
-set_output_delay -clock word_clock -clock_fall -min 0.0 [get_ports serializer_word*]
+# the word clock reaches this port and the serializers on one node of the slice, so the
+# latches' setup and hold at its falling edge from make word-timing (build/runs/word_timing,
+# worst corner) apply here
+# the max adds 140 ps, the Elmore delay of 870 um of Metal2 and Metal3 at the platform's setRC
+# (1.77 kohm and 153 fF) into a 2.6 fF pin, the route estimated to the farthest serializer, and
+# the min takes the nearest with no route
+set_load 0.156 [get_ports serializer_word*]
+set_output_delay -clock word_clock -clock_fall -max 0.385 [get_ports serializer_word*]
+set_output_delay -clock word_clock -clock_fall -min 0.003 [get_ports serializer_word*]
 
 # traffic from the client, whose logic runs on the logic_clock port, so its delays count
 # from that port's clock arrival

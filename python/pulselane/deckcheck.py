@@ -28,9 +28,11 @@ REQUIRED_CAPACITOR_PARAMETERS = {"cparasitic": ("c",), "cap_cmim": ()}
 SETTINGS = (".param", ".temp", ".option", ".options")
 HEADER_OPTIONS = {"seed": "1"}
 
-# a nodeset only picks the operating point of a bistable block (the receiver's latch) and adds no element
-DOT_COMMANDS = {".param", ".option", ".options", ".tran", ".temp", ".end", ".title", ".nodeset"}
+DOT_COMMANDS = {".param", ".option", ".options", ".tran", ".temp", ".end", ".title"}
 CONTROL_COMMANDS = {"run", "rusage", "wrdata", "set", "echo", "print"}
+
+# the blocks whose own netlist may hold a .nodeset
+NODESET_SUBCIRCUITS = {"pulse_receiver"}
 
 WORD_BITS = 8
 CODE_BITS = 6
@@ -275,8 +277,12 @@ def _parse_lines(lines):
                 raise DeckError(f"{source.name}: .ends without .subckt")
             stack.pop()
             continue
-        # a block may start its own operating point from a known state; it adds no element
-        if command == ".nodeset" and stack:
+        # a block may start its own bistable nodes (the receiver's latch) from a known state; a
+        # nodeset at the top level or in the bench's slice could choose any latch's start instead
+        if command == ".nodeset":
+            if not stack or stack[-1] not in NODESET_SUBCIRCUITS:
+                where = f"subcircuit {stack[-1]}" if stack else "the top level"
+                raise DeckError(f"{source.name}: a .nodeset in {where} can choose a latch's start state")
             continue
         if command.startswith("."):
             if command not in DOT_COMMANDS:

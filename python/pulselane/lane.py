@@ -243,7 +243,9 @@ def lane_deck(plan, header, netlist, probes=None, data="lane.dat"):
     # lets dynamic gmin stepping finish at codes 0, 25 and 34.
     # The Newton tolerances abstol and vntol are loosened to save iterations. The 10 ps step
     # that .tran sets also caps the time step, and it must stay, because a 20 ps cap moved the
-    # latch-output edges by up to 2.5 ps at typical.
+    # latch-output edges by up to 2.5 ps at typical. At typical, method=trap, trtol=14 and
+    # behavioural bench sources without breakpoints each moved the edge error by 0.5 to 1.1 ps
+    # for 4 to 21 % fewer Newton iterations, and maxord=3 changed no time point.
     lines.append(f"""
 .options {OPTIONS}
 .tran 10p {plan.stop:.6g}

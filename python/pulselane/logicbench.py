@@ -45,6 +45,7 @@ BENCH_LIST = [
     Bench("watchdog", "watchdog_test", ["watchdog_test.sv"]),
     Bench("link", "link_test", ["link_test.sv"], ["+seed=3"]),
     Bench("spread", "spread_test", ["spread_test.sv"]),
+    Bench("marker", "marker_test", ["marker_test.sv"]),
     Bench("one_side", "one_side_test", ["one_side_test.sv"]),
     Bench("check", "check_test", ["check_test.sv"]),
 ]

@@ -6,7 +6,7 @@ module bit_slip_test;
   logic        reset_n = 1'b0;
   logic [15:0] word = '0;
   logic [5:0]  slip = '0;
-  logic [31:0] recent;
+  logic [47:0] held;
   logic [15:0] slipped;
   logic        error;
   logic [15:0] checker_word = '0;
@@ -22,7 +22,7 @@ module bit_slip_test;
     .reset_n (reset_n),
     .word    (word),
     .slip    (slip),
-    .recent  (recent),
+    .held    (held),
     .slipped (slipped)
   );
 

@@ -1,7 +1,7 @@
 `default_nettype none
 
 // both tops side by side for the training-code bench; the bench itself
-// carries the bits between them
+// carries the bits between them and watches the RX commands arrive
 module firmware_link (
   input  wire logic         tx_word_clock,
   input  wire logic         rx_word_clock,
@@ -32,10 +32,24 @@ module firmware_link (
   input  wire logic [31:0]  rx_pwdata,
   output logic      [31:0]  rx_prdata,
   output logic              rx_pready,
-  output logic              rx_pslverr
+  output logic              rx_pslverr,
+  output logic              rx_command_strobe,
+  output logic      [2:0]   rx_command,
+  output logic      [15:0]  rx_command_live,
+  output logic      [9:0]   rx_command_window,
+  output logic      [15:0]  rx_command_sweep_timeout,
+  output logic      [15:0]  rx_command_slip_timeout
 );
 
   `include "two_dies.svh"
+
+  // each RX command as the logic takes it, with the fields it carries
+  assign rx_command_strobe        = rx.command_strobe;
+  assign rx_command               = rx.command;
+  assign rx_command_live          = rx.command_live;
+  assign rx_command_window        = rx.command_window;
+  assign rx_command_sweep_timeout = rx.command_sweep_timeout;
+  assign rx_command_slip_timeout  = rx.command_slip_timeout;
 
 endmodule
 

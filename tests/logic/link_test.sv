@@ -14,6 +14,17 @@ module link_test;
     rx_command(3'd2, 5000, status);
   endtask
 
+  // bit errors on the given bits, 40 word clocks apart, then time for the
+  // checkers and counters to see the last one
+  task automatic flip_errors(input logic [15:0] bits, input int count);
+    for (int k = 0; k < count; k++) begin
+      @(negedge word_clock);
+      flip_next = bits;
+      repeat (40) @(negedge word_clock);
+    end
+    repeat (20) @(posedge rx_logic_clock);
+  endtask
+
   initial begin
     logic [31:0] status;
     logic [31:0] value;
@@ -21,6 +32,7 @@ module link_test;
     int seed;
     int phase_failures;
     int clocks;
+    int counted;
     if (!$value$plusargs("seed=%d", seed)) seed = 3;
     reset_all();
 
@@ -122,12 +134,8 @@ module link_test;
       apb_read(1'b1, 12'h080 + 12'(4 * lane), value);
       if (value != 0) bad_words++;
     end
-    for (int k = 0; k < 5; k++) begin
-      @(negedge word_clock);
-      flip_next = 16'h0010;
-      repeat (40) @(negedge word_clock);
-    end
-    repeat (20) @(posedge rx_logic_clock);
+    rx_command(3'd5, 100, status);
+    flip_errors(16'h0010, 5);
     rx_command(3'd4, 100, status);
     // one flipped bit upsets one or two words
     for (int lane = 0; lane < 16; lane++) begin
@@ -137,6 +145,27 @@ module link_test;
     end
     report("link_error_counters", bad_words == 0,
            $sformatf("%0d counters wrong, bit 4 counted %0d words for 5 bit errors", bad_words, clocks));
+
+    // the snapshot holds the counts: errors after it are not counted, and a
+    // second snapshot reads the same values until a clear restarts the count
+    flip_errors(16'h0110, 5);
+    rx_command(3'd4, 100, status);
+    bad_words = 0;
+    for (int lane = 0; lane < 16; lane++) begin
+      apb_read(1'b1, 12'h080 + 12'(4 * lane), value);
+      if (value != (lane == 4 ? clocks : 0)) bad_words++;
+    end
+    rx_command(3'd5, 100, status);
+    flip_errors(16'h0100, 3);
+    rx_command(3'd4, 100, status);
+    for (int lane = 0; lane < 16; lane++) begin
+      apb_read(1'b1, 12'h080 + 12'(4 * lane), value);
+      if (lane == 8) counted = value;
+      if (lane == 8 ? value < 3 || value > 6 : value != 0) bad_words++;
+    end
+    report("link_error_counts_held", bad_words == 0,
+           $sformatf("%0d counters wrong, bit 8 counted %0d words for 3 bit errors after the clear",
+                     bad_words, counted));
 
     // training clocks: from the sweep start until the slips are applied; at a
     // window of 16 the sweep from code 31 takes 31 + 64 x 33 + 1 + 32 + 16 clocks

@@ -24,7 +24,7 @@ module sequencer_test;
   logic [15:0] dead;
   logic [15:0] skewed;
   logic        busy, sweep_done, done, failure, timeout, estimated, spread, skew, was_reset, progress;
-  logic        snapshot, clear_errors;
+  logic        marker_search, hold_errors, clear_errors;
   logic [16:0] training_clocks;
 
   int failures = 0;

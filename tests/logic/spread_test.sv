@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
-// slip search over ideal lines with the bits spread 0 to 32 UI, either group
-// leading, at all sixteen start phases; the TX stays on the alignment pattern
+// slip search over ideal lines with two groups of bits 0 to 48 UI apart,
+// either group leading, at all sixteen start phases
 module spread_test;
 
   `include "link_harness.svh"
@@ -21,6 +21,8 @@ module spread_test;
   initial begin
     logic [31:0] status;
     logic [31:0] dead;
+    logic [31:0] check_status;
+    logic [31:0] skewed;
     bit aligned;
     string slips;
     int wrong;
@@ -69,6 +71,31 @@ module spread_test;
     end
     report("spread_32_sets_spread", wrong == 0,
            $sformatf("%0d of %0d runs without SPREAD or with DONE or a dead flag", wrong, runs));
+
+    // two groups 33 or 48 UI apart fit 31 UI modulo the pattern, with the lagging group a
+    // pattern period off, so the search ends DONE and only the check on PRBS7 finds them
+    for (int spread = 33; spread <= 48; spread += 15) begin
+      wrong = 0;
+      runs = 0;
+      for (int odd_leading = 0; odd_leading < 2; odd_leading++) begin
+        for (int phase = 0; phase < 16; phase++) begin
+          tx_pattern(2'd2);
+          offset = phase;
+          for (int lane = 0; lane < 16; lane++) skew[lane] = ((lane % 2 == 1) ^ odd_leading) ? spread : 0;
+          repeat (8) @(posedge word_clock);
+          rx_command(3'd2, 5000, status);
+          cross_check(16'hFFFF, check_status, skewed);
+          runs++;
+          if (!status[3] || status[5] || status[8] || !check_status[9] || skewed[15:0] == 16'd0) begin
+            wrong++;
+            $display("spread %0d, %s leading, phase %0d: status %h, after the check %h, skewed %h", spread,
+                     odd_leading ? "odd" : "even", phase, status, check_status, skewed);
+          end
+        end
+      end
+      report($sformatf("spread_%0d_skew_error", spread), wrong == 0,
+             $sformatf("%0d of %0d runs without DONE or without a skew error", wrong, runs));
+    end
 
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);

@@ -259,7 +259,7 @@ The delays run from the clock at the divider's input. The worst serializer slack
 Word port timing
 ----------------
 
-``make word-timing`` (every corner unless ``CORNER`` is named), run ``word_timing`` (``build/runs/word_timing``), working tree on top of 577a898 with the deserializer's output drivers, schematic: the serializer and the deserializer have no layout. It times the logic's word ports against the word clocks that the slice's own dividers make, and writes the table below to ``build/runs/word_timing/word_timing.txt``. In ``blocks/slice.sp`` each word clock is one node that carries the divider's output, the sixteen blocks' clock inputs, the tree wire and the 50 fF of wire to the logic, so the clock at a logic port and at a block are taken as the same edge. Every word is the complement of the one before, so every bit changes at every word edge in both directions.
+``make word-timing`` (every corner unless ``CORNER`` is named), run ``word_timing`` (``build/runs/word_timing``), on the sources of 2e433c7, schematic: the serializer and the deserializer have no layout. It times the logic's word ports against the word clocks that the slice's own dividers make, and writes the table below to ``build/runs/word_timing/word_timing.txt``. In ``blocks/slice.sp`` each word clock is one node that carries the divider's output, the sixteen blocks' clock inputs, the tree wire and the 50 fF of wire to the logic, so the clock at a logic port and at a block are taken as the same edge. Every word is the complement of the one before, so every bit changes at every word edge in both directions.
 
 The TX runs are the deck of ``make tx-timing``: the real ``tx_clock_buffer`` and ``tx_clock_divider``, one ``serializer_8to2``, the data and clock ``mux_2to1`` with their drivers, and the clock loads of ``blocks/slice.sp``. The words leave a 60 ps source through 1 kohm at an offset from the falling word clock, and a bisection to 2 ps finds the latest arrival and the earliest departure at which every bit leaves the data mux right and the 8:4 slave latches, the 4:2 latches and selects and the mux keep positive slack (the 8:4 selects open as the word latches close, and the 4:2 latches take the pair half a period later, so they are left out). The setup is the time from the last change at a serializer pin to the word clock's falling mid-rail crossing at the serializer, and the hold the time from that crossing to the first change. Each is the largest over the eight bits, both data edges and four word edges of the passing run nearest the boundary, and a negative hold lets the word leave before the edge. Setup runs reach the pins through the route below, and hold runs reach them directly, as the nearest serializer. The pin capacitance is the charge of one data edge into ``data0`` with both clocks high, so that the word latch is transparent, divided by the supply.
 

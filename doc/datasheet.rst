@@ -38,9 +38,12 @@ The runs are:
    * - Run
      - Commit
      - What ran
-   * - the sign-off run of 646f433
-     - 646f433
-     - ``signoff run signoff/lane.toml`` and ``signoff run signoff/rx.toml`` on a clean clone by the project's CI script: the benches ``delay_line``, ``lane``, ``model``, ``logic`` and ``flow`` of ``signoff/lane.toml`` and ``receiver`` and ``receiver_wide`` of ``signoff/rx.toml`` at the corners of each row, the drawn receiver's DRC, LVS and extraction, and both configurations' planted faults. Both configurations passed every row and every fault.
+   * - the sign-off run of 2e433c7
+     - 2e433c7
+     - ``signoff run signoff/lane.toml`` and ``signoff run signoff/rx.toml`` on a clean clone by the project's CI script: the benches ``delay_line``, ``driver_pulse``, ``lane``, ``model``, ``logic`` and ``flow`` of ``signoff/lane.toml`` and ``receiver`` and ``receiver_wide`` of ``signoff/rx.toml`` at the corners of each row, the drawn receiver's DRC, LVS and extraction, and both configurations' planted faults. Both configurations passed every row and every fault.
+   * - ``word_timing``
+     - on the sources of 2e433c7
+     - ``make word-timing`` (Bench results, section Word port timing)
    * - ``channel_CORNER``, ``crossed``
      - on the sources of b12bdd3
      - ``make channel``, ``make crossed`` (Bench results, sections Channel and Crossed corners)
@@ -112,7 +115,7 @@ Features
 * Forwarded clock through an identical driver, line and receiver, then a 6-bit switched-load delay line (64 codes) and a clock buffer; half-rate sense-amplifier samplers on both clock edges.
 * 8:2 serializer and 2:1 mux on the TX die from a 1 GHz clock; 2:8 deserializer on the RX die; 250 MHz word clocks on both dies.
 * Logic on each die (``tx_top``, ``rx_top``): 16:8 and 8:16 gearboxes, PRBS7 generators and checkers with per-bit seeds, an alignment pattern, a per-bit bit slip of 0 to 47 UI that aligns bits arriving up to 31 UI apart, a delay-code sweep on the AND of the live bits' pass maps, a cross-bit check, per-bit error counters, dead-bit flags and an APB-clock watchdog.
-* Client's training code in C99 (``firmware/pulselane.c``, ``firmware/pulselane.h``) that trains both dies through their APB ports in about 17,700 logic clocks (about 142 us) at the default window.
+* Client's training code in C99 (``firmware/pulselane.c``, ``firmware/pulselane.h``) that trains both dies through their APB ports in about 17,800 logic clocks (about 142 us) at the default window.
 
 Block diagram
 -------------
@@ -424,13 +427,13 @@ The specification's ranges allow crossings of process, supply and temperature th
      - 1.14
      - -40 C
      - wcs
-     - ``crossed``: the receiver, wide-pulse receiver, channel and termination benches (extracted) and the delay line, capture and TX timing benches (schematic); the sign-off run of 646f433, row ``rx_sensitivity_cold``: the receiver over 30 mismatch samples (extracted); ``drift_slow``: the model's block runs at its cold end (extracted)
+     - ``crossed``: the receiver, wide-pulse receiver, channel and termination benches (extracted) and the delay line, capture and TX timing benches (schematic); the sign-off run of 2e433c7, row ``rx_sensitivity_cold``: the receiver over 30 mismatch samples (extracted); ``drift_slow``: the model's block runs at its cold end (extracted)
    * - fast_hot_low
      - ff
      - 1.14
      - 105 C
      - bcs
-     - ``crossed``, as above; the sign-off run of 646f433, row ``rx_immunity_hot``: the receiver over 30 mismatch samples (extracted)
+     - ``crossed``, as above; the sign-off run of 2e433c7, row ``rx_immunity_hot``: the receiver over 30 mismatch samples (extracted)
    * - typical_wcs
      - tt
      - 1.2
@@ -454,7 +457,7 @@ The specification's ranges allow crossings of process, supply and temperature th
      - 1.26
      - -40 C
      - wcs
-     - ``crossed``, as above; the sign-off run of 646f433, row ``rx_immunity_wide``: the receiver with a 300 ps pulse over 30 mismatch samples (extracted)
+     - ``crossed``, as above; the sign-off run of 2e433c7, row ``rx_immunity_wide``: the receiver with a 300 ps pulse over 30 mismatch samples (extracted)
    * - fast at 105 C
      - ff
      - 1.26
@@ -467,7 +470,7 @@ In ``crossed`` both dies run from the same supply and the TX ground shift follow
 Electrical and timing characteristics
 -------------------------------------
 
-Unless a row says otherwise, a figure of the sign-off run of 646f433 is given at each corner at which the run made it, and a limit is the specification's row, or the project's row where it says so.
+Unless a row says otherwise, a figure of the sign-off run of 2e433c7 is given at each corner at which the run made it, and a limit is the specification's row, or the project's row where it says so.
 
 Link
 ~~~~
@@ -493,25 +496,25 @@ Link
      - 0 of 128
      - 0 of 128
      - 0, at least 127 bits
-     - extracted, the sign-off run of 646f433, ``lane``
+     - extracted, the sign-off run of 2e433c7, ``lane``
    * - Delay code trained by the logic and the training code on the link model, and applied in the transistor lane
      - 35
      - 25
      - 31
      -
-     - model on extracted block runs, the sign-off run of 646f433, ``lane``
+     - model on extracted block runs, the sign-off run of 2e433c7, ``lane``
    * - Latch-output eye, UI
      - 0.9450
      - 0.9126
      - 0.9589
      - at least 0.55 at slow (stretch 0.65)
-     - extracted, the sign-off run of 646f433, ``lane``
+     - extracted, the sign-off run of 2e433c7, ``lane``
    * - Whole-UI alignment found by the compare, its window, and the model's prediction, bits
      - 8 (8 to 10), model 8 or 10
      - 7 (7 to 9), model 7 or 9
      - 7 (7 to 9), model 7 or 9
      - inside the window
-     - extracted and model, the sign-off run of 646f433, ``lane``
+     - extracted and model, the sign-off run of 2e433c7, ``lane``
 
 The lane simulates one data bit and the whole clock path on transistors, with both neighbours of each line on their own PRBS and real drivers, at the delay code that the logic trained on the link model, and compares 128 bits of PRBS7 at each corner. It shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient.
 
@@ -529,17 +532,17 @@ Energy and power
      - Limit
      - Origin, run, bench
    * - Energy a bit of the slice (one data bit and the whole clock path, both dies) at 2 Gb/s, pJ
-     - 7.443
-     - 6.227
-     - 9.204
+     - 7.508
+     - 6.291
+     - 9.270
      - at most 15 at typical (stretch 9)
-     - extracted, the sign-off run of 646f433, ``lane``
+     - extracted, the sign-off run of 2e433c7, ``lane``
    * - TX die / RX die supply power of the slice, mW
-     - 7.713 / 7.173
-     - 7.067 / 5.387
-     - 8.321 / 10.087
+     - 7.713 / 7.304
+     - 7.067 / 5.515
+     - 8.321 / 10.219
      -
-     - extracted, the sign-off run of 646f433, ``lane``
+     - extracted, the sign-off run of 2e433c7, ``lane``
    * - Energy a bit of the sixteen-bit IP with its shared clock path
      - not run
      - not run
@@ -567,49 +570,49 @@ Receiver
      - 60.4 (sample 11)
      -
      - at most 80 at slow
-     - extracted, the sign-off run of 646f433, ``receiver`` in ``signoff/rx.toml``
+     - extracted, the sign-off run of 2e433c7, ``receiver`` in ``signoff/rx.toml``
    * - The same at slow process and supply and -40 C, mV
      -
      - 77.1 (sample 11)
      -
      - at most 80 (row ``rx_sensitivity_cold``)
-     - extracted, the sign-off run of 646f433, ``receiver`` in ``signoff/rx.toml``
+     - extracted, the sign-off run of 2e433c7, ``receiver`` in ``signoff/rx.toml``
    * - Immunity: weaker threshold of the two polarities, worst of 30 mismatch samples, mV
      -
      - 48.2 (sample 24)
      - 33.6 (sample 13)
      - at least 23.4 (project row ``rx_immunity``)
-     - extracted, the sign-off run of 646f433, ``receiver`` in ``signoff/rx.toml``
+     - extracted, the sign-off run of 2e433c7, ``receiver`` in ``signoff/rx.toml``
    * - The same at fast process, 1.14 V and 105 C, mV
      -
      -
      - 34.7 (sample 22)
      - at least 23.4 (project row ``rx_immunity_hot``)
-     - extracted, the sign-off run of 646f433, ``receiver`` in ``signoff/rx.toml``
+     - extracted, the sign-off run of 2e433c7, ``receiver`` in ``signoff/rx.toml``
    * - Wide-pulse immunity: weaker threshold for a 300 ps pulse at fast process, 1.26 V, -40 C and worst-case passives (fast_wcs), worst of 30 mismatch samples, mV
      -
      -
      - 27.2 (sample 13)
      - at least 25.1 (row ``rx_immunity_wide``)
-     - extracted, the sign-off run of 646f433, ``receiver_wide`` in ``signoff/rx.toml``
+     - extracted, the sign-off run of 2e433c7, ``receiver_wide`` in ``signoff/rx.toml``
    * - Set / reset threshold with the channel's pulse shape, no mismatch, mV
      - 38.4 / 37.6
      - 39.8 / 39.4
      - 35.3 / 38.0
      -
-     - extracted, the sign-off run of 646f433, the block runs of ``lane`` and ``model``
+     - extracted, the sign-off run of 2e433c7, the block runs of ``lane`` and ``model``
    * - Receiver delay, pad threshold crossing to latch output, at 10 mV overdrive, rising / falling, ps
      - 244.8 / 226.7
      - 335.9 / 311.5
      - 181.0 / 166.5
      -
-     - extracted, the sign-off run of 646f433, the block runs of ``lane`` and ``model``
+     - extracted, the sign-off run of 2e433c7, the block runs of ``lane`` and ``model``
    * - The same at the largest overdrive of the table, ps
      - 175.4 / 158.7 at 181.3 mV
      - 235.5 / 215.6 at 173.8 mV
      - 133.5 / 119.9 at 180.5 mV
      -
-     - extracted, the sign-off run of 646f433, the block runs of ``lane`` and ``model``
+     - extracted, the sign-off run of 2e433c7, the block runs of ``lane`` and ``model``
    * - Wrong-polarity crosstalk at the RX pad under PRBS7 / worst-pattern noise, neighbours on real drivers, mV
      - 12.5 / 15.8
      - 11.7 / 14.0
@@ -643,43 +646,43 @@ Delay line and clock path
      - 1085.92
      - 656.08
      - at least 550 at fast
-     - schematic, the sign-off run of 646f433, ``delay_line``
+     - schematic, the sign-off run of 2e433c7, ``delay_line``
    * - Smallest / largest rising step between adjacent codes, ps
      - 9.698 / 16.771
      - 13.213 / 22.316
      - 8.397 / 14.098
      - smallest at least 1 (monotonic), largest at most 30 at slow
-     - schematic, the sign-off run of 646f433, ``delay_line``
+     - schematic, the sign-off run of 2e433c7, ``delay_line``
    * - Smallest / largest falling step between adjacent codes, ps
      - 7.023 / 14.797
      - 8.962 / 19.084
      - 6.327 / 13.215
      - smallest at least 1, largest at most 30 at slow (project rows)
-     - schematic, the sign-off run of 646f433, ``delay_line``
+     - schematic, the sign-off run of 2e433c7, ``delay_line``
    * - Shortest clock phase on a code step from 31 to 32 with the clock running, ps
      - 444.249
      - 419.403
      - 446.979
      -
-     - schematic, the sign-off run of 646f433, ``delay_line``
+     - schematic, the sign-off run of 2e433c7, ``delay_line``
    * - Delay line and clock buffer, clock_nrz to the sampling clock, rising, at code 0 / code 63, ps
      - 1254.0 / 2093.2
      - 1779.1 / 2865.0
      - 908.2 / 1564.3
      -
-     - schematic, the sign-off run of 646f433, the block runs of ``lane`` and ``model``
+     - schematic, the sign-off run of 2e433c7, the block runs of ``lane`` and ``model``
    * - Forwarded clock duty error, falling edges late against half a period, at the clock mux output / at the TX pad, ps
      - 3.10 / -3.33
      - 2.79 / -7.88
      - 0.82 / -5.20
      -
-     - schematic, the sign-off run of 646f433, the block runs of ``lane`` and ``model``
+     - schematic, the sign-off run of 2e433c7, the block runs of ``lane`` and ``model``
    * - Sampler aperture centre after the clock edge / width, ps
      - 24.0 / 12.0
      - 29.0 / 18.0
      - 19.0 / 10.0
      -
-     - schematic, the sign-off run of 646f433, the block runs of ``lane`` and ``model``
+     - schematic, the sign-off run of 2e433c7, the block runs of ``lane`` and ``model``
    * - Sampler aperture, worst flop and data edge, ps
      -
      - 16.8
@@ -737,13 +740,13 @@ Word path and TX timing
      - 382.2
      - 201.7
      -
-     - schematic (TX die), the sign-off run of 646f433, the prerun of ``lane``
+     - schematic (TX die), the sign-off run of 2e433c7, the prerun of ``lane``
    * - TX data duty error at the pad, odd against even bits, ps
      - -6.44
      - -14.85
      - -4.94
      -
-     - schematic, the sign-off run of 646f433, the block runs of ``lane`` and ``model``
+     - schematic, the sign-off run of 2e433c7, the block runs of ``lane`` and ``model``
 
 Channel and termination
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -775,7 +778,7 @@ Channel and termination
      - 213.6 / 274.6
      - 220.4 / 205.5
      -
-     - extracted, the sign-off run of 646f433, the block runs of ``lane`` and ``model``
+     - extracted, the sign-off run of 2e433c7, the block runs of ``lane`` and ``model``
    * - Bias excursion of the termination under PRBS7, mV
      - 16.0
      - 17.7
@@ -851,7 +854,7 @@ Crossed corners
      - 0
      - schematic
 
-The ratio divides each crossing's nominal wide-pulse immunity by that crossing's own worst-pattern noise from the channel bench (27.2 mV against 16.1 mV at fast_hot_low). Over 30 mismatch samples of the receiver (the sign-off run of 646f433) the sensitivity at slow_cold is 77.1 mV (row ``rx_sensitivity_cold``), the immunity at fast_hot_low 34.7 mV (row ``rx_immunity_hot``) and the wide-pulse immunity at fast_wcs 27.2 mV (row ``rx_immunity_wide``). No other crossing's mismatch was run.
+The ratio divides each crossing's nominal wide-pulse immunity by that crossing's own worst-pattern noise from the channel bench (27.2 mV against 16.1 mV at fast_hot_low). Over 30 mismatch samples of the receiver (the sign-off run of 2e433c7) the sensitivity at slow_cold is 77.1 mV (row ``rx_sensitivity_cold``), the immunity at fast_hot_low 34.7 mV (row ``rx_immunity_hot``) and the wide-pulse immunity at fast_wcs 27.2 mV (row ``rx_immunity_wide``). No other crossing's mismatch was run.
 
 Trained margin and training time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -871,7 +874,7 @@ Trained margin and training time
      - 0.6660
      - 0.7339
      - at least 0.3
-     - model on extracted block runs, the sign-off run of 646f433, ``model``
+     - model on extracted block runs, the sign-off run of 2e433c7, ``model``
    * - That opening before the aperture is taken off, UI
      - 0.7325
      - 0.7020
@@ -891,15 +894,15 @@ Trained margin and training time
      -
      - as above
    * - Training time, all sixteen bits, logic clocks (125 MHz)
-     - 17,706
-     - 17,715
-     - 17,716
+     - 17,802
+     - 17,812
+     - 17,797
      - at most 50,000
      - as above
    * - The same in microseconds
-     - 141.6
-     - 141.7
-     - 141.7
+     - 142.4
+     - 142.5
+     - 142.4
      - at most 400
      - as above
    * - Margin with the clock receiver at the widest set-reset split of either sign among 30 samples, UI
@@ -935,13 +938,13 @@ Agreement of the model with the transistors
      - 1.11
      - 0.24
      - at most 20
-     - model and extracted, the sign-off run of 646f433, ``lane``
+     - model and extracted, the sign-off run of 2e433c7, ``lane``
    * - Model latch-output edges against the transistors', mean absolute error, ps
      - 2.85
      - 3.97
      - 2.28
      - at most 15 (project row ``edge_timing``)
-     - model and extracted, the sign-off run of 646f433, ``lane``
+     - model and extracted, the sign-off run of 2e433c7, ``lane``
    * - Mean signed / largest edge error, ps (positive where the model is late)
      - -2.73 / -5.35
      - -3.59 / -8.23
@@ -966,7 +969,7 @@ No run measures the latency from ``tx_top``'s ``traffic`` input to ``rx_top``'s 
      - the lane bench's timing of its word launch, by design, not measured
    * - Data mux output (driver input) to the data latch output, through driver, channel and receiver
      - 475.8 ps at typical, 604.8 ps at slow, 386.6 ps at fast
-     - model on extracted block runs, the sign-off run of 646f433, ``lane``
+     - model on extracted block runs, the sign-off run of 2e433c7, ``lane``
    * - From the clock edge that samples a word's bit 0 to the rising clock_b edge that raises the RX word clock presenting that word
      - 8 UI, 4 ns
      - the lane bench's timing of its compare, by design, not measured
@@ -1035,15 +1038,15 @@ Logic
      - Limit
      - Origin, run, bench
    * - Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset
-     - 0, 170, 1, 0
+     - 0, 181, 1, 0
      - 0, at least 3, 1, 0
-     - logic, the sign-off run of 646f433, ``logic``
+     - logic, the sign-off run of 2e433c7, ``logic``
    * - Worst setup / hold slack at the slow Liberty corner (1.08 V, 125 C) with a 5 % derate, ns
-     - tx_top 0.2637 / 0.0940; rx_top 0.1144 / 0.2381
+     - tx_top 0.1389 / 0.2865; rx_top 0.0378 / 0.2054
      - at least 0
-     - flow, the sign-off run of 646f433, ``flow``
+     - flow, the sign-off run of 2e433c7, ``flow``
    * - The same at the fast Liberty corner (1.32 V, -40 C), ns
-     - tx_top 0.9807 / 0.1179; rx_top 2.4431 / 0.0960
+     - tx_top 0.9899 / 0.1209; rx_top 2.4209 / 0.1025
      - at least 0
      - flow, as above
    * - Violations after detailed routing
@@ -1051,7 +1054,7 @@ Logic
      - 0
      - flow, as above
    * - Cells and flops after the flow's synthesis
-     - tx_top 2,812 and 665; rx_top 17,870 and 2,939
+     - tx_top 2,812 and 665; rx_top 16,325 and 2,726
      -
      - flow, as above
 
@@ -1071,7 +1074,7 @@ The pulse receiver is the only drawn block. ``layout/pulse_receiver.py`` places 
    * - Item
      - Value
    * - Size, guard ring included
-     - 26.4 x 24.8 um; area 652.66 um2 in the sign-off run of 646f433 (layout)
+     - 26.4 x 24.8 um; area 652.66 um2 in the sign-off run of 2e433c7 (layout)
    * - Columns, left to right
      - feedback resistor with the load gate resistor below it, input inverter, diode loads, set and reset drive, keeper, regenerating side, output buffer
    * - Feedback resistor
@@ -1084,10 +1087,10 @@ The pulse receiver is the only drawn block. ``layout/pulse_receiver.py`` places 
      - p+ vss rail below the nmos, n+ vdd rail above the pmos, p+ guard ring around the block
    * - Pins
      - ``input`` and ``output`` on metal2, ``vdd`` and ``vss`` on metal1
-   * - Wiring capacitance from extraction (``parasitics = "c"``), the sign-off run of 646f433, ``signoff/rx.toml``
+   * - Wiring capacitance from extraction (``parasitics = "c"``), the sign-off run of 2e433c7, ``signoff/rx.toml``
      - 36.34 fF
-   * - DRC errors in the kit's KLayout deck; LVS against ``blocks/pulse_receiver.sp``, the sign-off run of 646f433, ``signoff/rx.toml``
-     - 0 (no violation); 20 devices and 4 ports match, as netgen counts them
+   * - DRC errors in the kit's KLayout deck; LVS against ``blocks/pulse_receiver.sp``, the sign-off run of 2e433c7, ``signoff/rx.toml``
+     - 0 (no violation); 16 devices and 4 ports match, as netgen counts them
 
 .. image:: img/pulse_receiver_layout.png
    :alt: drawn pulse receiver
@@ -1399,7 +1402,7 @@ Sequence
 
 Every sweep, slip search and check is issued alike: the watchdog limit is written, the code waits until no RX command is pending, and the live mask, the count window and both time-outs are written ahead of the command. A reset of the RX APB side alone restores these registers to their defaults, so writing them with each command keeps the client's configuration. A sweep that ends in a failure with bits flagged dead is run again without them, with ``CONTINUE``, and a slip search that times out is run again without the bits it flagged, both at most ``retrains`` times. A ``RESET`` seen on either die after a phase, or on the RX die after the snapshot or the clear of step 7, starts the training again from step 2. When the code gives up after the sweep has started, it sends ``ABORT``. Every wait is bounded by a poll count, and ``WATCHDOG`` ends every wait at once.
 
-A training in one pass takes about 17,700 logic clocks at the default window of 256 and 34,100 at the largest window of 512 (Training code, section Sequence). One retraining sweep after a dead bit takes 128 x (17 + W) logic clocks for window W and at most about 1,300 more (36,217 at 256), within the specification's 50,000 for windows up to 363. A larger window with a dead bit exceeds it, and so does a second retraining sweep, which the default ``retrains`` of 2 allows (more than 52,400 logic clocks at 256).
+A training in one pass takes about 17,800 logic clocks at the default window of 256 and 34,100 at the largest window of 512 (Training code, section Sequence). One retraining sweep after a dead bit takes 128 x (17 + W) logic clocks for window W and at most about 1,300 more (36,217 at 256), within the specification's 50,000 for windows up to 363. A larger window with a dead bit exceeds it, and so does a second retraining sweep, which the default ``retrains`` of 2 allows (more than 52,400 logic clocks at 256).
 
 Functions
 ~~~~~~~~~

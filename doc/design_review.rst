@@ -449,7 +449,7 @@ The circuit repairs, the flow, the drift and the checks were read again on the s
      - CI took 64.7 minutes on the sources of 5a32aa7 and 51.5 on those of 646f433. The flow of ``rx_top`` started about ten minutes in, after sign-off's other runs, and its routing on four threads ran on alone; the faults started only after it and reran a whole bench each (the model bench at three corners and the whole logic bench, 8 minutes).
      - medium
      - One marker detector on a 17-slot round and error counters that freeze on ``SNAPSHOT`` (``rx_top`` from 14,539 to 12,763 cells in ``make logic-size``). Every run of the lane's configuration starts at once, so that the flow is not queued last, and ``rx_top`` routes on eight threads. The driver fault is caught by the pulse symmetry row, a block run of about 10 CPU s a corner, and the settle fault by the sequencer's own bench, in about a second. The receiver's configuration takes every core that the lane leaves at the end.
-     - The README's CI stage table of the clean-clone run, with each lever's measured figure.
+     - The README's CI stage table of the clean-clone run of 2e433c7, with each lever's measured figure: 42.2 minutes against 51.5, and 12.2 minutes over the target, which stays open. The faults took 21 s against 488 s.
    * - T15
      - The pending row ``netlist_label`` called a tool fault what is the configuration's own labelling: sign-off labels a bench by its cells, and the lane bench holds eleven schematic blocks beside the extracted receiver.
      - low

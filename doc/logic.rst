@@ -72,10 +72,10 @@ Size
 
 ``make logic-size`` (``python/pulselane/logicsize.py``, run folder ``build/logic_size``) reads each top's sources as the flow does, with ``flow/clock_root.v`` in place of ``rtl/clock_root.sv``, into Yosys 0.69 with ``read_slang`` and the hierarchy kept. It then runs ``synth``, ``dfflibmap`` and ``abc`` on the kit's typical Liberty file (``sg13g2_stdcell_typ_1p20V_25C.lib``) and sums each module's cells and flops over its instances. A flop is any Liberty cell with an ``ff`` or ``latch`` group. No logic is shared across module boundaries, so the totals differ from those of the flow's own synthesis, which flattens the design and adds buffers (section Layout flow).
 
-The table gives ``rx_top`` for the sources of commit 577a898 and for the working tree on top of 577a898, both from one run of ``make logic-size``.
+The table gives ``rx_top`` for the sources of commit 577a898 and for those of 2e433c7, both from one run of ``make logic-size``.
 
 ======================  =========  ==========  ==========  =========  ==========  ==========
-Module                  577a898                            working tree
+Module                  577a898                            2e433c7     
 ----------------------  ---------------------------------  ---------------------------------
 \                       instances  cells       flops       instances  cells       flops
 ======================  =========  ==========  ==========  =========  ==========  ==========
@@ -187,7 +187,7 @@ Exceptions
 Results
 ~~~~~~~
 
-The figures below come from ``flow/run.sh`` on the working tree on top of commit 577a898, read from the flow's own logs and reports by ``python/pulselane/flowreports.py`` (``python3 benches/flow.py --read-only``), with other work on the machine throughout (a load of 9 to 13 on its 8 cores). ``rx_top`` is from the run in ``build/flow_try5``, on eight threads beside ``tx_top`` on one. ``tx_top`` is from ``build/flow_try5_tx``, the same sources with ``BUFFER_PORTS_ARGS`` added to ``flow/tx_top/config.mk``, on two threads. That setting applies to ``tx_top`` alone. Every figure is from the extracted layout of the flow's final step.
+The figures below come from ``flow/run.sh`` on the RTL of commit 2e433c7 and the SDCs before their last change (below), read from the flow's own logs and reports by ``python/pulselane/flowreports.py`` (``python3 benches/flow.py --read-only``), with other work on the machine throughout (a load of 9 to 13 on its 8 cores). ``rx_top`` is from the run in ``build/flow_try5``, on eight threads beside ``tx_top`` on one. ``tx_top`` is from ``build/flow_try5_tx``, the same sources with ``BUFFER_PORTS_ARGS`` added to ``flow/tx_top/config.mk``, on two threads. That setting applies to ``tx_top`` alone. Every figure is from the extracted layout of the flow's final step.
 
 ======================================================  ==================  ==================
 Figure                                                  ``tx_top``          ``rx_top``
@@ -264,7 +264,7 @@ Run                Sources           Utilisation  Violations after iteration 0, 
 
 The router's CPU time does not grow with threads, and it varies between runs of the same iteration with the other work on the machine: iteration 0 of ``base`` took 424 / 265 s and that of ``base_again`` 293 / 280 s. Violations compare exactly between runs and between thread counts, and times only roughly.
 
-In CI, ``benches/flow.py`` runs ``flow/run.sh`` with its defaults, ``tx_top`` on one thread beside ``rx_top`` on eight (``TX_CORES``, ``RX_CORES``), and stops it after 55 minutes. In ``build/flow_try5`` the two tops took 32 minutes of wall time and 7,207 CPU s together (``time`` of ``flow/run.sh``), nine tenths of it in the routing of ``rx_top``. Its 8,858 violations after iteration 0 are 0.54 a cell, against 0.42 a cell (7,479 of 17,870) for the sources of 577a898 at 45 %, and its detailed routing took 0.35 CPU s a cell, against 0.33 s (5,901 s) in CI's run ``signoff`` of 646f433. The sources of ``build/flow_try5`` leave 21 % more violations and 22 % more wire than those of 577a898 at the same utilisation, with 9 % fewer cells. The antenna repair's two further passes of the router cost a fifth of its CPU time. CI's stage times are in the README.
+In CI, ``benches/flow.py`` runs ``flow/run.sh`` with its defaults, ``tx_top`` on one thread beside ``rx_top`` on eight (``TX_CORES``, ``RX_CORES``), and stops it after 55 minutes. In ``build/flow_try5`` the two tops took 32 minutes of wall time and 7,207 CPU s together (``time`` of ``flow/run.sh``), nine tenths of it in the routing of ``rx_top``. Its 8,858 violations after iteration 0 are 0.54 a cell, against 0.42 a cell (7,479 of 17,870) for the sources of 577a898 at 45 %, and its detailed routing took 0.35 CPU s a cell, against 0.33 s (5,901 s) in CI's run ``signoff`` of 646f433. The sources of ``build/flow_try5`` leave 21 % more violations and 22 % more wire than those of 577a898 at the same utilisation, with 9 % fewer cells. The antenna repair's two further passes of the router cost a fifth of its CPU time. In the sign-off run of 2e433c7, with the present SDCs and beside every other run of the lane's configuration, ``rx_top`` took 1,960 s of wall time and 6,073 CPU s (routing 1,676 s and 5,581 CPU s) and ``tx_top`` 856 CPU s, with the slacks of the README's results; the worst setup of ``rx_top`` at slow there is the 250 MHz gearbox stage (``phase`` into ``lanes[0].gearbox.word[2]``, +0.038 ns). CI's stage times are in the README.
 
 Verification
 ------------
@@ -293,9 +293,9 @@ Bench               Cases
                     late, a spread of 32 UI, a core reset of either die during training and the pattern read-back
 ==================  ==================================================================================================
 
-The unit benches ``tx_pattern``, ``code_choice``, ``bit_slip`` (every slip 0 to 47), ``sequencer``, ``code_crossing`` and ``watchdog`` test their modules alone. A planted fault (``tests/cases/logic_fault_settle_at_step.patch``, a settle count that starts at the step) is caught by the case ``sequencer_settle_from_63``.
+The unit benches ``tx_pattern``, ``code_choice``, ``bit_slip`` (every slip 0 to 47), ``sequencer``, ``code_crossing`` and ``watchdog`` test their modules alone. A planted fault (``tests/cases/logic_fault_settle_at_step.patch``, a settle count that starts at the step) is caught by the case ``sequencer_settle_from_63``. Sign-off plants it in a copy and runs the sequencer's bench alone (``python3 benches/logic.py --only sequencer``, which prints no figures and exits non-zero on a failed case), about a second against the whole bench's minutes.
 
-The figures below come from one run of ``python3 benches/logic.py --jobs 2`` on the working tree on top of 577a898 (run folder ``build/logic_final``). The training times are those of the link model (``normal`` and ``slip_window`` on ``tests/cases/model_clean.par``) and of the ``link`` bench over ideal lines.
+The figures below come from one run of ``python3 benches/logic.py --jobs 2`` on the sources of 2e433c7 (run folder ``build/logic_final``). The training times are those of the link model (``normal`` and ``slip_window`` on ``tests/cases/model_clean.par``) and of the ``link`` bench over ideal lines.
 
 =============================================================  ==========
 Figure                                                         Value

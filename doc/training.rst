@@ -21,7 +21,7 @@ Every sweep, slip search and check is issued in the same way. The watchdog limit
 
 A sweep that ends in a failure with some bits flagged dead is run again without them, with ``CONTINUE``, so the training time covers both sweeps. A slip search that times out is run again without the bits it flagged. Both retries are bounded by ``retrains`` in the configuration. A ``RESET`` seen on either die after a sweep, a slip search or the check, or on the RX die after the snapshot or the clear of step 7, means that a die was reset during the training, and the training starts again from step 2, with a new sweep without ``CONTINUE``, at most ``retrains`` times. When the training code gives up after the sweep has started, it sends ``ABORT``, which stops the training time. Every wait is bounded by a poll count, and the watchdog bit ends every wait at once.
 
-A training in one pass takes 17,763 logic clocks at the default window of 256 in the firmware bench (case ``firmware_default_window``). The sweep grows by 64 clocks for each step of the window, which gives about 34,100 at the largest window of 512. A training with one retraining sweep after a dead bit takes 128 x (17 + W) logic clocks for window W and at most about 1,300 more (36,217 at 256, against 35,387 in the link model's case ``stuck_bit``), which stays within the specification's 50,000 for windows up to 363. A larger window with a dead bit exceeds it, and so does a second retraining sweep, which the default ``retrains`` of 2 allows (more than 52,400 logic clocks at 256). The measured figures come from one run of the logic bench (``benches/logic.py``) on the working tree on top of commit 577a898, the firmware bench on the RTL and the stuck bit on the link model.
+A training in one pass takes 17,763 logic clocks at the default window of 256 in the firmware bench (case ``firmware_default_window``). The sweep grows by 64 clocks for each step of the window, which gives about 34,100 at the largest window of 512. A training with one retraining sweep after a dead bit takes 128 x (17 + W) logic clocks for window W and at most about 1,300 more (36,217 at 256, against 35,387 in the link model's case ``stuck_bit``), which stays within the specification's 50,000 for windows up to 363. A larger window with a dead bit exceeds it, and so does a second retraining sweep, which the default ``retrains`` of 2 allows (more than 52,400 logic clocks at 256). The measured figures come from the logic bench (``benches/logic.py``) in the sign-off run of 2e433c7, the firmware bench on the RTL and the stuck bit on the link model.
 
 Error read-out
 --------------

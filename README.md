@@ -18,26 +18,26 @@ APB (tx port)                                                                   
 
 ## Results
 
-The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datasheet.rst`), and sign-off simulates its extracted netlist, with the wiring capacitance that Magic extracts, in the data path and in the clock path. The other blocks are the schematic subcircuits in `blocks/` with their estimated wire loads. Figures marked "extracted receiver" come from such a deck; the model figures come from the link model, parameterised at each corner by the blocks' own runs on the same netlists. The sign-off figures come from one `signoff run signoff/lane.toml` and one `signoff run signoff/rx.toml` of commit 646f433, run by `.ci/run` on a clean clone with an empty HOME and named below as the run `signoff`; the rows that name another run come from it. Figures marked "schematic" without a receiver come from the make targets named beside them, with more detail in `doc/bench_results.rst`, which says where a run came before a change of its blocks. The run folders of the make targets are not kept, so each such row names the commit that recorded its figures ("recorded in"), and a row names the commit whose sources its run used ("on the sources of") only where that is recorded.
+The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datasheet.rst`), and sign-off simulates its extracted netlist, with the wiring capacitance that Magic extracts, in the data path and in the clock path. The other blocks are the schematic subcircuits in `blocks/` with their estimated wire loads. Figures marked "extracted receiver" come from such a deck; the model figures come from the link model, parameterised at each corner by the blocks' own runs on the same netlists. The sign-off figures come from one `signoff run signoff/lane.toml` and one `signoff run signoff/rx.toml` of commit 2e433c7, run by `.ci/run` on a clean clone with an empty HOME and named below as the run `signoff`; the rows that name another run come from it. Figures marked "schematic" without a receiver come from the make targets named beside them, with more detail in `doc/bench_results.rst`, which says where a run came before a change of its blocks. The run folders of the make targets are not kept, so each such row names the commit that recorded its figures ("recorded in"), and a row names the commit whose sources its run used ("on the sources of") only where that is recorded.
 
 | Figure | Typical | Slow | Fast | Limit | Origin, run |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at 2 Gb/s at the trained code, transistor lane | 0 of 128 | 0 of 128 | 0 of 128 | 0, at least 127 bits | extracted receiver, signoff, bench `lane` |
 | Delay code trained by the logic and the training code on the model | 35 | 25 | 31 | | model on the extracted receiver's block runs, signoff, benches `model` and `lane` |
 | Latch-output eye, UI | 0.945 | 0.913 | 0.959 | at least 0.55 at slow (stretch 0.65) | extracted receiver, signoff, bench `lane` |
-| Energy per bit, one data bit and the whole clock path, pJ | 7.44 | 6.23 | 9.20 | at most 15 at typical (stretch 9) | extracted receiver, signoff, bench `lane` |
-| TX die / RX die supply power, mW | 7.71 / 7.17 | 7.07 / 5.39 | 8.32 / 10.09 | | extracted receiver, signoff, bench `lane` |
+| Energy per bit, one data bit and the whole clock path, pJ | 7.51 | 6.29 | 9.27 | at most 15 at typical (stretch 9) | extracted receiver, signoff, bench `lane` |
+| TX die / RX die supply power, mW | 7.71 / 7.30 | 7.07 / 5.52 | 8.32 / 10.22 | | extracted receiver, signoff, bench `lane` |
 | Whole-UI alignment found by the compare, its window, and the model's prediction | 8 (8 to 10), model 8 or 10 | 7 (7 to 9), model 7 or 9 | 7 (7 to 9), model 7 or 9 | | extracted receiver and model, signoff, bench `lane` |
 | Trained total margin at an estimated 1e-12: the opening of the 16 bits' envelope at the trained instant less the aperture; the opening; the narrowest bit on its own, UI | 0.709; 0.733; 0.765 | 0.666; 0.702; 0.717 | 0.734; 0.754; 0.788 | at least 0.3 on the first figure | model on the extracted receiver's block runs, signoff, bench `model` |
-| Training time, all sixteen bits, 125 MHz word clocks | 17,706 | 17,715 | 17,716 | at most 50,000 | model, signoff, bench `model` |
+| Training time, all sixteen bits, 125 MHz word clocks | 17,802 | 17,812 | 17,797 | at most 50,000 | model, signoff, bench `model` |
 | Model eye against the transistor eye over the same compared edges, % | 0.28 | 1.11 | 0.24 | at most 20 | model and extracted receiver, signoff, bench `lane` |
 | Model latch-output edges against the transistors', mean absolute error, ps | 2.85 | 3.97 | 2.28 | at most 15 (project row `edge_timing`) | model and extracted receiver, signoff, bench `lane` |
-| Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset | 0, 170, 1, 0 | | | 0, at least 3, 1, 0 | logic and model, signoff, bench `logic` |
-| Logic through the kit's stock OpenROAD flow, worst setup / hold slack at the slow Liberty corner with a 5 % derate, ns | tx_top +0.264 / +0.094, rx_top +0.114 / +0.238 | | | at least 0 | flow, signoff, bench `flow`, the same figures as `flow/run.sh` on the sources of 1344c21 in run `flow_try4` |
-| The same at the fast Liberty corner, ns | tx_top +0.981 / +0.118, rx_top +2.443 / +0.096 | | | at least 0 | flow, signoff, bench `flow`, the same figures as `flow/run.sh` on the sources of 1344c21 in run `flow_try4` |
-| Violations after detailed routing; cells and flops after the flow's synthesis | tx_top 0; 2,812 and 665. rx_top 0; 17,870 and 2,939 | | | 0 | flow, signoff, bench `flow`, the same figures as `flow/run.sh` on the sources of 1344c21 in run `flow_try4` |
-| ngspice time points / CPU seconds per simulated bit, transistor lane | 94.6 / 3.82 | 75.3 / 2.99 | 118.6 / 4.93 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated |
-| Model CPU seconds per simulated bit | 3.1e-6 | 3.1e-6 | 2.2e-6 | | model, signoff, bench `model` |
+| Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset | 0, 181, 1, 0 | | | 0, at least 3, 1, 0 | logic and model, signoff, bench `logic` |
+| Logic through the kit's stock OpenROAD flow, worst setup / hold slack at the slow Liberty corner with a 5 % derate, ns | tx_top +0.139 / +0.287, rx_top +0.038 / +0.205 | | | at least 0 | flow, signoff, bench `flow` |
+| The same at the fast Liberty corner, ns | tx_top +0.990 / +0.121, rx_top +2.421 / +0.103 | | | at least 0 | flow, signoff, bench `flow` |
+| Violations after detailed routing; cells and flops after the flow's synthesis | tx_top 0; 2,812 and 665. rx_top 0; 16,325 and 2,726 | | | 0 | flow, signoff, bench `flow` |
+| ngspice time points / CPU seconds per simulated bit, transistor lane | 94.6 / 7.23 | 75.3 / 6.54 | 118.6 / 8.40 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated, beside every other run of the configuration at once |
+| Model CPU seconds per simulated bit | 3.2e-6 | 2.9e-6 | 3.3e-6 | | model, signoff, bench `model` |
 | Trained margin with the clock receiver at the widest set-reset split of either sign among 30 samples, UI | | 0.750 and 0.731 | | at least 0.3 | model on the schematic receiver before its loads were narrowed and the TX divider resized, `make review-clock-receiver`, run `review_clock_receiver`, recorded in fc6f73c |
 | Trained margin with the forwarded clock moved 0 to 450 ps against the data, UI | | | 0.791 to 0.805 | at least 0.3 | model on the schematic receiver before its loads were narrowed and the TX divider resized, `make review-skew`, run `review_skew`, recorded in fc6f73c |
 | Smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV | | 60.4 | | at most 80 at slow | extracted receiver, signoff, `signoff/rx.toml` |
@@ -45,13 +45,15 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 | Weaker threshold, worst of 30 mismatch samples at slow and at fast, mV | | | 33.6 (worst of both, at fast) | at least 23.4 (project row `rx_immunity`) | extracted receiver, signoff, `signoff/rx.toml` |
 | The same at fast process, 1.14 V and 105 C, mV | | | 34.7 | at least 23.4 (project row `rx_immunity_hot`) | extracted receiver, signoff, `signoff/rx.toml` |
 | Weaker threshold for a 300 ps pad pulse at fast process, 1.26 V, -40 C and worst-case passives, worst of 30 mismatch samples, mV | | | 27.2 | at least 25.1 (row `rx_immunity_wide`) | extracted receiver, signoff, `signoff/rx.toml`, bench `receiver_wide` |
-| Drawn pulse receiver: DRC errors in the kit's KLayout deck, LVS | 0, 20 devices and 4 ports match (as netgen counts them) | | | 0, match | layout, signoff, `signoff/rx.toml` |
+| Drawn pulse receiver: DRC errors in the kit's KLayout deck, LVS | 0, 16 devices and 4 ports match (as netgen counts them) | | | 0, match | layout, signoff, `signoff/rx.toml` |
 | Drawn pulse receiver: area, extracted wiring capacitance | 652.7 um2, 36.3 fF | | | | layout, signoff, `signoff/rx.toml` |
+| TX driver's pad pulses, smaller polarity's peak over the larger's | 0.9988 | 0.9996 | 0.9912 | at least 0.9 (project row `pulse_symmetry`) | schematic driver with the extracted receiver on the pad, signoff, bench `driver_pulse` |
 | Delay line smallest / largest rising step, ps | 9.70 / 16.77 | 13.21 / 22.32 | 8.40 / 14.10 | smallest at least 1, largest at most 30 at slow | schematic, signoff, bench `delay_line` |
 | Delay line smallest / largest falling step, ps | 7.02 / 14.80 | 8.96 / 19.08 | 6.33 / 13.22 | smallest at least 1, largest at most 30 at slow (project rows) | schematic, signoff, bench `delay_line` |
 | Delay line span, ps | 839.2 | 1085.9 | 656.1 | at least 550 at fast | schematic, signoff, bench `delay_line` |
 | Shortest clock phase on a code step from 31 to 32, ps | 444.2 | 419.4 | 447.0 | | schematic, signoff, bench `delay_line` |
 | Worst capture slack of the word path with sixteen deserializers, ps | 195.5 | 69.2 | 281.4 | | schematic, `make capture`, runs `capture_CORNER`, recorded in 3d899c2 |
+| Serializer setup / hold at its word pins; deserializer clock-to-output through 870 um of route to the logic, ps | 184.6 / -10.1; 372.6 to 407.8 | 244.9 / -3.4; 501.1 to 547.8 | 139.3 / -10.1; 295.2 to 320.9 | | schematic, `make word-timing`, run `word_timing` on the sources of 2e433c7 |
 | Worst slack of the serializer / data mux with sixteen serializers, ps | 30.9 / 76.9 | 42.0 / 88.5 | 24.5 / 56.0 | | schematic, `make tx-timing`, runs `tx_timing_CORNER`, recorded in 6e3a129 |
 | Crossed corners (ss -40 C 1.14 V, ff 105 C 1.14 V, tt and ss and ff with the other passives): figures out of their limits | none of 12 held figures and no wide-pulse immunity below 1.5 times its crossing's worst-pattern noise (least 1.69, at ff 105 C 1.14 V) | | | project rows, capture and TX slack above 0, no TX bit error, immunity over noise at least 1.5 | schematic blocks with the extracted receiver, `make crossed`, run `crossed` on the sources of b12bdd3, table in `doc/bench_results.rst` |
 | Channel loss at 1 GHz, trace alone, dB | 3.004 | | | 3.0 within 0.1 | schematic channel, `make channel`, run `channel_typical` on the sources of b12bdd3 |
@@ -62,19 +64,29 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 
 The model's margin is the opening, at the trained instant, of the envelope of the sixteen bits' 1e-12 bathtubs, less the sampler's measured aperture. One sampling clock decides every bit at that instant, so the opening is the intersection of the bits' open regions there, and it is zero when the instant lies outside it. Each bathtub comes from the deterministic jitter of about 24,000 decisions per bit with random jitter off, convolved with a Gaussian of 4.24 ps rms (3 ps rms on the clock and 3 ps rms on the data, as the specification assumes). The narrowest bit's own margin, printed beside it, is never smaller. It is an estimate: no error rate of 1e-12 was simulated. The lane compares 128 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient. CPU seconds depend on the machine's load.
 
-CI time: `make check` times each of its stages with the CPU time of its whole process tree (`python/pulselane/stagetime.py`, records in `build/stages`), and `.ci/run` prints the table. The last complete `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other work) was of commit 646f433. It passed, with SIGNOFF PASS for `signoff/lane.toml` and `signoff/rx.toml` and 720 tests passed and one expected failure.
+CI time: `make check` times each of its stages with the CPU time of its whole process tree (`python/pulselane/stagetime.py`, records in `build/stages`), and `.ci/run` prints the table. The last complete `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other work) was of commit 2e433c7. It passed, with SIGNOFF PASS for `signoff/lane.toml` and `signoff/rx.toml` and 770 tests passed and one expected failure.
 
 | Stage | Wall s | CPU s | What runs |
 |---|---|---|---|
-| build | 52.5 | 178.4 | the environment, the model's two builds and the drawn receiver's GDS, side by side |
-| test | 1,337.8 | 305.5 | 721 tests, at a lower priority beside both sign-off runs |
-| signoff-lane | 3,032.8 | 16,279.2 | the lane's rows (block runs, three lane decks, model, logic and flow benches; the flow of `rx_top` on four threads ends them) and its two faults |
-| signoff-rx | 2,483.6 | 3,324.6 | the receiver's DRC, LVS, extraction, six rows of 30 samples and two faults, at niceness 10 on three cores |
-| whole run | 3,090 | | against the 30-minute target, which it misses by about 22 minutes |
+| build | 52.0 | 172.1 | the environment, the model's two builds and the drawn receiver's GDS, side by side |
+| test | 2,216.0 | 355.4 | 771 tests, at niceness 10 beside both sign-off runs |
+| signoff-lane | 2,481.0 | 14,731.0 | the lane's fourteen runs, all started at once (three lane decks with their block runs, the delay line, driver pulse, model, logic and flow benches), then its two faults |
+| signoff-rx | 2,428.6 | 3,787.7 | the receiver's DRC, LVS, extraction, six rows of 30 samples and two faults, at niceness 10 on up to eight cores |
+| whole run | 2,534 | 19,046 | against the 30-minute target, which it misses by 12.2 minutes |
 
-The flow adds 96 to 125 CPU minutes (`tx_top` 609 and `rx_top` 5,131 CPU s in the run `flow_try3` on the sources of 4a19d67 on a machine with light other work, 926 and 6,568 CPU s in `flow_try4` on the sources of 1344c21 beside the logic bench, and 805 and 6,166 CPU s in the run `signoff`, nine tenths of it in routing), so CI with the flow exceeds the 30-minute target, as the table shows: sign-off starts the flow bench about a quarter of an hour in, after the lane's block runs have taken the cores, and the lane's rows end with it. The levers tried are recorded with their figures: the flow's settings on `tx_top` (pin access, padding, allocator, threads; `doc/logic.rst`, Layout flow) and the lane deck's simulator options (5 % fewer Newton iterations with every lane figure unchanged; `doc/bench_results.rst`). The tests take about 320 CPU s and are not a lever.
+In that run, counted from the start of `.ci/run`, the delay-line decks ended about 20 minutes in, the lane decks 26.8 to 32.1 minutes in, the model bench 33.4 and the flow 34.3 minutes in (`rx_top` 1,960 s, its routing 1,676 s of wall time and 5,581 CPU s on eight threads). The last to end were the receiver's configuration, 41.4 minutes in, whose DRC alone took 876 s at niceness 10, and the logic bench, 41.9 minutes in, whose spread test is one Icarus process of about ten CPU minutes at niceness 10. The faults then took 21 s. With every run at once the machine carried 40 to 46 runnable threads for the first half hour, and the lane deck took 7.23 CPU s a bit at typical for the same 94.6 time points a bit that took 3.82 CPU s in the run of 646f433, so the whole run's CPU time fell only from 20,088 to 19,046 s, a floor of 39.7 minutes on 8 cores. The next levers are the logic bench's spread test split into parts that run side by side, and fewer threads at once than cores can carry.
 
-Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. `signoff/pending`, which CI prints, holds no row of either configuration: every flow row is met by both tops in the run `flow_try4` (`doc/logic.rst`, Layout flow), setup and hold at slow and at fast, no violation after detailed routing, and the 5 % derate. It holds, under keys of the project's own, two parts of the specification that are not complete, the datasheet (`doc/datasheet.rst` gives every figure of the runs but has no run for the sixteen-bit IP's energy per bit or the latency) and the spare bit with lane repair, one item of the sign-off command (its tables label the lane rows as schematic although their decks hold the extracted receiver, which `tests/check_lane_deck.py` shows in CI), and one result of a make target that misses: the clock-path drift at slow, where a training at one end of -40 to 105 C leaves 0.146 and 0.083 UI of margin at the other end (`make drift`, `doc/bench_results.rst`), so that training must be repeated within 88 C until a re-centring mode is built. One test is kept as a listed miss, an expected failure that does not fail CI: `test_envelope_narrows_by_the_skew_spread_to_a_picosecond`, whose envelope narrows by 27.15 ps against the 28.49 ps skew spread, because the model reads the pulse peak on its 5 ps response grid (`doc/design_notes.rst`, Link model). The drawn receiver's own configuration, `signoff/rx.toml`, judges every receiver row once, on the extracted netlist with 30 mismatch samples: the sensitivity at slow and at slow and -40 C, the immunity at slow and at fast and at fast, 1.14 V and 105 C, and the immunity to a 300 ps pulse at fast process, 1.26 V, -40 C and worst-case passives, where the worst crosstalk is largest and as wide as that pulse. It holds the planted replica fault and the layout fault, and it passes with no DRC error in the kit's KLayout deck and an LVS match.
+| Lever | Measured | Kept |
+|---|---|---|
+| `rx_top` smaller: one marker detector on a 17-slot round, error counters that hold from a snapshot | `make logic-size`: 14,539 to 12,763 cells and 2,940 to 2,727 flops (hierarchy kept); the flow's synthesis 17,870 to 16,325 cells. Its wire grew by a fifth at 45 %, and iteration 0 of the router left 9,025 violations against 7,479, so routing took about the same CPU time (`doc/logic.rst`, Run time) | yes |
+| utilisation 30 % in place of 45 % | iteration 0 of `rx_top`'s router 27 to 28 % less CPU on the old and the new RTL; `tx_top`'s whole routing 14 % less | yes |
+| via-in-pin on Metal1, two sites of padding, routing to TopMetal1, routability-driven placement, no via generation | on `tx_top`, 60 to 170 more violations after iteration 0, or the same | no |
+| every run of the lane's configuration at once, `rx_top` on eight threads | the flow starts with the other runs in place of about ten minutes in and ended 34.3 minutes in; the whole run took 42.2 minutes against 51.5 for 646f433 | yes |
+| faults on the shortest bench | the driver fault caught by the pulse symmetry row (one block run a corner) and the settle fault by the sequencer's own bench: the faults took 21 s, against 488 s on the model bench at three corners and the whole logic bench | yes |
+| the receiver's configuration on up to eight cores | ended 41.4 minutes in, against 42.3 on three cores in the run of 646f433 | yes |
+| the lane deck's CPU per bit | `method=trap` saves 15 to 28 % of the Newton iterations and `trtol=14` 18 %, but each moves the edge error by 0.5 to 1.8 ps, beyond 1 % of the figure, and the deck check refuses bench sources without breakpoints; nothing kept (`python/pulselane/lane.py`) | no |
+
+Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. `signoff/pending`, which CI prints, holds no row of either configuration. It holds, under keys of the project's own, two parts of the specification that are not complete, the datasheet (`doc/datasheet.rst` gives every figure of the runs but has no run for the sixteen-bit IP's energy per bit or the latency) and the spare bit with lane repair, and one result of a make target that misses: the clock-path drift at slow, where a training at one end of -40 to 105 C leaves 0.146 and 0.083 UI of margin at the other end (`make drift`, `doc/bench_results.rst`), so that training must be repeated within 88 C until a re-centring mode is built. One test is kept as a listed miss, an expected failure that does not fail CI: `test_envelope_narrows_by_the_skew_spread_to_a_picosecond`, whose envelope narrows by 27.15 ps against the 28.49 ps skew spread, because the model reads the pulse peak on its 5 ps response grid (`doc/design_notes.rst`, Link model). Sign-off gives every bench the drawn receiver's extracted netlist wherever the bench holds the receiver and the schematic of every other block; the datasheet's origins list which deck holds which. The drawn receiver's own configuration, `signoff/rx.toml`, judges every receiver row once, on the extracted netlist with 30 mismatch samples: the sensitivity at slow and at slow and -40 C, the immunity at slow and at fast and at fast, 1.14 V and 105 C, and the immunity to a 300 ps pulse at fast process, 1.26 V, -40 C and worst-case passives, where the worst crosstalk is largest and as wide as that pulse. It holds the planted replica fault and the layout fault, and it passes with no DRC error in the kit's KLayout deck and an LVS match.
 
 ## Blocks
 
@@ -91,7 +103,7 @@ Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means s
 | clock_buffer | RX | true and complement sampling clocks for sixteen samplers and the divider | 16 |
 | sampler | RX | two sense-amplifier flops on clock and clock_b, odd retimed to the clock's rising edge | 50 |
 | rx_clock_divider | RX | 2-bit Johnson counter of single-clock flops on clock_b with latched dynamic nodes, phase and word clock buffers for sixteen deserializers | 64 |
-| deserializer_2to8 | RX | six capture flops on the divider phases, retimed to the rising word clock | 134 |
+| deserializer_2to8 | RX | six capture flops on the divider phases, retimed to the rising word clock, two-inverter drivers into the route to the logic | 166 |
 
 The channel, `channel/package_trace.sp`, is the project's own RLGC ladder of three coupled 20 mm lines in 20 sections, with skin and dielectric branches, 200 fF of pad and ESD at each end, and neighbours coupled by 0.08 of the self inductance and 0.05 of the line capacitance. Its loss is 3.0 dB at 1 GHz for the trace alone in a 50 ohm system. The line is 50 ohm in its external inductance over its capacitance; the skin effect's internal inductance raises its characteristic impedance to 71 ohm at 1 GHz (see `doc/design_notes.rst`).
 
@@ -111,26 +123,26 @@ Without `PDK_ROOT`, or with no `ihp-sg13g2` kit under it, every target but `make
 
 ```
 make lane     # the typical transistor lane through signoff, with its figures; 12 to 20 minutes
-make test     # the tests in tests/, about five minutes
+make test     # the tests in tests/, about seven minutes alone
 make check    # the project's tests beside signoff run on every configuration in signoff/
 make model    # the link model, build/model/pulselane_model, and its twin with the test synchroniser
 make layout   # the drawn pulse receiver, build/gds/pulse_receiver.gds, from layout/pulse_receiver.py
 ```
 
-`make channel`, `make termination`, `make aperture`, `make model-parameters` and `make lane-reset-shift` run the longer benches named in the results, `make capture` prints the word path's capture timing with the load of sixteen deserializers, `make tx-timing` the TX divider's, serializer's and data mux's timing with the load of sixteen serializers (at slow unless `CORNER` is given), `make crossed` runs each block's shortest bench at six crossings of the specification's ranges that the locked corners leave out, `make review-clock-receiver` and `make review-skew` make the design review's runs on the link model, `make drift` runs the model bench's block runs at slow and at fast at -40 C and at 105 C and the model trained at one end with the other end's clock-path drift (runs `drift_slow` and `drift_fast`), `make flow` takes `tx_top` and `rx_top` through the stock OpenROAD flow of `$FLOW_HOME` on ihp-sg13g2 into `build/flow` (see `doc/logic.rst`), and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one. `make lane` prints where its log and figures go (`build/signoff/lane_CORNER`) and follows the bench's log, which gives a line for each step and one a minute while the deck runs.
+`make channel`, `make termination`, `make aperture`, `make model-parameters` and `make lane-reset-shift` run the longer benches named in the results, `make capture` prints the word path's capture timing with the load of sixteen deserializers, `make word-timing` the word ports' timing on the slice's own clocks with the route to the logic (every corner unless `CORNER` is given), `make logic-size` the cells and flops of both tops by module, `make tx-timing` the TX divider's, serializer's and data mux's timing with the load of sixteen serializers (at slow unless `CORNER` is given), `make crossed` runs each block's shortest bench at six crossings of the specification's ranges that the locked corners leave out, `make review-clock-receiver` and `make review-skew` make the design review's runs on the link model, `make drift` runs the model bench's block runs at slow and at fast at -40 C and at 105 C and the model trained at one end with the other end's clock-path drift (runs `drift_slow` and `drift_fast`), `make flow` takes `tx_top` and `rx_top` through the stock OpenROAD flow of `$FLOW_HOME` on ihp-sg13g2 into `build/flow` (see `doc/logic.rst`), and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one. `make lane` prints where its log and figures go (`build/signoff/lane_CORNER`) and follows the bench's log, which gives a line for each step and one a minute while the deck runs.
 
 The project needs the `signoff` command (with the Magic and Netgen it runs for the drawn receiver), the kit (IHP SG13G2 under `$PDK_ROOT`), ngspice with the kit's OSDI models, KLayout with the kit's PCells, GNU make, Verilator 5 with a C++17 compiler for the link model, and Python 3 with numpy, matplotlib and pytest (`requirements.txt`). The Makefile builds `build/venv` from `requirements.txt` for every target that runs Python, and `.ci/run` installs only missing system packages, then runs `make check` and prints `signoff/pending`.
 
 ## Documents
 
 - `doc/datasheet.rst`: the client's datasheet: features, pins and ports of both dies, supplies and operating conditions, every characteristic with its origin, run, commit and corner, the register maps, the training sequence and C API, the system requirements, what was not run, and the drawn pulse receiver with its place beside the RX pad.
-- `doc/design_review.rst`: the reviews of the plan and of the first lane, each failing case with its fix and covering run.
+- `doc/design_review.rst`: the reviews of the plan, the first lane, the slice with the drawn receiver and the circuit repairs, each failing case with its fix and covering run.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/logic_plan.rst` and `doc/logic.rst`: the rules of the logic and its implementation.
 - `doc/registers.rst`: the register maps of both dies.
 - `doc/training.rst`: the training code's API and sequence.
 - `doc/link_model.rst`: the link model's equations, parameters, assumptions, figures and logic cases.
-- `doc/bench_results.rst`: figures of the make targets (channel, termination, sampler aperture, reset release, link model parameters, capture timing, design review runs on the link model, TX timing, crossed corners, clock path drift with temperature).
+- `doc/bench_results.rst`: figures of the make targets (channel, termination, sampler aperture, reset release, link model parameters, capture timing, design review runs on the link model, TX timing, word port timing, crossed corners, clock path drift with temperature).
 - `doc/img/pulse_receiver_layout.png`: the drawn pulse receiver, written by `layout/plot_layout.py` (`make layout-plot`).
 - `doc/img/channel_loss.png`: loss and far-end crosstalk of the trace, written by `benches/channel.py --plot`.
 - `doc/img/lane_eye_typical.png`: the latch-output eye of the typical lane on the extracted receiver in the run `signoff`, written by `benches/plot_eye.py`.

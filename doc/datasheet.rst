@@ -1551,6 +1551,8 @@ Sign-off's pending list (``signoff/pending``) holds these open rows, each a part
      - the spare bit with lane repair, later work of the specification, is not built
    * - ``clock_drift``
      - at slow a training at one end of -40 to 105 C leaves 0.146 UI and 0.083 UI of margin at the other end, below 0.3 UI; training must be repeated within 88 C, and the re-centring mode that would hold the whole range is not built
+   * - ``ci_time``
+     - the project's CI takes 42.2 minutes on a clean clone against the specification's aim of 30 (README, CI time)
 
 Not run, or out of reach of the runs:
 
@@ -1563,6 +1565,7 @@ Not run, or out of reach of the runs:
 * Mismatch of every block but the receiver; the receiver's mismatch at the typical corner and at the crossings typical_wcs, typical_bcs and slow_bcs, with a 150 ps pulse at fast_wcs, and with a 300 ps pulse anywhere but fast_wcs.
 * The transistor lane and the link model's training at the crossed corners; the sampler aperture bench's search of both flops and both data edges at any corner but slow (the model's block runs measure the even flop at every corner).
 * The latency from ``traffic`` to ``traffic``.
+* The word ports' timing through a drawn route: the 870 um of route to the farthest serializer or deserializer is an estimate (Bench results, Word port timing).
 * The typical corner of the clock-path drift, temperatures between -40 C and 105 C, the other end's own eye and aperture, a transistor lane at the other end's temperature, and supply changes after training.
 * On the drawn receiver: the kit's antenna rules and density rules (sign-off runs neither on this block) and the wire resistance of its extraction, which holds capacitance only.
 * The logic's layout beyond the flow's final report: no GDS stream, no LVS and no power of the logic tops; the logic's supply nets are not named.

@@ -425,3 +425,10 @@ Word interfaces
 
 Deserializer outputs into the route to the logic
    The deserializer's word outputs were its retiming flops' own output stages, a 0.5 um pmos and a pull-down through two 0.25 um nmos in series, one of them clocked. The flops' outputs were loaded with 20 fF in the run behind the first RX input delays. With the route to the logic (870 um of Metal2 and Metal3, 153 fF and 1.8 kohm, the length of the clock tree's wire) and the logic's 5.7 fF of input, ``make word-timing`` found the bits stalled between 0.31 and 0.92 V at every corner, and through 435 um still at slow; 200 um was the longest route that every corner drove. Each word bit now leaves through a two-inverter driver (1 and 0.5 um, then 4 and 2 um), and the lane's slice loads each word output with the route and the logic's input, 159 fF.
+
+Serializer words through the stock port buffers
+   With 0.156 pF of route and pin on every ``serializer_word`` port, ``tx_top`` missed setup at slow by 0.265 ns (``build/flow_try5``): the stock flow buffers each output port with ``sg13g2_buf_1``, which took 0.81 ns into that load with a 0.99 ns slew, and the repair after the clock tree reached 6 of the 128 failing ports and left the buffer in place. ``flow/tx_top/config.mk`` now asks for ``sg13g2_buf_8`` port buffers (``BUFFER_PORTS_ARGS``), and the same paths meet setup by +0.139 ns.
+
+Every run of the lane's configuration at once
+   Started together, the lane's fourteen runs, the receiver's configuration and the tests held the machine at 40 to 46 runnable threads for the first half hour of CI. The flow no longer waited ten minutes, and the run ended 9.3 minutes sooner (42.2 against 51.5 minutes), but the same lane deck took 7.23 CPU s a bit at typical against 3.82, for the same 94.6 time points a bit, so the whole run's CPU time fell only from 20,088 to 19,046 s. The logic bench's spread test, one Icarus process at niceness 10, and the receiver's configuration, whose DRC alone took 876 s at niceness 10, ended last (README, CI time).
+

@@ -149,3 +149,29 @@ def test_size_of_a_source_that_does_not_elaborate_fails(tmp_path):
     (rtl / "rx_top.sv").write_text("module rx_top (input wire a); assign b = ; endmodule\n")
     with pytest.raises(logicsize.SizeError, match="yosys failed"):
         logicsize.synthesise("rx_top", rtl, logicsize.default_liberty(), tmp_path / "run")
+
+
+def _run_bench(*arguments):
+    return subprocess.run(["python3", str(logicbench.ROOT / "benches" / "logic.py"), *arguments],
+                          cwd=logicbench.ROOT, capture_output=True, text=True, timeout=600)
+
+
+def test_only_an_unknown_bench_fails(tmp_path):
+    done = _run_bench("--only", "nosuchbench", "--out", str(tmp_path))
+    assert done.returncode != 0
+    assert "no bench or model case nosuchbench" in done.stderr
+
+
+def test_only_the_sequencer_passes_clean_and_fails_the_planted_settle(tmp_path):
+    clean = _run_bench("--only", "sequencer", "--out", str(tmp_path / "clean"))
+    assert clean.returncode == 0, clean.stdout + clean.stderr
+    assert "sequencer alone: 12 cases passed, 0 failed" in clean.stdout
+    assert "failures =" not in clean.stdout
+
+    rtl = tmp_path / "rtl"
+    subprocess.run(["cp", "-r", str(logicbench.RTL), str(rtl)], check=True)
+    patch = logicbench.ROOT / "tests" / "cases" / "logic_fault_settle_at_step.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    planted = _run_bench("--only", "sequencer", "--rtl", str(rtl), "--out", str(tmp_path / "planted"))
+    assert planted.returncode != 0
+    assert "failed case sequencer_settle_from_63" in planted.stdout

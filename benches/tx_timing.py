@@ -198,23 +198,6 @@ def stage_slacks(time, waves, vdd, start, stop):
     return figures
 
 
-def transition(time, value, low, high):
-    """Slowest 10 to 90 % transition of either direction of a clock between low and high."""
-    swing = high - low
-    marks = {level: measure.crossings(time, value, low + fraction * swing)
-             for level, fraction in (("low", 0.1), ("high", 0.9))}
-    times = []
-    for moment, sign in measure.crossings(time, value, low + swing / 2):
-        start_level, end_level = ("low", "high") if sign > 0 else ("high", "low")
-        before = [when for when, direction in marks[start_level] if direction == sign and when <= moment]
-        after = [when for when, direction in marks[end_level] if direction == sign and when >= moment]
-        if before and after:
-            times.append(after[0] - before[-1])
-    if not times:
-        raise ValueError("the clock never completes a transition")
-    return max(times)
-
-
 def divider_figures(time, waves, vdd, start):
     """Edges of the divider's outputs and the word clock's first high phase after the reset release."""
     level = vdd / 2
@@ -223,7 +206,7 @@ def divider_figures(time, waves, vdd, start):
     figures = {}
     for name, probe, cause in (("clock_500m", CLOCKS["half"][0], -1), ("word_clock", CLOCKS["quarter"][0], 1)):
         steady = (time >= start)
-        figures[f"{name}_transition"] = transition(time[steady], waves[probe][steady], 0.0, vdd)
+        figures[f"{name}_transition"] = measure.slowest_transition(time[steady], waves[probe][steady], 0.0, vdd)
         delays = []
         for moment, _ in measure.crossings(time, waves[probe], level):
             earlier = [edge for edge in clock[cause] if edge < moment]

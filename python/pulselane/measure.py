@@ -66,6 +66,22 @@ def crossings(time, value, level, edge="both"):
     return [(float(when), int(sign)) for when, sign in zip(moment, direction)]
 
 
+def slowest_transition(time, value, low, high):
+    """Slowest 10 to 90 % transition of either direction of value between low and high."""
+    swing = high - low
+    marks = {fraction: crossings(time, value, low + fraction * swing) for fraction in (0.1, 0.9)}
+    slowest = []
+    for moment, sign in crossings(time, value, low + swing / 2):
+        first, last = (0.1, 0.9) if sign > 0 else (0.9, 0.1)
+        before = [when for when, direction in marks[first] if direction == sign and when <= moment]
+        after = [when for when, direction in marks[last] if direction == sign and when >= moment]
+        if before and after:
+            slowest.append(after[0] - before[-1])
+    if not slowest:
+        raise ValueError("no complete transition")
+    return max(slowest)
+
+
 def eye_width(crossing_times, ui):
     """Widest crossing-free span of the crossings folded modulo ui.
 

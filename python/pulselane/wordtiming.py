@@ -98,18 +98,7 @@ def transition(time, value, low, high, start):
     if not swing > 0:
         raise ValueError(f"swing {swing!r}")
     steady = np.asarray(time) >= start
-    time, value = np.asarray(time)[steady], np.asarray(value)[steady]
-    marks = {fraction: measure.crossings(time, value, low + fraction * swing) for fraction in (0.1, 0.9)}
-    slowest = []
-    for moment, sign in measure.crossings(time, value, low + swing / 2):
-        first, last = (0.1, 0.9) if sign > 0 else (0.9, 0.1)
-        before = [when for when, direction in marks[first] if direction == sign and when <= moment]
-        after = [when for when, direction in marks[last] if direction == sign and when >= moment]
-        if before and after:
-            slowest.append(after[0] - before[-1])
-    if not slowest:
-        raise ValueError("no complete transition")
-    return max(slowest)
+    return measure.slowest_transition(np.asarray(time)[steady], np.asarray(value)[steady], low, high)
 
 
 def edge_capacitance(time, current, swing, edges, width):

@@ -78,13 +78,13 @@ In that run, counted from the start of `.ci/run`, the delay-line decks ended abo
 
 | Lever | Measured | Kept |
 |---|---|---|
-| `rx_top` smaller: one marker detector on a 17-slot round, error counters that hold from a snapshot | `make logic-size`: 14,539 to 12,763 cells and 2,940 to 2,727 flops (hierarchy kept); the flow's synthesis 17,870 to 16,325 cells. Its wire grew by a fifth at 45 %, and iteration 0 of the router left 9,025 violations against 7,479, so routing took about the same CPU time (`doc/logic.rst`, Run time) | yes |
-| utilisation 30 % in place of 45 % | iteration 0 of `rx_top`'s router 27 to 28 % less CPU on the old and the new RTL; `tx_top`'s whole routing 14 % less | yes |
-| via-in-pin on Metal1, two sites of padding, routing to TopMetal1, routability-driven placement, no via generation | on `tx_top`, 60 to 170 more violations after iteration 0, or the same | no |
+| `rx_top` smaller: one marker detector on a 17-slot round, error counters that hold from a snapshot | `make logic-size` (run `build/logic_size`, sources of 577a898 and 2e433c7): 14,539 to 12,763 cells and 2,940 to 2,727 flops (hierarchy kept); the flow's synthesis 17,870 to 16,325 cells. Its wire grew by a fifth at 45 %, and iteration 0 of the router left 9,025 violations against 7,479, so routing took about the same CPU time (`doc/logic.rst`, Run time) | yes |
+| utilisation 30 % in place of 45 % | iteration 0 of `rx_top`'s router 27 to 28 % less CPU on the old and the new RTL; `tx_top`'s whole routing 14 % less (flow runs `flow_screen/*` and `flow_try5`, `doc/logic.rst`, Run time) | yes |
+| via-in-pin on Metal1, two sites of padding, routing to TopMetal1, routability-driven placement, no via generation | on `tx_top`, 60 to 170 more violations after iteration 0, or the same (flow runs `flow_screen/*`) | no |
 | every run of the lane's configuration at once, `rx_top` on eight threads | the flow starts with the other runs in place of about ten minutes in and ended 34.3 minutes in; the whole run took 42.2 minutes against 51.5 for 646f433 | yes |
 | faults on the shortest bench | the driver fault caught by the pulse symmetry row (one block run a corner) and the settle fault by the sequencer's own bench: the faults took 21 s, against 488 s on the model bench at three corners and the whole logic bench | yes |
 | the receiver's configuration on up to eight cores | ended 41.4 minutes in, against 42.3 on three cores in the run of 646f433 | yes |
-| the lane deck's CPU per bit | `method=trap` saves 15 to 28 % of the Newton iterations and `trtol=14` 18 %, but each moves the edge error by 0.5 to 1.8 ps, beyond 1 % of the figure, and the deck check refuses bench sources without breakpoints; nothing kept (`python/pulselane/lane.py`) | no |
+| the lane deck's CPU per bit | on the lane decks of the run of 646f433 with the extracted receiver, `method=trap` saves 15 to 28 % of the Newton iterations and `trtol=14` 18 %, but each moves the edge error by 0.5 to 1.8 ps, beyond 1 % of the figure, and the deck check refuses bench sources without breakpoints; nothing kept (`python/pulselane/lane.py`) | no |
 
 Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. `signoff/pending`, which CI prints, holds no row of either configuration. It holds, under keys of the project's own, two parts of the specification that are not complete, the datasheet (`doc/datasheet.rst` gives every figure of the runs but has no run for the sixteen-bit IP's energy per bit or the latency) and the spare bit with lane repair, the CI time, 42.2 minutes against the specification's aim of 30 (above), and one result of a make target that misses: the clock-path drift at slow, where a training at one end of -40 to 105 C leaves 0.146 and 0.083 UI of margin at the other end (`make drift`, `doc/bench_results.rst`), so that training must be repeated within 88 C until a re-centring mode is built. One test is kept as a listed miss, an expected failure that does not fail CI: `test_envelope_narrows_by_the_skew_spread_to_a_picosecond`, whose envelope narrows by 27.15 ps against the 28.49 ps skew spread, because the model reads the pulse peak on its 5 ps response grid (`doc/design_notes.rst`, Link model). Sign-off gives every bench the drawn receiver's extracted netlist wherever the bench holds the receiver and the schematic of every other block; the datasheet's origins list which deck holds which. The drawn receiver's own configuration, `signoff/rx.toml`, judges every receiver row once, on the extracted netlist with 30 mismatch samples: the sensitivity at slow and at slow and -40 C, the immunity at slow and at fast and at fast, 1.14 V and 105 C, and the immunity to a 300 ps pulse at fast process, 1.26 V, -40 C and worst-case passives, where the worst crosstalk is largest and as wide as that pulse. It holds the planted replica fault and the layout fault, and it passes with no DRC error in the kit's KLayout deck and an LVS match.
 

@@ -141,8 +141,8 @@ review-skew: $(STAMP) model $(RUNS)/model_fast/parameters.txt
 	  --out $(RUNS)/review_skew
 
 # the model bench's block runs at -40 C and 105 C at slow and at fast, then the model trained at each
-# end and run at the other end's clock-path drift; DRIFT_OPTIONS=--reuse-blocks tables the block runs
-# already in the run folders again
+# end, run at the other end's clock-path drift and re-centred there; DRIFT_OPTIONS=--reuse-blocks
+# tables the block runs already in the run folders again
 DRIFT_CORNERS ?= slow,fast
 DRIFT_OPTIONS ?=
 

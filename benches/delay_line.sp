@@ -13,15 +13,15 @@ xline input delayed code0 code1 code2 code3 code4 code5 line_supply 0 delay_line
 xbuffer delayed clock clock_b buffer_supply 0 clock_buffer
 
 * clock loads
-* one real sampler and the divider on clock_b, then fifteen more samplers (7 fF each) and the tree wire
+* one real sampler and the divider on clock_b, then sixteen more samplers (7 fF each) and the tree wire
 vload load_supply 0 {vdd}
 vdata data_level 0 0
 xsampler data_level clock clock_b even odd load_supply 0 sampler
 xdivider clock_b load_supply phase0 phase1 word_clock load_supply 0 rx_clock_divider
-xsamplers_clock clock 0 cparasitic c=105f
-xsamplers_clock_b clock_b 0 cparasitic c=105f
-xtree_clock clock 0 cparasitic c=150f
-xtree_clock_b clock_b 0 cparasitic c=150f
+xsamplers_clock clock 0 cparasitic c=112f
+xsamplers_clock_b clock_b 0 cparasitic c=112f
+xtree_clock clock 0 cparasitic c=160f
+xtree_clock_b clock_b 0 cparasitic c=160f
 
 * code levels
 * each bit moves from bit to next at step_time, so the sweep sets both alike

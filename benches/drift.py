@@ -24,6 +24,9 @@ COLD_C = -40.0
 HOT_C = 105.0
 # the specification's total timing margin
 MARGIN_MIN_UI = 0.3
+# the re-centring's count window and its budget of logic clocks
+RECENTRE_WINDOW = 64
+RECENTRE_CLOCKS_MAX = 4000
 # the model's traffic with the drift must agree with the walls of its traffic without it
 AGREEMENT_PS = 1.0
 MODEL_FIGURES = ("delay_code", "margin_ui", "margin_left_ui", "clock_drift_ps")
@@ -92,13 +95,15 @@ def block_run(corner, temp, corner_folder, reuse):
 class ModelRun:
     figures: dict = field(default_factory=dict)
     walls: list = field(default_factory=list)
+    recentring: drift.Recentring = None
     cpu_s: float = 0.0
     wall_s: float = 0.0
     problem: str = ""
 
 
-def model_run(parameters, drift_ps, folder):
-    """pulselane_model train with the clock path's drift after training; a failed run is recorded."""
+def model_run(parameters, drift_ps, folder, recentre_window=None):
+    """pulselane_model train with the clock path's drift after training, then pl_recentre when a window
+    is given; a failed run is recorded."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     run = ModelRun()
@@ -106,8 +111,10 @@ def model_run(parameters, drift_ps, folder):
         run.problem = f"{MODEL} is missing, build it with 'make model'"
         return run
     log = folder / "train.log"
-    code, run.cpu_s, run.wall_s = timed([MODEL, "train", "--parameters", parameters, "--out", folder,
-                                         "--clock-drift-ps", f"{drift_ps:.2f}"], log)
+    command = [MODEL, "train", "--parameters", parameters, "--out", folder, "--clock-drift-ps", f"{drift_ps:.2f}"]
+    if recentre_window is not None:
+        command += ["--recentre-window", str(recentre_window)]
+    code, run.cpu_s, run.wall_s = timed(command, log)
     text = log.read_text(errors="replace")
     if code != 0:
         failures = [line for line in text.splitlines() if "failed:" in line]
@@ -125,6 +132,11 @@ def model_run(parameters, drift_ps, folder):
     if not walls.exists():
         raise drift.DriftError(f"{walls} is missing")
     run.walls = drift.read_walls(walls.read_text(), walls)
+    if recentre_window is not None:
+        run.recentring = drift.read_recentring(text, log)
+        if run.recentring.status != 0:
+            reason = [line for line in text.splitlines() if line.startswith("re-centring with")]
+            run.problem = reason[0] if reason else f"pl_recentre returned {run.recentring.status}"
     return run
 
 
@@ -145,6 +157,7 @@ class Case:
     predicted_ui: float = None
     allowed_ps: float = None
     retrain_c: float = None
+    recentring: drift.Recentring = None
     cpu_s: float = 0.0
     problem: str = ""
 
@@ -170,9 +183,10 @@ def run_case(case, ends, parameters, folder):
         case.problem = f"the drift {case.measured.ps:.1f} ps is more than half a UI, which the model does not take"
         return case
 
-    moved = model_run(parameters[case.trained_c], case.measured.ps, Path(folder) / "drifted")
+    moved = model_run(parameters[case.trained_c], case.measured.ps, Path(folder) / "drifted", RECENTRE_WINDOW)
     case.cpu_s += moved.cpu_s
-    if moved.problem:
+    case.recentring = moved.recentring
+    if moved.problem and not moved.figures:
         case.margin_left_ui = 0.0
         case.problem = f"with the drift: {moved.problem}"
         return case
@@ -183,8 +197,15 @@ def run_case(case, ends, parameters, folder):
     if abs(case.margin_left_ui - case.predicted_ui) * trained.ui_ps > 2 * AGREEMENT_PS:
         raise drift.DriftError(f"{folder}: margin left {case.margin_left_ui:.4f} UI with the drift against "
                                f"{case.predicted_ui:.4f} UI from the walls without it")
-    if case.margin_left_ui < MARGIN_MIN_UI:
-        case.problem = f"margin left {case.margin_left_ui:.4f} UI is below {MARGIN_MIN_UI} UI"
+    # the code trained at one end need not hold the margin at the other; the re-centring must
+    if moved.problem:
+        case.problem = f"re-centring after the drift: {moved.problem}"
+    elif case.recentring.margin_left_ui < MARGIN_MIN_UI:
+        case.problem = (f"margin left {case.recentring.margin_left_ui:.4f} UI after re-centring is below "
+                        f"{MARGIN_MIN_UI} UI")
+    elif case.recentring.clocks > RECENTRE_CLOCKS_MAX:
+        case.problem = (f"the re-centring took {case.recentring.clocks} logic clocks, more than "
+                        f"{RECENTRE_CLOCKS_MAX}")
     return case
 
 
@@ -217,8 +238,42 @@ def case_lines(case):
             figures.append(("retrain_after_c", case.retrain_c, "{:.1f}"))
             lines.append(f"  {MARGIN_MIN_UI} UI of margin left holds for {case.allowed_ps:.1f} ps of drift, "
                          f"{case.retrain_c:.1f} C at the drift per degree over the range")
+    recentring = case.recentring
+    if recentring is not None and recentring.status == 0:
+        lines.append(f"  re-centred with a window of {RECENTRE_WINDOW} clocks from code {case.code} to code "
+                     f"{recentring.code}, walls at codes {recentring.left} and {recentring.right}"
+                     + (" (a side cut, estimated)" if recentring.estimated else "")
+                     + f", {recentring.clocks} logic clocks")
+        figures += [("recentre_code", recentring.code, "{}"), ("recentre_left", recentring.left, "{}"),
+                    ("recentre_right", recentring.right, "{}"), ("recentre_clocks", recentring.clocks, "{}"),
+                    ("recentred_margin_ui", recentring.margin_ui, "{:.4f}"),
+                    ("recentred_margin_left_ui", recentring.margin_left_ui, "{:.4f}")]
+    elif recentring is not None:
+        figures.append(("recentre_status", recentring.status, "{}"))
     lines += [f"{prefix}_{name} = {form.format(value)}" for name, value, form in figures]
     lines.append(f"{prefix} result: {case.problem or 'holds'}")
+    return lines
+
+
+def table_lines(cases):
+    """One row a case: the margin left at the other end before and after re-centring, and its cost."""
+    def cell(value, form):
+        return "failed" if value is None else form.format(value)
+
+    lines = ["| corner | trained at C | run at C | drift ps | margin left before, UI | margin left after "
+             "re-centring, UI | codes | walls | clocks |", "|---|---|---|---|---|---|---|---|---|"]
+    for case in cases:
+        recentring = case.recentring if case.recentring is not None and case.recentring.status == 0 else None
+        lines.append("| " + " | ".join([
+            case.corner, f"{case.trained_c:g}", f"{case.run_c:g}",
+            cell(case.measured.ps if case.measured else None, "{:+.1f}"),
+            cell(case.margin_left_ui, "{:.4f}"),
+            cell(recentring.margin_left_ui if recentring else None, "{:.4f}"),
+            f"{case.code} to {recentring.code}" if recentring else "failed",
+            f"{recentring.left} to {recentring.right}" + (" estimated" if recentring.estimated else "")
+            if recentring else "failed",
+            cell(recentring.clocks if recentring else None, "{}"),
+        ]) + " |")
     return lines
 
 
@@ -285,6 +340,7 @@ def main(argv=None):
             cases = corner_cases(corner, ends, parameters, folder, args.jobs)
             for case in cases:
                 lines += case_lines(case)
+            lines += table_lines(cases)
             model_cpu = sum(case.cpu_s for case in cases)
             lines += [f"block_runs_cpu_s = {cpu:.1f}", f"block_runs_wall_s = {wall:.1f}",
                       f"model_cpu_s = {model_cpu:.1f}", f"model_wall_s = {time.monotonic() - model_start:.1f}"]

@@ -18,19 +18,27 @@ ROOT = Path(__file__).resolve().parents[1]
 MODEL_PARAMETERS = "tests/cases/model_clean.par"
 MODEL_CASES = [
     ("pulselane_model", "slip_window"),
+    ("pulselane_model", "open_line"),
     ("pulselane_model", "eye_position"),
     ("pulselane_model_random_sync", "synchroniser"),
-    ("pulselane_model", "dead_lane"),
-    ("pulselane_model", "stuck_bit"),
-    ("pulselane_model", "settle"),
     ("pulselane_model", "two_dies"),
-    ("pulselane_model", "dead_clock"),
+    ("pulselane_model", "retrain_repaired"),
+    ("pulselane_model", "settle"),
+    ("pulselane_model", "swapped_lines"),
+    ("pulselane_model", "long_trace"),
+    ("pulselane_model", "apb_reset_repaired"),
+    ("pulselane_model", "stuck_bit"),
+    ("pulselane_model", "skewed_bit"),
+    ("pulselane_model", "dead_lane"),
     ("pulselane_model", "normal"),
+    ("pulselane_model", "two_open_lines"),
+    ("pulselane_model", "dead_clock"),
 ]
 
-# the cases in which training can't succeed and must end on a time-out with its flag read back:
-# a dead forwarded clock (watchdog) and a tx that never leaves PRBS7 (slip search time-out)
-DEAD_LANE_CASES = ("dead_clock", "two_dies")
+# the cases in which training can't succeed and must end with its flag read back: a dead
+# forwarded clock (watchdog), a tx that never leaves PRBS7 (slip search time-out) and two open
+# lines, which no single repair covers
+DEAD_LANE_CASES = ("dead_clock", "two_dies", "two_open_lines")
 
 
 def run_model_case(model_folder, binary, case, folder):

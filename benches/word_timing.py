@@ -18,10 +18,10 @@ from pulselane import lane, measure, sources, spice, wordtiming  # noqa: E402
 CORNERS = ("typical", "slow", "fast")
 CELLS = list(dict.fromkeys(tx_timing.CELLS + capture.CELLS))
 
-# word route from the logic's edge to the farthest block of the bundle: the 150 fF of tree wire
-# that blocks/slice.sp gives each clock net to reach the sixteen blocks, half of it on Metal2
+# word route from the logic's edge to the farthest block of the bundle: the 160 fF of tree wire
+# that blocks/slice.sp gives each clock net to reach the seventeen blocks, half of it on Metal2
 # and half on Metal3, at the ohms and farads per um of the flow platform's setRC.tcl
-ROUTE_LENGTH_UM = 870.0
+ROUTE_LENGTH_UM = 928.0
 METAL2_OHMS_PER_UM, METAL2_FARADS_PER_UM = 2.53519, 1.69121e-16
 METAL3_OHMS_PER_UM, METAL3_FARADS_PER_UM = 1.54329, 1.82832e-16
 ROUTE_OHMS = ROUTE_LENGTH_UM * (METAL2_OHMS_PER_UM + METAL3_OHMS_PER_UM) / 2

@@ -9,8 +9,8 @@ xpa true_b through vdd vdd sg13_lv_pmos w=8u l=0.13u ; fanout of about four into
 xna true_b through vss vss sg13_lv_nmos w=4u l=0.13u ; fanout of about four into the driver
 * Driver fingers are kept at 9 um or less. A single 32 um pmos finger gives half the current per
 * micron of a narrow one in this PDK, which cost 40 ps of duty cycle.
-xpd clock true_b vdd vdd sg13_lv_pmos w=36u l=0.13u ng=4 ; 255 fF of tree and samplers, trimmed for equal rise and fall at slow
-xnd clock true_b vss vss sg13_lv_nmos w=16u l=0.13u ng=2 ; 255 fF of tree and samplers
+xpd clock true_b vdd vdd sg13_lv_pmos w=36u l=0.13u ng=4 ; 272 fF of tree and samplers, trimmed for equal rise and fall at slow
+xnd clock true_b vss vss sg13_lv_nmos w=16u l=0.13u ng=2 ; 272 fF of tree and samplers
 
 * complement path
 xps split input vdd vdd sg13_lv_pmos w=3u l=0.13u ; same input load as the pass gate

@@ -73,16 +73,16 @@ xc6 count0_w count0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; inverter pull-dow
 xd1 phase0_c count0_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; skewed to rise
 xd2 phase0_c count0_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; skewed to rise
 xd3 phase0 phase0_c vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; rising edge captures nothing
-xd4 phase0 phase0_c vss vss sg13_lv_nmos w=14u l=0.13u ng=2 ; 190 ff of sixteen deserializers and tree wire, falls for the capture
+xd4 phase0 phase0_c vss vss sg13_lv_nmos w=14u l=0.13u ng=2 ; 200 ff of seventeen deserializers and tree wire, falls for the capture
 xd5 phase1_c count1_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; skewed to rise
 xd6 phase1_c count1_b vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; skewed to rise
-xd7 phase1 phase1_c vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 ; 270 ff of sixteen deserializers and tree wire
+xd7 phase1 phase1_c vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 ; 290 ff of seventeen deserializers and tree wire
 xd8 phase1 phase1_c vss vss sg13_lv_nmos w=16u l=0.13u ng=2 ; the falling edge reaches its capture through one more inverter
 
 * word clock buffer
 xw1 word_c count0_w vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; skewed to fall
 xw2 word_c count0_w vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ; skewed to fall
-xw3 word_clock word_c vdd vdd sg13_lv_pmos w=60u l=0.13u ng=8 ; 590 ff of sixteen deserializers, tree and logic wire, rises for the capture
+xw3 word_clock word_c vdd vdd sg13_lv_pmos w=60u l=0.13u ng=8 ; 620 ff of seventeen deserializers, tree and logic wire, rises for the capture
 xw4 word_clock word_c vss vss sg13_lv_nmos w=16u l=0.13u ng=2 ; falling edge captures nothing
 
 * wire loads

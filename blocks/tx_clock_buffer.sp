@@ -10,7 +10,7 @@ xp2 stage2 stage1 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=3 ; fanout about 3
 xn2 stage2 stage1 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ; fanout about 3
 xp3 stage3 stage2 vdd vdd sg13_lv_pmos w=56u l=0.13u ng=7 ; fanout about 3
 xn3 stage3 stage2 vss vss sg13_lv_nmos w=24u l=0.13u ng=3 ; trimmed with xn1 for the duty cycle at the pad
-xp4 output stage3 vdd vdd sg13_lv_pmos w=144u l=0.13u ng=18 ; 750 ff of seventeen mux clock inputs, the divider and tree, fanout about two
+xp4 output stage3 vdd vdd sg13_lv_pmos w=144u l=0.13u ng=18 ; 790 ff of eighteen mux clock inputs, the divider and tree, fanout about two
 xn4 output stage3 vss vss sg13_lv_nmos w=58u l=0.13u ng=8 ; fanout about two
 xwire2 stage2 vss cparasitic c=3f ; strap to the next fingers
 xwire3 stage3 vss cparasitic c=8f ; strap across the output fingers

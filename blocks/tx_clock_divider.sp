@@ -30,7 +30,7 @@ xpr8 run_p7 run_master vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; two nand inputs
 * divide by two, master open while clock_1g is high
 * The masters are clocked nand gates with the release as one input, so the reset is synchronous.
 * Each master's output is buffered ahead of its slave, so only the slave and the output inverter
-* lie between the clock edge and the sixteen serializers.
+* lie between the clock edge and the seventeen serializers.
 xnh1 half_master clock_1g half_n1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; three-stack, wider than minimum
 xnh2 half_n1 half_b half_n2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; three-stack, wider than minimum
 xnh3 half_n2 run vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; three-stack, wider than minimum
@@ -47,8 +47,8 @@ xph5 half_b clock_1g half_p5 vdd sg13_lv_pmos w=32u l=0.13u ng=4 ; output stage 
 xph6 half_p5 half_ready vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4 ; output stage gates, fanout about 5
 
 * half-rate output
-xnh7 clock_500m half_b vss vss sg13_lv_nmos w=40u l=0.13u ng=6 ; 760 ff of sixteen serializers and tree, fanout about 4
-xph7 clock_500m half_b vdd vdd sg13_lv_pmos w=96u l=0.13u ng=12 ; 760 ff of sixteen serializers and tree, fanout about 4
+xnh7 clock_500m half_b vss vss sg13_lv_nmos w=40u l=0.13u ng=6 ; 810 ff of seventeen serializers and tree, fanout about 4
+xph7 clock_500m half_b vdd vdd sg13_lv_pmos w=96u l=0.13u ng=12 ; 810 ff of seventeen serializers and tree, fanout about 4
 xnh8 half half_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; two pass gates
 xph8 half half_b vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ; two pass gates
 
@@ -75,8 +75,8 @@ xpq7 quarter_b clock_b quarter_p7 vdd sg13_lv_pmos w=42u l=0.13u ng=6 ; output s
 xpq8 quarter_p7 quarter_ready vdd vdd sg13_lv_pmos w=42u l=0.13u ng=6 ; output stage gates, fanout about 5
 
 * quarter-rate output
-xnq9 clock_250m quarter_b vss vss sg13_lv_nmos w=54u l=0.13u ng=8 ; 970 ff of sixteen serializers, tree and logic wire
-xpq9 clock_250m quarter_b vdd vdd sg13_lv_pmos w=130u l=0.13u ng=16 ; 970 ff of sixteen serializers, tree and logic wire
+xnq9 clock_250m quarter_b vss vss sg13_lv_nmos w=54u l=0.13u ng=8 ; 1030 ff of seventeen serializers, tree and logic wire
+xpq9 clock_250m quarter_b vdd vdd sg13_lv_pmos w=130u l=0.13u ng=16 ; 1030 ff of seventeen serializers, tree and logic wire
 xnq10 quarter quarter_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; through a pass gate to the master
 xpq10 quarter quarter_b vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ; through a pass gate to the master
 

@@ -117,25 +117,25 @@ In the lane bench's runs through sign-off recorded in 7d646db, the block runs to
 Capture timing
 --------------
 
-``make capture CORNER=slow`` (and ``typical``, ``fast``), runs ``capture_slow``, ``capture_typical`` and ``capture_fast``, recorded in 3d899c2: the real ``clock_buffer`` fed from a 1 GHz source with 75 ps edges through 200 ohm, the ``sampler`` on a 1100 pattern, the ``rx_clock_divider`` and one ``deserializer_2to8``, with the clock, phase and word clock loads of ``blocks/slice.sp`` (fifteen more samplers and deserializers as their input capacitance, and 150 fF of tree wire on each net). Delays run from the rising clock_b edge that causes the edge. A capture's slack is the time from its clock edge at the flop to the sampler's next launching edge (the next rising clock), and its data slack the time to the first change of even or odd after that edge. Each figure is the worst over 10 ns.
+``make capture CORNER=slow`` (and ``typical``, ``fast``), runs ``capture_slow``, ``capture_typical`` and ``capture_fast``, recorded in COMMIT17: the real ``clock_buffer`` fed from a 1 GHz source with 75 ps edges through 200 ohm, the ``sampler`` on a 1100 pattern, the ``rx_clock_divider`` and one ``deserializer_2to8``, with the clock, phase and word clock loads that ``blocks/slice.sp`` gives for seventeen data bits (sixteen more samplers and deserializers as their input capacitance, and 160 fF of tree wire on each net). Delays run from the rising clock_b edge that causes the edge. A capture's slack is the time from its clock edge at the flop to the sampler's next launching edge (the next rising clock), and its data slack the time to the first change of even or odd after that edge. Each figure is the worst over 10 ns.
 
 ====================================  ========  ========  ========
 Figure, ps                            typical   slow      fast
 ====================================  ========  ========  ========
-phase0 fall after clock_b             235.8     331.5     170.0
-phase0 rise after clock_b             413.4     593.1     299.1
-phase1 rise after clock_b             291.2     413.3     210.6
-phase1 fall after clock_b             242.8     341.0     176.3
-Word clock rise after clock_b         270.9     388.1     196.1
-Word clock rise time, 10 to 90 %      88.1      129.7     60.9
-phase1 rising capture, slack          200.0     73.8      284.9
-phase0 falling capture, slack         207.2     86.1      291.1
-phase1 falling capture, slack         195.5     69.2      281.4
-Word clock capture, slack             220.3     99.0      299.4
-phase1 rising capture, data slack     324.4     254.3     372.1
-phase0 falling capture, data slack    348.9     289.2     391.4
-phase1 falling capture, data slack    319.9     251.5     368.7
-Word clock capture, data slack        362.0     301.9     399.6
+phase0 fall after clock_b             237.9     334.7     171.4
+phase0 rise after clock_b             418.6     601.3     302.4
+phase1 rise after clock_b             294.6     418.7     212.8
+phase1 fall after clock_b             245.3     344.7     177.8
+Word clock rise after clock_b         273.9     393.0     198.1
+Word clock rise time, 10 to 90 %      91.5      135.2     63.0
+phase1 rising capture, slack          196.6     68.4      282.7
+phase0 falling capture, slack         204.6     81.9      289.3
+phase1 falling capture, slack         192.1     64.3      279.0
+Word clock capture, slack             217.3     94.2      297.4
+phase1 rising capture, data slack     321.9     250.5     370.5
+phase0 falling capture, data slack    346.9     286.1     390.0
+phase1 falling capture, data slack    317.4     248.1     366.8
+Word clock capture, data slack        359.6     298.3     398.0
 ====================================  ========  ========  ========
 
 The phase0 and phase1 falling captures are timed at the deserializer's local inverter outputs, which clock those flops. The rising edge of phase0 and the falling edge of the word clock clock nothing, so their buffers are skewed toward the other edge.
@@ -191,66 +191,84 @@ Every step passes, with at least 0.791 UI of margin. The code falls by about fiv
 Clock path drift with temperature
 ---------------------------------
 
-``make drift``, runs ``drift_slow`` and ``drift_fast`` of commit 485b40f, whose block runs came from the same target at 67dfae4, which differs from it only in what the bench prints. Both came before the receiver took its load gate resistor and its present keepers. The forwarded clock passes the receiver, the delay line and the clock buffer before it clocks the samplers, and the data passes the receiver alone, so a temperature change after training moves the decision instants against the data eye at the trained code.
+``make drift`` (corners slow and fast), runs ``drift_slow`` and ``drift_fast`` (folders ``build/runs/drift_slow`` and ``build/runs/drift_fast``), from the working tree on top of bf1fc9e for the blocks, the bench, the model, the logic and the training code. The figures come from the link model on block runs of the schematic blocks with the extracted pulse receiver. The forwarded clock passes the receiver, the delay line and the clock buffer before it clocks the samplers, and the data passes the receiver alone, so a temperature change after training moves the decision instants against the data eye at the trained code. ``pl_recentre`` (Training code, section Re-centring) moves the code back to the centre of the eye at the new temperature, and the bench judges the link after it.
 
-Block runs. At each corner the model bench's block runs (``benches/model.py --params-only``: edge responses, receiver thresholds and delays, TX duty, sampler aperture and the 64-code delay table) run through ``signoff sim benches/drift.toml blocks --corner CORNER --at temp=T`` at -40 C and at 105 C. They hold the extracted pulse receiver with its wiring capacitance and the schematic of every other block, at the locked corner's process, supplies, ground shift and passives; ``tests/test_drift.py`` holds the configuration's corners equal to the locked table. Every deck of both ends has a 1 Gohm shunt on every node (``rshunt=1e9``), which the model bench's decks do not have: without it the duty deck has no operating point at ss and -40 C (gmin and source stepping fail and every TX node reads nan, folder ``drift_control/slow_m40C_noshunt``), so the model bench cannot make a parameter file there. The same block runs at slow and 105 C without the shunt (``-D spice_options=``, folder ``drift_control/slow_105C_noshunt``) give sampling offsets within 0.1 ps of those with it at codes 25 and 33 and the same trained code 25. The shunt moves the duty deck's TX edge offsets (0, 15.9, 0.7 and 4.0 ps without it, 0, 12.1, 0.1 and -0.3 ps with it), so the trained margin at slow and 105 C reads 0.711 UI with the shunt against 0.719 UI without it, and the margin left at the trained decision 0.637 against 0.638 UI.
+Block runs. At each corner the model bench's block runs (``benches/model.py --params-only``: edge responses, receiver thresholds and delays, TX duty, sampler aperture and the 64-code delay table) run through ``signoff sim benches/drift.toml blocks --corner CORNER --at temp=T`` at -40 C and at 105 C. They hold the extracted pulse receiver with its wiring capacitance and the schematic of every other block, at the locked corner's process, supplies, ground shift and passives; ``tests/test_drift.py`` holds the configuration's corners equal to the locked table. Every deck of both ends has a 1 Gohm shunt on every node (``rshunt=1e9``), which the model bench's decks do not have. Without it the duty deck has no operating point at ss and -40 C (gmin and source stepping fail and every TX node reads nan, folder ``drift_control/slow_m40C_noshunt``), so the model bench cannot make a parameter file there. The shunt's effect was measured in control runs recorded in 63eb756, on blocks from before the receiver took its load gate resistor and its present keepers, and was not measured again on the present blocks. The same block runs at slow and 105 C without the shunt (``-D spice_options=``, folder ``drift_control/slow_105C_noshunt``) gave sampling offsets within 0.1 ps of those with it at codes 25 and 33 and the same trained code 25. The shunt moved the duty deck's TX edge offsets (0, 15.9, 0.7 and 4.0 ps without it, 0, 12.1, 0.1 and -0.3 ps with it), so the narrowest bit's own margin at slow and 105 C read 0.711 UI with the shunt against 0.719 UI without it, and the margin left at the trained decision 0.637 against 0.638 UI.
 
 Measurement (``python/pulselane/drift.py``). From each end's parameter file, the clock path's delay to the even sampler's decision is the receiver's delay at the full pulse (rising output), the delay line and clock buffer at the code (``delay_rise_ps``) and the aperture centre; to the odd sampler's it is the receiver's falling delay, ``delay_fall_ps`` at the code (clock_b's rise) and the aperture centre. The data path's delay is the receiver's delay at the full pulse for each data edge. The drift is the change, from the trained end to the other end, of the clock path less the data path, for each sampler against each data edge, and the largest of the four either way is applied; a positive drift moves the decisions later against the data. The receiver's delay enters both paths, so only the difference of its rising and falling delays stays in the drift.
 
-Model runs. The model trains on the trained end's parameter file twice with the default seeds, once with ``--clock-drift-ps 0`` and once with the drift (see the link model, Clock skew and clock receiver thresholds), which moves every sampler clock edge after training and keeps the trained code. ``margin_ui`` is the bathtub width less the aperture at the trained end. The margin left is, for each live bit, twice the distance from its decision to the nearer 1e-12 wall, less the aperture, worst bit (``margin_left_ui``); the bench also predicts it from the walls of the run without the drift, and the two must agree within 2 ps. The drift allowed is how far every decision may move in the drift's direction before a bit keeps less than 0.3 UI, and the temperature change after which the training must be repeated is that allowance over the drift per degree, the drift taken as even over the 145 C.
+Model runs. The model trains on the trained end's parameter file twice with the default seeds, once with ``--clock-drift-ps 0`` and once with the drift and ``--recentre-window 64`` (see the link model, sections Clock skew and clock receiver thresholds and Re-centring after drift). The drift moves every sampler clock edge after training and keeps the trained code. ``margin_ui`` is the envelope margin at the trained end. The margin left is, for each line in use, twice the distance from its decision to the nearer 1e-12 wall, less the aperture, worst line (``margin_left_ui``). The bench also predicts it from the walls of the run without the drift, and the two must agree within 2 ps. The drift allowed is how far every decision may move in the drift's direction before a line keeps less than 0.3 UI, and the temperature change that keeps 0.3 UI at the trained code is that allowance over the drift per degree, the drift taken as even over the 145 C. The drifted run then calls ``pl_recentre`` at a window of 64 logic clocks, span 24 and time-out 8,000, and runs the traffic again at the new code with the drift still applied.
+
+A case holds when the margin left after re-centring is at least 0.3 UI, the specification's total margin, and the re-centring ends within 4,000 logic clocks at the window of 64. The design target for the margin left after re-centring is 0.45 UI. A failed re-centring fails the case. Every training in these runs took no repair, and every traffic run, before and after re-centring, compared 384,000 bits (16 bits of 24,000 UI) with no error, which proves no low error rate. Every margin is a model estimate with 3 ps rms random jitter on clock and data.
 
 ====================  ===========  ====  ===================  ===================  ==================  =========  =========  ===========
 Case                  Worst pair   Code  Delay line, buffer   Clock path change    Data path change    Drift, ps  Drift, UI  Drift, ps/C
 ====================  ===========  ====  ===================  ===================  ==================  =========  =========  ===========
-slow, 105 C to -40 C  even, fall   25    -124.21 ps           -122.08 ps           +0.60 ps            -122.68    -0.245     0.846
-slow, -40 C to 105 C  even, fall   33    +140.46 ps           +138.33 ps           -0.60 ps            +138.93    +0.278     0.958
-fast, 105 C to -40 C  odd, rise    22    -98.56 ps            -102.71 ps           -4.48 ps            -98.23     -0.196     0.677
-fast, -40 C to 105 C  odd, rise    31    +105.94 ps           +110.09 ps           +4.48 ps            +105.61    +0.211     0.728
+slow, 105 C to -40 C  odd, fall    25    -126.75 ps           -123.27 ps           -0.53 ps            -122.75    -0.2455    0.847
+slow, -40 C to 105 C  odd, fall    32    +140.79 ps           +137.32 ps           +0.53 ps            +136.79    +0.2736    0.943
+fast, 105 C to -40 C  odd, rise    22    -98.54 ps            -102.53 ps           -3.85 ps            -98.68     -0.1974    0.681
+fast, -40 C to 105 C  odd, rise    30    +105.04 ps           +109.04 ps           +3.85 ps            +105.19    +0.2104    0.725
 ====================  ===========  ====  ===================  ===================  ==================  =========  =========  ===========
 
-The case names the corner, the temperature of training and the temperature of the traffic. The worst pair names the sampler and the data edge, and the delay line and buffer column is that sampler's table at the code. The clock path change adds the receiver's change for that sampler's clock edge (-1.87 ps rising and +0.60 ps falling from 105 to -40 C at slow, -4.48 and -6.15 ps at fast) and the aperture centre's (29 ps at 105 C and 33 ps at -40 C at slow, 17 and 19 ps at fast).
+The case names the corner, the temperature of training and the temperature of the traffic. The worst pair names the sampler and the data edge, and the code is the one trained at the first temperature. The delay line and buffer column is the change of that sampler's table at the code (``delay_fall_ps``, read from the two ends' parameter files). The other columns are the bench's. The clock path change adds the receiver's change for that sampler's clock edge (-1.08 ps rising and -0.53 ps falling from 105 to -40 C at slow, -3.85 and -5.99 ps at fast) and the aperture centre's (29 ps at 105 C and 33 ps at -40 C at slow, 17 and 19 ps at fast).
 
-====================  ==================  ============================  ===========================  ==================  =====================  =======
-Case                  Trained margin, UI  Margin left, trained, UI      Margin left with drift, UI   Drift allowed, ps   Change keeping 0.3 UI  Result
-====================  ==================  ============================  ===========================  ==================  =====================  =======
-slow, 105 C to -40 C  0.711               0.637                         0.146                        84.2                99.6 C (105 to 5 C)    fails
-slow, -40 C to 105 C  0.688               0.621                         0.083                        84.6                88.3 C (-40 to 48 C)   fails
-fast, 105 C to -40 C  0.788               0.729                         0.336                        107.2               the whole 145 C        holds
-fast, -40 C to 105 C  0.785               0.727                         0.309                        107.9               the whole 145 C        holds
-====================  ==================  ============================  ===========================  ==================  =====================  =======
+====================  ==================  ============================  ==================  ===========================
+Case                  Trained margin, UI  Margin left, trained, UI      Drift allowed, ps   Change keeping 0.3 UI
+====================  ==================  ============================  ==================  ===========================
+slow, 105 C to -40 C  0.6567              0.6437                        85.94               101.5 C (105 to 3.5 C)
+slow, -40 C to 105 C  0.6236              0.5586                        97.14               103.0 C (-40 to 63.0 C)
+fast, 105 C to -40 C  0.7429              0.7346                        108.66              the whole 145 C
+fast, -40 C to 105 C  0.7262              0.6852                        116.83              the whole 145 C
+====================  ==================  ============================  ==================  ===========================
 
-The trained margin is ``margin_ui`` at the trained end as the model gave it before the margin became the opening of the bits' envelope, the narrowest bit's own margin (the margin left does not depend on that change, since the least of the bits' nearer walls is the envelope's nearer wall), the margin left at the trained decision is that run's ``margin_left_ui`` without the drift, and the drift allowed is the drift in the case's direction that leaves 0.3 UI.
+The trained margin is ``margin_ui`` at the trained end, and the margin left at the trained decision is that run's ``margin_left_ui`` without the drift. The drift allowed and the change keeping 0.3 UI apply to the trained code, before any re-centring.
 
-At slow the full range leaves less than 0.3 UI in both directions: 0.146 UI after training at 105 C and running at -40 C, and 0.083 UI after training at -40 C and running at 105 C. To keep 0.3 UI the training must be repeated within a temperature change of 88 C (99.6 C from 105 C down, 88.3 C from -40 C up). At fast the full range keeps 0.336 and 0.309 UI. No run had a bit error in its traffic, so every decision stayed inside its eye. The margin left at the trained decision is below ``margin_ui`` because one code serves sixteen bits whose skews differ by up to 15 ps either way and the code moves in steps of 8 to 22 ps, so no bit's decision sits exactly midway between its walls.
+====================  ==============  ========  ================  ===========  ==============  ==============  =======
+Case                  Margin left     Codes     Walls, codes      Re-centring  Margin after    Margin left     Result
+                      before                                      clocks       re-centring,    after
+                      re-centring,                                             UI              re-centring,
+                      UI                                                                       UI
+====================  ==============  ========  ================  ===========  ==============  ==============  =======
+slow, 105 C to -40 C  0.1527          25 to 32  22 to 42          1,907        0.6467          0.6345          holds
+slow, -40 C to 105 C  0.1415          32 to 24  14 to 35          1,974        0.6332          0.6122          holds
+fast, 105 C to -40 C  0.3400          22 to 30  14 to 46,         2,810        0.7431          0.7090          holds
+                                                estimated
+fast, -40 C to 105 C  0.3466          30 to 23  6 to 40,          2,959        0.7256          0.6508          holds
+                                                estimated
+====================  ==============  ========  ================  ===========  ==============  ==============  =======
 
-Not run: the typical corner; temperatures between -40 C and 105 C, so the drift's linearity in temperature is assumed; the other end's own eye, since the traffic keeps the trained end's line, receiver, TX offsets and aperture (the aperture is 30 ps wide at slow and -40 C against 18 ps at 105 C, 10 ps against 6 ps at fast, which would cost a link trained hot and run cold another 12 ps, 0.024 UI, at slow); a transistor lane at the other end's temperature at the trained code; supply changes after training.
+The codes run from the trained code to the re-centred one. The walls are the lowest and highest passing codes that the re-centring found (``RX_RECENTRE_WALLS``), and the clocks are its own time from the command to its end. The margin after re-centring is ``margin_ui`` at the new code, and the margin left after re-centring is the figure that the rule judges.
 
-``make drift`` took 935 s of wall time and 1,650 CPU s on 8 cores shared with a CI run and other benches: 804 CPU s (390 s wall) of block runs at slow, 748 CPU s (334 s) at fast, three ngspice processes at a time under ``nice -n 19``, and 98 CPU s of model runs, two at a time. The target exits non-zero when a case keeps less than 0.3 UI or fails, after it has written every case to ``build/runs/drift_CORNER/drift.txt``.
+Every case holds. At slow the trained code keeps 0.1527 UI at -40 C after a training at 105 C and 0.1415 UI at 105 C after a training at -40 C, and re-centring restores 0.6345 and 0.6122 UI, above both the 0.3 UI rule and the 0.45 UI target. Without a re-centring the trained code keeps 0.3 UI at slow over a change of 101.5 C downward from 105 C and 103.0 C upward from -40 C, so at slow the re-centring must run before the temperature has moved 101 C from the last training or re-centring. At fast the trained code keeps 0.3400 and 0.3466 UI over the whole range, and re-centring raises these to 0.7090 and 0.6508 UI. At fast the eye holds more than the span of 24 passing codes on one side of the code that the re-centring starts from, so that side ends at the span and the centre is an estimate. The re-centrings take 1,907 to 2,959 logic clocks, within the 4,000 of the rule. The margin left at the trained decision is below ``margin_ui`` because the trained code centres the run of passing codes, which moves in steps of 6 to 22 ps, and not the 1e-12 envelope, so no decision sits exactly midway between the envelope's walls.
+
+Not run: the typical corner; temperatures between -40 C and 105 C, so the drift's linearity in temperature is assumed; the other end's own eye, since the traffic before and after re-centring keeps the trained end's line, receiver, TX offsets and aperture (the aperture is 30 ps wide at slow and -40 C against 18 ps at 105 C, 10 ps against 6 ps at fast, which would cost a link trained hot and run cold another 12 ps, 0.024 UI, at slow); a transistor lane at the other end's temperature at the trained or the re-centred code; supply changes after training; a drift with a repair in use.
+
+``make drift`` took 653 s of wall time. The block runs took 680.6 CPU s (298.4 s wall) at slow and 643.0 CPU s (296.5 s) at fast, three ngspice processes at a time, and the model runs 47.0 CPU s at slow and 59.1 CPU s at fast, two at a time. The target exits non-zero when a case fails its rule, after it has written every case and the table of the re-centrings to ``build/runs/drift_CORNER/drift.txt``.
 
 TX timing
 ---------
 
-``make tx-timing`` (``CORNER=slow`` unless another corner is named), runs ``tx_timing_slow``, ``tx_timing_typical`` and ``tx_timing_fast``, recorded in 6e3a129, schematic: the real ``tx_clock_buffer`` fed from the lane's 1 GHz source (50 ps edges through 100 ohm), the ``tx_clock_divider`` released from reset at 2.75 ns as in the lane, one ``serializer_8to2``, the data ``mux_2to1`` and the clock ``mux_2to1`` tied 1, 0, each with its ``tx_driver`` into 50 ohm and 200 fF. The clock nets carry the loads of ``blocks/slice.sp``: fifteen more muxes and serializers as their clock input capacitance, 150 fF of tree wire on each net and 50 fF of word clock wire to the logic. A first run finds the word clock's first rise, and the second launches 17 PRBS7 words 200 ps after each rising word clock, through 1 kohm with 60 ps edges.
+``make tx-timing`` (``CORNER=slow`` unless another corner is named), runs ``tx_timing_slow``, ``tx_timing_typical`` and ``tx_timing_fast``, recorded in COMMIT17, schematic: the real ``tx_clock_buffer`` fed from the lane's 1 GHz source (50 ps edges through 100 ohm), the ``tx_clock_divider`` released from reset at 2.75 ns as in the lane, one ``serializer_8to2``, the data ``mux_2to1`` and the clock ``mux_2to1`` tied 1, 0, each with its ``tx_driver`` into 50 ohm and 200 fF. The clock nets carry the loads that ``blocks/slice.sp`` gives for seventeen data bits: sixteen more muxes and serializers as their clock input capacitance, 160 fF of tree wire on each net and 50 fF of word clock wire to the logic. A first run finds the word clock's first rise, and the second launches 17 PRBS7 words 200 ps after each rising word clock, through 1 kohm with 60 ps edges.
 
 Each stage is timed where its clock crosses the complement that its devices see (the word clock and the serializer's quarter_b, clock_500m and its half_b, the mux's clock_true and clock_comp), and its data at mid-rail. A capture's setup runs from the last data change to its closing edge, and its hold from that edge to the next change. A select passes its data while its clock is high or low, and must see it settled at the opening edge and steady until the closing edge. A change inside that window counts as negative slack at the nearer edge. Each figure is the worst over the checks of its row and every window from two words after the first rise to the last clock period of the run. The bits at the data mux output are read in the middle of each UI on the lane's launch grid.
 
 ==========================================  ================  ================  ================
 Figure, ps                                  typical           slow              fast
 ==========================================  ================  ================  ================
-Word capture (8:4 latches), setup / hold    1885.6 / 2112.4   1940.6 / 2056.6   1857.1 / 2141.3
-8:4 slave latches, setup / hold             3770.8 / 218.5    3771.6 / 209.9    3775.2 / 219.9
-8:4 selects, setup / hold                   1815.5 / 59.5     1743.8 / 82.6     1805.4 / 42.4
-4:2 latches on clock_500m, setup / hold     386.4 / 501.3     318.7 / 507.8     421.3 / 506.7
-4:2 selects, setup / hold                   299.9 / 30.9      198.8 / 42.0      359.2 / 24.5
-Mux even select, setup / hold               210.9 / 213.8     88.5 / 304.3      293.2 / 149.9
-Mux odd latch, setup / hold                 768.3 / 156.8     669.3 / 225.0     833.5 / 108.8
-Mux odd select, setup / hold                381.4 / 76.9      332.7 / 109.4     415.5 / 56.0
-Serializer, worst slack                     30.9              42.0              24.5
-Data mux, worst slack                       76.9              88.5              56.0
-clock_500m after the falling clock          166.2             236.0             120.9
-Word clock after the rising clock           177.8             269.3             126.8
-clock_500m / word clock, 10 to 90 %         85.9 / 83.9       123.5 / 122.0     61.7 / 60.5
-Word clock's first high phase               2054.1            2092.3            2036.7
+Word capture (8:4 latches), setup / hold    1886.4 / 2111.5   1942.5 / 2054.6   1857.7 / 2140.7
+8:4 slave latches, setup / hold             3771.7 / 217.5    3773.0 / 208.2    3775.8 / 219.3
+8:4 selects, setup / hold                   1816.5 / 59.5     1743.1 / 82.6     1806.1 / 42.4
+4:2 latches on clock_500m, setup / hold     386.3 / 501.0     318.0 / 507.4     421.2 / 506.3
+4:2 selects, setup / hold                   300.0 / 30.9      198.0 / 42.2      359.3 / 24.7
+Mux even select, setup / hold               208.0 / 216.8     83.7 / 309.0      291.3 / 152.0
+Mux odd latch, setup / hold                 765.5 / 159.6     664.8 / 229.4     831.6 / 110.7
+Mux odd select, setup / hold                381.0 / 77.0      332.4 / 109.8     415.3 / 56.1
+Serializer, worst slack                     30.9              42.2              24.7
+Data mux, worst slack                       77.0              83.7              56.1
+clock_500m after the falling clock          168.6             239.7             122.6
+Word clock after the rising clock           180.4             273.7             128.4
+clock_500m / word clock, 10 to 90 %         89.1 / 87.0       128.2 / 126.3     63.8 / 62.0
+Word clock's first high phase               2054.3            2092.9            2036.8
 Bit errors at the mux output, of 118        0                 0                 0
 ==========================================  ================  ================  ================
 
@@ -259,46 +277,46 @@ The delays run from the clock at the divider's input. The worst serializer slack
 Word port timing
 ----------------
 
-``make word-timing`` (every corner unless ``CORNER`` is named), run ``word_timing`` (``build/runs/word_timing``), on the sources of 2e433c7, schematic: the serializer and the deserializer have no layout. It times the logic's word ports against the word clocks that the slice's own dividers make, and writes the table below to ``build/runs/word_timing/word_timing.txt``. In ``blocks/slice.sp`` each word clock is one node that carries the divider's output, the sixteen blocks' clock inputs, the tree wire and the 50 fF of wire to the logic, so the clock at a logic port and at a block are taken as the same edge. Every word is the complement of the one before, so every bit changes at every word edge in both directions.
+``make word-timing`` (every corner unless ``CORNER`` is named), run ``word_timing`` (``build/runs/word_timing``), recorded in COMMIT17, schematic: the serializer and the deserializer have no layout. It times the logic's word ports against the word clocks that the slice's own dividers make, and writes the table below to ``build/runs/word_timing/word_timing.txt``. In ``blocks/slice.sp`` each word clock is one node that carries the divider's output, the seventeen blocks' clock inputs, the tree wire and the 50 fF of wire to the logic, so the clock at a logic port and at a block are taken as the same edge. Every word is the complement of the one before, so every bit changes at every word edge in both directions.
 
 The TX runs are the deck of ``make tx-timing``: the real ``tx_clock_buffer`` and ``tx_clock_divider``, one ``serializer_8to2``, the data and clock ``mux_2to1`` with their drivers, and the clock loads of ``blocks/slice.sp``. The words leave a 60 ps source through 1 kohm at an offset from the falling word clock, and a bisection to 2 ps finds the latest arrival and the earliest departure at which every bit leaves the data mux right and the 8:4 slave latches, the 4:2 latches and selects and the mux keep positive slack (the 8:4 selects open as the word latches close, and the 4:2 latches take the pair half a period later, so they are left out). The setup is the time from the last change at a serializer pin to the word clock's falling mid-rail crossing at the serializer, and the hold the time from that crossing to the first change. Each is the largest over the eight bits, both data edges and four word edges of the passing run nearest the boundary, and a negative hold lets the word leave before the edge. Setup runs reach the pins through the route below, and hold runs reach them directly, as the nearest serializer. The pin capacitance is the charge of one data edge into ``data0`` with both clocks high, so that the word latch is transparent, divided by the supply.
 
 The RX runs are the deck of ``make capture``: the real ``clock_buffer``, ``sampler``, ``rx_clock_divider`` and one ``deserializer_2to8`` with the loads of ``blocks/slice.sp``, the sampler fed the alternating words. Each word bit drives the route of the row's length and then the logic's input, 5.7 fF (the D pin of ``sg13g2_dfrbp_1``, 1.65 fF, and the A pin of ``sg13g2_buf_4``, 3.99 fF, in the flow's fast Liberty). The clock-to-output runs from the word clock's rising mid-rail crossing to the bit's mid-rail crossings at the logic's input over four word edges from 14 ns, the first crossing for the shortest and the last for the longest. A bit that does not change within a word, or that lies more than 10 % of the supply from the rail it moves to at the next word clock edge, fails.
 
-The route to the farthest block is estimated as 870 um, the length of the 150 fF of tree wire that ``blocks/slice.sp`` gives each clock net to reach the sixteen blocks, half of it on Metal2 and half on Metal3 at the values of the flow platform's ``setRC.tcl`` (2.535 and 1.543 ohm/um, 0.169 and 0.183 fF/um): 1,774 ohm and 153.1 fF. The Elmore delay of that wire into the serializer pin, its resistance times half its own capacitance plus the pin's, bounds its 50 % delay whatever drives it.
+The route to the farthest block is estimated as 928 um, the length of the 160 fF of tree wire that ``blocks/slice.sp`` gives each clock net to reach the seventeen blocks, half of it on Metal2 and half on Metal3 at the values of the flow platform's ``setRC.tcl`` (2.535 and 1.543 ohm/um, 0.169 and 0.183 fF/um): 1,892 ohm and 163.3 fF. The Elmore delay of that wire into the serializer pin, its resistance times half its own capacitance plus the pin's, bounds its 50 % delay whatever drives it.
 
 ====================================================  ===============  ===============  ===============
 Figure                                                typical          slow             fast
 ====================================================  ===============  ===============  ===============
-Serializer setup at the pins, through the route, ps   184.6            244.9            139.3
-Serializer hold at the pins, no route, ps             -10.1            -3.4             -10.1
+Serializer setup at the pins, through the route, ps   190.2            252.6            144.8
+Serializer hold at the pins, no route, ps             -8.3             -2.1             -10.3
 Serializer word pin capacitance, fF                   2.46             2.33             2.60
-Route's Elmore delay into the pin, ps                 140.2            139.9            140.4
-RX clock-to-output, no route, ps                      171.9 to 208.0   248.0 to 295.9   122.6 to 148.8
-RX clock-to-output through 100 um, ps                 193.9 to 229.6   278.3 to 325.6   139.1 to 165.3
-RX clock-to-output through 200 um, ps                 213.2 to 248.7   304.3 to 351.3   154.2 to 180.1
-RX clock-to-output through 435 um, ps                 260.7 to 296.0   366.2 to 413.0   193.5 to 219.2
-RX clock-to-output through 870 um, ps                 372.6 to 407.8   501.1 to 547.8   295.2 to 320.9
-RX slowest 10 to 90 % at the logic, no route, ps      43.5             58.9             31.5
-RX slowest 10 to 90 % through 870 um, ps              460.1            554.8            390.4
+Route's Elmore delay into the pin, ps                 159.2            158.9            159.4
+RX clock-to-output, no route, ps                      173.2 to 209.7   250.1 to 297.4   123.2 to 149.3
+RX clock-to-output through 100 um, ps                 195.3 to 231.4   280.4 to 327.1   139.7 to 165.7
+RX clock-to-output through 200 um, ps                 214.6 to 250.4   306.4 to 352.8   154.9 to 180.5
+RX clock-to-output through 435 um, ps                 262.1 to 297.7   368.3 to 414.5   194.1 to 219.5
+RX clock-to-output through 928 um, ps                 391.9 to 427.5   523.7 to 569.8   312.9 to 338.3
+RX slowest 10 to 90 % at the logic, no route, ps      43.2             58.9             32.1
+RX slowest 10 to 90 % through 928 um, ps              503.8            602.7            431.2
 ====================================================  ===============  ===============  ===============
 
-Each word bit leaves the deserializer through a two-inverter driver (Design notes, Deserializer outputs into the route to the logic). Without it, the flops' own output stages (a 0.5 um pmos and two 0.25 um nmos in series, pulling down only while the word clock is high) left the bits between 0.31 and 0.92 V through 870 um at every corner, and 200 um was the longest route that every corner drove.
+Each word bit leaves the deserializer through a two-inverter driver (Design notes, Deserializer outputs into the route to the logic). Without it, the flops' own output stages (a 0.5 um pmos and two 0.25 um nmos in series, pulling down only while the word clock is high) left the bits between 0.31 and 0.92 V through 870 um at every corner, and 200 um was the longest route that every corner drove. That comparison was not run again at 928 um.
 
-The SDCs take each port's figures from the table, the worst corner for a max and the best for a min, rounded outward to 1 ps and 1 fF. The TX max is the setup at slow with the route's Elmore delay, the TX min the negated hold at slow, and the load the route and the largest pin. The RX min and the fastest input transition are those with no route, at fast, and the RX max and the slowest input transition those through 870 um, at slow.
+The SDCs take each port's figures from the table, the worst corner for a max and the best for a min, rounded outward to 1 ps and 1 fF. The TX max is the setup at slow with the route's Elmore delay, the TX min the negated hold at slow, and the load the route and the largest pin. The RX min and the fastest input transition are those with no route, at fast, and the RX max and the slowest input transition those through 928 um, at slow.
 
 ==========================  ======================================  ===================  =================================
 Ports                       Constraint                              Value                Figure
 ==========================  ======================================  ===================  =================================
-``serializer_word`` (TX)    ``set_load``                            0.156 pF             153.1 fF of route and 2.60 fF
-``serializer_word`` (TX)    output delay, falling ``word_clock``    0.385 / 0.003 ns     244.9 + 139.9 ps / 3.4 ps
-``deserializer_word`` (RX)  input delay, rising ``word_clock``      0.548 / 0.122 ns     547.8 ps (870 um) / 122.6 ps
-``deserializer_word`` (RX)  input transition                        0.555 / 0.031 ns     554.8 ps (870 um) / 31.5 ps
+``serializer_word`` (TX)    ``set_load``                            0.166 pF             163.3 fF of route and 2.60 fF
+``serializer_word`` (TX)    output delay, falling ``word_clock``    0.412 / 0.002 ns     252.6 + 158.9 ps / 2.1 ps
+``deserializer_word`` (RX)  input delay, rising ``word_clock``      0.570 / 0.123 ns     569.8 ps (928 um) / 123.2 ps
+``deserializer_word`` (RX)  input transition                        0.603 / 0.032 ns     602.7 ps (928 um) / 32.1 ps
 ==========================  ======================================  ===================  =================================
 
-Not run: a layout of the serializer, the deserializer or the route, mismatch, the crossed corners, the setup with no route and the hold through the route. The flow's rows with these SDCs are those of the sign-off run (README).
+Not run: a layout of the serializer, the deserializer or the route, mismatch, the crossed corners, the setup with no route and the hold through the route. The flow was not run with these SDC figures, and its rows in the README are those of the sign-off run of 2e433c7, whose SDCs were set for a route of 870 um.
 
-The target ran 66 TX runs, 3 capacitance runs and 15 RX runs, three ngspice processes at a time, in 27 minutes of wall time (1,618 s for the TX runs) on 8 cores shared with other benches.
+The target ran 66 TX runs, 3 capacitance runs and 15 RX runs, three ngspice processes at a time, in 1,055 s of wall time.
 
 Crossed corners
 ---------------

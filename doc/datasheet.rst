@@ -1,9 +1,9 @@
 Datasheet
 =========
 
-iglpulselane is a capacitively coupled die-to-die link in IHP SG13G2 1.2 V CMOS, delivered as hard IP: sixteen data bits and one forwarded half-rate clock at 2 Gb/s each over a 20 mm package trace, each through a series cap_cmim, restored on the RX die by a self-biased pulse receiver with a hysteresis latch. Each die has its own logic top with an APB register port, and the client's C training code trains both through those ports.
+iglpulselane is a capacitively coupled die-to-die link in IHP SG13G2 1.2 V CMOS, delivered as hard IP: sixteen data bits on seventeen lines, one of them a spare, and one forwarded half-rate clock, at 2 Gb/s a line over a 20 mm package trace, each through a series cap_cmim, restored on the RX die by a self-biased pulse receiver with a hysteresis latch. Each die has its own logic top with an APB register port, and the client's C training code trains both through those ports.
 
-The analog part is simulated as the slice: one data bit with the whole clock path, in which the other fifteen bits appear as the loads that they put on the clock nets. The pulse receiver is the only drawn block. Every other block is a transistor schematic with estimated wire loads.
+The analog part is simulated as the slice: one data bit with the whole clock path, in which the other sixteen lines (fifteen data bits and the spare) appear as the loads that they put on the clock nets. The pulse receiver is the only drawn block. Every other block is a transistor schematic with estimated wire loads.
 
 Origin of the figures
 ---------------------
@@ -42,7 +42,7 @@ The runs are:
      - 2e433c7
      - ``signoff run signoff/lane.toml`` and ``signoff run signoff/rx.toml`` on a clean clone by the project's CI script: the benches ``delay_line``, ``driver_pulse``, ``lane``, ``model``, ``logic`` and ``flow`` of ``signoff/lane.toml`` and ``receiver`` and ``receiver_wide`` of ``signoff/rx.toml`` at the corners of each row, the drawn receiver's DRC, LVS and extraction, and both configurations' planted faults. Both configurations passed every row and every fault.
    * - ``word_timing``
-     - on the sources of 2e433c7
+     - recorded in COMMIT17
      - ``make word-timing`` (Bench results, section Word port timing)
    * - ``channel_CORNER``, ``crossed``
      - on the sources of b12bdd3
@@ -51,10 +51,10 @@ The runs are:
      - recorded in c633dd7
      - ``make termination`` (Bench results, section Termination), with the pulse receiver on the pad before it took its present load gate resistor and keepers
    * - ``capture_CORNER``
-     - recorded in 3d899c2
+     - recorded in COMMIT17
      - ``make capture`` (Bench results, section Capture timing)
    * - ``tx_timing_CORNER``
-     - recorded in 6e3a129
+     - recorded in COMMIT17
      - ``make tx-timing`` (Bench results, section TX timing)
    * - ``aperture_slow``
      - recorded in 5b4eb18
@@ -108,26 +108,26 @@ Sign-off gives a bench the drawn receiver's extracted netlist wherever the bench
 Features
 --------
 
-* Sixteen data bits at 2 Gb/s each, 32 Gb/s in all, and one forwarded 1 GHz clock, one direction, from the TX die to the RX die.
+* Sixteen data bits at 2 Gb/s each, 32 Gb/s in all, on seventeen lines, and one forwarded 1 GHz clock, one direction, from the TX die to the RX die. The seventeenth line is a spare at the edge of the bundle, which a shift repair on both dies puts in place of one faulty line.
 * AC-coupled lines: each driver reaches its pad through a 1 pF cap_cmim, so no DC current flows between the dies, and the slow and fast corners run the TX ground 0.1 V above or below the RX ground.
 * 50 ohm rppd termination on the RX die to a replica of the receiver's trip point, with 60 pF of MOS decoupling on the bias.
 * Self-biased inverter pulse receiver with a cross-coupled hysteresis latch that restores NRZ from the edge pulses. The input stage's diode loads see their gates through a resistor, so its gain peaks for short pulses and the thresholds depend less on the pulse's width; drawn, 26.4 x 24.8 um.
 * Forwarded clock through an identical driver, line and receiver, then a 6-bit switched-load delay line (64 codes) and a clock buffer; half-rate sense-amplifier samplers on both clock edges.
 * 8:2 serializer and 2:1 mux on the TX die from a 1 GHz clock; 2:8 deserializer on the RX die; 250 MHz word clocks on both dies.
-* Logic on each die (``tx_top``, ``rx_top``): 16:8 and 8:16 gearboxes, PRBS7 generators and checkers with per-bit seeds, an alignment pattern, a per-bit bit slip of 0 to 47 UI that aligns bits arriving up to 31 UI apart, a delay-code sweep on the AND of the live bits' pass maps, a cross-bit check, per-bit error counters, dead-bit flags and an APB-clock watchdog.
-* Client's training code in C99 (``firmware/pulselane.c``, ``firmware/pulselane.h``) that trains both dies through their APB ports in about 17,800 logic clocks (about 142 us) at the default window.
+* Logic on each die (``tx_top``, ``rx_top``): 16:8 and 8:16 gearboxes for each of the seventeen lines, the shift repair, PRBS7 generators and checkers with per-line seeds, an alignment pattern, a per-bit bit slip of 0 to 47 UI that aligns bits arriving up to 31 UI apart, a delay-code sweep over every line that records which line failed at each code, a cross-bit check followed by a PRBS7 count window, a re-centring command that moves the code to the centre of the present eye, per-line error counters, dead-line flags and an APB-clock watchdog.
+* Client's training code in C99 (``firmware/pulselane.c``, ``firmware/pulselane.h``) that trains both dies through their APB ports, chooses the repair from a single sweep and re-centres the code on request. A training takes 18,119 logic clocks (145 us) at the default window with no repair (logic, logic bench run ``build/logic24``, section Sequence below).
 
 Block diagram
 -------------
 
-The slice (one data bit and the whole clock path) and the two logic tops. In the IP the TX clock buffer, TX divider and clock mux serve all sixteen serializers and data muxes, and the clock receiver, delay line, clock buffer and RX divider serve all sixteen samplers and deserializers.
+The slice (one data bit and the whole clock path) and the two logic tops. In the IP the TX clock buffer, TX divider and clock mux serve all seventeen serializers and data muxes, and the clock receiver, delay line, clock buffer and RX divider serve all seventeen samplers and deserializers.
 
 ::
 
    TX die (vdd_tx, vss_tx)                                         RX die (vdd, vss)
    APB (tx port)                                                                                       APB (rx port, client's sideband)
-    -> tx_top: registers, PRBS7, alignment pattern, traffic, 16:8 gearbox                             rx_top: 8:16 gearbox, bit slip, PRBS7 checker, training, registers, watchdog <-
-         | sixteen words[7:0] 250 MHz                                                                   ^ sixteen words[7:0] 250 MHz      | delay code[5:0]
+    -> tx_top: registers, PRBS7, alignment pattern, traffic, repair, 16:8 gearbox                     rx_top: 8:16 gearbox, repair, bit slip, PRBS7 checker, training, registers, watchdog <-
+         | seventeen words[7:0] 250 MHz                                                                 ^ seventeen words[7:0] 250 MHz    | delay code[5:0]
     -> serializer_8to2 -> mux_2to1 -> tx_driver --Cc-- pad == 20 mm trace == pad -> pulse_receiver -> sampler -> deserializer_2to8 -> word[7:0]
            ^ 500/250 MHz      ^ 1 GHz                        two neighbours         | NRZ               ^ clock, clock_b   ^ phase0/1, word clock
     tx_clock_divider <- tx_clock_buffer <- 1 GHz                                    |                    |                  |
@@ -140,7 +140,7 @@ Pins and ports
 Slice pins
 ~~~~~~~~~~
 
-The pins of the slice (``blocks/slice.sp``). The IP has one set of the per-bit pins for each of the sixteen bits and one set of the shared pins. In the lane deck the words are driven from sources through 1 kohm with 60 ps edges, the resets and code bits through 1 kohm, and the clock from a 1 GHz source with 50 ps edges through 100 ohm.
+The pins of the slice (``blocks/slice.sp``). The IP has one set of the per-bit pins for each of the seventeen lines and one set of the shared pins. In the lane deck the words are driven from sources through 1 kohm with 60 ps edges, the resets and code bits through 1 kohm, and the clock from a 1 GHz source with 50 ps edges through 100 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,7 @@ The pins of the slice (``blocks/slice.sp``). The IP has one set of the per-bit p
      - TX
      - in
      - shared
-     - 1 GHz clock from the client, full swing on vdd_tx; buffered by ``tx_clock_buffer`` for seventeen muxes, the divider and the tree
+     - 1 GHz clock from the client, full swing on vdd_tx; buffered by ``tx_clock_buffer`` for the seventeen data muxes, the clock mux, the divider and the tree
    * - ``tx_reset_n``
      - TX
      - in
@@ -233,7 +233,7 @@ Ports of ``tx_top``
      - in
      - 1
      - asynchronous assert, synchronised release in each domain
-     - reset of the logic; restores PRBS7 and sets ``RESET`` in ``TX_STATUS``
+     - reset of the logic; restores PRBS7 with no repair and sets ``RESET`` in ``TX_STATUS``
    * - ``logic_clock``
      - out
      - 1
@@ -243,12 +243,12 @@ Ports of ``tx_top``
      - in
      - 256
      - ``logic_clock``, timed from the ``logic_clock`` port (3.0 ns max, 0.2 ns min)
-     - sixteen 16-bit words, bit b in ``traffic[16b+15:16b]``, word bit 0 sent first; sent when ``TX_PATTERN`` selects traffic
+     - sixteen 16-bit words, logical bit b in ``traffic[16b+15:16b]``, word bit 0 sent first; sent when ``TX_PATTERN`` selects traffic, on the lines that the repair in use gives
    * - ``serializer_word``
      - out
-     - 128
-     - ``word_clock``, to the falling edge (0.385 ns max, 0.003 ns min, 0.156 pF of route and pin; ``make word-timing``)
-     - sixteen 8-bit words to the serializers, bit b in ``serializer_word[8b+7:8b]``
+     - 136
+     - ``word_clock``, to the falling edge (0.412 ns max, 0.002 ns min, 0.166 pF of route and pin; ``make word-timing``)
+     - seventeen 8-bit words to the serializers, physical bit p in ``serializer_word[8p+7:8p]``
    * - ``pclk``, ``presetn``
      - in
      - 1, 1
@@ -291,12 +291,12 @@ Ports of ``rx_top``
      - in
      - 1
      - asynchronous assert, synchronised release in each domain
-     - reset of the logic; zeroes the code, slips and training time and sets ``RESET`` in ``RX_STATUS``
+     - reset of the logic; zeroes the code, slips and training time, returns the repair in use to none and sets ``RESET`` in ``RX_STATUS``
    * - ``deserializer_word``
      - in
-     - 128
-     - ``word_clock``, rising (0.548 ns max, 0.122 ns min, through 870 um of route at slow and none at fast; ``make word-timing``)
-     - sixteen 8-bit words from the deserializers, bit b in ``deserializer_word[8b+7:8b]``
+     - 136
+     - ``word_clock``, rising (0.570 ns max, 0.123 ns min, through 928 um of route at slow and none at fast; ``make word-timing``)
+     - seventeen 8-bit words from the deserializers, physical bit p in ``deserializer_word[8p+7:8p]``
    * - ``delay_code``
      - out
      - 6
@@ -311,7 +311,7 @@ Ports of ``rx_top``
      - out
      - 256
      - ``logic_clock``, timed from the ``logic_clock`` port (3.0 ns max, 0.0 ns min)
-     - sixteen 16-bit words after the bit slip, bit b in ``traffic[16b+15:16b]``
+     - sixteen 16-bit words after the repair and the bit slip, logical bit b in ``traffic[16b+15:16b]``
    * - ``pclk``, ``presetn``
      - in
      - 1, 1
@@ -705,36 +705,36 @@ Word path and TX timing
      - Fast
      - Limit
      - Origin, run, bench
-   * - Worst capture slack / data slack of the word path with sixteen deserializers, ps
-     - 195.5 / 319.9
-     - 69.2 / 251.5
-     - 281.4 / 368.7
+   * - Worst capture slack / data slack of the word path with seventeen deserializers, ps
+     - 192.1 / 317.4
+     - 64.3 / 248.1
+     - 279.0 / 366.8
      - above 0
-     - schematic, ``capture_CORNER``, recorded in 3d899c2
+     - schematic, ``capture_CORNER``, recorded in COMMIT17
    * - Word port timing: serializer setup / hold at its pins, ps
-     - 184.6 / -10.1
-     - 244.9 / -3.4
-     - 139.3 / -10.1
+     - 190.2 / -8.3
+     - 252.6 / -2.1
+     - 144.8 / -10.3
      -
-     - schematic, ``make word-timing``, run ``word_timing`` (Bench results, Word port timing)
-   * - Word port timing: deserializer word clock-to-output through 870 um of route to the logic, ps
-     - 372.6 to 407.8
-     - 501.1 to 547.8
-     - 295.2 to 320.9
+     - schematic, ``make word-timing``, run ``word_timing``, recorded in COMMIT17 (Bench results, Word port timing)
+   * - Word port timing: deserializer word clock-to-output through 928 um of route to the logic, ps
+     - 391.9 to 427.5
+     - 523.7 to 569.8
+     - 312.9 to 338.3
      - within the word period
-     - schematic, ``make word-timing``, run ``word_timing``
-   * - Worst slack of the serializer / data mux with sixteen serializers, ps
-     - 30.9 / 76.9
-     - 42.0 / 88.5
-     - 24.5 / 56.0
+     - schematic, ``make word-timing``, run ``word_timing``, recorded in COMMIT17
+   * - Worst slack of the serializer / data mux with seventeen serializers, ps
+     - 30.9 / 77.0
+     - 42.2 / 83.7
+     - 24.7 / 56.1
      - above 0
-     - schematic, ``tx_timing_CORNER``, recorded in 6e3a129
+     - schematic, ``tx_timing_CORNER``, recorded in COMMIT17
    * - Bit errors at the data mux output, of 118
      - 0
      - 0
      - 0
      - 0
-     - schematic, ``tx_timing_CORNER``, recorded in 6e3a129
+     - schematic, ``tx_timing_CORNER``, recorded in COMMIT17
    * - Clock source (``clock_1g``) to the data mux output through the TX clock buffer, ps
      - 273.9
      - 382.2
@@ -1024,7 +1024,7 @@ The forwarded clock passes the receiver, the delay line and the clock buffer bef
 
 The trained margin in this table is the narrowest bit's own margin, as the model gave it before the margin became the opening of the bits' envelope; the margin left does not depend on that change. The drift is taken as even over the 145 C, since no temperature between the two ends was run.
 
-Retraining rule: at the slow corner's process and supplies the link keeps 0.3 UI of margin only within a temperature change of 88 C from its training, so the training must be repeated before the temperature has moved 88 C from the temperature of the last training (99.6 C downward from a training at 105 C, 88.3 C upward from a training at -40 C). At the fast corner's process and supplies the whole -40 to 105 C range keeps at least 0.309 UI. No run of these cases had a bit error in its traffic. The re-centring mode that would hold the whole range at slow is not built, and this row is open in sign-off's pending list.
+Re-centring rule: the table above holds the trained code without re-centring. The training code's ``pl_recentre`` (the RX command ``RECENTRE``) steps the code out from the present one on PRBS7 until each side fails and applies the centre. Trained at one end of -40 to 105 C and re-centred at the other, the link keeps 0.6345 UI (trained hot, run cold) and 0.6122 UI (trained cold, run hot) at the slow corner's process and supplies, in 1,907 and 1,974 logic clocks, against at least 0.3 UI and 4,000 clocks (model on schematic block runs with the extracted receiver, ``make drift``, runs ``drift_slow`` and ``drift_fast``, table in the bench results, Clock path drift with temperature). Without it, the trained code keeps 0.3 UI at slow over 101.5 C downward from a training at 105 C and 103.0 C upward from a training at -40 C. The client re-centres whenever the die temperature has moved 40 C since the last training or re-centring.
 
 Logic
 ~~~~~
@@ -1129,7 +1129,7 @@ Each receiver sits beside its pad, with its termination and the termination's bi
 Register map
 ------------
 
-Each die has its own APB port with 32-bit registers at word-aligned byte addresses. Every access completes in one access phase (``pready`` is tied high). An access to an unmapped or unaligned address, a write to a read-only register, a refused command, a refused write of a command field and a refused pattern return ``pslverr``, and a refused write changes nothing. The C names are those of ``firmware/pulselane.h`` with the prefix ``PL_``. Registers holds the crossings behind each register.
+Each die has its own APB port with 32-bit registers at word-aligned byte addresses. Every access completes in one access phase (``pready`` is tied high). An access to an unmapped or unaligned address, a write to a read-only register, a refused command, a refused write of a command field and a refused pattern or repair return ``pslverr``, and a refused write changes nothing. The C names are those of ``firmware/pulselane.h`` with the prefix ``PL_``. Registers holds the crossings behind each register.
 
 TX die
 ~~~~~~
@@ -1167,22 +1167,30 @@ TX die
      - RO
      - 0
      - 1
-     - ``PENDING``: the pattern written is not yet known to be in use
+     - ``PENDING``: the pattern or repair written is not yet known to be in use
    * -
      -
      -
      - 1
      - 1
      - ``RESET``: the TX logic has been reset since the last write with ``CLEAR_RESET``
+   * - 0x00C
+     - ``TX_REPAIR``
+     - RW
+     - 4:0
+     - 31
+     - read: the repair in use; write: the physical bit to repair, 0 to 16, or 31 for none; 17 to 30 are refused, and so is any write while ``PENDING`` is set or while the pattern in use is traffic
 
-A reset of the TX logic restores PRBS7 and sets ``RESET``; the APB side then sends the pattern written last again by itself. The reset also restarts the logic clock divider, so the link must be trained again. PRBS7 is x^7 + x^6 + 1 with one seed per bit (bit 0 has 0x7F, each next bit eight steps further on). The alignment pattern is a marker word (0xFF35) and three fill words (0x3324), 64 UI in all, bit 0 of each word first, on every bit in step.
+The TX die drives seventeen physical bits, 0 to 16, for the sixteen logical bits of ``traffic``, and physical bit 16 is the spare at the bundle's edge. With physical bit k repaired, the logical bits below k stay on their own line, logical bits k to 15 move up one line, and line k is held low. With no repair the spare sends its own PRBS7 and the alignment pattern in training and is held low in traffic. The logic takes a new repair only while its pattern is not traffic, so the lines are never reordered under traffic.
+
+A reset of the TX logic (``reset_n``) restores PRBS7 with no repair and sets ``RESET``. The APB side then sends the repair and the pattern written last again by itself, the repair first while the logic is still on PRBS7, and ``RESET`` stays set until the next training clears it. The reset also restarts the logic clock divider, so the link must be trained again. A reset of the APB side alone (``presetn``) changes neither the pattern nor the repair on the lines. PRBS7 is x^7 + x^6 + 1 with one seed per bit (bit 0 has 0x7F, each next bit eight steps further on, and the spare 0x7E). The alignment pattern is a marker word (0xFF35) and three fill words (0x3324), 64 UI in all, bit 0 of each word first, on every bit in step.
 
 RX die
 ~~~~~~
 
 .. list-table::
    :header-rows: 1
-   :widths: 9 21 7 7 10 46
+   :widths: 10 21 7 7 9 46
 
    * - Address
      - Name
@@ -1199,27 +1207,27 @@ RX die
    * - 0x004
      - ``RX_CONTROL``
      - WO
-     - 2:0
+     - 3:0
      - 0
      - command (table below); reads 0
    * -
      -
      -
-     - 3
+     - 4
      - 0
      - ``CONTINUE``, taken with a sweep
    * - 0x008
      - ``RX_STATUS``
      - RO
-     - 10:0
+     - 12:0
      - 0x401
      - status (table below)
    * - 0x00C
      - ``RX_LIVE``
      - RW
-     - 15:0
-     - 0xFFFF
-     - bits to train; taken with each phase command
+     - 16:0
+     - 0x1FFFF
+     - channels to train or check; taken with each phase command
    * - 0x010
      - ``RX_WINDOW``
      - RW
@@ -1231,13 +1239,13 @@ RX die
      - RW
      - 15:0
      - 40000
-     - sweep time-out in logic clocks
+     - sweep time-out in logic clocks; 0 times out at once
    * - 0x018
      - ``RX_SLIP_TIMEOUT``
      - RW
      - 15:0
      - 512
-     - slip-search time-out in logic clocks
+     - slip-search time-out in logic clocks; 0 times out at once
    * - 0x01C
      - ``RX_WATCHDOG_LIMIT``
      - RW
@@ -1265,15 +1273,15 @@ RX die
    * - 0x028
      - ``RX_DEAD``
      - RO
-     - 15:0
+     - 16:0
      - 0
-     - bits flagged dead (never passed in the sweep, or no marker before the slip time-out)
+     - physical bits flagged dead (never passed in the sweep, or the line of a logical bit with no marker before the slip time-out)
    * - 0x02C
      - ``RX_PASS_MAP_LOW``
      - RO
      - 31:0
      - 0
-     - AND of the live bits' pass maps, codes 0 to 31 (bit n is code n)
+     - AND map of live channels 0 to 15 from the sweep's record, codes 0 to 31 (bit n is code n)
    * - 0x030
      - ``RX_PASS_MAP_HIGH``
      - RO
@@ -1285,29 +1293,88 @@ RX die
      - RO
      - 16:0
      - 0
-     - training time in logic clocks, saturating; snapshot
+     - training time in logic clocks, saturating; snapshot, or the time of the last re-centring
    * - 0x038
      - ``RX_SKEW``
      - RO
      - 15:0
      - 0
-     - live bits that the cross-bit check found off the common word
-   * - 0x040 + 4b
+     - logical bits that the cross-bit check found off the common word
+   * - 0x03C
+     - ``RX_REPAIR``
+     - RW
+     - 4:0
+     - 31
+     - read: the repair in use (31 after ``reset_n``); write: the repair that the next training command takes, 0 to 16, 31 for none or 30 to keep the one in use (the written field's reset value); 17 to 29 are refused
+   * - 0x040
+     - ``RX_RECENTRE_SPAN``
+     - RW
+     - 5:0
+     - 24
+     - passing codes that a re-centring steps on each side, at most
+   * - 0x044
+     - ``RX_RECENTRE_TIMEOUT``
+     - RW
+     - 15:0
+     - 8000
+     - re-centring time-out in logic clocks
+   * - 0x048
+     - ``RX_RECENTRE_WALLS``
+     - RO
+     - 5:0
+     - 0
+     - lowest passing code of the last re-centring
+   * -
+     -
+     -
+     - 13:8
+     - 0
+     - highest passing code of the last re-centring
+   * - 0x080 + 4b
      - ``RX_SLIP(b)``
      - RO
      - 5:0
      - 0
-     - slip of bit b in UI, 0 to 47
-   * - 0x080 + 4b
-     - ``RX_ERRORS(b)``
+     - slip of logical bit b in UI, 0 to 47, for b = 0 to 15
+   * - 0x100 + 4c
+     - ``RX_ERRORS(c)``
      - RO
      - 15:0
      - 0
-     - logic clocks with a PRBS7 error on bit b, saturating; held from a ``SNAPSHOT`` until ``CLEAR_ERRORS``
+     - logic clocks with a PRBS7 error on channel c, 0 to 16, saturating; held from a ``SNAPSHOT`` until ``CLEAR_ERRORS``
+   * - 0x180 + 4w
+     - ``RX_RECORD(w)``
+     - RO
+     - 29:0
+     - 0
+     - the sweep's record of codes 6w to 6w + 5, five bits a code, code 6w in bits 4:0, for w = 0 to 10
 
-The logic clock is the 125 MHz clock of the RX logic, in which each bit carries one 16-bit word. ``RX_LIVE``, ``RX_WINDOW``, both time-outs and ``RX_MANUAL_CODE`` are carried by a command and are refused to writes while ``PENDING`` is set.
+The logic clock is the 125 MHz clock of the RX logic, in which each bit carries one 16-bit word. Every count, window and time-out of the RX die is in logic clocks, except the watchdog limit. Addresses 0x0C0 to 0x0FC and record words above 10 are unmapped.
 
-.. list-table:: Commands (``RX_CONTROL`` bits 2:0), refused while ``PENDING`` is set or when 0
+The RX die maps its seventeen physical bits onto the sixteen logical bits with the repair in use, as the TX die does: logical bit b takes physical bit b + 1 when the repaired bit is b or below, and physical bit b otherwise. Channels 0 to 15 are the logical bits, each with its slip, PRBS7 checker and error counter. Channel 16 is the spare's own line, with a checker and counter of its own and no slip. With no repair channel c is physical bit c, so a sweep with no repair covers every line. ``RX_SLIP`` and ``RX_SKEW`` therefore have sixteen entries, and the live, dead and error fields seventeen.
+
+The repair in use is held in the RX logic and is reset to none only by ``reset_n``. The logic takes ``RX_REPAIR`` with a sweep, slip-search, apply-code or check command and with no other, so the repair changes only in training. The written field of ``RX_REPAIR`` resets to 30, which keeps the repair in use, so a reset of the APB side alone never changes the lines.
+
+``RX_LIVE``, ``RX_WINDOW``, the three time-outs, ``RX_MANUAL_CODE``, ``RX_REPAIR`` and ``RX_RECENTRE_SPAN`` are carried by a command, and a write to any of them is refused while ``PENDING`` is set.
+
+The sweep's record holds, for each code, which live channel failed its count window:
+
+.. list-table:: Entries of ``RX_RECORD``
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Entry
+     - Meaning
+   * - 0 to 16
+     - only this channel failed
+   * - 30
+     - two or more channels failed
+   * - 31
+     - every live channel passed
+
+The AND map without channel k is the set of codes whose entry is 31 or k, so one sweep gives the map of every repair. The pass map, the sweep's own code choice and ``FAILURE`` use the map without channel 16, because the idle spare carries no logical bit.
+
+.. list-table:: Commands (``RX_CONTROL`` bits 3:0), refused while ``PENDING`` is set, when 0 or when above 8
    :header-rows: 1
    :widths: 8 18 74
 
@@ -1316,10 +1383,10 @@ The logic clock is the 125 MHz clock of the RX logic, in which each bit carries 
      - Action
    * - 1
      - ``SWEEP``
-     - sweep codes 0 to 63, build the pass map, choose and apply the code; clears every result. Without ``CONTINUE`` it also restarts the training time and clears ``RESET``
+     - sweep codes 0 to 63 over the live channels, keep the record, choose and apply the code; clears every result. Without ``CONTINUE`` it also restarts the training time and clears ``RESET``
    * - 2
      - ``SLIP_SEARCH``
-     - settle at the present code, then find each live bit's slip on the alignment pattern
+     - settle at the present code, then find each live logical bit's slip on the alignment pattern
    * - 3
      - ``APPLY_CODE``
      - move the applied code to ``RX_MANUAL_CODE`` and settle there
@@ -1334,7 +1401,12 @@ The logic clock is the 125 MHz clock of the RX logic, in which each bit carries 
      - end the running phase and stop the training time; the applied code stays
    * - 7
      - ``CHECK``
-     - the cross-bit check on PRBS7, with ``SKEW`` and ``RX_SKEW`` as its result
+     - the cross-bit check of the live logical bits on PRBS7, with ``SKEW`` and ``RX_SKEW`` as its result, then one count window in which an error on any live channel sets ``ERRORS``
+   * - 8
+     - ``RECENTRE``
+     - re-centre the code on PRBS7 from the applied code (below); the slips and the repair stay
+
+``CONTINUE`` matters only with a sweep. A sweep, slip-search, apply-code or check command given while another phase runs ends that phase and starts the new one.
 
 .. list-table:: Status (``RX_STATUS``)
    :header-rows: 1
@@ -1348,7 +1420,7 @@ The logic clock is the 125 MHz clock of the RX logic, in which each bit carries 
      - a command has not yet been taken by the logic, or the status does not yet reflect it
    * - 1
      - ``BUSY``
-     - a sweep, slip search, apply-code or check phase is running
+     - a sweep, slip search, apply-code, check or re-centring phase is running
    * - 2
      - ``SWEEP_DONE``
      - the sweep chose a code, and the applied code has reached it and settled
@@ -1357,16 +1429,16 @@ The logic clock is the 125 MHz clock of the RX logic, in which each bit carries 
      - the slip search applied the slips
    * - 4
      - ``FAILURE``
-     - no passing code on the AND map, or no live bit given
+     - no passing code on the AND map, a re-centring whose first code fails, or no live bit given; the phase ended without a result
    * - 5
      - ``TIMEOUT``
      - the running phase reached its time-out
    * - 6
      - ``WATCHDOG``
-     - a command has made no progress for ``RX_WATCHDOG_LIMIT`` APB clocks; the RX die must then be reset (``reset_n`` and ``presetn``)
+     - a command has made no progress for ``RX_WATCHDOG_LIMIT`` APB clocks; cleared by the next command. The RX die must then be reset (``reset_n`` and ``presetn``)
    * - 7
      - ``ESTIMATED``
-     - the chosen code comes from an end run, since no passing run had a failing code on both sides
+     - the chosen code comes from an end run, since no passing run had a failing code on both sides; after a re-centring, a side ended without a failing code
    * - 8
      - ``SPREAD``
      - the slip search saw every live marker but never within 31 UI of each other, modulo 64 UI
@@ -1376,10 +1448,20 @@ The logic clock is the 125 MHz clock of the RX logic, in which each bit carries 
    * - 10
      - ``RESET``
      - the RX logic has been reset since the last sweep without ``CONTINUE``
+   * - 11
+     - ``ERRORS``
+     - the count window of the last check saw an error on a live channel
+   * - 12
+     - ``CENTRED``
+     - the last re-centring applied its centre
 
-A phase has ended when ``PENDING`` and ``BUSY`` are both clear. The status, ``RX_CODE`` and ``RX_DEAD`` arrive together and always agree with each other.
+A phase has ended when ``PENDING`` and ``BUSY`` are both clear. The status, ``RX_CODE``, ``RX_DEAD`` and the repair in use arrive together and always agree with each other.
 
-The error counters run from a reset of the RX logic or a ``CLEAR_ERRORS`` until a ``SNAPSHOT``, and then hold their counts until the next ``CLEAR_ERRORS``. ``RX_ERRORS(b)`` is read without a crossing, so it is read only while the counters are stopped, once the snapshot's ``PENDING`` has cleared. The slip search takes the markers' starts modulo the 64 UI of the alignment pattern. A spread of exactly 32 UI, or one of 33 UI or more with bits between its ends, ends in ``SPREAD``. Two groups of bits 33 to 63 UI apart end in ``DONE`` with one group four words off, which the cross-bit check then reports in ``SKEW`` and ``RX_SKEW`` (Register manual).
+The dead flags belong to the physical bits. A sweep clears the flags of the channels that it sweeps and sets those of the channels that passed at no code. A slip search clears the flags of the lines that carry its live logical bits under the repair it takes, and at its time-out sets those of the lines whose marker it never saw. The flag of a repaired line therefore stays set after a training, and ``RX_DEAD`` shows every line that the training left out.
+
+The error counters run from a reset of the RX logic or a ``CLEAR_ERRORS`` until a ``SNAPSHOT``, and then hold their counts until the next ``CLEAR_ERRORS``. ``RX_ERRORS(c)`` is read without a crossing, so it is read only while the counters are stopped, once the snapshot's ``PENDING`` has cleared. The slip search takes the markers' starts modulo the 64 UI of the alignment pattern. A spread of exactly 32 UI, or one of 33 UI or more with bits between its ends, ends in ``SPREAD``. Two groups of bits 33 to 63 UI apart end in ``DONE`` with one group four words off, which the cross-bit check then reports in ``SKEW`` and ``RX_SKEW`` (Registers).
+
+A re-centring first counts one window at the applied code. If any live logical bit fails there, it ends with ``FAILURE`` and the code does not move. Otherwise it steps the code up one code at a time, each with a settle of 16 logic clocks and a count window, until a code fails, code 63 has passed or ``RX_RECENTRE_SPAN`` codes have passed. It then steps down in the same way from the code below its start, down to code 0 at most. The centre of the passing run (the lower wall plus half the run, rounded down) is applied and settled, and ``CENTRED`` is set, with ``ESTIMATED`` when a side ended without a failing code. ``RX_RECENTRE_WALLS`` holds the ends of the run and ``RX_TRAINING_CLOCKS`` the time from the command to the end. At ``RX_RECENTRE_TIMEOUT`` the re-centring ends with ``TIMEOUT`` and the code returns to where it started.
 
 Training sequence and C API
 ---------------------------
@@ -1392,17 +1474,44 @@ Sequence
 ``pl_train`` runs these steps:
 
 1. Both ID registers are read and checked.
-2. The TX pattern is set to PRBS7 with ``CLEAR_RESET``, and the code waits until the TX reports it in use.
-3. The RX sweep is started with the live mask, without ``CONTINUE``, and the RX status is polled until the command has been taken and the sweep has ended.
-4. The TX pattern is set to the alignment pattern, and the RX slip search is started and polled in the same way.
-5. The TX pattern is set to PRBS7 again, and once it is in use the cross-bit check is started and polled to its end.
-6. ``SKEW`` and the ``RESET`` bits of both dies are read.
-7. The chosen code, the pass map and the slips are read, a snapshot gives the training time, and the error counters are cleared.
-8. The TX pattern is set to traffic (or left on PRBS7 if the configuration asks for it).
+2. The TX pattern is set to PRBS7 with ``CLEAR_RESET``, and ``TX_REPAIR`` is set to none and read back, so every training starts from no repair on both dies.
+3. The RX sweep is started over the live physical bits with no repair and without ``CONTINUE``, and the RX status is polled until the command has been taken and the sweep has ended. ``RX_DEAD`` and the sweep's record are read.
+4. The repair is chosen from the record, and the code is chosen from the AND map of the sixteen logical bits that the repair leaves in use, by the sequencer's own rule.
+5. ``TX_REPAIR`` is set to the repair and read back, and ``APPLY_CODE`` carries the code and the repair to the RX die, whose ``RX_REPAIR`` is read back.
+6. The TX pattern is set to the alignment pattern, and the slip search of the sixteen logical bits is started and polled in the same way.
+7. The TX pattern is set to PRBS7 again, and once it is in use the check is started and polled to its end. It runs the cross-bit check and then one count window in which no logical bit may see an error.
+8. ``SKEW``, ``ERRORS`` and the ``RESET`` bits of both dies are read.
+9. The code, the applied code and the slips are read, a snapshot gives the training time, and the error counters are cleared.
+10. The TX pattern is set to traffic (or left on PRBS7 if the configuration asks for it).
 
-Every sweep, slip search and check is issued alike: the watchdog limit is written, the code waits until no RX command is pending, and the live mask, the count window and both time-outs are written ahead of the command. A reset of the RX APB side alone restores these registers to their defaults, so writing them with each command keeps the client's configuration. A sweep that ends in a failure with bits flagged dead is run again without them, with ``CONTINUE``, and a slip search that times out is run again without the bits it flagged, both at most ``retrains`` times. A ``RESET`` seen on either die after a phase, or on the RX die after the snapshot or the clear of step 7, starts the training again from step 2. When the code gives up after the sweep has started, it sends ``ABORT``. Every wait is bounded by a poll count, and ``WATCHDOG`` ends every wait at once.
+Every sweep, slip search, apply-code, check and re-centring is issued in the same way. The watchdog limit is written, the code waits until no RX command is pending, and the live mask, the count window, the three time-outs, the repair and the re-centring span are written ahead of the command, with ``RX_MANUAL_CODE`` ahead of each ``APPLY_CODE``. A reset of the RX APB side alone restores these registers to their defaults, so writing them with each command keeps the client's configuration. A reset of the APB side that falls between the field writes and the command write is not detected, and that command is then refused or runs on the defaults. The repair is safe from it, because the default of ``RX_REPAIR`` keeps the repair in use.
 
-A training in one pass takes about 17,800 logic clocks at the default window of 256 and 34,100 at the largest window of 512 (Training code, section Sequence). One retraining sweep after a dead bit takes 128 x (17 + W) logic clocks for window W and at most about 1,300 more (36,217 at 256), within the specification's 50,000 for windows up to 363. A larger window with a dead bit exceeds it, and so does a second retraining sweep, which the default ``retrains`` of 2 allows (more than 52,400 logic clocks at 256).
+A training runs one sweep. A dead line is left out by the repair, and no second sweep is run without it. The record gives, for each code, whether every live channel passed or which single channel failed, so the training code can form the AND map of the sixteen logical bits without any one physical bit k from the codes whose entry is 31 or k. The map with no repair is the one without the spare. The training code takes the longest passing run of each map and chooses no repair when no bit is dead and the run with no repair is within ``repair_gain`` codes of the longest run without any one bit. Otherwise it chooses the bit whose removal gives the longest run, the lowest such bit on a tie. A bit that is dead or left out of ``live_mask`` is the only bit that can be removed, and a dead spare leaves no repair (``PL_OK_DEAD_BITS``). Two such bits, or a map that stays empty whichever bit is removed, return ``PL_ERROR_UNREPAIRABLE``. A bit that passes somewhere but empties the AND map, such as a bit half a UI off the others or a bit with a narrow eye of its own, is repaired once removing it gains more than ``repair_gain`` codes. The idle spare never takes part in the code choice.
+
+When the slip search or the check fails after a repair was taken, the repair is undone on both dies (``TX_REPAIR`` and an ``APPLY_CODE`` with no repair, at the same code), ``repair_undone`` is set and the failure's status is returned. A swapped pair of lines passes the sweep, because every PRBS7 checker synchronises to any PRBS7, and fails the cross-bit check on both bits, which no single repair mends.
+
+A ``RESET`` seen on either die after the sweep, the slip search or the check, or on the RX die after the snapshot or the clear of step 9, means that a die was reset during the training. The training then starts again from step 2, at most ``retrains`` times. When the code gives up after the sweep has started, it sends ``ABORT``, which stops the training time. Every wait is bounded by a poll count, and ``WATCHDOG`` ends every wait at once.
+
+``pl_recentre`` moves the trained code to the centre of the present eye. It sets the TX pattern to PRBS7, sends ``RECENTRE`` with the sixteen logical bits live and the configuration's re-centring window, span and time-out, and polls it to its end. It returns ``PL_ERROR_RESET`` if either die shows ``RESET``, and otherwise fills ``pl_recentre_result`` with the codes before and after, the walls of the passing run, whether a side was cut and the time in logic clocks. The TX pattern is then set back to traffic (or left on PRBS7 if the configuration asks for it). A present code that fails returns ``PL_ERROR_RECENTRE_FAILURE``, and the link must then be trained again. The re-centring keeps the slips and the repair, because the drift that it follows is far below a UI.
+
+.. list-table:: Training time
+   :header-rows: 1
+   :widths: 34 16 50
+
+   * - Training
+     - Logic clocks
+     - Origin, run
+   * - Default window of 256, no repair
+     - 18,119
+     - logic, firmware case ``firmware_default_window`` on the RTL, logic bench run ``build/logic24`` on the working tree on top of bf1fc9e
+   * - Default window, one line repaired (physical bit 0, 8 or 15)
+     - 18,129
+     - logic, firmware cases ``firmware_dead_line_0``, ``_8`` and ``_15``, the same run
+   * - Default window on the link model's clean line, no repair / with a repair
+     - 18,240 / 18,240 to 18,319
+     - model on ``tests/cases/model_clean.par``, a hand-written line and not a block measurement, cases ``normal``, ``open_line``, ``skewed_bit`` and ``long_trace``, logic bench run ``build/model24/logic`` on the same tree
+
+Each step of the window adds 64 logic clocks to the sweep, which gives about 34,500 logic clocks at the largest window of 512. That figure is reckoned from the runs above, since no training ran at a window of 512. It is within the specification's 50,000 with or without a repair, because a repair adds no second sweep.
 
 Functions
 ~~~~~~~~~
@@ -1416,11 +1525,15 @@ Functions
    * - ``void pl_default_config(pl_config *config)``
      - fills a configuration with the register defaults
    * - ``pl_status pl_train(const pl_bus *bus, const pl_config *config, pl_result *result)``
-     - trains both ends and fills ``result``
+     - trains both ends, chooses the repair and fills ``result``
+   * - ``pl_status pl_recentre(const pl_bus *bus, const pl_config *config, pl_recentre_result *result)``
+     - re-centres the code on the present eye and fills ``result``
    * - ``pl_status pl_set_pattern(const pl_bus *bus, uint32_t pattern, uint32_t polls)``
      - sets the TX pattern, waits until it is in use and reads it back
-   * - ``pl_status pl_read_errors(const pl_bus *bus, uint32_t command_polls, uint32_t errors[PL_BITS])``
-     - reads the sixteen error counts since the last read-out or training; ``PL_ERROR_RX_RESET`` when the RX logic was reset, so the snapshot was dropped or the counts zeroed
+   * - ``pl_status pl_read_errors(const pl_bus *bus, uint32_t command_polls, uint32_t errors[PL_PHYSICAL_BITS])``
+     - reads the seventeen error counts (the sixteen logical bits and the spare's own line) since the last read-out or training; ``PL_ERROR_RX_RESET`` when the RX logic was reset, so the snapshot was dropped or the counts zeroed
+   * - ``int pl_choose_code(const uint32_t pass[PL_CODES], uint32_t *code, uint32_t *estimated)``
+     - the sequencer's code choice on a pass map of 64 codes, one entry a code; nonzero for an empty map
    * - ``const char *pl_status_name(pl_status status)``
      - names a status
 
@@ -1434,8 +1547,8 @@ Functions
      - Default
      - Meaning
    * - ``live_mask``
-     - 0xFFFF
-     - bits to train
+     - 0x1FFFF
+     - physical bits that may carry data (0 to 16)
    * - ``window``
      - 256
      - count window in logic clocks (1 to 512)
@@ -1456,18 +1569,32 @@ Functions
      - status reads allowed for a command to be taken or the check to end; must allow at least ``watchdog_limit`` APB clocks
    * - ``sweep_polls``
      - 1000000
-     - status reads allowed for the sweep
+     - status reads allowed for the sweep and for a re-centring
    * - ``slip_polls``
      - 100000
      - status reads allowed for the slip search
    * - ``retrains``
      - 2
-     - sweeps or slip searches repeated without flagged bits, and trainings repeated after a reset (at most 16)
+     - trainings repeated after a reset (at most 16)
+   * - ``repair_gain``
+     - 3
+     - codes that a repair must add to the longest passing run to be taken
+   * - ``recentre_window``
+     - 64
+     - count window of a re-centring in logic clocks (1 to 512)
+   * - ``recentre_span``
+     - 24
+     - passing codes that a re-centring steps on each side, at most (up to 63)
+   * - ``recentre_timeout``
+     - 8000
+     - re-centring time-out in logic clocks
    * - ``leave_pattern_prbs7``
      - 0
-     - nonzero leaves the TX on PRBS7 for an error count after training
+     - nonzero leaves the TX on PRBS7 after a training or re-centring, for an error count
 
-``pl_result`` holds the last RX status word, the chosen and applied codes, the sixteen slips, the dead and live masks, the training time in logic clocks, the bits that the check found skewed, the AND pass map, whether the code is an estimate, the number of sweeps, the number of trainings started and the number of status reads.
+The poll counts must allow for the slowest APB transaction of the system.
+
+``pl_result`` holds the last RX status word, the chosen and applied codes, the sixteen slips, the dead and live masks, the repair and whether it was undone, the longest passing runs with no repair and without the best single bit, the sweep's record, the training time in logic clocks, the bits that the check found skewed, the AND pass map of the bits in use, whether the code is an estimate, the number of sweeps, the number of trainings started and the number of status reads. ``pl_recentre_result`` holds the last RX status word, the code before and after the re-centring, the lowest and highest passing codes, whether a side was cut by code 0 or 63 or by the span, and the time in logic clocks.
 
 .. list-table:: ``pl_status``
    :header-rows: 1
@@ -1476,35 +1603,44 @@ Functions
    * - Status
      - Meaning and action
    * - ``PL_OK``
-     - every live bit is trained
+     - every logical bit is trained with no repair
+   * - ``PL_OK_REPAIRED``
+     - every logical bit is trained, with physical bit ``repair`` repaired
    * - ``PL_OK_DEAD_BITS``
-     - trained, with the bits of ``dead_mask`` left out; the link runs degraded, and a later training may start from the returned ``live_mask``
+     - every logical bit is trained with no repair, and the spare is dead, so no repair is left
    * - ``PL_ERROR_ARGUMENT``
      - a null pointer or a configuration field out of range
    * - ``PL_ERROR_ID``
      - an ID register read a wrong value; the bus or the port number is wrong
    * - ``PL_ERROR_NO_LIVE_BIT``
-     - the live mask is empty, or every bit has been left out
-   * - ``PL_ERROR_SWEEP_FAILURE``
-     - no common passing code on the live bits that remain; a bit whose passing codes do not overlap the others' is not named, and is found by training subsets of the live mask
+     - the live mask is empty
+   * - ``PL_ERROR_UNREPAIRABLE``
+     - two bits are dead or left out of the live mask, or no passing code remains whichever single bit is removed; ``dead_mask`` names the dead bits
    * - ``PL_ERROR_SWEEP_TIMEOUT``
      - the sweep reached its time-out
    * - ``PL_ERROR_SLIP_TIMEOUT``
-     - the slip search timed out with every live bit flagged: the TX did not send the alignment pattern
+     - the slip search timed out with the bits that never showed their marker flagged, for example because the TX did not send the alignment pattern
    * - ``PL_ERROR_WATCHDOG``
      - the RX made no progress; the forwarded clock is likely dead, and the RX die must be reset
    * - ``PL_ERROR_POLL_TIMEOUT``
      - a poll count ran out
    * - ``PL_ERROR_BUS``
-     - the TX pattern in use differs from the one written once nothing is pending
+     - a pattern or repair in use differs from the one written once nothing is pending
    * - ``PL_ERROR_SKEW``
-     - the cross-bit check found the bits of ``skew_mask`` off the common word, for example a bit more than 32 UI from the others
+     - the cross-bit check found the bits of ``skew_mask`` off the common word, for example a bit more than 32 UI from the others or two swapped lines; any repair is undone
+   * - ``PL_ERROR_CHECK_ERRORS``
+     - the count window after the cross-bit check saw an error; any repair is undone
    * - ``PL_ERROR_SPREAD``
      - every live marker was seen, but never within 31 UI of each other; the static skew exceeds what the slip window absorbs
    * - ``PL_ERROR_RESET``
-     - a die was reset during every one of the trainings allowed
+     - a die was reset during every one of the trainings allowed, or during a re-centring
    * - ``PL_ERROR_RX_RESET``
-     - from ``pl_read_errors`` only: the RX logic has been reset since the last training; the link must be trained again
+     - from ``pl_read_errors`` only: the RX logic has been reset since the last training, so the snapshot was dropped or the counts were zeroed; the link must be trained again
+   * - ``PL_ERROR_RECENTRE_FAILURE``
+     - from ``pl_recentre``: the present code fails on some logical bit; the link must be trained again
+   * - ``PL_ERROR_RECENTRE_TIMEOUT``
+     - from ``pl_recentre``: the re-centring reached its time-out and the code went back to where it started
+
 
 System requirements
 -------------------
@@ -1524,13 +1660,13 @@ The IP leaves these to the client's system.
    * - Decoupling
      - Every run fed ``vdd_tx`` and ``vdd`` from ideal DC sources, with no package or bond inductance and no other load on the supplies. The decoupling that the client must place on ``vdd_tx``/``vss_tx`` and ``vdd``/``vss`` was not sized, and no run measured supply noise or its effect on the margin. The average supply powers of the slice are below (Energy and power). The termination's own bias decoupling (60 pF of MOS capacitance a line, inside ``rx_termination``) is part of the IP.
    * - Retraining after a temperature change
-     - The clock path (delay line and clock buffer) has no twin in the data path, so its delay drifts against the data with temperature after training. At the slow corner's process and supplies the link must be trained again before the temperature has moved 88 C from that of its last training (a training at 105 C holds down to 5 C, one at -40 C up to 48 C) to keep 0.3 UI of margin (Clock path drift with temperature above). The client's system must watch the die temperature and call ``pl_train`` again; the IP has no temperature sensor and no retraining of its own. A training takes the link off traffic for its whole length, about 142 us at the default window, since the TX sends PRBS7 and the alignment pattern meanwhile. At fast the whole -40 to 105 C range keeps it. The typical corner was not run.
+     - The clock path (delay line and clock buffer) has no twin in the data path, so its delay drifts against the data with temperature after training. The client's system must watch the die temperature and call ``pl_recentre`` between bursts of traffic whenever it has moved 40 C since the last training or re-centring (Clock path drift with temperature above); the IP has no temperature sensor and no re-centring of its own. A re-centring takes the link off traffic for 1,907 and 1,974 logic clocks (15 and 16 us) at slow (``make drift``), a training for 18,119 logic clocks (145 us) at the default window (firmware case ``firmware_default_window``), since the TX sends PRBS7 and the alignment pattern meanwhile. At fast the whole -40 to 105 C range keeps it. The typical corner was not run.
    * - Retraining after a reset
-     - A reset of either die's logic (``reset_n``) restarts its logic clock divider and sets ``RESET`` in that die's status; the link must then be trained again. ``pl_train`` does so by itself when the reset falls within a training.
+     - A reset of either die's logic (``reset_n``) restarts its logic clock divider, returns that die's repair in use to none and sets ``RESET`` in that die's status, and the link must then be trained again. ``pl_train`` does so by itself when the reset falls within a training. After such a reset the TX die's APB side sends the repair written last to its logic again, while the RX die's repair in use stays at none until the next training. A reset of either APB side alone leaves the repair in use unchanged.
    * - Channel
-     - A 20 mm package trace like the one simulated: 3.0 dB of loss at 1 GHz, 50 ohm in its external inductance over its capacitance, neighbours coupled by 0.08 of the self inductance and 0.05 of the line capacitance, 200 fF of pad and ESD at each end, the lines in the order d0 to d7, clock, d8 to d15. No other channel was run.
+     - A 20 mm package trace like the one simulated: 3.0 dB of loss at 1 GHz, 50 ohm in its external inductance over its capacitance, neighbours coupled by 0.08 of the self inductance and 0.05 of the line capacitance, 200 fF of pad and ESD at each end, the lines in the order d0 to d7, clock, d8 to d16, with the spare d16 at the edge of the bundle. No other channel was run.
    * - Skew between the bits
-     - The slip search aligns bits whose arrival spreads over at most 31 UI; a larger spread returns ``PL_ERROR_SPREAD`` (32 UI, or bits spread between the ends) or ``PL_ERROR_SKEW`` (two groups 33 to 63 UI apart). One delay code serves all sixteen bits, so the fractional skew between the bits narrows the common eye; the model assumed up to 15 ps either way.
+     - The slip search aligns bits whose arrival spreads over at most 31 UI; a larger spread returns ``PL_ERROR_SPREAD`` (32 UI, or bits spread between the ends) or ``PL_ERROR_SKEW`` (two groups 33 to 63 UI apart). One delay code serves every line in use, so the fractional skew between the lines narrows the common eye; the model assumed up to 15 ps either way.
    * - Traffic logic
      - The client's traffic logic runs on each top's ``logic_clock`` output (125 MHz) and meets the port budgets above.
 
@@ -1547,10 +1683,6 @@ Sign-off's pending list (``signoff/pending``) holds these open rows, each a part
      - Open item
    * - ``datasheet``
      - the datasheet that states every figure of the slice with its origin, run, commit and corner, with the register map, the training sequence and the client's system requirements (this page)
-   * - ``spare_bit``
-     - the spare bit with lane repair, later work of the specification, is not built
-   * - ``clock_drift``
-     - at slow a training at one end of -40 to 105 C leaves 0.146 UI and 0.083 UI of margin at the other end, below 0.3 UI; training must be repeated within 88 C, and the re-centring mode that would hold the whole range is not built
    * - ``ci_time``
      - the project's CI takes 42.2 minutes on a clean clone against the specification's aim of 30 (README, CI time)
 
@@ -1560,12 +1692,12 @@ Not run, or out of reach of the runs:
 * An error rate. The transistor lane compares 128 bits a corner; the 1e-12 margin is the link model's estimate from Gaussian random jitter.
 * Supply noise, package and bond inductance, and the client's decoupling: every deck has ideal supplies.
 * A 1 GHz clock source with more than the model's 3 ps rms of jitter, with a duty-cycle error, or from a real oscillator or PLL.
-* Any channel but the simulated 20 mm trace, and any lane order but d0 to d7, clock, d8 to d15.
+* Any channel but the simulated 20 mm trace, and any lane order but d0 to d7, clock, d8 to d16.
 * Layout of every block but the pulse receiver: the termination and its replica, the delay line, samplers, dividers, serializers, deserializers, muxes and drivers are schematics with estimated wire loads; the pads and their ESD are the channel model's 200 fF at each end and are not designed. The wires between the drawn receiver and its neighbours are estimates (Floorplan at the RX pad).
 * Mismatch of every block but the receiver; the receiver's mismatch at the typical corner and at the crossings typical_wcs, typical_bcs and slow_bcs, with a 150 ps pulse at fast_wcs, and with a 300 ps pulse anywhere but fast_wcs.
 * The transistor lane and the link model's training at the crossed corners; the sampler aperture bench's search of both flops and both data edges at any corner but slow (the model's block runs measure the even flop at every corner).
 * The latency from ``traffic`` to ``traffic``.
-* The word ports' timing through a drawn route: the 870 um of route to the farthest serializer or deserializer is an estimate (Bench results, Word port timing).
+* The word ports' timing through a drawn route: the 928 um of route to the farthest of the seventeen serializers or deserializers is an estimate (Bench results, Word port timing).
 * The typical corner of the clock-path drift, temperatures between -40 C and 105 C, the other end's own eye and aperture, a transistor lane at the other end's temperature, and supply changes after training.
 * On the drawn receiver: the kit's antenna rules and density rules (sign-off runs neither on this block) and the wire resistance of its extraction, which holds capacitance only.
 * The logic's layout beyond the flow's final report: no GDS stream, no LVS and no power of the logic tops; the logic's supply nets are not named.

@@ -303,6 +303,15 @@ Spread rule on full starts
 Field write before the status after a reset
    With the spread rule rebuilt from sets, ``code_crossing`` failed one case with nothing wrong in the logic: its first ``RX_MANUAL_CODE`` write, 20 APB clocks after both resets, was refused because ``PENDING`` was still set, one status bundle of two having arrived. The bench replaces the synchronisers by a model that resolves a changing bit a clock early or late at random and draws again while it is late; with the changed sequencer the draws came out otherwise (how Icarus moved them was not traced): the word-clock reset synchroniser released 8 ns earlier and the logic-clock one stayed late for six clocks in a row, so the bundles came 30 ns later than before. The register map already says that the command fields are refused until two bundles have arrived after a reset, and the training code waits for ``PENDING`` to clear before it writes them; the RX harness's reset now does the same, and fails the bench if ``PENDING`` is still set 1,000 polls later.
 
+Dead flag of a repaired line cleared by the slip search
+   With one line repaired, ``RX_DEAD`` read zero after a good training, although the sweep had flagged the line (firmware cases ``firmware_dead_line_0``, ``_8`` and ``_15`` and the model's ``open_line``). The slip search cleared the flags of its live mask, which is logical, from the physical dead flags, and its time-out set flags by logical bit, one line too low above the repair. Both now map the logical bits onto the lines that carry them under the repair, so the flags stay physical in every phase.
+
+Re-centring's time only on success
+   A re-centring that ended in ``FAILURE`` or ``TIMEOUT`` left ``RX_TRAINING_CLOCKS`` at the last training's count, so the client could not read how long it had run. Every end of a re-centring now loads its own count.
+
+Spread bench last in CI
+   The slip search's spread bench, one Icarus process of about ten minutes alone and 42 minutes at niceness 10 in CI, ended last of every run. It takes its spreads from plusargs and runs as four benches side by side (``spread_low``, ``spread_middle``, ``spread_high`` and ``spread_edges``), 3.6 minutes of wall time on four cores for the same 35 cases.
+
 Layout flow
 -----------
 

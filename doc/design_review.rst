@@ -303,7 +303,7 @@ The slice was read again once the pulse receiver was drawn and extracted in both
    * - C9
      - The clock path's delay line and buffer (0.9 to 1.8 ns at code 0) have no twin in the data path. At slow and code 25 the delay moves 124 ps between 105 and -40 C, and a lane deck at ss and -40 C put the sampling edges 169 ps ahead of the eye centre against 43 ps at 105 C.
      - high
-     - The drift is measured and the retraining rule stated. ``make drift`` runs the model bench's block runs at slow and at fast, each at -40 and 105 C, takes the change of the clock path's delay less the data path's at the trained code from both ends' parameter files, and runs the model at the trained code with the sampling clock moved by that drift after training (``--clock-drift-ps``). At slow the full range leaves 0.146 UI (trained at 105 C, run at -40 C) and 0.083 UI (trained at -40 C, run at 105 C), below 0.3 UI, and training must be repeated within a change of 88 C; at fast 0.336 and 0.309 UI remain. A re-centring mode is not built, and the slow result stays open in the pending list.
+     - The drift is measured and the retraining rule stated. ``make drift`` runs the model bench's block runs at slow and at fast, each at -40 and 105 C, takes the change of the clock path's delay less the data path's at the trained code from both ends' parameter files, and runs the model at the trained code with the sampling clock moved by that drift after training (``--clock-drift-ps``). At slow the full range leaves 0.146 UI (trained at 105 C, run at -40 C) and 0.083 UI (trained at -40 C, run at 105 C), below 0.3 UI, and training must be repeated within a change of 88 C; at fast 0.336 and 0.309 UI remain. The re-centring mode (``RECENTRE``, ``pl_recentre``) holds the whole range: ``make drift`` re-centres after the drift and leaves at least 0.61 UI at slow both ways (row P5 and the re-centring cases below).
      - ``make drift``, runs ``drift_slow`` and ``drift_fast`` (bench results, Clock path drift with temperature). ``tests/test_drift.py``: a known pair of path delays, the sign of a slower clock path and of a slower data path, a common receiver change that cancels, the worst change and the least margin left in both orders, and missing or garbled block runs, walls and model output; ``test_model_drift_moves_the_decisions_after_training`` on the model.
    * - M8
      - The margin row took the worst single bit's bathtub width, each bit around its own instant, while the sixteen bits share one sampling clock and are skewed against each other. At slow the envelope of the sixteen bathtubs opens 0.721 UI, about 0.687 UI less the aperture, against the reported 0.736 UI.
@@ -480,3 +480,63 @@ The circuit repairs, the flow, the drift and the checks were read again on the s
      - high
      - The round has 17 slots (sixteen bits and one idle slot), each start is carried to the bit's own clock and confirmed a round later.
      - Logic bench ``marker``: every bit found at both divider start phases and at skews of 0 to 63 UI, 128 slip searches a phase. With a 16-slot round, tried once by hand on a copy, all 256 searches time out with bits 1, 5, 9 and 13 dead.
+
+Review of the spare bit and re-centring
+---------------------------------------
+
+The plan for the spare bit, the lane repair and the re-centring mode was reviewed before it was built. Rows P1, P2, P4 and P5 are its faults, and rows P6 to P10 the smaller items that the review put to the designers; P3 is in the previous section. Each row is covered by a case that fails without its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A retraining of a repaired link started with the old repair applied, so a bundle whose repaired line had recovered and whose other line was now open became unrepairable.
+     - high
+     - Every training starts from no repair on both dies: the training code writes ``TX_REPAIR`` = none once the TX pattern has left traffic and reads it back, and the sweep carries no repair.
+     - Firmware case ``firmware_retrain_repaired_link`` (the sweep's repair field is checked to be none); model case ``retrain_repaired``.
+   * - P2
+     - A repair held in an APB register is undone by a reset of that APB side alone during traffic, and eight bits go wrong with no flag.
+     - high
+     - The repair in use lives in each die's logic, reset only by ``reset_n``, which sets ``RESET``. ``TX_REPAIR`` and ``RX_REPAIR`` are holds whose reset code the logic ignores, and they read the repair in use back through the return bundle.
+     - Logic cases ``repair_tx_apb_reset_in_traffic``, ``repair_rx_apb_reset_in_traffic``, ``repair_tx_core_reset``, ``repair_rx_core_reset`` and ``sequencer_core_reset_repair``; model case ``apb_reset_repaired`` (0 errors in 239,104 bits across both resets, the repair read back on both dies).
+   * - P4
+     - The plan's CI table did not close on its own figures and left out the seventeenth bit.
+     - medium
+     - The levers count only as measured, and the seventeenth bit's cost is a row of the README's CI stage table. The logic bench's spread bench, the last run to end in CI, runs in four parts side by side.
+     - The README's CI stage table of the clean-clone run, and ``make logic-size``.
+   * - P5
+     - A weak-bit rule on a fixed run of 6 codes misses a bit with 10 codes at 13 ps (0.16 UI) at slow, and a bit offset by half a UI that empties the AND map.
+     - high
+     - The sweep keeps, at each code, whether every live bit passed or which single bit failed (five bits a code), so the AND map without any one bit comes from one sweep. The training code repairs the bit whose removal gives the longest run when that run is more than ``repair_gain`` codes (3) longer than the run with no repair; a gain of exactly 3 keeps no repair, as "within 3 codes" reads.
+     - Logic cases ``sequencer_record_narrow_bit``, ``sequencer_record_half_ui_bit``, ``firmware_repair_half_ui_bit``, ``firmware_repair_narrow_bit`` (10 codes against a 41-code run), ``firmware_no_repair_within_gain`` and ``firmware_repair_beyond_gain``; model cases ``skewed_bit`` and ``long_trace``.
+   * - P6
+     - The idle spare, left in the code choice, would move the code of the sixteen bits in use for a line that carries none of them.
+     - low
+     - The sequencer's AND map, its code choice and ``FAILURE`` use the map without channel 16, and the training code's map with no repair is the map without physical bit 16.
+     - Logic case ``sequencer_record_narrow_bit`` (entry 16 counts as a pass); model case ``open_line`` at physical 16 (no repair, ``PL_OK_DEAD_BITS``).
+   * - P7
+     - A bit identity in the alignment marker would halve the marker's distance from every other 16-bit window of the pattern.
+     - low
+     - No identity is put in the marker. A swapped pair of lines passes the sweep, since every PRBS7 checker synchronises to any PRBS7, and fails the cross-bit check on both bits, which no single repair mends. A repair taken before the check is undone on both dies.
+     - Logic cases ``firmware_swapped_lines`` and ``firmware_swapped_lines_repair_undone``; model case ``swapped_lines``.
+   * - P8
+     - The RX register map of sixteen bits had no room for a seventeenth, and ``RX_SLIP(16)`` would have landed on ``RX_ERRORS(0)``.
+     - medium
+     - The map is laid out again: slips at 0x080 for the sixteen logical bits, error counts at 0x100 for seventeen channels, the sweep's record at 0x180, and the unused addresses between them give ``pslverr``.
+     - Logic cases ``repair_register_map`` and ``repair_spare_error_count`` (0x0C0 and 0x144 give ``pslverr``).
+   * - P9
+     - A re-centring from a present code that fails would centre on whatever run it finds, or on none, and a die reset during it would go unseen.
+     - medium
+     - ``RECENTRE`` ends in ``FAILURE`` with the code unchanged when the present code fails, returns to its first code at its own time-out, and marks a side cut by code 0 or 63 or by the span as estimated. ``pl_recentre`` reads both dies' ``RESET`` flags at its end.
+     - Logic cases ``recentre_present_code_fails``, ``recentre_timeout_back_to_origin``, ``recentre_cut_at_0``, ``recentre_cut_at_63``, ``recentre_stopped_by_span``, ``firmware_recentre_rx_reset`` and ``firmware_recentre_tx_reset``; ``make drift`` (bench results, Clock path drift with temperature).
+   * - P10
+     - The spare's gearbox adds load to the phase net behind ``rx_top``'s worst setup slack at slow.
+     - medium
+     - FLOWFIX
+     - The flow's rows in ``signoff run signoff/lane.toml``.

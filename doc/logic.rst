@@ -1,7 +1,7 @@
 Logic
 =====
 
-The logic is two tops in synthesisable SystemVerilog under ``rtl/``, one module a file: ``tx_top`` on the TX die and ``rx_top`` on the RX die. Each has its own APB register block (see the register map) and nothing joins them but the sixteen data lines and the forwarded clock. The rules that the logic follows are those of the logic plan.
+The logic is two tops in synthesisable SystemVerilog under ``rtl/``, one module a file: ``tx_top`` on the TX die and ``rx_top`` on the RX die. Each has its own APB register block (see the register map) and nothing joins them but the seventeen data lines and the forwarded clock. Sixteen logical bits travel on seventeen physical bits, physical bit 16 being the spare at the bundle's edge, and a shift repair on each die moves the logical bits past one faulty line. The rules that the logic follows are those of the logic plan.
 
 Clocks and resets
 -----------------
@@ -18,11 +18,13 @@ Module                  Top     Function
 ======================  ======  ==========================================================================================
 ``synchroniser``        both    two-flop synchroniser, the only one in the design (resets use it too)
 ``bundle_crossing``     both    hold-and-toggle crossing of a multi-bit bundle, all bits taken on one destination edge
-``tx_registers``        TX      APB registers, the pattern crossing, the pattern in use and its return crossing
-``pattern_select``      TX      sixteen PRBS7 generators, the alignment pattern and the traffic input, one registered word a bit
+``tx_registers``        TX      APB registers, the pattern and repair crossing, the pattern and repair in use and their return crossing
+``pattern_select``      TX      seventeen PRBS7 generators, the alignment pattern and the traffic input, the repair, one registered word a physical bit
+``lane_repair_tx``      TX      sixteen logical words and the spare's word onto seventeen physical words, the repaired one held low
+``lane_repair_rx``      RX      seventeen physical words onto the sixteen logical bits, one 2:1 multiplexer a bit
 ``prbs_generator``      TX      PRBS7, sixteen bits a clock, its own seed
 ``gearbox_tx``          TX      16:8 for one bit
-``gearbox_rx``          RX      8:16 for one bit
+``gearbox_rx``          RX      8:16 for one physical bit
 ``bit_slip``            RX      64-bit window of three previous words and the current one, output bits ``slip`` to ``slip + 15``
 ``marker_detector``     RX      one detector for the sixteen bits in a round of 17 clocks, a confirmed marker start a bit within 0 to 47 of its window
 ``prbs_checker``        RX      self-synchronising PRBS7 check after the slip, a run of eight equal bits is an error; its last seven bits are the checker state
@@ -30,14 +32,26 @@ Module                  Top     Function
 ``error_counter``       RX      saturating count of words with an error, held from a snapshot until a clear
 ``delay_stepper``       RX      applied code one LSB a clock toward its target, settle count only at the target
 ``code_choice``         RX      code choice on the AND pass map, one code a clock as the sweep produces it
-``training_sequencer``  RX      sweep, code choice, slip search, check, time-outs, dead flags, training time, reset flag
+``training_sequencer``  RX      sweep and its record, code choice, slip search, check, re-centring, the repair in use, time-outs, dead flags, training time, reset flag
 ``rx_registers``        RX      APB registers, command and status crossings, heartbeat and watchdog
 ======================  ======  ==========================================================================================
 
 Pass maps
 ---------
 
-The sequencer keeps one 64-bit map, the AND of the live bits' pass results at each code, and one ever-passed flag a bit, 80 flops in all instead of 1,024 for a map a bit. A bit that never passes is flagged dead at the end of the sweep. Because such a bit empties the AND map, that sweep ends in a failure, and the training code sweeps again with the flagged bits left out. The choice runs as the map is built, so it adds one clock to the sweep. The centre of an even-length run is its lower middle code, and equal runs go to the lower codes. With every code passing, code 31 is chosen and marked estimated.
+The sweep covers the seventeen physical bits with no repair. At the end of each code's window the sequencer records which live bits failed, as five bits: the one bit that failed, 30 for two or more, or 31 for none. The 64 entries (320 flops) and one ever-passed flag a bit replace a map a bit (1,088 flops), and they still give the AND map without any one bit, which is the codes whose entry is 31 or that bit. The training code chooses the repair from them. The sequencer's own pass map and code choice use the map without the spare. A bit that never passes is flagged dead at the end of the sweep, and the sweep then ends in a failure unless the dead bit is the spare. The choice runs as the map is built, so it adds one clock to the sweep. The centre of an even-length run is its lower middle code, and equal runs go to the lower codes. With every code passing, code 31 is chosen and marked estimated.
+
+Repair
+------
+
+Both repair multiplexers work on the 125 MHz word, so the gearboxes and the analog slice never see a change of order. On the TX die the multiplexer sits between the pattern select and its word register. Physical bit p carries logical bit p below the repaired bit k, nothing at k, and logical bit p - 1 above it, and the spare carries its own PRBS7 or the alignment pattern in training and is held low in traffic while no bit is repaired. On the RX die the multiplexer sits between the gearboxes and the bit slips, where logical bit b takes physical bit b + 1 when k is b or below. Every multiplexer is a 2:1 between neighbours, so no route crosses the bundle.
+
+The repair in use is a register in each die's logic, reset to none (31) only by that die's ``reset_n``. The TX logic takes a new repair from the pattern crossing only while its pattern is not traffic, and the RX sequencer takes one with a sweep, slip-search, apply-code or check command. The APB registers are holds whose reset value the logic ignores, and each die reads the repair in use back through its return bundle, so a reset of an APB side alone never changes the lines. The spare's line on the RX die has its own PRBS7 checker and error counter without a slip (channel 16), so that the sweep with no repair sees it.
+
+Re-centring
+-----------
+
+``RECENTRE`` reuses the sweep's settle and count window. It counts at the applied code first and ends in a failure if any live logical bit fails there. It then steps up one code at a time until a code fails, code 63 passes or ``RX_RECENTRE_SPAN`` codes have passed, goes back to the code below the start and steps down the same way, and applies the centre of the passing run, the lower wall plus half the run rounded down. A side that ends without a failing code makes the centre an estimate. Each code costs one clock of movement, the settle of 16 clocks and the window, 81 clocks at the window of 64, so an eye of 30 codes is re-centred in about 2,700 logic clocks. The re-centring has its own time-out, at which the code returns to where it started.
 
 Slip search and check
 ---------------------
@@ -48,24 +62,24 @@ Each bit keeps a 6-bit start with a seen and a confirmed flag. The kept start is
 
 A snapshot qualifies when every live marker is found and no two starts are 32 UI or more apart. Two starts can only be that far apart when one lies in 0 to 15 and the other in 32 to 47 at the same place in its word or later, so the sequencer finds the earliest place among the first group and compares every start of the second group with it. The slips are written from a qualifying snapshot and kept when the snapshot four clocks later gives the same starts. The starts are taken modulo the 64 UI pattern, so a spread of exactly 32 UI never qualifies and ends on the time-out with ``SPREAD``. Two groups of bits 33 to 63 UI apart qualify with the lagging group a pattern period (four words) off, the search ends with ``DONE``, and the cross-bit check reports that group in ``RX_SKEW``.
 
-The cross-bit check visits one bit a clock. The reference is loaded from the lowest live bit's checker state and advanced 24 PRBS7 steps at each later visit of the round, a fixed 7 x 7 XOR network. After a settle of four clocks it runs four rounds of sixteen clocks, and a live bit that never matched is left in ``RX_SKEW``.
+The cross-bit check visits one bit a clock. The reference is loaded from the lowest live bit's checker state and advanced 24 PRBS7 steps at each later visit of the round, a fixed 7 x 7 XOR network. After a settle of four clocks it runs four rounds of sixteen clocks, and a live bit that never matched is left in ``RX_SKEW``. When no bit is skewed, the check then counts one window on PRBS7, and an error on any live bit in it sets ``ERRORS``. The check and the slip search run on the logical bits, after the repair.
 
 Crossings
 ---------
 
-A command written to the RX die carries the live mask, the count window, both time-outs and the manual code. These APB registers are themselves the command crossing's hold: they are refused to writes while ``PENDING`` is set, and the logic copies them in the clock in which it takes the command, so the crossing keeps no register of its own on either side. The status, the target and applied codes and the dead flags return in another bundle, sent again whenever the previous one has been taken. ``PENDING`` counts two status bundles from the clock in which the command crossing turns idle. The core sends a bundle only after the previous one was acknowledged, so the second was sent after the take, and a status that does not yet reflect a command is never read as its result. Progress events between two status bundles toggle the heartbeat once, so the watchdog cannot miss a heartbeat whatever the ratio of the two clocks.
+A command written to the RX die carries the live mask, the count window, the three time-outs, the manual code, the repair and the re-centring span. These APB registers are themselves the command crossing's hold: they are refused to writes while ``PENDING`` is set, and the logic copies them in the clock in which it takes the command, so the crossing keeps no register of its own on either side. The status, the target and applied codes, the dead flags and the repair in use return in another bundle, sent again whenever the previous one has been taken. ``PENDING`` counts two status bundles from the clock in which the command crossing turns idle. The core sends a bundle only after the previous one was acknowledged, so the second was sent after the take, and a status that does not yet reflect a command is never read as its result. Progress events between two status bundles toggle the heartbeat once, so the watchdog cannot miss a heartbeat whatever the ratio of the two clocks.
 
-On the TX die the written pattern crosses to the logic clock, and the pattern in use with the ``RESET`` flag returns the other way. ``TX_PATTERN`` reads the returned pattern. The hold of the pattern crossing resets to code 3, which the logic ignores, so an APB reset alone never changes the pattern on the line. After an APB reset the written pattern is taken from the returns, up to the second one after the crossing is idle, since the first may have been sent before a take that the reset interrupted.
+On the TX die the written pattern and repair cross to the logic clock in one bundle, and the pattern and repair in use with the ``RESET`` flag return the other way. ``TX_PATTERN`` and ``TX_REPAIR`` read the returned values. The hold of the crossing resets to codes that the logic ignores (pattern 3, repair 30), so an APB reset alone never changes the lines. After an APB reset the written pattern is taken from the returns, up to the second one after the crossing is idle, since the first may have been sent before a take that the reset interrupted.
 
 A crossing's destination ignores requests for four clocks after its own reset, so that a bundle sent before a reset of one side alone is not taken twice. The holds of both return crossings reset to the logic's own reset state (idle with ``RESET`` on the RX, PRBS7 with ``RESET`` on the TX), because a reset of the logic alone can hand that hold to the APB side.
 
-The training time is copied into its register on the clock that takes a ``SNAPSHOT`` command. The error counters stop on that clock and hold their counts until a ``CLEAR_ERRORS`` command zeroes them and starts them again, so the counts themselves are the snapshot, and a count read while the counters run is not defined. The slips, ``RX_SKEW`` and the pass map change only during their phase. The APB read multiplexer reads these logic-clock registers directly, and they are stable whenever the status says they may be read.
+The training time is copied into its register on the clock that takes a ``SNAPSHOT`` command. The error counters stop on that clock and hold their counts until a ``CLEAR_ERRORS`` command zeroes them and starts them again, so the counts themselves are the snapshot, and a count read while the counters run is not defined. The slips, ``RX_SKEW``, the sweep's record and the re-centring walls change only during their phase. The APB read multiplexer reads these logic-clock registers directly, and they are stable whenever the status says they may be read.
 
 Timing exceptions for synthesis and layout:
 
 * the data input of the first flop of every ``synchroniser`` instance is asynchronous;
 * the hold registers of ``bundle_crossing``, and the registers that serve as a crossing's hold (the RX command fields and command register, the TX pattern request), are read by the destination clock at least one destination clock after they are loaded, and can be given a maximum delay of one destination period;
-* the paths from the error counters, the training-time register, the slips, ``RX_SKEW`` and the pass map (logic clock) to ``prdata`` (APB clock) are static when read.
+* the paths from the error counters, the training-time register, the slips, ``RX_SKEW``, the sweep's record and the re-centring walls (logic clock) to ``prdata`` (APB clock) are static when read.
 
 Size
 ----
@@ -161,8 +175,8 @@ Port budgets
 ==========================  ======================================  ==========  ==========  ==========================================================
 Ports                       Clock and edge                          Max, ns     Min, ns     Basis
 ==========================  ======================================  ==========  ==========  ==========================================================
-``serializer_word`` (TX)    ``word_clock``, falling                 0.385       0.003       the serializer's setup at slow with 140 ps of route into its pin, and its hold at slow with none; 0.156 pF of load, the route and the pin (``make word-timing``)
-``deserializer_word`` (RX)  ``word_clock``, rising                  0.548       0.122       the deserializer's word through 870 um of route at slow, and with no route at fast; input transitions 0.555 and 0.031 ns (``make word-timing``)
+``serializer_word`` (TX)    ``word_clock``, falling                 0.412       0.002       the serializer's setup at slow with 159 ps of route into its pin, and its hold at slow with none; 0.166 pF of load, the route and the pin (``make word-timing``)
+``deserializer_word`` (RX)  ``word_clock``, rising                  0.570       0.123       the deserializer's word through 928 um of route at slow, and with no route at fast; input transitions 0.603 and 0.032 ns (``make word-timing``)
 ``traffic`` (both)          ``logic_clock`` at the ``logic_clock``  3.0         0.2 (TX),   the client's logic runs on the ``logic_clock`` port, so its delays count from that port (``-reference_pin``)
                             port                                                0.0 (RX)
 ``delay_code`` (RX)         ``logic_clock``, rising                 4.0         0.0         each code is held for the settle count of 16 clocks before errors are counted
@@ -170,7 +184,7 @@ APB inputs and outputs      ``pclk``, rising                        3.0         
                                                                                 0.0 out
 ==========================  ======================================  ==========  ==========  ==========================================================
 
-The word ports' figures come from ``make word-timing`` on the slice's own clock blocks at three corners, with 870 um of Metal2 and Metal3 estimated for the route to the farthest serializer or deserializer (Bench results, Word port timing). Other inputs are driven by ``sg13g2_buf_4``, and other outputs carry 10 fF.
+The word ports' figures come from ``make word-timing`` on the slice's own clock blocks at three corners, with 928 um of Metal2 and Metal3 estimated for the route to the farthest of the seventeen serializers or deserializers (Bench results, Word port timing). Other inputs are driven by ``sg13g2_buf_4``, and other outputs carry 10 fF.
 
 Exceptions
 ~~~~~~~~~~

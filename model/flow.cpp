@@ -53,24 +53,24 @@ Margins margins_at_shared_instants(const std::vector<double> &decisions,
     return margins;
 }
 
-Margins bathtub_margins(const Link &link, uint32_t live_mask, double sigma, double aperture)
+Margins bathtub_margins(const Link &link, uint32_t physical_lines, double sigma, double aperture)
 {
     // every bit is decided on the same sampler edges; a record that says otherwise is a fault
     std::vector<double> shared;
     std::vector<std::pair<int, std::vector<double>>> bit_edges;
-    for (int lane = 0; lane < lanes; ++lane) {
-        if (!(live_mask >> lane & 1))
+    for (int bit = 0; bit < physical_bits; ++bit) {
+        if (!(physical_lines >> bit & 1))
             continue;
-        const auto &decisions = link.recorded_decisions[lane];
+        const auto &decisions = link.recorded_decisions[bit];
         if (decisions.size() < 4 * edge_guard)
-            throw std::runtime_error("bit " + std::to_string(lane) + " has too few recorded decisions");
+            throw std::runtime_error("bit " + std::to_string(bit) + " has too few recorded decisions");
         std::vector<double> inner(decisions.begin() + edge_guard, decisions.end() - edge_guard);
         if (bit_edges.empty())
             shared = inner;
         else if (inner != shared)
-            throw std::runtime_error("bit " + std::to_string(lane) + " was decided at other instants than bit " +
+            throw std::runtime_error("bit " + std::to_string(bit) + " was decided at other instants than bit " +
                                      std::to_string(bit_edges.front().first) + ", not on the shared clock");
-        bit_edges.emplace_back(lane, link.recorded_edges[lane]);
+        bit_edges.emplace_back(bit, link.recorded_edges[bit]);
     }
     return margins_at_shared_instants(shared, bit_edges, sigma, aperture);
 }
@@ -102,7 +102,7 @@ void write_bathtub(const std::string &path, const Margins &margins, double ui)
         throw std::runtime_error("cannot write " + path);
 }
 
-void print_margins(const Margins &margins, double ui)
+void print_margins(const Margins &margins, double ui, bool opening_figure)
 {
     for (const auto &bit : margins.bits)
         std::printf("  bit %2d: 1e-12 width %.2f ps, walls at %+.2f and %+.2f ps, margin %.2f ps\n", bit.bit,
@@ -120,7 +120,8 @@ void print_margins(const Margins &margins, double ui)
         std::printf("envelope of the %zu bits' 1e-12 bathtubs: bit %d is above 1e-12 at the trained instant, so the "
                     "instant lies outside the common opening and the margin is zero\n",
                     margins.bits.size(), common.closed_bit);
-    std::printf("opening_ui = %.4f\n", common.width_ps / ui);
+    if (opening_figure)
+        std::printf("opening_ui = %.4f\n", common.width_ps / ui);
 }
 
 void write_walls(const std::string &path, const Margins &margins, double aperture)
@@ -135,7 +136,7 @@ void write_walls(const std::string &path, const Margins &margins, double apertur
         throw std::runtime_error("cannot write " + path);
 }
 
-TrafficResult run_traffic(Link &link, uint32_t live_mask, double sigma, double aperture)
+TrafficResult run_traffic(Link &link, uint32_t logical_live, uint32_t physical_lines, double sigma, double aperture)
 {
     link.set_jitter(false);
     link.run_word_clocks(64);
@@ -144,8 +145,8 @@ TrafficResult run_traffic(Link &link, uint32_t live_mask, double sigma, double a
     link.run_word_clocks(traffic_ui / word_bits + 2 * edge_guard);
     link.stop_record();
     TrafficResult result;
-    result.check = link.check_traffic(live_mask, 16);
-    result.margins = bathtub_margins(link, live_mask, sigma, aperture);
+    result.check = link.check_traffic(logical_live, 16);
+    result.margins = bathtub_margins(link, physical_lines, sigma, aperture);
     return result;
 }
 
@@ -172,8 +173,8 @@ void sweep_aggressor(const Parameters &parameters, const Assumptions &assumption
         if (!training.problem.empty()) {
             note = "training failed (" + training.problem + ")";
         } else {
-            uint32_t live = 0xFFFF & ~training.dead_mask;
-            TrafficResult traffic = run_traffic(link, live, sigma, parameters.aperture_width_ps);
+            TrafficResult traffic = run_traffic(link, logical_mask, physical_in_use(training.repair), sigma,
+                                                parameters.aperture_width_ps);
             if (!traffic.check.passed)
                 note = "traffic failed (" + traffic.check.problem + ")";
             margin = traffic.margins.common.margin_ps / ui;

@@ -29,12 +29,13 @@ struct Margins {
 Margins margins_at_shared_instants(const std::vector<double> &decisions,
                                    const std::vector<std::pair<int, std::vector<double>>> &bit_edges,
                                    double sigma, double aperture);
-Margins bathtub_margins(const Link &link, uint32_t live_mask, double sigma, double aperture);
+// the margins of the physical lines in the mask
+Margins bathtub_margins(const Link &link, uint32_t physical_lines, double sigma, double aperture);
 // the envelope's rate (the highest of the bits) with the bit that sets it, and each bit's
 // own rate, for every 1 ps of decision offset over one UI
 void write_bathtub(const std::string &path, const Margins &margins, double ui);
 // the margin's report lines, each bit's and the envelope's
-void print_margins(const Margins &margins, double ui);
+void print_margins(const Margins &margins, double ui, bool opening_figure = true);
 
 // each bit's walls around its decision, width, margin and margin left, in ps
 void write_walls(const std::string &path, const Margins &margins, double aperture);
@@ -44,7 +45,8 @@ struct TrafficResult {
     TrafficCheck check;
 };
 
-// traffic with random jitter off, checked out of rx_top and recorded for the bathtub
-TrafficResult run_traffic(Link &link, uint32_t live_mask, double sigma, double aperture);
+// traffic with random jitter off, checked on the logical bits out of rx_top, and the bathtubs of
+// the physical lines that carry them
+TrafficResult run_traffic(Link &link, uint32_t logical_live, uint32_t physical_lines, double sigma, double aperture);
 
 void sweep_aggressor(const Parameters &parameters, const Assumptions &assumptions, int steps);

@@ -35,6 +35,41 @@ LineTables::LineTables(const Parameters &p)
     fext_fall_table = Response(fext_fall);
 }
 
+void LineTables::lengthen(double loss, double delay_ps, double widening_ps)
+{
+    if (!(loss > 0 && loss <= 1) || !(delay_ps >= 0 && delay_ps < ui) || !(widening_ps >= 0 && widening_ps < ui))
+        throw std::runtime_error("a long trace needs a loss in (0, 1], and a delay and a widening below one UI");
+    int64_t shift = std::llround(delay_ps / step);
+    int64_t reach = int64_t(std::ceil(4 * widening_ps / step));
+    std::vector<double> kernel(2 * reach + 1, 0.0);
+    double total = 0;
+    for (int64_t index = -reach; index <= reach; ++index) {
+        double x = widening_ps > 0 ? index * step / widening_ps : 0;
+        kernel[index + reach] = widening_ps > 0 ? std::exp(-0.5 * x * x) : 1.0;
+        total += kernel[index + reach];
+    }
+    auto spread = [&](const std::vector<double> &response) {
+        int64_t size = int64_t(response.size()) + shift + reach;
+        std::vector<double> out(size, 0.0);
+        for (int64_t index = 0; index < size; ++index) {
+            double sum = 0;
+            for (int64_t offset = -reach; offset <= reach; ++offset) {
+                int64_t from = index - shift - offset;
+                if (from >= 0 && from < int64_t(response.size()))
+                    sum += kernel[offset + reach] * response[from];
+            }
+            out[index] = loss * sum / total;
+        }
+        return out;
+    };
+    // the termination's bias step follows the pulse at the receiver, so it moves with the delay
+    bias_delay += delay_ps;
+    own_rise = spread(own_rise);
+    own_fall = spread(own_fall);
+    own_rise_table = Response(own_rise);
+    own_fall_table = Response(own_fall);
+}
+
 Response::Response(const std::vector<double> &samples) : value(samples.begin(), samples.end()), slope(samples.size())
 {
     // the response is zero beyond its last sample

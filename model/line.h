@@ -33,6 +33,10 @@ public:
     double set, reset;
     std::vector<double> overdrive, delay_rise, delay_fall;
 
+    // the own responses of a longer trace: spread by a Gaussian low-pass of rms widening_ps,
+    // which keeps each pulse's area, then scaled by loss and moved later by delay_ps with the bias step
+    void lengthen(double loss, double delay_ps, double widening_ps);
+
     double receiver_delay(double overdrive_mv, int level) const;
     // driver-input edge to latch-output edge of an isolated edge, rising and falling
     double isolated_latency(int level) const;

@@ -55,7 +55,7 @@ template <class Model> void apb_inputs(Model &model, bool select, bool enable, b
 }
 
 Link::Link(const Parameters &parameters, const LinkOptions &link_options)
-    : p(parameters), tables(parameters), options(link_options), clock_tables(parameters)
+    : p(parameters), tables(parameters), options(link_options), clock_tables(parameters), long_tables(parameters)
 {
     if (std::fabs(p.aperture_centre_ps) + p.aperture_width_ps / 2 > p.ui_ps * 1.5)
         throw std::runtime_error("aperture_centre_ps is too far from the clock edge for the model's look-ahead");
@@ -70,9 +70,33 @@ Link::Link(const Parameters &parameters, const LinkOptions &link_options)
         clock_tables.set = options.clock_set_mv;
         clock_tables.reset = options.clock_reset_mv;
     }
-    for (int index = 0; index < line_count; ++index)
-        lines.emplace_back(index == clock_line ? clock_tables : tables, 0);
+    if ((options.open_lines & ~physical_mask) != 0)
+        throw std::runtime_error("an open line lies outside the seventeen physical lines");
+    if (options.stuck_bit >= physical_bits)
+        throw std::runtime_error("the stuck bit lies outside the seventeen physical lines");
+    for (int bit = 0; bit < physical_bits; ++bit)
+        source[bit] = bit;
+    if (options.swapped[0] >= 0 || options.swapped[1] >= 0) {
+        auto [first, second] = options.swapped;
+        if (first < 0 || second < 0 || first >= physical_bits || second >= physical_bits || first == second)
+            throw std::runtime_error("a swap needs two different physical lines");
+        std::swap(source[first], source[second]);
+    }
+    const LongTrace &trace_option = options.long_trace;
+    if (trace_option.bit >= physical_bits)
+        throw std::runtime_error("the long trace lies outside the seventeen physical lines");
+    if (trace_option.bit >= 0)
+        long_tables.lengthen(trace_option.loss, trace_option.delay_ps, trace_option.widening_ps);
+
+    for (int index = 0; index < line_count; ++index) {
+        bool longer = index != clock_line && index == line_of_bit(trace_option.bit) && trace_option.bit >= 0;
+        lines.emplace_back(index == clock_line ? clock_tables : longer ? long_tables : tables, 0);
+    }
     lane_latency_ps = 0.5 * (tables.isolated_latency(1) + tables.isolated_latency(0));
+    for (int bit = 0; bit < physical_bits; ++bit)
+        latency_ps[bit] = bit == trace_option.bit
+                              ? 0.5 * (long_tables.isolated_latency(1) + long_tables.isolated_latency(0))
+                              : lane_latency_ps;
 
 #ifdef RANDOM_SYNCHRONISER
     synchroniser_random = Random(options.logic_seed);
@@ -84,14 +108,15 @@ Link::Link(const Parameters &parameters, const LinkOptions &link_options)
     tx = std::make_unique<Vtx_top>(tx_context.get(), "tx_top");
     rx = std::make_unique<Vrx_top>(rx_context.get(), "rx_top");
     data_random = std::make_unique<Random>(options.data_jitter_seed);
+    spare_random = std::make_unique<Random>(options.spare_jitter_seed);
     clock_random = std::make_unique<Random>(options.clock_jitter_seed);
 
     for (auto &bits : sent_bits)
         bits.assign(history, 0);
-    for (int lane = 0; lane < lanes; ++lane) {
+    for (int lane = 0; lane < lanes; ++lane)
         traffic_state[lane] = traffic_seed(lane);
-        held_state[lane] = uint8_t(0x7F - 3 * lane);
-    }
+    for (int bit = 0; bit < physical_bits; ++bit)
+        held_state[bit] = uint8_t(0x7F - 3 * bit);
 
     // resets held at first, released once the word clocks run
     double word = word_bits * p.ui_ps;
@@ -166,9 +191,9 @@ void Link::process_lines(double horizon)
         line.process(horizon);
         // a dead clock leaves the data edges unconsumed
         if (index != clock_line && line.edges.size() > edge_keep) {
-            int lane = index < clock_line ? index : index - 1;
+            int bit = index < clock_line ? index : index - 1;
             while (line.edges.size() > edge_keep / 2) {
-                base_level[lane] = line.edges.front().level;
+                base_level[bit] = line.edges.front().level;
                 line.edges.pop_front();
             }
         }
@@ -237,8 +262,8 @@ void Link::tx_word_edge()
     }
 
     // the serializer takes the word on the falling edge
-    uint32_t serializer[4];
-    for (int index = 0; index < 4; ++index)
+    uint32_t serializer[5];
+    for (int index = 0; index < 5; ++index)
         serializer[index] = tx->serializer_word[index];
     tx_level = false;
     tx->word_clock = 0;
@@ -254,27 +279,34 @@ void Link::launch_word(uint64_t word, const uint32_t *serializer)
         double nominal = t0 + index * p.ui_ps;
         bool odd = index & 1;
 
-        for (int lane = 0; lane < lanes; ++lane) {
-            int position = word_bits * lane + bit;
-            int level = (serializer[position / 32] >> (position % 32)) & 1;
+        int pad[physical_bits];
+        for (int physical = 0; physical < physical_bits; ++physical) {
+            int position = word_bits * physical + bit;
+            pad[physical] = (serializer[position / 32] >> (position % 32)) & 1;
             if (options.tx_held_prbs7)
-                level = prbs7_next(held_state[lane]);
-            sent_bits[lane][index % history] = uint8_t(level);
-            int previous = last_bit[lane];
-            last_bit[lane] = level;
-            double moment = nominal + options.skew_ps[lane] + tx_edge_offset(p.tx_edge_offset_ps, index, level) +
-                            jitter(*data_random);
-            if (level == previous || lane == options.dead_lane)
+                pad[physical] = prbs7_next(held_state[physical]);
+        }
+        // the spare draws its jitter from its own stream, so the first sixteen lines keep the
+        // draws of the sixteen-line model
+        for (int physical = 0; physical < physical_bits; ++physical) {
+            int level = pad[source[physical]];
+            sent_bits[physical][index % history] = uint8_t(level);
+            int previous = last_bit[physical];
+            last_bit[physical] = level;
+            double moment = nominal + options.skew_ps[physical] +
+                            tx_edge_offset(p.tx_edge_offset_ps, index, level) +
+                            jitter(physical == spare_bit ? *spare_random : *data_random);
+            if (level == previous || (options.open_lines >> source[physical] & 1))
                 continue;
             int polarity = level ? 1 : -1;
-            int line = line_of_lane(lane);
+            int line = line_of_bit(physical);
             lines[line].launch(moment, polarity);
             if (line > 0)
                 lines[line - 1].couple(moment + options.fext_shift_ps, polarity);
             if (line + 1 < line_count)
                 lines[line + 1].couple(moment + options.fext_shift_ps, polarity);
         }
-        model_bits += lanes;
+        model_bits += physical_bits;
 
         // forwarded clock: the mux tied 1, 0 rises on even bits
         int level = odd ? 0 : 1;
@@ -349,17 +381,17 @@ void Link::set_clock_drift(double ps)
     clock_drift_ps = ps;
 }
 
-int Link::decide(int lane, double instant, bool &aperture)
+int Link::decide(int bit, double instant, bool &aperture)
 {
-    auto &edges = lines[line_of_lane(lane)].edges;
+    auto &edges = lines[line_of_bit(bit)].edges;
     double half = p.aperture_width_ps / 2;
     while (!edges.empty() && edges.front().time < instant - 2 * p.ui_ps) {
-        base_level[lane] = edges.front().level;
+        base_level[bit] = edges.front().level;
         if (recording)
-            recorded_edges[lane].push_back(edges.front().time);
+            recorded_edges[bit].push_back(edges.front().time);
         edges.pop_front();
     }
-    int level = base_level[lane];
+    int level = base_level[bit];
     aperture = false;
     for (const Edge &edge : edges) {
         if (edge.time > instant + half)
@@ -383,19 +415,19 @@ void Link::sampler(const SamplerEvent &event)
     }
 
     double instant = event.time + p.aperture_centre_ps;
-    for (int lane = 0; lane < lanes; ++lane) {
+    for (int bit = 0; bit < physical_bits; ++bit) {
         bool aperture;
-        int value = decide(lane, instant, aperture);
-        if (lane == options.stuck_bit)
+        int value = decide(bit, instant, aperture);
+        if (bit == options.stuck_bit)
             value = options.stuck_level;
-        decisions[lane] = (decisions[lane] << 1) | uint32_t(value);
+        decisions[bit] = (decisions[bit] << 1) | uint32_t(value);
         if (recording)
-            recorded_decisions[lane].push_back(instant);
+            recorded_decisions[bit].push_back(instant);
 
-        double position = (instant - t0 - options.skew_ps[lane] - lane_latency_ps) / p.ui_ps;
+        double position = (instant - t0 - options.skew_ps[bit] - latency_ps[bit]) / p.ui_ps;
         int64_t index = int64_t(std::floor(position));
         if (index >= 0 && uint64_t(index) < tx_words * word_bits && uint64_t(index) + history > tx_words * word_bits &&
-            value != sent_bits[lane][index % history]) {
+            value != sent_bits[bit][index % history]) {
             ++word_errors;
             ++model_errors;
         }
@@ -416,14 +448,14 @@ void Link::rx_word_edge(bool rising)
 
     // the deserializer presents the word after the edge: the eight decisions
     // before this clock_b edge, the oldest as bit 0
-    std::array<uint32_t, 4> word{};
-    for (int lane = 0; lane < lanes; ++lane)
+    std::array<uint32_t, 5> word{};
+    for (int physical = 0; physical < physical_bits; ++physical)
         for (int bit = 0; bit < word_bits; ++bit) {
-            uint32_t value = (decisions[lane] >> (word_bits - 1 - bit)) & 1;
-            int position = word_bits * lane + bit;
+            uint32_t value = (decisions[physical] >> (word_bits - 1 - bit)) & 1;
+            int position = word_bits * physical + bit;
             word[position / 32] |= value << (position % 32);
         }
-    for (int index = 0; index < 4; ++index)
+    for (int index = 0; index < 5; ++index)
         rx->deserializer_word[index] = word[index];
     rx->eval();
 
@@ -507,9 +539,28 @@ void Link::start_record()
 void Link::stop_record()
 {
     recording = false;
-    for (int lane = 0; lane < lanes; ++lane)
-        for (const Edge &edge : lines[line_of_lane(lane)].edges)
-            recorded_edges[lane].push_back(edge.time);
+    for (int bit = 0; bit < physical_bits; ++bit)
+        for (const Edge &edge : lines[line_of_bit(bit)].edges)
+            recorded_edges[bit].push_back(edge.time);
+}
+
+void Link::apb_reset(int port, double ps)
+{
+    if (port != 0 && port != 1)
+        throw std::runtime_error("apb reset of port " + std::to_string(port));
+    if (apb[port].requested || apb[port].phase != 0)
+        throw std::logic_error("apb reset during a transaction");
+    auto hold = [this, ps](auto &model) {
+        model.presetn = 0;
+        model.eval();
+        run_for(ps);
+        model.presetn = 1;
+        model.eval();
+    };
+    if (port == 0)
+        hold(*tx);
+    else
+        hold(*rx);
 }
 
 void Link::start_traffic_record()

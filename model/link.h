@@ -16,30 +16,55 @@ class Vtx_top;
 class Vrx_top;
 class VerilatedContext;
 
+// sixteen logical bits on seventeen physical lines; the spare sits at the bundle's edge beside bit 15
 constexpr int lanes = 16;
-constexpr int line_count = lanes + 1;
+constexpr int physical_bits = lanes + 1;
+constexpr int spare_bit = lanes;
+constexpr int line_count = physical_bits + 1;
 constexpr int clock_line = 8;
 constexpr int word_bits = 8;
+constexpr uint32_t logical_mask = 0xFFFF;
+constexpr uint32_t physical_mask = 0x1FFFF;
+constexpr int repair_none = 31;
 
 // true in the binary built with the test synchroniser
 bool random_synchroniser();
 
-inline int line_of_lane(int lane) { return lane < clock_line ? lane : lane + 1; }
+inline int line_of_bit(int bit) { return bit < clock_line ? bit : bit + 1; }
+
+// the physical lines that carry the sixteen logical bits under a shift repair
+inline uint32_t physical_in_use(int repair)
+{
+    if (repair < 0 || repair >= spare_bit)
+        return logical_mask;
+    return physical_mask & ~(1u << repair);
+}
+
+// a line routed longer than the rest of the bundle
+struct LongTrace {
+    int bit = -1;
+    double loss = 1;            // amplitude kept, as a fraction
+    double delay_ps = 0;
+    double widening_ps = 0;     // rms of the low-pass spread of the pulse
+};
 
 struct LinkOptions {
     double jitter_rms_ps = 3.0;
     bool jitter = true;
     uint64_t data_jitter_seed = 11;
     uint64_t clock_jitter_seed = 12;
-    std::array<double, lanes> skew_ps{};
+    uint64_t spare_jitter_seed = 13;
+    std::array<double, physical_bits> skew_ps{};
     int divider_phase = 0;          // clock_b edge (0 to 3) that starts the /4
     double fext_shift_ps = 0;       // every crosstalk term moved later by this
     double tx_pclk_mhz = 100;
     double rx_pclk_mhz = 77;
     bool dead_clock = false;
-    int dead_lane = -1;             // data line with no pulses
-    int stuck_bit = -1;             // deserializer bit held at stuck_level
+    uint32_t open_lines = 0;        // physical lines with no pulse at the tx pad
+    int stuck_bit = -1;             // physical deserializer bit held at stuck_level
     int stuck_level = 0;
+    std::array<int, 2> swapped{-1, -1};   // two physical lines crossed between the dies
+    LongTrace long_trace;
     bool tx_held_prbs7 = false;     // the lines carry PRBS7 whatever tx_top sends
     double clock_skew_ps = 0;       // forwarded clock launched this much after every data bit
     double clock_set_mv = 0;        // clock receiver's own thresholds, 0 keeps the parameter file's
@@ -83,10 +108,13 @@ public:
     // every sampler clock and clock_b edge from the next clock edge on moves this much later
     void set_clock_drift(double ps);
 
-    // bathtub record: decision instants and latch-output edges of every data lane
+    // presetn of one die held low for this long, with every clock running
+    void apb_reset(int port, double ps);
+
+    // bathtub record: decision instants and latch-output edges of every physical line
     void start_record();
     void stop_record();
-    std::array<std::vector<double>, lanes> recorded_decisions, recorded_edges;
+    std::array<std::vector<double>, physical_bits> recorded_decisions, recorded_edges;
 
     // traffic record: rx_top's traffic output on every logic clock, checked against the PRBS7 sent
     void start_traffic_record();
@@ -122,7 +150,7 @@ private:
     void apb_edge(int port);
     void clock_edge();
     void sampler(const SamplerEvent &event);
-    int decide(int lane, double instant, bool &aperture);
+    int decide(int bit, double instant, bool &aperture);
     void rx_word_edge(bool rising);
     uint32_t transaction(int port, bool write, uint32_t address, uint32_t value);
     double jitter(class Random &source);
@@ -131,11 +159,13 @@ private:
     LineTables tables;
     LinkOptions options;
     LineTables clock_tables;
+    LineTables long_tables;
     std::vector<Line> lines;
+    std::array<double, physical_bits> latency_ps{};
     std::unique_ptr<VerilatedContext> tx_context, rx_context;
     std::unique_ptr<Vtx_top> tx;
     std::unique_ptr<Vrx_top> rx;
-    std::unique_ptr<class Random> data_random, clock_random;
+    std::unique_ptr<class Random> data_random, clock_random, spare_random;
 
     double time = 0;
     double t0;
@@ -148,19 +178,20 @@ private:
     bool tx_level = false;
     uint64_t tx_words = 0;
     bool tx_logic_level = false;
-    std::array<std::vector<uint8_t>, lanes> sent_bits;   // ring by bit index
-    std::array<int, lanes> last_bit{};
+    std::array<std::vector<uint8_t>, physical_bits> sent_bits;   // ring by bit index, as each rx line carries it
+    std::array<int, physical_bits> last_bit{};
+    std::array<int, physical_bits> source{};   // the tx pad that drives each line
     int clock_level = 0;
     std::array<uint8_t, lanes> traffic_state{};
-    std::array<uint8_t, lanes> held_state{};
+    std::array<uint8_t, physical_bits> held_state{};
     double tx_reset_release, rx_reset_release, apb_reset_release;
 
     std::array<Apb, 2> apb;
 
     // rx
     std::priority_queue<SamplerEvent, std::vector<SamplerEvent>, std::greater<SamplerEvent>> samplers;
-    std::array<int, lanes> base_level{};
-    std::array<uint32_t, lanes> decisions{};   // latest decision in bit 0
+    std::array<int, physical_bits> base_level{};
+    std::array<uint32_t, physical_bits> decisions{};   // latest decision in bit 0
     int divider = 0;
     bool rx_word_level = false;
     bool rx_logic_level = false;

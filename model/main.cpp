@@ -54,6 +54,52 @@ Assumptions read_assumptions(const Arguments &arguments)
     return assumptions;
 }
 
+// pl_recentre on the drifted link, with random jitter on as in training, then the traffic again
+void recentre_after_drift(Link &link, const Parameters &parameters, double sigma, int window, int repair,
+                          const std::string &out)
+{
+    pl_config config;
+    pl_default_config(&config);
+    config.recentre_window = uint16_t(window);
+    link.set_jitter(true);
+    Recentring recentring = recentre(link, &config);
+    std::printf("re-centring with a window of %d clocks: pl_recentre returned %s, status %s\n", window,
+                pl_status_name(pl_status(recentring.status)), status_text(recentring.status_word).c_str());
+    std::printf("recentre_status = %d\n", recentring.status);
+    if (recentring.status != PL_OK)
+        return;
+    if (recentring.clocks > recentring.model_clocks)
+        throw std::runtime_error("re-centring register reads " + std::to_string(recentring.clocks) +
+                                 " clocks, more than the model's count of " + std::to_string(recentring.model_clocks));
+    if (link.applied_code() != recentring.code)
+        throw std::runtime_error("applied code " + std::to_string(link.applied_code()) +
+                                 " is not the re-centred code " + std::to_string(recentring.code));
+    std::printf("re-centred from code %d to code %d, walls at codes %d and %d%s, %llu clocks by the register "
+                "and %llu by the model's count to the status read\n",
+                recentring.start_code, recentring.code, recentring.left, recentring.right,
+                recentring.estimated ? " (a side cut, estimated)" : "", (unsigned long long)recentring.clocks,
+                (unsigned long long)recentring.model_clocks);
+
+    TrafficResult traffic = run_traffic(link, logical_mask, physical_in_use(repair), sigma,
+                                        parameters.aperture_width_ps);
+    if (!traffic.check.passed)
+        throw std::runtime_error("traffic after re-centring: " + traffic.check.problem);
+    std::printf("traffic after re-centring: %llu bits compared on %d logical bits, no error\n",
+                (unsigned long long)traffic.check.bits_compared, traffic.check.lanes_compared);
+    print_margins(traffic.margins, parameters.ui_ps, false);
+    write_walls(out + "/walls_recentred.csv", traffic.margins, parameters.aperture_width_ps);
+    const BitMargin &least =
+        traffic.margins.bits[worst_margin_left(traffic.margins.bits, parameters.aperture_width_ps)];
+    std::printf("recentre_code = %d\n", recentring.code);
+    std::printf("recentre_left = %d\n", recentring.left);
+    std::printf("recentre_right = %d\n", recentring.right);
+    std::printf("recentre_estimated = %d\n", recentring.estimated ? 1 : 0);
+    std::printf("recentre_clocks = %llu\n", (unsigned long long)recentring.clocks);
+    std::printf("recentred_margin_ui = %.4f\n", traffic.margins.common.margin_ps / parameters.ui_ps);
+    std::printf("recentred_margin_left_ui = %.4f\n",
+                margin_left(least, parameters.aperture_width_ps) / parameters.ui_ps);
+}
+
 int command_train(const Arguments &arguments)
 {
     std::clock_t started = std::clock();
@@ -69,6 +115,14 @@ int command_train(const Arguments &arguments)
         throw std::runtime_error("option --clock-drift-ps must lie within half a UI either way");
     if (drifted && sweep_steps > 0)
         throw std::runtime_error("options --clock-drift-ps and --sweep-aggressor cannot be given together");
+    bool recentring = arguments.has("recentre-window");
+    double recentre_window = arguments.number("recentre-window", PL_RECENTRE_WINDOW_DEFAULT);
+    if (recentring && !drifted)
+        throw std::runtime_error("option --recentre-window needs --clock-drift-ps");
+    if (recentring && !(recentre_window >= 1 && recentre_window <= PL_WINDOW_MAX &&
+                        recentre_window == std::floor(recentre_window)))
+        throw std::runtime_error("option --recentre-window must be a whole number of clocks from 1 to " +
+                                 std::to_string(PL_WINDOW_MAX));
 
     LinkOptions options = link_options(assumptions, parameters.ui_ps);
     print_assumptions(assumptions, options, parameters.ui_ps);
@@ -84,12 +138,12 @@ int command_train(const Arguments &arguments)
     Training training = train(link);
     std::printf("training status %s\n", status_text(training.status_word).c_str());
 
-    // An empty pass map means that every code saw errors in its count window, so no code
-    // reaches 1e-12 and the trained margin is zero. Training time has no figure then.
-    if (training.status == PL_ERROR_SWEEP_FAILURE) {
+    // An empty pass map means that every code saw errors in its count window, with or without a
+    // repair, so no code reaches 1e-12 and the trained margin is zero. Training time has no figure then.
+    if (training.status == PL_ERROR_UNREPAIRABLE && training.run_with_repair == 0) {
         LaneRun lane = run_lane_pattern(parameters, 0);
-        std::printf("training failed: no common passing code at any of the 64 codes, so the link has no\n"
-                    "  trained eye and its margin is zero; no training time is given\n");
+        std::printf("training failed: no common passing code at any of the 64 codes, with or without a repair,\n"
+                    "  so the link has no trained eye and its margin is zero; no training time is given\n");
         std::printf("margin_ui = 0\n");
         std::printf("eye_ui = %.4f\n", lane.eye.width / parameters.ui_ps);
         std::printf("dead_bits = %u\n", training.dead_mask);
@@ -114,8 +168,8 @@ int command_train(const Arguments &arguments)
                   << point.errors << "\n";
     }
 
-    // traffic at the trained code
-    uint32_t live = 0xFFFF & ~training.dead_mask;
+    // traffic at the trained code, on the lines that the repair leaves in use
+    uint32_t lines_in_use = physical_in_use(training.repair);
     if (link.applied_code() != training.code)
         throw std::runtime_error("applied code " + std::to_string(link.applied_code()) +
                                  " differs from the trained code " + std::to_string(training.code));
@@ -124,7 +178,7 @@ int command_train(const Arguments &arguments)
         std::printf("clock path drift after training: every sampler clock and clock_b edge %+.2f ps, "
                     "code %d kept\n", drift_ps, training.code);
     }
-    TrafficResult traffic = run_traffic(link, live, sigma, parameters.aperture_width_ps);
+    TrafficResult traffic = run_traffic(link, logical_mask, lines_in_use, sigma, parameters.aperture_width_ps);
     if (link.applied_code() != training.code)
         throw std::runtime_error("applied code " + std::to_string(link.applied_code()) +
                                  " moved from the trained code " + std::to_string(training.code) +
@@ -144,12 +198,14 @@ int command_train(const Arguments &arguments)
         std::printf("training_clocks = %llu\n", (unsigned long long)training.register_clocks);
         std::printf("eye_ui = %.4f\n", lane.eye.width / parameters.ui_ps);
         std::printf("delay_code = %d\n", training.code);
+        std::printf("repair = %d\n", training.repair);
         std::printf("dead_bits = %u\n", training.dead_mask);
         return 0;
     }
     if (!traffic.check.passed)
         throw std::runtime_error("traffic after training: " + traffic.check.problem);
-    std::printf("traffic: %llu bits of PRBS7 out of rx_top compared on %d bits, no error\n",
+    std::printf("traffic: %llu bits of PRBS7 out of rx_top compared on %d logical bits, no error; margins of the "
+                "physical lines in use\n",
                 (unsigned long long)traffic.check.bits_compared, traffic.check.lanes_compared);
     print_margins(traffic.margins, parameters.ui_ps);
     write_bathtub(out + "/bathtub.csv", traffic.margins, parameters.ui_ps);
@@ -181,9 +237,13 @@ int command_train(const Arguments &arguments)
     std::printf("delay_code = %d\n", training.code);
     for (int lane_index = 0; lane_index < lanes; ++lane_index)
         std::printf("slip_bit%d = %d\n", lane_index, training.slips[lane_index]);
+    std::printf("repair = %d\n", training.repair);
     std::printf("dead_bits = %u\n", training.dead_mask);
     std::printf("model_bits = %llu\n", (unsigned long long)link.model_bits);
     std::printf("cpu_seconds_per_bit = %.3g\n", cpu / double(link.model_bits));
+
+    if (recentring)
+        recentre_after_drift(link, parameters, sigma, int(recentre_window), training.repair, out);
 
     if (sweep_steps > 0)
         sweep_aggressor(parameters, assumptions, sweep_steps);
@@ -259,9 +319,9 @@ int command_margin(const Arguments &arguments)
     std::sort(decisions.begin(), decisions.end());
     std::map<int, std::vector<double>> by_bit;
     for (const auto &row : edge_rows) {
-        if (row[0] != std::floor(row[0]) || row[0] < 0 || row[0] >= lanes)
+        if (row[0] != std::floor(row[0]) || row[0] < 0 || row[0] >= physical_bits)
             throw std::runtime_error("edge bit " + std::to_string(row[0]) + " is not a bit from 0 to " +
-                                     std::to_string(lanes - 1));
+                                     std::to_string(physical_bits - 1));
         by_bit[int(row[0])].push_back(row[1]);
     }
     std::vector<std::pair<int, std::vector<double>>> bit_edges(by_bit.begin(), by_bit.end());
@@ -324,7 +384,7 @@ void usage()
                  "usage: pulselane_model train --parameters FILE [--seed N] [--skew-seed N] [--phase-seed N]\n"
                  "                             [--jitter-rms PS] [--out DIR] [--sweep-aggressor STEPS]\n"
                  "                             [--clock-skew-ps PS] [--clock-set-mv MV --clock-reset-mv MV]\n"
-                 "                             [--clock-drift-ps PS]\n"
+                 "                             [--clock-drift-ps PS [--recentre-window CLOCKS]]\n"
                  "       pulselane_model case NAME --parameters FILE\n"
                  "       pulselane_model check --parameters FILE\n"
                  "       pulselane_model lane --parameters FILE [--aggressor-shift PS] [--out FILE]\n"
@@ -348,7 +408,7 @@ int main(int count, char **values)
             return command_train(Arguments(count, values, 2,
                                            {"parameters", "seed", "skew-seed", "phase-seed", "jitter-rms", "out",
                                             "sweep-aggressor", "clock-skew-ps", "clock-set-mv", "clock-reset-mv",
-                                            "clock-drift-ps"}));
+                                            "clock-drift-ps", "recentre-window"}));
         if (command == "case") {
             if (count < 3)
                 throw std::runtime_error("case needs a name");

@@ -28,7 +28,12 @@ struct Training {
     uint32_t status_word = 0;   // raw rx status
     int code = -1;
     std::array<int, lanes> slips{};
-    uint32_t dead_mask = 0;
+    uint32_t dead_mask = 0;         // physical bits
+    int repair = repair_none;
+    bool repair_undone = false;
+    int run_without_repair = 0;     // codes
+    int run_with_repair = 0;
+    uint32_t skew_mask = 0;
     uint32_t dead_read = 0;         // every bit seen set in a read of the dead register
     uint32_t statuses_seen = 0;     // every status bit seen set in a status read
     uint64_t register_clocks = 0;   // rx_top's training-time register
@@ -42,5 +47,28 @@ struct pl_config;
 
 // runs pl_train through the link's two apb ports, with the default configuration unless one is given
 Training train(Link &link, const pl_config *config = nullptr);
+
+// every apb access of the last train or recentre call, for the cases that check the firmware's order
+struct Access {
+    int port;
+    bool write;
+    uint32_t address, value;
+    uint64_t clocks;
+};
+const std::vector<Access> &last_accesses();
+
+struct Recentring {
+    int status = 0;             // pl_recentre's return
+    uint32_t status_word = 0;
+    int start_code = -1, code = -1;
+    int left = -1, right = -1;
+    bool estimated = false;
+    uint64_t clocks = 0;        // rx_top's count from the command to its end
+    uint64_t model_clocks = 0;  // logic clocks the model counted from the command to the status read after it
+};
+
+Recentring recentre(Link &link, const pl_config *config = nullptr);
+
+bool trained_ok(int status);
 
 std::string status_text(uint32_t status_word);

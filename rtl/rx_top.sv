@@ -3,7 +3,7 @@
 module rx_top (
   input  wire logic         word_clock,
   input  wire logic         reset_n,
-  input  wire logic [127:0] deserializer_word,
+  input  wire logic [135:0] deserializer_word,
   output logic      [5:0]   delay_code,
   output logic              logic_clock,
   output logic      [255:0] traffic,
@@ -57,25 +57,47 @@ module rx_top (
     .q       (logic_reset_n)
   );
 
-  // per-bit data path
+  // physical bits, then the shift repair onto the sixteen logical bits
+  logic [271:0] physical;
   logic [255:0] word;
+  logic [4:0]   repair;
   logic [767:0] held;
   logic [95:0]  slips;
-  logic [15:0]  lane_error;
+  logic [16:0]  lane_error;
   logic [111:0] checker_states;
-  logic [255:0] error_counts;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [6:0]   spare_history;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [271:0] error_counts;
   logic         hold_errors;
   logic         clear_errors;
 
-  for (genvar lane = 0; lane < 16; lane++) begin : lanes
+  for (genvar lane = 0; lane < 17; lane++) begin : gearboxes
     gearbox_rx gearbox (
       .word_clock  (word_clock),
       .reset_n     (word_reset_n),
       .phase       (phase),
       .byte_in     (deserializer_word[8*lane +: 8]),
-      .word        (word[16*lane +: 16])
+      .word        (physical[16*lane +: 16])
     );
 
+    error_counter counter (
+      .clock          (logic_clock),
+      .reset_n        (logic_reset_n),
+      .error          (lane_error[lane]),
+      .clear          (clear_errors),
+      .hold           (hold_errors),
+      .count_snapshot (error_counts[16*lane +: 16])
+    );
+  end
+
+  lane_repair_rx shift (
+    .repair   (repair),
+    .physical (physical),
+    .logical  (word)
+  );
+
+  for (genvar lane = 0; lane < 16; lane++) begin : lanes
     bit_slip selector (
       .clock   (logic_clock),
       .reset_n (logic_reset_n),
@@ -92,16 +114,16 @@ module rx_top (
       .error   (lane_error[lane]),
       .history (checker_states[7*lane +: 7])
     );
-
-    error_counter counter (
-      .clock          (logic_clock),
-      .reset_n        (logic_reset_n),
-      .error          (lane_error[lane]),
-      .clear          (clear_errors),
-      .hold           (hold_errors),
-      .count_snapshot (error_counts[16*lane +: 16])
-    );
   end
+
+  // the spare's own line is checked without a slip, for the sweep over seventeen bits
+  prbs_checker spare_check (
+    .clock   (logic_clock),
+    .reset_n (logic_reset_n),
+    .word    (physical[271:256]),
+    .error   (lane_error[16]),
+    .history (spare_history)
+  );
 
   // marker search
   logic        marker_search;
@@ -119,17 +141,22 @@ module rx_top (
 
   // training
   logic        command_strobe;
-  logic [2:0]  command;
+  logic [3:0]  command;
   logic        command_continue;
-  logic [15:0] command_live;
+  logic [16:0] command_live;
   logic [9:0]  command_window;
   logic [15:0] command_sweep_timeout;
   logic [15:0] command_slip_timeout;
   logic [5:0]  command_code;
+  logic [4:0]  command_repair;
+  logic [5:0]  command_span;
+  logic [15:0] command_recentre_timeout;
   logic [5:0]  target;
+  logic [319:0] record;
   logic [63:0] pass_map;
-  logic [15:0] dead;
+  logic [16:0] dead;
   logic [15:0] skewed;
+  logic [11:0] walls;
   logic        busy;
   logic        sweep_done;
   logic        done;
@@ -138,6 +165,8 @@ module rx_top (
   logic        estimated;
   logic        spread;
   logic        skew;
+  logic        errors;
+  logic        centred;
   logic        was_reset;
   logic        progress;
   logic [16:0] training_clocks;
@@ -153,6 +182,9 @@ module rx_top (
     .command_sweep_timeout (command_sweep_timeout),
     .command_slip_timeout  (command_slip_timeout),
     .command_code          (command_code),
+    .command_repair        (command_repair),
+    .command_span          (command_span),
+    .command_recentre_timeout (command_recentre_timeout),
     .lane_error            (lane_error),
     .marker_found          (marker_found),
     .marker_position       (marker_position),
@@ -160,9 +192,12 @@ module rx_top (
     .delay_code            (delay_code),
     .target                (target),
     .slips                 (slips),
+    .repair                (repair),
+    .record                (record),
     .pass_map              (pass_map),
     .dead                  (dead),
     .skewed                (skewed),
+    .walls                 (walls),
     .busy                  (busy),
     .sweep_done            (sweep_done),
     .done                  (done),
@@ -171,6 +206,8 @@ module rx_top (
     .estimated             (estimated),
     .spread                (spread),
     .skew                  (skew),
+    .errors                (errors),
+    .centred               (centred),
     .was_reset             (was_reset),
     .progress              (progress),
     .marker_search         (marker_search),
@@ -200,6 +237,9 @@ module rx_top (
     .command_sweep_timeout (command_sweep_timeout),
     .command_slip_timeout  (command_slip_timeout),
     .command_code          (command_code),
+    .command_repair        (command_repair),
+    .command_span          (command_span),
+    .command_recentre_timeout (command_recentre_timeout),
     .busy                  (busy),
     .sweep_done            (sweep_done),
     .done                  (done),
@@ -208,14 +248,19 @@ module rx_top (
     .estimated             (estimated),
     .spread                (spread),
     .skew                  (skew),
+    .errors                (errors),
+    .centred               (centred),
     .was_reset             (was_reset),
+    .repair                (repair),
     .target                (target),
     .delay_code            (delay_code),
     .dead                  (dead),
     .progress              (progress),
+    .record                (record),
     .pass_map              (pass_map),
     .slips                 (slips),
     .skewed                (skewed),
+    .walls                 (walls),
     .training_clocks       (training_clocks),
     .error_counts          (error_counts)
   );

@@ -5,7 +5,7 @@ module tx_top (
   input  wire logic         reset_n,
   output logic              logic_clock,
   input  wire logic [255:0] traffic,
-  output logic      [127:0] serializer_word,
+  output logic      [135:0] serializer_word,
   input  wire logic         pclk,
   input  wire logic         presetn,
   input  wire logic         psel,
@@ -21,7 +21,8 @@ module tx_top (
   logic         word_reset_n;
   logic         logic_reset_n;
   logic [1:0]   pattern;
-  logic [255:0] word;
+  logic [4:0]   repair;
+  logic [271:0] word;
 
   // resets: asynchronous assert, synchronised release
   synchroniser word_reset_synchroniser (
@@ -71,18 +72,20 @@ module tx_top (
     .pslverr       (pslverr),
     .logic_clock   (logic_clock),
     .logic_reset_n (logic_reset_n),
-    .pattern       (pattern)
+    .pattern       (pattern),
+    .repair        (repair)
   );
 
   pattern_select select (
     .clock   (logic_clock),
     .reset_n (logic_reset_n),
     .pattern (pattern),
+    .repair  (repair),
     .traffic (traffic),
     .word    (word)
   );
 
-  for (genvar lane = 0; lane < 16; lane++) begin : gearboxes
+  for (genvar lane = 0; lane < 17; lane++) begin : gearboxes
     gearbox_tx gearbox (
       .word_clock  (word_clock),
       .reset_n     (word_reset_n),

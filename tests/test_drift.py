@@ -360,31 +360,148 @@ print("delay_code = 25")
 print("margin_ui = 0.7800")
 print(f"margin_left_ui = {least / 500:.4f}")
 print(f"clock_drift_ps = {shift:.2f}")
+if "--recentre-window" in arguments:
+    # the new code leaves the decision RESIDUAL ps from the trained one, after CLOCKS clocks
+    residual = RESIDUAL
+    least = min(2 * min(-(l - residual), r - residual) - 17 for _, l, r in [(3, -184.0, 218.0), (9, -200.0, 190.0)])
+    print("recentre_status = STATUS")
+    if STATUS == 0:
+        print(f"recentre_code = {25 - round(shift / 13)}")
+        print("recentre_left = 10")
+        print("recentre_right = 38")
+        print("recentre_estimated = 0")
+        print("recentre_clocks = CLOCKS")
+        print("recentred_margin_ui = 0.7700")
+        print(f"recentred_margin_left_ui = {least / 500:.4f}")
 """
 
 
-@pytest.mark.parametrize("cold_offset, margin_left, below", [
-    # 124 ps faster when cold: decisions 124 ps earlier, bit 3 keeps 2 * (184 - 124) - 17 = 103 ps
-    (-124.0, 103.0 / 500, True),
-    # 50 ps slower when cold: bit 9 keeps 2 * (190 - 50) - 17 = 263 ps
-    (50.0, 263.0 / 500, False),
-])
-def test_case_trained_hot_and_run_cold(tmp_path, monkeypatch, cold_offset, margin_left, below):
+def fake_train(tmp_path, monkeypatch, residual=4.0, status=0, clocks=2300):
     script = tmp_path / "model.py"
-    script.write_text(FAKE_TRAIN)
+    script.write_text(FAKE_TRAIN.replace("RESIDUAL", repr(residual)).replace("STATUS", str(status))
+                      .replace("CLOCKS", str(clocks)))
     script.chmod(0o755)
     monkeypatch.setattr(drift_bench, "MODEL", script)
+
+
+def run_cold_case(tmp_path, cold_offset):
     cold = end(rise_ps=lambda code: 1000 + 17 * code + cold_offset, fall_ps=lambda code: 1010 + 17 * code + cold_offset)
     ends = {drift_bench.HOT_C: HOT, drift_bench.COLD_C: cold}
     parameters = {drift_bench.HOT_C: tmp_path / "hot.par", drift_bench.COLD_C: tmp_path / "cold.par"}
-    case = drift_bench.run_case(drift_bench.Case("slow", drift_bench.HOT_C, drift_bench.COLD_C, "hot_to_cold"),
+    return drift_bench.run_case(drift_bench.Case("slow", drift_bench.HOT_C, drift_bench.COLD_C, "hot_to_cold"),
                                 ends, parameters, tmp_path / "case")
+
+
+@pytest.mark.parametrize("cold_offset, margin_left, code", [
+    # 124 ps faster when cold: decisions 124 ps earlier, bit 3 keeps 2 * (184 - 124) - 17 = 103 ps
+    (-124.0, 103.0 / 500, 35),
+    # 50 ps slower when cold: bit 9 keeps 2 * (190 - 50) - 17 = 263 ps
+    (50.0, 263.0 / 500, 21),
+])
+def test_case_trained_hot_run_cold_and_recentred(tmp_path, monkeypatch, cold_offset, margin_left, code):
+    # re-centred 4 ps late of the trained decision: bit 9 keeps 2 * (190 - 4) - 17 = 355 ps
+    fake_train(tmp_path, monkeypatch)
+    case = run_cold_case(tmp_path, cold_offset)
     assert case.code == CODE
     assert case.measured.ps == pytest.approx(cold_offset)
     assert case.margin_left_ui == pytest.approx(margin_left, abs=1e-4)
     assert case.predicted_ui == pytest.approx(margin_left, abs=1e-4)
-    assert ("below 0.3 UI" in case.problem) == below
+    assert case.recentring == drift.Recentring(0, code, 10, 38, False, 2300, 0.77, 0.71)
+    assert not case.problem
     lines = drift_bench.case_lines(case)
     assert f"hot_to_cold_drift_ps = {cold_offset:.2f}" in lines
     assert f"hot_to_cold_margin_left_ui = {margin_left:.4f}" in lines
-    assert lines[-1] == "hot_to_cold result: " + (case.problem if below else "holds")
+    assert "hot_to_cold_recentred_margin_left_ui = 0.7100" in lines
+    assert "hot_to_cold_recentre_clocks = 2300" in lines
+    assert lines[-1] == "hot_to_cold result: holds"
+    table = drift_bench.table_lines([case])
+    assert table[2] == (f"| slow | 105 | -40 | {cold_offset:+.1f} | {margin_left:.4f} | 0.7100 | 25 to {code} | "
+                        "10 to 38 | 2300 |")
+
+
+@pytest.mark.parametrize("residual, status, clocks, named", [
+    # 110 ps late of the centre after re-centring: bit 9 keeps 2 * (190 - 110) - 17 = 143 ps; 110 ps
+    # early: bit 3 keeps 2 * (184 - 110) - 17 = 131 ps
+    (110.0, 0, 2300, "0.2860 UI after re-centring is below 0.3 UI"),
+    (-110.0, 0, 2300, "0.2620 UI after re-centring is below 0.3 UI"),
+    (4.0, 0, 4001, "4001 logic clocks, more than 4000"),
+    (4.0, 18, 2300, "re-centring after the drift"),
+])
+def test_recentring_that_misses_fails_the_case(tmp_path, monkeypatch, residual, status, clocks, named):
+    fake_train(tmp_path, monkeypatch, residual, status, clocks)
+    case = run_cold_case(tmp_path, -124.0)
+    assert named in case.problem
+    assert drift_bench.case_lines(case)[-1] == f"hot_to_cold result: {case.problem}"
+
+
+def test_4000_clocks_are_within_the_budget(tmp_path, monkeypatch):
+    fake_train(tmp_path, monkeypatch, clocks=4000)
+    assert not run_cold_case(tmp_path, -124.0).problem
+
+
+# the re-centring's figures
+
+RECENTRED = ("recentre_status = 0\nrecentre_code = 28\nrecentre_left = 13\nrecentre_right = 43\n"
+             "recentre_estimated = 1\nrecentre_clocks = 2629\nrecentred_margin_ui = 0.7219\n"
+             "recentred_margin_left_ui = 0.7126\n")
+
+
+def test_recentring_figures():
+    assert drift.read_recentring(MODEL_OUTPUT + RECENTRED, "log") == drift.Recentring(
+        0, 28, 13, 43, True, 2629, 0.7219, 0.7126)
+
+
+def test_failed_recentring_has_its_status_alone():
+    assert drift.read_recentring("recentre_status = 18\n", "log") == drift.Recentring(18)
+
+
+@pytest.mark.parametrize("text, named", [
+    ("", "no recentre_status"),
+    (RECENTRED.replace("recentre_status = 0\n", ""), "no recentre_status"),
+    (RECENTRED.replace("recentre_clocks = 2629\n", ""), "no recentre_clocks"),
+    (RECENTRED + "recentre_code = 28\n", "twice"),
+    (RECENTRED.replace("recentre_code = 28", "recentre_code = 28.5"), "not a whole number"),
+    (RECENTRED.replace("recentre_code = 28", "recentre_code = 64"), "not a whole number"),
+    (RECENTRED.replace("recentre_code = 28", "recentre_code = 44"), "outside its walls"),
+    (RECENTRED.replace("recentre_code = 28", "recentre_code = 12"), "outside its walls"),
+    (RECENTRED.replace("recentre_left = 13", "recentre_left = 30"), "outside its walls"),
+    (RECENTRED.replace("recentre_estimated = 1", "recentre_estimated = 2"), "recentre_estimated"),
+    (RECENTRED.replace("recentre_clocks = 2629", "recentre_clocks = 0"), "recentre_clocks"),
+    (RECENTRED.replace("0.7126", "0.71x"), "not a number"),
+    (RECENTRED.replace("recentre_status = 0", "recentre_status = 1.5"), "recentre_status"),
+    ("recentre_status = 18\nrecentre_code = 28\n", "status 18 with recentre_code printed"),
+])
+def test_garbled_recentring_fails(text, named):
+    with pytest.raises(DriftError, match=named):
+        drift.read_recentring(text, "log")
+
+
+def test_model_recentres_after_the_drift(tmp_path):
+    # 120 ps of drift at 13.5 ps a code: the re-centring steps about nine codes down and restores
+    # the margin left to within a code's step of the trained one
+    trained = model_binary.figures(model_binary.run("train", "--parameters", model_binary.CLEAN, "--out",
+                                                    tmp_path / "trained", "--clock-drift-ps", 0).stdout)
+    result = model_binary.run("train", "--parameters", model_binary.CLEAN, "--out", tmp_path / "drifted",
+                              "--clock-drift-ps", 120, "--recentre-window", 64)
+    figures = model_binary.figures(result.stdout)
+    recentring = drift.read_recentring(result.stdout, "model")
+    assert figures["delay_code"] == trained["delay_code"]
+    assert figures["margin_left_ui"] < trained["margin_left_ui"] - 0.4
+    assert trained["delay_code"] - recentring.code == pytest.approx(120 / 13.5, abs=1.5)
+    assert recentring.left <= recentring.code <= recentring.right
+    assert recentring.margin_left_ui == pytest.approx(trained["margin_left_ui"], abs=2 * 13.5 / 500)
+    assert 64 * 17 < recentring.clocks <= drift_bench.RECENTRE_CLOCKS_MAX
+    walls = drift.read_walls((tmp_path / "drifted" / "walls_recentred.csv").read_text(), "walls")
+    assert len(walls) == 16
+
+
+@pytest.mark.parametrize("options, named", [
+    (["--recentre-window", "64"], "needs --clock-drift-ps"),
+    (["--clock-drift-ps", "20", "--recentre-window", "0"], "--recentre-window"),
+    (["--clock-drift-ps", "20", "--recentre-window", "513"], "--recentre-window"),
+    (["--clock-drift-ps", "20", "--recentre-window", "6.5"], "--recentre-window"),
+])
+def test_model_recentre_option_out_of_range_fails(tmp_path, options, named):
+    result = model_binary.run("train", "--parameters", model_binary.CLEAN, "--out", tmp_path, *options, check=False)
+    assert result.returncode != 0
+    assert named in result.stderr

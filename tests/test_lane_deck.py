@@ -528,7 +528,7 @@ _PLANTED_CASES = [
     # the slice: blocks and positive cparasitic loads to ground only
     ("slice_rppd_between_pads.patch", r"slice: xbypass is a kit rppd"),
     ("slice_cmim_mux_to_receiver.patch", r"slice: xshortcut is a kit cap_cmim"),
-    ("slice_negative_load.patch", r"slice: xmux_clock_load: cparasitic c=-600f makes a negative capacitor"),
+    ("slice_negative_load.patch", r"slice: xmux_clock_load: cparasitic c=-640f makes a negative capacitor"),
     ("slice_load_between_nets.patch", r"slice: xcoupling: cparasitic from data_pad_tx to data_pad_rx is not a load"),
     ("slice_block_multiplier.patch", r"slice: block instance xdata_driver carries parameters"),
     ("slice_block_short_of_ports.patch", r"slice: xdata_receiver gives 3 nodes to the 4 ports of pulse_receiver"),

@@ -65,6 +65,20 @@ def test_settle_fault_is_caught(tmp_path):
     assert "sequencer_settle_from_63" in failed
 
 
+def test_rx_repair_off_by_one_is_caught(tmp_path):
+    rtl = logicbench.copy_with_patch(CASES / "logic" / "repair_rx_off_by_one.patch", tmp_path)
+    text = logicbench.run_bench(bench("lane_repair"), tmp_path / "run", rtl=rtl)
+    _, failed, _ = logicbench.count_cases(text, "lane_repair")
+    assert failed == ["lane_repair_round_trip"]
+
+
+def test_repair_taken_on_every_command_is_caught(tmp_path):
+    rtl = logicbench.copy_with_patch(CASES / "logic" / "repair_on_every_command.patch", tmp_path)
+    text = logicbench.run_bench(bench("sequencer"), tmp_path / "run", rtl=rtl)
+    _, failed, _ = logicbench.count_cases(text, "sequencer")
+    assert failed == ["sequencer_repair_commands"]
+
+
 def test_missing_source_folder_fails(tmp_path):
     with pytest.raises(logicbench.BenchError, match="no SystemVerilog"):
         logicbench.run_bench(bench("code_choice"), tmp_path, rtl=tmp_path / "empty")
@@ -165,7 +179,7 @@ def test_only_an_unknown_bench_fails(tmp_path):
 def test_only_the_sequencer_passes_clean_and_fails_the_planted_settle(tmp_path):
     clean = _run_bench("--only", "sequencer", "--out", str(tmp_path / "clean"))
     assert clean.returncode == 0, clean.stdout + clean.stderr
-    assert "sequencer alone: 12 cases passed, 0 failed" in clean.stdout
+    assert "sequencer alone: 31 cases passed, 0 failed" in clean.stdout
     assert "failures =" not in clean.stdout
 
     rtl = tmp_path / "rtl"

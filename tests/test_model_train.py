@@ -7,7 +7,7 @@ import pytest
 from model_binary import CLEAN, clean_fields, figures, run, write_fields
 from test_model_line import triangle_line
 
-FIGURES = ["margin_ui", "opening_ui", "training_clocks", "eye_ui", "delay_code", "dead_bits", "model_bits",
+FIGURES = ["margin_ui", "opening_ui", "training_clocks", "eye_ui", "delay_code", "repair", "dead_bits", "model_bits",
            "cpu_seconds_per_bit"] + [f"slip_bit{bit}" for bit in range(16)]
 
 
@@ -26,11 +26,12 @@ def test_every_figure_is_printed(trained):
 def test_trained_figures_of_the_clean_line(trained):
     _, found, _ = trained
     assert found["dead_bits"] == 0
+    assert found["repair"] == 31
     assert 0.5 < found["margin_ui"] < 1.0
     assert 0.8 < found["eye_ui"] < 1.0
     # the sweep alone is 64 codes of 273 clocks
     assert 64 * 273 <= found["training_clocks"] <= 50000
-    assert found["model_bits"] >= 16 * 20000
+    assert found["model_bits"] >= 17 * 20000
     assert 0 <= found["delay_code"] <= 63
 
 
@@ -109,19 +110,17 @@ def test_closed_eye_reads_zero_margin_and_no_training_time(tmp_path):
 
 
 
-def test_errors_after_training_read_zero_margin(tmp_path):
-    # a weak driver nmos: the sweep finds a passing code, and traffic at it then fails one bit;
-    # which bits survive the sweep depends on the skew, and skew seed 2 leaves bit 13 alone, after
-    # a second sweep that the training time holds
+def test_a_line_failing_on_all_but_one_bit_reads_zero_margin(tmp_path):
+    # a weak driver nmos: with skew seed 2 only bit 13 passes the sweep, which leaves sixteen dead
+    # lines, no repair and no passing code
     parameters = Path(__file__).parent / "cases" / "weak_fall_slow.par"
     result = run("train", "--parameters", parameters, "--out", tmp_path, "--skew-seed", 2)
     found = figures(result.stdout)
     assert found["margin_ui"] == 0
-    assert found["traffic_errors"] == 95
-    assert found["training_clocks"] == 35354
-    assert found["delay_code"] == 56
-    assert found["dead_bits"] == 0xDFFF
-    assert "does not reach 1e-12" in result.stdout
+    assert found["dead_bits"] == 0x1FFFF & ~(1 << 13)
+    assert "training_clocks" not in found
+    assert "delay_code" not in found
+    assert "no common passing code at any of the 64 codes, with or without a repair" in result.stdout
     assert "no error" not in result.stdout
 
 

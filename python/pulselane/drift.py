@@ -264,3 +264,54 @@ def model_figures(text, source, names):
     if missing:
         raise DriftError(f"{source}: no {', '.join(missing)}")
     return found
+
+
+# the model's re-centring after the drift
+
+RECENTRE_FIGURES = ("recentre_code", "recentre_left", "recentre_right", "recentre_estimated", "recentre_clocks",
+                    "recentred_margin_ui", "recentred_margin_left_ui")
+
+
+@dataclass(frozen=True)
+class Recentring:
+    status: int                  # pl_recentre's return, 0 for ok
+    code: int = None
+    left: int = None             # lowest and highest passing code seen
+    right: int = None
+    estimated: bool = False
+    clocks: int = None           # logic clocks from the command to its end
+    margin_ui: float = None      # envelope margin at the new code
+    margin_left_ui: float = None
+
+
+def _whole(value, name, source, low, high):
+    if value != int(value) or not low <= value <= high:
+        raise DriftError(f"{source}: {name} {value:g} is not a whole number from {low} to {high}")
+    return int(value)
+
+
+def read_recentring(text, source):
+    """The re-centring that a model run printed after the drift; a missing, repeated or garbled figure,
+    or walls that do not hold the new code, raise DriftError. A failed re-centring has its status alone."""
+    status = _whole(model_figures(text, source, ("recentre_status",))["recentre_status"], "recentre_status",
+                    source, 0, 255)
+    if status != 0:
+        printed = [name for name in RECENTRE_FIGURES if re.search(rf"^{name} = ", text, re.MULTILINE)]
+        if printed:
+            raise DriftError(f"{source}: re-centring status {status} with {', '.join(printed)} printed")
+        return Recentring(status)
+    found = model_figures(text, source, RECENTRE_FIGURES)
+    code, left, right = (_whole(found[f"recentre_{name}"], f"recentre_{name}", source, 0, CODES - 1)
+                         for name in ("code", "left", "right"))
+    if not left <= code <= right:
+        raise DriftError(f"{source}: re-centred code {code} lies outside its walls {left} and {right}")
+    return Recentring(
+        status=0,
+        code=code,
+        left=left,
+        right=right,
+        estimated=bool(_whole(found["recentre_estimated"], "recentre_estimated", source, 0, 1)),
+        clocks=_whole(found["recentre_clocks"], "recentre_clocks", source, 1, 2 ** 17 - 1),
+        margin_ui=found["recentred_margin_ui"],
+        margin_left_ui=found["recentred_margin_left_ui"],
+    )

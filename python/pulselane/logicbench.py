@@ -35,19 +35,25 @@ def rtl_sources(rtl, random_synchroniser=False):
     return files
 
 
+# the spread bench runs in four parts, its longest, and they start first
 BENCH_LIST = [
+    Bench("spread_low", "spread_test", ["spread_test.sv"], ["+first=0", "+last=10"]),
+    Bench("spread_middle", "spread_test", ["spread_test.sv"], ["+first=11", "+last=21"]),
+    Bench("spread_high", "spread_test", ["spread_test.sv"], ["+first=22", "+last=31"]),
+    Bench("spread_edges", "spread_test", ["spread_test.sv"], ["+edges"]),
     Bench("reset_test", "reset_test", ["reset_test.sv"]),
     Bench("tx_pattern", "tx_pattern_test", ["tx_pattern_test.sv"]),
     Bench("code_choice", "code_choice_test", ["code_choice_test.sv"]),
+    Bench("lane_repair", "lane_repair_test", ["lane_repair_test.sv"]),
     Bench("bit_slip", "bit_slip_test", ["bit_slip_test.sv"]),
     Bench("sequencer", "sequencer_test", ["sequencer_test.sv"]),
     Bench("code_crossing", "code_crossing_test", ["code_crossing_test.sv"], ["+seed=7"], True),
     Bench("watchdog", "watchdog_test", ["watchdog_test.sv"]),
     Bench("link", "link_test", ["link_test.sv"], ["+seed=3"]),
-    Bench("spread", "spread_test", ["spread_test.sv"]),
     Bench("marker", "marker_test", ["marker_test.sv"]),
     Bench("one_side", "one_side_test", ["one_side_test.sv"]),
     Bench("check", "check_test", ["check_test.sv"]),
+    Bench("repair", "repair_test", ["repair_test.sv"]),
 ]
 
 

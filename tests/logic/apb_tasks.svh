@@ -49,13 +49,13 @@ task automatic apb_read(input bit rx, input logic [11:0] address, output logic [
 endtask
 
 // runs an rx command and polls until it is taken and no longer busy
-task automatic rx_command(input logic [3:0] command, input int polls, output logic [31:0] status);
+task automatic rx_command(input logic [4:0] command, input int polls, output logic [31:0] status);
   int poll;
   status = 32'd1;
   for (poll = 0; poll < polls && status[0]; poll++) begin
     apb_read(1'b1, 12'h008, status);
   end
-  apb_write(1'b1, 12'h004, {28'd0, command});
+  apb_write(1'b1, 12'h004, {27'd0, command});
   status = 32'h3;
   for (poll = 0; poll < polls && (status[0] || status[1]) && !status[6]; poll++) begin
     apb_read(1'b1, 12'h008, status);

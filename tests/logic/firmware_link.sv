@@ -11,8 +11,8 @@ module firmware_link (
   input  wire logic         tx_presetn,
   input  wire logic         rx_presetn,
   input  wire logic [255:0] tx_traffic,
-  output logic      [127:0] serializer_word,
-  input  wire logic [127:0] deserializer_word,
+  output logic      [135:0] serializer_word,
+  input  wire logic [135:0] deserializer_word,
   output logic      [5:0]   delay_code,
   output logic              tx_logic_clock,
   output logic              rx_logic_clock,
@@ -34,8 +34,9 @@ module firmware_link (
   output logic              rx_pready,
   output logic              rx_pslverr,
   output logic              rx_command_strobe,
-  output logic      [2:0]   rx_command,
-  output logic      [15:0]  rx_command_live,
+  output logic      [3:0]   rx_command,
+  output logic      [16:0]  rx_command_live,
+  output logic      [4:0]   rx_command_repair,
   output logic      [9:0]   rx_command_window,
   output logic      [15:0]  rx_command_sweep_timeout,
   output logic      [15:0]  rx_command_slip_timeout
@@ -47,6 +48,7 @@ module firmware_link (
   assign rx_command_strobe        = rx.command_strobe;
   assign rx_command               = rx.command;
   assign rx_command_live          = rx.command_live;
+  assign rx_command_repair        = rx.command_repair;
   assign rx_command_window        = rx.command_window;
   assign rx_command_sweep_timeout = rx.command_sweep_timeout;
   assign rx_command_slip_timeout  = rx.command_slip_timeout;

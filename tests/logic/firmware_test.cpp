@@ -23,9 +23,19 @@ struct Bench {
     uint64_t time_ps = 0;
     bool rx_clock_running = true;
     int offset = 0;
-    int skew[16] = {};
-    uint16_t stuck_low = 0;
-    std::deque<int> bits[16];
+    int skew[PL_PHYSICAL_BITS] = {};
+    uint32_t stuck_low = 0;
+    // RX line p receives TX line source[p]; outside the codes in pass_codes[p] its bits are noise
+    int source[PL_PHYSICAL_BITS] = {0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16};
+    uint64_t pass_codes[PL_PHYSICAL_BITS] = {};
+    uint32_t noise = 0x2545F491u;
+    // noise on one line for some logic clocks after a given RX command is taken
+    uint32_t noise_after_command = 0;
+    int noise_line = -1;
+    uint64_t noise_from = 0;
+    uint64_t noise_to = 0;
+    uint64_t noise_command_clock = 0;
+    std::deque<int> bits[PL_PHYSICAL_BITS];
     uint64_t transactions = 0;
     // a core reset of one die some transactions after a given RX command, or
     // at the first access to a given RX address after it
@@ -53,6 +63,7 @@ struct Bench {
         uint32_t window;
         uint32_t sweep_timeout;
         uint32_t slip_timeout;
+        uint32_t repair;
         uint64_t clock;
     };
     std::vector<Taken> taken;
@@ -61,11 +72,15 @@ struct Bench {
     bool last_logic_clock = false;
     bool last_strobe = false;
 
-    void set_word(VlWide<4> &word, int lane, uint8_t value) {
+    Bench() {
+        for (auto &codes : pass_codes) codes = ~uint64_t(0);
+    }
+
+    void set_word(VlWide<5> &word, int lane, uint8_t value) {
         int bit = 8 * lane;
         word[bit / 32] = (word[bit / 32] & ~(0xFFu << (bit % 32))) | (uint32_t(value) << (bit % 32));
     }
-    uint8_t get_word(const VlWide<4> &word, int lane) {
+    uint8_t get_word(const VlWide<5> &word, int lane) {
         int bit = 8 * lane;
         return uint8_t(word[bit / 32] >> (bit % 32));
     }
@@ -82,7 +97,7 @@ struct Bench {
         top.eval();
         if (previous_word && !word_clock) {
             // the serializer takes the byte on the falling edge
-            for (int lane = 0; lane < 16; ++lane) {
+            for (int lane = 0; lane < int(PL_PHYSICAL_BITS); ++lane) {
                 uint8_t value = get_word(top.serializer_word, lane);
                 for (int b = 0; b < 8; ++b) bits[lane].push_back((value >> b) & 1);
                 while (bits[lane].size() > 128) bits[lane].pop_front();
@@ -90,13 +105,22 @@ struct Bench {
         }
         if (!previous_word && word_clock && rx_clock_running) {
             // the deserializer's byte changes after the rising edge
-            for (int lane = 0; lane < 16; ++lane) {
+            for (int lane = 0; lane < int(PL_PHYSICAL_BITS); ++lane) {
                 uint8_t value = 0;
                 int delay = offset + skew[lane];
-                int size = int(bits[lane].size());
+                const std::deque<int> &sent = bits[source[lane]];
+                int size = int(sent.size());
                 for (int b = 0; b < 8; ++b) {
                     int index = size - 8 - delay + b;
-                    if (index >= 0 && index < size && bits[lane][index]) value |= uint8_t(1u << b);
+                    if (index >= 0 && index < size && sent[index]) value |= uint8_t(1u << b);
+                }
+                bool noisy = !((pass_codes[lane] >> top.delay_code) & 1u)
+                             || (lane == noise_line && noise_command_clock != 0
+                                 && logic_clocks >= noise_command_clock + noise_from
+                                 && logic_clocks < noise_command_clock + noise_to);
+                if (noisy) {
+                    noise = noise * 1664525u + 1013904223u;
+                    value ^= uint8_t(noise >> 24);
                 }
                 if (stuck_low & (1u << lane)) value = 0;
                 set_word(top.deserializer_word, lane, value);
@@ -105,9 +129,13 @@ struct Bench {
         }
         if (top.rx_logic_clock && !last_logic_clock) ++logic_clocks;
         last_logic_clock = top.rx_logic_clock;
-        if (top.rx_command_strobe && !last_strobe)
+        if (top.rx_command_strobe && !last_strobe) {
             taken.push_back({top.rx_command, top.rx_command_live, top.rx_command_window,
-                             top.rx_command_sweep_timeout, top.rx_command_slip_timeout, logic_clocks});
+                             top.rx_command_sweep_timeout, top.rx_command_slip_timeout, top.rx_command_repair,
+                             logic_clocks});
+            if (noise_after_command != 0 && top.rx_command == noise_after_command && noise_command_clock == 0)
+                noise_command_clock = logic_clocks;
+        }
         last_strobe = top.rx_command_strobe;
     }
 
@@ -276,6 +304,20 @@ int traffic_misaligned(Bench &bench) {
     return bad;
 }
 
+uint64_t codes(int first, int last) {
+    uint64_t map = 0;
+    for (int code = first; code <= last; ++code) map |= uint64_t(1) << code;
+    return map;
+}
+
+void set_eyes(Bench &bench, uint64_t map) {
+    for (auto &codes_of_line : bench.pass_codes) codes_of_line = map;
+}
+
+uint32_t repair_read(Bench &bench, int port) {
+    return bus_read(&bench, port, port == PL_PORT_RX ? PL_RX_REPAIR : PL_TX_REPAIR) & PL_REPAIR_MASK;
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -293,7 +335,7 @@ int main(int argc, char **argv) {
         Bench bench;
         pl_bus bus = {bus_read, bus_write, &bench};
         bench.offset = trial * 5;
-        for (int lane = 0; lane < 16; ++lane) bench.skew[lane] = std::rand() % 16;
+        for (int lane = 0; lane < int(PL_PHYSICAL_BITS); ++lane) bench.skew[lane] = std::rand() % 16;
         bench.reset();
         pl_result result;
         pl_status status = pl_train(&bus, &config, &result);
@@ -335,7 +377,7 @@ int main(int argc, char **argv) {
         Bench bench;
         pl_bus bus = {bus_read, bus_write, &bench};
         bench.offset = 7;
-        for (int lane = 0; lane < 16; ++lane) bench.skew[lane] = lane % 16;
+        for (int lane = 0; lane < int(PL_PHYSICAL_BITS); ++lane) bench.skew[lane] = lane % 16;
         bench.reset();
         pl_config defaults;
         pl_default_config(&defaults);
@@ -349,7 +391,7 @@ int main(int argc, char **argv) {
         report("firmware_default_window", status == PL_OK && result.training_clocks < 18614, detail);
     }
 
-    // a bit stuck low fails the sweep, is flagged dead and left out
+    // a bit stuck low is flagged dead and repaired from the one sweep
     {
         Bench bench;
         pl_bus bus = {bus_read, bus_write, &bench};
@@ -358,22 +400,21 @@ int main(int argc, char **argv) {
         bench.reset();
         pl_result result;
         pl_status status = pl_train(&bus, &config, &result);
+        int bad = traffic_misaligned(bench);
         char detail[200];
-        std::snprintf(detail, sizeof detail, "%s, dead %04x, live %04x, %u sweeps", pl_status_name(status),
-                      result.dead_mask, result.live_mask, result.attempts);
+        std::snprintf(detail, sizeof detail, "%s, dead %05x, repair %u, %u sweeps, %d misaligned words",
+                      pl_status_name(status), result.dead_mask, result.repair, result.attempts, bad);
         report("firmware_dead_bit_left_out",
-               status == PL_OK_DEAD_BITS && result.dead_mask == 0x20 && result.live_mask == 0xFFDF
-                   && result.attempts == 2,
+               status == PL_OK_REPAIRED && result.dead_mask == 0x20 && result.repair == 5
+                   && result.live_mask == PL_LIVE_MASK && result.attempts == 1 && bad == 0,
                detail);
 
-        // the count runs from the first sweep to the end of the check, so it holds both sweeps
+        // the count runs from the sweep to the end of the check, and the repair adds no sweep
         uint32_t sweep = 64u * (1u + 16u + config.window);
-        std::snprintf(detail, sizeof detail, "%u training clocks, one sweep %u, a training in one pass %u",
+        std::snprintf(detail, sizeof detail, "%u training clocks, one sweep %u, a training without repair %u",
                       result.training_clocks, sweep, healthy_clocks);
         report("training_time_with_dead_bit",
-               result.training_clocks >= 2 * sweep && result.training_clocks >= healthy_clocks + sweep
-                   && result.training_clocks < 2 * healthy_clocks,
-               detail);
+               result.training_clocks >= sweep && result.training_clocks < healthy_clocks + 200, detail);
     }
 
     // one bit 40 UI late: the slip search takes the alias 64 UI away, and the check finds it
@@ -381,7 +422,7 @@ int main(int argc, char **argv) {
         Bench bench;
         pl_bus bus = {bus_read, bus_write, &bench};
         bench.offset = 4;
-        for (int lane = 0; lane < 16; ++lane) bench.skew[lane] = 3;
+        for (int lane = 0; lane < int(PL_PHYSICAL_BITS); ++lane) bench.skew[lane] = 3;
         bench.skew[9] = 43;
         bench.reset();
         pl_result result;
@@ -397,7 +438,7 @@ int main(int argc, char **argv) {
         Bench bench;
         pl_bus bus = {bus_read, bus_write, &bench};
         bench.offset = 11;
-        for (int lane = 0; lane < 16; ++lane) bench.skew[lane] = (lane % 2) * 32;
+        for (int lane = 0; lane < int(PL_PHYSICAL_BITS); ++lane) bench.skew[lane] = (lane % 2) * 32;
         bench.reset();
         pl_config short_search = config;
         short_search.slip_timeout = 300;
@@ -414,7 +455,7 @@ int main(int argc, char **argv) {
         Bench bench;
         pl_bus bus = {bus_read, bus_write, &bench};
         bench.offset = 2;
-        for (int lane = 0; lane < 16; ++lane) bench.skew[lane] = (3 * lane) % 16;
+        for (int lane = 0; lane < int(PL_PHYSICAL_BITS); ++lane) bench.skew[lane] = (3 * lane) % 16;
         bench.reset_port = port;
         bench.reset_after_command = port == PL_PORT_RX ? PL_COMMAND_SWEEP : PL_COMMAND_CHECK;
         bench.reset_delay = port == PL_PORT_RX ? 40 : 2;
@@ -457,20 +498,25 @@ int main(int argc, char **argv) {
                       "watchdog limit %u, %u training clocks against one sweep of %u",
                       pl_status_name(status), bench.apb_resets, sweeps, off, window, watchdog,
                       result.training_clocks, sweep);
+        uint32_t repair = bus_read(&bench, PL_PORT_RX, PL_RX_REPAIR) & PL_REPAIR_MASK;
+        int repairs_off = 0;
+        for (const auto &command : bench.taken)
+            if (command.command != PL_COMMAND_SWEEP && is_phase(command.command) && command.repair != 5) ++repairs_off;
         report("firmware_rx_apb_reset_between_sweeps",
-               status == PL_OK_DEAD_BITS && bench.apb_resets == 1 && result.dead_mask == 0x20 && sweeps == 2
+               status == PL_OK_REPAIRED && bench.apb_resets == 1 && result.dead_mask == 0x20 && sweeps == 1
                    && off == 0 && window == configured.window && watchdog == configured.watchdog_limit
-                   && result.training_clocks >= 2 * sweep && result.training_clocks < 3 * sweep,
+                   && repair == 5 && repairs_off == 0
+                   && result.training_clocks >= sweep && result.training_clocks < 2 * sweep,
                detail);
     }
 
-    // the same between the slip search and the check, with bit 15 left out and
-    // 40 UI late, which a check on the default live mask would find skewed
+    // the same between the slip search and the check, with physical bit 15 left out of
+    // the live mask and 40 UI late: the shift takes it out of the check
     {
         Bench bench;
         pl_bus bus = {bus_read, bus_write, &bench};
         bench.offset = 4;
-        for (int lane = 0; lane < 16; ++lane) bench.skew[lane] = 3;
+        for (int lane = 0; lane < int(PL_PHYSICAL_BITS); ++lane) bench.skew[lane] = 3;
         bench.skew[15] = 43;
         bench.apb_reset_after_command = PL_COMMAND_SLIP_SEARCH;
         bench.apb_reset_access_port = PL_PORT_TX;
@@ -478,7 +524,7 @@ int main(int argc, char **argv) {
         bench.apb_reset_access_address = PL_TX_PATTERN;
         bench.reset();
         pl_config partial = configured;
-        partial.live_mask = 0x7FFF;
+        partial.live_mask = PL_LIVE_MASK & ~(1u << 15);
         pl_result result;
         pl_status status = pl_train(&bus, &partial, &result);
         uint32_t check_live = 0;
@@ -492,8 +538,8 @@ int main(int argc, char **argv) {
                       "configuration, watchdog limit %u",
                       pl_status_name(status), bench.apb_resets, check_live, result.skew_mask, off, watchdog);
         report("firmware_rx_apb_reset_before_check",
-               status == PL_OK && bench.apb_resets == 1 && check_live == 0x7FFF && result.skew_mask == 0
-                   && off == 0 && watchdog == partial.watchdog_limit,
+               status == PL_OK_REPAIRED && result.repair == 15 && bench.apb_resets == 1 && check_live == 0xFFFF
+                   && result.skew_mask == 0 && off == 0 && watchdog == partial.watchdog_limit,
                detail);
     }
 
@@ -506,7 +552,7 @@ int main(int argc, char **argv) {
         Bench bench;
         pl_bus bus = {bus_read, bus_write, &bench};
         bench.offset = 6;
-        for (int lane = 0; lane < 16; ++lane) bench.skew[lane] = (5 * lane) % 16;
+        for (int lane = 0; lane < int(PL_PHYSICAL_BITS); ++lane) bench.skew[lane] = (5 * lane) % 16;
         bench.reset();
         pl_result result;
         pl_status trained = pl_train(&bus, &prbs, &result);
@@ -514,16 +560,16 @@ int main(int argc, char **argv) {
         bench.stuck_low = 1u << 5;
         uint64_t stuck_clock = bench.logic_clocks;
         for (int i = 0; i < 2400; ++i) bench.step();
-        uint32_t first[PL_BITS] = {};
+        uint32_t first[PL_PHYSICAL_BITS] = {};
         pl_status read_first = pl_read_errors(&bus, prbs.command_polls, first);
         uint64_t first_clocks = last_taken_clock(bench, PL_COMMAND_SNAPSHOT) - stuck_clock;
         uint64_t cleared_clock = last_taken_clock(bench, PL_COMMAND_CLEAR_ERRORS);
         for (int i = 0; i < 800; ++i) bench.step();
-        uint32_t second[PL_BITS] = {};
+        uint32_t second[PL_PHYSICAL_BITS] = {};
         pl_status read_second = pl_read_errors(&bus, prbs.command_polls, second);
         uint64_t second_clocks = last_taken_clock(bench, PL_COMMAND_SNAPSHOT) - cleared_clock;
         int others = 0;
-        for (int lane = 0; lane < 16; ++lane)
+        for (int lane = 0; lane < int(PL_PHYSICAL_BITS); ++lane)
             if (lane != 5) others += (first[lane] != 0) + (second[lane] != 0);
         // the stuck bits reach the counter a few clocks after they enter the deserializer
         auto near = [](uint32_t count, uint64_t clocks) { return count <= clocks && count + 8 >= clocks; };
@@ -547,7 +593,7 @@ int main(int argc, char **argv) {
         Bench bench;
         pl_bus bus = {bus_read, bus_write, &bench};
         bench.offset = 6;
-        for (int lane = 0; lane < 16; ++lane) bench.skew[lane] = (5 * lane) % 16;
+        for (int lane = 0; lane < int(PL_PHYSICAL_BITS); ++lane) bench.skew[lane] = (5 * lane) % 16;
         bench.reset();
         pl_result result;
         pl_status trained = pl_train(&bus, &prbs, &result);
@@ -558,7 +604,7 @@ int main(int argc, char **argv) {
         bench.reset_after_command = PL_COMMAND_SNAPSHOT;
         bench.reset_delay = 1;
         bench.reset_address = during_read ? PL_RX_ERRORS(8) : 0;
-        uint32_t errors[PL_BITS] = {};
+        uint32_t errors[PL_PHYSICAL_BITS] = {};
         pl_status read = pl_read_errors(&bus, prbs.command_polls, errors);
         long distance = (long(bench.reset_start_ps) - long(bench.snapshot_write_ps)) / 1000;
         int snapshots = count_taken(bench, PL_COMMAND_SNAPSHOT, before);
@@ -624,6 +670,288 @@ int main(int argc, char **argv) {
         bad_window.window = 513;
         status = pl_train(&bus, &bad_window, &result);
         report("firmware_bad_argument", status == PL_ERROR_ARGUMENT, pl_status_name(status));
+    }
+
+
+    // an open line at physical 0, 8, 15 or 16 at the default window: repaired from the one
+    // sweep (16 needs none and is flagged dead), within the limit of 50,000 logic clocks
+    pl_config defaults;
+    pl_default_config(&defaults);
+    for (int line : {0, 8, 15, 16}) {
+        Bench bench;
+        pl_bus bus = {bus_read, bus_write, &bench};
+        bench.offset = 5;
+        for (int lane = 0; lane < int(PL_PHYSICAL_BITS); ++lane) bench.skew[lane] = (7 * lane) % 16;
+        bench.stuck_low = 1u << line;
+        bench.reset();
+        pl_result result;
+        pl_status status = pl_train(&bus, &defaults, &result);
+        int bad = traffic_misaligned(bench);
+        uint32_t dead = bus_read(&bench, PL_PORT_RX, PL_RX_DEAD) & PL_DEAD_MASK;
+        uint32_t expected = line == 16 ? PL_REPAIR_NONE : uint32_t(line);
+        char detail[300];
+        std::snprintf(detail, sizeof detail, "%s, repair %u (TX %u, RX %u), dead %05x, %u training clocks, "
+                      "%d misaligned words",
+                      pl_status_name(status), result.repair, repair_read(bench, PL_PORT_TX),
+                      repair_read(bench, PL_PORT_RX), dead, result.training_clocks, bad);
+        report("firmware_dead_line_" + std::to_string(line),
+               status == (line == 16 ? PL_OK_DEAD_BITS : PL_OK_REPAIRED) && result.repair == expected
+                   && repair_read(bench, PL_PORT_TX) == expected && repair_read(bench, PL_PORT_RX) == expected
+                   && dead == (1u << line) && result.dead_mask == (1u << line) && result.training_clocks < 50000
+                   && result.training_clocks > 17000 && bad == 0,
+               detail);
+    }
+
+    // two open lines: unrepairable, with both flagged dead
+    {
+        Bench bench;
+        pl_bus bus = {bus_read, bus_write, &bench};
+        bench.offset = 2;
+        bench.stuck_low = (1u << 3) | (1u << 9);
+        bench.reset();
+        pl_result result;
+        pl_status status = pl_train(&bus, &config, &result);
+        uint32_t dead = bus_read(&bench, PL_PORT_RX, PL_RX_DEAD) & PL_DEAD_MASK;
+        char detail[200];
+        std::snprintf(detail, sizeof detail, "%s, DEAD %05x, result dead %05x, repair %u", pl_status_name(status),
+                      dead, result.dead_mask, result.repair);
+        report("firmware_two_dead_lines",
+               status == PL_ERROR_UNREPAIRABLE && dead == 0x208 && result.dead_mask == 0x208
+                   && result.repair == PL_REPAIR_NONE && repair_read(bench, PL_PORT_TX) == PL_REPAIR_NONE
+                   && repair_read(bench, PL_PORT_RX) == PL_REPAIR_NONE,
+               detail);
+    }
+
+    // a swapped pair of lines fails the cross-bit check on both bits; with an open line
+    // as well, the repair is undone on both dies
+    for (bool open : {false, true}) {
+        Bench bench;
+        pl_bus bus = {bus_read, bus_write, &bench};
+        bench.offset = 4;
+        bench.source[10] = 11;
+        bench.source[11] = 10;
+        if (open) bench.stuck_low = 1u << 3;
+        bench.reset();
+        pl_result result;
+        pl_status status = pl_train(&bus, &config, &result);
+        uint32_t skewed = open ? 0x600u : 0xC00u;
+        char detail[200];
+        std::snprintf(detail, sizeof detail, "%s, skewed %04x, repair undone %u, TX %u, RX %u",
+                      pl_status_name(status), result.skew_mask, result.repair_undone,
+                      repair_read(bench, PL_PORT_TX), repair_read(bench, PL_PORT_RX));
+        report(open ? "firmware_swapped_lines_repair_undone" : "firmware_swapped_lines",
+               status == PL_ERROR_SKEW && result.skew_mask == skewed && result.repair_undone == (open ? 1u : 0u)
+                   && result.repair == PL_REPAIR_NONE && repair_read(bench, PL_PORT_TX) == PL_REPAIR_NONE
+                   && repair_read(bench, PL_PORT_RX) == PL_REPAIR_NONE,
+               detail);
+    }
+
+    // errors in the check's count window after a repair: CHECK_ERRORS, and the repair undone
+    {
+        Bench bench;
+        pl_bus bus = {bus_read, bus_write, &bench};
+        bench.offset = 4;
+        bench.stuck_low = 1u << 4;
+        bench.noise_after_command = PL_COMMAND_CHECK;
+        bench.noise_line = 12;
+        bench.noise_from = 62;
+        bench.noise_to = 90;
+        bench.reset();
+        pl_result result;
+        pl_status status = pl_train(&bus, &config, &result);
+        uint32_t rx_status = bus_read(&bench, PL_PORT_RX, PL_RX_STATUS);
+        char detail[200];
+        std::snprintf(detail, sizeof detail, "%s, status %08x, repair undone %u, TX %u, RX %u",
+                      pl_status_name(status), result.status, result.repair_undone, repair_read(bench, PL_PORT_TX),
+                      repair_read(bench, PL_PORT_RX));
+        report("firmware_check_errors_undo_repair",
+               status == PL_ERROR_CHECK_ERRORS && (result.status & PL_STATUS_ERRORS) != 0u
+                   && (result.status & PL_STATUS_SKEW) == 0u && result.repair_undone == 1
+                   && repair_read(bench, PL_PORT_TX) == PL_REPAIR_NONE
+                   && repair_read(bench, PL_PORT_RX) == PL_REPAIR_NONE && (rx_status & PL_STATUS_BUSY) == 0u,
+               detail);
+    }
+
+    // a retraining of a repaired link starts from no repair: the old line is fine again and
+    // another is open, so the new one is repaired
+    {
+        Bench bench;
+        pl_bus bus = {bus_read, bus_write, &bench};
+        bench.offset = 6;
+        for (int lane = 0; lane < int(PL_PHYSICAL_BITS); ++lane) bench.skew[lane] = (3 * lane) % 16;
+        bench.stuck_low = 1u << 5;
+        bench.reset();
+        pl_result first;
+        pl_status trained = pl_train(&bus, &config, &first);
+        bench.stuck_low = 1u << 11;
+        size_t before = bench.taken.size();
+        pl_result second;
+        pl_status retrained = pl_train(&bus, &config, &second);
+        int bad = traffic_misaligned(bench);
+        uint32_t sweep_repair = 0;
+        for (size_t i = before; i < bench.taken.size(); ++i)
+            if (bench.taken[i].command == PL_COMMAND_SWEEP) sweep_repair = bench.taken[i].repair;
+        char detail[300];
+        std::snprintf(detail, sizeof detail, "%s with repair %u, then %s with repair %u, sweep repair field %u, "
+                      "%d misaligned words",
+                      pl_status_name(trained), first.repair, pl_status_name(retrained), second.repair, sweep_repair,
+                      bad);
+        report("firmware_retrain_repaired_link",
+               trained == PL_OK_REPAIRED && first.repair == 5 && retrained == PL_OK_REPAIRED && second.repair == 11
+                   && second.dead_mask == (1u << 11) && sweep_repair == PL_REPAIR_NONE && bad == 0
+                   && repair_read(bench, PL_PORT_TX) == 11 && repair_read(bench, PL_PORT_RX) == 11,
+               detail);
+    }
+
+    // eyes that depend on the code: a bit half a UI off empties the AND map; a narrow
+    // weak bit; a bit a little narrower than the rest, within and just beyond REPAIR_GAIN
+    struct Eye {
+        const char *name;
+        int line;
+        uint64_t others;
+        uint64_t own;
+        pl_status expected;
+        uint32_t repair;
+        uint32_t code;
+    };
+    const Eye eyes[] = {
+        {"firmware_repair_half_ui_bit", 5, codes(12, 45), codes(0, 11) | codes(46, 63), PL_OK_REPAIRED, 5, 28},
+        {"firmware_repair_narrow_bit", 11, codes(10, 50), codes(25, 34), PL_OK_REPAIRED, 11, 30},
+        {"firmware_no_repair_within_gain", 11, codes(10, 50), codes(13, 50), PL_OK, PL_REPAIR_NONE, 31},
+        {"firmware_repair_beyond_gain", 11, codes(10, 50), codes(14, 50), PL_OK_REPAIRED, 11, 30},
+    };
+    for (const Eye &eye : eyes) {
+        Bench bench;
+        pl_bus bus = {bus_read, bus_write, &bench};
+        bench.offset = 3;
+        set_eyes(bench, eye.others);
+        bench.pass_codes[eye.line] = eye.own;
+        bench.reset();
+        pl_result result;
+        pl_status status = pl_train(&bus, &config, &result);
+        int bad = traffic_misaligned(bench);
+        int wrong = 0;
+        for (int code = 0; code < int(PL_CODES); ++code) {
+            bool others = (eye.others >> code) & 1u;
+            bool own = (eye.own >> code) & 1u;
+            uint32_t expected = !others ? PL_RECORD_MANY : own ? PL_RECORD_ALL_PASS : uint32_t(eye.line);
+            if (result.record[code] != expected) ++wrong;
+        }
+        char detail[300];
+        std::snprintf(detail, sizeof detail, "%s, repair %u, code %u, runs %u without and %u with the repair, "
+                      "%d record entries wrong, %d misaligned words",
+                      pl_status_name(status), result.repair, result.code, result.run_without_repair,
+                      result.run_with_repair, wrong, bad);
+        report(eye.name, status == eye.expected && result.repair == eye.repair && result.code == eye.code
+                             && wrong == 0 && bad == 0 && result.dead_mask == 0,
+               detail);
+    }
+
+    // pl_choose_code against the sequencer's own choice on the same maps
+    {
+        Bench bench;
+        pl_bus bus = {bus_read, bus_write, &bench};
+        bench.reset();
+        bus_write(&bench, PL_PORT_TX, PL_TX_PATTERN, PL_PATTERN_PRBS7);
+        const uint64_t maps[] = {
+            codes(0, 5) | codes(20, 40) | codes(58, 63), codes(0, 20), codes(40, 63), codes(0, 9) | codes(40, 63),
+            codes(0, 29) | codes(50, 63), codes(0, 63), 0, codes(30, 30), codes(63, 63), codes(3, 9) | codes(20, 45)};
+        int wrong = 0;
+        for (uint64_t map : maps) {
+            set_eyes(bench, map);
+            uint32_t status = PL_STATUS_PENDING;
+            for (int poll = 0; poll < 1000 && (status & PL_STATUS_PENDING); ++poll)
+                status = bus_read(&bench, PL_PORT_RX, PL_RX_STATUS);
+            bus_write(&bench, PL_PORT_RX, PL_RX_LIVE, PL_LOGICAL_MASK);
+            bus_write(&bench, PL_PORT_RX, PL_RX_WINDOW, 16);
+            bus_write(&bench, PL_PORT_RX, PL_RX_CONTROL, PL_COMMAND_SWEEP);
+            status = PL_STATUS_PENDING;
+            for (int poll = 0; poll < 200000 && (status & (PL_STATUS_PENDING | PL_STATUS_BUSY)); ++poll)
+                status = bus_read(&bench, PL_PORT_RX, PL_RX_STATUS);
+            uint32_t pass[PL_CODES];
+            uint32_t low = bus_read(&bench, PL_PORT_RX, PL_RX_PASS_MAP_LOW);
+            uint32_t high = bus_read(&bench, PL_PORT_RX, PL_RX_PASS_MAP_HIGH);
+            for (uint32_t code = 0; code < PL_CODES; ++code)
+                pass[code] = ((code < 32 ? low >> code : high >> (code - 32)) & 1u);
+            uint32_t code = 0, estimated = 0;
+            int empty = pl_choose_code(pass, &code, &estimated);
+            uint32_t rtl_code = bus_read(&bench, PL_PORT_RX, PL_RX_CODE) & PL_CODE_MASK;
+            bool rtl_failure = (status & PL_STATUS_FAILURE) != 0u;
+            bool rtl_estimated = (status & PL_STATUS_ESTIMATED) != 0u;
+            bool map_read = (uint64_t(high) << 32 | low) == map;
+            bool same = (empty != 0) == rtl_failure
+                        && (rtl_failure || (code == rtl_code && (estimated != 0) == rtl_estimated));
+            if (!map_read || !same) {
+                ++wrong;
+                std::printf("map %016llx read %08x%08x: C code %u estimated %u empty %d, RTL code %u status %08x\n",
+                            static_cast<unsigned long long>(map), high, low, code, estimated, empty, rtl_code, status);
+            }
+        }
+        report("firmware_choose_code_matches_rtl", wrong == 0,
+               std::to_string(wrong) + " of " + std::to_string(sizeof maps / sizeof maps[0]) + " maps differ");
+    }
+
+    // re-centring after a drift of the eye, at the default window of 64
+    {
+        Bench bench;
+        pl_bus bus = {bus_read, bus_write, &bench};
+        bench.offset = 2;
+        set_eyes(bench, codes(20, 49));
+        bench.reset();
+        pl_result result;
+        pl_status trained = pl_train(&bus, &config, &result);
+        set_eyes(bench, codes(26, 55));
+        pl_recentre_result recentred;
+        pl_status status = pl_recentre(&bus, &config, &recentred);
+        int bad = traffic_misaligned(bench);
+        uint32_t pattern = bus_read(&bench, PL_PORT_TX, PL_TX_PATTERN) & PL_PATTERN_MASK;
+        char detail[300];
+        std::snprintf(detail, sizeof detail, "%s at code %u, then %s from %u to %u, walls %u to %u, estimated %u, "
+                      "%u logic clocks, %d misaligned words",
+                      pl_status_name(trained), result.code, pl_status_name(status), recentred.start_code,
+                      recentred.code, recentred.left, recentred.right, recentred.estimated, recentred.clocks, bad);
+        report("firmware_recentre_drift",
+               trained == PL_OK && result.code == 34 && status == PL_OK && recentred.start_code == 34
+                   && recentred.code == 40 && recentred.left == 26 && recentred.right == 55 && !recentred.estimated
+                   && recentred.clocks < 4000 && recentred.clocks > 2000 && bad == 0 && pattern == PL_PATTERN_TRAFFIC,
+               detail);
+
+        // the present code fails: FAILURE and the code stays; then a time-out goes back to the start
+        set_eyes(bench, codes(42, 60));
+        status = pl_recentre(&bus, &config, &recentred);
+        uint32_t applied = (bus_read(&bench, PL_PORT_RX, PL_RX_CODE) >> PL_CODE_APPLIED_SHIFT) & PL_CODE_MASK;
+        std::snprintf(detail, sizeof detail, "%s, code %u, applied %u", pl_status_name(status), recentred.code,
+                      applied);
+        report("firmware_recentre_present_code_fails",
+               status == PL_ERROR_RECENTRE_FAILURE && recentred.code == 40 && applied == 40, detail);
+        pl_config short_timeout = config;
+        short_timeout.recentre_timeout = 600;
+        set_eyes(bench, codes(0, 63));
+        status = pl_recentre(&bus, &short_timeout, &recentred);
+        for (int i = 0; i < 800; ++i) bench.step();
+        applied = (bus_read(&bench, PL_PORT_RX, PL_RX_CODE) >> PL_CODE_APPLIED_SHIFT) & PL_CODE_MASK;
+        std::snprintf(detail, sizeof detail, "%s, started at %u, applied %u", pl_status_name(status),
+                      recentred.start_code, applied);
+        report("firmware_recentre_timeout", status == PL_ERROR_RECENTRE_TIMEOUT && applied == recentred.start_code,
+               detail);
+    }
+
+    // a core reset of either die since the training: the re-centring reports it
+    for (int port : {PL_PORT_RX, PL_PORT_TX}) {
+        Bench bench;
+        pl_bus bus = {bus_read, bus_write, &bench};
+        bench.offset = 2;
+        bench.reset();
+        pl_result result;
+        pl_status trained = pl_train(&bus, &config, &result);
+        bench.pulse_core_reset(port);
+        for (int i = 0; i < 400; ++i) bench.step();
+        pl_recentre_result recentred;
+        pl_status status = pl_recentre(&bus, &config, &recentred);
+        char detail[200];
+        std::snprintf(detail, sizeof detail, "%s, then %s", pl_status_name(trained), pl_status_name(status));
+        report(port == PL_PORT_RX ? "firmware_recentre_rx_reset" : "firmware_recentre_tx_reset",
+               trained == PL_OK && status == PL_ERROR_RESET, detail);
     }
 
     std::printf("failures = %d\n", failures);

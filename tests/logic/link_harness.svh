@@ -11,8 +11,8 @@
   logic         tx_presetn = 1'b1;
   logic         rx_presetn = 1'b1;
   logic [255:0] tx_traffic = '0;
-  logic [127:0] serializer_word;
-  logic [127:0] deserializer_word = '0;
+  logic [135:0] serializer_word;
+  logic [135:0] deserializer_word = '0;
   logic         tx_logic_clock;
   logic         rx_logic_clock;
   logic [255:0] rx_traffic;
@@ -90,13 +90,13 @@
   endtask
 
   // the RX command write alone, which must be taken
-  task automatic rx_give(input logic [3:0] command);
-    apb_write(1'b1, 12'h004, {28'd0, command});
+  task automatic rx_give(input logic [4:0] command);
+    apb_write(1'b1, 12'h004, {27'd0, command});
   endtask
 
   // sweep at a window of 2 (every code passes on ideal lines), then the slip search
   task automatic train_link(input logic [15:0] live, output logic [31:0] status);
-    apb_write(1'b1, 12'h00C, {16'd0, live});
+    apb_write(1'b1, 12'h00C, {15'd0, 1'b1, live});
     apb_write(1'b1, 12'h010, 32'd2);
     tx_pattern(2'd1);
     rx_command(3'd1, 20000, status);
@@ -109,7 +109,7 @@
   task automatic cross_check(input logic [15:0] live, output logic [31:0] status,
                              output logic [31:0] skewed);
     tx_pattern(2'd1);
-    apb_write(1'b1, 12'h00C, {16'd0, live});
+    apb_write(1'b1, 12'h00C, {15'd0, 1'b0, live});
     rx_command(3'd7, 5000, status);
     apb_read(1'b1, 12'h038, skewed);
   endtask

@@ -131,7 +131,7 @@ module link_test;
     rx_command(3'd4, 100, status);
     bad_words = 0;
     for (int lane = 0; lane < 16; lane++) begin
-      apb_read(1'b1, 12'h080 + 12'(4 * lane), value);
+      apb_read(1'b1, 12'h100 + 12'(4 * lane), value);
       if (value != 0) bad_words++;
     end
     rx_command(3'd5, 100, status);
@@ -139,7 +139,7 @@ module link_test;
     rx_command(3'd4, 100, status);
     // one flipped bit upsets one or two words
     for (int lane = 0; lane < 16; lane++) begin
-      apb_read(1'b1, 12'h080 + 12'(4 * lane), value);
+      apb_read(1'b1, 12'h100 + 12'(4 * lane), value);
       if (lane == 4) clocks = value;
       if (lane == 4 ? value < 5 || value > 10 : value != 0) bad_words++;
     end
@@ -152,14 +152,14 @@ module link_test;
     rx_command(3'd4, 100, status);
     bad_words = 0;
     for (int lane = 0; lane < 16; lane++) begin
-      apb_read(1'b1, 12'h080 + 12'(4 * lane), value);
+      apb_read(1'b1, 12'h100 + 12'(4 * lane), value);
       if (value != (lane == 4 ? clocks : 0)) bad_words++;
     end
     rx_command(3'd5, 100, status);
     flip_errors(16'h0100, 3);
     rx_command(3'd4, 100, status);
     for (int lane = 0; lane < 16; lane++) begin
-      apb_read(1'b1, 12'h080 + 12'(4 * lane), value);
+      apb_read(1'b1, 12'h100 + 12'(4 * lane), value);
       if (lane == 8) counted = value;
       if (lane == 8 ? value < 3 || value > 6 : value != 0) bad_words++;
     end

@@ -78,7 +78,7 @@ module one_side_test;
     check_traffic(16'hFFFF, bad_words);
     pulse(1'b1, 1'b1);
     rx_wait(2000, status, used);
-    apb_read(1'b1, 12'h044, value);
+    apb_read(1'b1, 12'h084, value);
     tx_pattern(2'd1);
     rx_command(3'd1, 20000, after);
     report("rx_core_reset_during_traffic", bad_words == 0 && !status[0] && status[10] && !status[3]
@@ -134,7 +134,7 @@ module one_side_test;
     pulse(1'b1, 1'b1);
     rx_wait(2000, status, used);
     cross_check(16'hFFFF, status, value);
-    rx_command(4'd9, 20000, after);
+    rx_command(5'h11, 20000, after);
     rx_command(4'd1, 20000, tx_status);
     report("rx_core_reset_between_steps", status[10] && after[10] && !tx_status[10],
            $sformatf("after the check %h, after a sweep with CONTINUE %h, without %h", status, after,

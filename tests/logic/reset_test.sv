@@ -8,7 +8,7 @@ module reset_test;
   logic         reset_n = 1'b1;
   logic         presetn = 1'b1;
   logic [255:0] tx_traffic;
-  logic [127:0] deserializer_word;
+  logic [135:0] deserializer_word;
   logic         tx_psel = 0, tx_penable = 0, tx_pwrite = 0;
   logic [11:0]  tx_paddr = 0;
   logic [31:0]  tx_pwdata = 0;
@@ -17,7 +17,7 @@ module reset_test;
   logic [31:0]  rx_pwdata = 0;
 
   logic         tx_logic_clock;
-  logic [127:0] serializer_word;
+  logic [135:0] serializer_word;
   logic [31:0]  tx_prdata;
   logic         tx_pready, tx_pslverr;
   logic [5:0]   delay_code;
@@ -38,11 +38,11 @@ module reset_test;
 
   initial begin
     tx_traffic = {8{32'hA5C3_0F96}};
-    deserializer_word = {4{32'h1234_5678}};
+    deserializer_word = {8'h5A, {4{32'h1234_5678}}};
   end
 
   always @(posedge rx_word_clock) begin
-    deserializer_word <= #0.3 {deserializer_word[126:0], deserializer_word[127] ^ deserializer_word[100]};
+    deserializer_word <= #0.3 {deserializer_word[134:0], deserializer_word[135] ^ deserializer_word[100]};
   end
 
   wire tx_reset_n = reset_n;
@@ -54,7 +54,7 @@ module reset_test;
 
   `include "apb_tasks.svh"
 
-  localparam int OUTPUT_BITS = 1 + 128 + 32 + 2 + 6 + 1 + 256 + 32 + 2;
+  localparam int OUTPUT_BITS = 1 + 136 + 32 + 2 + 6 + 1 + 256 + 32 + 2;
 
   task automatic check(input string when);
     logic [OUTPUT_BITS-1:0] outputs;

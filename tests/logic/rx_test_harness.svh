@@ -5,7 +5,7 @@
   logic         reset_n = 1'b1;
   logic         presetn = 1'b1;
   logic         word_clock_running = 1'b1;
-  logic [127:0] deserializer_word = '0;
+  logic [135:0] deserializer_word = '0;
   logic         tx_psel = 0, tx_penable = 0, tx_pwrite = 0;
   logic [11:0]  tx_paddr = 0;
   logic [31:0]  tx_pwdata = 0;

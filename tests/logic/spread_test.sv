@@ -1,7 +1,9 @@
 `timescale 1ns / 1ps
 
 // slip search over ideal lines with two groups of bits 0 to 48 UI apart,
-// either group leading, at all sixteen start phases
+// either group leading, at all sixteen start phases. +first=N +last=M runs
+// the aligned spreads N to M alone and +edges the spreads of 32 UI and more,
+// so that the bench can run in parts side by side.
 module spread_test;
 
   `include "link_harness.svh"
@@ -27,13 +29,30 @@ module spread_test;
     string slips;
     int wrong;
     int runs;
+    int first;
+    int last;
+    bit edges;
+
+    first = 0;
+    last = 31;
+    edges = 1'b1;
+    if ($value$plusargs("first=%d", first)) begin
+      edges = 1'b0;
+    end
+    if ($value$plusargs("last=%d", last)) begin
+      edges = 1'b0;
+    end
+    if ($test$plusargs("edges")) begin
+      first = 32;
+      edges = 1'b1;
+    end
     reset_all();
 
     apb_write(1'b1, 12'h018, 32'd300);
     tx_pattern(2'd2);
 
     // spreads of 0 to 31 UI: every bit aligned to the same word
-    for (int spread = 0; spread < 32; spread++) begin
+    for (int spread = first; spread <= last; spread++) begin
       wrong = 0;
       runs = 0;
       for (int odd_leading = 0; odd_leading < 2; odd_leading++) begin
@@ -56,7 +75,7 @@ module spread_test;
     // 32 UI never qualifies: the time-out sets SPREAD and flags no bit
     wrong = 0;
     runs = 0;
-    for (int odd_leading = 0; odd_leading < 2; odd_leading++) begin
+    for (int odd_leading = 0; odd_leading < 2 && edges; odd_leading++) begin
       for (int phase = 0; phase < 16; phase++) begin
         place(phase, 32, odd_leading, phase);
         rx_command(3'd2, 5000, status);
@@ -69,12 +88,14 @@ module spread_test;
         end
       end
     end
-    report("spread_32_sets_spread", wrong == 0,
-           $sformatf("%0d of %0d runs without SPREAD or with DONE or a dead flag", wrong, runs));
+    if (edges) begin
+      report("spread_32_sets_spread", wrong == 0,
+             $sformatf("%0d of %0d runs without SPREAD or with DONE or a dead flag", wrong, runs));
+    end
 
     // two groups 33 or 48 UI apart fit 31 UI modulo the pattern, with the lagging group a
     // pattern period off, so the search ends DONE and only the check on PRBS7 finds them
-    for (int spread = 33; spread <= 48; spread += 15) begin
+    for (int spread = 33; spread <= 48 && edges; spread += 15) begin
       wrong = 0;
       runs = 0;
       for (int odd_leading = 0; odd_leading < 2; odd_leading++) begin

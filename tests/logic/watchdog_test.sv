@@ -13,7 +13,7 @@ module watchdog_test;
   int byte_index = 0;
 
   always @(posedge word_clock) begin
-    for (int lane = 0; lane < 16; lane++) begin
+    for (int lane = 0; lane < 17; lane++) begin
       deserializer_word[8*lane +: 8] <= #0.3 prbs_bytes[(byte_index + 8 * lane) % 127];
     end
     byte_index <= (byte_index + 1) % 127;

@@ -52,9 +52,9 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 | Delay line smallest / largest falling step, ps | 7.02 / 14.80 | 8.96 / 19.08 | 6.33 / 13.22 | smallest at least 1, largest at most 30 at slow (project rows) | schematic, signoff, bench `delay_line` |
 | Delay line span, ps | 839.2 | 1085.9 | 656.1 | at least 550 at fast | schematic, signoff, bench `delay_line` |
 | Shortest clock phase on a code step from 31 to 32, ps | 444.2 | 419.4 | 447.0 | | schematic, signoff, bench `delay_line` |
-| Worst capture slack of the word path with sixteen deserializers, ps | 195.5 | 69.2 | 281.4 | | schematic, `make capture`, runs `capture_CORNER`, recorded in 3d899c2 |
-| Serializer setup / hold at its word pins; deserializer clock-to-output through 870 um of route to the logic, ps | 184.6 / -10.1; 372.6 to 407.8 | 244.9 / -3.4; 501.1 to 547.8 | 139.3 / -10.1; 295.2 to 320.9 | | schematic, `make word-timing`, run `word_timing` on the sources of 2e433c7 |
-| Worst slack of the serializer / data mux with sixteen serializers, ps | 30.9 / 76.9 | 42.0 / 88.5 | 24.5 / 56.0 | | schematic, `make tx-timing`, runs `tx_timing_CORNER`, recorded in 6e3a129 |
+| Worst capture slack of the word path with seventeen deserializers, ps | 192.1 | 64.3 | 279.0 | | schematic, `make capture`, runs `capture_CORNER`, recorded in COMMIT17 |
+| Serializer setup / hold at its word pins; deserializer clock-to-output through 928 um of route to the logic, ps | 190.2 / -8.3; 391.9 to 427.5 | 252.6 / -2.1; 523.7 to 569.8 | 144.8 / -10.3; 312.9 to 338.3 | | schematic, `make word-timing`, run `word_timing`, recorded in COMMIT17 |
+| Worst slack of the serializer / data mux with seventeen serializers, ps | 30.9 / 77.0 | 42.2 / 83.7 | 24.7 / 56.1 | | schematic, `make tx-timing`, runs `tx_timing_CORNER`, recorded in COMMIT17 |
 | Crossed corners (ss -40 C 1.14 V, ff 105 C 1.14 V, tt and ss and ff with the other passives): figures out of their limits | none of 12 held figures and no wide-pulse immunity below 1.5 times its crossing's worst-pattern noise (least 1.69, at ff 105 C 1.14 V) | | | project rows, capture and TX slack above 0, no TX bit error, immunity over noise at least 1.5 | schematic blocks with the extracted receiver, `make crossed`, run `crossed` on the sources of b12bdd3, table in `doc/bench_results.rst` |
 | Channel loss at 1 GHz, trace alone, dB | 3.004 | | | 3.0 within 0.1 | schematic channel, `make channel`, run `channel_typical` on the sources of b12bdd3 |
 | RX pad pulse peak / half-height width, mV / ps | 219.0 / 238.6 | 212.9 / 275.9 | 219.9 / 206.3 | | schematic, `make channel`, runs `channel_CORNER` on the sources of b12bdd3 |
@@ -86,23 +86,23 @@ In that run, counted from the start of `.ci/run`, the delay-line decks ended abo
 | the receiver's configuration on up to eight cores | ended 41.4 minutes in, against 42.3 on three cores in the run of 646f433 | yes |
 | the lane deck's CPU per bit | on the lane decks of the run of 646f433 with the extracted receiver, `method=trap` saves 15 to 28 % of the Newton iterations and `trtol=14` 18 %, but each moves the edge error by 0.5 to 1.8 ps, beyond 1 % of the figure, and the deck check refuses bench sources without breakpoints; nothing kept (`python/pulselane/lane.py`) | no |
 
-Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. `signoff/pending`, which CI prints, holds no row of either configuration. It holds, under keys of the project's own, two parts of the specification that are not complete, the datasheet (`doc/datasheet.rst` gives every figure of the runs but has no run for the sixteen-bit IP's energy per bit or the latency) and the spare bit with lane repair, the CI time, 42.2 minutes against the specification's aim of 30 (above), and one result of a make target that misses: the clock-path drift at slow, where a training at one end of -40 to 105 C leaves 0.146 and 0.083 UI of margin at the other end (`make drift`, `doc/bench_results.rst`), so that training must be repeated within 88 C until a re-centring mode is built. One test is kept as a listed miss, an expected failure that does not fail CI: `test_envelope_narrows_by_the_skew_spread_to_a_picosecond`, whose envelope narrows by 27.15 ps against the 28.49 ps skew spread, because the model reads the pulse peak on its 5 ps response grid (`doc/design_notes.rst`, Link model). Sign-off gives every bench the drawn receiver's extracted netlist wherever the bench holds the receiver and the schematic of every other block; the datasheet's origins list which deck holds which. The drawn receiver's own configuration, `signoff/rx.toml`, judges every receiver row once, on the extracted netlist with 30 mismatch samples: the sensitivity at slow and at slow and -40 C, the immunity at slow and at fast and at fast, 1.14 V and 105 C, and the immunity to a 300 ps pulse at fast process, 1.26 V, -40 C and worst-case passives, where the worst crosstalk is largest and as wide as that pulse. It holds the planted replica fault and the layout fault, and it passes with no DRC error in the kit's KLayout deck and an LVS match.
+Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. `signoff/pending`, which CI prints, holds no row of either configuration. It holds, under keys of the project's own, the one part of the specification that is not complete, the datasheet (the datasheet gives every figure of the runs but has no run for the sixteen-bit IP's energy per bit or the latency), and the CI time against the specification's aim of 30 minutes (above). The clock-path drift is held by re-centring: at slow, a training at one end of -40 to 105 C, the drift to the other end and `pl_recentre` leave 0.6345 and 0.6122 UI (`make drift`, runs `drift_slow` and `drift_fast`, bench results, Clock path drift with temperature). One test is kept as a listed miss, an expected failure that does not fail CI: `test_envelope_narrows_by_the_skew_spread_to_a_picosecond`, whose envelope narrows by 27.15 ps against the 28.49 ps skew spread, because the model reads the pulse peak on its 5 ps response grid (`doc/design_notes.rst`, Link model). Sign-off gives every bench the drawn receiver's extracted netlist wherever the bench holds the receiver and the schematic of every other block; the datasheet's origins list which deck holds which. The drawn receiver's own configuration, `signoff/rx.toml`, judges every receiver row once, on the extracted netlist with 30 mismatch samples: the sensitivity at slow and at slow and -40 C, the immunity at slow and at fast and at fast, 1.14 V and 105 C, and the immunity to a 300 ps pulse at fast process, 1.26 V, -40 C and worst-case passives, where the worst crosstalk is largest and as wide as that pulse. It holds the planted replica fault and the layout fault, and it passes with no DRC error in the kit's KLayout deck and an LVS match.
 
 ## Blocks
 
 | Block | Die | Function | Devices |
 |---|---|---|---|
-| tx_clock_buffer | TX | four-stage buffer of the 1 GHz clock for seventeen muxes, the divider and the tree wire | 8 |
-| tx_clock_divider | TX | /2 and /4 of the 1 GHz clock for sixteen serializers, C2MOS flops, synchronous reset retimed by two flops | 54 |
+| tx_clock_buffer | TX | four-stage buffer of the 1 GHz clock for eighteen muxes (seventeen data bits and the clock), the divider and the tree wire | 8 |
+| tx_clock_divider | TX | /2 and /4 of the 1 GHz clock for seventeen serializers, C2MOS flops, synchronous reset retimed by two flops | 54 |
 | serializer_8to2 | TX | word captured on the falling clock_250m, 8:4 and 4:2 latch-and-mux stages | 124 |
 | mux_2to1 | TX | half-rate final mux with a matched phase splitter, tied 1,0 it forwards the clock | 16 |
 | tx_driver | TX | predriver taper, 17 ohm inverter, 33 ohm rppd, 1 pF cap_cmim | 8 |
 | rx_termination | RX | 50 ohm rppd to a replica of the receiver's input stage, MOS decoupling on the bias | 6 |
 | pulse_receiver | RX | self-biased inverter with a diode load, cross-coupled latch set and reset by a source-degenerated ratioed pair, output buffer; drawn, 26.4 x 24.8 um | 15 |
 | delay_line | RX | sixteen inverting stages with MOS gate loads switched from their select lines, 3 thermometer and 3 binary code bits | 148 |
-| clock_buffer | RX | true and complement sampling clocks for sixteen samplers and the divider | 16 |
+| clock_buffer | RX | true and complement sampling clocks for seventeen samplers and the divider | 16 |
 | sampler | RX | two sense-amplifier flops on clock and clock_b, odd retimed to the clock's rising edge | 50 |
-| rx_clock_divider | RX | 2-bit Johnson counter of single-clock flops on clock_b with latched dynamic nodes, phase and word clock buffers for sixteen deserializers | 64 |
+| rx_clock_divider | RX | 2-bit Johnson counter of single-clock flops on clock_b with latched dynamic nodes, phase and word clock buffers for seventeen deserializers | 64 |
 | deserializer_2to8 | RX | six capture flops on the divider phases, retimed to the rising word clock, two-inverter drivers into the route to the logic | 166 |
 
 The channel, `channel/package_trace.sp`, is the project's own RLGC ladder of three coupled 20 mm lines in 20 sections, with skin and dielectric branches, 200 fF of pad and ESD at each end, and neighbours coupled by 0.08 of the self inductance and 0.05 of the line capacitance. Its loss is 3.0 dB at 1 GHz for the trace alone in a 50 ohm system. The line is 50 ohm in its external inductance over its capacitance; the skin effect's internal inductance raises its characteristic impedance to 71 ohm at 1 GHz (see `doc/design_notes.rst`).

@@ -117,7 +117,7 @@ In the lane bench's runs through sign-off recorded in 7d646db, the block runs to
 Capture timing
 --------------
 
-``make capture CORNER=slow`` (and ``typical``, ``fast``), runs ``capture_slow``, ``capture_typical`` and ``capture_fast``, recorded in COMMIT17: the real ``clock_buffer`` fed from a 1 GHz source with 75 ps edges through 200 ohm, the ``sampler`` on a 1100 pattern, the ``rx_clock_divider`` and one ``deserializer_2to8``, with the clock, phase and word clock loads that ``blocks/slice.sp`` gives for seventeen data bits (sixteen more samplers and deserializers as their input capacitance, and 160 fF of tree wire on each net). Delays run from the rising clock_b edge that causes the edge. A capture's slack is the time from its clock edge at the flop to the sampler's next launching edge (the next rising clock), and its data slack the time to the first change of even or odd after that edge. Each figure is the worst over 10 ns.
+``make capture CORNER=slow`` (and ``typical``, ``fast``), runs ``capture_slow``, ``capture_typical`` and ``capture_fast``, recorded in 93b8874: the real ``clock_buffer`` fed from a 1 GHz source with 75 ps edges through 200 ohm, the ``sampler`` on a 1100 pattern, the ``rx_clock_divider`` and one ``deserializer_2to8``, with the clock, phase and word clock loads that ``blocks/slice.sp`` gives for seventeen data bits (sixteen more samplers and deserializers as their input capacitance, and 160 fF of tree wire on each net). Delays run from the rising clock_b edge that causes the edge. A capture's slack is the time from its clock edge at the flop to the sampler's next launching edge (the next rising clock), and its data slack the time to the first change of even or odd after that edge. Each figure is the worst over 10 ns.
 
 ====================================  ========  ========  ========
 Figure, ps                            typical   slow      fast
@@ -248,7 +248,7 @@ Not run: the typical corner; temperatures between -40 C and 105 C, so the drift'
 TX timing
 ---------
 
-``make tx-timing`` (``CORNER=slow`` unless another corner is named), runs ``tx_timing_slow``, ``tx_timing_typical`` and ``tx_timing_fast``, recorded in COMMIT17, schematic: the real ``tx_clock_buffer`` fed from the lane's 1 GHz source (50 ps edges through 100 ohm), the ``tx_clock_divider`` released from reset at 2.75 ns as in the lane, one ``serializer_8to2``, the data ``mux_2to1`` and the clock ``mux_2to1`` tied 1, 0, each with its ``tx_driver`` into 50 ohm and 200 fF. The clock nets carry the loads that ``blocks/slice.sp`` gives for seventeen data bits: sixteen more muxes and serializers as their clock input capacitance, 160 fF of tree wire on each net and 50 fF of word clock wire to the logic. A first run finds the word clock's first rise, and the second launches 17 PRBS7 words 200 ps after each rising word clock, through 1 kohm with 60 ps edges.
+``make tx-timing`` (``CORNER=slow`` unless another corner is named), runs ``tx_timing_slow``, ``tx_timing_typical`` and ``tx_timing_fast``, recorded in 93b8874, schematic: the real ``tx_clock_buffer`` fed from the lane's 1 GHz source (50 ps edges through 100 ohm), the ``tx_clock_divider`` released from reset at 2.75 ns as in the lane, one ``serializer_8to2``, the data ``mux_2to1`` and the clock ``mux_2to1`` tied 1, 0, each with its ``tx_driver`` into 50 ohm and 200 fF. The clock nets carry the loads that ``blocks/slice.sp`` gives for seventeen data bits: sixteen more muxes and serializers as their clock input capacitance, 160 fF of tree wire on each net and 50 fF of word clock wire to the logic. A first run finds the word clock's first rise, and the second launches 17 PRBS7 words 200 ps after each rising word clock, through 1 kohm with 60 ps edges.
 
 Each stage is timed where its clock crosses the complement that its devices see (the word clock and the serializer's quarter_b, clock_500m and its half_b, the mux's clock_true and clock_comp), and its data at mid-rail. A capture's setup runs from the last data change to its closing edge, and its hold from that edge to the next change. A select passes its data while its clock is high or low, and must see it settled at the opening edge and steady until the closing edge. A change inside that window counts as negative slack at the nearer edge. Each figure is the worst over the checks of its row and every window from two words after the first rise to the last clock period of the run. The bits at the data mux output are read in the middle of each UI on the lane's launch grid.
 
@@ -277,7 +277,7 @@ The delays run from the clock at the divider's input. The worst serializer slack
 Word port timing
 ----------------
 
-``make word-timing`` (every corner unless ``CORNER`` is named), run ``word_timing`` (``build/runs/word_timing``), recorded in COMMIT17, schematic: the serializer and the deserializer have no layout. It times the logic's word ports against the word clocks that the slice's own dividers make, and writes the table below to ``build/runs/word_timing/word_timing.txt``. In ``blocks/slice.sp`` each word clock is one node that carries the divider's output, the seventeen blocks' clock inputs, the tree wire and the 50 fF of wire to the logic, so the clock at a logic port and at a block are taken as the same edge. Every word is the complement of the one before, so every bit changes at every word edge in both directions.
+``make word-timing`` (every corner unless ``CORNER`` is named), run ``word_timing`` (``build/runs/word_timing``), recorded in 93b8874, schematic: the serializer and the deserializer have no layout. It times the logic's word ports against the word clocks that the slice's own dividers make, and writes the table below to ``build/runs/word_timing/word_timing.txt``. In ``blocks/slice.sp`` each word clock is one node that carries the divider's output, the seventeen blocks' clock inputs, the tree wire and the 50 fF of wire to the logic, so the clock at a logic port and at a block are taken as the same edge. Every word is the complement of the one before, so every bit changes at every word edge in both directions.
 
 The TX runs are the deck of ``make tx-timing``: the real ``tx_clock_buffer`` and ``tx_clock_divider``, one ``serializer_8to2``, the data and clock ``mux_2to1`` with their drivers, and the clock loads of ``blocks/slice.sp``. The words leave a 60 ps source through 1 kohm at an offset from the falling word clock, and a bisection to 2 ps finds the latest arrival and the earliest departure at which every bit leaves the data mux right and the 8:4 slave latches, the 4:2 latches and selects and the mux keep positive slack (the 8:4 selects open as the word latches close, and the 4:2 latches take the pair half a period later, so they are left out). The setup is the time from the last change at a serializer pin to the word clock's falling mid-rail crossing at the serializer, and the hold the time from that crossing to the first change. Each is the largest over the eight bits, both data edges and four word edges of the passing run nearest the boundary, and a negative hold lets the word leave before the edge. Setup runs reach the pins through the route below, and hold runs reach them directly, as the nearest serializer. The pin capacitance is the charge of one data edge into ``data0`` with both clocks high, so that the word latch is transparent, divided by the supply.
 

@@ -42,7 +42,7 @@ The runs are:
      - 2e433c7
      - ``signoff run signoff/lane.toml`` and ``signoff run signoff/rx.toml`` on a clean clone by the project's CI script: the benches ``delay_line``, ``driver_pulse``, ``lane``, ``model``, ``logic`` and ``flow`` of ``signoff/lane.toml`` and ``receiver`` and ``receiver_wide`` of ``signoff/rx.toml`` at the corners of each row, the drawn receiver's DRC, LVS and extraction, and both configurations' planted faults. Both configurations passed every row and every fault.
    * - ``word_timing``
-     - recorded in COMMIT17
+     - recorded in 93b8874
      - ``make word-timing`` (Bench results, section Word port timing)
    * - ``channel_CORNER``, ``crossed``
      - on the sources of b12bdd3
@@ -51,10 +51,10 @@ The runs are:
      - recorded in c633dd7
      - ``make termination`` (Bench results, section Termination), with the pulse receiver on the pad before it took its present load gate resistor and keepers
    * - ``capture_CORNER``
-     - recorded in COMMIT17
+     - recorded in 93b8874
      - ``make capture`` (Bench results, section Capture timing)
    * - ``tx_timing_CORNER``
-     - recorded in COMMIT17
+     - recorded in 93b8874
      - ``make tx-timing`` (Bench results, section TX timing)
    * - ``aperture_slow``
      - recorded in 5b4eb18
@@ -710,31 +710,31 @@ Word path and TX timing
      - 64.3 / 248.1
      - 279.0 / 366.8
      - above 0
-     - schematic, ``capture_CORNER``, recorded in COMMIT17
+     - schematic, ``capture_CORNER``, recorded in 93b8874
    * - Word port timing: serializer setup / hold at its pins, ps
      - 190.2 / -8.3
      - 252.6 / -2.1
      - 144.8 / -10.3
      -
-     - schematic, ``make word-timing``, run ``word_timing``, recorded in COMMIT17 (Bench results, Word port timing)
+     - schematic, ``make word-timing``, run ``word_timing``, recorded in 93b8874 (Bench results, Word port timing)
    * - Word port timing: deserializer word clock-to-output through 928 um of route to the logic, ps
      - 391.9 to 427.5
      - 523.7 to 569.8
      - 312.9 to 338.3
      - within the word period
-     - schematic, ``make word-timing``, run ``word_timing``, recorded in COMMIT17
+     - schematic, ``make word-timing``, run ``word_timing``, recorded in 93b8874
    * - Worst slack of the serializer / data mux with seventeen serializers, ps
      - 30.9 / 77.0
      - 42.2 / 83.7
      - 24.7 / 56.1
      - above 0
-     - schematic, ``tx_timing_CORNER``, recorded in COMMIT17
+     - schematic, ``tx_timing_CORNER``, recorded in 93b8874
    * - Bit errors at the data mux output, of 118
      - 0
      - 0
      - 0
      - 0
-     - schematic, ``tx_timing_CORNER``, recorded in COMMIT17
+     - schematic, ``tx_timing_CORNER``, recorded in 93b8874
    * - Clock source (``clock_1g``) to the data mux output through the TX clock buffer, ps
      - 273.9
      - 382.2

@@ -52,9 +52,9 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 | Delay line smallest / largest falling step, ps | 7.02 / 14.80 | 8.96 / 19.08 | 6.33 / 13.22 | smallest at least 1, largest at most 30 at slow (project rows) | schematic, signoff, bench `delay_line` |
 | Delay line span, ps | 839.2 | 1085.9 | 656.1 | at least 550 at fast | schematic, signoff, bench `delay_line` |
 | Shortest clock phase on a code step from 31 to 32, ps | 444.2 | 419.4 | 447.0 | | schematic, signoff, bench `delay_line` |
-| Worst capture slack of the word path with seventeen deserializers, ps | 192.1 | 64.3 | 279.0 | | schematic, `make capture`, runs `capture_CORNER`, recorded in COMMIT17 |
-| Serializer setup / hold at its word pins; deserializer clock-to-output through 928 um of route to the logic, ps | 190.2 / -8.3; 391.9 to 427.5 | 252.6 / -2.1; 523.7 to 569.8 | 144.8 / -10.3; 312.9 to 338.3 | | schematic, `make word-timing`, run `word_timing`, recorded in COMMIT17 |
-| Worst slack of the serializer / data mux with seventeen serializers, ps | 30.9 / 77.0 | 42.2 / 83.7 | 24.7 / 56.1 | | schematic, `make tx-timing`, runs `tx_timing_CORNER`, recorded in COMMIT17 |
+| Worst capture slack of the word path with seventeen deserializers, ps | 192.1 | 64.3 | 279.0 | | schematic, `make capture`, runs `capture_CORNER`, recorded in 93b8874 |
+| Serializer setup / hold at its word pins; deserializer clock-to-output through 928 um of route to the logic, ps | 190.2 / -8.3; 391.9 to 427.5 | 252.6 / -2.1; 523.7 to 569.8 | 144.8 / -10.3; 312.9 to 338.3 | | schematic, `make word-timing`, run `word_timing`, recorded in 93b8874 |
+| Worst slack of the serializer / data mux with seventeen serializers, ps | 30.9 / 77.0 | 42.2 / 83.7 | 24.7 / 56.1 | | schematic, `make tx-timing`, runs `tx_timing_CORNER`, recorded in 93b8874 |
 | Crossed corners (ss -40 C 1.14 V, ff 105 C 1.14 V, tt and ss and ff with the other passives): figures out of their limits | none of 12 held figures and no wide-pulse immunity below 1.5 times its crossing's worst-pattern noise (least 1.69, at ff 105 C 1.14 V) | | | project rows, capture and TX slack above 0, no TX bit error, immunity over noise at least 1.5 | schematic blocks with the extracted receiver, `make crossed`, run `crossed` on the sources of b12bdd3, table in `doc/bench_results.rst` |
 | Channel loss at 1 GHz, trace alone, dB | 3.004 | | | 3.0 within 0.1 | schematic channel, `make channel`, run `channel_typical` on the sources of b12bdd3 |
 | RX pad pulse peak / half-height width, mV / ps | 219.0 / 238.6 | 212.9 / 275.9 | 219.9 / 206.3 | | schematic, `make channel`, runs `channel_CORNER` on the sources of b12bdd3 |

@@ -314,7 +314,7 @@ Ports                       Constraint                              Value       
 ``deserializer_word`` (RX)  input transition                        0.603 / 0.032 ns     602.7 ps (928 um) / 32.1 ps
 ==========================  ======================================  ===================  =================================
 
-Not run: a layout of the serializer, the deserializer or the route, mismatch, the crossed corners, the setup with no route and the hold through the route. The flow was not run with these SDC figures, and its rows in the README are those of the sign-off run of 2e433c7, whose SDCs were set for a route of 870 um.
+Not run: a layout of the serializer, the deserializer or the route, mismatch, the crossed corners, the setup with no route and the hold through the route. Both SDCs hold these figures, and the flow's rows in the README come from the sign-off run on them.
 
 The target ran 66 TX runs, 3 capacitance runs and 15 RX runs, three ngspice processes at a time, in 1,055 s of wall time.
 

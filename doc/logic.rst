@@ -134,7 +134,7 @@ Setting                                   Value                           Reason
 ``GPL_ROUTABILITY_DRIVEN``
 ``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT``,   1 site                          pin access checks each cell alone, not a group of abutting cells
 ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``
-``BUFFER_PORTS_ARGS`` (``tx_top``)        ``-buffer_cell sg13g2_buf_8``   the serializer words drive the SDC's 156 fF, and the setup repair leaves the default ``sg13g2_buf_1`` in place
+``BUFFER_PORTS_ARGS`` (``tx_top``)        ``-buffer_cell sg13g2_buf_8``   the serializer words drive the SDC's 166 fF, and the setup repair leaves the default ``sg13g2_buf_1`` in place
 ``CTS_CLUSTER_SIZE``                      8                               Liberty's fanout limit of 8 holds on the tree's leaves too
 ``CTS_BUF_DISTANCE``                      100 um                          the same limit at the root
 ``MAKE_TRACKS``                           0.48 um in x, 0.42 um in y      the platform's tracks miss the cells' grid on Metal1 to Metal5
@@ -142,7 +142,7 @@ Setting                                   Value                           Reason
 ``SKIP_CTS_REPAIR_TIMING``                1                               ``POST_CTS_TCL`` repairs instead, once the SDC is read again
 ``HOLD_SLACK_MARGIN``                     0.1 ns                          covers the change from placement estimates to extracted wires
 ``TNS_END_PERCENT``                       5 %                             the worst path is always repaired
-``SKIP_LAST_GASP``                        1                               repair by count, with no open-ended last pass
+``LANE_SETUP_SLACK_MARGIN``               0.2 ns                          the setup repair after the tree aims past zero, to leave room for the routed wires
 ``SKIP_INCREMENTAL_REPAIR``               1                               see below
 ``FILL_CELLS``                            ``sg13g2_fill_1`` to ``_8``     decap cells break the kit's rule M1.b
 ``SKIP_REPORT_METRICS``                   1                               the stock reports are replaced by one report per corner and check
@@ -150,7 +150,7 @@ Setting                                   Value                           Reason
 ``DETAILED_ROUTE_END_ITERATION``          20                              a count, not a time
 ========================================  ==============================  ==================================================================
 
-The ``POST_CTS_TCL`` (``flow/post_cts.tcl``) sets ``::clock_tree_built``, reads the top's SDC again from ``LANE_SDC_FILE``, repairs setup in at most ``LANE_SETUP_REPAIR_ITERATIONS`` (100) iterations, repairs hold, and legalises. The SDC sets propagated clocks when ``::clock_tree_built`` is set, since the clocks it creates are otherwise ideal again. The repair after global routing is skipped: a far-missed path makes it as long as the routing, and the final report shows whatever is left. The ``POST_FINAL_REPORT_TCL`` (``flow/corner_report.tcl``) writes the worst path of each path group at each corner, for setup and for hold, on the parasitics that the final step extracts, as ``reports/.../6_final_CHECK_CORNER.rpt``. It ends the step there, so the stock report's pictures are not drawn. ``flow/run.sh`` preloads jemalloc (Debian's ``libjemalloc2``, which ``.ci/run`` installs where it is missing) into every tool of the flow, because openroad's pin access and design-rule checks spend about 40 % of their time in the C library's ``malloc`` and ``free``. The script warns when the library is missing and runs without it.
+The ``POST_CTS_TCL`` (``flow/post_cts.tcl``) sets ``::clock_tree_built``, reads the top's SDC again from ``LANE_SDC_FILE``, repairs setup in at most ``LANE_SETUP_REPAIR_ITERATIONS`` (100) iterations toward ``LANE_SETUP_SLACK_MARGIN`` (0.2 ns) of slack with the repair's final sizing pass, repairs hold with the stock setup margin of zero, and legalises. With a target of zero and no final pass, the setup repair of ``rx_top`` stopped after six iterations at -0.315 ns on the sequencer's paths, and the final pass alone reached +0.02 ns on the same database (``build/flow24/analysis``). The SDC sets propagated clocks when ``::clock_tree_built`` is set, since the clocks it creates are otherwise ideal again. The repair after global routing is skipped: a far-missed path makes it as long as the routing, and the final report shows whatever is left. The ``POST_FINAL_REPORT_TCL`` (``flow/corner_report.tcl``) writes the worst path of each path group at each corner, for setup and for hold, on the parasitics that the final step extracts, as ``reports/.../6_final_CHECK_CORNER.rpt``. It ends the step there, so the stock report's pictures are not drawn. ``flow/run.sh`` preloads jemalloc (Debian's ``libjemalloc2``, which ``.ci/run`` installs where it is missing) into every tool of the flow, because openroad's pin access and design-rule checks spend about 40 % of their time in the C library's ``malloc`` and ``free``. The script warns when the library is missing and runs without it.
 
 The flow's threads are set by ``TX_CORES`` (default 1) and ``RX_CORES`` (default 8). ``rx_top`` has six times the cells of ``tx_top`` and its routing ends the run, so it is given every core of the machine. The router's CPU time does not grow with its threads, so the extra threads cost nothing where the cores are busy with other work and shorten the run where they are free.
 
@@ -194,7 +194,7 @@ Exceptions
 * The paths from a ``bundle_crossing``'s own hold registers to its destination registers (the RX status and the TX pattern return, ``*.held.hold``) have a maximum delay of one destination period (10 ns into ``pclk``) with ``-ignore_clock_latency``, and no hold check.
 * The registers that serve as a crossing's hold (the RX command fields with the command and ``CONTINUE`` registers, and the TX pattern request) have a maximum delay of one logic period into ``logic_clock`` with ``-ignore_clock_latency``, and no hold check. They are refused to writes from the load until the core has taken them.
 * The paths from ``paddr``, ``psel`` and ``pwrite`` to ``prdata`` and ``pslverr`` have two APB clocks for setup (and the hold check of the first edge). APB sets them a clock ahead of ``penable``, and the read multiplexer depends on them alone.
-* On the RX, the paths from the error counters (``count_snapshot``), the slips, the pass map, the training-clock count and the skew flags to ``prdata`` are false paths.
+* On the RX, the paths from the error counters (``count_snapshot``), the slips, the sweep's record, the re-centring walls, the training-clock count and the skew flags to ``prdata`` are false paths. Synthesis names some of these flops after the net they drive, so the SDC takes each flop by its own name or as the driver of a net of that name, and a flop that neither name matches stays timed.
 * On the RX, the paths from the sequencer's live mask to the slip search's registers (``qualified``, ``matched`` and the slips) have two logic clocks for setup. The mask is loaded by a command, and the search reads it only after the settle at the present code, at least 16 logic clocks later. In the clock after a load the search's registers take nothing, since the state has left the search.
 * On the RX, the gearboxes load their word only on the word clock edge where ``logic_clock`` falls, so the hold check from the gearbox words into ``logic_clock`` is moved by one word clock (``set_multicycle_path -hold 1 -start``). Without it the timer checks hold against a load on the rising edge of ``logic_clock``, which never happens, and the repair inserts a delay buffer on every word bit.
 
@@ -229,7 +229,7 @@ With the port buffers of the stock flow, ``sg13g2_buf_1``, the same sources left
 
 The detailed router of ``rx_top`` took 5,734 CPU s and 1,585 s of wall time. Its first pass took 4,358 / 1,226 s with 8,858, 3,357, 3,018, 74 and 0 violations after its iterations. The antenna repair then inserted 45 diodes and one more, and each insertion ran the router again, at 550 and 558 CPU s. With the other work on the machine, its eight threads ran on 3.6 cores on average.
 
-``build/flow_try5`` ran with input delays of 0.770 and 0.078 ns on ``deserializer_word``, taken through 200 um of route from a deserializer whose flops drove the route themselves. ``rx_top.sdc`` now gives 0.548 and 0.122 ns with input transitions of 0.555 and 0.031 ns, from the deserializer with its output drivers through 870 um (Port budgets). OpenSTA on the routed database of ``build/flow_try5`` with the kit's slow and fast Liberty, its extracted parasitics and the present SDC gives the same worst slacks as the table, and +1.052 ns of setup at slow and +0.296 ns of hold at fast on the paths from ``deserializer_word``. The flow in CI runs with the present SDC.
+``build/flow_try5`` ran with input delays of 0.770 and 0.078 ns on ``deserializer_word``, taken through 200 um of route from a deserializer whose flops drove the route themselves. ``rx_top.sdc`` gives 0.570 and 0.123 ns with input transitions of 0.603 and 0.032 ns, from the deserializer with its output drivers through 928 um (Port budgets), and the flow in CI runs with it.
 
 Run time
 ~~~~~~~~

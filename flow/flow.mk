@@ -42,9 +42,9 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(LANE_FLOW)/post_cts.tcl
 export LANE_SDC_FILE = $(SDC_FILE)
 export HOLD_SLACK_MARGIN = 0.1
-export SKIP_LAST_GASP = 1
 export TNS_END_PERCENT = 5
 export LANE_SETUP_REPAIR_ITERATIONS = 100
+export LANE_SETUP_SLACK_MARGIN = 0.2
 
 # a far-missed path makes the repair after global routing as long as the routing, and can
 # stop the detailed router (DRT-9419); the final report shows what is left

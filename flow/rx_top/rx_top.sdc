@@ -29,12 +29,12 @@ set_load 0.01 [all_outputs]
 # the word clock reaches this port and the deserializers on one node of the slice, and make
 # word-timing (build/runs/word_timing) gives the word's earliest change after its rising edge
 # and fastest edge with the logic's 5.7 fF and no route (fast), and its latest change and
-# slowest edge through 870 um of Metal2 and Metal3 at the platform's setRC (1.77 kohm and
-# 153 fF), the route estimated to the farthest deserializer (slow)
-set_input_delay -clock word_clock -max 0.548 [get_ports deserializer_word*]
-set_input_delay -clock word_clock -min 0.122 [get_ports deserializer_word*]
-set_input_transition -max 0.555 [get_ports deserializer_word*]
-set_input_transition -min 0.031 [get_ports deserializer_word*]
+# slowest edge through 928 um of Metal2 and Metal3 at the platform's setRC (1.89 kohm and
+# 163 fF), the route estimated to the farthest deserializer (slow)
+set_input_delay -clock word_clock -max 0.570 [get_ports deserializer_word*]
+set_input_delay -clock word_clock -min 0.123 [get_ports deserializer_word*]
+set_input_transition -max 0.603 [get_ports deserializer_word*]
+set_input_transition -min 0.032 [get_ports deserializer_word*]
 
 # traffic to the client, whose logic runs on the logic_clock port, so its delays count
 # from that port's clock arrival
@@ -73,7 +73,8 @@ set_false_path -hold -from [get_cells *status_crossing.held.hold*] -to [get_cell
 # writes until the command has been taken, and the core reads them at least one logic clock
 # after the load
 set command_fields [get_cells {registers.live* registers.window* registers.sweep_timeout*
-  registers.slip_timeout* registers.manual_code* registers.command_register* registers.continue_register*}]
+  registers.slip_timeout* registers.manual_code* registers.repair_field* registers.recentre_span*
+  registers.recentre_timeout* registers.command_register* registers.continue_register*}]
 set_max_delay $logic_period -ignore_clock_latency -from $command_fields -to [get_clocks logic_clock]
 set_false_path -hold -from $command_fields -to [get_clocks logic_clock]
 
@@ -87,9 +88,24 @@ set_multicycle_path 1 -hold -from [get_ports {paddr* psel pwrite}] -to [get_port
 # timer would otherwise take
 set_multicycle_path -hold 1 -start -from [get_cells *gearbox.word*] -to [get_clocks logic_clock]
 
-# snapshots, slips, the skew flags and the pass map hold still whenever the status lets them be read
-set static_reads [get_cells {*counter.count_snapshot* *sequencer.slips* *sequencer.pass_map*
-  *sequencer.training_clocks* *cross_check.skewed*}]
+# snapshots, slips, the skew flags, the sweep's record, the re-centring's walls and the training
+# clocks hold still whenever the status lets them be read; the pass map is decoded from the record
+# synthesis names a flop after one of the names of the net that it drives, or leaves it unnamed
+# and names the net (the walls and training clocks), so a flop is taken by either name
+set static_patterns {*.count_snapshot* *.error_counts* *.slips* *.record* *.walls* *.training_clocks*
+  *.skewed*}
+set static_candidates [get_cells -quiet $static_patterns]
+set static_nets [get_nets -quiet $static_patterns]
+if {[llength $static_nets] > 0} {
+  lappend static_candidates {*}[get_cells -of_objects [get_pins -of_objects $static_nets -filter "direction == output"]]
+}
+set static_reads [dict create]
+foreach cell $static_candidates {
+  if {[string match sg13g2_*df* [get_property $cell ref_name]]} {
+    dict set static_reads [get_full_name $cell] $cell
+  }
+}
+set static_reads [dict values $static_reads]
 set_false_path -from $static_reads -to [get_ports prdata*]
 
 # the live mask is loaded by a command, and the slip search only reads it after the settle

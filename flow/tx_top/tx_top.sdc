@@ -29,12 +29,12 @@ set_load 0.01 [all_outputs]
 # the word clock reaches this port and the serializers on one node of the slice, so the
 # latches' setup and hold at its falling edge from make word-timing (build/runs/word_timing,
 # worst corner) apply here
-# the max adds 140 ps, the Elmore delay of 870 um of Metal2 and Metal3 at the platform's setRC
-# (1.77 kohm and 153 fF) into a 2.6 fF pin, the route estimated to the farthest serializer, and
+# the max adds 159 ps, the Elmore delay of 928 um of Metal2 and Metal3 at the platform's setRC
+# (1.89 kohm and 163 fF) into a 2.6 fF pin, the route estimated to the farthest serializer, and
 # the min takes the nearest with no route
-set_load 0.156 [get_ports serializer_word*]
-set_output_delay -clock word_clock -clock_fall -max 0.385 [get_ports serializer_word*]
-set_output_delay -clock word_clock -clock_fall -min 0.003 [get_ports serializer_word*]
+set_load 0.166 [get_ports serializer_word*]
+set_output_delay -clock word_clock -clock_fall -max 0.412 [get_ports serializer_word*]
+set_output_delay -clock word_clock -clock_fall -min 0.002 [get_ports serializer_word*]
 
 # traffic from the client, whose logic runs on the logic_clock port, so its delays count
 # from that port's clock arrival
@@ -64,8 +64,9 @@ set_max_delay $apb_period -ignore_clock_latency -from [get_cells *return_crossin
   -to [get_cells *return_crossing.destination_data*]
 set_false_path -hold -from [get_cells *return_crossing.held.hold*] -to [get_cells *return_crossing.destination_data*]
 
-# the pattern request register is the pattern crossing's hold, still from the load until the
-# request has been taken, and the core reads it at least one logic clock after the load
+# the request register (pattern and repair) is the pattern crossing's hold, still from the
+# load until the request has been taken, and the core reads it at least one logic clock after
+# the load
 set pattern_request [get_cells registers.request*]
 set_max_delay $logic_period -ignore_clock_latency -from $pattern_request -to [get_clocks logic_clock]
 set_false_path -hold -from $pattern_request -to [get_clocks logic_clock]

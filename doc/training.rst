@@ -99,28 +99,28 @@ Result and status
 
 ``pl_result`` holds the last RX status word, the chosen and applied codes, the sixteen slips, the dead and live masks, the repair and whether it was undone, the longest runs with no repair and without the best single bit, the sweep's record, the training time in logic clocks, the bits that the check found skewed, the AND pass map of the bits in use, whether the code is an estimate, the number of sweeps, the number of trainings started and the number of status reads.
 
-==========================  ===========================================================================
-Status                      Meaning and action
-==========================  ===========================================================================
-``PL_OK``                   every logical bit is trained with no repair
-``PL_OK_REPAIRED``          every logical bit is trained, with physical bit ``repair`` repaired
-``PL_OK_DEAD_BITS``         every logical bit is trained with no repair, and the spare is dead, so no repair is left
-``PL_ERROR_ARGUMENT``       a null pointer or a configuration field out of range
-``PL_ERROR_ID``             an ID register read a wrong value; the bus or the port number is wrong
-``PL_ERROR_NO_LIVE_BIT``    the live mask is empty, or every bit has been left out
-``PL_ERROR_UNREPAIRABLE``   two bits are dead or left out, or no passing code remains whichever single bit is removed; ``RX_DEAD`` names the dead bits
-``PL_ERROR_SWEEP_TIMEOUT``  the sweep reached its time-out
-``PL_ERROR_SLIP_TIMEOUT``   the slip search timed out with the bits that never showed their marker flagged, for example because the TX did not send the alignment pattern
-``PL_ERROR_WATCHDOG``       the RX made no progress; the forwarded clock is likely dead, and the RX die must be reset
-``PL_ERROR_POLL_TIMEOUT``   a poll count ran out
-``PL_ERROR_BUS``            a pattern or repair in use differs from the one written once nothing is pending
-``PL_ERROR_SKEW``           the cross-bit check found the bits of ``skew_mask`` off the common word, for example a bit more than 32 UI from the others, which the slip search aligns one pattern period off
-``PL_ERROR_SPREAD``         every live marker was seen, but never within 31 UI of each other; the static skew exceeds what the slip window absorbs
-``PL_ERROR_RESET``          a die was reset during every one of the trainings allowed
-``PL_ERROR_RX_RESET``       from ``pl_read_errors`` only: the RX logic has been reset since the last training, so the snapshot was dropped or the counts were zeroed; the link must be trained again
-``PL_ERROR_CHECK_ERRORS``   the count window after the cross-bit check saw an error; any repair is undone
+=============================  ===========================================================================
+Status                         Meaning and action
+=============================  ===========================================================================
+``PL_OK``                      every logical bit is trained with no repair
+``PL_OK_REPAIRED``             every logical bit is trained, with physical bit ``repair`` repaired
+``PL_OK_DEAD_BITS``            every logical bit is trained with no repair, and the spare is dead, so no repair is left
+``PL_ERROR_ARGUMENT``          a null pointer or a configuration field out of range
+``PL_ERROR_ID``                an ID register read a wrong value; the bus or the port number is wrong
+``PL_ERROR_NO_LIVE_BIT``       the live mask is empty, or every bit has been left out
+``PL_ERROR_UNREPAIRABLE``      two bits are dead or left out, or no passing code remains whichever single bit is removed; ``RX_DEAD`` names the dead bits
+``PL_ERROR_SWEEP_TIMEOUT``     the sweep reached its time-out
+``PL_ERROR_SLIP_TIMEOUT``      the slip search timed out with the bits that never showed their marker flagged, for example because the TX did not send the alignment pattern
+``PL_ERROR_WATCHDOG``          the RX made no progress; the forwarded clock is likely dead, and the RX die must be reset
+``PL_ERROR_POLL_TIMEOUT``      a poll count ran out
+``PL_ERROR_BUS``               a pattern or repair in use differs from the one written once nothing is pending
+``PL_ERROR_SKEW``              the cross-bit check found the bits of ``skew_mask`` off the common word, for example a bit more than 32 UI from the others, which the slip search aligns one pattern period off
+``PL_ERROR_SPREAD``            every live marker was seen, but never within 31 UI of each other; the static skew exceeds what the slip window absorbs
+``PL_ERROR_RESET``             a die was reset during every one of the trainings allowed
+``PL_ERROR_RX_RESET``          from ``pl_read_errors`` only: the RX logic has been reset since the last training, so the snapshot was dropped or the counts were zeroed; the link must be trained again
+``PL_ERROR_CHECK_ERRORS``      the count window after the cross-bit check saw an error; any repair is undone
 ``PL_ERROR_RECENTRE_FAILURE``  from ``pl_recentre``: the present code fails on some logical bit; the link must be trained again
 ``PL_ERROR_RECENTRE_TIMEOUT``  from ``pl_recentre``: the re-centring reached its time-out and the code went back to where it started
-==========================  ===========================================================================
+=============================  ===========================================================================
 
 ``ESTIMATED`` in the status means that no passing run of codes was bounded by failing codes on both sides, so the code is placed from the two end runs. The link works, but with less certain margin.

@@ -1684,7 +1684,7 @@ Sign-off's pending list (``signoff/pending``) holds these open rows, each a part
    * - ``datasheet``
      - the datasheet that states every figure of the slice with its origin, run, commit and corner, with the register map, the training sequence and the client's system requirements (this page)
    * - ``ci_time``
-     - the project's CI takes 42.2 minutes on a clean clone against the specification's aim of 30 (README, CI time)
+     - the project's CI takes 47.6 minutes on a clean clone (run of 8de4007) against the specification's aim of 30 (README, CI time)
 
 Not run, or out of reach of the runs:
 

@@ -162,8 +162,7 @@ Threshold against the pulse's width
    The worst crosstalk at the RX pad arrives as a pulse about 300 ps wide at half height, and the receiver's thresholds fall as the pulse widens, because the input stage and the ratioed latch both integrate. At ff, 1.26 V, -40 C with worst-case passives the schematic receiver's set and reset thresholds were 37.6 and 38.2 mV for 150 ps, 26.8 and 28.3 mV for 300 ps and 23.5 and 25.5 mV for 1 ns, and at ss, 1.14 V and -40 C 69.4 and 62.7, 43.4 and 39.3, and 35.9 and 32.5 mV. A 21 mV pad step moved ``first`` to 63 % of its final swing 44 ps after the pad's half height at that fast crossing and 97 ps after it at the cold one. The extracted receiver's weaker threshold for 300 ps was 21.8 mV in the worst of 30 samples at the fast crossing (26.2 mV nominal), against the 25.1 mV that 1.5 times the worst-pattern noise asks, while the cold 150 ps threshold held 80 mV with 7.4 mV to spare. Any change that scales both thresholds alike trades one row against the other, so the ratio of the weaker 300 ps threshold at the fast crossing to the stronger 150 ps threshold at the cold one had to rise above about 0.40 from 0.386.
 
    ===============================================================  ==============  ==============  =====
-   Attempt                                                          cold 150 ps,    fast wcs 300    ratio
-                                                                    set / reset     ps, set / reset
+   Attempt                                                          cold 150 ps     fast 300 ps     ratio
    ===============================================================  ==============  ==============  =====
    present receiver                                                 69.4 / 62.7     26.8 / 28.3     0.386
    1. keeper nmos 0.4 um                                            76.1 / 63.0     30.3 / 28.3     0.372
@@ -176,7 +175,7 @@ Threshold against the pulse's width
    3. same, keeper nmos 0.46 um (final)                             71.2 / 69.7     30.7 / 35.2     0.431
    ===============================================================  ==============  ==============  =====
 
-   Each figure is one nominal schematic run of the ``receiver`` or ``receiver_wide`` deck, and the ratio is the weaker threshold at the fast crossing over the stronger at the cold one. The first attempt resized the latch alone over 18 combinations of keeper width (0.35 and 0.4 um), set pmos width (6, 8 and 10 um) and set resistor length (1.5, 2 and 3 um), and the ratio stayed between 0.20 and 0.39, because whatever lifted the weaker polarity at the fast crossing lifted the stronger one at the cold crossing as much or more. The second changed the latch's form. Thick-oxide keepers, whose strength should rise steeply with supply and process, were far too weak at fast. A set nmos behind an inverting stage, so that both sides are an nmos against a pmos keeper, and stacked keepers, which quarter the keepers' mismatch area, both gave a lower ratio, because the short single keepers' strength rises about twofold from the cold to the fast crossing and that rise is what lifts the hysteresis at fast. The third made the input stage faster where it is slowest. A rppd between ``first`` and the gates of the diode loads turns them into active inductors: their impedance rises from 1/gm toward the resistor above a few GHz, so a 150 ps pulse gets more gain than a long one and the thresholds depend less on width. 12 um of rppd (about 7 kohm) raised the ratio to 0.44. 16 um raised it to 0.45, but at ss and -40 C ``first`` then rang into the pad through the input devices' gate-drain capacitance, and 20 um failed the bench's pad calibration there outright. Stronger keepers then lifted the window until the cold row and the wide row had about equal room.
+   Each pair is the set and reset threshold in mV from one nominal schematic run of the ``receiver`` (cold crossing, 150 ps pulse) or ``receiver_wide`` deck (fast crossing with worst-case passives, 300 ps pulse), and the ratio is the weaker threshold at the fast crossing over the stronger at the cold one. The first attempt resized the latch alone over 18 combinations of keeper width (0.35 and 0.4 um), set pmos width (6, 8 and 10 um) and set resistor length (1.5, 2 and 3 um), and the ratio stayed between 0.20 and 0.39, because whatever lifted the weaker polarity at the fast crossing lifted the stronger one at the cold crossing as much or more. The second changed the latch's form. Thick-oxide keepers, whose strength should rise steeply with supply and process, were far too weak at fast. A set nmos behind an inverting stage, so that both sides are an nmos against a pmos keeper, and stacked keepers, which quarter the keepers' mismatch area, both gave a lower ratio, because the short single keepers' strength rises about twofold from the cold to the fast crossing and that rise is what lifts the hysteresis at fast. The third made the input stage faster where it is slowest. A rppd between ``first`` and the gates of the diode loads turns them into active inductors: their impedance rises from 1/gm toward the resistor above a few GHz, so a 150 ps pulse gets more gain than a long one and the thresholds depend less on width. 12 um of rppd (about 7 kohm) raised the ratio to 0.44. 16 um raised it to 0.45, but at ss and -40 C ``first`` then rang into the pad through the input devices' gate-drain capacitance, and 20 um failed the bench's pad calibration there outright. Stronger keepers then lifted the window until the cold row and the wide row had about equal room.
 
    The receiver now carries the 12 um gate resistor and keepers of 0.46 and 1.15 um, drawn below the feedback resistor as two 6 um pieces. On the extracted layout the worst of 30 samples is 27.2 mV for the 300 ps pulse at the fast crossing, against 25.1 mV, and 77.1 mV for the 150 ps pulse at ss, 1.14 V and -40 C, against 80 mV (``signoff run signoff/rx.toml``). The mismatch spread is set mostly by the keepers, whose ratio to the set and reset pair moves each threshold by about 6 % per sigma. The transistor lane at typical, slow and fast still crosses 128 bits with no error, with eyes of 0.945, 0.913 and 0.959 UI (``signoff sim`` of the lane bench at each corner).
 

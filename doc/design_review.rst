@@ -509,7 +509,7 @@ The plan for the spare bit, the lane repair and the re-centring mode was reviewe
      - The plan's CI table did not close on its own figures and left out the seventeenth bit.
      - medium
      - The levers count only as measured, and the seventeenth bit's cost is a row of the README's CI stage table. The logic bench's spread bench, the last run to end in CI, runs in four parts side by side.
-     - The README's CI stage table of the clean-clone run, and ``make logic-size``.
+     - The README's CI stage table of the clean-clone run of 8de4007: 47.6 minutes and 20,713 CPU s, 1,667 CPU s more than the run of 2e433c7, which stays open in the pending list. ``make logic-size`` (run ``build/flow24/logic_size_run4``, working tree on top of bf1fc9e): ``rx_top`` 15,546 cells and 3,136 flops against 12,763 and 2,727.
    * - P5
      - A weak-bit rule on a fixed run of 6 codes misses a bit with 10 codes at 13 ps (0.16 UI) at slow, and a bit offset by half a UI that empties the AND map.
      - high
@@ -538,5 +538,5 @@ The plan for the spare bit, the lane repair and the re-centring mode was reviewe
    * - P10
      - The spare's gearbox adds load to the phase net behind ``rx_top``'s worst setup slack at slow.
      - medium
-     - FLOWFIX
-     - The flow's rows in ``signoff run signoff/lane.toml``.
+     - The flow's setup repair after the tree aims at 0.2 ns of slack with its final sizing pass, and the RX SDC takes the new static reads (the record, the walls) by flop or by the net that a flop drives, so none is left timed by a missed name.
+     - The flow's rows in the sign-off run of 8de4007: ``rx_top`` +0.547 ns of setup at slow (the sequencer's state into its dead flags), the phase register into the gearboxes no longer the worst path.

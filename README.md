@@ -18,26 +18,26 @@ APB (tx port)                                                                   
 
 ## Results
 
-The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datasheet.rst`), and sign-off simulates its extracted netlist, with the wiring capacitance that Magic extracts, in the data path and in the clock path. The other blocks are the schematic subcircuits in `blocks/` with their estimated wire loads. Figures marked "extracted receiver" come from such a deck; the model figures come from the link model, parameterised at each corner by the blocks' own runs on the same netlists. The sign-off figures come from one `signoff run signoff/lane.toml` and one `signoff run signoff/rx.toml` of commit 2e433c7, run by `.ci/run` on a clean clone with an empty HOME and named below as the run `signoff`; the rows that name another run come from it. Figures marked "schematic" without a receiver come from the make targets named beside them, with more detail in `doc/bench_results.rst`, which says where a run came before a change of its blocks. The run folders of the make targets are not kept, so each such row names the commit that recorded its figures ("recorded in"), and a row names the commit whose sources its run used ("on the sources of") only where that is recorded.
+The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datasheet.rst`), and sign-off simulates its extracted netlist, with the wiring capacitance that Magic extracts, in the data path and in the clock path. The other blocks are the schematic subcircuits in `blocks/` with their estimated wire loads. Figures marked "extracted receiver" come from such a deck; the model figures come from the link model, parameterised at each corner by the blocks' own runs on the same netlists. The sign-off figures come from one `signoff run signoff/lane.toml` and one `signoff run signoff/rx.toml` of commit 8de4007, run by `.ci/run` on a clean clone with an empty HOME and named below as the run `signoff`; the rows that name another run come from it. Figures marked "schematic" without a receiver come from the make targets named beside them, with more detail in `doc/bench_results.rst`, which says where a run came before a change of its blocks. The run folders of the make targets are not kept, so each such row names the commit that recorded its figures ("recorded in"), and a row names the commit whose sources its run used ("on the sources of") only where that is recorded.
 
 | Figure | Typical | Slow | Fast | Limit | Origin, run |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at 2 Gb/s at the trained code, transistor lane | 0 of 128 | 0 of 128 | 0 of 128 | 0, at least 127 bits | extracted receiver, signoff, bench `lane` |
 | Delay code trained by the logic and the training code on the model | 35 | 25 | 31 | | model on the extracted receiver's block runs, signoff, benches `model` and `lane` |
 | Latch-output eye, UI | 0.945 | 0.913 | 0.959 | at least 0.55 at slow (stretch 0.65) | extracted receiver, signoff, bench `lane` |
-| Energy per bit, one data bit and the whole clock path, pJ | 7.51 | 6.29 | 9.27 | at most 15 at typical (stretch 9) | extracted receiver, signoff, bench `lane` |
-| TX die / RX die supply power, mW | 7.71 / 7.30 | 7.07 / 5.52 | 8.32 / 10.22 | | extracted receiver, signoff, bench `lane` |
+| Energy per bit, one data bit and the whole clock path, pJ | 7.61 | 6.39 | 9.37 | at most 15 at typical (stretch 9) | extracted receiver, signoff, bench `lane` |
+| TX die / RX die supply power, mW | 7.83 / 7.38 | 7.18 / 5.59 | 8.44 / 10.30 | | extracted receiver, signoff, bench `lane` |
 | Whole-UI alignment found by the compare, its window, and the model's prediction | 8 (8 to 10), model 8 or 10 | 7 (7 to 9), model 7 or 9 | 7 (7 to 9), model 7 or 9 | | extracted receiver and model, signoff, bench `lane` |
-| Trained total margin at an estimated 1e-12: the opening of the 16 bits' envelope at the trained instant less the aperture; the opening; the narrowest bit on its own, UI | 0.709; 0.733; 0.765 | 0.666; 0.702; 0.717 | 0.734; 0.754; 0.788 | at least 0.3 on the first figure | model on the extracted receiver's block runs, signoff, bench `model` |
-| Training time, all sixteen bits, 125 MHz word clocks | 17,802 | 17,812 | 17,797 | at most 50,000 | model, signoff, bench `model` |
-| Model eye against the transistor eye over the same compared edges, % | 0.28 | 1.11 | 0.24 | at most 20 | model and extracted receiver, signoff, bench `lane` |
-| Model latch-output edges against the transistors', mean absolute error, ps | 2.85 | 3.97 | 2.28 | at most 15 (project row `edge_timing`) | model and extracted receiver, signoff, bench `lane` |
-| Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset | 0, 181, 1, 0 | | | 0, at least 3, 1, 0 | logic and model, signoff, bench `logic` |
-| Logic through the kit's stock OpenROAD flow, worst setup / hold slack at the slow Liberty corner with a 5 % derate, ns | tx_top +0.139 / +0.287, rx_top +0.038 / +0.205 | | | at least 0 | flow, signoff, bench `flow` |
-| The same at the fast Liberty corner, ns | tx_top +0.990 / +0.121, rx_top +2.421 / +0.103 | | | at least 0 | flow, signoff, bench `flow` |
-| Violations after detailed routing; cells and flops after the flow's synthesis | tx_top 0; 2,812 and 665. rx_top 0; 16,325 and 2,726 | | | 0 | flow, signoff, bench `flow` |
-| ngspice time points / CPU seconds per simulated bit, transistor lane | 94.6 / 7.23 | 75.3 / 6.54 | 118.6 / 8.40 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated, beside every other run of the configuration at once |
-| Model CPU seconds per simulated bit | 3.2e-6 | 2.9e-6 | 3.3e-6 | | model, signoff, bench `model` |
+| Trained total margin at an estimated 1e-12: the opening of the 16 bits' envelope at the trained instant less the aperture; the opening; the narrowest bit on its own, UI | 0.708; 0.732; 0.765 | 0.666; 0.702; 0.717 | 0.734; 0.754; 0.788 | at least 0.3 on the first figure | model on the extracted receiver's block runs, signoff, bench `model` |
+| Training time, all sixteen bits on seventeen lines, no repair, 125 MHz word clocks | 18,243 | 18,243 | 18,240 | at most 50,000 | model, signoff, bench `model` |
+| Model eye against the transistor eye over the same compared edges, % | 0.27 | 1.12 | 0.23 | at most 20 | model and extracted receiver, signoff, bench `lane` |
+| Model latch-output edges against the transistors', mean absolute error, ps | 2.90 | 4.02 | 2.40 | at most 15 (project row `edge_timing`) | model and extracted receiver, signoff, bench `lane` |
+| Logic bench: failed checks, cases, dead-lane flag, unknown outputs after reset | 0, 243, 1, 0 | | | 0, at least 3, 1, 0 | logic and model, signoff, bench `logic` |
+| Logic through the kit's stock OpenROAD flow, worst setup / hold slack at the slow Liberty corner with a 5 % derate, ns | tx_top +0.211 / +0.039, rx_top +0.547 / +0.206 | | | at least 0 | flow, signoff, bench `flow` |
+| The same at the fast Liberty corner, ns | tx_top +1.000 / +0.115, rx_top +2.646 / +0.100 | | | at least 0 | flow, signoff, bench `flow` |
+| Violations after detailed routing; cells and flops after the flow's synthesis | tx_top 0; 3,495 and 729. rx_top 0; 18,802 and 3,135 | | | 0 | flow, signoff, bench `flow` |
+| ngspice time points / CPU seconds per simulated bit, transistor lane | 94.3 / 7.03 | 75.3 / 6.08 | 118.5 / 7.85 | | extracted receiver, signoff, bench `lane`, 159, 159 and 158 bits simulated, beside every other run of the configuration at once |
+| Model CPU seconds per simulated bit | 2.5e-6 | 2.2e-6 | 2.4e-6 | | model, signoff, bench `model` |
 | Trained margin with the clock receiver at the widest set-reset split of either sign among 30 samples, UI | | 0.750 and 0.731 | | at least 0.3 | model on the schematic receiver before its loads were narrowed and the TX divider resized, `make review-clock-receiver`, run `review_clock_receiver`, recorded in fc6f73c |
 | Trained margin with the forwarded clock moved 0 to 450 ps against the data, UI | | | 0.791 to 0.805 | at least 0.3 | model on the schematic receiver before its loads were narrowed and the TX divider resized, `make review-skew`, run `review_skew`, recorded in fc6f73c |
 | Smallest 150 ps pulse that sets the latch, worse polarity, worst of 30 mismatch samples, mV | | 60.4 | | at most 80 at slow | extracted receiver, signoff, `signoff/rx.toml` |
@@ -48,10 +48,10 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 | Drawn pulse receiver: DRC errors in the kit's KLayout deck, LVS | 0, 16 devices and 4 ports match (as netgen counts them) | | | 0, match | layout, signoff, `signoff/rx.toml` |
 | Drawn pulse receiver: area, extracted wiring capacitance | 652.7 um2, 36.3 fF | | | | layout, signoff, `signoff/rx.toml` |
 | TX driver's pad pulses, smaller polarity's peak over the larger's | 0.9988 | 0.9996 | 0.9912 | at least 0.9 (project row `pulse_symmetry`) | schematic driver with the extracted receiver on the pad, signoff, bench `driver_pulse` |
-| Delay line smallest / largest rising step, ps | 9.70 / 16.77 | 13.21 / 22.32 | 8.40 / 14.10 | smallest at least 1, largest at most 30 at slow | schematic, signoff, bench `delay_line` |
-| Delay line smallest / largest falling step, ps | 7.02 / 14.80 | 8.96 / 19.08 | 6.33 / 13.22 | smallest at least 1, largest at most 30 at slow (project rows) | schematic, signoff, bench `delay_line` |
-| Delay line span, ps | 839.2 | 1085.9 | 656.1 | at least 550 at fast | schematic, signoff, bench `delay_line` |
-| Shortest clock phase on a code step from 31 to 32, ps | 444.2 | 419.4 | 447.0 | | schematic, signoff, bench `delay_line` |
+| Delay line smallest / largest rising step, ps | 9.47 / 16.93 | 13.28 / 22.26 | 8.78 / 14.07 | smallest at least 1, largest at most 30 at slow | schematic, signoff, bench `delay_line` |
+| Delay line smallest / largest falling step, ps | 6.88 / 14.81 | 8.97 / 19.09 | 6.19 / 12.67 | smallest at least 1, largest at most 30 at slow (project rows) | schematic, signoff, bench `delay_line` |
+| Delay line span, ps | 839.1 | 1086.0 | 656.0 | at least 550 at fast | schematic, signoff, bench `delay_line` |
+| Shortest clock phase on a code step from 31 to 32, ps | 444.2 | 418.1 | 446.7 | | schematic, signoff, bench `delay_line` |
 | Worst capture slack of the word path with seventeen deserializers, ps | 192.1 | 64.3 | 279.0 | | schematic, `make capture`, runs `capture_CORNER`, recorded in 93b8874 |
 | Serializer setup / hold at its word pins; deserializer clock-to-output through 928 um of route to the logic, ps | 190.2 / -8.3; 391.9 to 427.5 | 252.6 / -2.1; 523.7 to 569.8 | 144.8 / -10.3; 312.9 to 338.3 | | schematic, `make word-timing`, run `word_timing`, recorded in 93b8874 |
 | Worst slack of the serializer / data mux with seventeen serializers, ps | 30.9 / 77.0 | 42.2 / 83.7 | 24.7 / 56.1 | | schematic, `make tx-timing`, runs `tx_timing_CORNER`, recorded in 93b8874 |
@@ -64,17 +64,19 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 
 The model's margin is the opening, at the trained instant, of the envelope of the sixteen bits' 1e-12 bathtubs, less the sampler's measured aperture. One sampling clock decides every bit at that instant, so the opening is the intersection of the bits' open regions there, and it is zero when the instant lies outside it. Each bathtub comes from the deterministic jitter of about 24,000 decisions per bit with random jitter off, convolved with a Gaussian of 4.24 ps rms (3 ps rms on the clock and 3 ps rms on the data, as the specification assumes). The narrowest bit's own margin, printed beside it, is never smaller. It is an estimate: no error rate of 1e-12 was simulated. The lane compares 128 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient. CPU seconds depend on the machine's load.
 
-CI time: `make check` times each of its stages with the CPU time of its whole process tree (`python/pulselane/stagetime.py`, records in `build/stages`), and `.ci/run` prints the table. The last complete `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other work) was of commit 2e433c7. It passed, with SIGNOFF PASS for `signoff/lane.toml` and `signoff/rx.toml` and 770 tests passed and one expected failure.
+CI time: `make check` times each of its stages with the CPU time of its whole process tree (`python/pulselane/stagetime.py`, records in `build/stages`), and `.ci/run` prints the table. The last complete `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other work) was of commit 8de4007, with the seventeenth bit. It passed in 2,857 s (47.6 minutes), with SIGNOFF PASS for `signoff/lane.toml` and `signoff/rx.toml` and 800 tests passed and one expected failure.
 
 | Stage | Wall s | CPU s | What runs |
 |---|---|---|---|
-| build | 52.0 | 172.1 | the environment, the model's two builds and the drawn receiver's GDS, side by side |
-| test | 2,216.0 | 355.4 | 771 tests, at niceness 10 beside both sign-off runs |
-| signoff-lane | 2,481.0 | 14,731.0 | the lane's fourteen runs, all started at once (three lane decks with their block runs, the delay line, driver pulse, model, logic and flow benches), then its two faults |
-| signoff-rx | 2,428.6 | 3,787.7 | the receiver's DRC, LVS, extraction, six rows of 30 samples and two faults, at niceness 10 on up to eight cores |
-| whole run | 2,534 | 19,046 | against the 30-minute target, which it misses by 12.2 minutes |
+| build | 63.8 | 225.4 | the environment, the model's two builds and the drawn receiver's GDS, side by side |
+| test | 2,792.7 | 697.6 | 801 tests, at niceness 10 beside both sign-off runs |
+| signoff-lane | 2,640.2 | 16,602.4 | the lane's fourteen runs, all started at once (three lane decks with their block runs, the delay line, driver pulse, model, logic and flow benches), then its two faults |
+| signoff-rx | 2,567.8 | 3,187.3 | the receiver's DRC, LVS, extraction, six rows of 30 samples and two faults, at niceness 10 on up to eight cores |
+| whole run | 2,857 | 20,713 | against the 30-minute target, which it misses by 17.6 minutes |
 
-In that run, counted from the start of `.ci/run`, the delay-line decks ended about 20 minutes in, the lane decks 26.8 to 32.1 minutes in, the model bench 33.4 and the flow 34.3 minutes in (`rx_top` 1,960 s, its routing 1,676 s of wall time and 5,581 CPU s on eight threads). The last to end were the receiver's configuration, 41.4 minutes in, whose DRC alone took 876 s at niceness 10, and the logic bench, 41.9 minutes in, whose spread test is one Icarus process of about ten CPU minutes at niceness 10. The faults then took 21 s. With every run at once the machine carried 40 to 46 runnable threads for the first half hour, and the lane deck took 7.23 CPU s a bit at typical for the same 94.6 time points a bit that took 3.82 CPU s in the run of 646f433, so the whole run's CPU time fell only from 20,088 to 19,046 s, a floor of 39.7 minutes on 8 cores. The next levers are the logic bench's spread test split into parts that run side by side, and fewer threads at once than cores can carry.
+In that run, counted from the start of `.ci/run`, the delay-line decks ended 17.5 to 19.3 minutes in, the lane decks 24.8 to 29.7, the model bench 30.4 to 31.3, the logic bench 41.4 and the flow 41.6 minutes in (`rx_top` 2,399 s, its routing 2,061 s of wall time and 6,826 CPU s on eight threads), and the receiver's configuration about 43 minutes in. The tests ended last, 47.6 minutes in: their CPU time doubled to 698 s with the seventeenth bit's cases, at niceness 10 behind every sign-off run. The whole run's CPU time, 20,713 s, is a floor of 43.2 minutes on 8 cores.
+
+The seventeenth bit's cost in this run, against the run of 2e433c7 (42.2 minutes, 19,046 CPU s): the flow's synthesis of `rx_top` grew from 16,325 to 18,802 cells and its whole flow to 7,419 CPU s; the logic bench grew from 181 to 243 cases, with 16 model cases on seventeen lines; the tests' CPU time doubled; in all 1,667 CPU s more and 5.4 minutes more of wall time. The spread bench, which ended last in the run of 2e433c7, runs in four parts side by side and ended with the rest of the logic bench.
 
 | Lever | Measured | Kept |
 |---|---|---|
@@ -84,6 +86,7 @@ In that run, counted from the start of `.ci/run`, the delay-line decks ended abo
 | every run of the lane's configuration at once, `rx_top` on eight threads | the flow starts with the other runs in place of about ten minutes in and ended 34.3 minutes in; the whole run took 42.2 minutes against 51.5 for 646f433 | yes |
 | faults on the shortest bench | the driver fault caught by the pulse symmetry row (one block run a corner) and the settle fault by the sequencer's own bench: the faults took 21 s, against 488 s on the model bench at three corners and the whole logic bench | yes |
 | the receiver's configuration on up to eight cores | ended 41.4 minutes in, against 42.3 on three cores in the run of 646f433 | yes |
+| the spread bench in four parts side by side | 3.6 minutes of wall time for its 35 cases on four cores, against about ten alone (`doc/design_notes.rst`, Spread bench last in CI); in CI it no longer ends last | yes |
 | the lane deck's CPU per bit | on the lane decks of the run of 646f433 with the extracted receiver, `method=trap` saves 15 to 28 % of the Newton iterations and `trtol=14` 18 %, but each moves the edge error by 0.5 to 1.8 ps, beyond 1 % of the figure, and the deck check refuses bench sources without breakpoints; nothing kept (`python/pulselane/lane.py`) | no |
 
 Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. `signoff/pending`, which CI prints, holds no row of either configuration. It holds, under keys of the project's own, the one part of the specification that is not complete, the datasheet (the datasheet gives every figure of the runs but has no run for the sixteen-bit IP's energy per bit or the latency), and the CI time against the specification's aim of 30 minutes (above). The clock-path drift is held by re-centring: at slow, a training at one end of -40 to 105 C, the drift to the other end and `pl_recentre` leave 0.6345 and 0.6122 UI (`make drift`, runs `drift_slow` and `drift_fast`, bench results, Clock path drift with temperature). One test is kept as a listed miss, an expected failure that does not fail CI: `test_envelope_narrows_by_the_skew_spread_to_a_picosecond`, whose envelope narrows by 27.15 ps against the 28.49 ps skew spread, because the model reads the pulse peak on its 5 ps response grid (`doc/design_notes.rst`, Link model). Sign-off gives every bench the drawn receiver's extracted netlist wherever the bench holds the receiver and the schematic of every other block; the datasheet's origins list which deck holds which. The drawn receiver's own configuration, `signoff/rx.toml`, judges every receiver row once, on the extracted netlist with 30 mismatch samples: the sensitivity at slow and at slow and -40 C, the immunity at slow and at fast and at fast, 1.14 V and 105 C, and the immunity to a 300 ps pulse at fast process, 1.26 V, -40 C and worst-case passives, where the worst crosstalk is largest and as wide as that pulse. It holds the planted replica fault and the layout fault, and it passes with no DRC error in the kit's KLayout deck and an LVS match.

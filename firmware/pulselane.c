@@ -76,8 +76,9 @@ static pl_status wait_pattern(const pl_bus *bus, uint32_t polls)
     return PL_ERROR_POLL_TIMEOUT;
 }
 
-/* TX_PATTERN reads the pattern in use, which matches the written one once PENDING is clear */
-static pl_status set_pattern(const pl_bus *bus, uint32_t pattern, int clear_reset, uint32_t polls)
+/* TX_PATTERN and TX_REPAIR read the value in use, which matches the written one once PENDING is clear */
+static pl_status tx_set(const pl_bus *bus, uint32_t address, uint32_t value, uint32_t extra, uint32_t mask,
+                        uint32_t polls)
 {
     pl_status outcome;
 
@@ -85,15 +86,20 @@ static pl_status set_pattern(const pl_bus *bus, uint32_t pattern, int clear_rese
     if (outcome != PL_OK) {
         return outcome;
     }
-    bus->write(bus->context, PL_PORT_TX, PL_TX_PATTERN, pattern | (clear_reset ? PL_PATTERN_CLEAR_RESET : 0u));
+    bus->write(bus->context, PL_PORT_TX, address, value | extra);
     outcome = wait_pattern(bus, polls);
     if (outcome != PL_OK) {
         return outcome;
     }
-    if ((bus->read(bus->context, PL_PORT_TX, PL_TX_PATTERN) & PL_PATTERN_MASK) != pattern) {
+    if ((bus->read(bus->context, PL_PORT_TX, address) & mask) != value) {
         return PL_ERROR_BUS;
     }
     return PL_OK;
+}
+
+static pl_status set_pattern(const pl_bus *bus, uint32_t pattern, int clear_reset, uint32_t polls)
+{
+    return tx_set(bus, PL_TX_PATTERN, pattern, clear_reset ? PL_PATTERN_CLEAR_RESET : 0u, PL_PATTERN_MASK, polls);
 }
 
 pl_status pl_set_pattern(const pl_bus *bus, uint32_t pattern, uint32_t polls)
@@ -104,24 +110,10 @@ pl_status pl_set_pattern(const pl_bus *bus, uint32_t pattern, uint32_t polls)
     return set_pattern(bus, pattern, 0, polls);
 }
 
-/* the TX takes a repair only out of traffic and reads the one in use back */
+/* the TX takes a repair only out of traffic */
 static pl_status set_tx_repair(const pl_bus *bus, uint32_t repair, uint32_t polls)
 {
-    pl_status outcome;
-
-    outcome = wait_pattern(bus, polls);
-    if (outcome != PL_OK) {
-        return outcome;
-    }
-    bus->write(bus->context, PL_PORT_TX, PL_TX_REPAIR, repair);
-    outcome = wait_pattern(bus, polls);
-    if (outcome != PL_OK) {
-        return outcome;
-    }
-    if ((bus->read(bus->context, PL_PORT_TX, PL_TX_REPAIR) & PL_REPAIR_MASK) != repair) {
-        return PL_ERROR_BUS;
-    }
-    return PL_OK;
+    return tx_set(bus, PL_TX_REPAIR, repair, 0u, PL_REPAIR_MASK, polls);
 }
 
 /* waits until no command is pending; the command fields can be written then */

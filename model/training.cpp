@@ -90,14 +90,24 @@ void print_assumptions(const Assumptions &assumptions, const LinkOptions &option
                     " parameter file\n", options.clock_set_mv, options.clock_reset_mv);
 }
 
-Training train(Link &link, const pl_config *override_config)
+namespace {
+
+pl_config configured(const pl_config *override_config)
 {
-    Context context{&link, {}};
-    pl_bus bus{bus_read, bus_write, &context};
     pl_config config;
     pl_default_config(&config);
     if (override_config)
         config = *override_config;
+    return config;
+}
+
+}
+
+Training train(Link &link, const pl_config *override_config)
+{
+    Context context{&link, {}};
+    pl_bus bus{bus_read, bus_write, &context};
+    pl_config config = configured(override_config);
     pl_result result{};
 
     Training training;
@@ -162,10 +172,7 @@ Recentring recentre(Link &link, const pl_config *override_config)
 {
     Context context{&link, {}};
     pl_bus bus{bus_read, bus_write, &context};
-    pl_config config;
-    pl_default_config(&config);
-    if (override_config)
-        config = *override_config;
+    pl_config config = configured(override_config);
     pl_recentre_result result{};
 
     Recentring recentring;

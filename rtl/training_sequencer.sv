@@ -326,13 +326,13 @@ module training_sequencer (
     end else if (side_more) begin
       target_next = (side == RIGHT) ? target + 6'd1 : target - 6'd1;
     end else begin
-      side_cut = all_pass;
+      // a right side with no left side to follow ends the run at code 0, which is a cut too
+      side_cut = all_pass || (side == RIGHT && !left_open);
       if (side == RIGHT && left_open) begin
         side_next    = LEFT;
         target_next  = origin - 6'd1;
         stepped_next = 6'd1;
       end else begin
-        side_cut    = all_pass || (side == RIGHT);
         centre_now  = 1'b1;
         target_next = centre;
       end
@@ -584,10 +584,9 @@ module training_sequencer (
 
       // the training commands carry the repair; the code that the core ignores
       // keeps the one in use
-      if (command_strobe && command_repair != REPAIR_KEEP
-          && (command == COMMAND_SWEEP || command == COMMAND_SLIP_SEARCH
-              || command == COMMAND_APPLY_CODE || command == COMMAND_CHECK)) begin
-        repair <= command_repair;
+      if (command_strobe && (command == COMMAND_SWEEP || command == COMMAND_SLIP_SEARCH
+                             || command == COMMAND_APPLY_CODE || command == COMMAND_CHECK)) begin
+        repair <= repair_next;
       end
 
       if (command_strobe) begin

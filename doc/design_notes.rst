@@ -347,6 +347,12 @@ Supply via stack beside an edge pin
 Second routing pass without access points
    With ``-no_pin_access`` in ``DETAILED_ROUTE_ARGS`` the router took the access points that global routing had stored, and ``tx_top`` routed as before. On ``rx_top`` the first pass ended with no violation after 17 min on three threads, the antenna check found three violations and inserted three diodes, and the second pass, which takes the same arguments, stopped with signal 6 in ``GuideProcessor::coverPins``, because the new diodes had no access points. The flow dropped ``-no_pin_access``, since the padding had already cut pin access to a few CPU seconds.
 
+Static reads missed under their net names
+   With the sweep's record and the re-centring's walls added to the RX SDC's static reads by their register names, ``rx_top`` ended at -7.15 ns on ``prdata`` in the first flow run with the seventeenth bit. Synthesis had left the walls' and the training clocks' flops unnamed and named the nets they drive, so the patterns matched no flop and the paths stayed timed. The SDC now takes each static-read flop by its own name or as the driver of a net of that name, and a flop that neither matches stays timed.
+
+Setup repair that stopped short after the tree
+   With the exceptions right, the setup repair after the clock tree gave up after six iterations and left ``rx_top`` at -0.315 ns on the sequencer's paths, and the routed design would not have closed. The repair now aims at 0.2 ns of slack with its final sizing pass, which alone reached +0.02 ns on the same database (``build/flow24/analysis``). Hold repair keeps the stock setup margin of zero.
+
 Link model
 ----------
 

@@ -51,7 +51,7 @@ The repair in use is a register in each die's logic, reset to none (31) only by 
 Re-centring
 -----------
 
-``RECENTRE`` reuses the sweep's settle and count window. It counts at the applied code first and ends in a failure if any live logical bit fails there. It then steps up one code at a time until a code fails, code 63 passes or ``RX_RECENTRE_SPAN`` codes have passed, goes back to the code below the start and steps down the same way, and applies the centre of the passing run, the lower wall plus half the run rounded down. A side that ends without a failing code makes the centre an estimate. Each code costs one clock of movement, the settle of 16 clocks and the window, 81 clocks at the window of 64, so an eye of 30 codes is re-centred in about 2,700 logic clocks. The re-centring has its own time-out, at which the code returns to where it started.
+``RECENTRE`` reuses the sweep's settle and count window. It counts at the applied code first and ends in a failure if any live logical bit fails there. It then steps up one code at a time until a code fails, code 63 passes or ``RX_RECENTRE_SPAN`` codes have passed, goes back to the code below the start and steps down the same way, and applies the centre of the passing run, the lower wall plus half the run rounded down. A side that ends without a failing code makes the centre an estimate. Each code costs one clock of movement, the settle of 16 clocks and the window, 81 clocks at the window of 64, so an eye of 30 codes is re-centred in 2,638 logic clocks (logic case ``recentre_budget``, run ``build/logic24`` on the working tree on top of bf1fc9e). The re-centring has its own time-out, at which the code returns to where it started.
 
 Slip search and check
 ---------------------

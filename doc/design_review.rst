@@ -540,3 +540,73 @@ The plan for the spare bit, the lane repair and the re-centring mode was reviewe
      - medium
      - The flow's setup repair after the tree aims at 0.2 ns of slack with its final sizing pass, and the RX SDC takes the new static reads (the record, the walls) by flop or by the net that a flop drives, so none is left timed by a missed name.
      - The flow's rows in the sign-off run of 8de4007: ``rx_top`` +0.547 ns of setup at slow (the sequencer's state into its dead flags), the phase register into the gearboxes no longer the worst path.
+
+Review of the spare bit, re-centring and the CI levers
+------------------------------------------------------
+
+The slice with the spare bit and re-centring was reviewed on the sources of bdb08e8 from the clean-clone CI run's logs, the receiver's sample logs, an RC ladder of the clock trees, and logic and firmware cases run on a copy. The rows below are its findings. A row whose fix is not built names its key in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C11
+     - At the fast corner with best-case passives the worst-pattern wrong-polarity noise at the RX pad is 18.05 mV by peak distortion (18.0 mV by the channel bench's own figure), and the receiver's weaker threshold for a 300 ps pulse is 26.0 mV in the worst of 30 samples, 1.44 times the noise against 1.5. The locked wide-pulse row sat only at fast with worst-case passives, and the crossed table leaves out the locked corners.
+     - high
+     - The locked limits gain the row ``rx_immunity_wide_fast`` (at least 27.1 mV at fast over 30 samples). The receiver must raise its weaker threshold at fast without giving up the cold sensitivity row. Open.
+     - ``signoff run signoff/rx.toml``; 26.0 mV (sample 13) in ``signoff sim signoff/rx.toml receiver_wide --corner fast --samples 30``. Pending row ``rx:spec:rx_immunity_wide_fast``.
+   * - C12
+     - In the sample logs of the same CI run the cold row's threshold is 69.98 mV mean with a sigma of 3.28 mV (the 80 mV limit at +3.05 sigma), and the wide row at fast with worst-case passives 29.98 mV mean with 1.54 mV (25.1 mV at -3.17 sigma). With eighteen receivers on the IP a Gaussian estimate puts about 2 % of IPs past the cold limit and 1.4 % past the wide one. The keepers' mismatch dominates.
+     - medium
+     - Larger keepers at the same ratio and an input-stage bias that varies less over process and temperature, with project rows on the mean plus or minus four sigma beside the locked worst-of-30 rows. Open.
+     - Pending row ``receiver_sigma``.
+   * - C13
+     - ``blocks/slice.sp`` lumps each clock tree's wire (160 fF for 928 um, about 1.9 kohm) on its driver's node. An RC ladder of those values driven by the real buffers gives 197 ps of skew from the nearest to the farthest RX sampler at slow, and the TX 1 GHz mux clock at the farthest mux swings only 0.37 to 0.76 V. The lane has its one sampler and mux on the driver's node and the model samples every bit at one instant, so neither shows it.
+     - high
+     - Balanced, buffered trees from the centre on both dies as blocks with RC segments, the drawn bit at the latest leaf, and every bit's launch and sampling offset in the model. Open.
+     - Pending row ``clock_trees``.
+   * - F4
+     - The driver fault fails ``spec:pulse_symmetry`` and the replica fault ``spec:rx_sensitivity``. Neither moves a row of the model, which the specification asks of one circuit fault.
+     - medium
+     - A named fault with the driver patch and ``fails = "spec:margin"``. Open.
+     - Pending row ``model_fault``.
+   * - F5
+     - The clean-clone CI of bdb08e8 took 51.5 minutes and 22,595 CPU s, with ``rx_top``'s routing 6,914 CPU s and ``tx_top``'s 1,228 CPU s on one thread.
+     - medium
+     - Hardened bit macros for ``rx_top``, ``tx_top`` off the tail, the tests first and fewer block runs. Open.
+     - Pending row ``ci_time``.
+   * - L19
+     - With the link repaired at 7 and in traffic, ``RX_REPAIR`` = 31 is taken without an error, and the next ``APPLY_CODE`` at the code in use moves the RX repair to 31 while the TX stays at 7: 2,600 errors in 77,520 bits and no flag.
+     - high
+     - Only a command with a take-repair field takes the held repair. Open.
+     - Pending row ``logic_review``.
+   * - L20
+     - An RX APB reset right after the ``CHECK`` write drops the command in the crossing. The status then reads ``DONE`` with no skew while a bit of a swapped pair is 50 UI off, and ``pl_recentre`` returns ``PL_OK`` on a stale ``CENTRED`` status after a 150 ps drift, leaving 0.141 UI.
+     - high
+     - The RX logic counts the commands it takes, and the training code checks the count after each phase. Open.
+     - Pending row ``logic_review``.
+   * - L21
+     - A re-centring at fast from code 2 with the eye at the low end returns ``PL_OK`` with an estimated centre at code 3 and 0.087 UI left, while a bounded eye spans codes 18 to 55.
+     - medium
+     - A run cut at code 0 or 63 asks for a training, and the training's choice of an end run keeps room from the delay line's ends. Open.
+     - Pending row ``logic_review``.
+   * - L22
+     - After a TX APB reset alone, ``TX_STATUS`` shows ``RESET`` for a few reads, so unguarded reads in the training and at the end of ``pl_recentre`` cause a spurious retraining or reset error. The ``RECENTRE`` time-out defaults to 8,000 clocks against the 4,000-clock budget, and swapped lines return ``PL_ERROR_SKEW``, which the client cannot tell from a slip alias.
+     - medium
+     - Guarded reads, a default time-out within the budget and a status of its own for swapped lines. Open.
+     - Pending row ``logic_review``.
+   * - D3
+     - The datasheet's sign-off rows cite the run of 2e433c7, before the seventeenth bit, it gives three training times, its drift table contradicted the bench results, and the README's diagram shows sixteen words and no repair.
+     - medium
+     - Every figure from one named clean-clone run and one drift table. The datasheet's drift table now sums up the bench results' tables of the same runs, temperature and supply together. Open for the sign-off rows.
+     - Pending row ``datasheet``.
+   * - T18
+     - ``tests/test_delay_line_bench.py`` skips without ngspice; ``measure.slowest_transition`` and ``wordtiming.transition`` have no case with a missing or garbled input; a netlist comment places the load gate resistor's peaking at ss and -40 C, where it is largest at ff and -40 C; no bench has a pad pulse followed by a wrong-polarity pulse; ``blocks/deserializer_2to8.sp`` still cites 870 um and 150 fF, and ``benches/capture.py`` leaves the word outputs unloaded.
+     - low
+     - Each item mended in its file. Open.
+     - Pending row ``checks_review``.

@@ -29,7 +29,7 @@ STAGES := build/stages
 STAGE = $(BASE_PYTHON) -m pulselane.stagetime --out $(STAGES) --name
 
 .PHONY: check test signoff signoff-lane signoff-rx layout layout-plot lane channel termination aperture capture tx-timing word-timing model-parameters lane-reset-shift plots venv clean model \
-  review-clock-receiver review-skew crossed flow drift logic-size
+  review-clock-receiver review-skew crossed flow drift supply-drift supply-step logic-size
 
 # the environment and the model's two builds go side by side, then the tests run beside
 # sign-off, whose lane benches leave cores idle in their last minutes
@@ -148,6 +148,22 @@ DRIFT_OPTIONS ?=
 
 drift: $(STAMP) model layout
 	$(PYTHON) benches/drift.py --corners $(DRIFT_CORNERS) --out $(RUNS) $(DRIFT_OPTIONS)
+
+# the same at every corner with the RX supply vdd at 1.14, 1.2 and 1.26 V in place of the temperature,
+# each point trained and run at the other two, and the re-centring rules held together
+SUPPLY_DRIFT_CORNERS ?= typical,slow,fast
+
+supply-drift: $(STAMP) model layout
+	$(PYTHON) benches/drift.py --sweep supply --corners $(SUPPLY_DRIFT_CORNERS) --block-jobs 2 --out $(RUNS) $(DRIFT_OPTIONS)
+
+# the transistor lane at its trained code with vdd or vdd_tx moved over a 30 ns ramp after training,
+# eight cases, and the lane of sign-off trained at the far end of two of them, SUPPLY_STEP_JOBS at a
+# time, then one table; SUPPLY_STEP_OPTIONS=--reuse tables the runs already in the folder again
+SUPPLY_STEP_JOBS ?= 5
+SUPPLY_STEP_OPTIONS ?=
+
+supply-step: $(STAMP) model layout
+	$(PYTHON) benches/supply_step.py --jobs $(SUPPLY_STEP_JOBS) --out $(RUNS)/supply_step $(SUPPLY_STEP_OPTIONS)
 
 lane-reset-shift: $(RUNS)/lane_reset_0/lane.dat $(RUNS)/lane_reset_500ps/lane.dat
 	@grep -H -E "^(errors|bits|alignment_bits|delay_code) =" $(RUNS)/lane_reset_0/lane.out $(RUNS)/lane_reset_500ps/lane.out

@@ -2,8 +2,7 @@
 
 import argparse
 import json
-import os
-import subprocess
+import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from pulselane import drift  # noqa: E402
+from pulselane import drift, runs  # noqa: E402
 
 CONFIGURATION = ROOT / "benches" / "drift.toml"
 BENCH = "blocks"
@@ -30,33 +29,55 @@ RECENTRE_CLOCKS_MAX = 4000
 # the model's traffic with the drift must agree with the walls of its traffic without it
 AGREEMENT_PS = 1.0
 MODEL_FIGURES = ("delay_code", "margin_ui", "margin_left_ui", "clock_drift_ps")
+# pl_recentre's PL_ERROR_RECENTRE_FAILURE: the present code fails
+RECENTRE_FAILURE = 17
+
+# the client's re-centring rules: after TEMPERATURE_RULE_C of temperature or SUPPLY_RULE_MV of vdd,
+# whichever comes first, and the largest drift of each per unit in the runs of either sweep, since
+# both can move the clock the same way before the rule calls for a re-centring
+TEMPERATURE_RULE_C = 40.0
+SUPPLY_RULE_MV = 10.0
+TEMPERATURE_DRIFT_PS_PER_C = 0.943
+SUPPLY_DRIFT_PS_PER_MV = 3.77
 
 
-def temperature_label(temp):
-    return f"{'m' if temp < 0 else ''}{abs(temp):g}C"
+@dataclass(frozen=True)
+class Sweep:
+    name: str              # run folders NAME_CORNER
+    key: str               # the corner entry that signoff sim's --at sets
+    unit: str              # unit of a printed change
+    scale: float           # printed unit per unit of the corner entry
+    points: dict           # corner: the values run
+    rule: float            # change after which the client re-centres
+    share_ps: float        # drift that the other sweep's rule may add in the same direction
+    retrain_allowed: bool  # a trained code that fails asks for a training, not a failed case
+
+    def label(self, value):
+        text = f"{value:g}".replace("-", "m").replace(".", "p")
+        return f"{text}{'C' if self.key == 'temp' else 'V'}"
+
+    def change(self, trained, run):
+        return round(abs(run - trained) * self.scale, 6)
+
+
+TEMPERATURE = Sweep("drift", "temp", "C", 1.0, {"slow": (HOT_C, COLD_C), "fast": (HOT_C, COLD_C)},
+                    TEMPERATURE_RULE_C, SUPPLY_RULE_MV * SUPPLY_DRIFT_PS_PER_MV, False)
+# the RX die's supply alone, over the specification's 1.14 to 1.26 V, each corner's own first
+SUPPLY = Sweep("supply_drift", "vdd", "mV", 1000.0,
+               {"typical": (1.2, 1.14, 1.26), "slow": (1.14, 1.2, 1.26), "fast": (1.26, 1.2, 1.14)},
+               SUPPLY_RULE_MV, TEMPERATURE_RULE_C * TEMPERATURE_DRIFT_PS_PER_C, True)
+SWEEPS = {"temperature": TEMPERATURE, "supply": SUPPLY}
 
 
 def timed(command, log):
     """Run command from the project's root with its output in log: (exit, CPU s of its whole tree, wall s)."""
-    start = time.monotonic()
-    with open(log, "w") as out:
-        out.write(" ".join(map(str, command)) + "\n")
-        out.flush()
-        try:
-            process = subprocess.Popen([str(part) for part in command], cwd=ROOT, stdout=out,
-                                       stderr=subprocess.STDOUT)
-        except OSError as error:
-            out.write(f"{error}\n")
-            return 127, 0.0, time.monotonic() - start
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime, time.monotonic() - start
+    return runs.timed(command, log, ROOT)
 
 
 # block runs
 
-def block_folder(corner_folder, temp):
-    return Path(corner_folder) / f"blocks_{temperature_label(temp)}"
+def block_folder(corner_folder, sweep, value):
+    return Path(corner_folder) / f"blocks_{sweep.label(value)}"
 
 
 def parameter_file(folder):
@@ -67,9 +88,10 @@ def parameter_file(folder):
     return found[0]
 
 
-def block_run(corner, temp, corner_folder, reuse):
-    """The model bench's block runs at the corner with the temperature alone changed."""
-    folder = block_folder(corner_folder, temp)
+def block_run(corner, sweep, value, corner_folder, reuse):
+    """The model bench's block runs at the corner with the sweep's entry alone changed."""
+    folder = block_folder(corner_folder, sweep, value)
+    where = f"{corner}, {sweep.key} {value:g}"
     status = folder.parent / f"{folder.name}.{STATUS}"
     if reuse and status.exists():
         record = json.loads(status.read_text())
@@ -77,15 +99,14 @@ def block_run(corner, temp, corner_folder, reuse):
             raise drift.DriftError(f"{folder}: the block runs recorded there exited {record.get('exit')}")
         return parameter_file(folder), record, True
     folder.parent.mkdir(parents=True, exist_ok=True)
-    command = ["signoff", "sim", CONFIGURATION, BENCH, "--corner", corner, "--at", f"temp={temp:g}", "-j", "1",
-               "--out", folder]
+    command = ["signoff", "sim", CONFIGURATION, BENCH, "--corner", corner, "--at", f"{sweep.key}={value:g}",
+               "-j", "1", "--out", folder]
     code, cpu, wall = timed(command, folder.parent / f"{folder.name}.log")
     record = {"exit": code, "cpu_s": round(cpu, 1), "wall_s": round(wall, 1)}
     status.write_text(json.dumps(record) + "\n")
-    print(f"block runs at {corner}, {temp:g} C: exit {code}, {record['cpu_s']} CPU s, {record['wall_s']} s",
-          flush=True)
+    print(f"block runs at {where}: exit {code}, {record['cpu_s']} CPU s, {record['wall_s']} s", flush=True)
     if code != 0:
-        raise drift.DriftError(f"the block runs at {corner}, {temp:g} C exited {code}, see {folder}.log")
+        raise drift.DriftError(f"the block runs at {where} exited {code}, see {folder}.log")
     return parameter_file(folder), record, False
 
 
@@ -140,55 +161,103 @@ def model_run(parameters, drift_ps, folder, recentre_window=None):
     return run
 
 
-# one case: trained at one end, run at the other
+# one case: trained at one point, run at another
 
 @dataclass
 class Case:
     corner: str
-    trained_c: float
-    run_c: float
+    trained: float
+    run: float
     name: str
+    sweep: Sweep = TEMPERATURE
     code: int = None
     measured: drift.Drift = None
+    path: list = field(default_factory=list)
     ui_ps: float = None
     margin_ui: float = None
     margin_left_trained_ui: float = None
     margin_left_ui: float = None
     predicted_ui: float = None
     allowed_ps: float = None
-    retrain_c: float = None
+    retrain_change: float = None
+    rule_drift_ps: float = None
+    rule_margin_left_ui: float = None
     recentring: drift.Recentring = None
+    outcome: str = ""
     cpu_s: float = 0.0
     problem: str = ""
 
+    @property
+    def change(self):
+        return self.sweep.change(self.trained, self.run)
 
-def run_case(case, ends, parameters, folder):
-    trained, run = ends[case.trained_c], ends[case.run_c]
+    @property
+    def per_unit_ps(self):
+        return self.measured.ps / self.change
+
+
+def case_path(sweep, values, trained, run):
+    """The values run from trained to run, both included, in the order of the move."""
+    low, high = sorted((trained, run))
+    inside = sorted((value for value in values if low <= value <= high), reverse=run < trained)
+    return [value for value in inside if value != trained]
+
+
+def flag(case, problem):
+    case.problem = f"{case.problem}; {problem}" if case.problem else problem
+
+
+def run_case(case, ends, parameters, folder, values=None):
+    sweep = case.sweep
+    trained, run = ends[case.trained], ends[case.run]
     case.ui_ps = trained.ui_ps
-    start = model_run(parameters[case.trained_c], 0.0, Path(folder) / "trained")
+    start = model_run(parameters[case.trained], 0.0, Path(folder) / "trained")
     case.cpu_s += start.cpu_s
     if start.problem:
-        case.problem = f"the model trained at {case.trained_c:g} C without drift failed: {start.problem}"
+        case.problem = f"the model trained at {sweep.key} {case.trained:g} without drift failed: {start.problem}"
         return case
     case.code = int(start.figures["delay_code"])
     case.margin_ui = start.figures["margin_ui"]
     case.margin_left_trained_ui = start.figures["margin_left_ui"]
+    if case.margin_ui < MARGIN_MIN_UI:
+        case.problem = f"the training at {sweep.key} {case.trained:g} keeps {case.margin_ui:.4f} UI, below {MARGIN_MIN_UI} UI"
+        return case
     case.measured = drift.drift(trained, run, case.code)
-    span = abs(case.run_c - case.trained_c)
+    case.path = [(sweep.change(case.trained, value), drift.drift(trained, ends[value], case.code).ps)
+                 for value in case_path(sweep, values or list(ends), case.trained, case.run)]
     aperture = trained.aperture_width_ps
     need = MARGIN_MIN_UI * trained.ui_ps
-    case.allowed_ps, case.retrain_c = drift.retrain_after(start.walls, case.measured.ps, span, aperture, need)
+    case.allowed_ps, case.retrain_change = drift.allowed_change(start.walls, case.path, aperture, need)
     case.predicted_ui = drift.least_margin_left(start.walls, case.measured.ps, aperture)[1] / trained.ui_ps
+
+    # the rule's change of this sweep with the other sweep's share in the same direction
+    if sweep.rule <= case.change:
+        along = drift.drift_at(case.path, sweep.rule)
+        case.rule_drift_ps = along + math.copysign(sweep.share_ps, along)
+        case.rule_margin_left_ui = drift.least_margin_left(start.walls, case.rule_drift_ps, aperture)[1] / trained.ui_ps
+        if case.rule_margin_left_ui < MARGIN_MIN_UI:
+            flag(case, f"{sweep.rule:g} {sweep.unit} with the other rule's {sweep.share_ps:.1f} ps leaves "
+                       f"{case.rule_margin_left_ui:.4f} UI, below {MARGIN_MIN_UI} UI")
+
     if abs(case.measured.ps) > trained.ui_ps / 2:
-        case.problem = f"the drift {case.measured.ps:.1f} ps is more than half a UI, which the model does not take"
+        # the decisions land in a neighbouring bit, which the model's drift does not take
+        case.margin_left_ui = 0.0
+        if sweep.retrain_allowed:
+            case.outcome = "retrain"
+        else:
+            flag(case, f"the drift {case.measured.ps:.1f} ps is more than half a UI, which the model does not take")
         return case
 
-    moved = model_run(parameters[case.trained_c], case.measured.ps, Path(folder) / "drifted", RECENTRE_WINDOW)
+    moved = model_run(parameters[case.trained], case.measured.ps, Path(folder) / "drifted", RECENTRE_WINDOW)
     case.cpu_s += moved.cpu_s
     case.recentring = moved.recentring
     if moved.problem and not moved.figures:
+        # bit errors at the trained code: no margin is left and re-centring has no passing code to start from
         case.margin_left_ui = 0.0
-        case.problem = f"with the drift: {moved.problem}"
+        if sweep.retrain_allowed:
+            case.outcome = "retrain"
+        else:
+            flag(case, f"with the drift: {moved.problem}")
         return case
     if int(moved.figures["delay_code"]) != case.code:
         raise drift.DriftError(f"{folder}: the run with the drift trained code {moved.figures['delay_code']:g}, "
@@ -197,22 +266,26 @@ def run_case(case, ends, parameters, folder):
     if abs(case.margin_left_ui - case.predicted_ui) * trained.ui_ps > 2 * AGREEMENT_PS:
         raise drift.DriftError(f"{folder}: margin left {case.margin_left_ui:.4f} UI with the drift against "
                                f"{case.predicted_ui:.4f} UI from the walls without it")
-    # the code trained at one end need not hold the margin at the other; the re-centring must
+    # the code trained at one point need not hold the margin at the other; the re-centring must
     if moved.problem:
-        case.problem = f"re-centring after the drift: {moved.problem}"
+        if sweep.retrain_allowed and case.recentring is not None and case.recentring.status == RECENTRE_FAILURE:
+            case.outcome = "retrain"
+        else:
+            flag(case, f"re-centring after the drift: {moved.problem}")
     elif case.recentring.margin_left_ui < MARGIN_MIN_UI:
-        case.problem = (f"margin left {case.recentring.margin_left_ui:.4f} UI after re-centring is below "
-                        f"{MARGIN_MIN_UI} UI")
+        flag(case, f"margin left {case.recentring.margin_left_ui:.4f} UI after re-centring is below {MARGIN_MIN_UI} UI")
     elif case.recentring.clocks > RECENTRE_CLOCKS_MAX:
-        case.problem = (f"the re-centring took {case.recentring.clocks} logic clocks, more than "
-                        f"{RECENTRE_CLOCKS_MAX}")
+        flag(case, f"the re-centring took {case.recentring.clocks} logic clocks, more than {RECENTRE_CLOCKS_MAX}")
+    else:
+        case.outcome = "trained code" if case.margin_left_ui >= MARGIN_MIN_UI else "re-centred"
     return case
 
 
 def case_lines(case):
+    sweep = case.sweep
     prefix = case.name
-    lines = [f"case {prefix}: {case.corner}, trained at {case.trained_c:g} C, run at {case.run_c:g} C"]
-    figures = [("trained_c", case.trained_c, "{:g}"), ("run_c", case.run_c, "{:g}")]
+    lines = [f"case {prefix}: {case.corner}, trained at {sweep.key} {case.trained:g}, run at {case.run:g}"]
+    figures = [("trained", case.trained, "{:g}"), ("run", case.run, "{:g}")]
     if case.code is not None:
         figures.append(("delay_code", case.code, "{}"))
     if case.measured is not None:
@@ -222,22 +295,32 @@ def case_lines(case):
         lines.append(f"  clock path changes, ps: even {d.clock_changes['even']:+.2f}, odd {d.clock_changes['odd']:+.2f};"
                      f" data path changes, ps: rise {d.data_changes['rise']:+.2f}, fall {d.data_changes['fall']:+.2f}")
         lines.append(f"  worst: the {d.worst[0]} sampler against {d.worst[1]} data")
+        lines.append("  drift along the move, ps: " + ", ".join(
+            f"{change:g} {sweep.unit} {value:+.2f}" for change, value in case.path))
         figures += [("clock_path_change_ps", d.clock_changes[d.worst[0]], "{:.2f}"),
                     ("data_path_change_ps", d.data_changes[d.worst[1]], "{:.2f}"),
                     ("drift_ps", d.ps, "{:.2f}"), ("drift_ui", d.ps / case.ui_ps, "{:.4f}"),
+                    (f"drift_ps_per_{sweep.unit.lower()}", case.per_unit_ps, "{:.3f}"),
                     ("margin_ui", case.margin_ui, "{:.4f}"),
                     ("margin_left_trained_ui", case.margin_left_trained_ui, "{:.4f}"),
                     ("margin_left_predicted_ui", case.predicted_ui, "{:.4f}")]
+    elif case.margin_ui is not None:
+        figures.append(("margin_ui", case.margin_ui, "{:.4f}"))
     if case.margin_left_ui is not None:
         figures.append(("margin_left_ui", case.margin_left_ui, "{:.4f}"))
     if case.allowed_ps is not None:
         figures.append(("allowed_drift_ps", case.allowed_ps, "{:.2f}"))
-        if case.retrain_c is None:
-            lines.append(f"  the whole {abs(case.run_c - case.trained_c):g} C keeps {MARGIN_MIN_UI} UI of margin left")
+        if case.retrain_change is None:
+            lines.append(f"  the whole {case.change:g} {sweep.unit} keeps {MARGIN_MIN_UI} UI of margin left")
         else:
-            figures.append(("retrain_after_c", case.retrain_c, "{:.1f}"))
+            figures.append((f"retrain_after_{sweep.unit.lower()}", case.retrain_change, "{:.1f}"))
             lines.append(f"  {MARGIN_MIN_UI} UI of margin left holds for {case.allowed_ps:.1f} ps of drift, "
-                         f"{case.retrain_c:.1f} C at the drift per degree over the range")
+                         f"{case.retrain_change:.1f} {sweep.unit} along the drift of the points run")
+    if case.rule_drift_ps is not None:
+        lines.append(f"  at the rule's {sweep.rule:g} {sweep.unit} with the other rule's {sweep.share_ps:.1f} ps "
+                     f"the decisions move {case.rule_drift_ps:+.1f} ps")
+        figures += [("rule_drift_ps", case.rule_drift_ps, "{:.2f}"),
+                    ("rule_margin_left_ui", case.rule_margin_left_ui, "{:.4f}")]
     recentring = case.recentring
     if recentring is not None and recentring.status == 0:
         lines.append(f"  re-centred with a window of {RECENTRE_WINDOW} clocks from code {case.code} to code "
@@ -250,37 +333,49 @@ def case_lines(case):
                     ("recentred_margin_left_ui", recentring.margin_left_ui, "{:.4f}")]
     elif recentring is not None:
         figures.append(("recentre_status", recentring.status, "{}"))
+    if case.outcome == "retrain":
+        lines.append("  the trained code fails at the new point, so the link must be trained again")
     lines += [f"{prefix}_{name} = {form.format(value)}" for name, value, form in figures]
-    lines.append(f"{prefix} result: {case.problem or 'holds'}")
+    lines.append(f"{prefix} result: {case.problem or ('retrain' if case.outcome == 'retrain' else 'holds')}")
     return lines
 
 
 def table_lines(cases):
-    """One row a case: the margin left at the other end before and after re-centring, and its cost."""
+    """One row a case: the margin left at the other point before and after re-centring, and its cost."""
     def cell(value, form):
         return "failed" if value is None else form.format(value)
 
-    lines = ["| corner | trained at C | run at C | drift ps | margin left before, UI | margin left after "
-             "re-centring, UI | codes | walls | clocks |", "|---|---|---|---|---|---|---|---|---|"]
+    sweep = cases[0].sweep if cases else TEMPERATURE
+    unit = "C" if sweep.key == "temp" else "V"
+    lines = [f"| corner | trained at {unit} | run at {unit} | drift ps | margin left before, UI | margin left after "
+             f"re-centring, UI | codes | walls | clocks | change keeping {MARGIN_MIN_UI} UI, {sweep.unit} | result |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for case in cases:
         recentring = case.recentring if case.recentring is not None and case.recentring.status == 0 else None
+        retrain = case.outcome == "retrain"
         lines.append("| " + " | ".join([
-            case.corner, f"{case.trained_c:g}", f"{case.run_c:g}",
+            case.corner, f"{case.trained:g}", f"{case.run:g}",
             cell(case.measured.ps if case.measured else None, "{:+.1f}"),
             cell(case.margin_left_ui, "{:.4f}"),
-            cell(recentring.margin_left_ui if recentring else None, "{:.4f}"),
-            f"{case.code} to {recentring.code}" if recentring else "failed",
-            f"{recentring.left} to {recentring.right}" + (" estimated" if recentring.estimated else "")
-            if recentring else "failed",
-            cell(recentring.clocks if recentring else None, "{}"),
+            "retrain" if retrain else cell(recentring.margin_left_ui if recentring else None, "{:.4f}"),
+            "retrain" if retrain else f"{case.code} to {recentring.code}" if recentring else "failed",
+            "retrain" if retrain else f"{recentring.left} to {recentring.right}"
+            + (" estimated" if recentring.estimated else "") if recentring else "failed",
+            "retrain" if retrain else cell(recentring.clocks if recentring else None, "{}"),
+            "whole move" if case.allowed_ps is not None and case.retrain_change is None
+            else cell(case.retrain_change, "{:.1f}"),
+            "failed" if case.problem else case.outcome,
         ]) + " |")
     return lines
 
 
-def corner_cases(corner, ends, parameters, folder, jobs):
-    cases = [Case(corner, HOT_C, COLD_C, "hot_to_cold"), Case(corner, COLD_C, HOT_C, "cold_to_hot")]
+def corner_cases(corner, sweep, ends, parameters, folder, jobs):
+    values = list(sweep.points[corner])
+    cases = [Case(corner, trained, run, f"{sweep.label(trained)}_to_{sweep.label(run)}", sweep)
+             for trained in values for run in values if run != trained]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(lambda case: run_case(case, ends, parameters, Path(folder) / case.name), cases))
+        return list(pool.map(lambda case: run_case(case, ends, parameters, Path(folder) / case.name, values),
+                             cases))
 
 
 def compare(first, second, code):
@@ -298,14 +393,19 @@ def compare(first, second, code):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="clock-path drift against the data eye between -40 C and 105 C at a fixed delay code")
+        description="clock-path drift against the data eye at a fixed delay code, over temperature or the RX supply")
+    parser.add_argument("--sweep", choices=sorted(SWEEPS), default="temperature",
+                        help="temperature (-40 C and 105 C) or supply (vdd 1.14, 1.2 and 1.26 V)")
     parser.add_argument("--compare", nargs=2, metavar="PARAMETERS",
                         help="print the drift from one parameter file to another at --code, and run nothing")
     parser.add_argument("--code", type=int, help="delay code of --compare")
-    parser.add_argument("--corners", default="slow,fast", help="corners of benches/drift.toml, commas between")
-    parser.add_argument("--out", default=str(ROOT / "build" / "runs"), help="folder of the drift_CORNER runs")
-    parser.add_argument("--jobs", type=int, default=2, choices=range(1, 3), metavar="JOBS",
-                        help="model runs at once, 1 or 2")
+    parser.add_argument("--corners", help="corners of benches/drift.toml, commas between; every corner of the sweep "
+                                          "by default")
+    parser.add_argument("--out", default=str(ROOT / "build" / "runs"), help="folder of the SWEEP_CORNER runs")
+    parser.add_argument("--jobs", type=int, default=2, choices=range(1, 5), metavar="JOBS",
+                        help="model runs at once, 1 to 4")
+    parser.add_argument("--block-jobs", type=int, default=1, choices=range(1, 4), metavar="JOBS",
+                        help="block runs of one corner at once, 1 to 3, each three ngspice processes")
     parser.add_argument("--reuse-blocks", action="store_true",
                         help="take the block runs already recorded in the run folders")
     args = parser.parse_args(argv)
@@ -317,27 +417,35 @@ def main(argv=None):
         except (drift.DriftError, OSError) as error:
             print(f"drift compare failed: {error}", file=sys.stderr)
             return 1
-    corners = [name.strip() for name in args.corners.split(",") if name.strip()]
+    sweep = SWEEPS[args.sweep]
+    corners = ([name.strip() for name in args.corners.split(",") if name.strip()] if args.corners
+               else list(sweep.points))
     if not corners:
         parser.error("no corner")
+    unknown = [corner for corner in corners if corner not in sweep.points]
+    if unknown:
+        parser.error(f"the {args.sweep} sweep has no corner {', '.join(unknown)}")
 
     failed = 0
     start = time.monotonic()
     for corner in corners:
-        folder = Path(args.out).resolve() / f"drift_{corner}"
+        folder = Path(args.out).resolve() / f"{sweep.name}_{corner}"
         lines = []
         try:
+            values = sweep.points[corner]
+            with ThreadPoolExecutor(max_workers=args.block_jobs) as pool:
+                runs = list(pool.map(lambda value: block_run(corner, sweep, value, folder, args.reuse_blocks),
+                                     values))
             ends, parameters, cpu, wall = {}, {}, 0.0, 0.0
-            for temp in (HOT_C, COLD_C):
-                path, record, reused = block_run(corner, temp, folder, args.reuse_blocks)
-                parameters[temp] = path
-                ends[temp] = drift.read_end(path.read_text(), path)
+            for value, (path, record, reused) in zip(values, runs):
+                parameters[value] = path
+                ends[value] = drift.read_end(path.read_text(), path)
                 cpu += record["cpu_s"]
                 wall += record["wall_s"]
-                lines.append(f"block runs at {corner}, {temp:g} C: {path.relative_to(folder)}, "
+                lines.append(f"block runs at {corner}, {sweep.key} {value:g}: {path.relative_to(folder)}, "
                              f"{record['cpu_s']} CPU s, {record['wall_s']} s" + (", recorded earlier" if reused else ""))
             model_start = time.monotonic()
-            cases = corner_cases(corner, ends, parameters, folder, args.jobs)
+            cases = corner_cases(corner, sweep, ends, parameters, folder, args.jobs)
             for case in cases:
                 lines += case_lines(case)
             lines += table_lines(cases)
@@ -346,13 +454,13 @@ def main(argv=None):
                       f"model_cpu_s = {model_cpu:.1f}", f"model_wall_s = {time.monotonic() - model_start:.1f}"]
             failed += sum(1 for case in cases if case.problem)
         except (drift.DriftError, OSError, ValueError) as error:
-            lines.append(f"drift at {corner} failed: {str(error).replace('=', ' is ')}")
+            lines.append(f"{sweep.name} at {corner} failed: {str(error).replace('=', ' is ')}")
             failed += 1
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "drift.txt").write_text("\n".join(lines) + "\n")
         print("\n".join(lines), flush=True)
-    print(f"drift: {len(corners)} corners in {time.monotonic() - start:.0f} s, "
-          f"{failed} cases or corners below {MARGIN_MIN_UI} UI or failed")
+    print(f"{sweep.name}: {len(corners)} corners in {time.monotonic() - start:.0f} s, "
+          f"{failed} cases or corners failed their rule or their runs")
     return 1 if failed else 0
 
 

@@ -36,6 +36,15 @@ SAMPLE_DELAY = lane.WORD_PERIOD / 2
 # a model edge more than half a UI from every transistor edge is a different bit's edge
 EDGE_TOLERANCE = lane.UI / 2
 
+# with a supply move, counted on from the compare's start: a window read before the move, the
+# ramp, a settling time and a window after it of every bit of a PRBS7 period and one more
+BEFORE_WORDS = 4
+RAMP_TIME = 30e-9
+SETTLE_WORDS = 2
+AFTER_WORDS = 16
+LEAST_BITS_BEFORE = BEFORE_WORDS * lane.WORD_BITS
+LEAST_BITS_AFTER = AFTER_WORDS * lane.WORD_BITS
+
 
 def diagnostic(line):
     # sign-off reads every name = value of the lane log as a lane figure
@@ -58,13 +67,20 @@ PRERUN_PROBES = [("tx_word_clock", "v(tx_word_clock)"), ("tx_clock_line", "v(xsl
                  ("divider_clock", "v(xslice.clock_b)")]
 
 
-def deck_check(corner):
-    """The check of a lane deck at corner; under sign-off every drawn block must be simulated
-    as its extracted netlist."""
+def deck_check(corner, move=None):
+    """The check of a lane deck at corner, with a declared supply move if any; under sign-off
+    every drawn block must be simulated as its extracted netlist."""
     def check(path):
         drawn = deckcheck.drawn_blocks() if spice.environment_files() else ()
-        return deckcheck.check_lane_deck(path, drawn, corner=corner)
+        return deckcheck.check_lane_deck(path, drawn, corner=corner, move=move)
     return check
+
+
+def move_argument(text):
+    try:
+        return lane.parse_move(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
 
 
 def start_prerun(corner, code, header, netlist, folder):
@@ -117,10 +133,16 @@ def main():
                         help="move the rx divider's reset release by this many seconds")
     parser.add_argument("--code", type=int, default=None, choices=range(lane.CODES), metavar="CODE",
                         help="delay code instead of the trained one, for hand runs")
+    parser.add_argument("--move", type=move_argument, default=None, metavar="SUPPLY=VOLTS",
+                        help="move vdd (RX die) or vdd_tx (TX die) from the corner's value to VOLTS "
+                             "after the code is trained, and compare the bits before and after")
     arguments = parser.parse_args()
 
     os.environ.setdefault("SIGNOFF_CORNER", arguments.corner)
-    folder = Path(arguments.out or ROOT / "build" / "runs" / f"lane_{arguments.corner}").resolve()
+    name = f"lane_{arguments.corner}"
+    if arguments.move is not None:
+        name += f"_{arguments.move[0]}_{arguments.move[1]:g}"
+    folder = Path(arguments.out or ROOT / "build" / "runs" / name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corner = lane.corner_from_environment(arguments.corner)
     files = spice.environment_files()
@@ -130,7 +152,11 @@ def main():
 
     # a line at each step reaches sign-off's log as it is printed
     sys.stdout.reconfigure(line_buffering=True)
-    print(f"lane at {corner.name}: prerun, block runs and training on the link model, then the whole deck")
+    if arguments.move is None:
+        print(f"lane at {corner.name}: prerun, block runs and training on the link model, then the whole deck")
+    else:
+        print(f"lane at {corner.name} with {arguments.move[0]} moved to {arguments.move[1]:g} V: prerun, block "
+              f"runs and training on the link model at the corner, then the whole deck")
 
     # the prerun at code 0 beside the model bench's block runs and training at this corner
     running = start_prerun(corner, PRERUN_CODE, header, netlist, folder / "prerun")
@@ -186,6 +212,10 @@ def lane_run(arguments, corner, header, netlist, folder, running):
     print(f"tx word clock rises at {first_word_edge * 1e9:.3f} ns; rx divider reset released at "
           f"{release * 1e9:.3f} ns, {where}")
     print(f"tx mux delay {mux_delay * 1e12:.1f} ps after the clock source edge")
+    move = getattr(arguments, "move", None)
+    if move is not None:
+        return move_run(move, corner, code, model, header, netlist, folder,
+                        (first_word_edge, release, divider_edge, mux_delay))
 
     # whole transistor deck on the lane pattern, long enough for COMPARE_WORDS words after the start
     launch = first_word_edge + lane.WORD_LAUNCH
@@ -199,26 +229,15 @@ def lane_run(arguments, corner, header, netlist, folder, running):
     victim_start = lane.launch_edge(first_word_edge) + mux_delay
     bits = model.pattern[0]
     plan = lane.LanePlan(corner, code, launch, release, stop, bits, victim_start)
-    text = lane.lane_deck(plan, header, netlist)
-    print(f"lane deck started: {needed} words to {stop * 1e9:.1f} ns; at 3.5 to 5.5 CPU s a bit in earlier runs "
-          f"it takes {3.5 * 8 * needed / 60:.0f} to {5.5 * 8 * needed / 60:.0f} CPU minutes")
-    running = spice.start(text, folder, "lane", check=deck_check(corner))
-    log = spice.finish_reporting(running, lambda minutes, used: print(
-        f"lane deck running for {minutes:.0f} min, {used:.0f} CPU s"))
+    log = run_deck(plan, header, netlist, folder, f"{needed} words", needed)
     result = lane.analyse(plan, folder / "lane.dat", log, prbs.prbs7(prbs.PERIOD, lane.VICTIM_SEED),
                           start, SAMPLE_DELAY)
-    window = lane.alignment_window(victim_start, divider_edge, COMPARE_AFTER_WORDS)
     failures = []
 
     print(f"errors = {result.errors}")
     print(f"bits = {result.bits}")
     print(f"alignment_bits = {result.offset}")
-    print(f"alignment window {window[0]} to {window[1] % prbs.PERIOD} bits, from the launch, the reset release "
-          f"and the block latencies")
-    try:
-        print(predicted_alignment(model, victim_start, divider_edge))
-    except (ValueError, FileNotFoundError) as error:
-        failures.append(f"model's predicted alignment: {error}")
+    window = print_alignment(model, victim_start, divider_edge, failures)
     print(f"eye_ui = {result.eye_ui:.4f}")
     print(f"tx_power_mw = {result.tx_power * 1e3:.3f}")
     print(f"rx_power_mw = {result.rx_power * 1e3:.3f}")
@@ -245,6 +264,96 @@ def lane_run(arguments, corner, header, netlist, folder, running):
     for failure in failures:
         diagnostic(f"lane failed: {failure}")
     return 1 if failures else 0
+
+
+def move_run(move, corner, code, model, header, netlist, folder, prerun):
+    """The lane deck at the trained code with one supply moved between two compared windows."""
+    first_word_edge, release, divider_edge, mux_delay = prerun
+    supply, volts = move
+    initial = corner.vdd if supply == "vdd" else corner.vdd_tx
+    launch = first_word_edge + lane.WORD_LAUNCH
+    start = release + COMPARE_AFTER_WORDS * lane.WORD_PERIOD
+    ramp_start = start + BEFORE_WORDS * lane.WORD_PERIOD
+    after_start = ramp_start + RAMP_TIME + SETTLE_WORDS * lane.WORD_PERIOD
+    after_stop = after_start + AFTER_WORDS * lane.WORD_PERIOD
+    stop = after_stop + SAMPLE_DELAY
+    needed = math.ceil((stop - launch) / lane.WORD_PERIOD)
+    bits = prbs.prbs7(needed * lane.WORD_BITS, lane.VICTIM_SEED)
+    victim_start = lane.launch_edge(first_word_edge) + mux_delay
+    plan = lane.LanePlan(corner, code, launch, release, stop, bits, victim_start,
+                         lane.SupplyMove(supply, volts, ramp_start, RAMP_TIME))
+    print(f"{supply} moves from {initial:g} V to {volts:g} V from {ramp_start * 1e9:.3f} ns over "
+          f"{RAMP_TIME * 1e9:g} ns; words read from {start * 1e9:.3f} to {ramp_start * 1e9:.3f} ns before the "
+          f"move and from {after_start * 1e9:.3f} to {after_stop * 1e9:.3f} ns after it")
+    log = run_deck(plan, header, netlist, folder, f"PRBS7 of {needed} words", needed)
+
+    # the clock path's nominal delays from the delay table at the code pair its crossings
+    nominal = {1: model.values["delay_rise_ps"][code] * 1e-12, -1: model.values["delay_fall_ps"][code] * 1e-12}
+    try:
+        result = lane.analyse_move(plan, folder / "lane.dat", log, prbs.prbs7(prbs.PERIOD, lane.VICTIM_SEED),
+                                   (start, ramp_start), (after_start, after_stop), SAMPLE_DELAY, nominal)
+    except (ValueError, FileNotFoundError) as error:
+        diagnostic(f"lane failed: {error}")
+        return 1
+    failures = []
+
+    print(f"errors_before = {result.errors_before}")
+    print(f"bits_before = {result.bits_before}")
+    print(f"alignment_bits = {result.alignment_before}")
+    print(f"errors_after = {result.errors_after}")
+    print(f"bits_after = {result.bits_after}")
+    print(f"alignment_after_bits = {result.alignment_after}")
+    print(f"errors_after_best = {result.errors_after_best}")
+    print(f"alignment_change_bits = {result.alignment_change}")
+    print("both alignments are given at the first bit of the window before the move")
+    print(f"{result.errors_between} errors in the {result.bits_between} bits read during the ramp and the "
+          f"settling time, at the alignment before the move")
+    print(f"before_lead_ps = {result.before_lead * 1e12:.2f}")
+    print(f"before_lag_ps = {result.before_lag * 1e12:.2f}")
+    print(f"after_lead_ps = {result.after_lead * 1e12:.2f}")
+    print(f"after_lag_ps = {result.after_lag * 1e12:.2f}")
+    print(f"clock_path_change_ps = {result.clock_path_change * 1e12:.2f}")
+    print(f"clock receiver output to sampling clock {result.clock_delay_before * 1e12:.1f} ps before the move and "
+          f"{result.clock_delay_after * 1e12:.1f} ps after it; the delay table gives "
+          f"{nominal[1] * 1e12:.1f} ps rising and {nominal[-1] * 1e12:.1f} ps falling to clock_b at code {code}")
+    print(f"delay_code = {code}")
+    print(f"simulated_bits = {result.simulated_bits}")
+    print(f"timepoints_per_bit = {result.timepoints / result.simulated_bits:.1f}")
+    print(f"cpu_seconds_per_bit = {result.cpu_seconds / result.simulated_bits:.3f}")
+    print_alignment(model, victim_start, divider_edge, failures)
+    print("with a supply move neither the alignment window check nor the model against transistors applies, "
+          "so both are skipped")
+    print(f"figures from the transistor deck at {corner.name}: {deckcheck.provenance(netlist)}")
+
+    if result.bits_before < LEAST_BITS_BEFORE:
+        failures.append(f"only {result.bits_before} bits compared before the move, at least {LEAST_BITS_BEFORE} needed")
+    if result.bits_after < LEAST_BITS_AFTER:
+        failures.append(f"only {result.bits_after} bits compared after the move, at least {LEAST_BITS_AFTER} needed")
+    for failure in failures:
+        diagnostic(f"lane failed: {failure}")
+    return 1 if failures else 0
+
+
+def run_deck(plan, header, netlist, folder, words, needed):
+    """Write, check and run the lane deck of plan, reporting each minute; returns ngspice's log."""
+    text = lane.lane_deck(plan, header, netlist)
+    print(f"lane deck started: {words} to {plan.stop * 1e9:.1f} ns; at 3.5 to 5.5 CPU s a bit in earlier runs "
+          f"it takes {3.5 * 8 * needed / 60:.0f} to {5.5 * 8 * needed / 60:.0f} CPU minutes")
+    running = spice.start(text, folder, "lane", check=deck_check(plan.corner, plan.move))
+    return spice.finish_reporting(running, lambda minutes, used: print(
+        f"lane deck running for {minutes:.0f} min, {used:.0f} CPU s"))
+
+
+def print_alignment(model, victim_start, divider_edge, failures):
+    """Print the alignment window and the model's prediction of it; returns the window."""
+    window = lane.alignment_window(victim_start, divider_edge, COMPARE_AFTER_WORDS)
+    print(f"alignment window {window[0]} to {window[1] % prbs.PERIOD} bits, from the launch, the reset release "
+          f"and the block latencies")
+    try:
+        print(predicted_alignment(model, victim_start, divider_edge))
+    except (ValueError, FileNotFoundError) as error:
+        failures.append(f"model's predicted alignment: {error}")
+    return window
 
 
 def predicted_alignment(model, victim_start, divider_edge):

@@ -236,7 +236,7 @@ def test_drift_corners_are_the_locked_corners():
     with open(drift_bench.CONFIGURATION, "rb") as handle:
         corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
     locked = spice.corners()
-    assert set(corners) == {"slow", "fast"}
+    assert set(corners) == {"typical", "slow", "fast"}
     for name, corner in corners.items():
         assert corner == locked[name]
 
@@ -416,7 +416,8 @@ def test_case_trained_hot_run_cold_and_recentred(tmp_path, monkeypatch, cold_off
     assert lines[-1] == "hot_to_cold result: holds"
     table = drift_bench.table_lines([case])
     assert table[2] == (f"| slow | 105 | -40 | {cold_offset:+.1f} | {margin_left:.4f} | 0.7100 | 25 to {code} | "
-                        "10 to 38 | 2300 |")
+                        f"10 to 38 | 2300 | {'117.5' if cold_offset < 0 else 'whole move'} | "
+                        f"{'re-centred' if cold_offset < 0 else 'trained code'} |")
 
 
 @pytest.mark.parametrize("residual, status, clocks, named", [
@@ -505,3 +506,152 @@ def test_model_recentre_option_out_of_range_fails(tmp_path, options, named):
     result = model_binary.run("train", "--parameters", model_binary.CLEAN, "--out", tmp_path, *options, check=False)
     assert result.returncode != 0
     assert named in result.stderr
+
+
+# a drift taken as linear between the points run
+
+@pytest.mark.parametrize("walls", [
+    [(3, -184.0, 218.0), (9, -200.0, 190.0)],
+    [(9, -200.0, 190.0), (3, -184.0, 218.0)],
+])
+def test_allowed_change_along_points_in_both_orders(walls):
+    # earlier up to 100.5 ps: -60 ps at 60 mV, -160 ps at 120 mV crosses at 60 + 40.5 / 100 * 60
+    assert drift.allowed_change(walls, [(60.0, -60.0), (120.0, -160.0)], 17.0, 150.0) == (
+        pytest.approx(100.5), pytest.approx(84.3))
+    # the steep part first: -90 ps at 60 mV, -110 at 120 crosses at 60 + 10.5 / 20 * 60
+    assert drift.allowed_change(walls, [(60.0, -90.0), (120.0, -110.0)], 17.0, 150.0) == (
+        pytest.approx(100.5), pytest.approx(91.5))
+    # later up to 106.5 ps, crossed on the first segment at 106.5 / 200 * 60
+    assert drift.allowed_change(walls, [(60.0, 200.0), (120.0, 250.0)], 17.0, 150.0) == (
+        pytest.approx(106.5), pytest.approx(31.95))
+    # out and back within the walls keeps need over the whole move
+    assert drift.allowed_change(walls, [(60.0, 90.0), (120.0, -50.0)], 17.0, 150.0) == (
+        pytest.approx(100.5), None)
+
+
+def test_allowed_change_of_one_span_is_the_even_drift():
+    walls = [(3, -184.0, 218.0), (9, -200.0, 190.0)]
+    assert drift.allowed_change(walls, [(145.0, -125.0)], 17.0, 150.0) == drift.retrain_after(
+        walls, -125.0, 145.0, 17.0, 150.0)
+
+
+@pytest.mark.parametrize("path, named", [
+    ([], "no point"),
+    ([(0.0, 10.0)], "do not grow"),
+    ([(60.0, 10.0), (60.0, 20.0)], "do not grow"),
+    ([(60.0, 10.0), (30.0, 20.0)], "do not grow"),
+])
+def test_garbled_path_fails(path, named):
+    with pytest.raises(DriftError, match=named):
+        drift.allowed_change([(3, -184.0, 218.0)], path, 17.0, 150.0)
+
+
+def test_drift_at_a_change_along_the_points():
+    path = [(60.0, -60.0), (120.0, -160.0)]
+    assert drift.drift_at(path, 10.0) == pytest.approx(-10.0)
+    assert drift.drift_at(path, 90.0) == pytest.approx(-110.0)
+    assert drift.drift_at(path, 120.0) == pytest.approx(-160.0)
+    with pytest.raises(DriftError, match="beyond"):
+        drift.drift_at(path, 121.0)
+    with pytest.raises(DriftError, match="negative"):
+        drift.drift_at(path, -1.0)
+
+
+# the supply sweep
+
+def test_supply_points_and_labels():
+    supply = drift_bench.SUPPLY
+    assert supply.label(1.14) == "1p14V" and supply.label(1.2) == "1p2V"
+    assert drift_bench.TEMPERATURE.label(-40.0) == "m40C" and drift_bench.TEMPERATURE.label(105.0) == "105C"
+    assert supply.change(1.14, 1.26) == pytest.approx(120.0) and supply.change(1.26, 1.2) == pytest.approx(60.0)
+    # the specification's supply range at every locked corner, the corner's own value first
+    for corner, values in supply.points.items():
+        assert values[0] == spice.corners()[corner]["vdd"]
+        assert sorted(values) == [1.14, 1.2, 1.26]
+
+
+def test_case_path_runs_in_the_order_of_the_move():
+    values = [1.14, 1.2, 1.26]
+    assert drift_bench.case_path(drift_bench.SUPPLY, values, 1.14, 1.26) == [1.2, 1.26]
+    assert drift_bench.case_path(drift_bench.SUPPLY, values, 1.26, 1.14) == [1.2, 1.14]
+    assert drift_bench.case_path(drift_bench.SUPPLY, values, 1.2, 1.14) == [1.14]
+
+
+def test_recentre_failure_is_the_training_code_status():
+    text = (ROOT / "firmware" / "pulselane.h").read_text()
+    body = text[text.index("typedef enum pl_status {"):text.index("} pl_status;")]
+    names = [line.split()[0].rstrip(",") for line in body.splitlines()[1:] if line.strip().startswith("PL_")]
+    assert names.index("PL_ERROR_RECENTRE_FAILURE") == drift_bench.RECENTRE_FAILURE
+
+
+def run_supply_case(tmp_path, offsets, trained=1.14, run=1.26):
+    """A supply case whose delay line moves by offsets[value] ps at each point against the trained one."""
+    ends = {value: end(rise_ps=lambda code, shift=shift: 1000 + 17 * code + shift,
+                       fall_ps=lambda code, shift=shift: 1010 + 17 * code + shift)
+            for value, shift in offsets.items()}
+    parameters = {value: tmp_path / f"{value}.par" for value in offsets}
+    case = drift_bench.Case("slow", trained, run, "case", drift_bench.SUPPLY)
+    return drift_bench.run_case(case, ends, parameters, tmp_path / "case", sorted(offsets))
+
+
+def test_supply_move_past_half_a_ui_asks_for_a_training(tmp_path, monkeypatch):
+    # 373 ps earlier at 1.26 V: every decision lands in the bit before, the model is not run with it
+    fake_train(tmp_path, monkeypatch)
+    case = run_supply_case(tmp_path, {1.14: 0.0, 1.2: -200.0, 1.26: -373.0})
+    assert case.outcome == "retrain" and not case.problem
+    assert case.recentring is None and case.margin_left_ui == 0.0
+    assert case.per_unit_ps == pytest.approx(-373.0 / 120)
+    # earlier allowance 100.5 ps is reached at 100.5 / 200 * 60 mV on the first segment
+    assert case.retrain_change == pytest.approx(30.15)
+    lines = drift_bench.case_lines(case)
+    assert "case_drift_ps_per_mv = -3.108" in lines
+    assert "case_retrain_after_mv = 30.1" in lines
+    assert lines[-1] == "case result: retrain"
+    assert drift_bench.table_lines([case])[2].endswith("| retrain | retrain | retrain | retrain | 30.1 | retrain |")
+
+
+def test_temperature_move_past_half_a_ui_fails(tmp_path, monkeypatch):
+    fake_train(tmp_path, monkeypatch)
+    ends = {drift_bench.HOT_C: HOT, drift_bench.COLD_C: end(rise_ps=lambda code: 700 + 17 * code,
+                                                            fall_ps=lambda code: 710 + 17 * code)}
+    parameters = {drift_bench.HOT_C: tmp_path / "hot.par", drift_bench.COLD_C: tmp_path / "cold.par"}
+    case = drift_bench.run_case(drift_bench.Case("slow", drift_bench.HOT_C, drift_bench.COLD_C, "hot_to_cold"),
+                                ends, parameters, tmp_path / "case")
+    # both the rule and the drift past half a UI are named
+    assert "more than half a UI" in case.problem and "40 C with the other rule's" in case.problem
+
+
+@pytest.mark.parametrize("status, retrain", [(drift_bench.RECENTRE_FAILURE, True), (18, False)])
+def test_supply_recentring_that_finds_the_present_code_failing(tmp_path, monkeypatch, status, retrain):
+    fake_train(tmp_path, monkeypatch, status=status)
+    case = run_supply_case(tmp_path, {1.14: 0.0, 1.2: -100.0, 1.26: -150.0})
+    if retrain:
+        assert case.outcome == "retrain" and not case.problem
+    else:
+        assert "re-centring after the drift" in case.problem
+
+
+def test_supply_rule_with_the_temperature_share(tmp_path, monkeypatch):
+    # the rule's 10 mV at -2 ps/mV and the temperature rule's share, the same way
+    fake_train(tmp_path, monkeypatch)
+    case = run_supply_case(tmp_path, {1.14: 0.0, 1.2: -120.0, 1.26: -150.0})
+    share = drift_bench.TEMPERATURE_RULE_C * drift_bench.TEMPERATURE_DRIFT_PS_PER_C
+    assert drift_bench.SUPPLY_RULE_MV == 10.0
+    assert case.rule_drift_ps == pytest.approx(-20.0 - share)
+    # bit 3 keeps twice its 184 ps less the move, less the 17 ps aperture
+    assert case.rule_margin_left_ui == pytest.approx((2 * (184 - 20.0 - share) - 17) / 500)
+    assert not case.problem and case.outcome == "re-centred"
+    # a later clock takes the share later too
+    case = run_supply_case(tmp_path, {1.14: 0.0, 1.2: 120.0, 1.26: 150.0})
+    assert case.rule_drift_ps == pytest.approx(20.0 + share)
+
+
+def test_supply_rule_that_leaves_too_little_fails(tmp_path, monkeypatch):
+    # 10 mV at -8 ps/mV and the share leave bit 3 less than 0.3 UI
+    fake_train(tmp_path, monkeypatch)
+    case = run_supply_case(tmp_path, {1.14: 0.0, 1.2: -480.0, 1.26: -600.0})
+    share = drift_bench.TEMPERATURE_RULE_C * drift_bench.TEMPERATURE_DRIFT_PS_PER_C
+    expected = (2 * (184 - 80.0 - share) - 17) / 500
+    assert case.rule_margin_left_ui == pytest.approx(expected)
+    assert f"leaves {expected:.4f} UI, below 0.3 UI" in case.problem
+    assert drift_bench.case_lines(case)[-1] == f"case result: {case.problem}"

@@ -53,17 +53,17 @@ def _apply(text, patch, edits=None):
 TYPICAL = lane.corner_from_table("typical")
 
 
-def _check(deck, drawn=(), extracted=None, corner=TYPICAL):
-    return deckcheck.check_lane_deck(deck, drawn, extracted, corner=corner)
+def _check(deck, drawn=(), extracted=None, corner=TYPICAL, move=None):
+    return deckcheck.check_lane_deck(deck, drawn, extracted, corner=corner, move=move)
 
 
-def _deck(tmp_path, cells_text, edit=None, name="lane.sp", probes=None, corner=TYPICAL):
+def _deck(tmp_path, cells_text, edit=None, name="lane.sp", probes=None, corner=TYPICAL, move=None):
     tmp_path.mkdir(parents=True, exist_ok=True)
     header = tmp_path / "header.spice"
     header.write_text(spice.header_text(corner.name))
     netlist = tmp_path / "cells.spice"
     netlist.write_text(cells_text)
-    plan = lane.LanePlan(corner, 20, 1e-9, 9.5e-9, 20e-9, prbs.prbs7(32))
+    plan = lane.LanePlan(corner, 20, 1e-9, 9.5e-9, 20e-9, prbs.prbs7(32), move=move)
     text = lane.lane_deck(plan, header, netlist, probes)
     if edit:
         text = edit(text)
@@ -551,6 +551,7 @@ _PLANTED_CASES = [
     ("options_unknown.patch", r"option tnom=50 is not one of the lane's options"),
     ("supply_value.patch", r"vsupply_rx is set to 1.3, not the corner typical's vdd = 1.2"),
     ("supply_not_dc.patch", r"vsupply_tx is not a plain DC source"),
+    ("plain_supply_pwl.patch", r"vsupply_rx is not a plain DC source \(vsupply_rx vdd 0 PWL\("),
     # a latch's start state chosen outside its block
     ("nodeset_top.patch", r"a \.nodeset in the top level can choose a latch's start state"),
     ("nodeset_in_slice.patch", r"a \.nodeset in subcircuit slice can choose a latch's start state"),
@@ -568,4 +569,83 @@ def test_every_planted_deck_case_is_tested():
     tested = {case for case, _ in _PLANTED_CASES}
     tested |= {"channels_removed.patch", "ideal_pad_pulse.patch", "pad_to_supply.patch",
                "rotated_channel.patch", "library_receiver.patch"}
+    tested |= {case for case, _, _ in _MOVE_CASES}
     assert {path.name for path in CASES.glob("*.patch")} == tested
+
+
+# a supply moved after training, declared to the check
+
+MOVE = lane.SupplyMove("vdd", 1.14, 12e-9, 5e-9)
+MOVE_TX = lane.SupplyMove("vdd_tx", 1.26, 12e-9, 5e-9)
+
+
+@pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
+@pytest.mark.parametrize("move", [MOVE, MOVE_TX])
+def test_move_decks_pass_with_their_declared_move(tmp_path, corner, move):
+    corner = lane.corner_from_table(corner)
+    deck = _deck(tmp_path, spice.cells_text(list(deckcheck.blocks())), corner=corner, move=move)
+    assert _check(deck, corner=corner, move=move) == sorted(deckcheck.blocks())
+    assert _check(deck, corner=corner, move=tuple(move)) == sorted(deckcheck.blocks())
+
+
+@pytest.mark.parametrize("move, declared, message", [
+    (MOVE, None, r"vsupply_rx is not a plain DC source"),
+    (MOVE_TX, None, r"vsupply_tx is not a plain DC source"),
+    (MOVE, MOVE_TX, r"vsupply_tx is not a PWL source of the declared move of vdd_tx"),
+    (MOVE_TX, MOVE, r"vsupply_tx is not a plain DC source .*; the declared move is of vdd alone"),
+    (MOVE, MOVE._replace(volts=1.16), r"vsupply_rx ends at 1.14, not the declared move's 1.16 V"),
+    (MOVE, MOVE._replace(start=11e-9), r"vsupply_rx has a PWL point at 1.2e-08, not at 1.1e-08 s"),
+    (MOVE, MOVE._replace(ramp=6e-9), r"vsupply_rx has a PWL point at 1.7e-08, not at 1.8e-08 s"),
+    (None, MOVE, r"vsupply_rx is not a PWL source of the declared move of vdd"),
+])
+def test_move_deck_against_another_declaration_fails(tmp_path, move, declared, message):
+    deck = _deck(tmp_path, (CASES / "standin_cells.sp").read_text(), move=move)
+    with pytest.raises(deckcheck.DeckError, match=message):
+        _check(deck, move=declared)
+
+
+@pytest.mark.parametrize("declared, message", [
+    (("vss", 1.14, 12e-9, 5e-9), "not one of the supplies vdd, vdd_tx"),
+    (("ground_shift", 0.1, 12e-9, 5e-9), "not one of the supplies"),
+    (("vdd", 1.14, 12e-9, 0.0), "is not a move"),
+    (("vdd", -1.0, 12e-9, 5e-9), "is not a move"),
+    (("vdd", "1.14", 12e-9, 5e-9), "volts '1.14' is not a number"),
+    (("vdd", 1.14, 12e-9), r"is not \(supply, volts, start, ramp\)"),
+])
+def test_garbled_declared_move_fails(tmp_path, declared, message):
+    deck = _deck(tmp_path, (CASES / "standin_cells.sp").read_text(), move=MOVE)
+    with pytest.raises(deckcheck.DeckError, match=message):
+        _check(deck, move=declared)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("vsupply_rx vdd 0 PWL(0 {vdd} 1.2e-08 {vdd} 1.5e-08 1.17 1.7e-08 1.14)", "4 PWL points"),
+    ("vsupply_rx vdd 0 PWL(0 {vdd} 1.2e-08 {vdd} 1.7e-08)", "not pairs of time and value"),
+    ("vsupply_rx vdd 0 PWL(0 {vdd} 1.2e-08 {vdd_tx} 1.7e-08 1.14)", r"holds \{vdd_tx\} at 1.2e-08"),
+    ("vsupply_rx vdd 0 PWL(0 {vdd} 1.2e-08 {vdd} 1.7e-08 1.14) r=0", "not a PWL source"),
+    ("vsupply_rx vdd 0 PULSE({vdd} 1.14 1.2e-08 5e-09 5e-09 1 2)", "not a PWL source"),
+])
+def test_garbled_moved_supply_fails(tmp_path, line, message):
+    def edit(text):
+        return "\n".join(line if old.startswith("vsupply_rx ") else old for old in text.splitlines()) + "\n"
+    deck = _deck(tmp_path, (CASES / "standin_cells.sp").read_text(), edit, move=MOVE)
+    with pytest.raises(deckcheck.DeckError, match=message):
+        _check(deck, move=MOVE)
+
+
+_MOVE_CASES = [
+    ("move_supply_start.patch", MOVE, r"vsupply_rx holds 1.26 at 0, not the corner typical's vdd = 1.2"),
+    ("move_other_supply.patch", MOVE, r"vsupply_tx is not a plain DC source .*; the declared move is of vdd alone"),
+    # the plain deck's own supply faults still fail with a move of the other supply declared
+    ("supply_not_dc.patch", MOVE, r"vsupply_tx is not a plain DC source"),
+    ("supply_value.patch", MOVE_TX, r"vsupply_rx is set to 1.3, not the corner typical's vdd = 1.2"),
+]
+
+
+@pytest.mark.parametrize("case, move, message", _MOVE_CASES)
+def test_planted_move_deck_fails(tmp_path, case, move, message):
+    patch = CASES / case
+    assert patch.read_text().startswith("* deliberate test bug")
+    deck = _deck(tmp_path, (CASES / "standin_cells.sp").read_text(), lambda text: _apply(text, patch), move=move)
+    with pytest.raises(deckcheck.DeckError, match=message):
+        _check(deck, move=move)

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import tomllib
@@ -655,10 +656,66 @@ def _same(text, expected):
     return text.lower() == str(expected).lower()
 
 
-def check_settings(settings, top, corner):
+def _declared_move(move):
+    """(supply, volts, start, ramp) of a declared supply move, checked."""
+    try:
+        supply, volts, start, ramp = move
+    except (TypeError, ValueError):
+        raise DeckError(f"the declared move {move!r} is not (supply, volts, start, ramp)") from None
+    movable = sorted(set(_supply_parameters().values()) - {"ground_shift"})
+    if supply not in movable:
+        raise DeckError(f"the declared move is of {supply!r}, not one of the supplies {', '.join(movable)}")
+    for name, value in (("volts", volts), ("start", start), ("ramp", ramp)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DeckError(f"the declared move's {name} {value!r} is not a number")
+    if volts <= 0 or start < 0 or ramp <= 0:
+        raise DeckError(f"the declared move to {volts:g} V from {start:g} s over {ramp:g} s is not a move")
+    return supply, float(volts), float(start), float(ramp)
+
+
+# the times of a moved supply's PWL are written to 12 digits
+MOVE_TIME_TOLERANCE = 1e-15
+MOVE_VOLTS_TOLERANCE = 1e-9
+
+
+def _check_supply_move(name, line, parameter, value, move, corner):
+    """A moved supply is PWL(0 V0 start V0 start+ramp volts), V0 the corner's value or its parameter."""
+    supply, volts, start, ramp = move
+    body = " ".join(_fields(line)[3:])
+    match = re.fullmatch(r"pwl\s*\((.*)\)", body, flags=re.IGNORECASE)
+    if not match:
+        raise DeckError(f"{name} is not a PWL source of the declared move of {supply} ({line})")
+    items = match.group(1).replace(",", " ").split()
+    if len(items) % 2:
+        raise DeckError(f"{name}: the PWL's points are not pairs of time and value ({line})")
+    points = list(zip(items[0::2], items[1::2]))
+    expected = [0.0, start, start + ramp]
+    if len(points) != len(expected):
+        raise DeckError(f"{name} has {len(points)} PWL points, and the declared move of {supply} is held from 0 "
+                        f"to {start:g} s and ends at {start + ramp:g} s, three points ({line})")
+    for (time, level), moment, final in zip(points, expected, (False, False, True)):
+        number = _signed_number(time)
+        if number is None or abs(number - moment) > MOVE_TIME_TOLERANCE:
+            raise DeckError(f"{name} has a PWL point at {time}, not at {moment:g} s of the declared move ({line})")
+        if final:
+            reached = _signed_number(level)
+            if reached is None or abs(reached - volts) > MOVE_VOLTS_TOLERANCE:
+                raise DeckError(f"{name} ends at {level}, not the declared move's {volts:g} V ({line})")
+        elif level.lower() != f"{{{parameter}}}" and _signed_number(level) != value:
+            raise DeckError(f"{name} holds {level} at {time}, not the corner {corner.name}'s "
+                            f"{parameter} = {value:g} ({line})")
+
+
+def check_settings(settings, top, corner, move=None):
     """Every .param, .temp and .option of the deck and the supply sources' values are the corner's,
-    and each of the corner's settings is made."""
+    and each of the corner's settings is made.
+
+    With a declared move, (supply, volts, start, ramp), the supply's sources must hold the corner's
+    value to start and reach volts at start + ramp instead.
+    """
     parameters, temperature, options = corner_settings(corner)
+    if move is not None:
+        move = _declared_move(move)
     made = set()
     for source, subcircuit, line in settings:
         fields = _fields(line.lower())
@@ -706,8 +763,12 @@ def check_settings(settings, top, corner):
         if name not in found:
             raise DeckError(f"top level lacks {name}")
         fields = _fields(found[name])
+        if move is not None and parameter == move[0]:
+            _check_supply_move(name, found[name], parameter, parameters[parameter], move, corner)
+            continue
         if len(fields) != 4:
-            raise DeckError(f"{name} is not a plain DC source ({found[name]})")
+            declared = f"; the declared move is of {move[0]} alone" if move is not None else ""
+            raise DeckError(f"{name} is not a plain DC source ({found[name]}){declared}")
         if fields[3].lower() != f"{{{parameter}}}" and _signed_number(fields[3]) != parameters[parameter]:
             raise DeckError(f"{name} is set to {fields[3]}, not the corner {corner.name}'s "
                             f"{parameter} = {parameters[parameter]:g} ({found[name]})")
@@ -725,13 +786,14 @@ def _check_slice_load(fields, line):
     _check_capacitor(SLICE_LOAD, fields, where)
 
 
-def check_lane_deck(path, drawn=(), extracted=None, *, corner):
+def check_lane_deck(path, drawn=(), extracted=None, *, corner, move=None):
     """Raises DeckError unless the deck is the lane bench around an all-transistor slice at corner
     (a lane.Corner).
 
     Each block in drawn must be simulated as an extracted netlist in every slice instance
     that DRAWN_INSTANCES lists, and, where extracted names a folder, equal the block's
-    netlist there. Returns the blocks found in the slice.
+    netlist there. Only a declared move, (supply, volts, start, ramp), lets a supply's
+    sources leave the corner's value. Returns the blocks found in the slice.
     """
     names = blocks()
     top, subcircuits, sources, settings = parse(path)
@@ -781,7 +843,7 @@ def check_lane_deck(path, drawn=(), extracted=None, *, corner):
             check_extracted(block, subcircuits, Path(extracted) / f"{block}.spice")
 
     check_top(top)
-    check_settings(settings, top, corner)
+    check_settings(settings, top, corner, move)
 
     # the channel is the package's own passive model, in the corner's parameters
     _check_channel(subcircuits, sources, corner_settings(corner)[0])

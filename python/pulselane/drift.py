@@ -228,18 +228,54 @@ def allowed_shift(walls, direction, aperture, need):
     return high if direction > 0 else -low
 
 
-def retrain_after(walls, drift_ps, span_c, aperture, need):
-    """(allowed shift in ps, temperature change in C) from the trained end before some bit keeps
-    less than need ps of margin left, with the drift taken as even over span_c; the change is
-    None when the whole span keeps need."""
-    if not span_c > 0:
-        raise DriftError(f"temperature span {span_c} is not positive")
-    if drift_ps == 0:
+def allowed_change(walls, path, aperture, need):
+    """(allowed shift in ps, change) from the trained point before some bit keeps less than need ps
+    of margin left. path lists (change, drift in ps) at the points run, outward from the trained
+    point, and the drift is taken as linear between them; the change is None when the whole path
+    keeps need. The allowed shift is the one in the direction of the drift at the path's end."""
+    if not path:
+        raise DriftError("no point to move to")
+    changes = [change for change, _ in path]
+    if not changes[0] > 0 or any(later <= earlier for earlier, later in zip(changes, changes[1:])):
+        raise DriftError(f"changes {changes} do not grow from 0")
+    end = path[-1][1]
+    if all(drift_ps == 0 for _, drift_ps in path):
         return math.inf, None
-    allowed = allowed_shift(walls, 1 if drift_ps > 0 else -1, aperture, need)
-    if allowed >= abs(drift_ps):
-        return allowed, None
-    return allowed, allowed / abs(drift_ps) * span_c
+    late = allowed_shift(walls, 1, aperture, need)
+    early = allowed_shift(walls, -1, aperture, need)
+    allowed = late if end > 0 else early
+    previous_change, previous_drift = 0.0, 0.0
+    for change, drift_ps in path:
+        crossings = []
+        # the first point of the segment where the drift leaves [-early, late]
+        for limit, beyond in ((late, drift_ps > late), (-early, drift_ps < -early)):
+            if beyond:
+                fraction = (limit - previous_drift) / (drift_ps - previous_drift)
+                crossings.append(previous_change + max(0.0, fraction) * (change - previous_change))
+        if crossings:
+            return allowed, min(crossings)
+        previous_change, previous_drift = change, drift_ps
+    return allowed, None
+
+
+def retrain_after(walls, drift_ps, span, aperture, need):
+    """allowed_change over one span with the drift taken as even over it."""
+    if not span > 0:
+        raise DriftError(f"span {span} is not positive")
+    return allowed_change(walls, [(span, drift_ps)], aperture, need)
+
+
+def drift_at(path, change):
+    """The drift at a change along path, linear between its points and from 0 at the trained point."""
+    if not change >= 0:
+        raise DriftError(f"change {change} is negative")
+    previous_change, previous_drift = 0.0, 0.0
+    for point_change, drift_ps in path:
+        if change <= point_change:
+            return previous_drift + (drift_ps - previous_drift) * (change - previous_change) / (
+                point_change - previous_change)
+        previous_change, previous_drift = point_change, drift_ps
+    raise DriftError(f"change {change} lies beyond the path's last point {previous_change}")
 
 
 # the model's output

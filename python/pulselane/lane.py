@@ -1,6 +1,7 @@
 import math
 import os
 from dataclasses import dataclass, field
+from typing import NamedTuple
 
 import numpy as np
 
@@ -102,16 +103,21 @@ def includes(header, netlist):
     ])
 
 
-def _supplies(corner):
+def _supplies(corner, ramp=None):
     return (f".param vdd={corner.vdd} vdd_tx={corner.vdd_tx} ground_shift={corner.ground_shift}\n"
-            + testbench.supplies())
+            + testbench.supplies(ramp=ramp))
 
 
-def _clock_source():
+def _clock_source(ramp=None, stop=None):
     period = CLOCK_PERIOD
-    return (f"vclock clock_source vss_tx PULSE(0 {{vdd_tx}} {period / 4:.6g} {CLOCK_EDGE:.6g} "
-            f"{CLOCK_EDGE:.6g} {period / 2 - CLOCK_EDGE:.6g} {period:.6g})\n"
-            f"rclock clock_source clock_1g {CLOCK_SOURCE_OHMS}\n")
+    if ramp is None:
+        source = (f"PULSE(0 {{vdd_tx}} {period / 4:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
+                  f"{period / 2 - CLOCK_EDGE:.6g} {period:.6g})")
+    else:
+        # the same pulse, as a PWL whose high level follows the TX supply
+        points = sources.pulse_points(period / 4, CLOCK_EDGE, CLOCK_EDGE, period / 2 - CLOCK_EDGE, period, stop)
+        source = sources.following_pwl_text(points, ramp)
+    return f"vclock clock_source vss_tx {source}\nrclock clock_source clock_1g {CLOCK_SOURCE_OHMS}\n"
 
 
 # first rising 50 % time of the tx clock source
@@ -123,6 +129,11 @@ def _level_source(name, node, reference, level, ohms, edge_time=None, final=None
         return f"v{name} {name}_source {reference} {level}\nr{name} {name}_source {node} {ohms}\n"
     return (f"v{name} {name}_source {reference} PWL(0 {level} {edge_time:.6g} {level} "
             f"{edge_time + WORD_EDGE:.6g} {final})\nr{name} {name}_source {node} {ohms}\n")
+
+
+def _following_source(name, node, reference, points, ohms, ramp):
+    return (f"v{name} {name}_source {reference} {sources.following_pwl_text(points, ramp)}\n"
+            f"r{name} {name}_source {node} {ohms}\n")
 
 
 def first_word_edge(rises, falls):
@@ -165,6 +176,47 @@ def lane_pattern(count):
             neighbour_bits("data_right", count), LANE_AGGRESSOR_DELAY * 1e12)
 
 
+# a supply moved after training: from the corner's value at start to volts at start + ramp
+MOVABLE_SUPPLIES = ("vdd", "vdd_tx")
+
+
+class SupplyMove(NamedTuple):
+    supply: str
+    volts: float
+    start: float
+    ramp: float
+
+
+def parse_move(text):
+    """(supply, volts) of a SUPPLY=VOLTS move, SUPPLY one of MOVABLE_SUPPLIES."""
+    supply, equals, volts = str(text).partition("=")
+    supply = supply.strip()
+    if not equals or supply not in MOVABLE_SUPPLIES:
+        raise ValueError(f"'{text}' is not SUPPLY=VOLTS with SUPPLY one of {', '.join(MOVABLE_SUPPLIES)}")
+    try:
+        value = float(volts)
+    except ValueError:
+        raise ValueError(f"'{volts.strip()}' in '{text}' is not a number of volts") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{supply} cannot move to {volts.strip()} V")
+    return supply, value
+
+
+def move_ramp(corner, move):
+    """The sources.Ramp of a SupplyMove at corner, from the corner's value of the supply."""
+    if move.supply not in MOVABLE_SUPPLIES:
+        raise ValueError(f"{move.supply!r} is not one of {', '.join(MOVABLE_SUPPLIES)}")
+    initial = corner.vdd if move.supply == "vdd" else corner.vdd_tx
+    return sources.Ramp(move.start, move.ramp, initial, move.volts, move.supply)
+
+
+def rx_supply(corner, move, time):
+    """The RX supply at each of time, which only a move of vdd changes."""
+    if move is None or move.supply != "vdd":
+        return np.full(np.shape(time), float(corner.vdd))
+    return move_ramp(corner, move).level(time)
+
+
 @dataclass
 class LanePlan:
     corner: Corner
@@ -174,6 +226,7 @@ class LanePlan:
     stop: float
     sent_bits: list = field(default_factory=list)
     victim_start: float = 0.0
+    move: SupplyMove = None
 
 
 # simulator settings of every lane deck, prerun included
@@ -191,29 +244,59 @@ PROBES = [
     ("rx_current", "i(vsupply_rx)"),
 ]
 
+# with a supply move the odd sampler's clock is read too
+MOVE_PROBES = PROBES + [("sample_clock_b", "v(xslice.clock_b)")]
+
 
 def lane_deck(plan, header, netlist, probes=None, data="lane.dat"):
-    probes = PROBES if probes is None else probes
     corner = plan.corner
     bits = plan.sent_bits
-    lines = [f"* iglpulselane transistor lane, {corner.name}, code {plan.code}",
-             includes(header, netlist), _supplies(corner), _clock_source()]
+    title = f"* iglpulselane transistor lane, {corner.name}, code {plan.code}"
+    ramp = None
+    if plan.move is None:
+        probes = PROBES if probes is None else probes
+    else:
+        probes = MOVE_PROBES if probes is None else probes
+        move = plan.move
+        ramp = move_ramp(corner, move)
+        title += (f", {move.supply} moved to {move.volts:g} V over {move.ramp * 1e9:g} ns "
+                  f"from {move.start * 1e9:.3f} ns")
+    tx_ramp = ramp if ramp is not None and ramp.name == "vdd_tx" else None
+    rx_ramp = ramp if ramp is not None and ramp.name == "vdd" else None
+    lines = [title, includes(header, netlist), _supplies(corner, ramp),
+             _clock_source(tx_ramp, plan.stop)]
 
     # tx word, launched after each rising edge of the tx word clock
     word_bits = [bits[bit::WORD_BITS] for bit in range(WORD_BITS)]
     for bit in range(WORD_BITS):
-        pwl = sources.pwl_text(word_bits[bit], WORD_PERIOD, WORD_EDGE, 0, "{vdd_tx}", plan.word_launch)
+        if tx_ramp is None:
+            pwl = sources.pwl_text(word_bits[bit], WORD_PERIOD, WORD_EDGE, 0, "{vdd_tx}", plan.word_launch)
+        else:
+            pwl = sources.following_pwl_text(
+                sources.nrz_points(word_bits[bit], WORD_PERIOD, WORD_EDGE, plan.word_launch), tx_ramp)
         lines.append(f"vword{bit} word{bit}_source vss_tx {pwl}")
         lines.append(f"rword{bit} word{bit}_source word{bit} {WORD_SOURCE_OHMS}")
 
     # resets and delay code
-    lines.append(_level_source("tx_reset", "tx_reset_n", "vss_tx", 0, WORD_SOURCE_OHMS,
-                               TX_RESET_RELEASE, "{vdd_tx}"))
-    lines.append(_level_source("rx_reset", "rx_reset_n", "0", 0, WORD_SOURCE_OHMS,
-                               plan.rx_reset_release, "{vdd}"))
+    if tx_ramp is None:
+        lines.append(_level_source("tx_reset", "tx_reset_n", "vss_tx", 0, WORD_SOURCE_OHMS,
+                                   TX_RESET_RELEASE, "{vdd_tx}"))
+    else:
+        lines.append(_following_source("tx_reset", "tx_reset_n", "vss_tx", _release_points(TX_RESET_RELEASE),
+                                       WORD_SOURCE_OHMS, tx_ramp))
+    if rx_ramp is None:
+        lines.append(_level_source("rx_reset", "rx_reset_n", "0", 0, WORD_SOURCE_OHMS,
+                                   plan.rx_reset_release, "{vdd}"))
+    else:
+        lines.append(_following_source("rx_reset", "rx_reset_n", "0", _release_points(plan.rx_reset_release),
+                                       WORD_SOURCE_OHMS, rx_ramp))
     for bit, level in enumerate(code_levels(plan.code)):
-        lines.append(_level_source(f"code{bit}", f"code{bit}", "0", "{vdd}" if level else 0,
-                                   WORD_SOURCE_OHMS))
+        if level and rx_ramp is not None:
+            lines.append(_following_source(f"code{bit}", f"code{bit}", "0", [(0.0, 1.0)], WORD_SOURCE_OHMS,
+                                           rx_ramp))
+        else:
+            lines.append(_level_source(f"code{bit}", f"code{bit}", "0", "{vdd}" if level else 0,
+                                       WORD_SOURCE_OHMS))
 
     # the slice and its two channels
     word_ports = " ".join(f"word{bit}" for bit in range(WORD_BITS))
@@ -232,7 +315,7 @@ def lane_deck(plan, header, netlist, probes=None, data="lane.dat"):
     for name in NEIGHBOUR_STREAMS:
         lines.append(testbench.driven_line(name, f"{name}_tx", neighbour_bits(name, count),
                                          plan.victim_start + LANE_AGGRESSOR_DELAY,
-                                         supply="vdd_tx_neighbours"))
+                                         supply="vdd_tx_neighbours", ramp=tx_ramp))
         lines.append(testbench.termination(name, f"{name}_rx", supply="vdd_neighbours"))
 
     vectors = " ".join(expression for _, expression in probes)
@@ -257,6 +340,10 @@ wrdata {data} {vectors}
 .end
 """)
     return "\n".join(lines)
+
+
+def _release_points(release):
+    return [(0.0, 0.0), (release, 0.0), (release + WORD_EDGE, 1.0)]
 
 
 @dataclass
@@ -378,3 +465,123 @@ def analyse(plan, data_path, log_text, pattern, start, sample_delay):
     return LaneResult(errors, compared, offset, width / UI, phase, tx_power, rx_power, energy * 1e12,
                       timepoints, seconds, int(round(plan.stop / UI)), (window_start, window_stop),
                       data_edges, victim_edge)
+
+
+@dataclass
+class MoveResult:
+    errors_before: int
+    bits_before: int
+    alignment_before: int
+    errors_after: int
+    bits_after: int
+    alignment_after: int
+    errors_after_best: int
+    alignment_change: int
+    errors_between: int
+    bits_between: int
+    before_lead: float
+    before_lag: float
+    after_lead: float
+    after_lag: float
+    clock_delay_before: float
+    clock_delay_after: float
+    timepoints: int
+    cpu_seconds: float
+    simulated_bits: int
+
+    @property
+    def clock_path_change(self):
+        return self.clock_delay_after - self.clock_delay_before
+
+
+def sampling_span(word_edges):
+    """From first to last sampling edge of the bits that the words at word_edges present.
+
+    A word's bit 0 is sampled DESERIALIZER_LATENCY before the clock_b edge that
+    raises its word clock, so the span is right while the word clock follows
+    that edge by less than half a UI, and off by a bit at the ends beyond that.
+    """
+    if not word_edges:
+        raise ValueError("no word-clock edge")
+    return (word_edges[0] - DESERIALIZER_LATENCY - UI / 2,
+            word_edges[-1] - DESERIALIZER_LATENCY + WORD_PERIOD - UI / 2)
+
+
+def analyse_move(plan, data_path, log_text, pattern, before, after, sample_delay, clock_delays):
+    """The windows before and after a supply move in a lane deck's record.
+
+    before and after are the (start, stop] spans of the rising word-clock edges
+    whose words each window reads, sample_delay after each edge. Both windows'
+    alignments are given at the first bit of the before window. clock_delays
+    maps +1 and -1 to the nominal delay from a rising and a falling clock
+    receiver output to the same edge of the sampling clock. Every level is
+    read against the RX supply's mid-rail at its moment.
+    """
+    time, probes = read_probes(data_path, MOVE_PROBES)
+    middle = rx_supply(plan.corner, plan.move, time) / 2
+    edges = [moment for moment, _ in measure.crossings(time, probes["rx_word_clock"], middle, "rise")
+             if before[0] < moment <= after[1] and moment + sample_delay < time[-1]]
+    windows = {}
+    for name, (start, stop) in (("before", before), ("after", after)):
+        windows[name] = [index for index, moment in enumerate(edges) if start < moment <= stop]
+        if not windows[name]:
+            raise ValueError(f"no word read in the {name} window, {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    moments = [moment + sample_delay for moment in edges]
+    levels = [measure.sample_levels(time, probes[f"rx_word{bit}"] - middle, moments, 0.0)
+              for bit in range(WORD_BITS)]
+    words = [sum(levels[bit][index] << bit for bit in range(WORD_BITS)) for index in range(len(edges))]
+
+    def bits_of(indices):
+        return measure.unpack_words([words[index] for index in indices])
+
+    # alignments, all at the before window's first bit
+    period = len(pattern)
+    first = windows["before"][0]
+    errors = measure.errors_by_offset(bits_of(windows["before"]), pattern, least=WORD_BITS)
+    alignment_before = int(np.argmin(errors))
+    errors_before = int(errors[alignment_before])
+    shift = (windows["after"][0] - first) * WORD_BITS
+    errors = measure.errors_by_offset(bits_of(windows["after"]), pattern, least=WORD_BITS)
+    errors_after = int(errors[(alignment_before + shift) % period])
+    best = int(np.argmin(errors))
+    errors_after_best = int(errors[best])
+    alignment_after = (best - shift) % period
+    between = list(range(windows["before"][-1] + 1, windows["after"][0]))
+    errors_between = 0
+    if between:
+        errors = measure.errors_by_offset(bits_of(between), pattern, least=1)
+        errors_between = int(errors[(alignment_before + (between[0] - first) * WORD_BITS) % period])
+
+    # sampling edges in the latch-output eye, and the clock path's delay
+    data = [moment for moment, _ in measure.crossings(time, probes["data_nrz"], middle)]
+    sampling = sorted(moment for name in ("sample_clock", "sample_clock_b")
+                      for moment, _ in measure.crossings(time, probes[name], middle, "rise"))
+    receiver = measure.crossings(time, probes["clock_nrz"], middle)
+    clock = measure.crossings(time, probes["sample_clock"], middle)
+    spans = {name: sampling_span([edges[index] for index in indices]) for name, indices in windows.items()}
+    # the clock path's delay is followed edge by edge through the move, which can change it by
+    # more than the pairing's tolerance
+    try:
+        tracked = measure.tracked_delays(
+            receiver, [(moment, sign) for moment, sign in clock if spans["before"][0] <= moment < spans["after"][1]],
+            clock_delays, CLOCK_PERIOD / 4)
+    except ValueError as error:
+        raise ValueError(f"clock path through the move: {error}") from None
+    places, delays = {}, {}
+    for name, (low, high) in spans.items():
+        try:
+            places[name] = measure.sampling_place(data, [moment for moment in sampling if low <= moment < high])
+            inside = [delay for moment, delay in tracked if low <= moment < high]
+            if not inside:
+                raise ValueError("no sampling clock crossing")
+            delays[name] = float(np.mean(inside))
+        except ValueError as error:
+            raise ValueError(f"{name} window: {error}") from None
+
+    timepoints, seconds = measure.read_rusage(log_text)
+    return MoveResult(
+        errors_before, len(windows["before"]) * WORD_BITS, alignment_before, errors_after,
+        len(windows["after"]) * WORD_BITS, alignment_after, errors_after_best,
+        measure.offset_change(alignment_before, alignment_after, period), errors_between,
+        len(between) * WORD_BITS, *places["before"], *places["after"], delays["before"], delays["after"],
+        timepoints, seconds, int(round(plan.stop / UI)))

@@ -39,10 +39,16 @@ def _bits(bits, name):
 
 
 def crossings(time, value, level, edge="both"):
-    """Times where value crosses level, as (time, +1 rising or -1 falling)."""
+    """Times where value crosses level, as (time, +1 rising or -1 falling).
+
+    level is a number or a waveform on the same time points (a mid-rail that moves with its supply).
+    """
     if edge not in ("rise", "fall", "both"):
         raise ValueError(f"edge {edge!r} is not 'rise', 'fall' or 'both'")
     time, value = _waveform(time, value)
+    if np.ndim(level) != 0:
+        _, level = _waveform(time, level)
+        return crossings(time, value - level, 0.0, edge)
     level = _number(level, "level")
 
     # samples lying on the level are skipped, and a crossing is only counted
@@ -106,13 +112,18 @@ def eye_width(crossing_times, ui):
     return width, centre
 
 
-def errors_by_offset(received, pattern):
-    """Bit errors of received against the repeated pattern, for each start offset."""
+def errors_by_offset(received, pattern, least=None):
+    """Bit errors of received against the repeated pattern, for each start offset.
+
+    received must hold at least least bits, one pattern period unless given.
+    """
     received = _bits(received, "received")
     pattern = _bits(pattern, "pattern")
-    if received.size < pattern.size:
+    if least is None and received.size < pattern.size:
         raise ValueError(
             f"{received.size} received bits are fewer than one pattern period of {pattern.size}")
+    if least is not None and received.size < least:
+        raise ValueError(f"{received.size} received bits are fewer than the {least} needed")
 
     offsets = np.arange(pattern.size)
     index = (offsets[:, None] + np.arange(received.size)[None, :]) % pattern.size
@@ -262,3 +273,94 @@ def sample_levels(time, value, times, threshold):
     if undecided.size:
         raise ValueError(f"value sits on the threshold at {times[undecided[0]]} s")
     return [int(level > threshold) for level in levels]
+
+
+def offset_change(before, after, period):
+    """after less before, both offsets into a pattern of period bits, folded into
+    -(period // 2) to period // 2 (-63 to 63 for PRBS7)."""
+    for value, name in ((before, "before"), (after, "after"), (period, "period")):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise ValueError(f"{name} {value!r} is not a whole number")
+    if period < 1:
+        raise ValueError(f"period {period} must be positive")
+    half = period // 2
+    return int((after - before + half) % period - half)
+
+
+def _moments(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError(f"no {name}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"a time of the {name} is not finite")
+    if np.any(np.diff(values) < 0):
+        raise ValueError(f"the {name} are not in time order")
+    return values
+
+
+def sampling_place(data_crossings, sampling_edges):
+    """(lead, lag) of sampling edges in the data eye, in seconds.
+
+    lead is the least time from a data crossing to the sampling edge after it
+    and lag the least time from a sampling edge to the data crossing after it,
+    over every sampling edge given. Every edge needs a crossing on each side.
+    """
+    data = _moments(data_crossings, "data crossings")
+    edges = _moments(sampling_edges, "sampling edges")
+    if data[0] > edges[0]:
+        raise ValueError(f"no data crossing before the sampling edge at {edges[0]:g} s")
+    if data[-1] <= edges[-1]:
+        raise ValueError(f"no data crossing after the sampling edge at {edges[-1]:g} s")
+    following = np.searchsorted(data, edges, side="right")
+    return float(np.min(edges - data[following - 1])), float(np.min(data[following] - edges))
+
+
+def tracked_delays(sources, arrivals, nominal, tolerance):
+    """(arrival time, delay) of each arrival crossing from its source crossing, in time order.
+
+    sources and arrivals are (time, +1 or -1) crossings. Each arrival is paired
+    with the source crossing of the same direction nearest to it less the delay
+    expected for that direction, which must lie within tolerance of it. The
+    first arrival of a direction expects nominal[direction] and every later one
+    the delay found for the one before, so a path longer than a clock period
+    pairs the right cycle while its delay moves by less than tolerance from
+    one arrival to the next.
+    """
+    tolerance = _number(tolerance, "tolerance")
+    if tolerance <= 0:
+        raise ValueError(f"tolerance {tolerance} must be positive")
+    arrivals = list(arrivals)
+    if not arrivals:
+        raise ValueError("no arrival crossings")
+    by_direction = {}
+    for moment, sign in sources:
+        if sign not in (1, -1):
+            raise ValueError(f"source crossing direction {sign!r} is not +1 or -1")
+        by_direction.setdefault(sign, []).append(_number(moment, "source crossing"))
+    checked = []
+    for moment, sign in arrivals:
+        moment = _number(moment, "arrival crossing")
+        if sign not in (1, -1):
+            raise ValueError(f"arrival crossing direction {sign!r} is not +1 or -1")
+        if sign not in nominal:
+            raise ValueError(f"no nominal delay for direction {sign!r}")
+        checked.append((moment, sign))
+    expected = {sign: _number(value, "nominal delay") for sign, value in nominal.items()}
+    found = []
+    for moment, sign in sorted(checked):
+        candidates = by_direction.get(sign)
+        if not candidates:
+            raise ValueError(f"no source crossing of direction {sign}")
+        target = moment - expected[sign]
+        nearest = min(candidates, key=lambda source: abs(source - target))
+        if abs(nearest - target) > tolerance:
+            raise ValueError(f"the arrival at {moment:g} s has no source crossing within {tolerance:g} s "
+                             f"of {expected[sign]:g} s before it")
+        expected[sign] = moment - nearest
+        found.append((moment, moment - nearest))
+    return found
+
+
+def mean_delay(sources, arrivals, nominal, tolerance):
+    """Mean delay from source crossings to arrival crossings, in seconds, paired as tracked_delays pairs them."""
+    return float(np.mean([delay for _, delay in tracked_delays(sources, arrivals, nominal, tolerance)]))

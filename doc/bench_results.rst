@@ -1,7 +1,7 @@
 Bench results
 =============
 
-These figures come from the make targets that are too long for CI or that no row judges. Every figure is from the schematic (transistor subcircuits in ``blocks/`` with the kit's corner models), not from an extracted layout, except those of the design review runs, which come from the link model, those of the clock path drift, which come from the link model on block runs that hold the extracted pulse receiver, and those of the crossed corners, whose benches hold the extracted pulse receiver. Each table names the target and the run folder under ``build/runs`` that made it, and the commit that recorded its figures ("recorded in"); a table names the commit whose sources its run used only where that is recorded. The blocks are those of the commit that holds this page, except where a section says that its run came before a change of its blocks.
+These figures come from the make targets that are too long for CI or that no row judges. Every figure is from the schematic (transistor subcircuits in ``blocks/`` with the kit's corner models), not from an extracted layout, except those of the design review runs, which come from the link model, those of the clock path drift with temperature and supply, which come from the link model on block runs that hold the extracted pulse receiver, those of the supply step, which come from the transistor lane with the extracted pulse receiver, and those of the crossed corners, whose benches hold the extracted pulse receiver. Each table names the target and the run folder under ``build/runs`` that made it, and the commit that recorded its figures ("recorded in"); a table names the commit whose sources its run used only where that is recorded. The blocks are those of the commit that holds this page, except where a section says that its run came before a change of its blocks.
 
 Channel
 -------
@@ -188,18 +188,23 @@ Skew, ps    Code  Estimated centre     Margin, UI  Training clocks
 
 Every step passes, with at least 0.791 UI of margin. The code falls by about five codes for every 50 ps and wraps to the upper end of the range between 200 and 250 ps. From 150 to 350 ps the longest passing run touches an end of the range and the code is an estimated centre. These steps keep 0.791 to 0.803 UI, against 0.795 to 0.805 UI for the bounded runs. The lane-pattern eye is 0.965 UI at every step.
 
-Clock path drift with temperature
----------------------------------
+Clock path drift with temperature and supply
+--------------------------------------------
 
-``make drift`` (corners slow and fast), runs ``drift_slow`` and ``drift_fast`` (folders ``build/runs/drift_slow`` and ``build/runs/drift_fast``), from the working tree on top of bf1fc9e for the blocks, the bench, the model, the logic and the training code. The figures come from the link model on block runs of the schematic blocks with the extracted pulse receiver. The forwarded clock passes the receiver, the delay line and the clock buffer before it clocks the samplers, and the data passes the receiver alone, so a temperature change after training moves the decision instants against the data eye at the trained code. ``pl_recentre`` (Training code, section Re-centring) moves the code back to the centre of the eye at the new temperature, and the bench judges the link after it.
+``make drift`` (corners slow and fast), runs ``drift_slow`` and ``drift_fast``, and ``make supply-drift`` (every corner), runs ``supply_drift_typical``, ``supply_drift_slow`` and ``supply_drift_fast`` (folders of those names under ``build/runs``), both on the sources of cd49b91 for the blocks, the bench, the model, the logic and the training code (the block runs made on the working tree just before it, whose blocks and block benches it holds unchanged). The figures come from the link model on block runs of the schematic blocks with the extracted pulse receiver. The forwarded clock passes the receiver, the delay line and the clock buffer before it clocks the samplers, and the data passes the receiver alone, so a change of temperature or of the RX supply ``vdd`` after training moves the decision instants against the data eye at the trained code. ``pl_recentre`` (Training code, section Re-centring) moves the code back to the centre of the eye at the new point, and the bench judges the link after it.
 
-Block runs. At each corner the model bench's block runs (``benches/model.py --params-only``: edge responses, receiver thresholds and delays, TX duty, sampler aperture and the 64-code delay table) run through ``signoff sim benches/drift.toml blocks --corner CORNER --at temp=T`` at -40 C and at 105 C. They hold the extracted pulse receiver with its wiring capacitance and the schematic of every other block, at the locked corner's process, supplies, ground shift and passives; ``tests/test_drift.py`` holds the configuration's corners equal to the locked table. Every deck of both ends has a 1 Gohm shunt on every node (``rshunt=1e9``), which the model bench's decks do not have. Without it the duty deck has no operating point at ss and -40 C (gmin and source stepping fail and every TX node reads nan, folder ``drift_control/slow_m40C_noshunt``), so the model bench cannot make a parameter file there. The shunt's effect was measured in control runs recorded in 63eb756, on blocks from before the receiver took its load gate resistor and its present keepers, and was not measured again on the present blocks. The same block runs at slow and 105 C without the shunt (``-D spice_options=``, folder ``drift_control/slow_105C_noshunt``) gave sampling offsets within 0.1 ps of those with it at codes 25 and 33 and the same trained code 25. The shunt moved the duty deck's TX edge offsets (0, 15.9, 0.7 and 4.0 ps without it, 0, 12.1, 0.1 and -0.3 ps with it), so the narrowest bit's own margin at slow and 105 C read 0.711 UI with the shunt against 0.719 UI without it, and the margin left at the trained decision 0.637 against 0.638 UI.
+Block runs. At each corner the model bench's block runs (``benches/model.py --params-only``: edge responses, receiver thresholds and delays, TX duty, sampler aperture and the 64-code delay table) run through ``signoff sim benches/drift.toml blocks --corner CORNER --at temp=T`` at -40 C and at 105 C, or ``--at vdd=V`` at 1.14, 1.2 and 1.26 V. They hold the extracted pulse receiver with its wiring capacitance and the schematic of every other block, at the locked corner's process, supplies, ground shift, passives and temperature, with the swept entry alone changed, so ``vdd_tx`` stays at the corner's value in the supply sweep. ``tests/test_drift.py`` holds the configuration's corners equal to the locked table. Every deck of every point has a 1 Gohm shunt on every node (``rshunt=1e9``), which the model bench's decks do not have. Without it the duty deck has no operating point at ss and -40 C (gmin and source stepping fail and every TX node reads nan, folder ``drift_control/slow_m40C_noshunt``), so the model bench cannot make a parameter file there. The shunt's effect was measured in control runs recorded in 63eb756, on blocks from before the receiver took its load gate resistor and its present keepers, and was not measured again on the present blocks. The same block runs at slow and 105 C without the shunt (``-D spice_options=``, folder ``drift_control/slow_105C_noshunt``) gave sampling offsets within 0.1 ps of those with it at codes 25 and 33 and the same trained code 25. The shunt moved the duty deck's TX edge offsets (0, 15.9, 0.7 and 4.0 ps without it, 0, 12.1, 0.1 and -0.3 ps with it), so the narrowest bit's own margin at slow and 105 C read 0.711 UI with the shunt against 0.719 UI without it, and the margin left at the trained decision 0.637 against 0.638 UI.
 
-Measurement (``python/pulselane/drift.py``). From each end's parameter file, the clock path's delay to the even sampler's decision is the receiver's delay at the full pulse (rising output), the delay line and clock buffer at the code (``delay_rise_ps``) and the aperture centre; to the odd sampler's it is the receiver's falling delay, ``delay_fall_ps`` at the code (clock_b's rise) and the aperture centre. The data path's delay is the receiver's delay at the full pulse for each data edge. The drift is the change, from the trained end to the other end, of the clock path less the data path, for each sampler against each data edge, and the largest of the four either way is applied; a positive drift moves the decisions later against the data. The receiver's delay enters both paths, so only the difference of its rising and falling delays stays in the drift.
+Measurement (``python/pulselane/drift.py``). From each point's parameter file, the clock path's delay to the even sampler's decision is the receiver's delay at the full pulse (rising output), the delay line and clock buffer at the code (``delay_rise_ps``) and the aperture centre; to the odd sampler's it is the receiver's falling delay, ``delay_fall_ps`` at the code (clock_b's rise) and the aperture centre. The data path's delay is the receiver's delay at the full pulse for each data edge. The drift is the change, from the trained point to the other point, of the clock path less the data path, for each sampler against each data edge, and the largest of the four either way is applied; a positive drift moves the decisions later against the data. The receiver's delay enters both paths, so only the difference of its rising and falling delays stays in the drift.
 
-Model runs. The model trains on the trained end's parameter file twice with the default seeds, once with ``--clock-drift-ps 0`` and once with the drift and ``--recentre-window 64`` (see the link model, sections Clock skew and clock receiver thresholds and Re-centring after drift). The drift moves every sampler clock edge after training and keeps the trained code. ``margin_ui`` is the envelope margin at the trained end. The margin left is, for each line in use, twice the distance from its decision to the nearer 1e-12 wall, less the aperture, worst line (``margin_left_ui``). The bench also predicts it from the walls of the run without the drift, and the two must agree within 2 ps. The drift allowed is how far every decision may move in the drift's direction before a line keeps less than 0.3 UI, and the temperature change that keeps 0.3 UI at the trained code is that allowance over the drift per degree, the drift taken as even over the 145 C. The drifted run then calls ``pl_recentre`` at a window of 64 logic clocks, span 24 and time-out 8,000, and runs the traffic again at the new code with the drift still applied.
+Model runs. The model trains on the trained point's parameter file with the default seeds, once with ``--clock-drift-ps 0`` and, for each other point of the sweep, once with that point's drift and ``--recentre-window 64`` (see the link model, sections Clock skew and clock receiver thresholds and Re-centring after drift). The drift moves every sampler clock edge after training and keeps the trained code. ``margin_ui`` is the envelope margin at the trained point. The margin left is, for each line in use, twice the distance from its decision to the nearer 1e-12 wall, less the aperture, worst line (``margin_left_ui``). The bench also predicts it from the walls of the run without the drift, and the two must agree within 2 ps. The drift allowed is how far every decision may move in the drift's direction before a line keeps less than 0.3 UI, and the change that keeps 0.3 UI at the trained code is where the drift reaches that allowance, the drift taken as linear between the points run (over the 145 C of the temperature sweep, and over each 60 mV of the supply sweep). The drifted run then calls ``pl_recentre`` at a window of 64 logic clocks, span 24 and time-out 8,000, and runs the traffic again at the new code with the drift still applied. A drift of more than half a UI puts the decisions in the neighbouring bit, and the model is not run with it.
 
-A case holds when the margin left after re-centring is at least 0.3 UI, the specification's total margin, and the re-centring ends within 4,000 logic clocks at the window of 64. The design target for the margin left after re-centring is 0.45 UI. A failed re-centring fails the case. Every training in these runs took no repair, and every traffic run, before and after re-centring, compared 384,000 bits (16 bits of 24,000 UI) with no error, which proves no low error rate. Every margin is a model estimate with 3 ps rms random jitter on clock and data.
+Rules. The client re-centres whenever the die temperature has moved 40 C or ``vdd`` has moved 10 mV since the last training or re-centring (Datasheet, section Clock path drift with temperature and supply). Both can move the clock the same way before either calls for a re-centring, so the bench holds them together: at 40 C or 10 mV along the case's drift, with the other rule's largest drift added in the same direction, every line must keep at least 0.3 UI. The other rule's share is 10 mV at 3.77 ps/mV (37.7 ps, the largest drift per millivolt, slow from 1.2 to 1.14 V) in the temperature sweep, and 40 C at 0.943 ps/C (37.7 ps, the largest drift per degree, slow from -40 to 105 C) in the supply sweep.
+
+A temperature case holds when the rules hold and the margin left after re-centring is at least 0.3 UI, the specification's total margin, within 4,000 logic clocks at the window of 64. A supply case holds the same way, or, where the trained code fails at the new point (bit errors in the model's traffic there, a drift of more than half a UI, or ``PL_ERROR_RECENTRE_FAILURE``), it is a case for a new training and holds when the rules hold and the training at every point keeps at least 0.3 UI. The design target for the margin left after re-centring is 0.45 UI. Every training in these runs took no repair, and every traffic run, before and after re-centring, compared 384,000 bits (16 bits of 24,000 UI) with no error, except where the drift closed the eye, which proves no low error rate. Every margin is a model estimate with 3 ps rms random jitter on clock and data.
+
+Temperature
+~~~~~~~~~~~
 
 ====================  ===========  ====  ===================  ===================  ==================  =========  =========  ===========
 Case                  Worst pair   Code  Delay line, buffer   Clock path change    Data path change    Drift, ps  Drift, UI  Drift, ps/C
@@ -212,16 +217,17 @@ fast, -40 C to 105 C  odd, rise    30    +105.04 ps           +109.04 ps        
 
 The case names the corner, the temperature of training and the temperature of the traffic. The worst pair names the sampler and the data edge, and the code is the one trained at the first temperature. The delay line and buffer column is the change of that sampler's table at the code (``delay_fall_ps``, read from the two ends' parameter files). The other columns are the bench's. The clock path change adds the receiver's change for that sampler's clock edge (-1.08 ps rising and -0.53 ps falling from 105 to -40 C at slow, -3.85 and -5.99 ps at fast) and the aperture centre's (29 ps at 105 C and 33 ps at -40 C at slow, 17 and 19 ps at fast).
 
-====================  ==================  ============================  ==================  ===========================
-Case                  Trained margin, UI  Margin left, trained, UI      Drift allowed, ps   Change keeping 0.3 UI
-====================  ==================  ============================  ==================  ===========================
-slow, 105 C to -40 C  0.6567              0.6437                        85.94               101.5 C (105 to 3.5 C)
-slow, -40 C to 105 C  0.6236              0.5586                        97.14               103.0 C (-40 to 63.0 C)
-fast, 105 C to -40 C  0.7429              0.7346                        108.66              the whole 145 C
-fast, -40 C to 105 C  0.7262              0.6852                        116.83              the whole 145 C
-====================  ==================  ============================  ==================  ===========================
+====================  ==================  ============================  ==================  ===========================  ======================
+Case                  Trained margin, UI  Margin left, trained, UI      Drift allowed, ps   Change keeping 0.3 UI        Margin left at the
+                                                                                                                         rules, UI
+====================  ==================  ============================  ==================  ===========================  ======================
+slow, 105 C to -40 C  0.6567              0.6437                        85.94               101.5 C (105 to 3.5 C)       0.3575
+slow, -40 C to 105 C  0.6236              0.5586                        97.14               103.0 C (-40 to 63.0 C)      0.3868
+fast, 105 C to -40 C  0.7429              0.7346                        108.66              the whole 145 C              0.4749
+fast, -40 C to 105 C  0.7262              0.6852                        116.83              the whole 145 C              0.5005
+====================  ==================  ============================  ==================  ===========================  ======================
 
-The trained margin is ``margin_ui`` at the trained end, and the margin left at the trained decision is that run's ``margin_left_ui`` without the drift. The drift allowed and the change keeping 0.3 UI apply to the trained code, before any re-centring.
+The trained margin is ``margin_ui`` at the trained end, and the margin left at the trained decision is that run's ``margin_left_ui`` without the drift. The drift allowed and the change keeping 0.3 UI apply to the trained code, before any re-centring. The margin left at the rules is that at 40 C of the case's drift with 37.7 ps more the same way.
 
 ====================  ==============  ========  ================  ===========  ==============  ==============  =======
 Case                  Margin left     Codes     Walls, codes      Re-centring  Margin after    Margin left     Result
@@ -239,11 +245,115 @@ fast, -40 C to 105 C  0.3466          30 to 23  6 to 40,          2,959        0
 
 The codes run from the trained code to the re-centred one. The walls are the lowest and highest passing codes that the re-centring found (``RX_RECENTRE_WALLS``), and the clocks are its own time from the command to its end. The margin after re-centring is ``margin_ui`` at the new code, and the margin left after re-centring is the figure that the rule judges.
 
-Every case holds. At slow the trained code keeps 0.1527 UI at -40 C after a training at 105 C and 0.1415 UI at 105 C after a training at -40 C, and re-centring restores 0.6345 and 0.6122 UI, above both the 0.3 UI rule and the 0.45 UI target. Without a re-centring the trained code keeps 0.3 UI at slow over a change of 101.5 C downward from 105 C and 103.0 C upward from -40 C, so at slow the re-centring must run before the temperature has moved 101 C from the last training or re-centring. At fast the trained code keeps 0.3400 and 0.3466 UI over the whole range, and re-centring raises these to 0.7090 and 0.6508 UI. At fast the eye holds more than the span of 24 passing codes on one side of the code that the re-centring starts from, so that side ends at the span and the centre is an estimate. The re-centrings take 1,907 to 2,959 logic clocks, within the 4,000 of the rule. The margin left at the trained decision is below ``margin_ui`` because the trained code centres the run of passing codes, which moves in steps of 6 to 22 ps, and not the 1e-12 envelope, so no decision sits exactly midway between the envelope's walls.
+Every case holds. At slow the trained code keeps 0.1527 UI at -40 C after a training at 105 C and 0.1415 UI at 105 C after a training at -40 C, and re-centring restores 0.6345 and 0.6122 UI, above both the 0.3 UI rule and the 0.45 UI target. Without a re-centring the trained code keeps 0.3 UI at slow over a change of 101.5 C downward from 105 C and 103.0 C upward from -40 C. At fast the trained code keeps 0.3400 and 0.3466 UI over the whole range, and re-centring raises these to 0.7090 and 0.6508 UI. At fast the eye holds more than the span of 24 passing codes on one side of the code that the re-centring starts from, so that side ends at the span and the centre is an estimate. The re-centrings take 1,907 to 2,959 logic clocks, within the 4,000 of the rule. The margin left at the trained decision is below ``margin_ui`` because the trained code centres the run of passing codes, which moves in steps of 6 to 22 ps, and not the 1e-12 envelope, so no decision sits exactly midway between the envelope's walls. These figures equal those of the same target on the working tree on top of bf1fc9e, whose blocks are those of bdb08e8.
 
-Not run: the typical corner; temperatures between -40 C and 105 C, so the drift's linearity in temperature is assumed; the other end's own eye, since the traffic before and after re-centring keeps the trained end's line, receiver, TX offsets and aperture (the aperture is 30 ps wide at slow and -40 C against 18 ps at 105 C, 10 ps against 6 ps at fast, which would cost a link trained hot and run cold another 12 ps, 0.024 UI, at slow); a transistor lane at the other end's temperature at the trained or the re-centred code; supply changes after training; a drift with a repair in use.
+Supply
+~~~~~~
 
-``make drift`` took 653 s of wall time. The block runs took 680.6 CPU s (298.4 s wall) at slow and 643.0 CPU s (296.5 s) at fast, three ngspice processes at a time, and the model runs 47.0 CPU s at slow and 59.1 CPU s at fast, two at a time. The target exits non-zero when a case fails its rule, after it has written every case and the table of the re-centrings to ``build/runs/drift_CORNER/drift.txt``.
+====================  ====  ==================  =================  ====================
+Corner, ``vdd`` V     Code  Trained margin, UI  Corner, ``vdd`` V  Code, trained margin
+====================  ====  ==================  =================  ====================
+typical, 1.14         22    0.6885              slow, 1.26         17, 0.6755
+typical, 1.2          35    0.7021              fast, 1.14         56, 0.7096
+typical, 1.26         46    0.7207              fast, 1.2          21, 0.7137
+slow, 1.14            25    0.6567              fast, 1.26         30, 0.7262
+slow, 1.2             38    0.6729
+====================  ====  ==================  =================  ====================
+
+Each point's training is the model trained on that point's block runs: a new training after a move of ``vdd`` keeps at least 0.6567 UI at each of the three supplies, at the three corners' process and temperature. At fast and 1.14 V the code is 56, near the delay line's end, since the eye's late wall lies beyond code 63.
+
+========================  ====  =================  ================  ================  ===========
+Case: corner, trained at  Code  Clock path change  Data path change  Drift, ps (UI)    Drift, ps/mV
+``vdd``, run at
+========================  ====  =================  ================  ================  ===========
+typical, 1.14 to 1.2 V    22    -184.7             -13.7             -170.9 (-0.342)   -2.85
+typical, 1.14 to 1.26 V   22    -329.7             -25.0             -304.7 (-0.609)   -2.54
+typical, 1.2 to 1.14 V    35    +195.5             +13.7             +181.8 (+0.364)   +3.03
+typical, 1.2 to 1.26 V    35    -156.2             -11.3             -145.0 (-0.290)   -2.42
+typical, 1.26 to 1.14 V   46    +375.9             +25.0             +350.9 (+0.702)   +2.92
+typical, 1.26 to 1.2 V    46    +168.5             +11.3             +157.2 (+0.314)   +2.62
+slow, 1.14 to 1.2 V       25    -224.5             -17.0             -207.5 (-0.415)   -3.46
+slow, 1.14 to 1.26 V      25    -407.3             -30.9             -376.3 (-0.753)   -3.14
+slow, 1.2 to 1.14 V       38    +243.0             +17.0             +226.0 (+0.452)   +3.77
+slow, 1.2 to 1.26 V       38    -196.1             -13.9             -182.2 (-0.364)   -3.04
+slow, 1.26 to 1.14 V      17    +391.2             +30.9             +360.3 (+0.721)   +3.00
+slow, 1.26 to 1.2 V       17    +174.8             +13.9             +160.9 (+0.322)   +2.68
+fast, 1.14 to 1.2 V       56    -177.7             -10.8             -166.8 (-0.334)   -2.78
+fast, 1.14 to 1.26 V      56    -322.1             -19.8             -302.3 (-0.605)   -2.52
+fast, 1.2 to 1.14 V       21    +143.9             +10.8             +133.1 (+0.266)   +2.22
+fast, 1.2 to 1.26 V       21    -121.0             -8.9              -112.0 (-0.224)   -1.87
+fast, 1.26 to 1.14 V      30    +276.1             +19.8             +256.3 (+0.513)   +2.14
+fast, 1.26 to 1.2 V       30    +124.3             +8.9              +115.4 (+0.231)   +1.92
+========================  ====  =================  ================  ================  ===========
+
+The path changes are in ps, for the worst pair of each case, and the code is the one trained at the first supply. A lower supply slows the delay line and the clock buffer, so the decisions move later, and the data path's change, the receiver's own, is 7 to 8 % of the clock path's.
+
+=======================  =============  ==============  ===========  ========  ==============  ===========  ============  =======
+Case                     Margin left,   Change keeping  Margin left  Codes     Walls, codes    Re-centring  Margin left   Result
+                         trained code,  0.3 UI, mV      at the                                 clocks       after re-
+                         UI                             rules, UI                                           centring, UI
+=======================  =============  ==============  ===========  ========  ==============  ===========  ============  =======
+typical, 1.14 to 1.2 V   -0.0257        31.4            0.3932       22 to 34  22 to 46, est.  2,158        0.6573        holds
+typical, 1.14 to 1.26 V  0              31.4            0.3932       retrain                                              retrain
+typical, 1.2 to 1.14 V   -0.0166        33.9            0.4385       35 to 23  11 to 35, est.  2,134        0.6271        holds
+typical, 1.2 to 1.26 V   0.1137         40.7            0.4460       35 to 45  32 to 59, est.  2,402        0.6616        holds
+typical, 1.26 to 1.14 V  0              43.5            0.4998       retrain                                              retrain
+typical, 1.26 to 1.2 V   0.1266         43.5            0.4998       46 to 35  22 to 49, est.  2,381        0.6620        holds
+slow, 1.14 to 1.2 V      0              24.9            0.3545       retrain                                              retrain
+slow, 1.14 to 1.26 V     0              24.9            0.3545       retrain                                              retrain
+slow, 1.2 to 1.14 V      0              24.1            0.3621       retrain                                              retrain
+slow, 1.2 to 1.26 V      -0.0280        31.5            0.4099       38 to 49  38 to 60        2,075        0.6630        holds
+slow, 1.26 to 1.14 V     0              34.2            0.4084       retrain                                              retrain
+slow, 1.26 to 1.2 V      0.0230         34.2            0.4084       17 to 9   0 to 18, est.   1,646        0.5185        holds
+fast, 1.14 to 1.2 V      0.3028         whole move      0.7081       56 to 56  49 to 63, est.  1,326        0.3028        holds
+fast, 1.14 to 1.26 V     0              60.3            0.7081       retrain                                              retrain
+fast, 1.2 to 1.14 V      0.1635         44.6            0.4563       21 to 13  0 to 26, est.   2,302        0.5322        holds
+fast, 1.2 to 1.26 V      0.2835         57.8            0.5059       21 to 29  13 to 45, est.  2,810        0.6412        holds
+fast, 1.26 to 1.14 V     0              60.6            0.5395       retrain                                              retrain
+fast, 1.26 to 1.2 V      0.3057         whole move      0.5395       30 to 22  6 to 39, est.   2,876        0.6453        holds
+=======================  =============  ==============  ===========  ========  ==============  ===========  ============  =======
+
+A margin left of 0 is a case whose model traffic at the trained code had bit errors, or whose drift exceeds half a UI (each move of 120 mV but fast's, and slow's moves of 60 mV from 1.14 V up and from 1.2 V down); a negative one is a decision past a 1e-12 wall with no bit error in the traffic. "est." marks walls of which one side ended at code 0 or 63 or at the span of 24 codes, so the centre is an estimate. The margin left at the rules is that at 10 mV of the case's drift with 37.7 ps more the same way.
+
+Every case holds, and none of the 18 re-centrings or trainings failed. The clock path moves 1.87 to 3.77 ps for each millivolt of ``vdd``, the largest at slow just below 1.2 V, against 0.68 to 0.94 ps for each degree, so one millivolt moves it as far as about four degrees at slow. The whole supply range, 120 mV, moves the decisions by 0.51 to 0.75 UI. The trained code then fails at every corner, and the decisions land in the neighbouring bit wherever the drift exceeds half a UI, which ``pl_recentre`` cannot mend (it keeps the slips), so the link must be trained again. Without a re-centring the trained code keeps 0.3 UI over a change of 24.1 mV at least (slow, trained at 1.2 V, ``vdd`` falling). Where the present code still passes, a move of 60 mV is re-centred to 0.5185 UI or more. Two of those re-centrings ended with a side at code 0, where the centre is an estimate (slow from 1.26 to 1.2 V, fast from 1.2 to 1.14 V). The two rules together leave at least 0.3545 UI (slow, trained at 1.14 V, ``vdd`` rising, with 37.7 ps of temperature drift the same way) in the supply sweep and 0.3575 UI (slow, trained at 105 C, cooling, with 37.7 ps of supply drift the same way) in the temperature sweep.
+
+Not run: the typical corner of the temperature sweep; temperatures between -40 C and 105 C and supplies between the three points, so the drift is taken as linear between them; the other point's own eye, since the traffic before and after re-centring keeps the trained point's line, receiver, TX offsets and aperture (the aperture is 30 ps wide at slow and -40 C against 18 ps at 105 C, 10 ps against 6 ps at fast, which would cost a link trained hot and run cold another 12 ps, 0.024 UI, at slow); a change of ``vdd_tx`` in the model (the transistor lane below moves it); a drift with a repair in use.
+
+The block runs and the first model runs were made before cd49b91 was committed; the model runs again on cd49b91 over the same block runs (``DRIFT_OPTIONS=--reuse-blocks``) gave every figure above unchanged. ``make drift`` took 214 s of wall time: the block runs 364.8 CPU s at slow and 370.1 CPU s at fast, two block runs of three ngspice processes at a time, and the model runs 27.0 and 26.0 CPU s. ``make supply-drift`` took 560 s: the block runs 568.9, 518.9 and 486.3 CPU s at typical, slow and fast, and the model runs 61.6, 69.9 and 63.5 CPU s. Each target exits non-zero when a case fails its rule, after it has written every case and the table of the re-centrings to ``build/runs/NAME_CORNER/drift.txt``.
+
+Supply step on the transistor lane
+----------------------------------
+
+``make supply-step``, run ``supply_step`` (folder ``build/runs/supply_step``), the decks and their reading on the sources of cd49b91 but for the changes that the last paragraph names. Each case is the transistor lane of sign-off (``benches/lane.py``) with the extracted pulse receiver in the data and the clock path and the schematic of every other block, through ``signoff sim benches/supply_step.toml lane --corner CORNER -D move=SUPPLY=VOLTS``. The prerun, the block runs and the training on the link model run at the locked corner, and the deck holds the trained code. Two words after the RX divider's reset release, a window of 4 words (32 bits) is compared and its alignment found. One supply then moves linearly over 30 ns from the corner's value to the case's, with every bench source whose high level is that supply (the delay code and RX reset sources for ``vdd``, the 1 GHz clock, word, TX reset and neighbour sources for ``vdd_tx``) and the neighbour lines' own supply of that die. After 2 more words a window of 16 words (128 bits) is compared at the first window's alignment, and its best alignment is searched as well. The deck check (``python/pulselane/deckcheck.py``) takes the move as declared, and only that supply may leave the corner's value. The lead is the least time from a latch-output crossing to the next sampling edge (the rising clock for the even sampler, the rising clock_b for the odd) in the window, and the lag the least time from a sampling edge to the next crossing; the clock path change is the mean delay from the clock receiver's output to the sampling clock over the second window less that over the first, each edge paired through the ramp with its receiver edge. The two cases marked trained at are the plain lane bench of ``signoff/lane.toml`` at a crossing of supply (``--at vdd=VOLTS``), trained there on the link model.
+
+================  =======  =====  ====  ============  ============  ============  =========  =============  =============  ==========
+Case              From, V  To, V  Code  Errors, bits  Errors, bits  Alignment     Errors at  Lead / lag     Lead / lag     Clock path
+                                        before        after         change, bits  the best   before, ps     after, ps      change, ps
+                                                                                  alignment
+================  =======  =====  ====  ============  ============  ============  =========  =============  =============  ==========
+typical, ``vdd``  1.2      1.14   35    0 of 32       0 of 128      0             0          190.4 / 275.7  361.6 / 90.0   +178.11
+typical, ``vdd``  1.2      1.26   35    0 of 32       0 of 128      0             0          190.4 / 275.7  47.8 / 419.1   -143.48
+slow, ``vdd``     1.14     1.26   25    0 of 32       64 of 128     -1            0          194.8 / 273.2  313.5 / 148.9  -372.03
+slow, ``vdd``     1.14     1.15   25    0 of 32       0 of 128      0             0          194.8 / 273.2  135.8 / 292.2  -37.57
+slow, ``vdd_tx``  1.14     1.26   25    0 of 32       0 of 128      0             0          194.8 / 273.2  174.6 / 258.5  -0.50
+fast, ``vdd``     1.26     1.14   31    0 of 32       17 of 128     0             17         210.9 / 275.3  442.5 / 7.2    +254.00
+fast, ``vdd``     1.26     1.25   31    0 of 32       0 of 128      0             0          210.9 / 275.3  212.2 / 248.8  +17.38
+fast, ``vdd_tx``  1.26     1.14   31    0 of 32       0 of 128      0             0          210.9 / 275.3  192.6 / 261.1  +1.50
+================  =======  =====  ====  ============  ============  ============  =========  =============  =============  ==========
+
+==========================  ================  ====  ============  =======
+Case                        Trained at        Code  Errors, bits  Eye, UI
+                            ``vdd``, V
+==========================  ================  ====  ============  =======
+slow, trained at            1.26              17    0 of 128      0.9240
+fast, trained at            1.14              56    0 of 128      0.9505
+==========================  ================  ====  ============  =======
+
+The whole move of ``vdd`` fails at the trained code at slow and at fast. At slow from 1.14 to 1.26 V the clock path is 372 ps faster, the decisions land in the bit before, and the second window reads the data one whole bit early: 64 errors in 128 bits at the trained alignment and none at the alignment one bit earlier, which the slips found by training cannot know. At fast from 1.26 to 1.14 V it is 254 ps slower and the sampling edge sits 7.2 ps before the next crossing, with 17 errors in 128 bits at every alignment. At typical a move of 60 mV either way left no error, with the sampling edge 90.0 ps before the next crossing at 1.14 V and 47.8 ps after the last at 1.26 V. A move of 10 mV, the re-centring rule's, left no error at slow and fast, and a move of ``vdd_tx`` over the whole range moved the clock path by less than 2 ps and left no error, because the TX data and clock paths are the same mux and driver on the same supply. The lane trained at the far end of each failing move carries PRBS7 with no error and an eye of 0.9240 and 0.9505 UI.
+
+The clock path changes, taken from the clock receiver's output, agree within 2 % with the model's drift over the same moves (-376.3, +256.3, +181.8 and -145.0 ps, Clock path drift with temperature and supply), which is the delay line and clock buffer's change with the aperture centre's and the receiver's rise-fall difference. The lead and lag are the worst edges of their windows, and where no bit was slipped each moved within 22 ps of the clock path's change (the TX supply's moves shrank both by 14 to 20 ps). The ramp is shorter than the termination bias's recovery of about 120 ns (Link model parameters), so the second window also holds the bias's lag behind the supply. Each run compares 160 bits and simulates 266 or 267 bits (159 or 160 for the lanes trained at), which proves no low error rate.
+
+The runs took 470 to 773 CPU s each, five at a time. The cases slow from 1.14 to 1.26 V and fast from 1.26 to 1.14 V were run again, on the sources of cd49b91 but for a change of the bench's printing alone, after the clock path's delay came to be followed edge by edge through the ramp, since a pairing at the trained delay alone found no receiver edge within 250 ps after a change of 372 ps. The other cases ran before that change, which pairs the same edges where the change is below 250 ps. The target exits non-zero when a run fails or prints no figure, not on bit errors, and writes its table to ``build/runs/supply_step/supply_step.txt``; ``SUPPLY_STEP_OPTIONS=--reuse`` tables the runs already in the folder again.
 
 TX timing
 ---------

@@ -59,9 +59,12 @@ The runs are:
    * - ``aperture_slow``
      - recorded in 5b4eb18
      - ``make aperture`` (Bench results, section Sampler aperture), before the RX divider was sized for sixteen deserializers
-   * - ``drift_slow``, ``drift_fast``
-     - 485b40f, block runs at 67dfae4
-     - ``make drift`` (Bench results, section Clock path drift with temperature), with the extracted pulse receiver before it took its present load gate resistor and keepers
+   * - ``drift_slow``, ``drift_fast``, ``supply_drift_typical``, ``supply_drift_slow``, ``supply_drift_fast``
+     - on the sources of cd49b91
+     - ``make drift`` and ``make supply-drift`` (Bench results, section Clock path drift with temperature and supply)
+   * - ``supply_step``
+     - on the sources of cd49b91, with the exceptions that the bench results name
+     - ``make supply-step`` (Bench results, section Supply step on the transistor lane)
    * - ``review_clock_receiver``, ``review_skew``
      - recorded in fc6f73c
      - ``make review-clock-receiver``, ``make review-skew`` (Bench results, section Design review runs on the link model), on parameter files of the blocks before the TX divider was sized for sixteen serializers and the receiver took its present diode loads, load gate resistor and keepers
@@ -98,9 +101,12 @@ Sign-off gives a bench the drawn receiver's extracted netlist wherever the bench
    * - ``receiver``, ``receiver_wide`` (``signoff/rx.toml``)
      - extracted, 30 mismatch samples
      - schematic: termination
-   * - ``make crossed`` and ``make drift``, which run the configurations' benches through ``signoff sim``
+   * - ``make crossed``, ``make drift`` and ``make supply-drift``, which run the configurations' benches through ``signoff sim``
      - extracted
      - schematic
+   * - ``make supply-step``: the prerun and the whole slice with one supply moved, and the lane of sign-off at a crossing of supply
+     - extracted, in the data and the clock path
+     - schematic, as in ``lane``
    * - the other ``make`` targets (channel, termination, capture, TX timing, word timing, aperture)
      - schematic where they hold it
      - schematic
@@ -363,7 +369,7 @@ Supplies and grounds
      - RX ground
      - the same; in the channel model, the return of the trace's line capacitance and of the RX pads' 200 fF
 
-The two dies are two ground domains. Every line crosses between them through its driver's series capacitor, so no DC current flows from one die to the other, and the corners run the TX ground shifted against the RX ground by the DC ``ground_shift``: 0 V at typical, +0.1 V at slow and -0.1 V at fast. In every deck both dies' supplies are ideal DC sources, and the neighbour lines of the lane have supplies of their own, so the powers below hold the slice alone. The logic tops' supply nets are not named in the documents; the flow times them at the kit's 1.08 V, 125 C and 1.32 V, -40 C Liberty corners.
+The two dies are two ground domains. Every line crosses between them through its driver's series capacitor, so no DC current flows from one die to the other, and the corners run the TX ground shifted against the RX ground by the DC ``ground_shift``: 0 V at typical, +0.1 V at slow and -0.1 V at fast. In every deck both dies' supplies are ideal sources, held at the corner's value except in the supply step's decks, which move one of them over a 30 ns ramp (Clock path drift with temperature and supply). The neighbour lines of the lane have supplies of their own, so the powers below hold the slice alone. The logic tops' supply nets are not named in the documents; the flow times them at the kit's 1.08 V, 125 C and 1.32 V, -40 C Liberty corners. Either die's supply may sit anywhere in 1.14 to 1.26 V at training, but after training ``vdd`` must stay within 10 mV of its value at the last training or re-centring, or the link must be re-centred or trained again (System requirements, Re-centring and retraining after a temperature or supply change).
 
 Operating conditions
 --------------------
@@ -405,7 +411,7 @@ The three locked corners of sign-off (``signoff/lane.limits.toml``, ``signoff/rx
      - bcs
      - -0.1 V
 
-``signoff/rx.limits.toml`` also locks fast_wcs (ff, 1.26 V, -40 C, wcs passives) for the row ``rx_immunity_wide`` alone. The rows ``rx_sensitivity_cold`` and ``rx_immunity_hot`` move the slow corner to -40 C and the fast corner to 1.14 V and 105 C (slow_cold and fast_hot_low below).
+``signoff/rx.limits.toml`` also locks fast_wcs (ff, 1.26 V, -40 C, wcs passives) for the row ``rx_immunity_wide`` alone, and holds the same figure at the fast corner in the row ``rx_immunity_wide_fast``, 1.5 times that corner's 18.05 mV of worst-pattern noise; the receiver does not meet it yet (Not run and out of reach). The rows ``rx_sensitivity_cold`` and ``rx_immunity_hot`` move the slow corner to -40 C and the fast corner to 1.14 V and 105 C (slow_cold and fast_hot_low below).
 
 Crossings run
 ~~~~~~~~~~~~~
@@ -465,7 +471,7 @@ The specification's ranges allow crossings of process, supply and temperature th
      - bcs
      - ``drift_fast``: the model's block runs at its hot end (extracted)
 
-In ``crossed`` both dies run from the same supply and the TX ground shift follows the process as at the locked corners. No transistor lane and no link model training ran at a crossing, except the model runs of ``make drift``.
+In ``crossed`` both dies run from the same supply and the TX ground shift follows the process as at the locked corners. The runs ``supply_drift_CORNER`` move ``vdd`` alone to 1.14, 1.2 and 1.26 V at each locked corner's process, temperature, ``vdd_tx`` and passives, and train the link model there (model on block runs with the extracted receiver). The run ``supply_step`` takes the transistor lane to slow at ``vdd`` = 1.26 V and fast at ``vdd`` = 1.14 V, trained there, and moves one supply of the lane after training at each locked corner. No other transistor lane and no other link model training ran at a crossing.
 
 Electrical and timing characteristics
 -------------------------------------
@@ -595,6 +601,12 @@ Receiver
      - 27.2 (sample 13)
      - at least 25.1 (row ``rx_immunity_wide``)
      - extracted, the sign-off run of 2e433c7, ``receiver_wide`` in ``signoff/rx.toml``
+   * - The same at the fast corner (best-case passives), mV
+     -
+     -
+     - 26.0 (sample 13), unmet
+     - at least 27.1 (row ``rx_immunity_wide_fast``, pending)
+     - extracted, ``signoff sim signoff/rx.toml receiver_wide --corner fast --samples 30`` on the sources of bdb08e8
    * - Set / reset threshold with the channel's pulse shape, no mismatch, mV
      - 38.4 / 37.6
      - 39.8 / 39.4
@@ -982,49 +994,76 @@ No run measures the latency from ``tx_top``'s ``traffic`` input to ``rx_top``'s 
 
 The RX word clock is the forwarded clock after the delay line, divided by four, so the RX word framing follows the forwarded clock. The RX divider's start phase is unknown after its reset, which moves the framing by whole clock cycles (two bits), and the slip search absorbs it; the slip that the training sets is therefore part of the latency and differs from training to training.
 
-Clock path drift with temperature
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Clock path drift with temperature and supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The forwarded clock passes the receiver, the delay line and the clock buffer before it clocks the samplers, and the data passes the receiver alone, so a temperature change after training moves the decision instants against the data eye at the trained code. ``make drift`` (runs ``drift_slow`` and ``drift_fast`` of commit 485b40f, block runs from the same target at 67dfae4, on earlier blocks (see the runs above); model on block runs with the extracted receiver and the schematic of every other block, at -40 C and 105 C at the slow and fast corners' process, supplies, ground shift and passives, with a 1 Gohm shunt on every node) measured the drift of the clock path less the data path and the margin left at the trained code. The method is in Bench results, section Clock path drift with temperature.
+The forwarded clock passes the receiver, the delay line and the clock buffer before it clocks the samplers, and the data passes the receiver alone, so the delay line and clock buffer (1.2 to 2.9 ns of CMOS on ``vdd``) have no twin in the data path. A change of the die temperature or of the RX supply ``vdd`` after training therefore moves the decision instants against the data eye at the trained code. A change of ``vdd_tx`` moves the TX data and clock alike, because both leave through the same mux and driver on the same supply. ``make drift`` and ``make supply-drift`` (runs ``drift_CORNER`` and ``supply_drift_CORNER``; model on block runs with the extracted receiver and the schematic of every other block, at the locked corners' process, supplies, ground shift and passives with the temperature, or ``vdd`` alone, moved) measured the drift and the margin left at the trained code, and ``make supply-step`` (run ``supply_step``; extracted receiver in the transistor lane) moved a supply of the lane after training. The method and every case are in Bench results, sections Clock path drift with temperature and supply, and Supply step on the transistor lane.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 14 14 14 24
+   :widths: 12 14 18 14 18 24
 
-   * - Case: corner, trained at, run at
-     - Drift, ps (UI)
-     - Trained margin, UI
-     - Margin left, trained, UI
-     - Margin left with the drift, UI
-     - Temperature change that keeps 0.3 UI
-   * - slow, 105 C, -40 C
-     - -122.68 (-0.245)
-     - 0.711
-     - 0.637
-     - 0.146
-     - 99.6 C (105 to 5 C)
-   * - slow, -40 C, 105 C
-     - +138.93 (+0.278)
-     - 0.688
-     - 0.621
-     - 0.083
-     - 88.3 C (-40 to 48 C)
-   * - fast, 105 C, -40 C
-     - -98.23 (-0.196)
-     - 0.788
-     - 0.729
-     - 0.336
+   * - Corner
+     - Drift, ps/C
+     - Temperature change keeping 0.3 UI at the trained code
+     - Drift, ps/mV of ``vdd``
+     - ``vdd`` change keeping 0.3 UI at the trained code
+     - Margin left at 40 C and 10 mV together, UI
+   * - typical
+     - not run
+     - not run
+     - 2.42 to 3.03
+     - 31.4 mV
+     - 0.3932 (from the supply runs)
+   * - slow
+     - 0.847 to 0.943
+     - 101.5 C
+     - 2.68 to 3.77
+     - 24.1 mV
+     - 0.3545
+   * - fast
+     - 0.681 to 0.725
      - the whole 145 C
-   * - fast, -40 C, 105 C
-     - +105.61 (+0.211)
-     - 0.785
-     - 0.727
-     - 0.309
-     - the whole 145 C
+     - 1.87 to 2.78
+     - 44.6 mV
+     - 0.4563
 
-The trained margin in this table is the narrowest bit's own margin, as the model gave it before the margin became the opening of the bits' envelope; the margin left does not depend on that change. The drift is taken as even over the 145 C, since no temperature between the two ends was run.
+Each change is the least of the corner's cases, trained at any of -40 C and 105 C, or of 1.14, 1.2 and 1.26 V, and moved either way, with the drift taken as linear between the points run. The last column is the least margin left when 40 C and 10 mV move the clock the same way, each at its own case's drift and the other at the largest drift of its sweep (Bench results). Every margin is a model estimate at 1e-12 with 3 ps rms random jitter on clock and data; no error rate was simulated.
 
-Re-centring rule: the table above holds the trained code without re-centring. The training code's ``pl_recentre`` (the RX command ``RECENTRE``) steps the code out from the present one on PRBS7 until each side fails and applies the centre. Trained at one end of -40 to 105 C and re-centred at the other, the link keeps 0.6345 UI (trained hot, run cold) and 0.6122 UI (trained cold, run hot) at the slow corner's process and supplies, in 1,907 and 1,974 logic clocks, against at least 0.3 UI and 4,000 clocks (model on schematic block runs with the extracted receiver, ``make drift``, runs ``drift_slow`` and ``drift_fast``, table in the bench results, Clock path drift with temperature). Without it, the trained code keeps 0.3 UI at slow over 101.5 C downward from a training at 105 C and 103.0 C upward from a training at -40 C. The client re-centres whenever the die temperature has moved 40 C since the last training or re-centring.
+Re-centring rule. The client re-centres (``pl_recentre``, the RX command ``RECENTRE``) between bursts of traffic whenever the die temperature has moved 40 C or ``vdd`` has moved 10 mV since the last training or re-centring, whichever comes first. The two together leave at least 0.3545 UI at the trained code (slow, trained at 1.14 V, ``vdd`` rising while the die cools), against the specification's 0.3 UI. Trained at one end of -40 to 105 C and re-centred at the other, the link keeps 0.6345 and 0.6122 UI at slow in 1,907 and 1,974 logic clocks (15 and 16 us), against at least 0.3 UI and 4,000 clocks. A move of 60 mV that the present code survives is re-centred to at least 0.5185 UI in at most 2,876 logic clocks, except at fast from 1.14 V, where the trained code 56 lies near the delay line's end and keeps 0.3028 UI.
+
+Retraining rule. A move of ``vdd`` beyond the rule, such as a change of its set point or a drift that was not followed, must be followed by ``pl_train`` once ``vdd`` has settled. The whole supply range, 120 mV, moves the decisions by 0.51 to 0.75 UI. The trained code then fails at every corner (``pl_recentre`` returns ``PL_ERROR_RECENTRE_FAILURE``), and where the move exceeds half a UI the data arrive a whole bit off, which the slips found by training do not mend. On the transistor lane at the trained code, with ``vdd`` moved over 30 ns:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 20 38
+
+   * - Corner, code, move
+     - Clock path change
+     - Errors after the move
+     - Result
+   * - slow, 25, ``vdd`` 1.14 to 1.26 V
+     - -372 ps
+     - 64 of 128
+     - the data one whole bit early: no error at the alignment one bit off
+   * - fast, 31, ``vdd`` 1.26 to 1.14 V
+     - +254 ps
+     - 17 of 128
+     - the sampling edge 7 ps before the next data edge
+   * - typical, 35, ``vdd`` 1.2 to 1.14 V and to 1.26 V
+     - +178 and -143 ps
+     - 0 of 128 each
+     - the sampling edge 90 ps before the next data edge and 48 ps after the last
+   * - slow and fast, ``vdd`` 10 mV into the range
+     - -38 and +17 ps
+     - 0 of 128 each
+     - the rule's step
+   * - slow and fast, ``vdd_tx`` over the whole range
+     - -0.5 and +1.5 ps
+     - 0 of 128 each
+     - the TX data and clock move alike
+
+A training at the new supply restores the link: the model trains at every corner and at 1.14, 1.2 and 1.26 V with at least 0.6567 UI of margin, and the transistor lane trained at slow and 1.26 V and at fast and 1.14 V carries PRBS7 with no error in 128 bits and an eye of 0.9240 and 0.9505 UI. A training takes 18,119 logic clocks (145 us) at the default window. Each transistor run with a move compares 160 bits, and each lane trained at the new supply 128, which proves no low error rate. The 30 ns ramp is shorter than the termination bias's recovery of about 120 ns, so the runs hold the bias's lag as well; a slower move was not run.
 
 Logic
 ~~~~~
@@ -1492,7 +1531,7 @@ When the slip search or the check fails after a repair was taken, the repair is 
 
 A ``RESET`` seen on either die after the sweep, the slip search or the check, or on the RX die after the snapshot or the clear of step 9, means that a die was reset during the training. The training then starts again from step 2, at most ``retrains`` times. When the code gives up after the sweep has started, it sends ``ABORT``, which stops the training time. Every wait is bounded by a poll count, and ``WATCHDOG`` ends every wait at once.
 
-``pl_recentre`` moves the trained code to the centre of the present eye. It sets the TX pattern to PRBS7, sends ``RECENTRE`` with the sixteen logical bits live and the configuration's re-centring window, span and time-out, and polls it to its end. It returns ``PL_ERROR_RESET`` if either die shows ``RESET``, and otherwise fills ``pl_recentre_result`` with the codes before and after, the walls of the passing run, whether a side was cut and the time in logic clocks. The TX pattern is then set back to traffic (or left on PRBS7 if the configuration asks for it). A present code that fails returns ``PL_ERROR_RECENTRE_FAILURE``, and the link must then be trained again. The re-centring keeps the slips and the repair, because the drift that it follows is far below a UI.
+``pl_recentre`` moves the trained code to the centre of the present eye. It sets the TX pattern to PRBS7, sends ``RECENTRE`` with the sixteen logical bits live and the configuration's re-centring window, span and time-out, and polls it to its end. It returns ``PL_ERROR_RESET`` if either die shows ``RESET``, and otherwise fills ``pl_recentre_result`` with the codes before and after, the walls of the passing run, whether a side was cut and the time in logic clocks. The TX pattern is then set back to traffic (or left on PRBS7 if the configuration asks for it). A present code that fails returns ``PL_ERROR_RECENTRE_FAILURE``, and the link must then be trained again. The re-centring keeps the slips and the repair, because the drift that the client's rule lets it follow is far below a UI. A move of ``vdd`` beyond the rule can carry the decisions into the neighbouring bit, which only a training mends (Clock path drift with temperature and supply).
 
 .. list-table:: Training time
    :header-rows: 1
@@ -1658,9 +1697,9 @@ The IP leaves these to the client's system.
    * - 1 GHz clock source
      - One 1 GHz clock on ``clock_1g`` of the TX die, full swing on ``vdd_tx``. Every transistor run drove it from an ideal source with 50 ps edges through 100 ohm and an exact 50 % duty cycle. The trained margin assumes 3 ps rms of Gaussian random jitter on every clock edge and every data edge at the driver inputs; no run had a source with more jitter, a duty-cycle error or a spur, and the source's phase noise is not specified beyond that assumption.
    * - Decoupling
-     - Every run fed ``vdd_tx`` and ``vdd`` from ideal DC sources, with no package or bond inductance and no other load on the supplies. The decoupling that the client must place on ``vdd_tx``/``vss_tx`` and ``vdd``/``vss`` was not sized, and no run measured supply noise or its effect on the margin. The average supply powers of the slice are below (Energy and power). The termination's own bias decoupling (60 pF of MOS capacitance a line, inside ``rx_termination``) is part of the IP.
-   * - Retraining after a temperature change
-     - The clock path (delay line and clock buffer) has no twin in the data path, so its delay drifts against the data with temperature after training. The client's system must watch the die temperature and call ``pl_recentre`` between bursts of traffic whenever it has moved 40 C since the last training or re-centring (Clock path drift with temperature above); the IP has no temperature sensor and no re-centring of its own. A re-centring takes the link off traffic for 1,907 and 1,974 logic clocks (15 and 16 us) at slow (``make drift``), a training for 18,119 logic clocks (145 us) at the default window (firmware case ``firmware_default_window``), since the TX sends PRBS7 and the alignment pattern meanwhile. At fast the whole -40 to 105 C range keeps it. The typical corner was not run.
+     - Every run fed ``vdd_tx`` and ``vdd`` from ideal sources, with no package or bond inductance and no other load on the supplies, held at the corner's value except in the supply step's runs, which move one of them over 30 ns. The decoupling that the client must place on ``vdd_tx``/``vss_tx`` and ``vdd``/``vss`` was not sized, and no run measured supply noise or its effect on the margin. A slow move of ``vdd`` moves the sampling clock by up to 3.77 ps a millivolt (Clock path drift with temperature and supply above), so supply noise on ``vdd`` below the re-centring rate reaches the margin at that rate. The average supply powers of the slice are below (Energy and power). The termination's own bias decoupling (60 pF of MOS capacitance a line, inside ``rx_termination``) is part of the IP.
+   * - Re-centring and retraining after a temperature or supply change
+     - The clock path (delay line and clock buffer) has no twin in the data path, so its delay drifts against the data with the die temperature and with ``vdd`` after training (Clock path drift with temperature and supply above). The client's system must watch both and call ``pl_recentre`` between bursts of traffic whenever the temperature has moved 40 C or ``vdd`` has moved 10 mV since the last training or re-centring, whichever comes first, and must call ``pl_train`` after any larger move of ``vdd`` (a change of its set point, or a drift that was not followed) once ``vdd`` has settled. ``vdd`` must therefore be regulated so that no load step, droop or slow ripple moves it by more than 10 mV before the client's system can re-centre; with no temperature change the trained code keeps 0.3 UI over 24.1 mV at slow, the least of every corner and direction. The IP has no temperature or supply sensor and no re-centring of its own. A re-centring takes the link off traffic for 1,907 and 1,974 logic clocks (15 and 16 us) at slow after a temperature move (``make drift``), a training for 18,119 logic clocks (145 us) at the default window (firmware case ``firmware_default_window``), since the TX sends PRBS7 and the alignment pattern meanwhile. ``vdd_tx`` moved over the whole range on the transistor lane with no error and no change of the clock path. The temperature's typical corner and a supply move slower than 30 ns on transistors were not run.
    * - Retraining after a reset
      - A reset of either die's logic (``reset_n``) restarts its logic clock divider, returns that die's repair in use to none and sets ``RESET`` in that die's status, and the link must then be trained again. ``pl_train`` does so by itself when the reset falls within a training. After such a reset the TX die's APB side sends the repair written last to its logic again, while the RX die's repair in use stays at none until the next training. A reset of either APB side alone leaves the repair in use unchanged.
    * - Channel
@@ -1683,8 +1722,12 @@ Sign-off's pending list (``signoff/pending``) holds these open rows, each a part
      - Open item
    * - ``datasheet``
      - the datasheet that states every figure of the slice with its origin, run, commit and corner, with the register map, the training sequence and the client's system requirements (this page)
+   * - ``rx:spec:rx_immunity_wide_fast``
+     - the wide-pulse immunity at the fast corner, 26.0 mV in the worst of 30 samples against at least 27.1 mV; the receiver's weaker threshold must rise at fast without losing the cold sensitivity
    * - ``ci_time``
      - the project's CI takes 47.6 minutes on a clean clone (run of 8de4007) against the specification's aim of 30 (README, CI time)
+   * - ``receiver_sigma``, ``clock_trees``, ``model_fault``, ``logic_review``, ``checks_review``
+     - faults of the last design review whose fixes are not built (Design review, section Review of the spare bit, re-centring and the CI levers)
 
 Not run, or out of reach of the runs:
 
@@ -1698,8 +1741,8 @@ Not run, or out of reach of the runs:
 * The transistor lane and the link model's training at the crossed corners; the sampler aperture bench's search of both flops and both data edges at any corner but slow (the model's block runs measure the even flop at every corner).
 * The latency from ``traffic`` to ``traffic``.
 * The word ports' timing through a drawn route: the 928 um of route to the farthest of the seventeen serializers or deserializers is an estimate (Bench results, Word port timing).
-* The typical corner of the clock-path drift, temperatures between -40 C and 105 C, the other end's own eye and aperture, a transistor lane at the other end's temperature, and supply changes after training.
+* The typical corner of the clock-path drift with temperature, temperatures between -40 C and 105 C and supplies between 1.14, 1.2 and 1.26 V (the drift is taken as linear between them), the other point's own eye and aperture in the model, a transistor lane at the other end's temperature, a change of ``vdd_tx`` in the model, a move of a supply on transistors slower than the 30 ns ramp or with both supplies moving, and a re-centring or a repair on transistors after a move.
 * On the drawn receiver: the kit's antenna rules and density rules (sign-off runs neither on this block) and the wire resistance of its extraction, which holds capacitance only.
 * The logic's layout beyond the flow's final report: no GDS stream, no LVS and no power of the logic tops; the logic's supply nets are not named.
-* Runs made on earlier blocks and not repeated: the sampler aperture (before the RX divider was sized for sixteen deserializers), the design review runs on the link model (before the TX divider was sized and the receiver took its present diode loads, load gate resistor and keepers), the termination run and the clock path drift runs (before the receiver took its present load gate resistor and keepers) and the reset release runs (on the first lane).
+* Runs made on earlier blocks and not repeated: the sampler aperture (before the RX divider was sized for sixteen deserializers), the design review runs on the link model (before the TX divider was sized and the receiver took its present diode loads, load gate resistor and keepers), the termination run (before the receiver took its present load gate resistor and keepers) and the reset release runs (on the first lane).
 * The order of the slice's divider resets (``tx_reset_n``, ``rx_reset_n``) against the logic tops' ``reset_n`` at power-up is not set by any document or run. The lane releases the RX divider's reset midway between two delayed clock edges; a release on a clock edge moved the word framing by two bits with no error in the reset release runs, on the first lane's blocks.

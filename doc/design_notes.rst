@@ -218,6 +218,9 @@ Floating divider nodes
 Stand-in lines between time points
    The ideal lines of the bench's test stand-in interpolate between time points, and the bench's 20 ps step read code 5 as 345.4 ps instead of 352 ps. A 40 ps tick in the stand-in makes every delay exact to 0.01 ps.
 
+Supply change after training
+   Every bench held both supplies at the corner's value from the operating point on, so none showed that the clock path, 1.2 to 2.9 ns of CMOS on ``vdd`` with no twin in the data path, moves against the data when ``vdd`` moves after training. The datasheet gave a retraining rule for temperature alone and listed supply changes as not run. On the transistor lane with the code held as trained and ``vdd`` moved over 30 ns, slow at code 25 from 1.14 to 1.26 V received the data a whole bit off, and fast at code 31 from 1.26 to 1.14 V gave bit errors. The link model's block runs at 1.14, 1.2 and 1.26 V (``make supply-drift``) put the drift at 1.87 to 3.77 ps a millivolt, against 0.68 to 0.94 ps a degree, and a transistor lane with a moving supply (``make supply-step``) shows it on the slice. The client's rule now holds both: re-centre after 40 C or 10 mV, whichever comes first, and train again after any larger move of ``vdd``. The bench holds the two rules together at every corner. The circuit was not changed, and a clock path that tracks the supply would be an architecture change.
+
 Sampler and word path
 ---------------------
 
@@ -357,7 +360,7 @@ Link model
 ----------
 
 Duty deck without an operating point at ss and -40 C
-   The clock-path drift runs the model bench's block runs at -40 C as well as at the locked corners. At ss and -40 C the TX duty deck found no operating point: gmin and source stepping failed and every TX node read nan, so no parameter file could be made. The drift target's configuration puts a 1 Gohm shunt on every node at both temperatures of both corners; at slow and 105 C the sampling offsets moved by less than 0.1 ps and the trained code stayed 25, while the TX edge offsets moved by up to 4.3 ps and the trained margin by 0.008 UI (bench results, Clock path drift with temperature). The model bench's own decks at the locked corners keep no shunt.
+   The clock-path drift runs the model bench's block runs at -40 C as well as at the locked corners. At ss and -40 C the TX duty deck found no operating point: gmin and source stepping failed and every TX node read nan, so no parameter file could be made. The drift target's configuration puts a 1 Gohm shunt on every node at both temperatures of both corners; at slow and 105 C the sampling offsets moved by less than 0.1 ps and the trained code stayed 25, while the TX edge offsets moved by up to 4.3 ps and the trained margin by 0.008 UI (bench results, Clock path drift with temperature and supply). The model bench's own decks at the locked corners keep no shunt.
 
 Latch crossing one step late
    When the previous sample sat exactly on the threshold, the interpolation took the crossing at the next sample, 5 ps late. The triangle-pulse test caught it (265 ps against 260). The crossing is now interpolated from the last sample at or below the threshold.

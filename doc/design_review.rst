@@ -304,7 +304,7 @@ The slice was read again once the pulse receiver was drawn and extracted in both
      - The clock path's delay line and buffer (0.9 to 1.8 ns at code 0) have no twin in the data path. At slow and code 25 the delay moves 124 ps between 105 and -40 C, and a lane deck at ss and -40 C put the sampling edges 169 ps ahead of the eye centre against 43 ps at 105 C.
      - high
      - The drift is measured and the retraining rule stated. ``make drift`` runs the model bench's block runs at slow and at fast, each at -40 and 105 C, takes the change of the clock path's delay less the data path's at the trained code from both ends' parameter files, and runs the model at the trained code with the sampling clock moved by that drift after training (``--clock-drift-ps``). At slow the full range leaves 0.146 UI (trained at 105 C, run at -40 C) and 0.083 UI (trained at -40 C, run at 105 C), below 0.3 UI, and training must be repeated within a change of 88 C; at fast 0.336 and 0.309 UI remain. The re-centring mode (``RECENTRE``, ``pl_recentre``) holds the whole range: ``make drift`` re-centres after the drift and leaves at least 0.61 UI at slow both ways (row P5 and the re-centring cases below).
-     - ``make drift``, runs ``drift_slow`` and ``drift_fast`` (bench results, Clock path drift with temperature). ``tests/test_drift.py``: a known pair of path delays, the sign of a slower clock path and of a slower data path, a common receiver change that cancels, the worst change and the least margin left in both orders, and missing or garbled block runs, walls and model output; ``test_model_drift_moves_the_decisions_after_training`` on the model.
+     - ``make drift``, runs ``drift_slow`` and ``drift_fast`` (bench results, Clock path drift with temperature and supply). ``tests/test_drift.py``: a known pair of path delays, the sign of a slower clock path and of a slower data path, a common receiver change that cancels, the worst change and the least margin left in both orders, and missing or garbled block runs, walls and model output; ``test_model_drift_moves_the_decisions_after_training`` on the model.
    * - M8
      - The margin row took the worst single bit's bathtub width, each bit around its own instant, while the sixteen bits share one sampling clock and are skewed against each other. At slow the envelope of the sixteen bathtubs opens 0.721 UI, about 0.687 UI less the aperture, against the reported 0.736 UI.
      - medium
@@ -534,7 +534,7 @@ The plan for the spare bit, the lane repair and the re-centring mode was reviewe
      - A re-centring from a present code that fails would centre on whatever run it finds, or on none, and a die reset during it would go unseen.
      - medium
      - ``RECENTRE`` ends in ``FAILURE`` with the code unchanged when the present code fails, returns to its first code at its own time-out, and marks a side cut by code 0 or 63 or by the span as estimated. ``pl_recentre`` reads both dies' ``RESET`` flags at its end.
-     - Logic cases ``recentre_present_code_fails``, ``recentre_timeout_back_to_origin``, ``recentre_cut_at_0``, ``recentre_cut_at_63``, ``recentre_stopped_by_span``, ``firmware_recentre_rx_reset`` and ``firmware_recentre_tx_reset``; ``make drift`` (bench results, Clock path drift with temperature).
+     - Logic cases ``recentre_present_code_fails``, ``recentre_timeout_back_to_origin``, ``recentre_cut_at_0``, ``recentre_cut_at_63``, ``recentre_stopped_by_span``, ``firmware_recentre_rx_reset`` and ``firmware_recentre_tx_reset``; ``make drift`` (bench results, Clock path drift with temperature and supply).
    * - P10
      - The spare's gearbox adds load to the phase net behind ``rx_top``'s worst setup slack at slow.
      - medium

@@ -229,7 +229,7 @@ Clock skew and clock receiver thresholds
 
 ``--clock-skew-ps PS`` launches every forwarded-clock edge PS later than its place on the bit grid (earlier if negative), within 1000 ps either way, while the data bits keep their own skew. ``--clock-set-mv`` and ``--clock-reset-mv`` must be given together, each within 1 to 1000 mV as in the parameter file, and set the thresholds of the forwarded clock's receiver alone. The data receivers keep ``rx_set_mv`` and ``rx_reset_mv``. Each option is printed among the assumptions when it is given. The design review runs both on measured parameters with ``make review-clock-receiver`` and ``make review-skew``, whose results are in the bench results.
 
-Both options act from reset, so the training sees them and moves its code to make up for them. ``--clock-drift-ps PS`` acts after training alone: once the training has ended and its code is applied, every sampler clock and ``clock_b`` edge from the next forwarded-clock edge on comes PS later (earlier if negative), within half a UI either way, as a clock path whose delay line, clock buffer and samplers have drifted since training would place them. The code stays the trained one, which the run checks before and after the traffic, and the traffic and its bathtubs are taken with the drift. The run then prints ``clock_drift_ps`` and ``margin_left_ui``, the least over the lines in use of twice the distance from the decision instant to the nearer wall of its 1e-12 bathtub, less ``aperture_width_ps``. A decision midway between its walls keeps its whole ``margin_ui``; one moved by :math:`d` towards a wall loses :math:`2d`, since the specification's total margin leaves half of it on either side. ``margin_ui`` is the width between the walls whatever the decision's place, so it does not change with the drift. Traffic with bit errors prints ``margin_left_ui`` = 0 beside ``margin_ui`` = 0. ``pulselane_model margin`` prints ``margin_left_ps``, ``margin_left_ui`` and ``margin_left_bit`` on the same rule. The option cannot be given with ``--sweep-aggressor``. ``make drift`` runs it (see the bench results, Clock path drift with temperature).
+Both options act from reset, so the training sees them and moves its code to make up for them. ``--clock-drift-ps PS`` acts after training alone: once the training has ended and its code is applied, every sampler clock and ``clock_b`` edge from the next forwarded-clock edge on comes PS later (earlier if negative), within half a UI either way, as a clock path whose delay line, clock buffer and samplers have drifted since training would place them. The code stays the trained one, which the run checks before and after the traffic, and the traffic and its bathtubs are taken with the drift. The run then prints ``clock_drift_ps`` and ``margin_left_ui``, the least over the lines in use of twice the distance from the decision instant to the nearer wall of its 1e-12 bathtub, less ``aperture_width_ps``. A decision midway between its walls keeps its whole ``margin_ui``; one moved by :math:`d` towards a wall loses :math:`2d`, since the specification's total margin leaves half of it on either side. ``margin_ui`` is the width between the walls whatever the decision's place, so it does not change with the drift. Traffic with bit errors prints ``margin_left_ui`` = 0 beside ``margin_ui`` = 0. ``pulselane_model margin`` prints ``margin_left_ps``, ``margin_left_ui`` and ``margin_left_bit`` on the same rule. The option cannot be given with ``--sweep-aggressor``. ``make drift`` runs it (see the bench results, Clock path drift with temperature and supply).
 
 Re-centring after drift
 -----------------------

@@ -41,9 +41,9 @@ When the apply step, the slip search or the check after a repair fails, the repa
 Re-centring
 -----------
 
-``pl_recentre`` moves the trained code to the centre of the present eye. The clock path's delay line and clock buffer have no twin in the data path, so the sampling instant drifts against the data with temperature, and a code trained at one end of the temperature range keeps too little margin at the other. The client runs ``pl_recentre`` between bursts of traffic whenever the die temperature has moved by 40 C since the last training or re-centring, or at a fixed interval that bounds such a change.
+``pl_recentre`` moves the trained code to the centre of the present eye. The clock path's delay line and clock buffer have no twin in the data path, so the sampling instant drifts against the data with temperature and with the RX supply ``vdd``, and a code trained at one end of either range keeps too little margin at the other. The client runs ``pl_recentre`` between bursts of traffic whenever the die temperature has moved by 40 C or ``vdd`` by 10 mV since the last training or re-centring, whichever comes first, or at a fixed interval that bounds such changes. A larger move of ``vdd``, such as a change of its set point, is followed by ``pl_train`` once ``vdd`` has settled, because the decisions can then land in the neighbouring bit (Datasheet, section Clock path drift with temperature and supply).
 
-It sets the TX pattern to PRBS7, sends ``RECENTRE`` with the sixteen logical bits live, the re-centring window, span and time-out, and polls it to its end. It then reads both ``RESET`` bits and returns ``PL_ERROR_RESET`` if either is set. It fills ``pl_recentre_result`` with the codes before and after, the walls of the passing run, whether a side was cut, and the time in logic clocks. The TX pattern is then set back to traffic. A present code that fails returns ``PL_ERROR_RECENTRE_FAILURE``, and the link must then be trained again. The re-centring finds no slips and keeps the repair, since the drift it follows is far below a UI.
+It sets the TX pattern to PRBS7, sends ``RECENTRE`` with the sixteen logical bits live, the re-centring window, span and time-out, and polls it to its end. It then reads both ``RESET`` bits and returns ``PL_ERROR_RESET`` if either is set. It fills ``pl_recentre_result`` with the codes before and after, the walls of the passing run, whether a side was cut, and the time in logic clocks. The TX pattern is then set back to traffic. A present code that fails returns ``PL_ERROR_RECENTRE_FAILURE``, and the link must then be trained again. The re-centring finds no slips and keeps the repair, since the drift that the rule lets it follow is far below a UI.
 
 Error read-out
 --------------

@@ -45,6 +45,9 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 | Weaker threshold, worst of 30 mismatch samples at slow and at fast, mV | | | 33.6 (worst of both, at fast) | at least 23.4 (project row `rx_immunity`) | extracted receiver, signoff, `signoff/rx.toml` |
 | The same at fast process, 1.14 V and 105 C, mV | | | 34.7 | at least 23.4 (project row `rx_immunity_hot`) | extracted receiver, signoff, `signoff/rx.toml` |
 | Weaker threshold for a 300 ps pad pulse at fast process, 1.26 V, -40 C and worst-case passives, worst of 30 mismatch samples, mV | | | 27.2 | at least 25.1 (row `rx_immunity_wide`) | extracted receiver, signoff, `signoff/rx.toml`, bench `receiver_wide` |
+| The same at the fast corner (best-case passives), mV | | | 26.0, unmet and pending | at least 27.1 (row `rx_immunity_wide_fast`) | extracted receiver, `signoff sim signoff/rx.toml receiver_wide --corner fast --samples 30` on the sources of bdb08e8 |
+| Clock path drift per degree / per millivolt of `vdd`, largest; change that the trained code survives with 0.3 UI left, least | temperature not run, 3.03 ps/mV; 31.4 mV | 0.943 ps/C, 3.77 ps/mV; 101.5 C, 24.1 mV | 0.725 ps/C, 2.78 ps/mV; the whole 145 C, 44.6 mV | the client's rule: re-centre after 40 C or 10 mV, which leaves at least 0.3 UI (0.3545 at slow) | model on the extracted receiver's block runs, `make drift` and `make supply-drift`, runs `drift_CORNER` and `supply_drift_CORNER` |
+| PRBS7 bit errors after a move of `vdd` over 30 ns at the trained code: the whole range; 10 mV | | 64 of 128, one bit off; 0 of 128 | 17 of 128; 0 of 128 | a training after any move beyond the rule | extracted receiver, `make supply-step`, run `supply_step` |
 | Drawn pulse receiver: DRC errors in the kit's KLayout deck, LVS | 0, 16 devices and 4 ports match (as netgen counts them) | | | 0, match | layout, signoff, `signoff/rx.toml` |
 | Drawn pulse receiver: area, extracted wiring capacitance | 652.7 um2, 36.3 fF | | | | layout, signoff, `signoff/rx.toml` |
 | TX driver's pad pulses, smaller polarity's peak over the larger's | 0.9988 | 0.9996 | 0.9912 | at least 0.9 (project row `pulse_symmetry`) | schematic driver with the extracted receiver on the pad, signoff, bench `driver_pulse` |
@@ -89,7 +92,7 @@ The seventeenth bit's cost in this run, against the run of 2e433c7 (42.2 minutes
 | the spread bench in four parts side by side | 3.6 minutes of wall time for its 35 cases on four cores, against about ten alone (`doc/design_notes.rst`, Spread bench last in CI); in CI it no longer ends last | yes |
 | the lane deck's CPU per bit | on the lane decks of the run of 646f433 with the extracted receiver, `method=trap` saves 15 to 28 % of the Newton iterations and `trtol=14` 18 %, but each moves the edge error by 0.5 to 1.8 ps, beyond 1 % of the figure, and the deck check refuses bench sources without breakpoints; nothing kept (`python/pulselane/lane.py`) | no |
 
-Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. `signoff/pending`, which CI prints, holds no row of either configuration. It holds, under keys of the project's own, the one part of the specification that is not complete, the datasheet (the datasheet gives every figure of the runs but has no run for the sixteen-bit IP's energy per bit or the latency), and the CI time against the specification's aim of 30 minutes (above). The clock-path drift is held by re-centring: at slow, a training at one end of -40 to 105 C, the drift to the other end and `pl_recentre` leave 0.6345 and 0.6122 UI (`make drift`, runs `drift_slow` and `drift_fast`, bench results, Clock path drift with temperature). One test is kept as a listed miss, an expected failure that does not fail CI: `test_envelope_narrows_by_the_skew_spread_to_a_picosecond`, whose envelope narrows by 27.15 ps against the 28.49 ps skew spread, because the model reads the pulse peak on its 5 ps response grid (`doc/design_notes.rst`, Link model). Sign-off gives every bench the drawn receiver's extracted netlist wherever the bench holds the receiver and the schematic of every other block; the datasheet's origins list which deck holds which. The drawn receiver's own configuration, `signoff/rx.toml`, judges every receiver row once, on the extracted netlist with 30 mismatch samples: the sensitivity at slow and at slow and -40 C, the immunity at slow and at fast and at fast, 1.14 V and 105 C, and the immunity to a 300 ps pulse at fast process, 1.26 V, -40 C and worst-case passives, where the worst crosstalk is largest and as wide as that pulse. It holds the planted replica fault and the layout fault, and it passes with no DRC error in the kit's KLayout deck and an LVS match.
+Only `signoff run` judges the slice, and only its last line SIGNOFF PASS means signed off. `signoff/pending`, which CI prints, holds one row of the receiver's configuration, `rx:spec:rx_immunity_wide_fast` (26.0 mV against at least 27.1, a locked row that came after the receiver was drawn and has no attempt recorded yet), so that configuration ends in SIGNOFF OPEN and not in SIGNOFF PASS. Under keys of the project's own it holds the one part of the specification that is not complete, the datasheet (the datasheet gives every figure of the runs but has no run for the sixteen-bit IP's energy per bit or the latency), the CI time against the specification's aim of 30 minutes (above), and the faults of the last design review whose fixes are not built (`doc/design_review.rst`). The clock path's drift with temperature and with the RX supply `vdd` is held by re-centring: at slow, a training at one end of -40 to 105 C, the drift to the other end and `pl_recentre` leave 0.6345 and 0.6122 UI, and the client's rule, a re-centring after 40 C or 10 mV of `vdd`, leaves at least 0.3545 UI at the trained code. A move of `vdd` beyond the rule needs a new training: over the whole range it puts the data a whole bit off at slow on the transistor lane (`make drift`, `make supply-drift` and `make supply-step`, bench results, Clock path drift with temperature and supply, and Supply step on the transistor lane). One test is kept as a listed miss, an expected failure that does not fail CI: `test_envelope_narrows_by_the_skew_spread_to_a_picosecond`, whose envelope narrows by 27.15 ps against the 28.49 ps skew spread, because the model reads the pulse peak on its 5 ps response grid (`doc/design_notes.rst`, Link model). Sign-off gives every bench the drawn receiver's extracted netlist wherever the bench holds the receiver and the schematic of every other block; the datasheet's origins list which deck holds which. The drawn receiver's own configuration, `signoff/rx.toml`, judges every receiver row once, on the extracted netlist with 30 mismatch samples: the sensitivity at slow and at slow and -40 C, the immunity at slow and at fast and at fast, 1.14 V and 105 C, and the immunity to a 300 ps pulse at fast process, 1.26 V and -40 C with worst-case and with best-case passives, where the worst crosstalk is largest and as wide as that pulse (the second row unmet and pending). It holds the planted replica fault and the layout fault, with no DRC error in the kit's KLayout deck and an LVS match.
 
 ## Blocks
 
@@ -132,7 +135,7 @@ make model    # the link model, build/model/pulselane_model, and its twin with t
 make layout   # the drawn pulse receiver, build/gds/pulse_receiver.gds, from layout/pulse_receiver.py
 ```
 
-`make channel`, `make termination`, `make aperture`, `make model-parameters` and `make lane-reset-shift` run the longer benches named in the results, `make capture` prints the word path's capture timing with the load of sixteen deserializers, `make word-timing` the word ports' timing on the slice's own clocks with the route to the logic (every corner unless `CORNER` is given), `make logic-size` the cells and flops of both tops by module, `make tx-timing` the TX divider's, serializer's and data mux's timing with the load of sixteen serializers (at slow unless `CORNER` is given), `make crossed` runs each block's shortest bench at six crossings of the specification's ranges that the locked corners leave out, `make review-clock-receiver` and `make review-skew` make the design review's runs on the link model, `make drift` runs the model bench's block runs at slow and at fast at -40 C and at 105 C and the model trained at one end with the other end's clock-path drift (runs `drift_slow` and `drift_fast`), `make flow` takes `tx_top` and `rx_top` through the stock OpenROAD flow of `$FLOW_HOME` on ihp-sg13g2 into `build/flow` (see `doc/logic.rst`), and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one. `make lane` prints where its log and figures go (`build/signoff/lane_CORNER`) and follows the bench's log, which gives a line for each step and one a minute while the deck runs.
+`make channel`, `make termination`, `make aperture`, `make model-parameters` and `make lane-reset-shift` run the longer benches named in the results, `make capture` prints the word path's capture timing with the load of sixteen deserializers, `make word-timing` the word ports' timing on the slice's own clocks with the route to the logic (every corner unless `CORNER` is given), `make logic-size` the cells and flops of both tops by module, `make tx-timing` the TX divider's, serializer's and data mux's timing with the load of sixteen serializers (at slow unless `CORNER` is given), `make crossed` runs each block's shortest bench at six crossings of the specification's ranges that the locked corners leave out, `make review-clock-receiver` and `make review-skew` make the design review's runs on the link model, `make drift` runs the model bench's block runs at slow and at fast at -40 C and at 105 C and the model trained at one end with the other end's clock-path drift (runs `drift_slow` and `drift_fast`), `make supply-drift` does the same at every corner with `vdd` at 1.14, 1.2 and 1.26 V (runs `supply_drift_CORNER`), `make supply-step` runs the transistor lane at its trained code with `vdd` or `vdd_tx` moved over 30 ns after training and the lane trained at two crossings of supply (run `supply_step`), `make flow` takes `tx_top` and `rx_top` through the stock OpenROAD flow of `$FLOW_HOME` on ihp-sg13g2 into `build/flow` (see `doc/logic.rst`), and `CORNER=slow` or `CORNER=fast` picks another corner where a target takes one. `make lane` prints where its log and figures go (`build/signoff/lane_CORNER`) and follows the bench's log, which gives a line for each step and one a minute while the deck runs.
 
 The project needs the `signoff` command (with the Magic and Netgen it runs for the drawn receiver), the kit (IHP SG13G2 under `$PDK_ROOT`), ngspice with the kit's OSDI models, KLayout with the kit's PCells, GNU make, Verilator 5 with a C++17 compiler for the link model, and Python 3 with numpy, matplotlib and pytest (`requirements.txt`). The Makefile builds `build/venv` from `requirements.txt` for every target that runs Python, and `.ci/run` installs only missing system packages, then runs `make check` and prints `signoff/pending`.
 
@@ -145,7 +148,7 @@ The project needs the `signoff` command (with the Magic and Netgen it runs for t
 - `doc/registers.rst`: the register maps of both dies.
 - `doc/training.rst`: the training code's API and sequence.
 - `doc/link_model.rst`: the link model's equations, parameters, assumptions, figures and logic cases.
-- `doc/bench_results.rst`: figures of the make targets (channel, termination, sampler aperture, reset release, link model parameters, capture timing, design review runs on the link model, TX timing, word port timing, crossed corners, clock path drift with temperature).
+- `doc/bench_results.rst`: figures of the make targets (channel, termination, sampler aperture, reset release, link model parameters, capture timing, design review runs on the link model, TX timing, word port timing, crossed corners, clock path drift with temperature and supply, supply step on the transistor lane).
 - `doc/img/pulse_receiver_layout.png`: the drawn pulse receiver, written by `layout/plot_layout.py` (`make layout-plot`).
 - `doc/img/channel_loss.png`: loss and far-end crosstalk of the trace, written by `benches/channel.py --plot`.
 - `doc/img/lane_eye_typical.png`: the latch-output eye of the typical lane on the extracted receiver in the run `signoff`, written by `benches/plot_eye.py`.

@@ -67,7 +67,7 @@ The pulse receiver is drawn (`layout/pulse_receiver.py`, described in `doc/datas
 
 The model's margin is the opening, at the trained instant, of the envelope of the sixteen bits' 1e-12 bathtubs, less the sampler's measured aperture. One sampling clock decides every bit at that instant, so the opening is the intersection of the bits' open regions there, and it is zero when the instant lies outside it. Each bathtub comes from the deterministic jitter of about 24,000 decisions per bit with random jitter off, convolved with a Gaussian of 4.24 ps rms (3 ps rms on the clock and 3 ps rms on the data, as the specification assumes). The narrowest bit's own margin, printed beside it, is never smaller. It is an estimate: no error rate of 1e-12 was simulated. The lane compares 128 bits at each corner, which shows the lane working on transistors and proves no low error rate. The eye is the horizontal opening of the latch output at mid-rail over the compared span, from deterministic effects alone, since ngspice's devices are silent in transient. CPU seconds depend on the machine's load.
 
-CI time: `make check` times each of its stages with the CPU time of its whole process tree (`python/pulselane/stagetime.py`, records in `build/stages`), and `.ci/run` prints the table. The last complete `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other work) was of commit 8de4007, with the seventeenth bit. It passed in 2,857 s (47.6 minutes), with SIGNOFF PASS for `signoff/lane.toml` and `signoff/rx.toml` and 800 tests passed and one expected failure.
+CI time: `make check` times each of its stages with the CPU time of its whole process tree (`python/pulselane/stagetime.py`, records in `build/stages`), and `.ci/run` prints the table. The last complete `.ci/run` on a clean clone with an empty HOME on this machine (8 cores, no other work) was of commit 8de4007, with the seventeenth bit. It passed in 2,857 s (47.6 minutes), with SIGNOFF PASS for `signoff/lane.toml` and `signoff/rx.toml` and 800 tests passed and one expected failure. A later clean-clone run, of 5ad025c with the supply benches and the receiver's new locked row, passed in 1,494 s (24.9 minutes) and 10,893 CPU s on a machine where the lane's sign-off used 8,343 CPU s against 16,602 for the same benches (stages: build 29.5 s, tests 1,464.2 s, lane 1,361.7 s, receiver 1,364.7 s), with SIGNOFF PASS for the lane, SIGNOFF OPEN for the receiver on its pending row, and 938 tests passed and one expected failure. The table below is that of 8de4007.
 
 | Stage | Wall s | CPU s | What runs |
 |---|---|---|---|

@@ -69,11 +69,6 @@ SUPPLY = Sweep("supply_drift", "vdd", "mV", 1000.0,
 SWEEPS = {"temperature": TEMPERATURE, "supply": SUPPLY}
 
 
-def timed(command, log):
-    """Run command from the project's root with its output in log: (exit, CPU s of its whole tree, wall s)."""
-    return runs.timed(command, log, ROOT)
-
-
 # block runs
 
 def block_folder(corner_folder, sweep, value):
@@ -101,7 +96,7 @@ def block_run(corner, sweep, value, corner_folder, reuse):
     folder.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", CONFIGURATION, BENCH, "--corner", corner, "--at", f"{sweep.key}={value:g}",
                "-j", "1", "--out", folder]
-    code, cpu, wall = timed(command, folder.parent / f"{folder.name}.log")
+    code, cpu, wall = runs.timed(command, folder.parent / f"{folder.name}.log", ROOT)
     record = {"exit": code, "cpu_s": round(cpu, 1), "wall_s": round(wall, 1)}
     status.write_text(json.dumps(record) + "\n")
     print(f"block runs at {where}: exit {code}, {record['cpu_s']} CPU s, {record['wall_s']} s", flush=True)
@@ -135,7 +130,7 @@ def model_run(parameters, drift_ps, folder, recentre_window=None):
     command = [MODEL, "train", "--parameters", parameters, "--out", folder, "--clock-drift-ps", f"{drift_ps:.2f}"]
     if recentre_window is not None:
         command += ["--recentre-window", str(recentre_window)]
-    code, run.cpu_s, run.wall_s = timed(command, log)
+    code, run.cpu_s, run.wall_s = runs.timed(command, log, ROOT)
     text = log.read_text(errors="replace")
     if code != 0:
         failures = [line for line in text.splitlines() if "failed:" in line]

@@ -95,11 +95,6 @@ def environment():
     return variables
 
 
-def timed(command, log):
-    """Run command from the project's root with its output in log: (exit, CPU s of its whole tree, wall s)."""
-    return runs.timed(command, log, ROOT, environment())
-
-
 def read_figures(text, where):
     """The name = number lines of a bench log; a name printed twice with two values is refused."""
     figures = {}
@@ -138,7 +133,7 @@ def run_case(case, out, reuse=False):
         record = json.loads(status.read_text())
         case.exit, case.cpu_s, case.wall_s = record["exit"], record["cpu_s"], record["wall_s"]
     else:
-        case.exit, case.cpu_s, case.wall_s = timed(command(case, folder), log)
+        case.exit, case.cpu_s, case.wall_s = runs.timed(command(case, folder), log, ROOT, environment())
         status.write_text(json.dumps({"exit": case.exit, "cpu_s": round(case.cpu_s, 1),
                                       "wall_s": round(case.wall_s, 1)}) + "\n")
         print(f"{case.name}: exit {case.exit}, {case.cpu_s:.0f} CPU s, {case.wall_s:.0f} s", flush=True)

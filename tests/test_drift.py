@@ -197,16 +197,16 @@ def test_allowed_shift_and_retraining_in_both_orders(walls):
     # half of 150 + 17 is 83.5: later up to 190 - 83.5, earlier up to 184 - 83.5
     assert drift.allowed_shift(walls, 1, 17.0, 150.0) == pytest.approx(106.5)
     assert drift.allowed_shift(walls, -1, 17.0, 150.0) == pytest.approx(100.5)
-    allowed, change = drift.retrain_after(walls, -125.0, 145.0, 17.0, 150.0)
+    allowed, change = drift.allowed_change(walls, [(145.0, -125.0)], 17.0, 150.0)
     assert allowed == pytest.approx(100.5)
     assert change == pytest.approx(100.5 / 125.0 * 145.0)
-    assert drift.retrain_after(walls, 50.0, 145.0, 17.0, 150.0) == (pytest.approx(106.5), None)
+    assert drift.allowed_change(walls, [(145.0, 50.0)], 17.0, 150.0) == (pytest.approx(106.5), None)
 
 
 def test_no_allowance_when_the_trained_end_keeps_too_little():
     walls = [(0, -60.0, 300.0)]
     assert drift.allowed_shift(walls, 1, 17.0, 150.0) == 0.0
-    assert drift.retrain_after(walls, 40.0, 145.0, 17.0, 150.0) == (0.0, 0.0)
+    assert drift.allowed_change(walls, [(145.0, 40.0)], 17.0, 150.0) == (0.0, 0.0)
 
 
 # the model's figures
@@ -527,12 +527,6 @@ def test_allowed_change_along_points_in_both_orders(walls):
     # out and back within the walls keeps need over the whole move
     assert drift.allowed_change(walls, [(60.0, 90.0), (120.0, -50.0)], 17.0, 150.0) == (
         pytest.approx(100.5), None)
-
-
-def test_allowed_change_of_one_span_is_the_even_drift():
-    walls = [(3, -184.0, 218.0), (9, -200.0, 190.0)]
-    assert drift.allowed_change(walls, [(145.0, -125.0)], 17.0, 150.0) == drift.retrain_after(
-        walls, -125.0, 145.0, 17.0, 150.0)
 
 
 @pytest.mark.parametrize("path, named", [

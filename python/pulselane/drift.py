@@ -258,13 +258,6 @@ def allowed_change(walls, path, aperture, need):
     return allowed, None
 
 
-def retrain_after(walls, drift_ps, span, aperture, need):
-    """allowed_change over one span with the drift taken as even over it."""
-    if not span > 0:
-        raise DriftError(f"span {span} is not positive")
-    return allowed_change(walls, [(span, drift_ps)], aperture, need)
-
-
 def drift_at(path, change):
     """The drift at a change along path, linear between its points and from 0 at the trained point."""
     if not change >= 0:
